@@ -1,0 +1,32 @@
+PYTHON ?= python3
+CONFIG := signoff/prism_lanes.toml
+
+.PHONY: setup unit test loop tuning pump plots clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+# The project's test command: unit tests, then the whole sign-off run.
+test: unit
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+loop: setup
+	signoff sim $(CONFIG) loop --corner tt
+
+tuning: setup
+	signoff sim $(CONFIG) tuning --corner tt
+
+pump: setup
+	signoff sim $(CONFIG) pump --corner tt
+
+plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,221 @@
+"""Block measurements shared by the tuning, pump and loop benches."""
+
+import dataclasses
+import os
+import re
+import resource
+import subprocess
+import time
+from pathlib import Path
+
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuits" / "prism_lanes.sp"
+CODES = 32
+BANDS = 64
+DIVIDE = 12
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+    fref: float | None
+
+
+def corner_from_environment():
+    """The corner that signoff hands a command bench; a missing variable is an error."""
+    missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+               if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError(f"not run by signoff: {', '.join(missing)} unset")
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise RuntimeError(f"{path} is missing")
+    fref = os.environ.get("SIGNOFF_FREF")
+    return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), header, netlist,
+                  Path(os.environ["SIGNOFF_DIR"]), float(fref) if fref else None)
+
+
+# NGSPICE
+
+DONE = "RUN_COMPLETE"
+
+
+def run_spice(deck, folder, name, minutes=30):
+    """Run one deck in batch mode. Returns (output, cpu seconds); raises on any error or an unfinished run."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"{name}: ngspice ran past {minutes} minutes") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(output)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    errors = [line for line in output.splitlines()
+              if re.match(r"\s*(error|fatal)\b", line, re.I) or "timestep too small" in line or "simulation(s) aborted" in line]
+    if done.returncode != 0 or errors:
+        raise RuntimeError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(errors[:3])}")
+    # An aborted analysis can still exit 0, so every deck echoes this marker after its last analysis.
+    if DONE not in output:
+        raise RuntimeError(f"{name}: the analysis did not finish")
+    print(f"{name}: {cpu:.1f} s cpu, {time.monotonic() - start:.1f} s wall", flush=True)
+    return output, cpu
+
+
+def preamble(corner, title):
+    return "\n".join([title, f'.include "{corner.header}"', f'.include "{corner.netlist}"', ".option method=trap", ""])
+
+
+def band_sources():
+    return [f"vb{bit} b{bit} 0 {{vdd*(floor(band/{2 ** bit})-2*floor(band/{2 ** (bit + 1)}))}}" for bit in range(6)]
+
+
+def code_sources():
+    return [f"vs{cell} s{cell} 0 {{vdd*(code>{cell})}}" for cell in range(CODES)]
+
+
+RING_PORTS = " ".join([f"b{bit}" for bit in range(6)] + [f"s{cell}" for cell in range(CODES)] +
+                      ["iref vring p0 p1 p2 p3 p4 p5 p6 p7 vicp vwin vdd 0"])
+
+
+# TUNING
+
+SLOT = 2.5e-9
+SETTLE = 0.8e-9
+
+
+@dataclasses.dataclass
+class Tuning:
+    frequency: float
+    vring: float
+    power: float
+
+
+def pwl(values, slot=SLOT, edge=20e-12):
+    """A PWL source text that holds values[k] through slot k."""
+    points = [f"0 {{{values[0]}}}"]
+    for index in range(1, len(values)):
+        at = index * slot
+        points += [f"{at:.6g} {{{values[index - 1]}}}", f"{at + edge:.6g} {{{values[index]}}}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def stepped_sources(points):
+    """Band bits and storage cells stepped through the points, one slot each, as the logic and storage bank would."""
+    lines = []
+    for bit in range(6):
+        lines.append(f"vb{bit} b{bit} 0 " + pwl([f"vdd*{(band >> bit) & 1}" for band, _ in points]))
+    for cell in range(CODES):
+        lines.append(f"vs{cell} s{cell} 0 " + pwl([f"vdd*{int(code > cell)}" for _, code in points]))
+    return lines
+
+
+def tuning_deck(corner, points):
+    """Bias, ring, the sixteen phase buffers with their loads and the divider, one slot for each (band, code)."""
+    stop = len(points) * SLOT
+    lines = [preamble(corner, "* prism-lanes ring tuning"),
+             "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vrst rst 0 0", *stepped_sources(points),
+             "xbias en iref vdd 0 bias", f"xring {RING_PORTS} ring",
+             "xtap p0 clk vdd 0 phase_buffer", "xdiv clk rst fb div4 vdd 0 divider",
+             "Cfb fb 0 {2f*cscale}", "Cdiv4 div4 0 {2f*cscale}"]
+    for phase in range(8):
+        lines += [f"xlane{phase} p{phase} lane{phase} vdd 0 phase_buffer", f"Clane{phase} lane{phase} 0 {{20f*cscale}}"]
+    for phase in range(1, 8):
+        lines += [f"xdummy{phase} p{phase} dummy{phase} vdd 0 phase_buffer", f"Cdummy{phase} dummy{phase} 0 {{1f*cscale}}"]
+    lines += [".ic v(p0)=0 v(p4)={vdd/2}", ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=9", f"tran 4p {stop:.6g} 0 4p",
+              "wrdata tuning.txt v(lane0) v(vring) i(vdd)", "let points = length(time)", "echo POINTS $&points",
+              f"echo {DONE}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_tuning(folder, name, points, vdd):
+    waves = measure.read_wrdata(Path(folder) / f"{name}.txt", ["v(lane0)", "v(vring)", "i(vdd)"])
+    if waves["time"][-1] < len(points) * SLOT * 0.999:
+        raise RuntimeError(f"{name}: the transient stopped at {waves['time'][-1]:.4g} s")
+    found = {}
+    for index, point in enumerate(points):
+        start, stop = index * SLOT + SETTLE, (index + 1) * SLOT
+        window = (waves["time"] >= start) & (waves["time"] <= stop)
+        found[point] = Tuning(measure.frequency(waves["time"], waves["v(lane0)"], vdd / 2, start, stop),
+                              float(waves["v(vring)"][window].mean()),
+                              measure.average_power(waves["time"], waves["i(vdd)"], vdd, start, stop))
+    return found
+
+
+def measure_tuning(corner, points, name="tuning"):
+    deck = tuning_deck(corner, points).replace("tuning.txt", f"{name}.txt")
+    output, cpu = run_spice(deck, corner.folder, name)
+    return parse_tuning(corner.folder, name, points, corner.vdd), cpu
+
+
+def band_table(tuning, bands=range(BANDS)):
+    """[(f at code 0, f at code 32)] for each band, as measure.band_overlap_pct takes it."""
+    return [(tuning[band, 0].frequency, tuning[band, CODES].frequency) for band in bands]
+
+
+def choose_band_code(corner, target):
+    """Measure a few bands, then the bracketing ones at both code ends, and pick the nearest code."""
+    coarse = [0, 16, 32, 48, 63]
+    found, cpu = measure_tuning(corner, [(band, 16) for band in coarse], "choose_coarse")
+    low = max((band for band in coarse if found[band, 16].frequency <= target), default=0)
+    high = min((band for band in coarse if found[band, 16].frequency > target), default=63)
+    guess = low
+    if high != low:
+        guess += (high - low) * (target - found[low, 16].frequency) / (found[high, 16].frequency - found[low, 16].frequency)
+    near = sorted({min(63, max(0, round(guess) + step)) for step in (-2, -1, 0, 1, 2)})
+    fine, more = measure_tuning(corner, [(band, code) for band in near for code in (0, CODES)], "choose_fine")
+    index, code = measure.pick_band_code(band_table(fine, near), None, target)
+    return near[index], code, cpu + more
+
+
+# COST
+
+def transistor_count(netlist_text, deck_text):
+    """Transistors that a deck instantiates, with every subcircuit expanded and m counted once."""
+    bodies, current = {}, None
+    for line in (netlist_text + "\n" + deck_text).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = bodies.setdefault(words[1].lower(), [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current.append(words)
+    top = [line.split() for line in deck_text.splitlines() if line[:1].lower() in ("x", "n")]
+
+    def count(elements, depth=0):
+        if depth > 20:
+            raise RuntimeError("subcircuits nest too deep")
+        total = 0
+        for words in elements:
+            if words[0][0] in "nN":
+                total += 1
+            elif words[0][0] in "xX":
+                model = next((word for word in reversed(words[1:]) if "=" not in word), "").lower()
+                if model not in bodies:
+                    raise RuntimeError(f"no subcircuit {model}")
+                total += count(bodies[model], depth + 1)
+        return total
+
+    return count(top)
+
+
+def points_in(output):
+    match = re.search(r"^POINTS (\d+)", output, re.M)
+    if not match:
+        raise RuntimeError("the run printed no time-point count")
+    return int(match[1])

@@ -1,0 +1,17 @@
+.subckt bias en iref vdd vss
+* REFERENCE
+Nref pref pref vdd vdd pmos_lvt l=80n nfin=2 m=8 $ diode, long l for flicker; 10 uA at about 0.3 V overdrive
+Rref pref tail {42k*rscale} $ sets about 8 uA from vdd less one pmos drop
+Non tail en vss vss nmos_lvt l=20n nfin=2 $ cuts the reference when disabled
+
+* GATE FILTER
+Rfilt pref pgate {200k*rscale} $ with Cfilt, a pole at 0.8 MHz so the reference's noise stays out of the loop band
+Cfilt pgate vdd {1p*cscale} $ to vdd, so supply steps move the gate with the source
+Noff pgate en vdd vdd pmos_lvt l=20n nfin=1 $ parks the mirror gate at vdd when disabled
+
+* OUTPUT
+Nout iref pgate vdd vdd pmos_lvt l=80n nfin=2 m=8 $ 1:1 copy of the diode into the ring's band dac
+Cw_pref pref vss {0.15f*cscale}
+Cw_tail tail vss {0.15f*cscale}
+Cw_pgate pgate vss {0.15f*cscale}
+.ends bias

@@ -1,0 +1,45 @@
+Design failures
+===============
+
+Each entry is a failure met while the first loop was built, with its cause and the fix.
+Figures are schematic, tt, from the run named in the entry.
+
+Ring far too fast at minimum size
+---------------------------------
+
+A five-inverter ring of 4-fin devices at l=20n ran at 27.9 GHz from 0.7 V, and a
+four-stage starved ring of 16-fin devices at l=40n still ran at 15.8 GHz from 500 uA
+(hand runs of prototype decks).
+The FinFETs have very little capacitance for their drive.
+
+Fix: the ring stages use l=80n (also twice the minimum length and more, for flicker) and
+96 fins a main inverter, with keepers at a third. The ring then runs 3.2 to 4.6 GHz from
+300 to 600 uA with vring at 0.39 to 0.46 V. The measured gamma (d ln f / d ln Iring)
+is only 0.5 in this supply-fed ring, so the pump ratio k was set from that, not from the
+plan's 0.8 to 1.
+
+Pump kick weak and lopsided
+---------------------------
+
+The first pump, with 16-fin steering switches under a 368-fin source, gave Kp of 0.18
+for ref leading and 0.22 for ref lagging at band 20, code 16 (prototype kick deck, tt).
+The switches dropped so much that the source left saturation, and the sink's mirror leg
+ran at a larger drain voltage than the source, which made the sink 12% strong.
+
+Fix: 64-fin switches and 128-fin enables, and a sink of 3.5 rather than 4 times its
+diode. The same deck then gave Kp of 0.25, 0.25, 0.25 and 0.24 for ref leading and
+lagging by 0.1 and 0.25 UI.
+
+Transient stalls on unloaded dummy taps
+---------------------------------------
+
+The tuning bench aborted with "timestep too small" after 0.2 to 80 ns, each time naming a
+bias node (xbias.pref, xbias.pgate, iref) or vdd, none of which had moved. Solver options
+(trtol, reltol, gmin, rshunt, xmu, itl4, either linear solver, gear) only moved the abort.
+Bisecting a deck at band 20, code 16 found the cause: the seven dummy phase buffers had
+bare outputs, 0.15 fF of wire under a 24-device inverter, and their sub-picosecond edges
+stalled Newton. The named node was only where the stalled iteration was worst.
+
+Fix: each dummy output carries 1 fF for the divider's clock input that the real tap
+drives, so p1 to p7 also see the tap's loaded Miller capacitance as p0 does. The same
+deck then ran 100 ns with default trapezoidal settings.
