@@ -47,8 +47,12 @@ def corner_from_environment():
 DONE = "RUN_COMPLETE"
 
 
-def run_spice(deck, folder, name, minutes=30):
-    """Run one deck in batch mode. Returns (output, cpu seconds); raises on any error or an unfinished run."""
+def run_spice(deck, folder, name, minutes=30, needed=None):
+    """Run one deck in batch mode. Returns (output, cpu seconds); raises on any error or an unfinished run.
+
+    needed: the time that the transient must reach. ngspice can abort on a last step squeezed
+    onto tstop; such an abort past `needed` is accepted, and every other abort fails the run.
+    """
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -62,9 +66,15 @@ def run_spice(deck, folder, name, minutes=30):
     output = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(output)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    stalled = re.findall(r"Timestep too small; time = (\S+),", output)
+    late = needed is not None and len(stalled) == 1 and float(stalled[0]) >= needed
     errors = [line for line in output.splitlines()
-              if re.match(r"\s*(error|fatal)\b", line, re.I) or "timestep too small" in line or "simulation(s) aborted" in line]
-    if done.returncode != 0 or errors:
+              if re.match(r"\s*(error|fatal)\b", line, re.I) or "timestep too small" in line.lower() or "simulation(s) aborted" in line]
+    if late:
+        errors = [line for line in errors if "timestep too small" not in line.lower() and "simulation(s) aborted" not in line
+                  and "incomplete or empty netlist" not in line]
+        print(f"{name}: the transient stopped at {stalled[0]} s, past the {needed:.4g} s it needs", flush=True)
+    if done.returncode != 0 and not late or errors:
         raise RuntimeError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(errors[:3])}")
     # An aborted analysis can still exit 0, so every deck echoes this marker after its last analysis.
     if DONE not in output:
@@ -74,7 +84,8 @@ def run_spice(deck, folder, name, minutes=30):
 
 
 def preamble(corner, title):
-    return "\n".join([title, f'.include "{corner.header}"', f'.include "{corner.netlist}"', ".option method=trap", ""])
+    # KLU runs the 1,100-transistor loop deck 2.7 times faster than the default sparse solver; no bench runs .noise.
+    return "\n".join([title, f'.include "{corner.header}"', f'.include "{corner.netlist}"', ".option method=trap klu", ""])
 
 
 def band_sources():
@@ -123,7 +134,7 @@ def stepped_sources(points):
 
 def tuning_deck(corner, points):
     """Bias, ring, the sixteen phase buffers with their loads and the divider, one slot for each (band, code)."""
-    stop = len(points) * SLOT
+    stop = len(points) * SLOT + 0.1e-9
     lines = [preamble(corner, "* prism-lanes ring tuning"),
              "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vrst rst 0 0", *stepped_sources(points),
              "xbias en iref vdd 0 bias", f"xring {RING_PORTS} ring",
@@ -146,7 +157,7 @@ def parse_tuning(folder, name, points, vdd):
         raise RuntimeError(f"{name}: the transient stopped at {waves['time'][-1]:.4g} s")
     found = {}
     for index, point in enumerate(points):
-        start, stop = index * SLOT + SETTLE, (index + 1) * SLOT
+        start, stop = index * SLOT + SETTLE, (index + 1) * SLOT - 20e-12
         window = (waves["time"] >= start) & (waves["time"] <= stop)
         found[point] = Tuning(measure.frequency(waves["time"], waves["v(lane0)"], vdd / 2, start, stop),
                               float(waves["v(vring)"][window].mean()),
@@ -156,7 +167,7 @@ def parse_tuning(folder, name, points, vdd):
 
 def measure_tuning(corner, points, name="tuning"):
     deck = tuning_deck(corner, points).replace("tuning.txt", f"{name}.txt")
-    output, cpu = run_spice(deck, corner.folder, name)
+    output, cpu = run_spice(deck, corner.folder, name, needed=len(points) * SLOT)
     return parse_tuning(corner.folder, name, points, corner.vdd), cpu
 
 

@@ -10,16 +10,16 @@ import measure
 CYCLES = 48
 LAST = 16
 START_ERROR_UI = 0.5
-ALIGN_STOP = 14e-9
 DRIVER = "INVx4_ASAP7_75t_L"
+MAX_STEP = 4e-12
 
 
 def storage_state(code):
-    """.ic lines that start the storage bank at a code."""
+    """.ic lines that start the storage bank at a code: output, master and inverted slave of every cell."""
     lines = []
     for cell in range(blocks.CODES):
-        state = "vdd" if cell < code else "0"
-        lines.append(f".ic v(xdut.xstore.{blocks.STORAGE_STATE.format(cell=cell)})={{{state}}}")
+        high, low = ("vdd", "0") if cell < code else ("0", "vdd")
+        lines.append(f".ic v(xdut.s{cell})={{{high}}} v(xdut.xstore.x{cell}.m)={{{high}}} v(xdut.xstore.x{cell}.sb)={{{low}}}")
     return lines
 
 
@@ -47,10 +47,11 @@ def loop_deck(corner, band, code, fref, reference_delay, loop_enable, stop, step
 
 def run_loop(corner, band, code, fref, reference_delay, loop_enable, stop, name):
     fout = blocks.DIVIDE * fref
-    deck = loop_deck(corner, band, code, fref, reference_delay, loop_enable, stop, 1 / fout / 50, name)
-    output, cpu = blocks.run_spice(deck, corner.folder, name)
+    # Steps of Tout/50, and never over 4 ps: at 6.7 ps the whole deck stalled ("timestep too small").
+    deck = loop_deck(corner, band, code, fref, reference_delay, loop_enable, stop, min(1 / fout / 50, MAX_STEP), name)
+    output, cpu = blocks.run_spice(deck, corner.folder, name, needed=stop - 0.1e-9)
     waves = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(ref)", "v(xdut.fb)", "i(vdd)", "code"])
-    if waves["time"][-1] < stop * 0.999:
+    if waves["time"][-1] < stop - 0.1e-9:
         raise RuntimeError(f"{name}: the transient stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
     return waves, cpu, deck, output
 
@@ -65,7 +66,8 @@ def main():
 
     # Open-loop run: where the divider's edges fall, and the reference driver's delay.
     first_delay = 1e-9
-    waves, cpu_align, _, _ = run_loop(corner, band, code, fref, first_delay, 1.0, ALIGN_STOP, "align")
+    align_stop = first_delay + 0.5e-9 + 1.5 / fref
+    waves, cpu_align, _, _ = run_loop(corner, band, code, fref, first_delay, align_stop + 1e-9, align_stop, "align")
     feedback = measure.crossings(waves["time"], waves["v(xdut.fb)"], half)
     reference = measure.crossings(waves["time"], waves["v(ref)"], half)
     if len(feedback) < 2 or not len(reference):

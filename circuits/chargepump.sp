@@ -20,8 +20,8 @@ Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1 $ local inverter
 Nenb_n enb en vss vss nmos_lvt l=20n nfin=1 $ local inverter
 
 * PROPORTIONAL NETWORK
-Cp vcp vss {200f*cscale} $ holds the kick; with Rh spreads it over 1.6 ns
-Rh vcp vring {8k*rscale} $ relaxes the kick into the ring supply
+Cp vcp vss {1.5p*cscale} $ holds a 0.5 UI kick within 50 mV, so the source stays saturated; with Rh spreads it over 1.6 ns
+Rh vcp vring {1.07k*rscale} $ relaxes the kick into the ring supply, Rh Cp = 1.6 ns
 Cw_tail_p tail_p vss {0.15f*cscale}
 Cw_steer_p steer_p vss {0.15f*cscale}
 Cw_dump_p dump_p vss {0.15f*cscale}

@@ -21,7 +21,7 @@ Cw_gate gate vss {0.15f*cscale}
 * BAND DAC
 Nref iref iref vss vss nmos_lvt l=80n nfin=2 m=8 $ 16 fins take the 8 uA reference, one fin a unit
 Ciref iref vss {200f*cscale} $ holds the dac gate line still when band legs switch
-Nbase vicp iref vss vss nmos_lvt l=80n nfin=1 m=15 $ base of 15 units keeps the bottom band step at 1/15 of the current
+Nbase vicp iref vss vss nmos_lvt l=80n nfin=1 m=17 $ base of 17 units: a bottom band step of 1/17 of the current, 3.4% in frequency
 Nleg0 x0 iref vss vss nmos_lvt l=80n nfin=1 m=1 $ band bit 0, one unit
 Nleg1 x1 iref vss vss nmos_lvt l=80n nfin=1 m=2 $ band bit 1
 Nleg2 x2 iref vss vss nmos_lvt l=80n nfin=1 m=4 $ band bit 2

@@ -43,3 +43,15 @@ stalled Newton. The named node was only where the stalled iteration was worst.
 Fix: each dummy output carries 1 fF for the divider's clock input that the real tap
 drives, so p1 to p7 also see the tap's loaded Miller capacitance as p0 does. The same
 deck then ran 100 ns with default trapezoidal settings.
+
+Closed-loop deck stalls at Tout/50 steps
+----------------------------------------
+
+The first closed-loop deck at tt and 250 MHz, with steps of Tout/50 (6.7 ps), stalled
+with "timestep too small" 0.54 ns into the open-loop alignment run, naming the reference
+driver's drain or the ref net. Without the kit driver, without the PFD, without the
+divider or with the divider held in reset it still stalled, within 0.5 to 2 ns. The same
+deck with steps of 4 ps ran through.
+
+Fix: the loop bench steps at Tout/50 or 4 ps, whichever is smaller. The rule of at most
+Tout/50 holds at every reference.

@@ -1,0 +1,371 @@
+* LOGIC GATES
+
+.subckt storage_inv a y vdd vss
+Np y a vdd vdd pmos_lvt l=20n nfin=2 $ two fins, as the kit's x1 gates
+Nn y a vss vss nmos_lvt l=20n nfin=2 $ two fins, as the kit's x1 gates
+.ends storage_inv
+
+.subckt storage_slow a y vdd vss
+Np y a vdd vdd pmos_lvt l=60n nfin=1 $ long and narrow to set a delay with few stages
+Nn y a vss vss nmos_lvt l=60n nfin=1 $ long and narrow to set a delay with few stages
+.ends storage_slow
+
+.subckt storage_drive a y vdd vss
+Np y a vdd vdd pmos_lvt l=20n nfin=4 m=2 $ drives 32 pass-gate fins and the line wire
+Nn y a vss vss nmos_lvt l=20n nfin=4 m=2 $ drives 32 pass-gate fins and the line wire
+.ends storage_drive
+
+.subckt storage_nand2 a b y vdd vss
+Npa y a vdd vdd pmos_lvt l=20n nfin=2 $ x1 pull-up
+Npb y b vdd vdd pmos_lvt l=20n nfin=2 $ x1 pull-up
+Nna y a mid vss nmos_lvt l=20n nfin=2 $ upper of the stack
+Nnb mid b vss vss nmos_lvt l=20n nfin=2 $ lower of the stack
+Cw_mid mid vss {0.15f*cscale}
+.ends storage_nand2
+
+.subckt storage_nor2 a b y vdd vss
+Npa mid a vdd vdd pmos_lvt l=20n nfin=2 $ upper of the stack
+Npb y b mid vdd pmos_lvt l=20n nfin=2 $ lower of the stack
+Nna y a vss vss nmos_lvt l=20n nfin=2 $ x1 pull-down
+Nnb y b vss vss nmos_lvt l=20n nfin=2 $ x1 pull-down
+Cw_mid mid vss {0.15f*cscale}
+.ends storage_nor2
+
+.subckt storage_nor3 a b c y vdd vss
+Npa mid1 a vdd vdd pmos_lvt l=20n nfin=2 $ stack of three, off the critical path
+Npb mid2 b mid1 vdd pmos_lvt l=20n nfin=2 $ stack of three, off the critical path
+Npc y c mid2 vdd pmos_lvt l=20n nfin=2 $ stack of three, off the critical path
+Nna y a vss vss nmos_lvt l=20n nfin=2 $ x1 pull-down
+Nnb y b vss vss nmos_lvt l=20n nfin=2 $ x1 pull-down
+Nnc y c vss vss nmos_lvt l=20n nfin=2 $ x1 pull-down
+Cw_mid1 mid1 vss {0.15f*cscale}
+Cw_mid2 mid2 vss {0.15f*cscale}
+.ends storage_nor3
+
+.subckt storage_nand4 a b c d y vdd vss
+Npa y a vdd vdd pmos_lvt l=20n nfin=1 $ slot decode has half a reference period
+Npb y b vdd vdd pmos_lvt l=20n nfin=1 $ slot decode has half a reference period
+Npc y c vdd vdd pmos_lvt l=20n nfin=1 $ slot decode has half a reference period
+Npd y d vdd vdd pmos_lvt l=20n nfin=1 $ slot decode has half a reference period
+Nna y a mid1 vss nmos_lvt l=20n nfin=2 $ stack of four, off the critical path
+Nnb mid1 b mid2 vss nmos_lvt l=20n nfin=2 $ stack of four, off the critical path
+Nnc mid2 c mid3 vss nmos_lvt l=20n nfin=2 $ stack of four, off the critical path
+Nnd mid3 d vss vss nmos_lvt l=20n nfin=2 $ stack of four, off the critical path
+Cw_mid1 mid1 vss {0.15f*cscale}
+Cw_mid2 mid2 vss {0.15f*cscale}
+Cw_mid3 mid3 vss {0.15f*cscale}
+.ends storage_nand4
+
+* FLIP-FLOP
+
+* Positive edge, static, asynchronous reset to q = 0. The reset sits in the
+* loop gates of both latches, so it holds while the clock runs.
+.subckt storage_dff d clk rst rstb q qb vdd vss
+Nck_p clkb clk vdd vdd pmos_lvt l=20n nfin=2 $ local clock, x1
+Nck_n clkb clk vss vss nmos_lvt l=20n nfin=2 $ local clock, x1
+Nin_n m clkb d vss nmos_lvt l=20n nfin=1 $ master input gate, minimum
+Nin_p m clk d vdd pmos_lvt l=20n nfin=1 $ master input gate, minimum
+Nmr_pa mn m vdd vdd pmos_lvt l=20n nfin=1 $ master gate, minimum
+Nmr_pb mn rstb vdd vdd pmos_lvt l=20n nfin=1 $ reset pull-up, minimum
+Nmr_na mn m mmid vss nmos_lvt l=20n nfin=2 $ stack of two
+Nmr_nb mmid rstb vss vss nmos_lvt l=20n nfin=2 $ stack of two
+Nmf_p mf mn vdd vdd pmos_lvt l=20n nfin=1 $ master feedback, minimum
+Nmf_n mf mn vss vss nmos_lvt l=20n nfin=1 $ master feedback, minimum
+Nmfg_n m clk mf vss nmos_lvt l=20n nfin=1 $ feedback gate, minimum
+Nmfg_p m clkb mf vdd pmos_lvt l=20n nfin=1 $ feedback gate, minimum
+Nsl_n s clk mn vss nmos_lvt l=20n nfin=1 $ slave input gate, minimum
+Nsl_p s clkb mn vdd pmos_lvt l=20n nfin=1 $ slave input gate, minimum
+Nsr_pa smid s vdd vdd pmos_lvt l=20n nfin=2 $ stack of two, drives q
+Nsr_pb q rst smid vdd pmos_lvt l=20n nfin=2 $ stack of two, drives q
+Nsr_na q s vss vss nmos_lvt l=20n nfin=2 $ drives q
+Nsr_nb q rst vss vss nmos_lvt l=20n nfin=2 $ reset pull-down
+Nsf_p qb q vdd vdd pmos_lvt l=20n nfin=2 $ slave feedback, also the qb output
+Nsf_n qb q vss vss nmos_lvt l=20n nfin=2 $ slave feedback, also the qb output
+Nsfg_n s clkb qb vss nmos_lvt l=20n nfin=1 $ feedback gate, minimum
+Nsfg_p s clk qb vdd pmos_lvt l=20n nfin=1 $ feedback gate, minimum
+Cw_clkb clkb vss {0.15f*cscale}
+Cw_m m vss {0.15f*cscale}
+Cw_mn mn vss {0.15f*cscale}
+Cw_mmid mmid vss {0.15f*cscale}
+Cw_mf mf vss {0.15f*cscale}
+Cw_s s vss {0.15f*cscale}
+Cw_smid smid vss {0.15f*cscale}
+.ends storage_dff
+
+* WINDOW REPLICA
+
+* One ring stage at 1/32 of its fins, supplied from vwin.
+.subckt storage_stage inp inn outp outn vr vss vdd
+Np1 outn inp vr vdd pmos_lvt l=80n nfin=3 $ ring stage 96 fins / 32
+Nn1 outn inp vss vss nmos_lvt l=80n nfin=3 $ ring stage 96 fins / 32
+Np2 outp inn vr vdd pmos_lvt l=80n nfin=3 $ ring stage 96 fins / 32
+Nn2 outp inn vss vss nmos_lvt l=80n nfin=3 $ ring stage 96 fins / 32
+Np3 outn outp vr vdd pmos_lvt l=80n nfin=1 $ ring keeper 32 fins / 32
+Nn3 outn outp vss vss nmos_lvt l=80n nfin=1 $ ring keeper 32 fins / 32
+Np4 outp outn vr vdd pmos_lvt l=80n nfin=1 $ ring keeper 32 fins / 32
+Nn4 outp outn vss vss nmos_lvt l=80n nfin=1 $ ring keeper 32 fins / 32
+.ends storage_stage
+
+* Level restorer from the vwin swing to vdd; out follows inp.
+.subckt storage_shift inp inn out vdd vss
+Nna xb inp vss vss nmos_lvt l=20n nfin=6 $ must beat the load at vwin = 0.33 V, ss
+Nnb x inn vss vss nmos_lvt l=20n nfin=6 $ must beat the load at vwin = 0.33 V, ss
+Npa xb x vdd vdd pmos_lvt l=200n nfin=1 $ weak cross-coupled load
+Npb x xb vdd vdd pmos_lvt l=200n nfin=1 $ weak cross-coupled load
+Nop out xb vdd vdd pmos_lvt l=20n nfin=2 $ x1 output
+Non out xb vss vss nmos_lvt l=20n nfin=2 $ x1 output
+Cw_x x vss {0.15f*cscale}
+Cw_xb xb vss {0.15f*cscale}
+.ends storage_shift
+
+* STORAGE CELLS
+
+* Master-slave cell with weak keepers. The master takes the cell below on a
+* step up and the cell above on a step down; the slave state node is sb.
+.subckt storage_cell_set below above shu shu_b shd shd_b xfer xfer_b pre s vdd vss
+Nup_n m shu below vss nmos_lvt l=20n nfin=2 $ write gate, beats the master keeper
+Nup_p m shu_b below vdd pmos_lvt l=20n nfin=2 $ write gate, beats the master keeper
+Ndn_n m shd above vss nmos_lvt l=20n nfin=2 $ write gate, beats the master keeper
+Ndn_p m shd_b above vdd pmos_lvt l=20n nfin=2 $ write gate, beats the master keeper
+Nmi_p mb m vdd vdd pmos_lvt l=20n nfin=2 $ writes the slave through its keeper
+Nmi_n mb m vss vss nmos_lvt l=20n nfin=2 $ writes the slave through its keeper
+Nmk_p m mb vdd vdd pmos_lvt l=100n nfin=1 $ weak keeper
+Nmk_n m mb vss vss nmos_lvt l=100n nfin=1 $ weak keeper
+Nxf_n sb xfer mb vss nmos_lvt l=20n nfin=2 $ write gate, beats the slave keeper
+Nxf_p sb xfer_b mb vdd pmos_lvt l=20n nfin=2 $ write gate, beats the slave keeper
+Nso_p s sb vdd vdd pmos_lvt l=20n nfin=2 $ drives the unit switch and two write gates
+Nso_n s sb vss vss nmos_lvt l=20n nfin=2 $ drives the unit switch and two write gates
+Nsk_p sb s vdd vdd pmos_lvt l=100n nfin=1 $ weak keeper
+Nsk_n sb s vss vss nmos_lvt l=100n nfin=1 $ weak keeper
+Npre sb pre vss vss nmos_lvt l=20n nfin=2 $ preset to one, beats the keeper
+Cw_m m vss {0.15f*cscale}
+Cw_mb mb vss {0.15f*cscale}
+Cw_sb sb vss {0.15f*cscale}
+.ends storage_cell_set
+
+.subckt storage_cell_clear below above shu shu_b shd shd_b xfer xfer_b pre s vdd vss
+Nup_n m shu below vss nmos_lvt l=20n nfin=2 $ write gate, beats the master keeper
+Nup_p m shu_b below vdd pmos_lvt l=20n nfin=2 $ write gate, beats the master keeper
+Ndn_n m shd above vss nmos_lvt l=20n nfin=2 $ write gate, beats the master keeper
+Ndn_p m shd_b above vdd pmos_lvt l=20n nfin=2 $ write gate, beats the master keeper
+Nmi_p mb m vdd vdd pmos_lvt l=20n nfin=2 $ writes the slave through its keeper
+Nmi_n mb m vss vss nmos_lvt l=20n nfin=2 $ writes the slave through its keeper
+Nmk_p m mb vdd vdd pmos_lvt l=100n nfin=1 $ weak keeper
+Nmk_n m mb vss vss nmos_lvt l=100n nfin=1 $ weak keeper
+Nxf_n sb xfer mb vss nmos_lvt l=20n nfin=2 $ write gate, beats the slave keeper
+Nxf_p sb xfer_b mb vdd pmos_lvt l=20n nfin=2 $ write gate, beats the slave keeper
+Nso_p s sb vdd vdd pmos_lvt l=20n nfin=2 $ drives the unit switch and two write gates
+Nso_n s sb vss vss nmos_lvt l=20n nfin=2 $ drives the unit switch and two write gates
+Nsk_p sb s vdd vdd pmos_lvt l=100n nfin=1 $ weak keeper
+Nsk_n sb s vss vss nmos_lvt l=100n nfin=1 $ weak keeper
+Npre sb pre vdd vdd pmos_lvt l=20n nfin=2 $ preset to zero (pre is presetb), beats the keeper
+Cw_m m vss {0.15f*cscale}
+Cw_mb mb vss {0.15f*cscale}
+Cw_sb sb vss {0.15f*cscale}
+.ends storage_cell_clear
+
+* STORAGE BANK
+
+.subckt storage_bank up dn ref en preset vwin s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
++ s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
++ stup stdn top bottom vdd vss
+
+* Replica paths: up through two stages, dn through two stages. The stup
+* comparator races up after two stages against dn after one, and stdn the mirror.
+xupb up upb vdd vss storage_inv
+xdnb dn dnb vdd vss storage_inv
+xu1 up upb u1p u1n vwin vss vdd storage_stage
+xu2 u1p u1n u2p u2n vwin vss vdd storage_stage
+xd1 dn dnb d1p d1n vwin vss vdd storage_stage
+xd2 d1p d1n d2p d2n vwin vss vdd storage_stage
+
+* The last stages see a gate-only copy of the next ring stage's input.
+Nlu2p_n vss u2p vss vss nmos_lvt l=80n nfin=3 $ next-stage input, 1/32
+Nlu2p_p vwin u2p vwin vdd pmos_lvt l=80n nfin=3 $ next-stage input, 1/32
+Nlu2n_n vss u2n vss vss nmos_lvt l=80n nfin=3 $ next-stage input, 1/32
+Nlu2n_p vwin u2n vwin vdd pmos_lvt l=80n nfin=3 $ next-stage input, 1/32
+Nld2p_n vss d2p vss vss nmos_lvt l=80n nfin=3 $ next-stage input, 1/32
+Nld2p_p vwin d2p vwin vdd pmos_lvt l=80n nfin=3 $ next-stage input, 1/32
+Nld2n_n vss d2n vss vss nmos_lvt l=80n nfin=3 $ next-stage input, 1/32
+Nld2n_p vwin d2n vwin vdd pmos_lvt l=80n nfin=3 $ next-stage input, 1/32
+
+xsu1 u1p u1n req_u1 vdd vss storage_shift
+xsu2 u2p u2n req_u2 vdd vss storage_shift
+xsd1 d1p d1n req_d1 vdd vss storage_shift
+xsd2 d2p d2n req_d2 vdd vss storage_shift
+
+* ARBITERS
+
+* Each arbiter is a NAND mutex, so neither input has a setup offset. The loser's
+* request, delayed past the mutex's resolution, clocks the grant into a flip-flop.
+xmua req_u2 mux_up_b mux_up_a vdd vss storage_nand2
+xmub req_d1 mux_up_a mux_up_b vdd vss storage_nand2
+xgup mux_up_a grant_up vdd vss storage_inv
+xgupx mux_up_b grant_up_x vdd vss storage_inv
+xmda req_d2 mux_dn_b mux_dn_a vdd vss storage_nand2
+xmdb req_u1 mux_dn_a mux_dn_b vdd vss storage_nand2
+xgdn mux_dn_a grant_dn vdd vss storage_inv
+xgdnx mux_dn_b grant_dn_x vdd vss storage_inv
+
+xcu1 req_d1 cap_up1 vdd vss storage_slow
+xcu2 cap_up1 cap_up2 vdd vss storage_slow
+xcu3 cap_up2 cap_up3 vdd vss storage_slow
+xcu4 cap_up3 cap_up vdd vss storage_slow
+xcd1 req_u1 cap_dn1 vdd vss storage_slow
+xcd2 cap_dn1 cap_dn2 vdd vss storage_slow
+xcd3 cap_dn2 cap_dn3 vdd vss storage_slow
+xcd4 cap_dn3 cap_dn vdd vss storage_slow
+xcux req_u2 cap_up_x vdd vss storage_slow
+xcdx req_d2 cap_dn_x vdd vss storage_slow
+
+xaup grant_up cap_up preset presetb win_up win_up_b vdd vss storage_dff
+xadn grant_dn cap_dn preset presetb win_dn win_dn_b vdd vss storage_dff
+xoup win_up_b stup vdd vss storage_inv
+xodn win_dn_b stdn vdd vss storage_inv
+
+* STEP CONTROL
+
+xpreb preset presetb vdd vss storage_inv
+xrefb ref refb vdd vss storage_inv
+
+xc0 count0_b ref preset presetb count0 count0_b vdd vss storage_dff
+xc1 count1_b count0_b preset presetb count1 count1_b vdd vss storage_dff
+xc2 count2_b count1_b preset presetb count2 count2_b vdd vss storage_dff
+xslot count0 count1 count2 en slot_b vdd vss storage_nand4
+
+xgoup slot_b win_up_b win_dn go_up vdd vss storage_nor3
+xgodn slot_b win_dn_b win_up go_dn vdd vss storage_nor3
+xcmu go_up refb preset presetb cmd_up cmd_up_b vdd vss storage_dff
+xcmd go_dn refb preset presetb cmd_dn cmd_dn_b vdd vss storage_dff
+
+* The register moves in the high half of the cycle after the decision. The
+* chain keeps the master and slave gates apart by four slow inverters.
+xidle cmd_up cmd_dn idle vdd vss storage_nor2
+xrclk idle refb rclk vdd vss storage_nor2
+xdl1 rclk dl1 vdd vss storage_slow
+xdl2 dl1 dl2 vdd vss storage_slow
+xdl3 dl2 dl3 vdd vss storage_slow
+xdl4 dl3 dl4 vdd vss storage_slow
+xme rclk dl4 master_en vdd vss storage_nor2
+xshu0 master_en cmd_up shu_n vdd vss storage_nand2
+xshu1 shu_n shu vdd vss storage_drive
+xshu2 shu shu_b vdd vss storage_drive
+xshd0 master_en cmd_dn shd_n vdd vss storage_nand2
+xshd1 shd_n shd vdd vss storage_drive
+xshd2 shd shd_b vdd vss storage_drive
+xxf0 rclk dl4 xfer_n vdd vss storage_nand2
+xxf1 xfer_n xfer vdd vss storage_drive
+xxf2 xfer xfer_b vdd vss storage_drive
+
+* CELLS
+
+x0 vdd s1 shu shu_b shd shd_b xfer xfer_b preset s0 vdd vss storage_cell_set
+x1 s0 s2 shu shu_b shd shd_b xfer xfer_b preset s1 vdd vss storage_cell_set
+x2 s1 s3 shu shu_b shd shd_b xfer xfer_b preset s2 vdd vss storage_cell_set
+x3 s2 s4 shu shu_b shd shd_b xfer xfer_b preset s3 vdd vss storage_cell_set
+x4 s3 s5 shu shu_b shd shd_b xfer xfer_b preset s4 vdd vss storage_cell_set
+x5 s4 s6 shu shu_b shd shd_b xfer xfer_b preset s5 vdd vss storage_cell_set
+x6 s5 s7 shu shu_b shd shd_b xfer xfer_b preset s6 vdd vss storage_cell_set
+x7 s6 s8 shu shu_b shd shd_b xfer xfer_b preset s7 vdd vss storage_cell_set
+x8 s7 s9 shu shu_b shd shd_b xfer xfer_b preset s8 vdd vss storage_cell_set
+x9 s8 s10 shu shu_b shd shd_b xfer xfer_b preset s9 vdd vss storage_cell_set
+x10 s9 s11 shu shu_b shd shd_b xfer xfer_b preset s10 vdd vss storage_cell_set
+x11 s10 s12 shu shu_b shd shd_b xfer xfer_b preset s11 vdd vss storage_cell_set
+x12 s11 s13 shu shu_b shd shd_b xfer xfer_b preset s12 vdd vss storage_cell_set
+x13 s12 s14 shu shu_b shd shd_b xfer xfer_b preset s13 vdd vss storage_cell_set
+x14 s13 s15 shu shu_b shd shd_b xfer xfer_b preset s14 vdd vss storage_cell_set
+x15 s14 s16 shu shu_b shd shd_b xfer xfer_b preset s15 vdd vss storage_cell_set
+x16 s15 s17 shu shu_b shd shd_b xfer xfer_b presetb s16 vdd vss storage_cell_clear
+x17 s16 s18 shu shu_b shd shd_b xfer xfer_b presetb s17 vdd vss storage_cell_clear
+x18 s17 s19 shu shu_b shd shd_b xfer xfer_b presetb s18 vdd vss storage_cell_clear
+x19 s18 s20 shu shu_b shd shd_b xfer xfer_b presetb s19 vdd vss storage_cell_clear
+x20 s19 s21 shu shu_b shd shd_b xfer xfer_b presetb s20 vdd vss storage_cell_clear
+x21 s20 s22 shu shu_b shd shd_b xfer xfer_b presetb s21 vdd vss storage_cell_clear
+x22 s21 s23 shu shu_b shd shd_b xfer xfer_b presetb s22 vdd vss storage_cell_clear
+x23 s22 s24 shu shu_b shd shd_b xfer xfer_b presetb s23 vdd vss storage_cell_clear
+x24 s23 s25 shu shu_b shd shd_b xfer xfer_b presetb s24 vdd vss storage_cell_clear
+x25 s24 s26 shu shu_b shd shd_b xfer xfer_b presetb s25 vdd vss storage_cell_clear
+x26 s25 s27 shu shu_b shd shd_b xfer xfer_b presetb s26 vdd vss storage_cell_clear
+x27 s26 s28 shu shu_b shd shd_b xfer xfer_b presetb s27 vdd vss storage_cell_clear
+x28 s27 s29 shu shu_b shd shd_b xfer xfer_b presetb s28 vdd vss storage_cell_clear
+x29 s28 s30 shu shu_b shd shd_b xfer xfer_b presetb s29 vdd vss storage_cell_clear
+x30 s29 s31 shu shu_b shd shd_b xfer xfer_b presetb s30 vdd vss storage_cell_clear
+x31 s30 vss shu shu_b shd shd_b xfer xfer_b presetb s31 vdd vss storage_cell_clear
+
+* RAIL FLAGS
+
+xtop0 s31 top_n vdd vss storage_inv
+xtop1 top_n top vdd vss storage_inv
+xbot s0 bottom vdd vss storage_inv
+
+* WIRE LOAD
+
+Cw_upb upb vss {0.15f*cscale}
+Cw_dnb dnb vss {0.15f*cscale}
+Cw_u1p u1p vss {0.15f*cscale}
+Cw_u1n u1n vss {0.15f*cscale}
+Cw_u2p u2p vss {0.15f*cscale}
+Cw_u2n u2n vss {0.15f*cscale}
+Cw_d1p d1p vss {0.15f*cscale}
+Cw_d1n d1n vss {0.15f*cscale}
+Cw_d2p d2p vss {0.15f*cscale}
+Cw_d2n d2n vss {0.15f*cscale}
+Cw_req_u1 req_u1 vss {0.15f*cscale}
+Cw_req_u2 req_u2 vss {0.15f*cscale}
+Cw_req_d1 req_d1 vss {0.15f*cscale}
+Cw_req_d2 req_d2 vss {0.15f*cscale}
+Cw_mux_up_a mux_up_a vss {0.15f*cscale}
+Cw_mux_up_b mux_up_b vss {0.15f*cscale}
+Cw_mux_dn_a mux_dn_a vss {0.15f*cscale}
+Cw_mux_dn_b mux_dn_b vss {0.15f*cscale}
+Cw_grant_up grant_up vss {0.15f*cscale}
+Cw_grant_up_x grant_up_x vss {0.15f*cscale}
+Cw_grant_dn grant_dn vss {0.15f*cscale}
+Cw_grant_dn_x grant_dn_x vss {0.15f*cscale}
+Cw_cap_up1 cap_up1 vss {0.15f*cscale}
+Cw_cap_up2 cap_up2 vss {0.15f*cscale}
+Cw_cap_up3 cap_up3 vss {0.15f*cscale}
+Cw_cap_up cap_up vss {0.15f*cscale}
+Cw_cap_dn1 cap_dn1 vss {0.15f*cscale}
+Cw_cap_dn2 cap_dn2 vss {0.15f*cscale}
+Cw_cap_dn3 cap_dn3 vss {0.15f*cscale}
+Cw_cap_dn cap_dn vss {0.15f*cscale}
+Cw_cap_up_x cap_up_x vss {0.15f*cscale}
+Cw_cap_dn_x cap_dn_x vss {0.15f*cscale}
+Cw_win_up win_up vss {0.15f*cscale}
+Cw_win_up_b win_up_b vss {0.15f*cscale}
+Cw_win_dn win_dn vss {0.15f*cscale}
+Cw_win_dn_b win_dn_b vss {0.15f*cscale}
+Cw_presetb presetb vss {0.15f*cscale}
+Cw_refb refb vss {0.15f*cscale}
+Cw_count0 count0 vss {0.15f*cscale}
+Cw_count0_b count0_b vss {0.15f*cscale}
+Cw_count1 count1 vss {0.15f*cscale}
+Cw_count1_b count1_b vss {0.15f*cscale}
+Cw_count2 count2 vss {0.15f*cscale}
+Cw_count2_b count2_b vss {0.15f*cscale}
+Cw_slot_b slot_b vss {0.15f*cscale}
+Cw_go_up go_up vss {0.15f*cscale}
+Cw_go_dn go_dn vss {0.15f*cscale}
+Cw_cmd_up cmd_up vss {0.15f*cscale}
+Cw_cmd_up_b cmd_up_b vss {0.15f*cscale}
+Cw_cmd_dn cmd_dn vss {0.15f*cscale}
+Cw_cmd_dn_b cmd_dn_b vss {0.15f*cscale}
+Cw_idle idle vss {0.15f*cscale}
+Cw_rclk rclk vss {0.15f*cscale}
+Cw_dl1 dl1 vss {0.15f*cscale}
+Cw_dl2 dl2 vss {0.15f*cscale}
+Cw_dl3 dl3 vss {0.15f*cscale}
+Cw_dl4 dl4 vss {0.15f*cscale}
+Cw_master_en master_en vss {0.15f*cscale}
+Cw_shu_n shu_n vss {0.15f*cscale}
+Cw_shu shu vss {0.15f*cscale}
+Cw_shu_b shu_b vss {0.15f*cscale}
+Cw_shd_n shd_n vss {0.15f*cscale}
+Cw_shd shd vss {0.15f*cscale}
+Cw_shd_b shd_b vss {0.15f*cscale}
+Cw_xfer_n xfer_n vss {0.15f*cscale}
+Cw_xfer xfer vss {0.15f*cscale}
+Cw_xfer_b xfer_b vss {0.15f*cscale}
+Cw_top_n top_n vss {0.15f*cscale}
+.ends storage_bank

@@ -1,0 +1,153 @@
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import blocks  # noqa: E402
+import kick  # noqa: E402
+import loop  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# RUNNING NGSPICE
+
+def rc_deck(body):
+    return "\n".join(["* rc", "v1 a 0 pulse(0 0.7 0 10p 10p 100p 200p)", "r1 a b 1k", "c1 b 0 20f", body, ".end", ""])
+
+
+def test_run_spice_passes_a_finished_run(tmp_path):
+    output, cpu = blocks.run_spice(rc_deck(f".control\ntran 1p 1n\necho {blocks.DONE}\n.endc"), tmp_path, "good")
+    assert blocks.DONE in output and cpu >= 0
+
+
+def test_run_spice_fails_without_the_end_marker(tmp_path):
+    with pytest.raises(RuntimeError, match="did not finish"):
+        blocks.run_spice(rc_deck(".control\ntran 1p 1n\n.endc"), tmp_path, "unmarked")
+
+
+def test_run_spice_fails_on_an_error_line(tmp_path):
+    deck = rc_deck(f".control\ntran 1p 1n\nmeas tran x when v(nowhere)=0.3 rise=1\necho {blocks.DONE}\n.endc")
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        blocks.run_spice(deck, tmp_path, "broken")
+
+
+# TUNING
+
+def tuning_file(path, rows):
+    lines = [" time v(lane0) v(vring) i(vdd) "] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def square_rows(frequencies, vdd=0.7, step=2e-12):
+    """A square wave that runs at frequencies[k] through slot k, vring 0.4 V, 1 mA drawn."""
+    rows, phase, time = [], 0.0, 0.0
+    stop = len(frequencies) * blocks.SLOT
+    while time <= stop:
+        slot = min(int(time / blocks.SLOT), len(frequencies) - 1)
+        rows.append((time, vdd if (phase % 1.0) < 0.5 else 0.0, 0.4, -1e-3))
+        phase += frequencies[slot] * step
+        time += step
+    return rows
+
+
+def test_parse_tuning_reads_each_slot(tmp_path):
+    points = [(0, 0), (0, 32)]
+    tuning_file(tmp_path / "t.txt", square_rows([3.0e9, 3.3e9]))
+    found = blocks.parse_tuning(tmp_path, "t", points, 0.7)
+    assert found[0, 0].frequency == pytest.approx(3.0e9, rel=2e-3)
+    assert found[0, 32].frequency == pytest.approx(3.3e9, rel=2e-3)
+    assert found[0, 0].power == pytest.approx(0.7e-3, rel=1e-6)
+    assert found[0, 0].vring == pytest.approx(0.4)
+
+
+def test_parse_tuning_fails_on_a_short_run(tmp_path):
+    rows = square_rows([3.0e9, 3.3e9])
+    tuning_file(tmp_path / "t.txt", rows[: len(rows) // 2])
+    with pytest.raises(RuntimeError, match="stopped"):
+        blocks.parse_tuning(tmp_path, "t", [(0, 0), (0, 32)], 0.7)
+
+
+def test_parse_tuning_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        blocks.parse_tuning(tmp_path, "absent", [(0, 0)], 0.7)
+
+
+def test_pwl_holds_each_value_for_its_slot():
+    text = blocks.pwl(["a", "b", "c"], slot=1e-9, edge=10e-12)
+    assert text == "pwl(0 {a} 1e-09 {a} 1.01e-09 {b} 2e-09 {b} 2.01e-09 {c})"
+
+
+def test_stepped_sources_follow_band_bits_and_code():
+    lines = blocks.stepped_sources([(5, 3), (32, 0)])
+    assert lines[0].startswith("vb0 b0 0 pwl(0 {vdd*1}") and lines[0].endswith("{vdd*0})")
+    assert lines[5].startswith("vb5 b5 0 pwl(0 {vdd*0}") and lines[5].endswith("{vdd*1})")
+    cell2, cell3 = lines[6 + 2], lines[6 + 3]
+    assert cell2.startswith("vs2 s2 0 pwl(0 {vdd*1}") and cell3.startswith("vs3 s3 0 pwl(0 {vdd*0}")
+
+
+def test_transistor_count_expands_subcircuits():
+    netlist = "\n".join([".subckt inv a y vdd vss", "Np y a vdd vdd pmos_lvt l=20n nfin=2 m=4",
+                         "Nn y a vss vss nmos_lvt l=20n nfin=2", ".ends inv",
+                         ".subckt pair a y vdd vss", "x1 a m vdd vss inv", "x2 m y vdd vss inv", ".ends pair"])
+    assert blocks.transistor_count(netlist, "xtop in out vdd 0 pair\nxone in o2 vdd 0 inv") == 6
+
+
+def test_transistor_count_fails_on_an_unknown_subcircuit():
+    with pytest.raises(RuntimeError, match="no subcircuit"):
+        blocks.transistor_count("", "xtop in out vdd 0 missing")
+
+
+def test_corner_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
+        blocks.corner_from_environment()
+
+
+# KICK
+
+def ring(period, start=0.0, stop=50e-9, steps=()):
+    """Edge times of a ring that advances by each (time, UI) step, read far from the steps."""
+    edges = numpy.arange(start, stop, period)
+    for at, advance in steps:
+        edges[edges > at] -= advance * period
+    return edges
+
+
+def test_phase_steps_recover_known_gains():
+    period = 1 / 4e9
+    quiet = ring(period)
+    steps = [(kick.SETTLE + index * kick.SPACING + 1e-9, 0.25 * ui * (1.2 if ui < 0 else 1.0))
+             for index, ui in enumerate(kick.KICKS_UI)]
+    gains = kick.phase_steps(ring(period, steps=steps), quiet, 4e9)
+    assert gains == pytest.approx([0.25, 0.30, 0.25, 0.30], rel=1e-6)
+
+
+def test_phase_steps_keep_the_sign_of_a_wrong_way_kick():
+    period = 1 / 4e9
+    steps = [(kick.SETTLE + 1e-9, -0.025)]
+    gains = kick.phase_steps(ring(period, steps=steps), ring(period), 4e9)
+    assert gains[0] == pytest.approx(-0.25, rel=1e-6)
+
+
+def test_phase_steps_fail_without_edges():
+    with pytest.raises(ValueError, match="too few"):
+        kick.phase_steps(numpy.array([1e-9, 2e-9]), ring(1 / 4e9), 4e9)
+
+
+def test_kick_times_lead_and_lag():
+    reference, feedback = kick.kick_times(4e9, [0.5, -0.5])
+    assert feedback[0] - reference[0] == pytest.approx(0.5 / 4e9)
+    assert reference[1] - feedback[1] == pytest.approx(0.5 / 4e9)
+
+
+# LOOP
+
+def test_storage_state_sets_the_code():
+    lines = loop.storage_state(2)
+    assert len(lines) == blocks.CODES
+    assert "v(xdut.s1)={vdd}" in lines[1] and "v(xdut.xstore.x1.sb)={0}" in lines[1]
+    assert "v(xdut.s2)={0}" in lines[2] and "v(xdut.xstore.x2.sb)={vdd}" in lines[2]
