@@ -12,6 +12,7 @@ LAST = 16
 START_ERROR_UI = 0.5
 DRIVER = "INVx4_ASAP7_75t_L"
 MAX_STEP = 4e-12
+RUN_MINUTES = 50
 
 
 def storage_state(code):
@@ -49,7 +50,7 @@ def run_loop(corner, band, code, fref, reference_delay, loop_enable, stop, name)
     fout = blocks.DIVIDE * fref
     # Steps of Tout/50, and never over 4 ps: at 6.7 ps the whole deck stalled ("timestep too small").
     deck = loop_deck(corner, band, code, fref, reference_delay, loop_enable, stop, min(1 / fout / 50, MAX_STEP), name)
-    output, cpu = blocks.run_spice(deck, corner.folder, name, needed=stop - 0.1e-9)
+    output, cpu = blocks.run_spice(deck, corner.folder, name, minutes=RUN_MINUTES, needed=stop - 0.1e-9)
     waves = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(ref)", "v(xdut.fb)", "i(vdd)", "code"])
     if waves["time"][-1] < stop - 0.1e-9:
         raise RuntimeError(f"{name}: the transient stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
