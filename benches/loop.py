@@ -12,7 +12,7 @@ LAST = 16
 START_ERROR_UI = 0.5
 DRIVER = "INVx4_ASAP7_75t_L"
 MAX_STEP = 4e-12
-RUN_MINUTES = 50
+RUN_MINUTES = 75
 
 
 def storage_state(code):

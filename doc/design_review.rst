@@ -25,15 +25,17 @@ First review
      - serious
      - The pump's charge enters the ring supply vring through Rh and Cp, so
        Kp = gamma Icp/Iring, a ratio of currents mirrored from one master.
-     - Bench ``pump`` prints Kp at bands 0, 32 and 63 and codes 0 and 32. The
-       bandwidth rows wait for ``model``.
+     - Bench ``pump`` prints Kp at bands 0, 32 and 63 and codes 0 and 32. At tt it
+       gives 0.17 to 0.33, because gamma of the supply-fed ring falls as its current
+       rises; this is open as ``kp_constancy``. The bandwidth rows wait for ``model``.
    * - R2
      - A pull-back switch ending at the fb edge swallows every ref-leading UP pulse;
        a 0.5 UI step then differs from the model by about half the step.
      - serious
      - No pull-back. The kick relaxes into vring through Rh.
      - Bench ``pump`` kicks with ref leading and lagging by 0.1 and 0.5 UI and prints
-       the worst lead-lag mismatch (``kick_mismatch_pct``, goal 5%).
+       the worst lead-lag mismatch. At tt, bands 0 and 32 agree within 9% and band 63
+       within 27%, against 5%; open as ``pump_kick_balance``.
    * - R3
      - A 5% band step, a keep-if-slow search and a 64-cycle count leave up to 6.6%
        of error against a storage reach of 5.3%; ff at 250 MHz rails and re-locks
@@ -56,6 +58,8 @@ First review
      - serious
      - A 6-bit linear band bank scaling one master current.
      - Bench ``tuning`` at every corner (rows range_low, range_high, band_overlap).
+       tt spans 2.38 to 5.64 GHz; ss reaches 4.491 GHz, short of 4.5; ff has no
+       operating point yet. All three rows are pending for the corners.
    * - R6
      - The reference current's noise modulates every stage at once; 25 uA at gm/I of
        12 gives 4.8 ps alone.
@@ -69,7 +73,8 @@ First review
      - The cost of an instance-step is measured first; the loop run starts at the
        chosen code with a 0.5 UI error for 48 cycles.
      - Bench ``tuning`` prints ``step_cost_us``; bench ``loop`` prints ``cpu_s`` at
-       each corner and reference.
+       each corner and reference. The loop deck has 1,179 transistors and needs the
+       KLU solver; at 250 MHz it runs past 30 minutes (``behavioural_fallback``).
    * - R8
      - cal_fail judged from open-loop counts fires where a higher code would lock,
        and a reference below range searches forever.

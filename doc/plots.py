@@ -10,7 +10,16 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parent.parent
-SIM = ROOT / "build" / "signoff"
+BUILD = ROOT / "build" / "signoff"
+
+
+def run_folder(bench, point):
+    """A bench's run folder, from `signoff sim` or from a whole `signoff run`."""
+    for top in ("prism_lanes.sim." + bench, "prism_lanes"):
+        found = sorted((BUILD / top / "spec" / bench).glob(point))
+        if found:
+            return found[0]
+    sys.exit(f"no run of bench {bench} at {point} under {BUILD}: run it first")
 
 
 def rows(path):
@@ -21,7 +30,7 @@ def rows(path):
 
 
 def tuning():
-    table = rows(SIM / "prism_lanes.sim.tuning" / "spec" / "tuning" / "tt" / "tuning.csv")
+    table = rows(run_folder("tuning", "tt") / "tuning.csv")
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for code, style in ((0, "-"), (16, "--"), (32, ":")):
         points = sorted((int(row["band"]), float(row["frequency_hz"]) / 1e9) for row in table if int(row["code"]) == code)
@@ -38,10 +47,7 @@ def tuning():
 def lock():
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for reference in ("250000000.0", "375000000.0"):
-        folder = next((SIM / "prism_lanes.sim.loop" / "spec" / "loop").glob(f"tt*{reference[:3]}*"), None)
-        if folder is None:
-            sys.exit(f"no loop run at tt with a {reference[:3]} MHz reference: run `make loop` first")
-        table = rows(folder / "errors.csv")
+        table = rows(run_folder("loop", f"tt*{reference[:3]}*") / "errors.csv")
         axes.plot([int(row["cycle"]) for row in table], [float(row["error_ui"]) for row in table], "o-", markersize=3,
                   label=f"{reference[:3]} MHz reference")
     axes.axhspan(-0.2, 0.2, color="0.9", label="lock limit 0.2 UI")
