@@ -93,13 +93,13 @@ First review
      - moderate
      - The replica is a ring stage fed from vwin, driven through an identical stage
        on both paths, so it sees ring-like slews.
-     - Bench ``storage`` prints the window in UI.
+     - ``storage_bench`` (the window in UI at each corner).
    * - M3
      - The register clocked by ref samples a decision that resolves one latch delay
        after the same edge.
      - moderate
      - The register moves in the cycle after the decision.
-     - Bench ``storage`` applies decisions at the window edge.
+     - ``storage_bench`` (decisions at the window edge).
    * - M4
      - A unit step above 1.6x nominal makes the loop hunt; one instance at gm/I of 20
        to 26 has a unit sigma of 30 to 39%.

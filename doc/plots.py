@@ -54,7 +54,7 @@ def lock():
     axes.axvline(32, color="0.5", linewidth=0.8)
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("phase error (output UI)")
-    axes.set_title("Lock from a 0.5 UI error, tt, schematic")
+    axes.set_title("Closed loop on transistors, tt, schematic")
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "lock_tt.png")

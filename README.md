@@ -24,11 +24,45 @@ ref -+->[ PFD ]--up,dn--+->[ charge pump ]--Rh--+-- vring (ring supply) <-- main
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic: ngspice 45 on the kit's BSIM-CMG models with 0.15 fF of
+wire on every net and no layout. The corner figures come from `.ci/run` (the whole
+`signoff run signoff/prism_lanes.toml`) at commit 7119067, which ended SIGNOFF OPEN; the
+pump figures from `make pump` at commit b6770ee, whose circuits are the same. Rows that are not met or not built are
+listed in `signoff/pending` with the reason, and CI prints that list.
 
-Every figure is from the schematic (ngspice on the kit's BSIM-CMG models, wire loads of
-0.15 fF a net, no layout). Rows not yet met, and every part not built yet, are listed in
-`signoff/pending` with the reason; CI prints that list.
+| row | figure | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| range_low | lowest frequency of any band | at most 3.0 GHz | 2.376 GHz | 2.132 GHz | no operating point |
+| range_high | highest frequency of any band | at least 4.5 GHz | 5.643 GHz | 4.491 GHz (miss) | no operating point |
+| band_overlap | worst overlap of adjacent bands | at least 5% | 7.48% | 5.60% | no operating point |
+| lock_typical, lock_corners | largest phase error, last 16 of 48 cycles, 375 MHz | at most 0.2 UI | 0.058 UI | 4.5 GHz out of range | no operating point |
+| lock_typical, lock_corners | the same, 250 MHz | at most 0.2 UI | 0.053 UI | 0.039 UI | no operating point |
+| power | supply power locked at 4.5 GHz, buffers loaded | at most 12 mW | 1.88 mW | | |
+| step_free_lock (project row) | storage steps in the last 16 cycles, 375 MHz / 250 MHz | 0 | 0 / 0 | out of range / 0 | no operating point |
+
+ff has no figure yet: at -40 C the operating point of the bench decks does not converge
+with the KLU solver, which the loop deck needs for its run time. ss misses 4.5 GHz by
+0.2% at the top band. Both stay open for the corners.
+
+| block figure (tt) | value | run |
+|---|---|---|
+| ring tuning, code 16: band 0, 32, 63 | 2.512, 4.395, 5.445 GHz | sign-off run, bench tuning |
+| largest band step, smallest fine range (code 0 to 32) | 3.35%, 7.97% | sign-off run, bench tuning |
+| Kp, bands 0, 32, 63 at code 0 | 0.33, 0.28, 0.21 | `make pump` |
+| Kp, bands 0, 32, 63 at code 32 | 0.28, 0.17, 0.17 | `make pump` |
+| lead-lag kick mismatch, 0.5 UI, band 0 / 32 / 63 | 9% / 3% / 19% at code 0 | `make pump` |
+| loop deck | 1,179 transistors | sign-off run, bench loop |
+| loop run CPU time, 375 MHz / 250 MHz | 1,407 s / 1,991 s | sign-off run, bench loop |
+| first-cycle phase error of the loop run, 375 / 250 MHz | 0.34 / 0.25 UI (0.5 UI intended) | sign-off run, bench loop |
+
+The first cycle starts 0.34 UI (375 MHz) and 0.25 UI (250 MHz) late rather than 0.5 UI. The
+pump's enable switches on just before the first reference edge, pulls the shared master
+gate and speeds the ring for a moment, while the alignment run is made with the pump off.
+The loop run at 250 MHz takes 33 CPU minutes, over the 30 minutes that the plan allows a
+run; the plan's fallback is open in `signoff/pending`.
+
+![Ring tuning at tt](doc/tuning_tt.png)
+![Lock at tt](doc/lock_tt.png)
 
 ## Tools
 
@@ -58,7 +92,7 @@ Both commands install the Python packages first.
 | folder | contents |
 |---|---|
 | `circuits/` | one block a file: pfd, chargepump, storage_bank, ring, divider, bias, phase_buffer; `prism_lanes.sp` wires them and is included by the loop bench |
-| `benches/` | block decks (pfd, divider, phase_buffer, storage_bank), the tuning, pump and loop bench scripts, and the measurement code |
+| `benches/` | block decks (pfd, divider, phase_buffer), the tuning, pump and loop bench scripts, and the measurement code |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code; `cases/` holds inputs we wrote |
 | `doc/` | design review table, design failures, plots and the script that makes them |
