@@ -55,3 +55,33 @@ deck with steps of 4 ps ran through.
 
 Fix: the loop bench steps at Tout/50 or 4 ps, whichever is smaller. The rule of at most
 Tout/50 holds at every reference.
+
+Pump source out of headroom on a 0.5 UI kick
+--------------------------------------------
+
+With Cp at 200 fF, a 0.5 UI up pulse at band 32 put about 70 fC on Cp and lifted it by
+0.35 V, so the pump source left saturation. Kp for ref leading by 0.5 UI fell to 0.08
+against 0.22 lagging at band 63 (``make pump``, tt, before the fix).
+
+Fix: Cp of 1.5 pF with Rh of 1.07 kOhm, the same 1.6 ns. Band 63 still differs by 19 to
+27% between lead and lag, because vring sits at 0.52 V there; it is open as
+``pump_kick_balance``.
+
+Block benches
+-------------
+
+These came up on the block decks (``signoff sim`` at tt, ss and ff) before the loop closed:
+
+- PFD reset pulse spread 2.0x from ss to ff with plain gates, so ff came out at 62 ps
+  against the 70 ps floor. One delay stage now runs from a resistor-set current that
+  rises when hot, which brought ss/ff to 1.22x (102, 95 and 84 ps at ss, tt and ff).
+- PFD fall skew between up and upb reached 4.2 ps at ss; a larger set-inverter nmos
+  brought it to 2.6 ps.
+- The divider's first divide-by-3 gated its evaluation stack with a signal that moved
+  during evaluation and divided by 8. The NOR moved into the first stage.
+- The divider's first retime held fb high across clock edges, and the TSPC output dipped
+  to 0.55 V at each edge. fb now comes from a one-cycle window retimed on clk.
+- With the clock stopped high for 1 us at 125 C the divider's dynamic nodes leaked and fb
+  rose to 0.32 V. An rst inverter and two hold devices keep fb below 0.1 mV.
+- The phase buffer's 3 MOhm self-bias resistor still drifted the duty by 0.01 after 20 ns
+  at ss; 2 MOhm settles in time.
