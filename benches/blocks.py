@@ -1,5 +1,3 @@
-"""Block measurements shared by the tuning, pump and loop benches."""
-
 import dataclasses
 import os
 import re

@@ -1,5 +1,3 @@
-"""Proportional gain Kp from single PFD kicks into the open ring, at bands 0, 32, 63 and storage codes 0 and 32."""
-
 import sys
 from concurrent.futures import ThreadPoolExecutor
 

@@ -1,5 +1,3 @@
-"""Closed loop on transistors: locks from the chosen band and code with the reference leading by half an output UI."""
-
 import sys
 
 import numpy

@@ -1,5 +1,3 @@
-"""Ring tuning over every band at storage codes 0, 16 and 32: range, band overlap and cost."""
-
 import sys
 from concurrent.futures import ThreadPoolExecutor
 

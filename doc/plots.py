@@ -1,5 +1,3 @@
-"""Generates doc/tuning_tt.png and doc/lock_tt.png from the tt runs of `make tuning` and `make loop`."""
-
 import csv
 import sys
 from pathlib import Path
