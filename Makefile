@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/prism_lanes.toml
 
-.PHONY: setup unit test loop tuning pump plots clean
+.PHONY: setup unit test loop tuning pump headroom plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,6 +23,12 @@ tuning: setup
 
 pump: setup
 	signoff sim $(CONFIG) pump --corner tt
+	signoff sim $(CONFIG) pump --corner ss
+	signoff sim $(CONFIG) pump --corner ff
+
+# Pump headroom sweep at the top band, slow corner; it sets the pump_headroom row.
+headroom: setup
+	signoff sim $(CONFIG) headroom --corner ss
 
 plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt

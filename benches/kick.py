@@ -1,115 +1,377 @@
+import dataclasses
+import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy
 
 import blocks
 import measure
 
-SETTINGS = [(band, code) for band in (0, 32, 63) for code in (0, blocks.CODES)]
-KICKS_UI = [0.1, -0.1, 0.5, -0.5]
-SETTLE = 6e-9
-SPACING = 10e-9
-BEFORE = (2.5e-9, 0.1e-9)
-AFTER = (7e-9, 9.8e-9)
-JOBS = 4
+KICKS_UI = (0.0, 0.1, -0.1, 0.5, -0.5)
+SWING_KICKS_UI = (0.5, -0.5)
+TARGETS = (3.0e9, 4.5e9)
+TOP_BAND = blocks.BANDS - 1
+JOBS = 2
 
+# Events sit 3 ps off the 4 ps step grid: an edge on a time that the steps reach by sums
+# stalled kick_b0_c0 at exactly 36 ns with a 5e-24 s step.
+START = 3.003e-9
+RESETTLE = 3.003e-9
+SPACING = 5e-9
+SETTLED = 1.0e-9
+GAP = 0.6e-9
+STEP = 4e-12
+TAUS = numpy.geomspace(0.4e-9, 8e-9, 48)
+
+
+@dataclasses.dataclass
+class Segment:
+    band: int
+    code: int
+    kicks: tuple
+
+
+@dataclasses.dataclass
+class Kicks:
+    band: int
+    code: int
+    kicks: tuple
+    gains: list
+    kp: float
+    frequency: float
+    tau: float
+    vcp_peak: float
+    vcp_rest: float
+
+
+# DECK
 
 def edge_pwl(times, width=1e-9, edge=20e-12):
     """A source that falls at each time and rises again after width; a kit inverter turns it into rising edges."""
     points = ["0 {vdd}"]
     for at in times:
-        points += [f"{at:.6g} {{vdd}}", f"{at + edge:.6g} 0", f"{at + width:.6g} 0", f"{at + width + edge:.6g} {{vdd}}"]
+        points += [f"{at:.7g} {{vdd}}", f"{at + edge:.7g} 0", f"{at + width:.7g} 0", f"{at + width + edge:.7g} {{vdd}}"]
     return "pwl(" + " ".join(points) + ")"
 
 
-def kick_times(frequency, kicks):
-    """Reference and feedback edge times for each kick; ref leading is a positive kick."""
+def schedule(segments, frequency):
+    """Each segment's events as (time, signed edge offset), each segment's span, and the stop time.
+
+    Ref leading is a positive offset. The band and code switch at the start of each span.
+    """
+    events, spans, begin = [], [], 0.0
+    for index, segment in enumerate(segments):
+        first = begin + (START if index == 0 else RESETTLE)
+        times = [(first + number * SPACING, kick / frequency) for number, kick in enumerate(segment.kicks)]
+        end = times[-1][0] + SPACING
+        events.append(times)
+        spans.append((begin, end))
+        begin = end
+    return events, spans, begin + 0.1e-9
+
+
+def kick_times(events):
+    """Reference and feedback edge times; the later input trails by the offset."""
     reference, feedback = [], []
-    for index, kick in enumerate(kicks):
-        at, offset = SETTLE + index * SPACING, abs(kick) / frequency
-        reference.append(at if kick > 0 else at + offset)
-        feedback.append(at + offset if kick > 0 else at)
+    for at, offset in events:
+        reference.append(at + max(-offset, 0.0))
+        feedback.append(at + max(offset, 0.0))
     return reference, feedback
 
 
-def kick_deck(corner, band, code, frequency, kicks, name):
-    reference, feedback = kick_times(frequency, kicks)
-    # The run ends past the last window: ngspice has aborted on a last step squeezed onto tstop.
-    stop = SETTLE + len(kicks) * SPACING + 0.1e-9
-    lines = [blocks.preamble(corner, "* prism-lanes proportional kick"), f".param band={band} code={code}",
-             "vdd vdd 0 {vdd}", "vdd_drive vdd_drive 0 {vdd}", "ven en 0 {vdd}",
-             *blocks.band_sources(), *blocks.code_sources(),
+def bit_sources(segments, spans):
+    """Band bits and storage cells, switched at the start of each segment."""
+    def source(name, node, values):
+        points = [f"0 {{{values[0]}}}"]
+        for index in range(1, len(values)):
+            at = spans[index][0]
+            points += [f"{at:.7g} {{{values[index - 1]}}}", f"{at + 20e-12:.7g} {{{values[index]}}}"]
+        return f"{name} {node} 0 pwl(" + " ".join(points) + ")"
+
+    lines = [source(f"vb{bit}", f"b{bit}", [f"vdd*{(segment.band >> bit) & 1}" for segment in segments]) for bit in range(6)]
+    lines += [source(f"vs{cell}", f"s{cell}", [f"vdd*{int(segment.code > cell)}" for segment in segments])
+              for cell in range(blocks.CODES)]
+    return lines
+
+
+CODE_PORTS = " ".join(f"s{cell}" for cell in range(blocks.CODES))
+
+
+def kick_deck(corner, segments, frequency, name, load=0.0):
+    events, spans, stop = schedule(segments, frequency)
+    reference, feedback = kick_times([event for times in events for event in times])
+    lines = [blocks.preamble(corner, "* prism-lanes proportional kick"),
+             "vdd vdd 0 {vdd}", "vdd_drive vdd_drive 0 {vdd}", "ven en 0 {vdd}", *bit_sources(segments, spans),
              f"vref_source ref_source 0 {edge_pwl(reference)}", f"vfb_source fb_source 0 {edge_pwl(feedback)}",
              "xref_driver 0 vdd_drive ref_source ref INVx4_ASAP7_75t_L",
              "xfb_driver 0 vdd_drive fb_source fb INVx4_ASAP7_75t_L",
              "xbias en iref vdd 0 bias", f"xring {blocks.RING_PORTS} ring",
-             "xpfd ref fb en up upb dn dnb vdd 0 pfd", "xpump up upb dn dnb en vicp vring vdd 0 chargepump",
+             "xpfd ref fb en up upb dn dnb vdd 0 pfd",
+             f"xpump up upb dn dnb vicp vring {CODE_PORTS} vdd 0 chargepump",
              "xlane0 p0 lane0 vdd 0 phase_buffer", "Clane0 lane0 0 {20f*cscale}",
              "xlane4 p4 lane4 vdd 0 phase_buffer", "Clane4 lane4 0 {20f*cscale}",
+             *([f"iload vdd vring {load:.4g}"] if load else []),
              ".ic v(p0)=0 v(p4)={vdd/2}", ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=9", f"tran 4p {stop:.6g} 0 4p", f"wrdata {name}.txt v(p0) v(p4)",
+             "option numdgt=9", "op",
+             "print @n.xring.xunit0.nsrc[ids] @n.xpump.nsrc[ids]",
+             f"tran {STEP:.3g} {stop:.7g} 0 {STEP:.3g}",
+             f"wrdata {name}.txt v(p0) v(p4) v(xpump.vcp) v(vring)",
              f"echo {blocks.DONE}", ".endc", ".end", ""]
-    return "\n".join(lines), stop
+    return "\n".join(lines), events, spans, stop
 
 
-def ring_edges(corner, band, code, frequency, kicks, name):
-    """Rising zero crossings of the ring's differential output p0 - p4, which move neither with vring nor with a buffer."""
-    deck, stop = kick_deck(corner, band, code, frequency, kicks, name)
-    _, cpu = blocks.run_spice(deck, corner.folder, name, needed=stop - 0.1e-9)
-    waves = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(p0)", "v(p4)"])
-    return measure.crossings(waves["time"], waves["v(p0)"] - waves["v(p4)"], 0.0), cpu
+# MEASUREMENT
+
+def fit_shifts(edges, events, span, taus=TAUS, gap=GAP):
+    """Settled advance of the ring's edges at each event in seconds, the period, and the fitted decay time.
+
+    Every edge of the span is fitted at once: a line for the quiet ring, a tail from the start of
+    the span (the ring starting up, or a new code, while Cp follows vring), and for each event a
+    step plus a tail. The tails share one decay time (Rh Cp with the ring's own conductance), so a
+    tail still running at the next event is not taken for its shift. Edges within gap of an
+    event, while the pulse itself lands, are left out.
+    """
+    edges = numpy.asarray(edges, dtype=float)
+    index = numpy.arange(len(edges), dtype=float)
+    keep = (edges > span[0] + SETTLED) & (edges < span[1])
+    for at in events:
+        keep &= ~((edges > at) & (edges < at + gap))
+    if not events:
+        raise ValueError("no kick to fit")
+    bounds = [span[0] + SETTLED] + list(events) + [span[1]]
+    counts = [numpy.count_nonzero(keep & (edges > low) & (edges < high)) for low, high in zip(bounds, bounds[1:])]
+    if min(counts) < 3:
+        raise ValueError(f"too few ring edges around the kicks between {span[0]:.4g} s and {span[1]:.4g} s")
+    times, index = edges[keep], index[keep]
+    origin = times[0]
+
+    def fit(tau):
+        columns = [numpy.ones_like(times), index - index[0], numpy.exp(-(times - span[0]) / tau)]
+        for at in events:
+            after = times > at
+            columns += [after.astype(float), numpy.where(after, numpy.exp(-(times - at) / tau), 0.0)]
+        matrix = numpy.column_stack(columns)
+        solution, *_ = numpy.linalg.lstsq(matrix, times - origin, rcond=None)
+        return float(numpy.sum((matrix @ solution - (times - origin)) ** 2)), solution
+
+    # grid, then golden section between the best point's neighbours
+    residuals = [fit(tau)[0] for tau in taus]
+    best = int(numpy.argmin(residuals))
+    if best == len(taus) - 1:
+        raise ValueError(f"the kick tails did not settle within the fit (decay time above {taus[-1]:.3g} s)")
+    low, high = numpy.log(taus[max(best - 1, 0)]), numpy.log(taus[best + 1])
+    ratio = (numpy.sqrt(5) - 1) / 2
+    for _ in range(30):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if fit(numpy.exp(left))[0] < fit(numpy.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau = float(numpy.exp(0.5 * (low + high)))
+    _, solution = fit(tau)
+    return [-float(solution[3 + 2 * event]) for event in range(len(events))], float(solution[1]), tau
 
 
-def shift_ui(kicked, quiet, start, stop, period):
-    """Mean lead of the kicked ring over the quiet one within a window, in output UI."""
-    edges = kicked[(kicked > start) & (kicked < stop)]
-    if len(edges) < 4:
-        raise ValueError(f"too few ring edges between {start:.3g} s and {stop:.3g} s")
-    nearest = quiet[numpy.searchsorted(quiet, edges).clip(1, len(quiet) - 1)]
-    earlier = quiet[numpy.searchsorted(quiet, edges).clip(1, len(quiet) - 1) - 1]
-    pair = numpy.where(numpy.abs(nearest - edges) < numpy.abs(earlier - edges), nearest, earlier)
-    return float(numpy.mean(pair - edges)) / period
+def gains(shifts, offsets):
+    """Kp of each kick: edge advance over edge offset, less the advance of an event with equal edges.
+
+    Without a zero event the common part is taken from the fit of advance against offset.
+    """
+    shifts, offsets = numpy.asarray(shifts, dtype=float), numpy.asarray(offsets, dtype=float)
+    quiet = offsets == 0
+    if numpy.count_nonzero(~quiet) == 0:
+        raise ValueError("no kick with unequal edges")
+    if quiet.any():
+        common = float(numpy.mean(shifts[quiet]))
+    else:
+        if len(set(numpy.sign(offsets))) < 2:
+            raise ValueError("kicks of one sign need an event with equal edges")
+        slope, common = numpy.polyfit(offsets, shifts, 1)
+    return [float((shift - common) / offset) for shift, offset in zip(shifts[~quiet], offsets[~quiet])]
 
 
-def phase_steps(kicked, quiet, frequency):
-    """Kp of each kick: the ring's phase advance over a run with equal edges, over the kick, both in output UI."""
-    gains = []
-    for index, kick in enumerate(KICKS_UI):
-        at = SETTLE + index * SPACING
-        before = shift_ui(kicked, quiet, at - BEFORE[0], at - BEFORE[1], 1 / frequency)
-        after = shift_ui(kicked, quiet, at + AFTER[0], at + AFTER[1], 1 / frequency)
-        gains.append((after - before) / kick)
-    return gains
+def mismatch_pct(kicks, values):
+    """Largest difference between the lead and lag gains of equal size, over their mean, in percent."""
+    table = dict(zip(kicks, values))
+    pairs = [(table[size], table[-size]) for size in sorted({abs(kick) for kick in kicks if kick}) if size in table and -size in table]
+    if not pairs:
+        raise ValueError("no lead and lag kicks of equal size")
+    return max(abs(lead - lag) / abs(0.5 * (lead + lag)) * 100 for lead, lag in pairs)
+
+
+def spread_pct(values):
+    values = numpy.asarray(values, dtype=float)
+    if values.size < 2:
+        raise ValueError("a spread needs two values")
+    return float((values.max() - values.min()) / abs(values.mean()) * 100)
+
+
+# RUNS
+
+def run_kicks(corner, segments, frequency, name, load=0.0):
+    """One transient through the segments; returns a Kicks for each segment, and the operating-point currents."""
+    deck, events, spans, stop = kick_deck(corner, segments, frequency, name, load)
+    output, _ = blocks.run_spice(deck, corner.folder, name, needed=stop - 0.1e-9)
+    waves = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(p0)", "v(p4)", "v(xpump.vcp)"])
+    if waves["time"][-1] < stop * 0.999:
+        raise RuntimeError(f"{name}: the transient stopped at {waves['time'][-1]:.4g} s")
+    edges = measure.crossings(waves["time"], waves["v(p0)"] - waves["v(p4)"], 0.0)
+    results = []
+    for segment, times, span in zip(segments, events, spans):
+        shifts, period, tau = fit_shifts(edges, [at for at, _ in times], span)
+        offsets = [offset for _, offset in times]
+        values = gains(shifts, offsets)
+        moved = [kick for kick in segment.kicks if kick]
+        rest = (waves["time"] > times[0][0] - 1e-9) & (waves["time"] < times[0][0])
+        peak = numpy.zeros_like(rest)
+        for (at, offset), kick in zip(times, segment.kicks):
+            if kick == max(segment.kicks) and kick > 0:
+                peak |= (waves["time"] > at) & (waves["time"] < at + SPACING)
+        results.append(Kicks(segment.band, segment.code, tuple(moved), values, float(numpy.mean(values)), 1 / period, tau,
+                             float(waves["v(xpump.vcp)"][peak].max()) if peak.any() else float("nan"),
+                             float(waves["v(xpump.vcp)"][rest].mean())))
+    return results, operating_currents(output)
+
+
+def operating_currents(output):
+    """The ring's first unit source and the pump source's per-instance current from the deck's .op print."""
+    found = {}
+    for key, label in (("unit", r"@n\.xring\.xunit0\.nsrc\[ids\]"), ("source", r"@n\.xpump\.nsrc\[ids\]")):
+        match = re.search(label + r"\s*=\s*(\S+)", output)
+        if not match:
+            raise RuntimeError(f"the operating point printed no {key} current")
+        found[key] = abs(float(match[1]))
+    return found
+
+
+def source_multiplier(netlist):
+    """m of the pump source Nsrc, read from the netlist that signoff hands the bench."""
+    body = re.search(r"^\.subckt\s+chargepump\b(.*?)^\.ends", Path(netlist).read_text(), re.M | re.S | re.I)
+    line = body and re.search(r"^\s*[mn]src\s.*$", body[1], re.M | re.I)
+    multiplier = line and re.search(r"\bm\s*=\s*(\d+)", line[0], re.I)
+    if not multiplier:
+        raise RuntimeError("no pump source Nsrc with m= in the chargepump netlist")
+    return int(multiplier[1])
+
+
+def measure_kp(corner, band, code, frequency, kicks=KICKS_UI, name=None):
+    """Kp at one (band, code): returns (mean Kp, [Kp of each kick with unequal edges]).
+
+    frequency sets the edge offsets; each Kp is the ring's settled edge advance over the edge offset,
+    so it needs no exact frequency.
+    """
+    name = name or f"kick_b{band}_c{code}"
+    (result,), _ = run_kicks(corner, [Segment(band, code, tuple(kicks))], frequency, name)
+    return result.kp, result.gains
+
+
+# BENCH
+
+def lock_points(corner):
+    """blocks.choose_band_code for each target, each in a folder of its own, since its decks have fixed names."""
+    def pick(target):
+        folder = corner.folder / f"lock_{target / 1e9:g}ghz"
+        folder.mkdir(exist_ok=True)
+        return blocks.choose_band_code(dataclasses.replace(corner, folder=folder), target)
+
+    with ThreadPoolExecutor(JOBS) as pool:
+        picks = list(pool.map(pick, TARGETS))
+    return [(band, code) for band, code, _ in picks]
 
 
 def main():
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
     corner = blocks.corner_from_environment()
-    tuning, cpu = blocks.measure_tuning(corner, SETTINGS, "kick_tuning")
-    runs = [(setting, kicks, f"{name}_b{setting[0]}_c{setting[1]}") for setting in SETTINGS
-            for kicks, name in ((KICKS_UI, "kick"), ([0.0] * len(KICKS_UI), "quiet"))]
+    points = lock_points(corner)
+    for target, (band, code) in zip(TARGETS, points):
+        print(f"lock point {target / 1e9:g} GHz: band {band}, code {code}", flush=True)
+
+    sweep_band = points[-1][0]
+    runs = [([Segment(*points[0], KICKS_UI)], TARGETS[0], "kick_3g0"),
+            ([Segment(*points[1], KICKS_UI)], TARGETS[1], "kick_4g5"),
+            ([Segment(sweep_band, 0, SWING_KICKS_UI), Segment(sweep_band, blocks.CODES, SWING_KICKS_UI)], TARGETS[1], "kick_codes"),
+            ([Segment(TOP_BAND, blocks.CODES, KICKS_UI)], TARGETS[1], "kick_top")]
     with ThreadPoolExecutor(JOBS) as pool:
-        edges = list(pool.map(lambda run: ring_edges(corner, *run[0], tuning[run[0]].frequency, run[1], run[2]), runs))
-    cpu += sum(more for _, more in edges)
-    results = [phase_steps(edges[2 * index][0], edges[2 * index + 1][0], tuning[setting].frequency)
-               for index, setting in enumerate(SETTINGS)]
-    means = []
-    for (band, code), gains in zip(SETTINGS, results):
-        means.append(float(numpy.mean(gains)))
-        print(f"kp_b{band}_c{code} = {means[-1]:.4f}")
-        for kick, gain in zip(KICKS_UI, gains):
-            print(f"kp_b{band}_c{code}_{'lead' if kick > 0 else 'lag'}{abs(kick):g} = {gain:.4f}")
-    mismatch = [abs(gains[pair] - gains[pair + 1]) / abs(numpy.mean(gains[pair:pair + 2])) * 100
-                for gains in results for pair in (0, 2)]
-    print(f"kp_mean = {numpy.mean(means):.4f}")
-    print(f"kp_spread_pct = {(max(means) - min(means)) / numpy.mean(means) * 100:.3f}")
-    print(f"kick_mismatch_pct = {max(mismatch):.3f}")
-    print(f"cpu_s = {cpu:.1f}")
+        done = list(pool.map(lambda run: run_kicks(corner, *run), runs))
+    (lock_3g0,), _ = done[0]
+    (lock_4g5,), currents = done[1]
+    codes, _ = done[2]
+    (top,), _ = done[3]
+
+    for label, result in (("3g0", lock_3g0), ("4g5", lock_4g5)):
+        print(f"kp_{label} = {result.kp:.4f}")
+        for kick, gain in zip(result.kicks, result.gains):
+            print(f"kp_{label}_{'lead' if kick > 0 else 'lag'}{abs(kick):g} = {gain:.4f}")
+        print(f"tau_{label}_ns = {result.tau * 1e9:.3f}")
+    for result in codes:
+        print(f"kp_b{result.band}_c{result.code} = {result.kp:.4f}")
+    swept = [result.kp for result in codes] + [lock_4g5.kp]
+    every = [lock_3g0.kp, lock_4g5.kp] + [result.kp for result in codes]
+    print(f"kp_min = {min(every):.4f}")
+    print(f"kp_max = {max(every):.4f}")
+    print(f"kp_code_spread_pct = {spread_pct(swept):.3f}")
+    worst = max(mismatch_pct(result.kicks, result.gains) for result in (lock_3g0, lock_4g5, top))
+    print(f"kick_mismatch_pct = {worst:.3f}")
+    print(f"kp_top = {top.kp:.4f}")
+    print(f"top_kick_ratio = {top.gains[top.kicks.index(0.5)] / top.gains[top.kicks.index(-0.5)]:.4f}")
+    print(f"top_kick_mismatch_pct = {mismatch_pct(top.kicks, top.gains):.3f}")
+    print(f"top_vcp_rest_v = {top.vcp_rest:.4f}")
+    print(f"kick_excursion_v = {top.vcp_peak - top.vcp_rest:.4f}")
+    print(f"headroom_v = {corner.vdd - top.vcp_peak:.4f}")
+    icp = currents["source"] * source_multiplier(corner.netlist)
+    print(f"iunit_icp_pct = {currents['unit'] / icp * 100:.3f}")
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime:.1f}")
+
+
+# HEADROOM SWEEP
+
+LOADS = tuple(step * 100e-6 for step in range(8))
+AGREE_PCT = 5.0
+
+
+def smallest_drop(points):
+    """From (drop, mismatch) points, the smallest drop reached from the largest without a mismatch over AGREE_PCT."""
+    passing = None
+    for drop, mismatch in sorted(points, reverse=True):
+        if mismatch > AGREE_PCT:
+            break
+        passing = drop
+    if passing is None:
+        raise ValueError("the kicks disagree even at the largest drop")
+    return passing
+
+
+def headroom():
+    """Top band at code 32 with a test current pushed into vring, which lifts vring and vcp and so
+    shrinks the pump's drop. Prints each point and the smallest drop at which the kicks still agree."""
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    corner = blocks.corner_from_environment()
+    runs = [([Segment(TOP_BAND, blocks.CODES, KICKS_UI)], TARGETS[1], f"headroom_{round(load * 1e6)}u", load) for load in LOADS]
+    with ThreadPoolExecutor(JOBS) as pool:
+        done = list(pool.map(lambda run: run_kicks(corner, *run), runs))
+    points = []
+    for load, ((result,), _) in zip(LOADS, done):
+        drop, mismatch = corner.vdd - result.vcp_peak, mismatch_pct(result.kicks, result.gains)
+        points.append((drop, mismatch))
+        tag = f"{round(load * 1e6)}u"
+        print(f"load_{tag}: vcp_rest {result.vcp_rest:.4f} V, drop {drop:.4f} V, excursion {result.vcp_peak - result.vcp_rest:.4f} V, "
+              f"kp {result.kp:.4f}, mismatch {mismatch:.2f} %, gains " + " ".join(f"{gain:.4f}" for gain in result.gains))
+    drop = smallest_drop(points)
+    excursion = next(result.vcp_peak - result.vcp_rest for (result,), _ in done if corner.vdd - result.vcp_peak == drop)
+    print(f"drop_min_v = {drop:.4f}")
+    print(f"excursion_v = {excursion:.4f}")
+    print(f"headroom_limit_v = {drop + excursion:.4f}")
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        headroom() if sys.argv[1:] == ["headroom"] else main()
     except (RuntimeError, ValueError) as error:
         print(f"kick bench failed: {error}", file=sys.stderr)
         sys.exit(1)

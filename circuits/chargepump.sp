@@ -1,34 +1,72 @@
-.subckt chargepump up upb dn dnb en vicp vring vdd vss
+.subckt pump_unit on vm copy vdd vss
+Ncopy copy gate vdd vdd pmos_lvt l=80n nfin=1 $ a quarter of the ring's 4-fin unit source
+Npass gate on vm vss nmos_lvt l=20n nfin=1 $ connects the gate to the master when on, no dc current
+Noff gate on vdd vdd pmos_lvt l=20n nfin=1 $ parks the gate at vdd when off
+Cw_gate gate vss {0.15f*cscale}
+.ends pump_unit
+
+.subckt chargepump up upb dn dnb vicp vring s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 vdd vss
+
+* FEED COPY
+Ncopy copy vicp vdd vdd pmos_lvt l=80n nfin=16 m=10 $ a quarter of the 640-fin main feed; the band reaches it through vicp
+xunit0 s0 vicp copy vdd vss pump_unit
+xunit1 s1 vicp copy vdd vss pump_unit
+xunit2 s2 vicp copy vdd vss pump_unit
+xunit3 s3 vicp copy vdd vss pump_unit
+xunit4 s4 vicp copy vdd vss pump_unit
+xunit5 s5 vicp copy vdd vss pump_unit
+xunit6 s6 vicp copy vdd vss pump_unit
+xunit7 s7 vicp copy vdd vss pump_unit
+xunit8 s8 vicp copy vdd vss pump_unit
+xunit9 s9 vicp copy vdd vss pump_unit
+xunit10 s10 vicp copy vdd vss pump_unit
+xunit11 s11 vicp copy vdd vss pump_unit
+xunit12 s12 vicp copy vdd vss pump_unit
+xunit13 s13 vicp copy vdd vss pump_unit
+xunit14 s14 vicp copy vdd vss pump_unit
+xunit15 s15 vicp copy vdd vss pump_unit
+xunit16 s16 vicp copy vdd vss pump_unit
+xunit17 s17 vicp copy vdd vss pump_unit
+xunit18 s18 vicp copy vdd vss pump_unit
+xunit19 s19 vicp copy vdd vss pump_unit
+xunit20 s20 vicp copy vdd vss pump_unit
+xunit21 s21 vicp copy vdd vss pump_unit
+xunit22 s22 vicp copy vdd vss pump_unit
+xunit23 s23 vicp copy vdd vss pump_unit
+xunit24 s24 vicp copy vdd vss pump_unit
+xunit25 s25 vicp copy vdd vss pump_unit
+xunit26 s26 vicp copy vdd vss pump_unit
+xunit27 s27 vicp copy vdd vss pump_unit
+xunit28 s28 vicp copy vdd vss pump_unit
+xunit29 s29 vicp copy vdd vss pump_unit
+xunit30 s30 vicp copy vdd vss pump_unit
+xunit31 s31 vicp copy vdd vss pump_unit
+
+* MIRRORS
+Ndiode copy copy vss vss nmos_lvt l=80n nfin=4 m=8 $ takes the copy
+Nturn pbias copy vss vss nmos_lvt l=80n nfin=4 m=8 $ 1:1 into the source diode
+Npdiode pbias pbias vdd vdd pmos_lvt l=80n nfin=16 m=40 $ source reference
+
 * SOURCE HALF
-Nsrc tail_p vicp vdd vdd pmos_lvt l=80n nfin=16 m=27 $ 13.5 times the ring master, 0.61 of Iring at code 16: Kp = gamma Icp/Iring near 0.26 with the measured gamma
-Nen_p steer_p enb tail_p vdd pmos_lvt l=20n nfin=16 m=8 $ enable, wide for a small drop
-Nup vcp upb steer_p vdd pmos_lvt l=20n nfin=8 m=8 $ steers the source into Cp while up is high
-Nup_dump dump_p up steer_p vdd pmos_lvt l=20n nfin=8 m=8 $ dump side, matched to Nup
+Nsrc tail_p pbias vdd vdd pmos_lvt l=80n nfin=16 m=96 $ Icp
+Nup vcp upb tail_p vdd pmos_lvt l=20n nfin=8 m=32 $ steers the source into Cp while up is high
+Nup_dump dump_p up tail_p vdd pmos_lvt l=20n nfin=8 m=32 $ dump side, matched to Nup
 Ndump_p dump_p dump_p vss vss nmos_lvt l=80n nfin=8 m=8 $ dump diode holds its side near vring, so the tail never leaves saturation
 
 * SINK HALF
-Nmirror nbias vicp vdd vdd pmos_lvt l=80n nfin=4 m=27 $ a quarter of Icp into the sink diode
-Ndiode nbias nbias vss vss nmos_lvt l=80n nfin=4 m=8 $ sink reference
-Nsnk tail_n nbias vss vss nmos_lvt l=80n nfin=14 m=8 $ 3.5 times the diode: the mirror leg runs at a larger vds than the source, so a plain 4 made the sink 12% strong
-Nen_n steer_n en tail_n vss nmos_lvt l=20n nfin=16 m=8 $ enable, wide for a small drop
-Ndn vcp dn steer_n vss nmos_lvt l=20n nfin=8 m=8 $ draws the sink from Cp while dn is high
-Ndn_dump dump_n dnb steer_n vss nmos_lvt l=20n nfin=8 m=8 $ dump side, matched to Ndn
+Nsnk tail_n copy vss vss nmos_lvt l=80n nfin=4 m=19 $ Icp
+Ndn vcp dn tail_n vss nmos_lvt l=20n nfin=8 m=32 $ draws the sink from Cp while dn is high
+Ndn_dump dump_n dnb tail_n vss nmos_lvt l=20n nfin=8 m=32 $ dump side, matched to Ndn
 Ndump_n dump_n dump_n vdd vdd pmos_lvt l=80n nfin=8 m=8 $ dump diode on the sink side
-
-* ENABLE
-Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1 $ local inverter
-Nenb_n enb en vss vss nmos_lvt l=20n nfin=1 $ local inverter
 
 * PROPORTIONAL NETWORK
 Cp vcp vss {1.5p*cscale} $ holds a 0.5 UI kick within 50 mV, so the source stays saturated; with Rh spreads it over 1.6 ns
 Rh vcp vring {1.07k*rscale} $ relaxes the kick into the ring supply, Rh Cp = 1.6 ns
+Cw_copy copy vss {0.15f*cscale}
+Cw_pbias pbias vss {0.15f*cscale}
 Cw_tail_p tail_p vss {0.15f*cscale}
-Cw_steer_p steer_p vss {0.15f*cscale}
 Cw_dump_p dump_p vss {0.15f*cscale}
-Cw_nbias nbias vss {0.15f*cscale}
 Cw_tail_n tail_n vss {0.15f*cscale}
-Cw_steer_n steer_n vss {0.15f*cscale}
 Cw_dump_n dump_n vss {0.15f*cscale}
-Cw_enb enb vss {0.15f*cscale}
 Cw_vcp vcp vss {0.15f*cscale}
 .ends chargepump

@@ -7,7 +7,6 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import blocks  # noqa: E402
-import kick  # noqa: E402
 import loop  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -105,43 +104,6 @@ def test_corner_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
         blocks.corner_from_environment()
-
-
-# KICK
-
-def ring(period, start=0.0, stop=50e-9, steps=()):
-    """Edge times of a ring that advances by each (time, UI) step, read far from the steps."""
-    edges = numpy.arange(start, stop, period)
-    for at, advance in steps:
-        edges[edges > at] -= advance * period
-    return edges
-
-
-def test_phase_steps_recover_known_gains():
-    period = 1 / 4e9
-    quiet = ring(period)
-    steps = [(kick.SETTLE + index * kick.SPACING + 1e-9, 0.25 * ui * (1.2 if ui < 0 else 1.0))
-             for index, ui in enumerate(kick.KICKS_UI)]
-    gains = kick.phase_steps(ring(period, steps=steps), quiet, 4e9)
-    assert gains == pytest.approx([0.25, 0.30, 0.25, 0.30], rel=1e-6)
-
-
-def test_phase_steps_keep_the_sign_of_a_wrong_way_kick():
-    period = 1 / 4e9
-    steps = [(kick.SETTLE + 1e-9, -0.025)]
-    gains = kick.phase_steps(ring(period, steps=steps), ring(period), 4e9)
-    assert gains[0] == pytest.approx(-0.25, rel=1e-6)
-
-
-def test_phase_steps_fail_without_edges():
-    with pytest.raises(ValueError, match="too few"):
-        kick.phase_steps(numpy.array([1e-9, 2e-9]), ring(1 / 4e9), 4e9)
-
-
-def test_kick_times_lead_and_lag():
-    reference, feedback = kick.kick_times(4e9, [0.5, -0.5])
-    assert feedback[0] - reference[0] == pytest.approx(0.5 / 4e9)
-    assert reference[1] - feedback[1] == pytest.approx(0.5 / 4e9)
 
 
 # LOOP

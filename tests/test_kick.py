@@ -1,0 +1,141 @@
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import kick  # noqa: E402
+
+FREQUENCY = 4e9
+
+
+def ring(events, gain=0.25, lag_gain=None, common=1e-12, tau=2e-9, start=0.05e-9, stop=40e-9):
+    """Edge times of a ring at FREQUENCY that each event advances by gain times its offset, with an exponential tail."""
+    edges = numpy.arange(start, stop, 1 / FREQUENCY)
+    moved = edges.copy()
+    for at, offset in events:
+        slope = gain if offset >= 0 or lag_gain is None else lag_gain
+        after = edges > at
+        moved[after] -= (slope * offset + common) * (1 - numpy.exp(-(edges[after] - at) / tau))
+    return moved - 4e-12 * numpy.exp(-edges / tau)
+
+
+def one_segment(kicks=kick.KICKS_UI):
+    events, spans, _ = kick.schedule([kick.Segment(32, 16, kicks)], FREQUENCY)
+    return events[0], spans[0]
+
+
+# FIT
+
+def test_fit_recovers_known_gains():
+    events, span = one_segment()
+    shifts, period, tau = kick.fit_shifts(ring(events), [at for at, _ in events], span)
+    gains = kick.gains(shifts, [offset for _, offset in events])
+    assert gains == pytest.approx([0.25] * 4, rel=0.01)
+    assert period == pytest.approx(1 / FREQUENCY, rel=1e-4)
+    assert tau == pytest.approx(2e-9, rel=0.05)
+
+
+def test_fit_sees_a_weak_lag_and_its_mismatch():
+    events, span = one_segment()
+    shifts, _, _ = kick.fit_shifts(ring(events, lag_gain=0.20), [at for at, _ in events], span)
+    gains = kick.gains(shifts, [offset for _, offset in events])
+    assert gains == pytest.approx([0.25, 0.20, 0.25, 0.20], rel=0.01)
+    assert kick.mismatch_pct((0.1, -0.1, 0.5, -0.5), gains) == pytest.approx(100 * 0.05 / 0.225, rel=0.06)
+
+
+def test_fit_keeps_the_sign_of_a_wrong_way_kick():
+    events, span = one_segment()
+    shifts, _, _ = kick.fit_shifts(ring(events, gain=-0.25), [at for at, _ in events], span)
+    assert kick.gains(shifts, [offset for _, offset in events])[0] == pytest.approx(-0.25, rel=0.01)
+
+
+def test_fit_fails_without_edges():
+    events, span = one_segment()
+    with pytest.raises(ValueError, match="too few"):
+        kick.fit_shifts(numpy.array([1e-9, 2e-9]), [at for at, _ in events], span)
+
+
+def test_fit_fails_on_a_tail_that_never_settles():
+    events, span = one_segment()
+    with pytest.raises(ValueError, match="did not settle"):
+        kick.fit_shifts(ring(events, tau=1e-6), [at for at, _ in events], span)
+
+
+# GAINS
+
+def test_gains_without_a_zero_event_use_both_signs():
+    offsets = [1e-10, -1e-10]
+    assert kick.gains([0.3e-10 + 1e-12, -0.3e-10 + 1e-12], offsets) == pytest.approx([0.3, 0.3])
+
+
+def test_gains_of_one_sign_need_a_zero_event():
+    with pytest.raises(ValueError, match="equal edges"):
+        kick.gains([1e-11, 2e-11], [1e-10, 2e-10])
+
+
+def test_mismatch_takes_the_worst_pair_in_either_order():
+    assert kick.mismatch_pct((0.1, -0.1, 0.5, -0.5), [0.25, 0.25, 0.20, 0.30]) == pytest.approx(40.0)
+    assert kick.mismatch_pct((0.1, -0.1, 0.5, -0.5), [0.20, 0.30, 0.25, 0.25]) == pytest.approx(40.0)
+
+
+def test_mismatch_needs_a_pair():
+    with pytest.raises(ValueError):
+        kick.mismatch_pct((0.1, 0.5), [0.25, 0.25])
+
+
+def test_spread_in_percent_of_the_mean():
+    assert kick.spread_pct([0.2, 0.3]) == pytest.approx(40.0)
+    with pytest.raises(ValueError):
+        kick.spread_pct([0.25])
+
+
+# DECK
+
+def test_kick_times_lead_and_lag():
+    reference, feedback = kick.kick_times([(1e-9, 0.5 / FREQUENCY), (2e-9, -0.5 / FREQUENCY)])
+    assert feedback[0] - reference[0] == pytest.approx(0.5 / FREQUENCY)
+    assert reference[1] - feedback[1] == pytest.approx(0.5 / FREQUENCY)
+
+
+def test_events_stay_off_the_step_grid():
+    events, spans, _ = kick.schedule([kick.Segment(0, 0, kick.KICKS_UI), kick.Segment(0, 32, (0.5, -0.5))], FREQUENCY)
+    for at, _ in [event for times in events for event in times]:
+        assert abs(at / kick.STEP - round(at / kick.STEP)) > 0.1
+    assert spans[1][0] == pytest.approx(spans[0][1])
+
+
+def test_source_multiplier_reads_the_pump_source(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nNsrc a b b b pmos_lvt l=80n nfin=1 m=3\n.ends other\n"
+                       ".subckt chargepump up vdd\nNsrc tail pbias vdd vdd pmos_lvt l=80n nfin=16 m=96 $ note\n.ends chargepump\n")
+    assert kick.source_multiplier(netlist) == 96
+
+
+def test_source_multiplier_fails_without_the_pump(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\n.ends other\n")
+    with pytest.raises(RuntimeError):
+        kick.source_multiplier(netlist)
+
+
+def test_operating_currents_fail_on_a_missing_print():
+    with pytest.raises(RuntimeError, match="no source"):
+        kick.operating_currents("@n.xring.xunit0.nsrc[ids] = -3.5e-06\n")
+    found = kick.operating_currents("@n.xring.xunit0.nsrc[ids] = -3.5e-06\n@n.xpump.nsrc[ids] = -4.0e-06\n")
+    assert found == {"unit": pytest.approx(3.5e-6), "source": pytest.approx(4.0e-6)}
+
+
+# HEADROOM
+
+def test_smallest_drop_stops_at_the_first_disagreement():
+    points = [(0.20, 1.0), (0.05, 2.0), (0.15, 2.5), (0.10, 7.0)]
+    assert kick.smallest_drop(points) == pytest.approx(0.15)
+    assert kick.smallest_drop(list(reversed(points))) == pytest.approx(0.15)
+
+
+def test_smallest_drop_fails_when_nothing_agrees():
+    with pytest.raises(ValueError):
+        kick.smallest_drop([(0.2, 9.0), (0.1, 12.0)])
