@@ -100,6 +100,11 @@ RING_PORTS = " ".join([f"b{bit}" for bit in range(6)] + [f"s{cell}" for cell in 
 
 # TUNING
 
+# Every phase is given a start value. With p0 and p4 alone the ring's symmetric dc point
+# left the operating point singular at ff and -40 C, reported at xbias.pref.
+RING_START = ".ic " + " ".join(f"v(p{phase})={{{share}*vdd}}" for phase, share in
+                               enumerate((0, 0.08, 0.28, 0.48, 0.56, 0.48, 0.28, 0.08)))
+
 SLOT = 2.5e-9
 SETTLE = 0.8e-9
 
@@ -131,10 +136,14 @@ def stepped_sources(points):
 
 
 def tuning_deck(corner, points):
-    """Bias, ring, the sixteen phase buffers with their loads and the divider, one slot for each (band, code)."""
+    """Bias, ring, the sixteen phase buffers with their loads and the divider, one slot for each (band, code).
+
+    The divider is held in reset. Its clock input loads the tap as in the loop, and a
+    counting divider stalled the 4 ps transient at ff and -40 C.
+    """
     stop = len(points) * SLOT + 0.1e-9
     lines = [preamble(corner, "* prism-lanes ring tuning"),
-             "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vrst rst 0 0", *stepped_sources(points),
+             "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vrst rst 0 {vdd}", *stepped_sources(points),
              "xbias en iref vdd 0 bias", f"xring {RING_PORTS} ring",
              "xtap p0 clk vdd 0 phase_buffer", "xdiv clk rst fb div4 vdd 0 divider",
              "Cfb fb 0 {2f*cscale}", "Cdiv4 div4 0 {2f*cscale}"]
@@ -142,7 +151,7 @@ def tuning_deck(corner, points):
         lines += [f"xlane{phase} p{phase} lane{phase} vdd 0 phase_buffer", f"Clane{phase} lane{phase} 0 {{20f*cscale}}"]
     for phase in range(1, 8):
         lines += [f"xdummy{phase} p{phase} dummy{phase} vdd 0 phase_buffer", f"Cdummy{phase} dummy{phase} 0 {{1f*cscale}}"]
-    lines += [".ic v(p0)=0 v(p4)={vdd/2}", ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+    lines += [RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=9", f"tran 4p {stop:.6g} 0 4p",
               "wrdata tuning.txt v(lane0) v(vring) i(vdd)", "let points = length(time)", "echo POINTS $&points",
               f"echo {DONE}", ".endc", ".end", ""]
