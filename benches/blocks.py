@@ -135,7 +135,7 @@ def tuning_deck(corner, points):
     stop = len(points) * SLOT + 0.1e-9
     lines = [preamble(corner, "* prism-lanes ring tuning"),
              "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vrst rst 0 0", *stepped_sources(points),
-             "xbias en iref vdd 0 bias", f"xring {RING_PORTS} ring",
+             "xbias en 0 iref vdd 0 bias", f"xring {RING_PORTS} ring",
              "xtap p0 clk vdd 0 phase_buffer", "xdiv clk rst fb div4 vdd 0 divider",
              "Cfb fb 0 {2f*cscale}", "Cdiv4 div4 0 {2f*cscale}"]
     for phase in range(8):

@@ -43,7 +43,7 @@ def kick_deck(corner, band, code, frequency, kicks, name):
              f"vref_source ref_source 0 {edge_pwl(reference)}", f"vfb_source fb_source 0 {edge_pwl(feedback)}",
              "xref_driver 0 vdd_drive ref_source ref INVx4_ASAP7_75t_L",
              "xfb_driver 0 vdd_drive fb_source fb INVx4_ASAP7_75t_L",
-             "xbias en iref vdd 0 bias", f"xring {blocks.RING_PORTS} ring",
+             "xbias en 0 iref vdd 0 bias", f"xring {blocks.RING_PORTS} ring",
              "xpfd ref fb en up upb dn dnb vdd 0 pfd", "xpump up upb dn dnb en vicp vring vdd 0 chargepump",
              "xlane0 p0 lane0 vdd 0 phase_buffer", "Clane0 lane0 0 {20f*cscale}",
              "xlane4 p4 lane4 vdd 0 phase_buffer", "Clane4 lane4 0 {20f*cscale}",

@@ -28,11 +28,11 @@ def loop_deck(corner, band, code, fref, reference_delay, loop_enable, stop, step
              "vdd vdd 0 {vdd}", "vdd_ref vdd_ref 0 {vdd}",
              f"vref_source ref_source 0 pulse({{vdd}} 0 {reference_delay:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
              f"xdriver 0 vdd_ref ref_source ref {DRIVER}",
-             "vbias_en bias_en 0 {vdd}", f"vloop_en loop_en 0 pwl(0 0 {loop_enable:.6g} 0 {loop_enable + 20e-12:.6g} {{vdd}})",
+             "vbias_en bias_en 0 {vdd}", "vbias_fast bias_fast 0 0", f"vloop_en loop_en 0 pwl(0 0 {loop_enable:.6g} 0 {loop_enable + 20e-12:.6g} {{vdd}})",
              "vpreset preset 0 0", "vrst rst 0 pwl(0 {vdd} 300p {vdd} 320p 0)"]
     lines += [f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(6)]
     lanes = " ".join(f"lane{phase}" for phase in range(8))
-    lines += [f"xdut ref bias_en loop_en preset rst b0 b1 b2 b3 b4 b5 {lanes} div4 stup stdn top bottom vdd 0 prism_lanes"]
+    lines += [f"xdut ref bias_en bias_fast loop_en preset rst b0 b1 b2 b3 b4 b5 {lanes} div4 stup stdn top bottom vdd 0 prism_lanes"]
     lines += [f"C{net} {net} 0 {{2f*cscale}}" for net in ("div4", "stup", "stdn", "top", "bottom")]
     lines += [".ic v(xdut.p0)=0 v(xdut.p4)={vdd/2}", *storage_state(code)]
     code_sum = " + ".join(f"v(xdut.s{cell})" for cell in range(blocks.CODES))

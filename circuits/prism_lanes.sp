@@ -1,7 +1,7 @@
-.subckt prism_lanes ref bias_en loop_en preset rst b0 b1 b2 b3 b4 b5 lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7 div4 stup stdn top bottom vdd vss
+.subckt prism_lanes ref bias_en bias_fast loop_en preset rst b0 b1 b2 b3 b4 b5 lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7 div4 stup stdn top bottom vdd vss
 
 * BIAS AND RING
-xbias bias_en iref vdd vss bias
+xbias bias_en bias_fast iref vdd vss bias
 xring b0 b1 b2 b3 b4 b5 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 iref vring p0 p1 p2 p3 p4 p5 p6 p7 vicp vwin vdd vss ring
 
 * PROPORTIONAL PATH
