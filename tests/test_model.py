@@ -1,0 +1,160 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import loop  # noqa: E402
+
+
+def parameters(**change):
+    values = dict(fref=250e6, kp=0.25, rc_s=1.6e-9, step_ui=0.042)
+    values.update(change)
+    return loop.LoopParameters(**values)
+
+
+def no_integral(**change):
+    return parameters(window_ui=1e9, **change)
+
+
+def bandwidth_without_spreading(kp, fref):
+    # With a = 0, |H|^2 = Kp^2 / (1 - 2 (1 - Kp) cos w + (1 - Kp)^2); set it to 1/2.
+    cosine = (1 + (1 - kp) ** 2 - 2 * kp ** 2) / (2 * (1 - kp))
+    return math.acos(cosine) / (2 * math.pi) * fref
+
+
+# PARAMETERS
+
+def test_pole_follows_rh_cp():
+    assert parameters(rc_s=4e-9).pole == pytest.approx(math.exp(-1))
+    assert parameters(rc_s=0).pole == 0
+
+
+def test_parameters_must_be_named():
+    with pytest.raises(TypeError):
+        loop.LoopParameters(250e6, 0.25, 1.6e-9, 0.042)
+
+
+@pytest.mark.parametrize("change", [{"kp": 0}, {"kp": -0.25}, {"fref": 0}, {"rc_s": -1e-9}, {"lock_code": 33}])
+def test_bad_parameters_fail(change):
+    with pytest.raises(ValueError):
+        parameters(**change)
+
+
+# SMALL SIGNAL
+
+def test_h_at_half_the_reference():
+    # z^-1 = -1 and a = 0: H = -Kp / (2 - Kp).
+    value = loop.closed_loop(parameters(rc_s=0), [125e6])[0]
+    assert value.real == pytest.approx(-0.25 / 1.75)
+    assert value.imag == pytest.approx(0, abs=1e-12)
+
+
+def test_h_is_one_at_low_frequency():
+    assert abs(loop.closed_loop(parameters(), [1.0])[0]) == pytest.approx(1, abs=1e-6)
+
+
+@pytest.mark.parametrize("kp, fref", [(0.25, 250e6), (0.25, 375e6), (0.5, 250e6)])
+def test_bandwidth_without_spreading(kp, fref):
+    found = loop.bandwidth_hz(parameters(kp=kp, fref=fref, rc_s=0))
+    assert found == pytest.approx(bandwidth_without_spreading(kp, fref), rel=1e-4)
+
+
+def test_bandwidth_catches_a_factor_of_two_in_kp():
+    assert bandwidth_without_spreading(0.25, 250e6) == pytest.approx(11.526e6, rel=1e-3)
+    assert loop.bandwidth_hz(parameters(kp=0.125, rc_s=0)) < 0.6 * 11.526e6
+    assert loop.bandwidth_hz(parameters(kp=0.5, rc_s=0)) > 1.8 * 11.526e6
+
+
+def test_bandwidth_small_gain_limit():
+    # Kp << 1: a first-order loop of Kp fref / (2 pi), whatever the spreading.
+    found = loop.bandwidth_hz(parameters(kp=0.004, rc_s=2e-9))
+    assert found == pytest.approx(0.004 * 250e6 / (2 * math.pi), rel=0.01)
+
+
+def test_spreading_moves_the_bandwidth_a_little():
+    sharp = loop.bandwidth_hz(parameters(rc_s=0))
+    spread = loop.bandwidth_hz(parameters(rc_s=2.3e-9, fref=375e6)) / 1.5
+    assert sharp < spread < 1.15 * sharp
+
+
+def test_peaking():
+    assert loop.peaking_db(parameters(rc_s=0)) == 0
+    # a = 0, Kp = 1.5: H(-1) = -1.5 / 0.5, so 9.54 dB at half the reference.
+    assert loop.peaking_db(parameters(kp=1.5, rc_s=0)) == pytest.approx(20 * math.log10(3), rel=1e-4)
+
+
+def test_no_bandwidth_is_an_error():
+    with pytest.raises(ValueError):
+        loop.bandwidth_hz(parameters(kp=1.0, rc_s=0))
+
+
+# TIME DOMAIN
+
+def test_phase_step_decays_by_one_less_kp():
+    errors = loop.phase_step(no_integral(rc_s=0), 0.5, 10)
+    assert errors == pytest.approx(0.5 * 0.75 ** np.arange(10))
+
+
+def test_phase_step_with_spreading():
+    # The first cycle moves by Kp (1 - a) of the step, the second by Kp (1 - a) of what is left plus a of the first kick.
+    p = no_integral(rc_s=4e-9)
+    a = math.exp(-1)
+    errors = loop.phase_step(p, 0.5, 3)
+    first = 0.5 - 0.25 * (1 - a) * 0.5
+    assert errors[1] == pytest.approx(first)
+    assert errors[2] == pytest.approx(first - 0.25 * (1 - a) * (a * 0.5 + first))
+
+
+def test_phase_step_sign_follows_the_error():
+    assert loop.phase_step(no_integral(), -0.5, 3)[1] > -0.5
+    assert loop.phase_step(no_integral(), 0.5, 3)[1] < 0.5
+
+
+def test_code_offset_sets_the_static_error():
+    # Fast by two steps a cycle: the proportional path holds it at -2 step / Kp.
+    errors = loop.phase_step(no_integral(), 0.0, 200, code_offset=2)
+    assert errors[-1] == pytest.approx(-2 * 0.042 / 0.25, rel=1e-6)
+
+
+def test_steps_go_toward_the_error():
+    p = parameters(kp=0.01)
+    _, codes = loop.trajectory(p, 0.5, 20)
+    assert codes[-1] > p.lock_code
+    _, codes = loop.trajectory(p, -0.5, 20)
+    assert codes[-1] < p.lock_code
+
+
+def test_no_step_inside_the_window():
+    _, codes = loop.trajectory(parameters(), 0.12, 100)
+    assert np.all(codes == 16)
+    _, codes = loop.trajectory(parameters(), -0.12, 100)
+    assert np.all(codes == 16)
+
+
+@pytest.mark.parametrize("slot_phase, latency", [(0, 1), (3, 1), (5, 0), (7, 2)])
+def test_steps_only_in_slots(slot_phase, latency):
+    # A tiny Kp leaves the error outside the window, so every slot steps.
+    p = parameters(kp=0.001, latency=latency)
+    _, codes = loop.trajectory(p, 3.0, 40, slot_phase=slot_phase)
+    moved = np.nonzero(np.diff(codes))[0] + 1
+    assert moved.size >= 4
+    assert set(moved % 8) == {(slot_phase + latency + 1) % 8}
+
+
+def test_code_stays_between_the_rails():
+    # No frequency effect of a step, so the error stays out and the code runs into a rail.
+    _, codes = loop.trajectory(parameters(kp=0.001, step_ui=0), 6.0, 400)
+    assert codes.max() == 32
+    _, codes = loop.trajectory(parameters(kp=0.001, step_ui=0), -6.0, 400)
+    assert codes.min() == 0
+
+
+def test_integral_path_settles_a_frequency_offset():
+    errors, codes = loop.trajectory(parameters(), 0.5, 200, code_offset=3)
+    assert codes[-1] == 16
+    assert abs(errors[-1]) < 0.125
