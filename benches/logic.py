@@ -1,6 +1,8 @@
 import json
 import os
+import re
 import resource
+import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -15,6 +17,27 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def synthesis_cells(text, top=TOP):
+    """Flip-flops and latches in the statistics that yosys prints for the top module."""
+    section = text.rsplit(f"=== {top} ===", 1)
+    if len(section) < 2:
+        raise ValueError(f"yosys printed no statistics for {top}")
+    cells = re.findall(r"^\s*(\d+)\s+(\$\S+)\s*$", section[1].split("End of script")[0], flags=re.MULTILINE)
+    if not cells:
+        raise ValueError(f"yosys listed no cells for {top}")
+    flops = sum(int(count) for count, kind in cells if "DFF" in kind.upper())
+    latches = sum(int(count) for count, kind in cells if "LATCH" in kind.upper())
+    return flops, latches
+
+
+def synthesize():
+    script = f"read_slang {' '.join(str(path) for path in RTL)}; synth -top {TOP}; stat"
+    result = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, cwd=ROOT)
+    if result.returncode:
+        raise RuntimeError(f"yosys failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return synthesis_cells(result.stdout)
 
 
 def read_records(path):
@@ -81,6 +104,11 @@ def main():
         print("the logic bench wrote no results", file=sys.stderr)
         return 1
     failures, unknowns, lines = summarize(read_records(results), *read_junit(junit))
+
+    # synthesis must infer no latch
+    flops, latches = synthesize()
+    lines.append(f"case {'pass' if not latches else 'MISS'}: yosys synthesis, {flops} flip-flops, {latches} latches")
+    failures += latches > 0
     print("\n".join(lines))
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")

@@ -64,6 +64,29 @@ run; the plan's fallback is open in `signoff/pending`.
 ![Ring tuning at tt](doc/tuning_tt.png)
 ![Lock at tt](doc/lock_tt.png)
 
+## Registers
+
+The register block of prism_ctrl runs on ref_clk and is reset with the sequencer, two
+reference edges after rst_n rises. A write is taken at the reference edge where reg_we is
+high. reg_rdata follows reg_addr with no clock. Bits not listed read 0.
+
+| address | register | bits | field | reset | access |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | relock: a loss of lock starts a new search | 1 | read, write |
+| 0x0 | CONTROL | 1 | restart: in the closed loop or after cal_fail, clears lol and cal_fail and starts a new search | 0 | write 1, reads 0 |
+| 0x1 | STATUS | 0 | lock | 0 | read |
+| 0x1 | STATUS | 1 | lol, sticky | 0 | read |
+| 0x1 | STATUS | 2 | cal_done | 0 | read |
+| 0x1 | STATUS | 3 | cal_fail, sticky | 0 | read |
+| 0x1 | STATUS | 6:4 | state: 0 idle, 1 bias, 2 search, 3 bracket, 4 loop, 5 fail | 0 | read |
+| 0x2 | BAND | 5:0 | band in use or under trial | 0 | read |
+| 0x3 | BIAS_WAIT | 7:0 | reference cycles with bias_fast high (0 acts as 1) | 75 | read, write |
+| 0x4 to 0x7 | | | held for the self-test monitor | | reads 0 |
+| 0x8 to 0xF | | | unused | | reads 0 |
+
+lol and cal_fail are cleared only by a reset or a restart. A write to BIAS_WAIT counts from
+the next reference edge, so it must land before the bias wait it is meant for ends.
+
 ## Tools
 
 The project needs, on the machine:
