@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/prism_lanes.toml
 
-.PHONY: setup unit test loop tuning pump plots clean
+.PHONY: setup unit test loop tuning pump bias plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,6 +23,9 @@ tuning: setup
 
 pump: setup
 	signoff sim $(CONFIG) pump --corner tt
+
+bias: setup
+	signoff sim $(CONFIG) bias --corner tt
 
 plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt

@@ -3,11 +3,13 @@
 Nref pref pref vdd vdd pmos_lvt l=80n nfin=2 m=8 $ diode, long l for flicker; 10 uA at about 0.3 V overdrive
 Rref pref tail {42k*rscale} $ sets about 8 uA from vdd less one pmos drop
 Non tail en vss vss nmos_lvt l=20n nfin=2 $ cuts the reference when disabled
+Noff pref en vdd vdd pmos_lvt l=20n nfin=1 $ parks the diode and, through Rfilt, the mirror gate at vdd when disabled
 
 * GATE FILTER
+* The park device sits on pref rather than on pgate: its 4 nA of leakage at 125 C would drop
+* 1 mV across Rfilt and shift iref by 1.5% when the bypass opens.
 Rfilt pref pgate {200k*rscale} $ with Cfilt, a pole at 0.8 MHz so the reference's noise stays out of the loop band
 Cfilt pgate vdd {1p*cscale} $ to vdd, so supply steps move the gate with the source
-Noff pgate en vdd vdd pmos_lvt l=20n nfin=1 $ parks the mirror gate at vdd when disabled
 
 * FAST START
 * Both halves of the bypass see about 0.3 V of drive with pref near mid-rail, so a gate of one

@@ -85,3 +85,16 @@ These came up on the block decks (``signoff sim`` at tt, ss and ff) before the l
   rose to 0.32 V. An rst inverter and two hold devices keep fb below 0.1 mV.
 - The phase buffer's 3 MOhm self-bias resistor still drifted the duty by 0.01 after 20 ns
   at ss; 2 MOhm settles in time.
+
+Bias current moves when the bypass opens
+----------------------------------------
+
+With the park device on the mirror gate, the bias bench at ss (``signoff sim ... bias
+--corner ss``) settled with the bypass closed and then lost 1.5% of its current over the
+1.5 us after the bypass opened. An operating point at 125 C showed 1.06 mV between pref
+and pgate, which is the 4.4 nA off-state leakage of the park device across Rfilt. Removing
+the device brought the offset to 3 uV, so the mirror's gate leakage is not the cause.
+
+Fix: the park device now sits on pref, where its leakage meets the diode rather than
+Rfilt and is the same with the bypass open or closed. Release steps are now 0.012, 0.022
+and 0.014% at tt, ss and ff.

@@ -84,7 +84,7 @@ Both commands install the Python packages first.
 | `make loop` | closed loop on transistors at tt, 375 MHz and 250 MHz reference |
 | `make test` | unit tests of the measurement code, then `signoff run signoff/prism_lanes.toml`, whole |
 
-`make tuning` and `make pump` run the ring tuning and the proportional-gain benches at tt.
+`make tuning`, `make pump` and `make bias` run the ring tuning, the proportional-gain and the bias start-up benches at tt.
 `.ci/run` calls `make test`.
 
 ## Files
@@ -92,7 +92,7 @@ Both commands install the Python packages first.
 | folder | contents |
 |---|---|
 | `circuits/` | one block a file: pfd, chargepump, storage_bank, ring, divider, bias, phase_buffer; `prism_lanes.sp` wires them and is included by the loop bench |
-| `benches/` | block decks (pfd, divider, phase_buffer), the tuning, pump and loop bench scripts, and the measurement code |
+| `benches/` | block decks (pfd, divider, phase_buffer), the tuning, pump, bias and loop bench scripts, and the measurement code |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code; `cases/` holds inputs we wrote |
 | `doc/` | design review table, design failures, plots and the script that makes them |
