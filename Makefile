@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/prism_lanes.toml
 
-.PHONY: setup unit test loop tuning pump headroom plots clean
+.PHONY: setup unit test loop tuning pump headroom bias logic plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -29,6 +29,12 @@ pump: setup
 # Pump headroom sweep at the top band, slow corner; it sets the pump_headroom row.
 headroom: setup
 	signoff sim $(CONFIG) headroom --corner ss
+
+bias: setup
+	signoff sim $(CONFIG) bias --corner tt
+
+logic: setup
+	signoff sim $(CONFIG) logic
 
 plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
