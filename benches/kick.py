@@ -18,9 +18,9 @@ JOBS = 2
 
 # Events sit 3 ps off the 4 ps step grid: an edge on a time that the steps reach by sums
 # stalled kick_b0_c0 at exactly 36 ns with a 5e-24 s step.
-START = 3.003e-9
+START = 2.503e-9
 RESETTLE = 3.003e-9
-SPACING = 5e-9
+SPACING = 4e-9
 SETTLED = 1.0e-9
 GAP = 0.6e-9
 STEP = 4e-12
@@ -100,6 +100,17 @@ def bit_sources(segments, spans):
 CODE_PORTS = " ".join(f"s{cell}" for cell in range(blocks.CODES))
 
 
+def ring_loads():
+    """The loads of the loop on the ring: lanes, the divider tap with the divider held in reset, dummy taps."""
+    lines = ["vrst rst 0 {vdd}", "xtap p0 clk vdd 0 phase_buffer", "xdiv clk rst fb_divider div4 vdd 0 divider",
+             "Cfb_divider fb_divider 0 {2f*cscale}", "Cdiv4 div4 0 {2f*cscale}"]
+    for phase in range(8):
+        lines += [f"xlane{phase} p{phase} lane{phase} vdd 0 phase_buffer", f"Clane{phase} lane{phase} 0 {{20f*cscale}}"]
+    for phase in range(1, 8):
+        lines += [f"xdummy{phase} p{phase} dummy{phase} vdd 0 phase_buffer", f"Cdummy{phase} dummy{phase} 0 {{1f*cscale}}"]
+    return lines
+
+
 def kick_deck(corner, segments, frequency, name, load=0.0):
     events, spans, stop = schedule(segments, frequency)
     reference, feedback = kick_times([event for times in events for event in times])
@@ -111,12 +122,11 @@ def kick_deck(corner, segments, frequency, name, load=0.0):
              "xbias en 0 iref vdd 0 bias", f"xring {blocks.RING_PORTS} ring",
              "xpfd ref fb en up upb dn dnb vdd 0 pfd",
              f"xpump up upb dn dnb vicp vring {CODE_PORTS} vdd 0 chargepump",
-             "xlane0 p0 lane0 vdd 0 phase_buffer", "Clane0 lane0 0 {20f*cscale}",
-             "xlane4 p4 lane4 vdd 0 phase_buffer", "Clane4 lane4 0 {20f*cscale}",
+             *ring_loads(),
              *([f"iload vdd vring {load:.4g}"] if load else []),
              blocks.RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=9", "op",
-             "print @n.xring.xunit0.nsrc[ids] @n.xpump.nsrc[ids]",
+             "print @n.xring.xfeed.xunit0.nsrc[ids] @n.xpump.nsrc[ids]",
              f"tran {STEP:.3g} {stop:.7g} 0 {STEP:.3g}",
              f"wrdata {name}.txt v(p0) v(p4) v(xpump.vcp) v(vring)",
              f"echo {blocks.DONE}", ".endc", ".end", ""]
@@ -239,7 +249,7 @@ def run_kicks(corner, segments, frequency, name, load=0.0):
 def operating_currents(output):
     """The ring's first unit source and the pump source's per-instance current from the deck's .op print."""
     found = {}
-    for key, label in (("unit", r"@n\.xring\.xunit0\.nsrc\[ids\]"), ("source", r"@n\.xpump\.nsrc\[ids\]")):
+    for key, label in (("unit", r"@n\.xring\.xfeed\.xunit0\.nsrc\[ids\]"), ("source", r"@n\.xpump\.nsrc\[ids\]")):
         match = re.search(label + r"\s*=\s*(\S+)", output)
         if not match:
             raise RuntimeError(f"the operating point printed no {key} current")
@@ -247,14 +257,14 @@ def operating_currents(output):
     return found
 
 
-def source_multiplier(netlist):
-    """m of the pump source Nsrc, read from the netlist that signoff hands the bench."""
-    body = re.search(r"^\.subckt\s+chargepump\b(.*?)^\.ends", Path(netlist).read_text(), re.M | re.S | re.I)
-    line = body and re.search(r"^\s*[mn]src\s.*$", body[1], re.M | re.I)
-    multiplier = line and re.search(r"\bm\s*=\s*(\d+)", line[0], re.I)
-    if not multiplier:
-        raise RuntimeError("no pump source Nsrc with m= in the chargepump netlist")
-    return int(multiplier[1])
+def multiplier(netlist, subckt, device):
+    """m of one device line inside a subcircuit of the netlist that signoff hands the bench."""
+    body = re.search(rf"^\.subckt\s+{subckt}\b(.*?)^\.ends", Path(netlist).read_text(), re.M | re.S | re.I)
+    line = body and re.search(rf"^\s*{device}\s.*$", body[1], re.M | re.I)
+    found = line and re.search(r"\bm\s*=\s*(\d+)", line[0], re.I)
+    if not found:
+        raise RuntimeError(f"no {device} with m= in subcircuit {subckt} of {netlist}")
+    return int(found[1])
 
 
 def measure_kp(corner, band, code, frequency, kicks=KICKS_UI, name=None):
@@ -286,26 +296,27 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     corner = blocks.corner_from_environment()
     points = lock_points(corner)
-    for target, (band, code) in zip(TARGETS, points):
-        print(f"lock point {target / 1e9:g} GHz: band {band}, code {code}", flush=True)
+    for label, (band, code) in zip(("3g0", "4g5"), points):
+        print(f"band_{label} = {band}", flush=True)
+        print(f"code_{label} = {code}", flush=True)
 
     sweep_band = points[-1][0]
-    runs = [([Segment(*points[0], KICKS_UI)], TARGETS[0], "kick_3g0"),
-            ([Segment(*points[1], KICKS_UI)], TARGETS[1], "kick_4g5"),
-            ([Segment(sweep_band, 0, SWING_KICKS_UI), Segment(sweep_band, blocks.CODES, SWING_KICKS_UI)], TARGETS[1], "kick_codes"),
+    runs = [([Segment(*points[1], KICKS_UI), Segment(sweep_band, 0, SWING_KICKS_UI),
+              Segment(sweep_band, blocks.CODES, SWING_KICKS_UI)], TARGETS[1], "kick_4g5"),
+            ([Segment(*points[0], KICKS_UI)], TARGETS[0], "kick_3g0"),
             ([Segment(TOP_BAND, blocks.CODES, KICKS_UI)], TARGETS[1], "kick_top")]
     with ThreadPoolExecutor(JOBS) as pool:
         done = list(pool.map(lambda run: run_kicks(corner, *run), runs))
-    (lock_3g0,), _ = done[0]
-    (lock_4g5,), currents = done[1]
-    codes, _ = done[2]
-    (top,), _ = done[3]
+    (lock_4g5, *codes), currents = done[0]
+    (lock_3g0,), _ = done[1]
+    (top,), _ = done[2]
 
     for label, result in (("3g0", lock_3g0), ("4g5", lock_4g5)):
         print(f"kp_{label} = {result.kp:.4f}")
         for kick, gain in zip(result.kicks, result.gains):
-            print(f"kp_{label}_{'lead' if kick > 0 else 'lag'}{abs(kick):g} = {gain:.4f}")
+            print(f"kp_{label}_{'lead' if kick > 0 else 'lag'}_{round(abs(kick) * 10):02d} = {gain:.4f}")
         print(f"tau_{label}_ns = {result.tau * 1e9:.3f}")
+        print(f"vcp_{label}_v = {result.vcp_rest:.4f}")
     for result in codes:
         print(f"kp_b{result.band}_c{result.code} = {result.kp:.4f}")
     swept = [result.kp for result in codes] + [lock_4g5.kp]
@@ -321,8 +332,9 @@ def main():
     print(f"top_vcp_rest_v = {top.vcp_rest:.4f}")
     print(f"kick_excursion_v = {top.vcp_peak - top.vcp_rest:.4f}")
     print(f"headroom_v = {corner.vdd - top.vcp_peak:.4f}")
-    icp = currents["source"] * source_multiplier(corner.netlist)
-    print(f"iunit_icp_pct = {currents['unit'] / icp * 100:.3f}")
+    unit = currents["unit"] * multiplier(corner.netlist, "ring_unit", "Nsrc")
+    icp = currents["source"] * multiplier(corner.netlist, "chargepump", "Nsrc")
+    print(f"iunit_icp_pct = {unit / icp * 100:.3f}")
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime:.1f}")
 

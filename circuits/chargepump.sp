@@ -45,19 +45,19 @@ xunit31 s31 vicp copy vdd vss pump_unit
 * MIRRORS
 Ndiode copy copy vss vss nmos_lvt l=80n nfin=4 m=8 $ takes the copy
 Nturn pbias copy vss vss nmos_lvt l=80n nfin=4 m=8 $ 1:1 into the source diode
-Npdiode pbias pbias vdd vdd pmos_lvt l=80n nfin=16 m=40 $ source reference
+Npdiode pbias pbias vdd vdd pmos_lvt l=80n nfin=16 m=20 $ source reference
 
 * SOURCE HALF
-Nsrc tail_p pbias vdd vdd pmos_lvt l=80n nfin=16 m=96 $ Icp
-Nup vcp upb tail_p vdd pmos_lvt l=20n nfin=8 m=32 $ steers the source into Cp while up is high
-Nup_dump dump_p up tail_p vdd pmos_lvt l=20n nfin=8 m=32 $ dump side, matched to Nup
-Ndump_p dump_p dump_p vss vss nmos_lvt l=80n nfin=8 m=8 $ dump diode holds its side near vring, so the tail never leaves saturation
+Nsrc tail_p pbias vdd vdd pmos_lvt l=80n nfin=16 m=30 $ Icp
+Nup vcp upb tail_p vdd pmos_lvt l=20n nfin=8 m=16 $ steers the source into Cp while up is high
+Nup_dump dump_p up tail_p vdd pmos_lvt l=20n nfin=8 m=16 $ dump side, matched to Nup
+Ndump_p dump_p dump_p vss vss nmos_lvt l=80n nfin=2 m=8 $ dump diode holds its side near vring, so the tail never leaves saturation
 
 * SINK HALF
-Nsnk tail_n copy vss vss nmos_lvt l=80n nfin=4 m=19 $ Icp
-Ndn vcp dn tail_n vss nmos_lvt l=20n nfin=8 m=32 $ draws the sink from Cp while dn is high
-Ndn_dump dump_n dnb tail_n vss nmos_lvt l=20n nfin=8 m=32 $ dump side, matched to Ndn
-Ndump_n dump_n dump_n vdd vdd pmos_lvt l=80n nfin=8 m=8 $ dump diode on the sink side
+Nsnk tail_n copy vss vss nmos_lvt l=80n nfin=4 m=12 $ Icp
+Ndn vcp dn tail_n vss nmos_lvt l=20n nfin=8 m=16 $ draws the sink from Cp while dn is high
+Ndn_dump dump_n dnb tail_n vss nmos_lvt l=20n nfin=8 m=16 $ dump side, matched to Ndn
+Ndump_n dump_n dump_n vdd vdd pmos_lvt l=80n nfin=8 m=32 $ dump diode on the sink side
 
 * PROPORTIONAL NETWORK
 Cp vcp vss {1.5p*cscale} $ holds a 0.5 UI kick within 50 mV, so the source stays saturated; with Rh spreads it over 1.6 ns

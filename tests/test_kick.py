@@ -107,24 +107,25 @@ def test_events_stay_off_the_step_grid():
     assert spans[1][0] == pytest.approx(spans[0][1])
 
 
-def test_source_multiplier_reads_the_pump_source(tmp_path):
+def test_multiplier_reads_the_device_in_its_subcircuit(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt other a b\nNsrc a b b b pmos_lvt l=80n nfin=1 m=3\n.ends other\n"
                        ".subckt chargepump up vdd\nNsrc tail pbias vdd vdd pmos_lvt l=80n nfin=16 m=96 $ note\n.ends chargepump\n")
-    assert kick.source_multiplier(netlist) == 96
+    assert kick.multiplier(netlist, "chargepump", "Nsrc") == 96
+    assert kick.multiplier(netlist, "other", "Nsrc") == 3
 
 
-def test_source_multiplier_fails_without_the_pump(tmp_path):
+def test_multiplier_fails_without_the_device(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt other a b\n.ends other\n")
     with pytest.raises(RuntimeError):
-        kick.source_multiplier(netlist)
+        kick.multiplier(netlist, "chargepump", "Nsrc")
 
 
 def test_operating_currents_fail_on_a_missing_print():
     with pytest.raises(RuntimeError, match="no source"):
-        kick.operating_currents("@n.xring.xunit0.nsrc[ids] = -3.5e-06\n")
-    found = kick.operating_currents("@n.xring.xunit0.nsrc[ids] = -3.5e-06\n@n.xpump.nsrc[ids] = -4.0e-06\n")
+        kick.operating_currents("@n.xring.xfeed.xunit0.nsrc[ids] = -3.5e-06\n")
+    found = kick.operating_currents("@n.xring.xfeed.xunit0.nsrc[ids] = -3.5e-06\n@n.xpump.nsrc[ids] = -4.0e-06\n")
     assert found == {"unit": pytest.approx(3.5e-6), "source": pytest.approx(4.0e-6)}
 
 
