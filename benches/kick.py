@@ -10,7 +10,7 @@ import numpy
 import blocks
 import measure
 
-KICKS_UI = (0.0, 0.1, -0.1, 0.5, -0.5)
+KICKS_UI = (0.1, -0.1, 0.5, -0.5)
 SWING_KICKS_UI = (0.5, -0.5)
 TARGETS = (3.0e9, 4.5e9)
 TOP_BAND = blocks.BANDS - 1
@@ -18,10 +18,10 @@ JOBS = 2
 
 # Events sit 3 ps off the 4 ps step grid: an edge on a time that the steps reach by sums
 # stalled kick_b0_c0 at exactly 36 ns with a 5e-24 s step.
-START = 2.503e-9
-RESETTLE = 3.003e-9
+START = 1.503e-9
+RESETTLE = 2.003e-9
 SPACING = 4e-9
-SETTLED = 1.0e-9
+SETTLED = 0.5e-9
 GAP = 0.6e-9
 STEP = 4e-12
 TAUS = numpy.geomspace(0.4e-9, 8e-9, 48)
@@ -135,37 +135,47 @@ def kick_deck(corner, segments, frequency, name, load=0.0):
 
 # MEASUREMENT
 
-def fit_shifts(edges, events, span, taus=TAUS, gap=GAP):
-    """Settled advance of the ring's edges at each event in seconds, the period, and the fitted decay time.
+def advance(kicked, quiet):
+    """Advance of each kicked edge over the nearest quiet edge, in seconds, at the kicked edges' times."""
+    kicked, quiet = numpy.asarray(kicked, dtype=float), numpy.asarray(quiet, dtype=float)
+    if len(quiet) < 2 or len(kicked) < 2:
+        raise ValueError("too few ring edges to compare the kicked and quiet runs")
+    later = numpy.searchsorted(quiet, kicked).clip(1, len(quiet) - 1)
+    nearest = numpy.where(numpy.abs(quiet[later] - kicked) < numpy.abs(quiet[later - 1] - kicked), quiet[later], quiet[later - 1])
+    return nearest - kicked
 
-    Every edge of the span is fitted at once: a line for the quiet ring, a tail from the start of
-    the span (the ring starting up, or a new code, while Cp follows vring), and for each event a
-    step plus a tail. The tails share one decay time (Rh Cp with the ring's own conductance), so a
-    tail still running at the next event is not taken for its shift. Edges within gap of an
-    event, while the pulse itself lands, are left out.
+
+def fit_shifts(kicked, quiet, events, span, taus=TAUS, gap=GAP):
+    """Settled advance of the ring at each event in seconds, and the fitted decay time.
+
+    The kicked run is compared with a quiet run that has the same events with equal edges, so
+    the ring's start, the detector's reset pulses and the switches' own charge drop out. The
+    advance over the span is fitted at once: a constant carried from earlier spans, and for
+    each event a step plus a tail. The tails share one decay time (Rh Cp with the ring's own
+    conductance), so a tail still running at the next event is not taken for its shift.
+    Edges within gap of an event, while the pulse itself lands, are left out.
     """
-    edges = numpy.asarray(edges, dtype=float)
-    index = numpy.arange(len(edges), dtype=float)
-    keep = (edges > span[0] + SETTLED) & (edges < span[1])
-    for at in events:
-        keep &= ~((edges > at) & (edges < at + gap))
     if not events:
         raise ValueError("no kick to fit")
+    kicked = numpy.asarray(kicked, dtype=float)
+    moved = advance(kicked, quiet)
+    keep = (kicked > span[0] + SETTLED) & (kicked < span[1])
+    for at in events:
+        keep &= ~((kicked > at) & (kicked < at + gap))
     bounds = [span[0] + SETTLED] + list(events) + [span[1]]
-    counts = [numpy.count_nonzero(keep & (edges > low) & (edges < high)) for low, high in zip(bounds, bounds[1:])]
+    counts = [numpy.count_nonzero(keep & (kicked > low) & (kicked < high)) for low, high in zip(bounds, bounds[1:])]
     if min(counts) < 3:
         raise ValueError(f"too few ring edges around the kicks between {span[0]:.4g} s and {span[1]:.4g} s")
-    times, index = edges[keep], index[keep]
-    origin = times[0]
+    times, moved = kicked[keep], moved[keep]
 
     def fit(tau):
-        columns = [numpy.ones_like(times), index - index[0], numpy.exp(-(times - span[0]) / tau)]
+        columns = [numpy.ones_like(times)]
         for at in events:
             after = times > at
             columns += [after.astype(float), numpy.where(after, numpy.exp(-(times - at) / tau), 0.0)]
         matrix = numpy.column_stack(columns)
-        solution, *_ = numpy.linalg.lstsq(matrix, times - origin, rcond=None)
-        return float(numpy.sum((matrix @ solution - (times - origin)) ** 2)), solution
+        solution, *_ = numpy.linalg.lstsq(matrix, moved, rcond=None)
+        return float(numpy.sum((matrix @ solution - moved) ** 2)), solution
 
     # grid, then golden section between the best point's neighbours
     residuals = [fit(tau)[0] for tau in taus]
@@ -182,25 +192,14 @@ def fit_shifts(edges, events, span, taus=TAUS, gap=GAP):
             low = left
     tau = float(numpy.exp(0.5 * (low + high)))
     _, solution = fit(tau)
-    return [-float(solution[3 + 2 * event]) for event in range(len(events))], float(solution[1]), tau
+    return [float(solution[1 + 2 * event]) for event in range(len(events))], tau
 
 
 def gains(shifts, offsets):
-    """Kp of each kick: edge advance over edge offset, less the advance of an event with equal edges.
-
-    Without a zero event the common part is taken from the fit of advance against offset.
-    """
-    shifts, offsets = numpy.asarray(shifts, dtype=float), numpy.asarray(offsets, dtype=float)
-    quiet = offsets == 0
-    if numpy.count_nonzero(~quiet) == 0:
-        raise ValueError("no kick with unequal edges")
-    if quiet.any():
-        common = float(numpy.mean(shifts[quiet]))
-    else:
-        if len(set(numpy.sign(offsets))) < 2:
-            raise ValueError("kicks of one sign need an event with equal edges")
-        slope, common = numpy.polyfit(offsets, shifts, 1)
-    return [float((shift - common) / offset) for shift, offset in zip(shifts[~quiet], offsets[~quiet])]
+    """Kp of each kick: the ring's settled advance over the edge offset."""
+    if not len(offsets) or any(offset == 0 for offset in offsets):
+        raise ValueError("every kick needs unequal edges")
+    return [float(shift / offset) for shift, offset in zip(shifts, offsets)]
 
 
 def mismatch_pct(kicks, values):
@@ -222,28 +221,34 @@ def spread_pct(values):
 # RUNS
 
 def run_kicks(corner, segments, frequency, name, load=0.0):
-    """One transient through the segments; returns a Kicks for each segment, and the operating-point currents."""
-    deck, events, spans, stop = kick_deck(corner, segments, frequency, name, load)
-    output, _ = blocks.run_spice(deck, corner.folder, name, needed=stop - 0.1e-9)
-    waves = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(p0)", "v(p4)", "v(xpump.vcp)"])
-    if waves["time"][-1] < stop * 0.999:
-        raise RuntimeError(f"{name}: the transient stopped at {waves['time'][-1]:.4g} s")
-    edges = measure.crossings(waves["time"], waves["v(p0)"] - waves["v(p4)"], 0.0)
+    """A kicked and a quiet transient through the segments; returns a Kicks for each segment, and the
+    operating-point currents."""
+    quiet_segments = [Segment(segment.band, segment.code, tuple(0.0 for _ in segment.kicks)) for segment in segments]
+    edges, waves = {}, None
+    for label, runs in (("kicked", segments), ("quiet", quiet_segments)):
+        deck, events, spans, stop = kick_deck(corner, runs, frequency, f"{name}_{label}", load)
+        output, _ = blocks.run_spice(deck, corner.folder, f"{name}_{label}", needed=stop - 0.1e-9)
+        found = measure.read_wrdata(corner.folder / f"{name}_{label}.txt", ["v(p0)", "v(p4)", "v(xpump.vcp)"])
+        if found["time"][-1] < stop * 0.999:
+            raise RuntimeError(f"{name}_{label}: the transient stopped at {found['time'][-1]:.4g} s")
+        edges[label] = measure.crossings(found["time"], found["v(p0)"] - found["v(p4)"], 0.0)
+        if label == "kicked":
+            waves, currents, kicked_events = found, operating_currents(output), events
     results = []
-    for segment, times, span in zip(segments, events, spans):
-        shifts, period, tau = fit_shifts(edges, [at for at, _ in times], span)
-        offsets = [offset for _, offset in times]
-        values = gains(shifts, offsets)
-        moved = [kick for kick in segment.kicks if kick]
+    for segment, times, span in zip(segments, kicked_events, spans):
+        shifts, tau = fit_shifts(edges["kicked"], edges["quiet"], [at for at, _ in times], span)
+        values = gains(shifts, [offset for _, offset in times])
+        inside = (edges["quiet"] > span[0] + SETTLED) & (edges["quiet"] < span[1])
+        period = float(numpy.mean(numpy.diff(edges["quiet"][inside])))
         rest = (waves["time"] > times[0][0] - 1e-9) & (waves["time"] < times[0][0])
         peak = numpy.zeros_like(rest)
         for (at, offset), kick in zip(times, segment.kicks):
             if kick == max(segment.kicks) and kick > 0:
                 peak |= (waves["time"] > at) & (waves["time"] < at + SPACING)
-        results.append(Kicks(segment.band, segment.code, tuple(moved), values, float(numpy.mean(values)), 1 / period, tau,
+        results.append(Kicks(segment.band, segment.code, tuple(segment.kicks), values, float(numpy.mean(values)), 1 / period, tau,
                              float(waves["v(xpump.vcp)"][peak].max()) if peak.any() else float("nan"),
                              float(waves["v(xpump.vcp)"][rest].mean())))
-    return results, operating_currents(output)
+    return results, currents
 
 
 def operating_currents(output):
@@ -268,10 +273,10 @@ def multiplier(netlist, subckt, device):
 
 
 def measure_kp(corner, band, code, frequency, kicks=KICKS_UI, name=None):
-    """Kp at one (band, code): returns (mean Kp, [Kp of each kick with unequal edges]).
+    """Kp at one (band, code): returns (mean Kp, [Kp of each kick]).
 
-    frequency sets the edge offsets; each Kp is the ring's settled edge advance over the edge offset,
-    so it needs no exact frequency.
+    frequency sets the edge offsets; each Kp is the ring's settled edge advance over the edge
+    offset, so it needs no exact frequency.
     """
     name = name or f"kick_b{band}_c{code}"
     (result,), _ = run_kicks(corner, [Segment(band, code, tuple(kicks))], frequency, name)
@@ -341,7 +346,7 @@ def main():
 
 # HEADROOM SWEEP
 
-LOADS = tuple(step * 100e-6 for step in range(8))
+LOADS = tuple(step * 150e-6 for step in range(5))
 AGREE_PCT = 5.0
 
 

@@ -98,3 +98,73 @@ the device brought the offset to 3 uV, so the mirror's gate leakage is not the c
 Fix: the park device now sits on pref, where its leakage meets the diode rather than
 Rfilt and is the same with the bypass open or closed. Release steps are now 0.012, 0.022
 and 0.014% at tt, ss and ff.
+
+Pump bench stalls at a kick edge
+--------------------------------
+
+``make pump`` at tt on the first loop stopped in kick_b0_c0 at exactly 36 ns with
+"timestep too small" (a 5e-24 s step), naming vs31#branch, a storage-cell source that does
+not move. The feedback edge of the fourth kick fell on 36 ns, a whole number of the 4 ps
+steps, and the step before the breakpoint shrank to nothing. The same deck with that edge
+and its partner moved by 1.3 ps ran through 36.5 ns.
+
+Fix: the kick bench places every event 3 ps off the 4 ps grid (events at 2.503 ns plus
+multiples of 4 ns), which a unit test holds.
+
+Pump current fell against the ring current over the codes
+---------------------------------------------------------
+
+The first pump mirrored the master alone, so Icp/Iring fell 17% from code 0 to 32 as the
+unit sources added to Iring (``make pump``, tt, first loop).
+
+Fix: the pump takes a quarter-size copy of the ring's whole feed (a quarter of the main
+feed and of each unit source, each unit switched by its own storage cell, the band through
+vicp) into one diode, and the sink and the source mirror that copy. The pump bench at tt
+then gives 4.0% from code 0 to code 32 in band 36, with the same gamma change in it.
+
+Lead and lag kicks apart at small kicks
+---------------------------------------
+
+With a 1536-fin source and 256-fin switches, the 0.1 UI lead and lag gains at the 3 GHz
+lock point differed by 25% at tt (0.40 against 0.32), while 0.5 UI kicks differed by 6%.
+A pump and detector deck with vring held by a source (the ring feed without its stages)
+showed the charge per event: the event with equal edges sat 0.9 fC below both the lead
+and the lag lines, because the tail nodes, with their large drain capacitance, sat at a
+different voltage on the dump side than on the Cp side and never settled within the
+95 ps reset pulse.
+
+Fix: a 480-fin source, 128-fin switches and dump diodes resized so the dump sides sit near
+vcp. The same deck then gave 0.9% at band 36 (tt, 4.5 GHz), 2.2% at ff, but 11.7% at
+band 4 (tt, 3 GHz) and 7.9% at band 63 (ss).
+
+Two causes remain, and they set the figure that the pump bench prints (37% worst at tt, at
+the top band, 0.1 UI):
+
+- The detector's reset arrives about 3 ps later when ref fires last, so the up pulse of
+  an event with dn first carries 0.38 fC more than with equal edges (switch currents of
+  the same deck, band 4, tt). The series pull-up of the detector's reset gate has the up
+  device on top, where it charges the stack node when it turns on last.
+- At each switch crossover the complementary gates cross near 0.35 V, where neither
+  switch of a pair conducts (the sources sit at 0.36 to 0.5 V), so the tails collapse to
+  0.03 V (sink) and rise to 0.66 V (source) for a moment. The charge of that glitch
+  depends on whether the up and dn transitions overlap.
+
+A make-before-break drive of each switch pair is the next step for the pump. The fit of
+the ring's edges also limits the 0.1 UI figures: the 0.1 UI shifts at 4.5 GHz are about
+5 ps, and the events' fitted steps scatter by 0.3 to 0.6 ps against a line through the
+measured charge.
+
+Kick bench read Kp low and counted CPU twice
+--------------------------------------------
+
+The first kick bench read the ring's phase 7 to 9.8 ns after each kick, when 4 to 10% of
+the kick (Rh Cp with the ring's conductance, 2.1 ns at tt, about 3 ns at ss) had not yet
+reached the ring, and it took each run's CPU time from the process-wide child usage while
+two runs shared the process, which counted finished runs twice (183 s of CPU for a 112 s
+run). Its decks also loaded the ring with two phase buffers, so the ring ran 7% faster
+than in the tuning deck at the same band and code (4.82 against 4.5 GHz, band 36).
+
+Fix: every edge of a run is fitted at once, with a step and an exponential tail for each
+event and one decay time, so no tail needs to die out; the bench prints one CPU total for
+all its runs; and the kick decks carry the loop's loads on the ring (eight lanes, the
+divider tap with the divider in reset, seven dummy taps).

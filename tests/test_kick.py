@@ -11,15 +11,19 @@ import kick  # noqa: E402
 FREQUENCY = 4e9
 
 
-def ring(events, gain=0.25, lag_gain=None, common=1e-12, tau=2e-9, start=0.05e-9, stop=40e-9):
+def ring(events, gain=0.25, lag_gain=None, tau=2e-9, start=0.05e-9, stop=40e-9):
     """Edge times of a ring at FREQUENCY that each event advances by gain times its offset, with an exponential tail."""
     edges = numpy.arange(start, stop, 1 / FREQUENCY)
-    moved = edges.copy()
+    moved = edges - 3e-12 * numpy.exp(-edges / tau)
     for at, offset in events:
         slope = gain if offset >= 0 or lag_gain is None else lag_gain
         after = edges > at
-        moved[after] -= (slope * offset + common) * (1 - numpy.exp(-(edges[after] - at) / tau))
-    return moved - 4e-12 * numpy.exp(-edges / tau)
+        moved[after] -= slope * offset * (1 - numpy.exp(-(edges[after] - at) / tau))
+    return moved
+
+
+def quiet():
+    return ring([])
 
 
 def one_segment(kicks=kick.KICKS_UI):
@@ -29,51 +33,59 @@ def one_segment(kicks=kick.KICKS_UI):
 
 # FIT
 
+def fitted_gains(kicked, events, span):
+    shifts, tau = kick.fit_shifts(kicked, quiet(), [at for at, _ in events], span)
+    return kick.gains(shifts, [offset for _, offset in events]), tau
+
+
 def test_fit_recovers_known_gains():
     events, span = one_segment()
-    shifts, period, tau = kick.fit_shifts(ring(events), [at for at, _ in events], span)
-    gains = kick.gains(shifts, [offset for _, offset in events])
+    gains, tau = fitted_gains(ring(events), events, span)
     assert gains == pytest.approx([0.25] * 4, rel=0.01)
-    assert period == pytest.approx(1 / FREQUENCY, rel=1e-4)
     assert tau == pytest.approx(2e-9, rel=0.05)
 
 
 def test_fit_sees_a_weak_lag_and_its_mismatch():
     events, span = one_segment()
-    shifts, _, _ = kick.fit_shifts(ring(events, lag_gain=0.20), [at for at, _ in events], span)
-    gains = kick.gains(shifts, [offset for _, offset in events])
+    gains, _ = fitted_gains(ring(events, lag_gain=0.20), events, span)
     assert gains == pytest.approx([0.25, 0.20, 0.25, 0.20], rel=0.01)
-    assert kick.mismatch_pct((0.1, -0.1, 0.5, -0.5), gains) == pytest.approx(100 * 0.05 / 0.225, rel=0.06)
+    assert kick.mismatch_pct(kick.KICKS_UI, gains) == pytest.approx(100 * 0.05 / 0.225, rel=0.03)
 
 
 def test_fit_keeps_the_sign_of_a_wrong_way_kick():
     events, span = one_segment()
-    shifts, _, _ = kick.fit_shifts(ring(events, gain=-0.25), [at for at, _ in events], span)
-    assert kick.gains(shifts, [offset for _, offset in events])[0] == pytest.approx(-0.25, rel=0.01)
+    gains, _ = fitted_gains(ring(events, gain=-0.25), events, span)
+    assert gains[0] == pytest.approx(-0.25, rel=0.01)
 
 
 def test_fit_fails_without_edges():
     events, span = one_segment()
     with pytest.raises(ValueError, match="too few"):
-        kick.fit_shifts(numpy.array([1e-9, 2e-9]), [at for at, _ in events], span)
+        kick.fit_shifts(numpy.array([1e-9, 2e-9]), quiet(), [at for at, _ in events], span)
 
 
 def test_fit_fails_on_a_tail_that_never_settles():
     events, span = one_segment()
     with pytest.raises(ValueError, match="did not settle"):
-        kick.fit_shifts(ring(events, tau=1e-6), [at for at, _ in events], span)
+        kick.fit_shifts(ring(events, tau=1e-6), ring([], tau=1e-6), [at for at, _ in events], span)
+
+
+def test_advance_pairs_each_edge_with_the_nearest():
+    quiet_edges = numpy.arange(10) * 250e-12
+    assert kick.advance(quiet_edges - 5e-12, quiet_edges) == pytest.approx([5e-12] * 10)
+    with pytest.raises(ValueError):
+        kick.advance(numpy.array([1e-9]), quiet_edges)
 
 
 # GAINS
 
-def test_gains_without_a_zero_event_use_both_signs():
-    offsets = [1e-10, -1e-10]
-    assert kick.gains([0.3e-10 + 1e-12, -0.3e-10 + 1e-12], offsets) == pytest.approx([0.3, 0.3])
+def test_gains_are_advance_over_offset():
+    assert kick.gains([0.3e-10, -0.3e-10], [1e-10, -1e-10]) == pytest.approx([0.3, 0.3])
 
 
-def test_gains_of_one_sign_need_a_zero_event():
-    with pytest.raises(ValueError, match="equal edges"):
-        kick.gains([1e-11, 2e-11], [1e-10, 2e-10])
+def test_gains_need_unequal_edges():
+    with pytest.raises(ValueError, match="unequal edges"):
+        kick.gains([1e-11, 0.0], [1e-10, 0.0])
 
 
 def test_mismatch_takes_the_worst_pair_in_either_order():
