@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -8,7 +9,16 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import loop  # noqa: E402
+from model import loop, sequencer, startup  # noqa: E402
+from model.tuning import TuningTable  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+# The bench script shares the package's name, so it is loaded under another.
+sys.path.insert(1, str(ROOT / "benches"))
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
 
 
 def parameters(**change):
@@ -158,3 +168,132 @@ def test_integral_path_settles_a_frequency_offset():
     errors, codes = loop.trajectory(parameters(), 0.5, 200, code_offset=3)
     assert codes[-1] == 16
     assert abs(errors[-1]) < 0.125
+
+
+# TUNING TABLE
+
+def synthetic_points(bottom=2.45e9, band_step=0.022, fine=0.08):
+    return {(band, code): bottom * (1 + band_step) ** band * (1 + fine * code / 32)
+            for band in range(64) for code in (0, 16, 32)}
+
+
+def test_table_interpolates_over_codes():
+    table = TuningTable({**synthetic_points(), (5, 16): 2.85e9})
+    low, high = table.frequency(5, 0), table.frequency(5, 32)
+    assert table.frequency(5, 8) == pytest.approx((low + 2.85e9) / 2)
+    assert table.frequency(5, 24) == pytest.approx((2.85e9 + high) / 2)
+    assert table.lock_code(5, (low + 2.85e9) / 2) == pytest.approx(8)
+
+
+def test_table_step():
+    table = TuningTable(synthetic_points(fine=0.064))
+    # 6.4% over 32 codes is 0.2% a code, so 0.024 UI a reference cycle.
+    assert table.step_ui(10, 16) == pytest.approx(12 * 0.064 / 32 / (1 + 0.064 * 16 / 32))
+    assert table.band_step(10) == pytest.approx(0.022)
+
+
+def test_table_without_a_point_fails():
+    points = synthetic_points()
+    del points[63, 32]
+    with pytest.raises(ValueError, match="band 63"):
+        TuningTable(points).frequency(63, 20)
+    for code in (0, 16):
+        del points[63, code]
+    with pytest.raises(ValueError, match="band 63"):
+        TuningTable(points)
+
+
+def test_table_that_falls_with_code_fails():
+    with pytest.raises(ValueError, match="does not rise"):
+        TuningTable({**synthetic_points(), (7, 32): 1e9})
+
+
+def test_table_with_the_preset_code_alone():
+    points = {point: value for point, value in synthetic_points().items() if point[1] == 16 or point[0] == 9}
+    table = TuningTable(points)
+    assert table.frequency(3, 16) == points[3, 16]
+    assert table.frequency(9, 8) == pytest.approx((points[9, 0] + points[9, 16]) / 2)
+    with pytest.raises(ValueError, match="band 3"):
+        table.frequency(3, 17)
+    with pytest.raises(ValueError, match="band 4"):
+        table.lock_code(4, 3e9)
+
+
+def test_table_with_a_garbled_frequency_fails():
+    with pytest.raises(ValueError):
+        TuningTable({**synthetic_points(), (3, 0): float("nan")})
+
+
+# BENCH PARSING
+
+def test_rh_cp_from_the_netlist():
+    netlist = (CASES / "pump_netlist.sp").read_text()
+    assert bench.pump_rc(netlist, 1.0, 1.0) == pytest.approx(1.605e-9)
+    assert bench.pump_rc(netlist, 1.2, 1.2) == pytest.approx(1.605e-9 * 1.44)
+    assert bench.pump_rc(netlist, 0.8, 1.2) == pytest.approx(1.605e-9 * 0.96)
+
+
+@pytest.mark.parametrize("word, value", [("1.5p", 1.5e-12), ("1.07k", 1070), ("2meg", 2e6), ("3", 3), ("1e-9", 1e-9),
+                                         ("10fF", 10e-15)])
+def test_spice_numbers(word, value):
+    assert bench.spice_number(word) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("Rh vcp", "Rx vcp"),
+    lambda text: text.replace("{1.5p*cscale}", "{1.5p*lscale}"),
+    lambda text: text.replace("{1.07k*rscale}", "{1.07k*rscale"),
+    lambda text: text.replace("{1.07k*rscale}", ""),
+    lambda text: text.replace(".ends chargepump", ""),
+    lambda text: text.replace("chargepump up", "pump up"),
+    lambda text: text + "\n.subckt chargepump a b\nRh a b 1k\nCp a b 1p\n.ends\n",
+    lambda text: "",
+])
+def test_garbled_netlist_fails(edit):
+    with pytest.raises(ValueError):
+        bench.pump_rc(edit((CASES / "pump_netlist.sp").read_text()), 1.0, 1.0)
+
+
+# START-UP
+
+def test_search_picks_the_nearer_band():
+    table = TuningTable(synthetic_points())
+    for band in (8, 40):
+        fref = table.frequency(band, 16) * 0.998 / 12
+        run = startup.run_to_loop(table, 0.25, 1.6e-9, fref)
+        assert run.out.band == band
+        assert run.out.loop_en and not run.out.lock
+
+
+def test_search_residual():
+    # Half a band step plus one count of 96 at most, wherever the target falls.
+    table = TuningTable(synthetic_points())
+    for fref in np.linspace(250e6, 255.5e6, 23):
+        band = startup.run_to_loop(table, 0.25, 1.6e-9, fref).out.band
+        assert abs(table.frequency(band, 16) / (12 * fref) - 1) <= 0.011 + 1 / 96
+
+
+def test_lock_time_counts_the_search():
+    table = TuningTable(synthetic_points())
+    result = startup.start_up(table, 0.25, 1.6e-9, 250e6)
+    wait = sequencer.BIAS_WAIT_CYCLES + sequencer.SEARCH_CYCLES
+    assert result.closed_cycle >= wait
+    assert result.lock_cycle - result.closed_cycle >= sequencer.LOCK_CYCLES
+    assert result.lock_s == pytest.approx(result.lock_cycle * 4e-9)
+    assert not result.cal_fail
+
+
+def test_lock_needs_the_integral_path():
+    # Storage steps with no effect leave the frequency error to the proportional path:
+    # the error stays outside the window, so the flag never rises.
+    table = TuningTable(synthetic_points(band_step=0.05, fine=1e-6))
+    result = startup.worst_lock(table, 0.25, 1.6e-9, [245e6, 250e6], start_errors_ui=[-0.5], slot_phases=[0],
+                                div4_phases=[0.0])
+    assert result.lock_cycle is None and result.lock_s == math.inf
+
+
+def test_reference_above_the_range_fails_calibration():
+    table = TuningTable(synthetic_points())
+    top = table.frequency(63, 32)
+    result = startup.start_up(table, 0.25, 1.6e-9, top / 12 * 1.1)
+    assert result.cal_fail and result.lock_cycle is None and result.band == 63

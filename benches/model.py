@@ -1,0 +1,215 @@
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+import blocks
+import kick
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import loop, startup  # noqa: E402
+from model.tuning import TuningTable  # noqa: E402
+
+REFERENCES = (250e6, 375e6)
+JOBS = 2
+PRESET = 16
+NEIGHBOURS = 2
+NOMINAL_WINDOW_UI = 0.125
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+# NETLIST VALUES
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", word.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {word!r}")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def element_value(text, scales):
+    """A value such as 1.07k or {1.5p*cscale}: numbers and named scales multiplied together."""
+    text = text.strip()
+    if text.startswith("{") != text.endswith("}"):
+        raise ValueError(f"unbalanced braces in {text!r}")
+    value = 1.0
+    for factor in text.strip("{}").split("*"):
+        factor = factor.strip().lower()
+        if factor in scales:
+            value *= scales[factor]
+        else:
+            value *= spice_number(factor)
+    return value
+
+
+def subcircuit(netlist, name):
+    lines, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            if inside or lines:
+                raise ValueError(f"subcircuit {name} is defined twice")
+            inside = True
+        elif words[0].lower() == ".ends" and inside:
+            inside = False
+            lines.append(".ends")
+        elif inside:
+            lines.append(line)
+    if not lines:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    if inside:
+        raise ValueError(f"subcircuit {name} has no .ends")
+    return lines
+
+
+def pump_rc(netlist, rscale, cscale):
+    """Rh Cp of the chargepump subcircuit, with the corner's scales."""
+    found = {}
+    for line in subcircuit(netlist, "chargepump"):
+        words = line.split("$")[0].split()
+        if words and words[0].lower() in ("rh", "cp"):
+            if words[0].lower() in found:
+                raise ValueError(f"chargepump has two {words[0]} elements")
+            if len(words) < 4:
+                raise ValueError(f"chargepump: no value in {line.strip()!r}")
+            found[words[0].lower()] = element_value(words[3], {"rscale": rscale, "cscale": cscale})
+    missing = {"rh", "cp"} - set(found)
+    if missing:
+        raise ValueError(f"chargepump has no {', '.join(sorted(missing))}")
+    if not (found["rh"] > 0 and found["cp"] > 0):
+        raise ValueError(f"chargepump Rh {found['rh']} and Cp {found['cp']} must be positive")
+    return found["rh"] * found["cp"]
+
+
+def cpu_seconds():
+    """This process and every ngspice run it waited for; the runs' own sums count a parallel one twice."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def corner_scale(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if not value:
+        raise RuntimeError(f"SIGNOFF_{name.upper()} is unset")
+    return float(value)
+
+
+# BLOCK MEASUREMENTS
+
+def measure_points(corner, points, name):
+    chunks = [chunk for chunk in (points[index::JOBS] for index in range(JOBS)) if chunk]
+    with ThreadPoolExecutor(JOBS) as pool:
+        parts = list(pool.map(lambda item: blocks.measure_tuning(corner, item[1], f"{name}{item[0]}")[0],
+                              enumerate(chunks)))
+    return {point: figure.frequency for part in parts for point, figure in part.items()}
+
+
+def measure_table(corner):
+    """Every band at the preset code, as the search sees it, then both code ends around each search result.
+
+    The whole 64-band table at three codes cost 23 CPU minutes at tt, so the code ends are
+    measured only where the loop can settle.
+    """
+    found = measure_points(corner, [(band, PRESET) for band in range(blocks.BANDS)], "model_search")
+    preset = TuningTable(found)
+    bands = sorted({band for fref in REFERENCES for band in near(search_band(preset, fref))})
+    found.update(measure_points(corner, [(band, code) for band in bands for code in (0, blocks.CODES)], "model_codes"))
+    return TuningTable(found)
+
+
+def search_band(table, fref):
+    return startup.run_to_loop(table, 0.25, 1.6e-9, fref).out.band
+
+
+def near(band):
+    return range(max(band - NEIGHBOURS, 0), min(band + NEIGHBOURS, blocks.BANDS - 1) + 1)
+
+
+def lock_point(table, fref):
+    """The band that the search picks at fref and the nearest code to 12 fref within the rails."""
+    band = search_band(table, fref)
+    code = int(round(min(max(table.lock_code(band, loop.DIVIDE * fref), 0), table.codes)))
+    return band, code
+
+
+def measure_kp(corner, table, points):
+    """Kp at each (band, code) from lead and lag kicks against a quiet run, both ways at 0.1 and 0.5 UI."""
+    runs = []
+    for band, code in points:
+        frequency = table.frequency(band, code)
+        for kicks, name in ((kick.KICKS_UI, "model_kick"), ([0.0] * len(kick.KICKS_UI), "model_quiet")):
+            runs.append((band, code, frequency, kicks, f"{name}_b{band}_c{code}"))
+    with ThreadPoolExecutor(JOBS) as pool:
+        edges = list(pool.map(lambda run: kick.ring_edges(corner, *run), runs))
+    gains = []
+    for index, (band, code) in enumerate(points):
+        steps = kick.phase_steps(edges[2 * index][0], edges[2 * index + 1][0], table.frequency(band, code))
+        gains.append(float(numpy.mean(steps)))
+    return gains
+
+
+def write_table(table, path):
+    with open(path, "w") as output:
+        output.write("band,code,frequency_hz\n")
+        for band in range(table.bands):
+            for code, frequency in zip(*table.rows[band]):
+                output.write(f"{band},{int(code)},{frequency:.6g}\n")
+
+
+# MODEL
+
+def main():
+    corner = blocks.corner_from_environment()
+    rc_s = pump_rc(corner.netlist.read_text(), corner_scale("rscale"), corner_scale("cscale"))
+    table = measure_table(corner)
+    write_table(table, corner.folder / "model_tuning.csv")
+    points = [lock_point(table, fref) for fref in REFERENCES]
+    gains = measure_kp(corner, table, points)
+    print("note: window_ui is the nominal 1/8 UI, not a measurement of the storage bank")
+
+    worst = None
+    for fref, (band, code), kp in zip(REFERENCES, points, gains):
+        parameters = loop.LoopParameters(fref=fref, kp=kp, rc_s=rc_s, window_ui=NOMINAL_WINDOW_UI,
+                                         step_ui=table.step_ui(band, code))
+        tag = f"{fref / 1e6:.0f}"
+        print(f"band_{tag} = {band}")
+        print(f"code_{tag} = {code}")
+        print(f"kp_{tag} = {kp:.4f}")
+        print(f"step_pct_{tag} = {parameters.step_ui / loop.DIVIDE * 100:.4f}")
+        print(f"bw{tag}_mhz = {loop.bandwidth_hz(parameters) / 1e6:.3f}")
+        print(f"peak{tag}_db = {loop.peaking_db(parameters):.3f}")
+
+        frefs = startup.reference_sweep(table, fref, table.band_step(band))
+        result = startup.worst_lock(table, kp, rc_s, frefs, window_ui=NOMINAL_WINDOW_UI)
+        if result.lock_cycle is None:
+            raise RuntimeError(f"no lock within {startup.MAX_CYCLES} cycles at fref {result.fref:.6g} "
+                               f"(band {result.band}, code {result.code}, cal_fail {result.cal_fail})")
+        print(f"lock_us_{tag} = {result.lock_s * 1e6:.4f}")
+        print(f"lock_cycles_{tag} = {result.lock_cycle}")
+        print(f"acquire_cycles_{tag} = {result.lock_cycle - result.closed_cycle}")
+        print(f"lock_fref_mhz_{tag} = {result.fref / 1e6:.4f}")
+        print(f"lock_start_error_ui_{tag} = {result.start_error_ui:.2f}")
+        if worst is None or result.lock_s > worst.lock_s:
+            worst = result
+
+    steps = [table.step_ui(band, code) / loop.DIVIDE * 100 for band, code in points]
+    print(f"rc_ns = {rc_s * 1e9:.4f}")
+    print(f"window_ui = {NOMINAL_WINDOW_UI:.4f}")
+    print(f"step_pct = {max(steps):.4f}")
+    print(f"lock_us = {worst.lock_s * 1e6:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
