@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -14,11 +13,9 @@ from model.tuning import TuningTable  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
-# The bench script shares the package's name, so it is loaded under another.
 sys.path.insert(1, str(ROOT / "benches"))
-_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-bench = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(bench)
+
+import model_bench as bench  # noqa: E402
 
 
 def parameters(**change):
