@@ -71,6 +71,7 @@ class Sequencer:
         self._kept_last = False
         self._lock_count = 0
         self._rail_count = 0
+        self.last_count = None
 
     def outputs(self):
         return Outputs(self.state, self.bias_en, self.bias_fast, self.band, self.preset, self.loop_en,
@@ -146,6 +147,7 @@ class Sequencer:
             return
         self._phase = 0
         self._count = 0
+        self.last_count = count
 
         # binary trials, a tie counts as slow
         if self.state == State.SEARCH:

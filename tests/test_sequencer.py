@@ -57,8 +57,9 @@ def test_search_on_a_linear_table():
 def test_tie_counts_as_slow():
     # Band 28 counts exactly 96: kept, so the trials go on upward from it.
     counts = [40 + 2 * band for band in range(64)]
-    _, trials, _ = run_search(counts)
+    sequencer, trials, _ = run_search(counts)
     assert trials[3:5] == [28, 30]
+    assert sequencer.last_count == 96
 
 
 @pytest.mark.parametrize("target", [1, 17, 40, 62])

@@ -4,7 +4,7 @@ import os
 
 from cocotb.triggers import ReadOnly, Timer
 
-from model.sequencer import Outputs, Sequencer, State
+from model.sequencer import BIAS_WAIT_CYCLES, Outputs, Sequencer, State
 from pll import BehaviouralPll, TuningTable
 
 OUTPUT_PINS = ["bias_en", "bias_fast", "band", "loop_en", "preset", "lock", "lol", "cal_done", "cal_fail", "reg_rdata"]
@@ -139,7 +139,9 @@ class Harness:
         self.cycle += 1
         out, _ = self.read_outputs()
         out = self._compare(out)
-        if out is None:
+
+        # A case begins on whatever the last one left, so the loop sees reset values until its own reset.
+        if out is None or not self.synced:
             out = RESET_OUTPUTS
         self.out = out
         self.history.append((out, self._next_flags))
@@ -204,14 +206,15 @@ class Harness:
         if self._reset_request is not None:
             assert_reset, self._reset_request = self._reset_request, None
             if assert_reset:
+                state = getattr(self.out.state, "name", self.out.state) if self.synced else "left by the last case"
                 dut.rst_n.value = 0
                 self.in_reset = True
                 self.synced = True
                 self.twin.reset()
                 self.twin.relock = True
-                self.twin.bias_wait = 75
+                self.twin.bias_wait = BIAS_WAIT_CYCLES
                 self._fall_writes = []
-                await self.check_reset_outputs(f"outputs at their reset values at once after reset in state {self.out.state.name}")
+                await self.check_reset_outputs(f"outputs at their reset values at once after reset in state {state}")
             else:
                 dut.rst_n.value = 1
                 self.in_reset = False

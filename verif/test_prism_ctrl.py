@@ -10,10 +10,11 @@ from pll import CODES, PRESET_CODE, TuningTable
 
 TABLE = TuningTable()
 LOCK_LIMIT_S = 2e-6  # the specification's lock time
-RESIDUAL_LIMIT = 0.028  # search residual budget of the plan
+RESIDUAL_LIMIT = 0.028  # search residual budget
 CLOSE_CYCLES = seq.RESET_SYNC_CYCLES + 1 + seq.BIAS_WAIT_CYCLES + seq.SEARCH_CYCLES
 
-# A reference outside the range rails the cells from the preset in at most 16 slots, then holds.
+# Out of range, the cells step from the preset to a rail once a slot of 8 cycles, then hold it for
+# LOL_CYCLES. One slot and 64 cycles are added for the slot phase and the first acquisition.
 CAL_FAIL_BOUND = CLOSE_CYCLES + (CODES - PRESET_CODE + 1) * 8 + seq.LOL_CYCLES + 64
 
 
@@ -194,6 +195,22 @@ boundary_low_below = boundary_case(0, -1)
 boundary_low_above = boundary_case(0, 1)
 boundary_high_below = boundary_case(62, -1)
 boundary_high_above = boundary_case(62, 1)
+
+
+# A TIE COUNTS AS SLOW
+
+@case("a first trial that counts exactly 96 keeps its bit", centre(32) / 12 * (1 + 1e-5), "tie_counts_as_slow")
+async def tie_counts_as_slow(bench):
+    await bench.power_up()
+    started = await bench.run_until(lambda out: out.state == State.SEARCH, 400)
+    bench.check("search starts", started is not None)
+    await bench.run(seq.TRIAL_CYCLES)
+    count = bench.twin.last_count
+    bench.check("first trial at band 32 counts 96 and keeps its bit, so band 48 follows",
+                count == seq.TARGET_COUNT and bench.out.band == 48, f"count {count}, next band {bench.out.band}")
+    if await bench.run_until(lambda out: out.lock, 800) is not None:
+        bench.check("lock at band 32 or 33, the bands within a count of the target", bench.out.band in (32, 33),
+                    f"band {bench.out.band}")
 
 
 # LOCK FLAG

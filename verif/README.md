@@ -84,6 +84,7 @@ unknown output.
 | reset from every state | 225 MHz | reset asserted in IDLE, BIAS, SEARCH, BRACKET, LOOP and FAIL gives the reset values at once, and the start-up runs again |
 | case 5, bias wait | 375 MHz | bias_fast high for exactly 75 cycles, band, preset and loop_en held until it falls, the first trial on the edge where it falls; again with BIAS_WAIT written to 120 |
 | R3, four cases | 250.8, 256.1, 367.7, 375.4 MHz | target one div4 count below and above the boundary of bands 0 and 1 and of bands 62 and 63: lock within 2 us, residual within 2.8%, code off the rails at lock, no lol for 300 cycles |
+| tie | 313.5 MHz | the first trial (band 32) counts exactly 96 and keeps its bit, so band 48 is tried next |
 | lock flag | 312.5 MHz | lock rises at the 32nd step-free edge after loop_en, from the sampled flags alone |
 | R8, two cases | 225, 412.5 MHz | cal_fail within 786 cycles of reset, loop left closed at band 0 or 63, no new search for 400 cycles |
 | case 4, two cases | 250 to 375, 375 to 250 MHz | lock at band 0 (63), loss of lock after the move, a new search with no cal_fail, lock at band 63 (0) |
@@ -91,16 +92,17 @@ unknown output.
 
 ## Results
 
-From `signoff sim signoff/prism_lanes.toml logic`: failures 0, reset_unknowns 0, cpu_s 9.6
-(Icarus 13, cocotb 2.1.0). All 13 cases pass.
+From `signoff sim signoff/prism_lanes.toml logic`: failures 0, reset_unknowns 0, cpu_s 10.5
+(Icarus 13, cocotb 2.1.0). All 14 cases pass, and synthesis infers no latch.
 
 | case | result |
 |---|---|
-| R3, 250.8 MHz | band 0, residual +0.67%, code 14 at lock, lock 1.58 us after reset |
+| R3, 250.8 MHz | band 0, residual +0.67%, code 14 at lock, lock 1.50 us after reset |
 | R3, 256.1 MHz | band 2, residual +0.08%, code 16, 1.52 us |
 | R3, 367.7 MHz | band 61, residual +0.28%, code 15, 1.04 us |
-| R3, 375.4 MHz | band 63, residual -0.78%, code 18, 1.04 us |
-| lock flag, 312.5 MHz | lock 50 cycles after loop_en, at the edge the flags predict, 1.22 us after reset |
+| R3, 375.4 MHz | band 63, residual -0.78%, code 18, 1.00 us |
+| tie, 313.5 MHz | count 96 at band 32, band 48 next, lock at band 32 |
+| lock flag, 312.5 MHz | lock 58 cycles after loop_en, at the edge the flags predict, 1.24 us after reset |
 | R8, 225 MHz | cal_fail after 707 cycles at band 0 |
 | R8, 412.5 MHz | cal_fail after 723 cycles at band 63 |
 | case 4, 250 to 375 MHz | lol 407 cycles after the move, lock again at band 63 |
