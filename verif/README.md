@@ -75,8 +75,9 @@ the residual that the ring will leave.
 
 ## Cases
 
-Every case also compares the RTL with model/sequencer.py at every edge and counts any
-unknown output.
+The names R3 and R8 are findings of the first design review, and case 4 and case 5 are cases
+of the second (Design review, serious findings). Every case also compares the RTL with
+model/sequencer.py at every edge and counts any unknown output.
 
 | case | reference | what is checked |
 |---|---|---|
