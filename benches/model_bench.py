@@ -174,7 +174,7 @@ def main():
     gains = measure_kp(corner, table, points)
     print("note: window_ui is the nominal 1/8 UI, not a measurement of the storage bank")
 
-    worst = None
+    results = []
     for fref, (band, code), kp in zip(REFERENCES, points, gains):
         parameters = loop.LoopParameters(fref=fref, kp=kp, rc_s=rc_s, window_ui=NOMINAL_WINDOW_UI,
                                          step_ui=table.step_ui(band, code))
@@ -188,22 +188,25 @@ def main():
 
         frefs = startup.reference_sweep(table, fref, table.band_step(band))
         result = startup.worst_lock(table, kp, rc_s, frefs, window_ui=NOMINAL_WINDOW_UI)
+        # A start-up that never locks has no lock time: the figure is left out, so its row fails.
         if result.lock_cycle is None:
-            raise RuntimeError(f"no lock within {startup.MAX_CYCLES} cycles at fref {result.fref:.6g} "
-                               f"(band {result.band}, code {result.code}, cal_fail {result.cal_fail})")
+            print(f"no lock at {tag} MHz: none within {startup.MAX_CYCLES} cycles at fref {result.fref / 1e6:.4f} MHz "
+                  f"(band {result.band}, code {result.code}, lol {result.lol}, cal_fail {result.cal_fail})")
+            results.append(result)
+            continue
         print(f"lock_us_{tag} = {result.lock_s * 1e6:.4f}")
         print(f"lock_cycles_{tag} = {result.lock_cycle}")
         print(f"acquire_cycles_{tag} = {result.lock_cycle - result.closed_cycle}")
         print(f"lock_fref_mhz_{tag} = {result.fref / 1e6:.4f}")
         print(f"lock_start_error_ui_{tag} = {result.start_error_ui:.2f}")
-        if worst is None or result.lock_s > worst.lock_s:
-            worst = result
+        results.append(result)
 
     steps = [table.step_ui(band, code) / loop.DIVIDE * 100 for band, code in points]
     print(f"rc_ns = {rc_s * 1e9:.4f}")
     print(f"window_ui = {NOMINAL_WINDOW_UI:.4f}")
     print(f"step_pct = {max(steps):.4f}")
-    print(f"lock_us = {worst.lock_s * 1e6:.4f}")
+    if all(result.lock_cycle is not None for result in results):
+        print(f"lock_us = {max(result.lock_s for result in results) * 1e6:.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
