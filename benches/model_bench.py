@@ -18,7 +18,9 @@ from model.tuning import TuningTable  # noqa: E402
 REFERENCES = (250e6, 375e6)
 JOBS = 2
 PRESET = 16
-NEIGHBOURS = 2
+COARSE = tuple(sorted(set(range(0, blocks.BANDS, 4)) | {blocks.BANDS - 1}))
+SWEEP_SPAN = 0.04  # widest band step that the lock sweep may cross
+DECISION_MARGIN = 0.05
 NOMINAL_WINDOW_UI = 0.125
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -112,24 +114,43 @@ def measure_points(corner, points, name):
 
 
 def measure_table(corner):
-    """Every band at the preset code, as the search sees it, then both code ends around each search result.
+    """The ring at the preset code where a search decision can turn, and both code ends where a search ends.
 
-    The whole 64-band table at three codes cost 23 CPU minutes at tt, so the code ends are
-    measured only where the loop can settle.
+    Every fourth band is measured at the preset code first. The bands between them are
+    measured too where their estimate lies within DECISION_MARGIN of a target of the lock
+    sweep, so that a band left as an estimate is never near a search decision. Codes 0 and 32
+    are then measured at every band that a search of the sweep settles in. The whole table
+    of 64 bands at three codes cost 23 CPU minutes at tt, against the bench's 15.
     """
-    found = measure_points(corner, [(band, PRESET) for band in range(blocks.BANDS)], "model_search")
-    preset = TuningTable(found)
-    bands = sorted({band for fref in REFERENCES for band in near(search_band(preset, fref))})
-    found.update(measure_points(corner, [(band, code) for band in bands for code in (0, blocks.CODES)], "model_codes"))
-    return TuningTable(found)
+    found = measure_points(corner, [(band, PRESET) for band in COARSE], "model_coarse")
+    estimate = numpy.interp(range(blocks.BANDS), COARSE, [found[band, PRESET] for band in COARSE])
+    spans = [startup.reference_sweep(fref, SWEEP_SPAN, points=2) for fref in REFERENCES]
+    close = [band for band in range(blocks.BANDS) if band not in COARSE and
+             any(loop.DIVIDE * low * (1 - DECISION_MARGIN) < estimate[band] < loop.DIVIDE * high * (1 + DECISION_MARGIN)
+                 for low, high in spans)]
+    found.update(measure_points(corner, [(band, PRESET) for band in close], "model_close"))
+
+    preset = TuningTable({**{(band, PRESET): frequency for band, frequency in enumerate(estimate)}, **found})
+    settled = sorted({band for fref in REFERENCES for band in settled_bands(preset, fref)})
+    found.update(measure_points(corner, [(band, code) for band in settled for code in (0, blocks.CODES)],
+                                "model_codes"))
+    return TuningTable({**{(band, PRESET): frequency for band, frequency in enumerate(estimate)}, **found}), set(found)
 
 
-def search_band(table, fref):
-    return startup.run_to_loop(table, 0.25, 1.6e-9, fref).out.band
+def lock_sweep(table, fref):
+    step = table.band_step(search_band(table, fref))
+    if step > SWEEP_SPAN:
+        raise RuntimeError(f"band step {step * 100:.2f}% at {fref / 1e6:.0f} MHz is past the {SWEEP_SPAN * 100:g}% "
+                           f"that the measured bands cover")
+    return startup.reference_sweep(fref, step)
 
 
-def near(band):
-    return range(max(band - NEIGHBOURS, 0), min(band + NEIGHBOURS, blocks.BANDS - 1) + 1)
+def settled_bands(table, fref):
+    return {search_band(table, sweep, phase) for sweep in lock_sweep(table, fref) for phase in startup.DIV4_PHASES}
+
+
+def search_band(table, fref, div4_phase=0.0):
+    return startup.run_to_loop(table, 0.25, 1.6e-9, fref, div4_phase=div4_phase).out.band
 
 
 def lock_point(table, fref):
@@ -155,12 +176,12 @@ def measure_kp(corner, table, points):
     return gains
 
 
-def write_table(table, path):
+def write_table(table, measured, path):
     with open(path, "w") as output:
-        output.write("band,code,frequency_hz\n")
+        output.write("band,code,frequency_hz,measured\n")
         for band in range(table.bands):
             for code, frequency in zip(*table.rows[band]):
-                output.write(f"{band},{int(code)},{frequency:.6g}\n")
+                output.write(f"{band},{int(code)},{frequency:.6g},{int((band, int(code)) in measured)}\n")
 
 
 # MODEL
@@ -168,8 +189,9 @@ def write_table(table, path):
 def main():
     corner = blocks.corner_from_environment()
     rc_s = pump_rc(corner.netlist.read_text(), corner_scale("rscale"), corner_scale("cscale"))
-    table = measure_table(corner)
-    write_table(table, corner.folder / "model_tuning.csv")
+    table, measured = measure_table(corner)
+    write_table(table, measured, corner.folder / "model_tuning.csv")
+    print(f"tuning_points = {len(measured)}")
     points = [lock_point(table, fref) for fref in REFERENCES]
     gains = measure_kp(corner, table, points)
     print("note: window_ui is the nominal 1/8 UI, not a measurement of the storage bank")
@@ -186,7 +208,7 @@ def main():
         print(f"bw{tag}_mhz = {loop.bandwidth_hz(parameters) / 1e6:.3f}")
         print(f"peak{tag}_db = {loop.peaking_db(parameters):.3f}")
 
-        frefs = startup.reference_sweep(table, fref, table.band_step(band))
+        frefs = lock_sweep(table, fref)
         result = startup.worst_lock(table, kp, rc_s, frefs, window_ui=NOMINAL_WINDOW_UI)
         # A start-up that never locks has no lock time: the figure is left out, so its row fails.
         if result.lock_cycle is None:

@@ -128,7 +128,7 @@ def worst_lock(table, kp, rc_s, frefs, start_errors_ui=START_ERRORS_UI, slot_pha
     return worst
 
 
-def reference_sweep(table, fref, band_step, points=32):
+def reference_sweep(fref, band_step, points=32):
     """References across one band step from fref inward, so that the search meets every residual."""
     if fref <= 300e6:
         return list(np.linspace(fref, fref * (1 + band_step), points))

@@ -294,3 +294,23 @@ def test_reference_above_the_range_fails_calibration():
     top = table.frequency(63, 32)
     result = startup.start_up(table, 0.25, 1.6e-9, top / 12 * 1.1)
     assert result.cal_fail and result.lock_cycle is None and result.band == 63
+
+
+def test_bench_table_measures_where_the_search_decides(monkeypatch):
+    ring = np.interp(np.arange(64), [0, 32, 63], [2.2e9, 4.0e9, 5.2e9])
+    asked = []
+
+    def measure(corner, points, name):
+        asked.extend(points)
+        return {(band, code): ring[band] * (1 + 0.08 * (code - 16) / 32) for band, code in points}
+
+    monkeypatch.setattr(bench, "measure_points", measure)
+    table, measured = bench.measure_table(None)
+    assert measured == set(asked) and len(asked) < 64
+    for fref in bench.REFERENCES:
+        band, code = bench.lock_point(table, fref)
+        assert (band, 0) in measured and (band, 32) in measured
+        assert abs(table.frequency(band, code) / (12 * fref) - 1) < 0.003
+        for sweep in bench.lock_sweep(table, fref):
+            for estimated in set(range(64)) - {band for band, _ in measured}:
+                assert abs(table.frequency(estimated, 16) / (12 * sweep) - 1) > bench.DECISION_MARGIN
