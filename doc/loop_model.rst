@@ -55,13 +55,17 @@ Model bench
 
 The bench ``model`` (``benches/model_bench.py``) measures at its corner:
 
-- the ring frequency of all 64 bands at the preset code 16, which is what the search sees,
-  and codes 0 and 32 of the five bands around each search result;
-- Kp at the lock point of each reference, from the lead and lag kicks of the pump bench
-  against a quiet run;
+- the ring frequency at the preset code 16 at every fourth band, and at every other band
+  whose estimate lies within 5% of a reference of the lock sweep;
+- codes 0 and 32 of every band that a search of the sweep settles in;
+- Kp at the lock point of each reference, from the lead and lag kicks of the pump bench;
 - Rh Cp from the chargepump netlist, scaled by the corner's rscale and cscale.
 
-The window is the nominal 1/8 UI until the storage bank bench measures it. The whole
-64-band table at three codes cost 23 CPU minutes at tt, against the bench's budget of 15,
-so the code ends are measured only where the loop can settle. A band that the model needs
-and the bench did not measure stops the bench with an error.
+The search sees the remaining bands as estimates, linear between their measured
+neighbours. Such a band is more than 5% from every target, so its count never lies near the
+threshold of 96. The whole 64-band table at three codes cost 23 CPU minutes at tt, against
+the bench's budget of 15. A band that the model needs and the bench did not measure stops
+the bench with an error, and ``model_tuning.csv`` in the run folder marks each point as
+measured or estimated.
+
+The window is the nominal 1/8 UI until the storage bank bench measures it.
