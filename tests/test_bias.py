@@ -77,6 +77,12 @@ def test_edge_time_finds_one_rising_edge():
     assert bias.edge_time(time, wave, 0.7) == pytest.approx(2e-9, abs=2e-11)
 
 
+def test_edge_time_skips_edges_before_after():
+    time = numpy.linspace(0, 10e-9, 1001)
+    wave = numpy.where((time < 2e-9) | ((time > 4e-9) & (time < 6e-9)), 0.0, 0.7)
+    assert bias.edge_time(time, wave, 0.7, after=5e-9) == pytest.approx(6e-9, abs=2e-11)
+
+
 def test_edge_time_fails_on_a_missing_edge():
     time = numpy.linspace(0, 10e-9, 1001)
     with pytest.raises(ValueError, match="found 0"):
