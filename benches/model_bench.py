@@ -161,19 +161,9 @@ def lock_point(table, fref):
 
 
 def measure_kp(corner, table, points):
-    """Kp at each (band, code) from lead and lag kicks against a quiet run, both ways at 0.1 and 0.5 UI."""
-    runs = []
-    for band, code in points:
-        frequency = table.frequency(band, code)
-        for kicks, name in ((kick.KICKS_UI, "model_kick"), ([0.0] * len(kick.KICKS_UI), "model_quiet")):
-            runs.append((band, code, frequency, kicks, f"{name}_b{band}_c{code}"))
+    """Kp at each (band, code): the pump bench's lead and lag kicks of 0.1 and 0.5 UI against a quiet run."""
     with ThreadPoolExecutor(JOBS) as pool:
-        edges = list(pool.map(lambda run: kick.ring_edges(corner, *run), runs))
-    gains = []
-    for index, (band, code) in enumerate(points):
-        steps = kick.phase_steps(edges[2 * index][0], edges[2 * index + 1][0], table.frequency(band, code))
-        gains.append(float(numpy.mean(steps)))
-    return gains
+        return list(pool.map(lambda point: kick.measure_kp(corner, *point, table.frequency(*point))[0], points))
 
 
 def write_table(table, measured, path):

@@ -108,8 +108,7 @@ not move. The feedback edge of the fourth kick fell on 36 ns, a whole number of 
 steps, and the step before the breakpoint shrank to nothing. The same deck with that edge
 and its partner moved by 1.3 ps ran through 36.5 ns.
 
-Fix: the kick bench places every event 3 ps off the 4 ps grid (events at 2.503 ns plus
-multiples of 4 ns), which a unit test holds.
+Fix: the kick bench places every event 3 ps off the 4 ps grid, which a unit test holds.
 
 Pump current fell against the ring current over the codes
 ---------------------------------------------------------
