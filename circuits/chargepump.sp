@@ -48,13 +48,13 @@ Nturn pbias copy vss vss nmos_lvt l=80n nfin=4 m=8 $ 1:1 into the source diode
 Npdiode pbias pbias vdd vdd pmos_lvt l=80n nfin=16 m=20 $ source reference
 
 * SOURCE HALF
-Nsrc tail_p pbias vdd vdd pmos_lvt l=80n nfin=16 m=30 $ Icp
+Nsrc tail_p pbias vdd vdd pmos_lvt l=80n nfin=16 m=31 $ Icp
 Nup vcp upb tail_p vdd pmos_lvt l=20n nfin=8 m=16 $ steers the source into Cp while up is high
 Nup_dump dump_p up tail_p vdd pmos_lvt l=20n nfin=8 m=16 $ dump side, matched to Nup
 Ndump_p dump_p dump_p vss vss nmos_lvt l=80n nfin=2 m=8 $ dump diode holds its side near vring, so the tail never leaves saturation
 
 * SINK HALF
-Nsnk tail_n copy vss vss nmos_lvt l=80n nfin=4 m=12 $ Icp
+Nsnk tail_n copy vss vss nmos_lvt l=80n nfin=2 m=25 $ Icp
 Ndn vcp dn tail_n vss nmos_lvt l=20n nfin=8 m=16 $ draws the sink from Cp while dn is high
 Ndn_dump dump_n dnb tail_n vss nmos_lvt l=20n nfin=8 m=16 $ dump side, matched to Ndn
 Ndump_n dump_n dump_n vdd vdd pmos_lvt l=80n nfin=8 m=32 $ dump diode on the sink side
