@@ -1,6 +1,6 @@
 .subckt pump_unit on vm copy vdd vss
-Ncopy copy gate vdd vdd pmos_lvt l=160n nfin=1 $ a quarter of the ring's 4-fin unit source
-Npass gate on vm vss nmos_lvt l=20n nfin=1 $ connects the gate to the master when on, no dc current
+Ncopy copy gate vdd vdd pmos_lvt l=160n nfin=1 $ a quarter of the ring's unit source, same l
+Npass gate on vm vss nmos_lvt l=20n nfin=1 $ ties the gate to the master when its cell is on
 Noff gate on vdd vdd pmos_lvt l=20n nfin=1 $ parks the gate at vdd when off
 Cw_gate gate vss {0.15f*cscale}
 .ends pump_unit
@@ -8,7 +8,7 @@ Cw_gate gate vss {0.15f*cscale}
 .subckt chargepump up upb dn dnb vicp vring s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 vdd vss
 
 * FEED COPY
-Ncopy copy vicp vdd vdd pmos_lvt l=160n nfin=1 m=192 $ a quarter of the 768-fin main feed; the band reaches it through vicp
+Ncopy copy vicp vdd vdd pmos_lvt l=160n nfin=1 m=192 $ a quarter of the 768-fin main feed; with the units it sets Icp/Iring, the band comes in on vicp
 xunit0 s0 vicp copy vdd vss pump_unit
 xunit1 s1 vicp copy vdd vss pump_unit
 xunit2 s2 vicp copy vdd vss pump_unit
@@ -43,24 +43,24 @@ xunit30 s30 vicp copy vdd vss pump_unit
 xunit31 s31 vicp copy vdd vss pump_unit
 
 * MIRRORS
-Ndiode copy copy vss vss nmos_lvt l=80n nfin=4 m=8 $ takes the copy
-Nturn pbias copy vss vss nmos_lvt l=80n nfin=4 m=8 $ 1:1 into the source diode
+Ndiode copy copy vss vss nmos_lvt l=80n nfin=4 m=8 $ takes the copy; 32 fins hold copy near vring, so the copy sees the feed's drain voltage
+Nturn pbias copy vss vss nmos_lvt l=80n nfin=4 m=8 $ 1:1 into the source reference
 Npdiode pbias pbias vdd vdd pmos_lvt l=80n nfin=16 m=20 $ source reference
 
 * SOURCE HALF
-Nsrc tail_p pbias vdd vdd pmos_lvt l=80n nfin=16 m=31 $ Icp
-Nup vcp upb tail_p vdd pmos_lvt l=20n nfin=8 m=16 $ steers the source into Cp while up is high
+Nsrc tail_p pbias vdd vdd pmos_lvt l=80n nfin=16 m=31 $ 1.55 times the copy: Icp = 0.39 Iring, k = 2.6 for Kp 0.25 at the measured gamma
+Nup vcp upb tail_p vdd pmos_lvt l=20n nfin=8 m=16 $ steers the source into Cp while up is high; 256 fins made 0.1 UI kicks 15% stronger than 0.5 UI kicks
 Nup_dump dump_p up tail_p vdd pmos_lvt l=20n nfin=8 m=16 $ dump side, matched to Nup
-Ndump_p dump_p dump_p vss vss nmos_lvt l=80n nfin=2 m=8 $ dump diode holds its side near vring, so the tail never leaves saturation
+Ndump_p dump_p dump_p vss vss nmos_lvt l=80n nfin=2 m=8 $ 16 fins hold the dump side near vcp, so the tail moves little when it steers
 
 * SINK HALF
-Nsnk tail_n copy vss vss nmos_lvt l=80n nfin=2 m=25 $ Icp
+Nsnk tail_n copy vss vss nmos_lvt l=80n nfin=2 m=25 $ 1.56 times the copy, matched to the source half
 Ndn vcp dn tail_n vss nmos_lvt l=20n nfin=8 m=16 $ draws the sink from Cp while dn is high
 Ndn_dump dump_n dnb tail_n vss nmos_lvt l=20n nfin=8 m=16 $ dump side, matched to Ndn
-Ndump_n dump_n dump_n vdd vdd pmos_lvt l=80n nfin=8 m=32 $ dump diode on the sink side
+Ndump_n dump_n dump_n vdd vdd pmos_lvt l=80n nfin=8 m=32 $ 256 fins hold the dump side near vcp
 
 * PROPORTIONAL NETWORK
-Cp vcp vss {1.5p*cscale} $ holds a 0.5 UI kick within 50 mV, so the source stays saturated; with Rh spreads it over 1.6 ns
+Cp vcp vss {1.5p*cscale} $ a 0.5 UI kick at the top band lifts vcp by 25 mV; with Rh spreads the kick over 1.6 ns
 Rh vcp vring {1.07k*rscale} $ relaxes the kick into the ring supply, Rh Cp = 1.6 ns
 Cw_copy copy vss {0.15f*cscale}
 Cw_pbias pbias vss {0.15f*cscale}
