@@ -346,7 +346,7 @@ def main():
 
 # HEADROOM SWEEP
 
-LOADS = tuple(step * 150e-6 for step in range(5))
+LOADS = tuple(step * 300e-6 for step in range(5))
 AGREE_PCT = 5.0
 
 
