@@ -351,15 +351,18 @@ AGREE_PCT = 5.0
 
 
 def smallest_drop(points):
-    """From (drop, mismatch) points, the smallest drop reached from the largest without a mismatch over AGREE_PCT."""
-    passing = None
-    for drop, mismatch in sorted(points, reverse=True):
-        if mismatch > AGREE_PCT:
-            break
-        passing = drop
-    if passing is None:
+    """From (drop, mismatch) points, the smallest drop at which the kicks still agree within AGREE_PCT.
+
+    Going down from the largest drop, the answer lies between the last point that agrees and the
+    first that does not; it is interpolated linearly in the mismatch between those two.
+    """
+    ordered = sorted(points, reverse=True)
+    if not ordered or ordered[0][1] > AGREE_PCT:
         raise ValueError("the kicks disagree even at the largest drop")
-    return passing
+    for (drop, mismatch), (lower, worse) in zip(ordered, ordered[1:]):
+        if worse > AGREE_PCT:
+            return drop - (drop - lower) * (AGREE_PCT - mismatch) / (worse - mismatch)
+    return ordered[-1][0]
 
 
 def headroom():
@@ -378,7 +381,7 @@ def headroom():
         print(f"load_{tag}: vcp_rest {result.vcp_rest:.4f} V, drop {drop:.4f} V, excursion {result.vcp_peak - result.vcp_rest:.4f} V, "
               f"kp {result.kp:.4f}, mismatch {mismatch:.2f} %, gains " + " ".join(f"{gain:.4f}" for gain in result.gains))
     drop = smallest_drop(points)
-    excursion = next(result.vcp_peak - result.vcp_rest for (result,), _ in done if corner.vdd - result.vcp_peak == drop)
+    excursion = done[0][0][0].vcp_peak - done[0][0][0].vcp_rest
     print(f"drop_min_v = {drop:.4f}")
     print(f"excursion_v = {excursion:.4f}")
     print(f"headroom_limit_v = {drop + excursion:.4f}")

@@ -144,9 +144,13 @@ def test_operating_currents_fail_on_a_missing_print():
 # HEADROOM
 
 def test_smallest_drop_stops_at_the_first_disagreement():
-    points = [(0.20, 1.0), (0.05, 2.0), (0.15, 2.5), (0.10, 7.0)]
-    assert kick.smallest_drop(points) == pytest.approx(0.15)
-    assert kick.smallest_drop(list(reversed(points))) == pytest.approx(0.15)
+    points = [(0.20, 1.0), (0.05, 2.0), (0.15, 3.0), (0.10, 7.0)]
+    assert kick.smallest_drop(points) == pytest.approx(0.125)
+    assert kick.smallest_drop(list(reversed(points))) == pytest.approx(0.125)
+
+
+def test_smallest_drop_is_the_last_point_when_all_agree():
+    assert kick.smallest_drop([(0.2, 1.0), (0.1, 4.0)]) == pytest.approx(0.1)
 
 
 def test_smallest_drop_fails_when_nothing_agrees():

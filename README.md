@@ -12,7 +12,7 @@ ratio of currents, and the loop bandwidth follows the reference.
 
 ```
 ref -+->[ PFD ]--up,dn--+->[ charge pump ]--Rh--+-- vring (ring supply) <-- main feed + 32 unit sources
-     |     ^            |   (Icp from the master)|Cp              ^
+     |     ^            |   (tail copies feed)   |Cp              ^
      |     |            +->[ window comparators ]-->[ 32 storage cells ]--s0..s31--+
      |     |                                                                        |
      |     +--fb<--[ TSPC /12 ]<--tap buffer on p0 <--[ ring: 4 differential stages, 64 bands b5..b0 ]
