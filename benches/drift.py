@@ -1,5 +1,6 @@
 import dataclasses
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -65,16 +66,8 @@ def run_target(lock, corners, label, target):
 
     def tune(corner, points, name):
         nonlocal cpu
-        name = f"drift_{label}_{name}"
-        # Gear in place of trap: at ff and -40 C the trap transient stalled after the band step
-        # to 63 ("timestep too small"), and gear ran through the same deck.
-        deck = blocks.tuning_deck(corner, points).replace("tuning.txt", f"{name}.txt")
-        if ".option method=trap" not in deck:
-            raise RuntimeError("the tuning deck no longer sets method=trap")
-        deck = deck.replace(".option method=trap", ".option method=gear")
-        _, used = blocks.run_spice(deck, corner.folder, name, needed=len(points) * blocks.SLOT)
+        found, used = blocks.measure_tuning(corner, points, f"drift_{label}_{name}")
         cpu += used
-        found = blocks.parse_tuning(corner.folder, name, points, corner.vdd)
         return {point: figure.frequency for point, figure in found.items()}
 
     # band bracket at the lock condition
@@ -90,22 +83,19 @@ def run_target(lock, corners, label, target):
         known.update({band: frequency for (band, _), frequency in found.items()})
     chosen = bracket(known, target)
 
-    # lock code in each bracketing band
+    # lock code in each bracketing band, then both bands at every condition
     grid = tune(lock, [(band, code) for band in chosen for code in CODE_GRID], "codes")
-    results = []
-    for band in chosen:
-        code = lock_code(CODE_GRID, [grid[band, code] for code in CODE_GRID], target)
-        points = [(band, 0), (band, code), (band, blocks.CODES)]
-        at_lock = tune(lock, points, f"lock{band}")
-        rows = [(LOCK_TEMP, LOCK_VDD, at_lock)]
-        for index, condition in enumerate(corners):
-            rows.append((*CONDITIONS[index], tune(condition, points, f"b{band}_{index}")))
-        results.append((band, code, rows))
-    return results, cpu
+    codes = {band: lock_code(CODE_GRID, [grid[band, code] for code in CODE_GRID], target) for band in chosen}
+    points = [(band, code) for band in chosen for code in (0, codes[band], blocks.CODES)]
+    rows = [(LOCK_TEMP, LOCK_VDD, tune(lock, points, "lock"))]
+    for (temp, vdd), condition in zip(CONDITIONS, corners):
+        rows.append((temp, vdd, tune(condition, points, f"{temp}_{vdd}")))
+    return [(band, codes[band], rows) for band in chosen], cpu
 
 
 def main():
     corner = blocks.corner_from_environment()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     lock = condition_corner(corner, LOCK_TEMP, LOCK_VDD)
     corners = [condition_corner(corner, temp, vdd) for temp, vdd in CONDITIONS]
     with ThreadPoolExecutor(len(TARGETS)) as pool:
@@ -117,8 +107,9 @@ def main():
         for band, code, rows in results:
             _, _, at_lock = rows[0]
             reference = at_lock[band, code]
+            down, up = (1 - at_lock[band, 0] / reference) * 100, (at_lock[band, blocks.CODES] / reference - 1) * 100
             print(f"# {label} band {band} code {code}: {reference / 1e9:.4f} GHz at {LOCK_TEMP} C, {LOCK_VDD} V; "
-                  f"reach {at_lock[band, 0] / 1e9:.4f} to {at_lock[band, blocks.CODES] / 1e9:.4f} GHz")
+                  f"{code} codes down ({down:.2f}%), {blocks.CODES - code} up ({up:.2f}%)")
             drifts, margins = [], []
             for temp, vdd, found in rows[1:]:
                 drift = (found[band, code] / reference - 1) * 100
@@ -131,7 +122,9 @@ def main():
             print(f"margin_{label}_b{band}_pct = {min(margins):.3f}")
             worst = min(margins) if worst is None else min(worst, min(margins))
     print(f"margin_pct = {worst:.3f}")
-    print(f"cpu_s = {sum(cpu for _, cpu in runs.values()):.1f}")
+    # Per-run figures overlap when the two targets run side by side, so the total is taken here.
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
