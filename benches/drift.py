@@ -13,7 +13,7 @@ LOCK_VDD = 0.7
 CONDITIONS = [(-40, 0.665), (-40, 0.735), (125, 0.665), (125, 0.7), (125, 0.735)]
 TARGETS = {"3g0": 3.0e9, "4g5": 4.5e9}
 PRESET = 16
-CODE_GRID = [0, 8, 16, 24, 32]
+CODE_GRID = [0, 16, 32]
 
 
 def condition_corner(corner, temp, vdd):
@@ -81,7 +81,8 @@ def run_target(lock, corners, label, target):
         near = [band for band in range(int(guess) - 1, int(guess) + 3) if low < band < high and band not in known]
         found = tune(lock, [(band, PRESET) for band in near], f"fine{attempt}")
         known.update({band: frequency for (band, _), frequency in found.items()})
-    chosen = bracket(known, target)
+    low, high = bracket(known, target)
+    chosen = [high if known[high] - target < target - known[low] else low]
 
     # lock code in each bracketing band, then both bands at every condition
     grid = tune(lock, [(band, code) for band in chosen for code in CODE_GRID], "codes")
