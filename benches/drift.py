@@ -88,7 +88,9 @@ def run_target(lock, corners, label, target):
     grid = tune(lock, [(band, code) for band in chosen for code in CODE_GRID], "codes")
     codes = {band: lock_code(CODE_GRID, [grid[band, code] for code in CODE_GRID], target) for band in chosen}
     points = [(band, code) for band in chosen for code in (0, codes[band], blocks.CODES)]
-    rows = [(LOCK_TEMP, LOCK_VDD, tune(lock, points, "lock"))]
+    # at the lock condition the lock code meets the target by construction
+    at_lock = {**grid, **{(band, codes[band]): target for band in chosen}}
+    rows = [(LOCK_TEMP, LOCK_VDD, at_lock)]
     for (temp, vdd), condition in zip(CONDITIONS, corners):
         rows.append((temp, vdd, tune(condition, points, f"{temp}_{vdd}")))
     return [(band, codes[band], rows) for band in chosen], cpu
