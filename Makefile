@@ -27,6 +27,10 @@ pump: setup
 bias: setup
 	signoff sim $(CONFIG) bias --corner tt
 
+# Lock at -40 C and 0.7 V, then warm and move the supply at a fixed band and code (about 30 CPU minutes).
+drift: setup
+	signoff sim $(CONFIG) drift --corner ff
+
 logic: setup
 	signoff sim $(CONFIG) logic
 

@@ -199,3 +199,101 @@ bias_release (at most 0.5%).
 
 The slowest case is ss, with or without the cold, at 46 cycles, so the 75-cycle wait has a
 margin of 1.6.
+
+Drift after lock
+----------------
+
+The storage cells must hold lock while the die warms and the supply moves, with band and
+code left where the search put them. We locked at the ff process (R and C -20%) at -40 C
+and 0.7 V, then held band and code and measured the ring at the other ends of temperature
+and supply (``make drift``, which runs ``signoff sim signoff/prism_lanes.toml drift
+--corner ff``). The band is the one that the search keeps: of the two bands whose
+frequencies at the preset code 16 enclose the target, the nearer. The lock code is
+interpolated from codes 0, 16 and 32 of that band. At each condition the bench measures
+the band at code 0, the lock code and code 32, so the reach left is read directly as the
+frequencies of the two rails.
+
+The margin is the distance from the target to the nearer rail, and it is negative when the
+target lies outside the rails, that is when the loop runs out of storage and loses lock.
+The run took 1,543 s of CPU, on this branch merged with the ring work at commit bf53aa0
+(width-switched ring, tuning deck with 3 ps steps), which was not yet on main.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - 3.0 GHz, band 4, code 15: drift
+     - margin
+     - 4.5 GHz, band 29, code 15: drift
+     - margin
+   * - -40 C, 0.665 V
+     - -7.68%
+     - -1.72%
+     - -7.27%
+     - -1.64%
+   * - -40 C, 0.735 V
+     - +7.28%
+     - -1.16%
+     - +6.85%
+     - -1.15%
+   * - 125 C, 0.665 V
+     - +14.25%
+     - -8.95%
+     - +5.59%
+     - -1.03%
+   * - 125 C, 0.7 V
+     - +20.71%
+     - -15.19%
+     - +11.36%
+     - -6.58%
+   * - 125 C, 0.735 V
+     - +27.07%
+     - -21.26%
+     - +16.94%
+     - -11.95%
+
+At lock the cells left 15 codes down and 17 up, which is -5.9% and +6.2% at 3.0 GHz and
+-5.6% and +5.8% at 4.5 GHz. The drift exceeds that reach at every condition. Warming from
+-40 to 125 C at a fixed supply alone moves the ring by +21% at 3.0 GHz, and a 5% supply
+step moves it by about 7.5%. The reach falls short by 21.3% of the output frequency in the
+worst case (3.0 GHz, 125 C, 0.735 V), so the loop would lose lock and search again.
+
+The cause is the reference current. The bias sets iref from the supply less one pmos
+drop across a resistor, so it follows both. The bias bench at the same conditions gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition (ff)
+     - iref (uA)
+     - ring feed current at band 32 (uA)
+   * - -40 C, 0.7 V (lock)
+     - 10.76
+     - 635
+   * - -40 C, 0.665 V
+     - 9.81
+     - 573
+   * - -40 C, 0.735 V
+     - 11.72
+     - 699
+   * - 125 C, 0.665 V
+     - 11.81
+     - 708
+   * - 125 C, 0.7 V
+     - 12.76
+     - 772
+   * - 125 C, 0.735 V
+     - 13.71
+     - 837
+
+The feed current moves by -9.7% to +31.7%, and the frequency follows it with a ratio of
+0.8 to 1.2, so the ring itself adds only a few percent. Two remedies are open:
+
+- more storage reach: at the present step of about 0.38% a code, covering -7.7% to
+  +27.1% plus the search residual of 2.8% each way takes about 110 codes rather than 32,
+  which belongs to the storage bank and the ring's unit sources;
+- a reference current with a small supply and temperature coefficient, which belongs to
+  the bias and changes every tuning figure, so it has to be made together with the ring's
+  range.
+
+Neither is built. The result stands in ``signoff/pending`` as ``drift_reach``.
