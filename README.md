@@ -48,9 +48,11 @@ with the KLU solver, which the loop deck needs for its run time. ss misses 4.5 G
 |---|---|---|
 | ring tuning, code 16: band 0, 32, 63 | 2.512, 4.395, 5.445 GHz | sign-off run, bench tuning |
 | largest band step, smallest fine range (code 0 to 32) | 3.35%, 7.97% | sign-off run, bench tuning |
-| Kp, bands 0, 32, 63 at code 0 | 0.33, 0.28, 0.21 | `make pump` |
-| Kp, bands 0, 32, 63 at code 32 | 0.28, 0.17, 0.17 | `make pump` |
-| lead-lag kick mismatch, 0.5 UI, band 0 / 32 / 63 | 9% / 3% / 19% at code 0 | `make pump` |
+| Kp at the 3.0 / 4.5 GHz lock points, tt | 0.267 (band 4, code 18) / 0.240 (band 36, code 16) | `make pump`, commit 6930dc5 |
+| Kp at the 3.0 / 4.5 GHz lock points, ss | 0.247 (band 10, code 17) / 0.211 (band 53, code 15) | `make pump`, commit 6930dc5 |
+| Kp at codes 0 and 32 of the 4.5 GHz band, tt / ss | 0.237, 0.233 / 0.201, 0.197 | `make pump`, commit 6930dc5 |
+| worst lead-lag kick mismatch, 0.1 and 0.5 UI, tt / ss | 2.0% / 5.3% | `make pump`, commit 6930dc5 |
+| pump headroom at the top band during a 0.5 UI kick, tt / ss | 0.253 / 0.231 V | `make pump`, commit 6930dc5 |
 | loop deck | 1,179 transistors | sign-off run, bench loop |
 | loop run CPU time, 375 MHz / 250 MHz | 1,407 s / 1,991 s | sign-off run, bench loop |
 | first-cycle phase error of the loop run, 375 / 250 MHz | 0.34 / 0.25 UI (0.5 UI intended) | sign-off run, bench loop |
