@@ -141,8 +141,9 @@ unit sources added to Iring (``make pump``, tt, first loop).
 
 Fix: the pump takes a quarter-size copy of the ring's whole feed (a quarter of the main
 feed and of each unit source, each unit switched by its own storage cell, the band through
-vicp) into one diode, and the sink and the source mirror that copy. The pump bench at tt
-then gives 4.0% from code 0 to code 32 in band 36, with the same gamma change in it.
+vicp) into one diode, and the sink and the source mirror that copy. Over codes 0, 16 and
+32 of the 4.5 GHz band the pump bench now gives a Kp spread of 3.1% at tt and 7.1% at ss
+(``make pump``), which is left to the ring's gamma.
 
 Lead and lag kicks apart at small kicks
 ---------------------------------------
@@ -165,7 +166,8 @@ fitted advance was 1 ps off the line through the others, which is 10 to 30% of a
 kick.
 
 Fix: each run has a quiet twin with the same events and equal edges, and the kicks are
-measured on the difference of the two runs' edges. The same pump then gave 2.7% at tt.
+measured on the difference of the two runs' edges. The same pump then gave 2.7% at tt,
+and 2.0% at tt and 5.3% at ss after the pump current was raised by 4% to centre Kp.
 
 Two smaller effects were found on the way and are left as they are:
 
