@@ -1,8 +1,8 @@
 import dataclasses
 import os
 import re
-import resource
 import subprocess
+import tempfile
 import time
 from pathlib import Path
 
@@ -53,17 +53,8 @@ def run_spice(deck, folder, name, minutes=30, needed=None):
     """
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.monotonic()
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"{name}: ngspice ran past {minutes} minutes") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = done.stdout + done.stderr
+    output, returncode, cpu, wall = _ngspice(path, minutes)
     (Path(folder) / f"{name}.log").write_text(output)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     stalled = re.findall(r"Timestep too small; time = (\S+),", output)
     late = needed is not None and len(stalled) == 1 and float(stalled[0]) >= needed
     errors = [line for line in output.splitlines()
@@ -72,13 +63,38 @@ def run_spice(deck, folder, name, minutes=30, needed=None):
         errors = [line for line in errors if "timestep too small" not in line.lower() and "simulation(s) aborted" not in line
                   and "incomplete or empty netlist" not in line]
         print(f"{name}: the transient stopped at {stalled[0]} s, past the {needed:.4g} s it needs", flush=True)
-    if done.returncode != 0 and not late or errors:
-        raise RuntimeError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(errors[:3])}")
+    if returncode != 0 and not late or errors:
+        raise RuntimeError(f"{name}: ngspice failed (exit {returncode}): {'; '.join(errors[:3])}")
     # An aborted analysis can still exit 0, so every deck echoes this marker after its last analysis.
     if DONE not in output:
         raise RuntimeError(f"{name}: the analysis did not finish")
-    print(f"{name}: {cpu:.1f} s cpu, {time.monotonic() - start:.1f} s wall", flush=True)
+    print(f"{name}: {cpu:.1f} s cpu, {wall:.1f} s wall", flush=True)
     return output, cpu
+
+
+def _ngspice(path, minutes):
+    """(output, exit code, cpu seconds, wall seconds) of one batch run.
+
+    The cpu time is this child's own, from wait4. Differences of RUSAGE_CHILDREN would also
+    count every other run that a parallel thread reaped meanwhile.
+    """
+    start = time.monotonic()
+    with tempfile.TemporaryFile("w+") as log:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=log, stderr=subprocess.STDOUT,
+                                   text=True)
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - start > minutes * 60:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise RuntimeError(f"{path.stem}: ngspice ran past {minutes} minutes")
+            time.sleep(0.2)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.seek(0)
+        output = log.read()
+    return output, process.returncode, usage.ru_utime + usage.ru_stime, time.monotonic() - start
 
 
 def preamble(corner, title):
@@ -108,42 +124,69 @@ RING_START = ".ic " + " ".join(f"v(p{phase})={{{share}*vdd}}" for phase, share i
 SLOT = 2.5e-9
 SETTLE = 0.8e-9
 
+# The tuning deck's own timing. The first point is held through LEAD while the phase buffers'
+# self-bias settles, which moves the ring's load. A point that jumps by more than one band or
+# one code from the one before gets warm-up slots, because the dac gate line recovers from a
+# large switching glitch in about a nanosecond.
+TUNING_LEAD = 4.0e-9
+TUNING_SLOT = 1.25e-9
+TUNING_SETTLE = 0.5e-9
+TUNING_WARM_UP = 2
+
 
 @dataclasses.dataclass
 class Tuning:
     frequency: float
     vring: float
     power: float
+    feed_fin_current: float = float("nan")  # drain current of one main-feed fin, A
 
 
-def pwl(values, slot=SLOT, edge=20e-12):
-    """A PWL source text that holds values[k] through slot k."""
+FEED_PROBE = "@n.xring.xfeed.nfeed[ids]"
+
+
+def pwl(values, slot=SLOT, edge=20e-12, lead=0.0):
+    """A PWL source text that holds values[k] through slot k; slot 0 also holds through lead."""
     points = [f"0 {{{values[0]}}}"]
     for index in range(1, len(values)):
-        at = index * slot
+        at = lead + index * slot
         points += [f"{at:.6g} {{{values[index - 1]}}}", f"{at + edge:.6g} {{{values[index]}}}"]
     return "pwl(" + " ".join(points) + ")"
 
 
-def stepped_sources(points):
+def stepped_sources(points, slot=SLOT, lead=0.0):
     """Band bits and storage cells stepped through the points, one slot each, as the logic and storage bank would."""
     lines = []
     for bit in range(6):
-        lines.append(f"vb{bit} b{bit} 0 " + pwl([f"vdd*{(band >> bit) & 1}" for band, _ in points]))
+        lines.append(f"vb{bit} b{bit} 0 " + pwl([f"vdd*{(band >> bit) & 1}" for band, _ in points], slot, lead=lead))
     for cell in range(CODES):
-        lines.append(f"vs{cell} s{cell} 0 " + pwl([f"vdd*{int(code > cell)}" for _, code in points]))
+        lines.append(f"vs{cell} s{cell} 0 " + pwl([f"vdd*{int(code > cell)}" for _, code in points], slot, lead=lead))
     return lines
+
+
+def tuning_schedule(points):
+    """The slots of a tuning deck: (point, measured) pairs with a warm-up before every jump."""
+    slots = []
+    for index, (band, code) in enumerate(points):
+        if index:
+            last_band, last_code = points[index - 1]
+            if abs(band - last_band) > 1 or abs(code - last_code) > 1:
+                slots += [((band, code), False)] * TUNING_WARM_UP
+        slots.append(((band, code), True))
+    return slots
 
 
 def tuning_deck(corner, points):
     """Bias, ring, the sixteen phase buffers with their loads and the divider, one slot for each (band, code).
 
     The divider is held in reset. Its clock input loads the tap as in the loop, and a
-    counting divider stalled the 4 ps transient at ff and -40 C.
+    counting divider stalled the transient at ff and -40 C.
     """
-    stop = len(points) * SLOT + 0.1e-9
+    slots = [point for point, _ in tuning_schedule(points)]
+    stop = TUNING_LEAD + len(slots) * TUNING_SLOT + 0.1e-9
     lines = [preamble(corner, "* prism-lanes ring tuning"),
-             "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vrst rst 0 {vdd}", *stepped_sources(points),
+             "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vrst rst 0 {vdd}",
+             *stepped_sources(slots, TUNING_SLOT, TUNING_LEAD),
              "xbias en 0 iref vdd 0 bias", f"xring {RING_PORTS} ring",
              "xtap p0 clk vdd 0 phase_buffer", "xdiv clk rst fb div4 vdd 0 divider",
              "Cfb fb 0 {2f*cscale}", "Cdiv4 div4 0 {2f*cscale}"]
@@ -151,30 +194,37 @@ def tuning_deck(corner, points):
         lines += [f"xlane{phase} p{phase} lane{phase} vdd 0 phase_buffer", f"Clane{phase} lane{phase} 0 {{20f*cscale}}"]
     for phase in range(1, 8):
         lines += [f"xdummy{phase} p{phase} dummy{phase} vdd 0 phase_buffer", f"Cdummy{phase} dummy{phase} 0 {{1f*cscale}}"]
+    # 3 ps steps: 50 a cycle at 6.6 GHz, and the phase buffers' edges at ff and -40 C stalled 4 ps steps.
     lines += [RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=9", f"tran 4p {stop:.6g} 0 4p",
-              "wrdata tuning.txt v(lane0) v(vring) i(vdd)", "let points = length(time)", "echo POINTS $&points",
+              "option numdgt=9", f"save v(lane0) v(vring) i(vdd) {FEED_PROBE}", f"tran 3p {stop:.6g} 0 3p",
+              f"wrdata tuning.txt v(lane0) v(vring) i(vdd) {FEED_PROBE}", "let points = length(time)", "echo POINTS $&points",
               f"echo {DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def parse_tuning(folder, name, points, vdd):
-    waves = measure.read_wrdata(Path(folder) / f"{name}.txt", ["v(lane0)", "v(vring)", "i(vdd)"])
-    if waves["time"][-1] < len(points) * SLOT * 0.999:
+    waves = measure.read_wrdata(Path(folder) / f"{name}.txt", ["v(lane0)", "v(vring)", "i(vdd)", FEED_PROBE])
+    slots = tuning_schedule(points)
+    if waves["time"][-1] < (TUNING_LEAD + len(slots) * TUNING_SLOT) * 0.999:
         raise RuntimeError(f"{name}: the transient stopped at {waves['time'][-1]:.4g} s")
     found = {}
-    for index, point in enumerate(points):
-        start, stop = index * SLOT + SETTLE, (index + 1) * SLOT - 20e-12
+    for index, (point, measured) in enumerate(slots):
+        if not measured:
+            continue
+        start = TUNING_LEAD + index * TUNING_SLOT + TUNING_SETTLE
+        stop = TUNING_LEAD + (index + 1) * TUNING_SLOT - 20e-12
         window = (waves["time"] >= start) & (waves["time"] <= stop)
-        found[point] = Tuning(measure.frequency(waves["time"], waves["v(lane0)"], vdd / 2, start, stop),
+        found[point] = Tuning(measure.frequency_whole_periods(waves["time"], waves["v(lane0)"], vdd / 2, start, stop),
                               float(waves["v(vring)"][window].mean()),
-                              measure.average_power(waves["time"], waves["i(vdd)"], vdd, start, stop))
+                              measure.average_power(waves["time"], waves["i(vdd)"], vdd, start, stop),
+                              -float(waves[FEED_PROBE][window].mean()))
     return found
 
 
 def measure_tuning(corner, points, name="tuning"):
     deck = tuning_deck(corner, points).replace("tuning.txt", f"{name}.txt")
-    output, cpu = run_spice(deck, corner.folder, name, needed=len(points) * SLOT)
+    needed = TUNING_LEAD + len(tuning_schedule(points)) * TUNING_SLOT
+    output, cpu = run_spice(deck, corner.folder, name, needed=needed)
     return parse_tuning(corner.folder, name, points, corner.vdd), cpu
 
 
@@ -196,6 +246,24 @@ def choose_band_code(corner, target):
     fine, more = measure_tuning(corner, [(band, code) for band in near for code in (0, CODES)], "choose_fine")
     index, code = measure.pick_band_code(band_table(fine, near), None, target)
     return near[index], code, cpu + more
+
+
+def feed_fins(netlist_text):
+    """Fins of the main feed and of one unit source in the ring netlist, as (feed, unit)."""
+    found = {}
+    for name in ("Nfeed", "Nsrc"):
+        match = re.search(rf"^{name}\s.*$", netlist_text, re.M | re.I)
+        if not match:
+            raise RuntimeError(f"no {name} in the ring netlist")
+        sizes = dict(re.findall(r"\b(nfin|m)=(\d+)", match[0]))
+        found[name] = int(sizes.get("nfin", 1)) * int(sizes.get("m", 1))
+    return found["Nfeed"], found["Nsrc"]
+
+
+def ring_current(tuning, code, fins):
+    """Current into vring at a tuning point: the main feed and `code` unit sources at the feed's fin current."""
+    feed, unit = fins
+    return tuning.feed_fin_current * (feed + code * unit)
 
 
 # COST

@@ -99,6 +99,24 @@ def frequency(time, wave, level, start, stop):
     return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
+def frequency_whole_periods(time, wave, level, start, stop):
+    """Mean frequency from the crossings of level in both directions within [start, stop].
+
+    Only whole periods are used (an even number of half periods), so an uneven duty
+    cycle cancels. Needs at least 3 crossings: one period fits in 1.5 periods of window.
+    """
+    if not stop > start:
+        raise ValueError(f"empty window [{start}, {stop}]")
+    edges = np.sort(np.concatenate((crossings(time, wave, level, rising=True),
+                                    crossings(time, wave, level, rising=False))))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise ValueError(
+            f"{edges.size} crossings of {level} in [{start}, {stop}], need at least 3")
+    periods = (edges.size - 1) // 2
+    return float(periods / (edges[2 * periods] - edges[0]))
+
+
 # PHASE ERROR
 
 def phase_errors_ui(ref_edges, fb_edges, fout):

@@ -1,3 +1,4 @@
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -5,42 +6,83 @@ import blocks
 import measure
 
 CHUNKS = 3
+VRING_BANDS = (63, 60, 35, 32, 3, 0)  # both ends of the vring ripple from the current-only bits 0 and 1
+GAMMA_BANDS = (0, 32, 63)
+
+
+def sweep():
+    """Code 0 up the bands, code 16 down a few, code 32 up again: one path with few jumps."""
+    return ([(band, 0) for band in range(blocks.BANDS)] + [(band, 16) for band in VRING_BANDS] +
+            [(band, blocks.CODES) for band in range(blocks.BANDS)])
+
+
+def split(points, parts):
+    """Contiguous pieces of the path with about the same number of slots each."""
+    slots = [len(blocks.tuning_schedule(points[:index + 1])) for index in range(len(points))]
+    pieces, start = [], 0
+    for part in range(1, parts):
+        target = slots[-1] * part / parts
+        stop = next(index for index in range(start + 1, len(points)) if slots[index] >= target)
+        pieces.append(points[start:stop])
+        start = stop
+    pieces.append(points[start:])
+    return pieces
 
 
 def main():
     corner = blocks.corner_from_environment()
-    points = [(band, code) for band in range(blocks.BANDS) for code in (0, 16, blocks.CODES)]
-    chunks = [points[index::CHUNKS] for index in range(CHUNKS)]
+    chunks = split(sweep(), CHUNKS)
     with ThreadPoolExecutor(CHUNKS) as pool:
         parts = list(pool.map(lambda item: blocks.measure_tuning(corner, item[1], f"tuning{item[0]}"), enumerate(chunks)))
     tuning = {point: figure for found, _ in parts for point, figure in found.items()}
     table = blocks.band_table(tuning)
     fmin, fmax = measure.tuning_range(table)
+    fins = blocks.feed_fins(corner.netlist.read_text())
 
+    # RANGE AND BANDS
     print(f"fmin_ghz = {fmin / 1e9:.4f}")
     print(f"fmax_ghz = {fmax / 1e9:.4f}")
     print(f"overlap_pct = {measure.band_overlap_pct(table):.3f}")
-    for band in (0, 32, 63):
-        print(f"f_band{band}_ghz = {tuning[band, 16].frequency / 1e9:.4f}")
-        print(f"vring_band{band} = {tuning[band, 16].vring:.4f}")
-    fine = [(tuning[band, blocks.CODES].frequency / tuning[band, 0].frequency - 1) * 100 for band in range(blocks.BANDS)]
-    print(f"fine_range_min_pct = {min(fine):.3f}")
+    print(f"f_band0_c0_ghz = {tuning[0, 0].frequency / 1e9:.4f}")
+    print(f"f_band63_c32_ghz = {tuning[blocks.BANDS - 1, blocks.CODES].frequency / 1e9:.4f}")
     steps = [(table[band + 1][0] / table[band][0] - 1) * 100 for band in range(blocks.BANDS - 1)]
     print(f"band_step_max_pct = {max(steps):.3f}")
+    print(f"band_step_min_pct = {min(steps):.3f}")
+    fine = [(top / bottom - 1) * 100 for bottom, top in table]
+    print(f"fine_range_min_pct = {min(fine):.3f}")
+    print(f"fine_range_max_pct = {max(fine):.3f}")
+    print(f"unit_step_min_pct = {min(fine) / blocks.CODES:.4f}")
+    print(f"unit_step_max_pct = {max(fine) / blocks.CODES:.4f}")
 
+    # VRING AND GAMMA
+    vring = [tuning[band, 16].vring for band in VRING_BANDS]
+    print(f"vring_min = {min(vring):.4f}")
+    print(f"vring_max = {max(vring):.4f}")
+    print(f"vring_spread_mv = {(max(vring) - min(vring)) * 1e3:.1f}")
+    for band in GAMMA_BANDS:
+        low, high = tuning[band, 0], tuning[band, blocks.CODES]
+        current = blocks.ring_current(high, blocks.CODES, fins) / blocks.ring_current(low, 0, fins)
+        print(f"gamma_band{band} = {math.log(high.frequency / low.frequency) / math.log(current):.4f}")
+        print(f"iring_band{band}_c16_ua = {blocks.ring_current(tuning[band, 16], 16, fins) * 1e6:.1f}")
+    print(f"unit_share_pct = {fins[1] / (fins[0] + 16 * fins[1]) * 100:.4f}")
+
+    # COST
     deck = blocks.tuning_deck(corner, chunks[0])
-    transistors = blocks.transistor_count(corner.netlist.read_text(), deck)
+    netlist = corner.netlist.read_text()
+    transistors = blocks.transistor_count(netlist, deck)
     outputs = [(corner.folder / f"tuning{index}.log").read_text() for index in range(CHUNKS)]
     cpu = sum(part[1] for part in parts)
     steps_run = sum(blocks.points_in(output) for output in outputs)
     print(f"transistors = {transistors}")
+    print(f"ring_transistors = {blocks.transistor_count(netlist, f'xring {blocks.RING_PORTS} ring')}")
     print(f"step_cost_us = {cpu / steps_run / transistors * 1e6:.3f}")
     print(f"cpu_s = {cpu:.1f}")
 
     with open(corner.folder / "tuning.csv", "w") as table_file:
-        table_file.write("band,code,frequency_hz,vring_v,power_w\n")
+        table_file.write("band,code,frequency_hz,vring_v,power_w,iring_a\n")
         for (band, code), figure in sorted(tuning.items()):
-            table_file.write(f"{band},{code},{figure.frequency:.6g},{figure.vring:.5f},{figure.power:.6g}\n")
+            table_file.write(f"{band},{code},{figure.frequency:.6g},{figure.vring:.5f},{figure.power:.6g},"
+                             f"{blocks.ring_current(figure, code, fins):.5g}\n")
 
 
 if __name__ == "__main__":

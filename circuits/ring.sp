@@ -1,5 +1,5 @@
 .subckt ring_unit on vm vring vdd vss
-Nsrc vring gate vdd vdd pmos_lvt l=160n nfin=1 m=4 $ one storage step, 4 of 768 main-feed fins; long and four devices for mismatch
+Nsrc vring gate vdd vdd pmos_lvt l=160n nfin=1 m=4 $ one storage step, 4 of 704 main-feed fins; long and four devices for mismatch
 Npass gate on vm vss nmos_lvt l=20n nfin=1 $ ties the gate to the master when on
 Noff gate on vdd vdd pmos_lvt l=20n nfin=1 $ parks the gate at vdd when off
 Cw_gate gate vss {0.15f*cscale}
@@ -8,9 +8,9 @@ Cw_gate gate vss {0.15f*cscale}
 .subckt ring_feed b0 b1 b2 b3 b4 b5 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 iref vring vicp vdd vss
 
 * BAND DAC
-Nref iref iref vss vss nmos_lvt l=80n nfin=1 m=8 $ takes the reference, one fin a dac unit
-Ciref iref vss {200f*cscale} $ holds the dac gate line still when band legs switch
-Nbase vicp iref vss vss nmos_lvt l=80n nfin=1 m=32 $ current base; smaller than the width base of the stages, see ring_core
+Nref iref iref vss vss nmos_lvt l=80n nfin=1 m=2 $ takes the reference, one fin a dac unit
+Ciref iref vss {50f*cscale} $ holds the dac gate line still when band legs switch
+Nbase vicp iref vss vss nmos_lvt l=80n nfin=1 m=28 $ current base; smaller than the width base of the stages, see ring_core
 Nleg0 x0 iref vss vss nmos_lvt l=80n nfin=1 m=1
 Nleg1 x1 iref vss vss nmos_lvt l=80n nfin=1 m=2
 Nleg2 x2 iref vss vss nmos_lvt l=80n nfin=1 m=4
@@ -25,8 +25,8 @@ Nsw4 vicp b4 x4 vss nmos_lvt l=20n nfin=1 m=16
 Nsw5 vicp b5 x5 vss nmos_lvt l=20n nfin=1 m=32
 
 * MASTER AND MAIN FEED
-Nmaster vicp vicp vdd vdd pmos_lvt l=160n nfin=1 m=112 $ master diode; every ring and pump source mirrors it
-Nfeed vring vicp vdd vdd pmos_lvt l=160n nfin=1 m=768 $ main feed
+Nmaster vicp vicp vdd vdd pmos_lvt l=160n nfin=1 m=400 $ master diode; every ring and pump source mirrors it
+Nfeed vring vicp vdd vdd pmos_lvt l=160n nfin=1 m=704 $ main feed
 
 * UNIT SOURCES
 xunit0 s0 vicp vring vdd vss ring_unit
@@ -70,37 +70,17 @@ Cw_x4 x4 vss {0.15f*cscale}
 Cw_x5 x5 vss {0.15f*cscale}
 .ends ring_feed
 
-.subckt ring_stage inp inn outp outn r0 r1 r2 r3 r4 r5 rbase n0 n1 n2 n3 n4 n5 nbase vdd vss
+.subckt ring_stage inp inn outp outn r2 r3 r4 r5 rbase n2 n3 n4 n5 nbase vdd vss
 
 * BASE
-Np1_base outn inp rbase vdd pmos_lvt l=40n nfin=2 m=24
-Nn1_base outn inp nbase vss nmos_lvt l=40n nfin=2 m=24
-Np2_base outp inn rbase vdd pmos_lvt l=40n nfin=2 m=24
-Nn2_base outp inn nbase vss nmos_lvt l=40n nfin=2 m=24
-Np3_base outn outp rbase vdd pmos_lvt l=40n nfin=1 m=24
-Nn3_base outn outp nbase vss nmos_lvt l=40n nfin=1 m=24
-Np4_base outp outn rbase vdd pmos_lvt l=40n nfin=1 m=24
-Nn4_base outp outn nbase vss nmos_lvt l=40n nfin=1 m=24
-
-* BAND BIT 0
-Np1_0 outn inp r0 vdd pmos_lvt l=40n nfin=2 m=1
-Nn1_0 outn inp n0 vss nmos_lvt l=40n nfin=2 m=1
-Np2_0 outp inn r0 vdd pmos_lvt l=40n nfin=2 m=1
-Nn2_0 outp inn n0 vss nmos_lvt l=40n nfin=2 m=1
-Np3_0 outn outp r0 vdd pmos_lvt l=40n nfin=1 m=1
-Nn3_0 outn outp n0 vss nmos_lvt l=40n nfin=1 m=1
-Np4_0 outp outn r0 vdd pmos_lvt l=40n nfin=1 m=1
-Nn4_0 outp outn n0 vss nmos_lvt l=40n nfin=1 m=1
-
-* BAND BIT 1
-Np1_1 outn inp r1 vdd pmos_lvt l=40n nfin=2 m=2
-Nn1_1 outn inp n1 vss nmos_lvt l=40n nfin=2 m=2
-Np2_1 outp inn r1 vdd pmos_lvt l=40n nfin=2 m=2
-Nn2_1 outp inn n1 vss nmos_lvt l=40n nfin=2 m=2
-Np3_1 outn outp r1 vdd pmos_lvt l=40n nfin=1 m=2
-Nn3_1 outn outp n1 vss nmos_lvt l=40n nfin=1 m=2
-Np4_1 outp outn r1 vdd pmos_lvt l=40n nfin=1 m=2
-Nn4_1 outp outn n1 vss nmos_lvt l=40n nfin=1 m=2
+Np1_base outn inp rbase vdd pmos_lvt l=40n nfin=2 m=22
+Nn1_base outn inp nbase vss nmos_lvt l=40n nfin=2 m=22
+Np2_base outp inn rbase vdd pmos_lvt l=40n nfin=2 m=22
+Nn2_base outp inn nbase vss nmos_lvt l=40n nfin=2 m=22
+Np3_base outn outp rbase vdd pmos_lvt l=40n nfin=1 m=22
+Nn3_base outn outp nbase vss nmos_lvt l=40n nfin=1 m=22
+Np4_base outp outn rbase vdd pmos_lvt l=40n nfin=1 m=22
+Nn4_base outp outn nbase vss nmos_lvt l=40n nfin=1 m=22
 
 * BAND BIT 2
 Np1_2 outn inp r2 vdd pmos_lvt l=40n nfin=2 m=4
@@ -146,10 +126,6 @@ Nn4_5 outp outn n5 vss nmos_lvt l=40n nfin=1 m=32
 .subckt ring_core b0 b1 b2 b3 b4 b5 vring p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
 
 * WIDTH SWITCHES
-Ninvp0 bb0 b0 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn0 bb0 b0 vss vss nmos_lvt l=20n nfin=1
-Ninvp1 bb1 b1 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn1 bb1 b1 vss vss nmos_lvt l=20n nfin=1
 Ninvp2 bb2 b2 vdd vdd pmos_lvt l=20n nfin=1
 Ninvn2 bb2 b2 vss vss nmos_lvt l=20n nfin=1
 Ninvp3 bb3 b3 vdd vdd pmos_lvt l=20n nfin=1
@@ -158,10 +134,6 @@ Ninvp4 bb4 b4 vdd vdd pmos_lvt l=20n nfin=1
 Ninvn4 bb4 b4 vss vss nmos_lvt l=20n nfin=1
 Ninvp5 bb5 b5 vdd vdd pmos_lvt l=20n nfin=1
 Ninvn5 bb5 b5 vss vss nmos_lvt l=20n nfin=1
-Nswp0 r0 bb0 vring vdd pmos_lvt l=20n nfin=8 m=1
-Nswn0 n0 b0 vss vss nmos_lvt l=20n nfin=2 m=1
-Nswp1 r1 bb1 vring vdd pmos_lvt l=20n nfin=8 m=2
-Nswn1 n1 b1 vss vss nmos_lvt l=20n nfin=2 m=2
 Nswp2 r2 bb2 vring vdd pmos_lvt l=20n nfin=8 m=4
 Nswn2 n2 b2 vss vss nmos_lvt l=20n nfin=2 m=4
 Nswp3 r3 bb3 vring vdd pmos_lvt l=20n nfin=8 m=8
@@ -170,14 +142,14 @@ Nswp4 r4 bb4 vring vdd pmos_lvt l=20n nfin=8 m=16
 Nswn4 n4 b4 vss vss nmos_lvt l=20n nfin=2 m=16
 Nswp5 r5 bb5 vring vdd pmos_lvt l=20n nfin=8 m=32
 Nswn5 n5 b5 vss vss nmos_lvt l=20n nfin=2 m=32
-Nswpbase rbase vss vring vdd pmos_lvt l=20n nfin=8 m=24
-Nswnbase nbase vdd vss vss nmos_lvt l=20n nfin=2 m=24
+Nswpbase rbase vss vring vdd pmos_lvt l=20n nfin=8 m=22
+Nswnbase nbase vdd vss vss nmos_lvt l=20n nfin=2 m=22
 
 * STAGES
-xstage1 p7 p3 p0 p4 r0 r1 r2 r3 r4 r5 rbase n0 n1 n2 n3 n4 n5 nbase vdd vss ring_stage
-xstage2 p0 p4 p1 p5 r0 r1 r2 r3 r4 r5 rbase n0 n1 n2 n3 n4 n5 nbase vdd vss ring_stage
-xstage3 p1 p5 p2 p6 r0 r1 r2 r3 r4 r5 rbase n0 n1 n2 n3 n4 n5 nbase vdd vss ring_stage
-xstage4 p2 p6 p3 p7 r0 r1 r2 r3 r4 r5 rbase n0 n1 n2 n3 n4 n5 nbase vdd vss ring_stage
+xstage1 p7 p3 p0 p4 r2 r3 r4 r5 rbase n2 n3 n4 n5 nbase vdd vss ring_stage
+xstage2 p0 p4 p1 p5 r2 r3 r4 r5 rbase n2 n3 n4 n5 nbase vdd vss ring_stage
+xstage3 p1 p5 p2 p6 r2 r3 r4 r5 rbase n2 n3 n4 n5 nbase vdd vss ring_stage
+xstage4 p2 p6 p3 p7 r2 r3 r4 r5 rbase n2 n3 n4 n5 nbase vdd vss ring_stage
 Cw_vring vring vss {0.15f*cscale}
 Cw_p0 p0 vss {0.15f*cscale}
 Cw_p1 p1 vss {0.15f*cscale}
@@ -187,22 +159,16 @@ Cw_p4 p4 vss {0.15f*cscale}
 Cw_p5 p5 vss {0.15f*cscale}
 Cw_p6 p6 vss {0.15f*cscale}
 Cw_p7 p7 vss {0.15f*cscale}
-Cw_r0 r0 vss {0.15f*cscale}
-Cw_r1 r1 vss {0.15f*cscale}
 Cw_r2 r2 vss {0.15f*cscale}
 Cw_r3 r3 vss {0.15f*cscale}
 Cw_r4 r4 vss {0.15f*cscale}
 Cw_r5 r5 vss {0.15f*cscale}
 Cw_rbase rbase vss {0.15f*cscale}
-Cw_n0 n0 vss {0.15f*cscale}
-Cw_n1 n1 vss {0.15f*cscale}
 Cw_n2 n2 vss {0.15f*cscale}
 Cw_n3 n3 vss {0.15f*cscale}
 Cw_n4 n4 vss {0.15f*cscale}
 Cw_n5 n5 vss {0.15f*cscale}
 Cw_nbase nbase vss {0.15f*cscale}
-Cw_bb0 bb0 vss {0.15f*cscale}
-Cw_bb1 bb1 vss {0.15f*cscale}
 Cw_bb2 bb2 vss {0.15f*cscale}
 Cw_bb3 bb3 vss {0.15f*cscale}
 Cw_bb4 bb4 vss {0.15f*cscale}

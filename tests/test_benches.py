@@ -24,6 +24,17 @@ def test_run_spice_passes_a_finished_run(tmp_path):
     assert blocks.DONE in output and cpu >= 0
 
 
+def test_run_spice_counts_its_own_cpu_alone(tmp_path):
+    # Two equal runs in parallel threads: the one reaped last must not take the other's time too.
+    from concurrent.futures import ThreadPoolExecutor
+    deck = rc_deck(f".control\ntran 0.02p 3n\necho {blocks.DONE}\n.endc")
+    alone = blocks.run_spice(deck, tmp_path, "alone")[1]
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(blocks.run_spice, deck, tmp_path, f"both{index}") for index in range(2)]
+        both = [run.result()[1] for run in runs]
+    assert alone > 0.1 and max(both) < 1.5 * alone
+
+
 def test_run_spice_fails_without_the_end_marker(tmp_path):
     with pytest.raises(RuntimeError, match="did not finish"):
         blocks.run_spice(rc_deck(".control\ntran 1p 1n\n.endc"), tmp_path, "unmarked")
@@ -38,34 +49,55 @@ def test_run_spice_fails_on_an_error_line(tmp_path):
 # TUNING
 
 def tuning_file(path, rows):
-    lines = [" time v(lane0) v(vring) i(vdd) "] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    lines = [f" time v(lane0) v(vring) i(vdd) {blocks.FEED_PROBE} "] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
 
 
-def square_rows(frequencies, vdd=0.7, step=2e-12):
-    """A square wave that runs at frequencies[k] through slot k, vring 0.4 V, 1 mA drawn."""
+def square_rows(frequencies, vdd=0.7, step=0.5e-12):
+    """A square wave that runs at frequencies[k] through tuning slot k (the lead runs at slot 0), vring 0.4 V, 1 mA drawn."""
     rows, phase, time = [], 0.0, 0.0
-    stop = len(frequencies) * blocks.SLOT
+    stop = blocks.TUNING_LEAD + len(frequencies) * blocks.TUNING_SLOT
     while time <= stop:
-        slot = min(int(time / blocks.SLOT), len(frequencies) - 1)
-        rows.append((time, vdd if (phase % 1.0) < 0.5 else 0.0, 0.4, -1e-3))
+        slot = min(max(int((time - blocks.TUNING_LEAD) / blocks.TUNING_SLOT), 0), len(frequencies) - 1)
+        rows.append((time, vdd if (phase % 1.0) < 0.5 else 0.0, 0.4, -1e-3, -0.3e-6))
         phase += frequencies[slot] * step
         time += step
     return rows
 
 
 def test_parse_tuning_reads_each_slot(tmp_path):
+    # The jump to code 32 takes a warm-up slot, here at a wrong frequency that must not be read.
     points = [(0, 0), (0, 32)]
-    tuning_file(tmp_path / "t.txt", square_rows([3.0e9, 3.3e9]))
+    slots = blocks.tuning_schedule(points)
+    assert [measured for _, measured in slots] == [True] + [False] * blocks.TUNING_WARM_UP + [True]
+    tuning_file(tmp_path / "t.txt", square_rows([3.0e9] + [5.0e9] * blocks.TUNING_WARM_UP + [3.3e9]))
     found = blocks.parse_tuning(tmp_path, "t", points, 0.7)
     assert found[0, 0].frequency == pytest.approx(3.0e9, rel=2e-3)
     assert found[0, 32].frequency == pytest.approx(3.3e9, rel=2e-3)
     assert found[0, 0].power == pytest.approx(0.7e-3, rel=1e-6)
     assert found[0, 0].vring == pytest.approx(0.4)
+    assert found[0, 0].feed_fin_current == pytest.approx(0.3e-6)
+
+
+def test_feed_fins_and_ring_current():
+    netlist = "\n".join(["Nsrc vring gate vdd vdd pmos_lvt l=160n nfin=1 m=4 $ unit",
+                         "Nmaster vicp vicp vdd vdd pmos_lvt l=160n nfin=1 m=450",
+                         "Nfeed vring vicp vdd vdd pmos_lvt l=160n nfin=2 m=300 $ feed"])
+    assert blocks.feed_fins(netlist) == (600, 4)
+    point = blocks.Tuning(3e9, 0.4, 1e-3, 0.5e-6)
+    assert blocks.ring_current(point, 0, (600, 4)) == pytest.approx(300e-6)
+    assert blocks.ring_current(point, 32, (600, 4)) == pytest.approx(364e-6)
+    with pytest.raises(RuntimeError, match="no Nfeed"):
+        blocks.feed_fins("Nsrc a b c d pmos_lvt nfin=1 m=4")
+
+
+def test_tuning_schedule_steps_without_warm_up():
+    points = [(band, 0) for band in range(4)] + [(3, 1)]
+    assert blocks.tuning_schedule(points) == [(point, True) for point in points]
 
 
 def test_parse_tuning_fails_on_a_short_run(tmp_path):
-    rows = square_rows([3.0e9, 3.3e9])
+    rows = square_rows([3.0e9] + [3.3e9] * (blocks.TUNING_WARM_UP + 1))
     tuning_file(tmp_path / "t.txt", rows[: len(rows) // 2])
     with pytest.raises(RuntimeError, match="stopped"):
         blocks.parse_tuning(tmp_path, "t", [(0, 0), (0, 32)], 0.7)
@@ -79,6 +111,8 @@ def test_parse_tuning_fails_on_a_missing_file(tmp_path):
 def test_pwl_holds_each_value_for_its_slot():
     text = blocks.pwl(["a", "b", "c"], slot=1e-9, edge=10e-12)
     assert text == "pwl(0 {a} 1e-09 {a} 1.01e-09 {b} 2e-09 {b} 2.01e-09 {c})"
+    text = blocks.pwl(["a", "b"], slot=1e-9, edge=10e-12, lead=2e-9)
+    assert text == "pwl(0 {a} 3e-09 {a} 3.01e-09 {b})"
 
 
 def test_stepped_sources_follow_band_bits_and_code():

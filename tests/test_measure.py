@@ -130,6 +130,34 @@ def test_frequency_too_few_crossings():
         measure.frequency(time, wave, 0.0, 0, 1.5e-9)
 
 
+def test_whole_periods_sine():
+    time, wave = sine(3.6e9, phase=0.3)
+    assert measure.frequency_whole_periods(time, wave, 0.0, 0, time[-1]) == pytest.approx(3.6e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("stop_periods", [1.6, 2.1, 2.6, 7.9])
+def test_whole_periods_uneven_duty(stop_periods):
+    # 30 % duty: half periods of 0.3 and 0.7. An odd count of them would read off by up to 40 %.
+    freq = 2.5e9
+    time = np.linspace(0, 10 / freq, 10 * 1000 + 1)
+    wave = np.where((time * freq) % 1 < 0.3, 0.7, 0.0)
+    found = measure.frequency_whole_periods(time, wave, 0.35, 0.05 / freq, stop_periods / freq)
+    assert found == pytest.approx(freq, rel=2e-3)
+
+
+def test_whole_periods_short_window():
+    time, wave = sine(1e9, phase=0.3, cycles=10)
+    assert measure.frequency_whole_periods(time, wave, 0.0, 0.1e-9, 1.7e-9) == pytest.approx(1e9, rel=1e-6)
+    with pytest.raises(ValueError, match="need at least 3"):
+        measure.frequency_whole_periods(time, wave, 0.0, 0.1e-9, 0.9e-9)
+
+
+def test_whole_periods_flat():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError, match="0 crossings"):
+        measure.frequency_whole_periods(time, np.full(101, 0.7), 0.35, 0, 1e-9)
+
+
 # PHASE ERRORS
 
 def test_phase_errors_lag_and_lead():
