@@ -1,5 +1,5 @@
 .subckt ring_unit on vm vring vdd vss
-Nsrc vring gate vdd vdd pmos_lvt l=160n nfin=1 m=4 $ one storage step, 4 of 704 main-feed fins; long and four devices for mismatch
+Nsrc vring gate vdd vdd pmos_lvt l=160n nfin=1 m=4 $ one storage step; four long devices keep the unit's sigma near 13%
 Npass gate on vm vss nmos_lvt l=20n nfin=1 $ ties the gate to the master when on
 Noff gate on vdd vdd pmos_lvt l=20n nfin=1 $ parks the gate at vdd when off
 Cw_gate gate vss {0.15f*cscale}
@@ -8,25 +8,29 @@ Cw_gate gate vss {0.15f*cscale}
 .subckt ring_feed b0 b1 b2 b3 b4 b5 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 iref vring vicp vdd vss
 
 * BAND DAC
-Nref iref iref vss vss nmos_lvt l=80n nfin=1 m=2 $ takes the reference, one fin a dac unit
-Ciref iref vss {50f*cscale} $ holds the dac gate line still when band legs switch
-Nbase vicp iref vss vss nmos_lvt l=80n nfin=1 m=28 $ current base; smaller than the width base of the stages, see ring_core
+* Bits 0 and 1 add current alone, so every band step is about gamma/(28+band) of the
+* frequency. Bits 2 to 5 also switch stage width (ring_core).
+Nref iref iref vss vss nmos_lvt l=80n nfin=1 m=2 $ the 8 uA reference at 4 uA a fin, one fin a dac unit
+Ciref iref vss {50f*cscale} $ small, so the gate line recovers from leg switching within a nanosecond
+Nbase vicp iref vss vss nmos_lvt l=80n nfin=1 m=28 $ 28 units at band 0
 Nleg0 x0 iref vss vss nmos_lvt l=80n nfin=1 m=1
 Nleg1 x1 iref vss vss nmos_lvt l=80n nfin=1 m=2
 Nleg2 x2 iref vss vss nmos_lvt l=80n nfin=1 m=4
 Nleg3 x3 iref vss vss nmos_lvt l=80n nfin=1 m=8
 Nleg4 x4 iref vss vss nmos_lvt l=80n nfin=1 m=16
 Nleg5 x5 iref vss vss nmos_lvt l=80n nfin=1 m=32
-Nsw0 vicp b0 x0 vss nmos_lvt l=20n nfin=1 m=1
-Nsw1 vicp b1 x1 vss nmos_lvt l=20n nfin=1 m=2
-Nsw2 vicp b2 x2 vss nmos_lvt l=20n nfin=1 m=4
-Nsw3 vicp b3 x3 vss nmos_lvt l=20n nfin=1 m=8
-Nsw4 vicp b4 x4 vss nmos_lvt l=20n nfin=1 m=16
-Nsw5 vicp b5 x5 vss nmos_lvt l=20n nfin=1 m=32
+Nsw0 vicp b0 x0 vss nmos_lvt l=20n nfin=1 m=1 $ scaled with its leg
+Nsw1 vicp b1 x1 vss nmos_lvt l=20n nfin=1 m=2 $ scaled with its leg
+Nsw2 vicp b2 x2 vss nmos_lvt l=20n nfin=1 m=4 $ scaled with its leg
+Nsw3 vicp b3 x3 vss nmos_lvt l=20n nfin=1 m=8 $ scaled with its leg
+Nsw4 vicp b4 x4 vss nmos_lvt l=20n nfin=1 m=16 $ scaled with its leg
+Nsw5 vicp b5 x5 vss nmos_lvt l=20n nfin=1 m=32 $ scaled with its leg
 
 * MASTER AND MAIN FEED
-Nmaster vicp vicp vdd vdd pmos_lvt l=160n nfin=1 m=400 $ master diode; every ring and pump source mirrors it
-Nfeed vring vicp vdd vdd pmos_lvt l=160n nfin=1 m=704 $ main feed
+* Every source is a pmos of l=160n on vicp. Master : main feed : unit = 400 : 704 : 4 fins,
+* so the band reaches the feed and the units through the master alone.
+Nmaster vicp vicp vdd vdd pmos_lvt l=160n nfin=1 m=400 $ master diode, 400 fins; large so vicp settles in a few hundred ps
+Nfeed vring vicp vdd vdd pmos_lvt l=160n nfin=1 m=704 $ main feed, 704 fins; a unit is 4 of them
 
 * UNIT SOURCES
 xunit0 s0 vicp vring vdd vss ring_unit
@@ -72,17 +76,20 @@ Cw_x5 x5 vss {0.15f*cscale}
 
 .subckt ring_stage inp inn outp outn r2 r3 r4 r5 rbase n2 n3 n4 n5 nbase vdd vss
 
-* BASE
-Np1_base outn inp rbase vdd pmos_lvt l=40n nfin=2 m=22
-Nn1_base outn inp nbase vss nmos_lvt l=40n nfin=2 m=22
-Np2_base outp inn rbase vdd pmos_lvt l=40n nfin=2 m=22
-Nn2_base outp inn nbase vss nmos_lvt l=40n nfin=2 m=22
-Np3_base outn outp rbase vdd pmos_lvt l=40n nfin=1 m=22
-Nn3_base outn outp nbase vss nmos_lvt l=40n nfin=1 m=22
-Np4_base outp outn rbase vdd pmos_lvt l=40n nfin=1 m=22
-Nn4_base outp outn nbase vss nmos_lvt l=40n nfin=1 m=22
+* One slice a width leg, all of the same unit finger. A slice whose leg is off keeps
+* loading the outputs through its gates and drains, but draws no current.
 
-* BAND BIT 2
+* BASE, 22 UNITS
+Np1_base outn inp rbase vdd pmos_lvt l=40n nfin=2 m=22 $ main inverter; l=40n, twice the minimum, for flicker
+Nn1_base outn inp nbase vss nmos_lvt l=40n nfin=2 m=22 $ main inverter
+Np2_base outp inn rbase vdd pmos_lvt l=40n nfin=2 m=22 $ complementary half
+Nn2_base outp inn nbase vss nmos_lvt l=40n nfin=2 m=22 $ complementary half
+Np3_base outn outp rbase vdd pmos_lvt l=40n nfin=1 m=22 $ keeper, half the main inverter
+Nn3_base outn outp nbase vss nmos_lvt l=40n nfin=1 m=22 $ keeper
+Np4_base outp outn rbase vdd pmos_lvt l=40n nfin=1 m=22 $ keeper
+Nn4_base outp outn nbase vss nmos_lvt l=40n nfin=1 m=22 $ keeper
+
+* BAND BIT 2, 4 UNITS
 Np1_2 outn inp r2 vdd pmos_lvt l=40n nfin=2 m=4
 Nn1_2 outn inp n2 vss nmos_lvt l=40n nfin=2 m=4
 Np2_2 outp inn r2 vdd pmos_lvt l=40n nfin=2 m=4
@@ -92,7 +99,7 @@ Nn3_2 outn outp n2 vss nmos_lvt l=40n nfin=1 m=4
 Np4_2 outp outn r2 vdd pmos_lvt l=40n nfin=1 m=4
 Nn4_2 outp outn n2 vss nmos_lvt l=40n nfin=1 m=4
 
-* BAND BIT 3
+* BAND BIT 3, 8 UNITS
 Np1_3 outn inp r3 vdd pmos_lvt l=40n nfin=2 m=8
 Nn1_3 outn inp n3 vss nmos_lvt l=40n nfin=2 m=8
 Np2_3 outp inn r3 vdd pmos_lvt l=40n nfin=2 m=8
@@ -102,7 +109,7 @@ Nn3_3 outn outp n3 vss nmos_lvt l=40n nfin=1 m=8
 Np4_3 outp outn r3 vdd pmos_lvt l=40n nfin=1 m=8
 Nn4_3 outp outn n3 vss nmos_lvt l=40n nfin=1 m=8
 
-* BAND BIT 4
+* BAND BIT 4, 16 UNITS
 Np1_4 outn inp r4 vdd pmos_lvt l=40n nfin=2 m=16
 Nn1_4 outn inp n4 vss nmos_lvt l=40n nfin=2 m=16
 Np2_4 outp inn r4 vdd pmos_lvt l=40n nfin=2 m=16
@@ -112,7 +119,7 @@ Nn3_4 outn outp n4 vss nmos_lvt l=40n nfin=1 m=16
 Np4_4 outp outn r4 vdd pmos_lvt l=40n nfin=1 m=16
 Nn4_4 outp outn n4 vss nmos_lvt l=40n nfin=1 m=16
 
-* BAND BIT 5
+* BAND BIT 5, 32 UNITS
 Np1_5 outn inp r5 vdd pmos_lvt l=40n nfin=2 m=32
 Nn1_5 outn inp n5 vss nmos_lvt l=40n nfin=2 m=32
 Np2_5 outp inn r5 vdd pmos_lvt l=40n nfin=2 m=32
@@ -126,6 +133,9 @@ Nn4_5 outp outn n5 vss nmos_lvt l=40n nfin=1 m=32
 .subckt ring_core b0 b1 b2 b3 b4 b5 vring p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
 
 * WIDTH SWITCHES
+* Each slice has its own pair of switches scaled with it, the base too, so every enabled
+* finger sees the same drop and runs at the same current density. b0 and b1 have no
+* width leg: their three units of current move vring by about 10 mV at band 0.
 Ninvp2 bb2 b2 vdd vdd pmos_lvt l=20n nfin=1
 Ninvn2 bb2 b2 vss vss nmos_lvt l=20n nfin=1
 Ninvp3 bb3 b3 vdd vdd pmos_lvt l=20n nfin=1
@@ -134,16 +144,16 @@ Ninvp4 bb4 b4 vdd vdd pmos_lvt l=20n nfin=1
 Ninvn4 bb4 b4 vss vss nmos_lvt l=20n nfin=1
 Ninvp5 bb5 b5 vdd vdd pmos_lvt l=20n nfin=1
 Ninvn5 bb5 b5 vss vss nmos_lvt l=20n nfin=1
-Nswp2 r2 bb2 vring vdd pmos_lvt l=20n nfin=8 m=4
+Nswp2 r2 bb2 vring vdd pmos_lvt l=20n nfin=8 m=4 $ 8 fins a unit: vring drives its gate-source
 Nswn2 n2 b2 vss vss nmos_lvt l=20n nfin=2 m=4
-Nswp3 r3 bb3 vring vdd pmos_lvt l=20n nfin=8 m=8
+Nswp3 r3 bb3 vring vdd pmos_lvt l=20n nfin=8 m=8 $ 8 fins a unit: vring drives its gate-source
 Nswn3 n3 b3 vss vss nmos_lvt l=20n nfin=2 m=8
-Nswp4 r4 bb4 vring vdd pmos_lvt l=20n nfin=8 m=16
+Nswp4 r4 bb4 vring vdd pmos_lvt l=20n nfin=8 m=16 $ 8 fins a unit: vring drives its gate-source
 Nswn4 n4 b4 vss vss nmos_lvt l=20n nfin=2 m=16
-Nswp5 r5 bb5 vring vdd pmos_lvt l=20n nfin=8 m=32
+Nswp5 r5 bb5 vring vdd pmos_lvt l=20n nfin=8 m=32 $ 8 fins a unit: vring drives its gate-source
 Nswn5 n5 b5 vss vss nmos_lvt l=20n nfin=2 m=32
-Nswpbase rbase vss vring vdd pmos_lvt l=20n nfin=8 m=22
-Nswnbase nbase vdd vss vss nmos_lvt l=20n nfin=2 m=22
+Nswpbase rbase vss vring vdd pmos_lvt l=20n nfin=8 m=22 $ always on, matches the leg switches
+Nswnbase nbase vdd vss vss nmos_lvt l=20n nfin=2 m=22 $ always on
 
 * STAGES
 xstage1 p7 p3 p0 p4 r2 r3 r4 r5 rbase n2 n3 n4 n5 nbase vdd vss ring_stage

@@ -98,3 +98,56 @@ the device brought the offset to 3 uV, so the mirror's gate leakage is not the c
 Fix: the park device now sits on pref, where its leakage meets the diode rather than
 Rfilt and is the same with the bypass open or closed. Release steps are now 0.012, 0.022
 and 0.014% at tt, ss and ff.
+
+Ring with width-switched bands
+------------------------------
+
+These came up while the ring was split into ring_feed and ring_core and the band bits
+were given stage width as well as current. Runs are hand decks of the ring with its real
+loads unless a ``signoff sim`` command is named.
+
+**No operating point at ff and -40 C.** The first loop's tuning bench found none, reported
+at xbias.pref. Bisecting the deck at ff showed three causes, each of which stalled the
+run on its own:
+
+- With only p0 and p4 given start values, the ring's symmetric dc point left Newton
+  without a solution. Bias and ring alone converged once all eight phases had a start
+  value, and failed without it.
+- The divider counting from an unresolved state failed the operating point with rst low.
+  Held in reset it converged, but after reset was released the transient stalled at
+  0.89 ns with 4 ps steps (3 ps ran).
+- The phase buffers' internal node swung 0.5 V within one 4 ps step at -40 C, and the
+  transient stalled between 1.1 and 4.7 ns whether the dummies or the lanes were left
+  out. With 3 ps steps it ran through.
+
+Fix: the tuning deck gives every phase a start value (``blocks.RING_START``), holds the
+divider in reset (its clock input still loads the tap) and steps at 3 ps, which is also
+50 steps a cycle at 6.6 GHz. A deck that runs the divider or the loop at ff will need the
+same start values and step.
+
+**Width legs gave less span than width.** With a width base of 24 units and legs of 1 to
+32, and current scaled with width, the frequency at constant vring rose only 2.0 times
+for 3.6 times the width (ideal current into vring, tt). An off finger still loads the
+outputs, but with its source floating only through overlap and junction capacitance,
+about 40% of an on finger. At a fixed current the frequency hardly depends on width, so
+the span is set by the current and the width only holds the density.
+
+Fix: the dac's current base (28 units) sets the span and the bottom step (about
+gamma/28); the width base (22 units) is chosen for flat vring. Bits 0 and 1 switch
+current alone, since their three units move vring by about 10 mV at band 0, and two
+slices (64 transistors) are saved.
+
+**Slow settling after band jumps.** With Ciref at 200 fF the frequency crept by 0.5% over
+3 ns after a jump from band 6 to band 63: iref recovered from the glitch of the switching
+dac legs with a time constant of about 3 ns. A small master (112 fins for 768 of feed)
+also left vicp with a time constant near 0.7 ns.
+
+Fix: Ciref of 50 fF, a master of 400 fins for 704 of feed, and warm-up slots before every
+jump of more than one band or code in the tuning deck, which now measures whole periods
+of lane0 over 0.73 ns slots after a 4 ns lead.
+
+**CPU time counted more than once.** ``run_spice`` took the difference of
+RUSAGE_CHILDREN around each run, and with three chunks in parallel threads every run
+also counted the runs reaped meanwhile: the tuning bench at tt reported 2,167 s for
+about 1,100 s of work (chunks at 350, 718 and 1,099 s). Each run now reads its own
+child's usage from wait4.
