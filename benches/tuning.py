@@ -8,6 +8,7 @@ import measure
 CHUNKS = 3
 VRING_BANDS = (63, 60, 35, 32, 3, 0)  # both ends of the vring ripple from the current-only bits 0 and 1
 GAMMA_BANDS = (0, 32, 63)
+LOCK_POINTS = ((3.0e9, "3g0"), (4.5e9, "4g5"))
 
 
 def sweep():
@@ -65,6 +66,16 @@ def main():
         print(f"gamma_band{band} = {math.log(high.frequency / low.frequency) / math.log(current):.4f}")
         print(f"iring_band{band}_c16_ua = {blocks.ring_current(tuning[band, 16], 16, fins) * 1e6:.1f}")
     print(f"unit_share_pct = {fins[1] / (fins[0] + 16 * fins[1]) * 100:.4f}")
+
+    # LOCK POINTS
+    for target, label in LOCK_POINTS:
+        band, code = measure.pick_band_code(table, None, target)
+        low, high = tuning[band, 0], tuning[band, blocks.CODES]
+        current = blocks.ring_current(high, blocks.CODES, fins) / blocks.ring_current(low, 0, fins)
+        print(f"lock_band_{label} = {band}")
+        print(f"lock_code_{label} = {code}")
+        print(f"vring_{label} = {low.vring + (high.vring - low.vring) * code / blocks.CODES:.4f}")
+        print(f"gamma_{label} = {math.log(high.frequency / low.frequency) / math.log(current):.4f}")
 
     # COST
     deck = blocks.tuning_deck(corner, chunks[0])
