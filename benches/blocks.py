@@ -133,6 +133,10 @@ TUNING_SLOT = 1.25e-9
 TUNING_SETTLE = 0.5e-9
 TUNING_WARM_UP = 2
 
+# Steps of at most a fiftieth of the fastest cycle: tt and ss stay under 6 GHz, ff reaches
+# 6.8 GHz. At ff and -40 C, 4 ps stalled every deck and 3 ps one chunk in three.
+TUNING_STEP = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
+
 
 @dataclasses.dataclass
 class Tuning:
@@ -194,9 +198,9 @@ def tuning_deck(corner, points):
         lines += [f"xlane{phase} p{phase} lane{phase} vdd 0 phase_buffer", f"Clane{phase} lane{phase} 0 {{20f*cscale}}"]
     for phase in range(1, 8):
         lines += [f"xdummy{phase} p{phase} dummy{phase} vdd 0 phase_buffer", f"Cdummy{phase} dummy{phase} 0 {{1f*cscale}}"]
-    # 3 ps steps: 50 a cycle at 6.6 GHz, and the phase buffers' edges at ff and -40 C stalled 4 ps steps.
+    step = TUNING_STEP.get(corner.name, TUNING_STEP["tt"])
     lines += [RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=9", f"save v(lane0) v(vring) i(vdd) {FEED_PROBE}", f"tran 3p {stop:.6g} 0 3p",
+              "option numdgt=9", f"save v(lane0) v(vring) i(vdd) {FEED_PROBE}", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
               f"wrdata tuning.txt v(lane0) v(vring) i(vdd) {FEED_PROBE}", "let points = length(time)", "echo POINTS $&points",
               f"echo {DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
