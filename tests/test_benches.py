@@ -25,14 +25,16 @@ def test_run_spice_passes_a_finished_run(tmp_path):
 
 
 def test_run_spice_counts_its_own_cpu_alone(tmp_path):
-    # Two equal runs in parallel threads: the one reaped last must not take the other's time too.
-    from concurrent.futures import ThreadPoolExecutor
-    deck = rc_deck(f".control\ntran 0.02p 3n\necho {blocks.DONE}\n.endc")
-    alone = blocks.run_spice(deck, tmp_path, "alone")[1]
-    with ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(blocks.run_spice, deck, tmp_path, f"both{index}") for index in range(2)]
-        both = [run.result()[1] for run in runs]
-    assert alone > 0.1 and max(both) < 1.5 * alone
+    # A busy process that another thread reaps while ngspice idles must not count as ngspice's time.
+    import subprocess
+    import threading
+    busy = subprocess.Popen([sys.executable, "-c", "import time\nend = time.process_time() + 0.5\nwhile time.process_time() < end: pass"])
+    reaper = threading.Thread(target=busy.wait)
+    reaper.start()
+    output, cpu = blocks.run_spice(f"* idle\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nshell sleep 4\necho {blocks.DONE}\n.endc\n.end\n",
+                                   tmp_path, "idle")
+    reaper.join()
+    assert busy.returncode == 0 and cpu < 0.25
 
 
 def test_run_spice_fails_without_the_end_marker(tmp_path):
