@@ -122,8 +122,11 @@ run on its own:
 
 Fix: the tuning deck gives every phase a start value (``blocks.RING_START``), holds the
 divider in reset (its clock input still loads the tap) and steps at 3 ps, which is also
-50 steps a cycle at 6.6 GHz. A deck that runs the divider or the loop at ff will need the
-same start values and step.
+50 steps a cycle at 6.6 GHz. The whole bench at ff (``signoff sim ... tuning --corner
+ff``) then still stalled in one chunk of three, at 0.79 ns from band 49, reported at
+xbias.pref again. The same deck ran with the bias replaced by a current source, and with
+2.5 ps steps, so ff now steps at 2.5 ps (its top band reaches 6.8 GHz). A deck that runs
+the divider or the loop at ff will need the same start values and step.
 
 **Width legs gave less span than width.** With a width base of 24 units and legs of 1 to
 32, and current scaled with width, the frequency at constant vring rose only 2.0 times
