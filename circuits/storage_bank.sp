@@ -106,31 +106,45 @@ Np4 outp outn vr vdd pmos_lvt l=80n nfin=1 $ ring keeper 32 fins / 32
 Nn4 outp outn vss vss nmos_lvt l=80n nfin=1 $ ring keeper 32 fins / 32
 .ends storage_stage
 
-* Level restorer from the vwin swing to vdd; out follows inp.
-.subckt storage_shift inp inn out vdd vss
-Nna xb inp vss vss nmos_lvt l=20n nfin=6 $ must beat the load at vwin = 0.33 V, ss
-Nnb x inn vss vss nmos_lvt l=20n nfin=6 $ must beat the load at vwin = 0.33 V, ss
+* Drives a replica input with the vwin swing, so its NMOS is not overdriven.
+.subckt storage_drive_low a y vr vdd vss
+Np y a vr vdd pmos_lvt l=80n nfin=3 $ matches a ring stage's pull-up at 1/32
+Nn y a vss vss nmos_lvt l=80n nfin=3 $ matches a ring stage's pull-down at 1/32
+.ends storage_drive_low
+
+* Restores a replica output to vdd. The two small vwin inverters are the only
+* load on the replica nodes and stand for the phase buffer's input.
+.subckt storage_sense inp inn out vr vdd vss
+Nip wn inp vr vdd pmos_lvt l=20n nfin=1 $ phase buffer input at 1/32
+Nin wn inp vss vss nmos_lvt l=20n nfin=1 $ phase buffer input at 1/32
+Njp wp inn vr vdd pmos_lvt l=20n nfin=1 $ phase buffer input at 1/32
+Njn wp inn vss vss nmos_lvt l=20n nfin=1 $ phase buffer input at 1/32
+Nna xb wp vss vss nmos_lvt l=20n nfin=4 $ must beat the load at vwin = 0.33 V, ss
+Nnb x wn vss vss nmos_lvt l=20n nfin=4 $ must beat the load at vwin = 0.33 V, ss
 Npa xb x vdd vdd pmos_lvt l=200n nfin=1 $ weak cross-coupled load
 Npb x xb vdd vdd pmos_lvt l=200n nfin=1 $ weak cross-coupled load
 Nop out xb vdd vdd pmos_lvt l=20n nfin=2 $ x1 output
 Non out xb vss vss nmos_lvt l=20n nfin=2 $ x1 output
+Cw_wn wn vss {0.15f*cscale}
+Cw_wp wp vss {0.15f*cscale}
 Cw_x x vss {0.15f*cscale}
 Cw_xb xb vss {0.15f*cscale}
-.ends storage_shift
+.ends storage_sense
 
 * STORAGE CELLS
 
-* Master-slave cell with weak keepers. The master takes the cell below on a
-* step up and the cell above on a step down; the slave state node is sb.
+* Master-slave cell. The master follows the cell above, or the cell below
+* while a step up is pending, and floats only while the slave takes it. It
+* has no keeper: in the 2 ns high half of a 250 MHz reference at ss, 125 C, a
+* floating master drifts 34 mV. The slave holds the state on sb with a weak
+* keeper.
 .subckt storage_cell_set below above shu shu_b shd shd_b xfer xfer_b pre s vdd vss
-Nup_n m shu below vss nmos_lvt l=20n nfin=2 $ write gate, beats the master keeper
-Nup_p m shu_b below vdd pmos_lvt l=20n nfin=2 $ write gate, beats the master keeper
-Ndn_n m shd above vss nmos_lvt l=20n nfin=2 $ write gate, beats the master keeper
-Ndn_p m shd_b above vdd pmos_lvt l=20n nfin=2 $ write gate, beats the master keeper
+Nup_n m shu below vss nmos_lvt l=20n nfin=2 $ write gate into the master
+Nup_p m shu_b below vdd pmos_lvt l=20n nfin=2 $ write gate into the master
+Ndn_n m shd above vss nmos_lvt l=20n nfin=2 $ write gate into the master
+Ndn_p m shd_b above vdd pmos_lvt l=20n nfin=2 $ write gate into the master
 Nmi_p mb m vdd vdd pmos_lvt l=20n nfin=2 $ writes the slave through its keeper
 Nmi_n mb m vss vss nmos_lvt l=20n nfin=2 $ writes the slave through its keeper
-Nmk_p m mb vdd vdd pmos_lvt l=100n nfin=1 $ weak keeper
-Nmk_n m mb vss vss nmos_lvt l=100n nfin=1 $ weak keeper
 Nxf_n sb xfer mb vss nmos_lvt l=20n nfin=2 $ write gate, beats the slave keeper
 Nxf_p sb xfer_b mb vdd pmos_lvt l=20n nfin=2 $ write gate, beats the slave keeper
 Nso_p s sb vdd vdd pmos_lvt l=20n nfin=2 $ drives the unit switch and two write gates
@@ -144,14 +158,12 @@ Cw_sb sb vss {0.15f*cscale}
 .ends storage_cell_set
 
 .subckt storage_cell_clear below above shu shu_b shd shd_b xfer xfer_b pre s vdd vss
-Nup_n m shu below vss nmos_lvt l=20n nfin=2 $ write gate, beats the master keeper
-Nup_p m shu_b below vdd pmos_lvt l=20n nfin=2 $ write gate, beats the master keeper
-Ndn_n m shd above vss nmos_lvt l=20n nfin=2 $ write gate, beats the master keeper
-Ndn_p m shd_b above vdd pmos_lvt l=20n nfin=2 $ write gate, beats the master keeper
+Nup_n m shu below vss nmos_lvt l=20n nfin=2 $ write gate into the master
+Nup_p m shu_b below vdd pmos_lvt l=20n nfin=2 $ write gate into the master
+Ndn_n m shd above vss nmos_lvt l=20n nfin=2 $ write gate into the master
+Ndn_p m shd_b above vdd pmos_lvt l=20n nfin=2 $ write gate into the master
 Nmi_p mb m vdd vdd pmos_lvt l=20n nfin=2 $ writes the slave through its keeper
 Nmi_n mb m vss vss nmos_lvt l=20n nfin=2 $ writes the slave through its keeper
-Nmk_p m mb vdd vdd pmos_lvt l=100n nfin=1 $ weak keeper
-Nmk_n m mb vss vss nmos_lvt l=100n nfin=1 $ weak keeper
 Nxf_n sb xfer mb vss nmos_lvt l=20n nfin=2 $ write gate, beats the slave keeper
 Nxf_p sb xfer_b mb vdd pmos_lvt l=20n nfin=2 $ write gate, beats the slave keeper
 Nso_p s sb vdd vdd pmos_lvt l=20n nfin=2 $ drives the unit switch and two write gates
@@ -170,13 +182,30 @@ Cw_sb sb vss {0.15f*cscale}
 + s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
 + stup stdn top bottom vdd vss
 
+* Each pulse's rising edge sets a hold latch, so the replicas see a step and
+* even the shortest lagging pulse (70 ps) gets through them at low vwin. The
+* latches clear themselves once the last replica outputs have both fired.
+xhu0 up_hold_b clear up_hold vdd vss storage_nor2
+xhu1 up up_hold up_hold_b vdd vss storage_nor2
+xhd0 dn_hold_b clear dn_hold vdd vss storage_nor2
+xhd1 dn dn_hold dn_hold_b vdd vss storage_nor2
+xdone cap_up_x cap_dn_x done vdd vss storage_nor2
+xdn1 done done1 vdd vss storage_slow
+xdn2 done1 done2 vdd vss storage_slow
+xdn3 done2 done3 vdd vss storage_slow
+xclr done3 presetb clear vdd vss storage_nand2
+
 * Replica paths: up through two stages, dn through two stages. The stup
 * comparator races up after two stages against dn after one, and stdn the mirror.
-xupb up upb vdd vss storage_inv
-xdnb dn dnb vdd vss storage_inv
-xu1 up upb u1p u1n vwin vss vdd storage_stage
+xupb up_hold upb vdd vss storage_inv
+xdnb dn_hold dnb vdd vss storage_inv
+xwu0 upb upw vwin vdd vss storage_drive_low
+xwu1 up_hold upw_b vwin vdd vss storage_drive_low
+xu1 upw upw_b u1p u1n vwin vss vdd storage_stage
 xu2 u1p u1n u2p u2n vwin vss vdd storage_stage
-xd1 dn dnb d1p d1n vwin vss vdd storage_stage
+xwd0 dnb dnw vwin vdd vss storage_drive_low
+xwd1 dn_hold dnw_b vwin vdd vss storage_drive_low
+xd1 dnw dnw_b d1p d1n vwin vss vdd storage_stage
 xd2 d1p d1n d2p d2n vwin vss vdd storage_stage
 
 * The last stages see a gate-only copy of the next ring stage's input.
@@ -189,10 +218,10 @@ Nld2p_p vwin d2p vwin vdd pmos_lvt l=80n nfin=3 $ next-stage input, 1/32
 Nld2n_n vss d2n vss vss nmos_lvt l=80n nfin=3 $ next-stage input, 1/32
 Nld2n_p vwin d2n vwin vdd pmos_lvt l=80n nfin=3 $ next-stage input, 1/32
 
-xsu1 u1p u1n req_u1 vdd vss storage_shift
-xsu2 u2p u2n req_u2 vdd vss storage_shift
-xsd1 d1p d1n req_d1 vdd vss storage_shift
-xsd2 d2p d2n req_d2 vdd vss storage_shift
+xsu1 u1p u1n req_u1 vwin vdd vss storage_sense
+xsu2 u2p u2n req_u2 vwin vdd vss storage_sense
+xsd1 d1p d1n req_d1 vwin vdd vss storage_sense
+xsd2 d2p d2n req_d2 vwin vdd vss storage_sense
 
 * ARBITERS
 
@@ -250,7 +279,7 @@ xme rclk dl4 master_en vdd vss storage_nor2
 xshu0 master_en cmd_up shu_n vdd vss storage_nand2
 xshu1 shu_n shu vdd vss storage_drive
 xshu2 shu shu_b vdd vss storage_drive
-xshd0 master_en cmd_dn shd_n vdd vss storage_nand2
+xshd0 master_en cmd_up_b shd_n vdd vss storage_nand2
 xshd1 shd_n shd vdd vss storage_drive
 xshd2 shd shd_b vdd vss storage_drive
 xxf0 rclk dl4 xfer_n vdd vss storage_nand2
@@ -300,8 +329,21 @@ xbot s0 bottom vdd vss storage_inv
 
 * WIRE LOAD
 
+Cw_up_hold up_hold vss {0.15f*cscale}
+Cw_up_hold_b up_hold_b vss {0.15f*cscale}
+Cw_dn_hold dn_hold vss {0.15f*cscale}
+Cw_dn_hold_b dn_hold_b vss {0.15f*cscale}
+Cw_done done vss {0.15f*cscale}
+Cw_done1 done1 vss {0.15f*cscale}
+Cw_done2 done2 vss {0.15f*cscale}
+Cw_done3 done3 vss {0.15f*cscale}
+Cw_clear clear vss {0.15f*cscale}
 Cw_upb upb vss {0.15f*cscale}
 Cw_dnb dnb vss {0.15f*cscale}
+Cw_upw upw vss {0.15f*cscale}
+Cw_upw_b upw_b vss {0.15f*cscale}
+Cw_dnw dnw vss {0.15f*cscale}
+Cw_dnw_b dnw_b vss {0.15f*cscale}
 Cw_u1p u1p vss {0.15f*cscale}
 Cw_u1n u1n vss {0.15f*cscale}
 Cw_u2p u2p vss {0.15f*cscale}

@@ -1,0 +1,409 @@
+import dataclasses
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy
+
+import blocks
+import measure
+
+LOCK_REFERENCES = {"4g5": 375e6, "3g0": 250e6}
+KP_TARGET = 0.25
+DRIVER = "INVx4_ASAP7_75t_L"
+JOBS = 2
+
+# Every run clocks the bank at a 1.6 ns reference, faster than the 375 MHz limit, so each half
+# cycle is shorter than in use. The window does not depend on the reference period.
+PERIOD = 1.6e-9
+START = 0.6e-9  # ring and vwin settle before the first reference edge
+PFD_DELAY = 50e-12  # earlier pulse edge after the reference edge
+RESET_DELAY = 80e-12  # both pulses fall this long after the later edge
+PRESET_DELAY = 150e-12  # preset moves after the reference edge, as a register output would
+EDGE = 20e-12
+MAX_STEP = 4e-12
+SLOT_COUNTER = 6  # counter at the start, so that cycles 1 and 9 are step slots
+ESTIMATE_LEAD = 1.25  # times Tout/8: past the window's upper limit, so the estimate run steps the register
+BRACKET = 1e-12  # sweep offset on each side of the estimated window edge
+BURST_UI = 0.3  # a lead far outside the window
+CLEAN = (0.25, 0.75)  # an output between these fractions of vdd is undecided
+SAMPLE_BEFORE = 20e-12  # code and flags are read this long before the next reference edge
+TIE_SPAN = 3e-12  # requests closer than this feed the window estimate
+DEADBAND = 0.3e-12  # either decision is right this close to the window edge
+PRESET_CODE = 16
+FAILURES = ("edge", "slot", "preset", "rail")
+
+DFFS = {"xaup": ("win_up", "win_up_b"), "xadn": ("win_dn", "win_dn_b"), "xcmu": ("cmd_up", "cmd_up_b"),
+        "xcmd": ("cmd_dn", "cmd_dn_b"), "xc0": ("count0", "count0_b"), "xc1": ("count1", "count1_b"),
+        "xc2": ("count2", "count2_b")}
+REQUESTS = ["v(xbank.req_u1)", "v(xbank.req_u2)", "v(xbank.req_d1)", "v(xbank.req_d2)"]
+PROBES = ["v(ref)", "v(up)", "v(dn)", "v(stup)", "v(stdn)", "v(top)", "v(bottom)", "v(vwin)", "code", "bubbles",
+          "undecided", *REQUESTS]
+
+
+@dataclasses.dataclass
+class Cycle:
+    lead: float  # seconds, positive when up leads dn
+    check: str = "slot"  # the failure count that this cycle's errors go to
+    preset: bool = False
+
+
+# DECK
+
+def falling_pulses(spans):
+    """A source at vdd that drops to 0 over each (start, stop); a kit inverter turns it into pulses."""
+    points = ["0 {vdd}"]
+    for start, stop in spans:
+        points += [f"{start:.7g} {{vdd}}", f"{start + EDGE:.7g} 0", f"{stop:.7g} 0", f"{stop + EDGE:.7g} {{vdd}}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def cycle_starts(count):
+    return [START + index * PERIOD for index in range(count)]
+
+
+def pulse_spans(cycles):
+    """Up and dn spans as the PFD makes them: the later edge |lead| after the earlier one, and a common fall."""
+    up, dn = [], []
+    for start, cycle in zip(cycle_starts(len(cycles)), cycles):
+        early = start + PFD_DELAY
+        late = early + abs(cycle.lead)
+        stop = late + RESET_DELAY
+        up.append((early if cycle.lead >= 0 else late, stop))
+        dn.append((late if cycle.lead >= 0 else early, stop))
+    return up, dn
+
+
+def preset_spans(cycles):
+    spans, opened = [], None
+    for start, cycle in zip(cycle_starts(len(cycles)), cycles):
+        if cycle.preset and opened is None:
+            opened = start + PRESET_DELAY
+        elif not cycle.preset and opened is not None:
+            spans.append((opened, start + PRESET_DELAY))
+            opened = None
+    if opened is not None:
+        spans.append((opened, START + (len(cycles) + 1) * PERIOD))
+    return spans
+
+
+def bank_state(code, counter):
+    """.ic lines for the cells at a code, the slot counter at a value and every other flip-flop cleared."""
+    lines = []
+    for cell in range(blocks.CODES):
+        high, low = ("{vdd}", "0") if cell < code else ("0", "{vdd}")
+        lines.append(f".ic v(s{cell})={high} v(xbank.x{cell}.sb)={low}")
+    for name, (q, qb) in DFFS.items():
+        bit = (counter >> int(name[2])) & 1 if name[:2] == "xc" and name[2:].isdigit() else 0
+        high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
+        lines.append(f".ic v(xbank.{q})={high} v(xbank.{qb})={low} v(xbank.{name}.s)={low} "
+                     f"v(xbank.{name}.m)={high} v(xbank.{name}.mn)={low}")
+    return lines
+
+
+def ring_loads():
+    """The phase buffers, tap and divider that load the ring in the top level."""
+    lines = ["xtap p0 clk vdd 0 phase_buffer", "xdiv clk rst fb div4 vdd 0 divider", "vrst rst 0 0",
+             "Cfb fb 0 {2f*cscale}", "Cdiv4 div4 0 {2f*cscale}"]
+    for phase in range(8):
+        lines += [f"xlane{phase} p{phase} lane{phase} vdd 0 phase_buffer", f"Clane{phase} lane{phase} 0 {{20f*cscale}}"]
+    for phase in range(1, 8):
+        lines += [f"xdummy{phase} p{phase} dummy{phase} vdd 0 phase_buffer", f"Cdummy{phase} dummy{phase} 0 {{1f*cscale}}"]
+    return lines
+
+
+def storage_deck(corner, band, code, cycles, name):
+    stop = START + len(cycles) * PERIOD
+    up, dn = pulse_spans(cycles)
+    reference = [(start, start + PERIOD / 2) for start in cycle_starts(len(cycles))]
+    cells = " ".join(f"s{cell}" for cell in range(blocks.CODES))
+    # Source stepping finds the operating point in a quarter of the iterations that gmin stepping takes.
+    lines = [blocks.preamble(corner, "* prism-lanes storage bank"), ".option gminsteps=0",
+             "vdd vdd 0 {vdd}", "vdd_drive vdd_drive 0 {vdd}", "ven en 0 {vdd}", "ven_source en_source 0 0",
+             *[f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(6)],
+             "xbias en iref vdd 0 bias", f"xring {blocks.RING_PORTS} ring", *ring_loads(),
+             f"vref_source ref_source 0 {falling_pulses(reference)}",
+             f"vup_source up_source 0 {falling_pulses(up)}",
+             f"vdn_source dn_source 0 {falling_pulses(dn)}",
+             f"vpreset_source preset_source 0 {falling_pulses(preset_spans(cycles))}",
+             f"xref_driver 0 vdd_drive ref_source ref {DRIVER}",
+             f"xup_driver 0 vdd_drive up_source up {DRIVER}",
+             f"xdn_driver 0 vdd_drive dn_source dn {DRIVER}",
+             f"xpreset_driver 0 vdd_drive preset_source preset {DRIVER}",
+             f"xen_driver 0 vdd_drive en_source loop_en {DRIVER}",
+             f"xbank up dn ref loop_en preset vwin {cells} stup stdn top bottom vdd 0 storage_bank"]
+
+    # top-level loads: wire on every cell output, the logic's inputs on the flags
+    lines += [f"Cw_s{cell} s{cell} 0 {{0.15f*cscale}}" for cell in range(blocks.CODES)]
+    lines += [f"C{net} {net} 0 {{2f*cscale}}" for net in ("stup", "stdn", "top", "bottom")]
+    lines += [".ic v(p0)=0 v(p4)={vdd/2}", *bank_state(code, SLOT_COUNTER)]
+
+    high = [f"(v(s{cell}) gt {corner.vdd * CLEAN[1]:.4f})" for cell in range(blocks.CODES)]
+    low = [f"(v(s{cell}) lt {corner.vdd * CLEAN[0]:.4f})" for cell in range(blocks.CODES)]
+    lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              f"tran {MAX_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
+              f"let code = {' + '.join(high)}",
+              "let bubbles = " + " + ".join(f"{high[cell + 1]}*{low[cell]}" for cell in range(blocks.CODES - 1)),
+              f"let undecided = {blocks.CODES} - {' - '.join(high)} - {' - '.join(low)}",
+              f"wrdata {name}.txt {' '.join(PROBES)}",
+              "let points = length(time)", "echo POINTS $&points", f"echo {blocks.DONE}", ".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def run_storage(corner, band, code, cycles, name):
+    deck, stop = storage_deck(corner, band, code, cycles, name)
+    blocks.run_spice(deck, corner.folder, name, needed=stop - PERIOD / 4)
+    waves = measure.read_wrdata(corner.folder / f"{name}.txt", PROBES)
+    if waves["time"][-1] < stop - PERIOD / 4:
+        raise RuntimeError(f"{name}: the transient stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
+    return waves
+
+
+# READING A RUN
+
+@dataclasses.dataclass
+class CycleResult:
+    lead: float  # measured at the bank's pins, positive when up leads
+    up: float  # stup and stdn as fractions of vdd when the register takes its command
+    dn: float
+    code: int  # read at the end of the cycle
+    bubbles: int
+    undecided: int
+    top: float
+    bottom: float
+    window_up: float | None  # lead at which the up arbiter's requests tie, from this cycle's timing
+    window_dn: float | None
+
+
+def nearest_after(edges, at, within):
+    later = edges[(edges >= at) & (edges < at + within)]
+    if not later.size:
+        raise RuntimeError(f"no edge within {within:.3g} s after {at:.4g} s")
+    return float(later[0])
+
+
+def read_cycles(waves, vdd, count):
+    time, half = waves["time"], vdd / 2
+    rises = measure.crossings(time, waves["v(ref)"], half)
+    falls = measure.crossings(time, waves["v(ref)"], half, rising=False)
+    rises = rises[rises > START - PERIOD / 4]
+    if rises.size < count:
+        raise RuntimeError(f"{rises.size} reference edges, expected {count}")
+    edges = {name: measure.crossings(time, waves[name], half) for name in ("v(up)", "v(dn)", *REQUESTS)}
+
+    def level(name, at):
+        return float(numpy.interp(at, time, waves[name]))
+
+    results = []
+    for index in range(count):
+        start = rises[index]
+        end = rises[index + 1] if index + 1 < count else time[-1]
+        fall = nearest_after(falls, start, PERIOD)
+        up = nearest_after(edges["v(up)"], start, PERIOD / 2)
+        dn = nearest_after(edges["v(dn)"], start, PERIOD / 2)
+        lead = dn - up
+        try:
+            u1, u2, d1, d2 = (nearest_after(edges[name], start, PERIOD / 2) for name in REQUESTS)
+            window_up, window_dn = lead - (d1 - u2), -lead - (u1 - d2)
+        except RuntimeError:
+            window_up = window_dn = None
+        sample = end - SAMPLE_BEFORE
+        results.append(CycleResult(lead, level("v(stup)", fall) / vdd, level("v(stdn)", fall) / vdd,
+                                   int(round(level("code", sample))), int(round(level("bubbles", sample))),
+                                   int(round(level("undecided", sample))),
+                                   level("v(top)", sample) / vdd, level("v(bottom)", sample) / vdd,
+                                   window_up, window_dn))
+    initial = int(round(float(numpy.interp(rises[0] - SAMPLE_BEFORE, time, waves["code"]))))
+    return initial, results
+
+
+def decided(fraction):
+    """True or False for a clean level, None in between."""
+    if fraction >= CLEAN[1]:
+        return True
+    if fraction <= CLEAN[0]:
+        return False
+    return None
+
+
+# CHECKS
+
+def check_cycles(cycles, initial, results, windows=None):
+    """Failure counts by kind for one run, against the bank's rules.
+
+    A clean decision in a step slot moves the register one cycle later by one code, never past
+    0 or 32, and nothing else moves it; preset holds 16 and clears the slot counter; top and
+    bottom follow the rails. windows = (up, dn) also checks each decision against its lead,
+    except within DEADBAND of the window edge.
+    """
+    failures = dict.fromkeys(FAILURES, 0)
+    counter, code, step, cause, held = SLOT_COUNTER, initial, 0, None, False
+    for cycle, result in zip(cycles, results):
+        # register
+        if cycle.preset or held:
+            counter, charge = 0, "preset" if cycle.preset else cycle.check
+            expected = PRESET_CODE if cycle.preset else code
+        else:
+            counter = (counter + 1) % 8
+            expected, charge = min(blocks.CODES, max(0, code + step)), cause or cycle.check
+        if result.code != expected or result.bubbles or result.undecided:
+            failures[charge] += 1
+        code, step, cause, held = result.code, 0, None, cycle.preset
+
+        # flags
+        if decided(result.top) is not (code == blocks.CODES) or decided(result.bottom) is not (code == 0):
+            failures["rail"] += 1
+
+        # decision
+        up, dn = decided(result.up), decided(result.dn)
+        if up is None or dn is None or (up and dn):
+            failures[cycle.check] += 1
+            continue
+        if windows is not None:
+            edge = windows[0] if result.lead >= 0 else windows[1]
+            if abs(result.lead) > edge + DEADBAND and not (up if result.lead > 0 else dn):
+                failures[cycle.check] += 1
+            elif abs(result.lead) < edge - DEADBAND and (up or dn):
+                failures[cycle.check] += 1
+        if counter == 7 and not cycle.preset and (up or dn):
+            step, cause = (1 if up else -1), cycle.check
+    return failures
+
+
+def tie_window(results, direction):
+    """Mean lead at which one arbiter's requests tie, over the cycles whose lead came within TIE_SPAN of it."""
+    values = [result.window_up if direction > 0 else result.window_dn for result in results]
+    near = [value for value, result in zip(values, results)
+            if value is not None and abs(direction * result.lead - value) < TIE_SPAN]
+    if not near:
+        raise RuntimeError(f"no cycle came within {TIE_SPAN * 1e12:.0f} ps of the {'up' if direction > 0 else 'dn'} window")
+    return float(numpy.mean(near))
+
+
+def unit_step(tuning, band):
+    """Fractional frequency step of the first storage code at the band.
+
+    Every unit adds the same current to a feed that grows with the code, so the first step is the largest.
+    """
+    step = tuning[band, 1].frequency / tuning[band, 0].frequency - 1
+    if step <= 0:
+        raise RuntimeError(f"band {band}: the frequency does not rise with the code ({step:.4%})")
+    return step
+
+
+# RUNS
+
+def estimate_cycles(direction, tau):
+    """A slot decision well past the nominal window, seen through the next cycle, which leads the other way."""
+    return [Cycle(direction * ESTIMATE_LEAD * tau, "slot"), Cycle(-direction * ESTIMATE_LEAD * tau, "slot")]
+
+
+def lock_cycles(direction, estimates, burst=None):
+    """Edge decision in the first slot, a bracket on each side of both window edges, then a burst into the next slot.
+
+    direction: +1 puts the up edge in the slot, -1 the dn edge. estimates: (up, dn) leads of the
+    window edges at the source.
+    """
+    first, second = (estimates[0], estimates[1]) if direction > 0 else (estimates[1], estimates[0])
+    cycles = [Cycle(direction * first, "edge"), Cycle(direction * (first - BRACKET), "edge"),
+              Cycle(direction * (first + BRACKET), "edge"), Cycle(-direction * (second - BRACKET), "edge"),
+              Cycle(-direction * (second + BRACKET), "edge"), Cycle(-direction * second, "edge")]
+    if burst is not None:
+        cycles += [Cycle(direction * burst, "slot")] * 3 + [Cycle(0.0, "slot")]
+    return cycles
+
+
+def rail_cycles(direction, burst):
+    """A step toward the rail in the slot, then (top rail only) preset with decisions in every cycle."""
+    cycles = [Cycle(direction * burst, "rail"), Cycle(0.0, "rail")]
+    if direction > 0:
+        cycles += [Cycle(burst, "preset", preset=True), Cycle(burst, "preset")]
+    return cycles
+
+
+def lock_point(corner, key, fref, slot_test):
+    fout = blocks.DIVIDE * fref
+    folder = corner.folder / key
+    folder.mkdir(exist_ok=True)
+    corner = dataclasses.replace(corner, folder=folder)
+    band, code, _ = blocks.choose_band_code(corner, fout)
+    tuning, _ = blocks.measure_tuning(corner, [(band, 0), (band, 1)], "unit_step")
+    step = unit_step(tuning, band)
+
+    # estimate from the request timing, each edge from the cycle that leads its way
+    tau = 1 / fout / 8
+    direction = 1 if slot_test else -1
+    cycles = estimate_cycles(direction, tau)
+    waves = run_storage(corner, band, code, cycles, "estimate")
+    initial, results = read_cycles(waves, corner.vdd, len(cycles))
+    failures = check_cycles(cycles, initial, results)
+    up, dn = (results[0], results[1]) if direction > 0 else (results[1], results[0])
+    up_source, dn_source = (cycles[0], cycles[1]) if direction > 0 else (cycles[1], cycles[0])
+    estimates = (up.window_up - (up.lead - up_source.lead), dn.window_dn + (dn.lead - dn_source.lead))
+
+    # edge, bracket and slot run
+    cycles = lock_cycles(direction, estimates, BURST_UI / fout if slot_test else None)
+    waves = run_storage(corner, band, code, cycles, "lock")
+    initial, results = read_cycles(waves, corner.vdd, len(cycles))
+    windows = (tie_window(results, 1), tie_window(results, -1))
+    for kind, count in check_cycles(cycles, initial, results, windows).items():
+        failures[kind] += count
+    vwin = float(numpy.mean(waves["v(vwin)"][waves["time"] > START]))
+    return dict(key=key, band=band, code=code, fout=fout, windows=windows, failures=failures, step=step, vwin=vwin)
+
+
+def rail(corner, band, fout, windows, direction):
+    folder = corner.folder / ("top" if direction > 0 else "bottom")
+    folder.mkdir(exist_ok=True)
+    corner = dataclasses.replace(corner, folder=folder)
+    cycles = rail_cycles(direction, BURST_UI / fout)
+    waves = run_storage(corner, band, blocks.CODES if direction > 0 else 0, cycles, "rail")
+    initial, results = read_cycles(waves, corner.vdd, len(cycles))
+    return check_cycles(cycles, initial, results, windows)
+
+
+def main():
+    corner = blocks.corner_from_environment()
+    with ThreadPoolExecutor(JOBS) as pool:
+        points = list(pool.map(lambda item: lock_point(corner, item[0], item[1], item[0] == "4g5"),
+                               LOCK_REFERENCES.items()))
+        high = points[0]
+        rails = list(pool.map(lambda direction: rail(corner, high["band"], high["fout"], high["windows"], direction),
+                              (1, -1)))
+
+    failures = dict.fromkeys(FAILURES, 0)
+    for found in [point["failures"] for point in points] + rails:
+        for kind, count in found.items():
+            failures[kind] += count
+    windows_ui = []
+    margins = []
+    for point in points:
+        up, dn = (window * point["fout"] for window in point["windows"])
+        windows_ui += [up, dn]
+        limit = min(up, dn) * KP_TARGET / 6
+        margins.append((limit / point["step"], limit, point["step"]))
+        key = point["key"]
+        print(f"band_{key} = {point['band']}")
+        print(f"code_{key} = {point['code']}")
+        print(f"vwin_{key} = {point['vwin']:.4f}")
+        print(f"window_up_{key}_ui = {up:.4f}")
+        print(f"window_dn_{key}_ui = {dn:.4f}")
+        print(f"unit_step_{key}_pct = {point['step'] * 100:.4f}")
+    margin, limit, _ = min(margins)
+    print(f"window_min_ui = {min(windows_ui):.4f}")
+    print(f"window_max_ui = {max(windows_ui):.4f}")
+    print(f"unit_step_pct = {max(point['step'] for point in points) * 100:.4f}")
+    print(f"unit_step_limit_pct = {min(item[1] for item in margins) * 100:.4f}")
+    print(f"unit_step_margin = {margin:.3f}")
+    for kind in FAILURES:
+        print(f"{kind}_failures = {failures[kind]}" if kind != "slot" else f"slot_violations = {failures[kind]}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        print(f"storage bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,177 @@
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import blocks  # noqa: E402
+import measure  # noqa: E402
+import storage  # noqa: E402
+from storage import Cycle, CycleResult  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+
+
+# STIMULUS
+
+def test_pulse_spans_put_the_leading_pulse_first():
+    up, dn = storage.pulse_spans([Cycle(30e-12), Cycle(-20e-12)])
+    assert dn[0][0] - up[0][0] == pytest.approx(30e-12)
+    assert up[1][0] - dn[1][0] == pytest.approx(20e-12)
+    assert up[0][1] == dn[0][1] == pytest.approx(dn[0][0] + storage.RESET_DELAY)
+    assert up[1][0] - storage.START == pytest.approx(storage.PERIOD + storage.PFD_DELAY + 20e-12)
+
+
+def test_preset_spans_cover_the_preset_cycles():
+    spans = storage.preset_spans([Cycle(0), Cycle(0, preset=True), Cycle(0, preset=True), Cycle(0)])
+    assert spans == [pytest.approx((storage.START + storage.PERIOD + storage.PRESET_DELAY,
+                                    storage.START + 3 * storage.PERIOD + storage.PRESET_DELAY))]
+
+
+def test_falling_pulses_start_high():
+    text = storage.falling_pulses([(1e-9, 2e-9)])
+    assert text == "pwl(0 {vdd} 1e-09 {vdd} 1.02e-09 0 2e-09 0 2.02e-09 {vdd})"
+
+
+def test_bank_state_sets_code_and_counter():
+    lines = storage.bank_state(3, 6)
+    assert "v(s2)={vdd}" in lines[2] and "v(xbank.x2.sb)=0" in lines[2]
+    assert "v(s3)=0" in lines[3] and "v(xbank.x3.sb)={vdd}" in lines[3]
+    counter = {line.split()[1]: line for line in lines if "count" in line}
+    assert counter["v(xbank.count0)=0"] and counter["v(xbank.count1)={vdd}"] and counter["v(xbank.count2)={vdd}"]
+    assert any("v(xbank.cmd_up)=0" in line for line in lines)
+
+
+def test_lock_cycles_put_the_edge_in_the_first_slot():
+    cycles = storage.lock_cycles(-1, (27e-12, 25e-12), burst=60e-12)
+    assert cycles[0].lead == pytest.approx(-25e-12)
+    assert [cycle.lead for cycle in cycles[1:3]] == pytest.approx([-24e-12, -26e-12])
+    assert [cycle.lead for cycle in cycles[3:6]] == pytest.approx([26e-12, 28e-12, 27e-12])
+    assert len(cycles) == 10 and cycles[8].lead == pytest.approx(-60e-12) and cycles[9].lead == 0
+
+
+# READING A RUN
+
+def square(time, starts, width, delay=0.0):
+    wave = numpy.zeros_like(time)
+    for start in starts:
+        wave[(time >= start + delay) & (time < start + delay + width)] = VDD
+    return wave
+
+
+def two_cycles(leads, codes):
+    """Waves of two cycles: pulses with the given leads, requests 27 ps apart per stage, a step up at the second."""
+    time = numpy.arange(0, storage.START + 2 * storage.PERIOD, 0.5e-12)
+    starts = storage.cycle_starts(2)
+    waves = {"time": time, "v(ref)": square(time, starts, storage.PERIOD / 2)}
+    up = [start + 50e-12 + max(0.0, -lead) for start, lead in zip(starts, leads)]
+    dn = [start + 50e-12 + max(0.0, lead) for start, lead in zip(starts, leads)]
+    waves["v(up)"], waves["v(dn)"] = square(time, up, 100e-12), square(time, dn, 100e-12)
+    stage = 27e-12
+    waves["v(xbank.req_u1)"] = square(time, up, 300e-12, 60e-12)
+    waves["v(xbank.req_u2)"] = square(time, up, 300e-12, 60e-12 + stage)
+    waves["v(xbank.req_d1)"] = square(time, dn, 300e-12, 60e-12)
+    waves["v(xbank.req_d2)"] = square(time, dn, 300e-12, 60e-12 + stage)
+    waves["v(stup)"] = square(time, starts[:1], storage.PERIOD, 300e-12)
+    waves["v(stdn)"] = numpy.zeros_like(time)
+    waves["code"] = numpy.where(time < starts[1] + 400e-12, codes[0], codes[1]).astype(float)
+    for name in ("bubbles", "undecided", "v(top)", "v(bottom)"):
+        waves[name] = numpy.zeros_like(time)
+    return waves
+
+
+def test_read_cycles_finds_leads_decisions_and_tie():
+    initial, results = storage.read_cycles(two_cycles([30e-12, -10e-12], (5, 6)), VDD, 2)
+    assert initial == 5
+    assert results[0].lead == pytest.approx(30e-12, abs=0.1e-12)
+    assert results[1].lead == pytest.approx(-10e-12, abs=0.1e-12)
+    assert results[0].up > 0.9 and results[0].dn < 0.1 and results[1].up < 0.1
+    assert [result.code for result in results] == [5, 6]
+    assert results[0].window_up == pytest.approx(27e-12, abs=0.6e-12)
+    assert results[1].window_dn == pytest.approx(27e-12, abs=0.6e-12)
+
+
+def test_read_cycles_fails_without_enough_reference_edges():
+    waves = two_cycles([30e-12, 0.0], (5, 5))
+    with pytest.raises(RuntimeError, match="reference edges"):
+        storage.read_cycles(waves, VDD, 3)
+
+
+def test_read_cycles_fails_on_a_garbled_file(tmp_path):
+    path = tmp_path / "lock.txt"
+    path.write_text((CASES / "wrdata_sample.txt").read_text().replace("e-", "x-", 1))
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, storage.PROBES)
+
+
+# CHECKS
+
+def result(lead=0.0, up=0.0, dn=0.0, code=16, top=0.0, bottom=0.0, bubbles=0, undecided=0):
+    return CycleResult(lead, up, dn, code, bubbles, undecided, top, bottom, None, None)
+
+
+def test_a_slot_step_one_cycle_late_passes():
+    cycles = [Cycle(40e-12, "edge"), Cycle(0.0)]
+    results = [result(40e-12, up=1.0), result(code=17)]
+    assert storage.check_cycles(cycles, 16, results, (27e-12, 27e-12)) == dict.fromkeys(storage.FAILURES, 0)
+
+
+def test_a_step_in_the_decision_cycle_is_an_edge_failure():
+    cycles = [Cycle(40e-12, "edge"), Cycle(0.0)]
+    results = [result(40e-12, up=1.0, code=17), result(code=17)]
+    assert storage.check_cycles(cycles, 16, results)["edge"] == 2
+
+
+def test_a_step_outside_the_slot_is_a_slot_violation():
+    cycles = [Cycle(0.0), Cycle(-40e-12), Cycle(0.0)]
+    results = [result(), result(-40e-12, dn=1.0), result(code=15)]
+    assert storage.check_cycles(cycles, 16, results)["slot"] == 1
+
+
+def test_a_missed_decision_and_a_late_one_are_caught():
+    cycles = [Cycle(40e-12, "edge"), Cycle(10e-12, "edge")]
+    results = [result(40e-12, up=0.0), result(10e-12, up=0.5)]
+    assert storage.check_cycles(cycles, 16, results, (27e-12, 27e-12))["edge"] == 2
+
+
+def test_a_wrap_past_the_top_rail_and_a_wrong_flag_are_rail_failures():
+    cycles = [Cycle(60e-12, "rail"), Cycle(0.0, "rail")]
+    results = [result(60e-12, up=1.0, code=32, top=1.0), result(code=0, bottom=0.0)]
+    assert storage.check_cycles(cycles, 32, results)["rail"] == 2
+
+
+def test_preset_must_give_16_and_restart_the_slot_counter():
+    cycles = [Cycle(0.0, "preset", preset=True), Cycle(60e-12, "preset")] + [Cycle(60e-12, "preset")] * 6
+    good = [result(code=16), result(60e-12, up=1.0)] + [result(60e-12, up=1.0)] * 6
+    assert storage.check_cycles(cycles, 30, good)["preset"] == 0
+    bad = [result(code=17)] + [result(60e-12, up=1.0, code=17)] * 7
+    assert storage.check_cycles(cycles, 30, bad)["preset"] == 1
+
+
+def test_tie_window_uses_the_cycles_near_the_tie():
+    results = [CycleResult(26e-12, 0, 0, 16, 0, 0, 0, 0, 27.2e-12, 30e-12),
+               CycleResult(28e-12, 1, 0, 16, 0, 0, 0, 0, 27.4e-12, 31e-12),
+               CycleResult(-27e-12, 0, 1, 16, 0, 0, 0, 0, 20e-12, 26.5e-12),
+               CycleResult(60e-12, 1, 0, 16, 0, 0, 0, 0, 24e-12, 28e-12)]
+    assert storage.tie_window(results, 1) == pytest.approx(27.3e-12)
+    assert storage.tie_window(results, -1) == pytest.approx(26.5e-12)
+
+
+def test_tie_window_fails_far_from_the_edge():
+    results = [CycleResult(60e-12, 1, 0, 16, 0, 0, 0, 0, 27e-12, 27e-12)]
+    with pytest.raises(RuntimeError, match="window"):
+        storage.tie_window(results, 1)
+
+
+def test_unit_step_is_the_first_code_step():
+    tuning = {(4, 0): blocks.Tuning(3.0e9, 0.4, 1e-3), (4, 1): blocks.Tuning(3.0105e9, 0.4, 1e-3)}
+    assert storage.unit_step(tuning, 4) == pytest.approx(0.0035)
+
+
+def test_unit_step_fails_when_the_code_slows_the_ring():
+    tuning = {(4, 0): blocks.Tuning(3.0e9, 0.4, 1e-3), (4, 1): blocks.Tuning(2.99e9, 0.4, 1e-3)}
+    with pytest.raises(RuntimeError, match="does not rise"):
+        storage.unit_step(tuning, 4)
