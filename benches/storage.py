@@ -232,8 +232,8 @@ def check_cycles(cycles, initial, results, windows=None):
     """Failure counts by kind for one run, against the bank's rules.
 
     A clean decision in a step slot moves the register one cycle later by one code, never past
-    0 or 32, and nothing else moves it; preset holds 16 and clears the slot counter; top and
-    bottom follow the rails. windows = (up, dn) also checks each decision against its lead,
+    0 or 32, and nothing else moves it; preset gives 16 and clears the decisions made under it;
+    top and bottom follow the rails. windows = (up, dn) also checks each decision against its lead,
     except within DEADBAND of the window edge.
     """
     failures = dict.fromkeys(FAILURES, 0)
@@ -248,13 +248,15 @@ def check_cycles(cycles, initial, results, windows=None):
             expected, charge = min(blocks.CODES, max(0, code + step)), cause or cycle.check
         if result.code != expected or result.bubbles or result.undecided:
             failures[charge] += 1
-        code, step, cause, held = result.code, 0, None, cycle.preset
+        code, step, cause, ignored, held = result.code, 0, None, cycle.preset or held, cycle.preset
 
         # flags
         if decided(result.top) is not (code == blocks.CODES) or decided(result.bottom) is not (code == 0):
             failures["rail"] += 1
 
-        # decision
+        # decision, cleared by preset
+        if ignored:
+            continue
         up, dn = decided(result.up), decided(result.dn)
         if up is None or dn is None or (up and dn):
             failures[cycle.check] += 1

@@ -144,11 +144,13 @@ def test_a_wrap_past_the_top_rail_and_a_wrong_flag_are_rail_failures():
 
 
 def test_preset_must_give_16_and_restart_the_slot_counter():
-    cycles = [Cycle(0.0, "preset", preset=True), Cycle(60e-12, "preset")] + [Cycle(60e-12, "preset")] * 6
-    good = [result(code=16), result(60e-12, up=1.0)] + [result(60e-12, up=1.0)] * 6
-    assert storage.check_cycles(cycles, 30, good)["preset"] == 0
-    bad = [result(code=17)] + [result(60e-12, up=1.0, code=17)] * 7
-    assert storage.check_cycles(cycles, 30, bad)["preset"] == 1
+    cycles = [Cycle(60e-12, "preset", preset=True)] + [Cycle(60e-12, "preset")] * 9
+    good = [result(60e-12), result(60e-12)] + [result(60e-12, up=1.0)] * 7 + [result(60e-12, up=1.0, code=17)]
+    assert storage.check_cycles(cycles, 30, good, (27e-12, 27e-12))["preset"] == 0
+    early = good[:8] + [result(60e-12, up=1.0, code=17)] * 2
+    assert storage.check_cycles(cycles, 30, early, (27e-12, 27e-12))["preset"] == 2
+    bad = [result(60e-12, code=17)] * 2 + [result(60e-12, up=1.0, code=17)] * 7 + [result(60e-12, up=1.0, code=18)]
+    assert storage.check_cycles(cycles, 30, bad, (27e-12, 27e-12))["preset"] == 1
 
 
 def test_tie_window_uses_the_cycles_near_the_tie():
