@@ -117,11 +117,10 @@ def storage_deck(corner, band, code, cycles, name):
     up, dn = pulse_spans(cycles)
     reference = [(start, start + PERIOD / 2) for start in cycle_starts(len(cycles))]
     cells = " ".join(f"s{cell}" for cell in range(blocks.CODES))
-    # Source stepping finds the operating point in a quarter of the iterations that gmin stepping takes.
-    lines = [blocks.preamble(corner, "* prism-lanes storage bank"), ".option gminsteps=0",
+    lines = [blocks.preamble(corner, "* prism-lanes storage bank"),
              "vdd vdd 0 {vdd}", "vdd_drive vdd_drive 0 {vdd}", "ven en 0 {vdd}", "ven_source en_source 0 0",
              *[f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(6)],
-             "xbias en iref vdd 0 bias", f"xring {blocks.RING_PORTS} ring", *ring_loads(),
+             "xbias en 0 iref vdd 0 bias", f"xring {blocks.RING_PORTS} ring", *ring_loads(),
              f"vref_source ref_source 0 {falling_pulses(reference)}",
              f"vup_source up_source 0 {falling_pulses(up)}",
              f"vdn_source dn_source 0 {falling_pulses(dn)}",
@@ -136,7 +135,7 @@ def storage_deck(corner, band, code, cycles, name):
     # top-level loads: wire on every cell output, the logic's inputs on the flags
     lines += [f"Cw_s{cell} s{cell} 0 {{0.15f*cscale}}" for cell in range(blocks.CODES)]
     lines += [f"C{net} {net} 0 {{2f*cscale}}" for net in ("stup", "stdn", "top", "bottom")]
-    lines += [".ic v(p0)=0 v(p4)={vdd/2}", *bank_state(code, SLOT_COUNTER)]
+    lines += [blocks.RING_START, *bank_state(code, SLOT_COUNTER)]
 
     high = [f"(v(s{cell}) gt {corner.vdd * CLEAN[1]:.4f})" for cell in range(blocks.CODES)]
     low = [f"(v(s{cell}) lt {corner.vdd * CLEAN[0]:.4f})" for cell in range(blocks.CODES)]
