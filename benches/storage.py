@@ -130,7 +130,7 @@ def storage_deck(corner, band, code, cycles, name):
              f"xdn_driver 0 vdd_drive dn_source dn {DRIVER}",
              f"xpreset_driver 0 vdd_drive preset_source preset {DRIVER}",
              f"xen_driver 0 vdd_drive en_source loop_en {DRIVER}",
-             f"xbank up dn ref loop_en preset vwin {cells} stup stdn top bottom vdd 0 storage_bank"]
+             f"xbank up dn ref loop_en preset vwin b0 b1 b2 b3 b4 b5 {cells} stup stdn top bottom vdd 0 storage_bank"]
 
     # top-level loads: wire on every cell output, the logic's inputs on the flags
     lines += [f"Cw_s{cell} s{cell} 0 {{0.15f*cscale}}" for cell in range(blocks.CODES)]

@@ -9,7 +9,7 @@ xpfd ref fb loop_en up upb dn dnb vdd vss pfd
 xpump up upb dn dnb loop_en vicp vring vdd vss chargepump
 
 * INTEGRAL PATH
-xstore up dn ref loop_en preset vwin s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 stup stdn top bottom vdd vss storage_bank
+xstore up dn ref loop_en preset vwin b0 b1 b2 b3 b4 b5 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 stup stdn top bottom vdd vss storage_bank
 
 * FEEDBACK
 xtap p0 clk vdd vss phase_buffer
