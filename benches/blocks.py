@@ -183,10 +183,20 @@ def band_table(tuning, bands=range(BANDS)):
     return [(tuning[band, 0].frequency, tuning[band, CODES].frequency) for band in bands]
 
 
-def choose_band_code(corner, target):
-    """Measure a few bands, then the bracketing ones at both code ends, and pick the nearest code."""
-    coarse = [0, 16, 32, 48, 63]
-    found, cpu = measure_tuning(corner, [(band, 16) for band in coarse], "choose_coarse")
+COARSE_BANDS = [0, 16, 32, 48, 63]
+
+
+def coarse_tuning(corner):
+    return measure_tuning(corner, [(band, 16) for band in COARSE_BANDS], "choose_coarse")
+
+
+def choose_band_code(corner, target, coarse_run=None):
+    """Measure a few bands, then the bracketing ones at both code ends, and pick the nearest code.
+
+    coarse_run: what coarse_tuning returned, so that several targets share one coarse run.
+    """
+    coarse = COARSE_BANDS
+    found, cpu = coarse_run if coarse_run is not None else coarse_tuning(corner)
     low = max((band for band in coarse if found[band, 16].frequency <= target), default=0)
     high = min((band for band in coarse if found[band, 16].frequency > target), default=63)
     guess = low

@@ -9,6 +9,7 @@ import blocks
 import measure
 
 LOCK_REFERENCES = {"4g5": 375e6, "3g0": 250e6}
+TOP_POINT = "4g5"  # its runs take the top rail, preset and the up edge in a slot; the other's the bottom rail
 KP_TARGET = 0.25
 DRIVER = "INVx4_ASAP7_75t_L"
 JOBS = 2
@@ -23,7 +24,7 @@ PRESET_DELAY = 150e-12  # preset moves after the reference edge, as a register o
 EDGE = 20e-12
 MAX_STEP = 4e-12
 SLOT_COUNTER = 6  # counter at the start, so that cycles 1 and 9 are step slots
-ESTIMATE_LEAD = 1.25  # times Tout/8: past the window's upper limit, so the estimate run steps the register
+ESTIMATE_LEAD = 1.25  # times Tout/8: past the window's upper limit, so the estimate run decides
 BRACKET = 1e-12  # sweep offset on each side of the estimated window edge
 BURST_UI = 0.3  # a lead far outside the window
 CLEAN = (0.25, 0.75)  # an output between these fractions of vdd is undecided
@@ -295,94 +296,94 @@ def unit_step(tuning, band):
 # RUNS
 
 def estimate_cycles(direction, tau):
-    """A slot decision well past the nominal window, seen through the next cycle, which leads the other way."""
-    return [Cycle(direction * ESTIMATE_LEAD * tau, "slot"), Cycle(-direction * ESTIMATE_LEAD * tau, "slot")]
+    """From a rail, a slot decision toward it well past the nominal window, then one leading the other way.
+
+    At the top rail (direction +1) preset follows, with decisions in every cycle.
+    """
+    lead = ESTIMATE_LEAD * tau
+    cycles = [Cycle(direction * lead, "rail"), Cycle(-direction * lead, "rail")]
+    if direction > 0:
+        cycles += [Cycle(lead, "preset", preset=True), Cycle(lead, "preset")]
+    return cycles
 
 
-def lock_cycles(direction, estimates, burst=None):
-    """Edge decision in the first slot, a bracket on each side of both window edges, then a burst into the next slot.
+def lock_cycles(direction, estimates, burst):
+    """The first window edge in a slot, a bracket on each side of both edges, then the second edge.
 
     direction: +1 puts the up edge in the slot, -1 the dn edge. estimates: (up, dn) leads of the
-    window edges at the source.
+    window edges at the source. With direction +1, pulses leading the other way follow, far past
+    the window, into the next slot, so that the register steps once in eight cycles. With -1, a
+    step the other way opens the run instead, and the bracket starts a cycle later.
     """
     first, second = (estimates[0], estimates[1]) if direction > 0 else (estimates[1], estimates[0])
-    cycles = [Cycle(direction * first, "edge"), Cycle(direction * (first - BRACKET), "edge"),
-              Cycle(direction * (first + BRACKET), "edge"), Cycle(-direction * (second - BRACKET), "edge"),
-              Cycle(-direction * (second + BRACKET), "edge"), Cycle(-direction * second, "edge")]
-    if burst is not None:
-        cycles += [Cycle(direction * burst, "slot")] * 3 + [Cycle(0.0, "slot")]
-    return cycles
-
-
-def rail_cycles(direction, burst):
-    """A step toward the rail in the slot, then (top rail only) preset with decisions in every cycle."""
-    cycles = [Cycle(direction * burst, "rail"), Cycle(0.0, "rail")]
+    bracket = [Cycle(direction * (first - BRACKET), "edge"), Cycle(direction * (first + BRACKET), "edge"),
+               Cycle(-direction * (second - BRACKET), "edge"), Cycle(-direction * (second + BRACKET), "edge"),
+               Cycle(-direction * second, "edge")]
     if direction > 0:
-        cycles += [Cycle(burst, "preset", preset=True), Cycle(burst, "preset")]
-    return cycles
+        return [Cycle(first, "edge"), *bracket] + [Cycle(-burst, "slot")] * 3 + [Cycle(0.0, "slot")]
+    return [Cycle(burst, "slot"), *bracket]
 
 
-def lock_point(corner, key, fref, slot_test):
-    fout = blocks.DIVIDE * fref
-    folder = corner.folder / key
+def tie_estimates(cycles, results):
+    """Window edges at the source from the cycles that lead each way, less the drivers' skew."""
+    up = next(index for index, cycle in enumerate(cycles) if cycle.lead > 0)
+    dn = next(index for index, cycle in enumerate(cycles) if cycle.lead < 0)
+    return (results[up].window_up - (results[up].lead - cycles[up].lead),
+            results[dn].window_dn + (results[dn].lead - cycles[dn].lead))
+
+
+def in_folder(corner, name):
+    folder = corner.folder / name
     folder.mkdir(exist_ok=True)
-    corner = dataclasses.replace(corner, folder=folder)
-    band, code, _ = blocks.choose_band_code(corner, fout)
+    return dataclasses.replace(corner, folder=folder)
+
+
+def lock_point(corner, key, fref, coarse):
+    """Lock band and code, the first code's step, and the estimate run from the rail."""
+    fout = blocks.DIVIDE * fref
+    direction = 1 if key == TOP_POINT else -1
+    corner = in_folder(corner, key)
+    band, code, _ = blocks.choose_band_code(corner, fout, coarse)
     tuning, _ = blocks.measure_tuning(corner, [(band, 0), (band, 1)], "unit_step")
-    step = unit_step(tuning, band)
 
-    # estimate from the request timing, each edge from the cycle that leads its way
-    tau = 1 / fout / 8
-    direction = 1 if slot_test else -1
-    cycles = estimate_cycles(direction, tau)
-    waves = run_storage(corner, band, code, cycles, "estimate")
+    cycles = estimate_cycles(direction, 1 / fout / 8)
+    waves = run_storage(corner, band, blocks.CODES if direction > 0 else 0, cycles, "estimate")
     initial, results = read_cycles(waves, corner.vdd, len(cycles))
-    failures = check_cycles(cycles, initial, results)
-    up, dn = (results[0], results[1]) if direction > 0 else (results[1], results[0])
-    up_source, dn_source = (cycles[0], cycles[1]) if direction > 0 else (cycles[1], cycles[0])
-    estimates = (up.window_up - (up.lead - up_source.lead), dn.window_dn + (dn.lead - dn_source.lead))
+    return dict(key=key, corner=corner, direction=direction, band=band, code=code, fout=fout,
+                step=unit_step(tuning, band), estimate=(cycles, initial, results),
+                estimates=tie_estimates(cycles, results))
 
-    # edge, bracket and slot run
-    cycles = lock_cycles(direction, estimates, BURST_UI / fout if slot_test else None)
-    waves = run_storage(corner, band, code, cycles, "lock")
-    initial, results = read_cycles(waves, corner.vdd, len(cycles))
+
+def lock_run(point):
+    """Edge, bracket and slot run at the lock code; every run of the point is judged with its windows."""
+    burst = BURST_UI / point["fout"]
+    cycles = lock_cycles(point["direction"], point["estimates"], burst)
+    waves = run_storage(point["corner"], point["band"], point["code"], cycles, "lock")
+    initial, results = read_cycles(waves, point["corner"].vdd, len(cycles))
     windows = (tie_window(results, 1), tie_window(results, -1))
-    for kind, count in check_cycles(cycles, initial, results, windows).items():
+    failures = check_cycles(cycles, initial, results, windows)
+    for kind, count in check_cycles(*point["estimate"], windows).items():
         failures[kind] += count
     vwin = float(numpy.mean(waves["v(vwin)"][waves["time"] > START]))
-    return dict(key=key, band=band, code=code, fout=fout, windows=windows, failures=failures, step=step, vwin=vwin)
-
-
-def rail(corner, band, fout, windows, direction):
-    folder = corner.folder / ("top" if direction > 0 else "bottom")
-    folder.mkdir(exist_ok=True)
-    corner = dataclasses.replace(corner, folder=folder)
-    cycles = rail_cycles(direction, BURST_UI / fout)
-    waves = run_storage(corner, band, blocks.CODES if direction > 0 else 0, cycles, "rail")
-    initial, results = read_cycles(waves, corner.vdd, len(cycles))
-    return check_cycles(cycles, initial, results, windows)
+    return dict(point, windows=windows, failures=failures, vwin=vwin)
 
 
 def main():
     corner = blocks.corner_from_environment()
+    coarse = blocks.coarse_tuning(corner)
     with ThreadPoolExecutor(JOBS) as pool:
-        points = list(pool.map(lambda item: lock_point(corner, item[0], item[1], item[0] == "4g5"),
-                               LOCK_REFERENCES.items()))
-        high = points[0]
-        rails = list(pool.map(lambda direction: rail(corner, high["band"], high["fout"], high["windows"], direction),
-                              (1, -1)))
+        points = list(pool.map(lambda item: lock_point(corner, *item, coarse), LOCK_REFERENCES.items()))
+        points = list(pool.map(lock_run, points))
 
     failures = dict.fromkeys(FAILURES, 0)
-    for found in [point["failures"] for point in points] + rails:
-        for kind, count in found.items():
-            failures[kind] += count
-    windows_ui = []
-    margins = []
+    windows_ui, margins = [], []
     for point in points:
+        for kind, count in point["failures"].items():
+            failures[kind] += count
         up, dn = (window * point["fout"] for window in point["windows"])
         windows_ui += [up, dn]
         limit = min(up, dn) * KP_TARGET / 6
-        margins.append((limit / point["step"], limit, point["step"]))
+        margins.append((limit / point["step"], limit))
         key = point["key"]
         print(f"band_{key} = {point['band']}")
         print(f"code_{key} = {point['code']}")
@@ -390,17 +391,17 @@ def main():
         print(f"window_up_{key}_ui = {up:.4f}")
         print(f"window_dn_{key}_ui = {dn:.4f}")
         print(f"unit_step_{key}_pct = {point['step'] * 100:.4f}")
-    margin, limit, _ = min(margins)
     print(f"window_min_ui = {min(windows_ui):.4f}")
     print(f"window_max_ui = {max(windows_ui):.4f}")
     print(f"unit_step_pct = {max(point['step'] for point in points) * 100:.4f}")
-    print(f"unit_step_limit_pct = {min(item[1] for item in margins) * 100:.4f}")
-    print(f"unit_step_margin = {margin:.3f}")
-    for kind in FAILURES:
-        print(f"{kind}_failures = {failures[kind]}" if kind != "slot" else f"slot_violations = {failures[kind]}")
+    print(f"unit_step_limit_pct = {min(limit for _, limit in margins) * 100:.4f}")
+    print(f"unit_step_margin = {min(margin for margin, _ in margins):.3f}")
+    print(f"edge_failures = {failures['edge']}")
+    print(f"slot_violations = {failures['slot']}")
+    print(f"preset_failures = {failures['preset']}")
+    print(f"rail_failures = {failures['rail']}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-
 
 if __name__ == "__main__":
     try:

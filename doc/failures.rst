@@ -98,3 +98,29 @@ the device brought the offset to 3 uV, so the mirror's gate leakage is not the c
 Fix: the park device now sits on pref, where its leakage meets the diode rather than
 Rfilt and is the same with the bypass open or closed. Release steps are now 0.012, 0.022
 and 0.014% at tt, ss and ff.
+
+Storage window after the ring rebuild
+-------------------------------------
+
+The window replica was one stage of the first ring (96 fins at l=80n) at 1/32, fed from
+vwin. Once the rebuilt ring switched stage width with the band bits, vring stayed near
+0.41 V at every band, so the replica's delay stayed at about 37 ps while Tout/8 runs
+from 27.8 ps at 4.5 GHz to 41.7 ps at 3.0 GHz. The storage bench's estimate runs at tt
+(commit d0c8ca5) gave 0.167 UI at the 4.5 GHz lock point (band 36) and 0.106 UI at the
+3.0 GHz one (band 4), against 0.1125 to 0.1375 UI. A replica without the band cannot meet
+both, because the window in UI then follows the frequency.
+
+- Attempt 1: the replica became a ring stage at 1/8 with the ring's band fingers, switched
+  by the band bits (a new port of the bank), with the ring's base of 24 units as 3.
+  Estimate runs at tt: 0.137 UI at 4.5 GHz and 0.185 UI at 3.0 GHz. The replica's delay
+  followed 24 + band, while the ring's frequency follows about 60 + band (tuning at
+  code 16, tt). In the running ring the off fingers keep carrying charge, because their
+  floating rails are shared by all four stages, and the replica's do not between pulses.
+- Attempt 2: a base of 7 units. Estimate runs at tt: 0.107 and 0.103 UI, a delay ratio of
+  1.45 between the lock points against 1.50. vwin dipped 36 mV whenever the replicas
+  fired, and the dip slowed the fuller replica at the high band most.
+- Attempt 3: a base of 6.5 units, 1 pF from vwin to ground inside the bank, and the gate
+  load on the last replica stages raised from 15 to 23 units to bring the delay to
+  Tout/8. Two sizing runs at tt set it (base 7 and 6.5 with 21 units of load: 0.113 and
+  0.120 UI at 4.5 GHz, 0.110 to 0.113 and 0.119 to 0.122 UI at 3.0 GHz). The results
+  of the storage bench with this bank are in the table below.

@@ -45,12 +45,32 @@ def test_bank_state_sets_code_and_counter():
     assert any("v(xbank.cmd_up)=0" in line for line in lines)
 
 
-def test_lock_cycles_put_the_edge_in_the_first_slot():
+def test_lock_cycles_put_the_up_edge_in_the_first_slot_and_a_dn_step_in_the_next():
+    cycles = storage.lock_cycles(1, (27e-12, 25e-12), burst=60e-12)
+    assert len(cycles) == 10 and cycles[0].lead == pytest.approx(27e-12)
+    assert [cycle.lead for cycle in cycles[1:3]] == pytest.approx([26e-12, 28e-12])
+    assert [cycle.lead for cycle in cycles[3:6]] == pytest.approx([-24e-12, -26e-12, -25e-12])
+    assert cycles[8].lead == pytest.approx(-60e-12) and cycles[9].lead == 0
+
+
+def test_lock_cycles_open_with_an_up_step_below():
     cycles = storage.lock_cycles(-1, (27e-12, 25e-12), burst=60e-12)
-    assert cycles[0].lead == pytest.approx(-25e-12)
-    assert [cycle.lead for cycle in cycles[1:3]] == pytest.approx([-24e-12, -26e-12])
-    assert [cycle.lead for cycle in cycles[3:6]] == pytest.approx([26e-12, 28e-12, 27e-12])
-    assert len(cycles) == 10 and cycles[8].lead == pytest.approx(-60e-12) and cycles[9].lead == 0
+    assert len(cycles) == 6 and cycles[0].lead == pytest.approx(60e-12)
+    assert [cycle.lead for cycle in cycles[1:]] == pytest.approx([-24e-12, -26e-12, 26e-12, 28e-12, 27e-12])
+
+
+def test_estimate_cycles_take_preset_at_the_top_rail_only():
+    top, bottom = storage.estimate_cycles(1, 25e-12), storage.estimate_cycles(-1, 25e-12)
+    assert [cycle.preset for cycle in top] == [False, False, True, False]
+    assert top[0].lead == pytest.approx(storage.ESTIMATE_LEAD * 25e-12) and top[1].lead < 0
+    assert len(bottom) == 2 and bottom[0].lead < 0 < bottom[1].lead
+
+
+def test_tie_estimates_remove_the_driver_skew():
+    cycles = [Cycle(30e-12), Cycle(-30e-12)]
+    results = [CycleResult(30.5e-12, 1, 0, 32, 0, 0, 1, 0, 27e-12, 40e-12),
+               CycleResult(-29.5e-12, 0, 1, 32, 0, 0, 1, 0, 40e-12, 26e-12)]
+    assert storage.tie_estimates(cycles, results) == pytest.approx((26.5e-12, 26.5e-12))
 
 
 # READING A RUN
