@@ -282,6 +282,17 @@ def tie_window(results, direction):
     return float(numpy.mean(near))
 
 
+def unit_step_points(band):
+    """Code 0, then code 1, each read in the last of its slots.
+
+    Switching a unit on dumps its gate charge into the master's gate line, which takes
+    nanoseconds to recover. Read in the slot right after the switch, the first step at ss
+    came out at 1.66%, three times a unit's share of the feed. The first slot also carries
+    the ring's start.
+    """
+    return [(band, 0), (band, 0), (band, 1), (band, 1), (band, 1)]
+
+
 def unit_step(tuning, band):
     """Fractional frequency step of the first storage code at the band.
 
@@ -344,7 +355,7 @@ def lock_point(corner, key, fref, coarse):
     direction = 1 if key == TOP_POINT else -1
     corner = in_folder(corner, key)
     band, code, _ = blocks.choose_band_code(corner, fout, coarse)
-    tuning, _ = blocks.measure_tuning(corner, [(band, 0), (band, 1)], "unit_step")
+    tuning, _ = blocks.measure_tuning(corner, unit_step_points(band), "unit_step")
 
     cycles = estimate_cycles(direction, 1 / fout / 8)
     waves = run_storage(corner, band, blocks.CODES if direction > 0 else 0, cycles, "estimate")

@@ -197,3 +197,9 @@ def test_unit_step_fails_when_the_code_slows_the_ring():
     tuning = {(4, 0): blocks.Tuning(3.0e9, 0.4, 1e-3), (4, 1): blocks.Tuning(2.99e9, 0.4, 1e-3)}
     with pytest.raises(RuntimeError, match="does not rise"):
         storage.unit_step(tuning, 4)
+
+
+def test_unit_step_points_end_each_code_on_a_settled_slot():
+    points = storage.unit_step_points(7)
+    assert points[-1] == (7, 1) and points.index((7, 1)) >= 2 and points[1] == (7, 0)
+    assert points[points.index((7, 1)) - 1] == (7, 0)
