@@ -134,11 +134,11 @@ from 27.8 ps at 4.5 GHz to 41.7 ps at 3.0 GHz. The storage bench's estimate runs
 both, because the window in UI then follows the frequency.
 
 - Attempt 1: the replica became a ring stage at 1/8 with the ring's band fingers, switched
-  by the band bits (a new port of the bank), with the ring's base of 24 units as 3.
+  by the band bits (a new port of the bank), and the ring's base of 24 units scaled to 3.
   Estimate runs at tt: 0.137 UI at 4.5 GHz and 0.185 UI at 3.0 GHz. The replica's delay
   followed 24 + band, while the ring's frequency follows about 60 + band (tuning at
-  code 16, tt). In the running ring the off fingers keep carrying charge, because their
-  floating rails are shared by all four stages, and the replica's do not between pulses.
+  code 16, tt). We think the ring's off fingers keep carrying charge because all four
+  running stages share their floating rails, while the replica's idle between pulses.
 - Attempt 2: a base of 7 units. Estimate runs at tt: 0.107 and 0.103 UI, a delay ratio of
   1.45 between the lock points against 1.50. vwin dipped 36 mV whenever the replicas
   fired, and the dip slowed the fuller replica at the high band most.
@@ -147,3 +147,34 @@ both, because the window in UI then follows the frequency.
   Tout/8. Two sizing runs at tt set it (base 7 and 6.5 with 21 units of load: 0.113 and
   0.120 UI at 4.5 GHz, 0.110 to 0.113 and 0.119 to 0.122 UI at 3.0 GHz). The results
   of the storage bench with this bank are in the table below.
+
+Unit step read on a settling ring
+---------------------------------
+
+The first storage bench read the first code's frequency step from a two-slot tuning run,
+code 0 in the first slot and code 1 in the second. It gave 0.50 and 0.71% of fout at tt
+(4.5 and 3.0 GHz lock points, commit 57a7326) and 1.66 and 1.16% at ss, where a unit is
+0.52% of the ring's feed. The first slot carries the ring's start: in a five-slot run at
+tt, the frequency at code 0 still rose 0.18% (4.5 GHz) and 0.37% (3.0 GHz) from the first
+slot to the second. Switching a unit on also disturbs the master's gate line, and the
+code 1 slots kept rising by 0.02% and then 0.01%.
+
+Fix: the bench holds code 0 for two slots and code 1 for three, and reads the second and
+the last. At tt that gives 0.39 and 0.47% (commit 5dc0270).
+
+Results of the storage bench with the band-switched replica:
+
+======  ==================  ==================  =================  ============  =============
+corner  window up / dn,     window up / dn,     unit step,         failures      run
+        4.5 GHz (UI)        3.0 GHz (UI)        4.5 / 3.0 GHz      (all four)
+======  ==================  ==================  =================  ============  =============
+tt      0.1286 / 0.1287     0.1277 / 0.1282     0.39 / 0.47%       0             commit 5dc0270
+ss      0.1212 / 0.1209     0.1297 / 0.1291     two-slot only      0             commit 57a7326
+ff      no figure           no figure           no figure          no figure     stalls
+======  ==================  ==================  =================  ============  =============
+
+Each run is ``signoff sim signoff/prism_lanes.toml storage --corner CORNER``; the four
+failure counts are edge, slot, preset and rail. At ff the tuning run that picks the lock
+bands stalls at 1.67 ns. The window meets 1/8 UI within 4% at both corners that ran. The
+unit step row stays open: w Kp/6 is 0.53% at tt, so the margin is 1.13 against 1.31, and
+the unit size is the ring's.
