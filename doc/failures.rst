@@ -234,3 +234,12 @@ RUSAGE_CHILDREN around each run, and with three chunks in parallel threads every
 also counted the runs reaped meanwhile: the tuning bench at tt reported 2,167 s for
 about 1,100 s of work (chunks at 350, 718 and 1,099 s). Each run now reads its own
 child's usage from wait4.
+
+**gamma still falls with band.** With vring held within 13 to 21 mV over the bands, gamma
+(d ln f / d ln Iring from codes 0 and 32) is 0.71, 0.65 and 0.63 at bands 0, 32 and 63 at
+tt, 0.68, 0.61, 0.59 at ss and 0.74, 0.69, 0.65 at ff (``signoff sim ... tuning`` at each
+corner). Flat vring removed the first loop's fall from 0.5 to 0.3, but not a fall of about
+12% from band 0 to band 63 at one corner. Over the lock points of 3.0 and 4.5 GHz gamma
+runs from 0.595 (ss, 4.5 GHz) to 0.748 (ff, 3.0 GHz), so the unit step is 0.30 to 0.41%
+of fout against the 0.34 to 0.37% asked for. Not mended: a pump ratio that follows the
+band, or a band correction in the pump's copy, is the remedy the plan allows.
