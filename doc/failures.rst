@@ -243,3 +243,10 @@ corner). Flat vring removed the first loop's fall from 0.5 to 0.3, but not a fal
 runs from 0.595 (ss, 4.5 GHz) to 0.748 (ff, 3.0 GHz), so the unit step is 0.30 to 0.41%
 of fout against the 0.34 to 0.37% asked for. Not mended: a pump ratio that follows the
 band, or a band correction in the pump's copy, is the remedy the plan allows.
+
+**Unit sources weakly inverted when cold.** The unit source is four fins of l=160n at the
+main feed's current density. From the feed's operating current in the tuning runs and
+the device's gm/Id, its sigma (15 mV a device) is 13.9% at band 0 and 8.8% at band 63 at
+tt, 10.5% at band 0 at ss, but about 18% at band 0 at ff, where -40 C raises gm/Id to 24.
+Not mended: a longer unit and feed, or more current a fin at the low bands, would bring
+ff under 15% at the cost of vicp settling time.
