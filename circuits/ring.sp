@@ -1,5 +1,5 @@
 .subckt ring_unit on vm vring vdd vss
-Nsrc vring gate vdd vdd pmos_lvt l=160n nfin=1 m=4 $ one storage step; four long devices keep the unit's sigma near 13%
+Nsrc vring gate vdd vdd pmos_lvt l=160n nfin=1 m=4 $ one storage step; four long devices for mismatch, sigma 9 to 14% at tt
 Npass gate on vm vss nmos_lvt l=20n nfin=1 $ ties the gate to the master when on
 Noff gate on vdd vdd pmos_lvt l=20n nfin=1 $ parks the gate at vdd when off
 Cw_gate gate vss {0.15f*cscale}
@@ -10,7 +10,7 @@ Cw_gate gate vss {0.15f*cscale}
 * BAND DAC
 * Bits 0 and 1 add current alone, so every band step is about gamma/(28+band) of the
 * frequency. Bits 2 to 5 also switch stage width (ring_core).
-Nref iref iref vss vss nmos_lvt l=80n nfin=1 m=2 $ the 8 uA reference at 4 uA a fin, one fin a dac unit
+Nref iref iref vss vss nmos_lvt l=80n nfin=1 m=2 $ reference diode of two fins; each dac fin copies half of iref
 Ciref iref vss {50f*cscale} $ small, so the gate line recovers from leg switching within a nanosecond
 Nbase vicp iref vss vss nmos_lvt l=80n nfin=1 m=28 $ 28 units at band 0
 Nleg0 x0 iref vss vss nmos_lvt l=80n nfin=1 m=1
