@@ -99,13 +99,13 @@ Cw_smid smid vss {0.15f*cscale}
 * Bits 2, 1 and 0 would need a half, a quarter and an eighth of a unit; they take one
 * fin at 40n, 80n and 160n instead. The base has 6.5 units where the ring's 24 / 8
 * would give 3: the ring's frequency follows 60 + band rather than 24 + band (tuning,
-* tt), because its off fingers share their floating rails across the four running
-* stages and still carry charge, while the replica's idle between pulses.
+* tt), most likely because its off fingers share their floating rails across the four
+* running stages and still carry charge, while the replica's idle between pulses.
 .subckt storage_stage inp inn outp outn vr b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vdd vss
 
 * SWITCHES
-Nswp_base rbase vss vr vdd pmos_lvt l=20n nfin=8 m=7 $ always on, as the ring's base switch
-Nswn_base nbase vdd vss vss nmos_lvt l=20n nfin=2 m=7 $ always on, as the ring's base switch
+Nswp_base rbase vss vr vdd pmos_lvt l=20n nfin=8 m=7 $ always on, as the ring's base switch; 7 units for 6.5
+Nswn_base nbase vdd vss vss nmos_lvt l=20n nfin=2 m=7 $ always on, as the ring's base switch; 7 units for 6.5
 Nswp5 r5 bb5 vr vdd pmos_lvt l=20n nfin=8 m=4
 Nswn5 n5 b5 vss vss nmos_lvt l=20n nfin=2 m=4
 Nswp4 r4 bb4 vr vdd pmos_lvt l=20n nfin=8 m=2
@@ -210,13 +210,13 @@ Np y a vr vdd pmos_lvt l=40n nfin=2 m=4 $ a ring-like edge into the first replic
 Nn y a vss vss nmos_lvt l=40n nfin=2 m=4 $ a ring-like edge into the first replica stage
 .ends storage_drive_low
 
-* Restores a replica output to vdd. The two small vwin inverters are the only
-* load on the replica nodes and stand for the phase buffer's input.
+* Restores a replica output to vdd. The two small vwin inverters stand for the
+* phase buffer's input.
 .subckt storage_sense inp inn out vr vdd vss
-Nip wn inp vr vdd pmos_lvt l=20n nfin=1 $ phase buffer input at 1/32
-Nin wn inp vss vss nmos_lvt l=20n nfin=1 $ phase buffer input at 1/32
-Njp wp inn vr vdd pmos_lvt l=20n nfin=1 $ phase buffer input at 1/32
-Njn wp inn vss vss nmos_lvt l=20n nfin=1 $ phase buffer input at 1/32
+Nip wn inp vr vdd pmos_lvt l=20n nfin=1 $ about a phase buffer input at 1/8
+Nin wn inp vss vss nmos_lvt l=20n nfin=1 $ about a phase buffer input at 1/8
+Njp wp inn vr vdd pmos_lvt l=20n nfin=1 $ about a phase buffer input at 1/8
+Njn wp inn vss vss nmos_lvt l=20n nfin=1 $ about a phase buffer input at 1/8
 Nna xb wp vss vss nmos_lvt l=20n nfin=4 $ must beat the load at vwin = 0.33 V, ss
 Nnb x wn vss vss nmos_lvt l=20n nfin=4 $ must beat the load at vwin = 0.33 V, ss
 Npa xb x vdd vdd pmos_lvt l=200n nfin=1 $ weak cross-coupled load
