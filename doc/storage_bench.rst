@@ -1,0 +1,68 @@
+Storage bench
+=============
+
+The storage bench (``benches/storage.py``, bench ``storage``) runs the storage bank with
+the real ring, bias, phase buffers and divider at the corner's lock points for 4.5 GHz
+and 3.0 GHz, as ``blocks.choose_band_code`` picks them. vwin therefore comes from the
+ring through Rwin as in the loop. Kit inverters (INVx4) drive ref, up, dn, preset and
+loop_en with real edges. Every run starts from an operating point with the cells, the
+slot counter and the flip-flops set by ``.ic``.
+
+The bank is clocked at a 1.6 ns reference in every run. Each half cycle is then shorter
+than at 375 MHz, so the decision and the register have less time than in use. The window
+does not depend on the reference period, and the master of a storage cell, the only
+node that floats, drifts 34 mV in a 2 ns half cycle at ss and 125 C.
+
+Runs
+----
+
+We run four transient decks a corner, two at a time:
+
+- At each lock point, an estimate run starts at a rail (code 32 at 4.5 GHz, code 0 at
+  3.0 GHz) with a step slot in its first cycle. Up leads by 1.25 Tout/8 in one cycle and
+  dn in the other. The request timing at the arbiters gives the two window edges to
+  about a picosecond. At the top rail preset follows, with decisions in every cycle.
+- At each lock point, a lock run starts at the lock code. Each window edge is bracketed
+  1 ps below and above. At 4.5 GHz the up edge falls in the first slot, and dn pulses
+  far outside the window run into the next slot eight cycles later. At 3.0 GHz an up
+  step opens the run, and the dn edge is decided in a cycle without a slot.
+
+A short tuning run at each lock band holds code 0 for two slots and code 1 for three,
+and gives the first code's frequency step.
+
+Figures
+-------
+
+========================  ====================================================================
+figure                    meaning
+========================  ====================================================================
+window_min_ui, _max_ui    the lead at which the arbiter's requests tie, over Tout = 1/(12 fref),
+                          from the lock run's cycles within 3 ps of the edge; worst of up, dn
+                          and both lock points
+edge_failures             in the edge and bracket cycles: a stup or stdn output between 25 and 75% of vdd
+                          when ref falls, a decision against its lead more than 0.3 ps from
+                          the edge, or a register that steps in the decision cycle, misses
+                          the next one, or holds a bubble or an undecided cell
+slot_violations           a step outside the cycle after a step slot, or a slot decision
+                          that does not step
+preset_failures           a code other than 16 under preset or in the cycle of its release
+rail_failures             a code past 0 or 32 after a step toward the rail, or top or bottom
+                          not following code 32 or 0 in any cycle
+unit_step_pct             largest first-code step, in percent of the frequency
+unit_step_limit_pct       w Kp/6 with the smaller window of the point and Kp = 0.25
+unit_step_margin          the limit over the step, worst of both points
+cpu_s                     CPU seconds of every ngspice run of the bench
+========================  ====================================================================
+
+The register is checked against a model of the bank's rules, cycle by cycle. A step
+slot is the eighth cycle of the counter, which preset clears. The model follows the
+measured code, so one wrong step counts once where it happens and once where the
+expected step is missing.
+
+Cost
+----
+
+The bench takes about 25 CPU minutes a corner (1,486 s at tt), against 3 in the plan.
+A time point of ring and bank costs about 0.1 s at the 4 ps step that the ring needs,
+and the bank must be clocked through 22 reference cycles. About a third goes to the
+tuning runs that pick the lock bands.
