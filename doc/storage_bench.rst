@@ -39,10 +39,10 @@ figure                    meaning
 window_min_ui, _max_ui    the lead at which the arbiter's requests tie, over Tout = 1/(12 fref),
                           from the lock run's cycles within 3 ps of the edge; worst of up, dn
                           and both lock points
-edge_failures             in the edge and bracket cycles: a stup or stdn output between 25 and 75% of vdd
-                          when ref falls, a decision against its lead more than 0.3 ps from
-                          the edge, or a register that steps in the decision cycle, misses
-                          the next one, or holds a bubble or an undecided cell
+edge_failures             in the edge and bracket cycles: a stup or stdn output between 25
+                          and 75% of vdd when ref falls, a decision against its lead more
+                          than 0.3 ps from the edge, or a register that steps in the decision
+                          cycle, misses the next one, or holds a bubble or an undecided cell
 slot_violations           a step outside the cycle after a step slot, or a slot decision
                           that does not step
 preset_failures           a code other than 16 under preset or in the cycle of its release
