@@ -16,14 +16,13 @@ TARGETS = (3.0e9, 4.5e9)
 TOP_BAND = blocks.BANDS - 1
 JOBS = 2
 
-# Events sit 3 ps off the 4 ps step grid: an edge on a time that the steps reach by sums
+# Events sit 1.3 ps off the step grids: an edge on a time that the steps reach by sums
 # stalled kick_b0_c0 at exactly 36 ns with a 5e-24 s step.
-START = 1.503e-9
-RESETTLE = 2.003e-9
+START = 1.5013e-9
+RESETTLE = 2.0013e-9
 SPACING = 4e-9
 SETTLED = 0.5e-9
 GAP = 0.6e-9
-STEP = 4e-12
 TAUS = numpy.geomspace(0.4e-9, 8e-9, 48)
 
 
@@ -100,6 +99,11 @@ def bit_sources(segments, spans):
 CODE_PORTS = " ".join(f"s{cell}" for cell in range(blocks.CODES))
 
 
+def step(corner):
+    """The tuning deck's step at this corner, which the ring needs at ff; 4 ps elsewhere."""
+    return blocks.TUNING_STEP.get(corner.name, 4e-12)
+
+
 def ring_loads():
     """The loads of the loop on the ring: lanes, the divider tap with the divider held in reset, dummy taps."""
     lines = ["vrst rst 0 {vdd}", "xtap p0 clk vdd 0 phase_buffer", "xdiv clk rst fb_divider div4 vdd 0 divider",
@@ -127,7 +131,7 @@ def kick_deck(corner, segments, frequency, name, load=0.0):
              blocks.RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=9", "op",
              "print @n.xring.xfeed.xunit0.nsrc[ids] @n.xpump.nsrc[ids]",
-             f"tran {STEP:.3g} {stop:.7g} 0 {STEP:.3g}",
+             f"tran {step(corner):.3g} {stop:.7g} 0 {step(corner):.3g}",
              f"wrdata {name}.txt v(p0) v(p4) v(xpump.vcp) v(vring)",
              f"echo {blocks.DONE}", ".endc", ".end", ""]
     return "\n".join(lines), events, spans, stop

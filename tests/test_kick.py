@@ -114,8 +114,9 @@ def test_kick_times_lead_and_lag():
 
 def test_events_stay_off_the_step_grid():
     events, spans, _ = kick.schedule([kick.Segment(0, 0, kick.KICKS_UI), kick.Segment(0, 32, (0.5, -0.5))], FREQUENCY)
-    for at, _ in [event for times in events for event in times]:
-        assert abs(at / kick.STEP - round(at / kick.STEP)) > 0.1
+    for grid in (2.5e-12, 3e-12, 4e-12):
+        for at, _ in [event for times in events for event in times]:
+            assert abs(at / grid - round(at / grid)) > 0.02
     assert spans[1][0] == pytest.approx(spans[0][1])
 
 
