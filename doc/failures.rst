@@ -260,7 +260,8 @@ not move. The feedback edge of the fourth kick fell on 36 ns, a whole number of 
 steps, and the step before the breakpoint shrank to nothing. The same deck with that edge
 and its partner moved by 1.3 ps ran through 36.5 ns.
 
-Fix: the kick bench places every event 3 ps off the 4 ps grid, which a unit test holds.
+Fix: the kick bench places every event at least 0.05 ps off the 2.5, 3 and 4 ps step
+grids, which a unit test holds.
 
 Pump current fell against the ring current over the codes
 ---------------------------------------------------------
@@ -270,9 +271,9 @@ unit sources added to Iring (``make pump``, tt, first loop).
 
 Fix: the pump takes a quarter-size copy of the ring's whole feed (a quarter of the main
 feed and of each unit source, each unit switched by its own storage cell, the band through
-vicp) into one diode, and the sink and the source mirror that copy. Over codes 0, 16 and
-32 of the 4.5 GHz band the pump bench now gives a Kp spread of 3.1% at tt and 7.1% at ss
-(``make pump``), which is left to the ring's gamma.
+vicp) into one diode, and the sink and the source mirror that copy. Over codes 0, 32 and
+the lock code of the 4.5 GHz band the pump bench now gives a Kp spread of 3.1% at tt and
+7.1% at ss (``make pump``), which is left to the ring's gamma.
 
 Lead and lag kicks apart at small kicks
 ---------------------------------------
@@ -322,3 +323,14 @@ Fix: every edge of a run is fitted at once, with a step and an exponential tail 
 event and one decay time, so no tail needs to die out; the bench prints one CPU total for
 all its runs; and the kick decks carry the loop's loads on the ring (eight lanes, the
 divider tap with the divider in reset, seven dummy taps).
+
+Pump bench over its CPU budget
+------------------------------
+
+The pump bench takes 1,678 CPU s at tt and 1,709 s at ss (``make pump``, two jobs, about
+15 minutes of wall time each) against 360 s. The width-switched ring costs 20 to 30 ms a
+4 ps step in the kick decks with the loop's loads, twice the first ring. The two calls of
+blocks.choose_band_code take 290 to 330 s, and each kicked run has a quiet twin, which
+doubles the kick decks (about 1,380 s). Still open: sharing the coarse tuning run between
+the two lock points (blocks.choose_band_code now takes one), and measuring the code sweep,
+which needs only the mean of a lead and a lag kick, without its quiet twin.
