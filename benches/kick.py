@@ -290,11 +290,14 @@ def measure_kp(corner, band, code, frequency, kicks=KICKS_UI, name=None):
 # BENCH
 
 def lock_points(corner):
-    """blocks.choose_band_code for each target, each in a folder of its own, since its decks have fixed names."""
+    """blocks.choose_band_code for each target from one coarse run; the fine runs go to folders
+    of their own, since their decks have fixed names."""
+    coarse = blocks.coarse_tuning(corner)
+
     def pick(target):
         folder = corner.folder / f"lock_{target / 1e9:g}ghz"
         folder.mkdir(exist_ok=True)
-        return blocks.choose_band_code(dataclasses.replace(corner, folder=folder), target)
+        return blocks.choose_band_code(dataclasses.replace(corner, folder=folder), target, coarse)
 
     with ThreadPoolExecutor(JOBS) as pool:
         picks = list(pool.map(pick, TARGETS))

@@ -331,6 +331,6 @@ The pump bench takes 1,678 CPU s at tt and 1,709 s at ss (``make pump``, two job
 15 minutes of wall time each) against 360 s. The width-switched ring costs 20 to 30 ms a
 4 ps step in the kick decks with the loop's loads, twice the first ring. The two calls of
 blocks.choose_band_code take 290 to 330 s, and each kicked run has a quiet twin, which
-doubles the kick decks (about 1,380 s). Still open: sharing the coarse tuning run between
-the two lock points (blocks.choose_band_code now takes one), and measuring the code sweep,
-which needs only the mean of a lead and a lag kick, without its quiet twin.
+doubles the kick decks (about 1,380 s). The two lock points now share one coarse tuning
+run, which saves about 70 s. Still open: measuring the code sweep, which needs only the
+mean of a lead and a lag kick, without its quiet twin.
