@@ -334,3 +334,12 @@ blocks.choose_band_code take 290 to 330 s, and each kicked run has a quiet twin,
 doubles the kick decks (about 1,380 s). The two lock points now share one coarse tuning
 run, which saves about 70 s. Still open: measuring the code sweep, which needs only the
 mean of a lead and a lag kick, without its quiet twin.
+
+Kick deck without an operating point on the current ring
+--------------------------------------------------------
+
+On the ring of commit 60ca06d (704-fin main feed, new band dac, 3 ps steps at tt) the pump
+bench at tt chose band 7, code 15 for 3.0 GHz and band 38, code 15 for 4.5 GHz, and ran the
+4.5 GHz and top-band decks, but the 3.0 GHz kicked deck stopped at the transient's
+operating point ("Transient op failed, timestep too small", xref_driver.n_m0_d). This is
+open; the figures in the pending list are from the ring of commit 44569ea.
