@@ -287,8 +287,7 @@ def unit_step_points(band):
 
     Switching a unit on dumps its gate charge into the master's gate line, which takes
     nanoseconds to recover. Read in the slot right after the switch, the first step at ss
-    came out at 1.66%, three times a unit's share of the feed. The first slot also carries
-    the ring's start.
+    came out at 1.66%, three times a unit's share of the feed.
     """
     return [(band, 0), (band, 0), (band, 1), (band, 1), (band, 1)]
 
