@@ -118,7 +118,9 @@ def storage_deck(corner, band, code, cycles, name):
     up, dn = pulse_spans(cycles)
     reference = [(start, start + PERIOD / 2) for start in cycle_starts(len(cycles))]
     cells = " ".join(f"s{cell}" for cell in range(blocks.CODES))
-    lines = [blocks.preamble(corner, "* prism-lanes storage bank"),
+    # A 1 TOhm shunt on every node lets the operating point converge: without it, source
+    # stepping stalled at xbias.pref at band 38, code 15, tt.
+    lines = [blocks.preamble(corner, "* prism-lanes storage bank"), ".option rshunt=1e12",
              "vdd vdd 0 {vdd}", "vdd_drive vdd_drive 0 {vdd}", "ven en 0 {vdd}", "ven_source en_source 0 0",
              *[f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(6)],
              "xbias en 0 iref vdd 0 bias", f"xring {blocks.RING_PORTS} ring", *ring_loads(),
