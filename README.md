@@ -51,6 +51,7 @@ with the KLU solver, which the loop deck needs for its run time. ss misses 4.5 G
 | Kp, bands 0, 32, 63 at code 0 | 0.33, 0.28, 0.21 | `make pump` |
 | Kp, bands 0, 32, 63 at code 32 | 0.28, 0.17, 0.17 | `make pump` |
 | lead-lag kick mismatch, 0.5 UI, band 0 / 32 / 63 | 9% / 3% / 19% at code 0 | `make pump` |
+| bias settling to 0.5% with the filter bypassed | 76 ns, 29 cycles at 375 MHz (46 at ss, against a wait of 75) | `make bias` |
 | loop deck | 1,179 transistors | sign-off run, bench loop |
 | loop run CPU time, 375 MHz / 250 MHz | 1,407 s / 1,991 s | sign-off run, bench loop |
 | first-cycle phase error of the loop run, 375 / 250 MHz | 0.34 / 0.25 UI (0.5 UI intended) | sign-off run, bench loop |
@@ -118,4 +119,4 @@ Both commands install the Python packages first.
 | `benches/` | block decks (pfd, divider, phase_buffer), the tuning, pump, bias and loop bench scripts, and the measurement code |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code; `cases/` holds inputs we wrote |
-| `doc/` | design review table, design failures, plots and the script that makes them |
+| `doc/` | design review table, design failures, crossings and drift, plots and the script that makes them |
