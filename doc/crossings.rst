@@ -200,6 +200,51 @@ bias_release (at most 0.5%).
 The slowest case is ss, with or without the cold, at 46 cycles, so the 75-cycle wait has a
 margin of 1.6.
 
+Ring tuning
+-----------
+
+The tuning bench ran on this branch merged with the ring work at commit bf53aa0 (the
+width-switched ring, before it reached main), because main's tuning deck of the time
+stalled at ff and -40 C. Its ring, bias, divider and phase buffer are those of main at
+commit 1840559, whose tuning deck steps 2.5 ps at ff against the 3 ps of these runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - crossing
+     - figures
+     - result
+   * - slow and cold
+     - none: the operating point of the first chunk does not converge ("trouble with node
+       xbias.pref"). With the bias replaced by an ideal 6.5 uA source in a copy of the deck
+       it still fails, then at iref, and the bias bench converges at this crossing with the
+       ring's feed as its load, so the cause lies in the ring's deck rather than the bias
+     - fails to run, open as ``crossing_tuning_cold``
+   * - fast and hot, low supply
+     - lowest frequency 3.0158 GHz (band 0, code 0), highest 6.3223 GHz, overlap 7.73%,
+       largest band step 2.40%, unit step 0.278 to 0.323%; the bench then stops because
+       no band reaches its 3.0 GHz lock point
+     - range_low missed by 0.5%, open as ``crossing_range_low``
+   * - slow, small passives
+     - lowest 2.6874 GHz, highest 5.5941 GHz, overlap 7.16%, largest band step 2.65%,
+       lock points band 3 code 17 (3.0 GHz) and band 36 code 14 (4.5 GHz)
+     - pass, with the margin rows too
+   * - fast, large passives
+     - lowest 2.0908 GHz, highest 5.4608 GHz, overlap 10.49%, largest band step 2.63%
+     - pass, with the margin rows too
+
+The fast and hot case misses for the same reason as the drift below. The bias current and
+with it the ring's frequency rise with temperature, and at 125 C the low supply does not
+take back enough of it, so band 0 at code 0 no longer reaches down to 3.0 GHz.
+
+Not run
+-------
+
+The pump bench (kick decks at three bands, four ngspice runs at once) and the storage
+bench did not run at the crossings. The four tuning runs took the time that was left, and
+the storage bench was not on main when the crossings started.
+
 Drift after lock
 ----------------
 
@@ -215,8 +260,8 @@ frequencies of the two rails.
 
 The margin is the distance from the target to the nearer rail, and it is negative when the
 target lies outside the rails, that is when the loop runs out of storage and loses lock.
-The run took 1,543 s of CPU, on this branch merged with the ring work at commit bf53aa0
-(width-switched ring, tuning deck with 3 ps steps), which was not yet on main.
+The run took 1,543 s of CPU, on the same merge with the ring work at commit bf53aa0 as the
+tuning crossings above.
 
 .. list-table::
    :header-rows: 1
