@@ -121,3 +121,204 @@ A bench script named ``benches/model.py`` is found ahead of the ``model`` packag
 script or test that puts ``benches/`` first on its path. The logic bench's tests then
 failed to import ``model.loop`` ("partially initialized module 'model'"). The script is
 now ``benches/model_bench.py``.
+
+Storage window after the ring rebuild
+-------------------------------------
+
+The window replica was one stage of the first ring (96 fins at l=80n) at 1/32, fed from
+vwin. Once the rebuilt ring switched stage width with the band bits, vring stayed near
+0.41 V at every band, so the replica's delay stayed at about 37 ps while Tout/8 runs
+from 27.8 ps at 4.5 GHz to 41.7 ps at 3.0 GHz. The storage bench's estimate runs at tt
+(commit d0c8ca5) gave 0.167 UI at the 4.5 GHz lock point (band 36) and 0.106 UI at the
+3.0 GHz one (band 4), against 0.1125 to 0.1375 UI. A replica without the band cannot meet
+both, because the window in UI then follows the frequency.
+
+- Attempt 1: the replica became a ring stage at 1/8 with the ring's band fingers, switched
+  by the band bits (a new port of the bank), and the ring's base of 24 units scaled to 3.
+  Estimate runs at tt: 0.137 UI at 4.5 GHz and 0.185 UI at 3.0 GHz. The replica's delay
+  followed 24 + band, while the ring's frequency follows about 60 + band (tuning at
+  code 16, tt). We think the ring's off fingers keep carrying charge because all four
+  running stages share their floating rails, while the replica's idle between pulses.
+- Attempt 2: a base of 7 units. Estimate runs at tt: 0.107 and 0.103 UI, a delay ratio of
+  1.45 between the lock points against 1.50. vwin dipped 36 mV whenever the replicas
+  fired, and the dip slowed the fuller replica at the high band most.
+- Attempt 3: a base of 6.5 units, 1 pF from vwin to ground inside the bank, and the gate
+  load on the last replica stages raised from 15 to 23 units to bring the delay to
+  Tout/8. Two sizing runs at tt set it (base 7 and 6.5 with 21 units of load: 0.113 and
+  0.120 UI at 4.5 GHz, 0.110 to 0.113 and 0.119 to 0.122 UI at 3.0 GHz). The results
+  of the storage bench with this bank are in the table below.
+
+Unit step read on a settling ring
+---------------------------------
+
+The first storage bench read the first code's frequency step from a two-slot tuning run,
+code 0 in the first slot and code 1 in the second. It gave 0.50 and 0.71% of fout at tt
+(4.5 and 3.0 GHz lock points, commit 57a7326) and 1.66 and 1.16% at ss, where a unit is
+0.52% of the ring's feed. The first slot carries the ring's start: in a five-slot run at
+tt, the frequency at code 0 still rose 0.18% (4.5 GHz) and 0.37% (3.0 GHz) from the first
+slot to the second. Switching a unit on also disturbs the master's gate line, and the
+code 1 slots kept rising by 0.02% and then 0.01%.
+
+Fix: the bench holds code 0 for two slots and code 1 for three, and reads the second and
+the last. At tt that gives 0.39 and 0.47% (commit 5dc0270).
+
+Results of the storage bench with the band-switched replica:
+
+======  ==================  ==================  =================  ============  =============
+corner  window up / dn,     window up / dn,     unit step,         failures      run
+        4.5 GHz (UI)        3.0 GHz (UI)        4.5 / 3.0 GHz      (all four)
+======  ==================  ==================  =================  ============  =============
+tt      0.1286 / 0.1287     0.1277 / 0.1282     0.39 / 0.47%       0             commit 5dc0270
+ss      0.1212 / 0.1209     0.1297 / 0.1291     two-slot only      0             commit 57a7326
+ff      no figure           no figure           no figure          no figure     stalls
+======  ==================  ==================  =================  ============  =============
+
+Each run is ``signoff sim signoff/prism_lanes.toml storage --corner CORNER``; the four
+failure counts are edge, slot, preset and rail. At ff the tuning run that picks the lock
+bands stalls at 1.67 ns. The window meets 1/8 UI within 4% at both corners that ran. The
+unit step row stays open: w Kp/6 is 0.53% at tt, so the margin is 1.13 against 1.31, and
+the unit size is the ring's.
+
+Ring with width-switched bands
+------------------------------
+
+These came up while the ring was split into ring_feed and ring_core and the band bits
+were given stage width as well as current. Runs are hand decks of the ring with its real
+loads unless a ``signoff sim`` command is named.
+
+**No operating point at ff and -40 C.** The first loop's tuning bench found none, reported
+at xbias.pref. Bisecting the deck at ff showed three causes, each of which stalled the
+run on its own:
+
+- With only p0 and p4 given start values, the ring's symmetric dc point left Newton
+  without a solution. Bias and ring alone converged once all eight phases had a start
+  value, and failed without it.
+- The divider counting from an unresolved state failed the operating point with rst low.
+  Held in reset it converged, but after reset was released the transient stalled at
+  0.89 ns with 4 ps steps (3 ps ran).
+- The phase buffers' internal node swung 0.5 V within one 4 ps step at -40 C, and the
+  transient stalled between 1.1 and 4.7 ns whether the dummies or the lanes were left
+  out. With 3 ps steps it ran through.
+
+Fix: the tuning deck gives every phase a start value (``blocks.RING_START``), holds the
+divider in reset (its clock input still loads the tap) and steps at 3 ps, which is also
+50 steps a cycle at 6.6 GHz. The whole bench at ff (``signoff sim ... tuning --corner
+ff``) then still stalled in one chunk of three, at 0.79 ns from band 49, reported at
+xbias.pref again. The same deck ran with the bias replaced by a current source, and with
+2.5 ps steps, so ff now steps at 2.5 ps (its top band reaches 6.8 GHz). A deck that runs
+the divider or the loop at ff will need the same start values and step.
+
+**Width legs gave less span than width.** With a width base of 24 units and legs of 1 to
+32, and current scaled with width, the frequency at constant vring rose only 2.0 times
+for 3.6 times the width (ideal current into vring, tt). An off finger still loads the
+outputs, but with its source floating only through overlap and junction capacitance,
+about 40% of an on finger. At a fixed current the frequency hardly depends on width, so
+the span is set by the current and the width only holds the density.
+
+Fix: the dac's current base (28 units) sets the span and the bottom step (about
+gamma/28); the width base (22 units) is chosen for flat vring. Bits 0 and 1 switch
+current alone, since their three units move vring by about 10 mV at band 0, and two
+slices (64 transistors) are saved.
+
+**Slow settling after band jumps.** With Ciref at 200 fF the frequency crept by 0.5% over
+3 ns after a jump from band 6 to band 63: iref recovered from the glitch of the switching
+dac legs with a time constant of about 3 ns. A small master (112 fins for 768 of feed)
+also left vicp with a time constant near 0.7 ns.
+
+Fix: Ciref of 50 fF, a master of 400 fins for 704 of feed, and warm-up slots before every
+jump of more than one band or code in the tuning deck, which now measures whole periods
+of lane0 over 0.73 ns slots after a 4 ns lead.
+
+**CPU time counted more than once.** ``run_spice`` took the difference of
+RUSAGE_CHILDREN around each run, and with three chunks in parallel threads every run
+also counted the runs reaped meanwhile: the tuning bench at tt reported 2,167 s for
+about 1,100 s of work (chunks at 350, 718 and 1,099 s). Each run now reads its own
+child's usage from wait4.
+
+**gamma still falls with band.** With vring held within 13 to 21 mV over the bands, gamma
+(d ln f / d ln Iring from codes 0 and 32) is 0.71, 0.65 and 0.63 at bands 0, 32 and 63 at
+tt, 0.68, 0.61, 0.59 at ss and 0.74, 0.69, 0.65 at ff (``signoff sim ... tuning`` at each
+corner). Flat vring removed the first loop's fall from 0.5 to 0.3, but not a fall of about
+12% from band 0 to band 63 at one corner. Over the lock points of 3.0 and 4.5 GHz gamma
+runs from 0.595 (ss, 4.5 GHz) to 0.748 (ff, 3.0 GHz), so the unit step is 0.30 to 0.41%
+of fout against the 0.34 to 0.37% asked for. Not mended: a pump ratio that follows the
+band, or a band correction in the pump's copy, is the remedy the plan allows.
+
+**Unit sources weakly inverted when cold.** The unit source is four fins of l=160n at the
+main feed's current density. From the feed's operating current in the tuning runs and
+the device's gm/Id, its sigma (15 mV a device) is 13.9% at band 0 and 8.8% at band 63 at
+tt, 10.5% at band 0 at ss, but about 18% at band 0 at ff, where -40 C raises gm/Id to 24.
+Not mended: a longer unit and feed, or more current a fin at the low bands, would bring
+ff under 15% at the cost of vicp settling time.
+
+Pump bench stalls at a kick edge
+--------------------------------
+
+``make pump`` at tt on the first loop stopped in kick_b0_c0 at exactly 36 ns with
+"timestep too small" (a 5e-24 s step), naming vs31#branch, a storage-cell source that does
+not move. The feedback edge of the fourth kick fell on 36 ns, a whole number of the 4 ps
+steps, and the step before the breakpoint shrank to nothing. The same deck with that edge
+and its partner moved by 1.3 ps ran through 36.5 ns.
+
+Fix: the kick bench places every event 3 ps off the 4 ps grid, which a unit test holds.
+
+Pump current fell against the ring current over the codes
+---------------------------------------------------------
+
+The first pump mirrored the master alone, so Icp/Iring fell 17% from code 0 to 32 as the
+unit sources added to Iring (``make pump``, tt, first loop).
+
+Fix: the pump takes a quarter-size copy of the ring's whole feed (a quarter of the main
+feed and of each unit source, each unit switched by its own storage cell, the band through
+vicp) into one diode, and the sink and the source mirror that copy. Over codes 0, 16 and
+32 of the 4.5 GHz band the pump bench now gives a Kp spread of 3.1% at tt and 7.1% at ss
+(``make pump``), which is left to the ring's gamma.
+
+Lead and lag kicks apart at small kicks
+---------------------------------------
+
+With a 1536-fin source and 256-fin switches, the 0.1 UI lead and lag gains at the 3 GHz
+lock point differed by 25% at tt (0.40 against 0.32), while 0.5 UI kicks differed by 6%.
+A pump and detector deck with vring held by a source (the ring feed without its stages)
+gave the charge of each event: the event with equal edges sat 0.9 fC below both the lead
+and the lag lines. The tail nodes, with the drain capacitance of the large source, sat at
+a different voltage on the dump side than on the Cp side.
+
+Fix: a 480-fin source, 128-fin switches and dump diodes that hold the dump sides near
+vcp. The same deck then gave 0.9% at band 36 (tt, 4.5 GHz) and 2.2% at ff.
+
+The bench still printed 37% at tt and 79% at ss after this fix, while the charge of each
+event, read from vcp and the current in Rh, differed by no more than 7% between lead and
+lag. The bench took the reference for the kicks from an event with equal edges in the
+same run, which was the first event and was fitted against the ring's start-up. Its
+fitted advance was 1 ps off the line through the others, which is 10 to 30% of a 0.1 UI
+kick.
+
+Fix: each run has a quiet twin with the same events and equal edges, and the kicks are
+measured on the difference of the two runs' edges. The same pump then gave 2.7% at tt,
+and 2.0% at tt and 5.3% at ss after the pump current was raised by 4% to centre Kp.
+
+Two smaller effects were found on the way and are left as they are:
+
+- The detector's reset arrives about 3 ps later when ref fires last, so the up pulse of
+  an event with dn first carries 0.38 fC more than with equal edges (switch currents in
+  the pump and detector deck, band 4, tt). It moves the static phase offset, not the gain.
+- At each switch crossover the complementary gates cross near 0.35 V, where neither
+  switch of a pair conducts, so the tails dip for a moment. Drivers that make each pair
+  close before it opens removed the dips in the same deck but raised the charge mismatch
+  at the 3 GHz points to 33% (tt) and 53% (ss), so they were not kept.
+
+Kick bench read Kp low and counted CPU twice
+--------------------------------------------
+
+The first kick bench read the ring's phase 7 to 9.8 ns after each kick, when 4 to 10% of
+the kick (Rh Cp with the ring's conductance, 2.1 ns at tt, about 3 ns at ss) had not yet
+reached the ring, and it took each run's CPU time from the process-wide child usage while
+two runs shared the process, which counted finished runs twice (183 s of CPU for a 112 s
+run). Its decks also loaded the ring with two phase buffers, so the ring ran 7% faster
+than in the tuning deck at the same band and code (4.82 against 4.5 GHz, band 36).
+
+Fix: every edge of a run is fitted at once, with a step and an exponential tail for each
+event and one decay time, so no tail needs to die out; the bench prints one CPU total for
+all its runs; and the kick decks carry the loop's loads on the ring (eight lanes, the
+divider tap with the divider in reset, seven dummy taps).
