@@ -304,7 +304,8 @@ step moves it by about 7.5%. The reach falls short by 21.3% of the output freque
 worst case (3.0 GHz, 125 C, 0.735 V), so the loop would lose lock and search again.
 
 The cause is the reference current. The bias sets iref from the supply less one pmos
-drop across a resistor, so it follows both. The bias bench at the same conditions gives:
+drop across a resistor, so it follows both. The bias bench at the same conditions (main at
+commit 1840559) gives:
 
 .. list-table::
    :header-rows: 1
@@ -313,26 +314,27 @@ drop across a resistor, so it follows both. The bias bench at the same condition
      - iref (uA)
      - ring feed current at band 32 (uA)
    * - -40 C, 0.7 V (lock)
-     - 10.76
-     - 635
+     - 10.61
+     - 591
    * - -40 C, 0.665 V
-     - 9.81
-     - 573
+     - 9.67
+     - 533
    * - -40 C, 0.735 V
-     - 11.72
-     - 699
+     - 11.57
+     - 651
    * - 125 C, 0.665 V
-     - 11.81
-     - 708
+     - 11.50
+     - 640
    * - 125 C, 0.7 V
-     - 12.76
-     - 772
+     - 12.45
+     - 700
    * - 125 C, 0.735 V
-     - 13.71
-     - 837
+     - 13.40
+     - 761
 
-The feed current moves by -9.7% to +31.7%, and the frequency follows it with a ratio of
-0.8 to 1.2, so the ring itself adds only a few percent. Two remedies are open:
+The feed current moves by -9.8% to +28.7%, which is most of the drift. At 125 C and
+0.665 V the frequency moves 6% more than the current, which is the ring's own share when
+hot. Two remedies are open:
 
 - more storage reach: at the present step of about 0.38% a code, covering -7.7% to
   +27.1% plus the search residual of 2.8% each way takes about 110 codes rather than 32,
