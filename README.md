@@ -53,7 +53,7 @@ with the KLU solver, which the loop deck needs for its run time. ss misses 4.5 G
 | Kp at codes 0 and 32 of the 4.5 GHz band, tt / ss | 0.237, 0.233 / 0.201, 0.197 | `make pump`, commit 6930dc5 |
 | worst lead-lag kick mismatch, 0.1 and 0.5 UI, tt / ss | 2.0% / 5.3% | `make pump`, commit 6930dc5 |
 | pump headroom at the top band during a 0.5 UI kick, tt / ss | 0.253 / 0.231 V | `make pump`, commit 6930dc5 |
-| bias settling to 0.5% with the filter bypassed | 76 ns, 29 cycles at 375 MHz (46 at ss, against a wait of 75) | `make bias` |
+| bias settling to 0.5% with the filter bypassed | 75 ns, 29 cycles at 375 MHz (46 at ss, against a wait of 75) | `make bias` |
 | loop deck | 1,179 transistors | sign-off run, bench loop |
 | loop run CPU time, 375 MHz / 250 MHz | 1,407 s / 1,991 s | sign-off run, bench loop |
 | first-cycle phase error of the loop run, 375 / 250 MHz | 0.34 / 0.25 UI (0.5 UI intended) | sign-off run, bench loop |
