@@ -234,3 +234,91 @@ RUSAGE_CHILDREN around each run, and with three chunks in parallel threads every
 also counted the runs reaped meanwhile: the tuning bench at tt reported 2,167 s for
 about 1,100 s of work (chunks at 350, 718 and 1,099 s). Each run now reads its own
 child's usage from wait4.
+
+**gamma still falls with band.** With vring held within 13 to 21 mV over the bands, gamma
+(d ln f / d ln Iring from codes 0 and 32) is 0.71, 0.65 and 0.63 at bands 0, 32 and 63 at
+tt, 0.68, 0.61, 0.59 at ss and 0.74, 0.69, 0.65 at ff (``signoff sim ... tuning`` at each
+corner). Flat vring removed the first loop's fall from 0.5 to 0.3, but not a fall of about
+12% from band 0 to band 63 at one corner. Over the lock points of 3.0 and 4.5 GHz gamma
+runs from 0.595 (ss, 4.5 GHz) to 0.748 (ff, 3.0 GHz), so the unit step is 0.30 to 0.41%
+of fout against the 0.34 to 0.37% asked for. Not mended: a pump ratio that follows the
+band, or a band correction in the pump's copy, is the remedy the plan allows.
+
+**Unit sources weakly inverted when cold.** The unit source is four fins of l=160n at the
+main feed's current density. From the feed's operating current in the tuning runs and
+the device's gm/Id, its sigma (15 mV a device) is 13.9% at band 0 and 8.8% at band 63 at
+tt, 10.5% at band 0 at ss, but about 18% at band 0 at ff, where -40 C raises gm/Id to 24.
+Not mended: a longer unit and feed, or more current a fin at the low bands, would bring
+ff under 15% at the cost of vicp settling time.
+
+Pump bench stalls at a kick edge
+--------------------------------
+
+``make pump`` at tt on the first loop stopped in kick_b0_c0 at exactly 36 ns with
+"timestep too small" (a 5e-24 s step), naming vs31#branch, a storage-cell source that does
+not move. The feedback edge of the fourth kick fell on 36 ns, a whole number of the 4 ps
+steps, and the step before the breakpoint shrank to nothing. The same deck with that edge
+and its partner moved by 1.3 ps ran through 36.5 ns.
+
+Fix: the kick bench places every event 3 ps off the 4 ps grid, which a unit test holds.
+
+Pump current fell against the ring current over the codes
+---------------------------------------------------------
+
+The first pump mirrored the master alone, so Icp/Iring fell 17% from code 0 to 32 as the
+unit sources added to Iring (``make pump``, tt, first loop).
+
+Fix: the pump takes a quarter-size copy of the ring's whole feed (a quarter of the main
+feed and of each unit source, each unit switched by its own storage cell, the band through
+vicp) into one diode, and the sink and the source mirror that copy. Over codes 0, 16 and
+32 of the 4.5 GHz band the pump bench now gives a Kp spread of 3.1% at tt and 7.1% at ss
+(``make pump``), which is left to the ring's gamma.
+
+Lead and lag kicks apart at small kicks
+---------------------------------------
+
+With a 1536-fin source and 256-fin switches, the 0.1 UI lead and lag gains at the 3 GHz
+lock point differed by 25% at tt (0.40 against 0.32), while 0.5 UI kicks differed by 6%.
+A pump and detector deck with vring held by a source (the ring feed without its stages)
+gave the charge of each event: the event with equal edges sat 0.9 fC below both the lead
+and the lag lines. The tail nodes, with the drain capacitance of the large source, sat at
+a different voltage on the dump side than on the Cp side.
+
+Fix: a 480-fin source, 128-fin switches and dump diodes that hold the dump sides near
+vcp. The same deck then gave 0.9% at band 36 (tt, 4.5 GHz) and 2.2% at ff.
+
+The bench still printed 37% at tt and 79% at ss after this fix, while the charge of each
+event, read from vcp and the current in Rh, differed by no more than 7% between lead and
+lag. The bench took the reference for the kicks from an event with equal edges in the
+same run, which was the first event and was fitted against the ring's start-up. Its
+fitted advance was 1 ps off the line through the others, which is 10 to 30% of a 0.1 UI
+kick.
+
+Fix: each run has a quiet twin with the same events and equal edges, and the kicks are
+measured on the difference of the two runs' edges. The same pump then gave 2.7% at tt,
+and 2.0% at tt and 5.3% at ss after the pump current was raised by 4% to centre Kp.
+
+Two smaller effects were found on the way and are left as they are:
+
+- The detector's reset arrives about 3 ps later when ref fires last, so the up pulse of
+  an event with dn first carries 0.38 fC more than with equal edges (switch currents in
+  the pump and detector deck, band 4, tt). It moves the static phase offset, not the gain.
+- At each switch crossover the complementary gates cross near 0.35 V, where neither
+  switch of a pair conducts, so the tails dip for a moment. Drivers that make each pair
+  close before it opens removed the dips in the same deck but raised the charge mismatch
+  at the 3 GHz points to 33% (tt) and 53% (ss), so they were not kept.
+
+Kick bench read Kp low and counted CPU twice
+--------------------------------------------
+
+The first kick bench read the ring's phase 7 to 9.8 ns after each kick, when 4 to 10% of
+the kick (Rh Cp with the ring's conductance, 2.1 ns at tt, about 3 ns at ss) had not yet
+reached the ring, and it took each run's CPU time from the process-wide child usage while
+two runs shared the process, which counted finished runs twice (183 s of CPU for a 112 s
+run). Its decks also loaded the ring with two phase buffers, so the ring ran 7% faster
+than in the tuning deck at the same band and code (4.82 against 4.5 GHz, band 36).
+
+Fix: every edge of a run is fitted at once, with a step and an exponential tail for each
+event and one decay time, so no tail needs to die out; the bench prints one CPU total for
+all its runs; and the kick decks carry the loop's loads on the ring (eight lanes, the
+divider tap with the divider in reset, seven dummy taps).
