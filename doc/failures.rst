@@ -168,6 +168,7 @@ Results of the storage bench with the band-switched replica:
 corner  window up / dn,     window up / dn,     unit step,         failures      run
         4.5 GHz (UI)        3.0 GHz (UI)        4.5 / 3.0 GHz      (all four)
 ======  ==================  ==================  =================  ============  =============
+tt      0.1283 / 0.1278     0.1217 / 0.1222     0.29 / 0.24%       0             commit 5024f19
 tt      0.1286 / 0.1287     0.1277 / 0.1282     0.39 / 0.47%       0             commit 5dc0270
 ss      0.1212 / 0.1209     0.1297 / 0.1291     two-slot only      0             commit 57a7326
 ff      no figure           no figure           no figure          no figure     stalls
@@ -175,9 +176,12 @@ ff      no figure           no figure           no figure          no figure    
 
 Each run is ``signoff sim signoff/prism_lanes.toml storage --corner CORNER``; the four
 failure counts are edge, slot, preset and rail. At ff the tuning run that picks the lock
-bands stalls at 1.67 ns. The window meets 1/8 UI within 4% at both corners that ran. The
-unit step row stays open: w Kp/6 is 0.53% at tt, so the margin is 1.13 against 1.31, and
-the unit size is the ring's.
+bands stalls at 1.67 ns. The first tt row is the current ring, whose band bits 0 and 1
+no longer switch width; the other two rows ran with the ring before that change. The
+window meets 1/8 UI within 3% at tt and 4% at ss. The unit step margin at tt went from
+1.13 to 1.84 with the current ring (limit 0.51%). The lock run of the current ring at tt
+first stalled in its operating point at xbias.pref; a 1 TOhm shunt on every node
+(``.option rshunt``) lets it converge.
 
 Ring with width-switched bands
 ------------------------------

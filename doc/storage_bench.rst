@@ -62,7 +62,7 @@ expected step is missing.
 Cost
 ----
 
-The bench takes about 25 CPU minutes a corner (1,486 s at tt), against 3 in the plan.
+The bench takes about 23 CPU minutes a corner (1,388 s at tt), against 3 in the plan.
 A time point of ring and bank costs about 0.1 s at the 4 ps step that the ring needs,
 and the bank must be clocked through 22 reference cycles. About a third goes to the
 tuning runs that pick the lock bands.
