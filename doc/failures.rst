@@ -322,3 +322,14 @@ Fix: every edge of a run is fitted at once, with a step and an exponential tail 
 event and one decay time, so no tail needs to die out; the bench prints one CPU total for
 all its runs; and the kick decks carry the loop's loads on the ring (eight lanes, the
 divider tap with the divider in reset, seven dummy taps).
+
+Kick deck without an operating point at the model's lock point
+--------------------------------------------------------------
+
+On the circuits of 1840559 the model bench at tt (``signoff sim ... model --corner tt``)
+stopped in the pump's kick deck at the 3.0 GHz lock point that the search picks (band 7,
+code 15): the operating point failed with "timestep too small" at the reference driver
+(xref_driver.n_m0_d). The bench then has no figure at tt, and the model rows stay open.
+With the pump of 0e1943d and the ring before its 704-fin feed, the same bench had given
+every model row at tt and ss. The kick deck needs an operating point that converges at
+every lock point that the search can pick.
