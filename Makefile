@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/prism_lanes.toml
 
-.PHONY: setup unit test loop tuning pump bias logic plots clean
+.PHONY: setup unit test loop loop-corners settle tuning pump bias logic plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -17,6 +17,17 @@ test: unit
 
 loop: setup
 	signoff sim $(CONFIG) loop --corner tt
+
+# The whole transistor loop at the slow and fast corners, outside CI (about 30 CPU minutes a run).
+# Each run's figures and log are kept in build/loop-corners/.
+loop-corners: setup
+	mkdir -p build/loop-corners
+	for corner in ss ff; do for fref in 250e6 375e6; do \
+	  signoff sim $(CONFIG) loop --corner $$corner --at fref=$$fref 2>&1 | tee build/loop-corners/$${corner}_$${fref}.log; \
+	done; done
+
+settle: setup
+	signoff sim $(CONFIG) settle --corner tt
 
 tuning: setup
 	signoff sim $(CONFIG) tuning --corner tt

@@ -81,6 +81,11 @@ def run_spice(deck, folder, name, minutes=30, needed=None):
     return output, cpu
 
 
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def preamble(corner, title):
     # KLU runs the 1,100-transistor loop deck 2.7 times faster than the default sparse solver; no bench runs .noise.
     return "\n".join([title, f'.include "{corner.header}"', f'.include "{corner.netlist}"', ".option method=trap klu", ""])
@@ -185,6 +190,12 @@ def band_table(tuning, bands=range(BANDS)):
 
 def choose_band_code(corner, target):
     """Measure a few bands, then the bracketing ones at both code ends, and pick the nearest code."""
+    band, code, cpu, _ = choose_band(corner, target)
+    return band, code, cpu
+
+
+def choose_band(corner, target):
+    """choose_band_code, and the fine tuning table of the chosen band and its neighbours."""
     coarse = [0, 16, 32, 48, 63]
     found, cpu = measure_tuning(corner, [(band, 16) for band in coarse], "choose_coarse")
     low = max((band for band in coarse if found[band, 16].frequency <= target), default=0)
@@ -195,7 +206,93 @@ def choose_band_code(corner, target):
     near = sorted({min(63, max(0, round(guess) + step)) for step in (-2, -1, 0, 1, 2)})
     fine, more = measure_tuning(corner, [(band, code) for band in near for code in (0, CODES)], "choose_fine")
     index, code = measure.pick_band_code(band_table(fine, near), None, target)
-    return near[index], code, cpu + more
+    return near[index], code, cpu + more, fine
+
+
+# TOP LEVEL
+
+def subckt_lines(text, name):
+    """The lines of a subcircuit, continuation lines joined, from its .subckt line to its .ends."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    start = next((index for index, line in enumerate(joined)
+                  if line.split()[:2] and [word.lower() for word in line.split()[:2]] == [".subckt", name.lower()]), None)
+    if start is None:
+        raise RuntimeError(f"no subcircuit {name}")
+    stop = next((index for index in range(start, len(joined)) if joined[index].split()[:1] == [".ends"]), None)
+    if stop is None:
+        raise RuntimeError(f"subcircuit {name} has no .ends")
+    return joined[start:stop + 1]
+
+
+def ports(text, name):
+    return [word for word in subckt_lines(text, name)[0].split()[2:] if "=" not in word]
+
+
+def top_lines(netlist_text, drop, expand=("ring",)):
+    """The top level's body as deck lines, with the wrapper subcircuits in expand opened one level, without
+    the instances of the subcircuits in drop, and without the wire loads of nets that nothing else then
+    touches. vss becomes ground."""
+    def body(text, name):
+        return [line.split("$")[0].split() for line in subckt_lines(text, name)[1:-1]]
+
+    lines = []
+    for words in body(TOP.read_text(), "prism_lanes"):
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0] in "xX" and words[-1].lower() in expand:
+            mapping = dict(zip(ports(netlist_text, words[-1]), words[1:-1]))
+            lines += [[f"{inner[0]}_{words[0]}"] + [mapping.get(word, word) for word in inner[1:]]
+                      for inner in body(netlist_text, words[-1]) if inner and not inner[0].startswith("*")]
+        else:
+            lines.append(words)
+    lines = [["0" if word == "vss" else word for word in words] for words in lines]
+    kept = [words for words in lines if not (words[0][0] in "xX" and words[-1].lower() in drop)]
+    touched = {net for words in kept if words[0][0] not in "cC" for net in words[1:]}
+    return [" ".join(words) for words in kept if words[0][0] not in "cC" or words[1] in touched]
+
+
+# PASSIVES
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def element_value(text, scales):
+    """A value such as 1.07k or {1.5p*cscale}: numbers and named scales multiplied together."""
+    value = 1.0
+    for factor in text.strip().strip("{}").lower().split("*"):
+        factor = factor.strip()
+        match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", factor)
+        if factor in scales:
+            value *= scales[factor]
+        elif match:
+            value *= float(match[1]) * SUFFIXES.get(match[2], 1.0)
+        else:
+            raise ValueError(f"cannot read the value {text!r}")
+    return value
+
+
+def pump_rc(netlist_text, rscale, cscale):
+    """Rh Cp of the charge pump at a corner's scales."""
+    found = {}
+    for line in subckt_lines(netlist_text, "chargepump")[1:-1]:
+        words = line.split("$")[0].split()
+        if len(words) >= 4 and words[0].lower() in ("rh", "cp"):
+            found[words[0].lower()] = element_value(words[3], {"rscale": rscale, "cscale": cscale})
+    if set(found) != {"rh", "cp"}:
+        raise RuntimeError(f"the charge pump has no {' or '.join(sorted({'rh', 'cp'} - set(found)))}")
+    return found["rh"] * found["cp"]
+
+
+def corner_scales():
+    try:
+        return float(os.environ["SIGNOFF_RSCALE"]), float(os.environ["SIGNOFF_CSCALE"])
+    except KeyError as missing:
+        raise RuntimeError(f"{missing} is unset") from None
 
 
 # COST

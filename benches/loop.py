@@ -3,56 +3,178 @@ import sys
 import numpy
 
 import blocks
+import kick
 import measure
+
+sys.path.insert(0, str(blocks.ROOT))
+
+from model import loop as loop_model  # noqa: E402
 
 CYCLES = 48
 LAST = 16
 START_ERROR_UI = 0.5
+START_OFFSET = 2
 DRIVER = "INVx4_ASAP7_75t_L"
 MAX_STEP = 4e-12
 RUN_MINUTES = 75
+SLOT_PROBE = "v(@xstore.slot_b)"
+WINDOW_UI = 0.125
+
+# START-UP TIMES
+CALIBRATE = 0.2e-9  # one reference edge while the loop is held, for the driver delay
+ENABLE = 0.5e-9
+RELEASE = 0.8e-9
 
 
-def storage_state(code):
+def storage_state(code, prefix="xdut."):
     """.ic lines that start the storage bank at a code: output, master and inverted slave of every cell."""
     lines = []
     for cell in range(blocks.CODES):
         high, low = ("vdd", "0") if cell < code else ("0", "vdd")
-        lines.append(f".ic v(xdut.s{cell})={{{high}}} v(xdut.xstore.x{cell}.m)={{{high}}} v(xdut.xstore.x{cell}.sb)={{{low}}}")
+        lines.append(f".ic v({prefix}s{cell})={{{high}}} v({prefix}xstore.x{cell}.m)={{{high}}} v({prefix}xstore.x{cell}.sb)={{{low}}}")
     return lines
 
 
-def loop_deck(corner, band, code, fref, reference_delay, loop_enable, stop, step, name):
+def start_code(lock):
+    """The code two storage steps off the lock code, upward unless that leaves the bank."""
+    return lock + START_OFFSET if lock + START_OFFSET <= blocks.CODES else lock - START_OFFSET
+
+
+def reference_source(edges, period):
+    """PWL that falls at each edge time, so the kit driver gives a rising reference edge there."""
+    points = ["0 {vdd}"]
+    for at, width in edges:
+        points += [f"{at:.6g} {{vdd}}", f"{at + 20e-12:.6g} 0", f"{at + width:.6g} 0", f"{at + width + 20e-12:.6g} {{vdd}}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def reference_edges(first, fref, cycles):
+    """The calibration edge, then a reference edge every period from first."""
     period = 1 / fref
-    lines = [blocks.preamble(corner, "* prism-lanes closed loop"), f'.include "{blocks.TOP}"',
+    return [(CALIBRATE, 1e-9)] + [(first + cycle * period, period / 2) for cycle in range(cycles)]
+
+
+def loop_deck(corner, band, code, fref, edges, stop, step, name, probes, circuit=None):
+    """A closed-loop deck: the top level of the netlist, or the lines of circuit, with its nets named as the top's ports."""
+    lines = [blocks.preamble(corner, "* prism-lanes closed loop"),
              "vdd vdd 0 {vdd}", "vdd_ref vdd_ref 0 {vdd}",
-             f"vref_source ref_source 0 pulse({{vdd}} 0 {reference_delay:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
+             f"vref_source ref_source 0 {reference_source(edges, 1 / fref)}",
              f"xdriver 0 vdd_ref ref_source ref {DRIVER}",
-             "vbias_en bias_en 0 {vdd}", "vbias_fast bias_fast 0 0", f"vloop_en loop_en 0 pwl(0 0 {loop_enable:.6g} 0 {loop_enable + 20e-12:.6g} {{vdd}})",
-             "vpreset preset 0 0", "vrst rst 0 pwl(0 {vdd} 300p {vdd} 320p 0)"]
+             "vbias_en bias_en 0 {vdd}", "vbias_fast bias_fast 0 0",
+             f"vloop_en loop_en 0 pwl(0 0 {ENABLE:.6g} 0 {ENABLE + 20e-12:.6g} {{vdd}})",
+             "vpreset preset 0 0", f"vrst rst 0 pwl(0 {{vdd}} {RELEASE:.6g} {{vdd}} {RELEASE + 20e-12:.6g} 0)"]
     lines += [f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(6)]
-    lanes = " ".join(f"lane{phase}" for phase in range(8))
-    lines += [f"xdut ref bias_en bias_fast loop_en preset rst b0 b1 b2 b3 b4 b5 {lanes} div4 stup stdn top bottom vdd 0 prism_lanes"]
+    if circuit is None:
+        nets = ["0" if port == "vss" else port for port in blocks.ports(blocks.TOP.read_text(), "prism_lanes")]
+        lines += [f'.include "{blocks.TOP}"', f"xdut {' '.join(nets)} prism_lanes"]
+        lines += [blocks.RING_START.replace("v(p", "v(xdut.p"), *storage_state(code)]
+        prefix = "xdut."
+    else:
+        lines += [*circuit, *storage_state(code, "")]
+        prefix = ""
     lines += [f"C{net} {net} 0 {{2f*cscale}}" for net in ("div4", "stup", "stdn", "top", "bottom")]
-    lines += [".ic v(xdut.p0)=0 v(xdut.p4)={vdd/2}", *storage_state(code)]
-    code_sum = " + ".join(f"v(xdut.s{cell})" for cell in range(blocks.CODES))
+    code_sum = " + ".join(f"v({prefix}s{cell})" for cell in range(blocks.CODES))
+    probes = " ".join(probe.replace("@", prefix) for probe in probes)
     lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
               f"let code = ({code_sum}) / {corner.vdd}",
-              f"wrdata {name}.txt v(ref) v(xdut.fb) i(vdd) code",
+              f"wrdata {name}.txt v(ref) v({prefix}fb) i(vdd) code {probes}",
               "let points = length(time)", "echo POINTS $&points", f"echo {blocks.DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_loop(corner, band, code, fref, reference_delay, loop_enable, stop, name):
-    fout = blocks.DIVIDE * fref
+def transistor_step(fref):
     # Steps of Tout/50, and never over 4 ps: at 6.7 ps the whole deck stalled ("timestep too small").
-    deck = loop_deck(corner, band, code, fref, reference_delay, loop_enable, stop, min(1 / fout / 50, MAX_STEP), name)
+    return min(1 / (blocks.DIVIDE * fref) / 50, MAX_STEP)
+
+
+def run_loop(corner, band, code, fref, edges, stop, name, step, probes=(), circuit=None):
+    deck = loop_deck(corner, band, code, fref, edges, stop, step, name, probes, circuit)
     output, cpu = blocks.run_spice(deck, corner.folder, name, minutes=RUN_MINUTES, needed=stop - 0.1e-9)
-    waves = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(ref)", "v(xdut.fb)", "i(vdd)", "code"])
+    prefix = "" if circuit else "xdut."
+    names = ["v(ref)", f"v({prefix}fb)", "i(vdd)", "code", *(probe.replace("@", prefix) for probe in probes)]
+    waves = measure.read_wrdata(corner.folder / f"{name}.txt", names)
     if waves["time"][-1] < stop - 0.1e-9:
         raise RuntimeError(f"{name}: the transient stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
-    return waves, cpu, deck, output
+    waves["fb"] = waves.pop(f"v({prefix}fb)")
+    for probe in probes:
+        waves[probe] = waves.pop(probe.replace("@", prefix))
+    return waves, cpu, deck
+
+
+def align(corner, band, code, fref, step, circuit=None):
+    """Open-loop run up to the first divider edge after reset: where the first reference edge must fall.
+
+    The loop is enabled here as in the closed run, so that the pull of the pump enable on the
+    master gate is part of the prediction. Returns (source time of the first edge, cpu seconds).
+    """
+    fout, half = blocks.DIVIDE * fref, corner.vdd / 2
+    stop = RELEASE + (blocks.DIVIDE + 4) / fout + 0.3e-9
+    waves, cpu, _ = run_loop(corner, band, code, fref, [(CALIBRATE, 1e-9)], stop, "align", step, circuit=circuit)
+    reference = measure.crossings(waves["time"], waves["v(ref)"], half)
+    feedback = measure.crossings(waves["time"], waves["fb"], half)
+    feedback = feedback[feedback > RELEASE]
+    if len(reference) != 1 or not len(feedback):
+        raise RuntimeError(f"the open-loop run gave {len(reference)} calibration edges and {len(feedback)} divider edges")
+    driver = reference[0] - CALIBRATE
+    target = feedback[0] - START_ERROR_UI / fout
+    if target < ENABLE + 0.3e-9:
+        raise RuntimeError(f"the first divider edge at {feedback[0]:.4g} s leaves no room after the loop enable")
+    return target - driver, cpu
+
+
+def closed_loop(corner, band, code, fref, cycles, name, step, probes=(), circuit=None):
+    """Aligned closed-loop run of a number of reference cycles.
+
+    Returns (waves, reference edges, phase errors in output UI, codes at the reference edges, cpu seconds, deck).
+    """
+    fout, half = blocks.DIVIDE * fref, corner.vdd / 2
+    first, cpu_align = align(corner, band, code, fref, step, circuit)
+    stop = first + (cycles + 0.3) / fref
+    waves, cpu, deck = run_loop(corner, band, code, fref, reference_edges(first, fref, cycles + 1), stop, name, step,
+                                probes, circuit)
+    time = waves["time"]
+    reference = measure.crossings(time, waves["v(ref)"], half)
+    reference = reference[reference > first][:cycles]
+    if len(reference) < cycles:
+        raise RuntimeError(f"only {len(reference)} reference edges in {name}")
+    errors = measure.phase_errors_ui(reference, measure.crossings(time, waves["fb"], half), fout)
+    if len(errors) < cycles:
+        raise RuntimeError(f"only {len(errors)} of {cycles} reference edges in {name} found a divider edge")
+    codes = numpy.rint(numpy.interp(reference, time, waves["code"])).astype(int)
+    return waves, reference, errors, codes, cpu_align + cpu, deck
+
+
+# MODEL
+
+def model_parameters(corner, band, lock, frequency, step_hz):
+    """The model at the lock point: Kp from a lead kick of the start error, the pump's Rh Cp, the step, the nominal window."""
+    fref = corner.fref
+    before = blocks.children_cpu()
+    kp, _ = kick.measure_kp(corner, band, lock, frequency, kicks=(0.0, START_ERROR_UI), name="kick")
+    cpu = blocks.children_cpu() - before
+    parameters = loop_model.LoopParameters(fref=fref, kp=kp, rc_s=blocks.pump_rc(corner.netlist.read_text(), *blocks.corner_scales()),
+                                           step_ui=step_hz / fref, window_ui=WINDOW_UI, lock_code=lock)
+    return parameters, cpu
+
+
+def slot_phase(reference, waves, fref, half, slot=8):
+    """First reference cycle whose decision falls in a step slot: slot_b low in the middle of the cycle."""
+    low = [index for index in range(min(slot, len(reference)))
+           if numpy.interp(reference[index] + 0.5 / fref, waves["time"], waves[SLOT_PROBE]) < half]
+    if len(low) != 1:
+        raise RuntimeError(f"{len(low)} step slots in the first {slot} reference cycles")
+    return low[0]
+
+
+def model_trajectory(parameters, start_error_ui, code, cycles, phase, drift_ui):
+    """The model's error at each reference edge. drift_ui(code) is the output's advance over one reference
+    cycle at a code, in output UI, from the measured frequency, so the lock code's own residual is kept."""
+    model = loop_model.Loop(parameters, start_error_ui, code, phase)
+    errors = [model.error]
+    for _ in range(cycles - 1):
+        errors.append(model.advance(drift_ui))
+    return numpy.array(errors)
 
 
 def main():
@@ -61,50 +183,43 @@ def main():
         raise RuntimeError("SIGNOFF_FREF is unset: the loop bench runs at a row's reference frequency")
     fref, half = corner.fref, corner.vdd / 2
     fout = blocks.DIVIDE * fref
-    band, code, cpu_tuning = blocks.choose_band_code(corner, fout)
+    band, lock, cpu_tuning, fine = blocks.choose_band(corner, fout)
+    code = start_code(lock)
+    bottom, top = fine[band, 0].frequency, fine[band, blocks.CODES].frequency
 
-    # Open-loop run: where the divider's edges fall, and the reference driver's delay.
-    first_delay = 1e-9
-    align_stop = first_delay + 0.5e-9 + 1.5 / fref
-    waves, cpu_align, _, _ = run_loop(corner, band, code, fref, first_delay, align_stop + 1e-9, align_stop, "align")
-    feedback = measure.crossings(waves["time"], waves["v(xdut.fb)"], half)
-    reference = measure.crossings(waves["time"], waves["v(ref)"], half)
-    if len(feedback) < 2 or not len(reference):
-        raise RuntimeError("the open-loop run gave fewer than two divider edges")
-    driver = reference[0] - first_delay
-    first_reference = feedback[1] - START_ERROR_UI / fout
-    stop = first_reference + (CYCLES + 0.3) / fref
+    def frequency(step):
+        return bottom + (top - bottom) * step / blocks.CODES
 
-    # Closed loop
-    waves, cpu_loop, deck, output = run_loop(corner, band, code, fref, first_reference - driver,
-                                             feedback[0] + 100e-12, stop, "loop")
-    time = waves["time"]
-    reference = measure.crossings(time, waves["v(ref)"], half)
-    reference = reference[reference >= first_reference - 0.25 / fref][:CYCLES]
-    if len(reference) < CYCLES:
-        raise RuntimeError(f"only {len(reference)} reference edges in the closed-loop run")
-    errors = measure.phase_errors_ui(reference, measure.crossings(time, waves["v(xdut.fb)"], half), fout)
-    if len(errors) < CYCLES:
-        raise RuntimeError(f"only {len(errors)} of {CYCLES} reference edges found a divider edge")
-    codes = numpy.rint(numpy.interp(reference, time, waves["code"])).astype(int)
+    parameters, cpu_kick = model_parameters(corner, band, lock, frequency(lock), (top - bottom) / blocks.CODES)
+    waves, reference, errors, codes, cpu_loop, deck = closed_loop(corner, band, code, fref, CYCLES, "loop",
+                                                                  transistor_step(fref), probes=[SLOT_PROBE])
     window = (reference[-LAST] - 0.5 / fref, reference[-1] + 0.5 / fref)
     transistors = blocks.transistor_count(corner.netlist.read_text() + "\n" + blocks.TOP.read_text(), deck)
+    phase = slot_phase(reference, waves, fref, half)
+    modelled = model_trajectory(parameters, errors[0], code, CYCLES, phase, lambda step: (frequency(step) - fout) / fref)
 
     print(f"band = {band}")
+    print(f"lock_code = {lock}")
     print(f"start_code = {code}")
     print(f"start_error_ui = {errors[0]:.4f}")
     print(f"lock_error_ui = {measure.lock_error_ui(errors, LAST):.4f}")
     print(f"static_error_ui = {float(numpy.mean(errors[-LAST:])):.4f}")
     print(f"final_code = {codes[-1]}")
     print(f"steps_last16 = {measure.steps_in_window(codes, LAST)}")
-    print(f"power_mw = {measure.average_power(time, waves['i(vdd)'], corner.vdd, *window) * 1e3:.4f}")
+    print(f"power_mw = {measure.average_power(waves['time'], waves['i(vdd)'], corner.vdd, *window) * 1e3:.4f}")
+    print(f"model_error_pct = {float(numpy.max(numpy.abs(errors - modelled))) / abs(errors[0]) * 100:.3f}")
+    print(f"kp = {parameters.kp:.4f}")
+    print(f"rc_ns = {parameters.rc_s * 1e9:.4f}")
+    print(f"window_ui = {parameters.window_ui:.4f}")
+    print(f"slot_phase = {phase}")
     print(f"transistors = {transistors}")
-    print(f"cpu_s = {cpu_tuning + cpu_align + cpu_loop:.1f}")
+    print(f"cpu_s = {cpu_tuning + cpu_kick + cpu_loop:.1f}")
     print(f"loop_cpu_s = {cpu_loop:.1f}")
+    print("note: window_ui is the nominal 1/8 UI, not a measurement of the storage bank")
     with open(corner.folder / "errors.csv", "w") as trajectory:
-        trajectory.write("cycle,time_s,error_ui,code\n")
-        for cycle, (at, error, step) in enumerate(zip(reference, errors, codes)):
-            trajectory.write(f"{cycle},{at:.6e},{error:.5f},{step}\n")
+        trajectory.write("cycle,time_s,error_ui,code,model_ui\n")
+        for cycle, (at, error, step, model) in enumerate(zip(reference, errors, codes, modelled)):
+            trajectory.write(f"{cycle},{at:.6e},{error:.5f},{step},{model:.5f}\n")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,226 @@
+import dataclasses
+import math
+import sys
+
+import numpy
+
+import blocks
+import loop
+import measure
+
+CYCLES = 48
+LAST = 16
+TRANSISTOR_CYCLES = 10
+FIT_OFFSETS = (-4, -2, 0, 2, 4)
+EDGE = 30e-12  # behavioural divider edge, sharpened by the kit inverter
+STEP = 4e-12  # the kit cells and the PFD stall the transient at 8 ps steps
+
+
+@dataclasses.dataclass
+class Oscillator:
+    """Frequency and supply current of the ring's stages against vring, at one band."""
+    volts: numpy.ndarray
+    frequency: numpy.ndarray
+    current: numpy.ndarray
+    codes: numpy.ndarray
+
+    def frequency_at(self, code):
+        return float(numpy.polyval(numpy.polyfit(self.codes, self.frequency, 2), code))
+
+    def step_hz(self, code):
+        """Frequency change of one storage step at a code."""
+        return self.frequency_at(code + 0.5) - self.frequency_at(code - 0.5)
+
+
+# FIT
+
+def fit_deck(corner, band, codes, name):
+    """Bias, ring feed and stages, tap, divider and lanes, with the stages' supply current on a probe."""
+    points = [(band, code) for code in codes]
+    stop = len(points) * blocks.SLOT + 0.1e-9
+    circuit = []
+    for line in blocks.top_lines(corner.netlist.read_text(), {"pfd", "chargepump", "storage_bank"}):
+        words = line.split()
+        if words[0][0] in "xX" and words[-1].lower() == "ring_core":
+            words = ["vring_core" if word == "vring" else word for word in words]
+        circuit.append(" ".join(words))
+    lines = [blocks.preamble(corner, "* prism-lanes ring fit"), "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}",
+             "vbias_fast bias_fast 0 0", "vrst rst 0 0", *blocks.stepped_sources(points),
+             *circuit, "vprobe vring vring_core 0", "Cfb fb 0 {2f*cscale}", "Cdiv4 div4 0 {2f*cscale}",
+             blocks.RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=9", f"tran 4p {stop:.6g} 0 4p", f"wrdata {name}.txt v(lane0) v(vring) i(vprobe)",
+             f"echo {blocks.DONE}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_fit(path, codes, vdd):
+    waves = measure.read_wrdata(path, ["v(lane0)", "v(vring)", "i(vprobe)"])
+    time = waves["time"]
+    if time[-1] < len(codes) * blocks.SLOT * 0.999:
+        raise RuntimeError(f"{path}: the transient stopped at {time[-1]:.4g} s")
+    volts, frequency, current = [], [], []
+    for index in range(len(codes)):
+        start, stop = index * blocks.SLOT + blocks.SETTLE, (index + 1) * blocks.SLOT - 20e-12
+        window = (time >= start) & (time <= stop)
+        frequency.append(measure.frequency(time, waves["v(lane0)"], vdd / 2, start, stop))
+        volts.append(float(waves["v(vring)"][window].mean()))
+        current.append(float(numpy.trapezoid(waves["i(vprobe)"][window], time[window]) / (time[window][-1] - time[window][0])))
+    return Oscillator(numpy.array(volts), numpy.array(frequency), numpy.array(current), numpy.array(codes, dtype=float))
+
+
+def fit_codes(lock):
+    return sorted({min(blocks.CODES, max(0, lock + offset)) for offset in FIT_OFFSETS})
+
+
+def measure_oscillator(corner, band, lock):
+    codes = fit_codes(lock)
+    deck = fit_deck(corner, band, codes, "fit")
+    _, cpu = blocks.run_spice(deck, corner.folder, "fit", needed=len(codes) * blocks.SLOT)
+    oscillator = parse_fit(corner.folder / "fit.txt", codes, corner.vdd)
+    if numpy.any(numpy.diff(oscillator.volts) <= 0) or numpy.any(numpy.diff(oscillator.frequency) <= 0):
+        raise RuntimeError("vring and the frequency must both rise with the storage code")
+    return oscillator, cpu
+
+
+# BEHAVIOURAL RING STAGES AND DIVIDER
+
+def curve(volts, values, node):
+    """A quadratic through the points, carried on as a straight line past the fitted span."""
+    c2, c1, c0 = numpy.polyfit(volts, values, 2)
+    low, high = float(min(volts)), float(max(volts))
+    x = f"min(max(v({node}),{low:.6g}),{high:.6g})"
+    return f"({c0:.10g}+({c1:.10g})*{x}+({c2:.10g})*{x}*{x}+(({c1:.10g})+2*({c2:.10g})*{x})*(v({node})-{x}))"
+
+
+def behavioural_lines(oscillator, fref, first, vdd):
+    """The ring stages as a load on vring with a phase integrator, and the divider as a waveform of that phase.
+
+    The phase node holds the output phase less 12 fref t, in output UI, so it stays near zero
+    and the solver's relative tolerance does not swamp it over hundreds of cycles.
+    """
+    f0 = blocks.DIVIDE * fref
+    sharpness = 2 / (math.pi * fref * EDGE)
+    psi = f"(({f0:.10g})*(time-{first:.10g})+v(phase))/{blocks.DIVIDE}+1"
+    return [
+        ".subckt oscillator vring phase vss",
+        f"Bload vring vss I={curve(oscillator.volts, oscillator.current, 'vring')}",
+        f"Bphase vss phase I=1e-12*({curve(oscillator.volts, oscillator.frequency, 'vring')}-{f0:.10g})",
+        "Cphase phase vss 1p",
+        "Rphase phase vss 1e12",
+        ".ends oscillator",
+        # No edge before the first: psi passes 0.75 while the output is low.
+        ".subckt divider_model phase fbb div4 vss",
+        f"Bfbb fbb vss V=({psi})>0.75 ? {vdd / 2:.6g}*(1-tanh({sharpness:.6g}*sin(6.283185307*({psi})))) : {vdd:.6g}",
+        "Rdiv4 div4 vss 10k",
+        ".ends divider_model",
+        "xoscillator vring phase 0 oscillator",
+        "xdivider_model phase fbb div4 0 divider_model",
+        f"xfb_driver 0 vdd fbb fb {loop.DRIVER}",
+        ".ic v(phase)=0",
+    ]
+
+
+def settling_circuit(corner, oscillator, fref):
+    first = loop.RELEASE + 1 / fref
+    return (blocks.top_lines(corner.netlist.read_text(), {"ring_core", "divider", "phase_buffer"})
+            + behavioural_lines(oscillator, fref, first, corner.vdd))
+
+
+# TRANSISTOR CYCLES
+
+def count_error(clock_edges, feedback_edges):
+    """Largest difference from 12 of the output cycles counted between consecutive feedback edges."""
+    feedback = numpy.sort(numpy.asarray(feedback_edges, dtype=float))
+    clock = numpy.asarray(clock_edges, dtype=float)
+    if feedback.size < 2:
+        raise ValueError("need at least two feedback edges")
+    counts = [int(numpy.count_nonzero((clock > start) & (clock <= stop))) for start, stop in zip(feedback[:-1], feedback[1:])]
+    return max(abs(count - blocks.DIVIDE) for count in counts), counts
+
+
+def correction_share(errors, cycles=TRANSISTOR_CYCLES):
+    """Share of the starting error removed by the last of the cycles; negative when the error grew."""
+    errors = numpy.asarray(errors, dtype=float)
+    if errors.size < cycles:
+        raise ValueError(f"{errors.size} errors, need {cycles}")
+    if abs(errors[0]) < 1e-3:
+        raise ValueError("no starting error to correct")
+    return float((errors[0] - errors[cycles - 1]) / errors[0])
+
+
+def trajectory_error_pct(measured, modelled, step):
+    measured, modelled = numpy.asarray(measured, dtype=float), numpy.asarray(modelled, dtype=float)
+    if measured.shape != modelled.shape or measured.size == 0:
+        raise ValueError(f"trajectories of {measured.size} and {modelled.size} cycles")
+    return float(numpy.max(numpy.abs(measured - modelled)) / abs(step) * 100)
+
+
+def main():
+    corner = blocks.corner_from_environment()
+    if corner.fref is None:
+        raise RuntimeError("SIGNOFF_FREF is unset: the settling bench runs at a row's reference frequency")
+    fref, half = corner.fref, corner.vdd / 2
+    band, lock, cpu = blocks.choose_band_code(corner, blocks.DIVIDE * fref)
+    code = loop.start_code(lock)
+    oscillator, more = measure_oscillator(corner, band, lock)
+    cpu += more
+    print(f"band = {band}")
+    print(f"lock_code = {lock}")
+    print(f"start_code = {code}")
+    print(f"f_lock_ghz = {oscillator.frequency_at(lock) / 1e9:.5f}")
+    print(f"step_pct = {oscillator.step_hz(lock) / oscillator.frequency_at(lock) * 100:.4f}")
+
+    # SETTLING RUN
+    _, _, errors, codes, more, _ = loop.closed_loop(corner, band, code, fref, CYCLES, "settle", STEP,
+                                                    circuit=settling_circuit(corner, oscillator, fref))
+    cpu += more
+    print(f"start_error_ui = {errors[0]:.4f}")
+    print(f"lock_error_ui = {measure.lock_error_ui(errors, LAST):.4f}")
+    print(f"final_code = {codes[-1]}")
+    print(f"steps_last16 = {measure.steps_in_window(codes, LAST)}")
+    print(f"settle_cpu_s = {more:.1f}")
+    write_trajectory(corner.folder / "settle.csv", errors, codes)
+
+    # TEN TRANSISTOR CYCLES
+    parameters, more = loop.model_parameters(corner, band, lock, oscillator.frequency_at(lock),
+                                             oscillator.step_hz(lock))
+    cpu += more
+    waves, reference, errors, codes, more, _ = loop.closed_loop(corner, band, lock, fref, TRANSISTOR_CYCLES, "cycles",
+                                                                loop.transistor_step(fref),
+                                                                probes=["v(@clk)", loop.SLOT_PROBE])
+    cpu += more
+    feedback = measure.crossings(waves["time"], waves["fb"], half)
+    feedback = feedback[feedback > reference[0] - 0.5 / fref]
+    worst, counts = count_error(measure.crossings(waves["time"], waves["v(@clk)"], half), feedback)
+    phase = loop.slot_phase(reference, waves, fref, half)
+    modelled = loop.model_trajectory(parameters, errors[0], lock, TRANSISTOR_CYCLES, phase,
+                                     lambda step: (oscillator.frequency_at(step) - blocks.DIVIDE * fref) / fref)
+    print(f"cycles_start_error_ui = {errors[0]:.4f}")
+    print(f"count_error = {worst}")
+    print(f"correction_share = {correction_share(errors):.4f}")
+    print(f"model_error_pct = {trajectory_error_pct(errors, modelled, errors[0]):.3f}")
+    print(f"kp = {parameters.kp:.4f}")
+    print(f"rc_ns = {parameters.rc_s * 1e9:.4f}")
+    print(f"window_ui = {parameters.window_ui:.4f}")
+    print(f"slot_phase = {phase}")
+    print(f"cycles_cpu_s = {more:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+    print("note: window_ui is the nominal 1/8 UI, not a measurement of the storage bank")
+    print("counts = " + " ".join(str(count) for count in counts))
+    write_trajectory(corner.folder / "cycles.csv", errors, codes, modelled)
+
+
+def write_trajectory(path, errors, codes, modelled=None):
+    with open(path, "w") as table:
+        table.write("cycle,error_ui,code" + (",model_ui" if modelled is not None else "") + "\n")
+        for cycle, (error, step) in enumerate(zip(errors, codes)):
+            extra = f",{modelled[cycle]:.5f}" if modelled is not None else ""
+            table.write(f"{cycle},{error:.5f},{step}{extra}\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        print(f"settling bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,205 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blocks  # noqa: E402
+import loop  # noqa: E402
+import settle  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# COUNTS BETWEEN FEEDBACK EDGES
+
+def test_count_error_is_zero_for_twelve_edges_a_cycle():
+    clock = numpy.arange(1, 200) * 0.25e-9
+    feedback = clock[11::12] + 20e-12
+    worst, counts = settle.count_error(clock, feedback)
+    assert worst == 0 and set(counts) == {12}
+
+
+def test_count_error_sees_a_divide_by_eleven():
+    clock = numpy.arange(1, 200) * 0.25e-9
+    worst, counts = settle.count_error(clock, clock[10::11] + 20e-12)
+    assert worst == 1 and set(counts) == {11}
+
+
+def test_count_error_takes_the_worst_of_unequal_counts_in_either_order():
+    clock = numpy.arange(1, 100) * 0.25e-9
+    for picks in ([11, 23, 36], [11, 24, 36]):
+        worst, _ = settle.count_error(clock, clock[picks] + 20e-12)
+        assert worst == 1
+
+
+def test_count_error_needs_two_feedback_edges():
+    with pytest.raises(ValueError):
+        settle.count_error(numpy.arange(10) * 1e-9, [1e-9])
+
+
+# CORRECTION
+
+def test_correction_share_of_a_decaying_error():
+    errors = 0.5 * 0.75 ** numpy.arange(10)
+    assert settle.correction_share(errors) == pytest.approx(1 - 0.75 ** 9)
+
+
+def test_correction_share_is_negative_when_the_error_grows():
+    errors = 0.5 * 1.05 ** numpy.arange(10)
+    assert settle.correction_share(errors) == pytest.approx(1 - 1.05 ** 9)
+    assert settle.correction_share(errors) < 0
+
+
+def test_correction_share_fails_on_a_short_run():
+    with pytest.raises(ValueError):
+        settle.correction_share([0.5, 0.4])
+
+
+def test_trajectory_error_is_a_share_of_the_step():
+    assert settle.trajectory_error_pct([0.5, 0.3, 0.2], [0.5, 0.35, 0.1], 0.5) == pytest.approx(20)
+    with pytest.raises(ValueError):
+        settle.trajectory_error_pct([0.5, 0.3], [0.5], 0.5)
+
+
+# BEHAVIOURAL OSCILLATOR
+
+def evaluate(expression, volts):
+    """Evaluate a B-source expression of v(vring) in Python."""
+    text = expression.replace("v(vring)", repr(float(volts)))
+    return eval(text, {"min": min, "max": max})
+
+
+def test_curve_passes_the_points_and_goes_on_straight():
+    volts = numpy.array([0.40, 0.42, 0.44, 0.46])
+    values = 3e9 + 5e10 * (volts - 0.4) + 2e11 * (volts - 0.4) ** 2
+    expression = settle.curve(volts, values, "vring")
+    for volt, value in zip(volts, values):
+        assert evaluate(expression, volt) == pytest.approx(value, rel=1e-9)
+    slope = 5e10 + 4e11 * 0.06
+    assert evaluate(expression, 0.50) == pytest.approx(values[-1] + slope * 0.04, rel=1e-9)
+
+
+def test_oscillator_step_and_frequency():
+    codes = numpy.array([12.0, 14, 16, 18, 20])
+    oscillator = settle.Oscillator(numpy.linspace(0.45, 0.47, 5), 4.4e9 + 1.6e7 * codes, numpy.full(5, 6e-4), codes)
+    assert oscillator.frequency_at(16) == pytest.approx(4.4e9 + 1.6e7 * 16)
+    assert oscillator.step_hz(16) == pytest.approx(1.6e7)
+
+
+def fit_file(path, codes, frequencies, volts, currents, step=2e-12):
+    rows, phase, time = [], 0.0, 0.0
+    stop = len(codes) * blocks.SLOT
+    while time <= stop:
+        slot = min(int(time / blocks.SLOT), len(codes) - 1)
+        rows.append((time, 0.7 if phase % 1.0 < 0.5 else 0.0, volts[slot], currents[slot]))
+        phase += frequencies[slot] * step
+        time += step
+    lines = [" time v(lane0) v(vring) i(vprobe) "] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_parse_fit_reads_each_code(tmp_path):
+    fit_file(tmp_path / "fit.txt", [14, 16], [4.4e9, 4.45e9], [0.45, 0.46], [6.0e-4, 6.2e-4])
+    oscillator = settle.parse_fit(tmp_path / "fit.txt", [14, 16], 0.7)
+    assert oscillator.frequency == pytest.approx([4.4e9, 4.45e9], rel=2e-3)
+    assert oscillator.volts == pytest.approx([0.45, 0.46])
+    assert oscillator.current == pytest.approx([6.0e-4, 6.2e-4])
+
+
+def test_parse_fit_fails_on_a_short_run(tmp_path):
+    fit_file(tmp_path / "fit.txt", [14], [4.4e9], [0.45], [6.0e-4])
+    with pytest.raises(RuntimeError, match="stopped"):
+        settle.parse_fit(tmp_path / "fit.txt", [14, 16], 0.7)
+
+
+def test_parse_fit_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        settle.parse_fit(tmp_path / "absent.txt", [14], 0.7)
+
+
+def test_fit_codes_stay_in_the_bank():
+    assert settle.fit_codes(16) == [12, 14, 16, 18, 20]
+    assert settle.fit_codes(31) == [27, 29, 31, 32]
+    assert settle.fit_codes(1) == [0, 1, 3, 5]
+
+
+def test_divider_model_edges_fall_on_whole_turns():
+    codes = numpy.array([14.0, 16, 18])
+    oscillator = settle.Oscillator(numpy.array([0.45, 0.46, 0.47]), numpy.array([4.4e9, 4.5e9, 4.6e9]),
+                                   numpy.full(3, 6e-4), codes)
+    lines = settle.behavioural_lines(oscillator, 375e6, 3.5e-9, 0.7)
+    source = next(line for line in lines if line.startswith("Bfbb"))
+    expression = source.split("V=", 1)[1]
+
+    def fbb(at, phase=0.0):
+        text = expression.replace("time", repr(at)).replace("v(phase)", repr(phase))
+        condition, rest = text.split(" ? ")
+        high, low = rest.split(" : ")
+        return eval(high, {"tanh": math.tanh, "sin": math.sin}) if eval(condition) else eval(low)
+
+    assert fbb(3.5e-9 - 20e-12) > 0.65 and fbb(3.5e-9 + 20e-12) < 0.05
+    assert fbb(3.5e-9 + 0.25 / 375e6) < 0.05 and fbb(3.5e-9 + 0.75 / 375e6) > 0.65
+    assert fbb(2.5e-9) == pytest.approx(0.7)
+    # A phase ahead by one output UI moves the edge one output period earlier.
+    assert fbb(3.5e-9 - 1 / 4.5e9 + 20e-12, phase=1.0) < 0.05
+
+
+# DECKS
+
+def test_top_lines_open_the_ring_and_drop_the_blocks(monkeypatch, tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text("\n".join([".subckt prism_lanes ref vdd vss", "xring a vring vdd vss ring", "xpfd ref vring up vdd vss pfd",
+                              "Cw_up up vss {0.15f*cscale}", "Cw_vring vring vss {0.15f*cscale}", ".ends prism_lanes"]))
+    netlist = "\n".join([".subckt ring a vring vdd vss", "xfeed a vring vdd vss ring_feed", "xcore vring vdd vss ring_core",
+                         "Rwin vring vwin {100*rscale} $ replica", ".ends ring"])
+    monkeypatch.setattr(blocks, "TOP", top)
+    lines = blocks.top_lines(netlist, {"pfd", "ring_core"})
+    assert lines == ["xfeed_xring a vring vdd 0 ring_feed", "Rwin_xring vring vwin {100*rscale}",
+                     "Cw_vring vring 0 {0.15f*cscale}"]
+
+
+def test_pump_rc_reads_the_scaled_passives():
+    netlist = "\n".join([".subckt chargepump up vcp vring vdd vss", "Cp vcp vss {1.5p*cscale} $ kick",
+                         "Rh vcp vring {1.07k*rscale}", ".ends chargepump"])
+    assert blocks.pump_rc(netlist, 1.2, 1.2) == pytest.approx(1.5e-12 * 1.07e3 * 1.44)
+    with pytest.raises(RuntimeError, match="rh"):
+        blocks.pump_rc(netlist.replace("Rh vcp", "Rx vcp"), 1.0, 1.0)
+    with pytest.raises(ValueError):
+        blocks.pump_rc(netlist.replace("1.07k", "lots"), 1.0, 1.0)
+
+
+def test_start_code_moves_two_steps_inside_the_bank():
+    assert loop.start_code(16) == 18
+    assert loop.start_code(31) == 29
+
+
+def test_reference_source_falls_at_each_edge():
+    text = loop.reference_source([(1e-9, 0.5e-9)], 4e-9)
+    assert text == "pwl(0 {vdd} 1e-09 {vdd} 1.02e-09 0 1.5e-09 0 1.52e-09 {vdd})"
+    edges = loop.reference_edges(5e-9, 250e6, 3)
+    assert edges[0][0] == loop.CALIBRATE
+    assert [at for at, _ in edges[1:]] == pytest.approx([5e-9, 9e-9, 13e-9])
+
+
+def test_settling_deck_has_no_ring_stage_or_divider(monkeypatch):
+    text = (ROOT / "circuits" / "ring.sp").read_text()
+    codes = numpy.array([14.0, 16, 18])
+    oscillator = settle.Oscillator(numpy.array([0.45, 0.46, 0.47]), numpy.array([4.4e9, 4.5e9, 4.6e9]),
+                                   numpy.full(3, 6e-4), codes)
+
+    class Corner:
+        netlist = ROOT / "circuits" / "ring.sp"
+        vdd = 0.7
+
+    lines = settle.settling_circuit(Corner, oscillator, 375e6)
+    models = {line.split()[-1] for line in lines if re.match(r"x", line)}
+    assert "ring_feed" in models and "storage_bank" in models and "pfd" in models
+    assert not models & {"ring_core", "divider", "phase_buffer", "ring"}
+    assert any(line.startswith("Bload vring") for line in lines)
+    assert text
