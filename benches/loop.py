@@ -36,8 +36,11 @@ def storage_state(code, prefix="xdut."):
 
 
 def start_code(lock):
-    """The code two storage steps off the lock code, upward unless that leaves the bank."""
-    return lock + START_OFFSET if lock + START_OFFSET <= blocks.CODES else lock - START_OFFSET
+    """The code two storage steps below the lock code, or above it at the bottom of the bank.
+
+    Starting slow adds the frequency error to the lagging 0.5 UI step, so the error stays
+    outside the window and the storage cells must step."""
+    return lock - START_OFFSET if lock >= START_OFFSET else lock + START_OFFSET
 
 
 def reference_source(edges, period):
@@ -102,7 +105,7 @@ def run_loop(corner, band, code, fref, edges, stop, name, step, probes=(), circu
     return waves, cpu, deck
 
 
-def align(corner, band, code, fref, step, circuit=None):
+def align(corner, band, code, fref, step, name, circuit=None):
     """Open-loop run up to the first divider edge after reset: where the first reference edge must fall.
 
     The loop is enabled here as in the closed run, so that the pull of the pump enable on the
@@ -110,7 +113,7 @@ def align(corner, band, code, fref, step, circuit=None):
     """
     fout, half = blocks.DIVIDE * fref, corner.vdd / 2
     stop = RELEASE + (blocks.DIVIDE + 4) / fout + 0.3e-9
-    waves, cpu, _ = run_loop(corner, band, code, fref, [(CALIBRATE, 1e-9)], stop, "align", step, circuit=circuit)
+    waves, cpu, _ = run_loop(corner, band, code, fref, [(CALIBRATE, 1e-9)], stop, name, step, circuit=circuit)
     reference = measure.crossings(waves["time"], waves["v(ref)"], half)
     feedback = measure.crossings(waves["time"], waves["fb"], half)
     feedback = feedback[feedback > RELEASE]
@@ -129,7 +132,7 @@ def closed_loop(corner, band, code, fref, cycles, name, step, probes=(), circuit
     Returns (waves, reference edges, phase errors in output UI, codes at the reference edges, cpu seconds, deck).
     """
     fout, half = blocks.DIVIDE * fref, corner.vdd / 2
-    first, cpu_align = align(corner, band, code, fref, step, circuit)
+    first, cpu_align = align(corner, band, code, fref, step, f"{name}_align", circuit)
     stop = first + (cycles + 0.3) / fref
     waves, cpu, deck = run_loop(corner, band, code, fref, reference_edges(first, fref, cycles + 1), stop, name, step,
                                 probes, circuit)
@@ -177,6 +180,13 @@ def model_trajectory(parameters, start_error_ui, code, cycles, phase, drift_ui):
     return numpy.array(errors)
 
 
+def trajectory_error_pct(measured, modelled, step):
+    measured, modelled = numpy.asarray(measured, dtype=float), numpy.asarray(modelled, dtype=float)
+    if measured.shape != modelled.shape or measured.size == 0:
+        raise ValueError(f"trajectories of {measured.size} and {modelled.size} cycles")
+    return float(numpy.max(numpy.abs(measured - modelled)) / abs(step) * 100)
+
+
 def main():
     corner = blocks.corner_from_environment()
     if corner.fref is None:
@@ -207,7 +217,7 @@ def main():
     print(f"final_code = {codes[-1]}")
     print(f"steps_last16 = {measure.steps_in_window(codes, LAST)}")
     print(f"power_mw = {measure.average_power(waves['time'], waves['i(vdd)'], corner.vdd, *window) * 1e3:.4f}")
-    print(f"model_error_pct = {float(numpy.max(numpy.abs(errors - modelled))) / abs(errors[0]) * 100:.3f}")
+    print(f"model_error_pct = {trajectory_error_pct(errors, modelled, errors[0]):.3f}")
     print(f"kp = {parameters.kp:.4f}")
     print(f"rc_ns = {parameters.rc_s * 1e9:.4f}")
     print(f"window_ui = {parameters.window_ui:.4f}")

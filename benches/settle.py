@@ -1,6 +1,7 @@
 import dataclasses
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -26,6 +27,10 @@ class Oscillator:
 
     def frequency_at(self, code):
         return float(numpy.polyval(numpy.polyfit(self.codes, self.frequency, 2), code))
+
+    def lock_code(self, target):
+        """The storage code whose fitted frequency is nearest the target."""
+        return min(range(blocks.CODES + 1), key=lambda code: abs(self.frequency_at(code) - target))
 
     def step_hz(self, code):
         """Frequency change of one storage step at a code."""
@@ -148,66 +153,67 @@ def correction_share(errors, cycles=TRANSISTOR_CYCLES):
     return float((errors[0] - errors[cycles - 1]) / errors[0])
 
 
-def trajectory_error_pct(measured, modelled, step):
-    measured, modelled = numpy.asarray(measured, dtype=float), numpy.asarray(modelled, dtype=float)
-    if measured.shape != modelled.shape or measured.size == 0:
-        raise ValueError(f"trajectories of {measured.size} and {modelled.size} cycles")
-    return float(numpy.max(numpy.abs(measured - modelled)) / abs(step) * 100)
+def settling_run(corner, band, lock, oscillator):
+    circuit = settling_circuit(corner, oscillator, corner.fref)
+    _, _, errors, codes, _, _ = loop.closed_loop(corner, band, loop.start_code(lock), corner.fref, CYCLES, "settle", STEP,
+                                                 circuit=circuit)
+    return errors, codes
 
 
-def main():
-    corner = blocks.corner_from_environment()
-    if corner.fref is None:
-        raise RuntimeError("SIGNOFF_FREF is unset: the settling bench runs at a row's reference frequency")
+def transistor_cycles(corner, band, lock, oscillator):
+    """The ten transistor cycles from lock with the step, and the model's trajectory from the same start."""
     fref, half = corner.fref, corner.vdd / 2
-    band, lock, cpu = blocks.choose_band_code(corner, blocks.DIVIDE * fref)
-    code = loop.start_code(lock)
-    oscillator, more = measure_oscillator(corner, band, lock)
-    cpu += more
-    print(f"band = {band}")
-    print(f"lock_code = {lock}")
-    print(f"start_code = {code}")
-    print(f"f_lock_ghz = {oscillator.frequency_at(lock) / 1e9:.5f}")
-    print(f"step_pct = {oscillator.step_hz(lock) / oscillator.frequency_at(lock) * 100:.4f}")
-
-    # SETTLING RUN
-    _, _, errors, codes, more, _ = loop.closed_loop(corner, band, code, fref, CYCLES, "settle", STEP,
-                                                    circuit=settling_circuit(corner, oscillator, fref))
-    cpu += more
-    print(f"start_error_ui = {errors[0]:.4f}")
-    print(f"lock_error_ui = {measure.lock_error_ui(errors, LAST):.4f}")
-    print(f"final_code = {codes[-1]}")
-    print(f"steps_last16 = {measure.steps_in_window(codes, LAST)}")
-    print(f"settle_cpu_s = {more:.1f}")
-    write_trajectory(corner.folder / "settle.csv", errors, codes)
-
-    # TEN TRANSISTOR CYCLES
-    parameters, more = loop.model_parameters(corner, band, lock, oscillator.frequency_at(lock),
-                                             oscillator.step_hz(lock))
-    cpu += more
-    waves, reference, errors, codes, more, _ = loop.closed_loop(corner, band, lock, fref, TRANSISTOR_CYCLES, "cycles",
-                                                                loop.transistor_step(fref),
-                                                                probes=["v(@clk)", loop.SLOT_PROBE])
-    cpu += more
+    parameters, _ = loop.model_parameters(corner, band, lock, oscillator.frequency_at(lock), oscillator.step_hz(lock))
+    waves, reference, errors, codes, _, _ = loop.closed_loop(corner, band, lock, fref, TRANSISTOR_CYCLES, "cycles",
+                                                             loop.transistor_step(fref),
+                                                             probes=["v(@clk)", loop.SLOT_PROBE])
     feedback = measure.crossings(waves["time"], waves["fb"], half)
     feedback = feedback[feedback > reference[0] - 0.5 / fref]
     worst, counts = count_error(measure.crossings(waves["time"], waves["v(@clk)"], half), feedback)
     phase = loop.slot_phase(reference, waves, fref, half)
     modelled = loop.model_trajectory(parameters, errors[0], lock, TRANSISTOR_CYCLES, phase,
-                                     lambda step: (oscillator.frequency_at(step) - blocks.DIVIDE * fref) / fref)
-    print(f"cycles_start_error_ui = {errors[0]:.4f}")
+                                     lambda code: (oscillator.frequency_at(code) - blocks.DIVIDE * fref) / fref)
+    return errors, codes, worst, counts, modelled, parameters, phase
+
+
+def main():
+    started = blocks.children_cpu()
+    corner = blocks.corner_from_environment()
+    if corner.fref is None:
+        raise RuntimeError("SIGNOFF_FREF is unset: the settling bench runs at a row's reference frequency")
+    band, guess, _ = blocks.choose_band_code(corner, blocks.DIVIDE * corner.fref)
+    oscillator, _ = measure_oscillator(corner, band, guess)
+    lock = oscillator.lock_code(blocks.DIVIDE * corner.fref)
+
+    # The two runs share nothing, so they run side by side.
+    with ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(settling_run, corner, band, lock, oscillator)
+        cycles = pool.submit(transistor_cycles, corner, band, lock, oscillator)
+        errors, codes = settling.result()
+        steps, steps_codes, worst, counts, modelled, parameters, phase = cycles.result()
+
+    print(f"band = {band}")
+    print(f"lock_code = {lock}")
+    print(f"start_code = {loop.start_code(lock)}")
+    print(f"f_lock_ghz = {oscillator.frequency_at(lock) / 1e9:.5f}")
+    print(f"step_pct = {oscillator.step_hz(lock) / oscillator.frequency_at(lock) * 100:.4f}")
+    print(f"start_error_ui = {errors[0]:.4f}")
+    print(f"lock_error_ui = {measure.lock_error_ui(errors, LAST):.4f}")
+    print(f"final_code = {codes[-1]}")
+    print(f"steps_last16 = {measure.steps_in_window(codes, LAST)}")
+    print(f"cycles_start_error_ui = {steps[0]:.4f}")
     print(f"count_error = {worst}")
-    print(f"correction_share = {correction_share(errors):.4f}")
-    print(f"model_error_pct = {trajectory_error_pct(errors, modelled, errors[0]):.3f}")
+    print(f"correction_share = {correction_share(steps):.4f}")
+    print(f"model_error_pct = {loop.trajectory_error_pct(steps, modelled, steps[0]):.3f}")
     print(f"kp = {parameters.kp:.4f}")
     print(f"rc_ns = {parameters.rc_s * 1e9:.4f}")
     print(f"window_ui = {parameters.window_ui:.4f}")
     print(f"slot_phase = {phase}")
-    print(f"cycles_cpu_s = {more:.1f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {blocks.children_cpu() - started:.1f}")
     print("note: window_ui is the nominal 1/8 UI, not a measurement of the storage bank")
     print("counts = " + " ".join(str(count) for count in counts))
-    write_trajectory(corner.folder / "cycles.csv", errors, codes, modelled)
+    write_trajectory(corner.folder / "settle.csv", errors, codes)
+    write_trajectory(corner.folder / "cycles.csv", steps, steps_codes, modelled)
 
 
 def write_trajectory(path, errors, codes, modelled=None):

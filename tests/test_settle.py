@@ -62,9 +62,9 @@ def test_correction_share_fails_on_a_short_run():
 
 
 def test_trajectory_error_is_a_share_of_the_step():
-    assert settle.trajectory_error_pct([0.5, 0.3, 0.2], [0.5, 0.35, 0.1], 0.5) == pytest.approx(20)
+    assert loop.trajectory_error_pct([0.5, 0.3, 0.2], [0.5, 0.35, 0.1], 0.5) == pytest.approx(20)
     with pytest.raises(ValueError):
-        settle.trajectory_error_pct([0.5, 0.3], [0.5], 0.5)
+        loop.trajectory_error_pct([0.5, 0.3], [0.5], 0.5)
 
 
 # BEHAVIOURAL OSCILLATOR
@@ -90,6 +90,8 @@ def test_oscillator_step_and_frequency():
     oscillator = settle.Oscillator(numpy.linspace(0.45, 0.47, 5), 4.4e9 + 1.6e7 * codes, numpy.full(5, 6e-4), codes)
     assert oscillator.frequency_at(16) == pytest.approx(4.4e9 + 1.6e7 * 16)
     assert oscillator.step_hz(16) == pytest.approx(1.6e7)
+    assert oscillator.lock_code(4.4e9 + 1.6e7 * 17.4) == 17
+    assert oscillator.lock_code(1e9) == 0
 
 
 def fit_file(path, codes, frequencies, volts, currents, step=2e-12):
@@ -175,8 +177,8 @@ def test_pump_rc_reads_the_scaled_passives():
 
 
 def test_start_code_moves_two_steps_inside_the_bank():
-    assert loop.start_code(16) == 18
-    assert loop.start_code(31) == 29
+    assert loop.start_code(16) == 14
+    assert loop.start_code(1) == 3
 
 
 def test_reference_source_falls_at_each_edge():
@@ -203,3 +205,37 @@ def test_settling_deck_has_no_ring_stage_or_divider(monkeypatch):
     assert not models & {"ring_core", "divider", "phase_buffer", "ring"}
     assert any(line.startswith("Bload vring") for line in lines)
     assert text
+
+
+# MODEL COMPARISON
+
+def test_model_trajectory_decays_by_kp_without_the_pole():
+    parameters = loop.loop_model.LoopParameters(fref=250e6, kp=0.25, rc_s=0.0, step_ui=0.04, window_ui=1.0, lock_code=16)
+    errors = loop.model_trajectory(parameters, 0.5, 16, 6, 0, lambda code: 0.0)
+    assert errors == pytest.approx(0.5 * 0.75 ** numpy.arange(6))
+
+
+def test_model_trajectory_takes_the_drift_with_its_sign():
+    parameters = loop.loop_model.LoopParameters(fref=250e6, kp=0.25, rc_s=0.0, step_ui=0.04, window_ui=1.0, lock_code=16)
+    errors = loop.model_trajectory(parameters, 0.0, 16, 2, 0, lambda code: 0.01)
+    assert errors[1] == pytest.approx(-0.01)
+
+
+def slot_waves(low_cycles, fref=250e6, cycles=8):
+    time = numpy.linspace(0, (cycles + 1) / fref, 4000)
+    low = numpy.zeros_like(time, dtype=bool)
+    for cycle in low_cycles:
+        low |= (time > (cycle + 0.05) / fref) & (time < (cycle + 0.95) / fref)
+    return numpy.arange(cycles) / fref + 0.02 / fref, {"time": time, loop.SLOT_PROBE: numpy.where(low, 0.0, 0.7)}
+
+
+def test_slot_phase_finds_the_slot_cycle():
+    reference, waves = slot_waves([5])
+    assert loop.slot_phase(reference, waves, 250e6, 0.35) == 5
+
+
+def test_slot_phase_fails_without_exactly_one_slot():
+    for cycles in ([], [1, 5]):
+        reference, waves = slot_waves(cycles)
+        with pytest.raises(RuntimeError, match="slots"):
+            loop.slot_phase(reference, waves, 250e6, 0.35)
