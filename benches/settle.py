@@ -101,7 +101,9 @@ def behavioural_lines(oscillator, fref, first, vdd):
     """The ring stages as a load on vring with a phase integrator, and the divider as a waveform of that phase.
 
     The phase node holds the output phase less 12 fref t, in output UI, so it stays near zero
-    and the solver's relative tolerance does not swamp it over hundreds of cycles.
+    and the solver's relative tolerance does not swamp it over hundreds of cycles. The
+    divider's own delay is a fixed shift that the alignment run takes out, so it is left out,
+    and div4, which nothing reads here, is held low.
     """
     f0 = blocks.DIVIDE * fref
     sharpness = 2 / (math.pi * fref * EDGE)
@@ -211,7 +213,7 @@ def main():
     print(f"slot_phase = {phase}")
     print(f"cpu_s = {blocks.children_cpu() - started:.1f}")
     print("note: window_ui is the nominal 1/8 UI, not a measurement of the storage bank")
-    print("counts = " + " ".join(str(count) for count in counts))
+    print("note: output cycles between feedback edges " + " ".join(str(count) for count in counts))
     write_trajectory(corner.folder / "settle.csv", errors, codes)
     write_trajectory(corner.folder / "cycles.csv", steps, steps_codes, modelled)
 

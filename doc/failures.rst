@@ -98,3 +98,30 @@ the device brought the offset to 3 uV, so the mirror's gate leakage is not the c
 Fix: the park device now sits on pref, where its leakage meets the diode rather than
 Rfilt and is the same with the bypass open or closed. Release steps are now 0.012, 0.022
 and 0.014% at tt, ss and ff.
+
+Settling run
+------------
+
+The settling run replaces the ring's stages and the divider by a fitted load on vring, a
+phase integrator and a divider waveform, and keeps every other block as transistors.
+
+**The deck stalls above 6.7 ps steps.** We hoped that a deck without a 4.5 GHz ring would
+take long steps between reference edges. The alignment run of the settling deck (tt,
+250 MHz) stopped with "timestep too small" at a maximum step of 8, 10, 20 and 50 ps, each
+time within the first 5 ns at a switching event (the calibration edge at 0.2 ns, the loop
+enable at 0.5 ns or the first feedback edge). Gear, backward Euler, the sparse solver,
+itl4=100, trtol=1, chgtol=1e-16, abstol=1e-10 and rshunt=1e9 all stopped the same way.
+With hand-made inverters in place of the kit cells it still stopped, now naming ref, and
+an enabled PFD alone with both inputs low sits at a mid-rail operating point (up 0.59 V,
+rst 0.39 V) and stalls at 20 ps steps. We found no cure, so the settling run steps at
+4 ps like the whole loop. It then costs 26 ms a step against about 41 ms for the whole
+loop, because the storage bank holds 824 of its 1,023 transistors: at 250 MHz the 48
+cycles took 1,222 CPU s, and at 375 MHz 891 CPU s.
+
+**The first runs never stepped.** Started two codes above the lock code that the tuning
+table's straight line gives, the settling runs at tt (250 and 375 MHz) settled at -0.055
+and -0.073 UI without a storage step. The line put the lock code about half a code low,
+so the start was only 1.4 codes fast, and with the measured Kp near 0.46 the error stayed
+inside the window: a dead integral path would have passed. The lock code now comes from
+the fitted frequency against code, and the run starts two codes below it, so that the
+frequency error adds to the lagging 0.5 UI step.
