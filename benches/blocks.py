@@ -190,12 +190,6 @@ def band_table(tuning, bands=range(BANDS)):
 
 def choose_band_code(corner, target):
     """Measure a few bands, then the bracketing ones at both code ends, and pick the nearest code."""
-    band, code, cpu, _ = choose_band(corner, target)
-    return band, code, cpu
-
-
-def choose_band(corner, target):
-    """choose_band_code, and the fine tuning table of the chosen band and its neighbours."""
     coarse = [0, 16, 32, 48, 63]
     found, cpu = measure_tuning(corner, [(band, 16) for band in coarse], "choose_coarse")
     low = max((band for band in coarse if found[band, 16].frequency <= target), default=0)
@@ -206,7 +200,7 @@ def choose_band(corner, target):
     near = sorted({min(63, max(0, round(guess) + step)) for step in (-2, -1, 0, 1, 2)})
     fine, more = measure_tuning(corner, [(band, code) for band in near for code in (0, CODES)], "choose_fine")
     index, code = measure.pick_band_code(band_table(fine, near), None, target)
-    return near[index], code, cpu + more, fine
+    return near[index], code, cpu + more
 
 
 # TOP LEVEL

@@ -1,3 +1,4 @@
+import dataclasses
 import sys
 
 import numpy
@@ -19,12 +20,85 @@ MAX_STEP = 4e-12
 RUN_MINUTES = 75
 SLOT_PROBE = "v(@xstore.slot_b)"
 WINDOW_UI = 0.125
+FIT_OFFSETS = (-4, -2, 0, 2, 4)
 
 # START-UP TIMES
 CALIBRATE = 0.2e-9  # one reference edge while the loop is held, for the driver delay
 ENABLE = 0.5e-9
 RELEASE = 0.8e-9
 
+
+@dataclasses.dataclass
+class Oscillator:
+    """Frequency and supply current of the ring's stages against vring, at one band."""
+    volts: numpy.ndarray
+    frequency: numpy.ndarray
+    current: numpy.ndarray
+    codes: numpy.ndarray
+
+    def frequency_at(self, code):
+        return float(numpy.polyval(numpy.polyfit(self.codes, self.frequency, 2), code))
+
+    def lock_code(self, target):
+        """The storage code whose fitted frequency is nearest the target."""
+        return min(range(blocks.CODES + 1), key=lambda code: abs(self.frequency_at(code) - target))
+
+    def step_hz(self, code):
+        """Frequency change of one storage step at a code."""
+        return self.frequency_at(code + 0.5) - self.frequency_at(code - 0.5)
+
+
+# OSCILLATOR FIT
+
+def fit_deck(corner, band, codes, name):
+    """Bias, ring feed and stages, tap, divider and lanes, with the stages' supply current on a probe."""
+    points = [(band, code) for code in codes]
+    stop = len(points) * blocks.SLOT + 0.1e-9
+    circuit = []
+    for line in blocks.top_lines(corner.netlist.read_text(), {"pfd", "chargepump", "storage_bank"}):
+        words = line.split()
+        if words[0][0] in "xX" and words[-1].lower() == "ring_core":
+            words = ["vring_core" if word == "vring" else word for word in words]
+        circuit.append(" ".join(words))
+    lines = [blocks.preamble(corner, "* prism-lanes ring fit"), "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}",
+             "vbias_fast bias_fast 0 0", "vrst rst 0 0", *blocks.stepped_sources(points),
+             *circuit, "vprobe vring vring_core 0", "Cfb fb 0 {2f*cscale}", "Cdiv4 div4 0 {2f*cscale}",
+             blocks.RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=9", f"tran 4p {stop:.6g} 0 4p", f"wrdata {name}.txt v(lane0) v(vring) i(vprobe)",
+             f"echo {blocks.DONE}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_fit(path, codes, vdd):
+    waves = measure.read_wrdata(path, ["v(lane0)", "v(vring)", "i(vprobe)"])
+    time = waves["time"]
+    if time[-1] < len(codes) * blocks.SLOT * 0.999:
+        raise RuntimeError(f"{path}: the transient stopped at {time[-1]:.4g} s")
+    volts, frequency, current = [], [], []
+    for index in range(len(codes)):
+        start, stop = index * blocks.SLOT + blocks.SETTLE, (index + 1) * blocks.SLOT - 20e-12
+        window = (time >= start) & (time <= stop)
+        frequency.append(measure.frequency(time, waves["v(lane0)"], vdd / 2, start, stop))
+        volts.append(float(waves["v(vring)"][window].mean()))
+        current.append(float(numpy.trapezoid(waves["i(vprobe)"][window], time[window]) / (time[window][-1] - time[window][0])))
+    return Oscillator(numpy.array(volts), numpy.array(frequency), numpy.array(current), numpy.array(codes, dtype=float))
+
+
+def fit_codes(lock):
+    return sorted({min(blocks.CODES, max(0, lock + offset)) for offset in FIT_OFFSETS})
+
+
+def measure_oscillator(corner, band, lock):
+    codes = fit_codes(lock)
+    deck = fit_deck(corner, band, codes, "fit")
+    _, cpu = blocks.run_spice(deck, corner.folder, "fit", needed=len(codes) * blocks.SLOT)
+    oscillator = parse_fit(corner.folder / "fit.txt", codes, corner.vdd)
+    if numpy.any(numpy.diff(oscillator.volts) <= 0) or numpy.any(numpy.diff(oscillator.frequency) <= 0):
+        raise RuntimeError("vring and the frequency must both rise with the storage code")
+    return oscillator, cpu
+
+
+# DECKS
 
 def storage_state(code, prefix="xdut."):
     """.ic lines that start the storage bank at a code: output, master and inverted slave of every cell."""
@@ -193,20 +267,17 @@ def main():
         raise RuntimeError("SIGNOFF_FREF is unset: the loop bench runs at a row's reference frequency")
     fref, half = corner.fref, corner.vdd / 2
     fout = blocks.DIVIDE * fref
-    band, lock, cpu_tuning, fine = blocks.choose_band(corner, fout)
+    band, guess, cpu_tuning = blocks.choose_band_code(corner, fout)
+    oscillator, cpu_fit = measure_oscillator(corner, band, guess)
+    lock = oscillator.lock_code(fout)
     code = start_code(lock)
-    bottom, top = fine[band, 0].frequency, fine[band, blocks.CODES].frequency
-
-    def frequency(step):
-        return bottom + (top - bottom) * step / blocks.CODES
-
-    parameters, cpu_kick = model_parameters(corner, band, lock, frequency(lock), (top - bottom) / blocks.CODES)
+    parameters, cpu_kick = model_parameters(corner, band, lock, oscillator.frequency_at(lock), oscillator.step_hz(lock))
     waves, reference, errors, codes, cpu_loop, deck = closed_loop(corner, band, code, fref, CYCLES, "loop",
                                                                   transistor_step(fref), probes=[SLOT_PROBE])
     window = (reference[-LAST] - 0.5 / fref, reference[-1] + 0.5 / fref)
     transistors = blocks.transistor_count(corner.netlist.read_text() + "\n" + blocks.TOP.read_text(), deck)
     phase = slot_phase(reference, waves, fref, half)
-    modelled = model_trajectory(parameters, errors[0], code, CYCLES, phase, lambda step: (frequency(step) - fout) / fref)
+    modelled = model_trajectory(parameters, errors[0], code, CYCLES, phase, lambda step: (oscillator.frequency_at(step) - fout) / fref)
 
     print(f"band = {band}")
     print(f"lock_code = {lock}")
@@ -223,7 +294,7 @@ def main():
     print(f"window_ui = {parameters.window_ui:.4f}")
     print(f"slot_phase = {phase}")
     print(f"transistors = {transistors}")
-    print(f"cpu_s = {cpu_tuning + cpu_kick + cpu_loop:.1f}")
+    print(f"cpu_s = {cpu_tuning + cpu_fit + cpu_kick + cpu_loop:.1f}")
     print(f"loop_cpu_s = {cpu_loop:.1f}")
     print("note: window_ui is the nominal 1/8 UI, not a measurement of the storage bank")
     with open(corner.folder / "errors.csv", "w") as trajectory:

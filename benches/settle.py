@@ -1,4 +1,3 @@
-import dataclasses
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,79 +11,8 @@ import measure
 CYCLES = 48
 LAST = 16
 TRANSISTOR_CYCLES = 10
-FIT_OFFSETS = (-4, -2, 0, 2, 4)
 EDGE = 30e-12  # behavioural divider edge, sharpened by the kit inverter
 STEP = 4e-12  # the kit cells and the PFD stall the transient at 8 ps steps
-
-
-@dataclasses.dataclass
-class Oscillator:
-    """Frequency and supply current of the ring's stages against vring, at one band."""
-    volts: numpy.ndarray
-    frequency: numpy.ndarray
-    current: numpy.ndarray
-    codes: numpy.ndarray
-
-    def frequency_at(self, code):
-        return float(numpy.polyval(numpy.polyfit(self.codes, self.frequency, 2), code))
-
-    def lock_code(self, target):
-        """The storage code whose fitted frequency is nearest the target."""
-        return min(range(blocks.CODES + 1), key=lambda code: abs(self.frequency_at(code) - target))
-
-    def step_hz(self, code):
-        """Frequency change of one storage step at a code."""
-        return self.frequency_at(code + 0.5) - self.frequency_at(code - 0.5)
-
-
-# FIT
-
-def fit_deck(corner, band, codes, name):
-    """Bias, ring feed and stages, tap, divider and lanes, with the stages' supply current on a probe."""
-    points = [(band, code) for code in codes]
-    stop = len(points) * blocks.SLOT + 0.1e-9
-    circuit = []
-    for line in blocks.top_lines(corner.netlist.read_text(), {"pfd", "chargepump", "storage_bank"}):
-        words = line.split()
-        if words[0][0] in "xX" and words[-1].lower() == "ring_core":
-            words = ["vring_core" if word == "vring" else word for word in words]
-        circuit.append(" ".join(words))
-    lines = [blocks.preamble(corner, "* prism-lanes ring fit"), "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}",
-             "vbias_fast bias_fast 0 0", "vrst rst 0 0", *blocks.stepped_sources(points),
-             *circuit, "vprobe vring vring_core 0", "Cfb fb 0 {2f*cscale}", "Cdiv4 div4 0 {2f*cscale}",
-             blocks.RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=9", f"tran 4p {stop:.6g} 0 4p", f"wrdata {name}.txt v(lane0) v(vring) i(vprobe)",
-             f"echo {blocks.DONE}", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def parse_fit(path, codes, vdd):
-    waves = measure.read_wrdata(path, ["v(lane0)", "v(vring)", "i(vprobe)"])
-    time = waves["time"]
-    if time[-1] < len(codes) * blocks.SLOT * 0.999:
-        raise RuntimeError(f"{path}: the transient stopped at {time[-1]:.4g} s")
-    volts, frequency, current = [], [], []
-    for index in range(len(codes)):
-        start, stop = index * blocks.SLOT + blocks.SETTLE, (index + 1) * blocks.SLOT - 20e-12
-        window = (time >= start) & (time <= stop)
-        frequency.append(measure.frequency(time, waves["v(lane0)"], vdd / 2, start, stop))
-        volts.append(float(waves["v(vring)"][window].mean()))
-        current.append(float(numpy.trapezoid(waves["i(vprobe)"][window], time[window]) / (time[window][-1] - time[window][0])))
-    return Oscillator(numpy.array(volts), numpy.array(frequency), numpy.array(current), numpy.array(codes, dtype=float))
-
-
-def fit_codes(lock):
-    return sorted({min(blocks.CODES, max(0, lock + offset)) for offset in FIT_OFFSETS})
-
-
-def measure_oscillator(corner, band, lock):
-    codes = fit_codes(lock)
-    deck = fit_deck(corner, band, codes, "fit")
-    _, cpu = blocks.run_spice(deck, corner.folder, "fit", needed=len(codes) * blocks.SLOT)
-    oscillator = parse_fit(corner.folder / "fit.txt", codes, corner.vdd)
-    if numpy.any(numpy.diff(oscillator.volts) <= 0) or numpy.any(numpy.diff(oscillator.frequency) <= 0):
-        raise RuntimeError("vring and the frequency must both rise with the storage code")
-    return oscillator, cpu
 
 
 # BEHAVIOURAL RING STAGES AND DIVIDER
@@ -184,7 +112,7 @@ def main():
     if corner.fref is None:
         raise RuntimeError("SIGNOFF_FREF is unset: the settling bench runs at a row's reference frequency")
     band, guess, _ = blocks.choose_band_code(corner, blocks.DIVIDE * corner.fref)
-    oscillator, _ = measure_oscillator(corner, band, guess)
+    oscillator, _ = loop.measure_oscillator(corner, band, guess)
     lock = oscillator.lock_code(blocks.DIVIDE * corner.fref)
 
     # The two runs share nothing, so they run side by side.

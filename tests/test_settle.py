@@ -87,7 +87,7 @@ def test_curve_passes_the_points_and_goes_on_straight():
 
 def test_oscillator_step_and_frequency():
     codes = numpy.array([12.0, 14, 16, 18, 20])
-    oscillator = settle.Oscillator(numpy.linspace(0.45, 0.47, 5), 4.4e9 + 1.6e7 * codes, numpy.full(5, 6e-4), codes)
+    oscillator = loop.Oscillator(numpy.linspace(0.45, 0.47, 5), 4.4e9 + 1.6e7 * codes, numpy.full(5, 6e-4), codes)
     assert oscillator.frequency_at(16) == pytest.approx(4.4e9 + 1.6e7 * 16)
     assert oscillator.step_hz(16) == pytest.approx(1.6e7)
     assert oscillator.lock_code(4.4e9 + 1.6e7 * 17.4) == 17
@@ -108,7 +108,7 @@ def fit_file(path, codes, frequencies, volts, currents, step=2e-12):
 
 def test_parse_fit_reads_each_code(tmp_path):
     fit_file(tmp_path / "fit.txt", [14, 16], [4.4e9, 4.45e9], [0.45, 0.46], [6.0e-4, 6.2e-4])
-    oscillator = settle.parse_fit(tmp_path / "fit.txt", [14, 16], 0.7)
+    oscillator = loop.parse_fit(tmp_path / "fit.txt", [14, 16], 0.7)
     assert oscillator.frequency == pytest.approx([4.4e9, 4.45e9], rel=2e-3)
     assert oscillator.volts == pytest.approx([0.45, 0.46])
     assert oscillator.current == pytest.approx([6.0e-4, 6.2e-4])
@@ -117,23 +117,23 @@ def test_parse_fit_reads_each_code(tmp_path):
 def test_parse_fit_fails_on_a_short_run(tmp_path):
     fit_file(tmp_path / "fit.txt", [14], [4.4e9], [0.45], [6.0e-4])
     with pytest.raises(RuntimeError, match="stopped"):
-        settle.parse_fit(tmp_path / "fit.txt", [14, 16], 0.7)
+        loop.parse_fit(tmp_path / "fit.txt", [14, 16], 0.7)
 
 
 def test_parse_fit_fails_on_a_missing_file(tmp_path):
     with pytest.raises(ValueError):
-        settle.parse_fit(tmp_path / "absent.txt", [14], 0.7)
+        loop.parse_fit(tmp_path / "absent.txt", [14], 0.7)
 
 
 def test_fit_codes_stay_in_the_bank():
-    assert settle.fit_codes(16) == [12, 14, 16, 18, 20]
-    assert settle.fit_codes(31) == [27, 29, 31, 32]
-    assert settle.fit_codes(1) == [0, 1, 3, 5]
+    assert loop.fit_codes(16) == [12, 14, 16, 18, 20]
+    assert loop.fit_codes(31) == [27, 29, 31, 32]
+    assert loop.fit_codes(1) == [0, 1, 3, 5]
 
 
 def test_divider_model_edges_fall_on_whole_turns():
     codes = numpy.array([14.0, 16, 18])
-    oscillator = settle.Oscillator(numpy.array([0.45, 0.46, 0.47]), numpy.array([4.4e9, 4.5e9, 4.6e9]),
+    oscillator = loop.Oscillator(numpy.array([0.45, 0.46, 0.47]), numpy.array([4.4e9, 4.5e9, 4.6e9]),
                                    numpy.full(3, 6e-4), codes)
     lines = settle.behavioural_lines(oscillator, 375e6, 3.5e-9, 0.7)
     source = next(line for line in lines if line.startswith("Bfbb"))
@@ -192,7 +192,7 @@ def test_reference_source_falls_at_each_edge():
 def test_settling_deck_has_no_ring_stage_or_divider(monkeypatch):
     text = (ROOT / "circuits" / "ring.sp").read_text()
     codes = numpy.array([14.0, 16, 18])
-    oscillator = settle.Oscillator(numpy.array([0.45, 0.46, 0.47]), numpy.array([4.4e9, 4.5e9, 4.6e9]),
+    oscillator = loop.Oscillator(numpy.array([0.45, 0.46, 0.47]), numpy.array([4.4e9, 4.5e9, 4.6e9]),
                                    numpy.full(3, 6e-4), codes)
 
     class Corner:

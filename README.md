@@ -106,6 +106,8 @@ Both commands install the Python packages first.
 |---|---|
 | `make loop` | closed loop on transistors at tt, 375 MHz and 250 MHz reference |
 | `make test` | unit tests of the measurement code, then `signoff run signoff/prism_lanes.toml`, whole |
+| `make settle` | settling run (behavioural ring stages and divider) and ten transistor cycles at tt |
+| `make loop-corners` | closed loop on transistors at ss and ff, both references, outside CI; logs in `build/loop-corners/` |
 
 `make tuning`, `make pump` and `make bias` run the ring tuning, the proportional-gain and the bias start-up benches at tt.
 `.ci/run` calls `make test`.
