@@ -16,7 +16,8 @@ LAST = 16
 START_ERROR_UI = 0.5
 START_OFFSET = 2
 DRIVER = "INVx4_ASAP7_75t_L"
-MAX_STEP = 4e-12
+# At ff and -40 C the phase buffers and divider stall at 3 ps or more.
+MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2.5e-12}
 RUN_MINUTES = 75
 SLOT_PROBE = "v(@xstore.slot_b)"
 WINDOW_UI = 0.125
@@ -54,6 +55,7 @@ def fit_deck(corner, band, codes, name):
     """Bias, ring feed and stages, tap, divider and lanes, with the stages' supply current on a probe."""
     points = [(band, code) for code in codes]
     stop = len(points) * blocks.SLOT + 0.1e-9
+    step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
     circuit = []
     for line in blocks.top_lines(corner.netlist.read_text(), {"pfd", "chargepump", "storage_bank"}):
         words = line.split()
@@ -61,10 +63,10 @@ def fit_deck(corner, band, codes, name):
             words = ["vring_core" if word == "vring" else word for word in words]
         circuit.append(" ".join(words))
     lines = [blocks.preamble(corner, "* prism-lanes ring fit"), "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}",
-             "vbias_fast bias_fast 0 0", "vrst rst 0 0", *blocks.stepped_sources(points),
+             "vbias_fast bias_fast 0 0", "vrst rst 0 {vdd}", *blocks.stepped_sources(points),
              *circuit, "vprobe vring vring_core 0", "Cfb fb 0 {2f*cscale}", "Cdiv4 div4 0 {2f*cscale}",
              blocks.RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=9", f"tran 4p {stop:.6g} 0 4p", f"wrdata {name}.txt v(lane0) v(vring) i(vprobe)",
+             "option numdgt=9", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", f"wrdata {name}.txt v(lane0) v(vring) i(vprobe)",
              f"echo {blocks.DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -160,9 +162,9 @@ def loop_deck(corner, band, code, fref, edges, stop, step, name, probes, circuit
     return "\n".join(lines)
 
 
-def transistor_step(fref):
+def transistor_step(corner, fref):
     # Steps of Tout/50, and never over 4 ps: at 6.7 ps the whole deck stalled ("timestep too small").
-    return min(1 / (blocks.DIVIDE * fref) / 50, MAX_STEP)
+    return min(1 / (blocks.DIVIDE * fref) / 50, MAX_STEP[corner.name])
 
 
 def run_loop(corner, band, code, fref, edges, stop, name, step, probes=(), circuit=None):
@@ -273,7 +275,7 @@ def main():
     code = start_code(lock)
     parameters, cpu_kick = model_parameters(corner, band, lock, oscillator.frequency_at(lock), oscillator.step_hz(lock))
     waves, reference, errors, codes, cpu_loop, deck = closed_loop(corner, band, code, fref, CYCLES, "loop",
-                                                                  transistor_step(fref), probes=[SLOT_PROBE])
+                                                                  transistor_step(corner, fref), probes=[SLOT_PROBE])
     window = (reference[-LAST] - 0.5 / fref, reference[-1] + 0.5 / fref)
     transistors = blocks.transistor_count(corner.netlist.read_text() + "\n" + blocks.TOP.read_text(), deck)
     phase = slot_phase(reference, waves, fref, half)

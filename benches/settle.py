@@ -12,7 +12,6 @@ CYCLES = 48
 LAST = 16
 TRANSISTOR_CYCLES = 10
 EDGE = 30e-12  # behavioural divider edge, sharpened by the kit inverter
-STEP = 4e-12  # the kit cells and the PFD stall the transient at 8 ps steps
 
 
 # BEHAVIOURAL RING STAGES AND DIVIDER
@@ -85,7 +84,8 @@ def correction_share(errors, cycles=TRANSISTOR_CYCLES):
 
 def settling_run(corner, band, lock, oscillator):
     circuit = settling_circuit(corner, oscillator, corner.fref)
-    _, _, errors, codes, _, _ = loop.closed_loop(corner, band, loop.start_code(lock), corner.fref, CYCLES, "settle", STEP,
+    _, _, errors, codes, _, _ = loop.closed_loop(corner, band, loop.start_code(lock), corner.fref, CYCLES, "settle",
+                                                 loop.transistor_step(corner, corner.fref),
                                                  circuit=circuit)
     return errors, codes
 
@@ -95,7 +95,7 @@ def transistor_cycles(corner, band, lock, oscillator):
     fref, half = corner.fref, corner.vdd / 2
     parameters, _ = loop.model_parameters(corner, band, lock, oscillator.frequency_at(lock), oscillator.step_hz(lock))
     waves, reference, errors, codes, _, _ = loop.closed_loop(corner, band, lock, fref, TRANSISTOR_CYCLES, "cycles",
-                                                             loop.transistor_step(fref),
+                                                             loop.transistor_step(corner, fref),
                                                              probes=["v(@clk)", loop.SLOT_PROBE])
     feedback = measure.crossings(waves["time"], waves["fb"], half)
     feedback = feedback[feedback > reference[0] - 0.5 / fref]
