@@ -261,3 +261,21 @@ so the start was only 1.4 codes fast, and with the measured Kp near 0.46 the err
 inside the window: a dead integral path would have passed. The lock code now comes from
 the fitted frequency against code, and the run starts two codes below it, so that the
 frequency error adds to the lagging 0.5 UI step.
+
+**The whole loop disagreed with the model by 42%.** The loop bench at tt and 375 MHz,
+with the lock code and the frequency against code taken from the straight line between
+codes 0 and 32, gave 41.8% of the step (``signoff sim ... loop --corner tt --at
+fref=375e6``). The line put the lock code near 16 where the ring needs 17, so the run
+started about three codes slow. The transistor error stayed near 0.5 UI for seven cycles
+while the model, which saw two codes, fell to 0.31 UI, and after two steps the
+transistors rested at 0.157 UI at code 16 where the model settled at -0.027 UI. The loop
+bench now takes the lock code and the frequency against code from the same short fitted
+ring run as the settling bench. That version has not been run yet.
+
+**The first cycle of the whole loop started late.** The alignment run was made with the
+pump disabled, and the pump enable, rising just before the first reference edge, pulled
+the shared master gate, so the first cycle began 0.25 UI (250 MHz) and 0.34 UI (375 MHz)
+late instead of 0.5 UI. The loop is now enabled at 0.5 ns in the alignment run as in the
+closed run, with the divider held in reset until 0.8 ns, and the first reference edge is
+placed 0.5 UI ahead of the first divider edge. At tt and 375 MHz the first error is now
+0.5005 UI (project row loop_start_error).
