@@ -1,6 +1,7 @@
 import dataclasses
 import os
 import re
+import resource
 import subprocess
 import tempfile
 import time

@@ -1,5 +1,6 @@
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -239,3 +240,9 @@ def test_slot_phase_fails_without_exactly_one_slot():
         reference, waves = slot_waves(cycles)
         with pytest.raises(RuntimeError, match="slots"):
             loop.slot_phase(reference, waves, 250e6, 0.35)
+
+
+def test_children_cpu_counts_a_finished_child():
+    before = blocks.children_cpu()
+    subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
+    assert blocks.children_cpu() > before
