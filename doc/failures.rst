@@ -323,6 +323,51 @@ event and one decay time, so no tail needs to die out; the bench prints one CPU 
 all its runs; and the kick decks carry the loop's loads on the ring (eight lanes, the
 divider tap with the divider in reset, seven dummy taps).
 
+Settling run
+------------
+
+The settling run replaces the ring's stages and the divider by a fitted load on vring, a
+phase integrator and a divider waveform, and keeps every other block as transistors.
+
+**The deck stalls above 6.7 ps steps.** We hoped that a deck without a 4.5 GHz ring would
+take long steps between reference edges. The alignment run of the settling deck (tt,
+250 MHz) stopped with "timestep too small" at a maximum step of 8, 10, 20 and 50 ps, each
+time within the first 5 ns at a switching event (the calibration edge at 0.2 ns, the loop
+enable at 0.5 ns or the first feedback edge). Gear, backward Euler, the sparse solver,
+itl4=100, trtol=1, chgtol=1e-16, abstol=1e-10 and rshunt=1e9 all stopped the same way.
+With hand-made inverters in place of the kit cells it still stopped, now naming ref, and
+an enabled PFD alone with both inputs low sits at a mid-rail operating point (up 0.59 V,
+rst 0.39 V) and stalls at 20 ps steps. We found no cure, so the settling run steps at
+4 ps like the whole loop. It then costs 26 ms a step against about 41 ms for the whole
+loop, because the storage bank holds 824 of its 1,023 transistors: at 250 MHz the 48
+cycles took 1,222 CPU s, and at 375 MHz 891 CPU s.
+
+**The first runs never stepped.** Started two codes above the lock code that the tuning
+table's straight line gives, the settling runs at tt (250 and 375 MHz) settled at -0.055
+and -0.073 UI without a storage step. The line put the lock code about half a code low,
+so the start was only 1.4 codes fast, and with the measured Kp near 0.46 the error stayed
+inside the window: a dead integral path would have passed. The lock code now comes from
+the fitted frequency against code, and the run starts two codes below it, so that the
+frequency error adds to the lagging 0.5 UI step.
+
+**The whole loop disagreed with the model by 42%.** The loop bench at tt and 375 MHz,
+with the lock code and the frequency against code taken from the straight line between
+codes 0 and 32, gave 41.8% of the step (``signoff sim ... loop --corner tt --at
+fref=375e6``). The line put the lock code near 16 where the ring needs 17, so the run
+started about three codes slow. The transistor error stayed near 0.5 UI for seven cycles
+while the model, which saw two codes, fell to 0.31 UI, and after two steps the
+transistors rested at 0.157 UI at code 16 where the model settled at -0.027 UI. The loop
+bench now takes the lock code and the frequency against code from the same short fitted
+ring run as the settling bench. That version has not been run yet.
+
+**The first cycle of the whole loop started late.** The alignment run was made with the
+pump disabled, and the pump enable, rising just before the first reference edge, pulled
+the shared master gate, so the first cycle began 0.25 UI (250 MHz) and 0.34 UI (375 MHz)
+late instead of 0.5 UI. The loop is now enabled at 0.5 ns in the alignment run as in the
+closed run, with the divider held in reset until 0.8 ns, and the first reference edge is
+placed 0.5 UI ahead of the first divider edge. At tt and 375 MHz the first error is now
+0.5005 UI (project row loop_start_error).
+
 Kick deck without an operating point at the model's lock point
 --------------------------------------------------------------
 
