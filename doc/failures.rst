@@ -99,29 +99,6 @@ Fix: the park device now sits on pref, where its leakage meets the diode rather 
 Rfilt and is the same with the bypass open or closed. Release steps are now 0.012, 0.022
 and 0.014% at tt, ss and ff.
 
-Model bench over its CPU budget
--------------------------------
-
-The first model bench measured the whole tuning table (64 bands at codes 0, 16 and 32) in
-two parallel decks and took Kp from a kicked and a quiet run at each lock point. At tt
-(``signoff sim ... model --corner tt``) the table alone cost 1,374 CPU s and the four kick
-runs about 370 s, against a budget of 900 s. The bench also added the two runs' own CPU
-figures, and each of them already held its neighbour's, so it printed 2,787 s.
-
-Fix: the bench measures the preset code at every fourth band, then at the bands whose
-estimate lies within 5% of a target of the lock sweep, then codes 0 and 32 only at the
-bands where a search of the sweep settles (44 points in place of 192). It reads its CPU
-time once, from its own and its children's totals. At tt the table then cost 650 CPU s,
-with the machine loaded at 11 to 13 runnable processes on 8 cores.
-
-Model bench shadowed the model package
---------------------------------------
-
-A bench script named ``benches/model.py`` is found ahead of the ``model`` package by any
-script or test that puts ``benches/`` first on its path. The logic bench's tests then
-failed to import ``model.loop`` ("partially initialized module 'model'"). The script is
-now ``benches/model_bench.py``.
-
 Storage window after the ring rebuild
 -------------------------------------
 
@@ -367,6 +344,29 @@ late instead of 0.5 UI. The loop is now enabled at 0.5 ns in the alignment run a
 closed run, with the divider held in reset until 0.8 ns, and the first reference edge is
 placed 0.5 UI ahead of the first divider edge. At tt and 375 MHz the first error is now
 0.5005 UI (project row loop_start_error).
+
+Model bench over its CPU budget
+-------------------------------
+
+The first model bench measured the whole tuning table (64 bands at codes 0, 16 and 32) in
+two parallel decks and took Kp from a kicked and a quiet run at each lock point. At tt
+(``signoff sim ... model --corner tt``) the table alone cost 1,374 CPU s and the four kick
+runs about 370 s, against a budget of 900 s. The bench also added the two runs' own CPU
+figures, and each of them already held its neighbour's, so it printed 2,787 s.
+
+Fix: the bench measures the preset code at every fourth band, then at the bands whose
+estimate lies within 5% of a target of the lock sweep, then codes 0 and 32 only at the
+bands where a search of the sweep settles (44 points in place of 192). It reads its CPU
+time once, from its own and its children's totals. At tt the table then cost 650 CPU s,
+with the machine loaded at 11 to 13 runnable processes on 8 cores.
+
+Model bench shadowed the model package
+--------------------------------------
+
+A bench script named ``benches/model.py`` is found ahead of the ``model`` package by any
+script or test that puts ``benches/`` first on its path. The logic bench's tests then
+failed to import ``model.loop`` ("partially initialized module 'model'"). The script is
+now ``benches/model_bench.py``.
 
 Kick deck without an operating point at the model's lock point
 --------------------------------------------------------------
