@@ -99,29 +99,6 @@ Fix: the park device now sits on pref, where its leakage meets the diode rather 
 Rfilt and is the same with the bypass open or closed. Release steps are now 0.012, 0.022
 and 0.014% at tt, ss and ff.
 
-Model bench over its CPU budget
--------------------------------
-
-The first model bench measured the whole tuning table (64 bands at codes 0, 16 and 32) in
-two parallel decks and took Kp from a kicked and a quiet run at each lock point. At tt
-(``signoff sim ... model --corner tt``) the table alone cost 1,374 CPU s and the four kick
-runs about 370 s, against a budget of 900 s. The bench also added the two runs' own CPU
-figures, and each of them already held its neighbour's, so it printed 2,787 s.
-
-Fix: the bench measures the preset code at every fourth band, then at the bands whose
-estimate lies within 5% of a target of the lock sweep, then codes 0 and 32 only at the
-bands where a search of the sweep settles (44 points in place of 192). It reads its CPU
-time once, from its own and its children's totals. At tt the table then cost 650 CPU s,
-with the machine loaded at 11 to 13 runnable processes on 8 cores.
-
-Model bench shadowed the model package
---------------------------------------
-
-A bench script named ``benches/model.py`` is found ahead of the ``model`` package by any
-script or test that puts ``benches/`` first on its path. The logic bench's tests then
-failed to import ``model.loop`` ("partially initialized module 'model'"). The script is
-now ``benches/model_bench.py``.
-
 Storage window after the ring rebuild
 -------------------------------------
 
@@ -168,6 +145,7 @@ Results of the storage bench with the band-switched replica:
 corner  window up / dn,     window up / dn,     unit step,         failures      run
         4.5 GHz (UI)        3.0 GHz (UI)        4.5 / 3.0 GHz      (all four)
 ======  ==================  ==================  =================  ============  =============
+tt      0.1283 / 0.1278     0.1217 / 0.1222     0.29 / 0.24%       0             commit 5024f19
 tt      0.1286 / 0.1287     0.1277 / 0.1282     0.39 / 0.47%       0             commit 5dc0270
 ss      0.1212 / 0.1209     0.1297 / 0.1291     two-slot only      0             commit 57a7326
 ff      no figure           no figure           no figure          no figure     stalls
@@ -175,9 +153,12 @@ ff      no figure           no figure           no figure          no figure    
 
 Each run is ``signoff sim signoff/prism_lanes.toml storage --corner CORNER``; the four
 failure counts are edge, slot, preset and rail. At ff the tuning run that picks the lock
-bands stalls at 1.67 ns. The window meets 1/8 UI within 4% at both corners that ran. The
-unit step row stays open: w Kp/6 is 0.53% at tt, so the margin is 1.13 against 1.31, and
-the unit size is the ring's.
+bands stalls at 1.67 ns. The first tt row is the current ring, whose band bits 0 and 1
+no longer switch width; the other two rows ran with the ring before that change. The
+window meets 1/8 UI within 3% at tt and 4% at ss. The unit step margin at tt went from
+1.13 to 1.84 with the current ring (limit 0.51%). The lock run of the current ring at tt
+first stalled in its operating point at xbias.pref; a 1 TOhm shunt on every node
+(``.option rshunt``) lets it converge.
 
 Ring with width-switched bands
 ------------------------------
@@ -323,6 +304,85 @@ Fix: every edge of a run is fitted at once, with a step and an exponential tail 
 event and one decay time, so no tail needs to die out; the bench prints one CPU total for
 all its runs; and the kick decks carry the loop's loads on the ring (eight lanes, the
 divider tap with the divider in reset, seven dummy taps).
+
+Settling run
+------------
+
+The settling run replaces the ring's stages and the divider by a fitted load on vring, a
+phase integrator and a divider waveform, and keeps every other block as transistors.
+
+**The deck stalls above 6.7 ps steps.** We hoped that a deck without a 4.5 GHz ring would
+take long steps between reference edges. The alignment run of the settling deck (tt,
+250 MHz) stopped with "timestep too small" at a maximum step of 8, 10, 20 and 50 ps, each
+time within the first 5 ns at a switching event (the calibration edge at 0.2 ns, the loop
+enable at 0.5 ns or the first feedback edge). Gear, backward Euler, the sparse solver,
+itl4=100, trtol=1, chgtol=1e-16, abstol=1e-10 and rshunt=1e9 all stopped the same way.
+With hand-made inverters in place of the kit cells it still stopped, now naming ref, and
+an enabled PFD alone with both inputs low sits at a mid-rail operating point (up 0.59 V,
+rst 0.39 V) and stalls at 20 ps steps. We found no cure, so the settling run steps at
+4 ps like the whole loop. It then costs 26 ms a step against about 41 ms for the whole
+loop, because the storage bank holds 824 of its 1,023 transistors: at 250 MHz the 48
+cycles took 1,222 CPU s, and at 375 MHz 891 CPU s.
+
+**The first runs never stepped.** Started two codes above the lock code that the tuning
+table's straight line gives, the settling runs at tt (250 and 375 MHz) settled at -0.055
+and -0.073 UI without a storage step. The line put the lock code about half a code low,
+so the start was only 1.4 codes fast, and with the measured Kp near 0.46 the error stayed
+inside the window: a dead integral path would have passed. The lock code now comes from
+the fitted frequency against code, and the run starts two codes below it, so that the
+frequency error adds to the lagging 0.5 UI step.
+
+**The whole loop disagreed with the model by 42%.** The loop bench at tt and 375 MHz,
+with the lock code and the frequency against code taken from the straight line between
+codes 0 and 32, gave 41.8% of the step (``signoff sim ... loop --corner tt --at
+fref=375e6``). The line put the lock code near 16 where the ring needs 17, so the run
+started about three codes slow. The transistor error stayed near 0.5 UI for seven cycles
+while the model, which saw two codes, fell to 0.31 UI, and after two steps the
+transistors rested at 0.157 UI at code 16 where the model settled at -0.027 UI. The loop
+bench now takes the lock code and the frequency against code from the same short fitted
+ring run as the settling bench. That version has not been run yet.
+
+**The first cycle of the whole loop started late.** The alignment run was made with the
+pump disabled, and the pump enable, rising just before the first reference edge, pulled
+the shared master gate, so the first cycle began 0.25 UI (250 MHz) and 0.34 UI (375 MHz)
+late instead of 0.5 UI. The loop is now enabled at 0.5 ns in the alignment run as in the
+closed run, with the divider held in reset until 0.8 ns, and the first reference edge is
+placed 0.5 UI ahead of the first divider edge. At tt and 375 MHz the first error is now
+0.5005 UI (project row loop_start_error).
+
+Model bench over its CPU budget
+-------------------------------
+
+The first model bench measured the whole tuning table (64 bands at codes 0, 16 and 32) in
+two parallel decks and took Kp from a kicked and a quiet run at each lock point. At tt
+(``signoff sim ... model --corner tt``) the table alone cost 1,374 CPU s and the four kick
+runs about 370 s, against a budget of 900 s. The bench also added the two runs' own CPU
+figures, and each of them already held its neighbour's, so it printed 2,787 s.
+
+Fix: the bench measures the preset code at every fourth band, then at the bands whose
+estimate lies within 5% of a target of the lock sweep, then codes 0 and 32 only at the
+bands where a search of the sweep settles (44 points in place of 192). It reads its CPU
+time once, from its own and its children's totals. At tt the table then cost 650 CPU s,
+with the machine loaded at 11 to 13 runnable processes on 8 cores.
+
+Model bench shadowed the model package
+--------------------------------------
+
+A bench script named ``benches/model.py`` is found ahead of the ``model`` package by any
+script or test that puts ``benches/`` first on its path. The logic bench's tests then
+failed to import ``model.loop`` ("partially initialized module 'model'"). The script is
+now ``benches/model_bench.py``.
+
+Kick deck without an operating point at the model's lock point
+--------------------------------------------------------------
+
+On the circuits of 1840559 the model bench at tt (``signoff sim ... model --corner tt``)
+stopped in the pump's kick deck at the 3.0 GHz lock point that the search picks (band 7,
+code 15): the operating point failed with "timestep too small" at the reference driver
+(xref_driver.n_m0_d). The bench then has no figure at tt, and the model rows stay open.
+With the pump of 0e1943d and the ring before its 704-fin feed, the same bench had given
+every model row at tt and ss. The kick deck needs an operating point that converges at
+every lock point that the search can pick.
 
 Pump bench over its CPU budget
 ------------------------------
