@@ -18,7 +18,7 @@ START_OFFSET = 2
 DRIVER = "INVx4_ASAP7_75t_L"
 # At ff and -40 C the phase buffers and divider stall at 3 ps or more.
 MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2.5e-12}
-RUN_MINUTES = 75
+RUN_MINUTES = 100
 SLOT_PROBE = "v(@xstore.slot_b)"
 WINDOW_UI = 0.125
 FIT_OFFSETS = (-4, -2, 0, 2, 4)
