@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and
-the plan, and a second review of the revised plan followed. Each finding below is kept
+the plan, a second review of the revised plan followed, and a third review read the plan
+as revised from what the first loop measured. Each finding below is kept
 with its failing case, its severity, the fix, and the bench, run or open item that covers
-it. A key such as ``model`` is an entry of ``signoff/pending``, where the part is listed
+it. A key such as ``drift_reach`` is an entry of ``signoff/pending``, where the part is listed
 until it is built.
 
 First review
@@ -25,17 +26,17 @@ First review
      - serious
      - The pump's charge enters the ring supply vring through Rh and Cp, so
        Kp = gamma Icp/Iring, a ratio of currents mirrored from one master.
-     - Bench ``pump`` prints Kp at bands 0, 32 and 63 and codes 0 and 32. At tt it
-       gives 0.17 to 0.33, because gamma of the supply-fed ring falls as its current
-       rises; this is open as ``kp_constancy``. The bandwidth rows wait for ``model``.
+     - Rows kp_low and kp_high (bench ``pump``, Kp at each corner's 3.0 and 4.5 GHz
+       lock points and over codes 0 to 32) and the bandwidth rows (bench ``model``).
+       On the ring of commit 44569ea Kp ran 0.233 to 0.267 at tt and 0.197 to 0.247
+       at ss; the rows are open (``signoff/pending``).
    * - R2
      - A pull-back switch ending at the fb edge swallows every ref-leading UP pulse;
        a 0.5 UI step then differs from the model by about half the step.
      - serious
      - No pull-back. The kick relaxes into vring through Rh.
-     - Bench ``pump`` kicks with ref leading and lagging by 0.1 and 0.5 UI and prints
-       the worst lead-lag mismatch. At tt, bands 0 and 32 agree within 9% and band 63
-       within 27%, against 5%; open as ``pump_kick_balance``.
+     - Row kick_balance (bench ``pump``, 0.1 and 0.5 UI kicks with ref leading and
+       lagging): 2.0% at tt and 5.3% at ss on the ring of commit 44569ea; open.
    * - R3
      - A 5% band step, a keep-if-slow search and a 64-cycle count leave up to 6.6%
        of error against a storage reach of 5.3%; ff at 250 MHz rails and re-locks
@@ -43,8 +44,9 @@ First review
      - serious
      - 64 bands with a bottom step near 3.5% in frequency, div4 counted over 32
        cycles, the nearer of the two bracketing bands kept.
-     - Bench ``tuning`` prints the largest band step and the overlap at every
-       corner. The search cases wait for ``logic``.
+     - Row band_step (bench ``tuning``, largest step 2.42, 2.44 and 2.60% at tt, ss
+       and ff) and the R3 cases of bench ``logic`` (targets one count either side of
+       a band boundary at both ends). lock_time (bench ``model``) is open.
    * - R4
      - 15 mV on each instance of single devices gives a median worst spacing of 4.7
        to 8.6 ps at ss (row 4 ps).
@@ -57,9 +59,10 @@ First review
        to 1.6x more, against 2.6x in the plan.
      - serious
      - A 6-bit linear band bank scaling one master current.
-     - Bench ``tuning`` at every corner (rows range_low, range_high, band_overlap).
-       tt spans 2.38 to 5.64 GHz; ss reaches 4.491 GHz, short of 4.5; ff has no
-       operating point yet. All three rows are pending for the corners.
+     - Bench ``tuning`` at every corner: rows range_low, range_high, band_overlap and
+       the margin rows range_low_margin, range_high_margin and overlap_margin, all
+       met. The fast and hot crossing at low supply misses range_low by 0.5%
+       (doc/crossings.rst, open as ``crossing_range_low``).
    * - R6
      - The reference current's noise modulates every stage at once; 25 uA at gm/I of
        12 gives 4.8 ps alone.
@@ -72,34 +75,36 @@ First review
      - serious
      - The cost of an instance-step is measured first; the loop run starts at the
        chosen code with a 0.5 UI error for 48 cycles.
-     - Bench ``tuning`` prints ``step_cost_us``; bench ``loop`` prints ``cpu_s`` at
-       each corner and reference. The loop deck has 1,179 transistors and needs the
-       KLU solver; at 250 MHz it runs past 30 minutes (``behavioural_fallback``).
+     - Every bench prints ``cpu_s``. The whole transistor loop runs at tt alone
+       (bench ``loop``), and bench ``settle`` stands in at every corner.
    * - R8
      - cal_fail judged from open-loop counts fires where a higher code would lock,
        and a reference below range searches forever.
      - serious
      - Lock after 32 step-free cycles, loss of lock on a held rail with steps still
        requested, cal_fail only at the end bands.
-     - ``logic``.
+     - Bench ``logic``: references 10% below and above the range end in cal_fail
+       within a bounded time with the loop closed (rows logic_bench, logic_reset).
    * - M1
      - The 64 step-free cycles before the lock flag were left out: 1.92 us.
      - moderate
      - 32-cycle counts and lock flag: 1.46 us.
-     - ``model`` (row lock_time).
+     - Row lock_time (bench ``model``), open.
    * - M2
      - A window replica driven by sharp PFD edges runs short of Tout/8, and a window
        30% short is narrower than one step.
      - moderate
      - The replica is a ring stage fed from vwin, driven through an identical stage
        on both paths, so it sees ring-like slews.
-     - ``storage_bench`` (the window in UI at each corner).
+     - Rows storage_window_low and storage_window_high (bench ``storage``, the window
+       in output UI at both lock points of each corner).
    * - M3
      - The register clocked by ref samples a decision that resolves one latch delay
        after the same edge.
      - moderate
      - The register moves in the cycle after the decision.
-     - ``storage_bench`` (decisions at the window edge).
+     - Row storage_edge (bench ``storage``, decisions 1 ps either side of each window
+       edge, checked against the register cycle by cycle).
    * - M4
      - A unit step above 1.6x nominal makes the loop hunt; one instance at gm/I of 20
        to 26 has a unit sigma of 30 to 39%.
@@ -124,33 +129,112 @@ Second review
        with the code swinging by 2, under the 0.2 UI lock row.
      - serious
      - The storage bank steps at most once in eight reference cycles.
-     - Bench ``loop`` prints ``steps_last16``, held at 0 by a goal.
+     - Row step_free_lock (bench ``loop``, tt) and row settle_step_free (bench
+       ``settle``, every corner) hold ``steps_last16`` at 0.
    * - 2
      - Unit and band sources as fixed fractions of one reference can't keep the step
        or Kp constant over the bands.
      - serious
-     - The band bits set the master current after the bias filter; the main feed,
-       the unit sources, the pump tail and the window replica follow it.
-     - Bench ``tuning`` prints the smallest fine range over the bands; bench ``pump``
-       prints Kp at bands 0, 32 and 63.
+     - The band bits set the master current after the bias filter and switch the
+       stages' width with it; the main feed, the unit sources and the pump tail
+       (a quarter copy of the whole feed) follow the master.
+     - Bench ``tuning`` prints the fine range and gamma over the bands; rows kp_low and
+       kp_high (bench ``pump``) hold Kp at each corner's lock points.
    * - 3
      - Locked cold and warmed to 125 C without a reset, the ring drifts beyond the
        2.3% of storage reach that the search leaves.
      - serious
-     - Not built: a drift run at a fixed band over temperature and supply, and more
-       storage cells if it needs them.
-     - ``drift_bench``.
+     - A drift run at a fixed band over temperature and supply (``make drift``).
+       More storage cells, or a reference current with smaller supply and
+       temperature coefficients, is the remedy; neither is built.
+     - doc/crossings.rst: locked at ff, -40 C, the ring moves -7.7% to +27.1%
+       against about 6% of codes left each way. Open as ``drift_reach``.
    * - 4
      - A rail at band 0 after the reference moves from 250 to 375 MHz is called
        cal_fail although higher bands would lock.
      - serious
-     - Not built: cal_fail only for the bottom rail at band 0 or the top rail at band
-       63; the opposite rail is ordinary loss of lock.
-     - ``logic``.
+     - cal_fail only for the bottom rail at band 0 or the top rail at band 63; the
+       opposite rail is ordinary loss of lock.
+     - Bench ``logic``: 250 to 375 MHz after lock at band 0, and 375 to 250 MHz at
+       band 63, give loss of lock, a new search and lock, with no cal_fail.
    * - 5
      - The band search starts while the bias filter (0.8 MHz) is still settling and
        keeps too high a band.
      - serious
-     - Not built: the sequencer enables the bias and waits for it, with the filter
-       resistor bypassed during the wait.
-     - ``logic``, ``bias_fast_start``.
+     - The sequencer enables the bias with the filter resistor bypassed (bias input
+       ``fast``) and waits 75 reference cycles before the search.
+     - Bench ``bias`` (rows bias_settle and bias_release: 46 cycles at ss against
+       the wait of 75) and the case 5 check of bench ``logic``.
+
+Review of the second revision
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The headroom rule VDD - 0.15 V leaves less room at ss than where the first
+       pump already gave a 27% lead-lag error, and ignores the rise of vcp in a kick.
+     - serious
+     - The headroom is set by the pump bench: the smallest drop at which 0.1 and
+       0.5 UI kicks agree within 5% at ss (0.221 V from ``make headroom``), plus
+       the kick's 24 mV excursion.
+     - Row pump_headroom (bench ``pump``, at least 0.245 V at every corner): 0.253 V
+       at tt and 0.231 V at ss on the ring of commit 44569ea; open.
+   * - S2
+     - Weighted pump band legs leave +-10.5% of Kp across the bands; a current-only
+       band bank needs a 4% bottom step and breaks the search residual.
+     - serious
+     - Band bits switch stage width with current, so vring stays flat (0.39 to
+       0.43 V at every corner).
+     - Rows kp_low and kp_high (bench ``pump``) and band_step (bench ``tuning``).
+       gamma still falls from 0.71 to 0.63 over the bands at tt, so Kp at ss stays
+       low; open.
+   * - S3
+     - With 0.6% steps a target between two codes sits outside the window, and the
+       loop never sees 32 step-free cycles.
+     - serious
+     - Iunit/Icp of 1.31 to 1.43%, so the largest unit (+31%) stays under w Icp/6.
+     - Row storage_unit_step (bench ``storage``, the largest step against w Kp/6 at
+       least 1.31 times over): 1.84 at tt.
+   * - S4
+     - Kp 0.281 at ss and 375 MHz gives 22.6 MHz against 22.5 MHz.
+     - moderate
+     - Kp centred at 0.25.
+     - Rows bandwidth_250 and bandwidth_375 (bench ``model``) at every corner; open.
+   * - S5
+     - A bias wait fixed in reference cycles is 1.5 times longer at 250 MHz, and
+       acquisition takes up to 115 cycles.
+     - moderate
+     - The wait is set for ss at 375 MHz (75 cycles against 46 measured), and the
+       model budgets the whole acquisition.
+     - Row lock_time (bench ``model``, both references, every corner; open) and row
+       bias_settle (bench ``bias``).
+   * - S6
+     - Started at the lock code, a storage bank that never steps still passes the
+       lock rows.
+     - moderate
+     - The settling run and the whole loop start two storage steps off the lock
+       code, and the model starts in the deck's step-slot state.
+     - Rows lock_corners, settle_step_free and model_agreement (bench ``settle``)
+       and lock_typical (bench ``loop``).
+   * - S7
+     - Counted per reference cycle, a 0.5 UI step can put 13 output edges in one
+       cycle of a working loop.
+     - moderate
+     - Output cycles are counted between consecutive feedback edges.
+     - Row lock_count (bench ``settle``). The divide ratio itself is held by rows
+       divider_ratio and divider_ratio_low, which catch a planted divide-by-8.
+   * - S8
+     - The CI budget counted one run, while the settle and loop benches measure
+       their blocks again at every corner.
+     - moderate
+     - The settle and loop benches measure only what their comparison needs.
+     - Every bench prints ``cpu_s``. CI time is recorded in the README; it is over
+       the 45-minute aim (open as ``ci_time``).

@@ -18,7 +18,7 @@ ref -+->[ PFD ]--up,dn--+->[ charge pump ]--Rh--+-- vring (ring supply) <-- main
      |     +--fb<--[ TSPC /12 ]<--tap buffer on p0 <--[ ring: 4 differential stages, 64 bands b5..b0 ]
      |                  +--div4                       |  p0..p7
      |                                                +--> [ 8 phase buffers ] --> lanes, 8 x 20 fF
-     +--> logic: sequencer with band search, lock detect, registers, self-test (not built yet)
+     +--> logic (prism_ctrl): bias wait, band search, lock and loss of lock, registers
           bias: filtered reference current into the band DAC, which sets the master
 ```
 
@@ -99,28 +99,34 @@ The project needs, on the machine:
   only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
   on the pending list.
 - ngspice 45 with OSDI, and the ASAP7 kit under `PDK_ROOT` (BSIM-CMG models, cell netlists).
-- Python 3.11 with the packages of `requirements.txt` (numpy, pytest).
+- Icarus Verilog and Yosys (with read_slang) for the logic bench.
+- Python 3.11 with the packages of `requirements.txt` (numpy, pytest, cocotb).
 
 ## Use
 
-Both commands install the Python packages first.
+Every target installs the Python packages first.
 
 | command | what it does |
 |---|---|
-| `make loop` | closed loop on transistors at tt, 375 MHz and 250 MHz reference |
-| `make test` | unit tests of the measurement code, then `signoff run signoff/prism_lanes.toml`, whole |
+| `make test` | unit tests, then `signoff run signoff/prism_lanes.toml`, whole; `.ci/run` calls it |
+| `make loop` | whole transistor loop at tt, 375 MHz and 250 MHz reference |
 | `make settle` | settling run (behavioural ring stages and divider) and ten transistor cycles at tt |
-| `make loop-corners` | closed loop on transistors at ss and ff, both references, outside CI; logs in `build/loop-corners/` |
-
-`make tuning`, `make pump` and `make bias` run the ring tuning, the proportional-gain and the bias start-up benches at tt.
-`.ci/run` calls `make test`.
+| `make loop-corners` | whole transistor loop at ss and ff, both references, outside CI; logs in `build/loop-corners/` |
+| `make tuning`, `make bias`, `make logic` | ring tuning, bias start-up and logic benches |
+| `make pump` | proportional gain and kick balance at tt, ss and ff |
+| `make headroom` | pump headroom sweep at ss, the source of the pump_headroom limit |
+| `make drift` | drift of a locked ring over temperature and supply, outside CI |
+| `make plots` | the PNG plots of `doc/`, from `doc/plots.py` |
 
 ## Files
 
 | folder | contents |
 |---|---|
-| `circuits/` | one block a file: pfd, chargepump, storage_bank, ring, divider, bias, phase_buffer; `prism_lanes.sp` wires them and is included by the loop bench |
-| `benches/` | block decks (pfd, divider, phase_buffer), the tuning, pump, bias and loop bench scripts, and the measurement code |
+| `circuits/` | one block a file: pfd, chargepump, storage_bank, ring, divider, bias, phase_buffer; `prism_lanes.sp` wires them and is included by the loop benches |
+| `benches/` | block decks (pfd, divider, phase_buffer), the bench scripts (tuning, pump, storage, bias, model, settle, loop, drift, logic) and the measurement code |
+| `model/` | the sampled loop model, the tuning table, the start-up run and the Python twin of the sequencer |
+| `rtl/` | prism_ctrl in SystemVerilog, one module a file |
+| `verif/` | the cocotb bench of prism_ctrl on Icarus, closed around the loop model |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code; `cases/` holds inputs we wrote |
-| `doc/` | design review table, design failures, crossings and drift, plots and the script that makes them |
+| `tests/` | unit tests; `cases/` holds inputs we wrote, `faults/` the planted bugs |
+| `doc/` | design review table, design failures, crossings and drift, loop model and storage bench notes, plots and the script that makes them |
