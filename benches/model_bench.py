@@ -16,7 +16,7 @@ from model import loop, startup  # noqa: E402
 from model.tuning import TuningTable  # noqa: E402
 
 REFERENCES = (250e6, 375e6)
-JOBS = 2
+JOBS = 1  # one ngspice at a time, since signoff runs a bench a core
 PRESET = 16
 COARSE = tuple(sorted(set(range(0, blocks.BANDS, 4)) | {blocks.BANDS - 1}))
 SWEEP_SPAN = 0.04  # widest band step that the lock sweep may cross

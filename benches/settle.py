@@ -1,6 +1,5 @@
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -115,12 +114,9 @@ def main():
     oscillator, _ = loop.measure_oscillator(corner, band, guess)
     lock = oscillator.lock_code(blocks.DIVIDE * corner.fref)
 
-    # The two runs share nothing, so they run side by side.
-    with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(settling_run, corner, band, lock, oscillator)
-        cycles = pool.submit(transistor_cycles, corner, band, lock, oscillator)
-        errors, codes = settling.result()
-        steps, steps_codes, worst, counts, modelled, parameters, phase = cycles.result()
+    # One run after the other: signoff already runs a bench a core.
+    errors, codes = settling_run(corner, band, lock, oscillator)
+    steps, steps_codes, worst, counts, modelled, parameters, phase = transistor_cycles(corner, band, lock, oscillator)
 
     print(f"band = {band}")
     print(f"lock_code = {lock}")

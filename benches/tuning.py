@@ -6,6 +6,7 @@ import blocks
 import measure
 
 CHUNKS = 3
+JOBS = 1  # one ngspice at a time, since signoff runs a bench a core
 VRING_BANDS = (63, 60, 35, 32, 3, 0)  # both ends of the vring ripple from the current-only bits 0 and 1
 GAMMA_BANDS = (0, 32, 63)
 LOCK_POINTS = ((3.0e9, "3g0"), (4.5e9, "4g5"))
@@ -33,7 +34,7 @@ def split(points, parts):
 def main():
     corner = blocks.corner_from_environment()
     chunks = split(sweep(), CHUNKS)
-    with ThreadPoolExecutor(CHUNKS) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         parts = list(pool.map(lambda item: blocks.measure_tuning(corner, item[1], f"tuning{item[0]}"), enumerate(chunks)))
     tuning = {point: figure for found, _ in parts for point, figure in found.items()}
     table = blocks.band_table(tuning)
