@@ -403,3 +403,19 @@ bench at tt chose band 7, code 15 for 3.0 GHz and band 38, code 15 for 4.5 GHz, 
 4.5 GHz and top-band decks, but the 3.0 GHz kicked deck stopped at the transient's
 operating point ("Transient op failed, timestep too small", xref_driver.n_m0_d). This is
 open; the figures in the pending list are from the ring of commit 44569ea.
+
+CI run
+------
+
+Two faults stopped the whole sign-off run on a clean clone of commit ace87b5, before any
+row was judged:
+
+- signoff runs eight benches side by side, and the tuning, pump, model, storage and settle
+  benches each started two or three ngspice jobs of their own. Seventeen runs shared eight
+  cores, so the single-threaded whole loop at 250 MHz, which needs about an hour of CPU,
+  would have run past its time-out. Fix: every bench runs one ngspice job at a time
+  (commit dc7e95a), and the long block benches have an hour's time-out.
+- The loop bench (and the settle bench through it) asked the pump bench's Kp function for
+  a zero kick beside the 0.5 UI one, which that function refuses ("every kick needs
+  unequal edges"), so both benches failed after their first five minutes. Fix: the kick
+  of the start error alone (commit 6d48a82).
