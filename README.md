@@ -25,47 +25,104 @@ ref -+->[ PFD ]--up,dn--+->[ charge pump ]--Rh--+-- vring (ring supply) <-- main
 ## Results
 
 All figures are from the schematic: ngspice 45 on the kit's BSIM-CMG models with 0.15 fF of
-wire on every net and no layout. The corner figures come from `.ci/run` (the whole
-`signoff run signoff/prism_lanes.toml`) at commit 7119067, which ended SIGNOFF OPEN; the
-pump figures from `make pump` at commit b6770ee, whose circuits are the same. Rows that are not met or not built are
-listed in `signoff/pending` with the reason, and CI prints that list.
+wire on every net and no layout. Each figure names the run that made it. `sim` means
+`signoff sim signoff/prism_lanes.toml BENCH --corner C` (with `--at fref=F` where the row
+has a reference) on the commit given; the circuits did not change between those commits
+and the last one unless a row says so. Rows that are not met, or not built, are listed in
+`signoff/pending` with their reason, and CI prints that list.
 
-| row | figure | limit | tt | ss | ff |
+### Range, bias and logic
+
+| row | limit | source | tt | ss | ff | run |
+|---|---|---|---|---|---|---|
+| range_low | at most 3.0 GHz | schematic | 2.445 GHz | 2.223 GHz | 2.753 GHz | sim tuning, ring of 00552d8 |
+| range_high | at least 4.5 GHz | schematic | 5.750 GHz | 4.900 GHz | 6.867 GHz | sim tuning, ring of 00552d8 |
+| band_overlap | at least 5% | schematic | 9.19% | 8.16% | 9.98% | sim tuning, ring of 00552d8 |
+| range_low_margin (project): band 0, code 0 | at most 2.85 GHz | schematic | 2.445 GHz | 2.223 GHz | 2.753 GHz | sim tuning, ring of 00552d8 |
+| range_high_margin (project): band 63, code 32 | at least 4.75 GHz | schematic | 5.750 GHz | 4.900 GHz | 6.867 GHz | sim tuning, ring of 00552d8 |
+| overlap_margin (project) | at least 6% | schematic | 9.19% | 8.16% | 9.98% | sim tuning, ring of 00552d8 |
+| band_step (project): largest band step | at most 3.5% | schematic | 2.42% | 2.44% | 2.60% | sim tuning, ring of 00552d8 |
+| bias_settle (project): bias settling, cycles at 375 MHz | at most 75 | schematic | 29 | 46 | 16 | sim bias, a4a3a59 |
+| bias_release (project): step when the bypass opens | at most 0.5% | schematic | 0.0125% | 0.0235% | 0.0139% | sim bias, a4a3a59 |
+| divider_ratio, divider_ratio_low (project) | 12 | schematic | 12 | 12 | 12 | sim divider, 70093bc |
+| logic_bench: failed checks | 0 | RTL, Icarus | 0 of 14 cases failed | | | sim logic, 0fb11eb |
+| logic_reset: unknown outputs after reset | 0 | RTL, Icarus | 0 | | | sim logic, 0fb11eb |
+
+The ring holds vring between 0.39 and 0.43 V over every band and corner, because the band
+bits switch stage width along with the current. gamma (d ln f / d ln Iring over the codes)
+is still 0.71, 0.65 and 0.63 at bands 0, 32 and 63 at tt, and 0.59 to 0.68 at ss.
+
+### Proportional path and loop model
+
+| row | limit | source | tt | ss | ff | run |
+|---|---|---|---|---|---|---|
+| kp_low, kp_high (project): Kp over the lock points and codes 0 to 32 | 0.23 to 0.27 | schematic | 0.233 to 0.267 | 0.197 to 0.247 (miss) | no figure | sim pump, pump of 6930dc5, ring of 44569ea |
+| kick_balance (project): lead and lag kicks, 0.1 and 0.5 UI | at most 5% | schematic | 2.0% | 5.3% (miss) | no figure | the same |
+| pump_headroom (project): VDD - vcp in a 0.5 UI kick, top band | at least 0.245 V | schematic | 0.253 V | 0.231 V (miss) | no figure | the same |
+| bandwidth_250 | 10 to 15 MHz | model | 12.73 MHz | 12.07 MHz | no figure | sim model, pump of 0e1943d, ring of 44569ea |
+| bandwidth_375 | 15 to 22.5 MHz | model | 17.77 MHz | 15.70 MHz | no figure | the same |
+| peaking_250, peaking_375 | under 2 dB | model | 0 / 0 dB | 0 / 0 dB | no figure | the same |
+| lock_time | at most 2 us | model | 1.695 us | 1.808 us | no figure | the same |
+
+These figures are from the ring before its last change. On the ring in main the pump bench
+stops at tt: the kick deck at the 3.0 GHz lock point (band 7, code 15) finds no transient
+operating point ("timestep too small" at the reference driver). The model bench takes its
+Kp from the same deck and stops there too, so the pump and model rows have no figure on the
+final circuits and stay open. The pump tail is a quarter copy of the ring's whole feed
+(Icp/Iring = 0.39, so k = 2.6), which holds Kp within 3% over codes 0 to 32 at tt. Kp
+still falls toward the top bands at ss because gamma does.
+
+### Lock
+
+The settling bench (`sim settle` at commit 6d48a82) runs at each corner and reference: 48
+reference cycles with the ring's stages and the divider behavioural, fitted at that
+corner, from two storage steps off the lock code with a 0.5 UI error, then ten reference
+cycles on transistors alone, started in lock with the same step.
+
+| row | limit | reference | tt | ss | ff |
 |---|---|---|---|---|---|
-| range_low | lowest frequency of any band | at most 3.0 GHz | 2.376 GHz | 2.132 GHz | no operating point |
-| range_high | highest frequency of any band | at least 4.5 GHz | 5.643 GHz | 4.491 GHz (miss) | no operating point |
-| band_overlap | worst overlap of adjacent bands | at least 5% | 7.48% | 5.60% | no operating point |
-| lock_typical, lock_corners | largest phase error, last 16 of 48 cycles, 375 MHz | at most 0.2 UI | 0.058 UI | 4.5 GHz out of range | no operating point |
-| lock_typical, lock_corners | the same, 250 MHz | at most 0.2 UI | 0.053 UI | 0.039 UI | no operating point |
-| power | supply power locked at 4.5 GHz, buffers loaded | at most 12 mW | 1.88 mW | | |
-| step_free_lock (project row) | storage steps in the last 16 cycles, 375 MHz / 250 MHz | 0 | 0 / 0 | out of range / 0 | no operating point |
+| lock_corners | at most 0.2 UI | 250 MHz | not finished | not finished | not finished |
+| lock_corners | at most 0.2 UI | 375 MHz | 0.8195 | 1.2009 | not finished |
+| settle_step_free (project) | 0 | 250 MHz | not finished | not finished | not finished |
+| settle_step_free (project) | 0 | 375 MHz | 1 | 1 | not finished |
+| lock_count | 0 | 250 MHz | not finished | not finished | not finished |
+| lock_count | 0 | 375 MHz | 0 | 0 | not finished |
+| lock_correction | at least 0.5 | 250 MHz | not finished | not finished | not finished |
+| lock_correction | at least 0.5 | 375 MHz | -0.7266 | -0.8961 | not finished |
+| model_agreement | at most 20% | 250 MHz | not finished | not finished | not finished |
+| model_agreement | at most 20% | 375 MHz | 172.284 | 183.702 | not finished |
+| settle_start_error (project) | 0.48 to 0.52 UI | 250 MHz | not finished | not finished | not finished |
+| settle_start_error (project) | 0.48 to 0.52 UI | 375 MHz | 0.4982 | 0.4992 | not finished |
 
-ff has no figure yet: at -40 C the operating point of the bench decks does not converge
-with the KLU solver, which the loop deck needs for its run time. ss misses 4.5 GHz by
-0.2% at the top band. Both stay open for the corners.
+The runs marked "not finished" were still running when these figures were taken. At 375 MHz
+the loop does not settle: in the loop deck the ring runs about 2% slow at the lock code (as the 0.9 UI at which the error levels off implies with Kp 0.24)
+that the fitted ring gives, so the error climbs from 0.5 to 0.9 UI while the storage code
+steps up once in eight cycles (tt band 38, lock code 16, Kp 0.241; ss band 56, code 17,
+Kp 0.212). The output count is right (12 cycles between feedback edges), and the first
+error is 0.498 and 0.499 UI. Each settle run took about 2,850 CPU s.
 
-| block figure (tt) | value | run |
-|---|---|---|
-| ring tuning, code 16: band 0, 32, 63 | 2.512, 4.395, 5.445 GHz | sign-off run, bench tuning |
-| largest band step, smallest fine range (code 0 to 32) | 3.35%, 7.97% | sign-off run, bench tuning |
-| Kp at the 3.0 / 4.5 GHz lock points, tt | 0.267 (band 4, code 18) / 0.240 (band 36, code 16) | `make pump`, commit 6930dc5 |
-| Kp at the 3.0 / 4.5 GHz lock points, ss | 0.247 (band 10, code 17) / 0.211 (band 53, code 15) | `make pump`, commit 6930dc5 |
-| Kp at codes 0 and 32 of the 4.5 GHz band, tt / ss | 0.237, 0.233 / 0.201, 0.197 | `make pump`, commit 6930dc5 |
-| worst lead-lag kick mismatch, 0.1 and 0.5 UI, tt / ss | 2.0% / 5.3% | `make pump`, commit 6930dc5 |
-| pump headroom at the top band during a 0.5 UI kick, tt / ss | 0.253 / 0.231 V | `make pump`, commit 6930dc5 |
-| bias settling to 0.5% with the filter bypassed | 75 ns, 29 cycles at 375 MHz (46 at ss, against a wait of 75) | `make bias` |
-| loop deck | 1,179 transistors | sign-off run, bench loop |
-| loop run CPU time, 375 MHz / 250 MHz | 1,407 s / 1,991 s | sign-off run, bench loop |
-| first-cycle phase error of the loop run, 375 / 250 MHz | 0.34 / 0.25 UI (0.5 UI intended) | sign-off run, bench loop |
+The whole transistor loop at tt has not yet been run to its end on the final circuits
+(commit 6d48a82): its 250 MHz run needs about an hour of CPU. An earlier version of the
+loop bench, on the circuits before the last ring, pump and storage changes (`sim loop`,
+pump of 44ff945), gave at tt: lock_typical 0.159 UI (375 MHz) and 0.026 UI (250 MHz), power
+1.943 mW, no step in the last 16 cycles, a first error of 0.5005 and 0.5018 UI, and
+model_agreement_typical 41.8% and 41.9% (missed, because its lock code came from a
+straight line between codes 0 and 32 and the run started three codes slow). The deck has
+1,495 transistors and took 2,880 and 3,888 CPU s.
 
-The first cycle starts 0.34 UI (375 MHz) and 0.25 UI (250 MHz) late rather than 0.5 UI. The
-pump's enable switches on just before the first reference edge, pulls the shared master
-gate and speeds the ring for a moment, while the alignment run is made with the pump off.
-The loop run at 250 MHz takes 33 CPU minutes, over the 30 minutes that the plan allows a
-run; the plan's fallback is open in `signoff/pending`.
+### CI time
 
-![Ring tuning at tt](doc/tuning_tt.png)
-![Lock at tt](doc/lock_tt.png)
+A clean run of `.ci/run` needs well over the 45 minutes that CI aims at on 8 cores. The
+whole loop at 250 MHz takes about an hour of CPU alone, and the tuning, pump, model and
+storage benches take 20 to 30 CPU minutes a corner, against budgets of 3 to 15. Every
+bench runs one ngspice job at a time, so signoff's eight benches side by side fill the
+eight cores. This is open as `ci_time`.
+
+![Ring tuning at tt, first loop](doc/tuning_tt.png)
+![Lock at tt, first loop](doc/lock_tt.png)
+
+The two plots are from the first loop's run at commit 7119067 and have not been made
+again on the width-switched ring.
 
 ## Registers
 
