@@ -82,27 +82,31 @@ cycles on transistors alone, started in lock with the same step.
 | row | limit | reference | tt | ss | ff |
 |---|---|---|---|---|---|
 | lock_corners | at most 0.2 UI | 250 MHz | not finished | not finished | not finished |
-| lock_corners | at most 0.2 UI | 375 MHz | 0.8195 | 1.2009 | not finished |
+| lock_corners | at most 0.2 UI | 375 MHz | 0.8195 | 1.2009 | bench failed |
 | settle_step_free (project) | 0 | 250 MHz | not finished | not finished | not finished |
-| settle_step_free (project) | 0 | 375 MHz | 1 | 1 | not finished |
+| settle_step_free (project) | 0 | 375 MHz | 1 | 1 | bench failed |
 | lock_count | 0 | 250 MHz | not finished | not finished | not finished |
-| lock_count | 0 | 375 MHz | 0 | 0 | not finished |
+| lock_count | 0 | 375 MHz | 0 | 0 | bench failed |
 | lock_correction | at least 0.5 | 250 MHz | not finished | not finished | not finished |
-| lock_correction | at least 0.5 | 375 MHz | -0.7266 | -0.8961 | not finished |
+| lock_correction | at least 0.5 | 375 MHz | -0.7266 | -0.8961 | bench failed |
 | model_agreement | at most 20% | 250 MHz | not finished | not finished | not finished |
-| model_agreement | at most 20% | 375 MHz | 172.284 | 183.702 | not finished |
+| model_agreement | at most 20% | 375 MHz | 172.284 | 183.702 | bench failed |
 | settle_start_error (project) | 0.48 to 0.52 UI | 250 MHz | not finished | not finished | not finished |
-| settle_start_error (project) | 0.48 to 0.52 UI | 375 MHz | 0.4982 | 0.4992 | not finished |
+| settle_start_error (project) | 0.48 to 0.52 UI | 375 MHz | 0.4982 | 0.4992 | bench failed |
 
-The runs marked "not finished" were still running when these figures were taken. At 375 MHz
+The runs marked "not finished" were still running when these figures were taken. At ff
+and 375 MHz the bench stops in its Kp kick deck, whose transient operating point fails
+("timestep too small" at the reference driver), as the pump bench's does at tt. At 375 MHz
 the loop does not settle: in the loop deck the ring runs about 2% slow at the lock code (as the 0.9 UI at which the error levels off implies with Kp 0.24)
 that the fitted ring gives, so the error climbs from 0.5 to 0.9 UI while the storage code
 steps up once in eight cycles (tt band 38, lock code 16, Kp 0.241; ss band 56, code 17,
 Kp 0.212). The output count is right (12 cycles between feedback edges), and the first
 error is 0.498 and 0.499 UI. Each settle run took about 2,850 CPU s.
 
-The whole transistor loop at tt has not yet been run to its end on the final circuits
-(commit 6d48a82): its 250 MHz run needs about an hour of CPU. An earlier version of the
+The whole transistor loop at tt on the final circuits (`sim loop` at commit 6d48a82, 375
+MHz) misses lock_typical with 0.756 UI and steps once in its last 16 cycles, for the same
+reason; its first error is 0.498 UI, power 2.07 mW (met), model_agreement_typical 194%.
+The deck has 1,705 transistors and took 3,408 CPU s. The 250 MHz run had not finished. An earlier version of the
 loop bench, on the circuits before the last ring, pump and storage changes (`sim loop`,
 pump of 44ff945), gave at tt: lock_typical 0.159 UI (375 MHz) and 0.026 UI (250 MHz), power
 1.943 mW, no step in the last 16 cycles, a first error of 0.5005 and 0.5018 UI, and
