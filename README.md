@@ -81,17 +81,17 @@ cycles on transistors alone, started in lock with the same step.
 
 | row | limit | reference | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_corners | at most 0.2 UI | 250 MHz | not finished | not finished | not finished |
+| lock_corners | at most 0.2 UI | 250 MHz | 1.1131 | 1.1270 | not finished |
 | lock_corners | at most 0.2 UI | 375 MHz | 0.8195 | 1.2009 | bench failed |
-| settle_step_free (project) | 0 | 250 MHz | not finished | not finished | not finished |
+| settle_step_free (project) | 0 | 250 MHz | 1 | 1 | not finished |
 | settle_step_free (project) | 0 | 375 MHz | 1 | 1 | bench failed |
-| lock_count | 0 | 250 MHz | not finished | not finished | not finished |
+| lock_count | 0 | 250 MHz | 0 | 0 | not finished |
 | lock_count | 0 | 375 MHz | 0 | 0 | bench failed |
-| lock_correction | at least 0.5 | 250 MHz | not finished | not finished | not finished |
+| lock_correction | at least 0.5 | 250 MHz | -1.1617 | -1.0653 | not finished |
 | lock_correction | at least 0.5 | 375 MHz | -0.7266 | -0.8961 | bench failed |
-| model_agreement | at most 20% | 250 MHz | not finished | not finished | not finished |
+| model_agreement | at most 20% | 250 MHz | 213.804 | 197.981 | not finished |
 | model_agreement | at most 20% | 375 MHz | 172.284 | 183.702 | bench failed |
-| settle_start_error (project) | 0.48 to 0.52 UI | 250 MHz | not finished | not finished | not finished |
+| settle_start_error (project) | 0.48 to 0.52 UI | 250 MHz | 0.5011 | 0.4993 | not finished |
 | settle_start_error (project) | 0.48 to 0.52 UI | 375 MHz | 0.4982 | 0.4992 | bench failed |
 
 The runs marked "not finished" were still running when these figures were taken. At ff
@@ -100,7 +100,8 @@ and 375 MHz the bench stops in its Kp kick deck, whose transient operating point
 the loop does not settle: in the loop deck the ring runs about 2% slow at the lock code (as the 0.9 UI at which the error levels off implies with Kp 0.24)
 that the fitted ring gives, so the error climbs from 0.5 to 0.9 UI while the storage code
 steps up once in eight cycles (tt band 38, lock code 16, Kp 0.241; ss band 56, code 17,
-Kp 0.212). The output count is right (12 cycles between feedback edges), and the first
+Kp 0.212). It is the same at 250 MHz (lock_corners 1.113 and 1.127 UI at tt and ss). The
+output count is right (12 cycles between feedback edges), and the first
 error is 0.498 and 0.499 UI. Each settle run took about 2,850 CPU s.
 
 The whole transistor loop at tt on the final circuits (`sim loop` at commit 6d48a82, 375
