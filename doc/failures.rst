@@ -419,3 +419,15 @@ row was judged:
   a zero kick beside the 0.5 UI one, which that function refuses ("every kick needs
   unequal edges"), so both benches failed after their first five minutes. Fix: the kick
   of the start error alone (commit 6d48a82).
+
+Loop does not settle on the final circuits
+------------------------------------------
+
+On commit 6d48a82 the settling bench at tt and ss, both references, and the whole loop at
+tt and 375 MHz (``signoff sim ... settle`` and ``loop``, one run each) never settle: the
+phase error rises from 0.5 UI and levels off near 0.9 UI, while the storage code steps
+up once in eight cycles. With Kp 0.24 that level means the ring in the loop deck runs
+about 2% slower at the lock code than the fitted ring run says. The cause is inferred,
+not yet measured: a likely suspect is the rebuilt pump, whose quarter copy of the feed
+sits on vicp and whose quiescent branches reach vring, both absent from the fit deck.
+Not fixed yet: the fit deck must carry the pump, or the pump must load neither node.

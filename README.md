@@ -77,7 +77,8 @@ still falls toward the top bands at ss because gamma does.
 The settling bench (`sim settle` at commit 6d48a82) runs at each corner and reference: 48
 reference cycles with the ring's stages and the divider behavioural, fitted at that
 corner, from two storage steps off the lock code with a 0.5 UI error, then ten reference
-cycles on transistors alone, started in lock with the same step.
+cycles on transistors alone, started in lock with the same step. Every figure below is
+schematic; the settling run's ring stages and divider are behavioural.
 
 | row | limit | reference | tt | ss | ff |
 |---|---|---|---|---|---|
