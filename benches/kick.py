@@ -97,6 +97,13 @@ def bit_sources(segments, spans):
 
 
 CODE_PORTS = " ".join(f"s{cell}" for cell in range(blocks.CODES))
+CURRENT_PROBES = {"unit": "@n.xring.xfeed.xunit0.nsrc[ids]", "source": "@n.xpump.nsrc[ids]"}
+WAVES = " ".join(["v(p0)", "v(p4)", "v(xpump.vcp)", "v(vring)", *CURRENT_PROBES.values()])
+
+# The detector starts in its reset state, as it sits after en rises with no edges. Its
+# flip-flops hold either state at dc, and left free the operating point failed at the 3.0 GHz
+# lock point at tt and at ff, -40 C (timestep too small, reported at xref_driver).
+PFD_RESET = ".ic v(xpfd.upsetb)={vdd} v(xpfd.dnsetb)={vdd}"
 
 
 def step(corner):
@@ -128,11 +135,10 @@ def kick_deck(corner, segments, frequency, name, load=0.0):
              f"xpump up upb dn dnb vicp vring {CODE_PORTS} vdd 0 chargepump",
              *ring_loads(),
              *([f"iload vdd vring {load:.4g}"] if load else []),
-             blocks.RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=9", "op",
-             "print @n.xring.xfeed.xunit0.nsrc[ids] @n.xpump.nsrc[ids]",
+             blocks.RING_START, PFD_RESET, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=9", f"save {WAVES}",
              f"tran {step(corner):.3g} {stop:.7g} 0 {step(corner):.3g}",
-             f"wrdata {name}.txt v(p0) v(p4) v(xpump.vcp) v(vring)",
+             f"wrdata {name}.txt {WAVES}",
              f"echo {blocks.DONE}", ".endc", ".end", ""]
     return "\n".join(lines), events, spans, stop
 
@@ -226,18 +232,20 @@ def spread_pct(values):
 
 def run_kicks(corner, segments, frequency, name, load=0.0):
     """A kicked and a quiet transient through the segments; returns a Kicks for each segment, and the
-    operating-point currents."""
+    source currents before the first kick."""
     quiet_segments = [Segment(segment.band, segment.code, tuple(0.0 for _ in segment.kicks)) for segment in segments]
     edges, waves = {}, None
     for label, runs in (("kicked", segments), ("quiet", quiet_segments)):
         deck, events, spans, stop = kick_deck(corner, runs, frequency, f"{name}_{label}", load)
-        output, _ = blocks.run_spice(deck, corner.folder, f"{name}_{label}", needed=stop - 0.1e-9)
-        found = measure.read_wrdata(corner.folder / f"{name}_{label}.txt", ["v(p0)", "v(p4)", "v(xpump.vcp)"])
+        blocks.run_spice(deck, corner.folder, f"{name}_{label}", needed=stop - 0.1e-9)
+        found = measure.read_wrdata(corner.folder / f"{name}_{label}.txt", WAVES.split())
         if found["time"][-1] < stop * 0.999:
             raise RuntimeError(f"{name}_{label}: the transient stopped at {found['time'][-1]:.4g} s")
         edges[label] = measure.crossings(found["time"], found["v(p0)"] - found["v(p4)"], 0.0)
         if label == "kicked":
-            waves, currents, kicked_events = found, operating_currents(output), events
+            waves, kicked_events = found, events
+    lead_in = (waves["time"] > kicked_events[0][0][0] - 1e-9) & (waves["time"] < kicked_events[0][0][0])
+    currents = mean_currents(waves, lead_in)
     results = []
     for segment, times, span in zip(segments, kicked_events, spans):
         shifts, tau = fit_shifts(edges["kicked"], edges["quiet"], [at for at, _ in times], span)
@@ -255,14 +263,15 @@ def run_kicks(corner, segments, frequency, name, load=0.0):
     return results, currents
 
 
-def operating_currents(output):
-    """The ring's first unit source and the pump source's per-instance current from the deck's .op print."""
+def mean_currents(waves, window):
+    """The ring's first unit source and the pump source's per-instance current, averaged over window."""
+    if not numpy.any(window):
+        raise RuntimeError("no time points in the window for the source currents")
     found = {}
-    for key, label in (("unit", r"@n\.xring\.xfeed\.xunit0\.nsrc\[ids\]"), ("source", r"@n\.xpump\.nsrc\[ids\]")):
-        match = re.search(label + r"\s*=\s*(\S+)", output)
-        if not match:
-            raise RuntimeError(f"the operating point printed no {key} current")
-        found[key] = abs(float(match[1]))
+    for key, probe in CURRENT_PROBES.items():
+        if probe not in waves:
+            raise RuntimeError(f"the run wrote no {key} current")
+        found[key] = abs(float(numpy.mean(waves[probe][window])))
     return found
 
 

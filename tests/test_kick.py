@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import blocks  # noqa: E402
 import kick  # noqa: E402
 
 FREQUENCY = 4e9
@@ -135,11 +136,31 @@ def test_multiplier_fails_without_the_device(tmp_path):
         kick.multiplier(netlist, "chargepump", "Nsrc")
 
 
-def test_operating_currents_fail_on_a_missing_print():
+def test_source_currents_are_window_means():
+    time = numpy.linspace(0, 2e-9, 201)
+    unit, source = kick.CURRENT_PROBES["unit"], kick.CURRENT_PROBES["source"]
+    waves = {"time": time, unit: -3.5e-6 + 1e-6 * numpy.sin(2 * numpy.pi * 4e9 * time),
+             source: numpy.where(time < 1e-9, -4.0e-6, -8.0e-6)}
+    found = kick.mean_currents(waves, (time >= 0.5e-9) & (time < 1e-9))
+    assert found == {"unit": pytest.approx(3.5e-6, rel=0.02), "source": pytest.approx(4.0e-6)}
+
+
+def test_source_currents_fail_without_a_probe_or_a_window():
+    time = numpy.linspace(0, 2e-9, 201)
     with pytest.raises(RuntimeError, match="no source"):
-        kick.operating_currents("@n.xring.xfeed.xunit0.nsrc[ids] = -3.5e-06\n")
-    found = kick.operating_currents("@n.xring.xfeed.xunit0.nsrc[ids] = -3.5e-06\n@n.xpump.nsrc[ids] = -4.0e-06\n")
-    assert found == {"unit": pytest.approx(3.5e-6), "source": pytest.approx(4.0e-6)}
+        kick.mean_currents({"time": time, kick.CURRENT_PROBES["unit"]: time * 0}, time < 1e-9)
+    with pytest.raises(RuntimeError, match="no time points"):
+        kick.mean_currents({"time": time}, time < 0)
+
+
+def test_deck_starts_the_detector_reset_without_a_free_operating_point(tmp_path):
+    corner = blocks.Corner("tt", 0.7, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, None)
+    deck, *_ = kick.kick_deck(corner, [kick.Segment(7, 15, (0.5,))], 3e9, "kick")
+    lines = deck.splitlines()
+    assert "op" not in [line.strip() for line in lines]
+    held = " ".join(line for line in lines if line.startswith(".ic"))
+    assert "v(xpfd.upsetb)={vdd}" in held and "v(xpfd.dnsetb)={vdd}" in held
+    assert all(probe in deck for probe in kick.CURRENT_PROBES.values())
 
 
 # HEADROOM
