@@ -431,3 +431,28 @@ about 2% slower at the lock code than the fitted ring run says. The cause is inf
 not yet measured: a likely suspect is the rebuilt pump, whose quarter copy of the feed
 sits on vicp and whose quiescent branches reach vring, both absent from the fit deck.
 Not fixed yet: the fit deck must carry the pump, or the pump must load neither node.
+
+Kick deck operating point: the detector's free state
+----------------------------------------------------
+
+The kick deck ran a plain ``op`` before its transient, to print the source currents. At
+tt and the 3.0 GHz lock point (band 7, code 15) that ``op`` failed (gmin and source
+stepping, then "timestep too small" at xref_driver.n_m0_d), so the bench stopped, although
+the transient's own operating point, which holds the ring phases, converged after it. At
+ff and -40 C (the settling bench's Kp deck at 375 MHz, band 23, code 19) the transient's
+operating point failed as well, reported at xring.xcore.rbase.
+
+We cut the deck down at ff to find the cause. Without the detector, or with the detector
+but ideal levels on ref and fb, or with the drivers but ideal levels on up and dn, the
+operating point converged. With the drivers and the detector together it failed. The
+detector's flip-flops hold either state at dc with no edges (their set nodes are kept by
+weak latches), so the Newton iteration had several answers to choose from and ran into
+a singular matrix on the way. A .nodeset on the set nodes did not help; holding them at
+vdd with .ic did.
+
+Fix (commit 94199a8): the kick deck starts the detector in its reset state (upsetb and
+dnsetb at vdd, as after en rises with no edges) with .ic beside the ring's start values,
+and drops the plain ``op``. The source currents that it printed are now the means over
+the nanosecond before the first kick, from the transient. Run: one 0.5 UI lead kick and
+its quiet twin at tt, band 7, code 15 (Kp 0.265) and at ff, -40 C, band 23, code 19
+(Kp 0.266) both finished; no solver option was changed.
