@@ -1,7 +1,9 @@
 import dataclasses
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy
 
@@ -22,7 +24,7 @@ PFD_DELAY = 50e-12  # earlier pulse edge after the reference edge
 RESET_DELAY = 80e-12  # both pulses fall this long after the later edge
 PRESET_DELAY = 150e-12  # preset moves after the reference edge, as a register output would
 EDGE = 20e-12
-MAX_STEP = 4e-12
+MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2.5e-12}  # the tuning deck's steps, 4 ps stalled it at ff and -40 C
 SLOT_COUNTER = 6  # counter at the start, so that cycles 1 and 9 are step slots
 ESTIMATE_LEAD = 1.25  # times Tout/8: past the window's upper limit, so the estimate run decides
 BRACKET = 1e-12  # sweep offset on each side of the estimated window edge
@@ -88,23 +90,50 @@ def preset_spans(cycles):
     return spans
 
 
-def bank_state(code, counter):
-    """.ic lines for the cells at a code, the slot counter at a value and every other flip-flop cleared."""
+def cell_state(code):
+    return [f".ic v(s{cell})={'{vdd}' if cell < code else '0'} v(xbank.x{cell}.sb)={'0' if cell < code else '{vdd}'}"
+            for cell in range(blocks.CODES)]
+
+
+def flop_state(counter):
+    """.ic lines for the flip-flops with the slot counter at a value and every other one cleared.
+
+    ref is low at the start, so the first counter stage and any stage clocked by a low
+    count_b output have an open master, which then holds d, the stage's own qb.
+    """
+    bits = {f"xc{bit}": (counter >> bit) & 1 for bit in range(3)}
+    clocks = {"xc0": 0, "xc1": 1 - bits["xc0"], "xc2": 1 - bits["xc1"], "xcmu": 1, "xcmd": 1}
+    level = {1: "{vdd}", 0: "0"}
     lines = []
-    for cell in range(blocks.CODES):
-        high, low = ("{vdd}", "0") if cell < code else ("0", "{vdd}")
-        lines.append(f".ic v(s{cell})={high} v(xbank.x{cell}.sb)={low}")
     for name, (q, qb) in DFFS.items():
-        bit = (counter >> int(name[2])) & 1 if name[:2] == "xc" and name[2:].isdigit() else 0
-        high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
-        lines.append(f".ic v(xbank.{q})={high} v(xbank.{qb})={low} v(xbank.{name}.s)={low} "
-                     f"v(xbank.{name}.m)={high} v(xbank.{name}.mn)={low}")
+        bit = bits.get(name, 0)
+        clock = clocks.get(name)
+        master = 1 - bit if name in bits and clock == 0 else bit
+        line = (f".ic v(xbank.{q})={level[bit]} v(xbank.{qb})={level[1 - bit]} v(xbank.{name}.s)={level[1 - bit]} "
+                f"v(xbank.{name}.m)={level[master]} v(xbank.{name}.mn)={level[1 - master]} v(xbank.{name}.mf)={level[master]}")
+        if clock is not None:
+            line += f" v(xbank.{name}.clkb)={level[1 - clock]}"
+        lines.append(line)
     return lines
 
 
+def bank_state(code, counter):
+    """.ic lines for the cells at a code, the slot counter at a value and every other flip-flop cleared."""
+    return cell_state(code) + flop_state(counter)
+
+
+def pinned_nodes(state, exclude):
+    """.ic lines that hold every node of a solved start at its voltage, except those in exclude."""
+    items = [f"v({node})={value:.7g}" for node, value in state.items() if node not in exclude]
+    return [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+
+
 def ring_loads():
-    """The phase buffers, tap and divider that load the ring in the top level."""
-    lines = ["xtap p0 clk vdd 0 phase_buffer", "xdiv clk rst fb div4 vdd 0 divider", "vrst rst 0 0",
+    """The phase buffers, tap and divider that load the ring in the top level.
+
+    The divider is held in reset, as in the tuning deck. Its clock input still loads the tap.
+    """
+    lines = ["xtap p0 clk vdd 0 phase_buffer", "xdiv clk rst fb div4 vdd 0 divider", "vrst rst 0 {vdd}",
              "Cfb fb 0 {2f*cscale}", "Cdiv4 div4 0 {2f*cscale}"]
     for phase in range(8):
         lines += [f"xlane{phase} p{phase} lane{phase} vdd 0 phase_buffer", f"Clane{phase} lane{phase} 0 {{20f*cscale}}"]
@@ -113,14 +142,11 @@ def ring_loads():
     return lines
 
 
-def storage_deck(corner, band, code, cycles, name):
-    stop = START + len(cycles) * PERIOD
+def storage_netlist(corner, band, cycles):
     up, dn = pulse_spans(cycles)
     reference = [(start, start + PERIOD / 2) for start in cycle_starts(len(cycles))]
     cells = " ".join(f"s{cell}" for cell in range(blocks.CODES))
-    # A 1 TOhm shunt on every node lets the operating point converge: without it, source
-    # stepping stalled at xbias.pref at band 38, code 15, tt.
-    lines = [blocks.preamble(corner, "* prism-lanes storage bank"), ".option rshunt=1e12",
+    lines = [blocks.preamble(corner, "* prism-lanes storage bank"),
              "vdd vdd 0 {vdd}", "vdd_drive vdd_drive 0 {vdd}", "ven en 0 {vdd}", "ven_source en_source 0 0",
              *[f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(6)],
              "xbias en 0 iref vdd 0 bias", f"xring {blocks.RING_PORTS} ring", *ring_loads(),
@@ -138,12 +164,52 @@ def storage_deck(corner, band, code, cycles, name):
     # top-level loads: wire on every cell output, the logic's inputs on the flags
     lines += [f"Cw_s{cell} s{cell} 0 {{0.15f*cscale}}" for cell in range(blocks.CODES)]
     lines += [f"C{net} {net} 0 {{2f*cscale}}" for net in ("stup", "stdn", "top", "bottom")]
-    lines += [blocks.RING_START, *bank_state(code, SLOT_COUNTER)]
+    return lines
+
+
+def start_deck(corner, band, code, cycles, name):
+    """The storage deck's operating point with the ring started and the cells at the code, every node written.
+
+    The flip-flops are left free here. With their .ic lines the operating point failed at ff and
+    -40 C (gmin and source stepping, then the transient operating point), and a 1 TOhm node
+    shunt broke the ring's operating point there, even in the tuning deck.
+    """
+    step = MAX_STEP.get(corner.name, MAX_STEP["tt"])
+    lines = storage_netlist(corner, band, cycles) + [blocks.RING_START, *cell_state(code)]
+    lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              f"tran {step:.6g} {step:.6g} 0 {step:.6g}", f"wrdata {name}.txt all", f"echo {blocks.DONE}",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_start(path):
+    """Node voltages at time 0 from a start deck's wrdata of every vector; device-internal nodes and branches are left out."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise RuntimeError(f"{path}: cannot read the start state ({error})") from None
+    if len(rows) < 2 or rows[0][0].lower() != "time" or len(rows[1]) != len(rows[0]):
+        raise RuntimeError(f"{path}: no operating point row")
+    if float(rows[1][0]) != 0:
+        raise RuntimeError(f"{path}: the first row is at {rows[1][0]} s, not at 0")
+    state = {name.lower(): float(value) for name, value in zip(rows[0][1:], rows[1][1:]) if "#" not in name}
+    if not state or not all(numpy.isfinite(list(state.values()))):
+        raise RuntimeError(f"{path}: the start state is empty or not finite")
+    return state
+
+
+def storage_deck(corner, band, code, cycles, name, start):
+    """The storage run from a solved start: every node held at it by .ic, the flip-flops at the counter state."""
+    stop = START + len(cycles) * PERIOD
+    step = MAX_STEP.get(corner.name, MAX_STEP["tt"])
+    flops = flop_state(SLOT_COUNTER)
+    exclude = {node.lower() for line in flops for node in re.findall(r"v\(([^)]+)\)", line)}
+    lines = storage_netlist(corner, band, cycles) + pinned_nodes(start, exclude) + flops
 
     high = [f"(v(s{cell}) gt {corner.vdd * CLEAN[1]:.4f})" for cell in range(blocks.CODES)]
     low = [f"(v(s{cell}) lt {corner.vdd * CLEAN[0]:.4f})" for cell in range(blocks.CODES)]
     lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"tran {MAX_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
+              f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
               f"let code = {' + '.join(high)}",
               "let bubbles = " + " + ".join(f"{high[cell + 1]}*{low[cell]}" for cell in range(blocks.CODES - 1)),
               f"let undecided = {blocks.CODES} - {' - '.join(high)} - {' - '.join(low)}",
@@ -153,7 +219,13 @@ def storage_deck(corner, band, code, cycles, name):
 
 
 def run_storage(corner, band, code, cycles, name):
-    deck, stop = storage_deck(corner, band, code, cycles, name)
+    # OPERATING POINT
+    # The flip-flop states go on only once every other node is solved, so that op has nothing left to find.
+    blocks.run_spice(start_deck(corner, band, code, cycles, f"{name}_start"), corner.folder, f"{name}_start")
+    start = read_start(corner.folder / f"{name}_start.txt")
+
+    # RUN
+    deck, stop = storage_deck(corner, band, code, cycles, name, start)
     blocks.run_spice(deck, corner.folder, name, needed=stop - PERIOD / 4)
     waves = measure.read_wrdata(corner.folder / f"{name}.txt", PROBES)
     if waves["time"][-1] < stop - PERIOD / 4:

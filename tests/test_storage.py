@@ -45,6 +45,41 @@ def test_bank_state_sets_code_and_counter():
     assert any("v(xbank.cmd_up)=0" in line for line in lines)
 
 
+def test_flop_state_opens_the_masters_clocked_low():
+    lines = {line.split()[1].split("=")[0]: line for line in storage.flop_state(6)}
+    assert "v(xbank.xc0.m)={vdd}" in lines["v(xbank.count0)"]  # ref low, master holds d = count0_b
+    assert "v(xbank.xc1.m)={vdd}" in lines["v(xbank.count1)"]  # clocked high by count0_b, master holds q
+    assert "v(xbank.xc2.m)=0" in lines["v(xbank.count2)"]  # clocked low by count1_b, master holds count2_b
+    assert "v(xbank.xc2.clkb)={vdd}" in lines["v(xbank.count2)"] and "clkb" not in lines["v(xbank.win_up)"]
+    assert "v(xbank.xcmu.m)=0" in lines["v(xbank.cmd_up)"] and "v(xbank.xcmu.mf)=0" in lines["v(xbank.cmd_up)"]
+
+
+def test_read_start_takes_the_first_row_without_internal_nodes():
+    state = storage.read_start(CASES / "storage_start.txt")
+    assert state == {"b0": pytest.approx(0.735), "xbank.xc0.m": pytest.approx(0.735), "s0": 0.0}
+
+
+def test_read_start_fails_on_a_missing_or_late_file(tmp_path):
+    with pytest.raises(RuntimeError):
+        storage.read_start(tmp_path / "missing.txt")
+    late = tmp_path / "late.txt"
+    late.write_text("\n".join((CASES / "storage_start.txt").read_text().splitlines()[::2]))
+    with pytest.raises(RuntimeError):
+        storage.read_start(late)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text((CASES / "storage_start.txt").read_text().replace("7.350000000e-01", "nan", 1))
+    with pytest.raises(RuntimeError):
+        storage.read_start(garbled)
+
+
+def test_pinned_nodes_hold_every_node_but_the_excluded():
+    state = {f"n{index}": index / 10 for index in range(10)}
+    lines = storage.pinned_nodes(state, {"n3"})
+    assert len(lines) == 2 and all(line.startswith(".ic ") for line in lines)
+    text = " ".join(lines)
+    assert "v(n9)=0.9" in text and "v(n3)" not in text and text.count("v(") == 9
+
+
 def test_lock_cycles_put_the_up_edge_in_the_first_slot_and_a_dn_step_in_the_next():
     cycles = storage.lock_cycles(1, (27e-12, 25e-12), burst=60e-12)
     assert len(cycles) == 10 and cycles[0].lead == pytest.approx(27e-12)
