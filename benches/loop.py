@@ -21,7 +21,9 @@ MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2.5e-12}
 RUN_MINUTES = 100
 SLOT_PROBE = "v(@xstore.slot_b)"
 WINDOW_UI = 0.125
-FIT_OFFSETS = (-4, -2, 0, 2, 4)
+FIT_OFFSETS = (-8, -4, 0, 4, 8)  # wide enough for the window replica's load, which the tuning guess lacks
+FIT_CYCLES = 2
+FIT_FIRST_EDGE = 0.8e-9  # after the enable: with the detector enabled at the operating point, the bank found none
 
 # START-UP TIMES
 CALIBRATE = 0.2e-9  # one reference edge while the loop is held, for the driver delay
@@ -51,37 +53,63 @@ class Oscillator:
 
 # OSCILLATOR FIT
 
+def fit_slot(fref):
+    """One code's slot in the fit deck: the settling time, then whole reference cycles."""
+    return blocks.SETTLE + FIT_CYCLES / fref
+
+
 def fit_deck(corner, band, codes, name):
-    """Bias, ring feed and stages, tap, divider and lanes, with the stages' supply current on a probe."""
+    """The loop's top level with the storage cells held by sources, stepped through the codes, and the
+    stages' supply current on a probe.
+
+    The detector's two inputs share the reference, so every reference cycle brings the equal up
+    and dn pulses of lock. Each pair fires the storage bank's window replica, which draws its
+    charge from vring through vwin and slows the ring by about 2.4% at 375 MHz (tt). The bank's
+    own cell outputs go to nets of their own, and the divider is held in reset.
+    """
     points = [(band, code) for code in codes]
-    stop = len(points) * blocks.SLOT + 0.1e-9
+    slot = fit_slot(corner.fref)
+    stop = len(points) * slot + 0.1e-9
     step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
+    held = {f"s{cell}": f"held{cell}" for cell in range(blocks.CODES)}
     circuit = []
-    for line in blocks.top_lines(corner.netlist.read_text(), {"pfd", "chargepump", "storage_bank"}):
+    for line in blocks.top_lines(corner.netlist.read_text(), set()):
         words = line.split()
         if words[0][0] in "xX" and words[-1].lower() == "ring_core":
             words = ["vring_core" if word == "vring" else word for word in words]
+        if words[0][0] in "xX" and words[-1].lower() == "storage_bank":
+            words = [held.get(word, word) for word in words]
+        if words[0][0] in "xX" and words[-1].lower() == "pfd":
+            words = ["ref" if word == "fb" else word for word in words]
         circuit.append(" ".join(words))
-    lines = [blocks.preamble(corner, "* prism-lanes ring fit"), "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}",
-             "vbias_fast bias_fast 0 0", "vrst rst 0 {vdd}", *blocks.stepped_sources(points),
-             *circuit, "vprobe vring vring_core 0", "Cfb fb 0 {2f*cscale}", "Cdiv4 div4 0 {2f*cscale}",
+    edges = [(FIT_FIRST_EDGE + cycle / corner.fref, 0.5 / corner.fref) for cycle in range(int(stop * corner.fref) + 1)]
+    lines = [blocks.preamble(corner, "* prism-lanes ring fit"), "vdd vdd 0 {vdd}", "vdd_ref vdd_ref 0 {vdd}",
+             f"vref_source ref_source 0 {reference_source(edges, 1 / corner.fref)}", f"xdriver 0 vdd_ref ref_source ref {DRIVER}",
+             "vbias_en bias_en 0 {vdd}", "vbias_fast bias_fast 0 0",
+             f"vloop_en loop_en 0 pwl(0 0 {ENABLE:.6g} 0 {ENABLE + 20e-12:.6g} {{vdd}})", "vpreset preset 0 0",
+             "vrst rst 0 {vdd}", *blocks.stepped_sources(points, slot),
+             *circuit, "vprobe vring vring_core 0", "Cfb fb 0 {2f*cscale}",
+             *[f"C{net} {net} 0 {{2f*cscale}}" for net in ("div4", "stup", "stdn", "top", "bottom")],
+             *[line.replace("v(s", "v(held") for line in storage_state(codes[0], "")],
              blocks.RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=9", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", f"wrdata {name}.txt v(lane0) v(vring) i(vprobe)",
              f"echo {blocks.DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def parse_fit(path, codes, vdd):
+def parse_fit(path, codes, vdd, slot=blocks.SLOT):
+    """Frequency, vring and stage current of each code, averaged over its slot after the settling time and
+    before the next code's 20 ps edge."""
     waves = measure.read_wrdata(path, ["v(lane0)", "v(vring)", "i(vprobe)"])
     time = waves["time"]
-    if time[-1] < len(codes) * blocks.SLOT * 0.999:
+    if time[-1] < len(codes) * slot * 0.999:
         raise RuntimeError(f"{path}: the transient stopped at {time[-1]:.4g} s")
     volts, frequency, current = [], [], []
     for index in range(len(codes)):
-        start, stop = index * blocks.SLOT + blocks.SETTLE, (index + 1) * blocks.SLOT - 20e-12
+        start, stop = index * slot + blocks.SETTLE - 20e-12, (index + 1) * slot - 20e-12
         window = (time >= start) & (time <= stop)
         frequency.append(measure.frequency(time, waves["v(lane0)"], vdd / 2, start, stop))
-        volts.append(float(waves["v(vring)"][window].mean()))
+        volts.append(float(numpy.trapezoid(waves["v(vring)"][window], time[window]) / (time[window][-1] - time[window][0])))
         current.append(float(numpy.trapezoid(waves["i(vprobe)"][window], time[window]) / (time[window][-1] - time[window][0])))
     return Oscillator(numpy.array(volts), numpy.array(frequency), numpy.array(current), numpy.array(codes, dtype=float))
 
@@ -90,14 +118,33 @@ def fit_codes(lock):
     return sorted({min(blocks.CODES, max(0, lock + offset)) for offset in FIT_OFFSETS})
 
 
-def measure_oscillator(corner, band, lock):
+def measure_oscillator(corner, band, lock, name="fit"):
     codes = fit_codes(lock)
-    deck = fit_deck(corner, band, codes, "fit")
-    _, cpu = blocks.run_spice(deck, corner.folder, "fit", needed=len(codes) * blocks.SLOT)
-    oscillator = parse_fit(corner.folder / "fit.txt", codes, corner.vdd)
+    deck = fit_deck(corner, band, codes, name)
+    _, cpu = blocks.run_spice(deck, corner.folder, name, needed=len(codes) * fit_slot(corner.fref))
+    oscillator = parse_fit(corner.folder / f"{name}.txt", codes, corner.vdd, fit_slot(corner.fref))
     if numpy.any(numpy.diff(oscillator.volts) <= 0) or numpy.any(numpy.diff(oscillator.frequency) <= 0):
         raise RuntimeError("vring and the frequency must both rise with the storage code")
     return oscillator, cpu
+
+
+def lock_oscillator(corner, band, guess, target):
+    """The fitted oscillator and its lock code. The tuning deck's guess carries no window replica load,
+    so the fit is run again around the lock code when that falls outside the fitted codes."""
+    oscillator, cpu = measure_oscillator(corner, band, guess)
+    lock = oscillator.lock_code(target)
+    if not oscillator.codes.min() + 1 <= lock <= oscillator.codes.max() - 1:
+        print(f"fit: lock code {lock} lies outside codes {oscillator.codes.min():g} to {oscillator.codes.max():g}, fitting again around it",
+              flush=True)
+        oscillator, more = measure_oscillator(corner, band, lock, "fit_again")
+        cpu += more
+        lock = oscillator.lock_code(target)
+        if not oscillator.codes.min() <= lock <= oscillator.codes.max():
+            raise RuntimeError(f"lock code {lock} still outside the fitted codes {oscillator.codes.tolist()}")
+    if abs(oscillator.frequency_at(lock) - target) > abs(oscillator.step_hz(lock)):
+        raise RuntimeError(f"band {band} reaches {oscillator.frequency_at(lock) / 1e9:.4f} GHz at code {lock}, "
+                           f"over a step from {target / 1e9:.4f} GHz")
+    return oscillator, lock, cpu
 
 
 # DECKS
@@ -270,8 +317,7 @@ def main():
     fref, half = corner.fref, corner.vdd / 2
     fout = blocks.DIVIDE * fref
     band, guess, cpu_tuning = blocks.choose_band_code(corner, fout)
-    oscillator, cpu_fit = measure_oscillator(corner, band, guess)
-    lock = oscillator.lock_code(fout)
+    oscillator, lock, cpu_fit = lock_oscillator(corner, band, guess, fout)
     code = start_code(lock)
     parameters, cpu_kick = model_parameters(corner, band, lock, oscillator.frequency_at(lock), oscillator.step_hz(lock))
     waves, reference, errors, codes, cpu_loop, deck = closed_loop(corner, band, code, fref, CYCLES, "loop",

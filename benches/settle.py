@@ -111,8 +111,7 @@ def main():
     if corner.fref is None:
         raise RuntimeError("SIGNOFF_FREF is unset: the settling bench runs at a row's reference frequency")
     band, guess, _ = blocks.choose_band_code(corner, blocks.DIVIDE * corner.fref)
-    oscillator, _ = loop.measure_oscillator(corner, band, guess)
-    lock = oscillator.lock_code(blocks.DIVIDE * corner.fref)
+    oscillator, lock, _ = loop.lock_oscillator(corner, band, guess, blocks.DIVIDE * corner.fref)
 
     # One run after the other: signoff already runs a bench a core.
     errors, codes = settling_run(corner, band, lock, oscillator)

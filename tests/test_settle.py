@@ -127,9 +127,9 @@ def test_parse_fit_fails_on_a_missing_file(tmp_path):
 
 
 def test_fit_codes_stay_in_the_bank():
-    assert loop.fit_codes(16) == [12, 14, 16, 18, 20]
-    assert loop.fit_codes(31) == [27, 29, 31, 32]
-    assert loop.fit_codes(1) == [0, 1, 3, 5]
+    assert loop.fit_codes(16) == [8, 12, 16, 20, 24]
+    assert loop.fit_codes(31) == [23, 27, 31, 32]
+    assert loop.fit_codes(1) == [0, 1, 5, 9]
 
 
 def test_divider_model_edges_fall_on_whole_turns():
