@@ -142,14 +142,22 @@ def ring_loads():
     return lines
 
 
-def storage_netlist(corner, band, cycles):
+def band_bits(band):
+    return [f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(6)]
+
+
+def ring_part():
+    return ["xbias en 0 iref vdd 0 bias", f"xring {blocks.RING_PORTS} ring", *ring_loads()]
+
+
+def storage_netlist(corner, band, cycles, vwin=None):
+    """The bench netlist; with vwin, a source in place of the bias, ring and their loads."""
     up, dn = pulse_spans(cycles)
     reference = [(start, start + PERIOD / 2) for start in cycle_starts(len(cycles))]
     cells = " ".join(f"s{cell}" for cell in range(blocks.CODES))
     lines = [blocks.preamble(corner, "* prism-lanes storage bank"),
              "vdd vdd 0 {vdd}", "vdd_drive vdd_drive 0 {vdd}", "ven en 0 {vdd}", "ven_source en_source 0 0",
-             *[f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(6)],
-             "xbias en 0 iref vdd 0 bias", f"xring {blocks.RING_PORTS} ring", *ring_loads(),
+             *band_bits(band), *(ring_part() if vwin is None else [f"vwin_source vwin 0 {vwin:.7g}"]),
              f"vref_source ref_source 0 {falling_pulses(reference)}",
              f"vup_source up_source 0 {falling_pulses(up)}",
              f"vdn_source dn_source 0 {falling_pulses(dn)}",
@@ -174,12 +182,28 @@ def start_deck(corner, band, code, cycles, name):
     -40 C (gmin and source stepping, then the transient operating point), and a 1 TOhm node
     shunt broke the ring's operating point there, even in the tuning deck.
     """
-    step = MAX_STEP.get(corner.name, MAX_STEP["tt"])
     lines = storage_netlist(corner, band, cycles) + [blocks.RING_START, *cell_state(code)]
-    lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"tran {step:.6g} {step:.6g} 0 {step:.6g}", f"wrdata {name}.txt all", f"echo {blocks.DONE}",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + start_control(corner, name))
+
+
+def start_control(corner, name):
+    step = MAX_STEP.get(corner.name, MAX_STEP["tt"])
+    return [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+            f"tran {step:.6g} {step:.6g} 0 {step:.6g}", f"wrdata {name}.txt all", f"echo {blocks.DONE}",
+            ".endc", ".end", ""]
+
+
+def ring_start_deck(corner, band, code, name):
+    """The ring's part of the start, with the cells as sources at the code, as in the tuning deck."""
+    lines = [blocks.preamble(corner, "* prism-lanes storage bank, ring start"), "vdd vdd 0 {vdd}", "ven en 0 {vdd}",
+             *band_bits(band), *[f"vs{cell} s{cell} 0 {{vdd*{int(cell < code)}}}" for cell in range(blocks.CODES)],
+             *ring_part(), blocks.RING_START]
+    return "\n".join(lines + start_control(corner, name))
+
+
+def bank_start_deck(corner, band, code, cycles, name, vwin):
+    lines = storage_netlist(corner, band, cycles, vwin) + cell_state(code)
+    return "\n".join(lines + start_control(corner, name))
 
 
 def read_start(path):
@@ -218,11 +242,30 @@ def storage_deck(corner, band, code, cycles, name, start):
     return "\n".join(lines), stop
 
 
+def solve_start(corner, band, code, cycles, name):
+    """Every node's voltage at the start of a run, the flip-flops aside.
+
+    At ff and -40 C the whole deck still found no operating point with the cells at a lock
+    code, while the ring and the bank each solve alone. The ring's part then runs first and
+    hands vwin to the bank's part. The two meet only at vwin, where the bank draws leakage
+    alone, and at the cell outputs, which are at the rails in both.
+    """
+    try:
+        blocks.run_spice(start_deck(corner, band, code, cycles, f"{name}_start"), corner.folder, f"{name}_start")
+        return read_start(corner.folder / f"{name}_start.txt")
+    except RuntimeError as error:
+        print(f"{name}_start: {error}; solving the ring and the bank apart", flush=True)
+    blocks.run_spice(ring_start_deck(corner, band, code, f"{name}_ring"), corner.folder, f"{name}_ring")
+    ring = read_start(corner.folder / f"{name}_ring.txt")
+    deck = bank_start_deck(corner, band, code, cycles, f"{name}_bank", ring["vwin"])
+    blocks.run_spice(deck, corner.folder, f"{name}_bank")
+    return ring | read_start(corner.folder / f"{name}_bank.txt")
+
+
 def run_storage(corner, band, code, cycles, name):
     # OPERATING POINT
     # The flip-flop states go on only once every other node is solved, so that op has nothing left to find.
-    blocks.run_spice(start_deck(corner, band, code, cycles, f"{name}_start"), corner.folder, f"{name}_start")
-    start = read_start(corner.folder / f"{name}_start.txt")
+    start = solve_start(corner, band, code, cycles, name)
 
     # RUN
     deck, stop = storage_deck(corner, band, code, cycles, name, start)

@@ -431,3 +431,28 @@ about 2% slower at the lock code than the fitted ring run says. The cause is inf
 not yet measured: a likely suspect is the rebuilt pump, whose quarter copy of the feed
 sits on vicp and whose quiescent branches reach vring, both absent from the fit deck.
 Not fixed yet: the fit deck must carry the pump, or the pump must load neither node.
+
+Storage bench without an operating point at ff
+----------------------------------------------
+
+At ff and -40 C every storage deck stopped in its operating point: dynamic and true gmin
+stepping and source stepping failed, and then the transient operating point ("timestep too
+small", trouble at xbias.pref). Hand runs of the 4.5 GHz estimate deck at ff (band 23,
+code 32), each with one change, found two causes:
+
+- The 1 TOhm node shunt (``.option rshunt``) that the storage decks carried for the tt
+  lock run breaks the ring's operating point at ff. The tuning deck at the same band
+  converges without it and fails with it.
+- The ``.ic`` lines that set the slot counter and the decision flip-flops. The bank alone,
+  with vwin from a source, converges at ff with no ``.ic`` or with the cells' alone, and
+  fails with the flip-flops' lines. The line of any one flip-flop was enough in five of
+  the seven, and lines for q and qb alone failed too. ``.nodeset`` in their place
+  converged to other states.
+
+Fix: a start deck solves the operating point with the ring's start values and the cells at
+the code, the flip-flops free, and no shunt. The run then holds every node at that solution
+by ``.ic`` and sets only the flip-flops, so its operating point has nothing left to find.
+A start with ``uic`` instead leaves every device-internal node at 0 V and knocked vring
+down by 0.12 V in the first step. The divider is held in reset, as in the tuning
+deck, and the step at ff is 2.5 ps. At tt the lock decks (bands 38 and 7) also solve
+without the shunt this way.

@@ -5,8 +5,15 @@ The storage bench (``benches/storage.py``, bench ``storage``) runs the storage b
 the real ring, bias, phase buffers and divider at the corner's lock points for 4.5 GHz
 and 3.0 GHz, as ``blocks.choose_band_code`` picks them. vwin therefore comes from the
 ring through Rwin as in the loop. Kit inverters (INVx4) drive ref, up, dn, preset and
-loop_en with real edges. Every run starts from an operating point with the cells, the
-slot counter and the flip-flops set by ``.ic``.
+loop_en with real edges. The divider is held in reset, as in the tuning deck, and its
+clock input loads the tap.
+
+Every run starts in two steps. A start deck solves the operating point with the ring's
+start values and the cells at the run's code set by ``.ic``, the flip-flops free. The run
+then holds every node at that solution by ``.ic`` and sets the slot counter and the other
+flip-flops, so its own operating point has nothing left to solve. With the flip-flops'
+``.ic`` lines in a single step, the operating point failed at ff and -40 C (see the design
+failures). The step is 4 ps at tt and ss and 2.5 ps at ff, as in the tuning deck.
 
 The bank is clocked at a 1.6 ns reference in every run. Each half cycle is then shorter
 than at 375 MHz, so the decision and the register have less time than in use. The window
@@ -16,7 +23,7 @@ node that floats, drifts 34 mV in a 2 ns half cycle at ss and 125 C.
 Runs
 ----
 
-We run four transient decks a corner, two at a time:
+We run four transient decks a corner, one at a time, each after its start deck:
 
 - At each lock point, an estimate run starts at a rail (code 32 at 4.5 GHz, code 0 at
   3.0 GHz) with a step slot in its first cycle. Up leads by 1.25 Tout/8 in one cycle and

@@ -80,6 +80,17 @@ def test_pinned_nodes_hold_every_node_but_the_excluded():
     assert "v(n9)=0.9" in text and "v(n3)" not in text and text.count("v(") == 9
 
 
+def test_split_start_decks_meet_at_vwin_and_the_cells():
+    corner = blocks.Corner("ff", 0.735, Path("header.spice"), Path("cells.spice"), Path("."), None)
+    ring = storage.ring_start_deck(corner, 23, 18, "lock_ring")
+    assert "xbank" not in ring and "xring" in ring and blocks.RING_START in ring
+    assert "vs17 s17 0 {vdd*1}" in ring and "vs18 s18 0 {vdd*0}" in ring
+    bank = storage.bank_start_deck(corner, 23, 18, [Cycle(0.0)], "lock_bank", 0.4321)
+    assert "xring" not in bank and "xbias" not in bank and "vwin_source vwin 0 0.4321" in bank
+    assert ".ic v(s17)={vdd} v(xbank.x17.sb)=0" in bank and "v(xbank.count0)" not in bank
+    assert "wrdata lock_bank.txt all" in bank and "tran 2.5e-12 2.5e-12" in bank
+
+
 def test_lock_cycles_put_the_up_edge_in_the_first_slot_and_a_dn_step_in_the_next():
     cycles = storage.lock_cycles(1, (27e-12, 25e-12), burst=60e-12)
     assert len(cycles) == 10 and cycles[0].lead == pytest.approx(27e-12)
