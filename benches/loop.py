@@ -21,8 +21,8 @@ MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2.5e-12}
 RUN_MINUTES = 100
 SLOT_PROBE = "v(@xstore.slot_b)"
 WINDOW_UI = 0.125
-FIT_OFFSETS = (-8, -4, 0, 4, 8)  # wide enough for the window replica's load, which the tuning guess lacks
-FIT_CYCLES = 2
+FIT_OFFSETS = (-12, -6, 0, 6, 12)  # wide enough for the window replica's load, which the tuning guess lacks
+FIT_CYCLES = 1
 FIT_FIRST_EDGE = 0.8e-9  # after the enable: with the detector enabled at the operating point, the bank found none
 
 # START-UP TIMES

@@ -127,9 +127,9 @@ def test_parse_fit_fails_on_a_missing_file(tmp_path):
 
 
 def test_fit_codes_stay_in_the_bank():
-    assert loop.fit_codes(16) == [8, 12, 16, 20, 24]
-    assert loop.fit_codes(31) == [23, 27, 31, 32]
-    assert loop.fit_codes(1) == [0, 1, 5, 9]
+    assert loop.fit_codes(16) == [4, 10, 16, 22, 28]
+    assert loop.fit_codes(31) == [19, 25, 31, 32]
+    assert loop.fit_codes(1) == [0, 1, 7, 13]
 
 
 def test_divider_model_edges_fall_on_whole_turns():
