@@ -13,7 +13,10 @@ start values and the cells at the run's code set by ``.ic``, the flip-flops free
 then holds every node at that solution by ``.ic`` and sets the slot counter and the other
 flip-flops, so its own operating point has nothing left to solve. With the flip-flops'
 ``.ic`` lines in a single step, the operating point failed at ff and -40 C (see the design
-failures). The step is 4 ps at tt and ss and 2.5 ps at ff, as in the tuning deck.
+failures). Where the start deck has no operating point either, as at ff with the cells at a
+lock code, the ring's part is solved alone with the cells as sources, and the bank's part
+alone with vwin from a source at the ring's value. The step is 4 ps at tt and ss and
+2.5 ps at ff, as in the tuning deck.
 
 The bank is clocked at a 1.6 ns reference in every run. Each half cycle is then shorter
 than at 375 MHz, so the decision and the register have less time than in use. The window
