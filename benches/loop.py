@@ -1,5 +1,6 @@
 import dataclasses
 import sys
+from pathlib import Path
 
 import numpy
 
@@ -24,6 +25,7 @@ WINDOW_UI = 0.125
 FIT_OFFSETS = (-12, -6, 0, 6, 12)  # wide enough for the window replica's load, which the tuning guess lacks
 FIT_CYCLES = 1
 FIT_FIRST_EDGE = 0.8e-9  # after the enable: with the detector enabled at the operating point, the bank found none
+BANK_SETTLE = 0.4e-9  # before the enable
 
 # START-UP TIMES
 CALIBRATE = 0.2e-9  # one reference edge while the loop is held, for the driver delay
@@ -58,7 +60,7 @@ def fit_slot(fref):
     return blocks.SETTLE + FIT_CYCLES / fref
 
 
-def fit_deck(corner, band, codes, name):
+def fit_netlist(corner, band, codes, bank=True):
     """The loop's top level with the storage cells held by sources, stepped through the codes, and the
     stages' supply current on a probe.
 
@@ -70,10 +72,9 @@ def fit_deck(corner, band, codes, name):
     points = [(band, code) for code in codes]
     slot = fit_slot(corner.fref)
     stop = len(points) * slot + 0.1e-9
-    step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
     held = {f"s{cell}": f"held{cell}" for cell in range(blocks.CODES)}
     circuit = []
-    for line in blocks.top_lines(corner.netlist.read_text(), set()):
+    for line in blocks.top_lines(corner.netlist.read_text(), set() if bank else {"storage_bank"}):
         words = line.split()
         if words[0][0] in "xX" and words[-1].lower() == "ring_core":
             words = ["vring_core" if word == "vring" else word for word in words]
@@ -88,13 +89,82 @@ def fit_deck(corner, band, codes, name):
              "vbias_en bias_en 0 {vdd}", "vbias_fast bias_fast 0 0",
              f"vloop_en loop_en 0 pwl(0 0 {ENABLE:.6g} 0 {ENABLE + 20e-12:.6g} {{vdd}})", "vpreset preset 0 0",
              "vrst rst 0 {vdd}", *blocks.stepped_sources(points, slot),
-             *circuit, "vprobe vring vring_core 0", "Cfb fb 0 {2f*cscale}",
-             *[f"C{net} {net} 0 {{2f*cscale}}" for net in ("div4", "stup", "stdn", "top", "bottom")],
-             *[line.replace("v(s", "v(held") for line in storage_state(codes[0], "")],
-             blocks.RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=9", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", f"wrdata {name}.txt v(lane0) v(vring) i(vprobe)",
-             f"echo {blocks.DONE}", ".endc", ".end", ""]
-    return "\n".join(lines)
+             *circuit, "vprobe vring vring_core 0", "Cfb fb 0 {2f*cscale}", "Cdiv4 div4 0 {2f*cscale}"]
+    if bank:
+        lines += [f"C{net} {net} 0 {{2f*cscale}}" for net in ("stup", "stdn", "top", "bottom")]
+    return lines, stop
+
+
+def fit_control(corner, stop, name, probes, uic=False):
+    step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
+    return [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+            f"tran {step:.3g} {stop:.6g} 0 {step:.3g}{' uic' if uic else ''}", f"wrdata {name}.txt {probes}",
+            f"echo {blocks.DONE}", ".endc", ".end", ""]
+
+
+def fit_bias_deck(corner, band, codes, name):
+    """The fit deck's operating point without the storage bank, every node written."""
+    lines, _ = fit_netlist(corner, band, codes, bank=False)
+    step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
+    return "\n".join(lines + [blocks.RING_START] + fit_control(corner, step, name, "all"))
+
+
+def fit_bank_deck(corner, band, codes, name, bias):
+    """The storage bank settled from rest in the solved top level, every node written at the end.
+
+    Every node of the bias run starts at its value by uic and the bank's nodes start at 0, then
+    run until just before the enable. The fit deck's own operating point failed at ff and -40 C
+    with the bank's nodes free, even without a .ic line on them.
+    """
+    lines, _ = fit_netlist(corner, band, codes)
+    lines += pinned_nodes(bias) + [line.replace("v(s", "v(held") for line in storage_state(codes[0], "")]
+    return "\n".join(lines + fit_control(corner, BANK_SETTLE, name, "all", uic=True))
+
+
+def ring_nodes(lines):
+    """The nets and instance prefixes of the ring's stages and the phase buffers, which the fit deck leaves free."""
+    nets, prefixes = set(), []
+    for line in lines:
+        words = line.lower().split()
+        if words and words[0][0] == "x" and words[-1] in ("ring_core", "phase_buffer"):
+            nets.update(words[1:-1])
+            prefixes.append(words[0] + ".")
+    nets -= {"vdd", "0", "vring_core", *(f"b{bit}" for bit in range(6))}
+    return nets, tuple(prefixes)
+
+
+def fit_deck(corner, band, codes, name, start):
+    """The fit run, with every node but the ring's stages and phase buffers held at the settled start.
+
+    The stages and buffers solve their own operating point with the ring's start values, as in
+    the tuning deck, so the buffers' self-bias is not taken from a running ring.
+    """
+    lines, stop = fit_netlist(corner, band, codes)
+    nets, prefixes = ring_nodes(lines)
+    held = {node: value for node, value in start.items() if node not in nets and not node.startswith(prefixes)}
+    lines += pinned_nodes(held) + [blocks.RING_START]
+    return "\n".join(lines + fit_control(corner, stop, name, "v(lane0) v(vring) i(vprobe)"))
+
+
+def pinned_nodes(state):
+    """.ic lines that hold every node of a state at its voltage."""
+    items = [f"v({node})={value:.7g}" for node, value in state.items()]
+    return [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+
+
+def read_state(path, row):
+    """Node voltages of one row of a wrdata of every vector; device-internal nodes and branches are left out."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise RuntimeError(f"{path}: cannot read the state ({error})") from None
+    if len(rows) < 2 or rows[0][0].lower() != "time" or any(len(values) != len(rows[0]) for values in rows[1:]):
+        raise RuntimeError(f"{path}: no complete rows of node voltages")
+    values = [float(value) for value in rows[1:][row]]
+    state = {name.lower(): value for name, value in zip(rows[0][1:], values[1:]) if "#" not in name}
+    if not state or not all(numpy.isfinite(list(state.values()))):
+        raise RuntimeError(f"{path}: the state is empty or not finite")
+    return values[0], state
 
 
 def parse_fit(path, codes, vdd, slot=blocks.SLOT):
@@ -120,8 +190,23 @@ def fit_codes(lock):
 
 def measure_oscillator(corner, band, lock, name="fit"):
     codes = fit_codes(lock)
-    deck = fit_deck(corner, band, codes, name)
-    _, cpu = blocks.run_spice(deck, corner.folder, name, needed=len(codes) * fit_slot(corner.fref))
+
+    # OPERATING POINT
+    # The bank's nodes are solved by a short run from rest, then held with the rest for the fit's own op.
+    step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
+    _, cpu = blocks.run_spice(fit_bias_deck(corner, band, codes, f"{name}_bias"), corner.folder, f"{name}_bias")
+    at, bias = read_state(corner.folder / f"{name}_bias.txt", 0)
+    _, more = blocks.run_spice(fit_bank_deck(corner, band, codes, f"{name}_bank", bias), corner.folder, f"{name}_bank",
+                               needed=BANK_SETTLE - step)
+    cpu += more
+    at, start = read_state(corner.folder / f"{name}_bank.txt", -1)
+    if at < BANK_SETTLE - step:
+        raise RuntimeError(f"{name}_bank: the settling run stopped at {at:.4g} s")
+
+    # FIT
+    deck = fit_deck(corner, band, codes, name, start)
+    _, more = blocks.run_spice(deck, corner.folder, name, needed=len(codes) * fit_slot(corner.fref))
+    cpu += more
     oscillator = parse_fit(corner.folder / f"{name}.txt", codes, corner.vdd, fit_slot(corner.fref))
     if numpy.any(numpy.diff(oscillator.volts) <= 0) or numpy.any(numpy.diff(oscillator.frequency) <= 0):
         raise RuntimeError("vring and the frequency must both rise with the storage code")

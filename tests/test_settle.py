@@ -246,3 +246,38 @@ def test_children_cpu_counts_a_finished_child():
     before = blocks.children_cpu()
     subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
     assert blocks.children_cpu() > before
+
+
+def test_read_state_takes_the_first_or_last_row():
+    at, first = loop.read_state(CASES / "storage_start.txt", 0)
+    assert at == 0 and first["b0"] == pytest.approx(0.735) and first["s0"] == 0
+    at, last = loop.read_state(CASES / "storage_start.txt", -1)
+    assert at == pytest.approx(2.5e-12) and last["s0"] == pytest.approx(1e-3) and last["xbank.xc0.m"] == pytest.approx(0.734)
+    assert not any("#" in node for node in last)
+
+
+def test_read_state_fails_on_garbled_or_missing_input(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text((CASES / "storage_start.txt").read_text().replace("7.350000000e-01", "nan", 1))
+    with pytest.raises(RuntimeError, match="not finite"):
+        loop.read_state(garbled, 0)
+    short = tmp_path / "short.txt"
+    short.write_text((CASES / "storage_start.txt").read_text().splitlines()[0] + "\n 0 0.7\n")
+    with pytest.raises(RuntimeError, match="no complete rows"):
+        loop.read_state(short, 0)
+    with pytest.raises(RuntimeError, match="cannot read"):
+        loop.read_state(tmp_path / "absent.txt", -1)
+
+
+def test_ring_nodes_are_the_stages_and_buffers():
+    lines = ["xcore_xring b0 b1 b2 b3 b4 b5 vring_core p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring_core",
+             "xlane0 p0 lane0 vdd 0 phase_buffer", "xtap p0 clk vdd 0 phase_buffer",
+             "xfeed_xring b0 iref vring vicp vdd 0 ring_feed", "Clane0 lane0 0 {20f*cscale}"]
+    nets, prefixes = loop.ring_nodes(lines)
+    assert nets == {f"p{phase}" for phase in range(8)} | {"lane0", "clk"}
+    assert set(prefixes) == {"xcore_xring.", "xlane0.", "xtap."}
+
+
+def test_pinned_nodes_hold_every_node_in_lines_of_eight():
+    lines = loop.pinned_nodes({f"n{index}": index / 10 for index in range(10)})
+    assert lines == [".ic " + " ".join(f"v(n{index})={index / 10:.7g}" for index in range(8)), ".ic v(n8)=0.8 v(n9)=0.9"]
