@@ -427,7 +427,45 @@ On commit 6d48a82 the settling bench at tt and ss, both references, and the whol
 tt and 375 MHz (``signoff sim ... settle`` and ``loop``, one run each) never settle: the
 phase error rises from 0.5 UI and levels off near 0.9 UI, while the storage code steps
 up once in eight cycles. With Kp 0.24 that level means the ring in the loop deck runs
-about 2% slower at the lock code than the fitted ring run says. The cause is inferred,
-not yet measured: a likely suspect is the rebuilt pump, whose quarter copy of the feed
-sits on vicp and whose quiescent branches reach vring, both absent from the fit deck.
-Not fixed yet: the fit deck must carry the pump, or the pump must load neither node.
+about 2% slower at the lock code than the fitted ring run says.
+
+Cause, measured on the settling deck of that run (tt, 375 MHz, band 38, storage cells held
+at code 14, 16 ns each, the drift of the behavioural ring's phase read directly):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - vring (V)
+     - Frequency error
+   * - Fit deck's set: no pump, no storage bank
+     - 0.40730
+     - -0.66%
+   * - Pump added, detector inputs tied so that it pulses as in lock
+     - 0.40744
+     - -0.57%
+   * - Storage bank added as well
+     - 0.40410
+     - -2.99%
+   * - Storage bank, detector disabled
+     - 0.40730
+     - -0.66%
+
+Code 14 is two steps below the lock code, which accounts for the -0.66%. The pump is not
+the cause. Each pair of lock pulses fires the storage bank's window replica, which draws
+its charge from vring through vwin (vwin sits 1.7 mV under vring, about 17 uA through
+Rwin), so vring falls 3.3 mV and the ring runs 2.4% slow, about five storage codes. The
+load comes only with the pulses, so a fit deck without the detector never sees it.
+
+Fix (commits af94806 and 2d07e3a): the fit deck carries the whole top level with the storage
+cells held by sources and the bank's own outputs on nets of their own. The detector's inputs
+share the reference, so the bank's replica fires every reference cycle as in lock, and each
+code is averaged over one whole reference cycle. The fitted codes span twelve steps either
+side of the tuning guess, because the lock code moved by 5 to 9 codes (tt, 375 MHz: from 16
+to 22; tt and ss, 250 MHz: by 9), and the fit is run again around the lock code if it still
+falls outside. The fit deck now costs 500 to 700 CPU s instead of 55 s. With it the
+settling run at 375 MHz locks at tt and ss (lock error 0.027 and 0.148 UI, no step in the
+last 16 cycles; ``sim settle`` at af94806).
+
+Still open: the tuning bench, and with it the range rows and the lock points that the
+pump, storage and model benches choose, runs without this load.
