@@ -427,10 +427,73 @@ On commit 6d48a82 the settling bench at tt and ss, both references, and the whol
 tt and 375 MHz (``signoff sim ... settle`` and ``loop``, one run each) never settle: the
 phase error rises from 0.5 UI and levels off near 0.9 UI, while the storage code steps
 up once in eight cycles. With Kp 0.24 that level means the ring in the loop deck runs
-about 2% slower at the lock code than the fitted ring run says. The cause is inferred,
-not yet measured: a likely suspect is the rebuilt pump, whose quarter copy of the feed
-sits on vicp and whose quiescent branches reach vring, both absent from the fit deck.
-Not fixed yet: the fit deck must carry the pump, or the pump must load neither node.
+about 2% slower at the lock code than the fitted ring run says.
+
+Cause, measured on the settling deck of that run (tt, 375 MHz, band 38, storage cells held
+at code 14, 16 ns each, the drift of the behavioural ring's phase read directly):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - vring (V)
+     - Frequency error
+   * - Fit deck's set: no pump, no storage bank
+     - 0.40730
+     - -0.66%
+   * - Pump added, detector inputs tied so that it pulses as in lock
+     - 0.40744
+     - -0.57%
+   * - Storage bank added as well
+     - 0.40410
+     - -2.99%
+   * - Storage bank, detector disabled
+     - 0.40730
+     - -0.66%
+
+Code 14 is two steps below the lock code, which accounts for the -0.66%. The pump is not
+the cause. Each pair of lock pulses fires the storage bank's window replica, which draws
+its charge from vring through vwin (vwin sits 1.7 mV under vring, about 17 uA through
+Rwin), so vring falls 3.3 mV and the ring runs 2.4% slow, about five storage codes. The
+load comes only with the pulses, so a fit deck without the detector never sees it.
+
+Fix (commits af94806 and 2d07e3a): the fit deck carries the whole top level with the storage
+cells held by sources and the bank's own outputs on nets of their own. The detector's inputs
+share the reference, so the bank's replica fires every reference cycle as in lock, and each
+code is averaged over one whole reference cycle. The fitted codes span twelve steps either
+side of the tuning guess, because the lock code moved by 5 to 9 codes (tt, 375 MHz: from 16
+to 22; tt and ss, 250 MHz: by 9), and the fit is run again around the lock code if it still
+falls outside. The fit deck now costs 500 to 700 CPU s instead of 55 s. With it the
+settling run at 375 MHz locks at tt and ss (lock error 0.027 and 0.148 UI, no step in the
+last 16 cycles; ``sim settle`` at af94806).
+
+Still open: the tuning bench, and with it the range rows and the lock points that the
+pump, storage and model benches choose, runs without this load.
+
+Storage bench without an operating point at ff
+----------------------------------------------
+
+At ff and -40 C every storage deck stopped in its operating point: dynamic and true gmin
+stepping and source stepping failed, and then the transient operating point ("timestep too
+small", trouble at xbias.pref). Hand runs of the 4.5 GHz estimate deck at ff (band 23,
+code 32), each with one change, found two causes:
+
+- The 1 TOhm node shunt (``.option rshunt``) that the storage decks carried for the tt
+  lock run breaks the ring's operating point at ff. The tuning deck at the same band
+  converges without it and fails with it.
+- The ``.ic`` lines that set the slot counter and the decision flip-flops. The bank alone,
+  with vwin from a source, converges at ff with no ``.ic`` or with the cells' alone, and
+  fails with the flip-flops' lines. The line of any one flip-flop was enough in five of
+  the seven, and lines for q and qb alone failed too. ``.nodeset`` in their place
+  converged to other states.
+
+Fix: a start deck solves the operating point with the ring's start values and the cells at
+the code, the flip-flops free, and no shunt. The run then holds every node at that solution
+by ``.ic`` and sets only the flip-flops, so its operating point has nothing left to find.
+A start with ``uic`` instead leaves every device-internal node at 0 V and knocked vring
+down by 0.12 V in the first step. The divider is held in reset, as in the tuning
+deck, and the step at ff is 2.5 ps. At tt the lock decks (bands 38 and 7) also solve
+without the shunt this way.
 
 Kick deck operating point: the detector's free state
 ----------------------------------------------------
