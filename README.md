@@ -56,21 +56,20 @@ is still 0.71, 0.65 and 0.63 at bands 0, 32 and 63 at tt, and 0.59 to 0.68 at ss
 
 | row | limit | source | tt | ss | ff | run |
 |---|---|---|---|---|---|---|
-| kp_low, kp_high (project): Kp over the lock points and codes 0 to 32 | 0.23 to 0.27 | schematic | 0.233 to 0.267 | 0.197 to 0.247 (miss) | no figure | sim pump, pump of 6930dc5, ring of 44569ea |
-| kick_balance (project): lead and lag kicks, 0.1 and 0.5 UI | at most 5% | schematic | 2.0% | 5.3% (miss) | no figure | the same |
-| pump_headroom (project): VDD - vcp in a 0.5 UI kick, top band | at least 0.245 V | schematic | 0.253 V | 0.231 V (miss) | no figure | the same |
-| bandwidth_250 | 10 to 15 MHz | model | 12.73 MHz | 12.07 MHz | no figure | sim model, pump of 0e1943d, ring of 44569ea |
-| bandwidth_375 | 15 to 22.5 MHz | model | 17.77 MHz | 15.70 MHz | no figure | the same |
-| peaking_250, peaking_375 | under 2 dB | model | 0 / 0 dB | 0 / 0 dB | no figure | the same |
-| lock_time | at most 2 us | model | 1.695 us | 1.808 us | no figure | the same |
+| kp_low, kp_high (project): Kp over the lock points and codes 0 to 32 | 0.23 to 0.27 | schematic | 0.234 to 0.266 | 0.195 (miss) to 0.249 | 0.265 to 0.292 (miss) | sim pump, 94199a8 |
+| kick_balance (project): lead and lag kicks, 0.1 and 0.5 UI | at most 5% | schematic | 1.8% | 4.9% | 7.5% (miss) | the same |
+| pump_headroom (project): VDD - vcp in a 0.5 UI kick, top band | at least 0.245 V | schematic | 0.254 V | 0.236 V (miss) | 0.269 V | the same |
+| bandwidth_250 | 10 to 15 MHz | model | 12.76 MHz | 12.14 MHz | 13.98 MHz | sim model, 94199a8 |
+| bandwidth_375 | 15 to 22.5 MHz | model | 17.76 MHz | 16.01 MHz | 19.38 MHz | the same |
+| peaking_250, peaking_375 | under 2 dB | model | 0 / 0 dB | 0 / 0 dB | 0 / 0 dB | the same |
+| lock_time | at most 2 us | model | 1.691 us | 1.630 us | 1.650 us | the same |
 
-These figures are from the ring before its last change. On the ring in main the pump bench
-stops at tt: the kick deck at the 3.0 GHz lock point (band 7, code 15) finds no transient
-operating point ("timestep too small" at the reference driver). The model bench takes its
-Kp from the same deck and stops there too, so the pump and model rows have no figure on the
-final circuits and stay open. The pump tail is a quarter copy of the ring's whole feed
-(Icp/Iring = 0.39, so k = 2.6), which holds Kp within 3% over codes 0 to 32 at tt. Kp
-still falls toward the top bands at ss because gamma does.
+The pump tail is a quarter copy of the ring's whole feed (Icp/Iring = 0.39, so k = 2.6),
+which holds Kp within 4% over codes 0 to 32 at tt. Kp still falls toward the top bands at
+ss because gamma does (0.195 at band 56, code 32), and it rises to 0.292 at ff in band 1,
+so the spread over corners is wider than the 0.23 to 0.27 window. At ff the top band's
+0.1 UI lead and lag kicks differ by 7.5%. The model's Kp is the same kick deck at the
+search's lock points, so the loop rows hold with Kp from 0.214 to 0.292.
 
 ### Lock
 
