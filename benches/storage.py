@@ -253,8 +253,11 @@ def solve_start(corner, band, code, cycles, name):
     try:
         blocks.run_spice(start_deck(corner, band, code, cycles, f"{name}_start"), corner.folder, f"{name}_start")
         return read_start(corner.folder / f"{name}_start.txt")
-    except RuntimeError as error:
-        print(f"{name}_start: {error}; solving the ring and the bank apart", flush=True)
+    except RuntimeError:
+        # The failed deck's log stays in the run folder. Its ngspice errors are not echoed,
+        # because they are handled here and the run goes on from the split start.
+        print(f"{name}_start: no operating point for the whole deck, so the ring and the bank are solved apart",
+              flush=True)
     blocks.run_spice(ring_start_deck(corner, band, code, f"{name}_ring"), corner.folder, f"{name}_ring")
     ring = read_start(corner.folder / f"{name}_ring.txt")
     deck = bank_start_deck(corner, band, code, cycles, f"{name}_bank", ring["vwin"])

@@ -494,3 +494,14 @@ A start with ``uic`` instead leaves every device-internal node at 0 V and knocke
 down by 0.12 V in the first step. The divider is held in reset, as in the tuning
 deck, and the step at ff is 2.5 ps. At tt the lock decks (bands 38 and 7) also solve
 without the shunt this way.
+
+The first full run at ff with this fix (commit f188726) ran both estimate runs and then
+stopped in the lock runs' start decks, with the cells at lock codes, on the same failure.
+The ring alone at band 23 and code 18 (the tuning deck) and the bank alone at that code
+each solve. Fix (commit 4c2c831): where the start deck fails, the ring's part is solved
+alone with the cells as sources, then the bank's part alone with vwin from a source at
+the ring's value, and the run holds every node at the union. At ff the run then went to
+its end (``signoff sim ... storage --corner ff`` at commit 2cfbba2, 1,955 CPU s). The
+windows (0.1139 to 0.1275 UI) and the four failure counts are met. storage_unit_step is
+not: 1.062 against 1.31, because the first code moves the ring by 0.447% at the 3.0 GHz
+lock point (band 1). No attempt on it has been made yet.

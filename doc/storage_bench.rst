@@ -69,10 +69,34 @@ slot is the eighth cycle of the counter, which preset clears. The model follows 
 measured code, so one wrong step counts once where it happens and once where the
 expected step is missing.
 
+Results
+-------
+
+=================  ===============  ===============  ===============
+figure             tt (f188726)     ss (2cfbba2)     ff (2cfbba2)
+=================  ===============  ===============  ===============
+lock points        band 38 / 7,     band 56 / 13,    band 23 / 1,
+                   code 15 / 15     code 16 / 18     code 18 / 16
+window_min_ui      0.1217           0.1200           0.1139
+window_max_ui      0.1283           0.1292           0.1275
+unit_step_pct      0.2893           0.2008           0.4468
+unit_step_margin   1.84             2.49             1.062 (miss)
+failures           0                0                0
+cpu_s              1,509            1,252            1,955
+=================  ===============  ===============  ===============
+
+Each column is one ``signoff sim signoff/prism_lanes.toml storage --corner C`` at the
+commit given. The four failure counts (edge, slot, preset, rail) are all zero. At ff the
+first code's step is largest at the 3.0 GHz lock point, where band 1 leaves the unit a
+large share of the feed, and it meets the narrowest window there. signoff did not take the
+ff figures, because the bench then echoed the ngspice errors of the start decks it had
+handled. The bench now prints a plain note instead, and the ff run has not been repeated.
+
 Cost
 ----
 
-The bench takes about 23 CPU minutes a corner (1,388 s at tt), against 3 in the plan.
-A time point of ring and bank costs about 0.1 s at the 4 ps step that the ring needs,
-and the bank must be clocked through 22 reference cycles. About a third goes to the
-tuning runs that pick the lock bands.
+The bench takes 21 to 33 CPU minutes a corner (1,509 s at tt, 1,955 s at ff), against 3
+in the plan. A time point of ring and bank costs about 0.1 s at the 4 ps step that the
+ring needs (2.5 ps at ff), and the bank must be clocked through 22 reference cycles.
+About a third goes to the tuning runs that pick the lock bands, and each start deck takes
+20 to 100 s.
