@@ -431,3 +431,25 @@ about 2% slower at the lock code than the fitted ring run says. The cause is inf
 not yet measured: a likely suspect is the rebuilt pump, whose quarter copy of the feed
 sits on vicp and whose quiescent branches reach vring, both absent from the fit deck.
 Not fixed yet: the fit deck must carry the pump, or the pump must load neither node.
+
+Fit deck without an operating point at ff
+-----------------------------------------
+
+On commit 2d07e3a the settling bench at ff and 375 MHz (``signoff sim ... settle --corner
+ff``) stopped at the fit deck: gmin and source stepping failed, then "Transient op failed,
+timestep too small" at xdriver.n_m0_d. Every node was NaN by then, so the named node says
+nothing. Taking blocks out of that deck one at a time (at band 23, code 10, run by hand)
+showed that the storage bank alone is the cause:
+
+- Without the bank, the rest of the top level converges.
+- The bank on its own, with its inputs on sources and no .ic line at all, fails at ff and
+  converges at tt. The storage bench's start deck fails at the same band and code.
+- Holding the bank's nodes at a settled state and leaving the rest free fails, and so does
+  the converse. Holding both converges.
+
+Fix (commit 5d7e075): the fit deck's start is made in two short runs. The first solves the
+top level without the bank. The second starts every node there by uic, with the bank at
+rest and its cells at the first code, and runs 0.4 ns, up to just before the enable. The
+fit deck then holds every node at the end of that run, except the ring's stages and the
+phase buffers, which solve their operating point with the ring's start values as before.
+At tt the first 2 ns of the fit deck match the old deck within 0.3 mV of mean vring.
