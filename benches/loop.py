@@ -1,4 +1,5 @@
 import dataclasses
+import re
 import sys
 from pathlib import Path
 
@@ -26,6 +27,8 @@ FIT_OFFSETS = (-12, -6, 0, 6, 12)  # wide enough for the window replica's load, 
 FIT_CYCLES = 1
 FIT_FIRST_EDGE = 0.8e-9  # after the enable: with the detector enabled at the operating point, the bank found none
 BANK_SETTLE = 0.4e-9  # before the enable
+LOOP_SETTLE = 2e-9  # enable and reset held
+SETTLED_START = ("ff",)  # the closed-loop decks' own operating point fails here with the bank free
 
 # START-UP TIMES
 CALIBRATE = 0.2e-9  # one reference edge while the loop is held, for the driver delay
@@ -161,7 +164,7 @@ def read_state(path, row):
     if len(rows) < 2 or rows[0][0].lower() != "time" or any(len(values) != len(rows[0]) for values in rows[1:]):
         raise RuntimeError(f"{path}: no complete rows of node voltages")
     values = [float(value) for value in rows[1:][row]]
-    state = {name.lower(): value for name, value in zip(rows[0][1:], values[1:]) if "#" not in name}
+    state = {name.lower(): value for name, value in zip(rows[0][1:], values[1:]) if "#" not in name and name.lower() != "time"}
     if not state or not all(numpy.isfinite(list(state.values()))):
         raise RuntimeError(f"{path}: the state is empty or not finite")
     return values[0], state
@@ -265,8 +268,9 @@ def reference_edges(first, fref, cycles):
     return [(CALIBRATE, 1e-9)] + [(first + cycle * period, period / 2) for cycle in range(cycles)]
 
 
-def loop_deck(corner, band, code, fref, edges, stop, step, name, probes, circuit=None):
-    """A closed-loop deck: the top level of the netlist, or the lines of circuit, with its nets named as the top's ports."""
+def loop_netlist(corner, band, code, fref, edges, circuit=None):
+    """The closed-loop netlist: the top level of the netlist, or the lines of circuit, with its nets named as the
+    top's ports. Returns (lines, prefix of the top's inner nodes)."""
     lines = [blocks.preamble(corner, "* prism-lanes closed loop"),
              "vdd vdd 0 {vdd}", "vdd_ref vdd_ref 0 {vdd}",
              f"vref_source ref_source 0 {reference_source(edges, 1 / fref)}",
@@ -281,9 +285,18 @@ def loop_deck(corner, band, code, fref, edges, stop, step, name, probes, circuit
         lines += [blocks.RING_START.replace("v(p", "v(xdut.p"), *storage_state(code)]
         prefix = "xdut."
     else:
-        lines += [*circuit, *storage_state(code, "")]
+        bank = any(line.split()[-1:] == ["storage_bank"] for line in circuit)
+        lines += [*circuit, *(storage_state(code, "") if bank else [])]
         prefix = ""
     lines += [f"C{net} {net} 0 {{2f*cscale}}" for net in ("div4", "stup", "stdn", "top", "bottom")]
+    return lines, prefix
+
+
+def loop_deck(corner, band, code, fref, edges, stop, step, name, probes, circuit=None, start=None):
+    """A closed-loop deck, with every node in start held there at the operating point."""
+    lines, prefix = loop_netlist(corner, band, code, fref, edges, circuit)
+    if start:
+        lines += pinned_nodes(start)
     code_sum = " + ".join(f"v({prefix}s{cell})" for cell in range(blocks.CODES))
     probes = " ".join(probe.replace("@", prefix) for probe in probes)
     lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
@@ -294,14 +307,80 @@ def loop_deck(corner, band, code, fref, edges, stop, step, name, probes, circuit
     return "\n".join(lines)
 
 
+def without_bank(lines, code):
+    """Deck lines with the storage bank's instance and .ic lines taken out, its cell outputs on sources at the
+    code, and the loads of nets that nothing else then touches dropped."""
+    kept = [line for line in lines if line.split()[-1:] != ["storage_bank"] and not (line.startswith(".ic") and "xstore." in line)]
+    kept += [f"vs{cell} s{cell} 0 {{vdd*{int(cell < code)}}}" for cell in range(blocks.CODES)]
+    touched = {net for line in kept if line[:1] not in ("c", "C", ".", "*") for net in line.split()[1:]}
+    return [line for line in kept if line[:1] not in ("c", "C") or line.split()[1] in touched]
+
+
+def fixed_nodes(lines):
+    """Nodes that a deck sets itself by its own .ic lines, and nodes that only a voltage source touches.
+
+    Such a node has no entry of its own in the KLU matrix, so a .ic line on it stops the run
+    (the divider's rst in the behavioural deck). Every other source node stays in the state:
+    under uic a capacitor to an unlisted supply would start with the supply at 0.
+    """
+    nodes = {node.lower() for line in lines if line.startswith(".ic") for node in re.findall(r"v\(([^)]+)\)", line)}
+    sources = {word.lower() for line in lines if line[:1] in ("v", "V") for word in line.split()[1:3]}
+    others = {word.lower() for line in lines if line[:1] not in ("v", "V", ".", "*", "") for word in line.split()[1:]}
+    return nodes | (sources - others)
+
+
+def held_source(line):
+    """A source line held at its value at time 0: the loop enable low, the divider in reset."""
+    words = line.split()
+    if words[:1] in (["vloop_en"], ["vrst"]):
+        return f"{words[0]} {words[1]} {words[2]} {line.split('pwl(0 ', 1)[1].split()[0]}"
+    return line
+
+
+def loop_start(corner, band, code, fref, step, name, circuit):
+    """The operating point of a closed-loop deck, as the node voltages to hold there.
+
+    The storage bank has no operating point of its own at ff and -40 C, so it is settled from
+    rest as in the fit deck: the top level is solved without it, then every node starts there
+    by uic with the bank at rest and its cells at the code, and runs until just before the
+    enable with the reference held. The ring's stages and phase buffers are left to solve
+    their own operating point in the run.
+    """
+    lines = without_bank(loop_netlist(corner, band, code, fref, [], circuit)[0], code)
+    control = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    deck = lines + control + [f"tran {step:.6g} {step:.6g} 0 {step:.6g}", f"wrdata {name}_bias.txt all", f"echo {blocks.DONE}",
+                              ".endc", ".end", ""]
+    _, cpu = blocks.run_spice("\n".join(deck), corner.folder, f"{name}_bias")
+    _, bias = read_state(corner.folder / f"{name}_bias.txt", 0)
+
+    lines, _ = loop_netlist(corner, band, code, fref, [], circuit)
+    own = fixed_nodes(lines)
+    lines = [held_source(line) for line in lines] + pinned_nodes({node: value for node, value in bias.items() if node not in own})
+    deck = lines + control + [f"tran {step:.6g} {LOOP_SETTLE:.6g} 0 {step:.6g} uic", f"wrdata {name}_bank.txt all",
+                              f"echo {blocks.DONE}", ".endc", ".end", ""]
+    _, more = blocks.run_spice("\n".join(deck), corner.folder, f"{name}_bank", needed=LOOP_SETTLE - step)
+    at, settled = read_state(corner.folder / f"{name}_bank.txt", -1)
+    if at < LOOP_SETTLE - step:
+        raise RuntimeError(f"{name}_bank: the settling run stopped at {at:.4g} s")
+
+    nets, prefixes = ring_nodes(circuit)
+    start = {node: value for node, value in settled.items()
+             if node not in own and node not in nets and not node.startswith(prefixes)}
+    return start, cpu + more
+
+
 def transistor_step(corner, fref):
     # Steps of Tout/50, and never over 4 ps: at 6.7 ps the whole deck stalled ("timestep too small").
     return min(1 / (blocks.DIVIDE * fref) / 50, MAX_STEP[corner.name])
 
 
 def run_loop(corner, band, code, fref, edges, stop, name, step, probes=(), circuit=None):
-    deck = loop_deck(corner, band, code, fref, edges, stop, step, name, probes, circuit)
+    # The whole top level as xdut keeps its own operating point: its start has not been run at ff.
+    settled = circuit is not None and corner.name in SETTLED_START
+    start, cpu_start = loop_start(corner, band, code, fref, step, name, circuit) if settled else (None, 0.0)
+    deck = loop_deck(corner, band, code, fref, edges, stop, step, name, probes, circuit, start)
     output, cpu = blocks.run_spice(deck, corner.folder, name, minutes=RUN_MINUTES, needed=stop - 0.1e-9)
+    cpu += cpu_start
     prefix = "" if circuit else "xdut."
     names = ["v(ref)", f"v({prefix}fb)", "i(vdd)", "code", *(probe.replace("@", prefix) for probe in probes)]
     waves = measure.read_wrdata(corner.folder / f"{name}.txt", names)

@@ -281,3 +281,23 @@ def test_ring_nodes_are_the_stages_and_buffers():
 def test_pinned_nodes_hold_every_node_in_lines_of_eight():
     lines = loop.pinned_nodes({f"n{index}": index / 10 for index in range(10)})
     assert lines == [".ic " + " ".join(f"v(n{index})={index / 10:.7g}" for index in range(8)), ".ic v(n8)=0.8 v(n9)=0.9"]
+
+
+def test_without_bank_puts_the_cells_on_sources_and_drops_its_loads():
+    lines = ["xstore up dn ref loop_en preset vwin s0 s1 stup vdd 0 storage_bank", "xpump up dn vicp s0 s1 vdd 0 chargepump",
+             "Cstup stup 0 {2f*cscale}", "Cw_up up 0 {0.15f*cscale}", ".ic v(s0)={vdd} v(xstore.x0.m)={vdd}", ".ic v(phase)=0"]
+    kept = loop.without_bank(lines, 1)
+    assert not any("storage_bank" in line or "stup" in line or "xstore." in line for line in kept)
+    assert "Cw_up up 0 {0.15f*cscale}" in kept and ".ic v(phase)=0" in kept
+    assert "vs0 s0 0 {vdd*1}" in kept and "vs1 s1 0 {vdd*0}" in kept and len([line for line in kept if line.startswith("vs")]) == blocks.CODES
+
+
+def test_fixed_nodes_are_the_own_ic_nodes_and_source_only_nodes():
+    lines = ["vrst rst 0 {vdd}", "vdd vdd 0 {vdd}", "xbias en 0 iref vdd 0 bias", ".ic v(phase)=0 v(XSTORE.x0.m)=0.7"]
+    assert loop.fixed_nodes(lines) == {"rst", "phase", "xstore.x0.m"}
+
+
+def test_held_source_keeps_the_value_at_time_zero():
+    assert loop.held_source("vloop_en loop_en 0 pwl(0 0 5e-10 0 5.2e-10 {vdd})") == "vloop_en loop_en 0 0"
+    assert loop.held_source("vrst rst 0 pwl(0 {vdd} 8e-10 {vdd} 8.2e-10 0)") == "vrst rst 0 {vdd}"
+    assert loop.held_source("vdd vdd 0 {vdd}") == "vdd vdd 0 {vdd}"
