@@ -541,3 +541,11 @@ rest and its cells at the first code, and runs 0.4 ns, up to just before the ena
 fit deck then holds every node at the end of that run, except the ring's stages and the
 phase buffers, which solve their operating point with the ring's start values as before.
 At tt the first 2 ns of the fit deck match the old deck within 0.3 mV of mean vring.
+
+The closed-loop decks with the behavioural ring (settle_align and settle) carry the same
+bank, so at ff they start the same way (commit 2c2cdc1). Their settling run holds the loop
+enable low and the divider in reset for 2 ns, so that the reference's calibration edge
+does not reach the bank's counter. At tt that start moved the alignment run's first
+divider edge by 12 ps and its supply current by 0.4%, so tt and ss keep their own
+operating point. The decks with the whole top level as xdut (the transistor cycles) have
+not been run at ff.
