@@ -505,3 +505,58 @@ its end (``signoff sim ... storage --corner ff`` at commit 2cfbba2, 1,955 CPU s)
 windows (0.1139 to 0.1275 UI) and the four failure counts are met. storage_unit_step is
 not: 1.062 against 1.31, because the first code moves the ring by 0.447% at the 3.0 GHz
 lock point (band 1). No attempt on it has been made yet.
+
+Kick deck operating point: the detector's free state
+----------------------------------------------------
+
+The kick deck ran a plain ``op`` before its transient, to print the source currents. At
+tt and the 3.0 GHz lock point (band 7, code 15) that ``op`` failed (gmin and source
+stepping, then "timestep too small" at xref_driver.n_m0_d), so the bench stopped, although
+the transient's own operating point, which holds the ring phases, converged after it. At
+ff and -40 C (the settling bench's Kp deck at 375 MHz, band 23, code 19) the transient's
+operating point failed as well, reported at xring.xcore.rbase.
+
+We cut the deck down at ff to find the cause. Without the detector, or with the detector
+but ideal levels on ref and fb, or with the drivers but ideal levels on up and dn, the
+operating point converged. With the drivers and the detector together it failed. The
+detector's flip-flops hold either state at dc with no edges (their set nodes are kept by
+weak latches), so the Newton iteration had several answers to choose from and ran into
+a singular matrix on the way. A .nodeset on the set nodes did not help; holding them at
+vdd with .ic did.
+
+Fix (commit 94199a8): the kick deck starts the detector in its reset state (upsetb and
+dnsetb at vdd, as after en rises with no edges) with .ic beside the ring's start values,
+and drops the plain ``op``. The source currents that it printed are now the means over
+the nanosecond before the first kick, from the transient. Run: one 0.5 UI lead kick and
+its quiet twin at tt, band 7, code 15 (Kp 0.265) and at ff, -40 C, band 23, code 19
+(Kp 0.266) both finished; no solver option was changed.
+
+Fit deck without an operating point at ff
+-----------------------------------------
+
+On commit 2d07e3a the settling bench at ff and 375 MHz (``signoff sim ... settle --corner
+ff``) stopped at the fit deck: gmin and source stepping failed, then "Transient op failed,
+timestep too small" at xdriver.n_m0_d. Every node was NaN by then, so the named node says
+nothing. Taking blocks out of that deck one at a time (at band 23, code 10, run by hand)
+showed that the storage bank alone is the cause:
+
+- Without the bank, the rest of the top level converges.
+- The bank on its own, with its inputs on sources and no .ic line at all, fails at ff and
+  converges at tt. The storage bench's start deck fails at the same band and code.
+- Holding the bank's nodes at a settled state and leaving the rest free fails, and so does
+  the converse. Holding both converges.
+
+Fix (commit 5d7e075): the fit deck's start is made in two short runs. The first solves the
+top level without the bank. The second starts every node there by uic, with the bank at
+rest and its cells at the first code, and runs 0.4 ns, up to just before the enable. The
+fit deck then holds every node at the end of that run, except the ring's stages and the
+phase buffers, which solve their operating point with the ring's start values as before.
+At tt the first 2 ns of the fit deck match the old deck within 0.3 mV of mean vring.
+
+The closed-loop decks with the behavioural ring (settle_align and settle) carry the same
+bank, so at ff they start the same way (commit 2c2cdc1). Their settling run holds the loop
+enable low and the divider in reset for 2 ns, so that the reference's calibration edge
+does not reach the bank's counter. At tt that start moved the alignment run's first
+divider edge by 12 ps and its supply current by 0.4%, so tt and ss keep their own
+operating point. The decks with the whole top level as xdut (the transistor cycles) have
+not been run at ff.
