@@ -74,70 +74,34 @@ still falls toward the top bands at ss because gamma does.
 
 ### Lock
 
-The settling bench (`sim settle` at commit 6d48a82) runs at each corner and reference: 48
-reference cycles with the ring's stages and the divider behavioural, fitted at that
-corner, from two storage steps off the lock code with a 0.5 UI error, then ten reference
-cycles on transistors alone, started in lock with the same step. Every figure below is
-schematic; the settling run's ring stages and divider are behavioural.
+The settling bench (`sim settle`) runs at each corner and reference: 48 reference cycles
+with the ring's stages and the divider behavioural, fitted at that corner, from two storage
+steps off the lock code with a 0.5 UI error, then ten reference cycles on transistors alone,
+started in lock with the same step. The fit is a run of the whole top level with the
+storage cells held at each code and the detector pulsing as in lock, because the storage
+bank's window replica draws its charge from vring on every pair of pulses and slows the
+ring by 2 to 3%: at 375 MHz the lock code moved from 16 to 22 at tt, at 250 MHz by nine
+codes (doc/failures.rst, "Loop does not settle on the final circuits").
 
-| row | limit | reference | tt | ss | ff |
-|---|---|---|---|---|---|
-| lock_corners | at most 0.2 UI | 250 MHz | 1.1131 | 1.1270 | not finished |
-| lock_corners | at most 0.2 UI | 375 MHz | 0.8195 | 1.2009 | bench failed |
-| settle_step_free (project) | 0 | 250 MHz | 1 | 1 | not finished |
-| settle_step_free (project) | 0 | 375 MHz | 1 | 1 | bench failed |
-| lock_count | 0 | 250 MHz | 0 | 0 | not finished |
-| lock_count | 0 | 375 MHz | 0 | 0 | bench failed |
-| lock_correction | at least 0.5 | 250 MHz | -1.1617 | -1.0653 | not finished |
-| lock_correction | at least 0.5 | 375 MHz | -0.7266 | -0.8961 | bench failed |
-| model_agreement | at most 20% | 250 MHz | 213.804 | 197.981 | not finished |
-| model_agreement | at most 20% | 375 MHz | 172.284 | 183.702 | bench failed |
-| settle_start_error (project) | 0.48 to 0.52 UI | 250 MHz | 0.5011 | 0.4993 | not finished |
-| settle_start_error (project) | 0.48 to 0.52 UI | 375 MHz | 0.4982 | 0.4992 | bench failed |
+| row | limit | reference | tt | ss | ff | run |
+|---|---|---|---|---|---|---|
+| lock_corners | at most 0.2 UI | 375 MHz | 0.027 | 0.148 | no figure | sim settle, af94806 |
+| settle_step_free (project) | 0 | 375 MHz | 0 | 0 | no figure | the same |
+| settle_start_error (project) | 0.48 to 0.52 UI | 375 MHz | 0.498 | 0.499 | no figure | the same |
 
-The runs marked "not finished" were still running when these figures were taken. At ff
-and 375 MHz the bench stops in its Kp kick deck, whose transient operating point fails
-("timestep too small" at the reference driver), as the pump bench's does at tt. At 375 MHz
-the loop does not settle: in the loop deck the ring runs about 2% slow at the lock code (as the 0.9 UI at which the error levels off implies with Kp 0.24)
-that the fitted ring gives, so the error climbs from 0.5 to 0.9 UI while the storage code
-steps up once in eight cycles (tt band 38, lock code 16, Kp 0.241; ss band 56, code 17,
-Kp 0.212). It is the same at 250 MHz (lock_corners 1.113 and 1.127 UI at tt and ss). The
-output count is right (12 cycles between feedback edges), and the first
-error is 0.498 and 0.499 UI. Each settle run took about 2,850 CPU s.
+At 375 MHz the storage code steps once, in the first slot (tt from 20 to 21, ss from 21 to
+22), and the error then rests at 0.025 UI (tt) and 0.146 UI (ss) with no further step. The
+figures were read from the 48-cycle run's own waveform: that run's ten transistor cycles
+(lock_count, lock_correction, model_agreement) were cut by the bench's 80-minute time-out
+on a machine running eleven simulations on eight cores, so those rows have no figure from
+it. At ff the fit deck had no operating point at af94806 (mended since, by settling the
+storage bank from rest in a solved top level before the fit). The 250 MHz runs were still
+running when these figures were taken.
 
-The whole transistor loop at tt on the final circuits (`sim loop` at commit 6d48a82, 375
-MHz) misses lock_typical with 0.756 UI and steps once in its last 16 cycles, for the same
-reason; its first error is 0.498 UI, power 2.07 mW (met), model_agreement_typical 194%.
-The deck has 1,705 transistors and took 3,408 CPU s. The 250 MHz run had not finished. An earlier version of the
-loop bench, on the circuits before the last ring, pump and storage changes (`sim loop`,
-pump of 44ff945), gave at tt: lock_typical 0.159 UI (375 MHz) and 0.026 UI (250 MHz), power
-1.943 mW, no step in the last 16 cycles, a first error of 0.5005 and 0.5018 UI, and
-model_agreement_typical 41.8% and 41.9% (missed, because its lock code came from a
-straight line between codes 0 and 32 and the run started three codes slow). The deck has
-1,495 transistors and took 2,880 and 3,888 CPU s.
-
-### Storage bank
-
-The storage bench runs the bank with the transistor ring, bias, phase buffers and divider at
-each corner's 4.5 and 3.0 GHz lock points (`sim storage`, tt at commit f188726, ss and ff at
-2cfbba2). Windows are in UI of the output period.
-
-| row | limit | source | tt | ss | ff |
-|---|---|---|---|---|---|
-| storage_window_low (project): narrowest window | at least 0.1125 UI | schematic | 0.1217 | 0.1200 | 0.1139 |
-| storage_window_high (project): widest window | at most 0.1375 UI | schematic | 0.1283 | 0.1292 | 0.1275 |
-| storage_edge (project): decisions at the window edge | 0 | schematic | 0 | 0 | 0 |
-| storage_slot (project): steps outside the slot | 0 | schematic | 0 | 0 | 0 |
-| storage_preset (project) | 0 | schematic | 0 | 0 | 0 |
-| storage_rails (project) | 0 | schematic | 0 | 0 | 0 |
-| storage_unit_step (project): w Kp/6 over the first code's step | at least 1.31 | schematic | 1.84 | 2.49 | 1.062 (miss) |
-
-At ff the first storage code moves the ring by 0.447% at the 3.0 GHz lock point (band 1)
-against 0.24 to 0.29% at tt, so the unit step misses there. The ff run reached its end with
-these figures, but signoff did not take them, because the bench echoed the ngspice errors
-of a start deck that it had handled. The bench now prints a plain note in their place; the
-ff run has not been repeated since. The bench took 1,509, 1,252 and 1,955 CPU s at tt, ss
-and ff.
+The whole transistor loop at tt (`sim loop`) was also still running on these circuits. An
+earlier run, on commit 6d48a82 and before the fit carried the replica's load, missed
+lock_typical with 0.756 UI at 375 MHz, for the cause above; its first error was 0.498 UI,
+power 2.07 mW (met), and the deck has 1,705 transistors.
 
 ### CI time
 
