@@ -28,7 +28,7 @@ FIT_CYCLES = 1
 FIT_FIRST_EDGE = 0.8e-9  # after the enable: with the detector enabled at the operating point, the bank found none
 BANK_SETTLE = 0.4e-9  # before the enable
 LOOP_SETTLE = 2e-9  # enable and reset held
-SETTLED_START = ("ff",)  # the closed-loop decks' own operating point fails here with the bank free
+SETTLED_START = ("ff",)  # the storage bank has no operating point of its own here
 
 # START-UP TIMES
 CALIBRATE = 0.2e-9  # one reference edge while the loop is held, for the driver delay
@@ -136,16 +136,20 @@ def ring_nodes(lines):
     return nets, tuple(prefixes)
 
 
-def fit_deck(corner, band, codes, name, start):
-    """The fit run, with every node but the ring's stages and phase buffers held at the settled start.
+def fit_deck(corner, band, codes, name, start=None):
+    """The fit run, from its own operating point, or with every node but the ring's stages and phase
+    buffers held at a settled start.
 
     The stages and buffers solve their own operating point with the ring's start values, as in
     the tuning deck, so the buffers' self-bias is not taken from a running ring.
     """
     lines, stop = fit_netlist(corner, band, codes)
-    nets, prefixes = ring_nodes(lines)
-    held = {node: value for node, value in start.items() if node not in nets and not node.startswith(prefixes)}
-    lines += pinned_nodes(held) + [blocks.RING_START]
+    if start is None:
+        lines += [line.replace("v(s", "v(held") for line in storage_state(codes[0], "")]
+    else:
+        nets, prefixes = ring_nodes(lines)
+        lines += pinned_nodes({node: value for node, value in start.items() if node not in nets and not node.startswith(prefixes)})
+    lines.append(blocks.RING_START)
     return "\n".join(lines + fit_control(corner, stop, name, "v(lane0) v(vring) i(vprobe)"))
 
 
@@ -194,19 +198,19 @@ def fit_codes(lock):
 def measure_oscillator(corner, band, lock, name="fit"):
     codes = fit_codes(lock)
 
-    # OPERATING POINT
-    # The bank's nodes are solved by a short run from rest, then held with the rest for the fit's own op.
-    step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
-    _, cpu = blocks.run_spice(fit_bias_deck(corner, band, codes, f"{name}_bias"), corner.folder, f"{name}_bias")
-    at, bias = read_state(corner.folder / f"{name}_bias.txt", 0)
-    _, more = blocks.run_spice(fit_bank_deck(corner, band, codes, f"{name}_bank", bias), corner.folder, f"{name}_bank",
-                               needed=BANK_SETTLE - step)
-    cpu += more
-    at, start = read_state(corner.folder / f"{name}_bank.txt", -1)
-    if at < BANK_SETTLE - step:
-        raise RuntimeError(f"{name}_bank: the settling run stopped at {at:.4g} s")
+    cpu, start = 0.0, None
+    if corner.name in SETTLED_START:
+        # The bank's nodes are solved by a short run from rest, then held with the rest for the fit's own op.
+        step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
+        _, cpu = blocks.run_spice(fit_bias_deck(corner, band, codes, f"{name}_bias"), corner.folder, f"{name}_bias")
+        at, bias = read_state(corner.folder / f"{name}_bias.txt", 0)
+        _, more = blocks.run_spice(fit_bank_deck(corner, band, codes, f"{name}_bank", bias), corner.folder, f"{name}_bank",
+                                   needed=BANK_SETTLE - step)
+        cpu += more
+        at, start = read_state(corner.folder / f"{name}_bank.txt", -1)
+        if at < BANK_SETTLE - step:
+            raise RuntimeError(f"{name}_bank: the settling run stopped at {at:.4g} s")
 
-    # FIT
     deck = fit_deck(corner, band, codes, name, start)
     _, more = blocks.run_spice(deck, corner.folder, name, needed=len(codes) * fit_slot(corner.fref))
     cpu += more

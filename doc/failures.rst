@@ -535,17 +535,18 @@ showed that the storage bank alone is the cause:
 - Holding the bank's nodes at a settled state and leaving the rest free fails, and so does
   the converse. Holding both converges.
 
-Fix (commit 5d7e075): the fit deck's start is made in two short runs. The first solves the
-top level without the bank. The second starts every node there by uic, with the bank at
-rest and its cells at the first code, and runs 0.4 ns, up to just before the enable. The
-fit deck then holds every node at the end of that run, except the ring's stages and the
-phase buffers, which solve their operating point with the ring's start values as before.
-At tt the first 2 ns of the fit deck match the old deck within 0.3 mV of mean vring.
+Fix: at ff the fit deck's start is made in two short runs. The first solves the top level
+without the bank. The second starts every node there by uic, with the bank at rest and its
+cells at the first code, and runs 0.4 ns, up to just before the enable. The fit deck then
+holds every node at the end of that run, except the ring's stages and the phase buffers,
+which solve their operating point with the ring's start values as before. The closed-loop
+decks with the behavioural ring (settle_align and settle) carry the same bank and start
+the same way at ff. Their settling run holds the loop enable low and the divider in reset
+for 2 ns, so that the reference's calibration edge does not reach the bank.
 
-The closed-loop decks with the behavioural ring (settle_align and settle) carry the same
-bank, so at ff they start the same way (commit 2c2cdc1). Their settling run holds the loop
-enable low and the divider in reset for 2 ns, so that the reference's calibration edge
-does not reach the bank's counter. At tt that start moved the alignment run's first
-divider edge by 12 ps and its supply current by 0.4%, so tt and ss keep their own
-operating point. The decks with the whole top level as xdut (the transistor cycles) have
-not been run at ff.
+The bank settles into a different quiescent state than the operating point picks. At tt
+(band 38, codes 7 to 23, one reference cycle a code) the settled start moved every code of
+the fit by -0.46 mV in vring, -0.3% in frequency and -0.4% in stage current, and the
+alignment run's first divider edge by 12 ps. So tt and ss keep their own operating point,
+and only ff starts from the settled bank. The decks with the whole top level as xdut (the
+transistor cycles) have not been run at ff.
