@@ -495,6 +495,17 @@ down by 0.12 V in the first step. The divider is held in reset, as in the tuning
 deck, and the step at ff is 2.5 ps. At tt the lock decks (bands 38 and 7) also solve
 without the shunt this way.
 
+The first full run at ff with this fix (commit f188726) ran both estimate runs and then
+stopped in the lock runs' start decks, with the cells at lock codes, on the same failure.
+The ring alone at band 23 and code 18 (the tuning deck) and the bank alone at that code
+each solve. Fix (commit 4c2c831): where the start deck fails, the ring's part is solved
+alone with the cells as sources, then the bank's part alone with vwin from a source at
+the ring's value, and the run holds every node at the union. At ff the run then went to
+its end (``signoff sim ... storage --corner ff`` at commit 2cfbba2, 1,955 CPU s). The
+windows (0.1139 to 0.1275 UI) and the four failure counts are met. storage_unit_step is
+not: 1.062 against 1.31, because the first code moves the ring by 0.447% at the 3.0 GHz
+lock point (band 1). No attempt on it has been made yet.
+
 Kick deck operating point: the detector's free state
 ----------------------------------------------------
 
@@ -519,3 +530,34 @@ and drops the plain ``op``. The source currents that it printed are now the mean
 the nanosecond before the first kick, from the transient. Run: one 0.5 UI lead kick and
 its quiet twin at tt, band 7, code 15 (Kp 0.265) and at ff, -40 C, band 23, code 19
 (Kp 0.266) both finished; no solver option was changed.
+
+Fit deck without an operating point at ff
+-----------------------------------------
+
+On commit 2d07e3a the settling bench at ff and 375 MHz (``signoff sim ... settle --corner
+ff``) stopped at the fit deck: gmin and source stepping failed, then "Transient op failed,
+timestep too small" at xdriver.n_m0_d. Every node was NaN by then, so the named node says
+nothing. Taking blocks out of that deck one at a time (at band 23, code 10, run by hand)
+showed that the storage bank alone is the cause:
+
+- Without the bank, the rest of the top level converges.
+- The bank on its own, with its inputs on sources and no .ic line at all, fails at ff and
+  converges at tt. The storage bench's start deck fails at the same band and code.
+- Holding the bank's nodes at a settled state and leaving the rest free fails, and so does
+  the converse. Holding both converges.
+
+Fix: at ff the fit deck's start is made in two short runs. The first solves the top level
+without the bank. The second starts every node there by uic, with the bank at rest and its
+cells at the first code, and runs 0.4 ns, up to just before the enable. The fit deck then
+holds every node at the end of that run, except the ring's stages and the phase buffers,
+which solve their operating point with the ring's start values as before. The closed-loop
+decks with the behavioural ring (settle_align and settle) carry the same bank and start
+the same way at ff. Their settling run holds the loop enable low and the divider in reset
+for 2 ns, so that the reference's calibration edge does not reach the bank.
+
+The bank settles into a different quiescent state than the operating point picks. At tt
+(band 38, codes 7 to 23, one reference cycle a code) the settled start moved every code of
+the fit by -0.46 mV in vring, -0.3% in frequency and -0.4% in stage current, and the
+alignment run's first divider edge by 12 ps. So tt and ss keep their own operating point,
+and only ff starts from the settled bank. The decks with the whole top level as xdut (the
+transistor cycles) have not been run at ff.
