@@ -113,9 +113,10 @@ def main():
     band, guess, _ = blocks.choose_band_code(corner, blocks.DIVIDE * corner.fref)
     oscillator, lock, _ = loop.lock_oscillator(corner, band, guess, blocks.DIVIDE * corner.fref)
 
-    # One run after the other: signoff already runs a bench a core.
-    errors, codes = settling_run(corner, band, lock, oscillator)
+    # One run after the other: signoff already runs a bench a core. The short transistor run goes
+    # first, so that a deck that fails there does not wait on the 48-cycle run.
     steps, steps_codes, worst, counts, modelled, parameters, phase = transistor_cycles(corner, band, lock, oscillator)
+    errors, codes = settling_run(corner, band, lock, oscillator)
 
     print(f"band = {band}")
     print(f"lock_code = {lock}")
