@@ -185,8 +185,8 @@ Review of the second revision
      - The headroom is set by the pump bench: the smallest drop at which 0.1 and
        0.5 UI kicks agree within 5% at ss (0.221 V from ``make headroom``), plus
        the kick's 24 mV excursion.
-     - Row pump_headroom (bench ``pump``, at least 0.245 V at every corner): 0.253 V
-       at tt and 0.231 V at ss on the ring of commit 44569ea; open.
+     - Row pump_headroom (bench ``pump``, at least 0.245 V at every corner): 0.254 V
+       at tt, 0.236 V at ss and 0.269 V at ff (``sim pump`` at 94199a8); open at ss.
    * - S2
      - Weighted pump band legs leave +-10.5% of Kp across the bands; a current-only
        band bank needs a 4% bottom step and breaks the search residual.
@@ -194,28 +194,29 @@ Review of the second revision
      - Band bits switch stage width with current, so vring stays flat (0.39 to
        0.43 V at every corner).
      - Rows kp_low and kp_high (bench ``pump``) and band_step (bench ``tuning``).
-       gamma still falls from 0.71 to 0.63 over the bands at tt, so Kp at ss stays
-       low; open.
+       Kp is 0.234 to 0.266 at tt, down to 0.195 at ss (band 56, code 32) and up to
+       0.292 at ff (band 1), ``sim pump`` at 94199a8; open at ss and ff.
    * - S3
      - With 0.6% steps a target between two codes sits outside the window, and the
        loop never sees 32 step-free cycles.
      - serious
      - Iunit/Icp of 1.31 to 1.43%, so the largest unit (+31%) stays under w Icp/6.
      - Row storage_unit_step (bench ``storage``, the largest step against w Kp/6 at
-       least 1.31 times over): 1.84 at tt.
+       least 1.31 times over): 1.84 at tt, 2.49 at ss, 1.062 at ff (open at ff).
    * - S4
      - Kp 0.281 at ss and 375 MHz gives 22.6 MHz against 22.5 MHz.
      - moderate
      - Kp centred at 0.25.
-     - Rows bandwidth_250 and bandwidth_375 (bench ``model``) at every corner; open.
+     - Rows bandwidth_250 and bandwidth_375 (bench ``model``) at every corner: 12.1
+       to 14.0 MHz and 16.0 to 19.4 MHz (``sim model`` at 94199a8), met.
    * - S5
      - A bias wait fixed in reference cycles is 1.5 times longer at 250 MHz, and
        acquisition takes up to 115 cycles.
      - moderate
      - The wait is set for ss at 375 MHz (75 cycles against 46 measured), and the
        model budgets the whole acquisition.
-     - Row lock_time (bench ``model``, both references, every corner; open) and row
-       bias_settle (bench ``bias``).
+     - Row lock_time (bench ``model``, both references, every corner: 1.63 to 1.69
+       us, met) and row bias_settle (bench ``bias``).
    * - S6
      - Started at the lock code, a storage bank that never steps still passes the
        lock rows.
