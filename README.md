@@ -102,6 +102,29 @@ earlier run, on commit 6d48a82 and before the fit carried the replica's load, mi
 lock_typical with 0.756 UI at 375 MHz, for the cause above; its first error was 0.498 UI,
 power 2.07 mW (met), and the deck has 1,705 transistors.
 
+### Storage bank
+
+The storage bench runs the bank with the transistor ring, bias, phase buffers and divider at
+each corner's 4.5 and 3.0 GHz lock points (`sim storage`, tt at commit f188726, ss and ff at
+2cfbba2). Windows are in UI of the output period.
+
+| row | limit | source | tt | ss | ff |
+|---|---|---|---|---|---|
+| storage_window_low (project): narrowest window | at least 0.1125 UI | schematic | 0.1217 | 0.1200 | 0.1139 |
+| storage_window_high (project): widest window | at most 0.1375 UI | schematic | 0.1283 | 0.1292 | 0.1275 |
+| storage_edge (project): decisions at the window edge | 0 | schematic | 0 | 0 | 0 |
+| storage_slot (project): steps outside the slot | 0 | schematic | 0 | 0 | 0 |
+| storage_preset (project) | 0 | schematic | 0 | 0 | 0 |
+| storage_rails (project) | 0 | schematic | 0 | 0 | 0 |
+| storage_unit_step (project): w Kp/6 over the first code's step | at least 1.31 | schematic | 1.84 | 2.49 | 1.062 (miss) |
+
+At ff the first storage code moves the ring by 0.447% at the 3.0 GHz lock point (band 1)
+against 0.24 to 0.29% at tt, so the unit step misses there. The ff run reached its end with
+these figures, but signoff did not take them, because the bench echoed the ngspice errors
+of a start deck that it had handled. The bench now prints a plain note in their place; the
+ff run has not been repeated since. The bench took 1,509, 1,252 and 1,955 CPU s at tt, ss
+and ff.
+
 ### CI time
 
 A clean run of `.ci/run` needs well over the 45 minutes that CI aims at on 8 cores. The
