@@ -561,3 +561,32 @@ the fit by -0.46 mV in vring, -0.3% in frequency and -0.4% in stage current, and
 alignment run's first divider edge by 12 ps. So tt and ss keep their own operating point,
 and only ff starts from the settled bank. The decks with the whole top level as xdut (the
 transistor cycles) have not been run at ff.
+
+Model off the whole loop after the fit was shortened
+----------------------------------------------------
+
+To keep the settle and loop benches within their time-outs, the fit went from two
+reference cycles a code over codes 8 apart (four-code steps) to one reference cycle a code
+over codes 24 apart (six-code steps), commit 2d07e3a. In the CI run of 6fe66c4 the whole
+loop at tt still locks as before (0.131 UI at 375 MHz, the same as with the longer fit),
+but model_agreement_typical went from 7.5% (``sim loop`` at af94806) to 29.7%, and is
+38.9% at 250 MHz. The settling run's ten transistor cycles agree with the model at 375 MHz
+(5.2% at tt, 18.1% at ss) and not at 250 MHz (41.7% and 47.6%), where the transistor
+cycles remove more than the whole step.
+
+The model takes its drift per cycle from the fitted frequency at each code. A likely cause,
+not yet checked: each code's slot is read 0.8 ns after a jump of six codes, while the
+pump's Rh Cp tail (about 1.9 ns with the ring's own conductance) still settles, so the
+fitted frequencies lean toward the code before. Next step: a fit over whole reference
+cycles after a settling time of two to three Rh Cp, compared against the longer fit at one
+point before the benches change again.
+
+Sign-off run near CI's limit
+----------------------------
+
+The CI run on a clean clone of 6fe66c4 ran every row in about 101 minutes on 8 cores, of
+CI's 120, and then its faults. signoff starts runs in row order, and the pump runs, whose
+rows came last, started 67 minutes in and ended last. The pump-ratio fault reruns the
+model bench (about 20 CPU minutes) after every row, which would have passed 120 minutes, so
+it is not a [[fault]] entry yet and stays listed (fault_circuit_model). Fix for now: the
+pump and storage rows come first among the project rows, so that those runs start early.

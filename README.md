@@ -79,28 +79,42 @@ steps off the lock code with a 0.5 UI error, then ten reference cycles on transi
 started in lock with the same step. The fit is a run of the whole top level with the
 storage cells held at each code and the detector pulsing as in lock, because the storage
 bank's window replica draws its charge from vring on every pair of pulses and slows the
-ring by 2 to 3%: at 375 MHz the lock code moved from 16 to 22 at tt, at 250 MHz by nine
-codes (doc/failures.rst, "Loop does not settle on the final circuits").
+ring by 2 to 3%: the lock code moved by 5 to 9 codes (doc/failures.rst, "Loop does not
+settle on the final circuits"). The whole transistor loop (`sim loop`) runs at tt.
 
-| row | limit | reference | tt | ss | ff | run |
-|---|---|---|---|---|---|---|
-| lock_corners | at most 0.2 UI | 375 MHz | 0.027 | 0.148 | no figure | sim settle, af94806 |
-| settle_step_free (project) | 0 | 375 MHz | 0 | 0 | no figure | the same |
-| settle_start_error (project) | 0.48 to 0.52 UI | 375 MHz | 0.498 | 0.499 | no figure | the same |
+Figures from the CI run on a clean clone of commit 6fe66c4:
 
-At 375 MHz the storage code steps once, in the first slot (tt from 20 to 21, ss from 21 to
-22), and the error then rests at 0.025 UI (tt) and 0.146 UI (ss) with no further step. The
-figures were read from the 48-cycle run's own waveform: that run's ten transistor cycles
-(lock_count, lock_correction, model_agreement) were cut by the bench's 80-minute time-out
-on a machine running eleven simulations on eight cores, so those rows have no figure from
-it. At ff the fit deck had no operating point at af94806 (mended since, by settling the
-storage bank from rest in a solved top level before the fit). The 250 MHz runs were still
-running when these figures were taken.
+| row | limit | reference | tt | ss | ff |
+|---|---|---|---|---|---|
+| lock_corners | at most 0.2 UI | 375 MHz | 0.160 | 0.099 | no figure |
+| lock_corners | at most 0.2 UI | 250 MHz | 0.062 | 0.006 | no figure |
+| settle_step_free (project) | 0 | both | 0 | 0 | no figure |
+| lock_count | 0 | both | 0 | 0 | no figure |
+| lock_correction | at least 0.5 | 375 MHz | 0.978 | 0.839 | no figure |
+| lock_correction | at least 0.5 | 250 MHz | 1.249 | 1.270 | no figure |
+| model_agreement | at most 20% | 375 MHz | 5.2% | 18.1% | no figure |
+| model_agreement | at most 20% | 250 MHz | 41.7% (miss) | 47.6% (miss) | no figure |
+| settle_start_error (project) | 0.48 to 0.52 UI | both | 0.498 to 0.500 | 0.499 | no figure |
+| lock_typical | at most 0.2 UI | 375 MHz | 0.131 | | |
+| lock_typical | at most 0.2 UI | 250 MHz | 0.075 | | |
+| step_free_lock (project) | 0 | both | 0 | | |
+| model_agreement_typical | at most 20% | 375 MHz | 29.7% (miss) | | |
+| model_agreement_typical | at most 20% | 250 MHz | 38.9% (miss) | | |
+| power | at most 12 mW | 375 MHz | 2.08 mW | | |
+| loop_start_error (project) | 0.48 to 0.52 UI | both | 0.498 and 0.500 | | |
 
-The whole transistor loop at tt (`sim loop`) was also still running on these circuits. An
-earlier run, on commit 6d48a82 and before the fit carried the replica's load, missed
-lock_typical with 0.756 UI at 375 MHz, for the cause above; its first error was 0.498 UI,
-power 2.07 mW (met), and the deck has 1,705 transistors.
+At ff the settling bench stops in its ten transistor cycles, which it now runs first: the
+whole top level, with the transistor ring and divider, finds no operating point at ff. The
+fit and the behavioural closed-loop decks start at ff from a storage bank settled in a
+solved top level (commit 3419361).
+
+The loop locks at every point that ran, and the storage code steps at most once. The model
+follows the settling run's ten transistor cycles at 375 MHz but not at 250 MHz, where the
+transistor cycles remove more than the whole step, and it misses the whole loop at both
+references. A run of the whole loop at 375 MHz with the earlier fit (two reference cycles a
+code and four-code jumps, `sim loop` at af94806) gave the same lock error, 0.131 UI, and
+agreed with the model within 7.5%, so the fit that gives the model its drift is the first
+suspect. The whole-loop deck has 1,705 transistors and took 3,241 and 4,446 CPU s.
 
 ### Storage bank
 
@@ -127,11 +141,24 @@ and ff.
 
 ### CI time
 
-A clean run of `.ci/run` needs well over the 45 minutes that CI aims at on 8 cores. The
-whole loop at 250 MHz takes about an hour of CPU alone, and the tuning, pump, model and
-storage benches take 20 to 30 CPU minutes a corner, against budgets of 3 to 15. Every
-bench runs one ngspice job at a time, so signoff's eight benches side by side fill the
-eight cores. This is open as `ci_time`.
+The CI run on a clean clone of commit 6fe66c4 took about 101 minutes on 8 cores for its
+rows, against the 45 minutes that CI aims at and the 120 at which it stops, and then ran
+its faults. Each bench runs one ngspice job at a time and signoff runs eight benches side
+by side. The benches' own CPU figures in that run:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| tuning | 934 s | 913 s | 1,146 s |
+| pump | 1,821 s | 1,719 s | 2,154 s |
+| model | 1,218 s | 1,207 s | 1,374 s |
+| storage | 1,426 s | 1,351 s | 2,351 s |
+| settle, 375 MHz | 2,934 s | 2,969 s | stops in its transistor cycles |
+| settle, 250 MHz | 3,779 s | 3,791 s | stops in its transistor cycles |
+| loop, 375 and 250 MHz | 3,241 and 4,446 s | | |
+
+The overrun is open as `ci_time`. The pump-ratio fault, which reruns the model bench after
+every row, is left out of the faults for now (`fault_circuit_model`), and the pump and
+storage rows come first among the project rows so that their runs start early.
 
 ![Ring tuning at tt, first loop](doc/tuning_tt.png)
 ![Lock at tt, first loop](doc/lock_tt.png)
