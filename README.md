@@ -115,6 +115,8 @@ references. A run of the whole loop at 375 MHz with the earlier fit (two referen
 code and four-code jumps, `sim loop` at af94806) gave the same lock error, 0.131 UI, and
 agreed with the model within 7.5%, so the fit that gives the model its drift is the first
 suspect. The whole-loop deck has 1,705 transistors and took 3,241 and 4,446 CPU s.
+`make loop-corners`, the whole transistor loop at ss and ff at both references, has not been
+run on these circuits.
 
 ### Storage bank
 
