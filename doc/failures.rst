@@ -584,9 +584,9 @@ point before the benches change again.
 Sign-off run near CI's limit
 ----------------------------
 
-The CI run on a clean clone of 6fe66c4 ran every row in about 101 minutes on 8 cores, of
-CI's 120, and then its faults. signoff starts runs in row order, and the pump runs, whose
-rows came last, started 67 minutes in and ended last. The pump-ratio fault reruns the
-model bench (about 20 CPU minutes) after every row, which would have passed 120 minutes, so
-it is not a [[fault]] entry yet and stays listed (fault_circuit_model). Fix for now: the
+The CI run on a clean clone of 6fe66c4 ran every row in 102 minutes on 8 cores, of CI's
+120, and then its faults, 126 minutes in all. signoff starts runs in row order, and the pump runs, whose
+rows came last, started 67 minutes in and ended last. The pump-ratio fault was caught, but
+its model run after every row took 23 minutes and passed 120 minutes, so it is not a
+[[fault]] entry yet and stays listed (fault_circuit_model). Fix for now: the
 pump and storage rows come first among the project rows, so that those runs start early.

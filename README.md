@@ -135,17 +135,15 @@ each corner's 4.5 and 3.0 GHz lock points (`sim storage`, tt at commit f188726, 
 | storage_unit_step (project): w Kp/6 over the first code's step | at least 1.31 | schematic | 1.84 | 2.49 | 1.062 (miss) |
 
 At ff the first storage code moves the ring by 0.447% at the 3.0 GHz lock point (band 1)
-against 0.24 to 0.29% at tt, so the unit step misses there. The ff run reached its end with
-these figures, but signoff did not take them, because the bench echoed the ngspice errors
-of a start deck that it had handled. The bench now prints a plain note in their place; the
-ff run has not been repeated since. The bench took 1,509, 1,252 and 1,955 CPU s at tt, ss
-and ff.
+against 0.24 to 0.29% at tt, so the unit step misses there. The CI run on a clean clone of
+6fe66c4 gave the same figures at every corner; there the bench took 1,426, 1,351 and
+2,351 CPU s at tt, ss and ff.
 
 ### CI time
 
-The CI run on a clean clone of commit 6fe66c4 took about 101 minutes on 8 cores for its
-rows, against the 45 minutes that CI aims at and the 120 at which it stops, and then ran
-its faults. Each bench runs one ngspice job at a time and signoff runs eight benches side
+The CI run on a clean clone of commit 6fe66c4 took 102 minutes on 8 cores for its rows,
+against the 45 minutes that CI aims at and the 120 at which it stops, and 126 minutes in
+all with its three faults, of which the pump-ratio fault's model run took nearly all. Each bench runs one ngspice job at a time and signoff runs eight benches side
 by side. The benches' own CPU figures in that run:
 
 | bench | tt | ss | ff |
