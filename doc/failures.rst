@@ -401,8 +401,8 @@ Kick deck without an operating point on the current ring
 On the ring of commit 60ca06d (704-fin main feed, new band dac, 3 ps steps at tt) the pump
 bench at tt chose band 7, code 15 for 3.0 GHz and band 38, code 15 for 4.5 GHz, and ran the
 4.5 GHz and top-band decks, but the 3.0 GHz kicked deck stopped at the transient's
-operating point ("Transient op failed, timestep too small", xref_driver.n_m0_d). This is
-open; the figures in the pending list are from the ring of commit 44569ea.
+operating point ("Transient op failed, timestep too small", xref_driver.n_m0_d). The cause
+and its fix (commit 94199a8) are in a note further down.
 
 CI run
 ------
