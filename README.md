@@ -82,7 +82,8 @@ bank's window replica draws its charge from vring on every pair of pulses and sl
 ring by 2 to 3%: the lock code moved by 5 to 9 codes (doc/failures.rst, "Loop does not
 settle on the final circuits"). The whole transistor loop (`sim loop`) runs at tt.
 
-Figures from the CI run on a clean clone of commit 6fe66c4:
+Figures from the CI run on a clean clone of commit 6fe66c4, all schematic (in the settling
+run the ring's stages and the divider are behavioural, every other block transistors):
 
 | row | limit | reference | tt | ss | ff |
 |---|---|---|---|---|---|
