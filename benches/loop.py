@@ -402,9 +402,16 @@ def transistor_step(corner, fref):
     return min(1 / (blocks.DIVIDE * fref) / 50, MAX_STEP[corner.name])
 
 
+def flat_top(corner):
+    """The whole top level opened into its blocks, with the ring's start values."""
+    return blocks.top_lines(corner.netlist.read_text(), set()) + [blocks.RING_START]
+
+
 def run_loop(corner, band, code, fref, edges, stop, name, step, probes=(), circuit=None):
-    # The whole top level as xdut keeps its own operating point: its start has not been run at ff.
-    settled = circuit is not None and corner.name in SETTLED_START
+    settled = corner.name in SETTLED_START
+    if settled and circuit is None:
+        # As xdut the top level found no operating point at ff; opened, its bank is settled as in the fit deck.
+        circuit = flat_top(corner)
     start, cpu_start = loop_start(corner, band, code, fref, step, name, circuit) if settled else (None, 0.0)
     deck = loop_deck(corner, band, code, fref, edges, stop, step, name, probes, circuit, start)
     output, cpu = blocks.run_spice(deck, corner.folder, name, minutes=RUN_MINUTES, needed=stop - 0.1e-9)
