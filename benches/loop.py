@@ -403,8 +403,8 @@ def transistor_step(corner, fref):
 
 
 def flat_top(corner):
-    """The whole top level opened into its blocks, with the ring's start values."""
-    return blocks.top_lines(corner.netlist.read_text(), set()) + [blocks.RING_START]
+    """The whole top level opened into its blocks, with the ring's start values and the detector in reset."""
+    return blocks.top_lines(corner.netlist.read_text(), set()) + [blocks.RING_START, kick.PFD_RESET]
 
 
 def run_loop(corner, band, code, fref, edges, stop, name, step, probes=(), circuit=None):
