@@ -408,10 +408,7 @@ def flat_top(corner):
 
 
 def run_loop(corner, band, code, fref, edges, stop, name, step, probes=(), circuit=None):
-    settled = corner.name in SETTLED_START
-    if settled and circuit is None:
-        # As xdut the top level found no operating point at ff; opened, its bank is settled as in the fit deck.
-        circuit = flat_top(corner)
+    settled = circuit is not None and corner.name in SETTLED_START
     start, cpu_start = loop_start(corner, band, code, fref, step, name, circuit) if settled else (None, 0.0)
     deck = loop_deck(corner, band, code, fref, edges, stop, step, name, probes, circuit, start)
     output, cpu = blocks.run_spice(deck, corner.folder, name, minutes=RUN_MINUTES, needed=stop - 0.1e-9)
@@ -519,8 +516,11 @@ def main():
     oscillator, lock, cpu_fit = lock_oscillator(corner, band, guess, fout)
     code = start_code(lock)
     parameters, cpu_kick = model_parameters(corner, band, lock, oscillator.frequency_at(lock), oscillator.step_hz(lock))
+    # As one instance the top level finds no operating point at ff; opened, its bank is settled first.
+    opened = flat_top(corner) if corner.name in SETTLED_START else None
     waves, reference, errors, codes, cpu_loop, deck = closed_loop(corner, band, code, fref, CYCLES, "loop",
-                                                                  transistor_step(corner, fref), probes=[SLOT_PROBE])
+                                                                  transistor_step(corner, fref), probes=[SLOT_PROBE],
+                                                                  circuit=opened)
     window = (reference[-LAST] - 0.5 / fref, reference[-1] + 0.5 / fref)
     transistors = blocks.transistor_count(corner.netlist.read_text() + "\n" + blocks.TOP.read_text(), deck)
     phase = slot_phase(reference, waves, fref, half)
