@@ -574,12 +574,55 @@ but model_agreement_typical went from 7.5% (``sim loop`` at af94806) to 29.7%, a
 (5.2% at tt, 18.1% at ss) and not at 250 MHz (41.7% and 47.6%), where the transistor
 cycles remove more than the whole step.
 
-The model takes its drift per cycle from the fitted frequency at each code. A likely cause,
-not yet checked: each code's slot is read 0.8 ns after a jump of six codes, while the
-pump's Rh Cp tail (about 1.9 ns with the ring's own conductance) still settles, so the
-fitted frequencies lean toward the code before. Next step: a fit over whole reference
-cycles after a settling time of two to three Rh Cp, compared against the longer fit at one
-point before the benches change again.
+The model takes its drift per cycle from the fitted frequency at each code. At tt and
+250 MHz the transistor cycles overshoot to -0.15 UI, which needs a ring about 0.35% fast at
+the lock code (code 25), while the fit put code 25 at 2.9998 GHz, on the target.
+
+Cause, from hand runs of that run's fit deck (tt, 250 MHz, band 7) with one code held from
+the operating point for nine reference cycles, the frequency averaged over each cycle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Fit
+     - First cycle
+     - Second cycle
+     - Ninth cycle
+     - Mean of nine
+   * - 23
+     - 2.9809 GHz
+     - 2.9903 GHz
+     - 2.9938 GHz
+     - 2.9973 GHz
+     - 2.9953 GHz
+   * - 25
+     - 2.9998 GHz
+     - 3.0087 GHz
+     - 3.0119 GHz
+     - 3.0102 GHz
+     - 3.0107 GHz
+
+Every code reads 0.35 to 0.5% above the fit, and code 23's mean agrees with the whole
+loop, which holds 0.075 UI at code 23. vring and the stage current settle within two
+cycles (0.41515 V and 298.9 uA at code 23), but the frequency keeps moving. A run with the
+phase buffers' nodes probed shows why. The buffer gates start at 0.3374 V from the
+operating point, rise to 0.372 V on average over the first cycle as the ring starts, and
+come back to 0.3428 V over about 20 ns through the 2 MOhm bias resistor, so the ring's load
+moves with them. The fit reads each code for one cycle after a jump of six codes, and the
+slot and the reference edges slip against each other from code to code, so its frequencies
+carry part of that transient and read low.
+
+Attempt 1 (commit 7ac1f6e): the model's drift takes the frequency of the lock code, and in
+the loop bench of the start code too, each from a deck of its own, started at the operating
+point as the closed-loop decks are and averaged over two reference cycles. The fitted curve
+is moved onto these points and still picks the lock code and drives the behavioural ring,
+so the lock runs are unchanged. ``sim settle`` at tt on that commit: model_error_pct
+9.5% at 250 MHz (was 41.7%) and 13.5% at 375 MHz (was 5.2%), where the lock point reads
+0.14% below the fit. Two cycles from the operating point are still inside the buffers'
+transient, so this is a better estimate, not the cause removed. Next step: a smaller bias
+resistor in the phase buffer, so that every deck leaves the transient within a few
+nanoseconds. At 500 kOhm the coupling's corner would sit near 90 MHz, far below the ring.
 
 Sign-off run near CI's limit
 ----------------------------
@@ -590,3 +633,10 @@ rows came last, started 67 minutes in and ended last. The pump-ratio fault was c
 its model run after every row took 23 minutes and passed 120 minutes, so it is not a
 [[fault]] entry yet and stays listed (fault_circuit_model). Fix for now: the
 pump and storage rows come first among the project rows, so that those runs start early.
+The CI run of 0ffc4db, with that order and the two other faults, took 6,564 s (109 minutes).
+
+The behavioural settling run is the largest share of the settling bench. Its steps are set
+by the 4 ps limit alone (50,049 points in 197.7 ns, tt, 250 MHz, CI run of 6fe66c4), so a
+longer limit would halve it. A hand run of that deck with an 8 ps limit stopped at 0.51 ns
+with "timestep too small" at the reference driver, as the whole loop did at 6.7 ps, so the
+limit stays at 4 ps.
