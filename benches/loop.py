@@ -25,7 +25,6 @@ SLOT_PROBE = "v(@xstore.slot_b)"
 WINDOW_UI = 0.125
 FIT_OFFSETS = (-12, -6, 0, 6, 12)  # wide enough for the window replica's load, which the tuning guess lacks
 FIT_CYCLES = 1
-POINT_CYCLES = 2  # a lock point's own deck: whole reference cycles from its operating point, as the closed-loop decks start
 FIT_FIRST_EDGE = 0.8e-9  # after the enable: with the detector enabled at the operating point, the bank found none
 BANK_SETTLE = 0.4e-9  # before the enable
 LOOP_SETTLE = 2e-9  # enable and reset held
@@ -59,12 +58,12 @@ class Oscillator:
 
 # OSCILLATOR FIT
 
-def fit_slot(fref, cycles=FIT_CYCLES):
+def fit_slot(fref):
     """One code's slot in the fit deck: the settling time, then whole reference cycles."""
-    return blocks.SETTLE + cycles / fref
+    return blocks.SETTLE + FIT_CYCLES / fref
 
 
-def fit_netlist(corner, band, codes, bank=True, cycles=FIT_CYCLES):
+def fit_netlist(corner, band, codes, bank=True):
     """The loop's top level with the storage cells held by sources, stepped through the codes, and the
     stages' supply current on a probe.
 
@@ -74,7 +73,7 @@ def fit_netlist(corner, band, codes, bank=True, cycles=FIT_CYCLES):
     own cell outputs go to nets of their own, and the divider is held in reset.
     """
     points = [(band, code) for code in codes]
-    slot = fit_slot(corner.fref, cycles)
+    slot = fit_slot(corner.fref)
     stop = len(points) * slot + 0.1e-9
     held = {f"s{cell}": f"held{cell}" for cell in range(blocks.CODES)}
     circuit = []
@@ -106,21 +105,21 @@ def fit_control(corner, stop, name, probes, uic=False):
             f"echo {blocks.DONE}", ".endc", ".end", ""]
 
 
-def fit_bias_deck(corner, band, codes, name, cycles=FIT_CYCLES):
+def fit_bias_deck(corner, band, codes, name):
     """The fit deck's operating point without the storage bank, every node written."""
-    lines, _ = fit_netlist(corner, band, codes, bank=False, cycles=cycles)
+    lines, _ = fit_netlist(corner, band, codes, bank=False)
     step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
     return "\n".join(lines + [blocks.RING_START] + fit_control(corner, step, name, "all"))
 
 
-def fit_bank_deck(corner, band, codes, name, bias, cycles=FIT_CYCLES):
+def fit_bank_deck(corner, band, codes, name, bias):
     """The storage bank settled from rest in the solved top level, every node written at the end.
 
     Every node of the bias run starts at its value by uic and the bank's nodes start at 0, then
     run until just before the enable. The fit deck's own operating point failed at ff and -40 C
     with the bank's nodes free, even without a .ic line on them.
     """
-    lines, _ = fit_netlist(corner, band, codes, cycles=cycles)
+    lines, _ = fit_netlist(corner, band, codes)
     lines += pinned_nodes(bias) + [line.replace("v(s", "v(held") for line in storage_state(codes[0], "")]
     return "\n".join(lines + fit_control(corner, BANK_SETTLE, name, "all", uic=True))
 
@@ -137,14 +136,14 @@ def ring_nodes(lines):
     return nets, tuple(prefixes)
 
 
-def fit_deck(corner, band, codes, name, start=None, cycles=FIT_CYCLES):
+def fit_deck(corner, band, codes, name, start=None):
     """The fit run, from its own operating point, or with every node but the ring's stages and phase
     buffers held at a settled start.
 
     The stages and buffers solve their own operating point with the ring's start values, as in
     the tuning deck, so the buffers' self-bias is not taken from a running ring.
     """
-    lines, stop = fit_netlist(corner, band, codes, cycles=cycles)
+    lines, stop = fit_netlist(corner, band, codes)
     if start is None:
         lines += [line.replace("v(s", "v(held") for line in storage_state(codes[0], "")]
     else:
@@ -196,26 +195,26 @@ def fit_codes(lock):
     return sorted({min(blocks.CODES, max(0, lock + offset)) for offset in FIT_OFFSETS})
 
 
-def measure_oscillator(corner, band, lock, name="fit", codes=None, cycles=FIT_CYCLES):
-    codes = codes or fit_codes(lock)
+def measure_oscillator(corner, band, lock, name="fit"):
+    codes = fit_codes(lock)
 
     cpu, start = 0.0, None
     if corner.name in SETTLED_START:
         # The bank's nodes are solved by a short run from rest, then held with the rest for the fit's own op.
         step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
-        _, cpu = blocks.run_spice(fit_bias_deck(corner, band, codes, f"{name}_bias", cycles), corner.folder, f"{name}_bias")
+        _, cpu = blocks.run_spice(fit_bias_deck(corner, band, codes, f"{name}_bias"), corner.folder, f"{name}_bias")
         at, bias = read_state(corner.folder / f"{name}_bias.txt", 0)
-        _, more = blocks.run_spice(fit_bank_deck(corner, band, codes, f"{name}_bank", bias, cycles), corner.folder, f"{name}_bank",
+        _, more = blocks.run_spice(fit_bank_deck(corner, band, codes, f"{name}_bank", bias), corner.folder, f"{name}_bank",
                                    needed=BANK_SETTLE - step)
         cpu += more
         at, start = read_state(corner.folder / f"{name}_bank.txt", -1)
         if at < BANK_SETTLE - step:
             raise RuntimeError(f"{name}_bank: the settling run stopped at {at:.4g} s")
 
-    deck = fit_deck(corner, band, codes, name, start, cycles)
-    _, more = blocks.run_spice(deck, corner.folder, name, needed=len(codes) * fit_slot(corner.fref, cycles))
+    deck = fit_deck(corner, band, codes, name, start)
+    _, more = blocks.run_spice(deck, corner.folder, name, needed=len(codes) * fit_slot(corner.fref))
     cpu += more
-    oscillator = parse_fit(corner.folder / f"{name}.txt", codes, corner.vdd, fit_slot(corner.fref, cycles))
+    oscillator = parse_fit(corner.folder / f"{name}.txt", codes, corner.vdd, fit_slot(corner.fref))
     if numpy.any(numpy.diff(oscillator.volts) <= 0) or numpy.any(numpy.diff(oscillator.frequency) <= 0):
         raise RuntimeError("vring and the frequency must both rise with the storage code")
     return oscillator, cpu
@@ -238,29 +237,6 @@ def lock_oscillator(corner, band, guess, target):
         raise RuntimeError(f"band {band} reaches {oscillator.frequency_at(lock) / 1e9:.4f} GHz at code {lock}, "
                            f"over a step from {target / 1e9:.4f} GHz")
     return oscillator, lock, cpu
-
-
-def point_frequencies(corner, band, codes):
-    """Frequency at each code from a deck of its own, over whole reference cycles from its operating point.
-
-    The fit reads each code one reference cycle after a jump of six codes, before the ring and
-    the window replica's load have come to their periodic state, so its frequencies read low
-    (doc/failures.rst, "Model off the whole loop"). The curve still picks
-    the lock code and drives the behavioural ring; the model's drift takes these points.
-    """
-    found, cpu = {}, 0.0
-    for code in sorted(set(codes)):
-        point, more = measure_oscillator(corner, band, code, f"point_c{code}", codes=[code], cycles=POINT_CYCLES)
-        found[code], cpu = float(point.frequency[0]), cpu + more
-    return found, cpu
-
-
-def drift_ui(oscillator, points, fref):
-    """The output's advance over one reference cycle at a code, in output UI: the fitted curve moved onto the
-    measured points, by an offset interpolated between them and held beyond."""
-    codes = sorted(points)
-    offsets = [points[code] - oscillator.frequency_at(code) for code in codes]
-    return lambda code: (oscillator.frequency_at(code) + float(numpy.interp(code, codes, offsets)) - blocks.DIVIDE * fref) / fref
 
 
 # DECKS
@@ -524,8 +500,7 @@ def main():
     window = (reference[-LAST] - 0.5 / fref, reference[-1] + 0.5 / fref)
     transistors = blocks.transistor_count(corner.netlist.read_text() + "\n" + blocks.TOP.read_text(), deck)
     phase = slot_phase(reference, waves, fref, half)
-    points, cpu_points = point_frequencies(corner, band, (code, lock))
-    modelled = model_trajectory(parameters, errors[0], code, CYCLES, phase, drift_ui(oscillator, points, fref))
+    modelled = model_trajectory(parameters, errors[0], code, CYCLES, phase, lambda step: (oscillator.frequency_at(step) - fout) / fref)
 
     print(f"band = {band}")
     print(f"lock_code = {lock}")
@@ -541,10 +516,8 @@ def main():
     print(f"rc_ns = {parameters.rc_s * 1e9:.4f}")
     print(f"window_ui = {parameters.window_ui:.4f}")
     print(f"slot_phase = {phase}")
-    for step, frequency in points.items():
-        print(f"point_c{step}_offset_pct = {(frequency / oscillator.frequency_at(step) - 1) * 100:.4f}")
     print(f"transistors = {transistors}")
-    print(f"cpu_s = {cpu_tuning + cpu_fit + cpu_kick + cpu_loop + cpu_points:.1f}")
+    print(f"cpu_s = {cpu_tuning + cpu_fit + cpu_kick + cpu_loop:.1f}")
     print(f"loop_cpu_s = {cpu_loop:.1f}")
     print("note: window_ui is the nominal 1/8 UI, not a measurement of the storage bank")
     with open(corner.folder / "errors.csv", "w") as trajectory:

@@ -92,18 +92,17 @@ def settling_run(corner, band, lock, oscillator):
 def transistor_cycles(corner, band, lock, oscillator):
     """The ten transistor cycles from lock with the step, and the model's trajectory from the same start."""
     fref, half = corner.fref, corner.vdd / 2
-    # The closed run goes first: where its deck fails, the kick and the lock point are not run.
+    parameters, _ = loop.model_parameters(corner, band, lock, oscillator.frequency_at(lock), oscillator.step_hz(lock))
     waves, reference, errors, codes, _, _ = loop.closed_loop(corner, band, lock, fref, TRANSISTOR_CYCLES, "cycles",
                                                              loop.transistor_step(corner, fref),
                                                              probes=["v(@clk)", loop.SLOT_PROBE])
-    parameters, _ = loop.model_parameters(corner, band, lock, oscillator.frequency_at(lock), oscillator.step_hz(lock))
-    points, _ = loop.point_frequencies(corner, band, (lock,))
     feedback = measure.crossings(waves["time"], waves["fb"], half)
     feedback = feedback[feedback > reference[0] - 0.5 / fref]
     worst, counts = count_error(measure.crossings(waves["time"], waves["v(@clk)"], half), feedback)
     phase = loop.slot_phase(reference, waves, fref, half)
-    modelled = loop.model_trajectory(parameters, errors[0], lock, TRANSISTOR_CYCLES, phase, loop.drift_ui(oscillator, points, fref))
-    return errors, codes, worst, counts, modelled, parameters, phase, points
+    modelled = loop.model_trajectory(parameters, errors[0], lock, TRANSISTOR_CYCLES, phase,
+                                     lambda code: (oscillator.frequency_at(code) - blocks.DIVIDE * fref) / fref)
+    return errors, codes, worst, counts, modelled, parameters, phase
 
 
 def main():
@@ -116,7 +115,7 @@ def main():
 
     # One run after the other: signoff already runs a bench a core. The short transistor run goes
     # first, so that a deck that fails there does not wait on the 48-cycle run.
-    steps, steps_codes, worst, counts, modelled, parameters, phase, points = transistor_cycles(corner, band, lock, oscillator)
+    steps, steps_codes, worst, counts, modelled, parameters, phase = transistor_cycles(corner, band, lock, oscillator)
     errors, codes = settling_run(corner, band, lock, oscillator)
 
     print(f"band = {band}")
@@ -136,8 +135,6 @@ def main():
     print(f"rc_ns = {parameters.rc_s * 1e9:.4f}")
     print(f"window_ui = {parameters.window_ui:.4f}")
     print(f"slot_phase = {phase}")
-    for code, frequency in points.items():
-        print(f"point_c{code}_offset_pct = {(frequency / oscillator.frequency_at(code) - 1) * 100:.4f}")
     print(f"cpu_s = {blocks.children_cpu() - started:.1f}")
     print("note: window_ui is the nominal 1/8 UI, not a measurement of the storage bank")
     print("note: output cycles between feedback edges " + " ".join(str(count) for count in counts))

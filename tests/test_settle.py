@@ -95,25 +95,6 @@ def test_oscillator_step_and_frequency():
     assert oscillator.lock_code(1e9) == 0
 
 
-def test_drift_moves_the_curve_onto_the_points():
-    codes = numpy.array([12.0, 14, 16, 18, 20])
-    oscillator = loop.Oscillator(numpy.linspace(0.45, 0.47, 5), 3e9 + 1e7 * (codes - 16), numpy.full(5, 6e-4), codes)
-    drift = loop.drift_ui(oscillator, {14: 3e9 - 1e7, 16: 3e9 + 1.2e7}, 250e6)
-    assert drift(16) == pytest.approx(1.2e7 / 250e6)
-    assert drift(14) == pytest.approx(-1e7 / 250e6)
-    assert drift(15) == pytest.approx(0.1e7 / 250e6)
-    assert drift(20) == pytest.approx((4e7 + 1.2e7) / 250e6)
-    assert drift(12) == pytest.approx((-4e7 + 1e7) / 250e6)
-
-
-def test_drift_with_one_point_is_a_constant_offset():
-    codes = numpy.array([12.0, 14, 16, 18, 20])
-    oscillator = loop.Oscillator(numpy.linspace(0.45, 0.47, 5), 3e9 + 1e7 * (codes - 16), numpy.full(5, 6e-4), codes)
-    drift = loop.drift_ui(oscillator, {16: 3e9 + 3e6}, 250e6)
-    assert drift(17) - drift(16) == pytest.approx(1e7 / 250e6)
-    assert drift(16) == pytest.approx(3e6 / 250e6)
-
-
 def fit_file(path, codes, frequencies, volts, currents, step=2e-12):
     rows, phase, time = [], 0.0, 0.0
     stop = len(codes) * blocks.SLOT
