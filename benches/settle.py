@@ -92,10 +92,11 @@ def settling_run(corner, band, lock, oscillator):
 def transistor_cycles(corner, band, lock, oscillator):
     """The ten transistor cycles from lock with the step, and the model's trajectory from the same start."""
     fref, half = corner.fref, corner.vdd / 2
-    parameters, _ = loop.model_parameters(corner, band, lock, oscillator.frequency_at(lock), oscillator.step_hz(lock))
+    # The closed run goes first: where its deck fails, the kick is not run.
     waves, reference, errors, codes, _, _ = loop.closed_loop(corner, band, lock, fref, TRANSISTOR_CYCLES, "cycles",
                                                              loop.transistor_step(corner, fref),
                                                              probes=["v(@clk)", loop.SLOT_PROBE])
+    parameters, _ = loop.model_parameters(corner, band, lock, oscillator.frequency_at(lock), oscillator.step_hz(lock))
     feedback = measure.crossings(waves["time"], waves["fb"], half)
     feedback = feedback[feedback > reference[0] - 0.5 / fref]
     worst, counts = count_error(measure.crossings(waves["time"], waves["v(@clk)"], half), feedback)

@@ -605,24 +605,65 @@ the operating point for nine reference cycles, the frequency averaged over each 
 
 Every code reads 0.35 to 0.5% above the fit, and code 23's mean agrees with the whole
 loop, which holds 0.075 UI at code 23. vring and the stage current settle within two
-cycles (0.41515 V and 298.9 uA at code 23), but the frequency keeps moving. A run with the
-phase buffers' nodes probed shows why. The buffer gates start at 0.3374 V from the
-operating point, rise to 0.372 V on average over the first cycle as the ring starts, and
-come back to 0.3428 V over about 20 ns through the 2 MOhm bias resistor, so the ring's load
-moves with them. The fit reads each code for one cycle after a jump of six codes, and the
-slot and the reference edges slip against each other from code to code, so its frequencies
-carry part of that transient and read low.
+cycles (0.41515 V and 298.9 uA at code 23), but the frequency keeps moving, so the ring
+leaves its start over tens of nanoseconds. Part of that is the phase buffers: a run with
+their nodes probed shows the gates start at 0.3374 V from the operating point, rise to
+0.372 V on average over the first cycle as the ring starts, and come back to 0.3428 V over
+about 20 ns through the 2 MOhm bias resistor, which moves the ring's load with them. The
+fit reads each code for one cycle after a jump of six codes, and the slot and the
+reference edges slip against each other from code to code, so its frequencies carry part
+of that transient.
 
-Attempt 1 (commit 7ac1f6e): the model's drift takes the frequency of the lock code, and in
-the loop bench of the start code too, each from a deck of its own, started at the operating
-point as the closed-loop decks are and averaged over two reference cycles. The fitted curve
-is moved onto these points and still picks the lock code and drives the behavioural ring,
-so the lock runs are unchanged. ``sim settle`` at tt on that commit: model_error_pct
-9.5% at 250 MHz (was 41.7%) and 13.5% at 375 MHz (was 5.2%), where the lock point reads
-0.14% below the fit. Two cycles from the operating point are still inside the buffers'
-transient, so this is a better estimate, not the cause removed. Next step: a smaller bias
-resistor in the phase buffer, so that every deck leaves the transient within a few
-nanoseconds. At 500 kOhm the coupling's corner would sit near 90 MHz, far below the ring.
+Attempt 1 (commit 7ac1f6e, taken back in af9e64c): the model's drift took the frequency of
+the lock code, and in the loop bench of the start code too, each from a deck of its own,
+started at the operating point as the closed-loop decks are and averaged over two reference
+cycles. The fitted curve was moved onto these points and still picked the lock code and
+drove the behavioural ring, so the lock runs did not change. Runs on that commit
+(``sim settle`` and ``sim loop`` at tt, ``sim loop`` at ss, each at both references):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Lock point against the fit
+     - model_error_pct, fitted curve
+     - model_error_pct, attempt 1
+   * - settle, tt, 250 MHz
+     - +0.40%
+     - 41.7%
+     - 9.5%
+   * - settle, tt, 375 MHz
+     - -0.14%
+     - 5.2%
+     - 13.5%
+   * - loop, tt, 250 MHz
+     - +0.39%
+     - 38.9%
+     - 21.6%
+   * - loop, tt, 375 MHz
+     - -0.14%
+     - 29.7%
+     - 15.7%
+   * - loop, ss, 250 MHz
+     - +0.33%
+     - not run
+     - 15.6%
+   * - loop, ss, 375 MHz
+     - -0.84%
+     - 23.4%
+     - 104.9%
+
+The fitted-curve figures at tt are from the CI run of 6fe66c4; the one at ss, 375 MHz, was
+worked out from the attempt's own run with the bench's model functions. At 375 MHz two
+cycles end 6.1 ns after the start, still inside the start transient. A hand run of the ss
+lock point (band 56, code 23) gave 4.4282, 4.4831, 4.4902 and 4.4933 GHz over its first
+four cycles, against about 4.500 GHz that the whole loop's static error implies, and with
+the buffers' resistor at 500 kOhm their gates settled within two cycles but the frequency
+still went 4.4562, 4.4834, 4.4900 and 4.4922 GHz. So the buffers are not the whole of the
+transient, and a smaller resistor alone would not remove it. The points were taken back,
+because they make the model worse at ss. Next step: start the closed-loop decks and the
+model's frequency points from a state run long enough to leave the transient, rather than
+from the operating point.
 
 Sign-off run near CI's limit
 ----------------------------
