@@ -646,15 +646,15 @@ drove the behavioural ring, so the lock runs did not change. Runs on that commit
      - 15.7%
    * - loop, ss, 250 MHz
      - +0.33%
-     - not run
+     - 45.1%
      - 15.6%
    * - loop, ss, 375 MHz
      - -0.84%
      - 23.4%
      - 104.9%
 
-The fitted-curve figures at tt are from the CI run of 6fe66c4; the one at ss, 375 MHz, was
-worked out from the attempt's own run with the bench's model functions. At 375 MHz two
+The fitted-curve figures at tt are from the CI run of 6fe66c4; the two at ss were worked
+out from the attempt's own runs with the bench's model functions. At 375 MHz two
 cycles end 6.1 ns after the start, still inside the start transient. A hand run of the ss
 lock point (band 56, code 23) gave 4.4282, 4.4831, 4.4902 and 4.4933 GHz over its first
 four cycles, against about 4.500 GHz that the whole loop's static error implies, and with

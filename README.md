@@ -110,14 +110,37 @@ fit and the behavioural closed-loop decks start at ff from a storage bank settle
 solved top level (commit 3419361).
 
 The loop locks at every point that ran, and the storage code steps at most once. The model
-follows the settling run's ten transistor cycles at 375 MHz but not at 250 MHz, where the
-transistor cycles remove more than the whole step, and it misses the whole loop at both
-references. A run of the whole loop at 375 MHz with the earlier fit (two reference cycles a
-code and four-code jumps, `sim loop` at af94806) gave the same lock error, 0.131 UI, and
-agreed with the model within 7.5%, so the fit that gives the model its drift is the first
-suspect. The whole-loop deck has 1,705 transistors and took 3,241 and 4,446 CPU s.
-`make loop-corners`, the whole transistor loop at ss and ff at both references, has not been
-run on these circuits.
+follows the settling run's ten transistor cycles at 375 MHz but not at 250 MHz, and it
+misses the whole loop at both references. Its drift comes from the fitted frequency, and
+every transistor deck starts from its operating point, so the ring leaves its start over
+tens of nanoseconds (part of it the phase buffers' self-bias) while the fit reads each code
+for one cycle. At tt and 250 MHz a code held for nine cycles runs 0.35 to 0.5% faster than
+the fit. Lock-point decks of two cycles for the model's drift brought the tt figures to
+9.5 to 21.6% but read 0.84% low at ss and 375 MHz, and were taken back
+(doc/failures.rst, "Model off the whole loop after the fit was shortened"). The whole-loop
+deck has 1,705 transistors and took 3,241 and 4,446 CPU s in the CI run.
+
+The whole transistor loop at ss and ff (the four runs of `make loop-corners`, run side by
+side as `sim loop --corner C --at fref=F` at commit 7ac1f6e):
+
+| figure | ss, 375 MHz | ss, 250 MHz | ff, both |
+|---|---|---|---|
+| lock_error_ui (lock_typical, at most 0.2 UI) | 0.173 | 0.053 | no figure |
+| steps in the last 16 cycles | 0 | 0 | no figure |
+| start, lock and final code | 21, 23, 22 | 26, 28, 26 | no figure |
+| power | 1.93 mW | 1.35 mW | no figure |
+| model_error_pct, fitted curve | 23.4% | 45.1% | no figure |
+| CPU | 3,640 s | 4,852 s | |
+
+At ss the loop locks at both references. The model figures were worked out from these runs
+with the bench's model functions, since the runs carried the lock-point attempt (104.9% and
+15.6% with it). At ff both runs stopped at the alignment run's operating point ("timestep
+too small" at the reference driver). The loop bench now opens the top level into its
+blocks at ff, settles the storage bank first and starts the detector in reset, and with that
+the alignment run at ff and 375 MHz went through (commit c5edf1e); its 48-cycle run had not
+finished when these figures were written. The settling bench still runs its transistor
+cycles on the top level as one instance at ff, because the opened start would add its ten-
+and 48-cycle runs at ff to a CI run already near CI's limit.
 
 ### Storage bank
 
