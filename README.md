@@ -180,7 +180,8 @@ by side. The benches' own CPU figures in that run:
 | settle, 250 MHz | 3,779 s | 3,791 s | stops in its transistor cycles |
 | loop, 375 and 250 MHz | 3,241 and 4,446 s | | |
 
-The overrun is open as `ci_time`. The pump-ratio fault, which reruns the model bench after
+The CI run of commit 0ffc4db, with the pump and storage rows first and the two other faults,
+passed in 6,564 s (109 minutes). The overrun is open as `ci_time`. The pump-ratio fault, which reruns the model bench after
 every row, is left out of the faults for now (`fault_circuit_model`), and the pump and
 storage rows come first among the project rows so that their runs start early.
 
