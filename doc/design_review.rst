@@ -237,6 +237,6 @@ Review of the second revision
        their blocks again at every corner.
      - moderate
      - The settle and loop benches measure only what their comparison needs.
-     - Every bench prints ``cpu_s``. The rows of the CI run on a clean clone of
-       6fe66c4 took 102 minutes on 8 cores, over the 45-minute aim (open as
-       ``ci_time``); the bench times are in the README.
+     - Every bench prints ``cpu_s``. The CI run on a clean clone of 18d0dd2 took
+       111 minutes on 8 cores, over the 45-minute aim (open as ``ci_time``); the
+       bench times are in the README.

@@ -674,7 +674,8 @@ rows came last, started 67 minutes in and ended last. The pump-ratio fault was c
 its model run after every row took 23 minutes and passed 120 minutes, so it is not a
 [[fault]] entry yet and stays listed (fault_circuit_model). Fix for now: the
 pump and storage rows come first among the project rows, so that those runs start early.
-The CI run of 0ffc4db, with that order and the two other faults, took 6,564 s (109 minutes).
+The CI run of 0ffc4db, with that order and the two other faults, took 6,564 s (109 minutes),
+and the CI run on a clean clone of 18d0dd2 took 6,664 s.
 
 The behavioural settling run is the largest share of the settling bench. Its steps are set
 by the 4 ps limit alone (50,049 points in 197.7 ns, tt, 250 MHz, CI run of 6fe66c4), so a

@@ -82,7 +82,7 @@ bank's window replica draws its charge from vring on every pair of pulses and sl
 ring by 2 to 3%: the lock code moved by 5 to 9 codes (doc/failures.rst, "Loop does not
 settle on the final circuits"). The whole transistor loop (`sim loop`) runs at tt.
 
-Figures from the CI run on a clean clone of commit 6fe66c4, all schematic (in the settling
+Figures from the CI runs on clean clones of commits 6fe66c4 and 18d0dd2, which gave the same figures, all schematic (in the settling
 run the ring's stages and the divider are behavioural, every other block transistors):
 
 | row | limit | reference | tt | ss | ff |
@@ -165,25 +165,26 @@ against 0.24 to 0.29% at tt, so the unit step misses there. The CI run on a clea
 
 ### CI time
 
-The CI run on a clean clone of commit 6fe66c4 took 102 minutes on 8 cores for its rows,
-against the 45 minutes that CI aims at and the 120 at which it stops, and 126 minutes in
-all with its three faults, of which the pump-ratio fault's model run took nearly all. Each bench runs one ngspice job at a time and signoff runs eight benches side
-by side. The benches' own CPU figures in that run:
+The CI run on a clean clone of commit 18d0dd2 passed in 6,664 s (111 minutes) on 8 cores,
+against the 45 minutes that CI aims at and the 120 at which it stops. Its two faults took
+62 s of that, and every row gave the same figures as the CI run of 6fe66c4. Each bench runs
+one ngspice job at a time and signoff runs eight benches side by side. The benches' own CPU
+figures in that run:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| tuning | 934 s | 913 s | 1,146 s |
-| pump | 1,821 s | 1,719 s | 2,154 s |
-| model | 1,218 s | 1,207 s | 1,374 s |
-| storage | 1,426 s | 1,351 s | 2,351 s |
-| settle, 375 MHz | 2,934 s | 2,969 s | stops in its transistor cycles |
-| settle, 250 MHz | 3,779 s | 3,791 s | stops in its transistor cycles |
-| loop, 375 and 250 MHz | 3,241 and 4,446 s | | |
+| tuning | 891 s | 870 s | 1,150 s |
+| pump | 1,833 s | 1,744 s | 2,223 s |
+| model | 1,263 s | 1,194 s | 1,416 s |
+| storage | 1,553 s | 1,448 s | 2,307 s |
+| settle, 375 MHz | 3,194 s | 3,024 s | stops in its transistor cycles |
+| settle, 250 MHz | 4,100 s | 3,998 s | stops in its transistor cycles |
+| loop, 375 and 250 MHz | 3,445 and 4,651 s | | |
 
-The CI run of commit 0ffc4db, with the pump and storage rows first and the two other faults,
-passed in 6,564 s (109 minutes). The overrun is open as `ci_time`. The pump-ratio fault, which reruns the model bench after
+The overrun is open as `ci_time`. The pump-ratio fault, which reruns the model bench after
 every row, is left out of the faults for now (`fault_circuit_model`), and the pump and
-storage rows come first among the project rows so that their runs start early.
+storage rows come first among the project rows so that their runs start early. The earlier
+CI run of 6fe66c4, with that fault, took 126 minutes.
 
 ![Ring tuning at tt, first loop](doc/tuning_tt.png)
 ![Lock at tt, first loop](doc/lock_tt.png)
