@@ -137,8 +137,9 @@ with the bench's model functions, since the runs carried the lock-point attempt 
 15.6% with it). At ff both runs stopped at the alignment run's operating point ("timestep
 too small" at the reference driver). The loop bench now opens the top level into its
 blocks at ff, settles the storage bank first and starts the detector in reset, and with that
-the alignment run at ff and 375 MHz went through (commit c5edf1e); its 48-cycle run had not
-finished when these figures were written. The settling bench still runs its transistor
+the alignment run at ff and 375 MHz went through (commit c5edf1e). Its 48-cycle run, at the
+lowest priority beside a CI run, reached the bench's 115-minute time-out, so ff has no lock
+figure yet. The settling bench still runs its transistor
 cycles on the top level as one instance at ff, because the opened start would add its ten-
 and 48-cycle runs at ff to a CI run already near CI's limit.
 
