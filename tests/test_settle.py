@@ -167,6 +167,20 @@ def test_top_lines_open_the_ring_and_drop_the_blocks(monkeypatch, tmp_path):
                      "Cw_vring vring 0 {0.15f*cscale}"]
 
 
+def test_flat_top_keeps_every_block_and_starts_the_detector_in_reset(monkeypatch, tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text("\n".join([".subckt prism_lanes ref vdd vss", "xring a vring vdd vss ring", "xpfd ref vring up vdd vss pfd",
+                              ".ends prism_lanes"]))
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("\n".join([".subckt ring a vring vdd vss", "xcore vring vdd vss ring_core", ".ends ring"]))
+    monkeypatch.setattr(blocks, "TOP", top)
+    corner = blocks.Corner("ff", 0.7, tmp_path / "header.spice", netlist, tmp_path, 375e6)
+    lines = loop.flat_top(corner)
+    assert lines[:2] == ["xcore_xring vring vdd 0 ring_core", "xpfd ref vring up vdd 0 pfd"]
+    assert lines[-2] == blocks.RING_START and "v(xpfd.upsetb)={vdd}" in lines[-1] and "v(xpfd.dnsetb)={vdd}" in lines[-1]
+    assert not any(line.split()[-1] == "prism_lanes" for line in lines)
+
+
 def test_pump_rc_reads_the_scaled_passives():
     netlist = "\n".join([".subckt chargepump up vcp vring vdd vss", "Cp vcp vss {1.5p*cscale} $ kick",
                          "Rh vcp vring {1.07k*rscale}", ".ends chargepump"])
