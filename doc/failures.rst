@@ -656,7 +656,8 @@ drove the behavioural ring, so the lock runs did not change. Runs on that commit
 The fitted-curve figures at tt are from the CI run of 6fe66c4; the two at ss were worked
 out from the attempt's own runs with the bench's model functions. At 375 MHz two
 cycles end 6.1 ns after the start, still inside the start transient. A hand run of the ss
-lock point (band 56, code 23) gave 4.4282, 4.4831, 4.4902 and 4.4933 GHz over its first
+lock-point deck of the attempt's ss run (375 MHz, band 56, code 23, extended to four
+cycles) gave 4.4282, 4.4831, 4.4902 and 4.4933 GHz over its first
 four cycles, against about 4.500 GHz that the whole loop's static error implies, and with
 the buffers' resistor at 500 kOhm their gates settled within two cycles but the frequency
 still went 4.4562, 4.4834, 4.4900 and 4.4922 GHz. So the buffers are not the whole of the

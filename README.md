@@ -115,13 +115,15 @@ misses the whole loop at both references. Its drift comes from the fitted freque
 every transistor deck starts from its operating point, so the ring leaves its start over
 tens of nanoseconds (part of it the phase buffers' self-bias) while the fit reads each code
 for one cycle. At tt and 250 MHz a code held for nine cycles runs 0.35 to 0.5% faster than
-the fit. Lock-point decks of two cycles for the model's drift brought the tt figures to
-9.5 to 21.6% but read 0.84% low at ss and 375 MHz, and were taken back
+the fit (hand runs of the fit deck of the CI run of 6fe66c4, schematic). Lock-point decks
+of two cycles for the model's drift (commit 7ac1f6e) brought the tt figures to 9.5 to 21.6%
+but read 0.84% low at ss and 375 MHz, and were taken back
 (doc/failures.rst, "Model off the whole loop after the fit was shortened"). The whole-loop
-deck has 1,705 transistors and took 3,241 and 4,446 CPU s in the CI run.
+deck has 1,705 transistors and took 3,445 and 4,651 CPU s in the CI run of 18d0dd2.
 
 The whole transistor loop at ss and ff (the four runs of `make loop-corners`, run side by
-side as `sim loop --corner C --at fref=F` at commit 7ac1f6e):
+side as `sim loop --corner C --at fref=F` at commit 7ac1f6e), all schematic with every block
+transistors:
 
 | figure | ss, 375 MHz | ss, 250 MHz | ff, both |
 |---|---|---|---|
@@ -139,9 +141,9 @@ too small" at the reference driver). The loop bench now opens the top level into
 blocks at ff, settles the storage bank first and starts the detector in reset, and with that
 the alignment run at ff and 375 MHz went through (commit c5edf1e). Its 48-cycle run, at the
 lowest priority beside a CI run, reached the bench's 115-minute time-out, so ff has no lock
-figure yet. The settling bench still runs its transistor
-cycles on the top level as one instance at ff, because the opened start would add its ten-
-and 48-cycle runs at ff to a CI run already near CI's limit.
+figure yet. The settling bench still runs its transistor cycles on the top level as one
+instance at ff, because the opened start would add its ten- and 48-cycle runs at ff to a CI
+run already near CI's limit.
 
 ### Storage bank
 
