@@ -392,8 +392,81 @@ The pump bench takes 1,678 CPU s at tt and 1,709 s at ss (``make pump``, two job
 4 ps step in the kick decks with the loop's loads, twice the first ring. The two calls of
 blocks.choose_band_code take 290 to 330 s, and each kicked run has a quiet twin, which
 doubles the kick decks (about 1,380 s). The two lock points now share one coarse tuning
-run, which saves about 70 s. Still open: measuring the code sweep, which needs only the
-mean of a lead and a lag kick, without its quiet twin.
+run, which saves about 70 s. Measuring the code sweep without its quiet twin was tried
+later and does not hold the figures (see the next entry).
+
+Pump and storage benches: no span simulated twice
+-------------------------------------------------
+
+We ran both benches at tt on commit 6021acc, one after the other, while the settle, model
+and tuning benches ran beside them (``signoff sim signoff/prism_lanes.toml pump --corner
+tt``, then ``... storage --corner tt``). Both gave the figures of the README: band 7, code
+15 and band 38, code 15 for the lock points, kp_min 0.2336 (band 38, code 32), kp_max
+0.2663, kick_mismatch_pct 1.833 and headroom_v 0.2543, windows of 0.1217 and 0.1283 UI,
+unit_step_margin 1.84 and no storage failures. Each deck's CPU is its "NAME: X s cpu" line
+and its time points are the rows of its log:
+
+================================  ==============  ==============  ==============
+deck                              time points     pump (s)        storage (s)
+================================  ==============  ==============  ==============
+choose_coarse                     6,867           120.2           118.2
+choose_fine, 3.0 GHz              13,212          221.5           142.5
+choose_fine, 4.5 GHz              13,212          243.7           178.5
+kick_4g5, kicked and quiet        12,755          341.0, 309.3
+kick_3g0, kicked and quiet        5,976           108.5, 95.2
+kick_top, kicked and quiet        5,977           117.4, 105.9
+unit_step, 4.5 and 3.0 GHz        3,483                           67.0, 33.5
+estimate_start, lock_start (4)    16                              15.3 to 30.1
+estimate, 4.5 and 3.0 GHz         1,890, 1,016                    92.2, 47.8
+lock, 4.5 and 3.0 GHz             4,450, 2,735                    315.0, 169.6
+cpu_s                                             1,662.7         1,252.8
+================================  ==============  ==============  ==============
+
+The band search (blocks.choose_band_code) takes 585 s of the pump bench and 439 s of the
+storage bench. The rest was checked for spans simulated twice, for warm-up slots and for
+points that no row reads, and nothing was found that can go without moving a printed
+figure:
+
+- A kicked run and its quiet twin are the same deck only up to the first kick, 1.5 ns of
+  17.6 or 37.6 ns, and ngspice cannot fork a run there. The kick deck's operating point
+  takes 1.6 s (hand run of kick_4g5_kicked.sp with ``rusage``).
+- Every kick feeds a row. The lock points' four kicks give Kp and kick_balance, the code
+  sweep's lead and lag give kp_low (code 32 is the smallest Kp at tt), and the top band's
+  four kicks give kick_balance and pump_headroom.
+- The code sweep cannot do without its twin. Fitted offline on this run's kicked edges
+  alone, with a drift of order 1, 2 or 3 in place of the twin, Kp at band 38, code 32
+  came out at 0.750, 0.424 and 0.284 against 0.2336, because the ring's frequency still
+  moves after the code jump.
+- The last 4 ns after the last kick of a run are needed. Read offline from the same
+  edges, a span 0.5 ns shorter moves kick_mismatch_pct from 1.833 to 1.830 and kp_min
+  from 0.2336 to 0.2337.
+- The storage decks solve a different band and code in each start deck (a rail code for
+  the estimate run, the lock code for the lock run). The start's operating point needs
+  gmin stepping in the bank, which alone with vwin from a source took 18.5 s and 1,135
+  iterations (hand run, band 38, code 15), as long as the whole deck. Solving the ring
+  and the bank apart therefore saves nothing at tt.
+- The estimate run sets the lock run's bracket and also carries the rail and preset
+  checks, so it stays a run of its own. The unit-step run holds one band and steps by
+  one code, so it has no warm-up slot.
+
+Found on the way, and not mended: the code sweep reads Kp with the lock segment's kick
+tails still running. The kicked run carries the lock segment's kicks into the sweep
+segments and the quiet twin does not, and the fit takes only a constant from earlier
+spans. The last kick of the lock segment (0.5 UI lag) lands 6 ns, about three decay
+times, before the first sweep kick. Fitted offline on the edges of this run with a tail
+of the same decay time for each of the lock segment's last two kicks, the lead and lag
+gains at band 38 come to 0.2459 and 0.2472 at code 0 (bench 0.2297 and 0.2475) and
+0.2383 and 0.2422 at code 32 (bench 0.2249 and 0.2422). Their mean, the Kp that kp_low
+reads, then rises from 0.2386 to 0.2465 and from 0.2336 to 0.2403, and the lead and lag
+gains agree within 1.6% as they do at the lock points. The top band's kick_mismatch_pct
+also depends on where its span ends, from 1.704 to 0.835% as the span is cut by 0 to
+2 ns, so the single decay time fits the top band's tails less well than the others.
+
+CPU seconds moved with the machine's load in these runs. The same choose_fine deck took
+221.5 s in the pump run and 142.5 s in the storage run. Hand runs of the two unit-step
+decks (at nice 19 beside the benches) counted 14,369 and 13,292 Newton iterations over
+3,483 time points, yet took 67.0 and 33.5 s in the bench. Cost is compared here by time
+points, and a per-deck CPU figure is only worth as much as the load it ran under.
 
 Kick deck without an operating point on the current ring
 --------------------------------------------------------
