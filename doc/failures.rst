@@ -428,8 +428,9 @@ points that no row reads, and nothing was found that can go without moving a pri
 figure:
 
 - A kicked run and its quiet twin are the same deck only up to the first kick, 1.5 ns of
-  17.6 or 37.6 ns, and ngspice cannot fork a run there. The kick deck's operating point
-  takes 1.6 s (hand run of kick_4g5_kicked.sp with ``rusage``).
+  17.6 or 37.6 ns. Sharing it would need a run saved there and resumed twice, and
+  ngspice's snload did not resume a saved run in a small test deck. The kick deck's
+  operating point takes 1.6 s (hand run of kick_4g5_kicked.sp with ``rusage``).
 - Every kick feeds a row. The lock points' four kicks give Kp and kick_balance, the code
   sweep's lead and lag give kp_low (code 32 is the smallest Kp at tt), and the top band's
   four kicks give kick_balance and pump_headroom.
