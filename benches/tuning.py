@@ -7,15 +7,13 @@ import measure
 
 CHUNKS = 3
 JOBS = 1  # one ngspice at a time, since signoff runs a bench a core
-VRING_BANDS = (63, 60, 35, 32, 3, 0)  # both ends of the vring ripple from the current-only bits 0 and 1
 GAMMA_BANDS = (0, 32, 63)
 LOCK_POINTS = ((3.0e9, "3g0"), (4.5e9, "4g5"))
 
 
 def sweep():
-    """Code 0 up the bands, code 16 down a few, code 32 up again: one path with few jumps."""
-    return ([(band, 0) for band in range(blocks.BANDS)] + [(band, 16) for band in VRING_BANDS] +
-            [(band, blocks.CODES) for band in range(blocks.BANDS)])
+    """Code 0 up the bands, then code 32 up again: one path with a single jump."""
+    return [(band, code) for code in (0, blocks.CODES) for band in range(blocks.BANDS)]
 
 
 def split(points, parts):
@@ -57,15 +55,16 @@ def main():
     print(f"unit_step_max_pct = {max(fine) / blocks.CODES:.4f}")
 
     # VRING AND GAMMA
-    vring = [tuning[band, 16].vring for band in VRING_BANDS]
-    print(f"vring_min = {min(vring):.4f}")
-    print(f"vring_max = {max(vring):.4f}")
-    print(f"vring_spread_mv = {(max(vring) - min(vring)) * 1e3:.1f}")
+    vring = [figure.vring for figure in tuning.values()]
+    print(f"vring_c0_c32_min = {min(vring):.4f}")
+    print(f"vring_c0_c32_max = {max(vring):.4f}")
+    print(f"vring_c0_c32_spread_mv = {(max(vring) - min(vring)) * 1e3:.1f}")
     for band in GAMMA_BANDS:
         low, high = tuning[band, 0], tuning[band, blocks.CODES]
         current = blocks.ring_current(high, blocks.CODES, fins) / blocks.ring_current(low, 0, fins)
         print(f"gamma_band{band} = {math.log(high.frequency / low.frequency) / math.log(current):.4f}")
-        print(f"iring_band{band}_c16_ua = {blocks.ring_current(tuning[band, 16], 16, fins) * 1e6:.1f}")
+        print(f"iring_band{band}_c0_ua = {blocks.ring_current(low, 0, fins) * 1e6:.1f}")
+        print(f"iring_band{band}_c32_ua = {blocks.ring_current(high, blocks.CODES, fins) * 1e6:.1f}")
     print(f"unit_share_pct = {fins[1] / (fins[0] + 16 * fins[1]) * 100:.4f}")
 
     # LOCK POINTS
