@@ -250,6 +250,11 @@ def coarse_tuning(corner):
     return measure_tuning(corner, [(band, 16) for band in COARSE_BANDS], "choose_coarse")
 
 
+def band_code_path(bands):
+    """Both code ends of each band as one path: code 0 up the bands, then code 32 down, so one jump."""
+    return [(band, 0) for band in bands] + [(band, CODES) for band in reversed(bands)]
+
+
 def choose_band_code(corner, target, coarse_run=None):
     """Measure a few bands, then the bracketing ones at both code ends, and pick the nearest code.
 
@@ -263,7 +268,7 @@ def choose_band_code(corner, target, coarse_run=None):
     if high != low:
         guess += (high - low) * (target - found[low, 16].frequency) / (found[high, 16].frequency - found[low, 16].frequency)
     near = sorted({min(63, max(0, round(guess) + step)) for step in (-2, -1, 0, 1, 2)})
-    fine, more = measure_tuning(corner, [(band, code) for band in near for code in (0, CODES)], "choose_fine")
+    fine, more = measure_tuning(corner, band_code_path(near), "choose_fine")
     index, code = measure.pick_band_code(band_table(fine, near), None, target)
     return near[index], code, cpu + more
 

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import blocks  # noqa: E402
 import loop  # noqa: E402
+import tuning  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -95,6 +96,20 @@ def test_feed_fins_and_ring_current():
 def test_tuning_schedule_steps_without_warm_up():
     points = [(band, 0) for band in range(4)] + [(3, 1)]
     assert blocks.tuning_schedule(points) == [(point, True) for point in points]
+
+
+def test_band_code_path_takes_one_jump():
+    path = blocks.band_code_path([3, 4, 5, 6, 7])
+    assert path == [(3, 0), (4, 0), (5, 0), (6, 0), (7, 0), (7, 32), (6, 32), (5, 32), (4, 32), (3, 32)]
+    slots = blocks.tuning_schedule(path)
+    assert len(slots) == 10 + blocks.TUNING_WARM_UP
+    assert [point for point, measured in slots if not measured] == [(7, 32)] * blocks.TUNING_WARM_UP
+
+
+def test_tuning_sweep_measures_both_code_ends_once():
+    points = tuning.sweep()
+    assert sorted(points) == sorted((band, code) for band in range(blocks.BANDS) for code in (0, blocks.CODES))
+    assert len(blocks.tuning_schedule(points)) == len(points) + blocks.TUNING_WARM_UP
 
 
 def test_parse_tuning_fails_on_a_short_run(tmp_path):
