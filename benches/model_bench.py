@@ -18,9 +18,9 @@ from model.tuning import TuningTable  # noqa: E402
 REFERENCES = (250e6, 375e6)
 JOBS = 1  # one ngspice at a time, since signoff runs a bench a core
 PRESET = 16
-COARSE = tuple(sorted(set(range(0, blocks.BANDS, 4)) | {blocks.BANDS - 1}))
-SWEEP_SPAN = 0.04  # widest band step that the lock sweep may cross
-DECISION_MARGIN = 0.05
+SEED_BANDS = (0, 16, 32, 48)  # the bias wait runs in band 0, and every search starts at 32 and turns to 16 or 48
+ROUNDS = 4
+KICK_UI = 0.5  # the settling bench's own kick
 NOMINAL_WINDOW_UI = 0.125
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -113,40 +113,76 @@ def measure_points(corner, points, name):
     return {point: figure.frequency for part in parts for point, figure in part.items()}
 
 
+class AskedTable(TuningTable):
+    """A tuning table that records every band whose frequency the model reads."""
+
+    def __init__(self, points):
+        super().__init__(points)
+        self.asked = set()
+
+    def frequency(self, band, code):
+        self.asked.add(band)
+        return super().frequency(band, code)
+
+
+def table_points(found):
+    """The measured points, and at every band with none an estimate of the preset code: a cubic through
+    the four nearest bands measured there, or a straight line on from the two outermost."""
+    bands = numpy.array(sorted(band for band, code in found if code == PRESET))
+    if len(bands) < 2:
+        raise ValueError("the estimate needs two bands measured at the preset code")
+    values = numpy.array([found[band, PRESET] for band in bands])
+    points = dict(found)
+    for band in set(range(blocks.BANDS)) - {band for band, _ in found}:
+        if bands[0] < band < bands[-1]:
+            near = numpy.sort(numpy.argsort(numpy.abs(bands - band), kind="stable")[:4])
+        else:
+            near = [0, 1] if band < bands[0] else [-2, -1]
+        fit = numpy.polyfit(bands[near], values[near], len(near) - 1)
+        points[band, PRESET] = float(numpy.polyval(fit, band))
+    return points
+
+
+def wanted(table):
+    """What the model reads: the preset code of every band that a search of the lock sweeps visits
+    (band 0 through the bias wait, the band above for the sweep's step), and both code ends of every
+    band that a search settles in."""
+    table.asked.clear()
+    settled = {search_band(table, sweep, phase) for fref in REFERENCES for sweep in lock_sweep(table, fref)
+               for phase in startup.DIV4_PHASES}
+    return {(band, PRESET) for band in table.asked} | {(band, code) for band in settled for code in (0, blocks.CODES)}
+
+
+def deck_path(points):
+    """The points as one tuning path with few warm-ups: each code in turn, bands alternately up and
+    down. A gap of one band inside a code is measured too, since that slot is cheaper than a warm-up."""
+    path = []
+    for turn, code in enumerate(sorted({code for _, code in points})):
+        bands = sorted(band for band, at in points if at == code)
+        filled = [bands[0]]
+        for band in bands[1:]:
+            if band - filled[-1] == 2:
+                filled.append(band - 1)
+            filled.append(band)
+        path += [(band, code) for band in (filled if turn % 2 == 0 else reversed(filled))]
+    return path
+
+
 def measure_table(corner):
-    """The ring at the preset code where a search decision can turn, and both code ends where a search ends.
-
-    Every fourth band is measured at the preset code first. The bands between them are
-    measured too where their estimate lies within DECISION_MARGIN of a target of the lock
-    sweep, so that a band left as an estimate is never near a search decision. Codes 0 and 32
-    are then measured at every band that a search of the sweep settles in. The whole table
-    of 64 bands at three codes cost 23 CPU minutes at tt, against the bench's 15.
-    """
-    found = measure_points(corner, [(band, PRESET) for band in COARSE], "model_coarse")
-    estimate = numpy.interp(range(blocks.BANDS), COARSE, [found[band, PRESET] for band in COARSE])
-    spans = [startup.reference_sweep(fref, SWEEP_SPAN, points=2) for fref in REFERENCES]
-    close = [band for band in range(blocks.BANDS) if band not in COARSE and
-             any(loop.DIVIDE * low * (1 - DECISION_MARGIN) < estimate[band] < loop.DIVIDE * high * (1 + DECISION_MARGIN)
-                 for low, high in spans)]
-    found.update(measure_points(corner, [(band, PRESET) for band in close], "model_close"))
-
-    preset = TuningTable({**{(band, PRESET): frequency for band, frequency in enumerate(estimate)}, **found})
-    settled = sorted({band for fref in REFERENCES for band in settled_bands(preset, fref)})
-    found.update(measure_points(corner, [(band, code) for band in settled for code in (0, blocks.CODES)],
-                                "model_codes"))
-    return TuningTable({**{(band, PRESET): frequency for band, frequency in enumerate(estimate)}, **found}), set(found)
+    """The ring where the model reads it, in rounds: the seed bands at the preset code, then what the
+    searches of the lock sweeps read on the table so far, until they read no estimate."""
+    found = measure_points(corner, [(band, PRESET) for band in SEED_BANDS], "model_seed")
+    for round_number in range(ROUNDS):
+        table = AskedTable(table_points(found))
+        missing = wanted(table) - set(found)
+        if not missing:
+            return table, set(found)
+        found.update(measure_points(corner, deck_path(missing), f"model_round{round_number}_"))
+    raise RuntimeError(f"the searches still read estimated bands after {ROUNDS} rounds of tuning decks")
 
 
 def lock_sweep(table, fref):
-    step = table.band_step(search_band(table, fref))
-    if step > SWEEP_SPAN:
-        raise RuntimeError(f"band step {step * 100:.2f}% at {fref / 1e6:.0f} MHz is past the {SWEEP_SPAN * 100:g}% "
-                           f"that the measured bands cover")
-    return startup.reference_sweep(fref, step)
-
-
-def settled_bands(table, fref):
-    return {search_band(table, sweep, phase) for sweep in lock_sweep(table, fref) for phase in startup.DIV4_PHASES}
+    return startup.reference_sweep(fref, table.band_step(search_band(table, fref)))
 
 
 def search_band(table, fref, div4_phase=0.0):
@@ -161,9 +197,10 @@ def lock_point(table, fref):
 
 
 def measure_kp(corner, table, points):
-    """Kp at each (band, code): the pump bench's lead and lag kicks of 0.1 and 0.5 UI against a quiet run."""
+    """Kp at each (band, code) from one lead kick of 0.5 UI against a quiet run, as the settling bench takes it."""
     with ThreadPoolExecutor(JOBS) as pool:
-        return list(pool.map(lambda point: kick.measure_kp(corner, *point, table.frequency(*point))[0], points))
+        return list(pool.map(lambda point: kick.measure_kp(corner, *point, table.frequency(*point), kicks=(KICK_UI,))[0],
+                             points))
 
 
 def write_table(table, measured, path):
@@ -212,6 +249,10 @@ def main():
         print(f"lock_fref_mhz_{tag} = {result.fref / 1e6:.4f}")
         print(f"lock_start_error_ui_{tag} = {result.start_error_ui:.2f}")
         results.append(result)
+
+    estimated = sorted(band for band in table.asked if (band, PRESET) not in measured)
+    if estimated:
+        raise RuntimeError(f"the model read estimated bands {estimated}")
 
     steps = [table.step_ui(band, code) / loop.DIVIDE * 100 for band, code in points]
     print(f"rc_ns = {rc_s * 1e9:.4f}")

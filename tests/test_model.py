@@ -15,6 +15,7 @@ CASES = ROOT / "tests" / "cases"
 
 sys.path.insert(1, str(ROOT / "benches"))
 
+import blocks  # noqa: E402
 import model_bench as bench  # noqa: E402
 
 
@@ -296,21 +297,70 @@ def test_reference_above_the_range_fails_calibration():
     assert result.cal_fail and result.lock_cycle is None and result.band == 63
 
 
-def test_bench_table_measures_where_the_search_decides(monkeypatch):
-    ring = np.interp(np.arange(64), [0, 32, 63], [2.2e9, 4.0e9, 5.2e9])
-    asked = []
+def curved_ring(band, code):
+    return float(np.interp(band, [0, 32, 63], [2.2e9, 4.0e9, 5.2e9])) * (1 + 0.08 * (code - 16) / 32)
+
+
+def test_bench_table_measures_what_the_searches_read(monkeypatch):
+    asked, names = [], []
 
     def measure(corner, points, name):
         asked.extend(points)
-        return {(band, code): ring[band] * (1 + 0.08 * (code - 16) / 32) for band, code in points}
+        names.append(name)
+        return {point: curved_ring(*point) for point in points}
 
     monkeypatch.setattr(bench, "measure_points", measure)
     table, measured = bench.measure_table(None)
-    assert measured == set(asked) and len(asked) < 64
+    assert measured == set(asked) and len(asked) == len(set(asked)) and len(asked) < 48
+    assert names[0] == "model_seed" and len(names) <= 1 + bench.ROUNDS
     for fref in bench.REFERENCES:
         band, code = bench.lock_point(table, fref)
-        assert (band, 0) in measured and (band, 32) in measured
         assert abs(table.frequency(band, code) / (12 * fref) - 1) < 0.003
-        for sweep in bench.lock_sweep(table, fref):
-            for estimated in set(range(64)) - {band for band, _ in measured}:
-                assert abs(table.frequency(estimated, 16) / (12 * sweep) - 1) > bench.DECISION_MARGIN
+    table.asked.clear()
+    settled = {bench.search_band(table, sweep, phase) for fref in bench.REFERENCES
+               for sweep in bench.lock_sweep(table, fref) for phase in startup.DIV4_PHASES}
+    assert {(band, 16) for band in table.asked} <= measured
+    assert {(band, code) for band in settled for code in (0, 32)} <= measured
+    assert 0 in table.asked and 32 in table.asked
+    for band in table.asked:
+        assert table.frequency(band, 16) == curved_ring(band, 16)
+
+
+def test_bench_table_gives_up_after_its_rounds(monkeypatch):
+    rounds = []
+
+    def measure(corner, points, name):
+        rounds.append(name)
+        return {point: curved_ring(*point) for point in points if name == "model_seed"}
+
+    monkeypatch.setattr(bench, "measure_points", measure)
+    with pytest.raises(RuntimeError, match="rounds"):
+        bench.measure_table(None)
+    assert len(rounds) == 1 + bench.ROUNDS
+
+
+def test_estimate_follows_the_curve_and_runs_straight_past_it():
+    def ring(band):
+        return 2e9 + 1e8 * band - 1e6 * band ** 2
+
+    found = {(band, 16): ring(band) for band in (0, 16, 32, 48)}
+    found.update({(40, 0): 4.5e9, (40, 32): 4.9e9})
+    points = bench.table_points(found)
+    assert points[8, 16] == pytest.approx(2.736e9, rel=1e-9)
+    assert points[44, 16] == pytest.approx(ring(44), rel=1e-9)
+    assert points[56, 16] == pytest.approx(4.656e9, rel=1e-9)
+    assert (40, 16) not in points and points[40, 0] == 4.5e9
+    assert all(points[point] == value for point, value in found.items())
+    assert {band for band, _ in points} == set(range(64))
+
+
+def test_estimate_needs_two_preset_bands():
+    with pytest.raises(ValueError, match="two bands"):
+        bench.table_points({(0, 16): 2.0e9, (5, 0): 2.1e9})
+
+
+def test_deck_path_fills_single_gaps_and_snakes():
+    path = bench.deck_path({(6, 0), (7, 0), (4, 16), (6, 16), (9, 16), (6, 32), (7, 32)})
+    assert path == [(6, 0), (7, 0), (9, 16), (6, 16), (5, 16), (4, 16), (6, 32), (7, 32)]
+    assert len(blocks.tuning_schedule(path)) == len(path) + 3 * blocks.TUNING_WARM_UP
+    assert bench.deck_path({(3, 16), (9, 16)}) == [(3, 16), (9, 16)]
