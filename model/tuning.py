@@ -32,12 +32,22 @@ class TuningTable:
                 raise ValueError(f"band {band} does not rise with the storage code: {values}")
             self.rows[band] = (measured, values)
         self.bands = bands
+        self._known = {}
+
+    def __deepcopy__(self, memo):
+        # The table does not change once built, and every start-up run of a lock sweep copies its run.
+        return self
 
     def complete(self, band):
         measured = self.rows[band][0]
         return measured[0] == 0 and measured[-1] == self.codes
 
     def frequency(self, band, code):
+        if (band, code) not in self._known:
+            self._known[band, code] = self._frequency(band, code)
+        return self._known[band, code]
+
+    def _frequency(self, band, code):
         measured, values = self.rows[band]
         if code in measured:
             return float(values[list(measured).index(code)])

@@ -1,3 +1,4 @@
+import copy
 import math
 import sys
 from pathlib import Path
@@ -215,6 +216,15 @@ def test_table_with_the_preset_code_alone():
         table.frequency(3, 17)
     with pytest.raises(ValueError, match="band 4"):
         table.lock_code(4, 3e9)
+
+
+def test_table_copies_share_it_and_repeat_its_answers():
+    table = TuningTable(synthetic_points())
+    assert copy.deepcopy(table) is table
+    first = table.frequency(5, 7)
+    assert table.frequency(5, 7) == first == pytest.approx(np.interp(7, [0, 16], [table.frequency(5, 0), table.frequency(5, 16)]))
+    with pytest.raises(ValueError, match="band 3"):
+        TuningTable({point: value for point, value in synthetic_points().items() if point[1] == 16}).frequency(3, 7)
 
 
 def test_table_with_a_garbled_frequency_fails():
