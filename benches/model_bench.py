@@ -154,17 +154,15 @@ def wanted(table):
 
 
 def deck_path(points):
-    """The points as one tuning path with few warm-ups: each code in turn, bands alternately up and
-    down. A gap of one band inside a code is measured too, since that slot is cheaper than a warm-up."""
+    """The points as one tuning path, each code in turn up the bands as the tuning bench steps them. A gap
+    of one band inside a code is measured too, since that slot is cheaper than a warm-up."""
     path = []
-    for turn, code in enumerate(sorted({code for _, code in points})):
+    for code in sorted({code for _, code in points}):
         bands = sorted(band for band, at in points if at == code)
-        filled = [bands[0]]
-        for band in bands[1:]:
-            if band - filled[-1] == 2:
-                filled.append(band - 1)
-            filled.append(band)
-        path += [(band, code) for band in (filled if turn % 2 == 0 else reversed(filled))]
+        for band in bands:
+            if path and path[-1] == (band - 2, code):
+                path.append((band - 1, code))
+            path.append((band, code))
     return path
 
 

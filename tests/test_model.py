@@ -369,8 +369,8 @@ def test_estimate_needs_two_preset_bands():
         bench.table_points({(0, 16): 2.0e9, (5, 0): 2.1e9})
 
 
-def test_deck_path_fills_single_gaps_and_snakes():
+def test_deck_path_fills_single_gaps():
     path = bench.deck_path({(6, 0), (7, 0), (4, 16), (6, 16), (9, 16), (6, 32), (7, 32)})
-    assert path == [(6, 0), (7, 0), (9, 16), (6, 16), (5, 16), (4, 16), (6, 32), (7, 32)]
+    assert path == [(6, 0), (7, 0), (4, 16), (5, 16), (6, 16), (9, 16), (6, 32), (7, 32)]
     assert len(blocks.tuning_schedule(path)) == len(path) + 3 * blocks.TUNING_WARM_UP
     assert bench.deck_path({(3, 16), (9, 16)}) == [(3, 16), (9, 16)]
