@@ -683,3 +683,190 @@ by the 4 ps limit alone (50,049 points in 197.7 ns, tt, 250 MHz, CI run of 6fe66
 longer limit would halve it. A hand run of that deck with an 8 ps limit stopped at 0.51 ns
 with "timestep too small" at the reference driver, as the whole loop did at 6.7 ps, so the
 limit stays at 4 ps.
+
+Band search decks mostly warm-up
+--------------------------------
+
+blocks.choose_band_code measured the five bands near its guess at codes 0 and 32 in turn,
+(b-2, 0), (b-2, 32), (b-1, 0) and so on. Every point but the first is a jump of 32 codes,
+so tuning_schedule put two warm-up slots before each: 18 of the deck's 28 slots were
+warm-ups, and the deck cost 185 and 235 CPU s at tt (the unchanged settling bench at
+6021acc, ``signoff sim signoff/prism_lanes.toml settle --corner tt --at fref=250e6`` and
+``375e6``). The search runs about twelve times in a CI run (settle, pump and storage
+benches).
+
+Fix (commit 1381e51): the deck steps code 0 up the five bands and then code 32 down them,
+so the only jump is the code change at the top band. The deck has 12 slots.
+
+Tuning bench detour at code 16
+------------------------------
+
+The tuning path went up the bands at code 0, down six bands at code 16 (63, 60, 35, 32, 3
+and 0) and up again at code 32. The detour's six points and its 14 warm-up slots fed only
+the vring spread and the ring currents at code 16, which no row reads. The path is now code
+0 up the bands, one jump, and code 32 up the bands: 130 slots in place of 148. The vring
+figures are taken over every point of the table and are renamed vring_c0_c32_min, _max and
+_spread_mv. The ring currents are printed at codes 0 and 32 of bands 0, 32 and 63
+(iring_bandB_c0_ua, iring_bandB_c32_ua).
+
+Runs: the unchanged bench at 6021acc and the bench at f0272ec, each
+``signoff sim signoff/prism_lanes.toml tuning --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 6021acc
+     - f0272ec
+   * - fmin_ghz, f_band0_c0_ghz (range_low, range_low_margin)
+     - 2.4453
+     - 2.4453
+   * - fmax_ghz, f_band63_c32_ghz (range_high, range_high_margin)
+     - 5.7504
+     - 5.7504
+   * - overlap_pct (band_overlap, overlap_margin)
+     - 9.187
+     - 9.195
+   * - band_step_max_pct (band_step)
+     - 2.416
+     - 2.416
+   * - band_step_min_pct
+     - 0.628
+     - 0.627
+   * - fine_range_min_pct, fine_range_max_pct
+     - 10.553, 12.164
+     - 10.556, 12.122
+   * - unit_step_min_pct, unit_step_max_pct
+     - 0.3298, 0.3801
+     - 0.3299, 0.3788
+   * - gamma_band0, gamma_band32, gamma_band63
+     - 0.7064, 0.6519, 0.6253
+     - 0.7062, 0.6519, 0.6253
+   * - lock band and code, 3.0 and 4.5 GHz
+     - 7, 15 and 38, 15
+     - 7, 15 and 38, 15
+   * - vring_3g0, vring_4g5
+     - 0.4146, 0.4077
+     - 0.4146, 0.4077
+   * - gamma_3g0, gamma_4g5
+     - 0.6852, 0.6459
+     - 0.6864, 0.6455
+   * - CPU of the three decks
+     - 375.2, 388.1, 397.2 s (1,160.5 s)
+     - 340.3, 332.1, 327.1 s (999.5 s)
+
+The lock picks and the range and band-step rows are unchanged, but overlap_pct moved from
+9.187 to 9.195%, and the fine range, unit step and gamma figures moved in their last
+digits. The first deck (bands 0 to 42 at code 0) repeats the first 43 points of the old
+first deck and gives the same frequencies to every digit. Every other point now sits at
+another place in its deck, and its frequency moved by up to 0.12%. The largest moves are
+at the start of a deck, such as band 43 at code 0 (-0.10%) and band 20 at code 32
+(+0.12%), where the phase buffers' self-bias is still settling (see "Model off the whole
+loop after the fit was shortened"). The overlap's worst band, band 3, moved because its
+code 32 point did (2.92723 to 2.92745 GHz). The tuning deck repeats to about 0.1% from one
+path to another, and these figures are printed finer than that.
+
+Model bench measured more than the model reads
+----------------------------------------------
+
+The model reads the ring at the preset code in every band that a search of the lock sweeps
+visits (band 0 through the bias wait, the band above the search band for the sweep's step),
+both code ends of every band that a search settles in, Kp at the two lock points, the
+nominal window and Rh Cp. The bench measured more: 17 coarse bands and 17 "close" bands at
+code 16 (34 points where the searches read 16), codes 0 and 32 alternating band by band with
+warm-ups between all of them, and Kp from four kicks (0.1 and 0.5 UI, lead and lag) and a
+quiet run at each lock point. At tt it took 1,465 CPU s (1,263 s in CI), against the
+architecture's 15 minutes a corner.
+
+Fix (commits 6e56bf2, c02b28b and edf6602):
+
+- The table is measured in rounds. The first deck holds the preset code at bands 0, 16, 32
+  and 48, which every search reads. From the table so far, with a cubic through the four
+  nearest measured bands in place of each band not yet measured, the bench runs every search
+  of both lock sweeps, records each band that they read, and measures in one deck what is
+  still missing: the preset code of the bands read and codes 0 and 32 of the bands settled
+  in. It repeats until the searches read only measured bands, at most four times. Every
+  code of a deck goes up the bands, and a gap of one band is measured rather than skipped,
+  because that slot is cheaper than two warm-ups. The bench stops if the model reads an
+  estimated band.
+- Kp at each lock point is one 0.5 UI lead kick against a quiet run, as the settling bench
+  takes it.
+- The tuning table is no longer deep-copied by each of the 8,192 start-up runs of the
+  sweeps, and each frequency is worked out once, which takes the model's own CPU from about
+  27 s to 12 s with the same results.
+
+At tt the searches read 16 bands at the preset code and settle in bands 6 to 8 and 36 to
+38, as before. The two decks measure 30 points (two of them gap fillers) in 46 slots.
+
+Runs: the unchanged bench at 6021acc and the bench at edf6602, each
+``signoff sim signoff/prism_lanes.toml model --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 6021acc
+     - edf6602
+   * - band and code at 250 MHz, 375 MHz
+     - 7, 15 and 38, 15
+     - 7, 15 and 38, 15
+   * - kp_250, kp_375
+     - 0.2664, 0.2425
+     - 0.2651, 0.2430
+   * - step_pct_250, step_pct_375
+     - 0.3606, 0.3351
+     - 0.3596, 0.3340
+   * - bw250_mhz (bandwidth_250, 10 to 15)
+     - 12.762
+     - 12.689
+   * - bw375_mhz (bandwidth_375, 15 to 22.5)
+     - 17.756
+     - 17.801
+   * - peak250_db, peak375_db (at most 2)
+     - 0.000, 0.000
+     - 0.000, 0.000
+   * - lock_us_250, cycles, worst reference
+     - 1.6909, 423, 250.16 MHz
+     - 1.6834, 422, 250.6776 MHz
+   * - lock_us_375, cycles, worst reference
+     - 1.0994, 410, 372.94 MHz
+     - 1.0953, 408, 372.5053 MHz
+   * - lock_us (lock_time, at most 2)
+     - 1.6909
+     - 1.6834
+   * - tuning decks, CPU
+     - coarse 397.6 s, close 233.6 s, codes 276.1 s
+     - seed 89.3 s, round 160.0 s
+   * - kick decks, CPU (kicked and quiet, 250 then 375 MHz)
+     - 146.4, 137.6, 135.7, 111.0 s
+     - 27.3, 33.9, 32.8, 39.0 s
+   * - cpu_s
+     - 1,465.3
+     - 394.5
+
+The picks are the same, but every figure moved, and the two causes can be told apart by
+running the model on one run's table with the other run's Kp:
+
+- Kp. The old figure is the mean of four kicks, the new one a single 0.5 UI lead kick, and
+  Kp is the same ratio (the ring's settled advance over the edge offset) either way. The
+  four kicks of the old run gave 0.2695, 0.2647, 0.2652 and 0.2660 at band 7 and 0.2440,
+  0.2416, 0.2410 and 0.2434 at band 38 (0.1 UI lead and lag, then 0.5 UI lead and lag, from
+  that run's waveforms), and the new values, 0.2651 and 0.2430, lie inside both spreads.
+  The bandwidths follow Kp alone, which is why bw250_mhz fell 0.6% and bw375_mhz rose 0.3%.
+- The table. A point of the tuning deck repeats to about 0.1% from one deck to another
+  (band 8 at code 0 read 2.89908 GHz in the old codes deck, 2.90049 GHz in the tuning bench
+  and 2.90011 GHz in the settling bench's search), and the step and the worst lock follow
+  the table. Worked out from each run's model_tuning.csv with the bench's model functions,
+  the old table with the new Kp gives the old lock times (1.6909 and 1.0994 us) and the new
+  table with the old Kp the new ones, so the lock times moved with the table alone.
+
+A first run with the preset code measured down the bands (commit c02b28b) read those
+points 0.01 to 0.19% lower than the old decks, which measured them up the bands, and gave
+step_pct_250 0.3551 and lock_us 1.7108 us (428 cycles). The rounds now go up the bands,
+which brought the step within 0.3% of the old one. Every row stays met, and no limit moved.
+
+The CPU time of one deck varies with the load: the same first deck took 57.4 s in the
+run at c02b28b and 89.3 s in the run at edf6602. ss and ff were not run. In the CI run of
+18d0dd2 the old bench took 0.95 and 1.12 times its tt time at ss and ff, which would put the
+new one near 375 and 440 CPU s.
+
