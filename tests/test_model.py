@@ -349,6 +349,19 @@ def test_bench_table_gives_up_after_its_rounds(monkeypatch):
     assert len(rounds) == 1 + bench.ROUNDS
 
 
+def test_bench_kp_is_one_half_ui_lead_kick_at_each_lock_point(monkeypatch):
+    calls = []
+
+    def measure(corner, band, code, frequency, kicks, name=None):
+        calls.append((band, code, frequency, kicks))
+        return 0.2 + band / 1000, [0.2 + band / 1000]
+
+    monkeypatch.setattr(bench.kick, "measure_kp", measure)
+    table = TuningTable(synthetic_points())
+    assert bench.measure_kp(None, table, [(7, 15), (38, 15)]) == pytest.approx([0.207, 0.238])
+    assert calls == [(7, 15, table.frequency(7, 15), (0.5,)), (38, 15, table.frequency(38, 15), (0.5,))]
+
+
 def test_estimate_follows_the_curve_and_runs_straight_past_it():
     def ring(band):
         return 2e9 + 1e8 * band - 1e6 * band ** 2
