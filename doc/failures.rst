@@ -870,3 +870,39 @@ run at c02b28b and 89.3 s in the run at edf6602. ss and ff were not run. In the 
 18d0dd2 the old bench took 0.95 and 1.12 times its tt time at ss and ff, which would put the
 new one near 375 and 440 CPU s.
 
+Pump-ratio fault back among the faults
+--------------------------------------
+
+tests/faults/pump_copy_ratio.patch gives the pump's copy of the main feed 88 fins in place
+of 176. It was left out of the faults because its model runs at every corner made the CI
+run of 6fe66c4 overrun. With the shorter model bench it is a [[fault]] on bandwidth_375
+again. The patch still applies to the circuits of edf6602 (``git apply --check``), and the
+model bench on a patched copy of that commit (``signoff sim signoff/prism_lanes.toml model
+--corner tt``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - edf6602
+     - patched copy
+   * - kp_250, kp_375
+     - 0.2651, 0.2430
+     - 0.1467, 0.1362
+   * - bw250_mhz (10 to 15)
+     - 12.689
+     - 6.415
+   * - bw375_mhz (15 to 22.5)
+     - 17.801
+     - 9.059
+   * - lock_us (at most 2)
+     - 1.6834
+     - none: no lock within 4,000 cycles at either reference
+   * - cpu_s
+     - 394.5
+     - 533.0
+
+bandwidth_375 fails at tt, so the fault is caught. The patched bench spends about 57 s of
+its own CPU in the start-up runs, which all run to 4,000 cycles without a lock. ss and ff
+were not run on the patched copy.
+
