@@ -698,6 +698,31 @@ benches).
 Fix (commit 1381e51): the deck steps code 0 up the five bands and then code 32 down them,
 so the only jump is the code change at the top band. The deck has 12 slots.
 
+Run: the pump bench at 038115d (``signoff sim signoff/prism_lanes.toml pump --corner tt``),
+stopped once it had printed its two picks, against the searches of the two settling runs
+above. The coarse deck is unchanged and gave the same frequencies to every digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - 6021acc: pick, band ends
+     - 038115d: pick, band ends
+     - CPU of the fine deck
+   * - 3.0 GHz
+     - band 7, code 15; 2.83935 and 3.17210 GHz
+     - band 7, code 15; 2.83897 and 3.17211 GHz
+     - 184.9 s, then 99.9 s
+   * - 4.5 GHz
+     - band 38, code 15; 4.28036 and 4.75034 GHz
+     - band 38, code 15; 4.28388 and 4.74921 GHz
+     - 234.6 s, then 91.8 s
+
+The picks are the same. The band ends moved by up to 0.08%, as the tuning deck does from
+one path to another, and the fractional lock codes (15.45 and 14.95 before, 15.47 and 14.86
+after) stay well inside their rounding. The settling, pump and storage benches take only
+the band and code from the search.
+
 Tuning bench detour at code 16
 ------------------------------
 
