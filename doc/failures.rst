@@ -789,7 +789,8 @@ at the start of a deck, such as band 43 at code 0 (-0.10%) and band 20 at code 3
 (+0.12%), where the phase buffers' self-bias is still settling (see "Model off the whole
 loop after the fit was shortened"). The overlap's worst band, band 3, moved because its
 code 32 point did (2.92723 to 2.92745 GHz). The tuning deck repeats to about 0.1% from one
-path to another, and these figures are printed finer than that.
+path to another, and these figures are printed finer than that. At the README's precision
+(9.19% overlap, 2.42% band step) both runs agree.
 
 Model bench measured more than the model reads
 ----------------------------------------------
