@@ -886,8 +886,8 @@ running the model on one run's table with the other run's Kp:
   the old table with the new Kp gives the old lock times (1.6909 and 1.0994 us) and the new
   table with the old Kp the new ones, so the lock times moved with the table alone.
 
-A first run with the preset code measured down the bands (commit c02b28b) read 13 of those
-15 points 0.01 to 0.19% lower than the old decks, which measured them up the bands, and gave
+A first run with the preset code measured down the bands (commit c02b28b) read 13 of its 14
+points 0.01 to 0.19% lower than the old decks, which measured them up the bands, and gave
 step_pct_250 0.3551 and lock_us 1.7108 us (428 cycles). The rounds now go up the bands, as
 the old decks did. The points of the run at edf6602 lie within -0.13 and +0.16% of the old
 ones (most within 0.05%), and its steps within 0.4%. Every row stays met, and no limit
