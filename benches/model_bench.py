@@ -20,6 +20,7 @@ JOBS = 1  # one ngspice at a time, since signoff runs a bench a core
 PRESET = 16
 SEED_BANDS = (0, 16, 32, 48)  # the bias wait runs in band 0, and every search starts at 32 and turns to 16 or 48
 ROUNDS = 4
+NEAR_BANDS = 4  # over four bands the ring's curve bends by under 0.02%
 KICK_UI = 0.5  # the settling bench's own kick
 NOMINAL_WINDOW_UI = 0.125
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -126,20 +127,22 @@ class AskedTable(TuningTable):
 
 
 def table_points(found):
-    """The measured points, and at every band with none an estimate of the preset code: a cubic through
-    the four nearest bands measured there, or a straight line on from the two outermost."""
-    bands = numpy.array(sorted(band for band, code in found if code == PRESET))
-    if len(bands) < 2:
-        raise ValueError("the estimate needs two bands measured at the preset code")
-    values = numpy.array([found[band, PRESET] for band in bands])
+    """The measured points, and at every band with none an estimate of the preset code: a straight line
+    between measured bands at most NEAR_BANDS apart, or else the cubic through the seed bands."""
+    missing = [band for band in SEED_BANDS if (band, PRESET) not in found]
+    if missing:
+        raise ValueError(f"the estimate needs seed bands {missing} at the preset code")
+    fit = numpy.polyfit(SEED_BANDS, [found[band, PRESET] for band in SEED_BANDS], len(SEED_BANDS) - 1)
+    bands = sorted(band for band, code in found if code == PRESET)
     points = dict(found)
     for band in set(range(blocks.BANDS)) - {band for band, _ in found}:
-        if bands[0] < band < bands[-1]:
-            near = numpy.sort(numpy.argsort(numpy.abs(bands - band), kind="stable")[:4])
+        low = max((measured for measured in bands if measured < band), default=None)
+        high = min((measured for measured in bands if measured > band), default=None)
+        if low is not None and high is not None and high - low <= NEAR_BANDS:
+            share = (band - low) / (high - low)
+            points[band, PRESET] = found[low, PRESET] + share * (found[high, PRESET] - found[low, PRESET])
         else:
-            near = [0, 1] if band < bands[0] else [-2, -1]
-        fit = numpy.polyfit(bands[near], values[near], len(near) - 1)
-        points[band, PRESET] = float(numpy.polyval(fit, band))
+            points[band, PRESET] = float(numpy.polyval(fit, band))
     return points
 
 

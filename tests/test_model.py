@@ -362,24 +362,27 @@ def test_bench_kp_is_one_half_ui_lead_kick_at_each_lock_point(monkeypatch):
     assert calls == [(7, 15, table.frequency(7, 15), (0.5,)), (38, 15, table.frequency(38, 15), (0.5,))]
 
 
-def test_estimate_follows_the_curve_and_runs_straight_past_it():
+def test_estimate_follows_the_seed_curve_and_near_neighbours():
     def ring(band):
         return 2e9 + 1e8 * band - 1e6 * band ** 2
 
     found = {(band, 16): ring(band) for band in (0, 16, 32, 48)}
-    found.update({(40, 0): 4.5e9, (40, 32): 4.9e9})
+    found.update({(20, 16): 3.5e9, (23, 16): 3.8e9, (40, 0): 4.5e9, (40, 32): 4.9e9})
     points = bench.table_points(found)
     assert points[8, 16] == pytest.approx(2.736e9, rel=1e-9)
-    assert points[44, 16] == pytest.approx(ring(44), rel=1e-9)
-    assert points[56, 16] == pytest.approx(4.656e9, rel=1e-9)
+    assert points[21, 16] == pytest.approx(3.6e9, rel=1e-9)
+    assert points[25, 16] == pytest.approx(ring(25), rel=1e-9)
+    assert points[56, 16] == pytest.approx(4.464e9, rel=1e-9)
     assert (40, 16) not in points and points[40, 0] == 4.5e9
     assert all(points[point] == value for point, value in found.items())
     assert {band for band, _ in points} == set(range(64))
 
 
-def test_estimate_needs_two_preset_bands():
-    with pytest.raises(ValueError, match="two bands"):
-        bench.table_points({(0, 16): 2.0e9, (5, 0): 2.1e9})
+def test_estimate_needs_every_seed_band():
+    found = {(band, 16): 3e9 + band * 1e7 for band in (0, 16, 32, 48)}
+    del found[32, 16]
+    with pytest.raises(ValueError, match=r"\[32\]"):
+        bench.table_points(found)
 
 
 def test_deck_path_fills_single_gaps():
