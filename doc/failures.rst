@@ -807,11 +807,11 @@ architecture's 15 minutes a corner.
 Fix (commits 6e56bf2, c02b28b and edf6602):
 
 - The table is measured in rounds. The first deck holds the preset code at bands 0, 16, 32
-  and 48, which every search reads. From the table so far, with a cubic through the four
-  nearest measured bands in place of each band not yet measured, the bench runs every search
-  of both lock sweeps, records each band that they read, and measures in one deck what is
-  still missing: the preset code of the bands read and codes 0 and 32 of the bands settled
-  in. It repeats until the searches read only measured bands, at most four times. Every
+  and 48, which every search reads. From the table so far, with each band not yet measured
+  estimated by a straight line between measured bands at most four apart, or else by the
+  cubic through the four seed bands, the bench runs every search of both lock sweeps,
+  records each band that they read, and measures in one deck what is still missing: the
+  preset code of the bands read and codes 0 and 32 of the bands settled in. It repeats until the searches read only measured bands, at most four times. Every
   code of a deck goes up the bands, and a gap of one band is measured rather than skipped,
   because that slot is cheaper than two warm-ups. The bench stops if the model reads an
   estimated band.
@@ -822,7 +822,12 @@ Fix (commits 6e56bf2, c02b28b and edf6602):
   27 s to 12 s with the same results.
 
 At tt the searches read 16 bands at the preset code and settle in bands 6 to 8 and 36 to
-38, as before. The two decks measure 30 points (two of them gap fillers) in 46 slots.
+38, as before. The two decks measure 30 points (two of them gap fillers) in 46 slots. The
+run below was made with a cubic through the four nearest measured bands as the estimate.
+That estimate ran straight lines past band 48, and on the tuning bench's tt table scaled
+down by 12% (a stand-in for ss) it needed a third deck, so commit 0d006c3 took the estimate
+above. On the tt tables of both runs it picks the same points in the same order, so the
+decks at tt are unchanged.
 
 Runs: the unchanged bench at 6021acc and the bench at edf6602, each
 ``signoff sim signoff/prism_lanes.toml model --corner tt``.
