@@ -1,3 +1,4 @@
+import copy
 import math
 import sys
 from pathlib import Path
@@ -15,6 +16,7 @@ CASES = ROOT / "tests" / "cases"
 
 sys.path.insert(1, str(ROOT / "benches"))
 
+import blocks  # noqa: E402
 import model_bench as bench  # noqa: E402
 
 
@@ -216,6 +218,15 @@ def test_table_with_the_preset_code_alone():
         table.lock_code(4, 3e9)
 
 
+def test_table_copies_share_it_and_repeat_its_answers():
+    table = TuningTable(synthetic_points())
+    assert copy.deepcopy(table) is table
+    first = table.frequency(5, 7)
+    assert table.frequency(5, 7) == first == pytest.approx(np.interp(7, [0, 16], [table.frequency(5, 0), table.frequency(5, 16)]))
+    with pytest.raises(ValueError, match="band 3"):
+        TuningTable({point: value for point, value in synthetic_points().items() if point[1] == 16}).frequency(3, 7)
+
+
 def test_table_with_a_garbled_frequency_fails():
     with pytest.raises(ValueError):
         TuningTable({**synthetic_points(), (3, 0): float("nan")})
@@ -296,21 +307,86 @@ def test_reference_above_the_range_fails_calibration():
     assert result.cal_fail and result.lock_cycle is None and result.band == 63
 
 
-def test_bench_table_measures_where_the_search_decides(monkeypatch):
-    ring = np.interp(np.arange(64), [0, 32, 63], [2.2e9, 4.0e9, 5.2e9])
-    asked = []
+def curved_ring(band, code):
+    return float(np.interp(band, [0, 32, 63], [2.2e9, 4.0e9, 5.2e9])) * (1 + 0.08 * (code - 16) / 32)
+
+
+def test_bench_table_measures_what_the_searches_read(monkeypatch):
+    asked, names = [], []
 
     def measure(corner, points, name):
         asked.extend(points)
-        return {(band, code): ring[band] * (1 + 0.08 * (code - 16) / 32) for band, code in points}
+        names.append(name)
+        return {point: curved_ring(*point) for point in points}
 
     monkeypatch.setattr(bench, "measure_points", measure)
     table, measured = bench.measure_table(None)
-    assert measured == set(asked) and len(asked) < 64
+    assert measured == set(asked) and len(asked) == len(set(asked)) and len(asked) < 48
+    assert names[0] == "model_seed" and len(names) <= 1 + bench.ROUNDS
     for fref in bench.REFERENCES:
         band, code = bench.lock_point(table, fref)
-        assert (band, 0) in measured and (band, 32) in measured
         assert abs(table.frequency(band, code) / (12 * fref) - 1) < 0.003
-        for sweep in bench.lock_sweep(table, fref):
-            for estimated in set(range(64)) - {band for band, _ in measured}:
-                assert abs(table.frequency(estimated, 16) / (12 * sweep) - 1) > bench.DECISION_MARGIN
+    table.asked.clear()
+    settled = {bench.search_band(table, sweep, phase) for fref in bench.REFERENCES
+               for sweep in bench.lock_sweep(table, fref) for phase in startup.DIV4_PHASES}
+    assert {(band, 16) for band in table.asked} <= measured
+    assert {(band, code) for band in settled for code in (0, 32)} <= measured
+    assert 0 in table.asked and 32 in table.asked
+    for band in table.asked:
+        assert table.frequency(band, 16) == curved_ring(band, 16)
+
+
+def test_bench_table_gives_up_after_its_rounds(monkeypatch):
+    rounds = []
+
+    def measure(corner, points, name):
+        rounds.append(name)
+        return {point: curved_ring(*point) for point in points if name == "model_seed"}
+
+    monkeypatch.setattr(bench, "measure_points", measure)
+    with pytest.raises(RuntimeError, match="rounds"):
+        bench.measure_table(None)
+    assert len(rounds) == 1 + bench.ROUNDS
+
+
+def test_bench_kp_is_one_half_ui_lead_kick_at_each_lock_point(monkeypatch):
+    calls = []
+
+    def measure(corner, band, code, frequency, kicks, name=None):
+        calls.append((band, code, frequency, kicks))
+        return 0.2 + band / 1000, [0.2 + band / 1000]
+
+    monkeypatch.setattr(bench.kick, "measure_kp", measure)
+    table = TuningTable(synthetic_points())
+    assert bench.measure_kp(None, table, [(7, 15), (38, 15)]) == pytest.approx([0.207, 0.238])
+    assert calls == [(7, 15, table.frequency(7, 15), (0.5,)), (38, 15, table.frequency(38, 15), (0.5,))]
+
+
+def test_estimate_follows_the_seed_curve_and_near_neighbours():
+    def ring(band):
+        return 2e9 + 1e8 * band - 1e6 * band ** 2
+
+    found = {(band, 16): ring(band) for band in (0, 16, 32, 48)}
+    found.update({(20, 16): 3.5e9, (23, 16): 3.8e9, (40, 0): 4.5e9, (40, 32): 4.9e9})
+    points = bench.table_points(found)
+    assert points[8, 16] == pytest.approx(2.736e9, rel=1e-9)
+    assert points[21, 16] == pytest.approx(3.6e9, rel=1e-9)
+    assert points[25, 16] == pytest.approx(ring(25), rel=1e-9)
+    assert points[56, 16] == pytest.approx(4.464e9, rel=1e-9)
+    assert (40, 16) not in points and points[40, 0] == 4.5e9
+    assert all(points[point] == value for point, value in found.items())
+    assert {band for band, _ in points} == set(range(64))
+
+
+def test_estimate_needs_every_seed_band():
+    found = {(band, 16): 3e9 + band * 1e7 for band in (0, 16, 32, 48)}
+    del found[32, 16]
+    with pytest.raises(ValueError, match=r"\[32\]"):
+        bench.table_points(found)
+
+
+def test_deck_path_fills_single_gaps():
+    path = bench.deck_path({(6, 0), (7, 0), (4, 16), (6, 16), (9, 16), (6, 32), (7, 32)})
+    assert path == [(6, 0), (7, 0), (4, 16), (5, 16), (6, 16), (9, 16), (6, 32), (7, 32)]
+    assert len(blocks.tuning_schedule(path)) == len(path) + 3 * blocks.TUNING_WARM_UP
+    assert bench.deck_path({(3, 16), (9, 16)}) == [(3, 16), (9, 16)]
