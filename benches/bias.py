@@ -85,7 +85,7 @@ def release_step_pct(time, wave, release, span):
 def main():
     corner = blocks.corner_from_environment()
     deck, release, stop = bias_deck(corner, "bias")
-    _, cpu = blocks.run_spice(deck, corner.folder, "bias", minutes=5, needed=stop - 0.1e-9)
+    _, cpu = blocks.run_spice(deck, corner.folder, "bias", needed=stop - 0.1e-9)
     waves = measure.read_wrdata(corner.folder / "bias.txt", ["v(en)", "v(fast)", "i(vsense)", "i(vring_hold)"])
     time = waves["time"]
     if time[-1] < stop * 0.999:

@@ -46,7 +46,7 @@ def corner_from_environment():
 DONE = "RUN_COMPLETE"
 
 
-def run_spice(deck, folder, name, minutes=30, needed=None):
+def run_spice(deck, folder, name, needed=None):
     """Run one deck in batch mode. Returns (output, cpu seconds); raises on any error or an unfinished run.
 
     needed: the time that the transient must reach. ngspice can abort on a last step squeezed
@@ -54,7 +54,7 @@ def run_spice(deck, folder, name, minutes=30, needed=None):
     """
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
-    output, returncode, cpu, wall = _ngspice(path, minutes)
+    output, returncode, cpu, wall = _ngspice(path)
     (Path(folder) / f"{name}.log").write_text(output)
     stalled = re.findall(r"Timestep too small; time = (\S+),", output)
     late = needed is not None and len(stalled) == 1 and float(stalled[0]) >= needed
@@ -78,25 +78,18 @@ def children_cpu():
     return used.ru_utime + used.ru_stime
 
 
-def _ngspice(path, minutes):
+def _ngspice(path):
     """(output, exit code, cpu seconds, wall seconds) of one batch run.
 
     The cpu time is this child's own, from wait4. Differences of RUSAGE_CHILDREN would also
-    count every other run that a parallel thread reaped meanwhile.
+    count every other run that a parallel thread reaped meanwhile. No run is timed out here:
+    the number of cycles bounds a run, and signoff's bench time-out is the only clock.
     """
     start = time.monotonic()
     with tempfile.TemporaryFile("w+") as log:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=log, stderr=subprocess.STDOUT,
                                    text=True)
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() - start > minutes * 60:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise RuntimeError(f"{path.stem}: ngspice ran past {minutes} minutes")
-            time.sleep(0.2)
+        _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         log.seek(0)
         output = log.read()

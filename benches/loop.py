@@ -20,7 +20,6 @@ START_OFFSET = 2
 DRIVER = "INVx4_ASAP7_75t_L"
 # At ff and -40 C the phase buffers and divider stall at 3 ps or more.
 MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2.5e-12}
-RUN_MINUTES = 100
 SLOT_PROBE = "v(@xstore.slot_b)"
 WINDOW_UI = 0.125
 FIT_OFFSETS = (-12, -6, 0, 6, 12)  # wide enough for the window replica's load, which the tuning guess lacks
@@ -387,7 +386,7 @@ def run_loop(corner, band, code, fref, edges, stop, name, step, probes=(), circu
     settled = circuit is not None and corner.name in SETTLED_START
     start, cpu_start = loop_start(corner, band, code, fref, step, name, circuit) if settled else (None, 0.0)
     deck = loop_deck(corner, band, code, fref, edges, stop, step, name, probes, circuit, start)
-    output, cpu = blocks.run_spice(deck, corner.folder, name, minutes=RUN_MINUTES, needed=stop - 0.1e-9)
+    output, cpu = blocks.run_spice(deck, corner.folder, name, needed=stop - 0.1e-9)
     cpu += cpu_start
     prefix = "" if circuit else "xdut."
     names = ["v(ref)", f"v({prefix}fb)", "i(vdd)", "code", *(probe.replace("@", prefix) for probe in probes)]
