@@ -1,3 +1,4 @@
+import ctypes
 import dataclasses
 import os
 import re
@@ -56,6 +57,12 @@ def run_spice(deck, folder, name, needed=None):
     path.write_text(deck)
     output, returncode, cpu, wall = _ngspice(path)
     (Path(folder) / f"{name}.log").write_text(output)
+    check_run(name, output, returncode, needed)
+    print(f"{name}: {cpu:.1f} s cpu, {wall:.1f} s wall", flush=True)
+    return output, cpu
+
+
+def check_run(name, output, returncode, needed=None):
     stalled = re.findall(r"Timestep too small; time = (\S+),", output)
     late = needed is not None and len(stalled) == 1 and float(stalled[0]) >= needed
     errors = [line for line in output.splitlines()
@@ -69,8 +76,6 @@ def run_spice(deck, folder, name, needed=None):
     # An aborted analysis can still exit 0, so every deck echoes this marker after its last analysis.
     if DONE not in output:
         raise RuntimeError(f"{name}: the analysis did not finish")
-    print(f"{name}: {cpu:.1f} s cpu, {wall:.1f} s wall", flush=True)
-    return output, cpu
 
 
 def children_cpu():
@@ -94,6 +99,86 @@ def _ngspice(path):
         log.seek(0)
         output = log.read()
     return output, process.returncode, usage.ru_utime + usage.ru_stime, time.monotonic() - start
+
+
+# NGSPICE AS A LIBRARY
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
+
+
+class Session:
+    """ngspice loaded as a shared library, driven command by command; every line it prints is kept.
+
+    Only a process that run_session forks may open one: the library's cpu time must count as a
+    child's, and a paused transient can itself be forked to look ahead.
+    """
+
+    def __init__(self):
+        self.lines = []
+        self.library = ctypes.CDLL("libngspice.so")
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        text = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        leave = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+        running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+        self.callbacks = (text(self._printed), text(lambda *_: 0), leave(self._left), running(lambda *_: 0))
+        self.library.ngSpice_Init(self.callbacks[0], self.callbacks[1], self.callbacks[2], None, None, self.callbacks[3], None)
+        # The library does not read the start-up file that batch runs read, and that file loads the device models.
+        start_up = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+        if os.environ.get("SPICE_USERINIT_DIR") and start_up.is_file():
+            for line in start_up.read_text().splitlines():
+                if line.strip() and not line.lstrip().startswith("*"):
+                    self.command(line.strip())
+
+    def _printed(self, line, *_):
+        self.lines.append(re.sub(r"^(stdout|stderr) ", "", line.decode(errors="replace")))
+        return 0
+
+    def _left(self, status, *_):
+        self.lines.append(f"error: ngspice asked to exit with status {status}")
+        return 0
+
+    def command(self, text):
+        self.lines.append(f"> {text}")
+        self.library.ngSpice_Command(text.encode())
+
+    def last(self, vector):
+        """The last value of a real vector of the current plot."""
+        info = self.library.ngGet_Vec_Info(vector.encode())
+        if not info or not info.contents.real or info.contents.length < 1:
+            raise RuntimeError(f"ngspice has no vector {vector}")
+        return info.contents.real[info.contents.length - 1]
+
+
+def run_session(folder, name, script):
+    """Run script(session) in a forked child with its own Session, in folder. Returns (output, exit code, cpu
+    seconds, wall seconds); the output is also written to name.log.
+
+    The cpu time comes from wait4 and includes every process that the script forks and reaps.
+    """
+    start = time.monotonic()
+    log = Path(folder) / f"{name}.log"
+    pid = os.fork()
+    if pid == 0:
+        status, session = 1, None
+        try:
+            os.chdir(folder)
+            session = Session()
+            script(session)
+            status = 0
+        except BaseException as error:
+            if session is not None:
+                session.lines.append(f"error: {error}")
+            else:
+                log.write_text(f"error: {error}\n")
+        finally:
+            if session is not None:
+                log.write_text("\n".join(session.lines) + "\n")
+            os._exit(status)
+    _, status, usage = os.wait4(pid, 0)
+    output = log.read_text() if log.is_file() else ""
+    return output, os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, time.monotonic() - start
 
 
 def preamble(corner, title):

@@ -1,4 +1,5 @@
 import dataclasses
+import os
 import re
 import sys
 from pathlib import Path
@@ -33,6 +34,7 @@ SETTLED_START = ("ff",)  # the storage bank has no operating point of its own he
 CALIBRATE = 0.2e-9  # one reference edge while the loop is held, for the driver delay
 ENABLE = 0.5e-9
 RELEASE = 0.8e-9
+CALIBRATED = CALIBRATE + 1e-9 + 20e-12  # the calibration edge's return ends
 
 
 @dataclasses.dataclass
@@ -295,18 +297,30 @@ def loop_netlist(corner, band, code, fref, edges, circuit=None):
     return lines, prefix
 
 
-def loop_deck(corner, band, code, fref, edges, stop, step, name, probes, circuit=None, start=None):
-    """A closed-loop deck, with every node in start held there at the operating point."""
+SETTINGS = ["set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+
+
+def loop_lines(corner, band, code, fref, edges, circuit=None, start=None):
+    """The closed-loop netlist, with every node in start held there at the operating point. Returns (lines, prefix)."""
     lines, prefix = loop_netlist(corner, band, code, fref, edges, circuit)
     if start:
         lines += pinned_nodes(start)
+    return lines, prefix
+
+
+def loop_output(corner, name, probes, prefix):
+    """Commands that write a closed-loop run's waves and end it with the finish marker."""
     code_sum = " + ".join(f"v({prefix}s{cell})" for cell in range(blocks.CODES))
     probes = " ".join(probe.replace("@", prefix) for probe in probes)
-    lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-              f"let code = ({code_sum}) / {corner.vdd}",
-              f"wrdata {name}.txt v(ref) v({prefix}fb) i(vdd) code {probes}",
-              "let points = length(time)", "echo POINTS $&points", f"echo {blocks.DONE}", ".endc", ".end", ""]
+    return [f"let code = ({code_sum}) / {corner.vdd}", f"wrdata {name}.txt v(ref) v({prefix}fb) i(vdd) code {probes}",
+            "let points = length(time)", "echo POINTS $&points", f"echo {blocks.DONE}"]
+
+
+def loop_deck(corner, band, code, fref, edges, stop, step, name, probes, circuit=None, start=None):
+    """A closed-loop deck for a batch run."""
+    lines, prefix = loop_lines(corner, band, code, fref, edges, circuit, start)
+    lines += [".control", *SETTINGS, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", *loop_output(corner, name, probes, prefix),
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -382,34 +396,13 @@ def flat_top(corner):
     return blocks.top_lines(corner.netlist.read_text(), set()) + [blocks.RING_START, kick.PFD_RESET]
 
 
-def run_loop(corner, band, code, fref, edges, stop, name, step, probes=(), circuit=None):
-    settled = circuit is not None and corner.name in SETTLED_START
-    start, cpu_start = loop_start(corner, band, code, fref, step, name, circuit) if settled else (None, 0.0)
-    deck = loop_deck(corner, band, code, fref, edges, stop, step, name, probes, circuit, start)
-    output, cpu = blocks.run_spice(deck, corner.folder, name, needed=stop - 0.1e-9)
-    cpu += cpu_start
-    prefix = "" if circuit else "xdut."
-    names = ["v(ref)", f"v({prefix}fb)", "i(vdd)", "code", *(probe.replace("@", prefix) for probe in probes)]
-    waves = measure.read_wrdata(corner.folder / f"{name}.txt", names)
-    if waves["time"][-1] < stop - 0.1e-9:
-        raise RuntimeError(f"{name}: the transient stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
-    waves["fb"] = waves.pop(f"v({prefix}fb)")
-    for probe in probes:
-        waves[probe] = waves.pop(probe.replace("@", prefix))
-    return waves, cpu, deck
-
-
-def align(corner, band, code, fref, step, name, circuit=None):
-    """Open-loop run up to the first divider edge after reset: where the first reference edge must fall.
-
-    The loop is enabled here as in the closed run, so that the pull of the pump enable on the
-    master gate is part of the prediction. Returns (source time of the first edge, cpu seconds).
-    """
+def first_edge(corner, fref, path, prefix):
+    """Source time of the first reference edge from a run without reference edges: 0.5 output UI ahead of the
+    first divider edge after reset, less the driver delay that the calibration edge shows."""
     fout, half = blocks.DIVIDE * fref, corner.vdd / 2
-    stop = RELEASE + (blocks.DIVIDE + 4) / fout + 0.3e-9
-    waves, cpu, _ = run_loop(corner, band, code, fref, [(CALIBRATE, 1e-9)], stop, name, step, circuit=circuit)
+    waves = measure.read_wrdata(path, ["v(ref)", f"v({prefix}fb)"])
     reference = measure.crossings(waves["time"], waves["v(ref)"], half)
-    feedback = measure.crossings(waves["time"], waves["fb"], half)
+    feedback = measure.crossings(waves["time"], waves[f"v({prefix}fb)"], half)
     feedback = feedback[feedback > RELEASE]
     if len(reference) != 1 or not len(feedback):
         raise RuntimeError(f"the open-loop run gave {len(reference)} calibration edges and {len(feedback)} divider edges")
@@ -417,7 +410,109 @@ def align(corner, band, code, fref, step, name, circuit=None):
     target = feedback[0] - START_ERROR_UI / fout
     if target < ENABLE + 0.3e-9:
         raise RuntimeError(f"the first divider edge at {feedback[0]:.4g} s leaves no room after the loop enable")
-    return target - driver, cpu
+    if target - driver <= CALIBRATED:
+        raise RuntimeError(f"the first divider edge at {feedback[0]:.4g} s comes before the calibration edge ends")
+    return target - driver
+
+
+def pwl_values(text, vdd):
+    """The numbers of a PWL source text, as alter takes them."""
+    return text.removeprefix("pwl(").removesuffix(")").replace("{vdd}", f"{vdd:.10g}")
+
+
+def aligned_script(corner, fref, cycles, name, step, probes, prefix):
+    """The closed run as ngspice commands, its reference edges placed while the run is paused.
+
+    The run pauses just after the calibration edge starts to return, forks, and the copy runs on
+    without reference edges to the first divider edge after reset. The paused run then takes the
+    edges and goes on. Pausing there is needed because ngspice sets a source's next breakpoint only
+    at that source's last one: the calibration edge's end, 20 ps later, is the last breakpoint
+    that makes the new edges' corners breakpoints. The pauses test node voltages, because a pause
+    on time adds a breakpoint and moves every later ring edge by about 30 fs.
+    """
+    fout, half = blocks.DIVIDE * fref, corner.vdd / 2
+    latest = RELEASE + (blocks.DIVIDE + 4) / fout + 0.3e-9
+    longest = latest + (cycles + 0.3) / fref
+
+    def look_ahead(spice):
+        status = 1
+        try:
+            spice.command("delete all")
+            spice.command(f"stop when v({prefix}fb) > {half:.6g}")
+            spice.command(f"stop when time > {latest:.6g}")
+            spice.command("resume")
+            spice.command(f"wrdata {name}_align.txt v(ref) v({prefix}fb)")
+            status = 0
+        finally:
+            Path(f"{name}_align.log").write_text("\n".join(spice.lines) + "\n")
+            os._exit(status)
+
+    def script(spice):
+        spice.command(f"source {name}.cir")
+        for line in SETTINGS:
+            spice.command(line)
+        low = 0.01 * corner.vdd
+        spice.command(f"stop when v(ref_source) < {low:.6g}")
+        spice.command(f"tran {step:.6g} {longest:.6g} 0 {step:.6g}")
+        spice.command("delete all")
+        spice.command(f"stop when v(ref_source) > {low:.6g}")
+        spice.command("resume")
+        paused = spice.last("time")
+        if not CALIBRATE + 1e-9 <= paused < CALIBRATED:
+            raise RuntimeError(f"the run paused at {paused:.6g} s, not on the calibration edge's return")
+
+        ahead = os.fork()
+        if ahead == 0:
+            look_ahead(spice)
+        _, status = os.waitpid(ahead, 0)
+        if os.waitstatus_to_exitcode(status) != 0:
+            raise RuntimeError("the run ahead to the first divider edge failed")
+
+        first = first_edge(corner, fref, f"{name}_align.txt", prefix)
+        edges = reference_edges(first, fref, cycles + 1)
+        spice.command("delete all")
+        spice.command(f"alter @vref_source[pwl] = [ {pwl_values(reference_source(edges, 1 / fref), corner.vdd)} ]")
+        spice.command(f"stop when time > {first + (cycles + 0.3) / fref:.6g}")
+        spice.command("resume")
+        for line in loop_output(corner, name, probes, prefix):
+            spice.command(line)
+
+    return script
+
+
+def run_loop(corner, band, code, fref, cycles, name, step, probes=(), circuit=None):
+    """The closed loop over a number of reference cycles in one run, the first reference edge 0.5 output UI ahead of
+    the first divider edge after reset. Returns (waves, source time of the first edge, cpu seconds, deck).
+
+    The loop is enabled before that divider edge, as in the closed run, so that the pull of the
+    pump enable on the master gate is part of where it falls.
+    """
+    settled = circuit is not None and corner.name in SETTLED_START
+    start, cpu_start = loop_start(corner, band, code, fref, step, name, circuit) if settled else (None, 0.0)
+    lines, prefix = loop_lines(corner, band, code, fref, [(CALIBRATE, 1e-9)], circuit, start)
+    (corner.folder / f"{name}.cir").write_text("\n".join(lines + [".end", ""]))
+    output, returncode, cpu, wall = blocks.run_session(corner.folder, name, aligned_script(corner, fref, cycles, name, step,
+                                                                                            probes, prefix))
+    if returncode != 0:
+        blocks.check_run(name, output, returncode)
+    first = first_edge(corner, fref, corner.folder / f"{name}_align.txt", prefix)
+    stop = first + (cycles + 0.3) / fref
+    blocks.check_run(name, output, returncode, needed=stop - 0.1e-9)
+    print(f"{name}: {cpu:.1f} s cpu, {wall:.1f} s wall", flush=True)
+    cpu += cpu_start
+
+    # The batch deck of the same run, for the record and the transistor count.
+    deck = loop_deck(corner, band, code, fref, reference_edges(first, fref, cycles + 1), stop, step, name, probes, circuit, start)
+    (corner.folder / f"{name}.sp").write_text(deck)
+
+    names = ["v(ref)", f"v({prefix}fb)", "i(vdd)", "code", *(probe.replace("@", prefix) for probe in probes)]
+    waves = measure.read_wrdata(corner.folder / f"{name}.txt", names)
+    if waves["time"][-1] < stop - 0.1e-9:
+        raise RuntimeError(f"{name}: the transient stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
+    waves["fb"] = waves.pop(f"v({prefix}fb)")
+    for probe in probes:
+        waves[probe] = waves.pop(probe.replace("@", prefix))
+    return waves, first, cpu, deck
 
 
 def closed_loop(corner, band, code, fref, cycles, name, step, probes=(), circuit=None):
@@ -426,10 +521,7 @@ def closed_loop(corner, band, code, fref, cycles, name, step, probes=(), circuit
     Returns (waves, reference edges, phase errors in output UI, codes at the reference edges, cpu seconds, deck).
     """
     fout, half = blocks.DIVIDE * fref, corner.vdd / 2
-    first, cpu_align = align(corner, band, code, fref, step, f"{name}_align", circuit)
-    stop = first + (cycles + 0.3) / fref
-    waves, cpu, deck = run_loop(corner, band, code, fref, reference_edges(first, fref, cycles + 1), stop, name, step,
-                                probes, circuit)
+    waves, first, cpu, deck = run_loop(corner, band, code, fref, cycles, name, step, probes, circuit)
     time = waves["time"]
     reference = measure.crossings(time, waves["v(ref)"], half)
     reference = reference[reference > first][:cycles]
@@ -439,7 +531,7 @@ def closed_loop(corner, band, code, fref, cycles, name, step, probes=(), circuit
     if len(errors) < cycles:
         raise RuntimeError(f"only {len(errors)} of {cycles} reference edges in {name} found a divider edge")
     codes = numpy.rint(numpy.interp(reference, time, waves["code"])).astype(int)
-    return waves, reference, errors, codes, cpu_align + cpu, deck
+    return waves, reference, errors, codes, cpu, deck
 
 
 # MODEL

@@ -1,4 +1,6 @@
+import os
 import sys
+import time
 from pathlib import Path
 
 import numpy
@@ -149,3 +151,75 @@ def test_storage_state_sets_the_code():
     assert len(lines) == blocks.CODES
     assert "v(xdut.s1)={vdd}" in lines[1] and "v(xdut.xstore.x1.sb)={0}" in lines[1]
     assert "v(xdut.s2)={0}" in lines[2] and "v(xdut.xstore.x2.sb)={vdd}" in lines[2]
+
+
+# NGSPICE AS A LIBRARY
+
+def test_run_session_counts_the_cpu_of_a_forked_look_ahead(tmp_path):
+    (tmp_path / "rc.cir").write_text(rc_deck(""))
+
+    def script(spice):
+        spice.command("source rc.cir")
+        spice.command("stop when v(b) > 0.3")
+        spice.command("tran 1p 20n")
+        ahead = os.fork()
+        if ahead == 0:
+            end = time.process_time() + 1.0
+            while time.process_time() < end:
+                pass
+            os._exit(0)
+        os.waitpid(ahead, 0)
+        spice.command("delete all")
+        spice.command("resume")
+        spice.command(f"echo {blocks.DONE}")
+
+    output, returncode, cpu, _ = blocks.run_session(tmp_path, "rc", script)
+    assert returncode == 0 and blocks.DONE in output and cpu >= 1.0
+    assert (tmp_path / "rc.log").read_text() == output
+    blocks.check_run("rc", output, returncode)
+
+
+def test_run_session_fails_on_an_error_in_the_script(tmp_path):
+    def script(spice):
+        raise RuntimeError("no divider edge")
+
+    output, returncode, _, _ = blocks.run_session(tmp_path, "broken", script)
+    assert returncode == 1 and "error: no divider edge" in output
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        blocks.check_run("broken", output, returncode)
+
+
+def pwl_step_times(tmp_path, name, alter):
+    """Time points of an RC run whose source gets a new fall at 1.5 ns while the run is paused near 0.5 ns."""
+    (tmp_path / f"{name}.cir").write_text("\n".join(["* rc", "v1 a 0 pwl(0 0 0.2n 0 0.22n 0.7 0.9n 0.7)", "r1 a b 1k", "c1 b 0 20f",
+                                                     ".end", ""]))
+
+    def script(spice):
+        spice.command(f"source {name}.cir")
+        spice.command("stop when v(b) > 0.6")
+        spice.command("tran 5p 3n 0 5p")
+        spice.command("delete all")
+        if alter:
+            spice.command("alter @v1[pwl] = [ 0 0 0.2n 0 0.22n 0.7 1.5n 0.7 1.52n 0 ]")
+        spice.command("resume")
+        spice.command(f"wrdata {name}.txt v(a)")
+        spice.command(f"echo {blocks.DONE}")
+
+    output, returncode, _, _ = blocks.run_session(tmp_path, name, script)
+    blocks.check_run(name, output, returncode)
+    return numpy.loadtxt(tmp_path / f"{name}.txt")[:, 0]
+
+
+def test_altered_pwl_gets_its_breakpoints_after_a_pending_one(tmp_path):
+    # The pause comes before the source's pending 0.9 ns point, so the new corners are time points.
+    times = pwl_step_times(tmp_path, "altered", True)
+    for corner in (1.5e-9, 1.52e-9):
+        assert numpy.min(numpy.abs(times - corner)) < 1e-18
+
+
+def test_a_pause_on_a_node_leaves_the_run_unchanged(tmp_path):
+    paused = pwl_step_times(tmp_path, "paused", False)
+    deck = "\n".join(["* rc", "v1 a 0 pwl(0 0 0.2n 0 0.22n 0.7 0.9n 0.7)", "r1 a b 1k", "c1 b 0 20f", ".control", "tran 5p 3n 0 5p",
+                      "set wr_singlescale", "wrdata whole.txt v(a)", f"echo {blocks.DONE}", ".endc", ".end", ""])
+    blocks.run_spice(deck, tmp_path, "whole")
+    assert numpy.array_equal(paused, numpy.loadtxt(tmp_path / "whole.txt")[:, 0])

@@ -315,3 +315,56 @@ def test_held_source_keeps_the_value_at_time_zero():
     assert loop.held_source("vloop_en loop_en 0 pwl(0 0 5e-10 0 5.2e-10 {vdd})") == "vloop_en loop_en 0 0"
     assert loop.held_source("vrst rst 0 pwl(0 {vdd} 8e-10 {vdd} 8.2e-10 0)") == "vrst rst 0 {vdd}"
     assert loop.held_source("vdd vdd 0 {vdd}") == "vdd vdd 0 {vdd}"
+
+
+def edge_file(path, edges, fb_name="v(xdut.fb)", step=1e-12, stop=3e-9):
+    """A wrdata file whose ref and fb rise through 0.35 V at the given times, in 100 ps pulses with 10 ps ramps."""
+    times = numpy.arange(0, stop, step)
+
+    def wave(rises):
+        value = numpy.zeros_like(times)
+        for rise in rises:
+            value = numpy.maximum(value, numpy.clip(numpy.minimum((times - rise) / 10e-12 + 0.5, (rise + 100e-12 - times) / 10e-12),
+                                                    0, 1) * 0.7)
+        return value
+
+    rows = [f" time v(ref) {fb_name}"] + [f"{t:.9e} {r:.9e} {f:.9e}" for t, r, f in zip(times, wave(edges["ref"]), wave(edges["fb"]))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+class Corner375:
+    vdd = 0.7
+
+
+def test_first_edge_is_half_a_ui_ahead_less_the_driver(tmp_path):
+    # Driver delay 15 ps on the calibration edge, divider edge at 1.5 ns: 0.5 UI at 4.5 GHz is 111.1 ps.
+    edge_file(tmp_path / "a.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [1.5e-9]})
+    first = loop.first_edge(Corner375, 375e6, tmp_path / "a.txt", "xdut.")
+    assert first == pytest.approx(1.5e-9 - 0.5 / 4.5e9 - 15e-12, abs=0.02e-12)
+    edge_file(tmp_path / "b.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [1.5e-9]}, "v(fb)")
+    assert loop.first_edge(Corner375, 375e6, tmp_path / "b.txt", "") == pytest.approx(first, abs=1e-18)
+
+
+def test_first_edge_takes_the_first_divider_edge_after_reset(tmp_path):
+    edge_file(tmp_path / "a.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [0.5e-9, 1.6e-9, 2.5e-9]})
+    assert loop.first_edge(Corner375, 375e6, tmp_path / "a.txt", "xdut.") == pytest.approx(1.6e-9 - 0.5 / 4.5e9 - 15e-12,
+                                                                                          abs=0.02e-12)
+
+
+def test_first_edge_fails_on_missing_or_early_edges(tmp_path):
+    edge_file(tmp_path / "none.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": []})
+    edge_file(tmp_path / "two.txt", {"ref": [loop.CALIBRATE + 15e-12, 1.4e-9], "fb": [1.6e-9]})
+    edge_file(tmp_path / "early.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [1.3e-9]})
+    with pytest.raises(RuntimeError, match="0 divider edges"):
+        loop.first_edge(Corner375, 375e6, tmp_path / "none.txt", "xdut.")
+    with pytest.raises(RuntimeError, match="2 calibration edges"):
+        loop.first_edge(Corner375, 375e6, tmp_path / "two.txt", "xdut.")
+    with pytest.raises(RuntimeError, match="before the calibration edge ends"):
+        loop.first_edge(Corner375, 375e6, tmp_path / "early.txt", "xdut.")
+    with pytest.raises(ValueError):
+        loop.first_edge(Corner375, 375e6, tmp_path / "absent.txt", "xdut.")
+
+
+def test_pwl_values_are_the_source_numbers():
+    text = loop.reference_source([(1e-9, 0.5e-9)], 4e-9)
+    assert loop.pwl_values(text, 0.665) == "0 0.665 1e-09 0.665 1.02e-09 0 1.5e-09 0 1.52e-09 0.665"
