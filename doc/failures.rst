@@ -350,6 +350,56 @@ closed run, with the divider held in reset until 0.8 ns, and the first reference
 placed 0.5 UI ahead of the first divider edge. At tt and 375 MHz the first error is now
 0.5005 UI (project row loop_start_error).
 
+Closed-loop runs simulated their start twice
+--------------------------------------------
+
+Every closed-loop run places its first reference edge 0.5 output UI ahead of the first
+divider edge after reset, and that edge falls where the free ring's phase puts it. The
+benches found it with an open-loop run from 0 to 16 output cycles and 0.3 ns past the
+reset, then ran the closed deck over the same span again. At tt and 375 MHz the open-loop
+run of the transistor cycles cost 103.7 CPU s (``sim settle --corner tt --at fref=375e6``
+on 6021acc), and the settling run and the ff starts paid for it too.
+
+We tried these on small decks (ngspice 45) before the fix:
+
+- ``alter`` of the reference PWL while a run is paused. The new values are used, but
+  ngspice sets a PWL source's next breakpoint only when the run passes the source's pending
+  one, and after the last point of a PWL none is pending. On an RC deck with a 10 ps step
+  the corners of an edge added after the source's last point were missed (the new fall at
+  2.000 ns started between time points at 1.995 and 2.005 ns).
+- Snapshots. ``snsave`` works after a stop, but ``snload`` refuses in batch mode ("there is
+  already a circuit loaded") and segfaulted in pipe mode on a deck with the kit's OSDI
+  models.
+- Predicting the divider edge from earlier ring edges. At tt and 375 MHz (band 38, code 20)
+  the first divider edge comes on the third clk edge after reset, 11.2 ps after it, while
+  clk to half takes 13.6 ps, and the clk period still moved by 0.2 ps a cycle. The
+  divider's own delay is not seen before its first output edge, so the prediction would
+  miss by about 2 ps (0.01 UI). That holds settle_start_error, but 30 fs is already
+  0.00014 UI at 4.5 GHz, the fourth printed digit of the errors.
+- Pausing on time. ``stop when time > t`` puts a breakpoint at t, where the integration
+  order is cut, and it moved every later edge of a five-stage ring of kit inverters by 29
+  to 36 fs. A pause on a node voltage left the same ring's edges unchanged.
+
+Fix: the closed loop is one run, with ngspice loaded as a library in a forked process
+(``blocks.run_session``, ``loop.aligned_script``). The run pauses on node voltages just
+after the calibration edge starts to return (1.2 ns). A forked copy of the paused run goes
+on without reference edges to the first divider edge and writes it, and the paused run
+then takes the reference edges by ``alter`` and goes on to the old deck's stop time. The
+calibration edge's end at 1.22 ns is still the source's pending breakpoint at the pause,
+so every corner of the new edges is a breakpoint as in the batch deck. The span from the
+pause to the first divider edge is still simulated twice: 0.18 ns for the transistor
+cycles at tt and 375 MHz, and about 2.3 ns (375 MHz) and 3.6 ns (250 MHz) for the
+settling run, whose behavioural divider fires one reference cycle after reset. The batch
+deck of the same run is still written (``cycles.sp``, ``settle.sp``). The run needs
+``libngspice.so`` beside the ``ngspice`` command.
+
+The transistor cycles' deck (tt, 375 MHz, band 38, code 20, one cycle, run by hand on
+52d3d61) gave the same time points and the same first edge as the two runs, node voltages
+within 2.1 uV and ref, fb and clk edges within 0.03 fs. The differences start at the first
+pause, so a resume does not restart the run exactly where it stopped, but we did not find
+which state it resets. It cost 122.6 CPU s against
+113.1 and 99.6 s for the two runs.
+
 Model bench over its CPU budget
 -------------------------------
 
