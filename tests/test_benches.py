@@ -38,6 +38,12 @@ def test_run_spice_counts_its_own_cpu_alone(tmp_path):
     assert busy.returncode == 0 and cpu < 0.25
 
 
+def test_run_spice_has_no_wall_clock_limit():
+    import inspect
+    assert "minutes" not in inspect.signature(blocks.run_spice).parameters
+    assert list(inspect.signature(blocks._ngspice).parameters) == ["path"]
+
+
 def test_run_spice_fails_without_the_end_marker(tmp_path):
     with pytest.raises(RuntimeError, match="did not finish"):
         blocks.run_spice(rc_deck(".control\ntran 1p 1n\n.endc"), tmp_path, "unmarked")
