@@ -425,10 +425,10 @@ def aligned_script(corner, fref, cycles, name, step, probes, prefix):
 
     The run pauses just after the calibration edge starts to return, forks, and the copy runs on
     without reference edges to the first divider edge after reset. The paused run then takes the
-    edges and goes on. Pausing there is needed because ngspice sets a source's next breakpoint only
-    at that source's last one: the calibration edge's end, 20 ps later, is the last breakpoint
-    that makes the new edges' corners breakpoints. The pauses test node voltages, because a pause
-    on time adds a breakpoint and moves every later ring edge by about 30 fs.
+    edges and goes on. The pause must come before the calibration edge's end, 20 ps later: ngspice
+    looks up a PWL source's next breakpoint only when the run reaches its pending one, so that end
+    is what makes the new edges' corners breakpoints. The pauses test node voltages, because a
+    pause on time adds a breakpoint and moves every later ring edge by about 30 fs.
     """
     fout, half = blocks.DIVIDE * fref, corner.vdd / 2
     latest = RELEASE + (blocks.DIVIDE + 4) / fout + 0.3e-9
