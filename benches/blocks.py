@@ -143,6 +143,17 @@ class Session:
         self.lines.append(f"> {text}")
         self.library.ngSpice_Command(text.encode())
 
+    def alter(self, parameter, values):
+        """Set a vector parameter, such as @v1[pwl], to a list of number texts.
+
+        The values go in one command each, because ngspice cuts a command line at about 1,000
+        characters and an alter with a longer list silently loses its tail.
+        """
+        self.command(f"let altered = vector({len(values)})")
+        for index, value in enumerate(values):
+            self.command(f"let altered[{index}] = {value}")
+        self.command(f"alter {parameter} = altered")
+
     def last(self, vector):
         """The last value of a real vector of the current plot."""
         info = self.library.ngGet_Vec_Info(vector.encode())

@@ -471,12 +471,7 @@ def aligned_script(corner, fref, cycles, name, step, probes, prefix):
         first = first_edge(corner, fref, f"{name}_align.txt", prefix)
         edges = reference_edges(first, fref, cycles + 1)
         spice.command("delete all")
-        # A command line holds about 1,000 characters, so the points go in one by one.
-        values = pwl_values(reference_source(edges, 1 / fref), corner.vdd).split()
-        spice.command(f"let reference_points = vector({len(values)})")
-        for index, value in enumerate(values):
-            spice.command(f"let reference_points[{index}] = {value}")
-        spice.command("alter @vref_source[pwl] = reference_points")
+        spice.alter("@vref_source[pwl]", pwl_values(reference_source(edges, 1 / fref), corner.vdd).split())
         spice.command(f"stop when time > {first + (cycles + 0.3) / fref:.6g}")
         spice.command("resume")
         for line in loop_output(corner, name, probes, prefix):

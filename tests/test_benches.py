@@ -229,3 +229,21 @@ def test_a_pause_on_a_node_leaves_the_run_unchanged(tmp_path):
                       "set wr_singlescale", "wrdata whole.txt v(a)", f"echo {blocks.DONE}", ".endc", ".end", ""])
     blocks.run_spice(deck, tmp_path, "whole")
     assert numpy.array_equal(paused, numpy.loadtxt(tmp_path / "whole.txt")[:, 0])
+
+
+def test_session_alter_takes_a_list_longer_than_a_command_line(tmp_path):
+    (tmp_path / "rc.cir").write_text(rc_deck(""))
+    values = [f"{index * 1e-11:.6g}" if index % 2 == 0 else f"{(index // 2) % 2}" for index in range(400)]
+
+    def script(spice):
+        spice.command("source rc.cir")
+        spice.alter("@v1[pwl]", values)
+        spice.command("let count = length(@v1[pwl])")
+        spice.command("echo COUNT $&count")
+        spice.command("let time_398 = @v1[pwl][398]")
+        spice.command("echo LAST $&time_398")
+
+    output, returncode, _, _ = blocks.run_session(tmp_path, "long", script)
+    assert returncode == 0
+    assert "COUNT 400" in output.splitlines()
+    assert float(next(line for line in output.splitlines() if line.startswith("LAST")).split()[1]) == pytest.approx(3.98e-9)
