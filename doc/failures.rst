@@ -393,6 +393,11 @@ settling run, whose behavioural divider fires one reference cycle after reset. T
 deck of the same run is still written (``cycles.sp``, ``settle.sp``). The run needs
 ``libngspice.so`` beside the ``ngspice`` command.
 
+The first comparison run (52d3d61) failed in the settling run with "only 16 reference
+edges": ngspice cuts a command line at about 1,000 characters, and ``alter`` with the 49
+edges' 414 numbers on one line silently kept the first 209. The points now go into a
+vector one command each (``Session.alter``), which took 400 values in a unit test.
+
 The transistor cycles' deck (tt, 375 MHz, band 38, code 20, one cycle, run by hand on
 52d3d61) gave the same time points and the same first edge as the two runs, node voltages
 within 2.1 uV and ref, fb and clk edges within 0.03 fs. The differences start at the first
