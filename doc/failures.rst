@@ -398,6 +398,68 @@ edges": ngspice cuts a command line at about 1,000 characters, and ``alter`` wit
 edges' 414 numbers on one line silently kept the first 209. The points now go into a
 vector one command each (``Session.alter``), which took 400 values in a unit test.
 
+Comparison run: ``signoff sim signoff/prism_lanes.toml settle --corner tt --at
+fref=375e6`` on 52a0391 (before) and on 9792074 (after). Both picked band 38, lock code 22
+and start code 20, and every printed figure is the same:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - f_lock_ghz, step_pct
+     - 4.50156, 0.3811
+     - 4.50156, 0.3811
+   * - start_error_ui, lock_error_ui, final_code, steps_last16
+     - 0.4976, 0.1600, 20, 0
+     - 0.4976, 0.1600, 20, 0
+   * - cycles_start_error_ui, count_error, correction_share, model_error_pct
+     - 0.4993, 0, 0.9779, 5.213
+     - 0.4993, 0, 0.9779, 5.213
+   * - kp, rc_ns, slot_phase
+     - 0.2409, 1.6050, 6
+     - 0.2409, 1.6050, 6
+
+The closed decks written by both runs are the same, and both closed runs have the same
+time points (7,330 for the transistor cycles, 33,603 for the settling run), with ref and
+fb edges within 0.08 fs and 0.6 fs of the two-run method. The cost, as CPU s from wait4
+and time points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Before
+     - After
+   * - choose_coarse, choose_fine, fit
+     - 131.3, 234.6, 478.4 s
+     - 66.0, 140.6, 311.2 s
+   * - transistor cycles
+     - 103.7 s (1,196 points) and 550.4 s (7,330 points)
+     - 412.7 s (7,331 points and 50 ahead)
+   * - kick_kicked, kick_quiet
+     - 37.8, 41.0 s
+     - 32.2, 33.3 s
+   * - settling run
+     - 38.3 s (1,196 points) and 1,329.6 s (33,603 points)
+     - 1,331.6 s (33,604 points and 558 ahead)
+   * - cpu_s
+     - 2,945.1 s
+     - 2,327.5 s
+
+The before run shared the machine with more runs than the after run, and decks that did
+not change ran up to twice as long in it, so the CPU seconds compare only roughly. The
+time points do: the transistor cycles simulate 13% fewer, and the settling run 2% fewer.
+By the old runs' cost a point, the change saves about 120 CPU s of each settling bench at
+375 MHz. The after run also failed the rows power and model_agreement_typical, which read
+figures (``power_mw``, ``model_error_settling_pct``) that the settling bench does not yet
+print; the before run was made on the configuration without those rows.
+
+The benches also lost their wall-clock limit (``blocks.run_spice`` killed ngspice after 30
+minutes, the loop bench's runs after 100 and the bias bench's after 5). A run is now
+bounded by its cycles, and signoff's bench time-out is the only clock.
+
 The transistor cycles' deck (tt, 375 MHz, band 38, code 20, one cycle, run by hand on
 52d3d61) gave the same time points and the same first edge as the two runs, node voltages
 within 2.1 uV and ref, fb and clk edges within 0.03 fs. The differences start at the first
