@@ -421,10 +421,11 @@ and start code 20, and every printed figure is the same:
      - 0.2409, 1.6050, 6
      - 0.2409, 1.6050, 6
 
-The closed decks written by both runs are the same, and both closed runs have the same
-time points (7,330 for the transistor cycles, 33,603 for the settling run), with ref and
-fb edges within 0.08 fs and 0.6 fs of the two-run method. The cost, as CPU s from wait4
-and time points:
+The closed decks written by both runs are the same. Over the old closed runs' span both
+have the same time points (7,330 for the transistor cycles, 33,603 for the settling run),
+the one run writing one more point past its stop, and the ref and fb edges lie within
+0.09 fs (transistor cycles) and 0.6 fs (settling run) of the two-run method's. The cost,
+as CPU s from wait4 and time points:
 
 .. list-table::
    :header-rows: 1
