@@ -396,7 +396,9 @@ deck of the same run is still written (``cycles.sp``, ``settle.sp``). The run ne
 The first comparison run (52d3d61) failed in the settling run with "only 16 reference
 edges": ngspice cuts a command line at about 1,000 characters, and ``alter`` with the 49
 edges' 414 numbers on one line silently kept the first 209. The points now go into a
-vector one command each (``Session.alter``), which took 400 values in a unit test.
+vector one command each, which took 400 values in a unit test. Commit 6a9ee98 moved those
+commands into ``Session.alter`` after the comparison run below, and the bench was not run
+again on it.
 
 Comparison run: ``signoff sim signoff/prism_lanes.toml settle --corner tt --at
 fref=375e6`` on 52a0391 (before) and on 9792074 (after). Both picked band 38, lock code 22
