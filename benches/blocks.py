@@ -1,3 +1,4 @@
+import ctypes
 import dataclasses
 import os
 import re
@@ -46,7 +47,7 @@ def corner_from_environment():
 DONE = "RUN_COMPLETE"
 
 
-def run_spice(deck, folder, name, minutes=30, needed=None):
+def run_spice(deck, folder, name, needed=None):
     """Run one deck in batch mode. Returns (output, cpu seconds); raises on any error or an unfinished run.
 
     needed: the time that the transient must reach. ngspice can abort on a last step squeezed
@@ -54,8 +55,14 @@ def run_spice(deck, folder, name, minutes=30, needed=None):
     """
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
-    output, returncode, cpu, wall = _ngspice(path, minutes)
+    output, returncode, cpu, wall = _ngspice(path)
     (Path(folder) / f"{name}.log").write_text(output)
+    check_run(name, output, returncode, needed)
+    print(f"{name}: {cpu:.1f} s cpu, {wall:.1f} s wall", flush=True)
+    return output, cpu
+
+
+def check_run(name, output, returncode, needed=None):
     stalled = re.findall(r"Timestep too small; time = (\S+),", output)
     late = needed is not None and len(stalled) == 1 and float(stalled[0]) >= needed
     errors = [line for line in output.splitlines()
@@ -69,8 +76,6 @@ def run_spice(deck, folder, name, minutes=30, needed=None):
     # An aborted analysis can still exit 0, so every deck echoes this marker after its last analysis.
     if DONE not in output:
         raise RuntimeError(f"{name}: the analysis did not finish")
-    print(f"{name}: {cpu:.1f} s cpu, {wall:.1f} s wall", flush=True)
-    return output, cpu
 
 
 def children_cpu():
@@ -78,29 +83,113 @@ def children_cpu():
     return used.ru_utime + used.ru_stime
 
 
-def _ngspice(path, minutes):
+def _ngspice(path):
     """(output, exit code, cpu seconds, wall seconds) of one batch run.
 
     The cpu time is this child's own, from wait4. Differences of RUSAGE_CHILDREN would also
-    count every other run that a parallel thread reaped meanwhile.
+    count every other run that a parallel thread reaped meanwhile. No run is timed out here:
+    the number of cycles bounds a run, and signoff's bench time-out is the only clock.
     """
     start = time.monotonic()
     with tempfile.TemporaryFile("w+") as log:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=log, stderr=subprocess.STDOUT,
                                    text=True)
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() - start > minutes * 60:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise RuntimeError(f"{path.stem}: ngspice ran past {minutes} minutes")
-            time.sleep(0.2)
+        _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         log.seek(0)
         output = log.read()
     return output, process.returncode, usage.ru_utime + usage.ru_stime, time.monotonic() - start
+
+
+# NGSPICE AS A LIBRARY
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
+
+
+class Session:
+    """ngspice loaded as a shared library, driven command by command; every line it prints is kept.
+
+    Only a process that run_session forks may open one: the library's cpu time must count as a
+    child's, and a paused transient can itself be forked to look ahead.
+    """
+
+    def __init__(self):
+        self.lines = []
+        self.library = ctypes.CDLL("libngspice.so")
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        text = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        leave = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+        running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+        self.callbacks = (text(self._printed), text(lambda *_: 0), leave(self._left), running(lambda *_: 0))
+        self.library.ngSpice_Init(self.callbacks[0], self.callbacks[1], self.callbacks[2], None, None, self.callbacks[3], None)
+        # The library does not read the start-up file that batch runs read, and that file loads the device models.
+        start_up = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+        if os.environ.get("SPICE_USERINIT_DIR") and start_up.is_file():
+            for line in start_up.read_text().splitlines():
+                if line.strip() and not line.lstrip().startswith("*"):
+                    self.command(line.strip())
+
+    def _printed(self, line, *_):
+        self.lines.append(re.sub(r"^(stdout|stderr) ", "", line.decode(errors="replace")))
+        return 0
+
+    def _left(self, status, *_):
+        self.lines.append(f"error: ngspice asked to exit with status {status}")
+        return 0
+
+    def command(self, text):
+        self.lines.append(f"> {text}")
+        self.library.ngSpice_Command(text.encode())
+
+    def alter(self, parameter, values):
+        """Set a vector parameter, such as @v1[pwl], to a list of number texts.
+
+        The values go in one command each, because ngspice cuts a command line at about 1,000
+        characters and an alter with a longer list silently loses its tail.
+        """
+        self.command(f"let altered = vector({len(values)})")
+        for index, value in enumerate(values):
+            self.command(f"let altered[{index}] = {value}")
+        self.command(f"alter {parameter} = altered")
+
+    def last(self, vector):
+        """The last value of a real vector of the current plot."""
+        info = self.library.ngGet_Vec_Info(vector.encode())
+        if not info or not info.contents.real or info.contents.length < 1:
+            raise RuntimeError(f"ngspice has no vector {vector}")
+        return info.contents.real[info.contents.length - 1]
+
+
+def run_session(folder, name, script):
+    """Run script(session) in a forked child with its own Session, in folder. Returns (output, exit code, cpu
+    seconds, wall seconds); the output is also written to name.log.
+
+    The cpu time comes from wait4 and includes every process that the script forks and reaps.
+    """
+    start = time.monotonic()
+    log = Path(folder) / f"{name}.log"
+    pid = os.fork()
+    if pid == 0:
+        status, session = 1, None
+        try:
+            os.chdir(folder)
+            session = Session()
+            script(session)
+            status = 0
+        except BaseException as error:
+            if session is not None:
+                session.lines.append(f"error: {error}")
+            else:
+                log.write_text(f"error: {error}\n")
+        finally:
+            if session is not None:
+                log.write_text("\n".join(session.lines) + "\n")
+            os._exit(status)
+    _, status, usage = os.wait4(pid, 0)
+    output = log.read_text() if log.is_file() else ""
+    return output, os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, time.monotonic() - start
 
 
 def preamble(corner, title):

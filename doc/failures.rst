@@ -350,6 +350,126 @@ closed run, with the divider held in reset until 0.8 ns, and the first reference
 placed 0.5 UI ahead of the first divider edge. At tt and 375 MHz the first error is now
 0.5005 UI (project row loop_start_error).
 
+Closed-loop runs simulated their start twice
+--------------------------------------------
+
+Every closed-loop run places its first reference edge 0.5 output UI ahead of the first
+divider edge after reset, and that edge falls where the free ring's phase puts it. The
+benches found it with an open-loop run from 0 to 16 output cycles and 0.3 ns past the
+reset, then ran the closed deck over the same span again. At tt and 375 MHz the open-loop
+run of the transistor cycles cost 103.7 CPU s (``sim settle --corner tt --at fref=375e6``
+on 6021acc), and the settling run and the ff starts paid for it too.
+
+We tried these on small decks (ngspice 45) before the fix:
+
+- ``alter`` of the reference PWL while a run is paused. The new values are used, but
+  ngspice sets a PWL source's next breakpoint only when the run passes the source's pending
+  one, and after the last point of a PWL none is pending. On an RC deck with a 10 ps step
+  the corners of an edge added after the source's last point were missed (the new fall at
+  2.000 ns started between time points at 1.995 and 2.005 ns).
+- Snapshots. ``snsave`` works after a stop, but ``snload`` refuses in batch mode ("there is
+  already a circuit loaded") and segfaulted in pipe mode on a deck with the kit's OSDI
+  models.
+- Predicting the divider edge from earlier ring edges. At tt and 375 MHz (band 38, code 20)
+  the first divider edge comes on the third clk edge after reset, 11.2 ps after it, while
+  clk to half takes 13.6 ps, and the clk period still moved by 0.2 ps a cycle. The
+  divider's own delay is not seen before its first output edge, so the prediction would
+  miss by about 2 ps (0.01 UI). That holds settle_start_error, but 30 fs is already
+  0.00014 UI at 4.5 GHz, the fourth printed digit of the errors.
+- Pausing on time. ``stop when time > t`` puts a breakpoint at t, where the integration
+  order is cut, and it moved every later edge of a five-stage ring of kit inverters by 29
+  to 36 fs. A pause on a node voltage left the same ring's edges unchanged.
+
+Fix: the closed loop is one run, with ngspice loaded as a library in a forked process
+(``blocks.run_session``, ``loop.aligned_script``). The run pauses on node voltages just
+after the calibration edge starts to return (1.2 ns). A forked copy of the paused run goes
+on without reference edges to the first divider edge and writes it, and the paused run
+then takes the reference edges by ``alter`` and goes on to the old deck's stop time. The
+calibration edge's end at 1.22 ns is still the source's pending breakpoint at the pause,
+so every corner of the new edges is a breakpoint as in the batch deck. The span from the
+pause to the first divider edge is still simulated twice: 0.18 ns for the transistor
+cycles at tt and 375 MHz, and about 2.3 ns (375 MHz) and 3.6 ns (250 MHz) for the
+settling run, whose behavioural divider fires one reference cycle after reset. The batch
+deck of the same run is still written (``cycles.sp``, ``settle.sp``). The run needs
+``libngspice.so`` beside the ``ngspice`` command.
+
+The first comparison run (52d3d61) failed in the settling run with "only 16 reference
+edges": ngspice cuts a command line at about 1,000 characters, and ``alter`` with the 49
+edges' 414 numbers on one line silently kept the first 209. The points now go into a
+vector one command each, which took 400 values in a unit test. Commit 6a9ee98 moved those
+commands into ``Session.alter`` after the comparison run below, and the bench was not run
+again on it.
+
+Comparison run: ``signoff sim signoff/prism_lanes.toml settle --corner tt --at
+fref=375e6`` on 52a0391 (before) and on 9792074 (after). Both picked band 38, lock code 22
+and start code 20, and every printed figure is the same:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - f_lock_ghz, step_pct
+     - 4.50156, 0.3811
+     - 4.50156, 0.3811
+   * - start_error_ui, lock_error_ui, final_code, steps_last16
+     - 0.4976, 0.1600, 20, 0
+     - 0.4976, 0.1600, 20, 0
+   * - cycles_start_error_ui, count_error, correction_share, model_error_pct
+     - 0.4993, 0, 0.9779, 5.213
+     - 0.4993, 0, 0.9779, 5.213
+   * - kp, rc_ns, slot_phase
+     - 0.2409, 1.6050, 6
+     - 0.2409, 1.6050, 6
+
+The closed decks written by both runs are the same. Over the old closed runs' span both
+have the same time points (7,330 for the transistor cycles, 33,603 for the settling run),
+the one run writing one more point past its stop, and the ref and fb edges lie within
+0.09 fs (transistor cycles) and 0.6 fs (settling run) of the two-run method's. The cost,
+as CPU s from wait4 and time points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Before
+     - After
+   * - choose_coarse, choose_fine, fit
+     - 131.3, 234.6, 478.4 s
+     - 66.0, 140.6, 311.2 s
+   * - transistor cycles
+     - 103.7 s (1,196 points) and 550.4 s (7,330 points)
+     - 412.7 s (7,331 points and 50 ahead)
+   * - kick_kicked, kick_quiet
+     - 37.8, 41.0 s
+     - 32.2, 33.3 s
+   * - settling run
+     - 38.3 s (1,196 points) and 1,329.6 s (33,603 points)
+     - 1,331.6 s (33,604 points and 558 ahead)
+   * - cpu_s
+     - 2,945.1 s
+     - 2,327.5 s
+
+The before run shared the machine with more runs than the after run, and decks that did
+not change ran up to twice as long in it, so the CPU seconds compare only roughly. The
+time points do: the transistor cycles simulate 13% fewer, and the settling run 2% fewer.
+By the old runs' cost a point, the change saves about 120 CPU s of each settling bench at
+375 MHz. The after run also failed the rows power and model_agreement_typical, which read
+figures (``power_mw``, ``model_error_settling_pct``) that the settling bench does not yet
+print; the before run was made on the configuration without those rows.
+
+The benches also lost their wall-clock limit (``blocks.run_spice`` killed ngspice after 30
+minutes, the loop bench's runs after 100 and the bias bench's after 5). A run is now
+bounded by its cycles, and signoff's bench time-out is the only clock.
+
+The transistor cycles' deck (tt, 375 MHz, band 38, code 20, one cycle, run by hand on
+52d3d61) gave the same time points and the same first edge as the two runs, node voltages
+within 2.1 uV and ref, fb and clk edges within 0.03 fs. The differences start at the first
+pause, so a resume does not restart the run exactly where it stopped, but we did not find
+which state it resets. It cost 122.6 CPU s against
+113.1 and 99.6 s for the two runs.
+
 Model bench over its CPU budget
 -------------------------------
 
