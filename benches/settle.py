@@ -81,29 +81,61 @@ def correction_share(errors, cycles=TRANSISTOR_CYCLES):
     return float((errors[0] - errors[cycles - 1]) / errors[0])
 
 
-def settling_run(corner, band, lock, oscillator):
-    circuit = settling_circuit(corner, oscillator, corner.fref)
-    _, _, errors, codes, _, _ = loop.closed_loop(corner, band, loop.start_code(lock), corner.fref, CYCLES, "settle",
-                                                 loop.transistor_step(corner, corner.fref),
-                                                 circuit=circuit)
-    return errors, codes
+def cycle_power_mw(waves, reference, fref, vdd, cycles=TRANSISTOR_CYCLES):
+    """Mean power drawn from vdd over whole reference cycles from the first reference edge, in mW."""
+    if len(reference) < 1:
+        raise ValueError("no reference edge")
+    start = float(reference[0])
+    return measure.average_power(waves["time"], waves["i(vdd)"], vdd, start, start + cycles / fref) * 1e3
+
+
+def model_error(parameters, measured, code, phase, drift_ui):
+    """The model started at a run's first error and code, and its largest difference from the run as a
+    share of that first error, in percent. Returns (percent, the model's trajectory)."""
+    measured = numpy.asarray(measured, dtype=float)
+    if measured.ndim != 1 or measured.size < 2 or not numpy.all(numpy.isfinite(measured)):
+        raise ValueError(f"need a finite trajectory of at least two cycles, got {measured.tolist()}")
+    if abs(measured[0]) < 1e-3:
+        raise ValueError("no starting error to compare against")
+    modelled = loop.model_trajectory(parameters, measured[0], code, measured.size, phase, drift_ui)
+    return loop.trajectory_error_pct(measured, modelled, measured[0]), modelled
+
+
+def drift(oscillator, fref):
+    """The output's advance over one reference cycle at a code, in output UI, from the fitted frequency."""
+    return lambda code: (oscillator.frequency_at(code) - blocks.DIVIDE * fref) / fref
+
+
+def settling_run(corner, band, lock, oscillator, parameters):
+    """The 48 behavioural cycles from the start code, and the model from the same start state."""
+    fref, half = corner.fref, corner.vdd / 2
+    code = loop.start_code(lock)
+    circuit = settling_circuit(corner, oscillator, fref)
+    waves, reference, errors, codes, _, _ = loop.closed_loop(corner, band, code, fref, CYCLES, "settle",
+                                                             loop.transistor_step(corner, fref),
+                                                             probes=[loop.SLOT_PROBE], circuit=circuit)
+    phase = loop.slot_phase(reference, waves, fref, half)
+    percent, modelled = model_error(parameters, errors, code, phase, drift(oscillator, fref))
+    return errors, codes, modelled, percent, phase
 
 
 def transistor_cycles(corner, band, lock, oscillator):
     """The ten transistor cycles from lock with the step, and the model's trajectory from the same start."""
     fref, half = corner.fref, corner.vdd / 2
+    # As one instance the top level finds no operating point at ff; opened, its bank is settled first.
+    opened = loop.flat_top(corner) if corner.name in loop.SETTLED_START else None
     # The closed run goes first: where its deck fails, the kick is not run.
     waves, reference, errors, codes, _, _ = loop.closed_loop(corner, band, lock, fref, TRANSISTOR_CYCLES, "cycles",
                                                              loop.transistor_step(corner, fref),
-                                                             probes=["v(@clk)", loop.SLOT_PROBE])
+                                                             probes=["v(@clk)", loop.SLOT_PROBE], circuit=opened)
     parameters, _ = loop.model_parameters(corner, band, lock, oscillator.frequency_at(lock), oscillator.step_hz(lock))
     feedback = measure.crossings(waves["time"], waves["fb"], half)
     feedback = feedback[feedback > reference[0] - 0.5 / fref]
     worst, counts = count_error(measure.crossings(waves["time"], waves["v(@clk)"], half), feedback)
     phase = loop.slot_phase(reference, waves, fref, half)
-    modelled = loop.model_trajectory(parameters, errors[0], lock, TRANSISTOR_CYCLES, phase,
-                                     lambda code: (oscillator.frequency_at(code) - blocks.DIVIDE * fref) / fref)
-    return errors, codes, worst, counts, modelled, parameters, phase
+    percent, modelled = model_error(parameters, errors, lock, phase, drift(oscillator, fref))
+    power = cycle_power_mw(waves, reference, fref, corner.vdd)
+    return errors, codes, worst, counts, modelled, percent, power, parameters, phase
 
 
 def main():
@@ -116,8 +148,10 @@ def main():
 
     # One run after the other: signoff already runs a bench a core. The short transistor run goes
     # first, so that a deck that fails there does not wait on the 48-cycle run.
-    steps, steps_codes, worst, counts, modelled, parameters, phase = transistor_cycles(corner, band, lock, oscillator)
-    errors, codes = settling_run(corner, band, lock, oscillator)
+    steps, steps_codes, worst, counts, modelled, cycles_error, power, parameters, phase = transistor_cycles(
+        corner, band, lock, oscillator)
+    errors, codes, settling_modelled, settling_error, settling_phase = settling_run(corner, band, lock, oscillator,
+                                                                                    parameters)
 
     print(f"band = {band}")
     print(f"lock_code = {lock}")
@@ -128,18 +162,22 @@ def main():
     print(f"lock_error_ui = {measure.lock_error_ui(errors, LAST):.4f}")
     print(f"final_code = {codes[-1]}")
     print(f"steps_last16 = {measure.steps_in_window(codes, LAST)}")
+    print(f"model_error_settling_pct = {settling_error:.3f}")
+    print(f"settling_slot_phase = {settling_phase}")
     print(f"cycles_start_error_ui = {steps[0]:.4f}")
     print(f"count_error = {worst}")
     print(f"correction_share = {correction_share(steps):.4f}")
-    print(f"model_error_pct = {loop.trajectory_error_pct(steps, modelled, steps[0]):.3f}")
+    print(f"model_error_pct = {cycles_error:.3f}")
+    print(f"power_mw = {power:.4f}")
     print(f"kp = {parameters.kp:.4f}")
     print(f"rc_ns = {parameters.rc_s * 1e9:.4f}")
     print(f"window_ui = {parameters.window_ui:.4f}")
     print(f"slot_phase = {phase}")
     print(f"cpu_s = {blocks.children_cpu() - started:.1f}")
     print("note: window_ui is the nominal 1/8 UI, not a measurement of the storage bank")
+    print("note: power_mw is vdd alone over the ten transistor cycles; the reference driver is on vdd_ref")
     print("note: output cycles between feedback edges " + " ".join(str(count) for count in counts))
-    write_trajectory(corner.folder / "settle.csv", errors, codes)
+    write_trajectory(corner.folder / "settle.csv", errors, codes, settling_modelled)
     write_trajectory(corner.folder / "cycles.csv", steps, steps_codes, modelled)
 
 

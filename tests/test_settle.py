@@ -68,6 +68,59 @@ def test_trajectory_error_is_a_share_of_the_step():
         loop.trajectory_error_pct([0.5, 0.3], [0.5], 0.5)
 
 
+# POWER OVER THE TRANSISTOR CYCLES
+
+def test_cycle_power_is_the_mean_over_whole_cycles_from_the_first_edge():
+    fref = 375e6
+    time = numpy.linspace(0, 40e-9, 40001)
+    reference = 2e-9 + numpy.arange(11) / fref
+    # 3 mA drawn over the ten cycles, 30 mA before and after them; ngspice gives a drawn current negative
+    current = numpy.where((time >= reference[0]) & (time <= reference[0] + 10 / fref), -3e-3, -30e-3)
+    power = settle.cycle_power_mw({"time": time, "i(vdd)": current}, reference, fref, 0.7)
+    assert power == pytest.approx(2.1, rel=2e-3)
+
+
+def test_cycle_power_fails_on_a_short_or_missing_run():
+    time = numpy.linspace(0, 20e-9, 2001)
+    waves = {"time": time, "i(vdd)": numpy.full_like(time, -3e-3)}
+    with pytest.raises(ValueError, match="outside"):
+        settle.cycle_power_mw(waves, [2e-9], 375e6, 0.7)
+    with pytest.raises(ValueError):
+        settle.cycle_power_mw(waves, [], 375e6, 0.7)
+    with pytest.raises(KeyError):
+        settle.cycle_power_mw({"time": time}, [1e-9], 1e9, 0.7)
+
+
+# MODEL AGAINST A RUN
+
+def decaying_model():
+    return loop.loop_model.LoopParameters(fref=250e6, kp=0.25, rc_s=0.0, step_ui=0.04, window_ui=1.0, lock_code=16)
+
+
+def test_model_error_of_a_run_that_follows_the_model_is_zero():
+    measured = 0.5 * 0.75 ** numpy.arange(48)
+    percent, modelled = settle.model_error(decaying_model(), measured, 14, 0, lambda code: 0.0)
+    assert percent == pytest.approx(0, abs=1e-9) and modelled == pytest.approx(measured)
+
+
+def test_model_error_is_the_largest_difference_over_the_first_error():
+    measured = 0.5 * 0.75 ** numpy.arange(6)
+    measured[3] += 0.05
+    measured[5] -= 0.02
+    percent, _ = settle.model_error(decaying_model(), measured, 14, 0, lambda code: 0.0)
+    assert percent == pytest.approx(10)
+    lagging = -measured
+    lagging[5] -= 0.1
+    percent, _ = settle.model_error(decaying_model(), lagging, 14, 0, lambda code: 0.0)
+    assert percent == pytest.approx(24)
+
+
+def test_model_error_fails_on_garbled_or_missing_runs():
+    for measured in ([], [0.5], [0.5, float("nan"), 0.1], [0.0, 0.1, 0.1]):
+        with pytest.raises(ValueError):
+            settle.model_error(decaying_model(), measured, 14, 0, lambda code: 0.0)
+
+
 # BEHAVIOURAL OSCILLATOR
 
 def evaluate(expression, volts):
