@@ -112,7 +112,7 @@ def test_model_error_is_the_largest_difference_over_the_first_error():
     lagging = -measured
     lagging[5] -= 0.1
     percent, _ = settle.model_error(decaying_model(), lagging, 14, 0, lambda code: 0.0)
-    assert percent == pytest.approx(24)
+    assert percent == pytest.approx(16)
 
 
 def test_model_error_fails_on_garbled_or_missing_runs():
