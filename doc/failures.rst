@@ -683,3 +683,71 @@ by the 4 ps limit alone (50,049 points in 197.7 ns, tt, 250 MHz, CI run of 6fe66
 longer limit would halve it. A hand run of that deck with an 8 ps limit stopped at 0.51 ns
 with "timestep too small" at the reference driver, as the whole loop did at 6.7 ps, so the
 limit stays at 4 ps.
+
+Power and the model over the settling run
+-----------------------------------------
+
+The power and model_agreement_typical rows read the settling bench at tt. The bench now
+prints power_mw, the mean power drawn from vdd over its ten transistor cycles (from the
+first reference edge, ten reference periods, the reference driver on its own vdd_ref),
+and model_error_settling_pct, the model started in the settling run's own state (start
+code, first error and the step slot read from slot_b in the behavioural deck) against its
+48 cycles. The decks are unchanged except for the slot_b vector added to the settling
+run's output, so the existing figures must not move.
+
+Comparison at tt and 375 MHz: the unchanged bench of 6021acc (before) against commit
+2e93a95 (after), each ``signoff sim signoff/prism_lanes.toml settle --corner tt
+--at fref=375e6`` on its own clone, side by side with other runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure or deck
+     - Before
+     - After
+   * - band, lock code, start code
+     - 38, 22, 20
+     - 38, 22, 20
+   * - start_error_ui, lock_error_ui
+     - 0.4976, 0.1600
+     - 0.4976, 0.1600
+   * - steps_last16, final_code
+     - 0, 20
+     - 0, 20
+   * - cycles_start_error_ui, count_error
+     - 0.4993, 0
+     - 0.4993, 0
+   * - correction_share, model_error_pct
+     - 0.9779, 5.213%
+     - 0.9779, 5.213%
+   * - power_mw
+     - not printed
+     - 2.0901
+   * - model_error_settling_pct
+     - not printed
+     - 38.646%
+   * - CPU: choose_coarse, choose_fine, fit
+     - 131.3, 234.6, 478.4 s
+     - 123.4, 242.9, 475.5 s
+   * - CPU: cycles_align, cycles, kick_kicked, kick_quiet
+     - 103.7, 550.4, 37.8, 41.0 s
+     - 100.5, 521.6, 39.7, 33.9 s
+   * - CPU: settle_align, settle
+     - 38.3, 1,329.6 s
+     - 60.5, 1,385.8 s
+   * - cpu_s
+     - 2,945.1
+     - 2,983.8
+
+Every figure that both runs print is the same. The settle_align decks of the two runs are
+the same file and took the same 1,196 points, so the CPU spread between runs (38 and 60 s
+there) is the load of the shared machine, not the change.
+
+The power, 2.09 mW, agrees with the whole transistor loop's 2.08 mW over its last 16
+cycles (CI run on a clean clone of 6fe66c4). The model misses the settling run by 38.6%
+of the step. It steps the code up twice (decisions at cycles 6 and 14) and settles near
+-0.017 UI, while the transistors never step and rest at 0.158 UI at code 20, outside the
+nominal 1/8 UI window at the pins. The detector sees less error than the pins show: the
+same deck of the CI run of 52a0391, with the detector's outputs probed, gave up minus dn
+of 0.065 UI at rest, about 20 ps less than the pins, which the model does not carry. The
+figure is a real disagreement and the row stays pending.
