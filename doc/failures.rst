@@ -695,9 +695,9 @@ code, first error and the step slot read from slot_b in the behavioural deck) ag
 48 cycles. The decks are unchanged except for the slot_b vector added to the settling
 run's output, so the existing figures must not move.
 
-Comparison at tt and 375 MHz: the unchanged bench of 6021acc (before) against commit
-2e93a95 (after), each ``signoff sim signoff/prism_lanes.toml settle --corner tt
---at fref=375e6`` on its own clone, side by side with other runs:
+Comparison at tt and 375 MHz: ``signoff sim signoff/prism_lanes.toml settle --corner tt
+--at fref=375e6`` on a clone of 52a0391, whose benches are those of 6021acc (before), and
+on commit 2e93a95 (after), each beside other runs on the shared machine:
 
 .. list-table::
    :header-rows: 1
