@@ -751,3 +751,53 @@ nominal 1/8 UI window at the pins. The detector sees less error than the pins sh
 same deck of the CI run of 52a0391, with the detector's outputs probed, gave up minus dn
 of 0.065 UI at rest, about 20 ps less than the pins, which the model does not carry. The
 figure is a real disagreement and the row stays pending.
+
+Transistor cycles without an operating point at ff
+--------------------------------------------------
+
+Up to commit 6021acc the settling bench at ff stopped in its first transistor deck
+(cycles_align): the top level as one instance found no operating point ("timestep too
+small"). The cause is the storage bank's, as in the fit deck at ff above. The loop bench
+already opened the top level into its blocks at ff, settled the storage bank first and
+started the detector in reset (commits c5edf1e and 0ca2936), and its alignment run at ff
+and 375 MHz went through.
+
+Fix (commit 51d1854): the ten transistor cycles take the same start at ff. Their
+alignment and closed runs each solve the top level without the bank, settle the bank from
+rest for 2 ns with the loop enable low and the divider in reset, and hold every node there
+but the ring's stages and the phase buffers. tt and ss keep the single instance and their
+own operating point.
+
+Run: ``signoff sim signoff/prism_lanes.toml settle --corner ff --at fref=375e6`` on a clone
+of 2e93a95. Every deck went through:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 375 MHz
+   * - band, lock code, start code, final code
+     - 23, 27, 25, 26
+   * - start_error_ui, lock_error_ui, steps_last16
+     - 0.4995, 0.0329, 0
+   * - cycles_start_error_ui, count_error, correction_share
+     - 0.4994, 0, 1.3627
+   * - model_error_pct, model_error_settling_pct
+     - 15.023%, 21.814%
+   * - power_mw, kp, slot_phase
+     - 2.5639, 0.2665, 2
+   * - CPU: choose_coarse, choose_fine, fit (bias, bank, fit)
+     - 146.0, 284.4, 568.2 s
+   * - CPU: cycles_align (bias, bank, run), cycles (bias, bank, run)
+     - 181.5, 868.5 s
+   * - CPU: kick_kicked, kick_quiet
+     - 59.9, 53.5 s
+   * - CPU: settle_align (bias, bank, run), settle (bias, bank, run)
+     - 101.7, 1,676.1 s
+   * - cpu_s
+     - 3,939.7
+
+The transistor cycles step the code up once, at the fourth edge, and carry the error
+through zero to -0.18 UI by the tenth, so more than the whole step is removed
+(correction_share 1.36). The same start at ff and 250 MHz had not run to the end when
+this note was written.

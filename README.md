@@ -82,32 +82,48 @@ bank's window replica draws its charge from vring on every pair of pulses and sl
 ring by 2 to 3%: the lock code moved by 5 to 9 codes (doc/failures.rst, "Loop does not
 settle on the final circuits"). The whole transistor loop (`sim loop`) runs at tt.
 
-Figures from the CI runs on clean clones of commits 6fe66c4 and 18d0dd2, which gave the same figures, all schematic (in the settling
-run the ring's stages and the divider are behavioural, every other block transistors):
+Figures at tt and ss from the CI runs on clean clones of commits 6fe66c4 and 18d0dd2, which gave
+the same figures, and at ff from `sim settle --corner ff --at fref=375e6` at 2e93a95, all schematic (in
+the settling run the ring's stages and the divider are behavioural, every other block
+transistors). power and model_agreement_typical are from `sim settle --corner tt --at
+fref=375e6` at 2e93a95, which gave the CI run's figures in every other row:
 
 | row | limit | reference | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_corners | at most 0.2 UI | 375 MHz | 0.160 | 0.099 | no figure |
-| lock_corners | at most 0.2 UI | 250 MHz | 0.062 | 0.006 | no figure |
-| settle_step_free (project) | 0 | both | 0 | 0 | no figure |
-| lock_count | 0 | both | 0 | 0 | no figure |
-| lock_correction | at least 0.5 | 375 MHz | 0.978 | 0.839 | no figure |
-| lock_correction | at least 0.5 | 250 MHz | 1.249 | 1.270 | no figure |
-| model_agreement | at most 20% | 375 MHz | 5.2% | 18.1% | no figure |
-| model_agreement | at most 20% | 250 MHz | 41.7% (miss) | 47.6% (miss) | no figure |
-| settle_start_error (project) | 0.48 to 0.52 UI | both | 0.498 to 0.500 | 0.499 | no figure |
-| lock_typical | at most 0.2 UI | 375 MHz | 0.131 | | |
-| lock_typical | at most 0.2 UI | 250 MHz | 0.075 | | |
-| step_free_lock (project) | 0 | both | 0 | | |
-| model_agreement_typical | at most 20% | 375 MHz | 29.7% (miss) | | |
-| model_agreement_typical | at most 20% | 250 MHz | 38.9% (miss) | | |
-| power | at most 12 mW | 375 MHz | 2.08 mW | | |
-| loop_start_error (project) | 0.48 to 0.52 UI | both | 0.498 and 0.500 | | |
+| lock_corners | at most 0.2 UI | 375 MHz | 0.160 | 0.099 | 0.033 |
+| lock_corners | at most 0.2 UI | 250 MHz | 0.062 | 0.006 | not run |
+| settle_step_free (project) | 0 | both | 0 | 0 | 0 at 375 MHz |
+| lock_count | 0 | both | 0 | 0 | 0 at 375 MHz |
+| lock_correction | at least 0.5 | 375 MHz | 0.978 | 0.839 | 1.363 |
+| lock_correction | at least 0.5 | 250 MHz | 1.249 | 1.270 | not run |
+| model_agreement | at most 20% | 375 MHz | 5.2% | 18.1% | 15.0% |
+| model_agreement | at most 20% | 250 MHz | 41.7% (miss) | 47.6% (miss) | not run |
+| settle_start_error (project) | 0.48 to 0.52 UI | both | 0.498 to 0.500 | 0.499 | 0.4995 at 375 MHz |
+| lock_typical | at most 0.2 UI | 375 MHz | 0.160 | | |
+| lock_typical | at most 0.2 UI | 250 MHz | 0.062 | | |
+| model_agreement_typical | at most 20% | 375 MHz | 38.6% (miss) | | |
+| model_agreement_typical | at most 20% | 250 MHz | not run | | |
+| power | at most 12 mW | 375 MHz | 2.09 mW | | |
 
-At ff the settling bench stops in its ten transistor cycles, which it now runs first: the
-whole top level, with the transistor ring and divider, finds no operating point at ff. The
-fit and the behavioural closed-loop decks start at ff from a storage bank settled in a
-solved top level (commit 3419361).
+power is the mean supply power of the whole transistor top level over the ten transistor
+cycles, phase buffers loaded. The reference driver has a supply of its own and is not
+counted. The whole transistor loop gave 2.08 mW at tt and 375 MHz over its last 16 cycles
+(CI run on a clean clone of 6fe66c4).
+
+model_agreement_typical starts the model in the settling run's own state (its start code,
+first error and step slot) and compares it with the 48 cycles. At tt and 375 MHz the model
+steps the code twice and settles near -0.017 UI, while the transistors never step and rest
+at 0.158 UI at code 20. The detector sees about 20 ps less phase error than the pins (the
+settling deck of the CI run of 52a0391 with the detector's outputs probed), so the bank holds, and the model, which takes the error at the pins, does not carry that offset.
+On the whole transistor loop the row gave 29.7% and 38.9% (CI run on a clean clone of
+6fe66c4), where the loop locked at 0.131 and 0.075 UI.
+
+As one instance the whole top level, with the transistor ring and divider, finds no
+operating point at ff. There the ten transistor cycles open it into its blocks, settle the
+storage bank first and start the detector in reset, as the loop bench does. The fit and
+the behavioural closed-loop decks start at ff from a storage bank settled in a solved top
+level (commit 3419361). The ff run at 375 MHz took 3,940 CPU s, 868 s of it in the ten
+transistor cycles.
 
 The loop locks at every point that ran, and the storage code steps at most once. The model
 follows the settling run's ten transistor cycles at 375 MHz but not at 250 MHz, and it
@@ -141,9 +157,7 @@ too small" at the reference driver). The loop bench now opens the top level into
 blocks at ff, settles the storage bank first and starts the detector in reset, and with that
 the alignment run at ff and 375 MHz went through (commit c5edf1e). Its 48-cycle run, at the
 lowest priority beside a CI run, reached the bench's 115-minute time-out, so ff has no lock
-figure yet. The settling bench still runs its transistor cycles on the top level as one
-instance at ff, because the opened start would add its ten- and 48-cycle runs at ff to a CI
-run already near CI's limit.
+figure yet.
 
 ### Storage bank
 
