@@ -1133,3 +1133,120 @@ bandwidth_375 fails at tt, so the fault is caught. The patched bench spends abou
 its own CPU in the start-up runs, which all run to 4,000 cycles without a lock. ss and ff
 were not run on the patched copy.
 
+Power and the model over the settling run
+-----------------------------------------
+
+The power and model_agreement_typical rows read the settling bench at tt. The bench now
+prints power_mw, the mean power drawn from vdd over its ten transistor cycles (from the
+first reference edge, ten reference periods, the reference driver on its own vdd_ref),
+and model_error_settling_pct, the model started in the settling run's own state (start
+code, first error and the step slot read from slot_b in the behavioural deck) against its
+48 cycles. The decks are unchanged except for the slot_b vector added to the settling
+run's output, so the existing figures must not move.
+
+Comparison at tt and 375 MHz: ``signoff sim signoff/prism_lanes.toml settle --corner tt
+--at fref=375e6`` on a clone of 52a0391, whose benches are those of 6021acc (before), and
+on commit 2e93a95 (after), each beside other runs on the shared machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure or deck
+     - Before
+     - After
+   * - band, lock code, start code
+     - 38, 22, 20
+     - 38, 22, 20
+   * - start_error_ui, lock_error_ui
+     - 0.4976, 0.1600
+     - 0.4976, 0.1600
+   * - steps_last16, final_code
+     - 0, 20
+     - 0, 20
+   * - cycles_start_error_ui, count_error
+     - 0.4993, 0
+     - 0.4993, 0
+   * - correction_share, model_error_pct
+     - 0.9779, 5.213%
+     - 0.9779, 5.213%
+   * - power_mw
+     - not printed
+     - 2.0901
+   * - model_error_settling_pct
+     - not printed
+     - 38.646%
+   * - CPU: choose_coarse, choose_fine, fit
+     - 131.3, 234.6, 478.4 s
+     - 123.4, 242.9, 475.5 s
+   * - CPU: cycles_align, cycles, kick_kicked, kick_quiet
+     - 103.7, 550.4, 37.8, 41.0 s
+     - 100.5, 521.6, 39.7, 33.9 s
+   * - CPU: settle_align, settle
+     - 38.3, 1,329.6 s
+     - 60.5, 1,385.8 s
+   * - cpu_s
+     - 2,945.1
+     - 2,983.8
+
+Every figure that both runs print is the same. The settle_align decks of the two runs are
+the same file and took the same 1,196 points, so the CPU spread between runs (38 and 60 s
+there) is the load of the shared machine, not the change.
+
+The power, 2.09 mW, agrees with the whole transistor loop's 2.08 mW over its last 16
+cycles (CI run on a clean clone of 6fe66c4). The model misses the settling run by 38.6%
+of the step. It steps the code up twice (decisions at cycles 6 and 14) and settles near
+-0.017 UI, while the transistors never step and rest at 0.158 UI at code 20, outside the
+nominal 1/8 UI window at the pins. The detector sees less error than the pins show: the
+same deck of the CI run of 52a0391, with the detector's outputs probed, gave up minus dn
+of 0.065 UI at rest, about 20 ps less than the pins, which the model does not carry. The
+figure is a real disagreement and the row stays pending.
+
+Transistor cycles without an operating point at ff
+--------------------------------------------------
+
+Up to commit 6021acc the settling bench at ff stopped in its first transistor deck
+(cycles_align): the top level as one instance found no operating point ("timestep too
+small"). The cause is the storage bank's, as in the fit deck at ff above. The loop bench
+already opened the top level into its blocks at ff, settled the storage bank first and
+started the detector in reset (commits c5edf1e and 0ca2936), and its alignment run at ff
+and 375 MHz went through.
+
+Fix (commit 51d1854): the ten transistor cycles take the same start at ff. Their
+alignment and closed runs each solve the top level without the bank, settle the bank from
+rest for 2 ns with the loop enable low and the divider in reset, and hold every node there
+but the ring's stages and the phase buffers. tt and ss keep the single instance and their
+own operating point.
+
+Run: ``signoff sim signoff/prism_lanes.toml settle --corner ff --at fref=375e6`` on a clone
+of 2e93a95. Every deck went through:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 375 MHz
+   * - band, lock code, start code, final code
+     - 23, 27, 25, 26
+   * - start_error_ui, lock_error_ui, steps_last16
+     - 0.4995, 0.0329, 0
+   * - cycles_start_error_ui, count_error, correction_share
+     - 0.4994, 0, 1.3627
+   * - model_error_pct, model_error_settling_pct
+     - 15.023%, 21.814%
+   * - power_mw, kp, slot_phase
+     - 2.5639, 0.2665, 2
+   * - CPU: choose_coarse, choose_fine, fit (bias, bank, fit)
+     - 146.0, 284.4, 568.2 s
+   * - CPU: cycles_align (bias, bank, run), cycles (bias, bank, run)
+     - 181.5, 868.5 s
+   * - CPU: kick_kicked, kick_quiet
+     - 59.9, 53.5 s
+   * - CPU: settle_align (bias, bank, run), settle (bias, bank, run)
+     - 101.7, 1,676.1 s
+   * - cpu_s
+     - 3,939.7
+
+The transistor cycles step the code up once, at the fourth edge, and carry the error
+through zero to -0.18 UI by the tenth, so more than the whole step is removed
+(correction_share 1.36). The same start at ff and 250 MHz had not run to the end when
+this note was written.
