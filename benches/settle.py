@@ -1,5 +1,7 @@
 import math
+import multiprocessing
 import sys
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy
 
@@ -106,17 +108,14 @@ def drift(oscillator, fref):
     return lambda code: (oscillator.frequency_at(code) - blocks.DIVIDE * fref) / fref
 
 
-def settling_run(corner, band, lock, oscillator, parameters):
-    """The 48 behavioural cycles from the start code, and the model from the same start state."""
+def settling_run(corner, band, lock, oscillator):
+    """The 48 behavioural cycles from the start code: (errors, codes, step-slot phase)."""
     fref, half = corner.fref, corner.vdd / 2
-    code = loop.start_code(lock)
     circuit = settling_circuit(corner, oscillator, fref)
-    waves, reference, errors, codes, _, _ = loop.closed_loop(corner, band, code, fref, CYCLES, "settle",
+    waves, reference, errors, codes, _, _ = loop.closed_loop(corner, band, loop.start_code(lock), fref, CYCLES, "settle",
                                                              loop.transistor_step(corner, fref),
                                                              probes=[loop.SLOT_PROBE], circuit=circuit)
-    phase = loop.slot_phase(reference, waves, fref, half)
-    percent, modelled = model_error(parameters, errors, code, phase, drift(oscillator, fref))
-    return errors, codes, modelled, percent, phase
+    return errors, codes, loop.slot_phase(reference, waves, fref, half)
 
 
 def transistor_cycles(corner, band, lock, oscillator):
@@ -146,12 +145,16 @@ def main():
     band, guess, _ = blocks.choose_band_code(corner, blocks.DIVIDE * corner.fref)
     oscillator, lock, _ = loop.lock_oscillator(corner, band, guess, blocks.DIVIDE * corner.fref)
 
-    # One run after the other: signoff already runs a bench a core. The short transistor run goes
-    # first, so that a deck that fails there does not wait on the 48-cycle run.
-    steps, steps_codes, worst, counts, modelled, cycles_error, power, parameters, phase = transistor_cycles(
-        corner, band, lock, oscillator)
-    errors, codes, settling_modelled, settling_error, settling_phase = settling_run(corner, band, lock, oscillator,
-                                                                                    parameters)
+    # The 48-cycle run goes to a process of its own beside the transistor cycles, so that the bench
+    # takes the longer of the two and not their sum. The process is spawned, not forked, because
+    # the closed-loop decks fork ngspice sessions of their own.
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
+        settling = pool.submit(settling_run, corner, band, lock, oscillator)
+        steps, steps_codes, worst, counts, modelled, cycles_error, power, parameters, phase = transistor_cycles(
+            corner, band, lock, oscillator)
+        errors, codes, settling_phase = settling.result()
+    settling_error, settling_modelled = model_error(parameters, errors, loop.start_code(lock), settling_phase,
+                                                    drift(oscillator, corner.fref))
 
     print(f"band = {band}")
     print(f"lock_code = {lock}")
