@@ -743,9 +743,20 @@ Every figure that both runs print is the same. The settle_align decks of the two
 the same file and took the same 1,196 points, so the CPU spread between runs (38 and 60 s
 there) is the load of the shared machine, not the change.
 
+The same comparison at 250 MHz (``--at fref=250e6``, before on the clone of 52a0391, after
+on 2e93a95) gave band 7, lock code 25, start code 23, final code 24, start_error_ui 0.5000,
+lock_error_ui 0.0621, steps_last16 0, cycles_start_error_ui 0.5007, count_error 0,
+correction_share 1.2486 and model_error_pct 41.668% in both runs. The new figures were
+power_mw 1.5006 and model_error_settling_pct 16.331%. The settling decks differ only in the
+slot_b vector and took the same 50,049 points, and the ten-cycle decks the same 10,838.
+CPU before and after: choose_coarse 127.3 and 78.7 s, choose_fine 184.9 and 124.0 s, fit
+581.7 and 403.6 s, cycles_align 142.5 and 98.5 s, cycles 754.4 and 589.6 s, kick_kicked
+47.9 and 31.3 s, kick_quiet 38.1 and 30.7 s, settle_align 85.9 and 53.1 s, settle 1,648.8
+and 1,769.8 s, cpu_s 3,611.4 and 3,179.2.
+
 The power, 2.09 mW, agrees with the whole transistor loop's 2.08 mW over its last 16
-cycles (CI run on a clean clone of 6fe66c4). The model misses the settling run by 38.6%
-of the step. It steps the code up twice (decisions at cycles 6 and 14) and settles near
+cycles (CI run on a clean clone of 6fe66c4). At 375 MHz the model misses the settling run by
+38.6% of the step. It steps the code up twice (decisions at cycles 6 and 14) and settles near
 -0.017 UI, while the transistors never step and rest at 0.158 UI at code 20, outside the
 nominal 1/8 UI window at the pins. The detector sees less error than the pins show: the
 same deck of the CI run of 52a0391, with the detector's outputs probed, gave up minus dn
@@ -799,5 +810,12 @@ of 2e93a95. Every deck went through:
 
 The transistor cycles step the code up once, at the fourth edge, and carry the error
 through zero to -0.18 UI by the tenth, so more than the whole step is removed
-(correction_share 1.36). The same start at ff and 250 MHz had not run to the end when
-this note was written.
+(correction_share 1.36).
+
+The same run at 250 MHz (``--at fref=250e6`` on the same clone) went through its fit, its
+ten transistor cycles (cycles_align 191.8 CPU s with its bias and bank runs, cycles 1,195.3
+s), the kick and the settling run's alignment, and its 48-cycle settling run had not ended
+when this note was written. Its ten-cycle figures, worked out from that run's cycles
+output with the bench's own functions: first error 0.5033 UI, code 26 stepping to 27 at
+the fifth edge, 12 output cycles between every pair of feedback edges (count_error 0),
+correction_share 1.505 and power 1.97 mW.

@@ -85,8 +85,8 @@ settle on the final circuits"). The whole transistor loop (`sim loop`) runs at t
 Figures at tt and ss from the CI runs on clean clones of commits 6fe66c4 and 18d0dd2, which gave
 the same figures, and at ff from `sim settle --corner ff --at fref=375e6` at 2e93a95, all schematic (in
 the settling run the ring's stages and the divider are behavioural, every other block
-transistors). power and model_agreement_typical are from `sim settle --corner tt --at
-fref=375e6` at 2e93a95, which gave the CI run's figures in every other row:
+transistors). power and model_agreement_typical are from `sim settle --corner tt` at 2e93a95, at each
+reference, which gave the CI run's figures in every other row:
 
 | row | limit | reference | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -102,7 +102,7 @@ fref=375e6` at 2e93a95, which gave the CI run's figures in every other row:
 | lock_typical | at most 0.2 UI | 375 MHz | 0.160 | | |
 | lock_typical | at most 0.2 UI | 250 MHz | 0.062 | | |
 | model_agreement_typical | at most 20% | 375 MHz | 38.6% (miss) | | |
-| model_agreement_typical | at most 20% | 250 MHz | not run | | |
+| model_agreement_typical | at most 20% | 250 MHz | 16.3% | | |
 | power | at most 12 mW | 375 MHz | 2.09 mW | | |
 
 power is the mean supply power of the whole transistor top level over the ten transistor
@@ -111,7 +111,8 @@ counted. The whole transistor loop gave 2.08 mW at tt and 375 MHz over its last 
 (CI run on a clean clone of 6fe66c4).
 
 model_agreement_typical starts the model in the settling run's own state (its start code,
-first error and step slot) and compares it with the 48 cycles. At tt and 375 MHz the model
+first error and step slot) and compares it with the 48 cycles. At tt and 250 MHz it agrees
+within 16.3% of the step. At 375 MHz the model
 steps the code twice and settles near -0.017 UI, while the transistors never step and rest
 at 0.158 UI at code 20. The detector sees about 20 ps less phase error than the pins (the
 settling deck of the CI run of 52a0391 with the detector's outputs probed), so the bank holds, and the model, which takes the error at the pins, does not carry that offset.
@@ -123,7 +124,8 @@ operating point at ff. There the ten transistor cycles open it into its blocks, 
 storage bank first and start the detector in reset, as the loop bench does. The fit and
 the behavioural closed-loop decks start at ff from a storage bank settled in a solved top
 level (commit 3419361). The ff run at 375 MHz took 3,940 CPU s, 868 s of it in the ten
-transistor cycles.
+transistor cycles. At ff and 250 MHz the ten transistor cycles went through as well, and the
+run's settling run had not ended when these figures were written.
 
 The loop locks at every point that ran, and the storage code steps at most once. The model
 follows the settling run's ten transistor cycles at 375 MHz but not at 250 MHz, and it
