@@ -82,11 +82,11 @@ bank's window replica draws its charge from vring on every pair of pulses and sl
 ring by 2 to 3%: the lock code moved by 5 to 9 codes (doc/failures.rst, "Loop does not
 settle on the final circuits"). The whole transistor loop (`sim loop`) runs at tt.
 
-Figures at tt and ss from the CI runs on clean clones of commits 6fe66c4 and 18d0dd2, which gave
-the same figures, and at ff from `sim settle --corner ff --at fref=375e6` at 2e93a95, all schematic (in
-the settling run the ring's stages and the divider are behavioural, every other block
-transistors). power and model_agreement_typical are from `sim settle --corner tt` at 2e93a95, at each
-reference, which gave the CI run's figures in every other row:
+Figures at tt and ss from the CI runs on clean clones of commits 6fe66c4 and 18d0dd2, which
+gave the same figures, and at ff from `sim settle --corner ff --at fref=375e6` at 2e93a95,
+all schematic (in the settling run the ring's stages and the divider are behavioural, every
+other block transistors). power and model_agreement_typical are from `sim settle --corner
+tt` at 2e93a95, at each reference, which gave the CI run's figures in every other row:
 
 | row | limit | reference | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -112,12 +112,12 @@ counted. The whole transistor loop gave 2.08 mW at tt and 375 MHz over its last 
 
 model_agreement_typical starts the model in the settling run's own state (its start code,
 first error and step slot) and compares it with the 48 cycles. At tt and 250 MHz it agrees
-within 16.3% of the step. At 375 MHz the model
-steps the code twice and settles near -0.017 UI, while the transistors never step and rest
-at 0.158 UI at code 20. The detector sees about 20 ps less phase error than the pins (the
-settling deck of the CI run of 52a0391 with the detector's outputs probed), so the bank holds, and the model, which takes the error at the pins, does not carry that offset.
-On the whole transistor loop the row gave 29.7% and 38.9% (CI run on a clean clone of
-6fe66c4), where the loop locked at 0.131 and 0.075 UI.
+within 16.3% of the step. At 375 MHz the model steps the code twice and settles near -0.017
+UI, while the transistors never step and rest at 0.158 UI at code 20. The detector sees
+about 20 ps less phase error than the pins (the settling deck of the CI run of 52a0391 with
+the detector's outputs probed), so the bank holds, and the model, which takes the error at
+the pins, does not carry that offset. On the whole transistor loop the row gave 29.7% and
+38.9% (CI run on a clean clone of 6fe66c4), where the loop locked at 0.131 and 0.075 UI.
 
 As one instance the whole top level, with the transistor ring and divider, finds no
 operating point at ff. There the ten transistor cycles open it into its blocks, settle the
