@@ -143,15 +143,16 @@ TUNING_WARM_UP = 2
 # 6.8 GHz. At ff and -40 C, 4 ps stalled every deck and 3 ps one chunk in three.
 TUNING_STEP = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
 
-# Largest fixed step at which a deck with the transistor ring runs through. Above it a dummy tap's
-# output (1.15 fF under the 24-fin output inverter) swings rail to rail within one step, and Newton
-# then fails at every smaller step (doc/failures.rst, "Transistor decks stall above 5.5 ps").
+# Largest fixed step at which the loop's transistor decks run through. Above it a dummy tap's output
+# (1.15 fF under the 24-fin output inverter) or a gate of the storage bank's decision logic swings
+# most of the rail within one step, and Newton then fails at every smaller step (doc/failures.rst,
+# "Transistor decks stall above 5 ps"). ss keeps the 4 ps that its decks have run at.
 RING_STEP_LIMIT = {"tt": 5e-12, "ss": 4e-12, "ff": 2.5e-12}
 STEPS_PER_CYCLE = 50
 
 
 def ring_step(corner, frequency):
-    """Fixed step of a deck with the transistor ring that measures output cycles up to frequency."""
+    """Fixed step of a loop deck that measures output cycles up to frequency."""
     return min(1 / (STEPS_PER_CYCLE * frequency), RING_STEP_LIMIT.get(corner.name, RING_STEP_LIMIT["ss"]))
 
 

@@ -260,61 +260,12 @@ def start_code(lock):
     return lock - START_OFFSET if lock >= START_OFFSET else lock + START_OFFSET
 
 
-# FREE STEPS
-
-class FreeStep(float):
-    """A deck step taken as the maximum of free steps. Its float value is the fixed step that the short
-    start-up runs keep."""
-
-    def __new__(cls, fixed, maximum):
-        if not 0 < fixed <= maximum:
-            raise ValueError(f"free steps need 0 < fixed step <= maximum, not {fixed:.4g} and {maximum:.4g}")
-        step = super().__new__(cls, fixed)
-        step.maximum = maximum
-        return step
-
-
-# Free steps grow between source edges, and a flip-flop of the storage bank that toggled within
-# one long step after an edge stalled the run at every smaller step. Breakpoints inside each
-# source ramp and on both sides of it keep the steps short there, and do not change the waveform.
-RAMP_POINTS = (0.25, 0.5, 0.75)
-EDGE_GUARD = (10e-12, 20e-12, 40e-12, 80e-12, 160e-12)
-
-
-def guarded(points):
-    """PWL (time, value) points with breakpoints added inside every ramp and around it."""
-    def level(value):
-        return value.strip("{}")
-
-    times = [at for at, _ in points]
-    if not points or any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise ValueError("PWL points need rising times")
-    found = []
-    for index, (at, value) in enumerate(points):
-        found.append((at, value))
-        after = points[index + 1] if index + 1 < len(points) else (float("inf"), value)
-        if level(after[1]) != level(value):
-            found += [(at + share * (after[0] - at), f"{{({level(value)})+{share}*(({level(after[1])})-({level(value)}))}}")
-                      for share in RAMP_POINTS]
-            continue
-        ramp_ended = index > 0 and level(points[index - 1][1]) != level(value)
-        ramp_starts = index + 1 < len(points) and index + 2 < len(points) and level(points[index + 2][1]) != level(value)
-        guard = [at + offset for offset in EDGE_GUARD if ramp_ended] + [after[0] - offset for offset in reversed(EDGE_GUARD) if ramp_starts]
-        found += [(time, value) for time in sorted(set(guard)) if at + 1e-12 < time < after[0] - 1e-12]
-    return found
-
-
-def pwl_text(points, guard=False):
-    points = [(float(f"{at:.6g}"), value) for at, value in points]
-    return "pwl(" + " ".join(f"{at:.9g} {value}" for at, value in (guarded(points) if guard else points)) + ")"
-
-
-def reference_source(edges, period, guard=False):
+def reference_source(edges, period):
     """PWL that falls at each edge time, so the kit driver gives a rising reference edge there."""
-    points = [(0.0, "{vdd}")]
+    points = ["0 {vdd}"]
     for at, width in edges:
-        points += [(at, "{vdd}"), (at + 20e-12, "0"), (at + width, "0"), (at + width + 20e-12, "{vdd}")]
-    return pwl_text(points, guard)
+        points += [f"{at:.6g} {{vdd}}", f"{at + 20e-12:.6g} 0", f"{at + width:.6g} 0", f"{at + width + 20e-12:.6g} {{vdd}}"]
+    return "pwl(" + " ".join(points) + ")"
 
 
 def reference_edges(first, fref, cycles):
@@ -323,19 +274,16 @@ def reference_edges(first, fref, cycles):
     return [(CALIBRATE, 1e-9)] + [(first + cycle * period, period / 2) for cycle in range(cycles)]
 
 
-def loop_netlist(corner, band, code, fref, edges, circuit=None, guard=False):
+def loop_netlist(corner, band, code, fref, edges, circuit=None):
     """The closed-loop netlist: the top level of the netlist, or the lines of circuit, with its nets named as the
-    top's ports. guard adds breakpoints around the source edges for free steps. Returns (lines, prefix of the
-    top's inner nodes)."""
-    enable = [(0.0, "0"), (ENABLE, "0"), (ENABLE + 20e-12, "{vdd}")]
-    release = [(0.0, "{vdd}"), (RELEASE, "{vdd}"), (RELEASE + 20e-12, "0")]
+    top's ports. Returns (lines, prefix of the top's inner nodes)."""
     lines = [blocks.preamble(corner, "* prism-lanes closed loop"),
              "vdd vdd 0 {vdd}", "vdd_ref vdd_ref 0 {vdd}",
-             f"vref_source ref_source 0 {reference_source(edges, 1 / fref, guard)}",
+             f"vref_source ref_source 0 {reference_source(edges, 1 / fref)}",
              f"xdriver 0 vdd_ref ref_source ref {DRIVER}",
              "vbias_en bias_en 0 {vdd}", "vbias_fast bias_fast 0 0",
-             f"vloop_en loop_en 0 {pwl_text(enable, guard)}",
-             "vpreset preset 0 0", f"vrst rst 0 {pwl_text(release, guard)}"]
+             f"vloop_en loop_en 0 pwl(0 0 {ENABLE:.6g} 0 {ENABLE + 20e-12:.6g} {{vdd}})",
+             "vpreset preset 0 0", f"vrst rst 0 pwl(0 {{vdd}} {RELEASE:.6g} {{vdd}} {RELEASE + 20e-12:.6g} 0)"]
     lines += [f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(6)]
     if circuit is None:
         nets = ["0" if port == "vss" else port for port in blocks.ports(blocks.TOP.read_text(), "prism_lanes")]
@@ -352,14 +300,13 @@ def loop_netlist(corner, band, code, fref, edges, circuit=None, guard=False):
 
 def loop_deck(corner, band, code, fref, edges, stop, step, name, probes, circuit=None, start=None):
     """A closed-loop deck, with every node in start held there at the operating point."""
-    free = isinstance(step, FreeStep)
-    lines, prefix = loop_netlist(corner, band, code, fref, edges, circuit, guard=free)
+    lines, prefix = loop_netlist(corner, band, code, fref, edges, circuit)
     if start:
         lines += pinned_nodes(start)
     code_sum = " + ".join(f"v({prefix}s{cell})" for cell in range(blocks.CODES))
     probes = " ".join(probe.replace("@", prefix) for probe in probes)
     lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"tran {step:.6g} {stop:.6g} 0 {step.maximum if free else step:.6g}",
+              f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
               f"let code = ({code_sum}) / {corner.vdd}",
               f"wrdata {name}.txt v(ref) v({prefix}fb) i(vdd) code {probes}",
               "let points = length(time)", "echo POINTS $&points", f"echo {blocks.DONE}", ".endc", ".end", ""]

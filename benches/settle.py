@@ -11,7 +11,6 @@ CYCLES = 48
 LAST = 16
 TRANSISTOR_CYCLES = 10
 EDGE = 30e-12  # behavioural divider edge, sharpened by the kit inverter
-TOP_FREF = 375e6
 
 
 # BEHAVIOURAL RING STAGES AND DIVIDER
@@ -82,16 +81,11 @@ def correction_share(errors, cycles=TRANSISTOR_CYCLES):
     return float((errors[0] - errors[cycles - 1]) / errors[0])
 
 
-def settling_step(corner, fref):
-    """Free steps of at most a quarter of the storage window at the top output frequency (6.9 ps), so that the
-    window replica's race and the detector's pulses span several steps."""
-    return loop.FreeStep(loop.transistor_step(corner, fref), loop.WINDOW_UI / (blocks.DIVIDE * TOP_FREF) / 4)
-
-
 def settling_run(corner, band, lock, oscillator):
     circuit = settling_circuit(corner, oscillator, corner.fref)
     _, _, errors, codes, _, _ = loop.closed_loop(corner, band, loop.start_code(lock), corner.fref, CYCLES, "settle",
-                                                 settling_step(corner, corner.fref), circuit=circuit)
+                                                 loop.transistor_step(corner, corner.fref),
+                                                 circuit=circuit)
     return errors, codes
 
 
