@@ -683,3 +683,67 @@ by the 4 ps limit alone (50,049 points in 197.7 ns, tt, 250 MHz, CI run of 6fe66
 longer limit would halve it. A hand run of that deck with an 8 ps limit stopped at 0.51 ns
 with "timestep too small" at the reference driver, as the whole loop did at 6.7 ps, so the
 limit stays at 4 ps.
+
+Transistor decks stall above 5 ps
+---------------------------------
+
+Every deck with the transistor ring stepped at 3 or 4 ps (2.5 ps at ff), under the 50 steps
+a cycle that the rule asks for at 3.0 GHz (6.67 ps). The stall was put down to the kit
+inverter that drives ref, because "timestep too small" named its drain
+(xdriver.n_m0_d). Small decks at tt, run by hand from the netlists of the settling bench's
+baseline run at 250 MHz, show that the driver is not the cause:
+
+- The driver alone, fed by the bench's PWL with 20 ps edges, runs at fixed steps of 4, 6.67,
+  10 and 20 ps, and at free steps of up to 8 ps with a 1 fF load.
+- The settling bench's open-loop alignment deck with the whole transistor top level (band 7,
+  code 13, 250 MHz) stalls at 6.67 ps at 0.1152 ns, before the first reference edge at
+  0.2 ns. With the driver's output cut from ref and ref tied to ground, with 0.15 fF on ref,
+  or with 1 kOhm in series with the driver's input, it stalls at the same time, now naming
+  xbias.pref or iref.
+- The tuning deck, which has no driver, no detector and no storage bank, stalls at 6.67 ps at
+  0.1153 ns too. At 5.5 ps it runs through. At the last good point the outputs of the dummy
+  taps 1 and 5 (1 fF and 0.15 fF of wire under the 24-fin output inverter) have moved
+  0.41 and 0.22 V in one step. With breakpoints every 4 ps over the first 0.6 ns the
+  stall moved to 1.12 ns, again as dummy1 and dummy5 switched by 0.42 and 0.48 V in one
+  step. Gear moved it to 2.39 ns. With 3 fF on the dummy outputs (a circuit change, run only
+  to confirm the cause) the deck ran through at 6.67 ps.
+- The behavioural settling deck (375 MHz, the baseline run's deck) stalls at fixed steps of
+  6.25 and 6.67 ps, 0.59 and 0.12 ns after the first reference edge. At the last good point
+  the storage bank's decision logic (mux_dn_b, req_u1, req_d1, cap_up1) has moved 0.2 to
+  0.33 V in one step. At 5 ps it runs through 15 ns.
+
+Once one step has carried such an edge whole, Newton fails at every smaller step down to
+the minimum, so the named node only says where the last iteration was worst. trtol=1e6,
+itl4=200, the sparse solver and cshunt=1e-18 stalled at the same time, so no solver
+option is the cure, and a driver or source change cannot be one either. The limit is set
+by the fastest internal edges of the loop itself (the dummy taps and the storage bank), so
+every loop deck now steps at a fiftieth of the highest output cycle that it measures, and
+never above 5 ps at tt (blocks.ring_step). That is 4.44 ps at 4.5 GHz and 5 ps at 3.0 GHz.
+ss keeps its 4 ps and ff its 2.5 ps, since no deck was run at those corners for this. The
+ff stall ("the phase buffers and divider stall at 3 ps or more") was met in the tuning
+deck, which has no driver, so it is the same kind of stall and not the driver's.
+
+The tuning decks keep 3 ps, because their sweep reaches the top band (under 6 GHz at tt).
+The fit decks step at the lock point's output frequency, and so does the kick deck at a
+lock point (kick.measure_kp). The pump bench's own kick decks, which also run the top band
+and the code sweep, keep the tuning step.
+
+**Free steps in the settling run.** The settling run has no transistor ring, so we tried
+free steps (a maximum, not a fixed step). They stall where a fixed step does, for the same
+reason:
+
+- At a 20 ps maximum the deck stalled 24 ps after the calibration edge, when the slot
+  counter's first flip-flop toggled (count0_b fell 0.54 V within one 12.8 ps step). At
+  8 ps it stalled inside the driver's input ramp, 12 ps after the breakpoint. A deck of
+  the driver and the storage bank alone, with the bank's other inputs on sources,
+  reproduces both. A 1 kOhm source resistance cured the stall in the ramp but not the
+  one after it.
+- Breakpoints inside each source ramp and from 10 to 160 ps after it let that small deck run
+  10 ns at a 50 ps maximum, but the settling deck then stalled where the bank decides, 64
+  to 590 ps after the first reference edge, at maxima of 20, 10 and 6.9 ps.
+- ngspice cuts the step to a tenth of the gap after every breakpoint, so a guard of
+  breakpoints every 20 ps costs about five steps each. At a 5 ps maximum with the guard the
+  deck took 143 CPU s for its first 15 ns, against 125 s at a fixed 5 ps.
+
+So the settling run keeps fixed steps, now at the rule's step within the limit: 4.44 ps at
+375 MHz and 5 ps at 250 MHz, against 4 ps before.
