@@ -153,6 +153,8 @@ STEPS_PER_CYCLE = 50
 
 def ring_step(corner, frequency):
     """Fixed step of a loop deck that measures output cycles up to frequency."""
+    if not frequency > 0:
+        raise ValueError(f"no step for an output frequency of {frequency} Hz")
     return min(1 / (STEPS_PER_CYCLE * frequency), RING_STEP_LIMIT.get(corner.name, RING_STEP_LIMIT["ss"]))
 
 

@@ -1,8 +1,6 @@
-import re
 import sys
 from pathlib import Path
 
-import numpy
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -14,14 +12,6 @@ import loop  # noqa: E402
 
 def corner(name="tt", fref=375e6):
     return blocks.Corner(name, 0.7, Path("header.spice"), Path("cells.spice"), Path("."), fref)
-
-
-def waveform(text, vdd=0.7):
-    """(times, volts) of a pwl(...) text, with {expressions} of vdd evaluated."""
-    words = text[text.index("(") + 1:text.rindex(")")].split()
-    times = numpy.array([float(word) for word in words[0::2]])
-    volts = numpy.array([eval(word.strip("{}"), {"vdd": vdd}) for word in words[1::2]])
-    return times, volts
 
 
 # RING STEPS
@@ -37,11 +27,16 @@ def test_ring_step_keeps_under_the_stall_limit():
     assert blocks.ring_step(corner("ss"), 3.0e9) == pytest.approx(4e-12)
 
 
+@pytest.mark.parametrize("frequency", [0.0, -3e9, float("nan")])
+def test_ring_step_refuses_a_missing_frequency(frequency):
+    with pytest.raises(ValueError):
+        blocks.ring_step(corner(), frequency)
+
+
 def test_closed_loop_and_fit_steps_take_the_output_frequency():
     assert loop.transistor_step(corner(), 375e6) == pytest.approx(4.444e-12, rel=1e-3)
     assert loop.fit_step(corner(fref=375e6)) == pytest.approx(4.444e-12, rel=1e-3)
     assert loop.transistor_step(corner(), 250e6) == pytest.approx(5e-12)
-    assert loop.transistor_step(corner(), 250e6) < loop.transistor_step(corner(), 375e6) * 1.2
 
 
 def test_kick_step_at_a_lock_point_and_for_a_sweep():
