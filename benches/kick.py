@@ -290,14 +290,14 @@ def multiplier(netlist, subckt, device):
     return int(found[1])
 
 
-def measure_kp(corner, band, code, frequency, kicks=KICKS_UI, name=None):
+def measure_kp(corner, band, code, frequency, kicks=KICKS_UI, name=None, lock=False):
     """Kp at one (band, code): returns (mean Kp, [Kp of each kick]).
 
     frequency sets the edge offsets; each Kp is the ring's settled edge advance over the edge
     offset, so it needs no exact frequency.
     """
     name = name or f"kick_b{band}_c{code}"
-    (result,), _ = run_kicks(corner, [Segment(band, code, tuple(kicks))], frequency, name, lock=True)
+    (result,), _ = run_kicks(corner, [Segment(band, code, tuple(kicks))], frequency, name, lock=lock)
     return result.kp, result.gains
 
 
