@@ -125,9 +125,9 @@ def ring_loads():
     return lines
 
 
-def kick_deck(corner, segments, frequency, name, load=0.0, lock=False):
-    """lock: every segment runs at frequency, so the deck takes the ring's step there."""
-    fixed = step(corner, frequency if lock else None)
+def kick_deck(corner, segments, frequency, name, load=0.0, lock_point=False):
+    """lock_point: every segment runs at frequency, so the deck takes the ring's step there."""
+    fixed = step(corner, frequency if lock_point else None)
     events, spans, stop = schedule(segments, frequency)
     reference, feedback = kick_times([event for times in events for event in times])
     lines = [blocks.preamble(corner, "* prism-lanes proportional kick"),
@@ -235,13 +235,13 @@ def spread_pct(values):
 
 # RUNS
 
-def run_kicks(corner, segments, frequency, name, load=0.0, lock=False):
+def run_kicks(corner, segments, frequency, name, load=0.0, lock_point=False):
     """A kicked and a quiet transient through the segments; returns a Kicks for each segment, and the
     source currents before the first kick."""
     quiet_segments = [Segment(segment.band, segment.code, tuple(0.0 for _ in segment.kicks)) for segment in segments]
     edges, waves = {}, None
     for label, runs in (("kicked", segments), ("quiet", quiet_segments)):
-        deck, events, spans, stop = kick_deck(corner, runs, frequency, f"{name}_{label}", load, lock)
+        deck, events, spans, stop = kick_deck(corner, runs, frequency, f"{name}_{label}", load, lock_point)
         blocks.run_spice(deck, corner.folder, f"{name}_{label}", needed=stop - 0.1e-9)
         found = measure.read_wrdata(corner.folder / f"{name}_{label}.txt", WAVES.split())
         if found["time"][-1] < stop * 0.999:
@@ -290,14 +290,14 @@ def multiplier(netlist, subckt, device):
     return int(found[1])
 
 
-def measure_kp(corner, band, code, frequency, kicks=KICKS_UI, name=None, lock=False):
+def measure_kp(corner, band, code, frequency, kicks=KICKS_UI, name=None, lock_point=False):
     """Kp at one (band, code): returns (mean Kp, [Kp of each kick]).
 
     frequency sets the edge offsets; each Kp is the ring's settled edge advance over the edge
     offset, so it needs no exact frequency.
     """
     name = name or f"kick_b{band}_c{code}"
-    (result,), _ = run_kicks(corner, [Segment(band, code, tuple(kicks))], frequency, name, lock=lock)
+    (result,), _ = run_kicks(corner, [Segment(band, code, tuple(kicks))], frequency, name, lock_point=lock_point)
     return result.kp, result.gains
 
 

@@ -450,7 +450,7 @@ def model_parameters(corner, band, lock, frequency, step_hz):
     """The model at the lock point: Kp from a lead kick of the start error, the pump's Rh Cp, the step, the nominal window."""
     fref = corner.fref
     before = blocks.children_cpu()
-    kp, _ = kick.measure_kp(corner, band, lock, frequency, kicks=(START_ERROR_UI,), name="kick", lock=True)
+    kp, _ = kick.measure_kp(corner, band, lock, frequency, kicks=(START_ERROR_UI,), name="kick", lock_point=True)
     cpu = blocks.children_cpu() - before
     parameters = loop_model.LoopParameters(fref=fref, kp=kp, rc_s=blocks.pump_rc(corner.netlist.read_text(), *blocks.corner_scales()),
                                            step_ui=step_hz / fref, window_ui=WINDOW_UI, lock_code=lock)

@@ -724,9 +724,10 @@ ff stall ("the phase buffers and divider stall at 3 ps or more") was met in the 
 deck, which has no driver, so it is the same kind of stall and not the driver's.
 
 The tuning decks keep 3 ps, because their sweep reaches the top band (under 6 GHz at tt).
-The fit decks step at the lock point's output frequency, and so does the kick deck at a
-lock point (kick.measure_kp). The pump bench's own kick decks, which also run the top band
-and the code sweep, keep the tuning step.
+The fit decks step at the lock point's output frequency, and so does the kick deck that
+gives the loop model its Kp (loop.model_parameters). The pump bench's kick decks, which also
+run the top band and the code sweep, and the model bench's keep the tuning step, since
+neither bench was rerun for this.
 
 **Free steps in the settling run.** The settling run has no transistor ring, so we tried
 free steps (a maximum, not a fixed step). They stall where a fixed step does, for the same

@@ -45,7 +45,7 @@ def test_kick_step_at_a_lock_point_and_for_a_sweep():
 
 
 def test_kick_deck_at_a_lock_point_takes_the_ring_step():
-    deck, *_ = kick.kick_deck(corner(), [kick.Segment(7, 15, (0.5,))], 4.5e9, "kick", lock=True)
+    deck, *_ = kick.kick_deck(corner(), [kick.Segment(7, 15, (0.5,))], 4.5e9, "kick", lock_point=True)
     assert "tran 4.44e-12 " in deck
     deck, *_ = kick.kick_deck(corner(), [kick.Segment(7, 15, (0.5,))], 4.5e9, "kick")
     assert "tran 3e-12 " in deck
