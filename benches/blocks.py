@@ -146,9 +146,10 @@ TUNING_STEP = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
 # Largest fixed step at which the loop's transistor decks run through. Above it a dummy tap's output
 # (1.15 fF under the 24-fin output inverter) or a gate of the storage bank's decision logic swings
 # most of the rail within one step, and Newton then fails at every smaller step (doc/failures.rst,
-# "Transistor decks stall above 5 ps"). ss keeps the 4 ps that its decks have run at.
-RING_STEP_LIMIT = {"tt": 5e-12, "ss": 4e-12, "ff": 2.5e-12}
+# "Transistor decks stall above 4.4 ps"). At tt that is the step of 4.5 GHz, since 5 ps stalled the
+# whole loop at 250 MHz. ss keeps the 4 ps that its decks have run at.
 STEPS_PER_CYCLE = 50
+RING_STEP_LIMIT = {"tt": 1 / (STEPS_PER_CYCLE * 4.5e9), "ss": 4e-12, "ff": 2.5e-12}
 
 
 def ring_step(corner, frequency):

@@ -22,7 +22,7 @@ def test_ring_step_follows_fifty_steps_a_cycle():
 
 
 def test_ring_step_keeps_under_the_stall_limit():
-    assert blocks.ring_step(corner(), 3.0e9) == pytest.approx(5e-12)
+    assert blocks.ring_step(corner(), 3.0e9) == pytest.approx(4.444e-12, rel=1e-3)
     assert blocks.ring_step(corner("ff"), 4.5e9) == pytest.approx(2.5e-12)
     assert blocks.ring_step(corner("ss"), 3.0e9) == pytest.approx(4e-12)
 
@@ -36,7 +36,7 @@ def test_ring_step_refuses_a_missing_frequency(frequency):
 def test_closed_loop_and_fit_steps_take_the_output_frequency():
     assert loop.transistor_step(corner(), 375e6) == pytest.approx(4.444e-12, rel=1e-3)
     assert loop.fit_step(corner(fref=375e6)) == pytest.approx(4.444e-12, rel=1e-3)
-    assert loop.transistor_step(corner(), 250e6) == pytest.approx(5e-12)
+    assert loop.transistor_step(corner(), 250e6) == pytest.approx(4.444e-12, rel=1e-3)
 
 
 def test_kick_step_at_a_lock_point_and_for_a_sweep():
