@@ -684,8 +684,8 @@ longer limit would halve it. A hand run of that deck with an 8 ps limit stopped 
 with "timestep too small" at the reference driver, as the whole loop did at 6.7 ps, so the
 limit stays at 4 ps.
 
-Transistor decks stall above 5 ps
----------------------------------
+Transistor decks stall above 4.4 ps
+-----------------------------------
 
 Every deck with the transistor ring stepped at 3 or 4 ps (2.5 ps at ff), under the 50 steps
 a cycle that the rule asks for at 3.0 GHz (6.67 ps). The stall was put down to the kit
@@ -711,6 +711,9 @@ baseline run at 250 MHz, show that the driver is not the cause:
   6.25 and 6.67 ps, 0.59 and 0.12 ns after the first reference edge. At the last good point
   the storage bank's decision logic (mux_dn_b, req_u1, req_d1, cap_up1) has moved 0.2 to
   0.33 V in one step. At 5 ps it runs through 15 ns.
+- The settling bench at 250 MHz with every loop deck at 5 ps (commit 480007f) stopped in
+  its ten transistor cycles, 5.81 ns into the run, again naming xdriver.n_m0_d. The same
+  bench at 375 MHz ran its transistor cycles at 4.44 ps.
 
 Once one step has carried such an edge whole, Newton fails at every smaller step down to
 the minimum, so the named node only says where the last iteration was worst. trtol=1e6,
@@ -718,8 +721,9 @@ itl4=200, the sparse solver and cshunt=1e-18 stalled at the same time, so no sol
 option is the cure, and a driver or source change cannot be one either. The limit is set
 by the fastest internal edges of the loop itself (the dummy taps and the storage bank), so
 every loop deck now steps at a fiftieth of the highest output cycle that it measures, and
-never above 5 ps at tt (blocks.ring_step). That is 4.44 ps at 4.5 GHz and 5 ps at 3.0 GHz.
-ss keeps its 4 ps and ff its 2.5 ps, since no deck was run at those corners for this. The
+never above 4.44 ps at tt, the step of 4.5 GHz (blocks.ring_step). At 3.0 GHz the decks
+therefore stay under the rule's 6.67 ps, at 4.44 ps. ss keeps its 4 ps and ff its 2.5 ps,
+since no deck was run at those corners for this. The
 ff stall ("the phase buffers and divider stall at 3 ps or more") was met in the tuning
 deck, which has no driver, so it is the same kind of stall and not the driver's.
 
@@ -746,5 +750,5 @@ reason:
   breakpoints every 20 ps costs about five steps each. At a 5 ps maximum with the guard the
   deck took 143 CPU s for its first 15 ns, against 125 s at a fixed 5 ps.
 
-So the settling run keeps fixed steps, now at the rule's step within the limit: 4.44 ps at
-375 MHz and 5 ps at 250 MHz, against 4 ps before.
+So the settling run keeps fixed steps, now at the limit of 4.44 ps at both references,
+against 4 ps before.
