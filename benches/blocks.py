@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import os
 import re
 import resource
@@ -156,7 +157,12 @@ def ring_step(corner, frequency):
     """Fixed step of a loop deck that measures output cycles up to frequency."""
     if not frequency > 0:
         raise ValueError(f"no step for an output frequency of {frequency} Hz")
-    return min(1 / (STEPS_PER_CYCLE * frequency), RING_STEP_LIMIT.get(corner.name, RING_STEP_LIMIT["ss"]))
+    step = min(1 / (STEPS_PER_CYCLE * frequency), RING_STEP_LIMIT.get(corner.name, RING_STEP_LIMIT["ss"]))
+    # Rounded down to three digits. At exactly Tout/50 the reference's half period is a whole
+    # number of steps, so ngspice's steps summed to just short of a source edge and left a step
+    # of 1e-17 s, whose time points print as one.
+    exponent = math.floor(math.log10(step)) - 2
+    return math.floor(step / 10 ** exponent) * 10 ** exponent
 
 
 @dataclasses.dataclass

@@ -33,6 +33,12 @@ def test_ring_step_refuses_a_missing_frequency(frequency):
         blocks.ring_step(corner(), frequency)
 
 
+def test_ring_step_leaves_the_reference_period_off_its_grid():
+    for fref in (250e6, 375e6):
+        steps = 0.5 / fref / loop.transistor_step(corner(), fref)
+        assert 0.1 < steps % 1 < 0.9
+
+
 def test_closed_loop_and_fit_steps_take_the_output_frequency():
     assert loop.transistor_step(corner(), 375e6) == pytest.approx(4.444e-12, rel=1e-3)
     assert loop.fit_step(corner(fref=375e6)) == pytest.approx(4.444e-12, rel=1e-3)
