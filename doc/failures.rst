@@ -752,3 +752,13 @@ reason:
 
 So the settling run keeps fixed steps, now at the limit of 4.44 ps at both references,
 against 4 ps before.
+
+**A step that divides the reference period.** At exactly Tout/50 the reference's half
+period is 300 steps at 375 MHz (450 at 250 MHz). ngspice restarts its steps after every
+source corner, and the 20 ps ramp and the restart together are six whole steps, so the
+steps from one ramp's end summed to just short of the next edge. The settling run of the
+375 MHz bench at commit 480007f (4.44444 ps) then took a step of about 1e-17 s at 100.64 ns,
+its time points printed as one at nine digits, and the bench stopped reading the run ("time
+does not increase"). The step is now rounded down to three digits (4.44 ps), which leaves
+every half period a third or more of a step off the grid, as the kick bench's events
+already are.
