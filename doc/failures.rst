@@ -760,5 +760,5 @@ steps from one ramp's end summed to just short of the next edge. The settling ru
 375 MHz bench at commit 480007f (4.44444 ps) then took a step of about 1e-17 s at 100.64 ns,
 its time points printed as one at nine digits, and the bench stopped reading the run ("time
 does not increase"). The step is now rounded down to three digits (4.44 ps), which leaves
-every half period a third or more of a step off the grid, as the kick bench's events
-already are.
+the half period 0.3 of a step off the grid at 375 MHz and 0.45 at 250 MHz, as the kick
+bench's events already are.
