@@ -762,3 +762,24 @@ its time points printed as one at nine digits, and the bench stopped reading the
 does not increase"). The step is now rounded down to three digits (4.44 ps), which leaves
 the half period 0.3 of a step off the grid at 375 MHz and 0.45 at 250 MHz, as the kick
 bench's events already are.
+
+**Comparison runs.** The settling bench at tt before (commit 6021acc, the baseline runs) and
+after (commit cbce23f), each as `signoff sim signoff/prism_lanes.toml settle --corner tt
+--at fref=F`. Both ran on a shared machine, the baseline at nice 19 under a load near 9, so
+CPU seconds carry a load factor: the two tuning decks, which did not change, took 0.66 to
+0.93 of their baseline CPU. The time points of each deck are the measure that does not
+depend on the load.
+
+| deck | 375 MHz, before | 375 MHz, after | 250 MHz, before | 250 MHz, after |
+|---|---|---|---|---|
+| choose_coarse (unchanged) | 131.3 s | 86.3 s | 127.3 s | 77.1 s |
+| choose_fine (unchanged) | 234.6 s | 158.8 s | 184.9 s | 171.5 s |
+| fit, 3 ps to 4.44 ps | 478.4 s, 5,929 points | 342.2 s, 4,101 points | 581.7 s, 8,145 points | 415.5 s, 5,592 points |
+| cycles_align, 4 to 4.44 ps | 103.7 s, 1,196 points | 104.3 s, 1,095 points | 142.5 s, 1,640 points | 144.7 s, 1,496 points |
+| cycles, 4 to 4.44 ps | 550.4 s, 7,330 points | 493.6 s, 6,718 points | 754.4 s, 10,838 points | 704.4 s |
+| kick, kicked and quiet, 3 to 4.44 ps | 78.8 s, 3,792 points | 74.4 s, 2,600 points | 86.0 s | 73.3 s |
+| settle_align, 4 to 4.44 ps | 38.3 s, 1,196 points | 52.0 s, 1,095 points | 85.9 s, 1,640 points | 62.6 s |
+| settle, 4 to 4.44 ps | 1,329.6 s, 33,603 points | SETTLE375 | 1,648.8 s, 50,049 points | SETTLE250 |
+| bench cpu_s | 2,945.1 s | CPU375 | 3,611.4 s | CPU250 |
+
+FIGURES
