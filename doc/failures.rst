@@ -768,18 +768,143 @@ after (commit cbce23f), each as `signoff sim signoff/prism_lanes.toml settle --c
 --at fref=F`. Both ran on a shared machine, the baseline at nice 19 under a load near 9, so
 CPU seconds carry a load factor: the two tuning decks, which did not change, took 0.66 to
 0.93 of their baseline CPU. The time points of each deck are the measure that does not
-depend on the load.
+depend on the load. The two runs after ran side by side, from copies of the commit.
 
-| deck | 375 MHz, before | 375 MHz, after | 250 MHz, before | 250 MHz, after |
-|---|---|---|---|---|
-| choose_coarse (unchanged) | 131.3 s | 86.3 s | 127.3 s | 77.1 s |
-| choose_fine (unchanged) | 234.6 s | 158.8 s | 184.9 s | 171.5 s |
-| fit, 3 ps to 4.44 ps | 478.4 s, 5,929 points | 342.2 s, 4,101 points | 581.7 s, 8,145 points | 415.5 s, 5,592 points |
-| cycles_align, 4 to 4.44 ps | 103.7 s, 1,196 points | 104.3 s, 1,095 points | 142.5 s, 1,640 points | 144.7 s, 1,496 points |
-| cycles, 4 to 4.44 ps | 550.4 s, 7,330 points | 493.6 s, 6,718 points | 754.4 s, 10,838 points | 704.4 s |
-| kick, kicked and quiet, 3 to 4.44 ps | 78.8 s, 3,792 points | 74.4 s, 2,600 points | 86.0 s | 73.3 s |
-| settle_align, 4 to 4.44 ps | 38.3 s, 1,196 points | 52.0 s, 1,095 points | 85.9 s, 1,640 points | 62.6 s |
-| settle, 4 to 4.44 ps | 1,329.6 s, 33,603 points | SETTLE375 | 1,648.8 s, 50,049 points | SETTLE250 |
-| bench cpu_s | 2,945.1 s | CPU375 | 3,611.4 s | CPU250 |
+.. list-table::
+   :header-rows: 1
 
-FIGURES
+   * - Deck
+     - 375 MHz, before
+     - 375 MHz, after
+     - 250 MHz, before
+     - 250 MHz, after
+   * - choose_coarse (unchanged)
+     - 131.3 s
+     - 86.3 s
+     - 127.3 s
+     - 77.1 s
+   * - choose_fine (unchanged)
+     - 234.6 s
+     - 158.8 s
+     - 184.9 s
+     - 171.5 s
+   * - fit, 3 to 4.44 ps
+     - 478.4 s, 5,928 points
+     - 342.2 s, 4,100 points
+     - 581.7 s, 8,144 points
+     - 415.5 s, 5,591 points
+   * - cycles_align, 4 to 4.44 ps
+     - 103.7 s, 1,196 points
+     - 104.3 s, 1,095 points
+     - 142.5 s, 1,640 points
+     - 144.7 s, 1,496 points
+   * - cycles, 4 to 4.44 ps
+     - 550.4 s, 7,330 points
+     - 493.6 s, 6,718 points
+     - 754.4 s, 10,838 points
+     - 704.4 s, 9,869 points
+   * - kick, kicked and quiet, 3 to 4.44 ps
+     - 78.8 s, 3,790 points
+     - 74.4 s, 2,598 points
+     - 86.0 s, 3,790 points
+     - 73.3 s, 2,595 points
+   * - settle_align, 4 to 4.44 ps
+     - 38.3 s, 1,196 points
+     - 52.0 s, 1,095 points
+     - 85.9 s, 1,640 points
+     - 62.6 s, 1,496 points
+   * - settle, 4 to 4.44 ps
+     - 1,329.6 s, 33,603 points
+     - not finished
+     - 1,648.8 s, 50,049 points
+     - not finished
+   * - bench cpu_s
+     - 2,945.1 s
+     - not finished
+     - 3,611.4 s
+     - not finished
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 375 MHz, before
+     - 375 MHz, after
+     - 250 MHz, before
+     - 250 MHz, after
+   * - band
+     - 38
+     - not finished
+     - 7
+     - not finished
+   * - lock_code
+     - 22
+     - not finished
+     - 25
+     - not finished
+   * - start_code
+     - 20
+     - not finished
+     - 23
+     - not finished
+   * - f_lock_ghz
+     - 4.50156
+     - not finished
+     - 2.99980
+     - not finished
+   * - step_pct
+     - 0.3811
+     - not finished
+     - 0.3159
+     - not finished
+   * - start_error_ui
+     - 0.4976
+     - not finished
+     - 0.5000
+     - not finished
+   * - lock_error_ui
+     - 0.1600
+     - not finished
+     - 0.0621
+     - not finished
+   * - final_code
+     - 20
+     - not finished
+     - 24
+     - not finished
+   * - steps_last16
+     - 0
+     - not finished
+     - 0
+     - not finished
+   * - cycles_start_error_ui
+     - 0.4993
+     - not finished
+     - 0.5007
+     - not finished
+   * - count_error
+     - 0
+     - not finished
+     - 0
+     - not finished
+   * - correction_share
+     - 0.9779
+     - not finished
+     - 1.2486
+     - not finished
+   * - model_error_pct
+     - 5.213
+     - not finished
+     - 41.668
+     - not finished
+   * - kp
+     - 0.2409
+     - not finished
+     - 0.2628
+     - not finished
+   * - slot_phase
+     - 6
+     - not finished
+     - 6
+     - not finished
+
