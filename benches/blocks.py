@@ -1,5 +1,4 @@
 import dataclasses
-import math
 import os
 import re
 import resource
@@ -143,26 +142,6 @@ TUNING_WARM_UP = 2
 # Steps of at most a fiftieth of the fastest cycle: tt and ss stay under 6 GHz, ff reaches
 # 6.8 GHz. At ff and -40 C, 4 ps stalled every deck and 3 ps one chunk in three.
 TUNING_STEP = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
-
-# Largest fixed step at which the loop's transistor decks run through. Above it a dummy tap's output
-# (1.15 fF under the 24-fin output inverter) or a gate of the storage bank's decision logic swings
-# most of the rail within one step, and Newton then fails at every smaller step (doc/failures.rst,
-# "Transistor decks stall above 4.4 ps"). At tt that is the step of 4.5 GHz, since 5 ps stalled the
-# whole loop at 250 MHz. ss keeps the 4 ps that its decks have run at.
-STEPS_PER_CYCLE = 50
-RING_STEP_LIMIT = {"tt": 1 / (STEPS_PER_CYCLE * 4.5e9), "ss": 4e-12, "ff": 2.5e-12}
-
-
-def ring_step(corner, frequency):
-    """Fixed step of a loop deck that measures output cycles up to frequency."""
-    if not frequency > 0:
-        raise ValueError(f"no step for an output frequency of {frequency} Hz")
-    step = min(1 / (STEPS_PER_CYCLE * frequency), RING_STEP_LIMIT.get(corner.name, RING_STEP_LIMIT["ss"]))
-    # Rounded down to three digits. At exactly Tout/50 the reference's half period is a whole
-    # number of steps, so ngspice's steps summed to just short of a source edge and left a step
-    # of 1e-17 s, whose time points print as one.
-    exponent = math.floor(math.log10(step)) - 2
-    return math.floor(step / 10 ** exponent) * 10 ** exponent
 
 
 @dataclasses.dataclass

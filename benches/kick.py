@@ -106,12 +106,9 @@ WAVES = " ".join(["v(p0)", "v(p4)", "v(xpump.vcp)", "v(vring)", *CURRENT_PROBES.
 PFD_RESET = ".ic v(xpfd.upsetb)={vdd} v(xpfd.dnsetb)={vdd}"
 
 
-def step(corner, frequency=None):
-    """The ring's step at a kicked lock point, or the tuning deck's step for a deck that also runs other
-    bands and codes."""
-    if frequency is None:
-        return blocks.TUNING_STEP.get(corner.name, 4e-12)
-    return blocks.ring_step(corner, frequency)
+def step(corner):
+    """The tuning deck's step at this corner, which the ring needs at ff; 4 ps elsewhere."""
+    return blocks.TUNING_STEP.get(corner.name, 4e-12)
 
 
 def ring_loads():
@@ -125,9 +122,7 @@ def ring_loads():
     return lines
 
 
-def kick_deck(corner, segments, frequency, name, load=0.0, lock_point=False):
-    """lock_point: every segment runs at frequency, so the deck takes the ring's step there."""
-    fixed = step(corner, frequency if lock_point else None)
+def kick_deck(corner, segments, frequency, name, load=0.0):
     events, spans, stop = schedule(segments, frequency)
     reference, feedback = kick_times([event for times in events for event in times])
     lines = [blocks.preamble(corner, "* prism-lanes proportional kick"),
@@ -142,7 +137,7 @@ def kick_deck(corner, segments, frequency, name, load=0.0, lock_point=False):
              *([f"iload vdd vring {load:.4g}"] if load else []),
              blocks.RING_START, PFD_RESET, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=9", f"save {WAVES}",
-             f"tran {fixed:.3g} {stop:.7g} 0 {fixed:.3g}",
+             f"tran {step(corner):.3g} {stop:.7g} 0 {step(corner):.3g}",
              f"wrdata {name}.txt {WAVES}",
              f"echo {blocks.DONE}", ".endc", ".end", ""]
     return "\n".join(lines), events, spans, stop
@@ -235,13 +230,13 @@ def spread_pct(values):
 
 # RUNS
 
-def run_kicks(corner, segments, frequency, name, load=0.0, lock_point=False):
+def run_kicks(corner, segments, frequency, name, load=0.0):
     """A kicked and a quiet transient through the segments; returns a Kicks for each segment, and the
     source currents before the first kick."""
     quiet_segments = [Segment(segment.band, segment.code, tuple(0.0 for _ in segment.kicks)) for segment in segments]
     edges, waves = {}, None
     for label, runs in (("kicked", segments), ("quiet", quiet_segments)):
-        deck, events, spans, stop = kick_deck(corner, runs, frequency, f"{name}_{label}", load, lock_point)
+        deck, events, spans, stop = kick_deck(corner, runs, frequency, f"{name}_{label}", load)
         blocks.run_spice(deck, corner.folder, f"{name}_{label}", needed=stop - 0.1e-9)
         found = measure.read_wrdata(corner.folder / f"{name}_{label}.txt", WAVES.split())
         if found["time"][-1] < stop * 0.999:
@@ -290,14 +285,14 @@ def multiplier(netlist, subckt, device):
     return int(found[1])
 
 
-def measure_kp(corner, band, code, frequency, kicks=KICKS_UI, name=None, lock_point=False):
+def measure_kp(corner, band, code, frequency, kicks=KICKS_UI, name=None):
     """Kp at one (band, code): returns (mean Kp, [Kp of each kick]).
 
     frequency sets the edge offsets; each Kp is the ring's settled edge advance over the edge
     offset, so it needs no exact frequency.
     """
     name = name or f"kick_b{band}_c{code}"
-    (result,), _ = run_kicks(corner, [Segment(band, code, tuple(kicks))], frequency, name, lock_point=lock_point)
+    (result,), _ = run_kicks(corner, [Segment(band, code, tuple(kicks))], frequency, name)
     return result.kp, result.gains
 
 

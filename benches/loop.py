@@ -18,6 +18,8 @@ LAST = 16
 START_ERROR_UI = 0.5
 START_OFFSET = 2
 DRIVER = "INVx4_ASAP7_75t_L"
+# At ff and -40 C the phase buffers and divider stall at 3 ps or more.
+MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2.5e-12}
 RUN_MINUTES = 100
 SLOT_PROBE = "v(@xstore.slot_b)"
 WINDOW_UI = 0.125
@@ -96,12 +98,8 @@ def fit_netlist(corner, band, codes, bank=True):
     return lines, stop
 
 
-def fit_step(corner):
-    return blocks.ring_step(corner, blocks.DIVIDE * corner.fref)
-
-
 def fit_control(corner, stop, name, probes, uic=False):
-    step = fit_step(corner)
+    step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
     return [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
             f"tran {step:.3g} {stop:.6g} 0 {step:.3g}{' uic' if uic else ''}", f"wrdata {name}.txt {probes}",
             f"echo {blocks.DONE}", ".endc", ".end", ""]
@@ -110,7 +108,7 @@ def fit_control(corner, stop, name, probes, uic=False):
 def fit_bias_deck(corner, band, codes, name):
     """The fit deck's operating point without the storage bank, every node written."""
     lines, _ = fit_netlist(corner, band, codes, bank=False)
-    step = fit_step(corner)
+    step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
     return "\n".join(lines + [blocks.RING_START] + fit_control(corner, step, name, "all"))
 
 
@@ -203,7 +201,7 @@ def measure_oscillator(corner, band, lock, name="fit"):
     cpu, start = 0.0, None
     if corner.name in SETTLED_START:
         # The bank's nodes are solved by a short run from rest, then held with the rest for the fit's own op.
-        step = fit_step(corner)
+        step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
         _, cpu = blocks.run_spice(fit_bias_deck(corner, band, codes, f"{name}_bias"), corner.folder, f"{name}_bias")
         at, bias = read_state(corner.folder / f"{name}_bias.txt", 0)
         _, more = blocks.run_spice(fit_bank_deck(corner, band, codes, f"{name}_bank", bias), corner.folder, f"{name}_bank",
@@ -376,7 +374,8 @@ def loop_start(corner, band, code, fref, step, name, circuit):
 
 
 def transistor_step(corner, fref):
-    return blocks.ring_step(corner, blocks.DIVIDE * fref)
+    # Steps of Tout/50, and never over 4 ps: at 6.7 ps the whole deck stalled ("timestep too small").
+    return min(1 / (blocks.DIVIDE * fref) / 50, MAX_STEP[corner.name])
 
 
 def flat_top(corner):
@@ -450,7 +449,7 @@ def model_parameters(corner, band, lock, frequency, step_hz):
     """The model at the lock point: Kp from a lead kick of the start error, the pump's Rh Cp, the step, the nominal window."""
     fref = corner.fref
     before = blocks.children_cpu()
-    kp, _ = kick.measure_kp(corner, band, lock, frequency, kicks=(START_ERROR_UI,), name="kick", lock_point=True)
+    kp, _ = kick.measure_kp(corner, band, lock, frequency, kicks=(START_ERROR_UI,), name="kick")
     cpu = blocks.children_cpu() - before
     parameters = loop_model.LoopParameters(fref=fref, kp=kp, rc_s=blocks.pump_rc(corner.netlist.read_text(), *blocks.corner_scales()),
                                            step_ui=step_hz / fref, window_ui=WINDOW_UI, lock_code=lock)

@@ -719,19 +719,16 @@ Once one step has carried such an edge whole, Newton fails at every smaller step
 the minimum, so the named node only says where the last iteration was worst. trtol=1e6,
 itl4=200, the sparse solver and cshunt=1e-18 stalled at the same time, so no solver
 option is the cure, and a driver or source change cannot be one either. The limit is set
-by the fastest internal edges of the loop itself (the dummy taps and the storage bank), so
-every loop deck now steps at a fiftieth of the highest output cycle that it measures, and
-never above 4.44 ps at tt, the step of 4.5 GHz (blocks.ring_step). At 3.0 GHz the decks
-therefore stay under the rule's 6.67 ps, at 4.44 ps. ss keeps its 4 ps and ff its 2.5 ps,
-since no deck was run at those corners for this. The
-ff stall ("the phase buffers and divider stall at 3 ps or more") was met in the tuning
+by the fastest internal edges of the loop itself (the dummy taps and the storage bank). We
+then stepped every loop deck at a fiftieth of the highest output cycle that it measures,
+never above 4.44 ps at tt, the step of 4.5 GHz (commit cbce23f). That attempt is taken back
+below. The ff stall ("the phase buffers and divider stall at 3 ps or more") was met in the tuning
 deck, which has no driver, so it is the same kind of stall and not the driver's.
 
-The tuning decks keep 3 ps, because their sweep reaches the top band (under 6 GHz at tt).
-The fit decks step at the lock point's output frequency, and so does the kick deck that
-gives the loop model its Kp (loop.model_parameters). The pump bench's kick decks, which also
-run the top band and the code sweep, and the model bench's keep the tuning step, since
-neither bench was rerun for this.
+In that attempt the tuning decks kept 3 ps, because their sweep reaches the top band
+(under 6 GHz at tt). The fit decks stepped at the lock point's output frequency, and so did
+the kick deck that gives the loop model its Kp. The pump and model benches' kick decks kept
+the tuning step.
 
 **Free steps in the settling run.** The settling run has no transistor ring, so we tried
 free steps (a maximum, not a fixed step). They stall where a fixed step does, for the same
@@ -750,8 +747,7 @@ reason:
   breakpoints every 20 ps costs about five steps each. At a 5 ps maximum with the guard the
   deck took 143 CPU s for its first 15 ns, against 125 s at a fixed 5 ps.
 
-So the settling run keeps fixed steps, now at the limit of 4.44 ps at both references,
-against 4 ps before.
+So the settling run keeps fixed steps.
 
 **A step that divides the reference period.** At exactly Tout/50 the reference's half
 period is 300 steps at 375 MHz (450 at 250 MHz). ngspice restarts its steps after every
@@ -759,16 +755,25 @@ source corner, and the 20 ps ramp and the restart together are six whole steps, 
 steps from one ramp's end summed to just short of the next edge. The settling run of the
 375 MHz bench at commit 480007f (4.44444 ps) then took a step of about 1e-17 s at 100.64 ns,
 its time points printed as one at nine digits, and the bench stopped reading the run ("time
-does not increase"). The step is now rounded down to three digits (4.44 ps), which leaves
-the half period 0.3 of a step off the grid at 375 MHz and 0.45 at 250 MHz, as the kick
-bench's events already are.
+does not increase"). Rounding the step down to three digits (4.44 ps) leaves the half
+period 0.3 of a step off the grid at 375 MHz and 0.45 at 250 MHz, as the kick bench's
+events already are, and that run's reading went through.
 
 **Comparison runs.** The settling bench at tt before (commit 6021acc, the baseline runs) and
-after (commit cbce23f), each as `signoff sim signoff/prism_lanes.toml settle --corner tt
---at fref=F`. Both ran on a shared machine, the baseline at nice 19 under a load near 9, so
-CPU seconds carry a load factor: the two tuning decks, which did not change, took 0.66 to
-0.93 of their baseline CPU. The time points of each deck are the measure that does not
-depend on the load. The two runs after ran side by side, from copies of the commit.
+with the steps above (commit cbce23f), each as `signoff sim signoff/prism_lanes.toml settle
+--corner tt --at fref=F`. The run at 375 MHz went through every deck but the last: the
+settling run, at 4.44 ps, stopped with "timestep too small" at 114.0 ns (of 132 ns),
+naming xdriver.n_m0_d. The run at 250 MHz had not finished by the time of writing. So no
+comparison run gave its figures, and the step changes are taken back: every deck steps as
+before (3 ps in the tuning, fit and kick decks, 4 ps in the closed-loop decks at tt). The
+behavioural settling deck, like the whole loop, needs steps under about 4.4 ps, and a
+longer run of it meets more of the bank's events, so a limit found on a 15 ns deck does not
+hold over 48 cycles.
+
+Both runs shared the machine, the baseline at nice 19 under a load near 9, so CPU seconds
+carry a load factor: the two tuning decks, which did not change, took 0.66 to 0.93 of their
+baseline CPU. The time points of each deck are the measure that does not depend on the
+load. The decks that finished at 4.44 ps, against 3 and 4 ps before:
 
 .. list-table::
    :header-rows: 1
@@ -815,7 +820,7 @@ depend on the load. The two runs after ran side by side, from copies of the comm
      - 62.6 s, 1,496 points
    * - settle, 4 to 4.44 ps
      - 1,329.6 s, 33,603 points
-     - not finished
+     - stopped at 114.0 ns
      - 1,648.8 s, 50,049 points
      - not finished
    * - bench cpu_s
@@ -823,88 +828,3 @@ depend on the load. The two runs after ran side by side, from copies of the comm
      - not finished
      - 3,611.4 s
      - not finished
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - 375 MHz, before
-     - 375 MHz, after
-     - 250 MHz, before
-     - 250 MHz, after
-   * - band
-     - 38
-     - not finished
-     - 7
-     - not finished
-   * - lock_code
-     - 22
-     - not finished
-     - 25
-     - not finished
-   * - start_code
-     - 20
-     - not finished
-     - 23
-     - not finished
-   * - f_lock_ghz
-     - 4.50156
-     - not finished
-     - 2.99980
-     - not finished
-   * - step_pct
-     - 0.3811
-     - not finished
-     - 0.3159
-     - not finished
-   * - start_error_ui
-     - 0.4976
-     - not finished
-     - 0.5000
-     - not finished
-   * - lock_error_ui
-     - 0.1600
-     - not finished
-     - 0.0621
-     - not finished
-   * - final_code
-     - 20
-     - not finished
-     - 24
-     - not finished
-   * - steps_last16
-     - 0
-     - not finished
-     - 0
-     - not finished
-   * - cycles_start_error_ui
-     - 0.4993
-     - not finished
-     - 0.5007
-     - not finished
-   * - count_error
-     - 0
-     - not finished
-     - 0
-     - not finished
-   * - correction_share
-     - 0.9779
-     - not finished
-     - 1.2486
-     - not finished
-   * - model_error_pct
-     - 5.213
-     - not finished
-     - 41.668
-     - not finished
-   * - kp
-     - 0.2409
-     - not finished
-     - 0.2628
-     - not finished
-   * - slot_phase
-     - 6
-     - not finished
-     - 6
-     - not finished
-
