@@ -1268,3 +1268,148 @@ when this note was written. Its ten-cycle figures, worked out from that run's cy
 output with the bench's own functions: first error 0.5033 UI, code 26 stepping to 27 at
 the fifth edge, 12 output cycles between every pair of feedback edges (count_error 0),
 correction_share 1.505 and power 1.97 mW.
+
+Transistor decks stall above 4.4 ps
+-----------------------------------
+
+Every deck with the transistor ring stepped at 3 or 4 ps (2.5 ps at ff), under the 50 steps
+a cycle that the rule asks for at 3.0 GHz (6.67 ps). The stall was put down to the kit
+inverter that drives ref, because "timestep too small" named its drain
+(xdriver.n_m0_d). Small decks at tt, run by hand from the netlists of the settling bench's
+baseline run at 250 MHz, show that the driver is not the cause:
+
+- The driver alone, fed by the bench's PWL with 20 ps edges, runs at fixed steps of 4, 6.67,
+  10 and 20 ps, and at free steps of up to 8 ps with a 1 fF load.
+- The settling bench's open-loop alignment deck with the whole transistor top level (band 7,
+  code 13, 250 MHz) stalls at 6.67 ps at 0.1152 ns, before the first reference edge at
+  0.2 ns. With the driver's output cut from ref and ref tied to ground, with 0.15 fF on ref,
+  or with 1 kOhm in series with the driver's input, it stalls at the same time, now naming
+  xbias.pref or iref.
+- The tuning deck, which has no driver, no detector and no storage bank, stalls at 6.67 ps at
+  0.1153 ns too. At 5.5 ps it runs through. At the last good point the outputs of the dummy
+  taps 1 and 5 (1 fF and 0.15 fF of wire under the 24-fin output inverter) have moved
+  0.41 and 0.22 V in one step. With breakpoints every 4 ps over the first 0.6 ns the
+  stall moved to 1.12 ns, again as dummy1 and dummy5 switched by 0.42 and 0.48 V in one
+  step. Gear moved it to 2.39 ns. With 3 fF on the dummy outputs (a circuit change, run only
+  to confirm the cause) the deck ran through at 6.67 ps.
+- The behavioural settling deck (375 MHz, the baseline run's deck) stalls at fixed steps of
+  6.25 and 6.67 ps, 0.59 and 0.12 ns after the first reference edge. At the last good point
+  the storage bank's decision logic (mux_dn_b, req_u1, req_d1, cap_up1) has moved 0.2 to
+  0.33 V in one step. At 5 ps it runs through 15 ns.
+- The settling bench at 250 MHz with every loop deck at 5 ps (commit 480007f) stopped in
+  its ten transistor cycles, 5.81 ns into the run, again naming xdriver.n_m0_d. The same
+  bench at 375 MHz ran its transistor cycles at 4.44 ps.
+
+Once one step has carried such an edge whole, Newton fails at every smaller step down to
+the minimum, so the named node only says where the last iteration was worst. trtol=1e6,
+itl4=200, the sparse solver and cshunt=1e-18 stalled at the same time, so no solver
+option is the cure, and a driver or source change cannot be one either. The limit is set
+by the fastest internal edges of the loop itself (the dummy taps and the storage bank). We
+then stepped every loop deck at a fiftieth of the highest output cycle that it measures,
+never above 4.44 ps at tt, the step of 4.5 GHz (commit cbce23f). That attempt is taken back
+below. The ff stall ("the phase buffers and divider stall at 3 ps or more") was met in the tuning
+deck, which has no driver, so it is the same kind of stall and not the driver's.
+
+In that attempt the tuning decks kept 3 ps, because their sweep reaches the top band
+(under 6 GHz at tt). The fit decks stepped at the lock point's output frequency, and so did
+the kick deck that gives the loop model its Kp. The pump and model benches' kick decks kept
+the tuning step.
+
+**Free steps in the settling run.** The settling run has no transistor ring, so we tried
+free steps (a maximum, not a fixed step). They stall where a fixed step does, for the same
+reason:
+
+- At a 20 ps maximum the deck stalled 24 ps after the calibration edge, when the slot
+  counter's first flip-flop toggled (count0_b fell 0.54 V within one 12.8 ps step). At
+  8 ps it stalled inside the driver's input ramp, 12 ps after the breakpoint. A deck of
+  the driver and the storage bank alone, with the bank's other inputs on sources,
+  reproduces both. A 1 kOhm source resistance cured the stall in the ramp but not the
+  one after it.
+- Breakpoints inside each source ramp and from 10 to 160 ps after it let that small deck run
+  10 ns at a 50 ps maximum, but the settling deck then stalled where the bank decides, 64
+  to 590 ps after the first reference edge, at maxima of 20, 10 and 6.9 ps.
+- ngspice cuts the step to a tenth of the gap after every breakpoint, so a guard of
+  breakpoints every 20 ps costs about five steps each. At a 5 ps maximum with the guard the
+  deck took 143 CPU s for its first 15 ns, against 125 s at a fixed 5 ps.
+
+So the settling run keeps fixed steps.
+
+**A step that divides the reference period.** At exactly Tout/50 the reference's half
+period is 300 steps at 375 MHz (450 at 250 MHz). ngspice restarts its steps after every
+source corner, and the 20 ps ramp and the restart together are six whole steps, so the
+steps from one ramp's end summed to just short of the next edge. The settling run of the
+375 MHz bench at commit 480007f (4.44444 ps) then took a step of about 1e-17 s at 100.64 ns,
+its time points printed as one at nine digits, and the bench stopped reading the run ("time
+does not increase"). Rounding the step down to three digits (4.44 ps) leaves the half
+period 0.3 of a step off the grid at 375 MHz and 0.45 at 250 MHz, as the kick bench's
+events already are, and that run's reading went through.
+
+**Comparison runs.** The settling bench at tt before (commit 6021acc, the baseline runs) and
+with the steps above (commit cbce23f), each as `signoff sim signoff/prism_lanes.toml settle
+--corner tt --at fref=F`. The run at 375 MHz went through every deck but the last: the
+settling run, at 4.44 ps, stopped with "timestep too small" at 114.0 ns (of 132 ns),
+naming xdriver.n_m0_d. The run at 250 MHz had not finished by the time of writing. So no
+comparison run gave its figures, and the step changes are taken back: every deck steps as
+before (3 ps in the tuning, fit and kick decks, 4 ps in the closed-loop decks at tt). The
+behavioural settling deck, like the whole loop, needs steps under about 4.4 ps, and a
+longer run of it meets more of the bank's events, so a limit found on a 15 ns deck does not
+hold over 48 cycles.
+
+Both runs shared the machine, the baseline at nice 19 under a load near 9, so CPU seconds
+carry a load factor: the two tuning decks, which did not change, took 0.66 to 0.93 of their
+baseline CPU. The time points of each deck are the measure that does not depend on the
+load. The decks that finished at 4.44 ps, against 3 and 4 ps before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - 375 MHz, before
+     - 375 MHz, after
+     - 250 MHz, before
+     - 250 MHz, after
+   * - choose_coarse (unchanged)
+     - 131.3 s
+     - 86.3 s
+     - 127.3 s
+     - 77.1 s
+   * - choose_fine (unchanged)
+     - 234.6 s
+     - 158.8 s
+     - 184.9 s
+     - 171.5 s
+   * - fit, 3 to 4.44 ps
+     - 478.4 s, 5,928 points
+     - 342.2 s, 4,100 points
+     - 581.7 s, 8,144 points
+     - 415.5 s, 5,591 points
+   * - cycles_align, 4 to 4.44 ps
+     - 103.7 s, 1,196 points
+     - 104.3 s, 1,095 points
+     - 142.5 s, 1,640 points
+     - 144.7 s, 1,496 points
+   * - cycles, 4 to 4.44 ps
+     - 550.4 s, 7,330 points
+     - 493.6 s, 6,718 points
+     - 754.4 s, 10,838 points
+     - 704.4 s, 9,869 points
+   * - kick, kicked and quiet, 3 to 4.44 ps
+     - 78.8 s, 3,790 points
+     - 74.4 s, 2,598 points
+     - 86.0 s, 3,790 points
+     - 73.3 s, 2,595 points
+   * - settle_align, 4 to 4.44 ps
+     - 38.3 s, 1,196 points
+     - 52.0 s, 1,095 points
+     - 85.9 s, 1,640 points
+     - 62.6 s, 1,496 points
+   * - settle, 4 to 4.44 ps
+     - 1,329.6 s, 33,603 points
+     - stopped at 114.0 ns
+     - 1,648.8 s, 50,049 points
+     - not finished
+   * - bench cpu_s
+     - 2,945.1 s
+     - not finished
+     - 3,611.4 s
+     - not finished
