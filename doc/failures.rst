@@ -54,7 +54,8 @@ divider or with the divider held in reset it still stalled, within 0.5 to 2 ns. 
 deck with steps of 4 ps ran through.
 
 Fix: the loop bench steps at Tout/50 or 4 ps, whichever is smaller. The rule of at most
-Tout/50 holds at every reference.
+Tout/50 holds at every reference. The stall is not the driver's: the later runs of
+"Transistor decks stall above 4.4 ps" trace it to the loop's own fast internal edges.
 
 Pump source out of headroom on a 0.5 UI kick
 --------------------------------------------
