@@ -14,7 +14,7 @@ KICKS_UI = (0.1, -0.1, 0.5, -0.5)
 SWING_KICKS_UI = (0.5, -0.5)
 TARGETS = (3.0e9, 4.5e9)
 TOP_BAND = blocks.BANDS - 1
-JOBS = 1  # one ngspice at a time, since signoff runs a bench a core
+JOBS = 2  # independent decks side by side, so that the bench takes less than the sum of its decks
 
 # Events sit 1.3 ps off the step grids: an edge on a time that the steps reach by sums
 # stalled kick_b0_c0 at exactly 36 ns with a 5e-24 s step.

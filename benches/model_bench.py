@@ -16,7 +16,7 @@ from model import loop, startup  # noqa: E402
 from model.tuning import TuningTable  # noqa: E402
 
 REFERENCES = (250e6, 375e6)
-JOBS = 1  # one ngspice at a time, since signoff runs a bench a core
+JOBS = 1  # a tuning round stays one deck, since a point reads differently at another place in a deck
 PRESET = 16
 SEED_BANDS = (0, 16, 32, 48)  # the bias wait runs in band 0, and every search starts at 32 and turns to 16 or 48
 ROUNDS = 4

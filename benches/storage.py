@@ -14,7 +14,7 @@ LOCK_REFERENCES = {"4g5": 375e6, "3g0": 250e6}
 TOP_POINT = "4g5"  # its runs take the top rail, preset and the up edge in a slot; the other's the bottom rail
 KP_TARGET = 0.25
 DRIVER = "INVx4_ASAP7_75t_L"
-JOBS = 1  # one ngspice at a time, since signoff runs a bench a core
+JOBS = 2  # independent decks side by side, so that the bench takes less than the sum of its decks
 
 # Every run clocks the bank at a 1.6 ns reference, faster than the 375 MHz limit, so each half
 # cycle is shorter than in use. The window does not depend on the reference period.

@@ -240,3 +240,30 @@ Review of the second revision
      - Every bench prints ``cpu_s``. The CI run on a clean clone of 18d0dd2 took
        111 minutes on 8 cores, over the 45-minute aim (open as ``ci_time``); the
        bench times are in the README.
+
+Review of the third revision
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T8
+     - CI took 111 minutes of its 120 on 8 cores (11.7 CPU hours), with alignment
+       spans simulated twice, band searches that were mostly warm-up slots, decks held
+       at 3 to 4 ps, a wall-clock limit inside the benches and the whole transistor loop
+       in CI.
+     - serious
+     - The lock rows read the settling bench at tt as well, and the whole loop is a
+       make target. Each closed-loop run places its reference edges while paused, so
+       only a short look-ahead span is simulated twice. Band searches and the model's
+       code table run in order, the model bench measures only the bands that the
+       search reads and Kp from one kick, and no bench has a wall-clock limit. The
+       step stays at 4 ps (2.5 ps at ff), because the loop's own fast internal
+       edges, not the reference driver, stall ngspice above about 4.4 ps.
+     - Every bench prints ``cpu_s``. CI_RUN_SENTENCE

@@ -242,7 +242,9 @@ The project needs, on the machine:
   locked limits in `signoff/prism_lanes.limits.toml`. Its last line is the verdict, and
   only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
   on the pending list.
-- ngspice 45 with OSDI, and the ASAP7 kit under `PDK_ROOT` (BSIM-CMG models, cell netlists).
+- ngspice 45 with OSDI and its shared library `libngspice.so`, which the closed-loop decks load
+  to place their reference edges in the same run, and the ASAP7 kit under `PDK_ROOT` (BSIM-CMG
+  models, cell netlists).
 - Icarus Verilog and Yosys (with read_slang) for the logic bench.
 - Python 3.11 with the packages of `requirements.txt` (numpy, pytest, cocotb).
 
@@ -253,7 +255,7 @@ Every target installs the Python packages first.
 | command | what it does |
 |---|---|
 | `make test` | unit tests, then `signoff run signoff/prism_lanes.toml`, whole; `.ci/run` calls it |
-| `make loop` | whole transistor loop at tt, 375 MHz and 250 MHz reference |
+| `make loop` | whole transistor loop at tt, 375 MHz and 250 MHz reference, outside CI |
 | `make settle` | settling run (behavioural ring stages and divider) and ten transistor cycles at tt |
 | `make loop-corners` | whole transistor loop at ss and ff, both references, outside CI; logs in `build/loop-corners/` |
 | `make tuning`, `make bias`, `make logic` | ring tuning, bias start-up and logic benches |
