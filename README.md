@@ -25,23 +25,25 @@ ref -+->[ PFD ]--up,dn--+->[ charge pump ]--Rh--+-- vring (ring supply) <-- main
 ## Results
 
 All figures are from the schematic: ngspice 45 on the kit's BSIM-CMG models with 0.15 fF of
-wire on every net and no layout. Each figure names the run that made it. `sim` means
-`signoff sim signoff/prism_lanes.toml BENCH --corner C` (with `--at fref=F` where the row
-has a reference) on the commit given; the circuits did not change between those commits
-and the last one unless a row says so. Rows that are not met, or not built, are listed in
-`signoff/pending` with their reason, and CI prints that list.
+wire on every net and no layout. Each figure names the run that made it. `CI e00a8db` is
+the CI run on a clean clone of commit e00a8db (`bash .ci/run` with CI=true, an empty HOME
+and a copy of shared/ beside it). `sim` means `signoff sim signoff/prism_lanes.toml BENCH
+--corner C` (with `--at fref=F` where the row has a reference) on the commit given; the
+circuits did not change between those commits and the last one unless a row says so. Rows
+that are not met, or not built, are listed in `signoff/pending` with their reason, and CI
+prints that list.
 
 ### Range, bias and logic
 
 | row | limit | source | tt | ss | ff | run |
 |---|---|---|---|---|---|---|
-| range_low | at most 3.0 GHz | schematic | 2.445 GHz | 2.223 GHz | 2.753 GHz | sim tuning, ring of 00552d8 |
-| range_high | at least 4.5 GHz | schematic | 5.750 GHz | 4.900 GHz | 6.867 GHz | sim tuning, ring of 00552d8 |
-| band_overlap | at least 5% | schematic | 9.19% | 8.16% | 9.98% | sim tuning, ring of 00552d8 |
-| range_low_margin (project): band 0, code 0 | at most 2.85 GHz | schematic | 2.445 GHz | 2.223 GHz | 2.753 GHz | sim tuning, ring of 00552d8 |
-| range_high_margin (project): band 63, code 32 | at least 4.75 GHz | schematic | 5.750 GHz | 4.900 GHz | 6.867 GHz | sim tuning, ring of 00552d8 |
-| overlap_margin (project) | at least 6% | schematic | 9.19% | 8.16% | 9.98% | sim tuning, ring of 00552d8 |
-| band_step (project): largest band step | at most 3.5% | schematic | 2.42% | 2.44% | 2.60% | sim tuning, ring of 00552d8 |
+| range_low | at most 3.0 GHz | schematic | 2.445 GHz | 2.223 GHz | 2.753 GHz | CI e00a8db |
+| range_high | at least 4.5 GHz | schematic | 5.750 GHz | 4.900 GHz | 6.867 GHz | CI e00a8db |
+| band_overlap | at least 5% | schematic | 9.20% | 8.10% | 9.98% | CI e00a8db |
+| range_low_margin (project): band 0, code 0 | at most 2.85 GHz | schematic | 2.445 GHz | 2.223 GHz | 2.753 GHz | CI e00a8db |
+| range_high_margin (project): band 63, code 32 | at least 4.75 GHz | schematic | 5.750 GHz | 4.900 GHz | 6.867 GHz | CI e00a8db |
+| overlap_margin (project) | at least 6% | schematic | 9.20% | 8.10% | 9.98% | CI e00a8db |
+| band_step (project): largest band step | at most 3.5% | schematic | 2.42% | 2.44% | 2.60% | CI e00a8db |
 | bias_settle (project): bias settling, cycles at 375 MHz | at most 75 | schematic | 29 | 46 | 16 | sim bias, a4a3a59 |
 | bias_release (project): step when the bypass opens | at most 0.5% | schematic | 0.0125% | 0.0235% | 0.0139% | sim bias, a4a3a59 |
 | divider_ratio, divider_ratio_low (project) | 12 | schematic | 12 | 12 | 12 | sim divider, 70093bc |
@@ -50,7 +52,8 @@ and the last one unless a row says so. Rows that are not met, or not built, are 
 
 The ring holds vring between 0.39 and 0.43 V over every band and corner, because the band
 bits switch stage width along with the current. gamma (d ln f / d ln Iring over the codes)
-is still 0.71, 0.65 and 0.63 at bands 0, 32 and 63 at tt, and 0.59 to 0.68 at ss.
+is still 0.71, 0.65 and 0.63 at bands 0, 32 and 63 at tt, 0.59 to 0.68 at ss and 0.65 to 0.74
+at ff (CI e00a8db).
 
 ### Proportional path and loop model
 
@@ -59,17 +62,26 @@ is still 0.71, 0.65 and 0.63 at bands 0, 32 and 63 at tt, and 0.59 to 0.68 at ss
 | kp_low, kp_high (project): Kp over the lock points and codes 0 to 32 | 0.23 to 0.27 | schematic | 0.234 to 0.266 | 0.195 (miss) to 0.249 | 0.265 to 0.292 (miss) | sim pump, 94199a8 |
 | kick_balance (project): lead and lag kicks, 0.1 and 0.5 UI | at most 5% | schematic | 1.8% | 4.9% | 7.5% (miss) | the same |
 | pump_headroom (project): VDD - vcp in a 0.5 UI kick, top band | at least 0.245 V | schematic | 0.254 V | 0.236 V (miss) | 0.269 V | the same |
-| bandwidth_250 | 10 to 15 MHz | model | 12.76 MHz | 12.14 MHz | 13.98 MHz | sim model, 94199a8 |
-| bandwidth_375 | 15 to 22.5 MHz | model | 17.76 MHz | 16.01 MHz | 19.38 MHz | the same |
+| bandwidth_250 | 10 to 15 MHz | model | 12.69 MHz | 12.20 MHz | 13.90 MHz | CI e00a8db |
+| bandwidth_375 | 15 to 22.5 MHz | model | 17.80 MHz | 15.81 MHz | 19.08 MHz | the same |
 | peaking_250, peaking_375 | under 2 dB | model | 0 / 0 dB | 0 / 0 dB | 0 / 0 dB | the same |
-| lock_time | at most 2 us | model | 1.691 us | 1.630 us | 1.650 us | the same |
+| lock_time | at most 2 us | model | 1.683 us | 1.627 us | 1.629 us | the same |
 
 The pump tail is a quarter copy of the ring's whole feed (Icp/Iring = 0.39, so k = 2.6),
 which holds Kp within 4% over codes 0 to 32 at tt. Kp still falls toward the top bands at
 ss because gamma does (0.195 at band 56, code 32), and it rises to 0.292 at ff in band 1,
 so the spread over corners is wider than the 0.23 to 0.27 window. At ff the top band's
 0.1 UI lead and lag kicks differ by 7.5%. The model's Kp is the same kick deck at the
-search's lock points, so the loop rows hold with Kp from 0.214 to 0.292.
+search's lock points, so the loop rows hold with Kp from 0.211 to 0.291.
+
+The model bench measures only what the model reads: code 16 of four seed bands, then, in
+rounds, code 16 of every band that a search of the two lock sweeps reads and codes 0 and 32
+of the bands where the searches settle, and Kp from one 0.5 UI lead kick against a quiet
+run at each lock point, as the settling bench does. It took 621, 715 and 743 CPU s at tt, ss
+and ff in CI e00a8db, against about 1,300 s before. The peaking figures are the H(z) peak
+alone. The locked rows now also ask for the jitter-transfer gain of the sampled loop with
+its bang-bang integral path, which the model bench does not print yet
+(`peaking_integral_path` in `signoff/pending`).
 
 ### Lock
 
