@@ -6,7 +6,7 @@ import blocks
 import measure
 
 CHUNKS = 3
-JOBS = CHUNKS  # the chunks side by side, so that the bench takes less than the sum of its decks
+JOBS = 1  # one chunk at a time: the tuning bench starts with the machine full
 GAMMA_BANDS = (0, 32, 63)
 LOCK_POINTS = ((3.0e9, "3g0"), (4.5e9, "4g5"))
 
