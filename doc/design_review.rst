@@ -266,4 +266,8 @@ Review of the third revision
        search reads and Kp from one kick, and no bench has a wall-clock limit. The
        step stays at 4 ps (2.5 ps at ff), because the loop's own fast internal
        edges, not the reference driver, stall ngspice above about 4.4 ps.
-     - Every bench prints ``cpu_s``. CI_RUN_SENTENCE
+     - Every bench prints ``cpu_s``. The CI run on a clean clone of e00a8db ran
+       every lock row at every corner, ff included, and took longer than CI's 120
+       minutes, so the pump-ratio fault left the faults again and the pump, storage
+       and settling benches run independent decks side by side (README, CI time).
+       Open as ``ci_time``.

@@ -59,7 +59,7 @@ at ff (CI e00a8db).
 
 | row | limit | source | tt | ss | ff | run |
 |---|---|---|---|---|---|---|
-| kp_low, kp_high (project): Kp over the lock points and codes 0 to 32 | 0.23 to 0.27 | schematic | 0.234 to 0.266 | 0.195 (miss) to 0.249 | 0.265 to 0.292 (miss) | sim pump, 94199a8 |
+| kp_low, kp_high (project): Kp over the lock points and codes 0 to 32 | 0.23 to 0.27 | schematic | 0.234 to 0.266 | 0.195 (miss) to 0.249 | 0.265 to 0.292 (miss) | CI e00a8db |
 | kick_balance (project): lead and lag kicks, 0.1 and 0.5 UI | at most 5% | schematic | 1.8% | 4.9% | 7.5% (miss) | the same |
 | pump_headroom (project): VDD - vcp in a 0.5 UI kick, top band | at least 0.245 V | schematic | 0.254 V | 0.236 V (miss) | 0.269 V | the same |
 | bandwidth_250 | 10 to 15 MHz | model | 12.69 MHz | 12.20 MHz | 13.90 MHz | CI e00a8db |
@@ -85,37 +85,59 @@ its bang-bang integral path, which the model bench does not print yet
 
 ### Lock
 
-The settling bench (`sim settle`) runs at each corner and reference: 48 reference cycles
-with the ring's stages and the divider behavioural, fitted at that corner, from two storage
-steps off the lock code with a 0.5 UI error, then ten reference cycles on transistors alone,
-started in lock with the same step. The fit is a run of the whole top level with the
-storage cells held at each code and the detector pulsing as in lock, because the storage
-bank's window replica draws its charge from vring on every pair of pulses and slows the
-ring by 2 to 3%: the lock code moved by 5 to 9 codes (doc/failures.rst, "Loop does not
-settle on the final circuits"). The whole transistor loop (`sim loop`) runs at tt.
+The settling bench (`settle`) runs at each corner and reference: 48 reference cycles with
+the ring's stages and the divider behavioural, fitted at that corner, from two storage
+steps off the lock code with a 0.5 UI error, and ten reference cycles on transistors
+alone, started in lock with the same step. Once the fit is made, the two runs go side by
+side, the 48-cycle run in a process of its own. The fit is a run of the whole top level
+with the storage cells held at each code and the detector pulsing as in lock, because the
+storage bank's window replica draws its charge from vring on every pair of pulses and
+slows the ring by 2 to 3%: the lock code moved by 5 to 9 codes (doc/failures.rst, "Loop
+does not settle on the final circuits"). The whole transistor loop takes 57 and 77 CPU
+minutes at tt, so it runs outside CI (`make loop`, `make loop-corners`), and the settling
+bench holds the typical-corner rows too.
 
-Figures at tt and ss from the CI runs on clean clones of commits 6fe66c4 and 18d0dd2, which
-gave the same figures, and at ff from `sim settle --corner ff --at fref=375e6` at 2e93a95,
-all schematic (in the settling run the ring's stages and the divider are behavioural, every
-other block transistors). power and model_agreement_typical are from `sim settle --corner
-tt` at 2e93a95, at each reference, which gave the CI run's figures in every other row:
+Each closed-loop run places its reference edges while it runs. It pauses as the
+calibration edge returns, a forked copy of the paused run goes on without reference edges
+to the first divider edge, and the paused run then takes its edges 0.5 output UI ahead of
+that edge. Only the look-ahead span is simulated twice: 0.18 ns for the ten transistor
+cycles and 2 to 4 ns for the behavioural run, against whole open-loop runs of 4.7 ns
+before. The figures are the same as with the separate alignment run (doc/failures.rst,
+"Closed-loop runs simulated their start twice").
+
+Figures from CI e00a8db, all schematic (in the settling run the ring's stages and the divider
+are behavioural, every other block transistors):
 
 | row | limit | reference | tt | ss | ff |
 |---|---|---|---|---|---|
 | lock_corners | at most 0.2 UI | 375 MHz | 0.160 | 0.099 | 0.033 |
-| lock_corners | at most 0.2 UI | 250 MHz | 0.062 | 0.006 | not run |
-| settle_step_free (project) | 0 | both | 0 | 0 | 0 at 375 MHz |
-| lock_count | 0 | both | 0 | 0 | 0 at 375 MHz |
+| lock_corners | at most 0.2 UI | 250 MHz | 0.062 | 0.006 | 0.036 |
+| settle_step_free (project) | 0 | 375 MHz | 0 | 0 | 0 |
+| settle_step_free (project) | 0 | 250 MHz | 0 | 0 | 0 |
+| settle_start_error (project) | 0.48 to 0.52 UI | 375 MHz | 0.4976 | 0.4993 | 0.4995 |
+| settle_start_error (project) | 0.48 to 0.52 UI | 250 MHz | 0.5000 | 0.4991 | 0.5037 |
+| lock_count | 0 | 375 MHz | 0 | 0 | 0 |
+| lock_count | 0 | 250 MHz | 0 | 0 | 0 |
 | lock_correction | at least 0.5 | 375 MHz | 0.978 | 0.839 | 1.363 |
-| lock_correction | at least 0.5 | 250 MHz | 1.249 | 1.270 | not run |
+| lock_correction | at least 0.5 | 250 MHz | 1.249 | 1.270 | 1.505 |
 | model_agreement | at most 20% | 375 MHz | 5.2% | 18.1% | 15.0% |
-| model_agreement | at most 20% | 250 MHz | 41.7% (miss) | 47.6% (miss) | not run |
-| settle_start_error (project) | 0.48 to 0.52 UI | both | 0.498 to 0.500 | 0.499 | 0.4995 at 375 MHz |
-| lock_typical | at most 0.2 UI | 375 MHz | 0.160 | | |
-| lock_typical | at most 0.2 UI | 250 MHz | 0.062 | | |
-| model_agreement_typical | at most 20% | 375 MHz | 38.6% (miss) | | |
-| model_agreement_typical | at most 20% | 250 MHz | 16.3% | | |
-| power | at most 12 mW | 375 MHz | 2.09 mW | | |
+| model_agreement | at most 20% | 250 MHz | 41.7% (miss) | 47.6% (miss) | 37.7% (miss) |
+| lock_typical | at most 0.2 UI | 375 MHz | 0.160 |  |  |
+| lock_typical | at most 0.2 UI | 250 MHz | 0.062 |  |  |
+| model_agreement_typical | at most 20% | 375 MHz | 38.6% (miss) |  |  |
+| model_agreement_typical | at most 20% | 250 MHz | 16.3% |  |  |
+| power | at most 12 mW | 375 MHz | 2.09 mW |  |  |
+
+The settling runs themselves:
+
+| run | band | lock, start and final code | model_error_settling_pct | power | CPU |
+|---|---|---|---|---|---|
+| tt, 375 MHz | 38 | 22, 20, 20 | 38.6% | 2.09 mW | 3,308 s |
+| tt, 250 MHz | 7 | 25, 23, 24 | 16.3% | 1.50 mW | 4,301 s |
+| ss, 375 MHz | 56 | 23, 21, 22 | 27.0% | 1.94 mW | 3,302 s |
+| ss, 250 MHz | 13 | 28, 26, 27 | 35.9% | 1.36 mW | 4,242 s |
+| ff, 375 MHz | 23 | 27, 25, 26 | 21.8% | 2.56 mW | 4,823 s |
+| ff, 250 MHz | 1 | 26, 24, 26 | 12.9% | 1.97 mW | 6,308 s |
 
 power is the mean supply power of the whole transistor top level over the ten transistor
 cycles, phase buffers loaded. The reference driver has a supply of its own and is not
@@ -123,37 +145,36 @@ counted. The whole transistor loop gave 2.08 mW at tt and 375 MHz over its last 
 (CI run on a clean clone of 6fe66c4).
 
 model_agreement_typical starts the model in the settling run's own state (its start code,
-first error and step slot) and compares it with the 48 cycles. At tt and 250 MHz it agrees
-within 16.3% of the step. At 375 MHz the model steps the code twice and settles near -0.017
-UI, while the transistors never step and rest at 0.158 UI at code 20. The detector sees
-about 20 ps less phase error than the pins (the settling deck of the CI run of 52a0391 with
-the detector's outputs probed), so the bank holds, and the model, which takes the error at
-the pins, does not carry that offset. On the whole transistor loop the row gave 29.7% and
-38.9% (CI run on a clean clone of 6fe66c4), where the loop locked at 0.131 and 0.075 UI.
+first error and step slot) and compares it with the 48 cycles. At tt and 375 MHz the model
+steps the code twice and settles near -0.017 UI, while the transistors never step and rest
+at 0.158 UI at code 20. The detector sees about 20 ps less phase error than the pins (the
+settling deck of the CI run of 52a0391 with the detector's outputs probed), so the bank
+holds, and the model, which takes the error at the pins, does not carry that offset. The
+model misses model_agreement at 250 MHz for another reason. Its drift comes from the fitted
+frequency, and every transistor deck starts from its operating point, so the ring leaves
+its start over tens of nanoseconds (part of it the phase buffers' self-bias) while the fit
+reads each code for one cycle. At tt and 250 MHz a code held for nine cycles runs 0.35 to
+0.5% faster than the fit (hand runs of the fit deck of the CI run of 6fe66c4). Lock-point
+decks of two cycles for the model's drift (commit 7ac1f6e) brought the tt figures to 9.5 to
+21.6% but read 0.84% low at ss and 375 MHz, and were taken back (doc/failures.rst, "Model
+off the whole loop after the fit was shortened").
 
 As one instance the whole top level, with the transistor ring and divider, finds no
 operating point at ff. There the ten transistor cycles open it into its blocks, settle the
-storage bank first and start the detector in reset, as the loop bench does. The fit and
-the behavioural closed-loop decks start at ff from a storage bank settled in a solved top
-level (commit 3419361). The ff run at 375 MHz took 3,940 CPU s, 868 s of it in the ten
-transistor cycles. At ff and 250 MHz the ten transistor cycles went through as well, and the
-run's settling run had not ended when these figures were written.
+storage bank first and start the detector in reset, as the loop bench does. The fit and the
+behavioural closed-loop decks start at ff from a storage bank settled in a solved top level
+(commit 3419361).
 
-The loop locks at every point that ran, and the storage code steps at most once. The model
-follows the settling run's ten transistor cycles at 375 MHz but not at 250 MHz, and it
-misses the whole loop at both references. Its drift comes from the fitted frequency, and
-every transistor deck starts from its operating point, so the ring leaves its start over
-tens of nanoseconds (part of it the phase buffers' self-bias) while the fit reads each code
-for one cycle. At tt and 250 MHz a code held for nine cycles runs 0.35 to 0.5% faster than
-the fit (hand runs of the fit deck of the CI run of 6fe66c4, schematic). Lock-point decks
-of two cycles for the model's drift (commit 7ac1f6e) brought the tt figures to 9.5 to 21.6%
-but read 0.84% low at ss and 375 MHz, and were taken back
-(doc/failures.rst, "Model off the whole loop after the fit was shortened"). The whole-loop
-deck has 1,705 transistors and took 3,445 and 4,651 CPU s in the CI run of 18d0dd2.
+#### Whole transistor loop, outside CI
+
+The whole-loop deck has 1,705 transistors, every block on transistors. At tt (`make loop`,
+CI run on a clean clone of 18d0dd2, when the loop bench was still in CI) it locked at
+0.131 UI at 375 MHz and 0.075 UI at 250 MHz from two storage steps off the lock code, with no
+step in its last 16 cycles, 2.08 mW at 375 MHz, and a model error of 29.7% and 38.9% of the
+step. It took 3,445 and 4,651 CPU s.
 
 The whole transistor loop at ss and ff (the four runs of `make loop-corners`, run side by
-side as `sim loop --corner C --at fref=F` at commit 7ac1f6e), all schematic with every block
-transistors:
+side as `sim loop --corner C --at fref=F` at commit 7ac1f6e):
 
 | figure | ss, 375 MHz | ss, 250 MHz | ff, both |
 |---|---|---|---|
@@ -167,11 +188,10 @@ transistors:
 At ss the loop locks at both references. The model figures were worked out from these runs
 with the bench's model functions, since the runs carried the lock-point attempt (104.9% and
 15.6% with it). At ff both runs stopped at the alignment run's operating point ("timestep
-too small" at the reference driver). The loop bench now opens the top level into its
-blocks at ff, settles the storage bank first and starts the detector in reset, and with that
-the alignment run at ff and 375 MHz went through (commit c5edf1e). Its 48-cycle run, at the
-lowest priority beside a CI run, reached the bench's 115-minute time-out, so ff has no lock
-figure yet.
+too small"). The loop bench now opens the top level into its blocks at ff, settles the
+storage bank first and starts the detector in reset, and with that the alignment run at ff
+and 375 MHz went through (commit c5edf1e). Its 48-cycle run, at the lowest priority beside a
+CI run, reached the bench's 115-minute limit in signoff, so ff has no whole-loop figure yet.
 
 ### Storage bank
 
@@ -190,32 +210,41 @@ each corner's 4.5 and 3.0 GHz lock points (`sim storage`, tt at commit f188726, 
 | storage_unit_step (project): w Kp/6 over the first code's step | at least 1.31 | schematic | 1.84 | 2.49 | 1.062 (miss) |
 
 At ff the first storage code moves the ring by 0.447% at the 3.0 GHz lock point (band 1)
-against 0.24 to 0.29% at tt, so the unit step misses there. The CI run on a clean clone of
-6fe66c4 gave the same figures at every corner; there the bench took 1,426, 1,351 and
-2,351 CPU s at tt, ss and ff.
+against 0.24 to 0.29% at tt, so the unit step misses there. CI e00a8db gave the same figures
+at tt and ss, and the CI run on a clean clone of 6fe66c4 the same at every corner.
 
 ### CI time
 
-The CI run on a clean clone of commit 18d0dd2 passed in 6,664 s (111 minutes) on 8 cores,
-against the 45 minutes that CI aims at and the 120 at which it stops. Its two faults took
-62 s of that, and every row gave the same figures as the CI run of 6fe66c4. Each bench runs
-one ngspice job at a time and signoff runs eight benches side by side. The benches' own CPU
-figures in that run:
+CI e00a8db was the first run to hold every lock row at every corner, ff included. After 112
+minutes on 8 cores it was still in its last row bench (storage at ff, the last to start),
+with its faults still to come, the pump-ratio fault among them, which reruns the model bench
+at every corner. So the run went past CI's 120-minute limit. The settling bench there
+already ran its 48-cycle run in a process of its own beside the ten transistor cycles. The
+benches' own CPU figures, each counting every ngspice run that the bench waited for, on a
+machine with every core taken:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| tuning | 891 s | 870 s | 1,150 s |
-| pump | 1,833 s | 1,744 s | 2,223 s |
-| model | 1,263 s | 1,194 s | 1,416 s |
-| storage | 1,553 s | 1,448 s | 2,307 s |
-| settle, 375 MHz | 3,194 s | 3,024 s | stops in its transistor cycles |
-| settle, 250 MHz | 4,100 s | 3,998 s | stops in its transistor cycles |
-| loop, 375 and 250 MHz | 3,445 and 4,651 s | | |
+| tuning | 1,137 s | 1,098 s | 1,442 s |
+| model | 621 s | 715 s | 743 s |
+| pump | 1,864 s | 1,816 s | 2,215 s |
+| storage | 1,454 s | 1,387 s | not finished |
+| bias | 25 s | 32 s | 16 s |
+| settle, 375 MHz | 3,308 s | 3,302 s | 4,823 s |
+| settle, 250 MHz | 4,301 s | 4,242 s | 6,308 s |
+| logic | 10 s | | |
 
-The overrun is open as `ci_time`. The pump-ratio fault, which reruns the model bench after
-every row, is left out of the faults for now (`fault_circuit_model`), and the pump and
-storage rows come first among the project rows so that their runs start early. The earlier
-CI run of 6fe66c4, with that fault, took 126 minutes.
+Since that run the pump-ratio fault is left out of the faults again (`fault_circuit_model`),
+and the pump and storage benches run their independent decks two at a time. Neither change
+alters a deck, so no figure moves, but no CI run has been made with them yet. The run is
+far over the 30 minutes that the specification aims at and the 60 set for now, so
+`ci_time` stays open. The decks step at 4 ps (2.5 ps at ff), under the rule's limit of
+Tout/50 at 3.0 GHz, because the loop's own fast internal edges (the dummy taps' outputs and
+the storage bank's decision gates, on nodes with no junction capacitance) stall ngspice at
+larger steps (doc/failures.rst, "Transistor decks stall above 4.4 ps"). The band searches
+run in order and the model bench measures only the bands that its searches read
+(doc/failures.rst, "Band search decks mostly warm-up" and "Model bench over its CPU
+budget").
 
 ![Ring tuning at tt, first loop](doc/tuning_tt.png)
 ![Lock at tt, first loop](doc/lock_tt.png)
