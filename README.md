@@ -88,8 +88,8 @@ its bang-bang integral path, which the model bench does not print yet
 The settling bench (`settle`) runs at each corner and reference: 48 reference cycles with
 the ring's stages and the divider behavioural, fitted at that corner, from two storage
 steps off the lock code with a 0.5 UI error, and ten reference cycles on transistors
-alone, started in lock with the same step. Once the fit is made, the two runs go side by
-side, the 48-cycle run in a process of its own. The fit is a run of the whole top level
+alone, started in lock with the same step. At ff, once the fit is made, the two runs go
+side by side, the 48-cycle run in a process of its own. The fit is a run of the whole top level
 with the storage cells held at each code and the detector pulsing as in lock, because the
 storage bank's window replica draws its charge from vring on every pair of pulses and
 slows the ring by 2 to 3%: the lock code moved by 5 to 9 codes (doc/failures.rst, "Loop
@@ -235,8 +235,10 @@ machine with every core taken:
 | logic | 10 s | | |
 
 Since that run the pump-ratio fault is left out of the faults again (`fault_circuit_model`),
-and the pump and storage benches run their independent decks two at a time. Neither change
-alters a deck, so no figure moves, but no CI run has been made with them yet. The run is
+the pump and storage benches run their independent decks two at a time, and the settling
+bench runs its two parts side by side at ff alone, so that fewer runs share the cores while
+the ff settling runs, the longest of the sign-off, go on. None of these changes alters a
+deck, so no figure moves, but no CI run has been made with them yet. The run is
 far over the 30 minutes that the specification aims at and the 60 set for now, so
 `ci_time` stays open. The decks step at 4 ps (2.5 ps at ff), under the rule's limit of
 Tout/50 at 3.0 GHz, because the loop's own fast internal edges (the dummy taps' outputs and
