@@ -211,14 +211,14 @@ each corner's 4.5 and 3.0 GHz lock points (`sim storage`, tt at commit f188726, 
 
 At ff the first storage code moves the ring by 0.447% at the 3.0 GHz lock point (band 1)
 against 0.24 to 0.29% at tt, so the unit step misses there. CI e00a8db gave the same figures
-at tt and ss, and the CI run on a clean clone of 6fe66c4 the same at every corner.
+at every corner.
 
 ### CI time
 
-CI e00a8db was the first run to hold every lock row at every corner, ff included. After 112
-minutes on 8 cores it was still in its last row bench (storage at ff, the last to start),
-with its faults still to come, the pump-ratio fault among them, which reruns the model bench
-at every corner. So the run went past CI's 120-minute limit. The settling bench there
+CI e00a8db was the first run to hold every lock row at every corner, ff included. Its rows
+took 6,682 s (111 minutes) on 8 cores, the storage bench at ff, the last to start, ending
+them. The faults came after, the pump-ratio fault among them, which reruns the model bench
+at every corner, so the run went past CI's 120-minute limit. The settling bench there
 already ran its 48-cycle run in a process of its own beside the ten transistor cycles. The
 benches' own CPU figures, each counting every ngspice run that the bench waited for, on a
 machine with every core taken:
@@ -228,7 +228,7 @@ machine with every core taken:
 | tuning | 1,137 s | 1,098 s | 1,442 s |
 | model | 621 s | 715 s | 743 s |
 | pump | 1,864 s | 1,816 s | 2,215 s |
-| storage | 1,454 s | 1,387 s | not finished |
+| storage | 1,454 s | 1,387 s | 2,357 s |
 | bias | 25 s | 32 s | 16 s |
 | settle, 375 MHz | 3,308 s | 3,302 s | 4,823 s |
 | settle, 250 MHz | 4,301 s | 4,242 s | 6,308 s |
