@@ -129,8 +129,8 @@ Second review
        with the code swinging by 2, under the 0.2 UI lock row.
      - serious
      - The storage bank steps at most once in eight reference cycles.
-     - Row step_free_lock (bench ``loop``, tt) and row settle_step_free (bench
-       ``settle``, every corner) hold ``steps_last16`` at 0.
+     - Row settle_step_free (bench ``settle``, every corner and both references)
+       holds ``steps_last16`` at 0, met everywhere in the CI run of e00a8db.
    * - 2
      - Unit and band sources as fixed fractions of one reference can't keep the step
        or Kp constant over the bands.
@@ -223,8 +223,8 @@ Review of the second revision
      - moderate
      - The settling run and the whole loop start two storage steps off the lock
        code, and the model starts in the deck's step-slot state.
-     - Rows lock_corners, settle_step_free and model_agreement (bench ``settle``)
-       and lock_typical (bench ``loop``).
+     - Rows lock_corners, lock_typical, settle_step_free and model_agreement (bench
+       ``settle``).
    * - S7
      - Counted per reference cycle, a 0.5 UI step can put 13 output edges in one
        cycle of a working loop.
