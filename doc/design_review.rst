@@ -75,8 +75,9 @@ First review
      - serious
      - The cost of an instance-step is measured first; the loop run starts at the
        chosen code with a 0.5 UI error for 48 cycles.
-     - Every bench prints ``cpu_s``. The whole transistor loop runs at tt alone
-       (bench ``loop``), and bench ``settle`` stands in at every corner.
+     - Every bench prints ``cpu_s``. The whole transistor loop is a make target
+       (``make loop``, ``make loop-corners``), and bench ``settle`` stands in for it
+       in CI at every corner.
    * - R8
      - cal_fail judged from open-loop counts fires where a higher code would lock,
        and a reference below range searches forever.
