@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and
-the plan, a second review of the revised plan followed, and a third review read the plan
-as revised from what the first loop measured. Each finding below is kept
+The design was reviewed before design work by reviewers who had only the requirements and
+its description, a second review of the revised design followed, and a third review read
+the loop, its model and its logic as built at every corner. Each finding below is kept
 with its failing case, its severity, the fix, and the bench, run or open item that covers
 it. A key such as ``drift_reach`` is an entry of ``signoff/pending``, where the part is listed
 until it is built.
@@ -56,7 +56,7 @@ First review
      - ``spacing_bench``.
    * - R5
      - C and supply spread alone need 2.04x of range at tt, and the bias current 1.3
-       to 1.6x more, against 2.6x in the plan.
+       to 1.6x more, against the 2.6x first budgeted.
      - serious
      - A 6-bit linear band bank scaling one master current.
      - Bench ``tuning`` at every corner: rows range_low, range_high, band_overlap and

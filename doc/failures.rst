@@ -16,7 +16,7 @@ Fix: the ring stages use l=80n (also twice the minimum length and more, for flic
 96 fins a main inverter, with keepers at a third. The ring then runs 3.2 to 4.6 GHz from
 300 to 600 uA with vring at 0.39 to 0.46 V. The measured gamma (d ln f / d ln Iring)
 is only 0.5 in this supply-fed ring, so the pump ratio k was set from that, not from the
-plan's 0.8 to 1.
+0.8 to 1 first assumed.
 
 Pump kick weak and lopsided
 ---------------------------
@@ -224,7 +224,7 @@ corner). Flat vring removed the first loop's fall from 0.5 to 0.3, but not a fal
 12% from band 0 to band 63 at one corner. Over the lock points of 3.0 and 4.5 GHz gamma
 runs from 0.595 (ss, 4.5 GHz) to 0.748 (ff, 3.0 GHz), so the unit step is 0.30 to 0.41%
 of fout against the 0.34 to 0.37% asked for. Not mended: a pump ratio that follows the
-band, or a band correction in the pump's copy, is the remedy the plan allows.
+band, or a band correction in the pump's copy, is the remedy left.
 
 **Unit sources weakly inverted when cold.** The unit source is four fins of l=160n at the
 main feed's current density. From the feed's operating current in the tuning runs and
@@ -997,7 +997,7 @@ nominal window and Rh Cp. The bench measured more: 17 coarse bands and 17 "close
 code 16 (34 points where the searches read 16), codes 0 and 32 alternating band by band with
 warm-ups between all of them, and Kp from four kicks (0.1 and 0.5 UI, lead and lag) and a
 quiet run at each lock point. At tt it took 1,465 CPU s (1,263 s in CI), against the
-architecture's 15 minutes a corner.
+15 minutes a corner budgeted for it.
 
 Fix (commits 6e56bf2, c02b28b and edf6602):
 

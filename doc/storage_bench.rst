@@ -95,8 +95,8 @@ handled. The bench now prints a plain note instead, and the ff run has not been 
 Cost
 ----
 
-The bench takes 21 to 33 CPU minutes a corner (1,509 s at tt, 1,955 s at ff), against 3
-in the plan. A time point of ring and bank costs about 0.1 s at the 4 ps step that the
+The bench takes 21 to 33 CPU minutes a corner (1,509 s at tt, 1,955 s at ff), against the 3
+budgeted for it. A time point of ring and bank costs about 0.1 s at the 4 ps step that the
 ring needs (2.5 ps at ff), and the bank must be clocked through 22 reference cycles.
 About a third goes to the tuning runs that pick the lock bands, and each start deck takes
 20 to 100 s.
