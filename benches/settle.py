@@ -152,13 +152,13 @@ def main():
     if corner.name in loop.SETTLED_START:
         with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
             settling = pool.submit(settling_run, corner, band, lock, oscillator)
-            steps, steps_codes, worst, counts, modelled, cycles_error, power, parameters, phase = transistor_cycles(
-                corner, band, lock, oscillator)
-            errors, codes, settling_phase = settling.result()
+            cycles = transistor_cycles(corner, band, lock, oscillator)
+            settled = settling.result()
     else:
-        steps, steps_codes, worst, counts, modelled, cycles_error, power, parameters, phase = transistor_cycles(
-            corner, band, lock, oscillator)
-        errors, codes, settling_phase = settling_run(corner, band, lock, oscillator)
+        cycles = transistor_cycles(corner, band, lock, oscillator)
+        settled = settling_run(corner, band, lock, oscillator)
+    steps, steps_codes, worst, counts, modelled, cycles_error, power, parameters, phase = cycles
+    errors, codes, settling_phase = settled
     settling_error, settling_modelled = model_error(parameters, errors, loop.start_code(lock), settling_phase,
                                                     drift(oscillator, corner.fref))
 
