@@ -1414,3 +1414,65 @@ load. The decks that finished at 4.44 ps, against 3 and 4 ps before:
      - not finished
      - 3,611.4 s
      - not finished
+
+Junction geometry and the step stall
+------------------------------------
+
+The decks stall above about 4.4 ps because fast internal edges cross nodes that carry no
+junction capacitance (see "Transistor decks stall above 4.4 ps"). Two hand runs checked the
+integration method and the missing capacitance as causes, on decks of the CI run of
+e00a8db.
+
+**Damped trapezoidal and Gear steps.** The behavioural settling deck at tt and 375 MHz
+(settle.sp of that run, cut to 40 ns) was run with free steps:
+
+- a 20 ps maximum with trap and xmu = 0.45, with trap and xmu = 0.3, and with Gear
+- a 10 ps maximum with trap and xmu = 0.45
+
+Every run stopped with "timestep too small" between 0.231 and 0.255 ns, naming
+xdriver.n_m0_d, 30 to 55 ps after the calibration edge. The same deck at the fixed 4 ps of
+the bench ran on. Damping the trapezoidal rule does not move the stall, so the stall is not
+trapezoidal ringing.
+
+**Junction geometry.** The first chunk of the tuning bench at tt (tuning0.sp, bands 0 up at
+code 0, 57.85 ns) was run with every device given a drain and a source of one fin pitch by
+half a contacted gate pitch for each fin (asej = adej = nfin x 27 nm x 27 nm, psej = pdej =
+2 (nfin x 27 nm + 27 nm)). On a lone 2-fin NMOS at 0.35 V this gives 0.097 fF of drain
+capacitance at 1 GHz, against 0.023 fF bare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Step
+     - Result
+     - Time points
+     - CPU
+   * - bare devices (the CI deck), first 3 ns
+     - 6.67 ps
+     - stalled at 1.83 ns, at xbias.pref
+     - 284
+     - 12.8 s
+   * - with junction geometry, first 3 ns
+     - 6.67 ps
+     - ran through
+     - 458
+     - 10.4 s
+   * - with junction geometry, whole deck
+     - 6.67 ps
+     - ran through
+     - 8,916
+     - 196 s
+   * - with junction geometry, whole deck
+     - 3 ps
+     - ran through
+     - 19,557
+     - 348 s
+
+With the geometry the whole deck runs at the 50-steps-a-cycle limit of 3.0 GHz, and the
+6.67 ps run reads the ring 0.05 to 0.09% below the 3 ps run. The same geometry slows the
+ring to 0.635 to 0.647 of its frequency on bare devices over the bands of that chunk (read
+on lane0 between 30 and 57 ns), so range_high (5.750 GHz at tt, 4.900 GHz at ss in the CI
+run of e00a8db) would fall far below 4.5 GHz. The cure of the stall is therefore the ring
+revision with junction geometry on every device, and the decks keep their steps until it
+lands.
