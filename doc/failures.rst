@@ -1430,8 +1430,8 @@ e00a8db.
 - a 10 ps maximum with trap and xmu = 0.45
 
 Every run stopped with "timestep too small" between 0.231 and 0.255 ns, naming
-xdriver.n_m0_d, 30 to 55 ps after the calibration edge. The same deck at the fixed 4 ps of
-the bench ran on. Damping the trapezoidal rule does not move the stall, so the stall is not
+xdriver.n_m0_d, 30 to 55 ps after the calibration edge. The same deck at the bench's fixed
+4 ps ran all of its 132 ns in that CI run. Damping the trapezoidal rule does not move the stall, so the stall is not
 trapezoidal ringing.
 
 **Junction geometry.** The first chunk of the tuning bench at tt (tuning0.sp, bands 0 up at
