@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -9,6 +10,7 @@ CHUNKS = 3
 JOBS = 1  # one chunk at a time: the tuning bench starts with the machine full
 GAMMA_BANDS = (0, 32, 63)
 LOCK_POINTS = ((3.0e9, "3g0"), (4.5e9, "4g5"))
+STEPS_PER_CYCLE = 50
 
 
 def sweep():
@@ -27,6 +29,24 @@ def split(points, parts):
         start = stop
     pieces.append(points[start:])
     return pieces
+
+
+def deck_step(deck):
+    match = re.search(r"^tran (\S+)", deck, re.M)
+    if not match:
+        raise RuntimeError("the tuning deck has no tran line")
+    return float(match[1])
+
+
+def steps_per_cycle_min(frequencies, step):
+    """Steps in the shortest output cycle measured."""
+    return 1 / (max(frequencies) * step)
+
+
+def check_steps(fewest, step):
+    if fewest < STEPS_PER_CYCLE:
+        raise RuntimeError(f"{step * 1e12:.3g} ps steps leave {fewest:.2f} steps in the fastest measured cycle, "
+                           f"under the {STEPS_PER_CYCLE} the step rule asks for")
 
 
 def main():
@@ -89,11 +109,17 @@ def main():
     print(f"step_cost_us = {cpu / steps_run / transistors * 1e6:.3f}")
     print(f"cpu_s = {cpu:.1f}")
 
+    # STEP RULE
+    step = max(deck_step((corner.folder / f"tuning{index}.sp").read_text()) for index in range(CHUNKS))
+    fewest = steps_per_cycle_min([figure.frequency for figure in tuning.values()], step)
+    print(f"steps_per_cycle_min = {fewest:.2f}")
+
     with open(corner.folder / "tuning.csv", "w") as table_file:
         table_file.write("band,code,frequency_hz,vring_v,power_w,iring_a\n")
         for (band, code), figure in sorted(tuning.items()):
             table_file.write(f"{band},{code},{figure.frequency:.6g},{figure.vring:.5f},{figure.power:.6g},"
                              f"{blocks.ring_current(figure, code, fins):.5g}\n")
+    check_steps(fewest, step)
 
 
 if __name__ == "__main__":
