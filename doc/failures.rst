@@ -1414,3 +1414,193 @@ load. The decks that finished at 4.44 ps, against 3 and 4 ps before:
      - not finished
      - 3,611.4 s
      - not finished
+
+Tuning step at ss
+-----------------
+
+The tuning decks stepped at 3 ps at ss, although the fastest cycle they measure there is
+band 63 at code 32, 4.8996 GHz in the CI run of e00a8db, which allows 4.08 ps. Commit
+fb48aaa steps them at 4 ps, the step of the closed-loop decks at ss (blocks.TUNING_STEP).
+At tt (5.7504 GHz, 3.48 ps) and ff (6.8666 GHz) the step is unchanged. The tuning bench now
+reads the step from the tran line of its own decks, prints the fewest steps in one output
+cycle over every point it measured (steps_per_cycle_min) and fails when that is under 50.
+At ss it printed 51.07.
+
+The same step is taken by every deck built on blocks.measure_tuning (the band search decks
+choose_coarse and choose_fine, the storage bench's unit_step deck, the drift decks and the
+model bench's tuning decks), and at ss by the fit decks of loop.py and the kick decks of
+kick.py. Of these, only the decks of the two runs below were run at 4 ps.
+
+Runs on fb48aaa, one after the other, against the CI run of e00a8db:
+``signoff sim signoff/prism_lanes.toml tuning --corner ss``, then ``signoff sim
+signoff/prism_lanes.toml storage --corner ss``. Every deck went through. Each tuning deck
+at 4 ps ended with "timestep too small" at its tstop (57.85, 57.85 and 59.1 ns), 0.1 ns
+past the last slot, which is the end that blocks.run_spice accepts past the time a deck
+needs. No deck at 3 ps had done that, and no storage deck did.
+
+Time points fell by a quarter in every deck that changed. The estimate and lock decks step
+at 4 ps already, were the same decks as in the baseline and gave the same points. The
+load was under 1 when the tuning run started and near 7 during the storage run, and the
+unchanged decks took 0.93 to 1.07 of their baseline CPU (0.97 in all).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Points, 3 ps
+     - Points, 4 ps
+     - CPU, 3 ps
+     - CPU, 4 ps
+   * - tuning0, tuning1, tuning2
+     - 19,557, 19,557, 19,980
+     - 14,702, 14,702, 15,020
+     - 335.3, 359.2, 403.5 s
+     - 279.5, 201.7, 333.7 s
+   * - tuning decks in all (cpu_s)
+     - 59,094
+     - 44,424
+     - 1,098.0 s
+     - 814.9 s
+   * - choose_coarse
+     - 6,867
+     - 5,162
+     - 104.9 s
+     - 107.2 s
+   * - choose_fine (two)
+     - 6,444 each
+     - 4,844 each
+     - 132.6, 122.8 s
+     - 95.8, 102.9 s
+   * - unit_step (two)
+     - 3,483 each
+     - 2,618 each
+     - 74.0, 59.2 s
+     - 46.6, 57.1 s
+   * - estimate_start, lock_start (four, unchanged)
+     - 16 each
+     - 16 each
+     - 116.1 s in all
+     - 108.6 s in all
+   * - estimate, 4.5 and 3.0 GHz (unchanged)
+     - 1,890, 1,016
+     - 1,890, 1,016
+     - 152.6, 66.2 s
+     - 142.6, 70.7 s
+   * - lock, 4.5 and 3.0 GHz (unchanged)
+     - 4,449, 2,734
+     - 4,449, 2,734
+     - 356.7, 201.9 s
+     - 341.7, 203.9 s
+   * - storage bench cpu_s
+     -
+     -
+     - 1,387.2 s
+     - 1,277.2 s
+
+The two choose_fine and unit_step decks are the same size, and their CPU lines do not
+name their lock point.
+
+Tuning bench figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 3 ps (e00a8db)
+     - 4 ps (fb48aaa)
+   * - fmin_ghz, f_band0_c0_ghz
+     - 2.2228
+     - 2.2224
+   * - fmax_ghz, f_band63_c32_ghz
+     - 4.8996
+     - 4.8955
+   * - overlap_pct
+     - 8.096
+     - 8.092
+   * - band_step_max_pct, band_step_min_pct
+     - 2.435, 0.552
+     - 2.432, 0.551
+   * - fine_range_min_pct, fine_range_max_pct
+     - 9.481, 11.249
+     - 9.470, 11.243
+   * - unit_step_min_pct, unit_step_max_pct
+     - 0.2963, 0.3515
+     - 0.2959, 0.3513
+   * - vring_c0_c32_min, _max, _spread_mv
+     - 0.3817, 0.4247, 43.0
+     - 0.3817, 0.4247, 43.0
+   * - gamma_band0, gamma_band32, gamma_band63
+     - 0.6829, 0.6148, 0.5884
+     - 0.6823, 0.6135, 0.5876
+   * - iring_band0, 32 and 63 at codes 0 and 32 (uA)
+     - 188.4, 220.2, 383.8, 449.2, 558.3, 651.2
+     - 188.4, 220.2, 383.8, 449.2, 558.3, 651.3
+   * - unit_share_pct, transistors
+     - 0.5208, 430
+     - 0.5208, 430
+   * - lock band and code, 3.0 and 4.5 GHz
+     - 13, 18 and 56, 16
+     - 13, 18 and 56, 16
+   * - vring_3g0, vring_4g5
+     - 0.3971, 0.3987
+     - 0.3970, 0.3987
+   * - gamma_3g0, gamma_4g5
+     - 0.6407, 0.5933
+     - 0.6404, 0.5925
+   * - step_cost_us
+     - 43.210
+     - 42.659
+
+Storage bench figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 3 ps (e00a8db)
+     - 4 ps (fb48aaa)
+   * - band and code, 4.5 and 3.0 GHz
+     - 56, 16 and 13, 18
+     - 56, 16 and 13, 18
+   * - vwin_4g5, vwin_3g0
+     - 0.3894, 0.3841
+     - 0.3894, 0.3841
+   * - window up and down, 4.5 GHz (UI)
+     - 0.1203, 0.1200
+     - 0.1203, 0.1200
+   * - window up and down, 3.0 GHz (UI)
+     - 0.1289, 0.1292
+     - 0.1289, 0.1292
+   * - unit_step_4g5_pct, unit_step_3g0_pct
+     - 0.2008, 0.0711
+     - 0.2050, 0.0642
+   * - unit_step_pct, unit_step_limit_pct, unit_step_margin
+     - 0.2008, 0.4999, 2.490
+     - 0.2050, 0.4999, 2.439
+   * - edge, slot, preset and rail failures
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+
+Every band and code pick is the same, and so are the ring currents, vring and the storage
+windows. Every frequency of the tuning table (tuning.csv) read lower at 4 ps, by 0.018%
+at band 0, code 0 to 0.085% at band 63, code 32. The move grows as the square of the
+frequency (the ratio of those two moves is 4.84, the squared ratio of their frequencies
+4.86), as the phase error of the trapezoidal rule does, so it is the step's own error and
+not the tuning deck's repeatability. If the error is all of that kind, the top band reads
+about 0.11% low at 3 ps and 0.19% low at 4 ps. The range rows keep their margin (4.8955
+GHz against at least 4.75), and the other tuning figures moved in their last one or two
+digits, gamma_band32 the most (0.6148 to 0.6135).
+
+The band search decks moved the same way (choose_coarse by 0.022% at band 0 to 0.078% at
+band 63, at code 16). Read offline with the bench's own functions, the code that the
+search rounds went from 17.75 to 17.86 at 3.0 GHz and from 15.97 to 16.23 at 4.5 GHz, so
+the 4.5 GHz pick is now 0.27 of a code from the next one. The closed-loop decks at ss run
+at 4 ps, so the search now reads the ring at the step the loop runs at.
+
+The unit step is the one figure that moved by more than its last digit: 0.0711 to
+0.0642% at 3.0 GHz and 0.2008 to 0.2050% at 4.5 GHz, and unit_step_margin from 2.490 to
+2.439. It is the ratio of two frequencies 0.07% apart, each read from the two whole
+periods that fit in a slot's window at 2.84 GHz, so the 3.0 GHz move is 0.05 ps in
+704 ps. Read offline from the baseline's own unit_step run with the crossing level
+17.5 mV lower, the 3.0 GHz figure is 0.0666%, so at either step the figure is resolved
+only to about 0.005 of a percentage point. The margin row stays well met.

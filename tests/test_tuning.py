@@ -1,0 +1,45 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import blocks  # noqa: E402
+import tuning  # noqa: E402
+
+TOP_FREQUENCY = {"tt": 5.7504e9, "ss": 4.8996e9, "ff": 6.8666e9}  # band 63, code 32 in the CI run of e00a8db
+
+
+# STEP RULE
+
+@pytest.mark.parametrize("name", sorted(blocks.TUNING_STEP))
+def test_deck_step_is_the_corner_step(name):
+    corner = blocks.Corner(name, 0.7, Path("header.spice"), Path("cells.spice"), Path("."), None)
+    deck = blocks.tuning_deck(corner, [(0, 0), (1, 0)])
+    assert tuning.deck_step(deck) == pytest.approx(blocks.TUNING_STEP[name])
+
+
+def test_deck_step_fails_without_a_tran_line():
+    with pytest.raises(RuntimeError, match="no tran line"):
+        tuning.deck_step("* deck\n.end\n")
+
+
+def test_steps_per_cycle_min_takes_the_fastest_point():
+    assert tuning.steps_per_cycle_min([2.2228e9, 4.8996e9, 3.0e9], 4e-12) == pytest.approx(51.02, abs=0.01)
+
+
+@pytest.mark.parametrize("name", sorted(TOP_FREQUENCY))
+def test_corner_step_keeps_the_rule_at_the_top_band(name):
+    step = blocks.TUNING_STEP[name]
+    tuning.check_steps(tuning.steps_per_cycle_min([TOP_FREQUENCY[name]], step), step)
+
+
+def test_check_steps_passes_at_the_rule():
+    tuning.check_steps(50.0, 4e-12)
+
+
+def test_check_steps_fails_under_the_rule():
+    fewest = tuning.steps_per_cycle_min([5.7504e9], 4e-12)
+    with pytest.raises(RuntimeError, match="under the 50"):
+        tuning.check_steps(fewest, 4e-12)
