@@ -1440,34 +1440,6 @@ half a contacted gate pitch for each fin (asej = adej = nfin x 27 nm x 27 nm, ps
 2 (nfin x 27 nm + 27 nm)). On a lone 2-fin NMOS at 0.35 V this gives 0.097 fF of drain
 capacitance at 1 GHz, against 0.023 fF bare.
 
-Tuning step at ss
------------------
-
-The tuning decks stepped at 3 ps at ss, although the fastest cycle they measure there is
-band 63 at code 32, 4.8996 GHz in the CI run of e00a8db, which allows 4.08 ps. Commit
-fb48aaa steps them at 4 ps, the step of the closed-loop decks at ss (blocks.TUNING_STEP).
-At tt (5.7504 GHz, 3.48 ps) and ff (6.8666 GHz) the step is unchanged. The tuning bench now
-reads the step from the tran line of its own decks, prints the fewest steps in one output
-cycle over every point it measured (steps_per_cycle_min) and fails when that is under 50.
-At ss it printed 51.07.
-
-The same step is taken by every deck built on blocks.measure_tuning (the band search decks
-choose_coarse and choose_fine, the storage bench's unit_step deck, the drift decks and the
-model bench's tuning decks), and at ss by the fit decks of loop.py and the kick decks of
-kick.py. Of these, only the decks of the two runs below were run at 4 ps.
-
-Runs on fb48aaa, one after the other, against the CI run of e00a8db:
-``signoff sim signoff/prism_lanes.toml tuning --corner ss``, then ``signoff sim
-signoff/prism_lanes.toml storage --corner ss``. Every deck went through. Each tuning deck
-at 4 ps ended with "timestep too small" at its tstop (57.85, 57.85 and 59.1 ns), 0.1 ns
-past the last slot, which is the end that blocks.run_spice accepts past the time a deck
-needs. No deck at 3 ps had done that, and no storage deck did.
-
-Time points fell by a quarter in every deck that changed. The estimate and lock decks step
-at 4 ps already, were the same decks as in the baseline and gave the same points. The
-load was under 1 when the tuning run started and near 7 during the storage run, and the
-unchanged decks took 0.93 to 1.07 of their baseline CPU (0.97 in all).
-
 .. list-table::
    :header-rows: 1
 
@@ -1504,6 +1476,37 @@ on lane0 between 30 and 57 ns), so range_high (5.750 GHz at tt, 4.900 GHz at ss 
 run of e00a8db) would fall far below 4.5 GHz. The cure of the stall is therefore the ring
 revision with junction geometry on every device, and the decks keep their steps until it
 lands.
+
+Tuning step at ss
+-----------------
+
+The tuning decks stepped at 3 ps at ss, although the fastest cycle they measure there is
+band 63 at code 32, 4.8996 GHz in the CI run of e00a8db, which allows 4.08 ps. Commit
+fb48aaa steps them at 4 ps, the step of the closed-loop decks at ss (blocks.TUNING_STEP).
+At tt (5.7504 GHz, 3.48 ps) and ff (6.8666 GHz) the step is unchanged. The tuning bench now
+reads the step from the tran line of its own decks, prints the fewest steps in one output
+cycle over every point it measured (steps_per_cycle_min) and fails when that is under 50.
+At ss it printed 51.07.
+
+The same step is taken by every deck built on blocks.measure_tuning (the band search decks
+choose_coarse and choose_fine, the storage bench's unit_step deck, the drift decks and the
+model bench's tuning decks), and at ss by the fit decks of loop.py and the kick decks of
+kick.py. Of these, only the decks of the two runs below were run at 4 ps.
+
+Runs on fb48aaa, one after the other, against the CI run of e00a8db:
+``signoff sim signoff/prism_lanes.toml tuning --corner ss``, then ``signoff sim
+signoff/prism_lanes.toml storage --corner ss``. Every deck went through. Each tuning deck
+at 4 ps ended with "timestep too small" at its tstop (57.85, 57.85 and 59.1 ns), 0.1 ns
+past the last slot, which is the end that blocks.run_spice accepts past the time a deck
+needs. No deck at 3 ps had done that, and no storage deck did.
+
+Time points fell by a quarter in every deck that changed. The estimate and lock decks step
+at 4 ps already, were the same decks as in the baseline and gave the same points. The
+load was under 1 when the tuning run started and near 7 during the storage run, and the
+unchanged decks took 0.93 to 1.07 of their baseline CPU (0.97 in all).
+
+.. list-table::
+   :header-rows: 1
 
    * - Deck
      - Points, 3 ps
