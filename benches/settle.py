@@ -13,7 +13,6 @@ CYCLES = 48
 LAST = 16
 TRANSISTOR_CYCLES = 10
 EDGE = 30e-12  # behavioural divider edge, sharpened by the kit inverter
-SETTLING_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 3.33e-12}  # 4 ps stalled at ff, in the storage bank
 
 
 # BEHAVIOURAL RING STAGES AND DIVIDER
@@ -109,21 +108,12 @@ def drift(oscillator, fref):
     return lambda code: (oscillator.frequency_at(code) - blocks.DIVIDE * fref) / fref
 
 
-def settling_step(corner, fref):
-    """Tout/50 under the corner's cap, rounded down to three digits."""
-    step = min(1 / (blocks.DIVIDE * fref) / 50, SETTLING_STEP[corner.name])
-    scale = 10 ** (2 - math.floor(math.log10(step)))
-    return math.floor(step * scale + 1e-6) / scale
-
-
 def settling_run(corner, band, lock, oscillator):
     """The 48 behavioural cycles from the start code: (errors, codes, step-slot phase)."""
     fref, half = corner.fref, corner.vdd / 2
     circuit = settling_circuit(corner, oscillator, fref)
-    # The transistor decks' 2.5 ps cap at ff is for the ring, the phase buffers and the divider,
-    # none of which is in this deck, so it takes a step of its own.
     waves, reference, errors, codes, _, _ = loop.closed_loop(corner, band, loop.start_code(lock), fref, CYCLES, "settle",
-                                                             settling_step(corner, fref),
+                                                             loop.transistor_step(corner, fref),
                                                              probes=[loop.SLOT_PROBE], circuit=circuit)
     return errors, codes, loop.slot_phase(reference, waves, fref, half)
 

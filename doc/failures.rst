@@ -1414,3 +1414,87 @@ load. The decks that finished at 4.44 ps, against 3 and 4 ps before:
      - not finished
      - 3,611.4 s
      - not finished
+
+Behavioural settling run at ff stalls at 4 and 3.33 ps
+------------------------------------------------------
+
+The 48-cycle settling run steps at loop.transistor_step, which caps every loop deck at
+2.5 ps at ff because the phase buffers and the divider stall there at 3 ps and above. The
+behavioural deck has no transistor ring, phase buffers or divider, so we gave it a step of
+its own, Tout/50 rounded down to three digits and capped at 4 ps as at tt and ss (4 ps at
+both references). At 2.5 ps it is the longest deck of CI. In the CI run of e00a8db it took
+53,426 points and 2,488.5 CPU s at 375 MHz, and 79,717 points and 3,519.2 CPU s (4,074 s
+wall) at 250 MHz, against 33,604 and 50,050 points at tt.
+
+Runs: ``signoff sim signoff/prism_lanes.toml settle --corner ff --at fref=375000000.0``
+and the same with ``--at fref=250000000.0``, the two benches at once. The 4 ps runs used
+e3d52c0 with the change not yet committed, and the 3.33 ps runs used commit 681d09e, which
+capped the settling run at 3.33 ps at ff and left tt and ss at 4 ps. Every run stalled in
+the settling run ("timestep too small"):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step, reference
+     - Stall
+     - After a reference edge
+     - Points
+     - Singular matrix before the stall
+   * - 4 ps, 375 MHz
+     - 9.135 ns
+     - 0.51 ns after the third
+     - 2,344
+     - xstore.nlu2n_n#di
+   * - 4 ps, 250 MHz
+     - 5.138 ns
+     - 0.58 ns after the first
+     - 1,322
+     - xstore.xd2.nn4_2#t
+   * - 3.33 ps, 375 MHz
+     - 3.792 ns
+     - 0.50 ns after the first
+     - 1,176
+     - xstore.d2n
+   * - 3.33 ps, 250 MHz
+     - 25.08 ns
+     - 0.53 ns after the sixth
+     - 7,634
+     - xstore.xd2.np3_0#t
+
+The runs end at 132.1 ns (375 MHz) and 197.8 ns (250 MHz). ngspice named xdriver.n_m0_d
+every time, which only says where the last iteration was worst (see "Transistor decks
+stall above 4.4 ps"). The warnings all point into the second stage of the storage bank's
+up and down delay lines (u2, d2 and their window loads), and every stall falls 0.50 to
+0.58 ns after a reference edge, where the bank decides. This is the same kind of stall as
+the one in the behavioural deck at tt at 6.25 and 6.67 ps. At ff (-40 C) the storage bank
+stalls at 3.33 ps too, so the 2.5 ps cap at ff is needed by the bank as well as by the
+ring, the phase buffers and the divider. The comments at loop.MAX_STEP and
+blocks.TUNING_STEP name only the last three.
+
+The bench waits for its transistor cycles before it reports the settling run's failure.
+We stopped each run after its settling deck had stalled, so no run printed its figures.
+The decks that ran before the stall match the baseline. The band search and fit decks are
+the same files apart from their include paths, with the same points (choose_coarse
+8,220, choose_fine 7,714 and 6,702, fit 7,081 and 9,744 at 375 and 250 MHz). The settling
+circuit is the same apart from the bank's start values, which were settled at the new
+step. The band, the lock and start codes and the fitted oscillator were therefore
+unchanged. CPU seconds of the unchanged decks, baseline against the 4 and 3.33 ps runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - 375 MHz
+     - 250 MHz
+   * - choose_coarse
+     - 179.7, 166.6, 170.9 s
+     - 173.7, 140.0, 164.3 s
+   * - choose_fine
+     - 168.3, 107.5, 155.4 s
+     - 132.5, 76.7, 110.9 s
+   * - fit
+     - 640.1, 620.3, 625.4 s
+     - 789.0, 765.9, 793.7 s
+
+The change is taken back. The settling run steps at loop.transistor_step again, 2.5 ps at
+ff, and its cost at ff is as in the baseline. 3 ps was not tried.

@@ -257,23 +257,6 @@ def test_reference_source_falls_at_each_edge():
     assert [at for at, _ in edges[1:]] == pytest.approx([5e-9, 9e-9, 13e-9])
 
 
-class Named:
-    def __init__(self, name):
-        self.name = name
-
-
-def test_settling_step_is_the_cap_at_both_references():
-    for fref in (375e6, 250e6):
-        assert settle.settling_step(Named("tt"), fref) == loop.transistor_step(Named("tt"), fref) == 4e-12
-        assert settle.settling_step(Named("ss"), fref) == 4e-12
-        assert settle.settling_step(Named("ff"), fref) == 3.33e-12
-
-
-def test_settling_step_is_rounded_down_to_three_digits():
-    assert settle.settling_step(Named("ff"), 600e6) == 2.77e-12
-    assert settle.settling_step(Named("tt"), 1 / (blocks.DIVIDE * 50 * 2.5e-12)) == 2.5e-12
-
-
 def test_settling_deck_has_no_ring_stage_or_divider(monkeypatch):
     text = (ROOT / "circuits" / "ring.sp").read_text()
     codes = numpy.array([14.0, 16, 18])
