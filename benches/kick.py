@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy
 
 import blocks
+import loop
 import measure
 
 KICKS_UI = (0.1, -0.1, 0.5, -0.5)
@@ -106,9 +107,9 @@ WAVES = " ".join(["v(p0)", "v(p4)", "v(xpump.vcp)", "v(vring)", *CURRENT_PROBES.
 PFD_RESET = ".ic v(xpfd.upsetb)={vdd} v(xpfd.dnsetb)={vdd}"
 
 
-def step(corner):
-    """The tuning deck's step at this corner, which the ring needs at ff; 4 ps elsewhere."""
-    return blocks.TUNING_STEP.get(corner.name, 4e-12)
+def step(corner, highest=None):
+    """The step for a deck whose ring runs at most at highest; the tuning deck's step where that is not known."""
+    return blocks.TUNING_STEP[corner.name] if highest is None else loop.measuring_step(corner, highest)
 
 
 def ring_loads():
@@ -122,8 +123,9 @@ def ring_loads():
     return lines
 
 
-def kick_deck(corner, segments, frequency, name, load=0.0):
+def kick_deck(corner, segments, frequency, name, load=0.0, highest=None):
     events, spans, stop = schedule(segments, frequency)
+    tran = step(corner, highest)
     reference, feedback = kick_times([event for times in events for event in times])
     lines = [blocks.preamble(corner, "* prism-lanes proportional kick"),
              "vdd vdd 0 {vdd}", "vdd_drive vdd_drive 0 {vdd}", "ven en 0 {vdd}", *bit_sources(segments, spans),
@@ -137,8 +139,8 @@ def kick_deck(corner, segments, frequency, name, load=0.0):
              *([f"iload vdd vring {load:.4g}"] if load else []),
              blocks.RING_START, PFD_RESET, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=9", f"save {WAVES}",
-             f"tran {step(corner):.3g} {stop:.7g} 0 {step(corner):.3g}",
-             f"wrdata {name}.txt {WAVES}",
+             f"tran {tran:.3g} {stop:.7g} 0 {tran:.3g}",
+             f"wrdata {name}.txt {WAVES}", "let points = length(time)", "echo POINTS $&points",
              f"echo {blocks.DONE}", ".endc", ".end", ""]
     return "\n".join(lines), events, spans, stop
 
@@ -230,13 +232,13 @@ def spread_pct(values):
 
 # RUNS
 
-def run_kicks(corner, segments, frequency, name, load=0.0):
+def run_kicks(corner, segments, frequency, name, load=0.0, highest=None):
     """A kicked and a quiet transient through the segments; returns a Kicks for each segment, and the
-    source currents before the first kick."""
+    source currents before the first kick. highest bounds the ring's frequency in every segment."""
     quiet_segments = [Segment(segment.band, segment.code, tuple(0.0 for _ in segment.kicks)) for segment in segments]
     edges, waves = {}, None
     for label, runs in (("kicked", segments), ("quiet", quiet_segments)):
-        deck, events, spans, stop = kick_deck(corner, runs, frequency, f"{name}_{label}", load)
+        deck, events, spans, stop = kick_deck(corner, runs, frequency, f"{name}_{label}", load, highest)
         blocks.run_spice(deck, corner.folder, f"{name}_{label}", needed=stop - 0.1e-9)
         found = measure.read_wrdata(corner.folder / f"{name}_{label}.txt", WAVES.split())
         if found["time"][-1] < stop * 0.999:
@@ -285,49 +287,49 @@ def multiplier(netlist, subckt, device):
     return int(found[1])
 
 
-def measure_kp(corner, band, code, frequency, kicks=KICKS_UI, name=None):
+def measure_kp(corner, band, code, frequency, kicks=KICKS_UI, name=None, highest=None):
     """Kp at one (band, code): returns (mean Kp, [Kp of each kick]).
 
     frequency sets the edge offsets; each Kp is the ring's settled edge advance over the edge
-    offset, so it needs no exact frequency.
+    offset, so it needs no exact frequency. highest bounds the ring's frequency for the step.
     """
     name = name or f"kick_b{band}_c{code}"
-    (result,), _ = run_kicks(corner, [Segment(band, code, tuple(kicks))], frequency, name)
+    (result,), _ = run_kicks(corner, [Segment(band, code, tuple(kicks))], frequency, name, highest=highest)
     return result.kp, result.gains
 
 
 # BENCH
 
 def lock_points(corner):
-    """blocks.choose_band_code for each target from one coarse run; the fine runs go to folders
-    of their own, since their decks have fixed names."""
+    """blocks.choose_band_code for each target from one coarse run, as (band, code, highest band end of its
+    fine run). The fine runs go to folders of their own, since their decks have fixed names."""
     coarse = blocks.coarse_tuning(corner)
 
     def pick(target):
         folder = corner.folder / f"lock_{target / 1e9:g}ghz"
         folder.mkdir(exist_ok=True)
-        return blocks.choose_band_code(dataclasses.replace(corner, folder=folder), target, coarse)
+        band, code, _ = blocks.choose_band_code(dataclasses.replace(corner, folder=folder), target, coarse)
+        return band, code, loop.search_top(folder, corner.vdd)
 
     with ThreadPoolExecutor(JOBS) as pool:
-        picks = list(pool.map(pick, TARGETS))
-    return [(band, code) for band, code, _ in picks]
+        return list(pool.map(pick, TARGETS))
 
 
 def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     corner = blocks.corner_from_environment()
-    points = lock_points(corner)
-    for label, (band, code) in zip(("3g0", "4g5"), points):
+    (band_3g0, code_3g0, top_3g0), (band_4g5, code_4g5, top_4g5) = lock_points(corner)
+    for label, band, code in (("3g0", band_3g0, code_3g0), ("4g5", band_4g5, code_4g5)):
         print(f"band_{label} = {band}", flush=True)
         print(f"code_{label} = {code}", flush=True)
 
-    sweep_band = points[-1][0]
-    runs = [([Segment(*points[1], KICKS_UI), Segment(sweep_band, 0, SWING_KICKS_UI),
-              Segment(sweep_band, blocks.CODES, SWING_KICKS_UI)], TARGETS[1], "kick_4g5"),
-            ([Segment(*points[0], KICKS_UI)], TARGETS[0], "kick_3g0"),
-            ([Segment(TOP_BAND, blocks.CODES, KICKS_UI)], TARGETS[1], "kick_top")]
+    # The top band's frequency is not measured before its kicks, so they keep the tuning step.
+    runs = [([Segment(band_4g5, code_4g5, KICKS_UI), Segment(band_4g5, 0, SWING_KICKS_UI),
+              Segment(band_4g5, blocks.CODES, SWING_KICKS_UI)], TARGETS[1], "kick_4g5", top_4g5),
+            ([Segment(band_3g0, code_3g0, KICKS_UI)], TARGETS[0], "kick_3g0", top_3g0),
+            ([Segment(TOP_BAND, blocks.CODES, KICKS_UI)], TARGETS[1], "kick_top", None)]
     with ThreadPoolExecutor(JOBS) as pool:
-        done = list(pool.map(lambda run: run_kicks(corner, *run), runs))
+        done = list(pool.map(lambda run: run_kicks(corner, *run[:3], highest=run[3]), runs))
     (lock_4g5, *codes), currents = done[0]
     (lock_3g0,), _ = done[1]
     (top,), _ = done[2]

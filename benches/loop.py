@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import os
 import re
 import sys
@@ -99,21 +100,19 @@ def fit_netlist(corner, band, codes, bank=True):
     return lines, stop
 
 
-def fit_control(corner, stop, name, probes, uic=False):
-    step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
+def fit_control(step, stop, name, probes, uic=False):
     return [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
             f"tran {step:.3g} {stop:.6g} 0 {step:.3g}{' uic' if uic else ''}", f"wrdata {name}.txt {probes}",
-            f"echo {blocks.DONE}", ".endc", ".end", ""]
+            "let points = length(time)", "echo POINTS $&points", f"echo {blocks.DONE}", ".endc", ".end", ""]
 
 
-def fit_bias_deck(corner, band, codes, name):
+def fit_bias_deck(corner, band, codes, name, step):
     """The fit deck's operating point without the storage bank, every node written."""
     lines, _ = fit_netlist(corner, band, codes, bank=False)
-    step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
-    return "\n".join(lines + [blocks.RING_START] + fit_control(corner, step, name, "all"))
+    return "\n".join(lines + [blocks.RING_START] + fit_control(step, step, name, "all"))
 
 
-def fit_bank_deck(corner, band, codes, name, bias):
+def fit_bank_deck(corner, band, codes, name, bias, step):
     """The storage bank settled from rest in the solved top level, every node written at the end.
 
     Every node of the bias run starts at its value by uic and the bank's nodes start at 0, then
@@ -122,7 +121,7 @@ def fit_bank_deck(corner, band, codes, name, bias):
     """
     lines, _ = fit_netlist(corner, band, codes)
     lines += pinned_nodes(bias) + [line.replace("v(s", "v(held") for line in storage_state(codes[0], "")]
-    return "\n".join(lines + fit_control(corner, BANK_SETTLE, name, "all", uic=True))
+    return "\n".join(lines + fit_control(step, BANK_SETTLE, name, "all", uic=True))
 
 
 def ring_nodes(lines):
@@ -137,7 +136,7 @@ def ring_nodes(lines):
     return nets, tuple(prefixes)
 
 
-def fit_deck(corner, band, codes, name, start=None):
+def fit_deck(corner, band, codes, name, step, start=None):
     """The fit run, from its own operating point, or with every node but the ring's stages and phase
     buffers held at a settled start.
 
@@ -151,7 +150,7 @@ def fit_deck(corner, band, codes, name, start=None):
         nets, prefixes = ring_nodes(lines)
         lines += pinned_nodes({node: value for node, value in start.items() if node not in nets and not node.startswith(prefixes)})
     lines.append(blocks.RING_START)
-    return "\n".join(lines + fit_control(corner, stop, name, "v(lane0) v(vring) i(vprobe)"))
+    return "\n".join(lines + fit_control(step, stop, name, "v(lane0) v(vring) i(vprobe)"))
 
 
 def pinned_nodes(state):
@@ -198,21 +197,21 @@ def fit_codes(lock):
 
 def measure_oscillator(corner, band, lock, name="fit"):
     codes = fit_codes(lock)
+    step = measuring_step(corner, search_top(corner.folder, corner.vdd))
 
     cpu, start = 0.0, None
     if corner.name in SETTLED_START:
         # The bank's nodes are solved by a short run from rest, then held with the rest for the fit's own op.
-        step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
-        _, cpu = blocks.run_spice(fit_bias_deck(corner, band, codes, f"{name}_bias"), corner.folder, f"{name}_bias")
+        _, cpu = blocks.run_spice(fit_bias_deck(corner, band, codes, f"{name}_bias", step), corner.folder, f"{name}_bias")
         at, bias = read_state(corner.folder / f"{name}_bias.txt", 0)
-        _, more = blocks.run_spice(fit_bank_deck(corner, band, codes, f"{name}_bank", bias), corner.folder, f"{name}_bank",
-                                   needed=BANK_SETTLE - step)
+        _, more = blocks.run_spice(fit_bank_deck(corner, band, codes, f"{name}_bank", bias, step), corner.folder,
+                                   f"{name}_bank", needed=BANK_SETTLE - step)
         cpu += more
         at, start = read_state(corner.folder / f"{name}_bank.txt", -1)
         if at < BANK_SETTLE - step:
             raise RuntimeError(f"{name}_bank: the settling run stopped at {at:.4g} s")
 
-    deck = fit_deck(corner, band, codes, name, start)
+    deck = fit_deck(corner, band, codes, name, step, start)
     _, more = blocks.run_spice(deck, corner.folder, name, needed=len(codes) * fit_slot(corner.fref))
     cpu += more
     oscillator = parse_fit(corner.folder / f"{name}.txt", codes, corner.vdd, fit_slot(corner.fref))
@@ -391,6 +390,30 @@ def transistor_step(corner, fref):
     return min(1 / (blocks.DIVIDE * fref) / 50, MAX_STEP[corner.name])
 
 
+def measuring_step(corner, highest):
+    """Steps of Tout/50 at the highest frequency that a deck measures, within MAX_STEP.
+
+    The fit and kick decks stay near one lock point, so they need not take the tuning deck's
+    step, which covers the top band. The step is rounded down to three digits, so that the
+    reference's half period does not fall on the step grid.
+    """
+    step = min(1 / (50 * highest), MAX_STEP[corner.name])
+    scale = 10.0 ** (math.floor(math.log10(step)) - 2)
+    return math.floor(step / scale + 1e-6) * scale
+
+
+def search_top(folder, vdd):
+    """The highest frequency of the band search's fine run in folder, whose every slot holds a band end."""
+    waves = measure.read_wrdata(Path(folder) / "choose_fine.txt", ["v(lane0)"])
+    time = waves["time"]
+    slots = int((time[-1] - blocks.TUNING_LEAD) / blocks.TUNING_SLOT + 0.01)
+    if slots < 1:
+        raise RuntimeError(f"{folder}: the band search's fine run holds no whole slot")
+    starts = blocks.TUNING_LEAD + blocks.TUNING_SLOT * numpy.arange(slots)
+    return max(measure.frequency_whole_periods(time, waves["v(lane0)"], vdd / 2, start + blocks.TUNING_SETTLE,
+                                               start + blocks.TUNING_SLOT - 20e-12) for start in starts)
+
+
 def flat_top(corner):
     """The whole top level opened into its blocks, with the ring's start values and the detector in reset."""
     return blocks.top_lines(corner.netlist.read_text(), set()) + [blocks.RING_START, kick.PFD_RESET]
@@ -540,7 +563,8 @@ def model_parameters(corner, band, lock, frequency, step_hz):
     """The model at the lock point: Kp from a lead kick of the start error, the pump's Rh Cp, the step, the nominal window."""
     fref = corner.fref
     before = blocks.children_cpu()
-    kp, _ = kick.measure_kp(corner, band, lock, frequency, kicks=(START_ERROR_UI,), name="kick")
+    kp, _ = kick.measure_kp(corner, band, lock, frequency, kicks=(START_ERROR_UI,), name="kick",
+                            highest=search_top(corner.folder, corner.vdd))
     cpu = blocks.children_cpu() - before
     parameters = loop_model.LoopParameters(fref=fref, kp=kp, rc_s=blocks.pump_rc(corner.netlist.read_text(), *blocks.corner_scales()),
                                            step_ui=step_hz / fref, window_ui=WINDOW_UI, lock_code=lock)

@@ -198,9 +198,11 @@ def lock_point(table, fref):
 
 
 def measure_kp(corner, table, points):
-    """Kp at each (band, code) from one lead kick of 0.5 UI against a quiet run, as the settling bench takes it."""
+    """Kp at each (band, code) from one lead kick of 0.5 UI against a quiet run, as the settling bench takes it.
+    The step follows the band's measured top end."""
     with ThreadPoolExecutor(JOBS) as pool:
-        return list(pool.map(lambda point: kick.measure_kp(corner, *point, table.frequency(*point), kicks=(KICK_UI,))[0],
+        return list(pool.map(lambda point: kick.measure_kp(corner, *point, table.frequency(*point), kicks=(KICK_UI,),
+                                                           highest=table.frequency(point[0], blocks.CODES))[0],
                              points))
 
 

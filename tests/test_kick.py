@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -151,6 +152,15 @@ def test_source_currents_fail_without_a_probe_or_a_window():
         kick.mean_currents({"time": time, kick.CURRENT_PROBES["unit"]: time * 0}, time < 1e-9)
     with pytest.raises(RuntimeError, match="no time points"):
         kick.mean_currents({"time": time}, time < 0)
+
+
+def test_deck_steps_at_the_known_frequency_or_the_tuning_step(tmp_path):
+    corner = blocks.Corner("tt", 0.7, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, None)
+    known, *_ = kick.kick_deck(corner, [kick.Segment(38, 15, (0.5,))], 4.5e9, "kick", highest=4.84e9)
+    unknown, *_ = kick.kick_deck(corner, [kick.Segment(63, 32, (0.5,))], 4.5e9, "kick")
+    assert re.search(r"^tran 4e-12 \S+ 0 4e-12$", known, re.M)
+    tuning = f"{blocks.TUNING_STEP['tt']:.3g}"
+    assert re.search(rf"^tran {tuning} \S+ 0 {tuning}$", unknown, re.M)
 
 
 def test_deck_starts_the_detector_reset_without_a_free_operating_point(tmp_path):

@@ -352,14 +352,15 @@ def test_bench_table_gives_up_after_its_rounds(monkeypatch):
 def test_bench_kp_is_one_half_ui_lead_kick_at_each_lock_point(monkeypatch):
     calls = []
 
-    def measure(corner, band, code, frequency, kicks, name=None):
-        calls.append((band, code, frequency, kicks))
+    def measure(corner, band, code, frequency, kicks, name=None, highest=None):
+        calls.append((band, code, frequency, kicks, highest))
         return 0.2 + band / 1000, [0.2 + band / 1000]
 
     monkeypatch.setattr(bench.kick, "measure_kp", measure)
     table = TuningTable(synthetic_points())
     assert bench.measure_kp(None, table, [(7, 15), (38, 15)]) == pytest.approx([0.207, 0.238])
-    assert calls == [(7, 15, table.frequency(7, 15), (0.5,)), (38, 15, table.frequency(38, 15), (0.5,))]
+    assert calls == [(7, 15, table.frequency(7, 15), (0.5,), table.frequency(7, 32)),
+                     (38, 15, table.frequency(38, 15), (0.5,), table.frequency(38, 32))]
 
 
 def test_estimate_follows_the_seed_curve_and_near_neighbours():

@@ -179,6 +179,29 @@ def test_parse_fit_fails_on_a_missing_file(tmp_path):
         loop.parse_fit(tmp_path / "absent.txt", [14], 0.7)
 
 
+def test_measuring_step_is_tout_over_fifty_within_the_limit():
+    tt, ff = (blocks.Corner(name, 0.7, Path("h"), Path("n"), Path("."), None) for name in ("tt", "ff"))
+    assert loop.measuring_step(tt, 4.5e9) == pytest.approx(4e-12)
+    assert loop.measuring_step(tt, 5.1e9) == pytest.approx(3.92e-12)
+    assert loop.measuring_step(tt, 6.0e9) == pytest.approx(3.33e-12)
+    assert loop.measuring_step(ff, 4.9e9) == pytest.approx(2.5e-12)
+    assert f"{loop.measuring_step(tt, 5.1e9):.3g}" == "3.92e-12"
+
+
+def test_search_top_is_the_fastest_slot_of_the_fine_run(tmp_path):
+    rows, phase, time, step = [], 0.0, 0.0, 0.5e-12
+    frequencies = [4.2e9, 4.3e9, 4.8e9, 4.7e9]
+    stop = blocks.TUNING_LEAD + len(frequencies) * blocks.TUNING_SLOT + 0.1e-9
+    while time <= stop:
+        slot = min(max(int((time - blocks.TUNING_LEAD) / blocks.TUNING_SLOT), 0), len(frequencies) - 1)
+        rows.append((time, 0.7 if phase % 1.0 < 0.5 else 0.0))
+        phase += frequencies[slot] * step
+        time += step
+    lines = [" time v(lane0) "] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    (tmp_path / "choose_fine.txt").write_text("\n".join(lines) + "\n")
+    assert loop.search_top(tmp_path, 0.7) == pytest.approx(4.8e9, rel=2e-3)
+
+
 def test_fit_codes_stay_in_the_bank():
     assert loop.fit_codes(16) == [4, 10, 16, 22, 28]
     assert loop.fit_codes(31) == [19, 25, 31, 32]
