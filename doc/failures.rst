@@ -1414,3 +1414,203 @@ load. The decks that finished at 4.44 ps, against 3 and 4 ps before:
      - not finished
      - 3,611.4 s
      - not finished
+
+Fit and kick decks at the loop's step
+-------------------------------------
+
+The fit and kick decks stepped at the tuning deck's 3 ps (2.5 ps at ff), which is set for
+the top band. They measure the ring only near a lock point, so they now step at a fiftieth
+of the highest output cycle that they measure, never above ``loop.MAX_STEP``, rounded down
+to three digits (``loop.measuring_step``). The highest frequency is taken from what the
+bench has already measured:
+
+- The fit decks (``fit``, and at ff ``fit_bias`` and ``fit_bank``) and the settling
+  bench's kick take the fastest slot of the band search's fine run, every slot of which
+  is a band end (``loop.search_top``). At tt and 375 MHz that is 4.84 GHz.
+- The pump bench's 4.5 and 3.0 GHz kicks take the fine runs of their own searches
+  (4.84 and 3.30 GHz at tt).
+- The model bench's kicks take the top end of the lock band in its measured table.
+- The top-band kicks (``kick_top`` and the headroom sweep) keep ``blocks.TUNING_STEP``,
+  because band 63 at code 32 is not measured before them.
+
+At tt and ss every one of these decks reaches the 4 ps limit (the band search of the
+baseline run at ss tops out at 4.76 GHz). ff stays at 2.5 ps. The fit and kick decks now
+print their time points (POINTS), like the tuning and closed-loop decks.
+
+Runs on commit 8297344, each from the worktree's root with its own ``--out`` folder: the
+settling bench (``signoff sim signoff/prism_lanes.toml settle --corner tt --at
+fref=375000000.0``) beside the pump bench (``signoff sim signoff/prism_lanes.toml pump
+--corner tt``), then the model bench (``signoff sim signoff/prism_lanes.toml model
+--corner tt``). The baseline is the CI run of e00a8db, whose decks are those of e3d52c0.
+No deck stalled. The baseline's fit and kick logs print no POINTS line, so their points
+below are the "No. of Data Rows" that ngspice prints, which is the same count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Step
+     - Points before
+     - Points after
+     - CPU before
+     - CPU after
+   * - settle: fit
+     - 3 to 4 ps
+     - 5,928
+     - 4,466
+     - 507.2 s
+     - 411.1 s
+   * - settle: kick, kicked and quiet
+     - 3 to 4 ps
+     - 3,790
+     - 2,854
+     - 125.8 s
+     - 97.5 s
+   * - settle: choose_coarse, choose_fine, cycles, settle (unchanged)
+     - 3 and 4 ps
+     - 6,867, 6,444, 7,331, 33,604
+     - the same
+     - 2,674.2 s
+     - 2,722.7 s
+   * - pump: kick_4g5, kicked and quiet
+     - 3 to 4 ps
+     - 25,412
+     - 19,134
+     - 778.5 s
+     - 580.2 s
+   * - pump: kick_3g0, kicked and quiet
+     - 3 to 4 ps
+     - 11,903
+     - 8,962
+     - 319.8 s
+     - 261.5 s
+   * - pump: kick_top, kicked and quiet (unchanged)
+     - 3 ps
+     - 11,904
+     - 11,904
+     - 362.4 s
+     - 358.6 s
+   * - model: four kick decks
+     - 3 to 4 ps
+     - 7,580
+     - 5,708
+     - 217.7 s
+     - 175.9 s
+   * - model: model_seed0, model_round0_0 (unchanged)
+     - 3 ps
+     - 5,598, 16,596
+     - the same
+     - 390.9 s
+     - 432.1 s
+
+Every changed deck takes 24.7% fewer points. The machine was loaded in both runs
+(the baseline more so), and the unchanged decks took 0.95 to 1.16 of their baseline CPU. The bench totals (cpu_s) went from 3,308.0 to
+3,231.2 s (settling, where the 48-cycle run dominates), 1,863.8 to 1,593.7 s (pump) and
+621.3 to 621.1 s (model, whose unchanged tuning round took 41.6 s more).
+
+Every band and code pick is the same: band 38, lock code 22 and start code 20 in the
+settling bench, bands 7 and 38 at code 15 in the pump and model benches. The unchanged
+decks (the tuning decks, the ten transistor cycles and the pump's top-band kicks) gave
+the same figures to every printed digit: start_error_ui, cycles_start_error_ui,
+count_error, correction_share, power_mw, both slot phases and every top-band figure. The
+figures that moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Move
+   * - settle f_lock_ghz
+     - 4.50156
+     - 4.49878
+     - -0.062%
+   * - settle step_pct
+     - 0.3811
+     - 0.3805
+     - -0.0006
+   * - settle kp
+     - 0.2409
+     - 0.2402
+     - -0.29%
+   * - settle lock_error_ui
+     - 0.1600
+     - 0.0301
+     - -0.1299 UI
+   * - settle final_code
+     - 20
+     - 21
+     - one step
+   * - settle model_error_settling_pct
+     - 38.646
+     - 38.760
+     - +0.114
+   * - settle model_error_pct
+     - 5.213
+     - 7.723
+     - +2.510
+   * - pump kp_3g0 (lead and lag 0.1 and 0.5 UI)
+     - 0.2663 (0.2694, 0.2645, 0.2651, 0.2660)
+     - 0.2670 (0.2711, 0.2667, 0.2650, 0.2653)
+     - +0.26% (-0.26 to +0.83%)
+   * - pump kp_4g5 (lead and lag 0.1 and 0.5 UI)
+     - 0.2425 (0.2439, 0.2416, 0.2410, 0.2434)
+     - 0.2426 (0.2447, 0.2405, 0.2420, 0.2433)
+     - +0.04% (-0.46 to +0.42%)
+   * - pump tau_3g0_ns, tau_4g5_ns
+     - 2.175, 1.885
+     - 2.170, 1.869
+     - -0.23%, -0.85%
+   * - pump kp_b38_c0, kp_b38_c32
+     - 0.2386, 0.2336
+     - 0.2390, 0.2317
+     - +0.17%, -0.81%
+   * - pump kp_min, kp_max
+     - 0.2336, 0.2663
+     - 0.2317, 0.2670
+     - -0.0019, +0.0007
+   * - pump kp_code_spread_pct
+     - 3.730
+     - 4.589
+     - +0.859
+   * - pump kick_mismatch_pct
+     - 1.833
+     - 1.755
+     - -0.078
+   * - model kp_250, bw250_mhz
+     - 0.2651, 12.689
+     - 0.2642, 12.633
+     - -0.34%, -0.44%
+   * - model kp_375, bw375_mhz
+     - 0.2430, 17.801
+     - 0.2427, 17.776
+     - -0.12%, -0.14%
+
+The kick gains move by up to 0.8%. The largest moves are in the 0.1 UI gains, whose
+settled advance is only about 9 ps at 3.0 GHz, and at code 32, where the ring runs
+fastest. kp_code_spread_pct is the spread of three gains, so the -0.81% at code 32 moves
+it by 0.86 points. kp_min now sits 0.0017 above the kp_low row's 0.23, where it sat
+0.0036 above, and kp_max 0.0030 under kp_high's 0.27 (0.0037 before). The pump vcp
+figures and iunit_icp_pct did not move, and neither did the model bench's lock figures
+(lock_us 1.6834, 422 and 408 cycles).
+
+The fit reads the ring 0.06% slower at 4 ps, about a sixth of a storage step, so the lock
+frequency moved from 1.56 MHz above the 4.5 GHz target to 1.22 MHz below it. The lock code
+stays 22, but the two figures that rest on the fitted curve moved a long way:
+
+- The ten transistor cycles are the same deck and gave the same errors to every digit.
+  The model that they are compared with now drifts 0.003 UI a cycle slow at code 22, where
+  it drifted 0.004 UI fast, so model_error_pct rose from 5.213 to 7.723% (row
+  model_agreement, at most 20%).
+- The behavioural settling run, whose ring is the fitted curve, now steps from code 20 to
+  21 at cycle 8 (counted from 0) and rests at 0.027 UI, where before it never stepped and rested at
+  0.158 UI at code 20. lock_error_ui fell from 0.1600 to 0.0301 UI (rows lock_typical and
+  lock_corners, at most 0.2 UI), and model_error_settling_pct moved from 38.646 to 38.760%
+  (row model_agreement_typical, at most 20%, missed before and after).
+
+So the settling run at tt and 375 MHz sits close to the window's edge at code 20, and a
+0.06% change in the fitted ring decides whether it steps. The closed-loop decks step at
+4 ps themselves, so the fit now reads the ring at the same step as the loop it stands in
+for. The settling bench at 250 MHz, and the benches at ss and ff, were not run with this
+change.
