@@ -228,10 +228,9 @@ TUNING_SLOT = 1.25e-9
 TUNING_SETTLE = 0.5e-9
 TUNING_WARM_UP = 2
 
-# Steps of at most a fiftieth of the fastest cycle. tt tops out at 5.75 GHz, ff at 6.87 GHz,
-# and ss at 4.90 GHz, which allows 4.08 ps, so ss takes the 4 ps of its closed-loop decks.
-# At ff and -40 C, 4 ps stalled every deck and 3 ps one chunk in three.
-TUNING_STEP = {"tt": 3e-12, "ss": 4e-12, "ff": 2.5e-12}
+# Steps of at most a fiftieth of the fastest cycle: tt and ss stay under 6 GHz, ff reaches
+# 6.8 GHz. At ff and -40 C, 4 ps stalled every deck and 3 ps one chunk in three.
+TUNING_STEP = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
 
 
 @dataclasses.dataclass

@@ -1667,6 +1667,11 @@ periods that fit in a slot's window at 2.84 GHz, so the 3.0 GHz move is 0.05 ps 
 17.5 mV lower, the 3.0 GHz figure is 0.0666%, so at either step the figure is resolved
 only to about 0.005 of a percentage point. The margin row stays well met.
 
+The step change is taken back: the tuning frequencies, gamma and unit_step_margin moved
+beyond their printed precision, and steps are adopted only where the figures stay the
+same. TUNING_STEP is 3 ps at ss again, and the tuning bench keeps its check of the step
+rule (steps_per_cycle_min, about 68 at ss with 3 ps).
+
 Behavioural settling run at ff stalls at 4 and 3.33 ps
 ------------------------------------------------------
 
