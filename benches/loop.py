@@ -19,7 +19,8 @@ LAST = 16
 START_ERROR_UI = 0.5
 START_OFFSET = 2
 DRIVER = "INVx4_ASAP7_75t_L"
-# At ff and -40 C the phase buffers and divider stall at 3 ps or more.
+# At ff and -40 C the phase buffers and divider stall at 3 ps or more, and the storage bank's
+# delay lines at 3.33 ps.
 MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2.5e-12}
 SLOT_PROBE = "v(@xstore.slot_b)"
 WINDOW_UI = 0.125
