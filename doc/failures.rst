@@ -1962,3 +1962,29 @@ both settling figures moved, one of them from resting outside the window to step
 Main keeps the fit and kick decks at blocks.TUNING_STEP; commit 8297344 keeps the change.
 The finding stands on its own: the settling run at tt and 375 MHz rests within a sixth of
 a storage step of its decision, so a 0.06% error in the fitted ring decides lock_error_ui.
+
+Band searches shared between benches
+------------------------------------
+
+Every bench that needs a lock point runs its own band search, and at one corner the decks
+are the same: choose_coarse in both settling runs and in the pump and storage benches, and
+choose_fine for 3.0 or 4.5 GHz in one settling run and in the pump and storage benches. In
+the CI run of e00a8db the four choose_coarse outputs at tt had the same md5 sum, so each
+corner simulated seven of its ten band search decks again, about 900 CPU s a corner.
+
+blocks.run_spice now keeps every deck's outputs in spec/.decks, beside the bench folders of
+one sign-off run, under a digest of all that the deck simulates: its own lines, the
+corner header and the subcircuits that it reaches. The header's fref parameter is left out
+of the digest unless the deck or one of those subcircuits reads fref, since the two
+settling runs at a corner differ only there. The first bench to reach a deck runs it under
+a file lock, and a bench that reaches it later, or waits on the lock, copies its outputs and
+prints "0.0 s cpu, the same deck as" the first run. A deck outside a sign-off run's spec
+folder runs as before.
+
+Check run: three band searches for 4.5 GHz at tt started at once in three bench folders of
+one run folder, with the header and cells of the CI run's pump, storage and 375 MHz
+settling folders (a driver of blocks.choose_band_code in three forked processes). The pump
+folder ran choose_coarse (153.8 s) and choose_fine (131.3 s), and the other two waited and
+read them. All three picked band 38, code 15, and the six outputs have the md5 sums of the
+CI run's own choose_coarse.txt and choose_fine.txt, so no figure can move. The signoff sim
+run of the bias bench at tt on the same code gave the figures of the CI run.

@@ -56,6 +56,71 @@ def test_run_spice_fails_on_an_error_line(tmp_path):
         blocks.run_spice(deck, tmp_path, "broken")
 
 
+
+# SHARED DECKS
+
+def shared_deck(folder, cells_comment="* cells"):
+    """An rc deck that includes a header and a cell file of its own folder, as a bench's decks do."""
+    (folder / "header.spice").write_text("* tt fref=375000000.0\n.temp 25\n.param vdd=0.7\n.param fref=375000000.0\n")
+    (folder / "cells.spice").write_text(f"{cells_comment}\n.subckt rc a b\nr1 a b 1k\nc1 b 0 20f\n.ends rc\n"
+                                        ".subckt unused a\nr9 a 0 1\n.ends unused\n")
+    return "\n".join(["* rc", f'.include "{folder / "header.spice"}"', f'.include "{folder / "cells.spice"}"',
+                       "v1 a 0 pulse(0 0.7 0 10p 10p 100p 200p)", "x1 a b rc", ".control", "tran 1p 1n",
+                       "wrdata rc.txt v(b)", f"echo {blocks.DONE}", ".endc", ".end", ""])
+
+
+def bench_folders(tmp_path, *names):
+    folders = [tmp_path / "spec" / name / "tt" for name in names]
+    for folder in folders:
+        folder.mkdir(parents=True)
+    return folders
+
+
+def test_benches_of_one_run_share_a_deck(tmp_path, capsys):
+    first, second = bench_folders(tmp_path, "pump", "storage")
+    _, cpu_first = blocks.run_spice(shared_deck(first), first, "rc")
+    _, cpu_second = blocks.run_spice(shared_deck(second, "* the cells of another bench"), second, "rc")
+    assert cpu_second == 0.0
+    assert (second / "rc.txt").read_text() == (first / "rc.txt").read_text()
+    assert "the same deck as" in capsys.readouterr().out
+
+
+def test_a_deck_reading_another_header_or_cell_runs_again(tmp_path):
+    first, second, third = bench_folders(tmp_path, "pump", "storage", "model")
+    deck = shared_deck(first)
+    blocks.run_spice(deck, first, "rc")
+    other = shared_deck(second).replace("r1 a b 1k", "r1 a b 2k")
+    (second / "cells.spice").write_text((second / "cells.spice").read_text().replace("r1 a b 1k", "r1 a b 2k"))
+    assert blocks.deck_key(other) != blocks.deck_key(deck)
+    hot = shared_deck(third)
+    (third / "header.spice").write_text((third / "header.spice").read_text().replace(".temp 25", ".temp 125"))
+    assert blocks.deck_key(hot) != blocks.deck_key(deck)
+
+
+def test_the_reference_parameter_counts_only_where_a_deck_reads_it(tmp_path):
+    first, second = bench_folders(tmp_path, "settle375", "settle250")
+    deck, other = shared_deck(first), shared_deck(second)
+    (second / "header.spice").write_text((second / "header.spice").read_text().replace("375000000.0", "250000000.0"))
+    assert blocks.deck_key(deck) == blocks.deck_key(other)
+    reading = [text.replace("tran 1p 1n", "tran 1p {1/fref}") for text in (deck, other)]
+    assert blocks.deck_key(reading[0]) != blocks.deck_key(reading[1])
+
+
+def test_benches_running_at_once_run_a_shared_deck_once(tmp_path):
+    import multiprocessing
+    folders = bench_folders(tmp_path, "settle375", "settle250", "pump")
+    with multiprocessing.get_context("fork").Pool(3) as pool:
+        results = pool.starmap(blocks.run_spice, [(shared_deck(folder), folder, "rc") for folder in folders])
+    assert sorted(cpu == 0.0 for _, cpu in results) == [False, True, True]
+    assert len({(folder / "rc.txt").read_text() for folder in folders}) == 1
+
+
+def test_a_folder_outside_a_run_keeps_no_store(tmp_path):
+    assert blocks.deck_store(tmp_path) is None
+    blocks.run_spice(shared_deck(tmp_path), tmp_path, "rc")
+    assert not (tmp_path.parent / ".decks").exists()
+
+
 # TUNING
 
 def tuning_file(path, rows):
