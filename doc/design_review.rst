@@ -267,8 +267,10 @@ Review of the third revision
        search reads and Kp from one kick, and no bench has a wall-clock limit. The
        step stays at 4 ps (2.5 ps at ff), because the loop's own fast internal
        edges, not the reference driver, stall ngspice above about 4.4 ps.
-     - Every bench prints ``cpu_s``. The CI run on a clean clone of e00a8db ran
-       every lock row at every corner, ff included, and took longer than CI's 120
-       minutes, so the pump-ratio fault left the faults again and the pump, storage
-       and settling benches run independent decks side by side (README, CI time).
-       Open as ``ci_time``.
+     - Every bench prints ``cpu_s``. The CI run on a clean clone of f54359f ran
+       every lock row at every corner in 109 minutes 55 s (43,077 CPU s of benches),
+       with the same figures as the run of e00a8db, and shared nine band search decks
+       between benches. The steps that the rule allows wait for junction geometry,
+       which a hand run showed to cure the stall and to slow the ring to 0.64 (README,
+       CI time; doc/failures.rst). Open as ``ci_time``, and the pump-ratio fault as
+       ``fault_circuit_model``.

@@ -1988,3 +1988,10 @@ folder ran choose_coarse (153.8 s) and choose_fine (131.3 s), and the other two 
 read them. All three picked band 38, code 15, and the six outputs have the md5 sums of the
 CI run's own choose_coarse.txt and choose_fine.txt, so no figure can move. The signoff sim
 run of the bias bench at tt on the same code gave the figures of the CI run.
+
+In CI f54359f (a CI run on a clean clone) nine choose_coarse decks were read from another
+bench's run, 1,334 CPU s that were not spent, and every figure came out as in CI e00a8db.
+No choose_fine deck was shared, although the digests match: the pump and storage benches
+run their fine searches in subfolders of their bench folders (3g0, 4g5, lock_3ghz,
+lock_4.5ghz), and blocks.deck_store looks for spec only two levels up, so those decks ran
+without the store. Looking further up would share about four fine searches a corner more.

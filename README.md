@@ -27,7 +27,8 @@ ref -+->[ PFD ]--up,dn--+->[ charge pump ]--Rh--+-- vring (ring supply) <-- main
 All figures are from the schematic: ngspice 45 on the kit's BSIM-CMG models with 0.15 fF of
 wire on every net and no layout. Each figure names the run that made it. `CI e00a8db` is
 the CI run on a clean clone of commit e00a8db (`bash .ci/run` with CI=true, an empty HOME
-and a copy of shared/ beside it). `sim` means `signoff sim signoff/prism_lanes.toml BENCH
+and a copy of shared/ beside it). `CI f54359f`, a later run made the same way, gave the same
+figures. `sim` means `signoff sim signoff/prism_lanes.toml BENCH
 --corner C` (with `--at fref=F` where the row has a reference) on the commit given; the
 circuits did not change between those commits and the last one unless a row says so. Rows
 that are not met, or not built, are listed in `signoff/pending` with their reason, and CI
@@ -215,38 +216,44 @@ at every corner.
 
 ### CI time
 
-CI e00a8db was the first run to hold every lock row at every corner, ff included. Its rows
-took 6,682 s (111 minutes) on 8 cores, the storage bench at ff, the last to start, ending
-them. The faults came after, the pump-ratio fault among them, which reruns the model bench
-at every corner, so the run went past CI's 120-minute limit. The settling bench there
-already ran its 48-cycle run in a process of its own beside the ten transistor cycles. The
-benches' own CPU figures, each counting every ngspice run that the bench waited for, on a
-machine with every core taken:
+`CI f54359f` is the CI run on a clean clone of commit f54359f, made as CI e00a8db was. It
+took 109 minutes 55 s in all and 6,510 s for its rows on 8 cores, and ended SIGNOFF OPEN
+with every failing row in `signoff/pending`. Every figure in its spec/values.csv is the
+same as in CI e00a8db, so the tables above, which name CI e00a8db, hold for it too. The
+faults (logic and divider) took 68 s after the rows. The benches' own CPU figures, each
+counting every ngspice run that the bench waited for, on a machine with every core taken
+(a load of 10 to 12):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| tuning | 1,137 s | 1,098 s | 1,442 s |
-| model | 621 s | 715 s | 743 s |
-| pump | 1,864 s | 1,816 s | 2,215 s |
-| storage | 1,454 s | 1,387 s | 2,357 s |
-| bias | 25 s | 32 s | 16 s |
-| settle, 375 MHz | 3,308 s | 3,302 s | 4,823 s |
-| settle, 250 MHz | 4,301 s | 4,242 s | 6,308 s |
+| tuning | 1,197 s | 1,148 s | 1,496 s |
+| model | 684 s | 783 s | 824 s |
+| pump | 1,781 s | 1,737 s | 2,185 s |
+| storage | 1,394 s | 1,354 s | 2,182 s |
+| bias | 25 s | 30 s | 17 s |
+| settle, 375 MHz | 3,281 s | 3,232 s | 4,802 s |
+| settle, 250 MHz | 4,369 s | 4,277 s | 6,269 s |
 | logic | 10 s | | |
 
-Since that run the pump-ratio fault is left out of the faults again (`fault_circuit_model`),
-the pump and storage benches run their independent decks two at a time, and the settling
-bench runs its two parts side by side at ff alone, so that fewer runs share the cores while
-the ff settling runs, the longest of the sign-off, go on. None of these changes alters a
-deck, so no figure moves, but no CI run has been made with them yet. The run is
-far over the 30 minutes that the specification aims at and the 60 set for now, so
-`ci_time` stays open. The decks step at 4 ps (2.5 ps at ff), under the rule's limit of
-Tout/50 at 3.0 GHz, because the loop's own fast internal edges (the dummy taps' outputs and
-the storage bank's decision gates, on nodes with no junction capacitance) stall ngspice at
-larger steps (doc/failures.rst, "Transistor decks stall above 4.4 ps"). The band searches
-run in order and the model bench measures only the bands that its searches read
-(doc/failures.rst, "Band search decks mostly warm-up" and "Model bench over its CPU
-budget").
+They add up to 43,077 s (12.0 CPU hours), against 43,217 s in CI e00a8db. Benches of one
+run now share a deck that they build alike (doc/failures.rst, "Band searches shared
+between benches"): in CI f54359f nine choose_coarse decks were read from another bench's
+run, 1,334 CPU s not spent, but the load was higher and the other decks took more CPU
+seconds for the same time points. The settling bench at 250 MHz and ff ends the rows: it
+starts 14 minutes into the run, once the model benches are done, and takes 94 minutes.
+
+The run is far over the 30 minutes that the specification aims at and the 60 set for now,
+so `ci_time` stays open. The decks step at 4 ps (2.5 ps at ff), under the rule's limit of
+Tout/50 at 3.0 GHz, because fast internal edges on nodes with no junction capacitance (the
+dummy taps and the storage bank's decision gates and delay lines) stall ngspice at larger
+steps (doc/failures.rst, "Transistor decks stall above 4.4 ps" and "Behavioural settling
+run at ff stalls at 4 and 3.33 ps"). A hand run of the tuning deck with junction geometry
+on every device went through at 6.67 ps, the limit at 3.0 GHz, but the same geometry
+slows the ring to 0.64 of its frequency, so the larger steps wait for the ring revision
+with junction geometry (doc/failures.rst, "Junction geometry and the step stall"). Step
+changes that moved printed figures were taken back: the tuning decks at 4 ps at ss and the
+fit and kick decks at 4 ps at tt and ss (doc/failures.rst, "Tuning step at ss" and "Fit and
+kick decks at the loop's step").
 
 ![Ring tuning at tt, first loop](doc/tuning_tt.png)
 ![Lock at tt, first loop](doc/lock_tt.png)
