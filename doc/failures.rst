@@ -1477,6 +1477,46 @@ run of e00a8db) would fall far below 4.5 GHz. The cure of the stall is therefore
 revision with junction geometry on every device, and the decks keep their steps until it
 lands.
 
+The tuning bench was then run at tt and ss on a scratch copy of f54359f with the same
+geometry on every device of circuits/ (``signoff sim signoff/prism_lanes.toml tuning
+--corner ss``, and the same at tt). Both benches stopped after their second chunk,
+because the tuning window of 0.73 ns holds fewer than three crossings of the slowest bands.
+Read from the waveforms over each whole slot, the ring runs at 0.627 to 0.655 of its
+frequency in CI f54359f:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band, code
+     - tt, bare
+     - tt, with geometry
+     - ss, bare
+     - ss, with geometry
+   * - 16, 0
+     - 3.310 GHz
+     - 2.098 GHz
+     - 2.960 GHz
+     - 1.859 GHz
+   * - 32, 0
+     - 4.037 GHz
+     - 2.595 GHz
+     - 3.556 GHz
+     - 2.261 GHz
+   * - 63, 0
+     - 5.201 GHz
+     - 3.409 GHz
+     - 4.475 GHz
+     - 2.893 GHz
+   * - 16, 32
+     - 3.691 GHz
+     - 2.358 GHz
+     - 3.273 GHz
+     - 2.070 GHz
+
+At the ratio of band 63 at code 0, the top band at code 32 would run near 3.2 GHz at ss,
+against the 4.75 GHz of range_high_margin, so the ring needs about 1.5 times its speed
+back before junction geometry can go on every device.
+
 Tuning step at ss
 -----------------
 
