@@ -271,6 +271,7 @@ Review of the third revision
        every lock row at every corner in 109 minutes 55 s (43,077 CPU s of benches),
        with the same figures as the run of e00a8db, and shared nine band search decks
        between benches. The steps that the rule allows wait for junction geometry,
-       which a hand run showed to cure the stall and to slow the ring to 0.64 (README,
+       which schematic hand runs showed to cure the stall and to slow the ring to 0.63
+       to 0.66 (README,
        CI time; doc/failures.rst). Open as ``ci_time``, and the pump-ratio fault as
        ``fault_circuit_model``.

@@ -1469,7 +1469,8 @@ capacitance at 1 GHz, against 0.023 fF bare.
      - 19,557
      - 348 s
 
-With the geometry the whole deck runs at the 50-steps-a-cycle limit of 3.0 GHz, and the
+All of these are schematic hand runs. With the geometry the whole deck runs at the
+50-steps-a-cycle limit of 3.0 GHz, and the
 6.67 ps run reads the ring 0.05 to 0.09% below the 3 ps run. The same geometry slows the
 ring to 0.635 to 0.647 of its frequency on bare devices over the bands of that chunk (read
 on lane0 between 30 and 57 ns), so range_high (5.750 GHz at tt, 4.900 GHz at ss in the CI
@@ -1482,7 +1483,7 @@ geometry on every device of circuits/ (``signoff sim signoff/prism_lanes.toml tu
 --corner ss``, and the same at tt). Both benches stopped after their second chunk,
 because the tuning window of 0.73 ns holds fewer than three crossings of the slowest bands.
 Read from the waveforms over each whole slot, the ring runs at 0.627 to 0.655 of its
-frequency in CI f54359f:
+frequency in CI f54359f (all schematic, the bare figures from that run's tuning.csv):
 
 .. list-table::
    :header-rows: 1

@@ -249,10 +249,11 @@ dummy taps and the storage bank's decision gates and delay lines) stall ngspice 
 steps (doc/failures.rst, "Transistor decks stall above 4.4 ps" and "Behavioural settling
 run at ff stalls at 4 and 3.33 ps"). A hand run of the tuning deck with junction geometry
 on every device went through at 6.67 ps, the limit at 3.0 GHz, but the same geometry
-slows the ring to 0.64 of its frequency, so the larger steps wait for the ring revision
+slows the ring to 0.63 to 0.66 of its frequency (schematic, hand runs and a tuning run at
+tt and ss on a copy with the geometry), so the larger steps wait for the ring revision
 with junction geometry (doc/failures.rst, "Junction geometry and the step stall"). Step
 changes that moved printed figures were taken back: the tuning decks at 4 ps at ss and the
-fit and kick decks at 4 ps at tt and ss (doc/failures.rst, "Tuning step at ss" and "Fit and
+fit and kick decks at 4 ps at tt (doc/failures.rst, "Tuning step at ss" and "Fit and
 kick decks at the loop's step").
 
 ![Ring tuning at tt, first loop](doc/tuning_tt.png)
