@@ -1,14 +1,14 @@
 .subckt pump_unit on vm copy vdd vss
-Ncopy copy gate vdd vdd pmos_lvt l=160n nfin=1 $ a quarter of the ring's unit source, same l
-Npass gate on vm vss nmos_lvt l=20n nfin=1 $ ties the gate to the master when its cell is on
-Noff gate on vdd vdd pmos_lvt l=20n nfin=1 $ parks the gate at vdd when off
+Ncopy copy gate vdd vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter of the ring's unit source, same l
+Npass gate on vm vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ ties the gate to the master when its cell is on
+Noff gate on vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ parks the gate at vdd when off
 Cw_gate gate vss {0.15f*cscale}
 .ends pump_unit
 
 .subckt chargepump up upb dn dnb vicp vring s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 vdd vss
 
 * FEED COPY
-Ncopy copy vicp vdd vdd pmos_lvt l=160n nfin=1 m=176 $ a quarter of the 704-fin main feed; with the units it sets Icp/Iring, the band comes in on vicp
+Ncopy copy vicp vdd vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=176 $ a quarter of the 704-fin main feed; with the units it sets Icp/Iring, the band comes in on vicp
 xunit0 s0 vicp copy vdd vss pump_unit
 xunit1 s1 vicp copy vdd vss pump_unit
 xunit2 s2 vicp copy vdd vss pump_unit
@@ -43,21 +43,21 @@ xunit30 s30 vicp copy vdd vss pump_unit
 xunit31 s31 vicp copy vdd vss pump_unit
 
 * MIRRORS
-Ndiode copy copy vss vss nmos_lvt l=80n nfin=4 m=8 $ takes the copy; 32 fins hold copy near vring, so the copy sees the feed's drain voltage
-Nturn pbias copy vss vss nmos_lvt l=80n nfin=4 m=8 $ 1:1 into the source reference
-Npdiode pbias pbias vdd vdd pmos_lvt l=80n nfin=16 m=20 $ source reference
+Ndiode copy copy vss vss nmos_lvt l=80n nfin=4 asej=2916a adej=2916a psej=270n pdej=270n m=8 $ takes the copy; 32 fins hold copy near vring, so the copy sees the feed's drain voltage
+Nturn pbias copy vss vss nmos_lvt l=80n nfin=4 asej=2916a adej=2916a psej=270n pdej=270n m=8 $ 1:1 into the source reference
+Npdiode pbias pbias vdd vdd pmos_lvt l=80n nfin=16 asej=11664a adej=11664a psej=918n pdej=918n m=20 $ source reference
 
 * SOURCE HALF
-Nsrc tail_p pbias vdd vdd pmos_lvt l=80n nfin=16 m=31 $ 1.55 times the copy: Icp = 0.39 Iring, k = 2.6 for Kp 0.25 at the measured gamma
-Nup vcp upb tail_p vdd pmos_lvt l=20n nfin=8 m=16 $ steers the source into Cp while up is high; 256 fins made 0.1 UI kicks 15% stronger than 0.5 UI kicks
-Nup_dump dump_p up tail_p vdd pmos_lvt l=20n nfin=8 m=16 $ dump side, matched to Nup
-Ndump_p dump_p dump_p vss vss nmos_lvt l=80n nfin=2 m=8 $ 16 fins hold the dump side near vcp, so the tail moves little when it steers
+Nsrc tail_p pbias vdd vdd pmos_lvt l=80n nfin=16 asej=11664a adej=11664a psej=918n pdej=918n m=31 $ 1.55 times the copy: Icp = 0.39 Iring, k = 2.6 for Kp 0.25 at the measured gamma
+Nup vcp upb tail_p vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=16 $ steers the source into Cp while up is high; 256 fins made 0.1 UI kicks 15% stronger than 0.5 UI kicks
+Nup_dump dump_p up tail_p vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=16 $ dump side, matched to Nup
+Ndump_p dump_p dump_p vss vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8 $ 16 fins hold the dump side near vcp, so the tail moves little when it steers
 
 * SINK HALF
-Nsnk tail_n copy vss vss nmos_lvt l=80n nfin=2 m=25 $ 1.56 times the copy, matched to the source half
-Ndn vcp dn tail_n vss nmos_lvt l=20n nfin=8 m=16 $ draws the sink from Cp while dn is high
-Ndn_dump dump_n dnb tail_n vss nmos_lvt l=20n nfin=8 m=16 $ dump side, matched to Ndn
-Ndump_n dump_n dump_n vdd vdd pmos_lvt l=80n nfin=8 m=32 $ 256 fins hold the dump side near vcp
+Nsnk tail_n copy vss vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=25 $ 1.56 times the copy, matched to the source half
+Ndn vcp dn tail_n vss nmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=16 $ draws the sink from Cp while dn is high
+Ndn_dump dump_n dnb tail_n vss nmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=16 $ dump side, matched to Ndn
+Ndump_n dump_n dump_n vdd vdd pmos_lvt l=80n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=32 $ 256 fins hold the dump side near vcp
 
 * PROPORTIONAL NETWORK
 Cp vcp vss {1.5p*cscale} $ a 0.5 UI kick at the top band lifts vcp by 25 mV; with Rh spreads the kick over 1.6 ns

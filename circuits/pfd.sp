@@ -2,31 +2,31 @@
 .subckt pfd_flop clk rst setb q qb vdd vss
 
 * arm, charged while clk is low
-Narm_rst_p arm_rst rst vdd vdd pmos_lvt l=20n nfin=2 $ in series, so reset never fights the charge path
-Narm_clk_p arm clk arm_rst vdd pmos_lvt l=20n nfin=2 $ recharges arm well within the 1.3 ns low phase
-Narm_rst_n arm rst vss vss nmos_lvt l=20n nfin=2 $ fast discharge, inside the reset pulse
-Narm_sense_n arm_keep arm vss vss nmos_lvt l=20n nfin=1 $ keeper sense, minimum
-Narm_sense_p arm_keep arm vdd vdd pmos_lvt l=20n nfin=1 $ keeper sense, minimum
-Narm_keep_n arm arm_keep vss vss nmos_lvt l=60n nfin=1 $ long and weak, overridden by the charge path
-Narm_keep_p arm arm_keep vdd vdd pmos_lvt l=60n nfin=1 $ long and weak, overridden by the reset path
+Narm_rst_p arm_rst rst vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ in series, so reset never fights the charge path
+Narm_clk_p arm clk arm_rst vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ recharges arm well within the 1.3 ns low phase
+Narm_rst_n arm rst vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ fast discharge, inside the reset pulse
+Narm_sense_n arm_keep arm vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ keeper sense, minimum
+Narm_sense_p arm_keep arm vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ keeper sense, minimum
+Narm_keep_n arm arm_keep vss vss nmos_lvt l=60n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ long and weak, overridden by the charge path
+Narm_keep_p arm arm_keep vdd vdd pmos_lvt l=60n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ long and weak, overridden by the reset path
 
 * set, fires on the rising clk edge
-Nset_p setb arm vdd vdd pmos_lvt l=20n nfin=3 $ fast release, inside the reset pulse
-Nset_clk_n setb clk set_stack vss nmos_lvt l=20n nfin=3 $ stack of two, sets the clk-to-output delay
-Nset_arm_n set_stack arm vss vss nmos_lvt l=20n nfin=3 $ stack of two, sets the clk-to-output delay
-Nset_keep_n setb set vss vss nmos_lvt l=60n nfin=1 $ long and weak, holds setb through a missing edge
-Nset_keep_p setb set vdd vdd pmos_lvt l=60n nfin=1 $ long and weak, holds setb through a missing edge
+Nset_p setb arm vdd vdd pmos_lvt l=20n nfin=3 asej=2187a adej=2187a psej=216n pdej=216n $ fast release, inside the reset pulse
+Nset_clk_n setb clk set_stack vss nmos_lvt l=20n nfin=3 asej=2187a adej=2187a psej=216n pdej=216n $ stack of two, sets the clk-to-output delay
+Nset_arm_n set_stack arm vss vss nmos_lvt l=20n nfin=3 asej=2187a adej=2187a psej=216n pdej=216n $ stack of two, sets the clk-to-output delay
+Nset_keep_n setb set vss vss nmos_lvt l=60n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ long and weak, holds setb through a missing edge
+Nset_keep_p setb set vdd vdd pmos_lvt l=60n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ long and weak, holds setb through a missing edge
 
 * complementary outputs
 * The pass gate stands in for the inversion on the other side, so q and qb cross together.
-Nset_inv_n set setb vss vss nmos_lvt l=20n nfin=3 $ falls with the pass gate, aligns the qb rise to the q fall
-Nset_inv_p set setb vdd vdd pmos_lvt l=20n nfin=2 $ rises with the pass gate, aligns the qb fall to the q rise
-Npass_n set_pass vdd setb vss nmos_lvt l=20n nfin=2 $ always on, one inverter delay
-Npass_p set_pass vss setb vdd pmos_lvt l=20n nfin=2 $ always on, one inverter delay
-Nq_n q set_pass vss vss nmos_lvt l=20n nfin=2 $ 2 fF pump switch and comparator load
-Nq_p q set_pass vdd vdd pmos_lvt l=20n nfin=2 $ 2 fF pump switch and comparator load
-Nqb_n qb set vss vss nmos_lvt l=20n nfin=2 $ 2 fF pump switch and comparator load
-Nqb_p qb set vdd vdd pmos_lvt l=20n nfin=2 $ 2 fF pump switch and comparator load
+Nset_inv_n set setb vss vss nmos_lvt l=20n nfin=3 asej=2187a adej=2187a psej=216n pdej=216n $ falls with the pass gate, aligns the qb rise to the q fall
+Nset_inv_p set setb vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ rises with the pass gate, aligns the qb fall to the q rise
+Npass_n set_pass vdd setb vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ always on, one inverter delay
+Npass_p set_pass vss setb vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ always on, one inverter delay
+Nq_n q set_pass vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ 2 fF pump switch and comparator load
+Nq_p q set_pass vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ 2 fF pump switch and comparator load
+Nqb_n qb set vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ 2 fF pump switch and comparator load
+Nqb_p qb set vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ 2 fF pump switch and comparator load
 
 Cw_arm_rst arm_rst vss {0.15f*cscale}
 Cw_arm arm vss {0.15f*cscale}
@@ -43,29 +43,29 @@ xup ref rst upsetb up upb vdd vss pfd_flop
 xdn fb rst dnsetb dn dnb vdd vss pfd_flop
 
 * both fired
-Nboth_up_p both_stack upsetb vdd vdd pmos_lvt l=20n nfin=3 $ series pull-up, keeps the untimed part of the reset short
-Nboth_dn_p both dnsetb both_stack vdd pmos_lvt l=20n nfin=3 $ series pull-up, keeps the untimed part of the reset short
-Nboth_up_n both upsetb vss vss nmos_lvt l=20n nfin=1 $ release only
-Nboth_dn_n both dnsetb vss vss nmos_lvt l=20n nfin=1 $ release only
+Nboth_up_p both_stack upsetb vdd vdd pmos_lvt l=20n nfin=3 asej=2187a adej=2187a psej=216n pdej=216n $ series pull-up, keeps the untimed part of the reset short
+Nboth_dn_p both dnsetb both_stack vdd pmos_lvt l=20n nfin=3 asej=2187a adej=2187a psej=216n pdej=216n $ series pull-up, keeps the untimed part of the reset short
+Nboth_up_n both upsetb vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ release only
+Nboth_dn_n both dnsetb vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ release only
 
 * starved delay
-Ndelay_p delay both vdd vdd pmos_lvt l=20n nfin=2 $ fast release of the reset
-Ndelay_n delay both delay_source vss nmos_lvt l=20n nfin=2 $ switch above the starved source
-Ndelay_source delay_source bias vss vss nmos_lvt l=40n nfin=7 $ 7/8 of the bias reference, sets a 95 ps reset pulse at tt
+Ndelay_p delay both vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ fast release of the reset
+Ndelay_n delay both delay_source vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ switch above the starved source
+Ndelay_source delay_source bias vss vss nmos_lvt l=40n nfin=7 asej=5103a adej=5103a psej=432n pdej=432n $ 7/8 of the bias reference, sets a 95 ps reset pulse at tt
 
 * reset, also held by en low
-Nrst_delay_p rst delay vdd vdd pmos_lvt l=20n nfin=3 $ drives the reset of both flip-flops
-Nrst_en_p rst en vdd vdd pmos_lvt l=20n nfin=2 $ disable, not timed
-Nrst_delay_n rst delay rst_stack vss nmos_lvt l=20n nfin=2 $ release only
-Nrst_en_n rst_stack en vss vss nmos_lvt l=20n nfin=2 $ release only
+Nrst_delay_p rst delay vdd vdd pmos_lvt l=20n nfin=3 asej=2187a adej=2187a psej=216n pdej=216n $ drives the reset of both flip-flops
+Nrst_en_p rst en vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ disable, not timed
+Nrst_delay_n rst delay rst_stack vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ release only
+Nrst_en_n rst_stack en vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ release only
 
 * starved delay bias
 * Two diodes under the resistor lose gate voltage when hot, which lifts the bias current at
 * the hot slow corner and lowers it at the cold fast one. The starved stage then offsets the
 * spread of the plain gates in the reset loop.
 Rbias vdd bias_top {110k*rscale} $ 2 uA reference, trimmed to centre the pulse across corners
-Nbias_top bias_top bias_top bias vss nmos_lvt l=40n nfin=4 m=2 $ upper diode, long and wide for matching
-Nbias bias bias vss vss nmos_lvt l=40n nfin=4 m=2 $ mirror reference, long and wide for matching
+Nbias_top bias_top bias_top bias vss nmos_lvt l=40n nfin=4 asej=2916a adej=2916a psej=270n pdej=270n m=2 $ upper diode, long and wide for matching
+Nbias bias bias vss vss nmos_lvt l=40n nfin=4 asej=2916a adej=2916a psej=270n pdej=270n m=2 $ mirror reference, long and wide for matching
 Cbias bias vss {5f*cscale} $ holds bias against the kick from the starved source
 
 Cw_rst rst vss {0.15f*cscale}

@@ -1,56 +1,56 @@
 * LOGIC GATES
 
 .subckt storage_inv a y vdd vss
-Np y a vdd vdd pmos_lvt l=20n nfin=2 $ two fins, as the kit's x1 gates
-Nn y a vss vss nmos_lvt l=20n nfin=2 $ two fins, as the kit's x1 gates
+Np y a vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ two fins, as the kit's x1 gates
+Nn y a vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ two fins, as the kit's x1 gates
 .ends storage_inv
 
 .subckt storage_slow a y vdd vss
-Np y a vdd vdd pmos_lvt l=60n nfin=1 $ long and narrow to set a delay with few stages
-Nn y a vss vss nmos_lvt l=60n nfin=1 $ long and narrow to set a delay with few stages
+Np y a vdd vdd pmos_lvt l=60n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ long and narrow to set a delay with few stages
+Nn y a vss vss nmos_lvt l=60n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ long and narrow to set a delay with few stages
 .ends storage_slow
 
 .subckt storage_drive a y vdd vss
-Np y a vdd vdd pmos_lvt l=20n nfin=4 m=2 $ drives 32 pass-gate fins and the line wire
-Nn y a vss vss nmos_lvt l=20n nfin=4 m=2 $ drives 32 pass-gate fins and the line wire
+Np y a vdd vdd pmos_lvt l=20n nfin=4 asej=2916a adej=2916a psej=270n pdej=270n m=2 $ drives 32 pass-gate fins and the line wire
+Nn y a vss vss nmos_lvt l=20n nfin=4 asej=2916a adej=2916a psej=270n pdej=270n m=2 $ drives 32 pass-gate fins and the line wire
 .ends storage_drive
 
 .subckt storage_nand2 a b y vdd vss
-Npa y a vdd vdd pmos_lvt l=20n nfin=2 $ x1 pull-up
-Npb y b vdd vdd pmos_lvt l=20n nfin=2 $ x1 pull-up
-Nna y a mid vss nmos_lvt l=20n nfin=2 $ upper of the stack
-Nnb mid b vss vss nmos_lvt l=20n nfin=2 $ lower of the stack
+Npa y a vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ x1 pull-up
+Npb y b vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ x1 pull-up
+Nna y a mid vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ upper of the stack
+Nnb mid b vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ lower of the stack
 Cw_mid mid vss {0.15f*cscale}
 .ends storage_nand2
 
 .subckt storage_nor2 a b y vdd vss
-Npa mid a vdd vdd pmos_lvt l=20n nfin=2 $ upper of the stack
-Npb y b mid vdd pmos_lvt l=20n nfin=2 $ lower of the stack
-Nna y a vss vss nmos_lvt l=20n nfin=2 $ x1 pull-down
-Nnb y b vss vss nmos_lvt l=20n nfin=2 $ x1 pull-down
+Npa mid a vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ upper of the stack
+Npb y b mid vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ lower of the stack
+Nna y a vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ x1 pull-down
+Nnb y b vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ x1 pull-down
 Cw_mid mid vss {0.15f*cscale}
 .ends storage_nor2
 
 .subckt storage_nor3 a b c y vdd vss
-Npa mid1 a vdd vdd pmos_lvt l=20n nfin=2 $ stack of three, off the critical path
-Npb mid2 b mid1 vdd pmos_lvt l=20n nfin=2 $ stack of three, off the critical path
-Npc y c mid2 vdd pmos_lvt l=20n nfin=2 $ stack of three, off the critical path
-Nna y a vss vss nmos_lvt l=20n nfin=2 $ x1 pull-down
-Nnb y b vss vss nmos_lvt l=20n nfin=2 $ x1 pull-down
-Nnc y c vss vss nmos_lvt l=20n nfin=2 $ x1 pull-down
+Npa mid1 a vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ stack of three, off the critical path
+Npb mid2 b mid1 vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ stack of three, off the critical path
+Npc y c mid2 vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ stack of three, off the critical path
+Nna y a vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ x1 pull-down
+Nnb y b vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ x1 pull-down
+Nnc y c vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ x1 pull-down
 Cw_mid1 mid1 vss {0.15f*cscale}
 Cw_mid2 mid2 vss {0.15f*cscale}
 .ends storage_nor3
 
 .subckt storage_nand4 a b c d y vdd vss
-Npa y a vdd vdd pmos_lvt l=20n nfin=1 $ slot decode has half a reference period
-Npb y b vdd vdd pmos_lvt l=20n nfin=1 $ slot decode has half a reference period
-Npc y c vdd vdd pmos_lvt l=20n nfin=1 $ slot decode has half a reference period
-Npd y d vdd vdd pmos_lvt l=20n nfin=1 $ slot decode has half a reference period
-Nna y a mid1 vss nmos_lvt l=20n nfin=2 $ stack of four, off the critical path
-Nnb mid1 b mid2 vss nmos_lvt l=20n nfin=2 $ stack of four, off the critical path
-Nnc mid2 c mid3 vss nmos_lvt l=20n nfin=2 $ stack of four, off the critical path
-Nnd mid3 d vss vss nmos_lvt l=20n nfin=2 $ stack of four, off the critical path
+Npa y a vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ slot decode has half a reference period
+Npb y b vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ slot decode has half a reference period
+Npc y c vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ slot decode has half a reference period
+Npd y d vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ slot decode has half a reference period
+Nna y a mid1 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ stack of four, off the critical path
+Nnb mid1 b mid2 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ stack of four, off the critical path
+Nnc mid2 c mid3 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ stack of four, off the critical path
+Nnd mid3 d vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ stack of four, off the critical path
 Cw_mid1 mid1 vss {0.15f*cscale}
 Cw_mid2 mid2 vss {0.15f*cscale}
 Cw_mid3 mid3 vss {0.15f*cscale}
@@ -61,28 +61,28 @@ Cw_mid3 mid3 vss {0.15f*cscale}
 * Positive edge, static, asynchronous reset to q = 0. The reset sits in the
 * loop gates of both latches, so it holds while the clock runs.
 .subckt storage_dff d clk rst rstb q qb vdd vss
-Nck_p clkb clk vdd vdd pmos_lvt l=20n nfin=2 $ local clock, x1
-Nck_n clkb clk vss vss nmos_lvt l=20n nfin=2 $ local clock, x1
-Nin_n m clkb d vss nmos_lvt l=20n nfin=1 $ master input gate, minimum
-Nin_p m clk d vdd pmos_lvt l=20n nfin=1 $ master input gate, minimum
-Nmr_pa mn m vdd vdd pmos_lvt l=20n nfin=1 $ master gate, minimum
-Nmr_pb mn rstb vdd vdd pmos_lvt l=20n nfin=1 $ reset pull-up, minimum
-Nmr_na mn m mmid vss nmos_lvt l=20n nfin=2 $ stack of two
-Nmr_nb mmid rstb vss vss nmos_lvt l=20n nfin=2 $ stack of two
-Nmf_p mf mn vdd vdd pmos_lvt l=20n nfin=1 $ master feedback, minimum
-Nmf_n mf mn vss vss nmos_lvt l=20n nfin=1 $ master feedback, minimum
-Nmfg_n m clk mf vss nmos_lvt l=20n nfin=1 $ feedback gate, minimum
-Nmfg_p m clkb mf vdd pmos_lvt l=20n nfin=1 $ feedback gate, minimum
-Nsl_n s clk mn vss nmos_lvt l=20n nfin=1 $ slave input gate, minimum
-Nsl_p s clkb mn vdd pmos_lvt l=20n nfin=1 $ slave input gate, minimum
-Nsr_pa smid s vdd vdd pmos_lvt l=20n nfin=2 $ stack of two, drives q
-Nsr_pb q rst smid vdd pmos_lvt l=20n nfin=2 $ stack of two, drives q
-Nsr_na q s vss vss nmos_lvt l=20n nfin=2 $ drives q
-Nsr_nb q rst vss vss nmos_lvt l=20n nfin=2 $ reset pull-down
-Nsf_p qb q vdd vdd pmos_lvt l=20n nfin=2 $ slave feedback, also the qb output
-Nsf_n qb q vss vss nmos_lvt l=20n nfin=2 $ slave feedback, also the qb output
-Nsfg_n s clkb qb vss nmos_lvt l=20n nfin=1 $ feedback gate, minimum
-Nsfg_p s clk qb vdd pmos_lvt l=20n nfin=1 $ feedback gate, minimum
+Nck_p clkb clk vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ local clock, x1
+Nck_n clkb clk vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ local clock, x1
+Nin_n m clkb d vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ master input gate, minimum
+Nin_p m clk d vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ master input gate, minimum
+Nmr_pa mn m vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ master gate, minimum
+Nmr_pb mn rstb vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ reset pull-up, minimum
+Nmr_na mn m mmid vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ stack of two
+Nmr_nb mmid rstb vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ stack of two
+Nmf_p mf mn vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ master feedback, minimum
+Nmf_n mf mn vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ master feedback, minimum
+Nmfg_n m clk mf vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ feedback gate, minimum
+Nmfg_p m clkb mf vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ feedback gate, minimum
+Nsl_n s clk mn vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ slave input gate, minimum
+Nsl_p s clkb mn vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ slave input gate, minimum
+Nsr_pa smid s vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ stack of two, drives q
+Nsr_pb q rst smid vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ stack of two, drives q
+Nsr_na q s vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ drives q
+Nsr_nb q rst vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ reset pull-down
+Nsf_p qb q vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ slave feedback, also the qb output
+Nsf_n qb q vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ slave feedback, also the qb output
+Nsfg_n s clkb qb vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ feedback gate, minimum
+Nsfg_p s clk qb vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ feedback gate, minimum
 Cw_clkb clkb vss {0.15f*cscale}
 Cw_m m vss {0.15f*cscale}
 Cw_mn mn vss {0.15f*cscale}
@@ -104,90 +104,90 @@ Cw_smid smid vss {0.15f*cscale}
 .subckt storage_stage inp inn outp outn vr b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vdd vss
 
 * SWITCHES
-Nswp_base rbase vss vr vdd pmos_lvt l=20n nfin=8 m=7 $ always on, as the ring's base switch; 7 units for 6.5
-Nswn_base nbase vdd vss vss nmos_lvt l=20n nfin=2 m=7 $ always on, as the ring's base switch; 7 units for 6.5
-Nswp5 r5 bb5 vr vdd pmos_lvt l=20n nfin=8 m=4
-Nswn5 n5 b5 vss vss nmos_lvt l=20n nfin=2 m=4
-Nswp4 r4 bb4 vr vdd pmos_lvt l=20n nfin=8 m=2
-Nswn4 n4 b4 vss vss nmos_lvt l=20n nfin=2 m=2
-Nswp3 r3 bb3 vr vdd pmos_lvt l=20n nfin=8 m=1
-Nswn3 n3 b3 vss vss nmos_lvt l=20n nfin=2 m=1
-Nswp2 r2 bb2 vr vdd pmos_lvt l=20n nfin=4
-Nswn2 n2 b2 vss vss nmos_lvt l=20n nfin=1
-Nswp1 r1 bb1 vr vdd pmos_lvt l=20n nfin=2
-Nswn1 n1 b1 vss vss nmos_lvt l=20n nfin=1
-Nswp0 r0 bb0 vr vdd pmos_lvt l=20n nfin=1
-Nswn0 n0 b0 vss vss nmos_lvt l=20n nfin=1
+Nswp_base rbase vss vr vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=7 $ always on, as the ring's base switch; 7 units for 6.5
+Nswn_base nbase vdd vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=7 $ always on, as the ring's base switch; 7 units for 6.5
+Nswp5 r5 bb5 vr vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=4
+Nswn5 n5 b5 vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
+Nswp4 r4 bb4 vr vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=2
+Nswn4 n4 b4 vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
+Nswp3 r3 bb3 vr vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=1
+Nswn3 n3 b3 vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=1
+Nswp2 r2 bb2 vr vdd pmos_lvt l=20n nfin=4 asej=2916a adej=2916a psej=270n pdej=270n
+Nswn2 n2 b2 vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n
+Nswp1 r1 bb1 vr vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n
+Nswn1 n1 b1 vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n
+Nswp0 r0 bb0 vr vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n
+Nswn0 n0 b0 vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n
 
 * BASE
-Np1_base outn inp rbase vdd pmos_lvt l=40n nfin=2 m=6
-Nn1_base outn inp nbase vss nmos_lvt l=40n nfin=2 m=6
-Np2_base outp inn rbase vdd pmos_lvt l=40n nfin=2 m=6
-Nn2_base outp inn nbase vss nmos_lvt l=40n nfin=2 m=6
-Np3_base outn outp rbase vdd pmos_lvt l=40n nfin=1 m=6
-Nn3_base outn outp nbase vss nmos_lvt l=40n nfin=1 m=6
-Np4_base outp outn rbase vdd pmos_lvt l=40n nfin=1 m=6
-Nn4_base outp outn nbase vss nmos_lvt l=40n nfin=1 m=6
-Np1_bh outn inp rbase vdd pmos_lvt l=40n nfin=1 $ half a unit
-Nn1_bh outn inp nbase vss nmos_lvt l=40n nfin=1 $ half a unit
-Np2_bh outp inn rbase vdd pmos_lvt l=40n nfin=1 $ half a unit
-Nn2_bh outp inn nbase vss nmos_lvt l=40n nfin=1 $ half a unit
-Np3_bh outn outp rbase vdd pmos_lvt l=80n nfin=1 $ half-strength keeper by length
-Nn3_bh outn outp nbase vss nmos_lvt l=80n nfin=1 $ half-strength keeper by length
-Np4_bh outp outn rbase vdd pmos_lvt l=80n nfin=1 $ half-strength keeper by length
-Nn4_bh outp outn nbase vss nmos_lvt l=80n nfin=1 $ half-strength keeper by length
+Np1_base outn inp rbase vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=6
+Nn1_base outn inp nbase vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=6
+Np2_base outp inn rbase vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=6
+Nn2_base outp inn nbase vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=6
+Np3_base outn outp rbase vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=6
+Nn3_base outn outp nbase vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=6
+Np4_base outp outn rbase vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=6
+Nn4_base outp outn nbase vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=6
+Np1_bh outn inp rbase vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half a unit
+Nn1_bh outn inp nbase vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half a unit
+Np2_bh outp inn rbase vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half a unit
+Nn2_bh outp inn nbase vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half a unit
+Np3_bh outn outp rbase vdd pmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half-strength keeper by length
+Nn3_bh outn outp nbase vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half-strength keeper by length
+Np4_bh outp outn rbase vdd pmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half-strength keeper by length
+Nn4_bh outp outn nbase vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half-strength keeper by length
 
 * BAND BITS 5 TO 3, 32, 16 AND 8 UNITS / 8
-Np1_5 outn inp r5 vdd pmos_lvt l=40n nfin=2 m=4
-Nn1_5 outn inp n5 vss nmos_lvt l=40n nfin=2 m=4
-Np2_5 outp inn r5 vdd pmos_lvt l=40n nfin=2 m=4
-Nn2_5 outp inn n5 vss nmos_lvt l=40n nfin=2 m=4
-Np3_5 outn outp r5 vdd pmos_lvt l=40n nfin=1 m=4
-Nn3_5 outn outp n5 vss nmos_lvt l=40n nfin=1 m=4
-Np4_5 outp outn r5 vdd pmos_lvt l=40n nfin=1 m=4
-Nn4_5 outp outn n5 vss nmos_lvt l=40n nfin=1 m=4
-Np1_4 outn inp r4 vdd pmos_lvt l=40n nfin=2 m=2
-Nn1_4 outn inp n4 vss nmos_lvt l=40n nfin=2 m=2
-Np2_4 outp inn r4 vdd pmos_lvt l=40n nfin=2 m=2
-Nn2_4 outp inn n4 vss nmos_lvt l=40n nfin=2 m=2
-Np3_4 outn outp r4 vdd pmos_lvt l=40n nfin=1 m=2
-Nn3_4 outn outp n4 vss nmos_lvt l=40n nfin=1 m=2
-Np4_4 outp outn r4 vdd pmos_lvt l=40n nfin=1 m=2
-Nn4_4 outp outn n4 vss nmos_lvt l=40n nfin=1 m=2
-Np1_3 outn inp r3 vdd pmos_lvt l=40n nfin=2
-Nn1_3 outn inp n3 vss nmos_lvt l=40n nfin=2
-Np2_3 outp inn r3 vdd pmos_lvt l=40n nfin=2
-Nn2_3 outp inn n3 vss nmos_lvt l=40n nfin=2
-Np3_3 outn outp r3 vdd pmos_lvt l=40n nfin=1
-Nn3_3 outn outp n3 vss nmos_lvt l=40n nfin=1
-Np4_3 outp outn r3 vdd pmos_lvt l=40n nfin=1
-Nn4_3 outp outn n3 vss nmos_lvt l=40n nfin=1
+Np1_5 outn inp r5 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
+Nn1_5 outn inp n5 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
+Np2_5 outp inn r5 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
+Nn2_5 outp inn n5 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
+Np3_5 outn outp r5 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
+Nn3_5 outn outp n5 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
+Np4_5 outp outn r5 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
+Nn4_5 outp outn n5 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
+Np1_4 outn inp r4 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
+Nn1_4 outn inp n4 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
+Np2_4 outp inn r4 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
+Nn2_4 outp inn n4 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
+Np3_4 outn outp r4 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=2
+Nn3_4 outn outp n4 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=2
+Np4_4 outp outn r4 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=2
+Nn4_4 outp outn n4 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=2
+Np1_3 outn inp r3 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n
+Nn1_3 outn inp n3 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n
+Np2_3 outp inn r3 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n
+Nn2_3 outp inn n3 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n
+Np3_3 outn outp r3 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n
+Nn3_3 outn outp n3 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n
+Np4_3 outp outn r3 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n
+Nn4_3 outp outn n3 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n
 
 * BAND BITS 2 TO 0, HALF, QUARTER AND EIGHTH OF A UNIT
-Np1_2 outn inp r2 vdd pmos_lvt l=40n nfin=1 $ half the fins
-Nn1_2 outn inp n2 vss nmos_lvt l=40n nfin=1 $ half the fins
-Np2_2 outp inn r2 vdd pmos_lvt l=40n nfin=1 $ half the fins
-Nn2_2 outp inn n2 vss nmos_lvt l=40n nfin=1 $ half the fins
-Np3_2 outn outp r2 vdd pmos_lvt l=80n nfin=1 $ half-strength keeper by length
-Nn3_2 outn outp n2 vss nmos_lvt l=80n nfin=1 $ half-strength keeper by length
-Np4_2 outp outn r2 vdd pmos_lvt l=80n nfin=1 $ half-strength keeper by length
-Nn4_2 outp outn n2 vss nmos_lvt l=80n nfin=1 $ half-strength keeper by length
-Np1_1 outn inp r1 vdd pmos_lvt l=80n nfin=1 $ a quarter by fins and length
-Nn1_1 outn inp n1 vss nmos_lvt l=80n nfin=1 $ a quarter by fins and length
-Np2_1 outp inn r1 vdd pmos_lvt l=80n nfin=1 $ a quarter by fins and length
-Nn2_1 outp inn n1 vss nmos_lvt l=80n nfin=1 $ a quarter by fins and length
-Np3_1 outn outp r1 vdd pmos_lvt l=160n nfin=1 $ a quarter by length
-Nn3_1 outn outp n1 vss nmos_lvt l=160n nfin=1 $ a quarter by length
-Np4_1 outp outn r1 vdd pmos_lvt l=160n nfin=1 $ a quarter by length
-Nn4_1 outp outn n1 vss nmos_lvt l=160n nfin=1 $ a quarter by length
-Np1_0 outn inp r0 vdd pmos_lvt l=160n nfin=1 $ an eighth by fins and length
-Nn1_0 outn inp n0 vss nmos_lvt l=160n nfin=1 $ an eighth by fins and length
-Np2_0 outp inn r0 vdd pmos_lvt l=160n nfin=1 $ an eighth by fins and length
-Nn2_0 outp inn n0 vss nmos_lvt l=160n nfin=1 $ an eighth by fins and length
-Np3_0 outn outp r0 vdd pmos_lvt l=320n nfin=1 $ an eighth by length
-Nn3_0 outn outp n0 vss nmos_lvt l=320n nfin=1 $ an eighth by length
-Np4_0 outp outn r0 vdd pmos_lvt l=320n nfin=1 $ an eighth by length
-Nn4_0 outp outn n0 vss nmos_lvt l=320n nfin=1 $ an eighth by length
+Np1_2 outn inp r2 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half the fins
+Nn1_2 outn inp n2 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half the fins
+Np2_2 outp inn r2 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half the fins
+Nn2_2 outp inn n2 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half the fins
+Np3_2 outn outp r2 vdd pmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half-strength keeper by length
+Nn3_2 outn outp n2 vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half-strength keeper by length
+Np4_2 outp outn r2 vdd pmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half-strength keeper by length
+Nn4_2 outp outn n2 vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half-strength keeper by length
+Np1_1 outn inp r1 vdd pmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter by fins and length
+Nn1_1 outn inp n1 vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter by fins and length
+Np2_1 outp inn r1 vdd pmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter by fins and length
+Nn2_1 outp inn n1 vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter by fins and length
+Np3_1 outn outp r1 vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter by length
+Nn3_1 outn outp n1 vss nmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter by length
+Np4_1 outp outn r1 vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter by length
+Nn4_1 outp outn n1 vss nmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter by length
+Np1_0 outn inp r0 vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ an eighth by fins and length
+Nn1_0 outn inp n0 vss nmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ an eighth by fins and length
+Np2_0 outp inn r0 vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ an eighth by fins and length
+Nn2_0 outp inn n0 vss nmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ an eighth by fins and length
+Np3_0 outn outp r0 vdd pmos_lvt l=320n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ an eighth by length
+Nn3_0 outn outp n0 vss nmos_lvt l=320n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ an eighth by length
+Np4_0 outp outn r0 vdd pmos_lvt l=320n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ an eighth by length
+Nn4_0 outp outn n0 vss nmos_lvt l=320n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ an eighth by length
 Cw_rbase rbase vss {0.15f*cscale}
 Cw_nbase nbase vss {0.15f*cscale}
 Cw_r5 r5 vss {0.15f*cscale}
@@ -206,23 +206,23 @@ Cw_n0 n0 vss {0.15f*cscale}
 
 * Drives a replica input with the vwin swing, so its NMOS is not overdriven.
 .subckt storage_drive_low a y vr vdd vss
-Np y a vr vdd pmos_lvt l=40n nfin=2 m=4 $ a ring-like edge into the first replica stage
-Nn y a vss vss nmos_lvt l=40n nfin=2 m=4 $ a ring-like edge into the first replica stage
+Np y a vr vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4 $ a ring-like edge into the first replica stage
+Nn y a vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4 $ a ring-like edge into the first replica stage
 .ends storage_drive_low
 
 * Restores a replica output to vdd. The two small vwin inverters stand for the
 * phase buffer's input.
 .subckt storage_sense inp inn out vr vdd vss
-Nip wn inp vr vdd pmos_lvt l=20n nfin=1 $ about a phase buffer input at 1/8
-Nin wn inp vss vss nmos_lvt l=20n nfin=1 $ about a phase buffer input at 1/8
-Njp wp inn vr vdd pmos_lvt l=20n nfin=1 $ about a phase buffer input at 1/8
-Njn wp inn vss vss nmos_lvt l=20n nfin=1 $ about a phase buffer input at 1/8
-Nna xb wp vss vss nmos_lvt l=20n nfin=4 $ must beat the load at vwin = 0.33 V, ss
-Nnb x wn vss vss nmos_lvt l=20n nfin=4 $ must beat the load at vwin = 0.33 V, ss
-Npa xb x vdd vdd pmos_lvt l=200n nfin=1 $ weak cross-coupled load
-Npb x xb vdd vdd pmos_lvt l=200n nfin=1 $ weak cross-coupled load
-Nop out xb vdd vdd pmos_lvt l=20n nfin=2 $ x1 output
-Non out xb vss vss nmos_lvt l=20n nfin=2 $ x1 output
+Nip wn inp vr vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ about a phase buffer input at 1/8
+Nin wn inp vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ about a phase buffer input at 1/8
+Njp wp inn vr vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ about a phase buffer input at 1/8
+Njn wp inn vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ about a phase buffer input at 1/8
+Nna xb wp vss vss nmos_lvt l=20n nfin=4 asej=2916a adej=2916a psej=270n pdej=270n $ must beat the load at vwin = 0.33 V, ss
+Nnb x wn vss vss nmos_lvt l=20n nfin=4 asej=2916a adej=2916a psej=270n pdej=270n $ must beat the load at vwin = 0.33 V, ss
+Npa xb x vdd vdd pmos_lvt l=200n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ weak cross-coupled load
+Npb x xb vdd vdd pmos_lvt l=200n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ weak cross-coupled load
+Nop out xb vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ x1 output
+Non out xb vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ x1 output
 Cw_wn wn vss {0.15f*cscale}
 Cw_wp wp vss {0.15f*cscale}
 Cw_x x vss {0.15f*cscale}
@@ -237,38 +237,38 @@ Cw_xb xb vss {0.15f*cscale}
 * floating master drifts 34 mV. The slave holds the state on sb with a weak
 * keeper.
 .subckt storage_cell_set below above shu shu_b shd shd_b xfer xfer_b pre s vdd vss
-Nup_n m shu below vss nmos_lvt l=20n nfin=2 $ write gate into the master
-Nup_p m shu_b below vdd pmos_lvt l=20n nfin=2 $ write gate into the master
-Ndn_n m shd above vss nmos_lvt l=20n nfin=2 $ write gate into the master
-Ndn_p m shd_b above vdd pmos_lvt l=20n nfin=2 $ write gate into the master
-Nmi_p mb m vdd vdd pmos_lvt l=20n nfin=2 $ writes the slave through its keeper
-Nmi_n mb m vss vss nmos_lvt l=20n nfin=2 $ writes the slave through its keeper
-Nxf_n sb xfer mb vss nmos_lvt l=20n nfin=2 $ write gate, beats the slave keeper
-Nxf_p sb xfer_b mb vdd pmos_lvt l=20n nfin=2 $ write gate, beats the slave keeper
-Nso_p s sb vdd vdd pmos_lvt l=20n nfin=2 $ drives the unit switch and two write gates
-Nso_n s sb vss vss nmos_lvt l=20n nfin=2 $ drives the unit switch and two write gates
-Nsk_p sb s vdd vdd pmos_lvt l=100n nfin=1 $ weak keeper
-Nsk_n sb s vss vss nmos_lvt l=100n nfin=1 $ weak keeper
-Npre sb pre vss vss nmos_lvt l=20n nfin=2 $ preset to one, beats the keeper
+Nup_n m shu below vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ write gate into the master
+Nup_p m shu_b below vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ write gate into the master
+Ndn_n m shd above vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ write gate into the master
+Ndn_p m shd_b above vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ write gate into the master
+Nmi_p mb m vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ writes the slave through its keeper
+Nmi_n mb m vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ writes the slave through its keeper
+Nxf_n sb xfer mb vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ write gate, beats the slave keeper
+Nxf_p sb xfer_b mb vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ write gate, beats the slave keeper
+Nso_p s sb vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ drives the unit switch and two write gates
+Nso_n s sb vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ drives the unit switch and two write gates
+Nsk_p sb s vdd vdd pmos_lvt l=100n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ weak keeper
+Nsk_n sb s vss vss nmos_lvt l=100n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ weak keeper
+Npre sb pre vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ preset to one, beats the keeper
 Cw_m m vss {0.15f*cscale}
 Cw_mb mb vss {0.15f*cscale}
 Cw_sb sb vss {0.15f*cscale}
 .ends storage_cell_set
 
 .subckt storage_cell_clear below above shu shu_b shd shd_b xfer xfer_b pre s vdd vss
-Nup_n m shu below vss nmos_lvt l=20n nfin=2 $ write gate into the master
-Nup_p m shu_b below vdd pmos_lvt l=20n nfin=2 $ write gate into the master
-Ndn_n m shd above vss nmos_lvt l=20n nfin=2 $ write gate into the master
-Ndn_p m shd_b above vdd pmos_lvt l=20n nfin=2 $ write gate into the master
-Nmi_p mb m vdd vdd pmos_lvt l=20n nfin=2 $ writes the slave through its keeper
-Nmi_n mb m vss vss nmos_lvt l=20n nfin=2 $ writes the slave through its keeper
-Nxf_n sb xfer mb vss nmos_lvt l=20n nfin=2 $ write gate, beats the slave keeper
-Nxf_p sb xfer_b mb vdd pmos_lvt l=20n nfin=2 $ write gate, beats the slave keeper
-Nso_p s sb vdd vdd pmos_lvt l=20n nfin=2 $ drives the unit switch and two write gates
-Nso_n s sb vss vss nmos_lvt l=20n nfin=2 $ drives the unit switch and two write gates
-Nsk_p sb s vdd vdd pmos_lvt l=100n nfin=1 $ weak keeper
-Nsk_n sb s vss vss nmos_lvt l=100n nfin=1 $ weak keeper
-Npre sb pre vdd vdd pmos_lvt l=20n nfin=2 $ preset to zero (pre is presetb), beats the keeper
+Nup_n m shu below vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ write gate into the master
+Nup_p m shu_b below vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ write gate into the master
+Ndn_n m shd above vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ write gate into the master
+Ndn_p m shd_b above vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ write gate into the master
+Nmi_p mb m vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ writes the slave through its keeper
+Nmi_n mb m vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ writes the slave through its keeper
+Nxf_n sb xfer mb vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ write gate, beats the slave keeper
+Nxf_p sb xfer_b mb vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ write gate, beats the slave keeper
+Nso_p s sb vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ drives the unit switch and two write gates
+Nso_n s sb vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ drives the unit switch and two write gates
+Nsk_p sb s vdd vdd pmos_lvt l=100n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ weak keeper
+Nsk_n sb s vss vss nmos_lvt l=100n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ weak keeper
+Npre sb pre vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ preset to zero (pre is presetb), beats the keeper
 Cw_m m vss {0.15f*cscale}
 Cw_mb mb vss {0.15f*cscale}
 Cw_sb sb vss {0.15f*cscale}
@@ -317,14 +317,14 @@ xbb4 b4 bb4 vdd vss storage_inv
 xbb5 b5 bb5 vdd vss storage_inv
 
 * The last stages see a gate-only copy of a replica stage's input.
-Nlu2p_n vss u2p vss vss nmos_lvt l=40n nfin=2 m=23 $ next-stage input and the load that sets the window at 1/8 UI
-Nlu2p_p vwin u2p vwin vdd pmos_lvt l=40n nfin=2 m=23 $ next-stage input and the load that sets the window at 1/8 UI
-Nlu2n_n vss u2n vss vss nmos_lvt l=40n nfin=2 m=23 $ next-stage input and the load that sets the window at 1/8 UI
-Nlu2n_p vwin u2n vwin vdd pmos_lvt l=40n nfin=2 m=23 $ next-stage input and the load that sets the window at 1/8 UI
-Nld2p_n vss d2p vss vss nmos_lvt l=40n nfin=2 m=23 $ next-stage input and the load that sets the window at 1/8 UI
-Nld2p_p vwin d2p vwin vdd pmos_lvt l=40n nfin=2 m=23 $ next-stage input and the load that sets the window at 1/8 UI
-Nld2n_n vss d2n vss vss nmos_lvt l=40n nfin=2 m=23 $ next-stage input and the load that sets the window at 1/8 UI
-Nld2n_p vwin d2n vwin vdd pmos_lvt l=40n nfin=2 m=23 $ next-stage input and the load that sets the window at 1/8 UI
+Nlu2p_n vss u2p vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=23 $ next-stage input and the load that sets the window at 1/8 UI
+Nlu2p_p vwin u2p vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=23 $ next-stage input and the load that sets the window at 1/8 UI
+Nlu2n_n vss u2n vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=23 $ next-stage input and the load that sets the window at 1/8 UI
+Nlu2n_p vwin u2n vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=23 $ next-stage input and the load that sets the window at 1/8 UI
+Nld2p_n vss d2p vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=23 $ next-stage input and the load that sets the window at 1/8 UI
+Nld2p_p vwin d2p vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=23 $ next-stage input and the load that sets the window at 1/8 UI
+Nld2n_n vss d2n vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=23 $ next-stage input and the load that sets the window at 1/8 UI
+Nld2n_p vwin d2n vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=23 $ next-stage input and the load that sets the window at 1/8 UI
 
 xsu1 u1p u1n req_u1 vwin vdd vss storage_sense
 xsu2 u2p u2n req_u2 vwin vdd vss storage_sense
