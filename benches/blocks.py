@@ -327,14 +327,15 @@ SETTLE = 0.8e-9
 # The tuning deck's own timing. The first point is held through LEAD while the phase buffers'
 # self-bias settles, which moves the ring's load. A point that jumps by more than one band or
 # one code from the one before gets warm-up slots, because the dac gate line recovers from a
-# large switching glitch in about a nanosecond.
+# large switching glitch in about a nanosecond. The 1.23 ns window after settling holds at
+# least two whole periods of the slowest band (about 2.1 GHz at ss) for the frequency reading.
 TUNING_LEAD = 4.0e-9
-TUNING_SLOT = 1.25e-9
+TUNING_SLOT = 1.75e-9
 TUNING_SETTLE = 0.5e-9
 TUNING_WARM_UP = 2
 
-# Steps of at most a fiftieth of the fastest cycle: tt and ss stay under 6 GHz, ff reaches
-# 6.8 GHz. At ff and -40 C, 4 ps stalled every deck and 3 ps one chunk in three.
+# Steps of at most a fiftieth of the fastest cycle: the top band reaches 6.2 GHz at tt and
+# 7.5 GHz at ff. At ff and -40 C, 4 ps stalled every deck and 3 ps one chunk in three.
 TUNING_STEP = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
 
 
@@ -380,7 +381,7 @@ def tuning_schedule(points):
     return slots
 
 
-def tuning_deck(corner, points):
+def tuning_deck(corner, points, step=None):
     """Bias, ring, the sixteen phase buffers with their loads and the divider, one slot for each (band, code).
 
     The divider is held in reset. Its clock input loads the tap as in the loop, and a
@@ -398,7 +399,7 @@ def tuning_deck(corner, points):
         lines += [f"xlane{phase} p{phase} lane{phase} vdd 0 phase_buffer", f"Clane{phase} lane{phase} 0 {{20f*cscale}}"]
     for phase in range(1, 8):
         lines += [f"xdummy{phase} p{phase} dummy{phase} vdd 0 phase_buffer", f"Cdummy{phase} dummy{phase} 0 {{1f*cscale}}"]
-    step = TUNING_STEP.get(corner.name, TUNING_STEP["tt"])
+    step = step or TUNING_STEP.get(corner.name, TUNING_STEP["tt"])
     lines += [RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=9", f"save v(lane0) v(vring) i(vdd) {FEED_PROBE}", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
               f"wrdata tuning.txt v(lane0) v(vring) i(vdd) {FEED_PROBE}", "let points = length(time)", "echo POINTS $&points",
@@ -425,8 +426,8 @@ def parse_tuning(folder, name, points, vdd):
     return found
 
 
-def measure_tuning(corner, points, name="tuning"):
-    deck = tuning_deck(corner, points).replace("tuning.txt", f"{name}.txt")
+def measure_tuning(corner, points, name="tuning", step=None):
+    deck = tuning_deck(corner, points, step).replace("tuning.txt", f"{name}.txt")
     needed = TUNING_LEAD + len(tuning_schedule(points)) * TUNING_SLOT
     output, cpu = run_spice(deck, corner.folder, name, needed=needed)
     return parse_tuning(corner.folder, name, points, corner.vdd), cpu

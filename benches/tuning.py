@@ -12,6 +12,10 @@ GAMMA_BANDS = (0, 32, 63)
 LOCK_POINTS = ((3.0e9, "3g0"), (4.5e9, "4g5"))
 STEPS_PER_CYCLE = 50
 
+# Steps at the rule's limit for each corner's fastest point, band 63 at code 32. A round 4 ps
+# put a slot edge of every chunk on the step grid and stopped at 32 ns ("timestep too small").
+STEP = {"tt": 3.1e-12, "ss": 3.6e-12, "ff": 2.6e-12}
+
 
 def sweep():
     """Code 0 up the bands, then code 32 up again: one path with a single jump."""
@@ -53,7 +57,7 @@ def main():
     corner = blocks.corner_from_environment()
     chunks = split(sweep(), CHUNKS)
     with ThreadPoolExecutor(JOBS) as pool:
-        parts = list(pool.map(lambda item: blocks.measure_tuning(corner, item[1], f"tuning{item[0]}"), enumerate(chunks)))
+        parts = list(pool.map(lambda item: blocks.measure_tuning(corner, item[1], f"tuning{item[0]}", STEP[corner.name]), enumerate(chunks)))
     tuning = {point: figure for found, _ in parts for point, figure in found.items()}
     table = blocks.band_table(tuning)
     fmin, fmax = measure.tuning_range(table)
@@ -79,6 +83,9 @@ def main():
     print(f"vring_c0_c32_min = {min(vring):.4f}")
     print(f"vring_c0_c32_max = {max(vring):.4f}")
     print(f"vring_c0_c32_spread_mv = {(max(vring) - min(vring)) * 1e3:.1f}")
+    top = tuning[blocks.BANDS - 1, blocks.CODES].vring
+    print(f"vring_band63_c32 = {top:.4f}")
+    print(f"headroom_band63_c32_v = {corner.vdd - top:.4f}")
     for band in GAMMA_BANDS:
         low, high = tuning[band, 0], tuning[band, blocks.CODES]
         current = blocks.ring_current(high, blocks.CODES, fins) / blocks.ring_current(low, 0, fins)
@@ -98,7 +105,7 @@ def main():
         print(f"gamma_{label} = {math.log(high.frequency / low.frequency) / math.log(current):.4f}")
 
     # COST
-    deck = blocks.tuning_deck(corner, chunks[0])
+    deck = blocks.tuning_deck(corner, chunks[0], STEP[corner.name])
     netlist = corner.netlist.read_text()
     transistors = blocks.transistor_count(netlist, deck)
     outputs = [(corner.folder / f"tuning{index}.log").read_text() for index in range(CHUNKS)]

@@ -80,54 +80,55 @@ Cw_x5 x5 vss {0.15f*cscale}
 * loading the outputs through its gates and drains, but draws no current.
 
 * BASE, 22 UNITS
-Np1_base outn inp rbase vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=22 $ main inverter; l=40n, twice the minimum, for flicker
-Nn1_base outn inp nbase vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=22 $ main inverter
-Np2_base outp inn rbase vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=22 $ complementary half
-Nn2_base outp inn nbase vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=22 $ complementary half
-Np3_base outn outp rbase vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=22 $ keeper, half the main inverter
-Nn3_base outn outp nbase vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=22 $ keeper
-Np4_base outp outn rbase vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=22 $ keeper
-Nn4_base outp outn nbase vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=22 $ keeper
+* A unit is a 2-fin main inverter on each side and a 1-fin keeper pair on every second unit.
+Np1_base outn inp rbase vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=22 $ main inverter; minimum l, as the junction load leaves no speed for the longer device
+Nn1_base outn inp nbase vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=22 $ main inverter
+Np2_base outp inn rbase vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=22 $ complementary half
+Nn2_base outp inn nbase vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=22 $ complementary half
+Np3_base outn outp rbase vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=11 $ keeper, a quarter of the main inverter's fins; more only loads the outputs
+Nn3_base outn outp nbase vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=11 $ keeper
+Np4_base outp outn rbase vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=11 $ keeper
+Nn4_base outp outn nbase vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=11 $ keeper
 
 * BAND BIT 2, 4 UNITS
-Np1_2 outn inp r2 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
-Nn1_2 outn inp n2 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
-Np2_2 outp inn r2 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
-Nn2_2 outp inn n2 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
-Np3_2 outn outp r2 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
-Nn3_2 outn outp n2 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
-Np4_2 outp outn r2 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
-Nn4_2 outp outn n2 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
+Np1_2 outn inp r2 vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
+Nn1_2 outn inp n2 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
+Np2_2 outp inn r2 vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
+Nn2_2 outp inn n2 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
+Np3_2 outn outp r2 vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=2
+Nn3_2 outn outp n2 vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=2
+Np4_2 outp outn r2 vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=2
+Nn4_2 outp outn n2 vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=2
 
 * BAND BIT 3, 8 UNITS
-Np1_3 outn inp r3 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8
-Nn1_3 outn inp n3 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8
-Np2_3 outp inn r3 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8
-Nn2_3 outp inn n3 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8
-Np3_3 outn outp r3 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=8
-Nn3_3 outn outp n3 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=8
-Np4_3 outp outn r3 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=8
-Nn4_3 outp outn n3 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=8
+Np1_3 outn inp r3 vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8
+Nn1_3 outn inp n3 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8
+Np2_3 outp inn r3 vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8
+Nn2_3 outp inn n3 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8
+Np3_3 outn outp r3 vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
+Nn3_3 outn outp n3 vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
+Np4_3 outp outn r3 vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
+Nn4_3 outp outn n3 vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
 
 * BAND BIT 4, 16 UNITS
-Np1_4 outn inp r4 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=16
-Nn1_4 outn inp n4 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=16
-Np2_4 outp inn r4 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=16
-Nn2_4 outp inn n4 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=16
-Np3_4 outn outp r4 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=16
-Nn3_4 outn outp n4 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=16
-Np4_4 outp outn r4 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=16
-Nn4_4 outp outn n4 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=16
+Np1_4 outn inp r4 vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=16
+Nn1_4 outn inp n4 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=16
+Np2_4 outp inn r4 vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=16
+Nn2_4 outp inn n4 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=16
+Np3_4 outn outp r4 vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=8
+Nn3_4 outn outp n4 vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=8
+Np4_4 outp outn r4 vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=8
+Nn4_4 outp outn n4 vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=8
 
 * BAND BIT 5, 32 UNITS
-Np1_5 outn inp r5 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=32
-Nn1_5 outn inp n5 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=32
-Np2_5 outp inn r5 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=32
-Nn2_5 outp inn n5 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=32
-Np3_5 outn outp r5 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=32
-Nn3_5 outn outp n5 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=32
-Np4_5 outp outn r5 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=32
-Nn4_5 outp outn n5 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=32
+Np1_5 outn inp r5 vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=32
+Nn1_5 outn inp n5 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=32
+Np2_5 outp inn r5 vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=32
+Nn2_5 outp inn n5 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=32
+Np3_5 outn outp r5 vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=16
+Nn3_5 outn outp n5 vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=16
+Np4_5 outp outn r5 vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=16
+Nn4_5 outp outn n5 vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=16
 .ends ring_stage
 
 .subckt ring_core b0 b1 b2 b3 b4 b5 vring p0 p1 p2 p3 p4 p5 p6 p7 vdd vss

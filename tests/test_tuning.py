@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import blocks  # noqa: E402
 import tuning  # noqa: E402
 
-TOP_FREQUENCY = {"tt": 5.7504e9, "ss": 4.8996e9, "ff": 6.8666e9}  # band 63, code 32 in the CI run of e00a8db
+TOP_FREQUENCY = {"tt": 6.1718e9, "ss": 5.3390e9, "ff": 7.5418e9}  # band 63, code 32, tuning bench with junction geometry
 
 
 # STEP RULE
@@ -33,6 +33,18 @@ def test_steps_per_cycle_min_takes_the_fastest_point():
 def test_corner_step_keeps_the_rule_at_the_top_band(name):
     step = blocks.TUNING_STEP[name]
     tuning.check_steps(tuning.steps_per_cycle_min([TOP_FREQUENCY[name]], step), step)
+
+
+@pytest.mark.parametrize("name", sorted(TOP_FREQUENCY))
+def test_bench_step_keeps_the_rule_at_the_top_band(name):
+    step = tuning.STEP[name]
+    tuning.check_steps(tuning.steps_per_cycle_min([TOP_FREQUENCY[name]], step), step)
+
+
+def test_deck_takes_a_given_step():
+    corner = blocks.Corner("ss", 0.665, Path("header.spice"), Path("cells.spice"), Path("."), None)
+    deck = blocks.tuning_deck(corner, [(0, 0), (1, 0)], tuning.STEP["ss"])
+    assert tuning.deck_step(deck) == pytest.approx(tuning.STEP["ss"])
 
 
 def test_check_steps_passes_at_the_rule():
