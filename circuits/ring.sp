@@ -81,11 +81,11 @@ Cw_x5 x5 vss {0.15f*cscale}
 
 * BASE, 22 UNITS
 * A unit is a 2-fin main inverter on each side and a 1-fin keeper pair on every second unit.
-Np1_base outn inp rbase vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=22 $ main inverter; minimum l, as the junction load leaves no speed for the longer device
+Np1_base outn inp rbase vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=22 $ main inverter; minimum l, since at l=30n the junction load leaves the top band short at ss
 Nn1_base outn inp nbase vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=22 $ main inverter
 Np2_base outp inn rbase vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=22 $ complementary half
 Nn2_base outp inn nbase vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=22 $ complementary half
-Np3_base outn outp rbase vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=11 $ keeper, a quarter of the main inverter's fins; more only loads the outputs
+Np3_base outn outp rbase vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=11 $ keeper, a quarter of the main inverter's fins: holds the halves in antiphase at the least load
 Nn3_base outn outp nbase vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=11 $ keeper
 Np4_base outp outn rbase vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=11 $ keeper
 Nn4_base outp outn nbase vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=11 $ keeper

@@ -187,7 +187,9 @@ Review of the second revision
        0.5 UI kicks agree within 5% at ss (0.221 V from ``make headroom``), plus
        the kick's 24 mV excursion.
      - Row pump_headroom (bench ``pump``, at least 0.245 V at every corner): 0.254 V
-       at tt, 0.236 V at ss and 0.269 V at ff (``sim pump`` at 94199a8); open at ss.
+       at tt, 0.236 V at ss and 0.269 V at ff (``sim pump`` at 94199a8). With junction
+       geometry and the ring at l=20n, 0.280, 0.267 and 0.289 V (``sim pump`` at
+       83850ce), met at every corner.
    * - S2
      - Weighted pump band legs leave +-10.5% of Kp across the bands; a current-only
        band bank needs a 4% bottom step and breaks the search residual.
@@ -254,6 +256,16 @@ Review of the third revision
      - severity
      - fix
      - covered by
+   * - T4
+     - No device had junction capacitance, so the ring ran on optimistic loads and
+       range_high at ss kept only 3% over its 4.75 GHz project row.
+     - serious
+     - Every device carries drain and source junctions of one fin pitch by half a
+       contacted gate pitch for each fin. The ring then ran at 0.63 to 0.66 of its
+       speed, so its stages went to l=20n with a keeper pair on every second unit.
+     - The tuning bench at every corner on 83850ce meets every range row (README,
+       doc/failures.rst, "Ring too slow with junction geometry"). The other benches
+       have not been run again with the geometry, apart from the pump and divider.
    * - T8
      - CI took 111 minutes of its 120 on 8 cores (11.7 CPU hours), with alignment
        spans simulated twice, band searches that were mostly warm-up slots, decks held

@@ -2036,3 +2036,274 @@ No choose_fine deck was shared, although the digests match: the pump and storage
 run their fine searches in subfolders of their bench folders (3g0, 4g5, lock_3ghz,
 lock_4.5ghz), and blocks.deck_store looks for spec only two levels up, so those decks ran
 without the store. Looking further up would share about four fine searches a corner more.
+
+Ring too slow with junction geometry
+------------------------------------
+
+With junction geometry on every device (commit 08ad7bc) the ring lost about a third of its
+speed, and the tuning bench could not read its slow bands.
+
+**Tuning window and step.** The bench read each point over 0.73 ns, fewer than three
+crossings at the slowest bands once the ring slowed. The slot is now 1.75 ns, so the
+window after settling is 1.23 ns, over two whole periods at 2.1 GHz. The first runs of the
+longer slot at a round 4 ps (``signoff sim signoff/prism_lanes.toml tuning`` on the
+circuits of 08ad7bc, every corner) all stopped in tuning0 at 32 ns with "timestep too
+small" at a source branch (vs31 at tt and ss, vb5 at ff). 32 ns is a slot edge and a whole
+number of 4 ps steps, and the same tt deck cut to 34 ns ran through at 3.9 ps (hand run),
+so the stop was the breakpoint on the step grid and not the circuit.
+
+**Baseline.** The tuning bench at 3.9 ps on the circuits of 08ad7bc (the bench of 83850ce
+with a 3.9 ps step at every corner). At tt and ss it printed its range figures and then
+failed, because 4.5 GHz lies outside every band. At ff it ran through.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - f_band0_c0
+     - 1.5162 GHz
+     - 1.3668 GHz
+     - 1.7350 GHz
+   * - f_band63_c32
+     - 3.7973 GHz
+     - 3.1880 GHz
+     - 4.6532 GHz
+   * - overlap
+     - 9.781%
+     - 8.598%
+     - 10.768%
+   * - band_step_max
+     - 2.912%
+     - 3.021%
+     - 2.790%
+   * - vring at band 63, code 32
+     - 0.4242 V
+     - 0.4140 V
+     - 0.4324 V
+   * - gamma at bands 0, 32, 63
+     - 0.759, 0.700, 0.674
+     - 0.736, 0.659, 0.633
+     - 0.806, 0.741, 0.705
+   * - unit step
+     - 0.357 to 0.410%
+     - 0.320 to 0.384%
+     - 0.380 to 0.441%
+   * - CPU
+     - 421.8 s
+     - 390.8 s
+     - 459.6 s
+
+range_high_margin wants 4.75 GHz at ss and range_low_margin 2.85 GHz at ff, so the ring
+needed 1.49 times its speed at the top of ss and could gain at most 1.64 times at the
+bottom of ff. The frequency goes as stage current over node capacitance and swing. Every
+output node carries the drains of all 82 units of its stage, enabled or not, and the
+gates of the next stage and of the keepers. The junctions add to the drains, so the
+capacitance had to come down from the gates and the keepers. More current would lift vring
+and eat the pump's headroom (finding S1).
+
+**Study decks.** Hand runs of a four-point tuning deck (blocks.tuning_deck at 3.9 ps:
+band 0 and band 63 at codes 0 and 32) with the bias, buffers and divider of 08ad7bc and a
+changed ring.sp:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Corner
+     - Band 0, code 0
+     - Band 63, code 32
+     - vring
+     - gamma, bands 0 and 63
+   * - stages at l=20n
+     - tt
+     - 1.8170 GHz
+     - 4.8854 GHz
+     - 0.373 to 0.392 V
+     - 0.809, 0.729
+   * - l=20n, keepers halved
+     - tt
+     - 2.2954 GHz
+     - 6.1647 GHz
+     - 0.379 to 0.398 V
+     - 0.784, 0.731
+   * - l=20n, keepers halved
+     - ss
+     - 2.1391 GHz
+     - 5.3375 GHz
+     - 0.361 to 0.387 V
+     - 0.729, 0.690
+   * - l=20n, keepers halved
+     - ff
+     - 2.6378 GHz
+     - 7.5266 GHz
+     - 0.394 to 0.409 V
+     - 0.842, 0.758
+   * - l=20n, master of 300 fins (1.33 times the current)
+     - tt
+     - 2.2552 GHz
+     - 5.8745 GHz
+     - 0.402 to 0.422 V
+     - 0.787, 0.708
+   * - l=30n, keepers halved
+     - ss
+     - 1.9233 GHz
+     - 4.6155 GHz
+     - 0.382 to 0.408 V
+     - 0.702, 0.662
+   * - l=30n, keepers halved
+     - ff
+     - 2.4158 GHz
+     - 6.6265 GHz
+     - 0.407 to 0.424 V
+     - 0.817, 0.727
+
+- l=20n alone gave 1.2 to 1.3 times the speed at tt, not enough.
+- The smaller master reached 0.95 to 0.98 of the speed of halving the keepers, with vring
+  23 mV higher, so it costs pump headroom. Dropped.
+- l=30n with half the keepers misses range_high_margin at ss (4.62 GHz). Dropped.
+- l=20n with half the keepers sits between both margins at the corners that set them, and
+  lowers vring. Adopted.
+
+**Revised stage.** Every stage device is at l=20n, and the keepers have half the units of
+each slice (11, 2, 4, 8 and 16 single-fin pairs), so a keeper pair has a quarter of the
+main inverter's fins. The band dac, master, feed, units and width switches are unchanged,
+so the ring draws the same current, and the phase buffers and the divider are unchanged.
+The flicker benefit of the longer stage device is given up, since no length above the
+minimum meets range_high_margin at ss. No noise run was made.
+
+The tuning bench on 83850ce (``signoff sim signoff/prism_lanes.toml tuning --corner C``),
+at the rule's limit for each corner's fastest point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - f_band0_c0 (range_low_margin, at most 2.85 GHz)
+     - 2.2958 GHz
+     - 2.1392 GHz
+     - 2.6380 GHz
+   * - f_band63_c32 (range_high_margin, at least 4.75 GHz)
+     - 6.1718 GHz
+     - 5.3390 GHz
+     - 7.5418 GHz
+   * - overlap (at least 6%)
+     - 10.641%
+     - 9.406%
+     - 11.424%
+   * - band_step_max (at most 3.5%)
+     - 2.752%
+     - 2.991%
+     - 3.004%
+   * - vring at band 63, code 32
+     - 0.3958 V
+     - 0.3803 V
+     - 0.4087 V
+   * - VDD less vring there
+     - 0.3042 V
+     - 0.2847 V
+     - 0.3263 V
+   * - gamma at bands 0, 32, 63
+     - 0.783, 0.758, 0.733
+     - 0.724, 0.715, 0.690
+     - 0.844, 0.792, 0.762
+   * - unit step
+     - 0.394 to 0.428%
+     - 0.359 to 0.400%
+     - 0.414 to 0.464%
+   * - step, steps_per_cycle_min
+     - 3.1 ps, 52.27
+     - 3.6 ps, 52.03
+     - 2.6 ps, 51.00
+   * - CPU
+     - 546.3 s
+     - 449.7 s
+     - 637.0 s
+
+Every row of the bench is met at every corner and every deck ran through. The ring runs
+1.51 to 1.68 times its speed at 08ad7bc. The top band keeps 12.4% over range_high_margin
+at ss, and band 0 at ff sits 7.4% under range_low_margin. vring at the top band fell by
+24 to 34 mV, so VDD less vring there is 0.285 V at ss against 0.251 V at 08ad7bc. gamma
+rose by up to 0.06 (at most 9%) except at band 0 of ss, where it fell by 0.01, and the unit
+step rose with it by 4 to 12%. Against the bare devices of the CI run of e00a8db, gamma is
+about 0.1 higher (0.07 to 0.11 at tt), and Kp moves with it (pump runs below). The steps are at the rule's limit for band 63 at code 32,
+which the bench checks, and not at the 6.67 ps of the 3.0 GHz output period, because the
+bench measures up to 7.5 GHz. Each chunk costs more CPU than at 3.9 ps because the steps
+are smaller.
+
+The divider deck at ss with junction geometry (``signoff sim signoff/prism_lanes.toml
+divider --corner ss``) divides by 12 at 3.0, 4.5 and 5.5 GHz and div4 by 4 at 4.5 GHz, and
+so do the same decks at tt and ff. The revised ring reaches 6.2, 5.3 and 7.5 GHz at the
+top band, beyond the deck's 5.5 GHz, so the deck of each corner was run again by hand at
+6.2 and 6.5 GHz (tt), 5.4 and 5.6 GHz (ss) and 6.5, 7.5 and 8.0 GHz (ff), and it divided
+by 12 at every one. The divider is unchanged. The buffer deck at ss and ff gives a duty cycle of 0.496 to
+0.508 and delays of 30.7 and 19.0 ps at 4.5 GHz, with 1.45 and 1.30 fF of input
+capacitance.
+
+Half the keepers still hold the two halves of the ring in antiphase. A hand run of the
+tuning deck at band 0, code 0 and band 63, code 32 with p0 to p7 saved (at the bench's
+steps) gave phase edges 45.0 degrees apart within 0.3 degrees at ss and ff, with a ring
+swing of 0.246 and 0.339 V at ss and 0.319 and 0.388 V at ff.
+
+**Larger step.** The first chunk of the ff tuning deck of that run (tuning0.sp, bands 0
+up at code 0) also went through at 6.66 ps, 12,185 points in 125.4 CPU s against 202.5 s
+at 2.6 ps (hand run). Its top bands then have fewer than 50 steps a cycle, so the bench
+keeps the steps above.
+
+**Pump with the revised ring.** The pump bench (``signoff sim signoff/prism_lanes.toml
+pump --corner C`` on 83850ce, chargepump.sp unchanged, 700, 634 and 821 CPU s at tt, ss
+and ff) against the bare devices of the CI run of e00a8db:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - tt
+     - ss
+     - ff
+   * - kp_low, kp_high (0.23 to 0.27)
+     - e00a8db
+     - 0.234 to 0.266
+     - 0.195 to 0.249
+     - 0.265 to 0.292
+   * - kp_low, kp_high (0.23 to 0.27)
+     - 83850ce
+     - 0.272 to 0.302
+     - 0.236 to 0.287
+     - 0.301 to 0.322
+   * - kick_balance (at most 5%)
+     - e00a8db
+     - 1.8%
+     - 4.9%
+     - 7.5%
+   * - kick_balance (at most 5%)
+     - 83850ce
+     - 2.623%
+     - 5.892%
+     - 2.123%
+   * - pump_headroom (at least 0.245 V)
+     - e00a8db
+     - 0.254 V
+     - 0.236 V
+     - 0.269 V
+   * - pump_headroom (at least 0.245 V)
+     - 83850ce
+     - 0.280 V
+     - 0.267 V
+     - 0.289 V
+
+The lower vring gives pump_headroom 21 to 31 mV more, so that row is now met at ss. Kp
+follows gamma up, by 10 to 21%. kp_high now misses at every corner (0.302 at tt and 0.287
+at ss, both at the 3.0 GHz lock point, and 0.322 at ff), and kick_balance misses at ss by
+0.9 points (0.1 UI kicks at the 3.0 GHz lock point, band 14). At tt, gamma at bands 0, 32
+and 63 was 0.71, 0.65 and 0.63 in CI e00a8db, 0.759, 0.700 and 0.674 at 08ad7bc and is
+0.783, 0.758 and 0.733 now, so the junction geometry and the shorter stage devices each
+brought about half of the rise. The pump copies a fixed share of the ring's feed, so its
+ratio Icp/Iring is the lever for the kp rows, and chargepump.sp is not changed here. Centring alone cannot meet both rows, because Kp still
+spreads from 0.236 to 0.322 over the corners, wider than the window (finding T11).

@@ -38,42 +38,50 @@ prints that list.
 
 | row | limit | source | tt | ss | ff | run |
 |---|---|---|---|---|---|---|
-| range_low | at most 3.0 GHz | schematic | 2.445 GHz | 2.223 GHz | 2.753 GHz | CI e00a8db |
-| range_high | at least 4.5 GHz | schematic | 5.750 GHz | 4.900 GHz | 6.867 GHz | CI e00a8db |
-| band_overlap | at least 5% | schematic | 9.20% | 8.10% | 9.98% | CI e00a8db |
-| range_low_margin (project): band 0, code 0 | at most 2.85 GHz | schematic | 2.445 GHz | 2.223 GHz | 2.753 GHz | CI e00a8db |
-| range_high_margin (project): band 63, code 32 | at least 4.75 GHz | schematic | 5.750 GHz | 4.900 GHz | 6.867 GHz | CI e00a8db |
-| overlap_margin (project) | at least 6% | schematic | 9.20% | 8.10% | 9.98% | CI e00a8db |
-| band_step (project): largest band step | at most 3.5% | schematic | 2.42% | 2.44% | 2.60% | CI e00a8db |
+| range_low | at most 3.0 GHz | schematic | 2.296 GHz | 2.139 GHz | 2.638 GHz | sim tuning, 83850ce |
+| range_high | at least 4.5 GHz | schematic | 6.172 GHz | 5.339 GHz | 7.542 GHz | sim tuning, 83850ce |
+| band_overlap | at least 5% | schematic | 10.64% | 9.41% | 11.42% | sim tuning, 83850ce |
+| range_low_margin (project): band 0, code 0 | at most 2.85 GHz | schematic | 2.296 GHz | 2.139 GHz | 2.638 GHz | sim tuning, 83850ce |
+| range_high_margin (project): band 63, code 32 | at least 4.75 GHz | schematic | 6.172 GHz | 5.339 GHz | 7.542 GHz | sim tuning, 83850ce |
+| overlap_margin (project) | at least 6% | schematic | 10.64% | 9.41% | 11.42% | sim tuning, 83850ce |
+| band_step (project): largest band step | at most 3.5% | schematic | 2.75% | 2.99% | 3.00% | sim tuning, 83850ce |
 | bias_settle (project): bias settling, cycles at 375 MHz | at most 75 | schematic | 29 | 46 | 16 | sim bias, a4a3a59 |
 | bias_release (project): step when the bypass opens | at most 0.5% | schematic | 0.0125% | 0.0235% | 0.0139% | sim bias, a4a3a59 |
-| divider_ratio, divider_ratio_low (project) | 12 | schematic | 12 | 12 | 12 | sim divider, 70093bc |
+| divider_ratio, divider_ratio_low (project) | 12 | schematic | 12 | 12 | 12 | sim divider, 83850ce |
 | logic_bench: failed checks | 0 | RTL, Icarus | 0 of 14 cases failed | | | sim logic, 0fb11eb |
 | logic_reset: unknown outputs after reset | 0 | RTL, Icarus | 0 | | | sim logic, 0fb11eb |
 
-The ring holds vring between 0.39 and 0.43 V over every band and corner, because the band
-bits switch stage width along with the current. gamma (d ln f / d ln Iring over the codes)
-is still 0.71, 0.65 and 0.63 at bands 0, 32 and 63 at tt, 0.59 to 0.68 at ss and 0.65 to 0.74
-at ff (CI e00a8db).
+The range, divider and pump rows are from the circuits with junction geometry on every
+device and the revised ring, whose stages are at l=20n with a keeper pair on every second
+unit (doc/failures.rst, "Ring too slow with junction geometry"). The bias rows and the
+other circuit tables predate junction geometry and have not been run again.
+
+The ring holds vring between 0.35 and 0.42 V over every band and corner, because the band
+bits switch stage width along with the current, and leaves 0.285 V between VDD and vring
+at the top band at ss. gamma (d ln f / d ln Iring over the
+codes) is 0.78, 0.76 and 0.73 at bands 0, 32 and 63 at tt, 0.69 to 0.72 at ss and 0.76 to
+0.84 at ff, about 0.1 above the bare devices of CI e00a8db.
 
 ### Proportional path and loop model
 
 | row | limit | source | tt | ss | ff | run |
 |---|---|---|---|---|---|---|
-| kp_low, kp_high (project): Kp over the lock points and codes 0 to 32 | 0.23 to 0.27 | schematic | 0.234 to 0.266 | 0.195 (miss) to 0.249 | 0.265 to 0.292 (miss) | CI e00a8db |
-| kick_balance (project): lead and lag kicks, 0.1 and 0.5 UI | at most 5% | schematic | 1.8% | 4.9% | 7.5% (miss) | the same |
-| pump_headroom (project): VDD - vcp in a 0.5 UI kick, top band | at least 0.245 V | schematic | 0.254 V | 0.236 V (miss) | 0.269 V | the same |
+| kp_low, kp_high (project): Kp over the lock points and codes 0 to 32 | 0.23 to 0.27 | schematic | 0.272 to 0.302 (miss) | 0.236 to 0.287 (miss) | 0.301 to 0.322 (miss) | sim pump, 83850ce |
+| kick_balance (project): lead and lag kicks, 0.1 and 0.5 UI | at most 5% | schematic | 2.6% | 5.9% (miss) | 2.1% | the same |
+| pump_headroom (project): VDD - vcp in a 0.5 UI kick, top band | at least 0.245 V | schematic | 0.280 V | 0.267 V | 0.289 V | the same |
 | bandwidth_250 | 10 to 15 MHz | model | 12.69 MHz | 12.20 MHz | 13.90 MHz | CI e00a8db |
 | bandwidth_375 | 15 to 22.5 MHz | model | 17.80 MHz | 15.81 MHz | 19.08 MHz | the same |
 | peaking_250, peaking_375 | under 2 dB | model | 0 / 0 dB | 0 / 0 dB | 0 / 0 dB | the same |
 | lock_time | at most 2 us | model | 1.683 us | 1.627 us | 1.629 us | the same |
 
-The pump tail is a quarter copy of the ring's whole feed (Icp/Iring = 0.39, so k = 2.6),
-which holds Kp within 4% over codes 0 to 32 at tt. Kp still falls toward the top bands at
-ss because gamma does (0.195 at band 56, code 32), and it rises to 0.292 at ff in band 1,
-so the spread over corners is wider than the 0.23 to 0.27 window. At ff the top band's
-0.1 UI lead and lag kicks differ by 7.5%. The model's Kp is the same kick deck at the
-search's lock points, so the loop rows hold with Kp from 0.211 to 0.291.
+The pump tail is a quarter copy of the ring's whole feed (Icp/Iring = 0.39, so k = 2.6).
+With junction geometry and the revised ring, gamma and so Kp rose by 10 to 21%, and Kp now
+runs from 0.236 (ss, band 47, code 32) to 0.322 (ff, the 3.0 GHz lock point in band 2),
+over the window's top at every corner and wider than the window. At ss the 0.1 UI lead and
+lag kicks at the 3.0 GHz lock point differ by 5.9%. The lower vring of the revised ring
+meets pump_headroom at every corner (doc/failures.rst, "Ring too slow with junction
+geometry"). The model rows below are from bare devices, when the model's Kp ran from 0.211
+to 0.291.
 
 The model bench measures only what the model reads: code 16 of four seed bands, then, in
 rounds, code 16 of every band that a search of the two lock sweeps reads and codes 0 and 32
@@ -250,8 +258,12 @@ steps (doc/failures.rst, "Transistor decks stall above 4.4 ps" and "Behavioural 
 run at ff stalls at 4 and 3.33 ps"). A hand run of the tuning deck with junction geometry
 on every device went through at 6.67 ps, the limit at 3.0 GHz, but the same geometry
 slows the ring to 0.63 to 0.66 of its frequency (schematic, hand runs and a tuning run at
-tt and ss on a copy with the geometry), so the larger steps wait for the ring revision
-with junction geometry (doc/failures.rst, "Junction geometry and the step stall"). Step
+tt and ss on a copy with the geometry, doc/failures.rst, "Junction geometry and the step
+stall"). The revised ring has the geometry on every device, and the first chunk of its
+tuning deck at ff also went through at 6.66 ps (hand run). The tuning bench now steps at
+the rule's limit for the fastest point that it reads, band 63 at code 32: 3.1, 3.6 and
+2.6 ps at tt, ss and ff, 546, 450 and 637 CPU s (sim tuning, 83850ce). The other decks keep
+their steps until each has been compared at the larger step. Step
 changes that moved printed figures were taken back: the tuning decks at 4 ps at ss and the
 fit and kick decks at 4 ps at tt (doc/failures.rst, "Tuning step at ss" and "Fit and
 kick decks at the loop's step").
