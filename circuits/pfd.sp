@@ -23,10 +23,10 @@ Nset_inv_n set setb vss vss nmos_lvt l=20n nfin=3 asej=2187a adej=2187a psej=216
 Nset_inv_p set setb vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ rises with the pass gate, aligns the qb fall to the q rise
 Npass_n set_pass vdd setb vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ always on, one inverter delay
 Npass_p set_pass vss setb vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ always on, one inverter delay
-Nq_n q set_pass vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ 2 fF pump switch and comparator load
-Nq_p q set_pass vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ 2 fF pump switch and comparator load
-Nqb_n qb set vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ 2 fF pump switch and comparator load
-Nqb_p qb set vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ 2 fF pump switch and comparator load
+Nq_n q set_pass vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ x1, drives the output buffer
+Nq_p q set_pass vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ x1, drives the output buffer
+Nqb_n qb set vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ x1, drives the output buffer
+Nqb_p qb set vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ x1, drives the output buffer
 
 Cw_arm_rst arm_rst vss {0.15f*cscale}
 Cw_arm arm vss {0.15f*cscale}
@@ -39,8 +39,29 @@ Cw_set_pass set_pass vss {0.15f*cscale}
 * PHASE-FREQUENCY DETECTOR
 .subckt pfd ref fb en up upb dn dnb vdd vss
 
-xup ref rst upsetb up upb vdd vss pfd_flop
-xdn fb rst dnsetb dn dnb vdd vss pfd_flop
+xup ref rst upsetb up_flop upb_flop vdd vss pfd_flop
+xdn fb rst dnsetb dn_flop dnb_flop vdd vss pfd_flop
+
+* OUTPUT BUFFERS
+* Each output sees a 128-fin pump switch (up and upb p-type, dn and dnb n-type), and up
+* and dn also a storage latch. up and upb are trimmed by a fin or two, so up and dn rise
+* together and the pump's source and sink conduct for the same span at zero error.
+Nup_mid_n up_mid up_flop vss vss nmos_lvt l=20n nfin=7 asej=5103a adej=5103a psej=432n pdej=432n $ one fin moved to the pull-down, for the p-switch's heavier load on the rise
+Nup_mid_p up_mid up_flop vdd vdd pmos_lvt l=20n nfin=7 asej=5103a adej=5103a psej=432n pdej=432n $ one fin moved to the pull-down, for the p-switch's heavier load on the rise
+Nup_n up up_mid vss vss nmos_lvt l=20n nfin=16 asej=11664a adej=11664a psej=918n pdej=918n $ 40 fins into 128 switch fins and a latch input, fanout 3.3
+Nup_p up up_mid vdd vdd pmos_lvt l=20n nfin=24 asej=17496a adej=17496a psej=1350n pdej=1350n $ 40 fins into 128 switch fins and a latch input, fanout 3.3
+Nupb_mid_n upb_mid upb_flop vss vss nmos_lvt l=20n nfin=6 asej=4374a adej=4374a psej=378n pdej=378n $ as dn
+Nupb_mid_p upb_mid upb_flop vdd vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n $ as dn
+Nupb_n upb upb_mid vss vss nmos_lvt l=20n nfin=18 asej=13122a adej=13122a psej=1026n pdej=1026n $ two fins moved to the pull-down, so the source conducts as long as the sink
+Nupb_p upb upb_mid vdd vdd pmos_lvt l=20n nfin=22 asej=16038a adej=16038a psej=1242n pdej=1242n $ two fins moved to the pull-down, so the source conducts as long as the sink
+Ndn_mid_n dn_mid dn_flop vss vss nmos_lvt l=20n nfin=6 asej=4374a adej=4374a psej=378n pdej=378n $ fanout 3.5 from the flip-flop's x1 output
+Ndn_mid_p dn_mid dn_flop vdd vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n $ fanout 3.5 from the flip-flop's x1 output
+Ndn_n dn dn_mid vss vss nmos_lvt l=20n nfin=16 asej=11664a adej=11664a psej=918n pdej=918n $ 40 fins into 128 switch fins and a latch input, fanout 3.3
+Ndn_p dn dn_mid vdd vdd pmos_lvt l=20n nfin=24 asej=17496a adej=17496a psej=1350n pdej=1350n $ 40 fins into 128 switch fins and a latch input, fanout 3.3
+Ndnb_mid_n dnb_mid dnb_flop vss vss nmos_lvt l=20n nfin=6 asej=4374a adej=4374a psej=378n pdej=378n $ as dn
+Ndnb_mid_p dnb_mid dnb_flop vdd vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n $ as dn
+Ndnb_n dnb dnb_mid vss vss nmos_lvt l=20n nfin=16 asej=11664a adej=11664a psej=918n pdej=918n $ as dn
+Ndnb_p dnb dnb_mid vdd vdd pmos_lvt l=20n nfin=24 asej=17496a adej=17496a psej=1350n pdej=1350n $ as dn
 
 * both fired
 Nboth_up_p both_stack upsetb vdd vdd pmos_lvt l=20n nfin=3 asej=2187a adej=2187a psej=216n pdej=216n $ series pull-up, keeps the untimed part of the reset short
@@ -78,4 +99,12 @@ Cw_delay_source delay_source vss {0.15f*cscale}
 Cw_rst_stack rst_stack vss {0.15f*cscale}
 Cw_bias_top bias_top vss {0.15f*cscale}
 Cw_bias bias vss {0.15f*cscale}
+Cw_up_flop up_flop vss {0.15f*cscale}
+Cw_up_mid up_mid vss {0.15f*cscale}
+Cw_upb_flop upb_flop vss {0.15f*cscale}
+Cw_upb_mid upb_mid vss {0.15f*cscale}
+Cw_dn_flop dn_flop vss {0.15f*cscale}
+Cw_dn_mid dn_mid vss {0.15f*cscale}
+Cw_dnb_flop dnb_flop vss {0.15f*cscale}
+Cw_dnb_mid dnb_mid vss {0.15f*cscale}
 .ends pfd
