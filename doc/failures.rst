@@ -2036,3 +2036,215 @@ No choose_fine deck was shared, although the digests match: the pump and storage
 run their fine searches in subfolders of their bench folders (3g0, 4g5, lock_3ghz,
 lock_4.5ghz), and blocks.deck_store looks for spec only two levels up, so those decks ran
 without the store. Looking further up would share about four fine searches a corner more.
+
+Detector outputs too weak for the pump and the storage bank
+-----------------------------------------------------------
+
+The detector drove the pump's 128-fin switches and the storage bank's hold latches from
+the x1 inverters of its flip-flops, and its bench loaded each output with 2 fF. We rebuilt
+the bench on the real load first and then gave the detector tapered output buffers.
+
+**Bench on the real load.** The PFD bench now instantiates the charge pump as the top
+level connects it (the ring replaced by its 400-fin master diode carrying 286 uA, the
+master's share of the 549 uA feed at band 38, code 16 in a hand operating point of the
+bias and ring feed at tt, and vring at 0.41 V). We first instantiated the whole storage
+bank as well, with vwin held at 0.41 V and the bank preset to code 16 through cycle 0. At
+tt (hand run of that deck with the detector of 08ad7bc) it reproduced the review's
+figures: up rose in 63.5 ps and dn in 42.1 ps, up was 64.1 ps wide against 86.0 ps for dn
+at zero error, and the detector's offset (up width minus dn width, less the error at the
+ref and fb pins) was -20.9 ps. At ss up reached only 0.677 of VDD and the offset was -43.4
+ps. The deck took 8.5 CPU minutes at tt. At ff and -40 C it found no operating point: gmin
+and source stepping failed, reported at the reference driver, with the detector's set
+nodes held by .ic, with the cells held at code 16, with KLU, with a 1 TOhm shunt on every
+node, with preset low at the start, and with the bank's ref input on an ideal source. The
+bank alone (its inputs on sources, no detector, no pump) failed the same way. A start with
+uic had not finished after 15 wall minutes and was stopped.
+
+The bench therefore takes a copy of the bank's first two gate levels on up and dn: the
+hold latches, their inverters and the replica drivers, instantiated from
+circuits/storage_bank.sp, with the latches cleared 1 ns after each reference edge. The
+copy costs about one CPU minute a corner and agrees with the whole bank at tt within
+0.4 ps of offset and 1.5 ps of width, before and after the change below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - whole bank, 08ad7bc detector
+     - copy, 08ad7bc detector
+     - whole bank, new detector
+     - copy, new detector
+   * - up and dn width at zero error
+     - 64.1, 86.0 ps
+     - 65.0, 85.4 ps
+     - 92.7, 94.2 ps
+     - 93.5, 93.6 ps
+   * - offset at zero error
+     - -20.9 ps
+     - -20.5 ps
+     - -0.5 ps
+     - -0.1 ps
+   * - up and dn rise, 10 to 90%
+     - 63.5, 42.1 ps
+     - 63.5, 42.0 ps
+     - 7.6, 7.4 ps
+     - 7.6, 7.4 ps
+
+The whole-bank runs are hand runs of the first version of the bench (08ad7bc detector, and
+the new detector with upb at 17/23 fins, see attempt 5); the copy runs are ``signoff sim``
+of commit 888e775 from copies of the tree.
+
+**Buffers.** Each output gets two inverters behind the flip-flop's x1 output, 6/8 fins
+(n/p) and then 16/24 fins, a fanout of about 3.5 a stage into 128 switch fins and a latch
+input. The buffers sit outside the reset loop, so the reset delay and the pulse at the
+flip-flops do not change. Attempts, all hand runs at tt of a fast copy of the bench with
+the bank's hold latches alone, cleared by a source:
+
+1. Equal buffers on every output: edges of 7 to 9 ps and full swing, offset -2.2 ps and
+   pump offset (upb low against dn high, less the pins' error) -1.1 ps. up rose 1.7 ps
+   after dn and fell 0.6 ps before it, because the p-type switch behind up loads it more
+   on the rise than the n-type switch loads dn.
+2. up's last p-device at 30 fins: offset -1.1 ps. The larger gate slows up's middle node,
+   so the rise gained only 0.2 ps.
+3. As 2, with up's middle n-device at 7 fins: offset 0.0 ps, but up still rose 0.9 ps late
+   and fell 0.9 ps late.
+4. up's middle stage at 8/6 and 9/5 fins (n/p), the input load unchanged: offsets +2.1
+   and +4.5 ps. One fin moved between the n and p devices moves the rise by -1.1 ps and
+   the fall by +1.1 ps.
+5. up's middle stage at 7/7 and upb's last stage at 17/23: offset -0.1 ps, pump offset
+   -0.7 ps. upb at 16/24 with its middle at 5/9 gave +1.0 ps. Checked at ss and at ff,
+   125 C, 0.665 V on the same deck: offsets within 0.9 ps, pump offsets within 1.7 ps.
+6. upb's last stage at 18/22: pump offset -0.2 ps, kept.
+
+The 32 transistors added take the whole-loop deck from 1,705 to 1,737. Figures of
+``signoff sim signoff/prism_lanes.toml pfd`` at commit 888e775 (after) and of the same
+bench with circuits/pfd.sp of 08ad7bc (before), from copies of the tree; ff hot is
+``--corner ff --at temp=125 --at vdd=0.665``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+     - ff hot before
+     - ff hot after
+   * - up, dn width at zero error (ps)
+     - 65.0, 85.4
+     - 93.5, 93.6
+     - 53.4, 93.0
+     - 107.8, 107.9
+     - 66.7, 77.8
+     - 81.1, 81.1
+     - 41.4, 68.1
+     - 75.9, 76.2
+   * - up width, ref 22 ps ahead; dn width, ref 22 ps behind (ps)
+     - 85.7, 106.6
+     - 113.1, 114.2
+     - 76.9, 112.5
+     - 126.0, 127.0
+     - 87.3, 99.9
+     - 101.5, 102.5
+     - 63.7, 89.4
+     - 94.8, 96.5
+   * - up, dn rise 10 to 90% (ps)
+     - 63.5, 42.0
+     - 7.6, 7.4
+     - none, 60.7
+     - 12.3, 10.9
+     - 41.0, 31.1
+     - 5.1, 5.5
+     - none, 42.2
+     - 8.3, 7.8
+   * - upb, dnb fall 90 to 10% (ps)
+     - 37.1, 37.4
+     - 7.5, 6.8
+     - 53.4, 51.6
+     - 10.8, 9.6
+     - 27.7, 27.6
+     - 5.7, 5.0
+     - 43.9, 36.8
+     - 8.2, 6.8
+   * - up, dn high level over VDD
+     - 0.956, 0.998
+     - 1.027, 1.025
+     - 0.771, 0.987
+     - 1.021, 1.021
+     - 0.994, 0.998
+     - 1.031, 1.026
+     - 0.826, 0.982
+     - 1.024, 1.022
+   * - offset at zero error (ps)
+     - -20.5
+     - -0.1
+     - -39.5
+     - 0.0
+     - -11.1
+     - 0.0
+     - -26.7
+     - -0.3
+   * - offset, ref 11 ps ahead, behind (ps)
+     - -19.8, -21.1
+     - 0.0, -0.4
+     - -36.5, -41.5
+     - 0.1, -0.3
+     - -10.9, -11.8
+     - 0.1, -0.3
+     - -24.5, -28.3
+     - -0.2, -0.7
+   * - offset, ref 22 ps ahead, behind (ps)
+     - -19.4, -21.7
+     - 0.0, -0.5
+     - -34.1, -42.1
+     - 0.1, -0.5
+     - -10.8, -12.3
+     - 0.1, -0.4
+     - -23.2, -29.1
+     - -0.2, -0.8
+   * - pump offset, zero error (ps)
+     - 15.7
+     - -0.2
+     - 28.0
+     - -0.4
+     - 7.1
+     - -0.2
+     - 18.1
+     - 0.0
+   * - up, dn pulse at zero error, mean (ps)
+     - 75.2
+     - 93.5
+     - 73.2
+     - 107.8
+     - 72.3
+     - 81.1
+     - 54.8
+     - 76.1
+   * - detector supply power (uW)
+     - 7.8
+     - 12.5
+     - 6.9
+     - 11.5
+     - 9.3
+     - 14.8
+     - 8.5
+     - 14.1
+
+"none" is a pulse that never reached 90% of VDD in its cycle. The ff hot rise of up before
+the change printed as 8,067 ps, a crossing found cycles later, for the same reason. The
+high levels over 1 after the change are a 14 to 23 mV overshoot from the switches' drain
+coupling. Before the change up and dn were measured at different edges: the bank, which
+compares the rising edges, saw 11 to 40 ps less lead than the pins, while the pump's
+source, switched by upb, conducted 7 to 28 ps longer than its sink. With ref 2 ps ahead
+and behind, up minus dn is now 1.7 to 2.0 ps and -2.1 to -2.4 ps at every corner, so there
+is no dead zone.
+
+Not run: the settling, pump, model and loop benches with the new detector. The settling
+bench at tt and 375 MHz (``signoff sim ... settle --corner tt --at fref=375e6`` at 888e775)
+stopped in its band search, a deck with no detector in it ("2 crossings of 0.35 in [4.5,
+5.23] ns, need at least 3"): with junction geometry on every device the ring does not yet
+reach the search's frequencies ("Junction geometry and the step stall"). So the loop
+figures in the README still come from the detector of 08ad7bc.

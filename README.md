@@ -30,7 +30,8 @@ the CI run on a clean clone of commit e00a8db (`bash .ci/run` with CI=true, an e
 and a copy of shared/ beside it). `CI f54359f`, a later run made the same way, gave the same
 figures. `sim` means `signoff sim signoff/prism_lanes.toml BENCH
 --corner C` (with `--at fref=F` where the row has a reference) on the commit given; the
-circuits did not change between those commits and the last one unless a row says so. Rows
+circuits did not change between those commits and the last one unless a row says so, except
+the detector, which has had output buffers since commit 888e775 (see "Phase detector"). Rows
 that are not met, or not built, are listed in `signoff/pending` with their reason, and CI
 prints that list.
 
@@ -213,6 +214,36 @@ each corner's 4.5 and 3.0 GHz lock points (`sim storage`, tt at commit f188726, 
 At ff the first storage code moves the ring by 0.447% at the 3.0 GHz lock point (band 1)
 against 0.24 to 0.29% at tt, so the unit step misses there. CI e00a8db gave the same figures
 at every corner.
+
+### Phase detector
+
+The detector's outputs drive 128-fin pump switches, and up and dn also the storage bank's
+hold latches, through two inverter stages of 6/8 and 16/24 fins (n/p) behind each
+flip-flop. up and upb are trimmed by a fin or two against the heavier load of the p-type
+switches. The PFD bench (`sim pfd`) loads the detector with the charge pump and a copy of
+the bank's first two gate levels on up and dn, and prints the widths, edges and swing of
+the outputs and the detector's offset: up width minus dn width, less the lead of ref over
+fb at the pins. The pump offset takes the span of upb low against that of dn high.
+
+| figure | tt | ss | ff | ff, 125 C, 0.665 V |
+|---|---|---|---|---|
+| up, dn width at zero error | 93.5, 93.6 ps | 107.8, 107.9 ps | 81.1, 81.1 ps | 75.9, 76.2 ps |
+| up, dn rise, 10 to 90% | 7.6, 7.4 ps | 12.3, 10.9 ps | 5.1, 5.5 ps | 8.3, 7.8 ps |
+| smallest swing of up, upb, dn, dnb over VDD | 1.018 | 1.012 | 1.020 | 1.014 |
+| offset, zero error | -0.1 ps | 0.0 ps | 0.0 ps | -0.3 ps |
+| offset, ref 11 ps ahead, behind | 0.0, -0.4 ps | 0.1, -0.3 ps | 0.1, -0.3 ps | -0.2, -0.7 ps |
+| offset, ref 22 ps ahead, behind | 0.0, -0.5 ps | 0.1, -0.5 ps | 0.1, -0.4 ps | -0.2, -0.8 ps |
+| pump offset, zero error | -0.2 ps | -0.4 ps | -0.2 ps | 0.0 ps |
+| offset with the detector of 08ad7bc, zero error | -20.5 ps | -39.5 ps | -11.1 ps | -26.7 ps |
+
+All figures are `sim pfd` at 888e775; the last row is the same bench with the earlier
+detector. Before the buffers up reached 0.771 of VDD at ss and 0.826 at ff, 125 C and
+0.665 V, and rose in 41 to 64 ps where it did reach 90% (doc/failures.rst, "Detector
+outputs too weak for the pump and the storage bank"). The buffers add 32 transistors, so
+the whole-loop deck has 1,737. The settling, pump, model and loop figures above were made
+with the earlier detector and have not been run again: the settling bench at 888e775 stops
+in its band search, before the detector, because the ring with junction geometry does not
+yet reach its frequencies.
 
 ### CI time
 
