@@ -2056,35 +2056,6 @@ so the stop was the breakpoint on the step grid and not the circuit.
 with a 3.9 ps step at every corner). At tt and ss it printed its range figures and then
 failed, because 4.5 GHz lies outside every band. At ff it ran through.
 
-Detector outputs too weak for the pump and the storage bank
------------------------------------------------------------
-
-The detector drove the pump's 128-fin switches and the storage bank's hold latches from
-the x1 inverters of its flip-flops, and its bench loaded each output with 2 fF. We rebuilt
-the bench on the real load first and then gave the detector tapered output buffers.
-
-**Bench on the real load.** The PFD bench now instantiates the charge pump as the top
-level connects it (the ring replaced by its 400-fin master diode carrying 286 uA, the
-master's share of the 549 uA feed at band 38, code 16 in a hand operating point of the
-bias and ring feed at tt, and vring at 0.41 V). We first instantiated the whole storage
-bank as well, with vwin held at 0.41 V and the bank preset to code 16 through cycle 0. At
-tt (hand run of that deck with the detector of 08ad7bc) it reproduced the review's
-figures: up rose in 63.5 ps and dn in 42.1 ps, up was 64.1 ps wide against 86.0 ps for dn
-at zero error, and the detector's offset (up width minus dn width, less the error at the
-ref and fb pins) was -20.9 ps. At ss up reached only 0.677 of VDD and the offset was -43.4
-ps. The deck took 8.5 CPU minutes at tt. At ff and -40 C it found no operating point: gmin
-and source stepping failed, reported at the reference driver, with the detector's set
-nodes held by .ic, with the cells held at code 16, with KLU, with a 1 TOhm shunt on every
-node, with preset low at the start, and with the bank's ref input on an ideal source. The
-bank alone (its inputs on sources, no detector, no pump) failed the same way. A start with
-uic had not finished after 15 wall minutes and was stopped.
-
-The bench therefore takes a copy of the bank's first two gate levels on up and dn: the
-hold latches, their inverters and the replica drivers, instantiated from
-circuits/storage_bank.sp, with the latches cleared 1 ns after each reference edge. The
-copy costs about one CPU minute a corner and agrees with the whole bank at tt within
-0.4 ps of offset and 1.5 ps of width, before and after the change below:
-
 .. list-table::
    :header-rows: 1
 
@@ -2136,58 +2107,6 @@ and eat the pump's headroom (finding S1).
 **Study decks.** Hand runs of a four-point tuning deck (blocks.tuning_deck at 3.9 ps:
 band 0 and band 63 at codes 0 and 32) with the bias, buffers and divider of 08ad7bc and a
 changed ring.sp:
-
-   * - figure at tt
-     - whole bank, 08ad7bc detector
-     - copy, 08ad7bc detector
-     - whole bank, new detector
-     - copy, new detector
-   * - up and dn width at zero error
-     - 64.1, 86.0 ps
-     - 65.0, 85.4 ps
-     - 92.7, 94.2 ps
-     - 93.5, 93.6 ps
-   * - offset at zero error
-     - -20.9 ps
-     - -20.5 ps
-     - -0.5 ps
-     - -0.1 ps
-   * - up and dn rise, 10 to 90%
-     - 63.5, 42.1 ps
-     - 63.5, 42.0 ps
-     - 7.6, 7.4 ps
-     - 7.6, 7.4 ps
-
-The whole-bank runs are hand runs of the first version of the bench (08ad7bc detector, and
-the new detector with upb at 17/23 fins, see attempt 5); the copy runs are ``signoff sim``
-of commit 888e775 from copies of the tree.
-
-**Buffers.** Each output gets two inverters behind the flip-flop's x1 output, 6/8 fins
-(n/p) and then 16/24 fins, a fanout of about 3.5 a stage into 128 switch fins and a latch
-input. The buffers sit outside the reset loop, so the reset delay and the pulse at the
-flip-flops do not change. Attempts, all hand runs at tt of a fast copy of the bench with
-the bank's hold latches alone, cleared by a source:
-
-1. Equal buffers on every output: edges of 7 to 9 ps and full swing, offset -2.2 ps and
-   pump offset (upb low against dn high, less the pins' error) -1.1 ps. up rose 1.7 ps
-   after dn and fell 0.6 ps before it, because the p-type switch behind up loads it more
-   on the rise than the n-type switch loads dn.
-2. up's last p-device at 30 fins: offset -1.1 ps. The larger gate slows up's middle node,
-   so the rise gained only 0.2 ps.
-3. As 2, with up's middle n-device at 7 fins: offset 0.0 ps, but up still rose 0.9 ps late
-   and fell 0.9 ps late.
-4. up's middle stage at 8/6 and 9/5 fins (n/p), the input load unchanged: offsets +2.1
-   and +4.5 ps. One fin moved between the n and p devices moves the rise by -1.1 ps and
-   the fall by +1.1 ps.
-5. up's middle stage at 7/7 and upb's last stage at 17/23: offset -0.1 ps, pump offset
-   -0.7 ps. upb at 16/24 with its middle at 5/9 gave +1.0 ps. Checked at ss and at ff,
-   125 C, 0.665 V on the same deck: offsets within 0.9 ps, pump offsets within 1.7 ps.
-6. upb's last stage at 18/22: pump offset -0.2 ps, kept.
-
-The 32 transistors added take the whole-loop deck from 1,705 to 1,737. Figures of
-``signoff sim signoff/prism_lanes.toml pfd`` at commit 888e775 (after) and of the same
-bench with circuits/pfd.sp of 08ad7bc (before), from copies of the tree; ff hot is
-``--corner ff --at temp=125 --at vdd=0.665``:
 
 .. list-table::
    :header-rows: 1
@@ -2388,6 +2307,93 @@ and 63 was 0.71, 0.65 and 0.63 in CI e00a8db, 0.759, 0.700 and 0.674 at 08ad7bc 
 brought about half of the rise. The pump copies a fixed share of the ring's feed, so its
 ratio Icp/Iring is the lever for the kp rows, and chargepump.sp is not changed here. Centring alone cannot meet both rows, because Kp still
 spreads from 0.236 to 0.322 over the corners, wider than the window (finding T11).
+
+Detector outputs too weak for the pump and the storage bank
+-----------------------------------------------------------
+
+The detector drove the pump's 128-fin switches and the storage bank's hold latches from
+the x1 inverters of its flip-flops, and its bench loaded each output with 2 fF. We rebuilt
+the bench on the real load first and then gave the detector tapered output buffers.
+
+**Bench on the real load.** The PFD bench now instantiates the charge pump as the top
+level connects it (the ring replaced by its 400-fin master diode carrying 286 uA, the
+master's share of the 549 uA feed at band 38, code 16 in a hand operating point of the
+bias and ring feed at tt, and vring at 0.41 V). We first instantiated the whole storage
+bank as well, with vwin held at 0.41 V and the bank preset to code 16 through cycle 0. At
+tt (hand run of that deck with the detector of 08ad7bc) it reproduced the review's
+figures: up rose in 63.5 ps and dn in 42.1 ps, up was 64.1 ps wide against 86.0 ps for dn
+at zero error, and the detector's offset (up width minus dn width, less the error at the
+ref and fb pins) was -20.9 ps. At ss up reached only 0.677 of VDD and the offset was -43.4
+ps. The deck took 8.5 CPU minutes at tt. At ff and -40 C it found no operating point: gmin
+and source stepping failed, reported at the reference driver, with the detector's set
+nodes held by .ic, with the cells held at code 16, with KLU, with a 1 TOhm shunt on every
+node, with preset low at the start, and with the bank's ref input on an ideal source. The
+bank alone (its inputs on sources, no detector, no pump) failed the same way. A start with
+uic had not finished after 15 wall minutes and was stopped.
+
+The bench therefore takes a copy of the bank's first two gate levels on up and dn: the
+hold latches, their inverters and the replica drivers, instantiated from
+circuits/storage_bank.sp, with the latches cleared 1 ns after each reference edge. The
+copy costs about one CPU minute a corner and agrees with the whole bank at tt within
+0.4 ps of offset and 1.5 ps of width, before and after the change below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - whole bank, 08ad7bc detector
+     - copy, 08ad7bc detector
+     - whole bank, new detector
+     - copy, new detector
+   * - up and dn width at zero error
+     - 64.1, 86.0 ps
+     - 65.0, 85.4 ps
+     - 92.7, 94.2 ps
+     - 93.5, 93.6 ps
+   * - offset at zero error
+     - -20.9 ps
+     - -20.5 ps
+     - -0.5 ps
+     - -0.1 ps
+   * - up and dn rise, 10 to 90%
+     - 63.5, 42.1 ps
+     - 63.5, 42.0 ps
+     - 7.6, 7.4 ps
+     - 7.6, 7.4 ps
+
+The whole-bank runs are hand runs of the first version of the bench (08ad7bc detector, and
+the new detector with upb at 17/23 fins, see attempt 5); the copy runs are ``signoff sim``
+of commit 888e775 from copies of the tree.
+
+**Buffers.** Each output gets two inverters behind the flip-flop's x1 output, 6/8 fins
+(n/p) and then 16/24 fins, a fanout of about 3.5 a stage into 128 switch fins and a latch
+input. The buffers sit outside the reset loop, so the reset delay and the pulse at the
+flip-flops do not change. Attempts, all hand runs at tt of a fast copy of the bench with
+the bank's hold latches alone, cleared by a source:
+
+1. Equal buffers on every output: edges of 7 to 9 ps and full swing, offset -2.2 ps and
+   pump offset (upb low against dn high, less the pins' error) -1.1 ps. up rose 1.7 ps
+   after dn and fell 0.6 ps before it, because the p-type switch behind up loads it more
+   on the rise than the n-type switch loads dn.
+2. up's last p-device at 30 fins: offset -1.1 ps. The larger gate slows up's middle node,
+   so the rise gained only 0.2 ps.
+3. As 2, with up's middle n-device at 7 fins: offset 0.0 ps, but up still rose 0.9 ps late
+   and fell 0.9 ps late.
+4. up's middle stage at 8/6 and 9/5 fins (n/p), the input load unchanged: offsets +2.1
+   and +4.5 ps. One fin moved between the n and p devices moves the rise by -1.1 ps and
+   the fall by +1.1 ps.
+5. up's middle stage at 7/7 and upb's last stage at 17/23: offset -0.1 ps, pump offset
+   -0.7 ps. upb at 16/24 with its middle at 5/9 gave +1.0 ps. Checked at ss and at ff,
+   125 C, 0.665 V on the same deck: offsets within 0.9 ps, pump offsets within 1.7 ps.
+6. upb's last stage at 18/22: pump offset -0.2 ps, kept.
+
+The 32 transistors added take the whole-loop deck from 1,705 to 1,737. Figures of
+``signoff sim signoff/prism_lanes.toml pfd`` at commit 888e775 (after) and of the same
+bench with circuits/pfd.sp of 08ad7bc (before), from copies of the tree; ff hot is
+``--corner ff --at temp=125 --at vdd=0.665``:
+
+.. list-table::
+   :header-rows: 1
 
    * - figure
      - tt before
