@@ -8,7 +8,7 @@ Cw_gate gate vss {0.15f*cscale}
 .subckt chargepump up upb dn dnb vicp vring s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 vdd vss
 
 * FEED COPY
-Ncopy copy vicp vdd vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=176 $ a quarter of the 704-fin main feed; with the units it sets Icp/Iring, the band comes in on vicp
+Ncopy copy vicp vdd vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=154 $ 7/32 of the 704-fin main feed, so Kp sits mid-window at tt; with the units it sets Icp/Iring, the band comes in on vicp
 xunit0 s0 vicp copy vdd vss pump_unit
 xunit1 s1 vicp copy vdd vss pump_unit
 xunit2 s2 vicp copy vdd vss pump_unit
