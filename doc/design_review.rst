@@ -264,8 +264,10 @@ Review of the third revision
        contacted gate pitch for each fin. The ring then ran at 0.63 to 0.66 of its
        speed, so its stages went to l=20n with a keeper pair on every second unit.
      - The tuning bench at every corner on 83850ce meets every range row (README,
-       doc/failures.rst, "Ring too slow with junction geometry"). The other benches
-       have not been run again with the geometry, apart from the pump and divider.
+       doc/failures.rst, "Ring too slow with junction geometry"). The storage bench
+       fails on it, because the bank's window replica still copies the old stage, so
+       the finding stays open until the replica follows. Of the other benches only the
+       pump and divider have been run with the geometry.
    * - T8
      - CI took 111 minutes of its 120 on 8 cores (11.7 CPU hours), with alignment
        spans simulated twice, band searches that were mostly warm-up slots, decks held

@@ -2307,3 +2307,31 @@ and 63 was 0.71, 0.65 and 0.63 in CI e00a8db, 0.759, 0.700 and 0.674 at 08ad7bc 
 brought about half of the rise. The pump copies a fixed share of the ring's feed, so its
 ratio Icp/Iring is the lever for the kp rows, and chargepump.sp is not changed here. Centring alone cannot meet both rows, because Kp still
 spreads from 0.236 to 0.322 over the corners, wider than the window (finding T11).
+
+**Storage bank with the revised ring.** The storage bench (``signoff sim
+signoff/prism_lanes.toml storage --corner C`` on 83850ce, storage_bank.sp unchanged) fails
+at tt and ff.
+
+- At tt it stopped with "no cycle came within 3 ps of the up window". Read back from its
+  estimate runs with the bench's own functions, the window edges sit at 0.222 and 0.240 UI
+  at 3.0 GHz and 0.214 and 0.217 UI at 4.5 GHz, against 0.1125 to 0.1375 UI for the
+  storage_window rows and 0.1217 to 0.1283 UI in the CI run of e00a8db. The estimate
+  runs lead by 0.156 UI, which now falls inside the window.
+- The cause is the window replica (storage_stage in storage_bank.sp). It is a copy of the
+  old stage at l=40n with keepers at half the main inverter, while the ring's stage became
+  about 1.6 times faster, so the windows came out about 1.7 times their old width in UI.
+  The replica must follow the new stage.
+- A scratch copy with the replica's stage devices at half their length and half their
+  keepers, as in the ring (hand study, storage bench at tt, not committed), went much too
+  far: 0.053 and 0.059 UI at 3.0 GHz and 0.023 and 0.024 UI at 4.5 GHz. The replica
+  needs its own sizing against the new stage, and storage_bank.sp is not changed here.
+- At ff the bank's start deck, which holds no ring, found no start at either lock point
+  ("timestep too small" at the first time points, at xref_driver and vb5). The ring's
+  lock points at ff moved from bands 25 and 63 at 08ad7bc to bands 2 and 22. The same
+  deck with only the band bits changed (hand runs) fails at bands 1, 2 and 22 and runs
+  at bands 3, 10, 25, 40 and 63, so the bank's start at some bands is at fault (finding
+  T2), not the ring.
+
+The tuning, pump, divider and buffer benches are the only ones run on the revised ring.
+The model, settling, storage (apart from the runs above), bias, drift and loop benches
+have not been run with junction geometry.

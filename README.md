@@ -222,6 +222,12 @@ At ff the first storage code moves the ring by 0.447% at the 3.0 GHz lock point 
 against 0.24 to 0.29% at tt, so the unit step misses there. CI e00a8db gave the same figures
 at every corner.
 
+These figures are from bare devices. On the revised ring (83850ce) the storage bench fails
+at tt and ff. Its window replica still copies the old ring stage, so the windows open to
+0.21 to 0.24 UI at tt, and at ff the bank's start deck finds no start at the new lock
+bands 2 and 22 (doc/failures.rst, "Ring too slow with junction geometry"). The replica
+has to follow the new stage before the storage rows can be met.
+
 ### CI time
 
 `CI f54359f` is the CI run on a clean clone of commit f54359f, made as CI e00a8db was. It
