@@ -186,4 +186,10 @@ Cw_dnw_b dnw_b 0 {0.15f*cscale}
 .meas tran offset_lag2 param='up_lag2-dn_lag2-err_lag2'
 .meas tran pump_offset_lag2 param='upb_lag2-dn_lag2-err_lag2'
 
+* WORST CASES, IN PS
+.meas tran offset_worst_ps param='1e12*max(max(max(max(max(max(abs(offset_zero),abs(offset_lead11)),abs(offset_lag11)),abs(offset_lead22)),abs(offset_lag22)),abs(offset_lead2)),abs(offset_lag2))'
+.meas tran pump_offset_worst_ps param='1e12*max(max(max(max(max(max(abs(pump_offset_zero),abs(pump_offset_lead11)),abs(pump_offset_lag11)),abs(pump_offset_lead22)),abs(pump_offset_lag22)),abs(pump_offset_lead2)),abs(pump_offset_lag2))'
+.meas tran swing_min param='min(min(swing_up,swing_dn),min(swing_upb,swing_dnb))'
+.meas tran rise_max_ps param='1e12*max(rise_up,rise_dn)'
+
 .end
