@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/prism_lanes.toml
 
-.PHONY: setup unit test loop loop-corners settle tuning pump headroom bias logic plots clean
+.PHONY: setup unit test loop loop-corners settle tuning pump headroom bias drift drift-ring logic plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -44,9 +44,13 @@ headroom: setup
 bias: setup
 	signoff sim $(CONFIG) bias --corner tt
 
-# Lock at -40 C and 0.7 V, then warm and move the supply at a fixed band and code (about 30 CPU minutes).
+# Lock at each corner's own temperature and supply, then hold band and code at the four ends
+# (about 5 CPU minutes a corner). drift-ring holds iref fixed instead, for the reference's trim.
 drift: setup
-	signoff sim $(CONFIG) drift --corner ff
+	signoff sim $(CONFIG) drift --corner tt,ss,ff
+
+drift-ring: setup
+	DRIFT_SOURCE=ideal signoff sim $(CONFIG) drift --corner tt,ss,ff
 
 logic: setup
 	signoff sim $(CONFIG) logic

@@ -1,4 +1,5 @@
 import dataclasses
+import os
 import re
 import resource
 import sys
@@ -7,13 +8,24 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import blocks
+import measure
 
-LOCK_TEMP = -40
-LOCK_VDD = 0.7
-CONDITIONS = [(-40, 0.665), (-40, 0.735), (125, 0.665), (125, 0.7), (125, 0.735)]
+ENDS = [(-40, 0.665), (-40, 0.735), (125, 0.665), (125, 0.735)]
 TARGETS = {"3g0": 3.0e9, "4g5": 4.5e9}
 PRESET = 16
 CODE_GRID = [0, 16, 32]
+TOP_REACH = 1.1  # code 32 runs about 6% above the preset code
+
+# Held decks are timed in cycles of the fastest reference. Each starts from its operating point
+# with the bias running, holds the lock point through the lead, then takes code 0 and code 32.
+REFERENCE = 375e6
+LEAD_CYCLES = 1.5
+SLOT_CYCLES = 1.0
+SETTLE_CYCLES = 0.4
+
+# DRIFT_SOURCE=ideal holds iref at the value that the bias gives at the lock condition, so the
+# ends show the ring's own drift, against which the reference's trim is set.
+SOURCES = ("bias", "ideal")
 
 
 def condition_corner(corner, temp, vdd):
@@ -26,6 +38,13 @@ def condition_corner(corner, temp, vdd):
     header = corner.folder / f"header_{temp}_{vdd}.spice"
     header.write_text(text)
     return dataclasses.replace(corner, header=header, vdd=vdd)
+
+
+def header_temp(corner):
+    match = re.search(r"^\.temp\s+(\S+)", corner.header.read_text(), re.M)
+    if not match:
+        raise RuntimeError(f"{corner.header}: no .temp line")
+    return float(match[1])
 
 
 def enclosing(frequencies, target):
@@ -61,70 +80,193 @@ def margin_pct(bottom, top, target):
     return min(top / target - 1, 1 - bottom / target) * 100
 
 
-def run_target(lock, corners, label, target):
+def drift_pct(frequency, locked):
+    return (frequency / locked - 1) * 100
+
+
+def span_pct(frequencies, locked):
+    """The whole spread of the held frequencies, as a share of the locked one."""
+    return (max(frequencies) - min(frequencies)) / locked * 100
+
+
+# SEARCH
+
+def coarse_bands(corner):
+    """Frequencies of the coarse bands at the preset code, shared by both targets. Returns (frequencies, cpu)."""
+    found, cpu = stepped(corner, [(band, PRESET) for band in blocks.COARSE_BANDS], "drift_coarse")
+    return {band: held.frequency for band, held in zip(blocks.COARSE_BANDS, found)}, cpu
+
+
+def reaches(corner, label, target, coarse):
+    """(band, code) where the search would lock at the corner's own condition, or None when no band reaches
+    target. Returns (point, cpu seconds)."""
     cpu = 0.0
 
-    def tune(corner, points, name):
+    def tune(points, name):
         nonlocal cpu
-        found, used = blocks.measure_tuning(corner, points, f"drift_{label}_{name}")
+        found, used = stepped(corner, points, f"drift_{label}_{name}")
         cpu += used
-        return {point: figure.frequency for point, figure in found.items()}
+        return {point: held.frequency for point, held in zip(points, found)}
 
-    # band bracket at the lock condition
-    coarse = tune(lock, [(band, PRESET) for band in (0, 16, 32, 48, 63)], "coarse")
-    known = {band: frequency for (band, _), frequency in coarse.items()}
+    known = dict(coarse)
+    top = max(known)
+    if target < min(known.values()):
+        return None, cpu
+    if target >= known[top] * TOP_REACH:
+        return None, cpu
+    if target >= known[top]:
+        # past the top band's preset code, the upper codes of the top band may still reach it
+        grid = tune([(top, code) for code in CODE_GRID], "codes")
+        if grid[top, blocks.CODES] < target:
+            return None, cpu
+        return (top, lock_code(CODE_GRID, [grid[top, code] for code in CODE_GRID], target)), cpu
     for attempt in range(3):
         low, high = enclosing(known, target)
         if high == low + 1:
             break
         guess = low + (high - low) * (target - known[low]) / (known[high] - known[low])
         near = [band for band in range(int(guess) - 1, int(guess) + 3) if low < band < high and band not in known]
-        found = tune(lock, [(band, PRESET) for band in near], f"fine{attempt}")
+        found = tune([(band, PRESET) for band in near], f"fine{attempt}")
         known.update({band: frequency for (band, _), frequency in found.items()})
     low, high = bracket(known, target)
-    chosen = [high if known[high] - target < target - known[low] else low]
+    band = high if known[high] - target < target - known[low] else low
+    grid = tune([(band, code) for code in CODE_GRID], "codes")
+    return (band, lock_code(CODE_GRID, [grid[band, code] for code in CODE_GRID], target)), cpu
 
-    # lock code in each bracketing band, then both bands at every condition
-    grid = tune(lock, [(band, code) for band in chosen for code in CODE_GRID], "codes")
-    codes = {band: lock_code(CODE_GRID, [grid[band, code] for code in CODE_GRID], target) for band in chosen}
-    points = [(band, code) for band in chosen for code in (0, codes[band], blocks.CODES)]
-    # at the lock condition the lock code meets the target by construction
-    at_lock = {**grid, **{(band, codes[band]): target for band in chosen}}
-    rows = [(LOCK_TEMP, LOCK_VDD, at_lock)]
-    for (temp, vdd), condition in zip(CONDITIONS, corners):
-        rows.append((temp, vdd, tune(condition, points, f"{temp}_{vdd}")))
-    return [(band, codes[band], rows) for band in chosen], cpu
+
+# STEPPED DECK
+
+@dataclasses.dataclass
+class Held:
+    frequency: float
+    iref: float
+    vring: float
+
+
+def stepped_deck(corner, points, name, iref=None):
+    """Bias (or a fixed iref), ring, phase buffers and divider, one reference cycle at each (band, code)."""
+    cycle = 1 / REFERENCE
+    lead, slot = LEAD_CYCLES * cycle, SLOT_CYCLES * cycle
+    stop = lead + len(points) * slot
+    source = ["xbias en 0 bias_out vdd 0 bias"]
+    if iref is not None:
+        # A fixed source alone finds no operating point at -40 C, so the operating point is taken with
+        # the bias, whose current is then taken away as the fixed source comes in.
+        source = ["xbias en 0 bias_raw vdd 0 bias", "vbias bias_raw bias_out 0",
+                  "bhandover bias_out 0 i={i(vbias)*min(time/20p, 1)}",
+                  f"iref_fixed vdd bias_out pwl(0 0 20p {iref:.6g})"]
+    # The default 100 Newton iterations for the operating point fall short at -40 C.
+    preamble = blocks.preamble(corner, "* prism-lanes held ring").replace(".option method=trap klu",
+                                                                        ".option method=trap klu itl1=1000 itl2=1000")
+    lines = [preamble,
+             "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vrst rst 0 {vdd}",
+             *blocks.stepped_sources(points, slot, lead),
+             *source, "vsense bias_out iref 0", f"xring {blocks.RING_PORTS} ring",
+             "xtap p0 clk vdd 0 phase_buffer", "xdiv clk rst fb div4 vdd 0 divider",
+             "Cfb fb 0 {2f*cscale}", "Cdiv4 div4 0 {2f*cscale}"]
+    for phase in range(8):
+        lines += [f"xlane{phase} p{phase} lane{phase} vdd 0 phase_buffer", f"Clane{phase} lane{phase} 0 {{20f*cscale}}"]
+    for phase in range(1, 8):
+        lines += [f"xdummy{phase} p{phase} dummy{phase} vdd 0 phase_buffer", f"Cdummy{phase} dummy{phase} 0 {{1f*cscale}}"]
+    step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
+    lines += [blocks.RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=9", "save v(lane0) v(vring) i(vsense)", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
+              f"wrdata {name}.txt v(lane0) v(vring) i(vsense)", f"echo {blocks.DONE}", ".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def parse_stepped(folder, name, count, vdd):
+    waves = measure.read_wrdata(folder / f"{name}.txt", ["v(lane0)", "v(vring)", "i(vsense)"])
+    time, cycle = waves["time"], 1 / REFERENCE
+    found = []
+    for index in range(count):
+        start = (LEAD_CYCLES + index + SETTLE_CYCLES) * cycle
+        stop = (LEAD_CYCLES + index + SLOT_CYCLES) * cycle - 20e-12
+        window = (time >= start) & (time <= stop)
+        found.append(Held(measure.frequency_whole_periods(time, waves["v(lane0)"], vdd / 2, start, stop),
+                          float(waves["i(vsense)"][window].mean()), float(waves["v(vring)"][window].mean())))
+    return found
+
+
+def stepped(corner, points, name, iref=None):
+    deck, stop = stepped_deck(corner, points, name, iref)
+    _, cpu = blocks.run_spice(deck, corner.folder, name, needed=stop * 0.999)
+    return parse_stepped(corner.folder, name, len(points), corner.vdd), cpu
+
+
+def hold(corner, band, code, name, iref=None):
+    """The lock point and both code rails: (lock, code 0, code 32), cpu seconds."""
+    return stepped(corner, [(band, code), (band, 0), (band, blocks.CODES)], name, iref)
+
+
+# REPORT
+
+def report(label, band, code, lock_condition, rows, prefix):
+    """Print one lock point's table; rows are ((temp, vdd), (lock, code 0, code 32)) at the ends."""
+    (lock_temp, lock_vdd), (locked, bottom, top) = lock_condition
+    print(f"# {label} band {band} code {code}: {locked.frequency / 1e9:.4f} GHz, iref {locked.iref * 1e6:.3f} uA, "
+          f"vring {locked.vring:.4f} V at {lock_temp:g} C, {lock_vdd} V; rails {bottom.frequency / 1e9:.4f} to "
+          f"{top.frequency / 1e9:.4f} GHz")
+    drifts, margins = [], []
+    for (temp, vdd), (held, low, high) in rows:
+        drifts.append(drift_pct(held.frequency, locked.frequency))
+        margins.append(margin_pct(low.frequency, high.frequency, locked.frequency))
+        print(f"#   {temp} C {vdd} V: {held.frequency / 1e9:.4f} GHz, drift {drifts[-1]:+.2f}%, "
+              f"iref {held.iref * 1e6:.3f} uA ({drift_pct(held.iref, locked.iref):+.2f}%), vring {held.vring:.4f} V, "
+              f"margin {margins[-1]:+.2f}%")
+    spread = span_pct([locked.frequency] + [held.frequency for _, (held, _, _) in rows], locked.frequency)
+    print(f"{prefix}drift_{label}_pct = {max(drifts, key=abs):.3f}")
+    print(f"{prefix}span_{label}_pct = {spread:.3f}")
+    print(f"margin_{label}_pct = {min(margins):.3f}")
+    return max(drifts, key=abs), spread, min(margins)
+
+
+def run_target(corner, label, target, source, coarse):
+    point, cpu = reaches(corner, label, target, coarse)
+    if point is None:
+        return None, cpu
+    band, code = point
+    lock_condition = (header_temp(corner), corner.vdd)
+    locked, used = hold(corner, band, code, f"drift_{label}_lock")
+    cpu += used
+    rows = []
+    for temp, vdd in ENDS:
+        if (temp, vdd) == lock_condition:
+            rows.append(((temp, vdd), locked))
+            continue
+        condition = condition_corner(corner, temp, vdd)
+        held, used = hold(condition, band, code, f"drift_{label}_{temp}_{vdd}",
+                          locked[0].iref if source == "ideal" else None)
+        cpu += used
+        rows.append(((temp, vdd), held))
+    return (band, code, (lock_condition, locked), rows), cpu
 
 
 def main():
     corner = blocks.corner_from_environment()
+    source = os.environ.get("DRIFT_SOURCE", "bias")
+    if source not in SOURCES:
+        raise RuntimeError(f"DRIFT_SOURCE is {source!r}, expected one of {', '.join(SOURCES)}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    lock = condition_corner(corner, LOCK_TEMP, LOCK_VDD)
-    corners = [condition_corner(corner, temp, vdd) for temp, vdd in CONDITIONS]
+    coarse, _ = coarse_bands(corner)
     with ThreadPoolExecutor(len(TARGETS)) as pool:
-        runs = dict(zip(TARGETS, pool.map(lambda label: run_target(lock, corners, label, TARGETS[label]), TARGETS)))
+        runs = dict(zip(TARGETS, pool.map(lambda label: run_target(corner, label, TARGETS[label], source, coarse),
+                                          TARGETS)))
 
-    worst = None
-    for label, (results, _) in runs.items():
-        target = TARGETS[label]
-        for band, code, rows in results:
-            _, _, at_lock = rows[0]
-            reference = at_lock[band, code]
-            down, up = (1 - at_lock[band, 0] / reference) * 100, (at_lock[band, blocks.CODES] / reference - 1) * 100
-            print(f"# {label} band {band} code {code}: {reference / 1e9:.4f} GHz at {LOCK_TEMP} C, {LOCK_VDD} V; "
-                  f"{code} codes down ({down:.2f}%), {blocks.CODES - code} up ({up:.2f}%)")
-            drifts, margins = [], []
-            for temp, vdd, found in rows[1:]:
-                drift = (found[band, code] / reference - 1) * 100
-                margin = margin_pct(found[band, 0], found[band, blocks.CODES], target)
-                drifts.append(drift)
-                margins.append(margin)
-                print(f"#   {temp} C {vdd} V: {found[band, code] / 1e9:.4f} GHz, drift {drift:+.2f}%, "
-                      f"rails {found[band, 0] / 1e9:.4f} to {found[band, blocks.CODES] / 1e9:.4f} GHz, margin {margin:+.2f}%")
-            print(f"drift_{label}_b{band}_max_pct = {max(drifts, key=abs):.3f}")
-            print(f"margin_{label}_b{band}_pct = {min(margins):.3f}")
-            worst = min(margins) if worst is None else min(worst, min(margins))
-    print(f"margin_pct = {worst:.3f}")
+    # With a fixed iref the figures are the ring's own and carry their own names.
+    prefix = "ring_" if source == "ideal" else ""
+    figures = []
+    for label, (result, _) in runs.items():
+        if result is None:
+            print(f"# {label}: no band reaches {TARGETS[label] / 1e9:.1f} GHz, not held")
+            continue
+        band, code, lock_condition, rows = result
+        figures.append(report(label, band, code, lock_condition, rows, prefix))
+    if not figures:
+        raise RuntimeError("no target was reached, so nothing was held")
+    print(f"{prefix}drift_pct = {max((drift for drift, _, _ in figures), key=abs):.3f}")
+    print(f"{prefix}span_pct = {max(spread for _, spread, _ in figures):.3f}")
+    print(f"margin_pct = {min(margin for _, _, margin in figures):.3f}")
     # Per-run figures overlap when the two targets run side by side, so the total is taken here.
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.1f}")

@@ -1,9 +1,33 @@
 .subckt bias en fast iref vdd vss
+
 * REFERENCE
-Nref pref pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8 $ diode, long l for flicker; 10 uA at about 0.3 V overdrive
-Rref pref tail {42k*rscale} $ sets about 8 uA from vdd less one pmos drop
-Non tail en vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ cuts the reference when disabled
+* The loop holds the gate-source voltage of Nvt across Rvt, so iref follows vgs(Nvt) and not
+* the supply. Two trims set it against the ring's own drift at a fixed current. The leg count
+* of Npy sets the current density in Nvt and with it the temperature coefficient, and Rsup
+* feeds the supply into ra, so that iref falls with the supply while the ring rises with it.
+* Rvt then sets iref at tt. doc/bias.rst gives the procedure.
+Npd pref pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8 $ diode, long l for flicker; same unit as Nout so iref copies it 1:1
+Npr ra pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4 $ half the diode current into ra
+Rvt ra vss {81k*rscale} $ 9.0 uA of iref at tt, 7.8 uA at ss and 10.6 uA at ff
+Nsup vsup enb vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2 $ opens Rsup when disabled; 4 fins keep its drop near 2 mV
+Rsup vsup ra {470k*rscale} $ TRIM: supply coefficient, iref -4.3% from 0.665 to 0.735 V; 600k gives about -3.3%, 400k -5.5%
+Nvt y ra vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1 $ one leg, so Npy alone sets its current density
+Npy y pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=5 $ TRIM: 5.9 uA into Nvt at tt; each leg is an eighth of the diode current, and one leg more makes iref fall about 1.6% less from -40 to 125 C
+Cy y vss {100f*cscale} $ dominant pole of the loop, on its high-impedance node
+Nfb pref y vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ closes the loop on the diode; one fin, so that at y = vdd it cannot carry twice what Nvt sinks at any ra and the loop has no second, railed state
 Noff pref en vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ parks the diode and, through Rfilt, the mirror gate at vdd when disabled
+Npark y enb vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ parks y, so Nfb is off when disabled
+Nenp enb en vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n
+Nenn enb en vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n
+
+* START-UP
+* With no current, ra sits near ground and Rpu lifts start, so Nstart pulls the diode down. Once
+* ra reaches the vgs of Nvt, Nsense holds start near ground and Nstart is off.
+Npu vpu enb vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ opens Rpu when disabled
+Rpu vpu start {1meg*rscale} $ 0.7 uA at most, far below what Nsense sinks at the running ra
+Nsense start ra vss vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n
+Nparkstart start enb vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ holds Nstart off when disabled
+Nstart pref start vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ long l, so its leakage when off stays under 1 nA at 125 C
 
 * GATE FILTER
 * The park device sits on pref rather than on pgate: its 4 nA of leakage at 125 C would drop
@@ -22,7 +46,12 @@ Ninvn fastb fast vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pde
 * OUTPUT
 Nout iref pgate vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8 $ 1:1 copy of the diode into the ring's band dac
 Cw_pref pref vss {0.15f*cscale}
-Cw_tail tail vss {0.15f*cscale}
+Cw_ra ra vss {0.15f*cscale}
+Cw_vsup vsup vss {0.15f*cscale}
+Cw_vpu vpu vss {0.15f*cscale}
+Cw_y y vss {0.15f*cscale}
+Cw_start start vss {0.15f*cscale}
 Cw_pgate pgate vss {0.15f*cscale}
 Cw_fastb fastb vss {0.15f*cscale}
+Cw_enb enb vss {0.15f*cscale}
 .ends bias
