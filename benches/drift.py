@@ -134,6 +134,31 @@ def reaches(corner, label, target, coarse):
     return (band, lock_code(CODE_GRID, [grid[band, code] for code in CODE_GRID], target)), cpu
 
 
+# BIAS POINT
+
+# The bias's own nodes, solved alone and then held by .ic while the held deck finds its operating
+# point. With the ring attached, the operating point failed at -40 C and 0.665 V at ss and ff.
+BIAS_NODES = ["pref", "pgate", "ra", "y", "start"]
+
+
+def bias_point(corner, band, code, name):
+    """Voltages of the bias's internal nodes with the ring's feed as its load. Returns (voltages, cpu)."""
+    lines = [blocks.preamble(corner, "* prism-lanes bias point"), f".param band={band} code={code}",
+             "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "xbias en 0 iref vdd 0 bias",
+             *blocks.band_sources(), *blocks.code_sources(),
+             "xfeed " + " ".join([f"b{bit}" for bit in range(6)] + [f"s{cell}" for cell in range(blocks.CODES)]
+                                 + ["iref vring vicp vdd 0 ring_feed"]),
+             "vring_hold vring 0 {0.57*vdd}",
+             ".control", "op", *[f"print v(xbias.{node})" for node in BIAS_NODES], f"echo {blocks.DONE}", ".endc",
+             ".end", ""]
+    output, cpu = blocks.run_spice("\n".join(lines), corner.folder, name)
+    found = dict(re.findall(r"^v\(xbias\.(\w+)\)\s*=\s*(\S+)", output, re.M))
+    missing = [node for node in BIAS_NODES if node not in found]
+    if missing:
+        raise RuntimeError(f"{name}: no voltage printed for {', '.join(missing)}")
+    return {node: float(found[node]) for node in BIAS_NODES}, cpu
+
+
 # STEPPED DECK
 
 @dataclasses.dataclass
@@ -143,8 +168,10 @@ class Held:
     vring: float
 
 
-def stepped_deck(corner, points, name, iref=None):
-    """Bias (or a fixed iref), ring, phase buffers and divider, one reference cycle at each (band, code)."""
+def stepped_deck(corner, points, name, bias, iref=None):
+    """Bias (or a fixed iref), ring, phase buffers and divider, one reference cycle at each (band, code).
+
+    bias: the voltages of bias_point, held while the operating point is solved."""
     cycle = 1 / REFERENCE
     lead, slot = LEAD_CYCLES * cycle, SLOT_CYCLES * cycle
     stop = lead + len(points) * slot
@@ -169,7 +196,8 @@ def stepped_deck(corner, points, name, iref=None):
     for phase in range(1, 8):
         lines += [f"xdummy{phase} p{phase} dummy{phase} vdd 0 phase_buffer", f"Cdummy{phase} dummy{phase} 0 {{1f*cscale}}"]
     step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
-    lines += [blocks.RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+    lines += [blocks.RING_START, ".ic " + " ".join(f"v(xbias.{node})={value:.9g}" for node, value in bias.items()),
+              ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=9", "save v(lane0) v(vring) i(vsense)", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
               f"wrdata {name}.txt v(lane0) v(vring) i(vsense)", f"echo {blocks.DONE}", ".endc", ".end", ""]
     return "\n".join(lines), stop
@@ -189,9 +217,10 @@ def parse_stepped(folder, name, count, vdd):
 
 
 def stepped(corner, points, name, iref=None):
-    deck, stop = stepped_deck(corner, points, name, iref)
-    _, cpu = blocks.run_spice(deck, corner.folder, name, needed=stop * 0.999)
-    return parse_stepped(corner.folder, name, len(points), corner.vdd), cpu
+    bias, cpu = bias_point(corner, *points[0], f"{name}_bias")
+    deck, stop = stepped_deck(corner, points, name, bias, iref)
+    _, used = blocks.run_spice(deck, corner.folder, name, needed=stop * 0.999)
+    return parse_stepped(corner.folder, name, len(points), corner.vdd), cpu + used
 
 
 def hold(corner, band, code, name, iref=None):

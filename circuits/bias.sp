@@ -8,13 +8,13 @@
 * Rvt then sets iref at tt. doc/bias.rst gives the procedure.
 Npd pref pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8 $ diode, long l for flicker; same unit as Nout so iref copies it 1:1
 Npr ra pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4 $ half the diode current into ra
-Rvt ra vss {81k*rscale} $ 9.0 uA of iref at tt, 7.8 uA at ss and 10.6 uA at ff
+Rvt ra vss {78k*rscale} $ 9.1 uA of iref at tt, 7.9 uA at ss and 10.8 uA at ff
 Nsup vsup enb vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2 $ opens Rsup when disabled; 4 fins keep its drop near 2 mV
-Rsup vsup ra {470k*rscale} $ TRIM: supply coefficient, iref -4.3% from 0.665 to 0.735 V; 600k gives about -3.3%, 400k -5.5%
+Rsup vsup ra {470k*rscale} $ TRIM: supply coefficient, iref -4.7% from 0.665 to 0.735 V at tt; 400k gives about -5.5%
 Nvt y ra vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1 $ one leg, so Npy alone sets its current density
-Npy y pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=5 $ TRIM: 5.9 uA into Nvt at tt; each leg is an eighth of the diode current, and one leg more makes iref fall about 1.6% less from -40 to 125 C
+Npy y pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4 $ TRIM: half the diode current into Nvt; one leg more (an eighth) makes iref fall about 4% less from -40 to 125 C
 Cy y vss {100f*cscale} $ dominant pole of the loop, on its high-impedance node
-Nfb pref y vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ closes the loop on the diode; one fin, so that at y = vdd it cannot carry twice what Nvt sinks at any ra and the loop has no second, railed state
+Nfb pref y vss vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ closes the loop on the diode; two fins only, so that at y = vdd it cannot outrun Nvt and hold the loop railed
 Noff pref en vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ parks the diode and, through Rfilt, the mirror gate at vdd when disabled
 Npark y enb vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ parks y, so Nfb is off when disabled
 Nenp enb en vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n
