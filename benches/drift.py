@@ -134,31 +134,6 @@ def reaches(corner, label, target, coarse):
     return (band, lock_code(CODE_GRID, [grid[band, code] for code in CODE_GRID], target)), cpu
 
 
-# BIAS POINT
-
-# The bias's own nodes, solved alone and then held by .ic while the held deck finds its operating
-# point. With the ring attached, the operating point failed at -40 C and 0.665 V at ss and ff.
-BIAS_NODES = ["pref", "pgate", "ra", "y", "start"]
-
-
-def bias_point(corner, band, code, name):
-    """Voltages of the bias's internal nodes with the ring's feed as its load. Returns (voltages, cpu)."""
-    lines = [blocks.preamble(corner, "* prism-lanes bias point"), f".param band={band} code={code}",
-             "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "xbias en 0 iref vdd 0 bias",
-             *blocks.band_sources(), *blocks.code_sources(),
-             "xfeed " + " ".join([f"b{bit}" for bit in range(6)] + [f"s{cell}" for cell in range(blocks.CODES)]
-                                 + ["iref vring vicp vdd 0 ring_feed"]),
-             "vring_hold vring 0 {0.57*vdd}",
-             ".control", "op", *[f"print v(xbias.{node})" for node in BIAS_NODES], f"echo {blocks.DONE}", ".endc",
-             ".end", ""]
-    output, cpu = blocks.run_spice("\n".join(lines), corner.folder, name)
-    found = dict(re.findall(r"^v\(xbias\.(\w+)\)\s*=\s*(\S+)", output, re.M))
-    missing = [node for node in BIAS_NODES if node not in found]
-    if missing:
-        raise RuntimeError(f"{name}: no voltage printed for {', '.join(missing)}")
-    return {node: float(found[node]) for node in BIAS_NODES}, cpu
-
-
 # STEPPED DECK
 
 @dataclasses.dataclass
@@ -168,10 +143,8 @@ class Held:
     vring: float
 
 
-def stepped_deck(corner, points, name, bias, iref=None):
-    """Bias (or a fixed iref), ring, phase buffers and divider, one reference cycle at each (band, code).
-
-    bias: the voltages of bias_point, held while the operating point is solved."""
+def stepped_deck(corner, points, name, iref=None):
+    """Bias (or a fixed iref), ring, phase buffers and divider, one reference cycle at each (band, code)."""
     cycle = 1 / REFERENCE
     lead, slot = LEAD_CYCLES * cycle, SLOT_CYCLES * cycle
     stop = lead + len(points) * slot
@@ -182,9 +155,10 @@ def stepped_deck(corner, points, name, bias, iref=None):
         source = ["xbias en 0 bias_raw vdd 0 bias", "vbias bias_raw bias_out 0",
                   "bhandover bias_out 0 i={i(vbias)*min(time/20p, 1)}",
                   f"iref_fixed vdd bias_out pwl(0 0 20p {iref:.6g})"]
-    # The default 100 Newton iterations for the operating point fall short at -40 C.
-    preamble = blocks.preamble(corner, "* prism-lanes held ring").replace(".option method=trap klu",
-                                                                        ".option method=trap klu itl1=1000 itl2=1000")
+    # At -40 C and 0.665 V the operating point needs more than the default 100 Newton iterations
+    # and a 10 GOhm shunt on every node (70 pA at most, under 0.01% of iref).
+    preamble = blocks.preamble(corner, "* prism-lanes held ring").replace(
+        ".option method=trap klu", ".option method=trap klu itl1=1000 itl2=1000 rshunt=1e10")
     lines = [preamble,
              "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vrst rst 0 {vdd}",
              *blocks.stepped_sources(points, slot, lead),
@@ -196,8 +170,7 @@ def stepped_deck(corner, points, name, bias, iref=None):
     for phase in range(1, 8):
         lines += [f"xdummy{phase} p{phase} dummy{phase} vdd 0 phase_buffer", f"Cdummy{phase} dummy{phase} 0 {{1f*cscale}}"]
     step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
-    lines += [blocks.RING_START, ".ic " + " ".join(f"v(xbias.{node})={value:.9g}" for node, value in bias.items()),
-              ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+    lines += [blocks.RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=9", "save v(lane0) v(vring) i(vsense)", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
               f"wrdata {name}.txt v(lane0) v(vring) i(vsense)", f"echo {blocks.DONE}", ".endc", ".end", ""]
     return "\n".join(lines), stop
@@ -217,10 +190,9 @@ def parse_stepped(folder, name, count, vdd):
 
 
 def stepped(corner, points, name, iref=None):
-    bias, cpu = bias_point(corner, *points[0], f"{name}_bias")
-    deck, stop = stepped_deck(corner, points, name, bias, iref)
-    _, used = blocks.run_spice(deck, corner.folder, name, needed=stop * 0.999)
-    return parse_stepped(corner.folder, name, len(points), corner.vdd), cpu + used
+    deck, stop = stepped_deck(corner, points, name, iref)
+    _, cpu = blocks.run_spice(deck, corner.folder, name, needed=stop * 0.999)
+    return parse_stepped(corner.folder, name, len(points), corner.vdd), cpu
 
 
 def hold(corner, band, code, name, iref=None):
