@@ -344,3 +344,7 @@ hot. Two remedies are open:
   range.
 
 Neither is built. The result stands in ``signoff/pending`` as ``drift_reach``.
+
+The bias has since been replaced by a supply-independent reference, and the drift bench now
+locks each corner at its own temperature and supply; doc/bias.rst has both and the new
+figures. The table above is the earlier bias on the earlier bench.

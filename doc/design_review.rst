@@ -146,10 +146,11 @@ Second review
        2.3% of storage reach that the search leaves.
      - serious
      - A drift run at a fixed band over temperature and supply (``make drift``).
-       More storage cells, or a reference current with smaller supply and
-       temperature coefficients, is the remedy; neither is built.
-     - doc/crossings.rst: locked at ff, -40 C, the ring moves -7.7% to +27.1%
-       against about 6% of codes left each way. Open as ``drift_reach``.
+       The bias is now a supply-independent reference with trims set against the
+       ring's own drift (doc/bias.rst).
+     - Held at 3.0 GHz from a lock at each corner's own condition, the ring moves at
+       most -1.20% (tt), +4.24% (ss) and +3.67% (ff), inside the storage reach at every
+       end; the 4.5 GHz lock point is out of this ring's range. Open as ``drift_reach``.
    * - 4
      - A rail at band 0 after the reference moves from 250 to 375 MHz is called
        cal_fail although higher bands would lock.

@@ -2036,3 +2036,77 @@ No choose_fine deck was shared, although the digests match: the pump and storage
 run their fine searches in subfolders of their bench folders (3g0, 4g5, lock_3ghz,
 lock_4.5ghz), and blocks.deck_store looks for spec only two levels up, so those decks ran
 without the store. Looking further up would share about four fine searches a corner more.
+
+Supply-independent bias reference
+---------------------------------
+
+The supply-referenced bias made iref = (VDD - VSG)/R, so a locked ring held at its band and
+code moved from -7.7% to +27.1% over temperature and supply at ff (``drift_reach``). The
+bias now holds the gate-source voltage of one nmos across a resistor (doc/bias.rst), and
+the drift bench was rewritten to hold each corner's lock points at the four ends of
+temperature and supply. The attempts, in order:
+
+- **Ideal source in the held deck.** To measure the ring's own drift, iref came from an
+  ideal current source (hand runs of ``DRIFT_SOURCE=ideal`` on the uncommitted tree based on
+  08ad7bc). At tt, -40 C the operating point failed ("trouble with node bias_out"), at
+  0.665 V with no start value and at 0.735 V with ``.nodeset v(iref)=0.35``, with more
+  gmin and source steps, and with a pwl start at zero. A hand copy of the same deck with
+  the bias converged. The ideal mode now solves the operating point with the bias and
+  hands over to the fixed source within 20 ps through a behavioural source that takes the
+  bias's current away. A hand run of the 0.735 V deck read 8.837 uA flat in every slot.
+- **Band search in the tuning deck's slots.** The first held-deck bench searched with
+  ``blocks.measure_tuning``. Band 0 at code 16 runs at about 1.6 GHz at tt on this ring
+  and its 0.73 ns window held two crossings, so the search failed. The bench now searches
+  with its own stepped deck, one 375 MHz reference cycle a point and a 1.6 ns window.
+- **First reference, one core leg of two fins.** iref = 2 vgs/R with Nvt of two fins,
+  78 kOhm, no supply term. Hand DC runs at tt: -9.9% from -40 to 125 C, +0.27% from 0.665
+  to 0.735 V. The bias bench at ff stalled while the bias was disabled (0.79 us, "trouble
+  with node vring_hold#branch"), because y then floated. An nmos now parks y. iref at ss
+  was 7.1 uA against 7.6 uA of the old bias, and band 63 at code 16 no longer reached
+  3.0 GHz there, so the search also tries the top band's upper codes, and Rvt came down.
+- **The ring's own drift.** With iref held (hand runs of the ideal mode on the same tree,
+  iref 8.84, 7.72 and 12.05 uA), the ring rises with the supply at every lock point (2.9
+  to 4.4% over 0.665 to 0.735 V), but its temperature coefficient changes sign with the
+  band: +6.1% from -40 to 125 C at ff in band 23 (3.0 GHz), -1.1% at ff in band 62
+  (4.5 GHz), +3.1% at tt in band 42 and -1.1% at ss in band 59. One iref cannot cancel
+  both. A linear fit of an ideal iref over temperature and supply against those four
+  tables leaves at least 4.15% at the worst end when each corner locks at its own
+  temperature and supply, and 4.07% of spread over the four ends.
+- **Supply trim.** Rsup from vdd into ra (switched off with en) gives iref a negative
+  supply coefficient against the ring's positive one. Hand DC sweeps of the bias alone
+  over trims, with the held drift predicted from the tables above, picked Rsup between
+  400 and 500 kOhm.
+- **Fine temperature trim by a larger Npy.** Npy of 16 legs with Nvt of 4 fins gave a
+  finer leg step, but the bias bench at ff found no operating point. Npy of 6 legs with
+  Nvt of one fin solved into a second, railed state at ff (41 uA, ra at 0.69 V), and 5
+  legs did at one end for each of three Rsup values (hand DC runs, Nfb of four fins). The
+  loop has a positive path through Npy, y, Nfb and Npd, and once Npr drops into triode
+  near vdd nothing holds it. Nfb was cut to one fin, and no trim from 3 to 7 legs then
+  found that state.
+- **Tail switch.** The cut-off switch below Nfb and Nstart left that node floating when
+  disabled, and the bias bench at ff stalled at the en driver. The switch went, and Npark,
+  Nparkstart and the pmos switches of Rsup and Rpu now do its work. Rpu first hung from
+  Rsup's switch, whose drop then entered the reference, so each has its own switch.
+- **Commit ea8f581** (Npy 5 legs, Nvt one fin, Nfb one fin, Rvt 81 kOhm, Rsup 470 kOhm,
+  Cy 100 fF). The bias bench met both rows at every corner (19, 34 and 9 cycles; 0.0192,
+  0.0233 and 0.0143%). Cy of 200 fF had given 58 cycles at ss, a bias wait of 87 cycles
+  against the register's 75, and 50 fF gave 30; 100 and 50 fF both showed no undershoot
+  after a 5% supply step. The drift bench gave -1.85% at tt and +4.43% at ss (sim drift
+  at ea8f581), and at ff the deck at -40 C and 0.665 V had no operating point ("trouble
+  with node xbias.pref"). A first fix, 1,000 Newton iterations, had cured tt at 0.735 V.
+- **Commit 3e495db.** Nfb of two fins solved that deck, but left iref almost flat over
+  temperature, so Npy went to 4 legs and Rvt to 78 kOhm. The held decks then also held the
+  bias's own solution, solved alone with the ring's feed, by ``.ic`` during the operating
+  point. It failed again at tt, -40 C, 0.665 V (sim drift at 3e495db).
+- **Commit 815bd62.** A 10 GOhm shunt on every node (``rshunt``) with the 1,000 iterations
+  solved all seventeen held decks' operating points at the three corners (hand runs), so
+  the held solution was taken out again.
+- **Result at 815bd62** (sim drift at tt, ss and ff). Held at the 3.0 GHz lock point, the
+  ring moves at most -1.20% at tt, +4.24% at ss and +3.67% at ff, against +13.68%, +12.74%
+  and +15.34% with the earlier bias on the same bench (and -13.85% at ff, 4.5 GHz). The
+  storage reach now covers every end (margins 3.99%, 1.98% and 2.37%, against -7.67%,
+  -7.51% and -10.87%). +-2% is met at tt only. The ring's own drift at that commit (the
+  ideal mode) confirms the sign change with the band, so the ss and ff misses stay until
+  the ring's temperature coefficient is made the same across the bands or the reference
+  is given a band-dependent trim. At ff the new iref (10.76 against 11.57 uA) no longer
+  reaches 4.5 GHz on this ring, so that lock point is not held anywhere.

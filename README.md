@@ -45,11 +45,22 @@ prints that list.
 | range_high_margin (project): band 63, code 32 | at least 4.75 GHz | schematic | 5.750 GHz | 4.900 GHz | 6.867 GHz | CI e00a8db |
 | overlap_margin (project) | at least 6% | schematic | 9.20% | 8.10% | 9.98% | CI e00a8db |
 | band_step (project): largest band step | at most 3.5% | schematic | 2.42% | 2.44% | 2.60% | CI e00a8db |
-| bias_settle (project): bias settling, cycles at 375 MHz | at most 75 | schematic | 29 | 46 | 16 | sim bias, a4a3a59 |
-| bias_release (project): step when the bypass opens | at most 0.5% | schematic | 0.0125% | 0.0235% | 0.0139% | sim bias, a4a3a59 |
+| bias_settle (project): bias settling, cycles at 375 MHz | at most 75 | schematic | 17 | 30 | 9 | sim bias, 3e495db |
+| bias_release (project): step when the bypass opens | at most 0.5% | schematic | 0.0193% | 0.0235% | 0.0144% | sim bias, 3e495db |
 | divider_ratio, divider_ratio_low (project) | 12 | schematic | 12 | 12 | 12 | sim divider, 70093bc |
 | logic_bench: failed checks | 0 | RTL, Icarus | 0 of 14 cases failed | | | sim logic, 0fb11eb |
 | logic_reset: unknown outputs after reset | 0 | RTL, Icarus | 0 | | | sim logic, 0fb11eb |
+
+The bias holds the gate-source voltage of one nmos across a resistor, so iref no longer
+follows the supply, and two trims set it against the ring's own drift (doc/bias.rst). The
+drift bench (`make drift`) locks at each corner's own temperature and supply, then holds
+band and code at -40 and 125 C and 0.665 and 0.735 V. At the 3.0 GHz lock point the ring
+moves at most -1.20% at tt, +4.24% at ss and +3.67% at ff, and the storage codes left still
+reach past the target at every end (sim drift at 815bd62, the bias at 3e495db). With the
+junction-loaded ring of this branch no corner reaches 4.5 GHz, so that lock point is not
+held. Every other figure in this file that names a run before 3e495db was made with the
+earlier, supply-referenced bias, whose iref was 9.03, 7.59 and 11.57 uA at tt, ss and ff
+against 9.05, 7.88 and 10.76 uA now.
 
 The ring holds vring between 0.39 and 0.43 V over every band and corner, because the band
 bits switch stage width along with the current. gamma (d ln f / d ln Iring over the codes)
@@ -312,7 +323,7 @@ Every target installs the Python packages first.
 | `make tuning`, `make bias`, `make logic` | ring tuning, bias start-up and logic benches |
 | `make pump` | proportional gain and kick balance at tt, ss and ff |
 | `make headroom` | pump headroom sweep at ss, the source of the pump_headroom limit |
-| `make drift` | drift of a locked ring over temperature and supply, outside CI |
+| `make drift` | a locked ring held over temperature and supply at tt, ss and ff; `make drift-ring` holds iref fixed instead, for the bias trims |
 | `make plots` | the PNG plots of `doc/`, from `doc/plots.py` |
 
 ## Files
