@@ -259,12 +259,9 @@ def main():
     figures = []
     for label, (result, _) in runs.items():
         if result is None:
-            print(f"# {label}: no band reaches {TARGETS[label] / 1e9:.1f} GHz, not held")
-            continue
+            raise RuntimeError(f"{label}: no band reaches {TARGETS[label] / 1e9:.1f} GHz, so its lock point is not held")
         band, code, lock_condition, rows = result
         figures.append(report(label, band, code, lock_condition, rows, prefix))
-    if not figures:
-        raise RuntimeError("no target was reached, so nothing was held")
     print(f"{prefix}drift_pct = {max((drift for drift, _, _ in figures), key=abs):.3f}")
     print(f"{prefix}span_pct = {max(spread for _, spread, _ in figures):.3f}")
     print(f"margin_pct = {min(margin for _, _, margin in figures):.3f}")
