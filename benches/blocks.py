@@ -297,6 +297,18 @@ def run_session(folder, name, script):
     return output, os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, time.monotonic() - start
 
 
+# The kit inverters that drive a bench's pulses take their supply through 10 Ohm to 200 fF, as
+# from a cell row's rail. From an ideal source the storage bank's operating point failed at ff
+# and -40 C at every step, at the driver's drain, which the extracted cell leaves without capacitance.
+DRIVER_GRID = 10.0
+DRIVER_DECAP = 200e-15
+
+
+def driver_supply(net):
+    return [f"{net} {net}_pin 0 {{vdd}}", f"R{net}_grid {net}_pin {net} {DRIVER_GRID:g}",
+            f"C{net}_decap {net} 0 {DRIVER_DECAP:g}"]
+
+
 def preamble(corner, title):
     # KLU runs the 1,100-transistor loop deck 2.7 times faster than the default sparse solver; no bench runs .noise.
     return "\n".join([title, f'.include "{corner.header}"', f'.include "{corner.netlist}"', ".option method=trap klu", ""])

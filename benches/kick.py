@@ -126,7 +126,7 @@ def kick_deck(corner, segments, frequency, name, load=0.0):
     events, spans, stop = schedule(segments, frequency)
     reference, feedback = kick_times([event for times in events for event in times])
     lines = [blocks.preamble(corner, "* prism-lanes proportional kick"),
-             "vdd vdd 0 {vdd}", "vdd_drive vdd_drive 0 {vdd}", "ven en 0 {vdd}", *bit_sources(segments, spans),
+             "vdd vdd 0 {vdd}", *blocks.driver_supply("vdd_drive"), "ven en 0 {vdd}", *bit_sources(segments, spans),
              f"vref_source ref_source 0 {edge_pwl(reference)}", f"vfb_source fb_source 0 {edge_pwl(feedback)}",
              "xref_driver 0 vdd_drive ref_source ref INVx4_ASAP7_75t_L",
              "xfb_driver 0 vdd_drive fb_source fb INVx4_ASAP7_75t_L",

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import os
 import re
 import sys
@@ -19,8 +20,8 @@ LAST = 16
 START_ERROR_UI = 0.5
 START_OFFSET = 2
 DRIVER = "INVx4_ASAP7_75t_L"
-# At ff and -40 C the phase buffers and divider stall at 3 ps or more, and the storage bank's
-# delay lines at 3.33 ps.
+# The transistor ring slows as the step grows, against a fit made at the tuning step. At 6.66 ps
+# the ten cycles at tt ended 0.04 UI off, and at ff 4 ps moved their end by 0.008 UI from 2.5 ps.
 MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2.5e-12}
 SLOT_PROBE = "v(@xstore.slot_b)"
 WINDOW_UI = 0.125
@@ -89,7 +90,7 @@ def fit_netlist(corner, band, codes, bank=True):
             words = ["ref" if word == "fb" else word for word in words]
         circuit.append(" ".join(words))
     edges = [(FIT_FIRST_EDGE + cycle / corner.fref, 0.5 / corner.fref) for cycle in range(int(stop * corner.fref) + 1)]
-    lines = [blocks.preamble(corner, "* prism-lanes ring fit"), "vdd vdd 0 {vdd}", "vdd_ref vdd_ref 0 {vdd}",
+    lines = [blocks.preamble(corner, "* prism-lanes ring fit"), "vdd vdd 0 {vdd}", *blocks.driver_supply("vdd_ref"),
              f"vref_source ref_source 0 {reference_source(edges, 1 / corner.fref)}", f"xdriver 0 vdd_ref ref_source ref {DRIVER}",
              "vbias_en bias_en 0 {vdd}", "vbias_fast bias_fast 0 0",
              f"vloop_en loop_en 0 pwl(0 0 {ENABLE:.6g} 0 {ENABLE + 20e-12:.6g} {{vdd}})", "vpreset preset 0 0",
@@ -278,7 +279,7 @@ def loop_netlist(corner, band, code, fref, edges, circuit=None):
     """The closed-loop netlist: the top level of the netlist, or the lines of circuit, with its nets named as the
     top's ports. Returns (lines, prefix of the top's inner nodes)."""
     lines = [blocks.preamble(corner, "* prism-lanes closed loop"),
-             "vdd vdd 0 {vdd}", "vdd_ref vdd_ref 0 {vdd}",
+             "vdd vdd 0 {vdd}", *blocks.driver_supply("vdd_ref"),
              f"vref_source ref_source 0 {reference_source(edges, 1 / fref)}",
              f"xdriver 0 vdd_ref ref_source ref {DRIVER}",
              "vbias_en bias_en 0 {vdd}", "vbias_fast bias_fast 0 0",
@@ -387,9 +388,15 @@ def loop_start(corner, band, code, fref, step, name, circuit):
     return start, cpu + more
 
 
+def rule_step(fref, limit):
+    # Tout/50 floored to 10 fs: a step that divides the reference half period exactly lands a sum of
+    # steps just short of an edge, and ngspice then takes a step of about 1e-17 s.
+    step = min(1 / (blocks.DIVIDE * fref) / 50, limit)
+    return math.floor(step * 1e14 + 1e-6) / 1e14
+
+
 def transistor_step(corner, fref):
-    # Steps of Tout/50, and never over 4 ps: at 6.7 ps the whole deck stalled ("timestep too small").
-    return min(1 / (blocks.DIVIDE * fref) / 50, MAX_STEP[corner.name])
+    return rule_step(fref, MAX_STEP[corner.name])
 
 
 def flat_top(corner):

@@ -13,6 +13,9 @@ CYCLES = 48
 LAST = 16
 TRANSISTOR_CYCLES = 10
 EDGE = 30e-12  # behavioural divider edge, sharpened by the kit inverter
+# The 48-cycle run has no transistor ring, so it may step past loop.MAX_STEP. At 6.66 ps one of
+# the storage bank's decisions stalled it at tt.
+SETTLE_STEP = {"tt": 5e-12, "ss": 4e-12, "ff": 5e-12}
 
 
 # BEHAVIOURAL RING STAGES AND DIVIDER
@@ -112,8 +115,9 @@ def settling_run(corner, band, lock, oscillator):
     """The 48 behavioural cycles from the start code: (errors, codes, step-slot phase)."""
     fref, half = corner.fref, corner.vdd / 2
     circuit = settling_circuit(corner, oscillator, fref)
+    step = loop.rule_step(fref, SETTLE_STEP[corner.name])
     waves, reference, errors, codes, _, _ = loop.closed_loop(corner, band, loop.start_code(lock), fref, CYCLES, "settle",
-                                                             loop.transistor_step(corner, fref),
+                                                             step,
                                                              probes=[loop.SLOT_PROBE], circuit=circuit)
     return errors, codes, loop.slot_phase(reference, waves, fref, half)
 

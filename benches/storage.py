@@ -24,7 +24,7 @@ PFD_DELAY = 50e-12  # earlier pulse edge after the reference edge
 RESET_DELAY = 80e-12  # both pulses fall this long after the later edge
 PRESET_DELAY = 150e-12  # preset moves after the reference edge, as a register output would
 EDGE = 20e-12
-MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2.5e-12}  # the tuning deck's steps, 4 ps stalled it at ff and -40 C
+MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 4e-12}  # at ff, 5 ps stalled the kit drivers of up and dn
 SLOT_COUNTER = 6  # counter at the start, so that cycles 1 and 9 are step slots
 ESTIMATE_LEAD = 1.25  # times Tout/8: past the window's upper limit, so the estimate run decides
 BRACKET = 1e-12  # sweep offset on each side of the estimated window edge
@@ -156,7 +156,7 @@ def storage_netlist(corner, band, cycles, vwin=None):
     reference = [(start, start + PERIOD / 2) for start in cycle_starts(len(cycles))]
     cells = " ".join(f"s{cell}" for cell in range(blocks.CODES))
     lines = [blocks.preamble(corner, "* prism-lanes storage bank"),
-             "vdd vdd 0 {vdd}", "vdd_drive vdd_drive 0 {vdd}", "ven en 0 {vdd}", "ven_source en_source 0 0",
+             "vdd vdd 0 {vdd}", *blocks.driver_supply("vdd_drive"), "ven en 0 {vdd}", "ven_source en_source 0 0",
              *band_bits(band), *(ring_part() if vwin is None else [f"vwin_source vwin 0 {vwin:.7g}"]),
              f"vref_source ref_source 0 {falling_pulses(reference)}",
              f"vup_source up_source 0 {falling_pulses(up)}",

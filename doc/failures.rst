@@ -2036,3 +2036,334 @@ No choose_fine deck was shared, although the digests match: the pump and storage
 run their fine searches in subfolders of their bench folders (3g0, 4g5, lock_3ghz,
 lock_4.5ghz), and blocks.deck_store looks for spec only two levels up, so those decks ran
 without the store. Looking further up would share about four fine searches a corner more.
+
+Steps and the reference driver with junction geometry
+-----------------------------------------------------
+
+With junction geometry on every project device (commit 08ad7bc) we looked again for the
+largest fixed step of the storage, settling and kick decks, and at the stalls that name
+the reference driver's drain (xdriver.n_m0_d). Every figure below is schematic.
+
+**How the runs were made.** On 08ad7bc every bench stops in its first band search, before
+any deck of interest: the tuning window (TUNING_SLOT less TUNING_SETTLE, 0.73 ns) holds only
+two crossings of the slowest bands ("2 crossings of 0.35 in [4.5e-09, 5.23e-09], need at
+least 3", settle at tt and storage at ff). The ring revision owns that window, so the
+committed benches keep it. The study ran ``signoff sim`` from scratch copies of the tree
+with TUNING_SLOT at 1.75 ns, the same in the baseline and in every trial copy. To hold three
+ngspice runs at a time, the copies ran the storage bench's two lock points one after the
+other (JOBS = 1) and the settling bench's runs at ff one after the other, and the copies of
+one comparison shared the deck store of the baseline run, so that identical band search,
+fit and kick decks ran once. Hand runs are decks copied from those build folders with the
+tran line edited.
+
+**The reference driver.** The kit's INVx4_ASAP7_75t_L is parasitic-extracted. Its drains
+are joined to the output by 0.03 Ohm resistors with no capacitance at all, and its devices
+carry no junction geometry. Hand runs at tt:
+
+- The driver alone with 2 fF on ref, fed by the bench's PWL (20 ps ramps), or by the same
+  PWL through 1 kOhm and 20 fF, ran 12 ns at free steps with a maximum of 8, 20 and 50 ps.
+- A behavioural settling deck built with settle.py's own functions (band 7, code 23, a
+  made-up quadratic in place of the fit, reference edges from 5 ns at 250 MHz) stalled at
+  free steps with a 20 ps maximum at 5.084 ns, 64 ps after the first reference edge. In the
+  last accepted 20 ps step the slot counter's second flip-flop (xstore.xc1) had switched
+  0.46 V. With a 10 ps maximum it stalled at 12.975 ns, where the feedback driver's input
+  (the behavioural divider's edge) had moved 0.30 V in one step. With a 6.67 ps maximum it
+  ran 20 ns in 3,083 points, more than a fixed 6.66 ps takes (3,003).
+- The same deck with the driver on 10 Ohm and 200 fF stalled at 5.084 ns again, now naming
+  vdd_ref. With the source's edge rounded by 1 kOhm and 20 fF it stalled at 1.231 ns, naming
+  ref_source, and with both at 1.255 ns, naming vdd_ref.
+
+So the driver does not set the step of these decks. Once one step has carried a fast edge
+whole, ngspice cuts the step down to about 1e-23 s, where every node with capacitance is
+held by C/dt and the node that has none, the extracted drain, is the one left to fail the
+convergence test. Give that node a neighbour with a finite impedance and the name moves
+there, but the stall stays.
+
+The driver does stop the operating point at ff. The storage bench's split start (the bank
+deck with vwin on a source, estimate_bank of both lock points, hand runs) failed the
+transient operating point at every step from 2.5 to 6.66 ps ("initial timepoint: trouble
+with node xref_driver.n_m0_d"). The five kit drivers of that deck sit on vdd_drive, an
+ideal source:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vdd_drive
+     - 3.0 GHz point (band 25)
+     - 4.5 GHz point (band 63)
+   * - ideal source, 2.5 to 6.66 ps
+     - no operating point
+     - no operating point
+   * - 0.1 Ohm, 6.66 ps
+     - no operating point
+     - not run
+   * - 1 Ohm, with and without 200 fF, 6.66 ps
+     - no operating point (vdd_drive)
+     - not run
+   * - 10 Ohm, with none, 200 fF or 1 pF, 6.66 ps
+     - solved
+     - solved (200 fF)
+   * - 10 Ohm and 200 fF, 2.5 ps
+     - solved
+     - solved
+
+The benches now feed every kit driver of the loop decks from its own supply pin through
+10 Ohm to 200 fF (blocks.driver_supply), in the storage, fit, closed-loop and kick decks.
+This is fair because no driver on a chip sees an ideal source. A cell row's rail reaches
+the grid through resistance of this order, with decoupling nearby. The 200 fF holds the
+supply within about 10 mV over one edge (a few fF charged to 0.7 V), and the RC of 2 ps is
+far shorter than the 20 ps edges, so the drivers' delay barely moves, and the closed-loop
+decks take the reference driver's delay out with the calibration edge anyway. With the
+supply, the storage bench's whole start deck at ff solved as well, where it had fallen back
+to the split start. The kick deck at ff is a different case (below), and the supply does
+not cure it.
+
+**Storage bench at ff.** Runs of the storage bench from the study copies with the driver
+supply, and hand runs of its estimate decks (7 and 3.8 ns) at other steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 3.0 GHz point
+     - 4.5 GHz point
+     - Cause
+   * - 6.66 ps (bench)
+     - estimate ran through, 646 points
+     - estimate stalled at 3.976 ns, 0.18 ns after the third reference edge (22.3 s)
+     - singular matrix at xbank.xd2.nswp3, the down delay line's second stage; named vdd_drive
+   * - 5 ps (bench)
+     - stalled at 0.795 ns (15.0 s)
+     - stalled at 0.777 ns (19.2 s)
+     - the up and dn drivers' outputs fell 0.50 V in one 5 ps step at the end of their 20 ps
+       input ramp; named vdd_drive
+   * - 4 ps (hand)
+     - 1,016 points, 34.0 s
+     - 1,890 points, 63.2 s
+     - ran through
+   * - 3.33 ps (hand)
+     - 1,210 points, 43.5 s
+     - 2,240 points, 80.3 s
+     - ran through
+   * - 2.5 ps (hand)
+     - 1,588 points, 52.5 s
+     - 2,940 points, 110.5 s
+     - ran through
+   * - 4 ps (bench, whole)
+     - ran through
+     - ran through
+     - 571.6 CPU s for the decks not read from the store
+
+The stall at 5 ps is the kit driver's own edge. It sharpens a 20 ps ramp to a few ps into
+the bank's inputs, far sharper than the detector's 38 to 63 ps edges in the loop (design
+review, T13), and nothing in the extracted cell slows it. Slowing it would need a load on
+up and dn, which moves the windows, so we left it. storage.MAX_STEP is now 4 ps at ff
+(2.5 ps before), the step of tt and ss. The bench at ff and 4 ps gave windows of 0.1120 to
+0.1190 UI (0.1120 misses storage_window_low), unit_step_margin 1.106, and no edge, slot,
+preset or rail failures, on bands 25 and 63. Without the driver supply the bench found no
+operating point at ff at any step, so the run to set against it is the same bench with the
+supply at the old 2.5 ps: bands 63 and 25 and codes 22 and 15 again, windows 0.1119 to
+0.1193 UI against 0.1120 to 0.1190 UI (each window within 0.0003 UI, 0.07 ps at 4.5 GHz,
+under the bench's 0.3 ps deadband), vwin within 0.2 mV, unit_step_margin 1.106 in both and
+no failures. The bench took 683.8 CPU s at 2.5 ps and 571.6 s at 4 ps for the decks that
+it ran itself.
+
+**Settling bench at 250 MHz.** The ten transistor cycles and the 48-cycle behavioural run
+were run from the study copies (``signoff sim signoff/prism_lanes.toml settle --corner tt
+--at fref=250e6``, and the same at ff), with hand runs where a bench could not get there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, corner, step
+     - Result
+     - Points
+     - CPU
+   * - cycles, tt, 4 ps (baseline)
+     - ran through
+     - 10,849
+     - 417.1 s
+   * - cycles, tt, 6.66 ps (two runs)
+     - ran through, but the loop ends 0.04 UI off (below)
+     - 6,574
+     - 287.4 s, 275.3 s
+   * - cycles, ff, 6.66 ps (two runs)
+     - ran through
+     - 6,581
+     - 308.2 s, 305.5 s
+   * - settle, tt, 4 ps (baseline)
+     - ran through
+     - 50,058
+     - 1,007.1 s
+   * - settle, tt, 6.66 ps
+     - stalled at 154.66 ns of 197.8 ns, named vdd_ref; singular matrix in the bank's cell
+       switches (x15, x16, x22) and delay lines (lu2, d2) just before
+     - none written
+     - not printed
+   * - settle, tt, 5 ps
+     - ran through
+     - 40,169
+     - 843.5 s
+   * - settle, ff, 5 ps (hand run of settle.py's settling_run, band 25, lock code 22)
+     - ran through, 0.046 UI at rest, codes 20 to 22
+     - 40,176
+     - 835.4 s
+   * - settle, tt, free steps (made-up deck above)
+     - 20 and 10 ps maxima stalled, 6.67 ps ran 20 ns
+     - 3,083 in 20 ns
+     - 15 to 19 s
+   * - kick, ff, 2.5 ps
+     - no operating point, with the ideal vdd_drive (xref_driver.n_m0_d) and with the driver
+       supply at 10, 100 and 1,000 Ohm and at 1 ps (vdd_drive)
+     - none
+     - under 1 s
+
+The transistor cycles at 6.66 ps run through at tt and ff, but the figures move. At tt the
+error falls from 0.497 UI to 0.041 UI in ten cycles, against 0.498 to -0.004 UI at 4 ps, so
+correction_share drops from 1.0071 to 0.9176. A hand run of the baseline's cycles deck at
+6.66 ps with the ideal supply gave the same path (0.508 to 0.041 UI, 0.9190), and at 4 ps
+with the driver supply the baseline's (0.498 to -0.004 UI, 1.0070), so the step moves it,
+not the supply. The transistor ring runs about 0.1% slower at 6.66 ps than at 4 ps, against
+a lock code fitted at 3 ps, and the proportional path holds the difference as a static
+error. At ff the same cycles deck (hand runs from the settled start of the 6.66 ps run, same
+edges) ended at -0.0141 UI at 2.5 ps (17,260 points, 602.5 s), -0.0062 UI at 4 ps (10,846
+points, 384.7 s) and 0.0095 UI at 6.66 ps, so correction_share would read 1.028, 1.012 and
+0.981. Every one ran through, but the figure follows the step, so loop.MAX_STEP stays at
+4 ps at tt and ss and 2.5 ps at ff.
+
+The behavioural run has no transistor ring, and its step now comes from its own table
+(settle.SETTLE_STEP, 5 ps at tt and ff, 4 ps at ss). At 6.66 ps it stalled where the bank
+decides, as on bare devices, so 5 ps is the largest step that ran all 48 cycles.
+
+The kick deck at ff (kick_kicked, at the 250 MHz lock point) found no operating point
+whatever its supply. The warnings point at the ring's fourth stage and the pump's vcp
+during gmin stepping, so it is the missing operating point of the top level at ff (design
+review, T2), not the driver, and the settling bench at ff stops there on this commit
+before its figures. The bench therefore has no whole run at ff.
+
+**Kick deck at tt.** The settling bench's kick at the 250 MHz lock point (band 40, code 23,
+0.5 UI lead), as kick.run_kicks builds it with the driver supply, run by hand at other steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Kp
+     - Points, kicked and quiet
+     - CPU of the quiet deck
+   * - 3 ps (blocks.TUNING_STEP)
+     - 0.2549 (0.254925)
+     - 1,901 and 1,889
+     - 21.6 s
+   * - 4 ps
+     - 0.2549 (0.254853)
+     - 1,433 and 1,421
+     - 16.0 s
+   * - 5 ps
+     - 0.2547
+     - 1,152 and 1,140
+     - 13.5 s
+   * - 6.66 ps
+     - 0.2542
+     - 873 and 861
+     - 10.2 s
+
+Every step ran through. We did not change kick.step, because it also steps the pump
+bench's 4.5 GHz and top-band kicks and the model bench's kicks, whose comparison runs were
+not made, and because the pump bench cannot pick a 4.5 GHz point at tt on this commit.
+
+**Comparison at tt.** The storage bench cannot run whole at tt on this commit: the ring no
+longer reaches 4.5 GHz there ("target 4500000000.0 lies outside every band"). Its 3.0 GHz
+point was therefore run by hand through storage.lock_point and storage.lock_run, at 4 ps,
+once with the ideal vdd_drive and once with the driver supply. Both gave band 40, code 17,
+vwin 0.3968 V, windows of 0.1188 and 0.1192 UI, a first step of 0.3128%, and no failures.
+
+The settling bench itself at tt and 250 MHz, baseline (08ad7bc, old steps, ideal driver
+supplies) against these changes (loop decks at 4 ps, behavioural run at 5 ps, driver
+supply), both from the study copies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Baseline
+     - Changes
+   * - band, lock code, start code, final code
+     - 40, 23, 21, 22
+     - 40, 23, 21, 22
+   * - f_lock_ghz, step_pct, kp, rc_ns
+     - 2.99971, 0.3154, 0.2549, 1.6050
+     - the same
+   * - start_error_ui
+     - 0.4986
+     - 0.4993
+   * - lock_error_ui
+     - 0.1476
+     - 0.1459
+   * - steps_last16, count_error, slot phases
+     - 0, 0, 6 and 6
+     - the same
+   * - model_error_settling_pct
+     - 28.688
+     - 28.249
+   * - cycles_start_error_ui, correction_share
+     - 0.4984, 1.0071
+     - 0.4984, 1.0069
+   * - model_error_pct, power_mw
+     - 8.248, 2.0328
+     - 8.231, 2.0328
+   * - settle deck: points, CPU
+     - 50,058, 1,007.1 s
+     - 40,169, 797.2 s
+   * - cycles deck: points, CPU
+     - 10,849, 417.1 s
+     - 10,849, 410.7 s
+
+The picks are the same. The 48-cycle run rests 0.0017 UI (0.6 ps) closer, and its model
+error moves by 0.44 points of the step; the transistor cycles move in the fourth digit. We
+take these as small and keep the changes. An earlier run with the cycles at 6.66 ps and
+everything else as here gave exactly the same settling figures (0.4993, 0.1459, 28.249).
+
+**Where each deck stands.** At 50 steps of a 3.0 GHz cycle (6.66 ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Step now
+     - At 6.66 ps
+   * - storage bench, ff
+     - 4 ps (2.5 ps before)
+     - stalls at the 4.5 GHz point in the down delay line (xbank.xd2), and at 5 ps the kit
+       drivers of up and dn stall it
+   * - ten transistor cycles, tt and ff
+     - 4 ps, 2.5 ps at ff (unchanged)
+     - runs through, but the ring runs slow and the figures move
+   * - 48-cycle behavioural run, tt and ff
+     - 5 ps (4 ps and 2.5 ps before)
+     - stalls at tt where the bank decides (xstore cell switches and delay lines); ff not
+       settled at the time of writing
+   * - kick at the 250 MHz lock point, tt
+     - 3 ps (unchanged)
+     - runs through, Kp 0.2542 against 0.2549
+   * - kick at ff
+     - 2.5 ps
+     - no operating point at any step (ring and pump, not the driver)
+
+None of the decks is ready for the rule's limit. Free steps with a maximum do not pay in the
+behavioural run, since a maximum low enough to run through takes more points than a fixed
+step of the same size. Not run: ss at any step, and every 375 MHz deck, since the ring
+reaches 4.5 GHz at ff alone on this commit. At 375 MHz the behavioural run now steps at
+Tout/50 floored to 10 fs (4.44 ps, 4 ps before), which no run has tried with junction
+geometry. The whole transistor loop at ff (make loop-corners) uses loop.MAX_STEP and is
+unchanged.
+
+Changes:
+
+- blocks.driver_supply, 10 Ohm to 200 fF from a supply pin, for vdd_drive in the storage
+  and kick decks and vdd_ref in the fit and closed-loop decks. The bias bench's drivers are
+  still on an ideal source.
+- storage.MAX_STEP at ff 4 ps.
+- settle.SETTLE_STEP for the 48-cycle run, 5 ps at tt and ff and 4 ps at ss, through
+  loop.rule_step, which floors Tout/50 to 10 fs.
+- loop.MAX_STEP and kick.step unchanged in value.

@@ -88,7 +88,7 @@ def test_split_start_decks_meet_at_vwin_and_the_cells():
     bank = storage.bank_start_deck(corner, 23, 18, [Cycle(0.0)], "lock_bank", 0.4321)
     assert "xring" not in bank and "xbias" not in bank and "vwin_source vwin 0 0.4321" in bank
     assert ".ic v(s17)={vdd} v(xbank.x17.sb)=0" in bank and "v(xbank.count0)" not in bank
-    assert "wrdata lock_bank.txt all" in bank and "tran 2.5e-12 2.5e-12" in bank
+    assert "wrdata lock_bank.txt all" in bank and "tran 4e-12 4e-12" in bank
 
 
 def test_lock_cycles_put_the_up_edge_in_the_first_slot_and_a_dn_step_in_the_next():

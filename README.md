@@ -254,7 +254,10 @@ tt and ss on a copy with the geometry), so the larger steps wait for the ring re
 with junction geometry (doc/failures.rst, "Junction geometry and the step stall"). Step
 changes that moved printed figures were taken back: the tuning decks at 4 ps at ss and the
 fit and kick decks at 4 ps at tt (doc/failures.rst, "Tuning step at ss" and "Fit and
-kick decks at the loop's step").
+kick decks at the loop's step"). With junction geometry on every device, the storage
+decks step at 4 ps at every corner, the 48-cycle behavioural run at 5 ps at tt and ff, and
+the kit inverters that drive the decks take their supply through 10 Ohm to 200 fF
+(doc/failures.rst, "Steps and the reference driver with junction geometry").
 
 ![Ring tuning at tt, first loop](doc/tuning_tt.png)
 ![Lock at tt, first loop](doc/lock_tt.png)
