@@ -2113,9 +2113,10 @@ This is fair because no driver on a chip sees an ideal source. A cell row's rail
 the grid through resistance of this order, with decoupling nearby. The 200 fF holds the
 supply within about 10 mV over one edge (a few fF charged to 0.7 V), and the RC of 2 ps is
 far shorter than the 20 ps edges, so the drivers' delay barely moves, and the closed-loop
-decks take the reference driver's delay out with the calibration edge anyway. With the
-supply, the storage bench's whole start deck at ff solved as well, where it had fallen back
-to the split start. The kick deck at ff is a different case (below), and the supply does
+decks take the reference driver's delay out with the calibration edge anyway (the 10 mV is
+an estimate, not a measurement). With the supply, the storage bench's whole start deck at
+ff also solved for both estimate runs, where it had fallen back to the split start, and the
+3.0 GHz lock run still falls back to it. The kick deck at ff is a different case (below), and the supply does
 not cure it.
 
 **Storage bench at ff.** Runs of the storage bench from the study copies with the driver
@@ -2204,7 +2205,12 @@ were run from the study copies (``signoff sim signoff/prism_lanes.toml settle --
      - ran through
      - 40,169
      - 843.5 s
-   * - settle, ff, 5 ps (hand run of settle.py's settling_run, band 25, lock code 22)
+   * - settle, ff, 6.66 ps (hand run of settle.py's settling_run, band 25, lock code 22)
+     - stalled at 70.68 ns, 0.10 ns after the reference fell in the 17th cycle, named
+       vdd_ref, with no singular-matrix warning before it
+     - none written
+     - not printed
+   * - settle, ff, 5 ps (the same hand run)
      - ran through, 0.046 UI at rest, codes 20 to 22
      - 40,176
      - 835.4 s
@@ -2232,8 +2238,9 @@ points, 384.7 s) and 0.0095 UI at 6.66 ps, so correction_share would read 1.028,
 4 ps at tt and ss and 2.5 ps at ff.
 
 The behavioural run has no transistor ring, and its step now comes from its own table
-(settle.SETTLE_STEP, 5 ps at tt and ff, 4 ps at ss). At 6.66 ps it stalled where the bank
-decides, as on bare devices, so 5 ps is the largest step that ran all 48 cycles.
+(settle.SETTLE_STEP, 5 ps at tt and ff, 4 ps at ss). At 6.66 ps it stalled at both corners,
+at tt where the bank decides, as on bare devices, so 5 ps is the largest step that ran all
+48 cycles. Steps between 5 and 6.66 ps were not tried.
 
 The kick deck at ff (kick_kicked, at the 250 MHz lock point) found no operating point
 whatever its supply. The warnings point at the ring's fourth stage and the pump's vcp
@@ -2341,8 +2348,8 @@ everything else as here gave exactly the same settling figures (0.4993, 0.1459, 
      - runs through, but the ring runs slow and the figures move
    * - 48-cycle behavioural run, tt and ff
      - 5 ps (4 ps and 2.5 ps before)
-     - stalls at tt where the bank decides (xstore cell switches and delay lines); ff not
-       settled at the time of writing
+     - stalls at tt where the bank decides (xstore cell switches and delay lines), and at
+       ff at 70.68 ns
    * - kick at the 250 MHz lock point, tt
      - 3 ps (unchanged)
      - runs through, Kp 0.2542 against 0.2549
