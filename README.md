@@ -314,7 +314,10 @@ the rule's limit for the fastest point that it reads, band 63 at code 32: 3.1, 3
 their steps until each has been compared at the larger step. Step
 changes that moved printed figures were taken back: the tuning decks at 4 ps at ss and the
 fit and kick decks at 4 ps at tt (doc/failures.rst, "Tuning step at ss" and "Fit and
-kick decks at the loop's step").
+kick decks at the loop's step"). With junction geometry on every device, the storage
+decks step at 4 ps at every corner, the 48-cycle behavioural run at 5 ps at tt and ff, and
+the kit inverters that drive the decks take their supply through 10 Ohm to 200 fF
+(doc/failures.rst, "Steps and the reference driver with junction geometry").
 
 ![Ring tuning at tt, first loop](doc/tuning_tt.png)
 ![Lock at tt, first loop](doc/lock_tt.png)
