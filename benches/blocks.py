@@ -97,30 +97,41 @@ def _run_here(path, name, needed):
 # SHARED DECKS
 
 def deck_store(folder):
-    """The folder where the benches of one sign-off run keep their decks' outputs: spec/.decks
-    beside the bench folders, or None for a folder outside a sign-off run."""
-    folder = Path(folder).resolve()
-    if len(folder.parents) < 2 or folder.parents[1].name != "spec":
-        return None
-    return folder.parents[1] / ".decks"
+    """The folder where the benches of one sign-off run keep their decks' outputs: .decks in the nearest
+    spec folder above, so that a bench's subfolders share too, or None for a folder outside a sign-off run."""
+    for parent in Path(folder).resolve().parents:
+        if parent.name == "spec":
+            return parent / ".decks"
+    return None
 
 
 def written_files(deck):
     return sorted({match for match in re.findall(r"^\s*wrdata\s+(\S+)", deck, re.M | re.I)})
 
 
+def joined_lines(text):
+    """The lines of a netlist with continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
 def subcircuits(text):
-    """Each subcircuit's lines by its lower-case name, continuation lines joined."""
+    """Each subcircuit's lines, from its .subckt line to its .ends, by its lower-case name."""
     found, current = {}, None
-    for line in text.replace("\n+", " ").splitlines():
+    for line in joined_lines(text):
         words = line.split()
         if words[:1] and words[0].lower() == ".subckt":
             current = words[1].lower()
             found[current] = []
-        elif words[:1] and words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
+        if current is not None:
             found[current].append(line)
+        if words[:1] and words[0].lower() == ".ends":
+            current = None
     return found
 
 
@@ -150,11 +161,11 @@ def deck_key(deck):
             continue
         reached.add(cell)
         todo |= instantiated(cells[cell])
-    body = lines + [line for cell in sorted(reached) for line in [f".subckt {cell}", *cells[cell]]]
+    body = lines + [line for cell in sorted(reached) for line in cells[cell]]
     reads_fref = any(re.search(r"\bfref\b", line, re.I) for line in body)
     for text in included:
         inside = False
-        for line in text.replace("\n+", " ").splitlines():
+        for line in joined_lines(text):
             words = line.split()
             if words[:1] and words[0].lower() in (".subckt", ".ends"):
                 inside = words[0].lower() == ".subckt"
@@ -471,20 +482,12 @@ def choose_band_code(corner, target, coarse_run=None):
 
 def subckt_lines(text, name):
     """The lines of a subcircuit, continuation lines joined, from its .subckt line to its .ends."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    start = next((index for index, line in enumerate(joined)
-                  if line.split()[:2] and [word.lower() for word in line.split()[:2]] == [".subckt", name.lower()]), None)
-    if start is None:
+    found = subcircuits(text).get(name.lower())
+    if found is None:
         raise RuntimeError(f"no subcircuit {name}")
-    stop = next((index for index in range(start, len(joined)) if joined[index].split()[:1] == [".ends"]), None)
-    if stop is None:
+    if [word.lower() for word in found[-1].split()[:1]] != [".ends"]:
         raise RuntimeError(f"subcircuit {name} has no .ends")
-    return joined[start:stop + 1]
+    return found
 
 
 def ports(text, name):

@@ -115,6 +115,32 @@ def test_benches_running_at_once_run_a_shared_deck_once(tmp_path):
     assert len({(folder / "rc.txt").read_text() for folder in folders}) == 1
 
 
+def test_a_bench_subfolder_shares_with_another_bench(tmp_path):
+    first, second = bench_folders(tmp_path, "pump", "storage")
+    nested = second / "lock_3ghz"
+    nested.mkdir()
+    blocks.run_spice(shared_deck(first), first, "rc")
+    _, cpu = blocks.run_spice(shared_deck(nested), nested, "rc")
+    assert cpu == 0.0
+    assert blocks.deck_store(nested) == tmp_path / "spec" / ".decks"
+
+
+def test_a_cell_with_other_ports_runs_again(tmp_path):
+    first, second = bench_folders(tmp_path, "pump", "storage")
+    deck, other = shared_deck(first), shared_deck(second)
+    (second / "cells.spice").write_text((second / "cells.spice").read_text().replace(".subckt rc a b", ".subckt rc b a"))
+    assert blocks.deck_key(deck) != blocks.deck_key(other)
+
+
+def test_subcircuit_lines_join_continuations_and_end_at_ends():
+    text = ".subckt inv a y\nm1 y a 0 0 nmos\n+ l=20n\n.ENDS inv\n.subckt open a\nr1 a 0 1\n"
+    assert blocks.subckt_lines(text, "INV") == [".subckt inv a y", "m1 y a 0 0 nmos l=20n", ".ENDS inv"]
+    with pytest.raises(RuntimeError, match="no .ends"):
+        blocks.subckt_lines(text, "open")
+    with pytest.raises(RuntimeError, match="no subcircuit"):
+        blocks.subckt_lines(text, "buffer")
+
+
 def test_a_folder_outside_a_run_keeps_no_store(tmp_path):
     assert blocks.deck_store(tmp_path) is None
     blocks.run_spice(shared_deck(tmp_path), tmp_path, "rc")
