@@ -95,6 +95,15 @@ def cell_state(code):
             for cell in range(blocks.CODES)]
 
 
+def latch_state():
+    """.ic line for the hold latches, cleared as preset leaves them.
+
+    Between pulses up, dn and clear are all low, so each latch holds either state, and one
+    latch set with the other clear is also a DC solution of the bank.
+    """
+    return [".ic v(xbank.up_hold)=0 v(xbank.up_hold_b)={vdd} v(xbank.dn_hold)=0 v(xbank.dn_hold_b)={vdd}"]
+
+
 def flop_state(counter):
     """.ic lines for the flip-flops with the slot counter at a value and every other one cleared.
 
@@ -182,7 +191,7 @@ def start_deck(corner, band, code, cycles, name):
     -40 C (gmin and source stepping, then the transient operating point), and a 1 TOhm node
     shunt broke the ring's operating point there, even in the tuning deck.
     """
-    lines = storage_netlist(corner, band, cycles) + [blocks.RING_START, *cell_state(code)]
+    lines = storage_netlist(corner, band, cycles) + [blocks.RING_START, *cell_state(code), *latch_state()]
     return "\n".join(lines + start_control(corner, name))
 
 
@@ -202,7 +211,7 @@ def ring_start_deck(corner, band, code, name):
 
 
 def bank_start_deck(corner, band, code, cycles, name, vwin):
-    lines = storage_netlist(corner, band, cycles, vwin) + cell_state(code)
+    lines = storage_netlist(corner, band, cycles, vwin) + cell_state(code) + latch_state()
     return "\n".join(lines + start_control(corner, name))
 
 

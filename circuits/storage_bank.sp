@@ -95,17 +95,16 @@ Cw_smid smid vss {0.15f*cscale}
 * WINDOW REPLICA
 
 * A ring stage at 1/8 of its band units, supplied from vwin. The band bits switch its
-* fingers as they switch the ring's, so its drive follows the ring's enabled width.
-* Bits 2, 1 and 0 would need a half, a quarter and an eighth of a unit; they take one
-* fin at 40n, 80n and 160n instead. The base has 6.5 units where the ring's 24 / 8
-* would give 3: the ring's frequency follows 60 + band rather than 24 + band (tuning,
-* tt), most likely because its off fingers share their floating rails across the four
-* running stages and still carry charge, while the replica's idle between pulses.
-.subckt storage_stage inp inn outp outn vr b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vdd vss
+* fingers as they switch the ring's, so its drive follows the ring's enabled width. Bits
+* 1 and 0 add ring current alone and have no slice here. The base has 10 units where the
+* ring's 22 / 8 would give 2.75, because the ring's off slices still load it and share
+* charge across its four stages, while the replica's idle between pulses. With 6 base units
+* the window at band 35 came out 0.03 UI under the one at band 9 (tt).
+.subckt storage_stage inp inn outp outn vr b2 b3 b4 b5 bb2 bb3 bb4 bb5 vdd vss
 
 * SWITCHES
-Nswp_base rbase vss vr vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=7 $ always on, as the ring's base switch; 7 units for 6.5
-Nswn_base nbase vdd vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=7 $ always on, as the ring's base switch; 7 units for 6.5
+Nswp_base rbase vss vr vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=10 $ always on, as the ring's base switch
+Nswn_base nbase vdd vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=10 $ always on
 Nswp5 r5 bb5 vr vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=4
 Nswn5 n5 b5 vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
 Nswp4 r4 bb4 vr vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=2
@@ -114,80 +113,53 @@ Nswp3 r3 bb3 vr vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=4
 Nswn3 n3 b3 vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=1
 Nswp2 r2 bb2 vr vdd pmos_lvt l=20n nfin=4 asej=2916a adej=2916a psej=270n pdej=270n
 Nswn2 n2 b2 vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n
-Nswp1 r1 bb1 vr vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n
-Nswn1 n1 b1 vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n
-Nswp0 r0 bb0 vr vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n
-Nswn0 n0 b0 vss vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n
 
 * BASE
-Np1_base outn inp rbase vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=6
-Nn1_base outn inp nbase vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=6
-Np2_base outp inn rbase vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=6
-Nn2_base outp inn nbase vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=6
-Np3_base outn outp rbase vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=6
-Nn3_base outn outp nbase vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=6
-Np4_base outp outn rbase vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=6
-Nn4_base outp outn nbase vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=6
-Np1_bh outn inp rbase vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half a unit
-Nn1_bh outn inp nbase vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half a unit
-Np2_bh outp inn rbase vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half a unit
-Nn2_bh outp inn nbase vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half a unit
-Np3_bh outn outp rbase vdd pmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half-strength keeper by length
-Nn3_bh outn outp nbase vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half-strength keeper by length
-Np4_bh outp outn rbase vdd pmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half-strength keeper by length
-Nn4_bh outp outn nbase vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half-strength keeper by length
+Np1_base outn inp rbase vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=10 $ main inverter at l=20n as in the ring; 10 units where 22 / 8 would give 2.75
+Nn1_base outn inp nbase vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=10
+Np2_base outp inn rbase vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=10
+Nn2_base outp inn nbase vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=10
+Np3_base outn outp rbase vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=5 $ keeper on every second unit, as in the ring
+Nn3_base outn outp nbase vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=5
+Np4_base outp outn rbase vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=5
+Nn4_base outp outn nbase vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=5
 
 * BAND BITS 5 TO 3, 32, 16 AND 8 UNITS / 8
-Np1_5 outn inp r5 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
-Nn1_5 outn inp n5 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
-Np2_5 outp inn r5 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
-Nn2_5 outp inn n5 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
-Np3_5 outn outp r5 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
-Nn3_5 outn outp n5 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
-Np4_5 outp outn r5 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
-Nn4_5 outp outn n5 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
-Np1_4 outn inp r4 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
-Nn1_4 outn inp n4 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
-Np2_4 outp inn r4 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
-Nn2_4 outp inn n4 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
-Np3_4 outn outp r4 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=2
-Nn3_4 outn outp n4 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=2
-Np4_4 outp outn r4 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=2
-Nn4_4 outp outn n4 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=2
-Np1_3 outn inp r3 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n
-Nn1_3 outn inp n3 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n
-Np2_3 outp inn r3 vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n
-Nn2_3 outp inn n3 vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n
-Np3_3 outn outp r3 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n
-Nn3_3 outn outp n3 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n
-Np4_3 outp outn r3 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n
-Nn4_3 outp outn n3 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n
+Np1_5 outn inp r5 vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
+Nn1_5 outn inp n5 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
+Np2_5 outp inn r5 vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
+Nn2_5 outp inn n5 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4
+Np3_5 outn outp r5 vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=2
+Nn3_5 outn outp n5 vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=2
+Np4_5 outp outn r5 vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=2
+Nn4_5 outp outn n5 vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=2
+Np1_4 outn inp r4 vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
+Nn1_4 outn inp n4 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
+Np2_4 outp inn r4 vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
+Nn2_4 outp inn n4 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
+Np3_4 outn outp r4 vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1
+Nn3_4 outn outp n4 vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1
+Np4_4 outp outn r4 vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1
+Nn4_4 outp outn n4 vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1
+Np1_3 outn inp r3 vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=1
+Nn1_3 outn inp n3 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=1
+Np2_3 outp inn r3 vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=1
+Nn2_3 outp inn n3 vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=1
+Np3_3 outn outp r3 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1 $ keeper at half strength by length
+Nn3_3 outn outp n3 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1
+Np4_3 outp outn r3 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1
+Nn4_3 outp outn n3 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1
 
-* BAND BITS 2 TO 0, HALF, QUARTER AND EIGHTH OF A UNIT
-Np1_2 outn inp r2 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half the fins
-Nn1_2 outn inp n2 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half the fins
-Np2_2 outp inn r2 vdd pmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half the fins
-Nn2_2 outp inn n2 vss nmos_lvt l=40n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half the fins
-Np3_2 outn outp r2 vdd pmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half-strength keeper by length
-Nn3_2 outn outp n2 vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half-strength keeper by length
-Np4_2 outp outn r2 vdd pmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half-strength keeper by length
-Nn4_2 outp outn n2 vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ half-strength keeper by length
-Np1_1 outn inp r1 vdd pmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter by fins and length
-Nn1_1 outn inp n1 vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter by fins and length
-Np2_1 outp inn r1 vdd pmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter by fins and length
-Nn2_1 outp inn n1 vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter by fins and length
-Np3_1 outn outp r1 vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter by length
-Nn3_1 outn outp n1 vss nmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter by length
-Np4_1 outp outn r1 vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter by length
-Nn4_1 outp outn n1 vss nmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter by length
-Np1_0 outn inp r0 vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ an eighth by fins and length
-Nn1_0 outn inp n0 vss nmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ an eighth by fins and length
-Np2_0 outp inn r0 vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ an eighth by fins and length
-Nn2_0 outp inn n0 vss nmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ an eighth by fins and length
-Np3_0 outn outp r0 vdd pmos_lvt l=320n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ an eighth by length
-Nn3_0 outn outp n0 vss nmos_lvt l=320n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ an eighth by length
-Np4_0 outp outn r0 vdd pmos_lvt l=320n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ an eighth by length
-Nn4_0 outp outn n0 vss nmos_lvt l=320n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ an eighth by length
+* BAND BIT 2, HALF A UNIT
+Np1_2 outn inp r2 vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1 $ half a unit by fins
+Nn1_2 outn inp n2 vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1
+Np2_2 outp inn r2 vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1
+Nn2_2 outp inn n2 vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1
+Np3_2 outn outp r2 vdd pmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1 $ keeper at a quarter strength by length
+Nn3_2 outn outp n2 vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1
+Np4_2 outp outn r2 vdd pmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1
+Nn4_2 outp outn n2 vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1
+
 Cw_rbase rbase vss {0.15f*cscale}
 Cw_nbase nbase vss {0.15f*cscale}
 Cw_r5 r5 vss {0.15f*cscale}
@@ -198,10 +170,6 @@ Cw_r3 r3 vss {0.15f*cscale}
 Cw_n3 n3 vss {0.15f*cscale}
 Cw_r2 r2 vss {0.15f*cscale}
 Cw_n2 n2 vss {0.15f*cscale}
-Cw_r1 r1 vss {0.15f*cscale}
-Cw_n1 n1 vss {0.15f*cscale}
-Cw_r0 r0 vss {0.15f*cscale}
-Cw_n0 n0 vss {0.15f*cscale}
 .ends storage_stage
 
 * Drives a replica input with the vwin swing, so its NMOS is not overdriven.
@@ -299,32 +267,30 @@ xupb up_hold upb vdd vss storage_inv
 xdnb dn_hold dnb vdd vss storage_inv
 xwu0 upb upw vwin vdd vss storage_drive_low
 xwu1 up_hold upw_b vwin vdd vss storage_drive_low
-xu1 upw upw_b u1p u1n vwin b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vdd vss storage_stage
-xu2 u1p u1n u2p u2n vwin b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vdd vss storage_stage
+xu1 upw upw_b u1p u1n vwin b2 b3 b4 b5 bb2 bb3 bb4 bb5 vdd vss storage_stage
+xu2 u1p u1n u2p u2n vwin b2 b3 b4 b5 bb2 bb3 bb4 bb5 vdd vss storage_stage
 xwd0 dnb dnw vwin vdd vss storage_drive_low
 xwd1 dn_hold dnw_b vwin vdd vss storage_drive_low
-xd1 dnw dnw_b d1p d1n vwin b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vdd vss storage_stage
-xd2 d1p d1n d2p d2n vwin b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vdd vss storage_stage
+xd1 dnw dnw_b d1p d1n vwin b2 b3 b4 b5 bb2 bb3 bb4 bb5 vdd vss storage_stage
+xd2 d1p d1n d2p d2n vwin b2 b3 b4 b5 bb2 bb3 bb4 bb5 vdd vss storage_stage
 
 Cdec vwin vss {1p*cscale} $ without it vwin dipped 36 mV as the replicas fired, slowing the fuller ones most
 
 * BAND BITS
-xbb0 b0 bb0 vdd vss storage_inv
-xbb1 b1 bb1 vdd vss storage_inv
 xbb2 b2 bb2 vdd vss storage_inv
 xbb3 b3 bb3 vdd vss storage_inv
 xbb4 b4 bb4 vdd vss storage_inv
 xbb5 b5 bb5 vdd vss storage_inv
 
 * The last stages see a gate-only copy of a replica stage's input.
-Nlu2p_n vss u2p vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=23 $ next-stage input and the load that sets the window at 1/8 UI
-Nlu2p_p vwin u2p vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=23 $ next-stage input and the load that sets the window at 1/8 UI
-Nlu2n_n vss u2n vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=23 $ next-stage input and the load that sets the window at 1/8 UI
-Nlu2n_p vwin u2n vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=23 $ next-stage input and the load that sets the window at 1/8 UI
-Nld2p_n vss d2p vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=23 $ next-stage input and the load that sets the window at 1/8 UI
-Nld2p_p vwin d2p vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=23 $ next-stage input and the load that sets the window at 1/8 UI
-Nld2n_n vss d2n vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=23 $ next-stage input and the load that sets the window at 1/8 UI
-Nld2n_p vwin d2n vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=23 $ next-stage input and the load that sets the window at 1/8 UI
+Nlu2p_n vss u2p vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nlu2p_p vwin u2p vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nlu2n_n vss u2n vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nlu2n_p vwin u2n vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nld2p_n vss d2p vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nld2p_p vwin d2p vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nld2n_n vss d2n vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nld2n_p vwin d2n vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
 
 xsu1 u1p u1n req_u1 vwin vdd vss storage_sense
 xsu2 u2p u2n req_u2 vwin vdd vss storage_sense
@@ -518,8 +484,6 @@ Cw_xfer_n xfer_n vss {0.15f*cscale}
 Cw_xfer xfer vss {0.15f*cscale}
 Cw_xfer_b xfer_b vss {0.15f*cscale}
 Cw_top_n top_n vss {0.15f*cscale}
-Cw_bb0 bb0 vss {0.15f*cscale}
-Cw_bb1 bb1 vss {0.15f*cscale}
 Cw_bb2 bb2 vss {0.15f*cscale}
 Cw_bb3 bb3 vss {0.15f*cscale}
 Cw_bb4 bb4 vss {0.15f*cscale}
