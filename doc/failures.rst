@@ -2547,3 +2547,135 @@ stopped in its band search, a deck with no detector in it ("2 crossings of 0.35 
 5.23] ns, need at least 3"): with junction geometry on every device the ring does not yet
 reach the search's frequencies ("Junction geometry and the step stall"). So the loop
 figures in the README still come from the detector of 08ad7bc.
+
+Window replica after the ring revision
+--------------------------------------
+
+The storage bank's window replica (storage_stage in circuits/storage_bank.sp) still copied
+the old ring stage, and the storage bench on 83850ce failed at tt and ff (see "Ring too slow
+with junction geometry"). We resized the replica as a copy of the revised stage and changed
+the storage bench's start decks.
+
+**Study decks.** We sized the replica with the estimate decks of the tt storage run on
+83850ce (bands 35 and 9, the ring on transistors), with the bank's cells swapped for a
+parametrized copy. Each run gives both window edges from the request timing at the arbiters,
+read with the bench's own functions, so one run of 30 to 60 CPU s replaces a bench of 600 s.
+The stage devices went to l=20n with a 1-fin keeper pair on every second unit, as in the
+ring, bits 1 and 0 lost their slices (they add ring current alone), and bits 5 to 2 kept
+their 1/8 share of the ring's units.
+
+.. list-table:: Hand runs of the tt estimate decks (commit 656becf with the replica swapped)
+   :header-rows: 1
+
+   * - base units, gate load per output
+     - band 35 (4.5 GHz), up and dn
+     - band 9 (3.0 GHz), up and dn
+   * - 6, 23 x 2 fins at 40n
+     - 0.011, 0.012 UI
+     - 0.048, 0.043 UI
+   * - 6, 60 x 2 fins at 40n
+     - 0.103, 0.105 UI
+     - 0.136, 0.127 UI
+   * - 6, 120 x 2 fins at 40n
+     -
+     - 0.270, 0.254 UI
+   * - 10, 80 x 2 fins at 40n
+     - 0.073, 0.075 UI
+     -
+   * - 10, 95 x 2 fins at 40n
+     - 0.100, 0.101 UI
+     - 0.110, 0.102 UI
+
+- The window grows about linearly with the gate load on the second stage's outputs, 0.0018
+  to 0.0025 UI a 2-fin device.
+- With 6 base units (the old replica's share of the base) the window at band 35 stayed
+  0.03 UI under the one at band 9 at both loads tried. The replica's high bands are too strong
+  against its base, as they were on the old ring, where the base needed 6.5 units for 3.
+  10 base units brought the two points within 0.01 UI of each other.
+- We took 10 base units (keepers 5) and 108 load devices, interpolated from the last rows.
+
+**Bench figures.** ``signoff sim signoff/prism_lanes.toml storage --corner C`` at edc91a8
+(every corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, integ (83850ce)
+     - tt
+     - ss
+     - ff
+   * - lock bands, 4.5 / 3.0 GHz
+     - 35 / 9
+     - 35 / 9
+     - 47 / 14
+     - 22 / 2
+   * - window_min_ui
+     - no figure (0.214 read back)
+     - 0.1276
+     - 0.1307
+     - 0.1160
+   * - window_max_ui
+     - no figure (0.240 read back)
+     - 0.1322
+     - 0.1341
+     - 0.1352
+   * - edge, slot, preset and rail failures
+     - no figure
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+   * - unit_step_pct
+     - no figure
+     - 0.361
+     - 0.573
+     - 0.436
+   * - unit_step_margin (at least 1.31)
+     - no figure
+     - 1.48
+     - 0.971 (miss)
+     - 1.108 (miss)
+   * - cpu_s
+     - 
+     - 603.7
+     - 531.1
+     - 995.0
+
+On integ the bench stopped at tt before its figures and at ff in the bank's start deck; it
+was not run at ss.
+
+The windows stay inside the rows at every corner, 0.116 to 0.135 UI, against 0.114 to 0.129
+UI on the old ring. At tt and ss the two lock points agree within 0.005 UI. At ff the window
+at band 2 (3.0 GHz) is 0.019 UI under the one at band 22, so the replica follows the ring's
+low bands less well at ff, with 0.0035 UI left to the lower row. The
+unit_step row misses at ss: the first storage code moves the ring by 0.573% at band 14, the
+3.0 GHz lock point, which no window inside the rows can cover (it would need 0.18 UI). That
+is the ring's unit against its feed at a low band, not the replica. At ff the margin is
+1.108 at band 2 (0.436% a code), where a window at the upper row would still leave it at
+1.31 only for a step of 0.437% or less, so it misses for the same reason.
+
+**Start at ff.** The bank's start deck is the operating point of the bank alone with vwin
+from a source, used at ff once the whole deck has no operating point. On 83850ce it failed at
+bands 1, 2 and 22. In hand runs of that deck at band 2 (ff, -40 C) every node went to NaN
+after gmin and source stepping had failed, and the transient operating point stopped at the
+reference driver.
+
+- The hold latches are bistable at the start. Between pulses up, dn and clear are all low,
+  and a solved start (band 2, with the latches set by ``.ic``) has clear at 0, so each latch
+  holds either state, and one latch set with the other clear also solves the bank. The
+  start decks now set both latches cleared, as preset leaves them (``latch_state`` in
+  benches/storage.py). With the old replica this alone made band 2 solve, but bands 1 and 22
+  still failed.
+- The old replica without its bit 1 and bit 0 slices failed at bands 1, 2 and 22 as well.
+- The new replica solved at bands 1, 2 and 22, with and without the latch ``.ic``, and at
+  bands 0, 3, 25 and 40. It failed at bands 10 and 63 without it, and at band 63 with it
+  ("timestep too small" at vb5 in the first step). With the replica's outputs, drives,
+  requests and latches all set to their idle levels by ``.ic``, band 10 solved and band 63
+  again stopped in its first step. All of these are hand runs of the ff estimate_bank deck
+  of 83850ce (vwin 0.419 V) with only the band bits and the cells changed.
+
+So the bank's start at ff is numerically fragile, and which bands fail moves with the
+replica's sizing. We did not find a single cause in the time we had. In the ff bench run the
+whole start deck solved for two of the four runs and the split start (ring, then the bank)
+was taken for the other two, and every bank start solved at the lock bands 2 and 22. A start
+that solves at every band is still open.

@@ -73,30 +73,34 @@ Results
 -------
 
 =================  ===============  ===============  ===============
-figure             tt (f188726)     ss (2cfbba2)     ff (2cfbba2)
+figure             tt               ss               ff
 =================  ===============  ===============  ===============
-lock points        band 38 / 7,     band 56 / 13,    band 23 / 1,
-                   code 15 / 15     code 16 / 18     code 18 / 16
-window_min_ui      0.1217           0.1200           0.1139
-window_max_ui      0.1283           0.1292           0.1275
-unit_step_pct      0.2893           0.2008           0.4468
-unit_step_margin   1.84             2.49             1.062 (miss)
+lock points        band 35 / 9,     band 47 / 14,    band 22 / 2,
+                   code 17 / 14     code 17 / 14     code 16 / 16
+window_min_ui      0.1276           0.1307           0.1160
+window_max_ui      0.1322           0.1341           0.1352
+unit_step_pct      0.3612           0.5731           0.4361
+unit_step_margin   1.48             0.971 (miss)     1.108 (miss)
 failures           0                0                0
-cpu_s              1,509            1,252            1,955
+cpu_s              604              531              995
 =================  ===============  ===============  ===============
 
-Each column is one ``signoff sim signoff/prism_lanes.toml storage --corner C`` at the
-commit given. The four failure counts (edge, slot, preset, rail) are all zero. At ff the
-first code's step is largest at the 3.0 GHz lock point, where band 1 leaves the unit a
-large share of the feed, and it meets the narrowest window there. signoff did not take the
-ff figures, because the bench then echoed the ngspice errors of the start decks it had
-handled. The bench now prints a plain note instead, and the ff run has not been repeated.
+Each column is one ``signoff sim signoff/prism_lanes.toml storage --corner C`` at commit
+edc91a8, on the revised ring with junction geometry. The four failure counts (edge, slot,
+preset, rail) are all zero. The unit step misses at ss and ff at the 3.0 GHz lock point,
+where a low band leaves the unit a large share of the feed.
+
+The start decks set both hold latches cleared, as preset leaves them, because with up, dn
+and clear low each latch holds either state. At ff the whole start deck still has no
+operating point at some bands, and the bank's own start deck fails at some bands too (hand
+runs at ff failed at bands 10 and 63 with the current replica). At the ff lock bands every
+start solved.
 
 Cost
 ----
 
-The bench takes 21 to 33 CPU minutes a corner (1,509 s at tt, 1,955 s at ff), against the 3
-budgeted for it. A time point of ring and bank costs about 0.1 s at the 4 ps step that the
+The bench takes 9 to 17 CPU minutes a corner (604 s at tt, 995 s at ff, edc91a8), against
+the 3 budgeted for it. A time point of ring and bank costs about 0.1 s at the 4 ps step that the
 ring needs (2.5 ps at ff), and the bank must be clocked through 22 reference cycles.
 About a third goes to the tuning runs that pick the lock bands, and each start deck takes
 20 to 100 s.

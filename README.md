@@ -206,28 +206,25 @@ CI run, reached the bench's 115-minute limit in signoff, so ff has no whole-loop
 ### Storage bank
 
 The storage bench runs the bank with the transistor ring, bias, phase buffers and divider at
-each corner's 4.5 and 3.0 GHz lock points (`sim storage`, tt at commit f188726, ss and ff at
-2cfbba2). Windows are in UI of the output period.
+each corner's 4.5 and 3.0 GHz lock points (`sim storage` at commit edc91a8, on the revised
+ring with junction geometry). Windows are in UI of the output period.
 
 | row | limit | source | tt | ss | ff |
 |---|---|---|---|---|---|
-| storage_window_low (project): narrowest window | at least 0.1125 UI | schematic | 0.1217 | 0.1200 | 0.1139 |
-| storage_window_high (project): widest window | at most 0.1375 UI | schematic | 0.1283 | 0.1292 | 0.1275 |
+| storage_window_low (project): narrowest window | at least 0.1125 UI | schematic | 0.1276 | 0.1307 | 0.1160 |
+| storage_window_high (project): widest window | at most 0.1375 UI | schematic | 0.1322 | 0.1341 | 0.1352 |
 | storage_edge (project): decisions at the window edge | 0 | schematic | 0 | 0 | 0 |
 | storage_slot (project): steps outside the slot | 0 | schematic | 0 | 0 | 0 |
 | storage_preset (project) | 0 | schematic | 0 | 0 | 0 |
 | storage_rails (project) | 0 | schematic | 0 | 0 | 0 |
-| storage_unit_step (project): w Kp/6 over the first code's step | at least 1.31 | schematic | 1.84 | 2.49 | 1.062 (miss) |
+| storage_unit_step (project): w Kp/6 over the first code's step | at least 1.31 | schematic | 1.48 | 0.971 (miss) | 1.108 (miss) |
 
-At ff the first storage code moves the ring by 0.447% at the 3.0 GHz lock point (band 1)
-against 0.24 to 0.29% at tt, so the unit step misses there. CI e00a8db gave the same figures
-at every corner.
-
-These figures are from bare devices. On the revised ring (83850ce) the storage bench fails
-at tt and ff. Its window replica still copies the old ring stage, so the windows open to
-0.21 to 0.24 UI at tt, and at ff the bank's start deck finds no start at the new lock
-bands 2 and 22 (doc/failures.rst, "Ring too slow with junction geometry"). The replica
-has to follow the new stage before the storage rows can be met.
+The lock bands are 35 and 9 at tt, 47 and 14 at ss and 22 and 2 at ff. The window replica
+is a copy of the revised ring stage at 1/8 of its band units, with a base of 10 units and a
+gate load sized for 1/8 UI (doc/failures.rst, "Window replica after the ring revision").
+The first storage code moves the ring by 0.573% at ss (band 14) and 0.436% at ff (band 2),
+both at the 3.0 GHz lock point, so the unit step misses there. A window inside the rows
+cannot cover that step, since the unit is a larger share of the feed at a low band.
 
 ### Phase detector
 
