@@ -2361,8 +2361,9 @@ None of the decks is ready for the rule's limit. Free steps with a maximum do no
 behavioural run, since a maximum low enough to run through takes more points than a fixed
 step of the same size. Not run: ss at any step, and every 375 MHz deck, since the ring
 reaches 4.5 GHz at ff alone on this commit. At 375 MHz the behavioural run now steps at
-Tout/50 floored to 10 fs (4.44 ps, 4 ps before), which no run has tried with junction
-geometry. The whole transistor loop at ff (make loop-corners) uses loop.MAX_STEP and is
+Tout/50 floored to 10 fs (4.44 ps, 4 ps before). One hand run of it at ff and 375 MHz (band
+63, lock code 28, as for the 5 ps run at 250 MHz) ran all 48 cycles at 4.44 ps in 627.7 CPU
+s, resting at 0.088 UI, and it has not been tried at tt or ss. The whole transistor loop at ff (make loop-corners) uses loop.MAX_STEP and is
 unchanged.
 
 Changes:
