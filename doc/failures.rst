@@ -2637,7 +2637,7 @@ their 1/8 share of the ring's units.
      - 1.108 (miss)
    * - cpu_s
      - 
-     - 603.7
+     - 561.5
      - 531.1
      - 995.0
 

@@ -82,7 +82,7 @@ window_max_ui      0.1322           0.1341           0.1352
 unit_step_pct      0.3612           0.5731           0.4361
 unit_step_margin   1.48             0.971 (miss)     1.108 (miss)
 failures           0                0                0
-cpu_s              604              531              995
+cpu_s              562              531              995
 =================  ===============  ===============  ===============
 
 Each column is one ``signoff sim signoff/prism_lanes.toml storage --corner C`` at commit
@@ -99,7 +99,7 @@ start solved.
 Cost
 ----
 
-The bench takes 9 to 17 CPU minutes a corner (604 s at tt, 995 s at ff, edc91a8), against
+The bench takes 9 to 17 CPU minutes a corner (562 s at tt, 995 s at ff, edc91a8), against
 the 3 budgeted for it. A time point of ring and bank costs about 0.1 s at the 4 ps step that the
 ring needs (2.5 ps at ff), and the bank must be clocked through 22 reference cycles.
 About a third goes to the tuning runs that pick the lock bands, and each start deck takes
