@@ -196,9 +196,16 @@ def start_deck(corner, band, code, cycles, name):
 
 
 def start_control(corner, name):
+    """Control lines of a start deck, whose transient exists only to write the operating point at time 0.
+
+    Its one step runs with gear, not the decks' trapezoidal rule. At ff and -40 C the bank's
+    operating point solved at every band, but the trapezoidal rule then failed its first steps
+    ("timestep too small" near 4 fs) at some bands, on the branch currents of the ideal sources.
+    The operating point itself does not depend on the method.
+    """
     step = MAX_STEP.get(corner.name, MAX_STEP["tt"])
     return [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-            f"tran {step:.6g} {step:.6g} 0 {step:.6g}", f"wrdata {name}.txt all", f"echo {blocks.DONE}",
+            "option method=gear", f"tran {step:.6g} {step:.6g} 0 {step:.6g}", f"wrdata {name}.txt all", f"echo {blocks.DONE}",
             ".endc", ".end", ""]
 
 
