@@ -196,16 +196,9 @@ def start_deck(corner, band, code, cycles, name):
 
 
 def start_control(corner, name):
-    """Control lines of a start deck, whose transient exists only to write the operating point at time 0.
-
-    Its one step runs with gear, not the decks' trapezoidal rule. At ff and -40 C the bank's
-    operating point solved at every band, but the trapezoidal rule then failed its first steps
-    ("timestep too small" near 4 fs) at some bands, on the branch currents of the ideal sources.
-    The operating point itself does not depend on the method.
-    """
     step = MAX_STEP.get(corner.name, MAX_STEP["tt"])
     return [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-            "option method=gear", f"tran {step:.6g} {step:.6g} 0 {step:.6g}", f"wrdata {name}.txt all", f"echo {blocks.DONE}",
+            f"tran {step:.6g} {step:.6g} 0 {step:.6g}", f"wrdata {name}.txt all", f"echo {blocks.DONE}",
             ".endc", ".end", ""]
 
 
@@ -217,9 +210,31 @@ def ring_start_deck(corner, band, code, name):
     return "\n".join(lines + start_control(corner, name))
 
 
+def unloaded_bank(corner):
+    """The storage bank without the gate loads on its last replica stages, as storage_bank_start.
+
+    Each load is a device with drain and source on one rail (m=108). At ff and -40 C the bank's
+    start deck with them failed its operating point or its first steps at some bands and codes,
+    and solved at every band without them. They draw gate leakage alone, so the nodes of the
+    start are the loaded bank's, which the storage run then solves again with every node held.
+    """
+    text = Path(corner.netlist).read_text()
+    match = re.search(r"^\.subckt storage_bank .*?^\.ends storage_bank\b", text, re.M | re.S | re.I)
+    if match is None:
+        raise RuntimeError(f"{corner.netlist}: no storage_bank subcircuit")
+    lines = [line for line in match.group(0).splitlines() if not re.match(r"nl[ud]2[pn]_[np]\s", line, re.I)]
+    if len(lines) != len(match.group(0).splitlines()) - 8:
+        raise RuntimeError(f"{corner.netlist}: the storage bank's eight gate loads were not found")
+    lines[0] = re.sub(r"^\.subckt storage_bank ", ".subckt storage_bank_start ", lines[0], flags=re.I)
+    lines[-1] = ".ends storage_bank_start"
+    return lines
+
+
 def bank_start_deck(corner, band, code, cycles, name, vwin):
     lines = storage_netlist(corner, band, cycles, vwin) + cell_state(code) + latch_state()
-    return "\n".join(lines + start_control(corner, name))
+    lines = [re.sub(r" storage_bank$", " storage_bank_start", line) if line.startswith("xbank ") else line
+             for line in lines]
+    return "\n".join(lines + unloaded_bank(corner) + start_control(corner, name))
 
 
 def read_start(path):
