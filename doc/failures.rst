@@ -3091,3 +3091,73 @@ replica's sizing. We did not find a single cause in the time we had. In the ff b
 whole start deck solved for two of the four runs and the split start (ring, then the bank)
 was taken for the other two, and every bank start solved at the lock bands 2 and 22. A start
 that solves at every band is still open.
+
+Storage start at ff at every band
+---------------------------------
+
+On 9c9cdc5 the storage bench at ff stopped at its 3.0 GHz lock point, now band 4. The whole
+start deck found no operating point, and the bank's own start deck (the bank alone, vwin from
+a source) then stopped in its first transient steps ("timestep too small" at 3.95 fs, trouble
+at vb5#branch).
+
+**Cause.** We ran hand copies of that bank deck (ff, -40 C, vwin 0.4126 V, code 0) and of the
+lock-code deck (code 17, vwin 0.4161 V) with only the band bits or one part changed.
+
+- At band 4 the bank's operating point solved, with every node at 0, vdd or vwin except two
+  stack nodes. No node of the replica, the mutexes, the delay lines or the latches was
+  left without a defined state, so the failure was not a floating node.
+- In the steps that failed, no node moved by more than 1 nV. The branch currents of the
+  ideal sources (vb5, vb4, vdd, vwin) jumped between iterations by more than abstol, so Newton
+  did not converge at femtosecond steps.
+- Without the latch ``.ic`` the deck still failed at band 4 (12 fs). The lock-code deck found
+  no operating point (gmin and source stepping failed), with or without ``.ic`` on the
+  replica's drives and outputs, and ``.ic`` on the flip-flops cost the code-0 deck its
+  operating point too. Driving the band bits through the kit inverter moved the trouble to
+  vdd#branch.
+- A gear step solved the code-0 deck at bands 4 and 5, but at the lock code (band 4, code 17)
+  it stopped at 0.4 fs, and in the bench run of 5c3bf36 the lock-code bank deck lost its
+  operating point. That change was taken back.
+- Without the eight gate loads on the last replica stages (Nlu2p_n to Nld2n_p, m=108, drain
+  and source on one rail) both decks solved at band 4, with the trapezoidal rule and with gear.
+  These devices sit at exactly zero Vds, and the first singular-matrix warning in the gmin
+  stepping of the failing decks named the internal drain node of one of them.
+
+**Fix.** The bank's start deck now uses storage_bank_start, a copy of the bank without those
+eight loads, made by the bench from the netlist (``unloaded_bank`` in benches/storage.py). The
+loads draw gate leakage alone, so the node voltages of the start are the loaded bank's. The
+storage run itself keeps the loads and solves again with every node held at the start, as
+before. The circuit is unchanged. We did not change the loads themselves (an inverter-like
+load with its own output would add Miller charge and move the windows, which were sized with
+these devices).
+
+**Sweep.** Hand runs of the lock-code bank deck of the bench run of 5c3bf36 (band 4, code 17,
+vwin 0.4161 V) with the bank swapped for storage_bank_start, at commit 6d714e7, bands 0 to 63. Bands 0 to 49 solved, with the operating point and the 4 ps step (about 20 CPU s
+each). Bands 50 to 63 were still running when this note was written.
+
+**Bench figures.** ``signoff sim signoff/prism_lanes.toml storage --corner ff`` at 6d714e7. The
+whole start deck still found no operating point at either lock point, and the split start
+solved at both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff
+   * - lock bands, 4.5 / 3.0 GHz
+     - 25 / 4 (codes 18 / 17)
+   * - window_min_ui (at least 0.1125)
+     - 0.1185
+   * - window_max_ui (at most 0.1375)
+     - 0.1328
+   * - edge, slot, preset and rail failures
+     - 0, 0, 0, 0
+   * - unit_step_pct
+     - 0.4768
+   * - unit_step_margin (at least 1.31)
+     - 1.13 (miss)
+   * - cpu_s
+     - 973.1
+
+Every row was met except unit_step, which misses for the reason given in "Window replica after
+the ring revision". The whole deck's operating point at ff (ring and bank together) is still
+open, and the start was not swept at tt or ss.
