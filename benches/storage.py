@@ -214,8 +214,8 @@ def unloaded_bank(corner):
     """The storage bank without the gate loads on its last replica stages, as storage_bank_start.
 
     Each load is a device with drain and source on one rail (m=108). At ff and -40 C the bank's
-    start deck with them failed its operating point or its first steps at some bands and codes,
-    and solved at every band without them. They draw gate leakage alone, so the nodes of the
+    start deck with them failed its operating point or its first steps at the 3.0 GHz lock band,
+    and solved there without them. They draw gate leakage alone, so the nodes of the
     start are the loaded bank's, which the storage run then solves again with every node held.
     """
     text = Path(corner.netlist).read_text()
