@@ -3132,10 +3132,9 @@ these devices).
 
 **Sweep.** Hand runs of the lock-code bank deck of the bench run of 5c3bf36 (band 4, code 17,
 vwin 0.4161 V) with the bank swapped for storage_bank_start, at commit 6d714e7, bands 0 to 63. Bands 0 to 51 and 56 to 59 solved, with the operating point and the 4 ps step
-(about 20 CPU s each). Bands 52 to 55 and 60 failed: gmin and source stepping failed and the
-transient operating point stopped at vdd_drive. Bands 61 to 63 were still running when this
-note was written. So the start at every band is not reached yet, and bands with bits 5, 4 and
-2 set still fail.
+(about 20 CPU s each). Bands 52 to 55 and 60 to 63 failed: gmin and source stepping failed and the
+transient operating point stopped at vdd_drive. So the start at every band is not reached yet,
+and bands with bits 5, 4 and 2 set still fail.
 
 **Bench figures.** ``signoff sim signoff/prism_lanes.toml storage --corner ff`` at 6d714e7. The
 whole start deck still found no operating point at either lock point, and the split start
