@@ -37,6 +37,10 @@ CALIBRATE = 0.2e-9  # one reference edge while the loop is held, for the driver 
 ENABLE = 0.5e-9
 RELEASE = 0.8e-9
 CALIBRATED = CALIBRATE + 1e-9 + 20e-12  # the calibration edge's return ends
+# The detector's flop charges its arm node only while ref is low. At ss and 375 MHz a first edge
+# 7 ps after the calibration edge's return left ref low for about 20 ps, the flop missed it, and
+# dn stayed high for a whole reference period. tt at 250 MHz took the first edge after 0.24 ns.
+LOW_PHASE = 0.2e-9
 
 
 @dataclasses.dataclass
@@ -416,6 +420,10 @@ def first_edge(corner, fref, path, prefix):
         raise RuntimeError(f"the open-loop run gave {len(reference)} calibration edges and {len(feedback)} divider edges")
     driver = reference[0] - CALIBRATE
     target = feedback[0] - START_ERROR_UI / fout
+    if CALIBRATED < target - driver < CALIBRATED + LOW_PHASE:
+        if len(feedback) < 2:
+            raise RuntimeError(f"the first divider edge at {feedback[0]:.4g} s leaves ref a short low phase, and no second one was run")
+        target = feedback[1] - START_ERROR_UI / fout
     if target < ENABLE + 0.3e-9:
         raise RuntimeError(f"the first divider edge at {feedback[0]:.4g} s leaves no room after the loop enable")
     if target - driver <= CALIBRATED:
@@ -449,6 +457,14 @@ def aligned_script(corner, fref, cycles, name, step, probes, prefix):
             spice.command(f"stop when v({prefix}fb) > {half:.6g}")
             spice.command(f"stop when time > {latest:.6g}")
             spice.command("resume")
+
+            # next divider edge, where the first may leave ref too short a low phase
+            if spice.last("time") - START_ERROR_UI / fout < CALIBRATED + LOW_PHASE + 0.1e-9:
+                for condition in (f"v({prefix}fb) < {half:.6g}", f"v({prefix}fb) > {half:.6g}"):
+                    spice.command("delete all")
+                    spice.command(f"stop when {condition}")
+                    spice.command(f"stop when time > {latest + (blocks.DIVIDE + 4) / fout:.6g}")
+                    spice.command("resume")
             spice.command(f"wrdata {name}_align.txt v(ref) v({prefix}fb)")
             status = 0
         finally:

@@ -3091,3 +3091,46 @@ replica's sizing. We did not find a single cause in the time we had. In the ff b
 whole start deck solved for two of the four runs and the split start (ring, then the bank)
 was taken for the other two, and every bank start solved at the lock bands 2 and 22. A start
 that solves at every band is still open.
+
+A runt first reference edge at ss and 375 MHz
+---------------------------------------------
+
+In the sign-off run of 9c9cdc5 the settling bench at ss and 375 MHz stopped after its ten
+transistor cycles with "only 9 of 10 reference edges in cycles found a divider edge". The
+cycles deck ran to its end, so the stop time was not the cause. The loop lost lock in its
+first reference cycle, and the pairing then had nothing within half a reference period of the
+last edge.
+
+**What the waves show.** We read cycles.txt of that run and re-ran its deck by hand to 12 ns
+with vring, up, dn and vwin added (hand run of cycles.sp at 9c9cdc5, ss, 375 MHz, lock code
+27).
+
+- The first divider edge after the release came at 1.354 ns. Its reference edge, 0.5 UI
+  ahead and less the 16 ps driver delay, was placed at 1.227 ns, only 7 ps after the
+  calibration edge's return ends (1.220 ns). ref was below 0.1 V for about 20 ps only.
+- The detector's up flop charges its arm node only while ref is low, so it missed that edge.
+  up did not rise at 1.243 ns, while dn rose at 1.408 ns on the divider edge and stayed high
+  until the next reference edge at 3.909 ns.
+- That 2.67 ns dn pulse pulled vring from 0.377 V to 0.343 V, and the ring fell from
+  4.31 GHz to 3.79 GHz. From then on every divider edge was taken against the following
+  reference edge, so the detector kept pulling the ring down. The lag grew to 0.5, 1.0, 3.1,
+  5.2 and 6.9 UI, so the fifth reference edge (11.91 ns) had no divider edge within half a
+  reference period (6 UI), and the later ones were paired with the divider edge before them.
+- The code stayed at 27 and fell to 26 near the end.
+
+At tt and 250 MHz the same placement left ref low for 0.24 ns and the loop held, and at ss and
+250 MHz it left 0.6 ns. The ring at code 27 ran at 4.31 GHz before the first pulse, 4.3%
+under the fit's 4.506 GHz, which sets the 0.5 UI start lag a little larger but does not lose
+lock by itself.
+
+So the circuit did what a real detector does with a 20 ps low phase. The bench gave it a
+reference that no real source gives, and the revised ring put the first divider edge close
+enough to the calibration edge for that to happen.
+
+**Fix.** The first reference edge now leaves ref low for at least 0.2 ns (``LOW_PHASE`` in
+benches/loop.py). Where the first divider edge after the release would give a shorter low
+phase, but still after the calibration edge's return, the next divider edge is taken, one
+divider period later. The look-ahead copy of the run goes on to that second divider edge only
+when the first, less 0.5 UI, lies within 0.3 ns of the calibration edge's return, so other
+runs cost the same. The check that the first edge follows the calibration edge's return is unchanged, and so
+is the calibration edge.

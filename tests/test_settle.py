@@ -390,11 +390,11 @@ class Corner375:
 
 
 def test_first_edge_is_half_a_ui_ahead_less_the_driver(tmp_path):
-    # Driver delay 15 ps on the calibration edge, divider edge at 1.5 ns: 0.5 UI at 4.5 GHz is 111.1 ps.
-    edge_file(tmp_path / "a.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [1.5e-9]})
+    # Driver delay 15 ps on the calibration edge, divider edge at 1.7 ns: 0.5 UI at 4.5 GHz is 111.1 ps.
+    edge_file(tmp_path / "a.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [1.7e-9]})
     first = loop.first_edge(Corner375, 375e6, tmp_path / "a.txt", "xdut.")
-    assert first == pytest.approx(1.5e-9 - 0.5 / 4.5e9 - 15e-12, abs=0.02e-12)
-    edge_file(tmp_path / "b.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [1.5e-9]}, "v(fb)")
+    assert first == pytest.approx(1.7e-9 - 0.5 / 4.5e9 - 15e-12, abs=0.02e-12)
+    edge_file(tmp_path / "b.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [1.7e-9]}, "v(fb)")
     assert loop.first_edge(Corner375, 375e6, tmp_path / "b.txt", "") == pytest.approx(first, abs=1e-18)
 
 
@@ -421,3 +421,15 @@ def test_first_edge_fails_on_missing_or_early_edges(tmp_path):
 def test_pwl_values_are_the_source_numbers():
     text = loop.reference_source([(1e-9, 0.5e-9)], 4e-9)
     assert loop.pwl_values(text, 0.665) == "0 0.665 1e-09 0.665 1.02e-09 0 1.5e-09 0 1.52e-09 0.665"
+
+
+def test_first_edge_leaves_ref_a_low_phase_after_the_calibration_edge(tmp_path):
+    # The ss case at 375 MHz: a divider edge that puts the first edge 7 ps after the calibration edge's return.
+    runt = loop.CALIBRATED + 7e-12 + 0.5 / 4.5e9 + 15e-12
+    edge_file(tmp_path / "a.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [runt, runt + 2.78e-9]}, stop=5e-9)
+    first = loop.first_edge(Corner375, 375e6, tmp_path / "a.txt", "xdut.")
+    assert first == pytest.approx(runt + 2.78e-9 - 0.5 / 4.5e9 - 15e-12, abs=0.02e-12)
+    assert first - loop.CALIBRATED >= loop.LOW_PHASE
+    edge_file(tmp_path / "b.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [runt]})
+    with pytest.raises(RuntimeError, match="short low phase"):
+        loop.first_edge(Corner375, 375e6, tmp_path / "b.txt", "xdut.")
