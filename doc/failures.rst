@@ -3119,9 +3119,8 @@ with vring, up, dn and vwin added (hand run of cycles.sp at 9c9cdc5, ss, 375 MHz
 - The code stayed at 27 and fell to 26 near the end.
 
 At tt and 250 MHz the same placement left ref low for 0.24 ns and the loop held, and at ss and
-250 MHz it left 0.6 ns. The ring at code 27 ran at 4.31 GHz before the first pulse, 4.3%
-under the fit's 4.506 GHz, which sets the 0.5 UI start lag a little larger but does not lose
-lock by itself.
+250 MHz it left 0.6 ns. The 4.31 GHz between the first two divider edges was already measured
+with dn held high, so it is not the free ring against the fit's 4.506 GHz at code 27.
 
 So the circuit did what a real detector does with a 20 ps low phase. The bench gave it a
 reference that no real source gives, and the revised ring put the first divider edge close
@@ -3134,3 +3133,16 @@ divider period later. The look-ahead copy of the run goes on to that second divi
 when the first, less 0.5 UI, lies within 0.3 ns of the calibration edge's return, so other
 runs cost the same. The check that the first edge follows the calibration edge's return is unchanged, and so
 is the calibration edge.
+
+**Run with the fix.** ``signoff sim signoff/prism_lanes.toml settle --corner ss --at
+fref=375e6`` on 776adcb. The look-ahead went on to the second divider edge (1.354 ns, then
+4.135 ns), and the first reference edge came at 4.024 ns. All ten reference edges found a
+divider edge (cycles: 369 s CPU). The errors at the reference edges were 0.499, 1.518, 1.663,
+1.463, 1.162, 0.865, 0.607, 0.399, 0.213 and 0.059 UI, and the code stepped from 27 to 28 at
+the ninth edge.
+
+The fix has a cost we did not remove. The detector still sees the skipped divider edge at
+1.354 ns, and with no reference edge until 4.024 ns dn is held for 2.6 ns, so the ring slows
+and the error grows from 0.5 to 1.5 UI over the first reference cycle. The loop then
+recovers, but the trajectory no longer starts from a clean 0.5 UI lag, and the figures that
+compare it with the model (model_error_pct, correction_share) carry that start.
