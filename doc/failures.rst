@@ -3146,3 +3146,12 @@ The fix has a cost we did not remove. The detector still sees the skipped divide
 and the error grows from 0.5 to 1.5 UI over the first reference cycle. The loop then
 recovers, but the trajectory no longer starts from a clean 0.5 UI lag, and the figures that
 compare it with the model (model_error_pct, correction_share) carry that start.
+
+The bench then finished with its figures (1,549 s CPU). Met: lock_error_ui 0.0122 UI,
+count_error 0, correction_share 0.8819, start_error_ui 0.4991 UI, steps_last16 0 and power
+2.012 mW. Missed: model_error_pct 272.5% against at most 20% (the ten transistor cycles, whose
+start the held dn pulse spoils), and model_error_settling_pct 24.6% against at most 20% (the
+48-cycle run, whose first edge came at 3.26 ns on its first divider edge and which this fix did
+not touch). A start without the held dn pulse, for example the divider released after the
+calibration edge's return so that its first edge leaves ref a full low phase, is still needed
+before model_agreement can be judged at ss and 375 MHz.
