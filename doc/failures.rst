@@ -3164,3 +3164,67 @@ solved at both.
 At the two lock bands every row was met except unit_step, which misses for the reason given in "Window replica after
 the ring revision". The whole deck's operating point at ff (ring and bank together) is still
 open, and the start was not swept at tt or ss.
+
+A runt first reference edge at ss and 375 MHz
+---------------------------------------------
+
+In the sign-off run of 9c9cdc5 the settling bench at ss and 375 MHz stopped after its ten
+transistor cycles with "only 9 of 10 reference edges in cycles found a divider edge". The
+cycles deck ran to its end, so the stop time was not the cause. The loop lost lock in its
+first reference cycle, and the pairing then had nothing within half a reference period of the
+last edge.
+
+**What the waves show.** We read cycles.txt of that run and re-ran its deck by hand to 12 ns
+with vring, up, dn and vwin added (hand run of cycles.sp at 9c9cdc5, ss, 375 MHz, lock code
+27).
+
+- The first divider edge after the release came at 1.354 ns. Its reference edge, 0.5 UI
+  ahead and less the 16 ps driver delay, was placed at 1.227 ns, only 7 ps after the
+  calibration edge's return ends (1.220 ns). ref was below 0.1 V for about 20 ps only.
+- The detector's up flop charges its arm node only while ref is low, so it missed that edge.
+  up did not rise at 1.243 ns, while dn rose at 1.408 ns on the divider edge and stayed high
+  until the next reference edge at 3.909 ns.
+- That 2.67 ns dn pulse pulled vring from 0.377 V to 0.343 V, and the ring fell from
+  4.31 GHz to 3.79 GHz. From then on every divider edge was taken against the following
+  reference edge, so the detector kept pulling the ring down. The lag grew to 0.5, 1.0, 3.1,
+  5.2 and 6.9 UI, so the fifth reference edge (11.91 ns) had no divider edge within half a
+  reference period (6 UI), and the later ones were paired with the divider edge before them.
+- The code stayed at 27 and fell to 26 near the end.
+
+At tt and 250 MHz the same placement left ref low for 0.24 ns and the loop held, and at ss and
+250 MHz it left 0.6 ns. The 4.31 GHz between the first two divider edges was already measured
+with dn held high, so it is not the free ring against the fit's 4.506 GHz at code 27.
+
+So the circuit did what a real detector does with a 20 ps low phase. The bench gave it a
+reference that no real source gives, and the revised ring put the first divider edge close
+enough to the calibration edge for that to happen.
+
+**Fix.** The first reference edge now leaves ref low for at least 0.2 ns (``LOW_PHASE`` in
+benches/loop.py). Where the first divider edge after the release would give a shorter low
+phase, but still after the calibration edge's return, the next divider edge is taken, one
+divider period later. The look-ahead copy of the run goes on to that second divider edge only
+when the first, less 0.5 UI, lies within 0.3 ns of the calibration edge's return, so other
+runs cost the same. The check that the first edge follows the calibration edge's return is unchanged, and so
+is the calibration edge.
+
+**Run with the fix.** ``signoff sim signoff/prism_lanes.toml settle --corner ss --at
+fref=375e6`` on 776adcb. The look-ahead went on to the second divider edge (1.354 ns, then
+4.135 ns), and the first reference edge came at 4.024 ns. All ten reference edges found a
+divider edge (cycles: 369 s CPU). The errors at the reference edges were 0.499, 1.518, 1.663,
+1.463, 1.162, 0.865, 0.607, 0.399, 0.213 and 0.059 UI, and the code stepped from 27 to 28 at
+the ninth edge.
+
+The fix has a cost we did not remove. The detector still sees the skipped divider edge at
+1.354 ns, and with no reference edge until 4.024 ns dn is held for 2.6 ns, so the ring slows
+and the error grows from 0.5 to 1.5 UI over the first reference cycle. The loop then
+recovers, but the trajectory no longer starts from a clean 0.5 UI lag, and the figures that
+compare it with the model (model_error_pct, correction_share) carry that start.
+
+The bench then finished with its figures (1,549 s CPU). Met: lock_error_ui 0.0122 UI,
+count_error 0, correction_share 0.8819, start_error_ui 0.4991 UI, steps_last16 0 and power
+2.012 mW. Missed: model_error_pct 272.5% against at most 20% (the ten transistor cycles, whose
+start the held dn pulse spoils), and model_error_settling_pct 24.6% against at most 20% (the
+48-cycle run, whose first edge came at 3.26 ns on its first divider edge and which this fix did
+not touch). A start without the held dn pulse, for example the divider released after the
+calibration edge's return so that its first edge leaves ref a full low phase, is still needed
+before model_agreement can be judged at ss and 375 MHz.
