@@ -81,7 +81,8 @@ def test_pinned_nodes_hold_every_node_but_the_excluded():
 
 
 def test_split_start_decks_meet_at_vwin_and_the_cells():
-    corner = blocks.Corner("ff", 0.735, Path("header.spice"), Path("cells.spice"), Path("."), None)
+    bank_cells = Path(__file__).resolve().parent.parent / "circuits" / "storage_bank.sp"
+    corner = blocks.Corner("ff", 0.735, Path("header.spice"), bank_cells, Path("."), None)
     ring = storage.ring_start_deck(corner, 23, 18, "lock_ring")
     assert "xbank" not in ring and "xring" in ring and blocks.RING_START in ring
     assert "vs17 s17 0 {vdd*1}" in ring and "vs18 s18 0 {vdd*0}" in ring
@@ -89,6 +90,16 @@ def test_split_start_decks_meet_at_vwin_and_the_cells():
     assert "xring" not in bank and "xbias" not in bank and "vwin_source vwin 0 0.4321" in bank
     assert ".ic v(s17)={vdd} v(xbank.x17.sb)=0" in bank and "v(xbank.count0)" not in bank
     assert "wrdata lock_bank.txt all" in bank and "tran 4e-12 4e-12" in bank
+    assert "xbank " in bank and " storage_bank_start" in bank and ".subckt storage_bank_start " in bank
+    assert "Nlu2p_n" not in bank.split(".subckt storage_bank_start ")[1]
+
+
+def test_the_unloaded_bank_fails_without_its_eight_loads(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt storage_bank a vdd vss\nNlu2p_n a a vss vss nmos_lvt l=40n nfin=2 m=108\n.ends storage_bank\n")
+    corner = blocks.Corner("ff", 0.735, Path("header.spice"), cells, Path("."), None)
+    with pytest.raises(RuntimeError, match="eight gate loads"):
+        storage.unloaded_bank(corner)
 
 
 def test_lock_cycles_put_the_up_edge_in_the_first_slot_and_a_dn_step_in_the_next():
