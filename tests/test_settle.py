@@ -404,10 +404,16 @@ def test_first_edge_takes_the_first_divider_edge_after_reset(tmp_path):
                                                                                           abs=0.02e-12)
 
 
+def test_earliest_divider_edge_after_release_follows_the_calibration_edge(tmp_path):
+    # The third clk edge after the release, at 4.5 GHz, and a slow 30 ps driver.
+    edge_file(tmp_path / "a.txt", {"ref": [loop.CALIBRATE + 30e-12], "fb": [loop.RELEASE + 2 / 4.5e9]})
+    assert loop.first_edge(Corner375, 375e6, tmp_path / "a.txt", "xdut.") > loop.CALIBRATED
+
+
 def test_first_edge_fails_on_missing_or_early_edges(tmp_path):
     edge_file(tmp_path / "none.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": []})
     edge_file(tmp_path / "two.txt", {"ref": [loop.CALIBRATE + 15e-12, 1.4e-9], "fb": [1.6e-9]})
-    edge_file(tmp_path / "early.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [1.3e-9]})
+    edge_file(tmp_path / "early.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [loop.RELEASE + 20e-12]})
     with pytest.raises(RuntimeError, match="0 divider edges"):
         loop.first_edge(Corner375, 375e6, tmp_path / "none.txt", "xdut.")
     with pytest.raises(RuntimeError, match="2 calibration edges"):
