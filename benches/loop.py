@@ -36,10 +36,9 @@ SETTLED_START = ("ff",)  # the storage bank has no operating point of its own he
 CALIBRATE = 0.2e-9  # one reference edge while the loop is held, for the driver delay
 ENABLE = 0.5e-9
 CALIBRATED = CALIBRATE + 1e-9 + 20e-12  # the calibration edge's return ends
-# The divider is released only after the calibration edge has returned. Its first edge comes on
-# the third clk edge after the release, 2 to 3 output periods later wherever the free ring's phase
-# puts it, so the first reference edge, 0.5 UI ahead of it, then always follows that return. With
-# the release at 0.8 ns the first edge at tt and 375 MHz fell 14 ps before it on the revised ring.
+# The divider leaves reset only after the calibration edge has returned. Its first edge comes 2 to 3
+# output periods after the release, wherever the free ring's phase puts it, so the first reference
+# edge, 0.5 UI ahead of it, then follows that return at any phase and reference.
 RELEASE = CALIBRATED + 80e-12
 
 

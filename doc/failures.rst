@@ -3091,3 +3091,87 @@ replica's sizing. We did not find a single cause in the time we had. In the ff b
 whole start deck solved for two of the four runs and the split start (ring, then the bank)
 was taken for the other two, and every bank start solved at the lock bands 2 and 22. A start
 that solves at every band is still open.
+
+First divider edge before the calibration edge's return
+-------------------------------------------------------
+
+The clean-clone sign-off run of 9c9cdc5 stopped in the settling bench at tt and 375 MHz,
+in the ten transistor cycles, after the band search and the fit: "the first divider edge at
+1.328e-09 s comes before the calibration edge ends".
+
+Every closed-loop deck starts alike. The ring runs free from its start values at 0, a
+calibration edge at 0.2 ns gives the reference driver's delay, and the loop is enabled at
+0.5 ns. The run pauses as the calibration edge returns (1.2 to 1.22 ns) and only then
+takes its reference edges, so the first of them must come after 1.22 ns. The divider was
+released at 0.8 ns. Its first edge comes on the third clk edge after the release, about
+15 ps after that clk edge, so it fell 2 to 3 output periods after the release, wherever the
+free ring's phase put it: 1.30 to 1.52 ns at 4.5 GHz. The first reference edge is placed
+0.5 UI (111 ps) and the driver's 15 ps ahead of it, so it cleared the return only when the
+divider edge came after about 1.35 ns. About a fifth of the ring's phases failed at
+375 MHz, while at 250 MHz the divider edge falls at 1.50 to 1.84 ns and every phase
+cleared. On the old ring the first divider edge came about 0.18 ns after the pause
+(1.38 ns), about 30 ps clear.
+
+We ran the failing deck by hand (cycles.cir of the 9c9cdc5 run, band 35, code 26, no
+reference edges after the calibration edge, to 2.2 ns). The tap buffer's clk gives its
+first clean edge at 0.67 ns and its first edge after the release at 0.885 ns, and the
+divider's half, quarter and count all rise on that edge, so fb rose on the third clk edge
+at 1.328 ns. The source edge would have been at 1.2020 ns, 18 ps before the return ends.
+The bias and the enable take no part in it: the bias starts from the operating point with
+bias_en high, vring stays between 0.391 and 0.401 V up to 1.4 ns, and the enable comes
+before the release in either timing.
+
+Fix: the divider now leaves reset 80 ps after the calibration edge has returned
+(``loop.RELEASE``, 1.3 ns). Its first edge then comes at least two output periods after
+the release, so the first reference edge, half a UI ahead of it, follows the return at any
+phase, corner and reference. The check in ``loop.first_edge`` is unchanged. A unit test
+places a divider edge two 4.5 GHz periods after the release with a 30 ps driver and expects
+it to pass. The same start serves the ten transistor cycles, the 48-cycle settling run
+(whose behavioural divider fires one reference cycle after the release, so it moved by
+0.5 ns as well) and the whole-loop run of the loop bench. The kick decks drive both
+detector inputs from sources with the divider held in reset, so they do not depend on it.
+
+The same hand deck with the release at 1.3 ns gave its first divider edge at 1.971 ns. A
+clk edge came at 1.313 ns, inside the release ramp; half did not toggle (it rose to 36 mV),
+so fb came on the fourth clk edge and the source edge at 1.845 ns, 625 ps clear. The span
+that is simulated twice grows from 0.18 to 0.77 ns for the ten transistor cycles and to
+2.63 ns for the settling run at 375 MHz.
+
+``signoff sim signoff/prism_lanes.toml settle --corner tt --at fref=375e6`` at 74bad01
+(the fix) went through, 1,494 CPU s in all (fit 230 s, transistor cycles 304 s, 48-cycle
+run 798 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 375 MHz
+   * - band, lock, start and final code
+     - 35, 26, 24, 24
+   * - start_error_ui (settle_start_error, 0.48 to 0.52)
+     - 0.4993
+   * - lock_error_ui (lock_corners, lock_typical, lock_window)
+     - 0.0705
+   * - steps_last16 (settle_step_free)
+     - 0
+   * - model_error_settling_pct (model_agreement_typical, at most 20)
+     - 58.918 (miss)
+   * - cycles_start_error_ui
+     - 0.4984
+   * - count_error (lock_count)
+     - 0
+   * - correction_share (lock_correction, at least 0.5)
+     - 0.9333
+   * - model_error_pct (model_agreement, at most 20)
+     - 13.562
+   * - power_mw
+     - 2.1976
+   * - kp, rc_ns, slot_phase
+     - 0.247, 1.605, 6
+
+Every row of the bench is met except model_agreement_typical, which is on the pending
+list. The 48 cycles never step: the error falls from 0.499 to 0.068 UI within 16 cycles and
+rests there at code 24, two codes below the fitted lock code and inside the window. The
+model falls more slowly (0.492 UI after the first cycle, against 0.400), steps in the
+slots at cycles 8 and 16 and settles near -0.072 UI. The ten transistor cycles at the lock code follow the model within
+13.6% of the step.

@@ -121,9 +121,12 @@ bench holds the typical-corner rows too.
 Each closed-loop run places its reference edges while it runs. It pauses as the
 calibration edge returns, a forked copy of the paused run goes on without reference edges
 to the first divider edge, and the paused run then takes its edges 0.5 output UI ahead of
-that edge. Only the look-ahead span is simulated twice: 0.18 ns for the ten transistor
-cycles and 2 to 4 ns for the behavioural run, against whole open-loop runs of 4.7 ns
-before. The figures are the same as with the separate alignment run (doc/failures.rst,
+that edge. The divider leaves reset at 1.3 ns, after the calibration edge has returned, so
+that the first reference edge follows the return at any phase of the free ring
+(doc/failures.rst, "First divider edge before the calibration edge's return"). Only the
+look-ahead span is simulated twice: 0.77 ns for the ten transistor cycles and 2.63 ns for
+the behavioural run at tt and 375 MHz, against whole open-loop runs of 4.7 ns before.
+The figures were the same as with the separate alignment run (doc/failures.rst,
 "Closed-loop runs simulated their start twice").
 
 Figures from CI e00a8db, all schematic (in the settling run the ring's stages and the divider
