@@ -3105,10 +3105,10 @@ calibration edge at 0.2 ns gives the reference driver's delay, and the loop is e
 takes its reference edges, so the first of them must come after 1.22 ns. The divider was
 released at 0.8 ns. Its first edge comes on the third clk edge after the release, about
 15 ps after that clk edge, so it fell 2 to 3 output periods after the release, wherever the
-free ring's phase put it: 1.30 to 1.52 ns at 4.5 GHz. The first reference edge is placed
-0.5 UI (111 ps) and the driver's 15 ps ahead of it, so it cleared the return only when the
-divider edge came after about 1.35 ns. About a fifth of the ring's phases failed at
-375 MHz, while at 250 MHz the divider edge falls at 1.50 to 1.84 ns and every phase
+free ring's phase put it: about 1.28 to 1.50 ns at 4.5 GHz. The first reference edge is
+placed 0.5 UI (111 ps) and the driver's 15 ps ahead of it, so it cleared the return only
+when the divider edge came after 1.347 ns. About a third of the ring's phases failed at
+375 MHz, while at 250 MHz the divider edge falls at about 1.50 to 1.84 ns and every phase
 cleared. On the old ring the first divider edge came about 0.18 ns after the pause
 (1.38 ns), about 30 ps clear.
 
