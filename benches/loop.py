@@ -35,11 +35,14 @@ SETTLED_START = ("ff",)  # the storage bank has no operating point of its own he
 # START-UP TIMES
 CALIBRATE = 0.2e-9  # one reference edge while the loop is held, for the driver delay
 ENABLE = 0.5e-9
-RELEASE = 0.8e-9
 CALIBRATED = CALIBRATE + 1e-9 + 20e-12  # the calibration edge's return ends
+# The divider leaves reset only after the calibration edge has returned. Its first edge comes 2 to 3
+# output periods after the release, wherever the free ring's phase puts it, so the first reference
+# edge, 0.5 UI ahead of it, then follows that return at any phase and reference.
+RELEASE = CALIBRATED + 80e-12
 # The detector's flop charges its arm node only while ref is low. At ss and 375 MHz a first edge
 # 7 ps after the calibration edge's return left ref low for about 20 ps, the flop missed it, and
-# dn stayed high for a whole reference period. tt at 250 MHz took the first edge after 0.24 ns.
+# dn stayed high for a whole reference period, so such a start is refused.
 LOW_PHASE = 0.2e-9
 
 
@@ -421,9 +424,7 @@ def first_edge(corner, fref, path, prefix):
     driver = reference[0] - CALIBRATE
     target = feedback[0] - START_ERROR_UI / fout
     if CALIBRATED < target - driver < CALIBRATED + LOW_PHASE:
-        if len(feedback) < 2:
-            raise RuntimeError(f"the first divider edge at {feedback[0]:.4g} s leaves ref a short low phase, and no second one was run")
-        target = feedback[1] - START_ERROR_UI / fout
+        raise RuntimeError(f"the first divider edge at {feedback[0]:.4g} s leaves ref a short low phase after the calibration edge")
     if target < ENABLE + 0.3e-9:
         raise RuntimeError(f"the first divider edge at {feedback[0]:.4g} s leaves no room after the loop enable")
     if target - driver <= CALIBRATED:
@@ -458,13 +459,6 @@ def aligned_script(corner, fref, cycles, name, step, probes, prefix):
             spice.command(f"stop when time > {latest:.6g}")
             spice.command("resume")
 
-            # next divider edge, where the first may leave ref too short a low phase
-            if spice.last("time") - START_ERROR_UI / fout < CALIBRATED + LOW_PHASE + 0.1e-9:
-                for condition in (f"v({prefix}fb) < {half:.6g}", f"v({prefix}fb) > {half:.6g}"):
-                    spice.command("delete all")
-                    spice.command(f"stop when {condition}")
-                    spice.command(f"stop when time > {latest + (blocks.DIVIDE + 4) / fout:.6g}")
-                    spice.command("resume")
             spice.command(f"wrdata {name}_align.txt v(ref) v({prefix}fb)")
             status = 0
         finally:

@@ -404,10 +404,16 @@ def test_first_edge_takes_the_first_divider_edge_after_reset(tmp_path):
                                                                                           abs=0.02e-12)
 
 
+def test_earliest_divider_edge_after_release_follows_the_calibration_edge(tmp_path):
+    # The third clk edge after the release, at 4.5 GHz, and a slow 30 ps driver.
+    edge_file(tmp_path / "a.txt", {"ref": [loop.CALIBRATE + 30e-12], "fb": [loop.RELEASE + 2 / 4.5e9]})
+    assert loop.first_edge(Corner375, 375e6, tmp_path / "a.txt", "xdut.") > loop.CALIBRATED
+
+
 def test_first_edge_fails_on_missing_or_early_edges(tmp_path):
     edge_file(tmp_path / "none.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": []})
     edge_file(tmp_path / "two.txt", {"ref": [loop.CALIBRATE + 15e-12, 1.4e-9], "fb": [1.6e-9]})
-    edge_file(tmp_path / "early.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [1.3e-9]})
+    edge_file(tmp_path / "early.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [loop.RELEASE + 20e-12]})
     with pytest.raises(RuntimeError, match="0 divider edges"):
         loop.first_edge(Corner375, 375e6, tmp_path / "none.txt", "xdut.")
     with pytest.raises(RuntimeError, match="2 calibration edges"):
@@ -423,13 +429,12 @@ def test_pwl_values_are_the_source_numbers():
     assert loop.pwl_values(text, 0.665) == "0 0.665 1e-09 0.665 1.02e-09 0 1.5e-09 0 1.52e-09 0.665"
 
 
-def test_first_edge_leaves_ref_a_low_phase_after_the_calibration_edge(tmp_path):
+def test_first_edge_refuses_a_short_low_phase_after_the_calibration_edge(tmp_path):
     # The ss case at 375 MHz: a divider edge that puts the first edge 7 ps after the calibration edge's return.
     runt = loop.CALIBRATED + 7e-12 + 0.5 / 4.5e9 + 15e-12
     edge_file(tmp_path / "a.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [runt, runt + 2.78e-9]}, stop=5e-9)
-    first = loop.first_edge(Corner375, 375e6, tmp_path / "a.txt", "xdut.")
-    assert first == pytest.approx(runt + 2.78e-9 - 0.5 / 4.5e9 - 15e-12, abs=0.02e-12)
-    assert first - loop.CALIBRATED >= loop.LOW_PHASE
-    edge_file(tmp_path / "b.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [runt]})
     with pytest.raises(RuntimeError, match="short low phase"):
-        loop.first_edge(Corner375, 375e6, tmp_path / "b.txt", "xdut.")
+        loop.first_edge(Corner375, 375e6, tmp_path / "a.txt", "xdut.")
+    later = loop.CALIBRATED + loop.LOW_PHASE + 1e-12 + 0.5 / 4.5e9 + 15e-12
+    edge_file(tmp_path / "b.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [later]})
+    assert loop.first_edge(Corner375, 375e6, tmp_path / "b.txt", "xdut.") == pytest.approx(later - 0.5 / 4.5e9 - 15e-12, abs=0.02e-12)
