@@ -2,6 +2,7 @@ import ctypes
 import dataclasses
 import fcntl
 import hashlib
+import math
 import os
 import re
 import resource
@@ -318,6 +319,59 @@ DRIVER_DECAP = 200e-15
 def driver_supply(net):
     return [f"{net} {net}_pin 0 {{vdd}}", f"R{net}_grid {net}_pin {net} {DRIVER_GRID:g}",
             f"C{net}_decap {net} 0 {DRIVER_DECAP:g}"]
+
+
+# WARM START
+# At ff and -40 C the top level's operating point is not found from the all-zero guess: gmin and
+# source stepping both fail in about half of the loop decks, whichever band and code they hold.
+# The same deck solves at 27 C, and from that solution the corner's own one is found by plain
+# Newton iterations. The seed is only a guess, so the operating point is still the corner's.
+WARM_START = ("ff",)
+WARM_TEMP = 27
+
+
+def read_state(path, row):
+    """Node voltages of one row of a wrdata of every vector; device-internal nodes and branches are left out."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise RuntimeError(f"{path}: cannot read the state ({error})") from None
+    if len(rows) < 2 or rows[0][0].lower() != "time" or any(len(values) != len(rows[0]) for values in rows[1:]):
+        raise RuntimeError(f"{path}: no complete rows of node voltages")
+    values = [float(value) for value in rows[1:][row]]
+    state = {name.lower(): value for name, value in zip(rows[0][1:], values[1:]) if "#" not in name and name.lower() != "time"}
+    if not state or not all(math.isfinite(value) for value in state.values()):
+        raise RuntimeError(f"{path}: the state is empty or not finite")
+    return values[0], state
+
+
+def source_nodes(lines):
+    """Nodes that a voltage source to ground sets, and nodes under a .ic line: no .nodeset may touch them."""
+    nodes = {node.lower() for line in lines if line.startswith(".ic") for node in re.findall(r"v\(([^)]+)\)", line)}
+    for line in lines:
+        words = line.split()
+        if len(words) > 3 and words[0][0] in "vV" and words[2] == "0":
+            nodes.add(words[1].lower())
+    return nodes
+
+
+def warm_seeded(deck, corner, name):
+    """The deck with a .nodeset on every free node at its own operating point at WARM_TEMP, at the corners in
+    WARM_START, and (deck, cpu seconds of the warm run). Elsewhere the deck is returned as it is."""
+    if corner.name not in WARM_START:
+        return deck, 0.0
+    lines = deck.split("\n")
+    control = lines.index(".control")
+    step = next(line.split()[1] for line in lines[control:] if line.startswith("tran "))
+    warm = lines[:control] + [f".temp {WARM_TEMP}", ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+                              "option numdgt=9", f"tran {step} {step} 0 {step}", f"wrdata {name}_warm.txt all",
+                              f"echo {DONE}", ".endc", ".end", ""]
+    _, cpu = run_spice("\n".join(warm), corner.folder, f"{name}_warm")
+    _, state = read_state(Path(corner.folder) / f"{name}_warm.txt", 0)
+    fixed = source_nodes(lines[:control])
+    items = [f"v({node})={value:.7g}" for node, value in state.items() if node not in fixed]
+    seeds = [".nodeset " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+    return "\n".join(lines[:control] + seeds + lines[control:]), cpu
 
 
 def preamble(corner, title):

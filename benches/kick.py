@@ -237,6 +237,7 @@ def run_kicks(corner, segments, frequency, name, load=0.0):
     edges, waves = {}, None
     for label, runs in (("kicked", segments), ("quiet", quiet_segments)):
         deck, events, spans, stop = kick_deck(corner, runs, frequency, f"{name}_{label}", load)
+        deck, _ = blocks.warm_seeded(deck, corner, f"{name}_{label}")
         blocks.run_spice(deck, corner.folder, f"{name}_{label}", needed=stop - 0.1e-9)
         found = measure.read_wrdata(corner.folder / f"{name}_{label}.txt", WAVES.split())
         if found["time"][-1] < stop * 0.999:

@@ -162,21 +162,6 @@ def pinned_nodes(state):
     return [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
 
 
-def read_state(path, row):
-    """Node voltages of one row of a wrdata of every vector; device-internal nodes and branches are left out."""
-    try:
-        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise RuntimeError(f"{path}: cannot read the state ({error})") from None
-    if len(rows) < 2 or rows[0][0].lower() != "time" or any(len(values) != len(rows[0]) for values in rows[1:]):
-        raise RuntimeError(f"{path}: no complete rows of node voltages")
-    values = [float(value) for value in rows[1:][row]]
-    state = {name.lower(): value for name, value in zip(rows[0][1:], values[1:]) if "#" not in name and name.lower() != "time"}
-    if not state or not all(numpy.isfinite(list(state.values()))):
-        raise RuntimeError(f"{path}: the state is empty or not finite")
-    return values[0], state
-
-
 def parse_fit(path, codes, vdd, slot=blocks.SLOT):
     """Frequency, vring and stage current of each code, averaged over its slot after the settling time and
     before the next code's 20 ps edge."""
@@ -205,12 +190,14 @@ def measure_oscillator(corner, band, lock, name="fit"):
     if corner.name in SETTLED_START:
         # The bank's nodes are solved by a short run from rest, then held with the rest for the fit's own op.
         step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
-        _, cpu = blocks.run_spice(fit_bias_deck(corner, band, codes, f"{name}_bias"), corner.folder, f"{name}_bias")
-        at, bias = read_state(corner.folder / f"{name}_bias.txt", 0)
+        deck, cpu = blocks.warm_seeded(fit_bias_deck(corner, band, codes, f"{name}_bias"), corner, f"{name}_bias")
+        _, more = blocks.run_spice(deck, corner.folder, f"{name}_bias")
+        cpu += more
+        at, bias = blocks.read_state(corner.folder / f"{name}_bias.txt", 0)
         _, more = blocks.run_spice(fit_bank_deck(corner, band, codes, f"{name}_bank", bias), corner.folder, f"{name}_bank",
                                    needed=BANK_SETTLE - step)
         cpu += more
-        at, start = read_state(corner.folder / f"{name}_bank.txt", -1)
+        at, start = blocks.read_state(corner.folder / f"{name}_bank.txt", -1)
         if at < BANK_SETTLE - step:
             raise RuntimeError(f"{name}_bank: the settling run stopped at {at:.4g} s")
 
@@ -369,8 +356,10 @@ def loop_start(corner, band, code, fref, step, name, circuit):
     control = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     deck = lines + control + [f"tran {step:.6g} {step:.6g} 0 {step:.6g}", f"wrdata {name}_bias.txt all", f"echo {blocks.DONE}",
                               ".endc", ".end", ""]
-    _, cpu = blocks.run_spice("\n".join(deck), corner.folder, f"{name}_bias")
-    _, bias = read_state(corner.folder / f"{name}_bias.txt", 0)
+    deck, cpu = blocks.warm_seeded("\n".join(deck), corner, f"{name}_bias")
+    _, more = blocks.run_spice(deck, corner.folder, f"{name}_bias")
+    cpu += more
+    _, bias = blocks.read_state(corner.folder / f"{name}_bias.txt", 0)
 
     lines, _ = loop_netlist(corner, band, code, fref, [], circuit)
     own = fixed_nodes(lines)
@@ -378,7 +367,7 @@ def loop_start(corner, band, code, fref, step, name, circuit):
     deck = lines + control + [f"tran {step:.6g} {LOOP_SETTLE:.6g} 0 {step:.6g} uic", f"wrdata {name}_bank.txt all",
                               f"echo {blocks.DONE}", ".endc", ".end", ""]
     _, more = blocks.run_spice("\n".join(deck), corner.folder, f"{name}_bank", needed=LOOP_SETTLE - step)
-    at, settled = read_state(corner.folder / f"{name}_bank.txt", -1)
+    at, settled = blocks.read_state(corner.folder / f"{name}_bank.txt", -1)
     if at < LOOP_SETTLE - step:
         raise RuntimeError(f"{name}_bank: the settling run stopped at {at:.4g} s")
 

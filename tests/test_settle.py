@@ -316,9 +316,9 @@ def test_children_cpu_counts_a_finished_child():
 
 
 def test_read_state_takes_the_first_or_last_row():
-    at, first = loop.read_state(CASES / "storage_start.txt", 0)
+    at, first = blocks.read_state(CASES / "storage_start.txt", 0)
     assert at == 0 and first["b0"] == pytest.approx(0.735) and first["s0"] == 0
-    at, last = loop.read_state(CASES / "storage_start.txt", -1)
+    at, last = blocks.read_state(CASES / "storage_start.txt", -1)
     assert at == pytest.approx(2.5e-12) and last["s0"] == pytest.approx(1e-3) and last["xbank.xc0.m"] == pytest.approx(0.734)
     assert not any("#" in node for node in last)
 
@@ -327,13 +327,13 @@ def test_read_state_fails_on_garbled_or_missing_input(tmp_path):
     garbled = tmp_path / "garbled.txt"
     garbled.write_text((CASES / "storage_start.txt").read_text().replace("7.350000000e-01", "nan", 1))
     with pytest.raises(RuntimeError, match="not finite"):
-        loop.read_state(garbled, 0)
+        blocks.read_state(garbled, 0)
     short = tmp_path / "short.txt"
     short.write_text((CASES / "storage_start.txt").read_text().splitlines()[0] + "\n 0 0.7\n")
     with pytest.raises(RuntimeError, match="no complete rows"):
-        loop.read_state(short, 0)
+        blocks.read_state(short, 0)
     with pytest.raises(RuntimeError, match="cannot read"):
-        loop.read_state(tmp_path / "absent.txt", -1)
+        blocks.read_state(tmp_path / "absent.txt", -1)
 
 
 def test_ring_nodes_are_the_stages_and_buffers():
@@ -362,6 +362,19 @@ def test_without_bank_puts_the_cells_on_sources_and_drops_its_loads():
 def test_fixed_nodes_are_the_own_ic_nodes_and_source_only_nodes():
     lines = ["vrst rst 0 {vdd}", "vdd vdd 0 {vdd}", "xbias en 0 iref vdd 0 bias", ".ic v(phase)=0 v(XSTORE.x0.m)=0.7"]
     assert loop.fixed_nodes(lines) == {"rst", "phase", "xstore.x0.m"}
+
+
+def test_source_nodes_are_the_grounded_source_nodes_and_ic_nodes():
+    lines = ["vdd vdd 0 {vdd}", "vprobe vring vring_core 0", "Rvdd_ref_grid vdd_ref_pin vdd_ref 10", "vdd_ref vdd_ref_pin 0 {vdd}",
+             ".ic v(p0)=0 v(XPFD.upsetb)=0.7"]
+    assert blocks.source_nodes(lines) == {"vdd", "vdd_ref_pin", "p0", "xpfd.upsetb"}
+
+
+def test_warm_seeded_leaves_other_corners_alone(tmp_path):
+    corner = blocks.Corner("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path, None)
+    deck = "* title\nvdd vdd 0 {vdd}\n.control\ntran 3e-12 3e-12 0 3e-12\n.endc\n.end\n"
+    assert blocks.warm_seeded(deck, corner, "fit_bias") == (deck, 0.0)
+    assert not list(tmp_path.iterdir())
 
 
 def test_held_source_keeps_the_value_at_time_zero():
