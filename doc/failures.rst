@@ -3091,3 +3091,155 @@ replica's sizing. We did not find a single cause in the time we had. In the ff b
 whole start deck solved for two of the four runs and the split start (ring, then the bank)
 was taken for the other two, and every bank start solved at the lock bands 2 and 22. A start
 that solves at every band is still open.
+
+Operating points at ff on the revised circuits
+----------------------------------------------
+
+The CI run of 9c9cdc5 stopped at ff in three start decks, each in the transient operating
+point ("timestep too small ... initial timepoint"): fit_bias of the settling bench at
+375 MHz (band 25, code 6), fit_again_bias at 250 MHz (band 4, code 20) and the model bench's
+kick_b26_c14_kicked (band 26, code 14). In each log Newton, dynamic and true gmin stepping
+and source stepping failed in turn, every node went to NaN, and ngspice named the kit
+driver's drain because it has no capacitance. The fit decks hold the storage cells on
+sources, the ring at its start values, the detector disabled and the divider in reset. The
+kick deck has the detector enabled and set to its reset state by ``.ic``.
+
+**Where the solve fails.** Hand runs of the three decks copied from the CI build folders,
+one transient step each, with one change at a time (ff, -40 C, 0.735 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - fit_bias, 375 MHz
+     - fit_again_bias, 250 MHz
+     - kick_b26_c14_kicked
+   * - none
+     - fails
+     - fails
+     - fails
+   * - reference driver replaced by 0 V on ref (the kick deck keeps its feedback driver)
+     - solves
+     - solves
+     - fails
+   * - vdd_ref on 1 mOhm instead of 10 Ohm
+     - fails
+     - not run
+     - not run
+   * - detector replaced by sources, up and dn low
+     - solves
+     - solves
+     - not run
+   * - charge pump removed
+     - solves
+     - solves
+     - solves
+   * - divider removed
+     - fails
+     - fails
+     - fails
+   * - bias replaced by a 10 uA source into iref
+     - solves (9 to 13 uA too)
+     - solves
+     - solves
+   * - bias nodes and iref held at their solved values by ``.ic``
+     - fails
+     - not run
+     - not run
+   * - vicp held by ``.ic`` at 0.383 V (its solution at 375 MHz) and 0.38 V
+     - solves
+     - solves
+     - not run
+   * - ``.nodeset`` on vicp at 0.38 V
+     - solves (also at 0.30 V, fails at 0.45 V)
+     - solves
+     - fails
+   * - junction geometry taken off every device
+     - solves
+     - not run
+     - not run
+   * - junction geometry taken off the bias, the ring or the pump alone
+     - solves, solves, fails
+     - not run
+     - not run
+   * - run at 27 C or at 125 C
+     - solves at both
+     - not run
+     - not run
+
+The variants of the 375 MHz fit deck without the driver, the detector or the pump reached the
+same state (iref 0.392 V, pref 0.414 V, up and dn low), and no change cures all three decks. The driver is not the cause, since the
+kick deck fails with a plain source on ref. The fit deck at 375 MHz was then run at 16 band
+and code pairs with nothing else changed. Bands 2, 4, 10, 22, 25 and 40 failed at code 6 or
+20 or both (8 of 16 pairs), and bands 26 and 63 solved at both codes, with no pattern in band
+or code. All 8 failing pairs solved at 27 C.
+
+We conclude that the top level at ff and -40 C has one operating point inside these start
+states, but that ngspice's homotopies do not reach it from the all-zero guess. Which decks
+fail depends on small details (one block's junction geometry, the band, the code). The
+singular-matrix warnings before each failure name a spread of nodes (the ring's slice rails,
+devices of the divider, a detector keeper, the pump's tail and mirror, clk). Our reading is
+that at -40 C the nodes that only off devices hold at dc, such as the divider's stacks, have
+so little conductance that the Jacobian is nearly singular along the gmin and source paths.
+Those are the nodes where two converged solutions of one deck differ most (below), but we did
+not measure their conductance.
+
+**Fix.** At the corners in blocks.WARM_START (ff), a start deck is first run as it is at
+27 C, and every node that is not set by a grounded source or by the deck's own ``.ic`` gets a
+``.nodeset`` at that solution (blocks.warm_seeded). The corner's own solve then starts from
+there, at -40 C and with the tolerances unchanged. The seed is used by the fit deck's start
+(fit_bias), the closed-loop start (``*_bias`` in loop.loop_start) and every kick deck.
+blocks.driver_supply is unchanged.
+
+- All 8 failing pairs, and the three CI decks, solved at -40 C in plain Newton iterations
+  from the seed, with no gmin stepping. The 27 C solves needed dynamic gmin stepping and
+  succeeded every time.
+- At bands 4 and 63 (code 6), which also solve without the seed, the seeded and unseeded
+  operating points differ by at most 3.7 and 1.6 mV, both at the divider's stack nodes
+  (xdiv.retime_s2 and s3), and by far less elsewhere.
+- The kick deck kick_b4_c17_kicked, which ran in CI, gave the same waveforms with the seed
+  (within 13 uV) and ring edges within 0.0013 ps of the CI run.
+- Each seed costs one warm operating point, 1.3 to 1.5 CPU s in the fit and loop starts and
+  3.9 to 6.6 s in the kick decks (bench runs below). The seeded fit_bias itself took 0.4 s,
+  against 3.7 s for the unseeded one that solved at 250 MHz in CI.
+
+Tried and dropped:
+
+- A ``.nodeset`` on vicp alone. It cured the 375 MHz fit deck at 0.30 and 0.38 V but not at
+  0.45 V, and not the kick deck.
+- A supply ramp in place of the operating point: a 2 ns transient from zero with uic, every
+  source ramped over 1 ns and the ring phases held by sources, whose end state then seeded
+  the operating point. The bias had not started after 2 ns (iref 18 mV against 392 mV),
+  with or without its fast bypass, and of four failing band and code pairs seeded this way
+  one still failed without the bypass and two with it. A ramp long enough for the bias
+  would cost tens of nanoseconds of the whole top level.
+
+**Bench runs at 6560603** (``signoff sim signoff/prism_lanes.toml BENCH --corner ff``):
+
+The model bench ran through at ff in 392.2 CPU s. Its four kick decks, including
+kick_b26_c14, ran with their seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 250 MHz
+     - 375 MHz
+   * - band, code
+     - 4, 17
+     - 26, 14
+   * - kp
+     - 0.2829
+     - 0.2670
+   * - bandwidth
+     - 13.444 MHz
+     - 19.148 MHz
+   * - peaking
+     - 0 dB
+     - 0 dB
+   * - lock time
+     - 1.6374 us
+     - 1.1148 us
+
+The bandwidth, peaking and lock_time rows are met at ff. The jitter rows print no figure,
+since the noise estimate is still pending, so signoff exits with 1.
