@@ -3243,3 +3243,33 @@ kick_b26_c14, ran with their seeds.
 
 The bandwidth, peaking and lock_time rows are met at ff. The jitter rows print no figure,
 since the noise estimate is still pending, so signoff exits with 1.
+
+The settling bench at ff and 375 MHz ran through in 1,735.6 CPU s, its decks as follows
+(CPU s): band search 79.4 and 81.0, fit start 1.5, 0.4 and 5.7 (warm run, seeded fit_bias,
+fit_bank), fit 278.5, cycles start 1.3, 0.3 and 28.9, ten transistor cycles 477.3, kick
+1.3, 25.7, 1.6 and 24.1, settling start 1.4, 0.1 and 11.0, and the 48-cycle run 715.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 375 MHz
+   * - band, lock code, start code, final code
+     - 25, 28, 26, 26
+   * - f_lock_ghz, step_pct, kp, rc_ns
+     - 4.50491, 0.5613, 0.2678, 1.0272
+   * - start_error_ui, lock_error_ui, steps_last16
+     - 0.5022, 0.0693, 0
+   * - cycles_start_error_ui, count_error, correction_share
+     - 0.5001, 0, 0.7684
+   * - model_error_settling_pct, model_error_pct
+     - 76.705, 40.37
+   * - power_mw
+     - 2.6704
+
+The rows power, lock_typical, lock_corners, lock_count, lock_correction, settle_step_free,
+settle_start_error and lock_window are met. model_agreement (40.37%) and
+model_agreement_typical (76.705%) miss, and both are listed in signoff/pending. The 48-cycle
+run never steps. It starts two codes below the fitted lock code and rests there at
+0.069 UI, inside the window, so the bank holds while the model steps. We did not study this
+further here.
