@@ -3494,3 +3494,43 @@ model_agreement_typical (76.705%) miss, and both are listed in signoff/pending. 
 run never steps. It starts two codes below the fitted lock code and rests there at
 0.069 UI, inside the window, so the bank holds while the model steps. We did not study this
 further here.
+
+First sign-off run of the revised circuits
+------------------------------------------
+
+The junction geometry, the revised ring, the buffered detector, the supply-independent bias,
+the resized window replica and the bench steps were first run together in a CI run on a
+clean clone of 9c9cdc5 (``bash .ci/run`` with CI=true, an empty HOME and a read-only copy of
+shared/ beside it). It ended SIGNOFF FAIL after 44.5 minutes, because several benches
+stopped early:
+
+- The settling bench stopped in every one of its six runs. At tt and 375 MHz the first
+  divider edge came before the calibration edge's return ("First divider edge before the
+  calibration edge's return"). At ss and 375 MHz a first reference edge 7 ps after that
+  return was missed by the detector ("A runt first reference edge at ss and 375 MHz"). At ff
+  the fit decks found no operating point ("Operating points at ff on the revised
+  circuits"). At tt and ss at 250 MHz the 48-cycle run lost divider edges (38 and 47 of 48
+  found one).
+- The model bench at ff stopped in a kick deck without an operating point, and the storage
+  bench at ff in the bank's start deck at the new lock band 4 ("Storage start at ff at
+  every band").
+- The drift rows failed at every corner. The bias was trimmed against the ring before its
+  l=20n revision, and the revised ring's own drift is larger: the held ring moved +8.2% at
+  tt, -10.8% at ss and +18.6% at ff (125 C, 0.665 V, the 3.0 GHz lock point at band 4), and
+  the storage reach fell short by up to 11.1%.
+- At tt and 250 MHz the fit put the lock code at 31 and at ff and 250 MHz at 32, the rail
+  of the 0 to 32 codes, where the tuning deck's guess was near mid-range. The resized
+  replica draws more from the ring's supply than before, so finding T1 now moves the lock
+  point by more than the storage reach (the 38 of 48 edges at tt is a loop that cannot
+  reach its lock code).
+
+The benches that did run took far less CPU than on bare devices: tuning 544, 448 and
+667 s, pump 559, 524 and 698 s, model 273 and 256 s, storage 437 and 385 s, and the
+whole settling bench at tt and 250 MHz up to its last check 1,836 s (4,369 s in CI
+f54359f).
+
+Each stop was mended on its own branch and merged. The fallback of the runt fix, which
+aligned to the next divider edge, was replaced by a refusal of such a start: the detector
+still sees the skipped divider edge and holds dn for a whole reference period, which broke
+the model's comparison (272% at ss and 375 MHz). With the divider released after the
+calibration edge's return, no such start was seen in the runs below.
