@@ -3199,8 +3199,8 @@ blocks.driver_supply is unchanged.
   (xdiv.retime_s2 and s3), and by far less elsewhere.
 - The kick deck kick_b4_c17_kicked, which ran in CI, gave the same waveforms with the seed
   (within 13 uV) and ring edges within 0.0013 ps of the CI run.
-- Each seed costs one warm operating point, 1.3 to 1.5 CPU s in the fit and loop starts and
-  3.9 to 6.6 s in the kick decks (bench runs below). The seeded fit_bias itself took 0.4 s,
+- Each seed costs one warm operating point, 0.6 to 3.3 CPU s in the fit and loop starts and
+  1.3 to 6.6 s in the kick decks (bench runs below). The seeded fit_bias itself took 0.4 s,
   against 3.7 s for the unseeded one that solved at 250 MHz in CI.
 
 Tried and dropped:
@@ -3273,3 +3273,42 @@ model_agreement_typical (76.705%) miss, and both are listed in signoff/pending. 
 run never steps. It starts two codes below the fitted lock code and rests there at
 0.069 UI, inside the window, so the bank holds while the model steps. We did not study this
 further here.
+
+The settling bench at ff and 250 MHz (``--at fref=250e6``, same commit) also ran through, in
+1,994.7 CPU s. fit_again_bias, which stopped the CI run, solved from its seed (warm run
+1.0 s, operating point 0.5 s). The other decks took (CPU s): band search 75.1 and 65.2, fit
+start 1.0, 0.2 and 5.0, fit 287.2, fit_again_bank 6.5, fit_again 175.4, cycles start 3.3,
+0.2 and 23.6, ten transistor cycles 537.3, kick 3.4, 24.2, 3.1 and 21.2, settling start
+0.6, 0.1 and 7.8, and the 48-cycle run 752.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 250 MHz
+   * - band, lock code, start code, final code
+     - 4, 29, 27, 32
+   * - f_lock_ghz, step_pct, kp, rc_ns
+     - 2.9994, 0.3064, 0.283, 1.0272
+   * - start_error_ui, lock_error_ui, steps_last16
+     - 0.5013, 0.6163, 1
+   * - cycles_start_error_ui, count_error, correction_share
+     - 0.5034, 0, 0.9965
+   * - model_error_settling_pct, model_error_pct
+     - 154.02, 11.29
+   * - power_mw
+     - 2.104
+
+Here the bench has its figures, but the 48-cycle run does not lock. It steps from code 27 to
+the top of the bank (32) and ends 0.616 UI off, so lock_typical, lock_corners, lock_window
+(0.6163 UI), settle_step_free (1 step) and model_agreement_typical (154.0%) miss. power,
+lock_count, lock_correction, model_agreement (11.29%) and settle_start_error are met. The
+fitted lock code, 29 of 32 at band 4, leaves three codes of reach above it, and the first
+fit put the lock code at 32, outside its codes. That points at the band choice or the fit at
+this corner, not at the start. It was not studied here, and the 250 MHz settling run at ff
+is an open failure.
+
+Not run on this commit: the settling bench at tt and ss, the storage bench (whose start
+decks are unchanged, and which stopped at ff in the CI run of 9c9cdc5 in estimate_bank,
+"timestep too small" at vb5#branch at 4 fs, before any operating-point seed applies), the
+pump and drift benches, and make loop-corners.
