@@ -3310,5 +3310,5 @@ is an open failure.
 
 Not run on this commit: the settling bench at tt and ss, the storage bench (whose start
 decks are unchanged, and which stopped at ff in the CI run of 9c9cdc5 in estimate_bank,
-"timestep too small" at vb5#branch at 4 fs, before any operating-point seed applies), the
+"timestep too small" at vb5#branch at 4 fs, a deck that the seed does not touch), the
 pump and drift benches, and make loop-corners.
