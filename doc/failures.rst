@@ -3175,3 +3175,20 @@ rests there at code 24, two codes below the fitted lock code and inside the wind
 model falls more slowly (0.492 UI after the first cycle, against 0.400), steps in the
 slots at cycles 8 and 16 and settles near -0.072 UI. The ten transistor cycles at the lock code follow the model within
 13.6% of the step.
+
+The same bench at tt and 250 MHz (``--at fref=250e6``, same commit) was run beside it as a
+further check, and failed: "only 37 of 48 reference edges in settle found a divider edge".
+Its alignment was clear of the return (first divider edges at 2.283 ns in the transistor
+cycles and 5.376 ns in the settling run, source edges 0.88 and 3.97 ns after the return).
+The ten transistor cycles ran (399 CPU s), and the 48-cycle run (725 CPU s) started at
+0.5 UI but ran away: its feedback period grew from 4.19 to over 6 ns while the code rose
+from 24 to 30. The cause is the fit, not the start. The first fit (codes 6 to 30) put the
+lock code at 31, so the fit was made again around it at codes 19, 25, 31 and 32, which
+put it at 26. In that second fit vring spans only 0.3819 to 0.3862 V and the frequency
+rises by 89 MHz from code 19 to 25 but by 14 MHz from 25 to 31, so the quadratic of
+frequency against vring peaks at 0.3848 V, inside the span. Above that the behavioural
+ring slows as vring rises, and the straight line past the span keeps the falling slope, so
+the loop's correction made the ring slower. The fit decks do not use the divider's
+release. This is not mended here: the fit at this band needs a curve that rises with vring
+over the whole span, or codes that reach below the lock code, and the run has not been
+repeated.

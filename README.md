@@ -124,8 +124,9 @@ to the first divider edge, and the paused run then takes its edges 0.5 output UI
 that edge. The divider leaves reset at 1.3 ns, after the calibration edge has returned, so
 that the first reference edge follows the return at any phase of the free ring
 (doc/failures.rst, "First divider edge before the calibration edge's return"). Only the
-look-ahead span is simulated twice: 0.77 ns for the ten transistor cycles and 2.63 ns for
-the behavioural run at tt and 375 MHz, against whole open-loop runs of 4.7 ns before.
+look-ahead span is simulated twice: 0.77 and 1.08 ns for the ten transistor cycles and
+2.63 and 4.18 ns for the behavioural run at tt, 375 and 250 MHz, against whole open-loop
+runs of 4.7 ns before.
 The figures were the same as with the separate alignment run (doc/failures.rst,
 "Closed-loop runs simulated their start twice").
 
