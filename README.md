@@ -25,15 +25,98 @@ ref -+->[ PFD ]--up,dn--+->[ charge pump ]--Rh--+-- vring (ring supply) <-- main
 ## Results
 
 All figures are from the schematic: ngspice 45 on the kit's BSIM-CMG models with 0.15 fF of
-wire on every net and no layout. Each figure names the run that made it. `CI e00a8db` is
-the CI run on a clean clone of commit e00a8db (`bash .ci/run` with CI=true, an empty HOME
-and a copy of shared/ beside it). `CI f54359f`, a later run made the same way, gave the same
-figures. `sim` means `signoff sim signoff/prism_lanes.toml BENCH
---corner C` (with `--at fref=F` where the row has a reference) on the commit given; the
-circuits did not change between those commits and the last one unless a row says so, except
-the detector, which has had output buffers since commit 888e775 (see "Phase detector"). Rows
-that are not met, or not built, are listed in `signoff/pending` with their reason, and CI
-prints that list.
+wire on every net and junction geometry on every device, and no layout. Each figure names the
+run that made it. The table under "Every row" is from `CI 5273c85`, on the circuits as they
+are now. `CI e00a8db` and `CI f54359f` were made the same way on bare devices, before the
+revisions described there. `sim` means `signoff sim signoff/prism_lanes.toml BENCH --corner C`
+(with `--at fref=F` where the row has a reference) on the commit given. Rows that are not met,
+or not built, are listed in `signoff/pending` with their reason, and CI prints that list.
+Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
+
+### Every row
+
+`CI 5273c85` is the CI run on a clean clone of commit 5273c85, made as the runs below (`bash .ci/run` with CI=true, an empty HOME and a read-only copy of shared/ beside it), on the circuits of this revision. Where two references apply, the figure for each is given. A blank is a run that printed no figure: the settling bench at tt and ss at 250 MHz (see below). The rows not built yet are listed in `signoff/pending`, as is every missed row with its reason.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| range_low | at most 3 GHz | 2.3 | 2.177 | 2.494 | met |
+| range_high | at least 4.5 GHz | 6.181 | 5.447 | 7.173 | met |
+| band_overlap | at least 5 % | 10.61 | 9.381 | 11.51 | met |
+| bandwidth_250 | 10 to 15 MHz | 12.72 | 12.36 | 13.44 | met |
+| bandwidth_375 | 15 to 22.5 MHz | 18.21 | 17.04 | 19.15 | met |
+| peaking_250 | at most 2 dB | 0 | 0 | 0 | met |
+| peaking_375 | at most 2 dB | 0 | 0 | 0 | met |
+| lock_time | at most 2 us | 1.668 | 1.662 | 1.637 | met |
+| jitter | at most 5 ps |  |  |  | not built |
+| ref_spur | at most -30 dBc |  |  |  | not built |
+| phase_spacing | at most 4 ps |  |  |  | not built |
+| power | at most 12 mW | 2.198 (375) |  |  | met |
+| lock_typical | at most 0.2 UI |  |  |  | not run where blank |
+| lock_corners | at most 0.2 UI |  |  |  | not run where blank |
+| lock_count | at most 0 cycles |  |  |  | not run where blank |
+| lock_correction | at least 0.5 share |  |  |  | not run where blank |
+| model_agreement | at most 20 % |  |  |  | not run where blank |
+| model_agreement_typical | at most 20 % |  |  |  | not run where blank |
+| selftest | at most 1 counts |  |  |  | not built |
+| logic_bench | at most 0 checks | 0 |  |  | met |
+| logic_reset | at most 0 outputs | 0 |  |  | met |
+| flow_setup_slack | at least 0 ns |  |  |  | not built |
+| flow_hold_slack | at least 0 ns |  |  |  | not built |
+| flow_violations | at most 0 violations |  |  |  | not built |
+| kp_low | at least 0.23 UI/UI | 0.2397 | 0.209 | 0.2651 | missed |
+| kp_high | at most 0.27 UI/UI | 0.2647 | 0.2491 | 0.2817 | missed |
+| kick_balance | at most 5 % | 3.956 | 3.509 | 1.395 | met |
+| pump_headroom | at least 0.245 V | 0.2806 | 0.2635 | 0.2994 | met |
+| storage_window_low | at least 0.1125 UI | 0.1276 | 0.1306 | 0.1185 | met |
+| storage_window_high | at most 0.1375 UI | 0.1324 | 0.1341 | 0.1328 | met |
+| storage_edge | at most 0 failures | 0 | 0 | 0 | met |
+| storage_slot | at most 0 violations | 0 | 0 | 0 | met |
+| storage_preset | at most 0 failures | 0 | 0 | 0 | met |
+| storage_rails | at most 0 failures | 0 | 0 | 0 | met |
+| storage_unit_step | at least 1.31 | 1.523 | 2.331 | 1.13 | missed |
+| settle_step_free | at most 0 steps |  |  |  | not run where blank |
+| settle_start_error | 0.48 to 0.52 UI |  |  |  | not run where blank |
+| divider_ratio | 12 to 12 output cycles | 12 | 12 | 12 | met |
+| divider_ratio_low | 12 to 12 output cycles | 12 | 12 | 12 | met |
+| bias_settle | at most 75 cycles | 17 | 30 | 9 | met |
+| bias_release | at most 0.5 % | 0.0193 | 0.0235 | 0.0144 | met |
+| range_low_margin | at most 2.85 GHz | 2.3 | 2.177 | 2.494 | met |
+| range_high_margin | at least 4.75 GHz | 6.181 | 5.447 | 7.173 | met |
+| overlap_margin | at least 6 % | 10.61 | 9.381 | 11.51 | met |
+| band_step | at most 3.5 % | 2.824 | 2.975 | 2.85 | met |
+| lock_window | at most 0.125 UI |  |  |  | not run where blank |
+| pfd_offset | at most 3 ps | 0.4476 | 0.4791 | 0.3237 | met |
+| pfd_offset_hot | at most 3 ps |  |  | 0.7778 | met |
+| pfd_pump_offset | at most 3 ps | 0.6024 | 0.8861 | 0.6788 | met |
+| pfd_swing | at least 0.95 VDD | 1.018 | 1.012 | 1.02 | met |
+| pfd_swing_hot | at least 0.95 VDD |  |  | 1.014 | met |
+| pfd_rise | at most 20 ps | 7.438 | 12.07 | 5.423 | met |
+| drift_hold | -2 to 2 % | 8.189 | -10.77 | 18.58 | missed |
+| drift_reach | at least 0 % | -0.932 | -5.05 | -11.14 | missed |
+
+This revision put junction geometry on every device (drain and source one fin pitch by half
+a contacted gate pitch for each fin), which slowed the ring to about 0.64 of its speed on
+bare devices. The ring's stages went to l=20n with a keeper pair on every second unit to win
+it back. The detector drives the pump and the storage bank through tapered, balanced
+buffers, so its offset fell from 11 to 40 ps to under 1 ps. The bias holds the gate-source
+voltage of one nmos across a resistor instead of following the supply. The storage bank's
+window replica copies the new stage. The pump copies 7/32 of the main feed, so Kp sits
+mid-window at tt. The kit drivers of the benches take their supply through 10 Ohm to
+200 fF, the fast corner's start decks are seeded from a solve at 27 C, and the divider leaves
+reset after the calibration edge. doc/failures.rst has a section for each step.
+
+Open on this revision, each with its row in `signoff/pending`:
+
+- The window replica still runs on vring through 100 Ohm, so it slows the ring in lock and
+  moves the fitted lock code to the top of the storage codes at 250 MHz (code 31 at tt and
+  29 to 32 at ff). There the 48-cycle run cannot reach its lock point (finding T1).
+- The bias was trimmed against the ring before its l=20n revision, so the held ring now
+  drifts by up to 18.6% (drift_hold, drift_reach).
+- Kp spreads over the corners wider than the 0.23 to 0.27 window (finding T11), and the
+  first storage code steps the ring too far at some low bands (storage_unit_step).
+- The model's agreement with the transistors (model_agreement, model_agreement_typical).
+
+The block sections below keep their design notes. Where a table there names an earlier run, it was made on bare devices or before the revisions above, and the table above replaces it.
 
 ### Range, bias and logic
 
@@ -272,6 +355,24 @@ in its band search, before the detector, because the ring with junction geometry
 yet reach its frequencies.
 
 ### CI time
+
+`CI 5273c85` took 50 minutes 24 s on 8 cores and 17,673 CPU s of bench time (4.9 hours), and its faults 27 s. The benches' own CPU figures (the settling runs that stopped early are the sum of the decks that they ran):
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| tuning | 615 s | 510 s | 740 s |
+| model | 292 s | 267 s | 363 s |
+| pump | 622 s | 567 s | 669 s |
+| storage | 434 s | 412 s | 636 s |
+| bias | 8 s | 7 s | 10 s |
+| drift | 502 s | 404 s | 480 s |
+| settle, 375 MHz | 1,429 s | 1,320 s | 1,495 s |
+| settle, 250 MHz | 1,817 s (stopped) | 1,951 s (stopped) | 2,120 s |
+| logic | 4 s | | |
+
+Against CI f54359f below, the same benches take a third to a half of their CPU. With junction geometry on every device and the kit drivers on a 10 Ohm, 200 fF supply, the storage decks step at 4 ps at every corner (2.5 ps at ff before), the 48-cycle run at 5 ps at tt and ff and 4 ps at ss (at most Tout/50 at 375 MHz), and the tuning decks at the rule's limit for their fastest band. The ten transistor cycles and the kick decks keep their steps, because larger ones moved their figures (doc/failures.rst, "Steps and the reference driver with junction geometry"). The benches of one run also share the band searches of their subfolders. The run is still over the 30 minutes that the specification aims at, so `ci_time` stays open, and two settling runs stopped early, so a run where every bench goes through will take a little more.
+
+The run before this revision, on bare devices:
 
 `CI f54359f` is the CI run on a clean clone of commit f54359f, made as CI e00a8db was. It
 took 109 minutes 55 s in all and 6,510 s for its rows on 8 cores, and ended SIGNOFF OPEN
