@@ -3589,4 +3589,15 @@ Each stop was mended on its own branch and merged. The fallback of the runt fix,
 aligned to the next divider edge, was replaced by a refusal of such a start: the detector
 still sees the skipped divider edge and holds dn for a whole reference period, which broke
 the model's comparison (272% at ss and 375 MHz). With the divider released after the
-calibration edge's return, no such start was seen in the runs below.
+calibration edge's return, no run of CI 5273c85 met such a start.
+
+**Second run.** The CI run on a clean clone of 5273c85, with those mends, took 50 minutes
+24 s and 17,673 CPU s of bench time. Every bench ran through at every corner except the
+settling bench at tt and ss at 250 MHz, whose 48-cycle runs lost divider edges (37 and 47
+of 48 found one). At ff and 250 MHz the run went through but did not lock: the fitted lock
+code was 29, the code climbed to 32 and the error rested at 0.616 UI. All three are the
+replica's load on vring (finding T1), which moves the fitted lock code to the top of the
+storage codes at 250 MHz. At 375 MHz every lock row is met at every corner (0.0705, 0.0124
+and 0.0694 UI at tt, ss and ff, inside the 1/8 UI window now that the detector adds under
+1 ps of offset). The drift rows, kp_low at ss, kp_high and storage_unit_step at ff, and the
+model's agreement miss. Each failing row is in signoff/pending with its figures.
