@@ -257,18 +257,37 @@ Review of the third revision
      - severity
      - fix
      - covered by
+   * - T1
+     - The window replica runs on vring through 100 Ohm and draws its charge from the ring's
+       supply after every reference edge, so the ring slows in lock and carries a phase
+       sawtooth.
+     - serious
+     - The replica takes its own scaled copy of the ring's feed, held at vring by a shunt
+       and an amplifier.
+     - Open. In CI 5273c85 the replica still ran on vring, and the fitted lock code at
+       250 MHz sat at the top of the storage codes, so the settling runs there did not lock
+       (the lock rows in ``signoff/pending``). The own feed is built and checked by hand runs
+       and the storage bench at tt and ss (doc/failures.rst, "Window replica on its own
+       feed"), and has not been through a CI run.
+   * - T3
+     - The bias followed supply and temperature, so a loop locked cold lost lock as the die
+       warmed.
+     - serious
+     - A reference that holds the gate-source voltage of one nmos across a resistor, with a
+       start-up leg and trims against the ring's drift (doc/bias.rst).
+     - The rows drift_hold and drift_reach at every corner. In CI 5273c85 they miss (8.2%,
+       -10.8% and 18.6% held drift), because the trims were set against the ring before its
+       l=20n revision; open in ``signoff/pending``.
    * - T4
      - No device had junction capacitance, so the ring ran on optimistic loads and
        range_high at ss kept only 3% over its 4.75 GHz project row.
      - serious
      - Every device carries drain and source junctions of one fin pitch by half a
        contacted gate pitch for each fin. The ring then ran at 0.63 to 0.66 of its
-       speed, so its stages went to l=20n with a keeper pair on every second unit.
-     - The tuning bench at every corner on 83850ce meets every range row (README,
-       doc/failures.rst, "Ring too slow with junction geometry"). The storage bench
-       fails on it, because the bank's window replica still copies the old stage, so
-       the finding stays open until the replica follows. Of the other benches only the
-       pump and divider have been run with the geometry.
+       speed, so its stages went to l=20n with a keeper pair on every second unit, and the
+       storage bank's replica, the pump's copy and the bias followed.
+     - Every row rerun in CI 5273c85 with the geometry (README, "Every row"). The range
+       rows are met at every corner (5.447 GHz at ss for range_high_margin).
    * - T8
      - CI took 111 minutes of its 120 on 8 cores (11.7 CPU hours), with alignment
        spans simulated twice, band searches that were mostly warm-up slots, decks held
@@ -290,3 +309,19 @@ Review of the third revision
        to 0.66 (README,
        CI time; doc/failures.rst). Open as ``ci_time``, and the pump-ratio fault as
        ``fault_circuit_model``.
+   * - T9
+     - The detector drove 128-fin pump switches from 2-fin outputs, and its bench loaded it
+       with 2 fF.
+     - moderate
+     - Tapered, balanced output buffers; the detector bench loads the outputs with the pump
+       and the bank's first gate levels.
+     - The rows pfd_swing, pfd_swing_hot and pfd_rise, met at every corner in CI 5273c85
+       (smallest swing 1.012 of VDD, slowest rise 12.1 ps).
+   * - T13
+     - The detector saw 20 ps less phase error than the pins, so the loop rested outside its
+       window.
+     - serious
+     - The buffers of T9, and a row holding the settled error at the pins within 1/8 UI.
+     - pfd_offset, pfd_offset_hot and pfd_pump_offset, met at every corner in CI 5273c85
+       (under 0.9 ps), and lock_window, met at 375 MHz at every corner (0.0705, 0.0124 and
+       0.0694 UI) and open at 250 MHz with T1.
