@@ -307,8 +307,9 @@ Review of the third revision
        between benches. The steps that the rule allows wait for junction geometry,
        which schematic hand runs showed to cure the stall and to slow the ring to 0.63
        to 0.66 (README,
-       CI time; doc/failures.rst). Open as ``ci_time``, and the pump-ratio fault as
-       ``fault_circuit_model``.
+       CI time; doc/failures.rst). With the geometry and the revised circuits, CI
+       5273c85 took 50 minutes 24 s and 17,673 CPU s, with two settling runs stopped
+       early. Open as ``ci_time``, and the pump-ratio fault as ``fault_circuit_model``.
    * - T9
      - The detector drove 128-fin pump switches from 2-fin outputs, and its bench loaded it
        with 2 fF.
