@@ -334,7 +334,7 @@ def code_sources():
 
 
 RING_PORTS = " ".join([f"b{bit}" for bit in range(6)] + [f"s{cell}" for cell in range(CODES)] +
-                      ["iref vring p0 p1 p2 p3 p4 p5 p6 p7 vicp vwin vdd 0"])
+                      ["iref vring p0 p1 p2 p3 p4 p5 p6 p7 vicp vdd 0"])
 
 
 # TUNING

@@ -72,8 +72,8 @@ def fit_netlist(corner, band, codes, bank=True):
 
     The detector's two inputs share the reference, so every reference cycle brings the equal up
     and dn pulses of lock. Each pair fires the storage bank's window replica, which draws its
-    charge from vring through vwin and slows the ring by about 2.4% at 375 MHz (tt). The bank's
-    own cell outputs go to nets of their own, and the divider is held in reset.
+    charge from its own copy of the ring feed. The bank touches vring and vicp only with gates.
+    The bank's own cell outputs go to nets of their own, and the divider is held in reset.
     """
     points = [(band, code) for code in codes]
     slot = fit_slot(corner.fref)

@@ -40,7 +40,7 @@ DFFS = {"xaup": ("win_up", "win_up_b"), "xadn": ("win_dn", "win_dn_b"), "xcmu": 
         "xcmd": ("cmd_dn", "cmd_dn_b"), "xc0": ("count0", "count0_b"), "xc1": ("count1", "count1_b"),
         "xc2": ("count2", "count2_b")}
 REQUESTS = ["v(xbank.req_u1)", "v(xbank.req_u2)", "v(xbank.req_d1)", "v(xbank.req_d2)"]
-PROBES = ["v(ref)", "v(up)", "v(dn)", "v(stup)", "v(stdn)", "v(top)", "v(bottom)", "v(vwin)", "code", "bubbles",
+PROBES = ["v(ref)", "v(up)", "v(dn)", "v(stup)", "v(stdn)", "v(top)", "v(bottom)", "v(xbank.vwin)", "code", "bubbles",
           "undecided", *REQUESTS]
 
 
@@ -159,14 +159,14 @@ def ring_part():
     return ["xbias en 0 iref vdd 0 bias", f"xring {blocks.RING_PORTS} ring", *ring_loads()]
 
 
-def storage_netlist(corner, band, cycles, vwin=None):
-    """The bench netlist; with vwin, a source in place of the bias, ring and their loads."""
+def storage_netlist(corner, band, cycles, ring=None):
+    """The bench netlist; with ring, sources at its vicp and vring in place of the bias, ring and their loads."""
     up, dn = pulse_spans(cycles)
     reference = [(start, start + PERIOD / 2) for start in cycle_starts(len(cycles))]
     cells = " ".join(f"s{cell}" for cell in range(blocks.CODES))
     lines = [blocks.preamble(corner, "* prism-lanes storage bank"),
              "vdd vdd 0 {vdd}", *blocks.driver_supply("vdd_drive"), "ven en 0 {vdd}", "ven_source en_source 0 0",
-             *band_bits(band), *(ring_part() if vwin is None else [f"vwin_source vwin 0 {vwin:.7g}"]),
+             *band_bits(band), *(ring_part() if ring is None else [f"v{net}_source {net} 0 {ring[net]:.7g}" for net in ("vicp", "vring")]),
              f"vref_source ref_source 0 {falling_pulses(reference)}",
              f"vup_source up_source 0 {falling_pulses(up)}",
              f"vdn_source dn_source 0 {falling_pulses(dn)}",
@@ -176,7 +176,7 @@ def storage_netlist(corner, band, cycles, vwin=None):
              f"xdn_driver 0 vdd_drive dn_source dn {DRIVER}",
              f"xpreset_driver 0 vdd_drive preset_source preset {DRIVER}",
              f"xen_driver 0 vdd_drive en_source loop_en {DRIVER}",
-             f"xbank up dn ref loop_en preset vwin b0 b1 b2 b3 b4 b5 {cells} stup stdn top bottom vdd 0 storage_bank"]
+             f"xbank up dn ref loop_en preset vicp vring b0 b1 b2 b3 b4 b5 {cells} stup stdn top bottom vdd 0 storage_bank"]
 
     # top-level loads: wire on every cell output, the logic's inputs on the flags
     lines += [f"Cw_s{cell} s{cell} 0 {{0.15f*cscale}}" for cell in range(blocks.CODES)]
@@ -210,8 +210,8 @@ def ring_start_deck(corner, band, code, name):
     return "\n".join(lines + start_control(corner, name))
 
 
-def bank_start_deck(corner, band, code, cycles, name, vwin):
-    lines = storage_netlist(corner, band, cycles, vwin) + cell_state(code) + latch_state()
+def bank_start_deck(corner, band, code, cycles, name, ring):
+    lines = storage_netlist(corner, band, cycles, ring) + cell_state(code) + latch_state()
     return "\n".join(lines + start_control(corner, name))
 
 
@@ -256,8 +256,8 @@ def solve_start(corner, band, code, cycles, name):
 
     At ff and -40 C the whole deck still found no operating point with the cells at a lock
     code, while the ring and the bank each solve alone. The ring's part then runs first and
-    hands vwin to the bank's part. The two meet only at vwin, where the bank draws leakage
-    alone, and at the cell outputs, which are at the rails in both.
+    hands vicp and vring to the bank's part. The bank touches them only with gates, and the
+    two parts meet also at the cell outputs, which are at the rails in both.
     """
     try:
         blocks.run_spice(start_deck(corner, band, code, cycles, f"{name}_start"), corner.folder, f"{name}_start")
@@ -269,7 +269,7 @@ def solve_start(corner, band, code, cycles, name):
               flush=True)
     blocks.run_spice(ring_start_deck(corner, band, code, f"{name}_ring"), corner.folder, f"{name}_ring")
     ring = read_start(corner.folder / f"{name}_ring.txt")
-    deck = bank_start_deck(corner, band, code, cycles, f"{name}_bank", ring["vwin"])
+    deck = bank_start_deck(corner, band, code, cycles, f"{name}_bank", ring)
     blocks.run_spice(deck, corner.folder, f"{name}_bank")
     return ring | read_start(corner.folder / f"{name}_bank.txt")
 
@@ -503,7 +503,7 @@ def lock_run(point):
     failures = check_cycles(cycles, initial, results, windows)
     for kind, count in check_cycles(*point["estimate"], windows).items():
         failures[kind] += count
-    vwin = float(numpy.mean(waves["v(vwin)"][waves["time"] > START]))
+    vwin = float(numpy.mean(waves["v(xbank.vwin)"][waves["time"] > START]))
     return dict(point, windows=windows, failures=failures, vwin=vwin)
 
 

@@ -2,14 +2,14 @@
 
 * BIAS AND RING
 xbias bias_en bias_fast iref vdd vss bias
-xring b0 b1 b2 b3 b4 b5 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 iref vring p0 p1 p2 p3 p4 p5 p6 p7 vicp vwin vdd vss ring
+xring b0 b1 b2 b3 b4 b5 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 iref vring p0 p1 p2 p3 p4 p5 p6 p7 vicp vdd vss ring
 
 * PROPORTIONAL PATH
 xpfd ref fb loop_en up upb dn dnb vdd vss pfd
 xpump up upb dn dnb vicp vring s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 vdd vss chargepump
 
 * INTEGRAL PATH
-xstore up dn ref loop_en preset vwin b0 b1 b2 b3 b4 b5 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 stup stdn top bottom vdd vss storage_bank
+xstore up dn ref loop_en preset vicp vring b0 b1 b2 b3 b4 b5 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 stup stdn top bottom vdd vss storage_bank
 
 * FEEDBACK
 xtap p0 clk vdd vss phase_buffer
@@ -53,7 +53,6 @@ Cdummy7 dummy7 vss {1f*cscale}
 Cw_iref iref vss {0.15f*cscale}
 Cw_vring vring vss {0.15f*cscale}
 Cw_vicp vicp vss {0.15f*cscale}
-Cw_vwin vwin vss {0.15f*cscale}
 Cw_up up vss {0.15f*cscale}
 Cw_upb upb vss {0.15f*cscale}
 Cw_dn dn vss {0.15f*cscale}

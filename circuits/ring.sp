@@ -186,8 +186,7 @@ Cw_bb4 bb4 vss {0.15f*cscale}
 Cw_bb5 bb5 vss {0.15f*cscale}
 .ends ring_core
 
-.subckt ring b0 b1 b2 b3 b4 b5 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 iref vring p0 p1 p2 p3 p4 p5 p6 p7 vicp vwin vdd vss
+.subckt ring b0 b1 b2 b3 b4 b5 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 iref vring p0 p1 p2 p3 p4 p5 p6 p7 vicp vdd vss
 xfeed b0 b1 b2 b3 b4 b5 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 iref vring vicp vdd vss ring_feed
 xcore b0 b1 b2 b3 b4 b5 vring p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring_core
-Rwin vring vwin {100*rscale} $ keeps the window replica's pulses off the ring node
 .ends ring

@@ -242,9 +242,78 @@ Cw_mb mb vss {0.15f*cscale}
 Cw_sb sb vss {0.15f*cscale}
 .ends storage_cell_clear
 
+* WINDOW FEED
+
+.subckt storage_feed_unit on vm copy vdd vss
+Ncopy copy gate vdd vdd pmos_lvt l=320n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ one fin at twice the ring unit's l, about 1/8 of its four fins
+Npass gate on vm vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ ties the gate to the master when its cell is on
+Noff gate on vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ parks the gate at vdd when off
+Cw_gate gate vss {0.15f*cscale}
+.ends storage_feed_unit
+
+* The replicas draw charge only when they fire, so the copy of the ring feed is sized
+* above their mean draw and a shunt takes the rest. The shunt's amplifier holds vwin at
+* vring; it senses vring on a gate alone, so vring carries no replica current.
+.subckt storage_feed vicp vring vwin s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 vdd vss
+
+* FEED COPY
+Ncopy vwin vicp vdd vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=88 $ 1/8 of the 704-fin main feed; the band comes in on vicp
+xunit0 s0 vicp vwin vdd vss storage_feed_unit
+xunit1 s1 vicp vwin vdd vss storage_feed_unit
+xunit2 s2 vicp vwin vdd vss storage_feed_unit
+xunit3 s3 vicp vwin vdd vss storage_feed_unit
+xunit4 s4 vicp vwin vdd vss storage_feed_unit
+xunit5 s5 vicp vwin vdd vss storage_feed_unit
+xunit6 s6 vicp vwin vdd vss storage_feed_unit
+xunit7 s7 vicp vwin vdd vss storage_feed_unit
+xunit8 s8 vicp vwin vdd vss storage_feed_unit
+xunit9 s9 vicp vwin vdd vss storage_feed_unit
+xunit10 s10 vicp vwin vdd vss storage_feed_unit
+xunit11 s11 vicp vwin vdd vss storage_feed_unit
+xunit12 s12 vicp vwin vdd vss storage_feed_unit
+xunit13 s13 vicp vwin vdd vss storage_feed_unit
+xunit14 s14 vicp vwin vdd vss storage_feed_unit
+xunit15 s15 vicp vwin vdd vss storage_feed_unit
+xunit16 s16 vicp vwin vdd vss storage_feed_unit
+xunit17 s17 vicp vwin vdd vss storage_feed_unit
+xunit18 s18 vicp vwin vdd vss storage_feed_unit
+xunit19 s19 vicp vwin vdd vss storage_feed_unit
+xunit20 s20 vicp vwin vdd vss storage_feed_unit
+xunit21 s21 vicp vwin vdd vss storage_feed_unit
+xunit22 s22 vicp vwin vdd vss storage_feed_unit
+xunit23 s23 vicp vwin vdd vss storage_feed_unit
+xunit24 s24 vicp vwin vdd vss storage_feed_unit
+xunit25 s25 vicp vwin vdd vss storage_feed_unit
+xunit26 s26 vicp vwin vdd vss storage_feed_unit
+xunit27 s27 vicp vwin vdd vss storage_feed_unit
+xunit28 s28 vicp vwin vdd vss storage_feed_unit
+xunit29 s29 vicp vwin vdd vss storage_feed_unit
+xunit30 s30 vicp vwin vdd vss storage_feed_unit
+xunit31 s31 vicp vwin vdd vss storage_feed_unit
+
+* SHUNT AMPLIFIER
+Nbias tbias vicp vdd vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=16 $ tail follows the band, so the loop's poles move together
+Ntdiode tbias tbias vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
+Ntail tail tbias vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=8
+Nsense amp vring tail vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2 $ gate only on vring
+Nfollow mirror vwin tail vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
+Nmirror mirror mirror vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
+Nload amp mirror vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
+Nshunt vwin amp vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8 $ takes the copy less the replicas' mean draw
+Cc amp comp {0.25p*cscale} $ Miller cap across the shunt: the amplifier's output is the dominant pole, the shunt and Cdec the second
+Rz comp vwin {4k*rscale} $ puts the Miller zero in the left half plane
+Rlift vdd vwin {10k*rscale} $ a firm pull on vwin from vdd, which the shunt takes up: without it the bank found no operating point
+Cw_tbias tbias vss {0.15f*cscale}
+Cw_tail tail vss {0.15f*cscale}
+Cw_amp amp vss {0.15f*cscale}
+Cw_mirror mirror vss {0.15f*cscale}
+Cw_comp comp vss {0.15f*cscale}
+.ends storage_feed
+
 * STORAGE BANK
 
-.subckt storage_bank up dn ref en preset vwin b0 b1 b2 b3 b4 b5 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
+.subckt storage_bank up dn ref en preset vicp vring b0 b1 b2 b3 b4 b5 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
 + s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
 + stup stdn top bottom vdd vss
 
@@ -274,7 +343,9 @@ xwd1 dn_hold dnw_b vwin vdd vss storage_drive_low
 xd1 dnw dnw_b d1p d1n vwin b2 b3 b4 b5 bb2 bb3 bb4 bb5 vdd vss storage_stage
 xd2 d1p d1n d2p d2n vwin b2 b3 b4 b5 bb2 bb3 bb4 bb5 vdd vss storage_stage
 
-Cdec vwin vss {1p*cscale} $ without it vwin dipped 36 mV as the replicas fired, slowing the fuller ones most
+xfeed vicp vring vwin s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 vdd vss storage_feed
+Cdec vwin vss {2p*cscale} $ holds the dip as the replicas fire to about half of that on 1 pF
+Cw_vwin vwin vss {0.15f*cscale}
 
 * BAND BITS
 xbb2 b2 bb2 vdd vss storage_inv

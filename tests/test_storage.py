@@ -80,13 +80,14 @@ def test_pinned_nodes_hold_every_node_but_the_excluded():
     assert "v(n9)=0.9" in text and "v(n3)" not in text and text.count("v(") == 9
 
 
-def test_split_start_decks_meet_at_vwin_and_the_cells():
+def test_split_start_decks_meet_at_the_feed_nets_and_the_cells():
     corner = blocks.Corner("ff", 0.735, Path("header.spice"), Path("cells.spice"), Path("."), None)
     ring = storage.ring_start_deck(corner, 23, 18, "lock_ring")
     assert "xbank" not in ring and "xring" in ring and blocks.RING_START in ring
     assert "vs17 s17 0 {vdd*1}" in ring and "vs18 s18 0 {vdd*0}" in ring
-    bank = storage.bank_start_deck(corner, 23, 18, [Cycle(0.0)], "lock_bank", 0.4321)
-    assert "xring" not in bank and "xbias" not in bank and "vwin_source vwin 0 0.4321" in bank
+    bank = storage.bank_start_deck(corner, 23, 18, [Cycle(0.0)], "lock_bank", {"vicp": 0.3456, "vring": 0.4321})
+    assert "xring" not in bank and "xbias" not in bank
+    assert "vvicp_source vicp 0 0.3456" in bank and "vvring_source vring 0 0.4321" in bank
     assert ".ic v(s17)={vdd} v(xbank.x17.sb)=0" in bank and "v(xbank.count0)" not in bank
     assert "wrdata lock_bank.txt all" in bank and "tran 4e-12 4e-12" in bank
 
