@@ -3092,3 +3092,156 @@ replica's sizing. We did not find a single cause in the time we had. In the ff b
 whole start deck solved for two of the four runs and the split start (ring, then the bank)
 was taken for the other two, and every bank start solved at the lock bands 2 and 22. A start
 that solves at every band is still open.
+
+Window replica on its own feed
+------------------------------
+
+The window replica drew its charge from vring through Rwin (100 Ohm) and Cdec (1 pF), so
+the ring slowed in lock and its period stretched after every reference edge. The replica
+now has its own copy of the ring feed in the storage bank (``storage_feed`` in
+circuits/storage_bank.sp), and Rwin is gone. The bank takes vicp and vring in place of vwin
+and touches both with gates only.
+
+.. list-table:: Window feed
+   :header-rows: 1
+
+   * - device
+     - size
+     - reason
+   * - Ncopy
+     - 88 fins, l=160n, on vicp
+     - 1/8 of the 704-fin main feed, the band comes in through the master
+   * - unit copies
+     - 32 of one fin at l=320n, switched by s0 to s31
+     - about 1/8 of the ring's 4-fin unit, as the pump switches its own copies
+   * - Nshunt
+     - 8 x 2 fins, l=40n
+     - takes the copy less the replicas' mean draw
+   * - shunt amplifier
+     - nmos pair of 4 fins at l=80n, tail 22 uA at band 35 (tt) from a 16-fin copy of vicp
+     - holds vwin at vring, and its tail follows the band
+   * - Cc, Rz
+     - 0.25 pF, 4 kOhm
+     - Miller compensation across the shunt
+   * - Rlift
+     - 10 kOhm from vdd
+     - gives vwin a firm dc path, see the operating point below
+   * - Cdec
+     - 2 pF
+     - keeps the dip as the replicas fire near that of the old vwin
+
+A copy alone cannot set vwin. The replicas draw charge only when they fire, and a current
+source into them runs vwin up until the source drops out. So the copy is sized above the
+replicas' mean draw at every band and the shunt takes the rest, which keeps vwin at vring
+whatever the ratio. The mean draw was 26 uA at tt, 375 MHz and band 35 (vwin 2.6 mV under
+vring across Rwin in the baseline run below), about 5% of the ring's 480 to 540 uA. The
+1/8 copy gives about 66 uA there, and the storage bench's 1.6 ns reference raises the draw
+to about 45 uA.
+
+**Ring alone against the top level.** Hand runs of the fit deck of the tt, 375 MHz settling
+run of integ at 9c9cdc5 (band 35, codes 4, 10, 16, 22 and 28, one reference cycle each,
+detector pulsing as in lock), with the cells of that commit (baseline), of commit 234bbb8
+(new), and of 234bbb8 with the storage bank dropped (ring alone). The stretch is the
+longest output period in the slot against its median.
+
+.. list-table:: Hand runs, tt, band 35, 375 MHz
+   :header-rows: 1
+
+   * - code
+     - ring alone
+     - new top level
+     - baseline top level
+     - stretch, new
+     - stretch, baseline
+   * - 4
+     - 4.3045 GHz
+     - 4.3046 GHz
+     - 4.1454 GHz
+     - 233.0 / 232.3 ps
+     - 260.2 / 236.6 ps
+   * - 10
+     - 4.3875 GHz
+     - 4.3876 GHz
+     - 4.2570 GHz
+     - 228.1 / 228.0 ps
+     - 253.6 / 231.5 ps
+   * - 16
+     - 4.4895 GHz
+     - 4.4896 GHz
+     - 4.3065 GHz
+     - 223.2 / 222.6 ps
+     - 252.1 / 227.5 ps
+   * - 22
+     - 4.5918 GHz
+     - 4.5918 GHz
+     - 4.4140 GHz
+     - 218.3 / 217.7 ps
+     - 242.8 / 222.4 ps
+   * - 28
+     - 4.6927 GHz
+     - 4.6927 GHz
+     - 4.5580 GHz
+     - 213.2 / 213.2 ps
+     - 235.2 / 216.1 ps
+
+- The top level and the ring alone agree within 0.003% at every code, against a storage
+  step of 0.38% between codes 16 and 22. The baseline ran 2.9 to 4.1% slow.
+- The stretch after a reference edge fell from 19 to 25 ps to under 1 ps, the same as the
+  ring alone shows. The 4.5 GHz lock code moves from about 26 (baseline) to about 17.
+- vwin averaged 1 to 5.5 mV under vring over each slot in the new run, rippling 25 to 30 mV
+  as the replicas fire.
+
+**Operating point.** The first full fit deck on the new bank found no operating point (gmin
+and source stepping, then the transient operating point, all failed). The bank's start deck
+of the storage bench (bank alone, vicp and vring from sources, tt, band 35, code 16) failed
+the same way. Hand runs of that deck:
+
+- vwin from a 0.38 V source: solved.
+- the copy into a diode-connected shunt, without the amplifier: failed.
+- the copy and amplifier without the unit copies: failed. With a ``.nodeset`` on vwin and
+  the amplifier's output: failed.
+- 20 MOhm, 1 MOhm or 100 kOhm from vwin to vring: failed. 10 kOhm or 30 kOhm to vss: failed.
+- 10 kOhm to vring: solved (source stepping), but that is a path from vring.
+- 10 kOhm or 30 kOhm from vdd: solved (source stepping).
+
+We did not find the cause. We kept 10 kOhm from vdd (Rlift), which adds 32 uA that the
+shunt takes up, and widened the shunt to 16 fins so that its gate sits near the
+amplifier's mirror (1.5 mV offset in the bank deck, 4.4 mV with 8 fins). With it the full
+fit deck solves at tt.
+
+**Amplifier sizing.** A unit deck (ring feed at band 35 with vring from a source, the window
+feed and Cdec, and a 72 fC current pulse each reference period in place of the replicas)
+gave the settling of vwin once the pulses start:
+
+- Shunt of 8 fins without Rlift, tail 5.5 uA, Cc 0.5 pF, Rz 2 kOhm, 2.66 ns period: vwin
+  before each pulse sank from 0.380 to 0.369 V and took 10 cycles to settle, then sat 11 mV
+  over vring (its mean at vring).
+- The same with a tail of 22 uA, Cc 0.25 pF and Rz 4 kOhm (kept): settled in 4 to 5 cycles
+  with a little overshoot.
+- At a 1.6 ns period (45 uA), with Rlift and the 16-fin shunt: the mean of vwin in the first
+  two cycles sat 15 to 40 mV under vring with every compensation we tried (Cc 0.05 to
+  0.25 pF, Rz 4 to 12 kOhm, Cdec 1 and 2 pF, shunt 16 and 32 fins). The fastest (Cc
+  0.05 pF, Rz 12 kOhm) settled in 3 to 4 cycles, the kept sizes in 7 to 8.
+- A shunt amplifier of finite gain (16 kOhm from its output to the mirror, no Cc) sat 58 mV
+  over vring at rest and ran vwin down under the pulses. Dropped.
+
+The first cycles' sag is the draw against the source impedance of vwin. With about 100 uA
+in the shunt we estimate that it cannot come much under 2/gm of the shunt, 400 to 600 Ohm,
+against about 300 Ohm from the ring and Rwin before (vring moved 195 mV/mA with the stage
+current over the baseline run's codes). The ring settled within a cycle, and the shunt's
+integrator does not.
+
+**Storage bench.** ``sim storage`` at tt on 234bbb8 stopped before its figures: "no cycle came
+within 3 ps of the dn window". The bench takes the window edges from the first two cycles
+of its estimate run and places the lock run's cycles 1 ps to each side. In both runs vwin
+starts from an operating point without pulses, dips in the first cycles and comes back
+over 5 to 8 cycles (4.5 GHz point, cycle means: 0.386, 0.379, 0.380 V in the estimate run,
+0.381, 0.373, 0.373, 0.376, 0.379, 0.382, 0.384, 0.385 V in the lock run), so the edges that
+the estimate reads are not those of the later cycles. The window rows are
+not measured at tt, and ss and ff were not run. Ways still open: a start that runs the
+replicas for a few cycles before the measured ones, a feed-forward that turns the shunt
+down while the replicas fire, or more shunt current for a lower source impedance.
+
+The storage rows at tt are in ``signoff/pending`` with this reason. The existing
+storage_unit_step entry had no space between its key and its reason, so its key did not
+name the row, and it now has one.

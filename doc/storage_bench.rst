@@ -4,7 +4,7 @@ Storage bench
 The storage bench (``benches/storage.py``, bench ``storage``) runs the storage bank with
 the real ring, bias, phase buffers and divider at the corner's lock points for 4.5 GHz
 and 3.0 GHz, as ``blocks.choose_band_code`` picks them. vwin therefore comes from the
-ring through Rwin as in the loop. Kit inverters (INVx4) drive ref, up, dn, preset and
+bank's own copy of the ring feed, held at vring, as in the loop. Kit inverters (INVx4) drive ref, up, dn, preset and
 loop_en with real edges. The divider is held in reset, as in the tuning deck, and its
 clock input loads the tap.
 
@@ -15,7 +15,7 @@ flip-flops, so its own operating point has nothing left to solve. With the flip-
 ``.ic`` lines in a single step, the operating point failed at ff and -40 C (see the design
 failures). Where the start deck has no operating point either, as at ff with the cells at a
 lock code, the ring's part is solved alone with the cells as sources, and the bank's part
-alone with vwin from a source at the ring's value. The step is 4 ps at tt and ss and
+alone with vicp and vring from sources at the ring's values. The step is 4 ps at tt and ss and
 2.5 ps at ff, as in the tuning deck.
 
 The bank is clocked at a 1.6 ns reference in every run. Each half cycle is then shorter

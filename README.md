@@ -111,10 +111,12 @@ the ring's stages and the divider behavioural, fitted at that corner, from two s
 steps off the lock code with a 0.5 UI error, and ten reference cycles on transistors
 alone, started in lock with the same step. At ff, once the fit is made, the two runs go
 side by side, the 48-cycle run in a process of its own. The fit is a run of the whole top level
-with the storage cells held at each code and the detector pulsing as in lock, because the
-storage bank's window replica draws its charge from vring on every pair of pulses and
-slows the ring by 2 to 3%: the lock code moved by 5 to 9 codes (doc/failures.rst, "Loop
-does not settle on the final circuits"). The whole transistor loop takes 57 and 77 CPU
+with the storage cells held at each code and the detector pulsing as in lock. The storage
+bank's window replica used to draw its charge from vring on every pair of pulses, which
+slowed the ring by 2 to 3% and moved the lock code by 5 to 9 codes (doc/failures.rst, "Loop
+does not settle on the final circuits"). It now has its own copy of the ring feed, and the
+ring in the top level runs at the frequency of the ring alone (doc/failures.rst, "Window
+replica on its own feed"). The whole transistor loop takes 57 and 77 CPU
 minutes at tt, so it runs outside CI (`make loop`, `make loop-corners`), and the settling
 bench holds the typical-corner rows too.
 
@@ -233,6 +235,9 @@ ring with junction geometry). Windows are in UI of the output period.
 The lock bands are 35 and 9 at tt, 47 and 14 at ss and 22 and 2 at ff. The window replica
 is a copy of the revised ring stage at 1/8 of its band units, with a base of 10 units and a
 gate load sized for 1/8 UI (doc/failures.rst, "Window replica after the ring revision").
+The table is from the replica on vring through Rwin. Since the replica has its own feed the
+storage bench stops at tt before its figures, because vwin settles over several reference
+cycles once the pulses start (doc/failures.rst, "Window replica on its own feed").
 The first storage code moves the ring by 0.573% at ss (band 14) and 0.436% at ff (band 2),
 both at the 3.0 GHz lock point, so the unit step misses there. A window inside the rows
 cannot cover that step, since the unit is a larger share of the feed at a low band.
