@@ -245,7 +245,7 @@ Cw_sb sb vss {0.15f*cscale}
 * WINDOW FEED
 
 .subckt storage_feed_unit on vm copy vdd vss
-Ncopy copy gate vdd vdd pmos_lvt l=320n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ one fin at twice the ring unit's l, about 1/8 of its four fins
+Ncopy copy gate vdd vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ a quarter of the ring's unit source, same l
 Npass gate on vm vss nmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ ties the gate to the master when its cell is on
 Noff gate on vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ parks the gate at vdd when off
 Cw_gate gate vss {0.15f*cscale}
@@ -258,7 +258,7 @@ Cw_gate gate vss {0.15f*cscale}
 + s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 vdd vss
 
 * FEED COPY
-Ncopy vwin vicp vdd vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=88 $ 1/8 of the 704-fin main feed; the band comes in on vicp
+Ncopy vwin vicp vdd vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=176 $ a quarter of the 704-fin main feed and three to five times the replicas' mean draw, the band comes in on vicp
 xunit0 s0 vicp vwin vdd vss storage_feed_unit
 xunit1 s1 vicp vwin vdd vss storage_feed_unit
 xunit2 s2 vicp vwin vdd vss storage_feed_unit
@@ -300,9 +300,9 @@ Nsense amp vring tail vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n 
 Nfollow mirror vwin tail vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
 Nmirror mirror mirror vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
 Nload amp mirror vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
-Nshunt vwin amp vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8 $ takes the copy less the replicas' mean draw
-Cc amp comp {0.25p*cscale} $ Miller cap across the shunt: the amplifier's output is the dominant pole, the shunt and Cdec the second
-Rz comp vwin {4k*rscale} $ puts the Miller zero in the left half plane
+Nshunt vwin amp vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=16 $ takes the copy less the replicas' mean draw
+Cc amp comp {0.05p*cscale} $ Miller cap across the shunt: the amplifier's output is the dominant pole, the shunt and Cdec the second
+Rz comp vwin {16k*rscale} $ puts the Miller zero in the left half plane
 Rlift vdd vwin {10k*rscale} $ a firm pull on vwin from vdd, which the shunt takes up: without it the bank found no operating point
 Cw_tbias tbias vss {0.15f*cscale}
 Cw_tail tail vss {0.15f*cscale}

@@ -3109,19 +3109,19 @@ and touches both with gates only.
      - size
      - reason
    * - Ncopy
-     - 88 fins, l=160n, on vicp
-     - 1/8 of the 704-fin main feed, the band comes in through the master
+     - 176 fins, l=160n, on vicp
+     - a quarter of the 704-fin main feed, the band comes in through the master
    * - unit copies
-     - 32 of one fin at l=320n, switched by s0 to s31
-     - about 1/8 of the ring's 4-fin unit, as the pump switches its own copies
+     - 32 of one fin at l=160n, switched by s0 to s31
+     - a quarter of the ring's 4-fin unit, as the pump switches its own copies
    * - Nshunt
-     - 8 x 2 fins, l=40n
+     - 16 x 2 fins, l=40n
      - takes the copy less the replicas' mean draw
    * - shunt amplifier
      - nmos pair of 4 fins at l=80n, tail 22 uA at band 35 (tt) from a 16-fin copy of vicp
      - holds vwin at vring, and its tail follows the band
    * - Cc, Rz
-     - 0.25 pF, 4 kOhm
+     - 0.05 pF, 16 kOhm
      - Miller compensation across the shunt
    * - Rlift
      - 10 kOhm from vdd
@@ -3136,7 +3136,9 @@ replicas' mean draw at every band and the shunt takes the rest, which keeps vwin
 whatever the ratio. The mean draw was 26 uA at tt, 375 MHz and band 35 (vwin 2.6 mV under
 vring across Rwin in the baseline run below), about 5% of the ring's 480 to 540 uA. The
 1/8 copy gives about 66 uA there, and the storage bench's 1.6 ns reference raises the draw
-to about 45 uA.
+to about 45 uA. The first sizing (commit 234bbb8) copied 1/8 of the feed (88 fins, units
+of one fin at l=320n) into an 8 x 2-fin shunt with Cc 0.25 pF and Rz 4 kOhm. The table
+gives the second (below, "Second sizing").
 
 **Ring alone against the top level.** Hand runs of the fit deck of the tt, 375 MHz settling
 run of integ at 9c9cdc5 (band 35, codes 4, 10, 16, 22 and 28, one reference cycle each,
@@ -3216,12 +3218,12 @@ gave the settling of vwin once the pulses start:
 - Shunt of 8 fins without Rlift, tail 5.5 uA, Cc 0.5 pF, Rz 2 kOhm, 2.66 ns period: vwin
   before each pulse sank from 0.380 to 0.369 V and took 10 cycles to settle, then sat 11 mV
   over vring (its mean at vring).
-- The same with a tail of 22 uA, Cc 0.25 pF and Rz 4 kOhm (kept): settled in 4 to 5 cycles
+- The same with a tail of 22 uA, Cc 0.25 pF and Rz 4 kOhm (first sizing): settled in 4 to 5 cycles
   with a little overshoot.
 - At a 1.6 ns period (45 uA), with Rlift and the 16-fin shunt: the mean of vwin in the first
   two cycles sat 15 to 40 mV under vring with every compensation we tried (Cc 0.05 to
   0.25 pF, Rz 4 to 12 kOhm, Cdec 1 and 2 pF, shunt 16 and 32 fins). The fastest (Cc
-  0.05 pF, Rz 12 kOhm) settled in 3 to 4 cycles, the kept sizes in 7 to 8.
+  0.05 pF, Rz 12 kOhm) settled in 3 to 4 cycles, the first sizing in 7 to 8.
 - A shunt amplifier of finite gain (16 kOhm from its output to the mirror, no Cc) sat 58 mV
   over vring at rest and ran vwin down under the pulses. Dropped.
 
@@ -3231,16 +3233,31 @@ against about 300 Ohm from the ring and Rwin before (vring moved 195 mV/mA with 
 current over the baseline run's codes). The ring settled within a cycle, and the shunt's
 integrator does not.
 
-**Storage bench.** ``sim storage`` at tt on 234bbb8 stopped before its figures: "no cycle came
-within 3 ps of the dn window". The bench takes the window edges from the first two cycles
+**Storage bench, first sizing.** ``sim storage`` at tt on 234bbb8 stopped before its
+figures: "no cycle came within 3 ps of the dn window". The bench takes the window edges from the first two cycles
 of its estimate run and places the lock run's cycles 1 ps to each side. In both runs vwin
 starts from an operating point without pulses, dips in the first cycles and comes back
 over 5 to 8 cycles (4.5 GHz point, cycle means: 0.386, 0.379, 0.380 V in the estimate run,
 0.381, 0.373, 0.373, 0.376, 0.379, 0.382, 0.384, 0.385 V in the lock run), so the edges that
-the estimate reads are not those of the later cycles. The window rows are
-not measured at tt, and ss and ff were not run. Ways still open: a start that runs the
-replicas for a few cycles before the measured ones, a feed-forward that turns the shunt
-down while the replicas fire, or more shunt current for a lower source impedance.
+the estimate reads are not those of the later cycles. The window rows were not measured at
+tt, and ss and ff were not run.
+
+The bench's own window readings show it. At the 3.0 GHz point (band 9) the estimate run read
+the dn window at 38.8 ps in its first cycle, and the lock run read 42.9 and 44.0 ps in the
+two cycles bracketing it (5.2 and 4.2 ps from their leads). At 4.5 GHz the readings moved
+by 3 ps over the run, and both edges were still found.
+
+**Second sizing.** The unit deck at band 9 (a 72 fC pulse every 1.6 ns) showed that the
+first sizing left vwin 35 to 50 mV under vring for 8 cycles, since the 1/8 copy leaves
+little current in the shunt at a low band. A quarter copy with a 32-fin shunt and a faster
+amplifier (Cc 0.05 pF, Rz 16 kOhm) brought the first cycles' means to 18, 8 and 2 mV under
+vring at band 9 and 11, 3.5 and 2 mV at band 35, settled by the third cycle with no ringing.
+Cc 0.03 pF with Rz 24 kOhm settled as fast, and we kept the larger Cc for margin.
+
+One thing stays. vwin before each firing settles 14 to 17 mV over vring (the mean is held
+at vring and the replicas fire at the top of the ripple), while the first cycle after a
+pulse-free start fires at vring itself. The bench's estimate run reads a window edge in
+that first cycle.
 
 The storage rows at tt are in ``signoff/pending`` with this reason. The existing
 storage_unit_step entry had no space between its key and its reason, so its key did not
