@@ -3259,6 +3259,36 @@ at vring and the replicas fire at the top of the ripple), while the first cycle 
 pulse-free start fires at vring itself. The bench's estimate run reads a window edge in
 that first cycle.
 
-The storage rows at tt are in ``signoff/pending`` with this reason. The existing
-storage_unit_step entry had no space between its key and its reason, so its key did not
-name the row, and it now has one.
+**Storage bench, second sizing.** ``sim storage`` at tt with the second sizing (the circuit
+of b6a2041) went through, 736.6 CPU s:
+
+.. list-table:: sim storage, tt, second sizing
+   :header-rows: 1
+
+   * - figure
+     - 4.5 GHz (band 35, code 16)
+     - 3.0 GHz (band 8, code 18)
+   * - window up, dn
+     - 0.1295, 0.1286 UI
+     - 0.1203, 0.1235 UI
+   * - vwin
+     - 0.3850 V
+     - 0.3823 V
+   * - unit step
+     - 0.3598%
+     - 0.3365%
+
+The rows: storage_window_low 0.1203 UI, storage_window_high 0.1295 UI, no edge, slot,
+preset or rail failures, storage_unit_step 1.489. Against the replica on vring (sim
+storage at edc91a8: 0.1276 to 0.1322 UI at tt) the 3.0 GHz windows came down by about
+0.007 UI. The estimate runs read vwin at 0.390 to 0.393 V over their cycles at 4.5 GHz,
+against 0.379 to 0.397 V with the first sizing.
+
+The storage_unit_step entry of ``signoff/pending`` had no space between its key and its
+reason, so its key did not name the row, and it now has one.
+
+**Settling fit.** The fit of ``sim settle`` at tt and 250 MHz on 234bbb8 (first sizing) read
+2.874 to 3.127 GHz over codes 6 to 30 at band 8, and the lock code for 3.0 GHz came out at
+19 against the tuning deck's guess of 18. The clean-clone run of integ at 9c9cdc5 put it at
+31. We stopped that run after its fit, since the rest takes over an hour; the settling rows
+were not run.
