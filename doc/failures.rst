@@ -3280,8 +3280,8 @@ of b6a2041) went through, 736.6 CPU s:
 
 The rows: storage_window_low 0.1203 UI, storage_window_high 0.1295 UI, no edge, slot,
 preset or rail failures, storage_unit_step 1.489. Against the replica on vring (sim
-storage at edc91a8: 0.1276 to 0.1322 UI at tt) the 3.0 GHz windows came down by about
-0.007 UI. The estimate runs read vwin at 0.390 to 0.393 V over their cycles at 4.5 GHz,
+storage at edc91a8) the narrowest window at tt went from 0.1276 to 0.1203 UI and the
+widest from 0.1322 to 0.1295 UI. The estimate runs read vwin at 0.390 to 0.393 V over their cycles at 4.5 GHz,
 against 0.379 to 0.397 V with the first sizing.
 
 The storage_unit_step entry of ``signoff/pending`` had no space between its key and its
