@@ -3192,6 +3192,9 @@ longest output period in the slot against its median.
   ring alone shows. The 4.5 GHz lock code moves from about 26 (baseline) to about 17.
 - vwin averaged 1 to 5.5 mV under vring over each slot in the new run, rippling 25 to 30 mV
   as the replicas fire.
+- The same deck with the second sizing (cells of b6a2041) gave the same frequencies within
+  0.0002 GHz and the same stretch, with vwin within 0.3 mV of vring in every slot and a
+  ripple of 20 to 27 mV.
 
 **Operating point.** The first full fit deck on the new bank found no operating point (gmin
 and source stepping, then the transient operating point, all failed). The bank's start deck
