@@ -3262,30 +3262,49 @@ at vring and the replicas fire at the top of the ripple), while the first cycle 
 pulse-free start fires at vring itself. The bench's estimate run reads a window edge in
 that first cycle.
 
-**Storage bench, second sizing.** ``sim storage`` at tt with the second sizing (the circuit
-of b6a2041) went through, 736.6 CPU s:
+**Storage bench, second sizing.** ``sim storage`` with the second sizing (the circuit of
+b6a2041) went through at tt and ss. Windows are in UI of the output period.
 
-.. list-table:: sim storage, tt, second sizing
+.. list-table:: sim storage, second sizing
    :header-rows: 1
 
    * - figure
-     - 4.5 GHz (band 35, code 16)
-     - 3.0 GHz (band 8, code 18)
-   * - window up, dn
-     - 0.1295, 0.1286 UI
-     - 0.1203, 0.1235 UI
-   * - vwin
-     - 0.3850 V
-     - 0.3823 V
-   * - unit step
-     - 0.3598%
-     - 0.3365%
+     - tt
+     - ss
+   * - lock points (band, code)
+     - 35, 16 and 8, 18
+     - 45, 16 and 12, 16
+   * - window up, dn at 4.5 GHz
+     - 0.1295, 0.1286
+     - 0.1286, 0.1267
+   * - window up, dn at 3.0 GHz
+     - 0.1203, 0.1235
+     - 0.1275, 0.1303
+   * - vwin at 4.5 and 3.0 GHz
+     - 0.3850, 0.3823 V
+     - 0.3697, 0.3655 V
+   * - storage_window_low, storage_window_high
+     - 0.1203, 0.1295
+     - 0.1267, 0.1303
+   * - edge, slot, preset and rail failures
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+   * - unit step, storage_unit_step
+     - 0.3598%, 1.489
+     - 0.2388%, 2.226
+   * - CPU
+     - 736.6 s
+     - 649.5 s
 
-The rows: storage_window_low 0.1203 UI, storage_window_high 0.1295 UI, no edge, slot,
-preset or rail failures, storage_unit_step 1.489. Against the replica on vring (sim
-storage at edc91a8) the narrowest window at tt went from 0.1276 to 0.1203 UI and the
-widest from 0.1322 to 0.1295 UI. The estimate runs read vwin at 0.390 to 0.393 V over their cycles at 4.5 GHz,
-against 0.379 to 0.397 V with the first sizing.
+Against the replica on vring (sim storage at edc91a8) the narrowest window at tt went from
+0.1276 to 0.1203 UI and the widest from 0.1322 to 0.1295 UI. The estimate runs read vwin at
+0.390 to 0.393 V over their cycles at 4.5 GHz and tt, against 0.379 to 0.397 V with the
+first sizing.
+
+At ss storage_unit_step now meets its row, with a first step of 0.239% at band 12 against
+0.573% at band 14 on edc91a8. The step is read from tuning decks of the ring alone, which
+this change does not touch, and the bias changed after edc91a8 (3e495db). We have not found
+why the step halved.
 
 The storage_unit_step entry of ``signoff/pending`` had no space between its key and its
 reason, so its key did not name the row, and it now has one.

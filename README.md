@@ -236,8 +236,9 @@ The lock bands are 35 and 9 at tt, 47 and 14 at ss and 22 and 2 at ff. The windo
 is a copy of the revised ring stage at 1/8 of its band units, with a base of 10 units and a
 gate load sized for 1/8 UI (doc/failures.rst, "Window replica after the ring revision").
 The table is from the replica on vring through Rwin. On its own feed (commit b6a2041) the
-tt run gave windows of 0.1203 to 0.1295 UI, no failures, and a unit step margin of 1.489
-(doc/failures.rst, "Window replica on its own feed").
+bench gave windows of 0.1203 to 0.1295 UI at tt and 0.1267 to 0.1303 UI at ss, no
+failures, and unit step margins of 1.489 and 2.226 (doc/failures.rst, "Window replica on
+its own feed").
 The first storage code moves the ring by 0.573% at ss (band 14) and 0.436% at ff (band 2),
 both at the 3.0 GHz lock point, so the unit step misses there. A window inside the rows
 cannot cover that step, since the unit is a larger share of the feed at a low band.
