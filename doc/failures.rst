@@ -3134,9 +3134,9 @@ A copy alone cannot set vwin. The replicas draw charge only when they fire, and 
 source into them runs vwin up until the source drops out. So the copy is sized above the
 replicas' mean draw at every band and the shunt takes the rest, which keeps vwin at vring
 whatever the ratio. The mean draw was 26 uA at tt, 375 MHz and band 35 (vwin 2.6 mV under
-vring across Rwin in the baseline run below), about 5% of the ring's 480 to 540 uA. The
-1/8 copy gives about 66 uA there, and the storage bench's 1.6 ns reference raises the draw
-to about 45 uA. The first sizing (commit 234bbb8) copied 1/8 of the feed (88 fins, units
+vring across Rwin in the baseline run below), about 5% of the ring's 480 to 540 uA. A 1/8
+copy gives about 66 uA there and a quarter copy about 130 uA, and the storage bench's
+1.6 ns reference raises the draw to about 45 uA. The first sizing (commit 234bbb8) copied 1/8 of the feed (88 fins, units
 of one fin at l=320n) into an 8 x 2-fin shunt with Cc 0.25 pF and Rz 4 kOhm. The table
 gives the second (below, "Second sizing").
 
