@@ -253,7 +253,7 @@ Cw_gate gate vss {0.15f*cscale}
 
 * The replicas draw charge only when they fire, so the copy of the ring feed is sized
 * above their mean draw and a shunt takes the rest. The shunt's amplifier holds vwin at
-* vring; it senses vring on a gate alone, so vring carries no replica current.
+* vring. It senses vring on a gate alone, so vring carries no replica current.
 .subckt storage_feed vicp vring vwin s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 vdd vss
 
@@ -301,9 +301,9 @@ Nfollow mirror vwin tail vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=16
 Nmirror mirror mirror vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
 Nload amp mirror vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2
 Nshunt vwin amp vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=16 $ takes the copy less the replicas' mean draw
-Cc amp comp {0.05p*cscale} $ Miller cap across the shunt: the amplifier's output is the dominant pole, the shunt and Cdec the second
+Cc amp comp {0.05p*cscale} $ Miller cap across the shunt, so the amplifier's output is the dominant pole and the shunt with Cdec the second
 Rz comp vwin {16k*rscale} $ puts the Miller zero in the left half plane
-Rlift vdd vwin {10k*rscale} $ a firm pull on vwin from vdd, which the shunt takes up: without it the bank found no operating point
+Rlift vdd vwin {10k*rscale} $ gives vwin a firm dc path, without which the bank found no operating point
 Cw_tbias tbias vss {0.15f*cscale}
 Cw_tail tail vss {0.15f*cscale}
 Cw_amp amp vss {0.15f*cscale}
