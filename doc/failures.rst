@@ -3306,6 +3306,14 @@ At ss storage_unit_step now meets its row, with a first step of 0.239% at band 1
 this change does not touch, and the bias changed after edc91a8 (3e495db). We have not found
 why the step halved.
 
+At ff the bench stopped before its figures. The whole start deck had no operating point at
+either lock point, and the split start's bank deck failed too ("Transient op failed" at
+xref_driver). In hand runs of that bank deck at 4.5 GHz (ff, -40 C, band 25) it also failed
+with Rlift at 4 kOhm, with Rlift to vring, and with the window feed replaced by a source at
+the ring's vring (0.4158 V), as the bank start was before this change. So the ff start fails
+at band 25 with or without the new feed. The ff start decks are being mended on another
+branch, and ff has no figure here.
+
 The storage_unit_step entry of ``signoff/pending`` had no space between its key and its
 reason, so its key did not name the row, and it now has one.
 

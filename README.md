@@ -237,8 +237,9 @@ is a copy of the revised ring stage at 1/8 of its band units, with a base of 10 
 gate load sized for 1/8 UI (doc/failures.rst, "Window replica after the ring revision").
 The table is from the replica on vring through Rwin. On its own feed (commit b6a2041) the
 bench gave windows of 0.1203 to 0.1295 UI at tt and 0.1267 to 0.1303 UI at ss, no
-failures, and unit step margins of 1.489 and 2.226 (doc/failures.rst, "Window replica on
-its own feed").
+failures, and unit step margins of 1.489 and 2.226. At ff the bank's start deck finds no
+operating point at band 25, with the new feed or with vwin from a source, so ff has no
+figure on the new feed (doc/failures.rst, "Window replica on its own feed").
 The first storage code moves the ring by 0.573% at ss (band 14) and 0.436% at ff (band 2),
 both at the 3.0 GHz lock point, so the unit step misses there. A window inside the rows
 cannot cover that step, since the unit is a larger share of the feed at a low band.
