@@ -3320,5 +3320,6 @@ reason, so its key did not name the row, and it now has one.
 **Settling fit.** The fit of ``sim settle`` at tt and 250 MHz on 234bbb8 (first sizing) read
 2.874 to 3.127 GHz over codes 6 to 30 at band 8, and the lock code for 3.0 GHz came out at
 19 against the tuning deck's guess of 18. The clean-clone run of integ at 9c9cdc5 put it at
-31. We stopped that run after its fit, since the rest takes over an hour; the settling rows
-were not run.
+31. The same fit on 57ef503 (second sizing) read the same frequencies within 0.00002 GHz and
+the same lock code, 19. We stopped both runs after their fits, since the rest takes over an
+hour, so the settling rows were not run.
