@@ -3601,3 +3601,234 @@ storage codes at 250 MHz. At 375 MHz every lock row is met at every corner (0.07
 and 0.0694 UI at tt, ss and ff, inside the 1/8 UI window now that the detector adds under
 1 ps of offset). The drift rows, kp_low at ss, kp_high and storage_unit_step at ff, and the
 model's agreement miss. Each failing row is in signoff/pending with its figures.
+
+Window replica on its own feed
+------------------------------
+
+The window replica drew its charge from vring through Rwin (100 Ohm) and Cdec (1 pF), so
+the ring slowed in lock and its period stretched after every reference edge. The replica
+now has its own copy of the ring feed in the storage bank (``storage_feed`` in
+circuits/storage_bank.sp), and Rwin is gone. The bank takes vicp and vring in place of vwin
+and touches both with gates only.
+
+.. list-table:: Window feed
+   :header-rows: 1
+
+   * - device
+     - size
+     - reason
+   * - Ncopy
+     - 176 fins, l=160n, on vicp
+     - a quarter of the 704-fin main feed, the band comes in through the master
+   * - unit copies
+     - 32 of one fin at l=160n, switched by s0 to s31
+     - a quarter of the ring's 4-fin unit, as the pump switches its own copies
+   * - Nshunt
+     - 16 x 2 fins, l=40n
+     - takes the copy less the replicas' mean draw
+   * - shunt amplifier
+     - nmos pair of 4 fins at l=80n, tail 22 uA at band 35 (tt) from a 16-fin copy of vicp
+     - holds vwin at vring, and its tail follows the band
+   * - Cc, Rz
+     - 0.05 pF, 16 kOhm
+     - Miller compensation across the shunt
+   * - Rlift
+     - 10 kOhm from vdd
+     - gives vwin a firm dc path, see the operating point below
+   * - Cdec
+     - 2 pF
+     - keeps the dip as the replicas fire near that of the old vwin
+
+A copy alone cannot set vwin. The replicas draw charge only when they fire, and a current
+source into them runs vwin up until the source drops out. So the copy is sized above the
+replicas' mean draw at every band and the shunt takes the rest, which keeps vwin at vring
+whatever the ratio. The mean draw was 26 uA at tt, 375 MHz and band 35 (vwin 2.6 mV under
+vring across Rwin in the baseline run below), about 5% of the ring's 480 to 540 uA. A 1/8
+copy gives about 66 uA there and a quarter copy about 130 uA, and the storage bench's
+1.6 ns reference raises the draw to about 45 uA. The first sizing (commit 234bbb8) copied 1/8 of the feed (88 fins, units
+of one fin at l=320n) into an 8 x 2-fin shunt with Cc 0.25 pF and Rz 4 kOhm. The table
+gives the second (below, "Second sizing").
+
+**Ring alone against the top level.** Hand runs of the fit deck of the tt, 375 MHz settling
+run of integ at 9c9cdc5 (band 35, codes 4, 10, 16, 22 and 28, one reference cycle each,
+detector pulsing as in lock), with the cells of that commit (baseline), of commit 234bbb8
+(new), and of 234bbb8 with the storage bank dropped (ring alone). The stretch is the
+longest output period in the slot against its median.
+
+.. list-table:: Hand runs, tt, band 35, 375 MHz
+   :header-rows: 1
+
+   * - code
+     - ring alone
+     - new top level
+     - baseline top level
+     - stretch, new
+     - stretch, baseline
+   * - 4
+     - 4.3045 GHz
+     - 4.3046 GHz
+     - 4.1454 GHz
+     - 233.0 / 232.3 ps
+     - 260.2 / 236.6 ps
+   * - 10
+     - 4.3875 GHz
+     - 4.3876 GHz
+     - 4.2570 GHz
+     - 228.1 / 228.0 ps
+     - 253.6 / 231.5 ps
+   * - 16
+     - 4.4895 GHz
+     - 4.4896 GHz
+     - 4.3065 GHz
+     - 223.2 / 222.6 ps
+     - 252.1 / 227.5 ps
+   * - 22
+     - 4.5918 GHz
+     - 4.5918 GHz
+     - 4.4140 GHz
+     - 218.3 / 217.7 ps
+     - 242.8 / 222.4 ps
+   * - 28
+     - 4.6927 GHz
+     - 4.6927 GHz
+     - 4.5580 GHz
+     - 213.2 / 213.2 ps
+     - 235.2 / 216.1 ps
+
+- The top level and the ring alone agree within 0.003% at every code, against a storage
+  step of 0.38% between codes 16 and 22. The baseline ran 2.9 to 4.1% slow.
+- The stretch after a reference edge fell from 19 to 25 ps to under 1 ps, the same as the
+  ring alone shows. The 4.5 GHz lock code moves from about 26 (baseline) to about 17.
+- vwin averaged 1 to 5.5 mV under vring over each slot in the new run, rippling 25 to 30 mV
+  as the replicas fire.
+- The same deck with the second sizing (cells of b6a2041) gave the same frequencies within
+  0.0002 GHz and the same stretch, with vwin within 0.3 mV of vring in every slot and a
+  ripple of 20 to 27 mV.
+
+**Operating point.** The first full fit deck on the new bank found no operating point (gmin
+and source stepping, then the transient operating point, all failed). The bank's start deck
+of the storage bench (bank alone, vicp and vring from sources, tt, band 35, code 16) failed
+the same way. Hand runs of that deck:
+
+- vwin from a 0.38 V source: solved.
+- the copy into a diode-connected shunt, without the amplifier: failed.
+- the copy and amplifier without the unit copies: failed. With a ``.nodeset`` on vwin and
+  the amplifier's output: failed.
+- 20 MOhm, 1 MOhm or 100 kOhm from vwin to vring: failed. 10 kOhm or 30 kOhm to vss: failed.
+- 10 kOhm to vring: solved (source stepping), but that is a path from vring.
+- 10 kOhm or 30 kOhm from vdd: solved (source stepping).
+
+We did not find the cause. We kept 10 kOhm from vdd (Rlift), which adds 32 uA that the
+shunt takes up, and widened the shunt to 16 fins so that its gate sits near the
+amplifier's mirror (1.5 mV offset in the bank deck, 4.4 mV with 8 fins). With it the full
+fit deck solves at tt.
+
+**Amplifier sizing.** A unit deck (ring feed at band 35 with vring from a source, the window
+feed and Cdec, and a 72 fC current pulse each reference period in place of the replicas)
+gave the settling of vwin once the pulses start:
+
+- Shunt of 8 fins without Rlift, tail 5.5 uA, Cc 0.5 pF, Rz 2 kOhm, 2.66 ns period: vwin
+  before each pulse sank from 0.380 to 0.369 V and took 10 cycles to settle, then sat 11 mV
+  over vring (its mean at vring).
+- The same with a tail of 22 uA, Cc 0.25 pF and Rz 4 kOhm (first sizing): settled in 4 to 5 cycles
+  with a little overshoot.
+- At a 1.6 ns period (45 uA), with Rlift and the 16-fin shunt: the mean of vwin in the first
+  two cycles sat 15 to 40 mV under vring with every compensation we tried (Cc 0.05 to
+  0.25 pF, Rz 4 to 12 kOhm, Cdec 1 and 2 pF, shunt 16 and 32 fins). The fastest (Cc
+  0.05 pF, Rz 12 kOhm) settled in 3 to 4 cycles, the first sizing in 7 to 8.
+- A shunt amplifier of finite gain (16 kOhm from its output to the mirror, no Cc) sat 58 mV
+  over vring at rest and ran vwin down under the pulses. Dropped.
+
+The first cycles' sag is the draw against the source impedance of vwin. With about 100 uA
+in the shunt we estimate that it cannot come much under 2/gm of the shunt, 400 to 600 Ohm,
+against about 300 Ohm from the ring and Rwin before (vring moved 195 mV/mA with the stage
+current over the baseline run's codes). The ring settled within a cycle, and the shunt's
+integrator does not.
+
+**Storage bench, first sizing.** ``sim storage`` at tt on 234bbb8 stopped before its
+figures: "no cycle came within 3 ps of the dn window". The bench takes the window edges from the first two cycles
+of its estimate run and places the lock run's cycles 1 ps to each side. In both runs vwin
+starts from an operating point without pulses, dips in the first cycles and comes back
+over 5 to 8 cycles (4.5 GHz point, cycle means: 0.386, 0.379, 0.380 V in the estimate run,
+0.381, 0.373, 0.373, 0.376, 0.379, 0.382, 0.384, 0.385 V in the lock run), so the edges that
+the estimate reads are not those of the later cycles. The window rows were not measured at
+tt, and ss and ff were not run.
+
+The bench's own window readings show it. At the 3.0 GHz point (band 9) the estimate run read
+the dn window at 38.8 ps in its first cycle, and the lock run read 42.9 and 44.0 ps in the
+two cycles bracketing it (5.2 and 4.2 ps from their leads). At 4.5 GHz the readings moved
+by 3 ps over the run, and both edges were still found.
+
+**Second sizing.** The unit deck at band 9 (a 72 fC pulse every 1.6 ns) showed that the
+first sizing left vwin 35 to 50 mV under vring for 8 cycles, since the 1/8 copy leaves
+little current in the shunt at a low band. A quarter copy with a 32-fin shunt and a faster
+amplifier (Cc 0.05 pF, Rz 16 kOhm) brought the first cycles' means to 18, 8 and 2 mV under
+vring at band 9 and 11, 3.5 and 2 mV at band 35, settled by the third cycle with no ringing.
+Cc 0.03 pF with Rz 24 kOhm settled as fast, and we kept the larger Cc for margin.
+
+One thing stays. vwin before each firing settles 14 to 17 mV over vring (the mean is held
+at vring and the replicas fire at the top of the ripple), while the first cycle after a
+pulse-free start fires at vring itself. The bench's estimate run reads a window edge in
+that first cycle.
+
+**Storage bench, second sizing.** ``sim storage`` with the second sizing (the circuit of
+b6a2041) went through at tt and ss. Windows are in UI of the output period.
+
+.. list-table:: sim storage, second sizing
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - lock points (band, code)
+     - 35, 16 and 8, 18
+     - 45, 16 and 12, 16
+   * - window up, dn at 4.5 GHz
+     - 0.1295, 0.1286
+     - 0.1286, 0.1267
+   * - window up, dn at 3.0 GHz
+     - 0.1203, 0.1235
+     - 0.1275, 0.1303
+   * - vwin at 4.5 and 3.0 GHz
+     - 0.3850, 0.3823 V
+     - 0.3697, 0.3655 V
+   * - storage_window_low, storage_window_high
+     - 0.1203, 0.1295
+     - 0.1267, 0.1303
+   * - edge, slot, preset and rail failures
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+   * - unit step, storage_unit_step
+     - 0.3598%, 1.489
+     - 0.2388%, 2.226
+   * - CPU
+     - 736.6 s
+     - 649.5 s
+
+Against the replica on vring (sim storage at edc91a8) the narrowest window at tt went from
+0.1276 to 0.1203 UI and the widest from 0.1322 to 0.1295 UI. The estimate runs read vwin at
+0.390 to 0.393 V over their cycles at 4.5 GHz and tt, against 0.379 to 0.397 V with the
+first sizing.
+
+At ss storage_unit_step now meets its row, with a first step of 0.239% at band 12 against
+0.573% at band 14 on edc91a8. The step is read from tuning decks of the ring alone, which
+this change does not touch, and the bias changed after edc91a8 (3e495db). We have not found
+why the step halved.
+
+At ff the bench stopped before its figures. The whole start deck had no operating point at
+either lock point, and the split start's bank deck failed too ("Transient op failed" at
+xref_driver). In hand runs of that bank deck at 4.5 GHz (ff, -40 C, band 25) it also failed
+with Rlift at 4 kOhm, with Rlift to vring, and with the window feed replaced by a source at
+the ring's vring (0.4158 V), as the bank start was before this change. So the ff start fails
+at band 25 with or without the new feed. The ff start decks are being mended on another
+branch, and ff has no figure here.
+
+The storage_unit_step entry of ``signoff/pending`` had no space between its key and its
+reason, so its key did not name the row, and it now has one.
+
+**Settling fit.** The fit of ``sim settle`` at tt and 250 MHz on 234bbb8 (first sizing) read
+2.874 to 3.127 GHz over codes 6 to 30 at band 8, and the lock code for 3.0 GHz came out at
+19 against the tuning deck's guess of 18. The clean-clone run of integ at 9c9cdc5 put it at
+31. The same fit on 57ef503 (second sizing) read the same frequencies within 0.00002 GHz and
+the same lock code, 19. We stopped both runs after their fits, since the rest takes over an
+hour, so the settling rows were not run.
