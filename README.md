@@ -35,7 +35,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
 
 ### Every row
 
-`CI 5273c85` is the CI run on a clean clone of commit 5273c85, made as the runs below (`bash .ci/run` with CI=true, an empty HOME and a read-only copy of shared/ beside it), on the circuits of this revision. Where two references apply, the figure for each is given. A blank is a run that printed no figure: the settling bench at tt and ss at 250 MHz (see below). The rows not built yet are listed in `signoff/pending`, as is every missed row with its reason.
+`CI 5273c85` is the CI run on a clean clone of commit 5273c85, made as the runs below (`bash .ci/run` with CI=true, an empty HOME and a read-only copy of shared/ beside it), on the circuits of this revision. Where two references apply, the figure for each is given. The settling rows at tt and ss at 250 MHz have no figure, because those runs stopped (see below), and their figures here are read from the settling bench's own output in that run. The rows not built yet are listed in `signoff/pending`, as is every missed row with its reason.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -51,12 +51,12 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
 | ref_spur | at most -30 dBc |  |  |  | not built |
 | phase_spacing | at most 4 ps |  |  |  | not built |
 | power | at most 12 mW | 2.198 (375) |  |  | met |
-| lock_typical | at most 0.2 UI |  |  |  | not run where blank |
-| lock_corners | at most 0.2 UI |  |  |  | not run where blank |
-| lock_count | at most 0 cycles |  |  |  | not run where blank |
-| lock_correction | at least 0.5 share |  |  |  | not run where blank |
-| model_agreement | at most 20 % |  |  |  | not run where blank |
-| model_agreement_typical | at most 20 % |  |  |  | not run where blank |
+| lock_typical | at most 0.2 UI | 0.0705 (375) |  |  | missed: no figure at tt, 250 MHz |
+| lock_corners | at most 0.2 UI | 0.0705 (375) | 0.0124 (375) | 0.6164 (250), 0.0694 (375) | missed at ff, 250 MHz; no figure at tt and ss, 250 MHz |
+| lock_count | at most 0 cycles | 0 (375) | 0 (375) | 0 (250), 0 (375) | no figure at tt and ss, 250 MHz |
+| lock_correction | at least 0.5 share | 0.9333 (375) | 1.279 (375) | 0.9978 (250), 0.7712 (375) | no figure at tt and ss, 250 MHz |
+| model_agreement | at most 20 % | 13.56 (375) | 22.01 (375) | 10.42 (250), 39.92 (375) | missed at ss and ff, 375 MHz; no figure at tt and ss, 250 MHz |
+| model_agreement_typical | at most 20 % | 58.92 (375) |  |  | missed at 375 MHz; no figure at 250 MHz |
 | selftest | at most 1 counts |  |  |  | not built |
 | logic_bench | at most 0 checks | 0 |  |  | met |
 | logic_reset | at most 0 outputs | 0 |  |  | met |
@@ -74,8 +74,8 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
 | storage_preset | at most 0 failures | 0 | 0 | 0 | met |
 | storage_rails | at most 0 failures | 0 | 0 | 0 | met |
 | storage_unit_step | at least 1.31 | 1.523 | 2.331 | 1.13 | missed |
-| settle_step_free | at most 0 steps |  |  |  | not run where blank |
-| settle_start_error | 0.48 to 0.52 UI |  |  |  | not run where blank |
+| settle_step_free | at most 0 steps | 0 (375) | 0 (375) | 1 (250), 0 (375) | missed at ff, 250 MHz; no figure at tt and ss, 250 MHz |
+| settle_start_error | 0.48 to 0.52 UI | 0.4993 (375) | 0.499 (375) | 0.5033 (250), 0.5015 (375) | no figure at tt and ss, 250 MHz |
 | divider_ratio | 12 to 12 output cycles | 12 | 12 | 12 | met |
 | divider_ratio_low | 12 to 12 output cycles | 12 | 12 | 12 | met |
 | bias_settle | at most 75 cycles | 17 | 30 | 9 | met |
@@ -84,7 +84,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
 | range_high_margin | at least 4.75 GHz | 6.181 | 5.447 | 7.173 | met |
 | overlap_margin | at least 6 % | 10.61 | 9.381 | 11.51 | met |
 | band_step | at most 3.5 % | 2.824 | 2.975 | 2.85 | met |
-| lock_window | at most 0.125 UI |  |  |  | not run where blank |
+| lock_window | at most 0.125 UI | 0.0705 (375) | 0.0124 (375) | 0.6164 (250), 0.0694 (375) | missed at ff, 250 MHz; no figure at tt and ss, 250 MHz |
 | pfd_offset | at most 3 ps | 0.4476 | 0.4791 | 0.3237 | met |
 | pfd_offset_hot | at most 3 ps |  |  | 0.7778 | met |
 | pfd_pump_offset | at most 3 ps | 0.6024 | 0.8861 | 0.6788 | met |
