@@ -345,6 +345,12 @@ def read_state(path, row):
     return values[0], state
 
 
+def pinned_nodes(state, exclude=()):
+    """.ic lines that hold every node of a state at its voltage, except those in exclude."""
+    items = [f"v({node})={value:.7g}" for node, value in state.items() if node not in exclude]
+    return [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+
+
 def source_nodes(lines):
     """Nodes that a voltage source to ground sets, and nodes under a .ic line: no .nodeset may touch them."""
     nodes = {node.lower() for line in lines if line.startswith(".ic") for node in re.findall(r"v\(([^)]+)\)", line)}

@@ -130,7 +130,7 @@ def fit_bank_deck(corner, band, codes, name, bias):
     with the bank's nodes free, even without a .ic line on them.
     """
     lines, _ = fit_netlist(corner, band, codes)
-    lines += pinned_nodes(bias) + [line.replace("v(s", "v(held") for line in storage_state(codes[0], "")]
+    lines += blocks.pinned_nodes(bias) + [line.replace("v(s", "v(held") for line in storage_state(codes[0], "")]
     return "\n".join(lines + fit_control(corner, BANK_SETTLE, name, "all", uic=True))
 
 
@@ -158,15 +158,9 @@ def fit_deck(corner, band, codes, name, start=None):
         lines += [line.replace("v(s", "v(held") for line in storage_state(codes[0], "")]
     else:
         nets, prefixes = ring_nodes(lines)
-        lines += pinned_nodes({node: value for node, value in start.items() if node not in nets and not node.startswith(prefixes)})
+        lines += blocks.pinned_nodes({node: value for node, value in start.items() if node not in nets and not node.startswith(prefixes)})
     lines.append(blocks.RING_START)
     return "\n".join(lines + fit_control(corner, stop, name, "v(lane0) v(vring) i(vprobe)"))
-
-
-def pinned_nodes(state):
-    """.ic lines that hold every node of a state at its voltage."""
-    items = [f"v({node})={value:.7g}" for node, value in state.items()]
-    return [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
 
 
 def parse_fit(path, codes, vdd, slot=blocks.SLOT):
@@ -300,7 +294,7 @@ def loop_lines(corner, band, code, fref, edges, circuit=None, start=None):
     """The closed-loop netlist, with every node in start held there at the operating point. Returns (lines, prefix)."""
     lines, prefix = loop_netlist(corner, band, code, fref, edges, circuit)
     if start:
-        lines += pinned_nodes(start)
+        lines += blocks.pinned_nodes(start)
     return lines, prefix
 
 
@@ -370,7 +364,7 @@ def loop_start(corner, band, code, fref, step, name, circuit):
 
     lines, _ = loop_netlist(corner, band, code, fref, [], circuit)
     own = fixed_nodes(lines)
-    lines = [held_source(line) for line in lines] + pinned_nodes({node: value for node, value in bias.items() if node not in own})
+    lines = [held_source(line) for line in lines] + blocks.pinned_nodes({node: value for node, value in bias.items() if node not in own})
     deck = lines + control + [f"tran {step:.6g} {LOOP_SETTLE:.6g} 0 {step:.6g} uic", f"wrdata {name}_bank.txt all",
                               f"echo {blocks.DONE}", ".endc", ".end", ""]
     _, more = blocks.run_spice("\n".join(deck), corner.folder, f"{name}_bank", needed=LOOP_SETTLE - step)

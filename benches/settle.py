@@ -149,18 +149,14 @@ def main():
     band, guess, _ = blocks.choose_band_code(corner, blocks.DIVIDE * corner.fref)
     oscillator, lock, _ = loop.lock_oscillator(corner, band, guess, blocks.DIVIDE * corner.fref)
 
-    # At ff, the longest settling bench of the sign-off, the 48-cycle run goes to a process of its
-    # own beside the transistor cycles, so that the bench takes the longer of the two. The process
-    # is spawned, not forked, because the closed-loop decks fork ngspice sessions of their own.
-    # Elsewhere the runs go one after the other and leave the cores to the other benches.
-    if corner.name in loop.SETTLED_START:
-        with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
-            settling = pool.submit(settling_run, corner, band, lock, oscillator)
-            cycles = transistor_cycles(corner, band, lock, oscillator)
-            settled = settling.result()
-    else:
+    # The 48-cycle run goes to a process of its own beside the transistor cycles, so that the
+    # bench takes the longer of the two: the settling runs are the longest of the sign-off and
+    # end it. The process is spawned, not forked, because the closed-loop decks fork ngspice
+    # sessions of their own.
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
+        settling = pool.submit(settling_run, corner, band, lock, oscillator)
         cycles = transistor_cycles(corner, band, lock, oscillator)
-        settled = settling_run(corner, band, lock, oscillator)
+        settled = settling.result()
     steps, steps_codes, worst, counts, modelled, cycles_error, power, parameters, phase = cycles
     errors, codes, settling_phase = settled
     settling_error, settling_modelled = model_error(parameters, errors, loop.start_code(lock), settling_phase,

@@ -20,6 +20,7 @@ JOBS = 2  # independent decks side by side, so that the bench takes less than th
 # cycle is shorter than in use. The window does not depend on the reference period.
 PERIOD = 1.6e-9
 START = 0.6e-9  # ring and vwin settle before the first reference edge
+BANK_SETTLE = 0.4e-9  # the bank from its warm state at ff, as in the loop's fit
 PFD_DELAY = 50e-12  # earlier pulse edge after the reference edge
 RESET_DELAY = 80e-12  # both pulses fall this long after the later edge
 PRESET_DELAY = 150e-12  # preset moves after the reference edge, as a register output would
@@ -131,12 +132,6 @@ def bank_state(code, counter):
     return cell_state(code) + flop_state(counter)
 
 
-def pinned_nodes(state, exclude):
-    """.ic lines that hold every node of a solved start at its voltage, except those in exclude."""
-    items = [f"v({node})={value:.7g}" for node, value in state.items() if node not in exclude]
-    return [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
-
-
 def ring_loads():
     """The phase buffers, tap and divider that load the ring in the top level.
 
@@ -210,46 +205,16 @@ def ring_start_deck(corner, band, code, name):
     return "\n".join(lines + start_control(corner, name))
 
 
-def unloaded_bank(corner):
-    """The storage bank without the gate loads on its last replica stages, as storage_bank_start.
-
-    Each load is a device with drain and source on one rail (m=108). At ff and -40 C the bank's
-    start deck with them failed its operating point or its first steps at the 3.0 GHz lock band,
-    and solved there without them. They draw gate leakage alone, so the nodes of the
-    start are the loaded bank's, which the storage run then solves again with every node held.
-    """
-    text = Path(corner.netlist).read_text()
-    match = re.search(r"^\.subckt storage_bank .*?^\.ends storage_bank\b", text, re.M | re.S | re.I)
-    if match is None:
-        raise RuntimeError(f"{corner.netlist}: no storage_bank subcircuit")
-    lines = [line for line in match.group(0).splitlines() if not re.match(r"nl[ud]2[pn]_[np]\s", line, re.I)]
-    if len(lines) != len(match.group(0).splitlines()) - 8:
-        raise RuntimeError(f"{corner.netlist}: the storage bank's eight gate loads were not found")
-    lines[0] = re.sub(r"^\.subckt storage_bank ", ".subckt storage_bank_start ", lines[0], flags=re.I)
-    lines[-1] = ".ends storage_bank_start"
-    return lines
-
-
 def bank_start_deck(corner, band, code, cycles, name, ring):
     lines = storage_netlist(corner, band, cycles, ring) + cell_state(code) + latch_state()
-    lines = [re.sub(r" storage_bank$", " storage_bank_start", line) if line.startswith("xbank ") else line
-             for line in lines]
-    return "\n".join(lines + unloaded_bank(corner) + start_control(corner, name))
+    return "\n".join(lines + start_control(corner, name))
 
 
 def read_start(path):
     """Node voltages at time 0 from a start deck's wrdata of every vector; device-internal nodes and branches are left out."""
-    try:
-        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise RuntimeError(f"{path}: cannot read the start state ({error})") from None
-    if len(rows) < 2 or rows[0][0].lower() != "time" or len(rows[1]) != len(rows[0]):
-        raise RuntimeError(f"{path}: no operating point row")
-    if float(rows[1][0]) != 0:
-        raise RuntimeError(f"{path}: the first row is at {rows[1][0]} s, not at 0")
-    state = {name.lower(): float(value) for name, value in zip(rows[0][1:], rows[1][1:]) if "#" not in name}
-    if not state or not all(numpy.isfinite(list(state.values()))):
-        raise RuntimeError(f"{path}: the start state is empty or not finite")
+    at, state = blocks.read_state(path, 0)
+    if at != 0:
+        raise RuntimeError(f"{path}: the first row is at {at} s, not at 0")
     return state
 
 
@@ -259,7 +224,7 @@ def storage_deck(corner, band, code, cycles, name, start):
     step = MAX_STEP.get(corner.name, MAX_STEP["tt"])
     flops = flop_state(SLOT_COUNTER)
     exclude = {node.lower() for line in flops for node in re.findall(r"v\(([^)]+)\)", line)}
-    lines = storage_netlist(corner, band, cycles) + pinned_nodes(start, exclude) + flops
+    lines = storage_netlist(corner, band, cycles) + blocks.pinned_nodes(start, exclude) + flops
 
     high = [f"(v(s{cell}) gt {corner.vdd * CLEAN[1]:.4f})" for cell in range(blocks.CODES)]
     low = [f"(v(s{cell}) lt {corner.vdd * CLEAN[0]:.4f})" for cell in range(blocks.CODES)]
@@ -276,11 +241,13 @@ def storage_deck(corner, band, code, cycles, name, start):
 def solve_start(corner, band, code, cycles, name):
     """Every node's voltage at the start of a run, the flip-flops aside.
 
-    At ff and -40 C the whole deck still found no operating point with the cells at a lock
-    code, while the ring and the bank each solve alone. The ring's part then runs first and
-    hands vicp and vring to the bank's part. The bank touches them only with gates, and the
-    two parts meet also at the cell outputs, which are at the rails in both.
+    At ff and -40 C the whole deck found no operating point with the cells at a lock code,
+    so there the ring's part runs first and hands vicp and vring to the bank's part. The
+    bank touches them only with gates, and the two parts meet also at the cell outputs,
+    which are at the rails in both. Elsewhere the split is the fallback.
     """
+    if corner.name in blocks.WARM_START:
+        return split_start(corner, band, code, cycles, name)
     try:
         blocks.run_spice(start_deck(corner, band, code, cycles, f"{name}_start"), corner.folder, f"{name}_start")
         return read_start(corner.folder / f"{name}_start.txt")
@@ -289,11 +256,44 @@ def solve_start(corner, band, code, cycles, name):
         # because they are handled here and the run goes on from the split start.
         print(f"{name}_start: no operating point for the whole deck, so the ring and the bank are solved apart",
               flush=True)
+    return split_start(corner, band, code, cycles, name)
+
+
+def split_start(corner, band, code, cycles, name):
     blocks.run_spice(ring_start_deck(corner, band, code, f"{name}_ring"), corner.folder, f"{name}_ring")
     ring = read_start(corner.folder / f"{name}_ring.txt")
     deck = bank_start_deck(corner, band, code, cycles, f"{name}_bank", ring)
+    if corner.name in blocks.WARM_START:
+        return ring | settled_bank(deck, corner, f"{name}_bank")
     blocks.run_spice(deck, corner.folder, f"{name}_bank")
     return ring | read_start(corner.folder / f"{name}_bank.txt")
+
+
+def settled_bank(deck, corner, name):
+    """The bank's start solved at blocks.WARM_TEMP, then settled from it at the corner's temperature.
+
+    At ff and -40 C the bank's operating point failed, even with .nodeset on every node from
+    the warm solve, and a dc sweep of the temperature from 27 C stopped at -27 C. Started by
+    uic from the warm state, the transient goes through, and only leakage-held nodes inside
+    the gate stacks still move at its end.
+    """
+    lines = deck.split("\n")
+    control = lines.index(".control")
+    warm = lines[:control] + [f".temp {blocks.WARM_TEMP}"] + lines[control:]
+    warm = [line.replace(f"wrdata {name}.txt", f"wrdata {name}_warm.txt") for line in warm]
+    blocks.run_spice("\n".join(warm), corner.folder, f"{name}_warm")
+    _, state = blocks.read_state(Path(corner.folder) / f"{name}_warm.txt", 0)
+
+    circuit = [line for line in lines[:control] if not line.startswith(".ic")]
+    fixed = blocks.source_nodes(circuit)
+    step = MAX_STEP.get(corner.name, MAX_STEP["tt"])
+    held = blocks.pinned_nodes(state, fixed)
+    settle = circuit + held + [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+                               f"tran {step:.6g} {BANK_SETTLE:.6g} 0 {step:.6g} uic", f"wrdata {name}.txt all",
+                               f"echo {blocks.DONE}", ".endc", ".end", ""]
+    blocks.run_spice("\n".join(settle), corner.folder, name, needed=BANK_SETTLE)
+    _, settled = blocks.read_state(Path(corner.folder) / f"{name}.txt", -1)
+    return settled
 
 
 def run_storage(corner, band, code, cycles, name):
@@ -379,17 +379,24 @@ def decided(fraction):
 
 # CHECKS
 
-def check_cycles(cycles, initial, results, windows=None):
+def check_cycles(cycles, initial, results, windows=None, misses=None):
     """Failure counts by kind for one run, against the bank's rules.
 
     A clean decision in a step slot moves the register one cycle later by one code, never past
     0 or 32, and nothing else moves it; preset gives 16 and clears the decisions made under it;
     top and bottom follow the rails. windows = (up, dn) also checks each decision against its lead,
-    except within DEADBAND of the window edge.
+    except within DEADBAND of the window edge. Each failure is appended to misses as
+    (cycle index, kind, what), when a list is given.
     """
     failures = dict.fromkeys(FAILURES, 0)
+
+    def fail(index, kind, what):
+        failures[kind] += 1
+        if misses is not None:
+            misses.append((index, kind, what))
+
     counter, code, step, cause, held = SLOT_COUNTER, initial, 0, None, False
-    for cycle, result in zip(cycles, results):
+    for index, (cycle, result) in enumerate(zip(cycles, results)):
         # register
         if cycle.preset or held:
             counter, charge = 0, "preset" if cycle.preset else cycle.check
@@ -398,26 +405,26 @@ def check_cycles(cycles, initial, results, windows=None):
             counter = (counter + 1) % 8
             expected, charge = min(blocks.CODES, max(0, code + step)), cause or cycle.check
         if result.code != expected or result.bubbles or result.undecided:
-            failures[charge] += 1
+            fail(index, charge, f"code {result.code} against {expected}, {result.bubbles} bubbles, {result.undecided} undecided")
         code, step, cause, ignored, held = result.code, 0, None, cycle.preset or held, cycle.preset
 
         # flags
         if decided(result.top) is not (code == blocks.CODES) or decided(result.bottom) is not (code == 0):
-            failures["rail"] += 1
+            fail(index, "rail", f"top {result.top:.2f} and bottom {result.bottom:.2f} at code {code}")
 
         # decision, cleared by preset
         if ignored:
             continue
         up, dn = decided(result.up), decided(result.dn)
         if up is None or dn is None or (up and dn):
-            failures[cycle.check] += 1
+            fail(index, cycle.check, f"up {result.up:.2f} and dn {result.dn:.2f} undecided or both")
             continue
         if windows is not None:
             edge = windows[0] if result.lead >= 0 else windows[1]
             if abs(result.lead) > edge + DEADBAND and not (up if result.lead > 0 else dn):
-                failures[cycle.check] += 1
+                fail(index, cycle.check, f"no decision at a lead of {result.lead * 1e12:.2f} ps, window {edge * 1e12:.2f} ps")
             elif abs(result.lead) < edge - DEADBAND and (up or dn):
-                failures[cycle.check] += 1
+                fail(index, cycle.check, f"a decision at a lead of {result.lead * 1e12:.2f} ps, window {edge * 1e12:.2f} ps")
         if counter == 7 and not cycle.preset and (up or dn):
             step, cause = (1 if up else -1), cycle.check
     return failures
@@ -522,9 +529,13 @@ def lock_run(point):
     waves = run_storage(point["corner"], point["band"], point["code"], cycles, "lock")
     initial, results = read_cycles(waves, point["corner"].vdd, len(cycles))
     windows = (tie_window(results, 1), tie_window(results, -1))
-    failures = check_cycles(cycles, initial, results, windows)
-    for kind, count in check_cycles(*point["estimate"], windows).items():
+    misses = {"estimate": [], "lock": []}
+    failures = check_cycles(cycles, initial, results, windows, misses["lock"])
+    for kind, count in check_cycles(*point["estimate"], windows, misses["estimate"]).items():
         failures[kind] += count
+    for run, found in misses.items():
+        for index, kind, what in found:
+            print(f"note: {point['key']} {run} run, cycle {index}: {kind} failure, {what}", flush=True)
     vwin = float(numpy.mean(waves["v(xbank.vwin)"][waves["time"] > START]))
     return dict(point, windows=windows, failures=failures, vwin=vwin)
 

@@ -346,7 +346,7 @@ def test_ring_nodes_are_the_stages_and_buffers():
 
 
 def test_pinned_nodes_hold_every_node_in_lines_of_eight():
-    lines = loop.pinned_nodes({f"n{index}": index / 10 for index in range(10)})
+    lines = blocks.pinned_nodes({f"n{index}": index / 10 for index in range(10)})
     assert lines == [".ic " + " ".join(f"v(n{index})={index / 10:.7g}" for index in range(8)), ".ic v(n8)=0.8 v(n9)=0.9"]
 
 

@@ -74,7 +74,7 @@ def test_read_start_fails_on_a_missing_or_late_file(tmp_path):
 
 def test_pinned_nodes_hold_every_node_but_the_excluded():
     state = {f"n{index}": index / 10 for index in range(10)}
-    lines = storage.pinned_nodes(state, {"n3"})
+    lines = blocks.pinned_nodes(state, {"n3"})
     assert len(lines) == 2 and all(line.startswith(".ic ") for line in lines)
     text = " ".join(lines)
     assert "v(n9)=0.9" in text and "v(n3)" not in text and text.count("v(") == 9
@@ -91,16 +91,7 @@ def test_split_start_decks_meet_at_the_feed_nets_and_the_cells():
     assert "vvicp_source vicp 0 0.3456" in bank and "vvring_source vring 0 0.4321" in bank
     assert ".ic v(s17)={vdd} v(xbank.x17.sb)=0" in bank and "v(xbank.count0)" not in bank
     assert "wrdata lock_bank.txt all" in bank and "tran 4e-12 4e-12" in bank
-    assert "xbank " in bank and " storage_bank_start" in bank and ".subckt storage_bank_start " in bank
-    assert "Nlu2p_n" not in bank.split(".subckt storage_bank_start ")[1]
-
-
-def test_the_unloaded_bank_fails_without_its_eight_loads(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt storage_bank a vdd vss\nNlu2p_n a a vss vss nmos_lvt l=40n nfin=2 m=108\n.ends storage_bank\n")
-    corner = blocks.Corner("ff", 0.735, Path("header.spice"), cells, Path("."), None)
-    with pytest.raises(RuntimeError, match="eight gate loads"):
-        storage.unloaded_bank(corner)
+    assert "storage_bank_start" not in bank and bank.count(" storage_bank\n") == 1
 
 
 def test_lock_cycles_put_the_up_edge_in_the_first_slot_and_a_dn_step_in_the_next():
@@ -261,3 +252,33 @@ def test_unit_step_points_end_each_code_on_a_settled_slot():
     points = storage.unit_step_points(7)
     assert points[-1] == (7, 1) and points.index((7, 1)) >= 2 and points[1] == (7, 0)
     assert points[points.index((7, 1)) - 1] == (7, 0)
+
+
+def test_settled_bank_starts_warm_then_settles_by_uic_from_the_warm_state(tmp_path, monkeypatch):
+    decks = {}
+
+    def fake_run(deck, folder, name, needed=None):
+        decks[name] = deck
+        (Path(folder) / f"{name}.txt").write_text((CASES / "storage_start.txt").read_text())
+        return "", 0.0
+
+    monkeypatch.setattr(blocks, "run_spice", fake_run)
+    corner = blocks.Corner("ff", 0.735, Path("header.spice"), Path("cells.spice"), tmp_path, None)
+    deck = "\n".join(["* bank", "vb0 b0 0 {vdd}", "xbank b0 s0 vdd 0 storage_bank", ".ic v(s0)={vdd}",
+                      ".control", "tran 4e-12 4e-12 0 4e-12", "wrdata lock_bank.txt all", ".endc", ".end"])
+    state = storage.settled_bank(deck, corner, "lock_bank")
+    assert ".temp 27" in decks["lock_bank_warm"] and "wrdata lock_bank_warm.txt all" in decks["lock_bank_warm"]
+    settle = decks["lock_bank"]
+    assert " uic" in settle and ".temp" not in settle and ".ic v(s0)={vdd}" not in settle
+    assert "v(xbank.xc0.m)=0.735" in settle and "v(s0)=0" in settle and "v(b0)" not in settle
+    assert state["xbank.xc0.m"] == pytest.approx(0.734) and state["s0"] == pytest.approx(0.001)
+
+
+def test_check_cycles_lists_each_miss_with_its_cycle():
+    cycles = [Cycle(27e-12, check="edge"), Cycle(0.0)]
+    results = [CycleResult(27e-12, 0.1, 0.1, 16, 0, 0, 0.0, 0.0, None, None),
+               CycleResult(0.0, 0.1, 0.1, 17, 0, 0, 0.0, 0.0, None, None)]
+    misses = []
+    failures = storage.check_cycles(cycles, 16, results, (25e-12, 25e-12), misses)
+    assert sum(failures.values()) == len(misses) >= 2
+    assert misses[0][:2] == (0, "edge") and "27.00 ps" in misses[0][2]
