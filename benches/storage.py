@@ -19,7 +19,7 @@ JOBS = 2  # independent decks side by side, so that the bench takes less than th
 # Every run clocks the bank at a 1.6 ns reference, faster than the 375 MHz limit, so each half
 # cycle is shorter than in use. The window does not depend on the reference period.
 PERIOD = 1.6e-9
-START = 0.6e-9  # ring and vwin settle before the first reference edge
+START = 1.6e-9  # ring and vwin settle before the first reference edge, vwin through the feed's amplifier
 BANK_SETTLE = 0.4e-9  # the bank from its warm state at ff, as in the loop's fit
 PFD_DELAY = 50e-12  # earlier pulse edge after the reference edge
 RESET_DELAY = 80e-12  # both pulses fall this long after the later edge

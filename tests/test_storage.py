@@ -125,9 +125,10 @@ def test_tie_estimates_remove_the_driver_skew():
 # READING A RUN
 
 def square(time, starts, width, delay=0.0):
-    wave = numpy.zeros_like(time)
+    # edges and samples compared on a 1 fs grid, so that rounding never moves an edge by a sample
+    wave, grid = numpy.zeros_like(time), numpy.round(time, 15)
     for start in starts:
-        wave[(time >= start + delay) & (time < start + delay + width)] = VDD
+        wave[(grid >= round(start + delay, 15)) & (grid < round(start + delay + width, 15))] = VDD
     return wave
 
 
