@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/prism_lanes.toml
 
-.PHONY: setup unit test loop loop-corners settle tuning pump headroom bias drift drift-ring logic plots clean
+.PHONY: setup unit test loop loop-corners settle tuning pump headroom bias drift drift-ring powerup logic plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -51,6 +51,10 @@ drift: setup
 
 drift-ring: setup
 	DRIFT_SOURCE=ideal signoff sim $(CONFIG) drift --corner tt,ss,ff
+
+# Supply ramp from 0 with the whole top level, then ring, divider and preset checks (about 5 to 9 CPU minutes a corner).
+powerup: setup
+	signoff sim $(CONFIG) powerup --corner tt,ss,ff
 
 logic: setup
 	signoff sim $(CONFIG) logic
