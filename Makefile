@@ -52,7 +52,7 @@ drift: setup
 drift-ring: setup
 	DRIFT_SOURCE=ideal signoff sim $(CONFIG) drift --corner tt,ss,ff
 
-# Supply ramp from 0 with the whole top level, then ring, divider and preset checks (about 5 to 9 CPU minutes a corner).
+# Supply ramp from 0 with the whole top level, then ring, divider and preset checks (4 to 7.5 CPU minutes a corner).
 powerup: setup
 	signoff sim $(CONFIG) powerup --corner tt,ss,ff
 

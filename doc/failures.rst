@@ -3832,3 +3832,134 @@ reason, so its key did not name the row, and it now has one.
 31. The same fit on 57ef503 (second sizing) read the same frequencies within 0.00002 GHz and
 the same lock code, 19. We stopped both runs after their fits, since the rest takes over an
 hour, so the settling rows were not run.
+
+Power-up from a supply ramp
+---------------------------
+
+The loop decks start from pinned nodes, a bank settled without its gate loads or seeds
+solved at 27 C, because the top level at ff and -40 C has several operating points or none
+with the supply up. None of that shows that the chip starts. The power-up bench
+(``benches/powerup.py``, ``make powerup``) ramps the supply of the whole top level
+(circuits/prism_lanes.sp, 1,713 transistors) from 0 to VDD in 20 ns with no ``.ic``,
+``.nodeset`` or ``uic``. Its operating point is taken at zero supply, where every node sits
+at 0. The sequencer's bias-wait state is held through the ramp:
+
+.. list-table:: Inputs during the ramp
+   :header-rows: 1
+
+   * - input
+     - level
+   * - bias_en, bias_fast
+     - follow the supply
+   * - band
+     - 0, the sequencer's reset value
+   * - loop_en
+     - low, so the detector is held in reset
+   * - ref
+     - held low
+   * - preset, divider rst
+     - follow the supply, fall together once the bias has settled
+
+After the release the bench checks three things and counts each that fails in
+``startup_failures``:
+
+- the ring: lane0 swings to within 10% of both rails, and its frequency after the release is
+  within 5% of the tuning deck's band 0, code 16 figure (2.4516, 2.3361 and 2.6761 GHz at
+  tt, ss and ff, the choose_coarse run of sim pump in CI 5273c85);
+- the divider: 12 clk edges between each of its first three feedback edges;
+- the storage bank: its code stays at 16 from the end of the ramp to the end of the run.
+
+The run ends 30 ring cycles after the release, at the slowest frequency that the ring
+check accepts. The step is a fiftieth of the fastest cycle that the check accepts (7.7, 8.1
+and 7.1 ps), not the tuning table's step for band 63, because only band 0 runs here.
+
+**Study at the tuning step.** The first decks stepped at the tuning step (3 ps at tt, 2.5 ps
+at ff) over 70 ns. We stopped them after about 10 CPU minutes without figures, because at
+that step the span would have taken about 40 CPU minutes a corner.
+
+**Bias wait of four reference cycles.** The draft bench released preset and the divider
+10.7 ns (four 375 MHz cycles) after the ramp. Hand-launched ``sim powerup`` before commit
+5aaa74b, the same deck as that commit apart from the wait:
+
+- tt: the frequency reading failed (2 crossings of lane0 in the window), 146.8 CPU s. The
+  bias had barely started at the end of the ramp (iref node at 0.014 V, 0.40 V settled), it
+  reached 0.18 V at 30 ns, and the ring first crossed mid-rail at 34.8 ns.
+- ff: 1 failure, the ring at 2.3748 GHz (-11.3%), rising from 2.077 to 2.640 GHz between the
+  halves of the window. The divider counted 12, the code stayed at 16, and the ring started
+  at 27.2 ns. 195.9 CPU s.
+
+Cause: the bias starts only as the supply nears its final level, and then takes about as
+long to settle as the bias bench shows from its enable. Nothing in the blocks failed. With
+a wait of 30 cycles at tt and ss (the same hand-launched bench), every check passed. The
+ring came within 0.2% of its final frequency 42.1 ns after the ramp at tt and 79.5 ns after
+it at ss, which is 15.8 and 29.8 reference cycles against bias_settle's 17 and 30 (sim bias,
+CI 5273c85). The runs took 521.9 and 417.4 CPU s.
+
+Fix: the bench waits bias_settle's figure at each corner (17, 30 and 9 cycles at tt, ss and
+ff), counted from the end of the ramp.
+
+**Result.** ``sim powerup`` at 5aaa74b:
+
+.. list-table:: Power-up, sim powerup at 5aaa74b
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - startup_failures
+     - 0
+     - 0
+     - 0
+   * - ring start (first mid-rail crossing of lane0)
+     - 34.8 ns
+     - 37.2 ns
+     - 27.2 ns
+   * - ring frequency after the release
+     - 2.4435 GHz
+     - 2.3136 GHz
+     - 2.6702 GHz
+   * - against the tuning deck
+     - -0.33%
+     - -0.96%
+     - -0.22%
+   * - first and last half of the window
+     - 2.4438, 2.4432 GHz
+     - 2.3136, 2.3135 GHz
+     - 2.6702, 2.6702 GHz
+   * - lane0 low and high
+     - -0.002, 0.703 V
+     - 0.000, 0.666 V
+     - -0.002, 0.739 V
+   * - feedback edges, counts between them
+     - 3, 12 and 12
+     - 3, 12 and 12
+     - 3, 12 and 12
+   * - storage code, lowest and highest
+     - 15.990, 16.008
+     - 15.991, 16.007
+     - 15.989, 16.009
+   * - vring after the release
+     - 0.3896 V
+     - 0.3817 V
+     - 0.3955 V
+   * - release, end of run
+     - 65.3, 78.2 ns
+     - 100.0, 113.5 ns
+     - 44.0, 55.8 ns
+   * - CPU
+     - 309.0 s
+     - 443.3 s
+     - 246.3 s
+
+The three corners take 999 CPU s, most of it in the bias wait with the ring running, and ss
+is the longest because its bias settles slowest. Figures other than CPU are the same as in
+the hand-launched runs before the commit.
+
+Every block started at every corner, ff and -40 C included, so the divider and the ring
+were left as they are. The ring needs no defined start: its symmetric point is left as the
+stages' supply rises. By the netlist, the divider's reset fixes every dynamic node, since
+rstb holds half_y and retime_y, and the later stages precharge while half and quarter are
+held low. The
+ramp's operating point at zero supply is solved at once, so a start from the ramp needs no
+seed at ff.
