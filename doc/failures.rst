@@ -3960,6 +3960,5 @@ Every block started at every corner, ff and -40 C included, so the divider and t
 were left as they are. The ring needs no defined start: its symmetric point is left as the
 stages' supply rises. By the netlist, the divider's reset fixes every dynamic node, since
 rstb holds half_y and retime_y, and the later stages precharge while half and quarter are
-held low. The
-ramp's operating point at zero supply is solved at once, so a start from the ramp needs no
-seed at ff.
+held low. The ramp's operating point at zero supply is solved at once, so a start from the
+ramp needs no seed at ff.
