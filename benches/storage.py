@@ -67,15 +67,8 @@ def cycle_starts(count):
 
 
 def pulse_spans(cycles):
-    """Up and dn spans as the PFD makes them: the later edge |lead| after the earlier one, and a common fall.
-
-    An equal pair half a period before the first cycle fires the replicas once, so that the
-    first judged cycle finds them, and vwin, as they rest between firings. From the start
-    state vwin sat 7 mV lower until the first firing (ff, 4.5 GHz), and that cycle's window
-    came out 1 ps wider than the next ones.
-    """
-    prime = START - PERIOD / 2 + PFD_DELAY
-    up, dn = [(prime, prime + RESET_DELAY)], [(prime, prime + RESET_DELAY)]
+    """Up and dn spans as the PFD makes them: the later edge |lead| after the earlier one, and a common fall."""
+    up, dn = [], []
     for start, cycle in zip(cycle_starts(len(cycles)), cycles):
         early = start + PFD_DELAY
         late = early + abs(cycle.lead)

@@ -18,12 +18,11 @@ VDD = 0.7
 # STIMULUS
 
 def test_pulse_spans_put_the_leading_pulse_first():
-    (up_prime, *up), (dn_prime, *dn) = storage.pulse_spans([Cycle(30e-12), Cycle(-20e-12)])
+    up, dn = storage.pulse_spans([Cycle(30e-12), Cycle(-20e-12)])
     assert dn[0][0] - up[0][0] == pytest.approx(30e-12)
     assert up[1][0] - dn[1][0] == pytest.approx(20e-12)
     assert up[0][1] == dn[0][1] == pytest.approx(dn[0][0] + storage.RESET_DELAY)
     assert up[1][0] - storage.START == pytest.approx(storage.PERIOD + storage.PFD_DELAY + 20e-12)
-    assert up_prime == dn_prime and up_prime[1] < storage.START
 
 
 def test_preset_spans_cover_the_preset_cycles():
