@@ -19,14 +19,14 @@ JOBS = 2  # independent decks side by side, so that the bench takes less than th
 # Every run clocks the bank at a 1.6 ns reference, faster than the 375 MHz limit, so each half
 # cycle is shorter than in use. The window does not depend on the reference period.
 PERIOD = 1.6e-9
-START = 1.6e-9  # ring and vwin settle before the first reference edge, vwin through the feed's amplifier
+START = 0.6e-9  # ring and vwin settle before the first reference edge
 BANK_SETTLE = 0.4e-9  # the bank from its warm state at ff, as in the loop's fit
 PFD_DELAY = 50e-12  # earlier pulse edge after the reference edge
 RESET_DELAY = 80e-12  # both pulses fall this long after the later edge
 PRESET_DELAY = 150e-12  # preset moves after the reference edge, as a register output would
 EDGE = 20e-12
 MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 4e-12}  # at ff, 5 ps stalled the kit drivers of up and dn
-SLOT_COUNTER = 6  # counter at the start, so that cycles 1 and 9 are step slots
+SLOT_COUNTER = 5  # counter at the start, so that cycles 2 and 10 are step slots
 ESTIMATE_LEAD = 1.25  # times Tout/8: past the window's upper limit, so the estimate run decides
 BRACKET = 1e-12  # sweep offset on each side of the estimated window edge
 BURST_UI = 0.3  # a lead far outside the window
@@ -50,6 +50,12 @@ class Cycle:
     lead: float  # seconds, positive when up leads dn
     check: str = "slot"  # the failure count that this cycle's errors go to
     preset: bool = False
+
+
+# Every run opens with an equal pulse pair, judged as any other cycle. The feed's amplifier
+# brings vwin back over about 1 ns after the replicas fire, so a cycle that follows a firing
+# finds vwin about 7 mV over a first cycle's, and its window about 1 ps narrower (ff, 4.5 GHz).
+PRIME = Cycle(0.0)
 
 
 # DECK
@@ -469,7 +475,7 @@ def estimate_cycles(direction, tau):
     At the top rail (direction +1) preset follows, with decisions in every cycle.
     """
     lead = ESTIMATE_LEAD * tau
-    cycles = [Cycle(direction * lead, "rail"), Cycle(-direction * lead, "rail")]
+    cycles = [PRIME, Cycle(direction * lead, "rail"), Cycle(-direction * lead, "rail")]
     if direction > 0:
         cycles += [Cycle(lead, "preset", preset=True), Cycle(lead, "preset")]
     return cycles
@@ -488,8 +494,8 @@ def lock_cycles(direction, estimates, burst):
                Cycle(-direction * (second - BRACKET), "edge"), Cycle(-direction * (second + BRACKET), "edge"),
                Cycle(-direction * second, "edge")]
     if direction > 0:
-        return [Cycle(first, "edge"), *bracket] + [Cycle(-burst, "slot")] * 3 + [Cycle(0.0, "slot")]
-    return [Cycle(burst, "slot"), *bracket]
+        return [PRIME, Cycle(first, "edge"), *bracket] + [Cycle(-burst, "slot")] * 3 + [Cycle(0.0, "slot")]
+    return [PRIME, Cycle(burst, "slot"), *bracket]
 
 
 def tie_estimates(cycles, results):

@@ -95,7 +95,8 @@ def test_split_start_decks_meet_at_the_feed_nets_and_the_cells():
 
 
 def test_lock_cycles_put_the_up_edge_in_the_first_slot_and_a_dn_step_in_the_next():
-    cycles = storage.lock_cycles(1, (27e-12, 25e-12), burst=60e-12)
+    prime, *cycles = storage.lock_cycles(1, (27e-12, 25e-12), burst=60e-12)
+    assert prime == storage.PRIME and prime.lead == 0
     assert len(cycles) == 10 and cycles[0].lead == pytest.approx(27e-12)
     assert [cycle.lead for cycle in cycles[1:3]] == pytest.approx([26e-12, 28e-12])
     assert [cycle.lead for cycle in cycles[3:6]] == pytest.approx([-24e-12, -26e-12, -25e-12])
@@ -103,13 +104,14 @@ def test_lock_cycles_put_the_up_edge_in_the_first_slot_and_a_dn_step_in_the_next
 
 
 def test_lock_cycles_open_with_an_up_step_below():
-    cycles = storage.lock_cycles(-1, (27e-12, 25e-12), burst=60e-12)
-    assert len(cycles) == 6 and cycles[0].lead == pytest.approx(60e-12)
+    prime, *cycles = storage.lock_cycles(-1, (27e-12, 25e-12), burst=60e-12)
+    assert prime == storage.PRIME and len(cycles) == 6 and cycles[0].lead == pytest.approx(60e-12)
     assert [cycle.lead for cycle in cycles[1:]] == pytest.approx([-24e-12, -26e-12, 26e-12, 28e-12, 27e-12])
 
 
 def test_estimate_cycles_take_preset_at_the_top_rail_only():
-    top, bottom = storage.estimate_cycles(1, 25e-12), storage.estimate_cycles(-1, 25e-12)
+    (top_prime, *top), (bottom_prime, *bottom) = storage.estimate_cycles(1, 25e-12), storage.estimate_cycles(-1, 25e-12)
+    assert top_prime == bottom_prime == storage.PRIME
     assert [cycle.preset for cycle in top] == [False, False, True, False]
     assert top[0].lead == pytest.approx(storage.ESTIMATE_LEAD * 25e-12) and top[1].lead < 0
     assert len(bottom) == 2 and bottom[0].lead < 0 < bottom[1].lead
@@ -184,20 +186,20 @@ def result(lead=0.0, up=0.0, dn=0.0, code=16, top=0.0, bottom=0.0, bubbles=0, un
 
 
 def test_a_slot_step_one_cycle_late_passes():
-    cycles = [Cycle(40e-12, "edge"), Cycle(0.0)]
-    results = [result(40e-12, up=1.0), result(code=17)]
+    cycles = [storage.PRIME, Cycle(40e-12, "edge"), Cycle(0.0)]
+    results = [result(), result(40e-12, up=1.0), result(code=17)]
     assert storage.check_cycles(cycles, 16, results, (27e-12, 27e-12)) == dict.fromkeys(storage.FAILURES, 0)
 
 
 def test_a_step_in_the_decision_cycle_is_an_edge_failure():
-    cycles = [Cycle(40e-12, "edge"), Cycle(0.0)]
-    results = [result(40e-12, up=1.0, code=17), result(code=17)]
+    cycles = [storage.PRIME, Cycle(40e-12, "edge"), Cycle(0.0)]
+    results = [result(), result(40e-12, up=1.0, code=17), result(code=17)]
     assert storage.check_cycles(cycles, 16, results)["edge"] == 2
 
 
 def test_a_step_outside_the_slot_is_a_slot_violation():
-    cycles = [Cycle(0.0), Cycle(-40e-12), Cycle(0.0)]
-    results = [result(), result(-40e-12, dn=1.0), result(code=15)]
+    cycles = [storage.PRIME, Cycle(0.0), Cycle(-40e-12), Cycle(0.0)]
+    results = [result(), result(), result(-40e-12, dn=1.0), result(code=15)]
     assert storage.check_cycles(cycles, 16, results)["slot"] == 1
 
 
