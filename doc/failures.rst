@@ -3962,3 +3962,46 @@ stages' supply rises. By the netlist, the divider's reset fixes every dynamic no
 rstb holds half_y and retime_y, and the later stages precharge while half and quarter are
 held low. The ramp's operating point at zero supply is solved at once, so a start from the
 ramp needs no seed at ff.
+
+Storage bench at ff with the window feed
+----------------------------------------
+
+With the window replica on its own feed, the storage bench at ff stopped in its bank start
+(``sim storage`` at a298cea, "Transient op failed" at xref_driver, band 25). The whole start
+deck had no operating point at either lock point, as before, and now the bank's half of the
+split start failed too. Hand runs of that bank deck at 4.5 GHz (ff, -40 C):
+
+- A .nodeset on every node from the same deck solved at 27 C still failed.
+- A dc sweep of the temperature from 27 C followed the solution smoothly down to -23 C and
+  stopped at -26.6 C.
+- With vwin on an ideal source at the ring's vring it solved, and with vwin tied to that
+  source through 100 Ohm it failed again.
+- The deck solved at 27 C in every form, the bank's eight gate loads included.
+
+The fix takes the start that the loop's fit already uses at ff. The bank's start is solved
+at 27 C, and a 0.4 ns transient at -40 C starts by uic from that state, every node but the
+sources held by .ic. Its last row is the start. In it only the nodes inside the gate stacks,
+which leakage alone sets, still move. The whole-deck attempt is no longer made at ff, where
+it failed in every run, and the bank starts with its gate loads, so the unloaded copy of
+the bank is gone. At ff the bench went from 963 to 796 CPU s.
+
+Once started, the bench at ff counted one edge failure (``sim storage`` at ae749b5). The
+bench now prints every failure with its cycle. Cycle 2 of the 4.5 GHz lock run decided at a
+lead of 29.01 ps, while the mean tie over the cycles near the window was 29.43 ps, beyond
+the 0.3 ps deadband. The ties of the single cycles were 30.10, 29.25 and 28.95 ps, and the
+first cycle was the outlier. Before the first reference edge vwin sat at 0.390 V, and
+before every later one at 0.397 V. The feed's amplifier takes about 1 ns to bring vwin back
+after the replicas fire, and the bench's cycles are 1.6 ns apart, so every cycle but the
+first follows a firing. Three attempts:
+
+1. 1.6 ns in place of 0.6 ns before the first reference edge (fb36d70). vwin before the
+   first edge stayed at 0.390 V and the failure stayed (29.09 against 29.44 ps). Taken back.
+2. An equal pulse pair half a period before the first cycle, without a reference edge
+   (c74fc0a). The first cycle's tie at 4.5 GHz stayed at 30.03 ps, and at 3.0 GHz the
+   estimate run's dn window came out at 43.6 ps against 37 ps in the lock run, so no bracket
+   cycle came within 3 ps of it and the bench stopped. Taken back.
+3. Every estimate and lock run opens with a cycle of equal pulses, judged as any other, and
+   the slot counter starts one count earlier, so the step slots fall on the same cycles
+   (812aad2). At ff the edge failures went to 0, and the windows are 0.1130 to 0.1311 UI
+   against 0.1132 to 0.1325 UI at ae749b5. The unit step is as before (0.4768%, margin
+   1.077), since its decks are the ring alone.
