@@ -4005,3 +4005,49 @@ first follows a firing. Three attempts:
    (812aad2). At ff the edge failures went to 0, and the windows are 0.1130 to 0.1311 UI
    against 0.1132 to 0.1325 UI at ae749b5. The unit step is as before (0.4768%, margin
    1.077), since its decks are the ring alone.
+
+Settling at 250 MHz with the replica on its own feed
+----------------------------------------------------
+
+With the window replica on its own feed, the settling runs at 250 MHz lock again at every
+corner (``sim settle --at fref=250e6``, tt and ss at aa7c9c5, ff at 812aad2; the settling
+bench and its decks are the same in both). In CI 5273c85, with the replica on vring, the
+runs at tt and ss lost divider edges and the run at ff rested at 0.616 UI with the code at
+the rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - band, fitted lock code, final code
+     - 8, 19, 18
+     - 12, 17, 16
+     - 4, 19, 18
+   * - lock_error_ui
+     - 0.0800
+     - 0.0745
+     - 0.0706
+   * - correction_share
+     - 1.1093
+     - 1.0968
+     - 1.1806
+   * - model_error_pct (ten cycles)
+     - 27.104
+     - 27.489
+     - 13.722
+   * - model_error_settling_pct (48 cycles)
+     - 28.269
+     - 32.434
+     - 23.876
+   * - CPU
+     - 1,853 s
+     - 1,915 s
+     - 2,258 s
+
+Every lock row is met in these runs, with no step in the last 16 cycles and no lost count.
+The model's agreement at 250 MHz still misses at tt and ss, and the 48-cycle agreement at
+every corner. The model takes its drift from the fitted frequency, which carries the
+ring's start transient, so this stays with the model's repair.
