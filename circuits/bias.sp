@@ -8,11 +8,11 @@
 * Rvt then sets iref at tt. doc/bias.rst gives the procedure.
 Npd pref pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8 $ diode, long l for flicker; same unit as Nout so iref copies it 1:1
 Npr ra pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4 $ half the diode current into ra
-Rvt ra vss {60k*rscale} $ 9.1 uA of iref at tt, 7.1 to 8.5 uA at ss and 9.4 to 11.9 uA at ff
+Rvt ra vss {59.4k*rscale} $ 9.05 uA of iref at tt, 6.8 to 8.5 uA at ss and 9.3 to 11.9 uA at ff
 Nsup vsup enb vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2 $ opens Rsup when disabled; 4 fins keep its drop to a few millivolts
 Rsup vsup ra {470k*rscale} $ TRIM: supply coefficient, iref -4.7% from 0.665 to 0.735 V at tt; 400k gives about -5.8%
-Nvt y ra vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=3 $ TRIM: three fins for a low current density, so iref falls about 18% from -40 to 125 C
-Npy y pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4 $ TRIM: half the diode current into Nvt; with Nvt it sets the current density
+Nvt y ra vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4 $ TRIM: with Npy, sets the current density and so the temperature coefficient
+Npy y pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=5 $ TRIM: five eighths of the diode current into Nvt, 1.25 legs a fin
 Cy y vss {100f*cscale} $ dominant pole of the loop, on its high-impedance node
 Nfb pref y vss vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ closes the loop on the diode; two fins only, so that at y = vdd it cannot outrun Nvt and hold the loop railed
 Noff pref en vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ parks the diode and, through Rfilt, the mirror gate at vdd when disabled
