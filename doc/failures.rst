@@ -3832,3 +3832,58 @@ reason, so its key did not name the row, and it now has one.
 31. The same fit on 57ef503 (second sizing) read the same frequencies within 0.00002 GHz and
 the same lock code, 19. We stopped both runs after their fits, since the rest takes over an
 hour, so the settling rows were not run.
+
+Bias trim against the l=20n ring
+--------------------------------
+
+The bias was trimmed against the ring before its l=20n revision, and in CI 5273c85 the held
+ring moved +8.19%, -10.77% and +18.58% at tt, ss and ff (drift_hold) while the storage reach
+fell short by 0.93%, 5.05% and 11.15% (drift_reach). The attempts, in order:
+
+- **The ring's own drift.** The ideal mode of the drift bench (sim drift with
+  DRIFT_SOURCE=ideal at aa7c9c5, 594, 552 and 561 CPU s) holds iref at the old bias's value
+  at the lock condition. From -40 to 125 C the ring now rises at every lock point, by
+  +18.9% in band 8 and +12.1% in band 35 at tt, +14.8% in band 12 and +9.0% in band 45 at
+  ss, and +21.5% in band 4 and +15.3% in band 25 at ff. The sign no longer changes with
+  the band, but the low bands need 4.6 to 5.7% more fall of iref than the high bands, so
+  one coefficient leaves about +-2.2% at ss and +-2.3% at ff before anything else. The
+  supply adds 2.5 to 3.8% from 0.665 to 0.735 V, which Rsup of 470 kOhm still takes back.
+- **Hand DC runs of the bias.** A DC solve of the bias alone at -40 C from ngspice's
+  default start fails for several trims ("trouble with node xbias.pref"), and the same
+  trims solve when swept in temperature down from 125 C, so the trim sweeps were made that
+  way. Lower current density in Nvt makes iref fall faster: at tt, 0.665 V and Rvt of
+  78 kOhm, 4 legs into one fin fall 4.1%, 2 legs 17% and one leg 29%. Legs into more Nvt fins give the
+  finer steps in between.
+- **Commit 7b7348e** (Npy 4 legs, Nvt 3 fins, Rvt 60 kOhm), chosen by predicting the held
+  drift from the ring's own tables and the bias's DC current (4.59% predicted at worst).
+  sim drift at 7b7348e: -2.64%, +4.70% and +5.83% at tt, ss and ff, and margins of 3.18%,
+  1.60% and 0.87%, so drift_reach is met at every corner. 549, 426 and 549 CPU s. The
+  prediction missed ff by 2.3%, because iref there rose to 11.5 uA and moved the 3.0 GHz
+  lock point from band 4 to band 2, whose rise with temperature is larger still.
+- **Commit 9515094** (Npy 5 legs, Nvt 4 fins, Rvt 59.4 kOhm). The held drift at 7b7348e,
+  rescaled by each candidate's DC current, predicted the least worst case of one trim at
+  5.0 to 5.3%, this trim at -2.43%, +5.27% and +5.02%. sim drift at 9515094: -2.44%,
+  +5.29% and +5.18%, margins 3.39%, 1.73% and 1.45%. 550, 387 and 484 CPU s. The worst
+  ends are band 8 at tt (-40 C, 0.665 V), band 52 at ss (-40 C, 0.735 V) and band 2 at ff
+  (125 C, 0.665 V). At ss band 52 needs a weaker coefficient and at ff band 2 a stronger
+  one, so no single trim can bring both in. sim bias at 9515094 meets both rows: 15, 26
+  and 8 cycles and 0.0193, 0.0249 and 0.0134%, 7.8, 7.7 and 5.3 CPU s. A DC solve started
+  in the railed state falls back to the normal one at every corner and end.
+- **Band-dependent trim, predicted only.** The same rescaling with the density set by the
+  top two band bits (1 leg a fin below band 16, 4 legs into 3 fins from 16 to 47, 2 legs a
+  fin from 48) gives -1.77%, +1.25% and +2.25% at tt, ss and ff. Band 2 at ff and band 8 at
+  tt want different densities, so +-2% needs three bits. It needs the band bits at the
+  bias's ports, in circuits/prism_lanes.sp and in every bench that places the bias, and a
+  code from the logic, so it was not built.
+- **Node shunt and Newton limits in the held decks.** Without ``rshunt=1e10`` and
+  ``itl1=itl2=1000`` (commit ab91d09), the held decks at ff and -40 C solved in hand runs,
+  with iref and the held frequency 0.03 to 0.04% lower and the drift within 0.01%. sim
+  drift at ab91d09 stopped at tt and at ss in the deck at -40 C and 0.735 V ("Transient op
+  failed", trouble with node xbias.pref), so the workaround was put back (6b4e503). The
+  hard point is the bias's own loop at -40 C, as in the DC runs above. A solve continued
+  from a warmer temperature, which ngspice's transient operating point cannot do, or a
+  start-up leg that holds the loop off its zero state at -40 C, might remove it. Neither
+  was tried.
+
+drift_reach is met at every corner on both trims, so no storage codes are needed beyond the
+32 there are. drift_hold is not met at any corner.
