@@ -132,9 +132,14 @@ is met. drift_hold is not met at any corner. The worst ends, all on the present 
   within -0.74 to +0.35%.
 
 So the trim is too strong for band 52 at ss and too weak for band 2 at ff, and every
-corner has one lock point well inside +-2%. This is the band dependence of the ring's own
+corner has one lock point inside +-2%. This is the band dependence of the ring's own
 temperature coefficient below. The bench took 550, 387 and 484 CPU s at tt, ss and ff
 (sim drift at 9515094).
+
+The held decks carry a 10 GOhm shunt on every node and allow 1,000 Newton iterations.
+Without them the decks at -40 C and 0.735 V find no operating point at tt and ss (trouble
+at xbias.pref, sim drift at ab91d09). The shunts lower iref and the held frequency by
+about 0.04% alike at the lock point and the ends, so the drift moves by under 0.01%.
 
 Ring's own drift
 ----------------
