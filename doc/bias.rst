@@ -139,7 +139,8 @@ temperature coefficient below. The bench took 550, 387 and 484 CPU s at tt, ss a
 The held decks carry a 10 GOhm shunt on every node and allow 1,000 Newton iterations.
 Without them the decks at -40 C and 0.735 V find no operating point at tt and ss (trouble
 at xbias.pref, sim drift at ab91d09). The shunts lower iref and the held frequency by
-about 0.04% alike at the lock point and the ends, so the drift moves by under 0.01%.
+about 0.04% alike at the lock point and the ends, so the drift moves by under 0.01% (hand
+runs of the held decks at ff and -40 C).
 
 Ring's own drift
 ----------------
@@ -305,9 +306,37 @@ iref into the ring's dac diode, read in the held decks of the drift bench (sim d
 
 So iref falls 18.0% from -40 to 125 C at tt, 16.4% at ss and 18.4% at ff (at 0.665 V), and
 2.9 to 4.5% from 0.665 to 0.735 V. At ss and 125 C it is 7.08 uA against 7.88 uA with the
-first trim. The range rows have not been run on this trim. The top band at ss and 125 C
-had 5.447 GHz against 4.75 GHz in CI 5273c85, and scaled by gamma the lower current
-leaves about 5.1 GHz. When disabled the bias draws only leakage (0.1 nA at -40 C, up to
+first trim. The tuning bench on this trim (sim tuning at bcf6cf6, ss and ff only) meets
+every range row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss
+     - ff
+   * - band 0, code 0 (range_low, range_low_margin)
+     - 2.020 GHz
+     - 2.626 GHz
+   * - band 63, code 32 (range_high, range_high_margin)
+     - 5.133 GHz
+     - 7.512 GHz
+   * - band_overlap, overlap_margin
+     - 9.56%
+     - 11.37%
+   * - band_step
+     - 3.04%
+     - 3.00%
+   * - 3.0 GHz lock point
+     - band 16, code 17
+     - band 2, code 17
+   * - CPU
+     - 551 s
+     - 799 s
+
+Against CI 5273c85 the top band at ss fell from 5.447 GHz and band 0 at ff rose from
+2.494 GHz. The lock points move with iref, so the pump, storage and settling benches,
+which were not run on this trim, will lock in other bands at ss and ff. When disabled the bias draws only leakage (0.1 nA at -40 C, up to
 0.13 uA at 125 C at ff, on the first trim).
 
 The reference starts from a supply ramp of 10 ns or 1 us with en tied high, with the bypass

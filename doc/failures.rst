@@ -3885,5 +3885,10 @@ fell short by 0.93%, 5.05% and 11.15% (drift_reach). The attempts, in order:
   start-up leg that holds the loop off its zero state at -40 C, might remove it. Neither
   was tried.
 
+- **Range on the new trim.** iref at ss and 125 C fell to 7.08 uA from 7.88 uA and at ff
+  and -40 C rose to 11.5 uA from 10.76 uA. sim tuning at bcf6cf6 meets every range row at
+  ss and ff: band 63 at code 32 runs at 5.133 GHz at ss, band 0 at code 0 at 2.626 GHz at
+  ff, band_step 3.04% and 3.00%. tt was not run.
+
 drift_reach is met at every corner on both trims, so no storage codes are needed beyond the
 32 there are. drift_hold is not met at any corner.
