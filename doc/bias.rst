@@ -306,31 +306,38 @@ iref into the ring's dac diode, read in the held decks of the drift bench (sim d
 
 So iref falls 18.0% from -40 to 125 C at tt, 16.4% at ss and 18.4% at ff (at 0.665 V), and
 2.9 to 4.5% from 0.665 to 0.735 V. At ss and 125 C it is 7.08 uA against 7.88 uA with the
-first trim. The tuning bench on this trim (sim tuning at bcf6cf6, ss and ff only) meets
-every range row:
+first trim. The tuning bench on this trim (sim tuning at bcf6cf6 for ss and ff, at
+1be2b07 for tt, the same circuits) meets every range row:
 
 .. list-table::
    :header-rows: 1
 
    * - figure
+     - tt
      - ss
      - ff
    * - band 0, code 0 (range_low, range_low_margin)
+     - 2.304 GHz
      - 2.020 GHz
      - 2.626 GHz
    * - band 63, code 32 (range_high, range_high_margin)
+     - 6.190 GHz
      - 5.133 GHz
      - 7.512 GHz
    * - band_overlap, overlap_margin
+     - 10.60%
      - 9.56%
      - 11.37%
    * - band_step
+     - 2.83%
      - 3.04%
      - 3.00%
    * - 3.0 GHz lock point
+     - band 8, code 18
      - band 16, code 17
      - band 2, code 17
    * - CPU
+     - 610 s
      - 551 s
      - 799 s
 

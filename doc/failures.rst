@@ -3888,7 +3888,8 @@ fell short by 0.93%, 5.05% and 11.15% (drift_reach). The attempts, in order:
 - **Range on the new trim.** iref at ss and 125 C fell to 7.08 uA from 7.88 uA and at ff
   and -40 C rose to 11.5 uA from 10.76 uA. sim tuning at bcf6cf6 meets every range row at
   ss and ff: band 63 at code 32 runs at 5.133 GHz at ss, band 0 at code 0 at 2.626 GHz at
-  ff, band_step 3.04% and 3.00%. tt was not run.
+  ff, band_step 3.04% and 3.00%. At tt (sim tuning at 1be2b07, the same circuits) the
+  range is 2.304 to 6.190 GHz, within 0.02 GHz of CI 5273c85.
 
 drift_reach is met at every corner on both trims, so no storage codes are needed beyond the
 32 there are. drift_hold is not met at any corner.
