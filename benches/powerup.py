@@ -11,8 +11,6 @@ import measure
 BAND = 0
 PRESET_CODE = 16
 
-# Band 0 at code 16 in the tuning deck (choose_coarse of sim pump, CI 5273c85), GHz
-EXPECTED_GHZ = {"tt": 2.4516, "ss": 2.3361, "ff": 2.6761}
 TOLERANCE = 0.05  # about one and a half band steps
 FULL_SWING = 0.9  # share of vdd that lane0 must reach at both rails
 STEPS_PER_CYCLE = 50
@@ -26,7 +24,7 @@ STEPS_PER_CYCLE = 50
 # accepts. The first edge comes within FIRST_EDGE clock cycles of the release.
 RAMP = 20e-9
 REFERENCE = 375e6
-BIAS_CYCLES = {"tt": 17, "ss": 30, "ff": 9}  # bias_settle, sim bias in CI 5273c85
+BIAS_CYCLES = {"tt": 17, "ss": 30, "ff": 9}  # bias_settle in CI 5273c85, over the present bias's 15, 26 and 8
 DIVIDED_EDGES = 3
 FIRST_EDGE = 3
 MARGIN_CYCLES = 3
@@ -42,21 +40,21 @@ def release_time(corner_name):
     return RAMP + BIAS_CYCLES[corner_name] / REFERENCE
 
 
-def stop_time(corner_name):
-    return release_time(corner_name) + run_cycles() / (EXPECTED_GHZ[corner_name] * 1e9 * (1 - TOLERANCE))
+def stop_time(corner_name, expected):
+    return release_time(corner_name) + run_cycles() / (expected * (1 - TOLERANCE))
 
 
-def step(corner_name):
+def step(expected):
     """The rule's limit, a fiftieth of the fastest cycle that the ring check accepts, rounded down to 0.1 ps."""
-    limit = 1 / (STEPS_PER_CYCLE * EXPECTED_GHZ[corner_name] * 1e9 * (1 + TOLERANCE))
+    limit = 1 / (STEPS_PER_CYCLE * expected * (1 + TOLERANCE))
     return numpy.floor(limit * 1e13) / 1e13
 
 
 PROBES = ["v(lane0)", "v(xdut.clk)", "v(xdut.fb)", "v(xdut.vring)", "v(xdut.iref)"]
 
 
-def deck(corner):
-    stop, tstep, release = stop_time(corner.name), step(corner.name), release_time(corner.name)
+def deck(corner, expected):
+    stop, tstep, release = stop_time(corner.name, expected), step(expected), release_time(corner.name)
     high = f"pwl(0 0 {RAMP:.6g} {{vdd}})"
     held = f"pwl(0 0 {RAMP:.6g} {{vdd}} {release:.6g} {{vdd}} {release + EDGE:.6g} 0)"
     nets = ["0" if port == "vss" else port for port in blocks.ports(blocks.TOP.read_text(), "prism_lanes")]
@@ -148,19 +146,23 @@ def checks(waves, vdd, expected, release):
 
 def main():
     corner = blocks.corner_from_environment()
-    if corner.name not in EXPECTED_GHZ:
-        raise RuntimeError(f"no tuning figure for corner {corner.name}")
-    stop = stop_time(corner.name)
-    text = deck(corner)
+    if corner.name not in BIAS_CYCLES:
+        raise RuntimeError(f"no bias wait for corner {corner.name}")
+
+    # band 0 at the preset code in the tuning deck, from the band search that the other benches share
+    coarse, _ = blocks.coarse_tuning(corner)
+    expected = coarse[BAND, PRESET_CODE].frequency
+    stop = stop_time(corner.name, expected)
+    text = deck(corner, expected)
     output, _ = blocks.run_spice(text, corner.folder, "powerup", needed=stop)
     waves = read_waves(Path(corner.folder) / "powerup.txt", stop)
-    failures, figures = checks(waves, corner.vdd, EXPECTED_GHZ[corner.name] * 1e9, release_time(corner.name))
+    failures, figures = checks(waves, corner.vdd, expected, release_time(corner.name))
 
     print(f"startup_failures = {failures}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"expected_ghz = {EXPECTED_GHZ[corner.name]:.4f}")
-    print(f"step_ps = {step(corner.name) * 1e12:.2f}")
+    print(f"expected_ghz = {expected / 1e9:.4f}")
+    print(f"step_ps = {step(expected) * 1e12:.2f}")
     print(f"release_ns = {release_time(corner.name) * 1e9:.3f}")
     print(f"stop_ns = {stop * 1e9:.3f}")
     print(f"transistors = {blocks.transistor_count(corner.netlist.read_text() + blocks.TOP.read_text(), text)}")

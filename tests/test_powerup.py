@@ -12,11 +12,12 @@ VDD = 0.7
 EXPECTED = 2.45e9
 STEP = 5e-12
 RELEASE = powerup.release_time("tt")
+BAND_ZERO = {"tt": 2.4516e9, "ss": 2.3361e9, "ff": 2.6761e9}  # band 0 at code 16, CI 5273c85
 
 
 def run(frequency=EXPECTED, divide=12, code=16.0, lost_at=None, stop_at=None):
     """Waves of a power-up run: the ring on from the end of the ramp, the divider from the release."""
-    stop = stop_at or powerup.stop_time("tt")
+    stop = stop_at or powerup.stop_time("tt", EXPECTED)
     time = numpy.arange(0, stop + STEP / 2, STEP)
     running = time >= powerup.RAMP
     lane = numpy.where(running, VDD * (numpy.sin(2 * numpy.pi * frequency * time) > 0), 0.0)
@@ -41,21 +42,21 @@ def write(path, waves, drop=None):
 # TIMING
 
 def test_run_holds_the_divided_edges_at_the_slowest_accepted_frequency():
-    for corner in ("tt", "ss", "ff"):
-        slowest = powerup.EXPECTED_GHZ[corner] * 1e9 * (1 - powerup.TOLERANCE)
-        cycles = (powerup.stop_time(corner) - powerup.release_time(corner)) * slowest
+    for corner, expected in BAND_ZERO.items():
+        slowest = expected * (1 - powerup.TOLERANCE)
+        cycles = (powerup.stop_time(corner, expected) - powerup.release_time(corner)) * slowest
         assert cycles == pytest.approx(powerup.FIRST_EDGE + (powerup.DIVIDED_EDGES - 1) * 12 + powerup.MARGIN_CYCLES)
 
 
 def test_step_keeps_fifty_steps_in_the_fastest_accepted_cycle():
-    for corner in ("tt", "ss", "ff"):
-        fastest = powerup.EXPECTED_GHZ[corner] * 1e9 * (1 + powerup.TOLERANCE)
-        assert 50 <= 1 / (fastest * powerup.step(corner)) < 51
+    for expected in BAND_ZERO.values():
+        fastest = expected * (1 + powerup.TOLERANCE)
+        assert 50 <= 1 / (fastest * powerup.step(expected)) < 51
 
 
 def test_deck_has_no_initial_condition_but_the_supply():
     corner = powerup.blocks.Corner("tt", VDD, Path("header.sp"), Path("netlist.sp"), Path("."), None)
-    text = powerup.deck(corner).lower()
+    text = powerup.deck(corner, EXPECTED).lower()
     assert ".ic" not in text and ".nodeset" not in text and " uic" not in text
     assert "vdd vdd 0 pwl(0 0 2e-08 {vdd})" in text
     assert "vloop_en loop_en 0 0" in text
@@ -129,21 +130,21 @@ def test_three_faults_count_three_failures():
 def test_a_missing_vector_is_an_error(tmp_path):
     write(tmp_path / "powerup.txt", run(), drop="code")
     with pytest.raises(ValueError):
-        powerup.read_waves(tmp_path / "powerup.txt", powerup.stop_time("tt"))
+        powerup.read_waves(tmp_path / "powerup.txt", powerup.stop_time("tt", EXPECTED))
 
 
 def test_a_short_run_is_an_error(tmp_path):
     write(tmp_path / "powerup.txt", run(stop_at=RELEASE + 2e-9))
     with pytest.raises(RuntimeError):
-        powerup.read_waves(tmp_path / "powerup.txt", powerup.stop_time("tt"))
+        powerup.read_waves(tmp_path / "powerup.txt", powerup.stop_time("tt", EXPECTED))
 
 
 def test_a_missing_file_is_an_error(tmp_path):
     with pytest.raises(ValueError):
-        powerup.read_waves(tmp_path / "powerup.txt", powerup.stop_time("tt"))
+        powerup.read_waves(tmp_path / "powerup.txt", powerup.stop_time("tt", EXPECTED))
 
 
 def test_a_full_run_reads_back(tmp_path):
     write(tmp_path / "powerup.txt", run())
-    waves = powerup.read_waves(tmp_path / "powerup.txt", powerup.stop_time("tt"))
+    waves = powerup.read_waves(tmp_path / "powerup.txt", powerup.stop_time("tt", EXPECTED))
     assert powerup.checks(waves, VDD, EXPECTED, RELEASE)[0] == 0
