@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/prism_lanes.toml
 
-.PHONY: setup unit test loop loop-corners settle tuning pump headroom bias drift drift-ring logic plots clean
+.PHONY: setup unit test loop loop-corners settle tuning pump headroom bias drift drift-ring vring logic plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -51,6 +51,10 @@ drift: setup
 
 drift-ring: setup
 	DRIFT_SOURCE=ideal signoff sim $(CONFIG) drift --corner tt,ss,ff
+
+# The top level against the ring alone at the 4.5 and 3.0 GHz lock points, band and code held.
+vring: setup
+	signoff sim $(CONFIG) vring --corner tt,ss,ff
 
 logic: setup
 	signoff sim $(CONFIG) logic

@@ -27,6 +27,8 @@ SLOT_PROBE = "v(@xstore.slot_b)"
 WINDOW_UI = 0.125
 FIT_OFFSETS = (-12, -6, 0, 6, 12)  # wide enough for the window replica's load, which the tuning guess lacks
 FIT_CYCLES = 1
+FIT_PROBES = "v(lane0) v(vring) i(vprobe)"
+FIT_ALONE = False
 FIT_FIRST_EDGE = 0.8e-9  # after the enable: with the detector enabled at the operating point, the bank found none
 BANK_SETTLE = 0.4e-9  # before the enable
 LOOP_SETTLE = 2e-9  # enable and reset held
@@ -68,12 +70,12 @@ class Oscillator:
 
 # OSCILLATOR FIT
 
-def fit_slot(fref):
+def fit_slot(fref, cycles=FIT_CYCLES):
     """One code's slot in the fit deck: the settling time, then whole reference cycles."""
-    return blocks.SETTLE + FIT_CYCLES / fref
+    return blocks.SETTLE + cycles / fref
 
 
-def fit_netlist(corner, band, codes, bank=True):
+def fit_netlist(corner, band, codes, bank=True, detector=True, cycles=FIT_CYCLES):
     """The loop's top level with the storage cells held by sources, stepped through the codes, and the
     stages' supply current on a probe.
 
@@ -81,13 +83,17 @@ def fit_netlist(corner, band, codes, bank=True):
     and dn pulses of lock. Each pair fires the storage bank's window replica, which draws its
     charge from its own copy of the ring feed. The bank touches vring and vicp only with gates.
     The bank's own cell outputs go to nets of their own, and the divider is held in reset.
+    Without the detector the pump's switches are held off and the reference is left out.
     """
     points = [(band, code) for code in codes]
-    slot = fit_slot(corner.fref)
+    slot = fit_slot(corner.fref, cycles)
     stop = len(points) * slot + 0.1e-9
     held = {f"s{cell}": f"held{cell}" for cell in range(blocks.CODES)}
+    dropped = set() if bank else {"storage_bank"}
+    if not detector:
+        dropped.add("pfd")
     circuit = []
-    for line in blocks.top_lines(corner.netlist.read_text(), set() if bank else {"storage_bank"}):
+    for line in blocks.top_lines(corner.netlist.read_text(), dropped):
         words = line.split()
         if words[0][0] in "xX" and words[-1].lower() == "ring_core":
             words = ["vring_core" if word == "vring" else word for word in words]
@@ -97,10 +103,15 @@ def fit_netlist(corner, band, codes, bank=True):
             words = ["ref" if word == "fb" else word for word in words]
         circuit.append(" ".join(words))
     edges = [(FIT_FIRST_EDGE + cycle / corner.fref, 0.5 / corner.fref) for cycle in range(int(stop * corner.fref) + 1)]
-    lines = [blocks.preamble(corner, "* prism-lanes ring fit"), "vdd vdd 0 {vdd}", *blocks.driver_supply("vdd_ref"),
-             f"vref_source ref_source 0 {reference_source(edges, 1 / corner.fref)}", f"xdriver 0 vdd_ref ref_source ref {DRIVER}",
-             "vbias_en bias_en 0 {vdd}", "vbias_fast bias_fast 0 0",
-             f"vloop_en loop_en 0 pwl(0 0 {ENABLE:.6g} 0 {ENABLE + 20e-12:.6g} {{vdd}})", "vpreset preset 0 0",
+    if detector:
+        reference = [*blocks.driver_supply("vdd_ref"), f"vref_source ref_source 0 {reference_source(edges, 1 / corner.fref)}",
+                     f"xdriver 0 vdd_ref ref_source ref {DRIVER}"]
+        enable = [f"vloop_en loop_en 0 pwl(0 0 {ENABLE:.6g} 0 {ENABLE + 20e-12:.6g} {{vdd}})", "vpreset preset 0 0"]
+    else:
+        reference = []
+        enable = ["vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}"]
+    lines = [blocks.preamble(corner, "* prism-lanes ring fit"), "vdd vdd 0 {vdd}", *reference,
+             "vbias_en bias_en 0 {vdd}", "vbias_fast bias_fast 0 0", *enable,
              "vrst rst 0 {vdd}", *blocks.stepped_sources(points, slot),
              *circuit, "vprobe vring vring_core 0", "Cfb fb 0 {2f*cscale}", "Cdiv4 div4 0 {2f*cscale}"]
     if bank:
@@ -115,21 +126,21 @@ def fit_control(corner, stop, name, probes, uic=False):
             f"echo {blocks.DONE}", ".endc", ".end", ""]
 
 
-def fit_bias_deck(corner, band, codes, name):
+def fit_bias_deck(corner, band, codes, name, cycles=FIT_CYCLES):
     """The fit deck's operating point without the storage bank, every node written."""
-    lines, _ = fit_netlist(corner, band, codes, bank=False)
+    lines, _ = fit_netlist(corner, band, codes, bank=False, cycles=cycles)
     step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
     return "\n".join(lines + [blocks.RING_START] + fit_control(corner, step, name, "all"))
 
 
-def fit_bank_deck(corner, band, codes, name, bias):
+def fit_bank_deck(corner, band, codes, name, bias, cycles=FIT_CYCLES):
     """The storage bank settled from rest in the solved top level, every node written at the end.
 
     Every node of the bias run starts at its value by uic and the bank's nodes start at 0, then
     run until just before the enable. The fit deck's own operating point failed at ff and -40 C
     with the bank's nodes free, even without a .ic line on them.
     """
-    lines, _ = fit_netlist(corner, band, codes)
+    lines, _ = fit_netlist(corner, band, codes, cycles=cycles)
     lines += pinned_nodes(bias) + [line.replace("v(s", "v(held") for line in storage_state(codes[0], "")]
     return "\n".join(lines + fit_control(corner, BANK_SETTLE, name, "all", uic=True))
 
@@ -146,21 +157,27 @@ def ring_nodes(lines):
     return nets, tuple(prefixes)
 
 
-def fit_deck(corner, band, codes, name, start=None):
+def fit_deck(corner, band, codes, name, start=None, cycles=FIT_CYCLES):
     """The fit run, from its own operating point, or with every node but the ring's stages and phase
     buffers held at a settled start.
 
     The stages and buffers solve their own operating point with the ring's start values, as in
     the tuning deck, so the buffers' self-bias is not taken from a running ring.
     """
-    lines, stop = fit_netlist(corner, band, codes)
+    lines, stop = fit_netlist(corner, band, codes, cycles=cycles)
     if start is None:
         lines += [line.replace("v(s", "v(held") for line in storage_state(codes[0], "")]
     else:
         nets, prefixes = ring_nodes(lines)
         lines += pinned_nodes({node: value for node, value in start.items() if node not in nets and not node.startswith(prefixes)})
     lines.append(blocks.RING_START)
-    return "\n".join(lines + fit_control(corner, stop, name, "v(lane0) v(vring) i(vprobe)"))
+    return "\n".join(lines + fit_control(corner, stop, name, FIT_PROBES))
+
+
+def ring_fit_deck(corner, band, codes, name, cycles=FIT_CYCLES):
+    """The fit run of the ring alone: the fit deck without the storage bank and the detector."""
+    lines, stop = fit_netlist(corner, band, codes, bank=False, detector=False, cycles=cycles)
+    return "\n".join(lines + [blocks.RING_START] + fit_control(corner, stop, name, FIT_PROBES))
 
 
 def pinned_nodes(state):
@@ -190,42 +207,52 @@ def fit_codes(lock):
     return sorted({min(blocks.CODES, max(0, lock + offset)) for offset in FIT_OFFSETS})
 
 
-def measure_oscillator(corner, band, lock, name="fit"):
-    codes = fit_codes(lock)
+def run_fit(corner, band, codes, name, cycles=FIT_CYCLES, alone=False):
+    """One fit run, of the top level or of the ring alone, written to name.txt. Returns cpu seconds."""
+    needed = len(codes) * fit_slot(corner.fref, cycles)
+    if alone:
+        deck, cpu = blocks.warm_seeded(ring_fit_deck(corner, band, codes, name, cycles), corner, name)
+        _, more = blocks.run_spice(deck, corner.folder, name, needed=needed)
+        return cpu + more
 
     cpu, start = 0.0, None
     if corner.name in SETTLED_START:
         # The bank's nodes are solved by a short run from rest, then held with the rest for the fit's own op.
         step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
-        deck, cpu = blocks.warm_seeded(fit_bias_deck(corner, band, codes, f"{name}_bias"), corner, f"{name}_bias")
+        deck, cpu = blocks.warm_seeded(fit_bias_deck(corner, band, codes, f"{name}_bias", cycles), corner, f"{name}_bias")
         _, more = blocks.run_spice(deck, corner.folder, f"{name}_bias")
         cpu += more
         at, bias = blocks.read_state(corner.folder / f"{name}_bias.txt", 0)
-        _, more = blocks.run_spice(fit_bank_deck(corner, band, codes, f"{name}_bank", bias), corner.folder, f"{name}_bank",
+        _, more = blocks.run_spice(fit_bank_deck(corner, band, codes, f"{name}_bank", bias, cycles), corner.folder, f"{name}_bank",
                                    needed=BANK_SETTLE - step)
         cpu += more
         at, start = blocks.read_state(corner.folder / f"{name}_bank.txt", -1)
         if at < BANK_SETTLE - step:
             raise RuntimeError(f"{name}_bank: the settling run stopped at {at:.4g} s")
 
-    deck = fit_deck(corner, band, codes, name, start)
-    _, more = blocks.run_spice(deck, corner.folder, name, needed=len(codes) * fit_slot(corner.fref))
-    cpu += more
+    deck = fit_deck(corner, band, codes, name, start, cycles)
+    _, more = blocks.run_spice(deck, corner.folder, name, needed=needed)
+    return cpu + more
+
+
+def measure_oscillator(corner, band, lock, name="fit", alone=False):
+    codes = fit_codes(lock)
+    cpu = run_fit(corner, band, codes, name, alone=alone)
     oscillator = parse_fit(corner.folder / f"{name}.txt", codes, corner.vdd, fit_slot(corner.fref))
     if numpy.any(numpy.diff(oscillator.volts) <= 0) or numpy.any(numpy.diff(oscillator.frequency) <= 0):
         raise RuntimeError("vring and the frequency must both rise with the storage code")
     return oscillator, cpu
 
 
-def lock_oscillator(corner, band, guess, target):
-    """The fitted oscillator and its lock code. The tuning deck's guess carries no window replica load,
-    so the fit is run again around the lock code when that falls outside the fitted codes."""
-    oscillator, cpu = measure_oscillator(corner, band, guess)
+def lock_oscillator(corner, band, guess, target, alone=FIT_ALONE):
+    """The fitted oscillator and its lock code. The fit is run again around the lock code when that
+    falls outside the fitted codes."""
+    oscillator, cpu = measure_oscillator(corner, band, guess, alone=alone)
     lock = oscillator.lock_code(target)
     if not oscillator.codes.min() + 1 <= lock <= oscillator.codes.max() - 1:
         print(f"fit: lock code {lock} lies outside codes {oscillator.codes.min():g} to {oscillator.codes.max():g}, fitting again around it",
               flush=True)
-        oscillator, more = measure_oscillator(corner, band, lock, "fit_again")
+        oscillator, more = measure_oscillator(corner, band, lock, "fit_again", alone)
         cpu += more
         lock = oscillator.lock_code(target)
         if not oscillator.codes.min() <= lock <= oscillator.codes.max():

@@ -1,0 +1,144 @@
+import dataclasses
+import math
+import sys
+
+import numpy
+
+import blocks
+import loop
+import measure
+
+LOCK_POINTS = ((4.5e9, "4g5"), (3.0e9, "3g0"))
+CYCLES = 2  # the first is the cycle that the fit reads
+
+
+# MEASUREMENT
+
+def cycle_windows(fref, cycles=CYCLES):
+    """Whole reference cycles of a held code from the fit's settling time, as the fit deck reads its first."""
+    start = blocks.SETTLE - 20e-12
+    return [(start + cycle / fref, start + (cycle + 1) / fref) for cycle in range(cycles)]
+
+
+def periods(edges, start, stop):
+    """Start times and lengths of the output periods whose rising edges both fall within the window."""
+    edges = numpy.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 4:
+        raise ValueError(f"{inside.size} rising edges in [{start:.4g}, {stop:.4g}] s, need at least 4")
+    return inside[:-1], numpy.diff(inside)
+
+
+def mean_frequency(edges, start, stop):
+    starts, lengths = periods(edges, start, stop)
+    return float(lengths.size / lengths.sum())
+
+
+def frequency_shift_pct(top_edges, alone_edges, start, stop):
+    """Frequency of the ring alone over that of the top level within a window, less one, in percent."""
+    return (mean_frequency(alone_edges, start, stop) / mean_frequency(top_edges, start, stop) - 1) * 100
+
+
+def stretch(top_edges, alone_edges, start, stop):
+    """Largest change of a top-level output period within a window against the held period.
+
+    The held period is the ring alone's period nearest in time, plus the median difference of
+    the two runs over the window. The ring's drift from its start is the same in both runs, so
+    only what the detector, the pump and the storage bank add is left. Returns (change in s,
+    signed; the top level's median period in s; the span of the summed changes in s, which is the
+    phase step when the change spreads over several periods).
+    """
+    top_starts, top = periods(top_edges, start, stop)
+    alone_starts, alone = periods(alone_edges, start, stop)
+    nearest = numpy.abs(alone_starts[None, :] - top_starts[:, None]).argmin(axis=1)
+    difference = top - alone[nearest]
+    change = difference - numpy.median(difference)
+    worst = int(numpy.argmax(numpy.abs(change)))
+    return float(change[worst]), float(numpy.median(top)), float(numpy.ptp(numpy.cumsum(change)))
+
+
+def worst_signed(values):
+    return max(values, key=abs)
+
+
+def read_edges(path, vdd, needed):
+    waves = measure.read_wrdata(path, ["v(lane0)", "v(vring)"])
+    if waves["time"][-1] < needed:
+        raise RuntimeError(f"{path}: the transient stopped at {waves['time'][-1]:.4g} s")
+    return measure.crossings(waves["time"], waves["v(lane0)"], vdd / 2), waves
+
+
+def mean_between(waves, name, start, stop):
+    window = (waves["time"] >= start) & (waves["time"] <= stop)
+    time = waves["time"][window]
+    return float(numpy.trapezoid(waves[name][window], time) / (time[-1] - time[0]))
+
+
+# LOCK POINTS
+
+def lock_point(corner, target, label, coarse):
+    """The top level at the lock point's band and code with the detector pulsing as in lock, and the ring
+    alone at the same band and code, both with the fit deck's timing."""
+    fref = target / blocks.DIVIDE
+    folder = corner.folder / label
+    folder.mkdir(exist_ok=True)
+    corner = dataclasses.replace(corner, folder=folder, fref=fref)
+    band, code, cpu = blocks.choose_band_code(corner, target, coarse)
+    cpu += loop.run_fit(corner, band, [code], "top", CYCLES)
+    cpu += loop.run_fit(corner, band, [code], "alone", CYCLES, alone=True)
+
+    windows = cycle_windows(fref)
+    top, top_waves = read_edges(folder / "top.txt", corner.vdd, windows[-1][1])
+    alone, alone_waves = read_edges(folder / "alone.txt", corner.vdd, windows[-1][1])
+    shifts = [frequency_shift_pct(top, alone, *window) for window in windows]
+    changes = [stretch(top, alone, *window) for window in windows]
+    change, held, _ = max(changes, key=lambda item: abs(item[0] / item[1]))
+    whole = (windows[0][0], windows[-1][1])
+    return {
+        "band": band,
+        "code": code,
+        "f_top_ghz": mean_frequency(top, *windows[0]) / 1e9,
+        "f_alone_ghz": mean_frequency(alone, *windows[0]) / 1e9,
+        "ring_alone_pct": worst_signed(shifts),
+        "ring_alone_first_pct": shifts[0],
+        "stretch_ps": change * 1e12,
+        "stretch_ui": change / held,
+        "held_period_ps": held * 1e12,
+        "phase_step_ui": max(step / length for _, length, step in changes),
+        "vring_difference_mv": (mean_between(alone_waves, "v(vring)", *whole) - mean_between(top_waves, "v(vring)", *whole)) * 1e3,
+    }, cpu
+
+
+def main():
+    corner = blocks.corner_from_environment()
+    coarse = blocks.coarse_tuning(corner)
+    cpu = coarse[1]
+    points = {}
+    for target, label in LOCK_POINTS:
+        points[label], more = lock_point(corner, target, label, coarse)
+        cpu += more
+
+    for label, figures in points.items():
+        for name, value in figures.items():
+            print(f"{name}_{label} = {value if isinstance(value, int) else f'{value:.5g}'}")
+    stretch_ui = max(abs(figures["stretch_ui"]) for figures in points.values())
+    print(f"stretch_ps = {max(abs(figures['stretch_ps']) for figures in points.values()):.4f}")
+    print(f"stretch_ui = {stretch_ui:.5f}")
+    print(f"stretch_spur_dbc = {20 * math.log10(max(stretch_ui, 1e-9)):.2f}")
+    phase_step = max(figures["phase_step_ui"] for figures in points.values())
+    print(f"phase_step_spur_dbc = {20 * math.log10(max(phase_step, 1e-9)):.2f}")
+    print(f"ring_alone_pct = {worst_signed([figures['ring_alone_pct'] for figures in points.values()]):.5f}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"note: every figure is read over {CYCLES} reference cycles of the held code, the first of them the cycle that the fit reads")
+    print("note: stretch is the largest change of one output period against the held period, in either direction; "
+          "stretch_spur_dbc = 20 log10(stretch_ui) is the reference spur of a phase sawtooth with that step, "
+          "and phase_step_spur_dbc the same for the summed changes of the cycle")
+    print("note: ring_alone_pct is (f ring alone / f top level - 1) in the reference cycle where they differ most")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        print(f"vring bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
