@@ -28,7 +28,7 @@ WINDOW_UI = 0.125
 FIT_OFFSETS = (-12, -6, 0, 6, 12)  # wide enough for the window replica's load, which the tuning guess lacks
 FIT_CYCLES = 1
 FIT_PROBES = "v(lane0) v(vring) i(vprobe)"
-FIT_ALONE = False
+FIT_BANK = True  # the fit deck with the storage bank, else without it
 FIT_FIRST_EDGE = 0.8e-9  # after the enable: with the detector enabled at the operating point, the bank found none
 BANK_SETTLE = 0.4e-9  # before the enable
 LOOP_SETTLE = 2e-9  # enable and reset held
@@ -174,9 +174,20 @@ def fit_deck(corner, band, codes, name, start=None, cycles=FIT_CYCLES):
     return "\n".join(lines + fit_control(corner, stop, name, FIT_PROBES))
 
 
-def ring_fit_deck(corner, band, codes, name, cycles=FIT_CYCLES):
-    """The fit run of the ring alone: the fit deck without the storage bank and the detector."""
-    lines, stop = fit_netlist(corner, band, codes, bank=False, detector=False, cycles=cycles)
+def ring_fit_deck(corner, band, codes, name, cycles=FIT_CYCLES, detector=True, start=None):
+    """The fit run without the storage bank, and without the detector too where detector is False, from
+    its own operating point or held at the top level's settled start as fit_deck is.
+
+    Only the nodes that the deck has are held, and none that a source sets.
+    """
+    lines, stop = fit_netlist(corner, band, codes, bank=False, detector=detector, cycles=cycles)
+    if start is not None:
+        nets, prefixes = ring_nodes(lines)
+        own = {net for line in lines if line[:1] not in ("c", "C", ".", "*", "") for net in line.split()[1:]}
+        own -= blocks.source_nodes(lines)
+        inner = tuple(line.split()[0].lower() + "." for line in lines if line[:1] in ("x", "X"))
+        lines += pinned_nodes({node: value for node, value in start.items()
+                               if (node in own or node.startswith(inner)) and node not in nets and not node.startswith(prefixes)})
     return "\n".join(lines + [blocks.RING_START] + fit_control(corner, stop, name, FIT_PROBES))
 
 
@@ -207,17 +218,14 @@ def fit_codes(lock):
     return sorted({min(blocks.CODES, max(0, lock + offset)) for offset in FIT_OFFSETS})
 
 
-def run_fit(corner, band, codes, name, cycles=FIT_CYCLES, alone=False):
-    """One fit run, of the top level or of the ring alone, written to name.txt. Returns cpu seconds."""
+def run_fit(corner, band, codes, name, cycles=FIT_CYCLES, bank=True, detector=True):
+    """One fit run, of the whole top level or without the storage bank (and the detector), written to
+    name.txt. Returns cpu seconds."""
     needed = len(codes) * fit_slot(corner.fref, cycles)
-    if alone:
-        deck, cpu = blocks.warm_seeded(ring_fit_deck(corner, band, codes, name, cycles), corner, name)
-        _, more = blocks.run_spice(deck, corner.folder, name, needed=needed)
-        return cpu + more
-
     cpu, start = 0.0, None
     if corner.name in SETTLED_START:
         # The bank's nodes are solved by a short run from rest, then held with the rest for the fit's own op.
+        # The runs without the bank are held at the same start.
         step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
         deck, cpu = blocks.warm_seeded(fit_bias_deck(corner, band, codes, f"{name}_bias", cycles), corner, f"{name}_bias")
         _, more = blocks.run_spice(deck, corner.folder, f"{name}_bias")
@@ -230,29 +238,32 @@ def run_fit(corner, band, codes, name, cycles=FIT_CYCLES, alone=False):
         if at < BANK_SETTLE - step:
             raise RuntimeError(f"{name}_bank: the settling run stopped at {at:.4g} s")
 
-    deck = fit_deck(corner, band, codes, name, start, cycles)
+    if bank:
+        deck = fit_deck(corner, band, codes, name, start, cycles)
+    else:
+        deck = ring_fit_deck(corner, band, codes, name, cycles, detector, start)
     _, more = blocks.run_spice(deck, corner.folder, name, needed=needed)
     return cpu + more
 
 
-def measure_oscillator(corner, band, lock, name="fit", alone=False):
+def measure_oscillator(corner, band, lock, name="fit", bank=FIT_BANK):
     codes = fit_codes(lock)
-    cpu = run_fit(corner, band, codes, name, alone=alone)
+    cpu = run_fit(corner, band, codes, name, bank=bank)
     oscillator = parse_fit(corner.folder / f"{name}.txt", codes, corner.vdd, fit_slot(corner.fref))
     if numpy.any(numpy.diff(oscillator.volts) <= 0) or numpy.any(numpy.diff(oscillator.frequency) <= 0):
         raise RuntimeError("vring and the frequency must both rise with the storage code")
     return oscillator, cpu
 
 
-def lock_oscillator(corner, band, guess, target, alone=FIT_ALONE):
+def lock_oscillator(corner, band, guess, target, bank=FIT_BANK):
     """The fitted oscillator and its lock code. The fit is run again around the lock code when that
     falls outside the fitted codes."""
-    oscillator, cpu = measure_oscillator(corner, band, guess, alone=alone)
+    oscillator, cpu = measure_oscillator(corner, band, guess, bank=bank)
     lock = oscillator.lock_code(target)
     if not oscillator.codes.min() + 1 <= lock <= oscillator.codes.max() - 1:
         print(f"fit: lock code {lock} lies outside codes {oscillator.codes.min():g} to {oscillator.codes.max():g}, fitting again around it",
               flush=True)
-        oscillator, more = measure_oscillator(corner, band, lock, "fit_again", alone)
+        oscillator, more = measure_oscillator(corner, band, lock, "fit_again", bank)
         cpu += more
         lock = oscillator.lock_code(target)
         if not oscillator.codes.min() <= lock <= oscillator.codes.max():

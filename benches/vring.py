@@ -34,9 +34,9 @@ def mean_frequency(edges, start, stop):
     return float(lengths.size / lengths.sum())
 
 
-def frequency_shift_pct(top_edges, alone_edges, start, stop):
-    """Frequency of the ring alone over that of the top level within a window, less one, in percent."""
-    return (mean_frequency(alone_edges, start, stop) / mean_frequency(top_edges, start, stop) - 1) * 100
+def frequency_shift_pct(top_edges, other_edges, start, stop):
+    """Frequency of another run over that of the top level within a window, less one, in percent."""
+    return (mean_frequency(other_edges, start, stop) / mean_frequency(top_edges, start, stop) - 1) * 100
 
 
 def stretch(top_edges, alone_edges, start, stop):
@@ -77,30 +77,38 @@ def mean_between(waves, name, start, stop):
 # LOCK POINTS
 
 def lock_point(corner, target, label, coarse):
-    """The top level at the lock point's band and code with the detector pulsing as in lock, and the ring
-    alone at the same band and code, both with the fit deck's timing."""
+    """The top level at the lock point's band and code with the detector pulsing as in lock, the same
+    without the storage bank (the deck that the settling and loop benches fit), and the ring alone
+    without the bank and the detector, all three with the fit deck's timing."""
     fref = target / blocks.DIVIDE
     folder = corner.folder / label
     folder.mkdir(exist_ok=True)
     corner = dataclasses.replace(corner, folder=folder, fref=fref)
     band, code, cpu = blocks.choose_band_code(corner, target, coarse)
     cpu += loop.run_fit(corner, band, [code], "top", CYCLES)
-    cpu += loop.run_fit(corner, band, [code], "alone", CYCLES, alone=True)
+    cpu += loop.run_fit(corner, band, [code], "fit", CYCLES, bank=False)
+    cpu += loop.run_fit(corner, band, [code], "alone", CYCLES, bank=False, detector=False)
 
     windows = cycle_windows(fref)
     top, top_waves = read_edges(folder / "top.txt", corner.vdd, windows[-1][1])
+    fit, _ = read_edges(folder / "fit.txt", corner.vdd, windows[-1][1])
     alone, alone_waves = read_edges(folder / "alone.txt", corner.vdd, windows[-1][1])
-    shifts = [frequency_shift_pct(top, alone, *window) for window in windows]
+    fit_shifts = [frequency_shift_pct(top, fit, *window) for window in windows]
+    alone_shifts = [frequency_shift_pct(top, alone, *window) for window in windows]
     changes = [stretch(top, alone, *window) for window in windows]
     change, held, _ = max(changes, key=lambda item: abs(item[0] / item[1]))
+    bank_change = worst_signed([stretch(top, fit, *window)[0] for window in windows])
     whole = (windows[0][0], windows[-1][1])
     return {
         "band": band,
         "code": code,
         "f_top_ghz": mean_frequency(top, *windows[0]) / 1e9,
+        "f_fit_ghz": mean_frequency(fit, *windows[0]) / 1e9,
         "f_alone_ghz": mean_frequency(alone, *windows[0]) / 1e9,
-        "ring_alone_pct": worst_signed(shifts),
-        "ring_alone_first_pct": shifts[0],
+        "fit_pct": worst_signed(fit_shifts),
+        "ring_alone_pct": worst_signed(alone_shifts),
+        "ring_alone_first_pct": alone_shifts[0],
+        "bank_stretch_ps": bank_change * 1e12,
         "stretch_ps": change * 1e12,
         "stretch_ui": change / held,
         "held_period_ps": held * 1e12,
@@ -127,13 +135,16 @@ def main():
     print(f"stretch_spur_dbc = {20 * math.log10(max(stretch_ui, 1e-9)):.2f}")
     phase_step = max(figures["phase_step_ui"] for figures in points.values())
     print(f"phase_step_spur_dbc = {20 * math.log10(max(phase_step, 1e-9)):.2f}")
+    print(f"fit_pct = {worst_signed([figures['fit_pct'] for figures in points.values()]):.5f}")
     print(f"ring_alone_pct = {worst_signed([figures['ring_alone_pct'] for figures in points.values()]):.5f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"note: every figure is read over {CYCLES} reference cycles of the held code, the first of them the cycle that the fit reads")
     print("note: stretch is the largest change of one output period against the held period, in either direction; "
           "stretch_spur_dbc = 20 log10(stretch_ui) is the reference spur of a phase sawtooth with that step, "
           "and phase_step_spur_dbc the same for the summed changes of the cycle")
-    print("note: ring_alone_pct is (f ring alone / f top level - 1) in the reference cycle where they differ most")
+    print("note: fit_pct is (f without the storage bank / f top level - 1) and ring_alone_pct the same without the bank "
+          "and the detector, each in the reference cycle where they differ most")
+    print("note: stretch is taken against the ring alone, and bank_stretch against the run without the storage bank")
 
 
 if __name__ == "__main__":

@@ -109,7 +109,7 @@ def test_ring_fit_deck_has_no_bank_detector_or_reference(monkeypatch, tmp_path):
     netlist.write_text("\n".join([".subckt ring s0 vring vicp vdd vss", "xcore vring vdd vss ring_core", ".ends ring"]))
     monkeypatch.setattr(blocks, "TOP", top)
     corner = blocks.Corner("tt", 0.7, tmp_path / "header.spice", netlist, tmp_path, 375e6)
-    deck = loop.ring_fit_deck(corner, 35, [17], "alone", cycles=2)
+    deck = loop.ring_fit_deck(corner, 35, [17], "alone", cycles=2, detector=False)
     instances = [line.split()[-1] for line in deck.splitlines() if line[:1] == "x"]
     assert instances == ["ring_core", "chargepump"]
     for line in ("vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "xcore_xring vring_core vdd 0 ring_core"):
@@ -118,3 +118,5 @@ def test_ring_fit_deck_has_no_bank_detector_or_reference(monkeypatch, tmp_path):
     assert f"tran 3e-12 {loop.fit_slot(375e6, 2) + 0.1e-9:.6g} " in deck
     full = loop.fit_deck(corner, 35, [17], "top", cycles=2)
     assert "xpfd ref ref loop_en" in full and "storage_bank" in full and "ref_source" in full
+    unbanked = loop.ring_fit_deck(corner, 35, [17], "fit", cycles=2)
+    assert "xpfd ref ref loop_en" in unbanked and "storage_bank" not in unbanked and "vup up 0 0" not in unbanked
