@@ -120,3 +120,25 @@ def test_ring_fit_deck_has_no_bank_detector_or_reference(monkeypatch, tmp_path):
     assert "xpfd ref ref loop_en" in full and "storage_bank" in full and "ref_source" in full
     unbanked = loop.ring_fit_deck(corner, 35, [17], "fit", cycles=2)
     assert "xpfd ref ref loop_en" in unbanked and "storage_bank" not in unbanked and "vup up 0 0" not in unbanked
+
+
+def test_ring_fit_deck_holds_only_its_own_free_nodes_at_the_start(monkeypatch, tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text("\n".join([
+        ".subckt prism_lanes ref loop_en vdd vss", "xring s0 vring vicp p0 vdd vss ring",
+        "xpfd ref fb loop_en up upb dn dnb vdd vss pfd", "xpump up upb dn dnb vicp vring s0 vdd vss chargepump",
+        "xstore up dn ref loop_en vicp vring s0 vdd vss storage_bank", ".ends prism_lanes"]))
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("\n".join([".subckt ring s0 vring vicp p0 vdd vss", "xcore vring p0 vdd vss ring_core", ".ends ring"]))
+    monkeypatch.setattr(blocks, "TOP", top)
+    corner = blocks.Corner("ff", 0.7, tmp_path / "header.spice", netlist, tmp_path, 375e6)
+    start = {"vicp": 0.38, "up": 0.0, "xpfd.arm": 0.7, "xpump.vcp": 0.39, "xstore.x0.m": 0.7, "held0": 0.7, "vdd": 0.7,
+             "p0": 0.1, "xcore_xring.n1": 0.2}
+    held = " ".join(line for line in loop.ring_fit_deck(corner, 35, [17], "fit", 2, True, start).splitlines()
+                    if line.startswith(".ic") and "v(p0)={0*vdd}" not in line)
+    assert all(f"v({node})=" in held for node in ("vicp", "up", "xpfd.arm", "xpump.vcp"))
+    assert not any(f"v({node})=" in held for node in ("xstore.x0.m", "held0", "vdd", "p0", "xcore_xring.n1"))
+    alone = " ".join(line for line in loop.ring_fit_deck(corner, 35, [17], "alone", 2, False, start).splitlines()
+                     if line.startswith(".ic") and "v(p0)={0*vdd}" not in line)
+    assert "v(vicp)=" in alone and "v(xpump.vcp)=" in alone
+    assert not any(f"v({node})=" in alone for node in ("up", "xpfd.arm"))
