@@ -3832,3 +3832,163 @@ reason, so its key did not name the row, and it now has one.
 31. The same fit on 57ef503 (second sizing) read the same frequencies within 0.00002 GHz and
 the same lock code, 19. We stopped both runs after their fits, since the rest takes over an
 hour, so the settling rows were not run.
+
+Ring alone against the top level
+--------------------------------
+
+With the window replica on its own feed, the ring in the top level should run as it does
+without the storage bank. The vring bench (``benches/vring.py``, ``make vring``) holds that
+at each corner's 4.5 and 3.0 GHz lock points, with the band and code that
+``blocks.choose_band_code`` hands it. It runs three decks with the fit deck's timing (the
+code held from the operating point, the reference on both detector inputs from 0.8 ns, so
+that every reference edge brings the equal up and dn pulses of lock) over two reference
+cycles, the first of them the cycle that the fit reads:
+
+- ``top``, the whole top level.
+- ``fit``, the same deck without the storage bank.
+- ``alone``, the ring without the bank and the detector, the pump's switches held off.
+
+At ff the two decks without the bank are held at the top level's settled start (the bias
+deck, then the bank settled for 0.4 ns), as the top level is, so that only the bank's load
+differs between them.
+
+The bench prints, for each lock point:
+
+- the largest change of one output period of ``top`` against the held period (``stretch``),
+  where the held period is the period of ``alone`` nearest in time plus the median
+  difference of the two over the cycle, so that the ring's drift from its start drops out.
+  ``bank_stretch`` is the same against ``fit``, the bank's own share.
+- ``fit_pct`` and ``ring_alone_pct``, the frequency of ``fit`` and of ``alone`` over that
+  of ``top``, less one, in the cycle where they differ most.
+- ``phase_step_ui``, the span of the summed period changes over a cycle, which is the phase
+  step when a change spreads over several periods.
+
+**Rows.** Two project rows hold the figures at every corner:
+
+- ``vring_stretch``: stretch at most 0.01 UI. A period longer by s UI once a reference
+  cycle is a phase sawtooth whose first sidebands are s of the carrier, about
+  20 log10(s) dBc, so 0.01 UI is -40 dBc. That leaves 10 dB of ref_spur's -30 dBc for a
+  change that spreads over several periods, the pump's mismatch and the detector's offset,
+  which the equal pulses of a nominal deck do not show.
+- ``fit_agreement``: fit_pct within 0.1%. It holds the deck that the settling and loop
+  benches fit (below), and 0.1% is under half the smallest storage step measured (0.239%
+  at ss), so the fitted lock code differs from the top level's by at most one code.
+
+**First version: the ring without the detector.** The first bench (commit ccc42df)
+compared the top level with ``alone`` only. ``sim vring --corner tt`` at ccc42df:
+
+.. list-table:: sim vring, tt, ccc42df
+   :header-rows: 1
+
+   * - lock point
+     - band, code
+     - top, alone
+     - ring_alone_pct, cycle 1 and 2
+     - stretch
+   * - 4.5 GHz
+     - 35, 16
+     - 4.5032, 4.4946 GHz
+     - -0.191, -0.254%
+     - -0.38 ps (0.0017 UI)
+   * - 3.0 GHz
+     - 8, 18
+     - 3.0096, 3.0056 GHz
+     - -0.133, -0.177%
+     - -0.75 ps (0.0022 UI)
+
+The ring alone ran 0.13 to 0.25% slower than the top level, over the 0.1% that the lock code
+allows. Both decks were the same up to the loop enable at 0.5 ns, and vring in ``alone``
+then sat 0.2 to 0.3 mV under the top level's. Hand runs of the same decks with the storage
+bank dropped and the detector kept (``fit_netlist(bank=False)`` with two cycles at band 35,
+code 16 and band 8, code 18, at ccc42df) agreed with the top level within 0.002% in both
+cycles, and their stretch against the top level was at most 0.12 ps. So the bank's load is
+gone, and what is left is the pump's equal pulses. After each reference edge the top
+level's periods shorten by up to about 0.9 ps and recover over about 10 periods, near Rh Cp
+(1.6 ns), which points to a net charge of the pulses on Cp that speeds the ring up on
+average. A fit without the detector misses that shift. ``sim settle --corner tt --at fref=250e6`` with
+its fit switched to ``alone`` (ccc42df with FIT_ALONE set, stopped after the fit) read 0.14
+to 0.18% lower at every fit code and put the lock code at 20 against 19 from the top level.
+The bench now runs ``fit`` as well, and the row holds that deck, which the benches fit.
+
+**ff from its own operating point.** The first run at ff with ``fit`` and ``alone`` from
+their own operating point (warm-seeded, ``sim vring --corner ff`` on the tree just before
+35e16da) put them 1.0 to 1.5% over the top level, with a stretch of 5.0 ps (0.0148 UI) at
+the 3.0 GHz point. The top level at ff starts from the
+bank's settled state, and the decks without the bank from their own operating point, and
+their periods differed by 3 ps from the first one on (227.5 against 224.4 ps), before any
+reference edge: two starts compared, not two loads. A hand run of ``fit`` and ``alone`` at
+ff, band 25, code 18, held at that run's settled start, put ``fit`` within 0.054% and
+-0.007% of the top level, and the bench now starts them so.
+
+**Every corner.** ``sim vring`` at tt, ss and ff at 35e16da (the bench is the same at the
+later commits of this section). The frequencies are those of the first cycle, and
+fit_pct and ring_alone_pct the worse of the two cycles.
+
+.. list-table:: sim vring, every corner
+   :header-rows: 1
+
+   * - figure
+     - tt, 4.5 GHz
+     - tt, 3.0 GHz
+     - ss, 4.5 GHz
+     - ss, 3.0 GHz
+     - ff, 4.5 GHz
+     - ff, 3.0 GHz
+   * - band, code
+     - 35, 16
+     - 8, 18
+     - 45, 16
+     - 12, 16
+     - 25, 18
+     - 4, 17
+   * - top, fit, alone (GHz, cycle 1)
+     - 4.5032, 4.5031, 4.4946
+     - 3.0096, 3.0096, 3.0056
+     - 4.4658, 4.4667, 4.4585
+     - 2.9781, 2.9789, 2.9747
+     - 4.4719, 4.4743, 4.4666
+     - 2.9646, 2.9666, 2.9636
+   * - fit_pct
+     - -0.0013%
+     - -0.0020%
+     - +0.0183%
+     - +0.0307%
+     - +0.0538%
+     - +0.0685%
+   * - ring_alone_pct
+     - -0.254%
+     - -0.177%
+     - -0.278%
+     - -0.240%
+     - -0.199%
+     - -0.115%
+   * - stretch
+     - -0.38 ps, 0.0017 UI
+     - -0.75 ps, 0.0022 UI
+     - -0.26 ps, 0.0012 UI
+     - +0.89 ps, 0.0027 UI
+     - -0.50 ps, 0.0023 UI
+     - -0.55 ps, 0.0016 UI
+   * - bank_stretch
+     - -0.07 ps
+     - -0.12 ps
+     - -0.04 ps
+     - -0.11 ps
+     - +0.10 ps
+     - +0.17 ps
+   * - phase_step_ui
+     - 0.0035
+     - 0.0033
+     - 0.0032
+     - 0.0035
+     - 0.0036
+     - 0.0027
+
+Both rows are met at every corner. stretch_ui is 0.0022, 0.0027 and 0.0023 UI at tt, ss
+and ff (about -53, -51 and -53 dBc by the rule above), and phase_step_ui at most 0.0036 UI
+(about -49 dBc), against 0.12 UI and about -16 dBc with the replica on vring (finding T1).
+fit_pct is at most 0.069% (ff, 3.0 GHz), and the bank's own stretch at most 0.17 ps.
+ring_alone_pct stays at -0.12 to -0.28% at every corner, which is the pump's share and has
+no row. The bench took 755, 581 and 766 CPU s at tt, ss and ff, of which 230, 173 and
+222 s were the band search decks, which CI shares with the other benches at the corner,
+and 341, 282 and 395 s its own decks.
