@@ -3992,3 +3992,74 @@ ring_alone_pct stays at -0.12 to -0.28% at every corner, which is the pump's sha
 no row. The bench took 755, 581 and 766 CPU s at tt, ss and ff, of which 230, 173 and
 222 s were the band search decks, which CI shares with the other benches at the corner,
 and 341, 282 and 395 s its own decks.
+
+**Fit without the storage bank.** The settling and loop benches now fit the deck without
+the bank (``loop.FIT_BANK``), with the detector pulsing as before and, at ff, from the same
+settled start. We compared it with the fit of the whole top level in one run at tt at each
+reference, ``sim settle --corner tt --at fref=F``: before at aa7c9c5, after with the fit
+of the commit that adopts it (at tt its fit deck is the same at every commit of this
+section since 35e16da).
+
+.. list-table:: sim settle, tt, whole top level against the fit without the bank
+   :header-rows: 1
+
+   * - figure
+     - 375 MHz, before
+     - 375 MHz, after
+     - 250 MHz, before
+     - 250 MHz, after
+   * - band, lock code, start code, final code
+     - 35, 17, 15, 16
+     - 35, 17, 15, 16
+     - 8, 19, 17, 18
+     - 8, 19, 17, 18
+   * - f_lock_ghz, step_pct
+     - 4.50458, 0.3659
+     - 4.50449, 0.3661
+     - 2.99610, 0.3662
+     - 2.99607, 0.3662
+   * - start_error_ui, lock_error_ui
+     - 0.4973, 0.0342
+     - 0.4973, 0.0346
+     - 0.4976, 0.0800
+     - 0.4976, 0.0802
+   * - steps_last16, count_error
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - model_error_settling_pct, model_error_pct
+     - 18.705, 16.333
+     - 18.849, 16.510
+     - 28.269, 27.104
+     - 28.333, 27.194
+   * - correction_share, power_mw, kp
+     - 1.1895, 2.2920, 0.2475
+     - 1.1895, 2.2920, 0.2475
+     - 1.1093, 1.6897, 0.2656
+     - 1.1093, 1.6897, 0.2656
+   * - fit CPU
+     - 263.6 s
+     - 77.6 s
+     - 344.5 s
+     - 104.4 s
+   * - bench CPU
+     - 1,523 s
+     - 1,402 s
+     - 1,893 s
+     - 1,576 s
+
+Band, lock code, the codes and the step counts are the same. The lock errors move by at
+most 0.0004 UI and the model errors by at most 0.18 points. The fitted frequencies at the five fit codes differ by at most
+0.004% at 375 MHz and 0.003% at 250 MHz. The fit takes 29 and 30% of its CPU before. The
+rest of the bench CPU moved with the load of the machine (the same cycles deck took 383
+and 315 s). Both 250 MHz runs lock on these circuits, with the replica on its own feed. The
+lock code is 19, against 31 in CI 5273c85, where the 48-cycle run lost divider edges.
+
+**Cost in CI.** The vring bench adds its own decks, 341, 282 and 395 CPU s at tt, ss and
+ff. The fit without the bank saves 186 and 240 s at tt. ss and ff were not run before and
+after. At the same share of the fit we expect about the same saving at ss and more at ff,
+where the top-level fit is the slowest, so the two changes together should leave CI's CPU
+about where it was or a little under it. The band search decks of the vring bench are the
+settling bench's own and are run once in CI. The settling bench at ff and 250 MHz, which
+ends the CI run, gets shorter by the fit's saving.
