@@ -4063,3 +4063,13 @@ where the top-level fit is the slowest, so the two changes together should leave
 about where it was or a little under it. The band search decks of the vring bench are the
 settling bench's own and are run once in CI. The settling bench at ff and 250 MHz, which
 ends the CI run, gets shorter by the fit's saving.
+
+**ff at 250 MHz.** ``sim settle --corner ff --at fref=250e6`` at 6601448, with the fit
+without the bank held at the settled start, went through. The fit read band 4 at 2.817 to
+3.129 GHz over codes 5 to 29 and put the lock code at 19, against 29 in CI 5273c85, where
+the code climbed to 32. The 48-cycle run started at code 17, ended at 18 with no step in
+its last 16 cycles and rested at 0.0705 UI. The ten transistor cycles gave a correction
+share of 1.1806 and a model error of 15.2% (25.4% for the 48 cycles), at 2.18 mW. The fit
+took 117 CPU s with its start decks and the bench 1,931 s, against 2,120 s in CI 5273c85.
+The top-level fit was not run here, so this run shows that the fit without the bank works
+at ff, not how far it moves the ff figures.
