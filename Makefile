@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/prism_lanes.toml
 
-.PHONY: setup unit test loop loop-corners settle tuning pump headroom bias drift drift-ring powerup logic plots clean
+.PHONY: setup unit test loop loop-corners settle tuning pump headroom bias drift drift-ring powerup vring logic plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -55,6 +55,10 @@ drift-ring: setup
 # Supply ramp from 0 with the whole top level, then ring, divider and preset checks (4 to 7.5 CPU minutes a corner).
 powerup: setup
 	signoff sim $(CONFIG) powerup --corner tt,ss,ff
+
+# The top level against the ring alone at the 4.5 and 3.0 GHz lock points, band and code held.
+vring: setup
+	signoff sim $(CONFIG) vring --corner tt,ss,ff
 
 logic: setup
 	signoff sim $(CONFIG) logic
