@@ -155,9 +155,8 @@ def stepped_deck(corner, points, name, iref=None):
         source = ["xbias en 0 bias_raw vdd 0 bias", "vbias bias_raw bias_out 0",
                   "bhandover bias_out 0 i={i(vbias)*min(time/20p, 1)}",
                   f"iref_fixed vdd bias_out pwl(0 0 20p {iref:.6g})"]
-    # At -40 C the bias's operating point needs more than the default 100 Newton iterations and a
-    # 10 GOhm shunt on every node. The shunts move iref and the held frequency by about 0.04%,
-    # alike at the lock point and the ends.
+    # At -40 C and 0.665 V the operating point needs more than the default 100 Newton iterations
+    # and a 10 GOhm shunt on every node (70 pA at most, under 0.01% of iref).
     preamble = blocks.preamble(corner, "* prism-lanes held ring").replace(
         ".option method=trap klu", ".option method=trap klu itl1=1000 itl2=1000 rshunt=1e10")
     lines = [preamble,

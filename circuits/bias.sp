@@ -2,17 +2,17 @@
 
 * REFERENCE
 * The loop holds the gate-source voltage of Nvt across Rvt, so iref follows vgs(Nvt) and not
-* the supply. Two trims set it against the ring's own drift at a fixed current. The legs of
-* Npy into the fins of Nvt set its current density and with it the temperature coefficient,
-* and Rsup feeds the supply into ra, so that iref falls with the supply while the ring rises
-* with it. Rvt then sets iref at tt. doc/bias.rst gives the procedure.
+* the supply. Two trims set it against the ring's own drift at a fixed current. The leg count
+* of Npy sets the current density in Nvt and with it the temperature coefficient, and Rsup
+* feeds the supply into ra, so that iref falls with the supply while the ring rises with it.
+* Rvt then sets iref at tt. doc/bias.rst gives the procedure.
 Npd pref pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8 $ diode, long l for flicker; same unit as Nout so iref copies it 1:1
 Npr ra pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4 $ half the diode current into ra
-Rvt ra vss {59.4k*rscale} $ 9.05 uA of iref at tt, 6.8 to 8.5 uA at ss and 9.3 to 11.9 uA at ff
+Rvt ra vss {78k*rscale} $ 9.1 uA of iref at tt, 7.9 uA at ss and 10.8 uA at ff
 Nsup vsup enb vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2 $ opens Rsup when disabled; 4 fins keep its drop to a few millivolts
-Rsup vsup ra {470k*rscale} $ TRIM: supply coefficient, iref falls 2.9 to 4.5% from 0.665 to 0.735 V
-Nvt y ra vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4 $ TRIM: with Npy, a low current density so that iref falls 18% from -40 to 125 C
-Npy y pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=5 $ TRIM: five eighths of the diode current into Nvt, 1.25 legs a fin
+Rsup vsup ra {470k*rscale} $ TRIM: supply coefficient, iref -4.7% from 0.665 to 0.735 V at tt; 400k gives about -5.8%
+Nvt y ra vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1 $ one leg, so Npy alone sets its current density
+Npy y pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4 $ TRIM: half the diode current into Nvt; one leg more (an eighth) makes iref fall about 4% less from -40 to 125 C
 Cy y vss {100f*cscale} $ dominant pole of the loop, on its high-impedance node
 Nfb pref y vss vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ closes the loop on the diode; two fins only, so that at y = vdd it cannot outrun Nvt and hold the loop railed
 Noff pref en vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ parks the diode and, through Rfilt, the mirror gate at vdd when disabled

@@ -4353,3 +4353,18 @@ share of 1.1806 and a model error of 15.2% (25.4% for the 48 cycles), at 2.18 mW
 took 117 CPU s with its start decks and the bench 1,931 s, against 2,120 s in CI 5273c85.
 The top-level fit was not run here, so this run shows that the fit without the bank works
 at ff, not how far it moves the ff figures.
+
+Bias trim of least worst case not adopted
+-----------------------------------------
+
+The trim of 9515094 (section "Bias trim against the l=20n ring") raises iref at ff and
+-40 C from 10.76 to 11.50 uA, so the 3.0 GHz lock point at ff moves from band 4 to band 2.
+The storage bench on it (``sim storage --corner ff`` at fd2d8b3) measured the window there
+at 0.1104 UI, against at least 0.1125, while every other storage row stayed met (and at ss
+every storage row, ``sim storage --corner ss`` at fd2d8b3). The window replica takes the
+band bits b2 to b5 alone, so at band 2 it runs as band 0 while the ring runs two band
+units faster, and its window in the ring's UI is the narrowest of any band. storage_window_low
+was met at every corner before, so the trim stays out and the bias keeps its earlier trim,
+with drift_hold and drift_reach open. Either the replica follows b1 as well (a stage of a
+quarter unit, which a single fin cannot give at l=20n), or the reference takes a
+temperature code with the band, so that the lock points do not move.

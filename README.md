@@ -485,6 +485,8 @@ Every target installs the Python packages first.
 | `make pump` | proportional gain and kick balance at tt, ss and ff |
 | `make headroom` | pump headroom sweep at ss, the source of the pump_headroom limit |
 | `make drift` | a locked ring held over temperature and supply at tt, ss and ff; `make drift-ring` holds iref fixed instead, for the bias trims |
+| `make powerup` | the whole top level from a supply ramp at tt, ss and ff: ring, divider and preset checks |
+| `make vring` | the top level against the fit deck and the ring alone at the lock points, with the detector pulsing as in lock |
 | `make plots` | the PNG plots of `doc/`, from `doc/plots.py` |
 
 ## Files
@@ -492,7 +494,7 @@ Every target installs the Python packages first.
 | folder | contents |
 |---|---|
 | `circuits/` | one block a file: pfd, chargepump, storage_bank, ring, divider, bias, phase_buffer; `prism_lanes.sp` wires them and is included by the loop benches |
-| `benches/` | block decks (pfd, divider, phase_buffer), the bench scripts (tuning, pump, storage, bias, model, settle, loop, drift, logic) and the measurement code |
+| `benches/` | block decks (pfd, divider, phase_buffer), the bench scripts (tuning, pump, storage, bias, model, settle, loop, drift, vring, powerup, logic) and the measurement code |
 | `model/` | the sampled loop model, the tuning table, the start-up run and the Python twin of the sequencer |
 | `rtl/` | prism_ctrl in SystemVerilog, one module a file |
 | `verif/` | the cocotb bench of prism_ctrl on Icarus, closed around the loop model |
