@@ -17,6 +17,7 @@ from model.tuning import TuningTable  # noqa: E402
 
 REFERENCES = (250e6, 375e6)
 JOBS = 1  # a tuning round stays one deck, since a point reads differently at another place in a deck
+KP_JOBS = 2  # the kick decks of the two lock points side by side, each a deck of its own
 PRESET = 16
 SEED_BANDS = (0, 16, 32, 48)  # the bias wait runs in band 0, and every search starts at 32 and turns to 16 or 48
 ROUNDS = 4
@@ -199,7 +200,7 @@ def lock_point(table, fref):
 
 def measure_kp(corner, table, points):
     """Kp at each (band, code) from one lead kick of 0.5 UI against a quiet run, as the settling bench takes it."""
-    with ThreadPoolExecutor(JOBS) as pool:
+    with ThreadPoolExecutor(KP_JOBS) as pool:
         return list(pool.map(lambda point: kick.measure_kp(corner, *point, table.frequency(*point), kicks=(KICK_UI,))[0],
                              points))
 

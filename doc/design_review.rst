@@ -264,20 +264,35 @@ Review of the third revision
      - serious
      - The replica takes its own scaled copy of the ring's feed, held at vring by a shunt
        and an amplifier.
-     - Open. In CI 5273c85 the replica still ran on vring, and the fitted lock code at
-       250 MHz sat at the top of the storage codes, so the settling runs there did not lock
-       (the lock rows in ``signoff/pending``). The own feed is built and checked by hand runs
-       and the storage bench at tt and ss (doc/failures.rst, "Window replica on its own
-       feed"), and has not been through a CI run.
+     - vring_stretch and fit_agreement at the 4.5 and 3.0 GHz lock points of every corner
+       (the vring bench), met in CI 345e2eb: the period changes by at most 0.0027 UI after a
+       reference edge, and the top level without the storage bank runs within 0.07% of the
+       whole top level, so the settling and loop benches fit that deck. The ring without the
+       detector as well runs 0.12 to 0.28% slower than the top level, because the pump's
+       equal pulses shorten the periods after each edge, so the fit keeps the detector. With
+       the replica on its own feed the lock rows are met at 250 MHz at every corner.
+   * - T2
+     - The top level had no operating point at ff, and no deck showed that the chip starts.
+     - serious
+     - A power-up bench ramps the supply from 0 with no initial condition, the detector and
+       divider held in reset and the bank preset, then releases the divider. No block
+       needed a change. The storage bench's bank start at ff is solved at 27 C and settled
+       at -40 C from that state.
+     - startup_failures, 0 at every corner in CI 345e2eb (ring within 1% of the tuning deck's
+       band 0, divide by 12, the bank at 16). The loop decks still start from pinned or
+       settled nodes, not from the ramp, because the bank's preset gives only code 16.
    * - T3
      - The bias followed supply and temperature, so a loop locked cold lost lock as the die
        warmed.
      - serious
      - A reference that holds the gate-source voltage of one nmos across a resistor, with a
        start-up leg and trims against the ring's drift (doc/bias.rst).
-     - The rows drift_hold and drift_reach at every corner. In CI 5273c85 they miss (8.2%,
+     - The rows drift_hold and drift_reach at every corner, missed in CI 345e2eb (8.2%,
        -10.8% and 18.6% held drift), because the trims were set against the ring before its
-       l=20n revision; open in ``signoff/pending``.
+       l=20n revision. The trim of least worst case leaves 5.3% and meets drift_reach, but
+       it moves the ff lock point to a band whose storage window misses, so it is not in
+       (doc/failures.rst, "Bias trim of least worst case not adopted"); open in
+       ``signoff/pending``.
    * - T4
      - No device had junction capacitance, so the ring ran on optimistic loads and
        range_high at ss kept only 3% over its 4.75 GHz project row.
@@ -309,7 +324,8 @@ Review of the third revision
        to 0.66 (README,
        CI time; doc/failures.rst). With the geometry and the revised circuits, CI
        5273c85 took 50 minutes 24 s and 17,673 CPU s, with two settling runs stopped
-       early. Open as ``ci_time``, and the pump-ratio fault as ``fault_circuit_model``.
+       early. CI 345e2eb ran every settling run through, with the pump-ratio fault as a
+       third fault, in 61 minutes 2 s and 22,153 CPU s. Open as ``ci_time``.
    * - T9
      - The detector drove 128-fin pump switches from 2-fin outputs, and its bench loaded it
        with 2 fF.
@@ -324,5 +340,5 @@ Review of the third revision
      - serious
      - The buffers of T9, and a row holding the settled error at the pins within 1/8 UI.
      - pfd_offset, pfd_offset_hot and pfd_pump_offset, met at every corner in CI 5273c85
-       (under 0.9 ps), and lock_window, met at 375 MHz at every corner (0.0705, 0.0124 and
-       0.0694 UI) and open at 250 MHz with T1.
+       (under 0.9 ps), and lock_window, met at both references at every corner in CI
+       345e2eb (at most 0.0802 UI).

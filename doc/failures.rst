@@ -4368,3 +4368,21 @@ was met at every corner before, so the trim stays out and the bias keeps its ear
 with drift_hold and drift_reach open. Either the replica follows b1 as well (a stage of a
 quarter unit, which a single fin cannot give at l=20n), or the reference takes a
 temperature code with the band, so that the lock points do not move.
+
+Sign-off run with the replica on its own feed
+---------------------------------------------
+
+CI 345e2eb, on a clean clone of 345e2eb, ended SIGNOFF OPEN with every failing row in
+``signoff/pending``, and all three faults caught (the halved pump copy by bandwidth_375,
+8.946 to 9.725 MHz against at least 15). Every lock and settling row is met at both
+references and every corner, and so are the new rows vring_stretch, fit_agreement and
+startup_failures.
+
+It took 61 minutes 2 s, over the 60 minutes set for now: 49 minutes 36 s for the rows and
+11 minutes 14 s for the faults. In the fault run the model bench ran at tt and ss side by
+side and at ff only once ss was done, so the faults took about two model benches in a row.
+The rows took 22,153 CPU s, of which the settling benches 10,593 s and the new vring and
+powerup benches 2,289 s.
+
+The model bench ran the kick decks of its two lock points one after the other (about 145 s
+at ff). They are independent decks with names of their own, so they now run side by side.

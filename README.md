@@ -26,16 +26,16 @@ ref -+->[ PFD ]--up,dn--+->[ charge pump ]--Rh--+-- vring (ring supply) <-- main
 
 All figures are from the schematic: ngspice 45 on the kit's BSIM-CMG models with 0.15 fF of
 wire on every net and junction geometry on every device, and no layout. Each figure names the
-run that made it. The table under "Every row" is from `CI 5273c85`, on the circuits as they
-are now. `CI e00a8db` and `CI f54359f` were made the same way on bare devices, before the
-revisions described there. `sim` means `signoff sim signoff/prism_lanes.toml BENCH --corner C`
+run that made it. The table under "Every row" is from `CI 345e2eb`, on the circuits as they
+are now. `CI 5273c85` was made the same way with the window replica still on vring, and
+`CI e00a8db` and `CI f54359f` on bare devices, before the revisions described there. `sim` means `signoff sim signoff/prism_lanes.toml BENCH --corner C`
 (with `--at fref=F` where the row has a reference) on the commit given. Rows that are not met,
 or not built, are listed in `signoff/pending` with their reason, and CI prints that list.
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
 
 ### Every row
 
-`CI 5273c85` is the CI run on a clean clone of commit 5273c85, made as the runs below (`bash .ci/run` with CI=true, an empty HOME and a read-only copy of shared/ beside it), on the circuits of this revision. Where two references apply, the figure for each is given. The settling rows at tt and ss at 250 MHz have no figure, because those runs stopped (see below), and their figures here are read from the settling bench's own output in that run. The rows not built yet are listed in `signoff/pending`, as is every missed row with its reason.
+`CI 345e2eb` is the CI run on a clean clone of commit 345e2eb (`bash .ci/run` with CI=true, an empty HOME and a read-only copy of shared/ beside it). Where two references apply, the figure for each is given. The rows not built yet are listed in `signoff/pending`, as is every missed row with its reason.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -50,13 +50,13 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
 | jitter | at most 5 ps |  |  |  | not built |
 | ref_spur | at most -30 dBc |  |  |  | not built |
 | phase_spacing | at most 4 ps |  |  |  | not built |
-| power | at most 12 mW | 2.198 (375) |  |  | met |
-| lock_typical | at most 0.2 UI | 0.0705 (375) |  |  | missed: no figure at tt, 250 MHz |
-| lock_corners | at most 0.2 UI | 0.0705 (375) | 0.0124 (375) | 0.6164 (250), 0.0694 (375) | missed at ff, 250 MHz; no figure at tt and ss, 250 MHz |
-| lock_count | at most 0 cycles | 0 (375) | 0 (375) | 0 (250), 0 (375) | no figure at tt and ss, 250 MHz |
-| lock_correction | at least 0.5 share | 0.9333 (375) | 1.279 (375) | 0.9978 (250), 0.7712 (375) | no figure at tt and ss, 250 MHz |
-| model_agreement | at most 20 % | 13.56 (375) | 22.01 (375) | 10.42 (250), 39.92 (375) | missed at ss and ff, 375 MHz; no figure at tt and ss, 250 MHz |
-| model_agreement_typical | at most 20 % | 58.92 (375) |  |  | missed at 375 MHz; no figure at 250 MHz |
+| power | at most 12 mW | 2.292 (375) |  |  | met |
+| lock_typical | at most 0.2 UI | 0.0802 (250), 0.0346 (375) |  |  | met |
+| lock_corners | at most 0.2 UI | 0.0802 (250), 0.0346 (375) | 0.0751 (250), 0.0067 (375) | 0.0705 (250), 0.0511 (375) | met |
+| lock_count | at most 0 cycles | 0 (250), 0 (375) | 0 (250), 0 (375) | 0 (250), 0 (375) | met |
+| lock_correction | at least 0.5 share | 1.109 (250), 1.19 (375) | 1.097 (250), 1.186 (375) | 1.181 (250), 1.052 (375) | met |
+| model_agreement | at most 20 % | 27.19 (250), 16.51 (375) | 26.74 (250), 10.26 (375) | 15.22 (250), 13.65 (375) | missed |
+| model_agreement_typical | at most 20 % | 28.33 (250), 18.85 (375) |  |  | missed |
 | selftest | at most 1 counts |  |  |  | not built |
 | logic_bench | at most 0 checks | 0 |  |  | met |
 | logic_reset | at most 0 outputs | 0 |  |  | met |
@@ -65,17 +65,19 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
 | flow_violations | at most 0 violations |  |  |  | not built |
 | kp_low | at least 0.23 UI/UI | 0.2397 | 0.209 | 0.2651 | missed |
 | kp_high | at most 0.27 UI/UI | 0.2647 | 0.2491 | 0.2817 | missed |
-| kick_balance | at most 5 % | 3.956 | 3.509 | 1.395 | met |
+| kick_balance | at most 5 % | 3.956 | 3.509 | 1.391 | met |
 | pump_headroom | at least 0.245 V | 0.2806 | 0.2635 | 0.2994 | met |
-| storage_window_low | at least 0.1125 UI | 0.1276 | 0.1306 | 0.1185 | met |
-| storage_window_high | at most 0.1375 UI | 0.1324 | 0.1341 | 0.1328 | met |
+| storage_window_low | at least 0.1125 UI | 0.1204 | 0.1262 | 0.113 | met |
+| storage_window_high | at most 0.1375 UI | 0.1291 | 0.13 | 0.1311 | met |
 | storage_edge | at most 0 failures | 0 | 0 | 0 | met |
 | storage_slot | at most 0 violations | 0 | 0 | 0 | met |
 | storage_preset | at most 0 failures | 0 | 0 | 0 | met |
 | storage_rails | at most 0 failures | 0 | 0 | 0 | met |
-| storage_unit_step | at least 1.31 | 1.523 | 2.331 | 1.13 | missed |
-| settle_step_free | at most 0 steps | 0 (375) | 0 (375) | 1 (250), 0 (375) | missed at ff, 250 MHz; no figure at tt and ss, 250 MHz |
-| settle_start_error | 0.48 to 0.52 UI | 0.4993 (375) | 0.499 (375) | 0.5033 (250), 0.5015 (375) | no figure at tt and ss, 250 MHz |
+| storage_unit_step | at least 1.31 | 1.49 | 2.202 | 1.077 | missed |
+| vring_stretch | at most 0.01 UI | 0.00224 | 0.00267 | 0.00226 | met |
+| fit_agreement | -0.1 to 0.1 % | -0.00202 | 0.03073 | 0.06846 | met |
+| settle_step_free | at most 0 steps | 0 (250), 0 (375) | 0 (250), 0 (375) | 0 (250), 0 (375) | met |
+| settle_start_error | 0.48 to 0.52 UI | 0.4976 (250), 0.4973 (375) | 0.4977 (250), 0.4982 (375) | 0.4923 (250), 0.4999 (375) | met |
 | divider_ratio | 12 to 12 output cycles | 12 | 12 | 12 | met |
 | divider_ratio_low | 12 to 12 output cycles | 12 | 12 | 12 | met |
 | bias_settle | at most 75 cycles | 17 | 30 | 9 | met |
@@ -84,7 +86,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
 | range_high_margin | at least 4.75 GHz | 6.181 | 5.447 | 7.173 | met |
 | overlap_margin | at least 6 % | 10.61 | 9.381 | 11.51 | met |
 | band_step | at most 3.5 % | 2.824 | 2.975 | 2.85 | met |
-| lock_window | at most 0.125 UI | 0.0705 (375) | 0.0124 (375) | 0.6164 (250), 0.0694 (375) | missed at ff, 250 MHz; no figure at tt and ss, 250 MHz |
+| lock_window | at most 0.125 UI | 0.0802 (250), 0.0346 (375) | 0.0751 (250), 0.0067 (375) | 0.0705 (250), 0.0511 (375) | met |
 | pfd_offset | at most 3 ps | 0.4476 | 0.4791 | 0.3237 | met |
 | pfd_offset_hot | at most 3 ps |  |  | 0.7778 | met |
 | pfd_pump_offset | at most 3 ps | 0.6024 | 0.8861 | 0.6788 | met |
@@ -93,6 +95,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
 | pfd_rise | at most 20 ps | 7.438 | 12.07 | 5.423 | met |
 | drift_hold | -2 to 2 % | 8.189 | -10.77 | 18.58 | missed |
 | drift_reach | at least 0 % | -0.932 | -5.05 | -11.14 | missed |
+| startup_failures | at most 0 failures | 0 | 0 | 0 | met |
 
 This revision put junction geometry on every device (drain and source one fin pitch by half
 a contacted gate pitch for each fin), which slowed the ring to about 0.64 of its speed on
@@ -100,21 +103,33 @@ bare devices. The ring's stages went to l=20n with a keeper pair on every second
 it back. The detector drives the pump and the storage bank through tapered, balanced
 buffers, so its offset fell from 11 to 40 ps to under 1 ps. The bias holds the gate-source
 voltage of one nmos across a resistor instead of following the supply. The storage bank's
-window replica copies the new stage. The pump copies 7/32 of the main feed, so Kp sits
-mid-window at tt. The kit drivers of the benches take their supply through 10 Ohm to
-200 fF, the fast corner's start decks are seeded from a solve at 27 C, and the divider leaves
-reset after the calibration edge. doc/failures.rst has a section for each step.
+window replica copies the new stage and takes its own quarter copy of the ring's feed, held
+at vring by a shunt amplifier, so vring carries the ring and the pump alone. The pump copies
+7/32 of the main feed, so Kp sits mid-window at tt. The kit drivers of the benches take
+their supply through 10 Ohm to 200 fF, the fast corner's start decks are seeded from a solve
+at 27 C, and the divider leaves reset after the calibration edge. doc/failures.rst has a
+section for each step.
+
+With the replica on its own feed the settling runs lock at both references at every corner,
+and the top level without the storage bank runs within 0.07% of the whole top level
+(fit_agreement), so the settling and loop benches fit that deck, at about a third of the
+former fit's cost. The period changes by at most 0.0027 UI after a reference edge
+(vring_stretch), where the replica on vring stretched it by 0.12 UI. The power-up bench
+ramps the supply from 0 with no initial condition, and the ring, the divider and the bank's
+preset start at every corner (startup_failures).
 
 Open on this revision, each with its row in `signoff/pending`:
 
-- The window replica still runs on vring through 100 Ohm, so it slows the ring in lock and
-  moves the fitted lock code to the top of the storage codes at 250 MHz (code 31 at tt and
-  29 to 32 at ff). There the 48-cycle run cannot reach its lock point (finding T1).
-- The bias was trimmed against the ring before its l=20n revision, so the held ring now
-  drifts by up to 18.6% (drift_hold, drift_reach).
+- The bias was trimmed against the ring before its l=20n revision, so the held ring drifts
+  by up to 18.6% (drift_hold, drift_reach). A trim of least worst case meets drift_reach and
+  leaves 5.3% of drift, but it moves the 3.0 GHz lock point at ff to band 2, where the
+  storage window misses, so it is not in (doc/failures.rst, "Bias trim of least worst case
+  not adopted").
 - Kp spreads over the corners wider than the 0.23 to 0.27 window (finding T11), and the
-  first storage code steps the ring too far at some low bands (storage_unit_step).
-- The model's agreement with the transistors (model_agreement, model_agreement_typical).
+  first storage code steps the ring too far at ff (storage_unit_step).
+- The model's agreement with the transistors at 250 MHz (model_agreement,
+  model_agreement_typical).
+- CI takes 61 minutes and 6.15 CPU hours (ci_time).
 
 The block sections below keep their design notes. Where a table there names an earlier run, it was made on bare devices or before the revisions above, and the table above replaces it.
 
@@ -362,6 +377,34 @@ in its band search, before the detector, because the ring with junction geometry
 yet reach its frequencies.
 
 ### CI time
+
+`CI 345e2eb` took 61 minutes 2 s on 8 cores, 49 minutes 36 s of it for the rows and
+11 minutes 14 s for the three faults, and 22,153 CPU s of bench time (6.15 hours). That is
+over the 60 minutes and 6 CPU hours set for now and the 30 minutes that the specification
+aims at, so `ci_time` stays open. The fault on the pump's copy reruns the model bench at
+every corner, and in that run the ff bench started only once the ss bench was done. The
+benches' own CPU figures:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| tuning | 762 s | 644 s | 903 s |
+| model | 378 s | 337 s | 465 s |
+| pump | 710 s | 645 s | 812 s |
+| storage | 637 s | 548 s | 654 s |
+| bias | 9 s | 6 s | 10 s |
+| drift | 627 s | 516 s | 604 s |
+| vring | 399 s | 365 s | 467 s |
+| powerup | 345 s | 439 s | 274 s |
+| settle, 375 MHz | 1,593 s | 1,461 s | 1,639 s |
+| settle, 250 MHz | 1,799 s | 1,976 s | 2,125 s |
+| logic | 5 s | | |
+
+Every settling run goes through now, its 48-cycle run beside the ten transistor cycles at
+every corner, and the fit leaves out the storage bank. The settling benches take 10,593 CPU
+s, the new vring and powerup benches 2,289 CPU s. The machine's load was 12.4 on its 8 cores
+half an hour into the run.
+
+The run before the replica's own feed:
 
 `CI 5273c85` took 50 minutes 24 s on 8 cores and 17,673 CPU s of bench time (4.9 hours), and its faults 27 s. The benches' own CPU figures (the settling runs that stopped early are the sum of the decks that they ran):
 
