@@ -16,7 +16,7 @@ RTL, and every output and the state are compared at every reference edge. The be
 | prism_div4_count | prism_div4_count.sv | div4 edge counter, Gray-coded into the reference domain |
 | prism_sequencer | prism_sequencer.sv | bias wait, band search, bracket, loop release, relock, cal_fail |
 | prism_lock_detect | prism_lock_detect.sv | lock after 32 step-free cycles, rail held for 256 cycles |
-| prism_regs | prism_regs.sv | register block (see the README) |
+| prism_regs | prism_regs.sv | register block (see doc/datasheet.rst) |
 
 | port | direction | clock | use |
 |---|---|---|---|
