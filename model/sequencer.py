@@ -41,6 +41,7 @@ class Outputs:
     lol: bool
     cal_done: bool
     cal_fail: bool
+    div_rst: bool  # the divider held in reset, from reset until the first search starts
 
 
 class Sequencer:
@@ -60,6 +61,7 @@ class Sequencer:
         self.lol = False
         self.cal_done = False
         self.cal_fail = False
+        self.div_rst = True
         self._reset_sync = RESET_SYNC_CYCLES
         self._edges = [0] * COUNT_SYNC_CYCLES
         self._timer = 0
@@ -75,12 +77,13 @@ class Sequencer:
 
     def outputs(self):
         return Outputs(self.state, self.bias_en, self.bias_fast, self.band, self.preset, self.loop_en,
-                       self.lock, self.lol, self.cal_done, self.cal_fail)
+                       self.lock, self.lol, self.cal_done, self.cal_fail, self.div_rst)
 
     # SEARCH START
 
     def _start_search(self):
         self.state = State.SEARCH
+        self.div_rst = False
         self.band = 1 << (BAND_BITS - 1)
         self.preset = True
         self.loop_en = False

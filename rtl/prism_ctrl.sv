@@ -1,8 +1,8 @@
 // Control logic of prism-lanes: start-up sequencer, lock detection and registers.
 module prism_ctrl (
   input  logic       ref_clk,
-  input  logic       fb_clk,           // reserved for the self-test monitor
-  input  logic       div4_clk,
+  input  logic       fb_clk,           // prism_lanes' fb pin, reserved for the self-test monitor
+  input  logic       div4_clk,         // prism_lanes' div4 pin, stopped while div_rst is high
   input  logic       rst_n,
   input  logic       stup,
   input  logic       stdn,
@@ -17,6 +17,7 @@ module prism_ctrl (
   output logic [5:0] band,
   output logic       loop_en,
   output logic       preset,
+  output logic       div_rst,          // to prism_lanes' rst pin: the divider held in reset until the search starts
   output logic       lock,
   output logic       lol,
   output logic       cal_done,
@@ -45,7 +46,7 @@ module prism_ctrl (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .edges(edges), .bias_wait(bias_wait), .relock(relock), .restart(restart), .rail_event(rail_event),
     .stup(stup), .stdn(stdn), .top(top), .bottom(bottom),
-    .state(state), .bias_en(bias_en), .bias_fast(bias_fast), .band(band), .preset(preset),
+    .state(state), .bias_en(bias_en), .bias_fast(bias_fast), .div_rst(div_rst), .band(band), .preset(preset),
     .loop_en(loop_en), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail), .lock_run(lock_run)
   );
 

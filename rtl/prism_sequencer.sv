@@ -16,6 +16,7 @@ module prism_sequencer #(
   output logic [2:0]            state,
   output logic                  bias_en,
   output logic                  bias_fast,
+  output logic                  div_rst,          // divider reset: high from reset until the first search starts
   output logic [5:0]            band,
   output logic                  preset,
   output logic                  loop_en,
@@ -72,6 +73,7 @@ module prism_sequencer #(
       state      <= IDLE;
       bias_en    <= 1'b0;
       bias_fast  <= 1'b0;
+      div_rst    <= 1'b1;
       band       <= 6'd0;
       preset     <= 1'b1;
       loop_en    <= 1'b0;
@@ -88,6 +90,7 @@ module prism_sequencer #(
     end else if (start_search) begin
       state     <= SEARCH;
       bias_fast <= 1'b0;
+      div_rst   <= 1'b0;
       band      <= 6'd32;
       preset    <= 1'b1;
       loop_en   <= 1'b0;

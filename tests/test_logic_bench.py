@@ -68,6 +68,22 @@ def test_open_loop_count_follows_the_band():
     assert rises == int(table.frequency(40, 16) / 4 * 32 * 4e-9)
 
 
+def test_divider_in_reset_gives_no_div4_edge():
+    table = TuningTable(TABLE)
+    pll = BehaviouralPll(table, 4_000_000)
+    for _ in range(3):
+        start, advance = pll.cycle(40, False, divider_reset=True)
+        assert start is None and advance == pytest.approx(table.frequency(40, 16) * 4e-9)
+    assert pll.start_error() == 0.0
+
+    # The divider counts from the edge where its reset falls, not from the ring's start: 15.78 UI a
+    # cycle, so after two cycles the next feedback edge is 36 - 31.55 UI late.
+    assert pll.cycle(40, False)[0] == 0.0
+    start, advance = pll.cycle(40, False)
+    assert start == pytest.approx(advance) and advance == pytest.approx(15.777, abs=1e-3)
+    assert pll.start_error() == pytest.approx(36 - 2 * advance)
+
+
 # RESULTS
 
 def write_records(path, records):

@@ -115,6 +115,23 @@ def test_bias_wait_and_search_length():
     assert all(out.bias_en for out in outs[seq.RESET_SYNC_CYCLES:])
 
 
+def test_divider_reset_held_until_the_first_search():
+    sequencer = Sequencer()
+    outs = [sequencer.cycle(3, False, False, False, False) for _ in range(400)]
+    search = next(i for i, out in enumerate(outs) if out.state == State.SEARCH)
+    assert all(out.div_rst for out in outs[:search])
+    assert outs[search - 1].bias_fast and not outs[search].bias_fast
+    assert not any(out.div_rst for out in outs[search:])
+
+    # a relock, a restart and a calibration failure leave the divider running; a reset stops it
+    sequencer, _, _ = run_search([100 + b for b in range(64)])
+    outs = hold(sequencer, 256, stdn=True, bottom=True)
+    outs.append(sequencer.cycle(3, False, False, False, False, restart=True))
+    assert outs[-2].cal_fail and outs[-1].state == State.SEARCH and not any(out.div_rst for out in outs)
+    sequencer.reset()
+    assert sequencer.outputs().div_rst and sequencer.cycle(0, False, False, False, False).div_rst
+
+
 def test_lock_after_exactly_32_step_free_cycles():
     sequencer, _, _ = run_search([40 + 2 * band for band in range(64)])
     outs = hold(sequencer, 5, stup=True)

@@ -7,9 +7,10 @@ from cocotb.triggers import ReadOnly, Timer
 from model.sequencer import BIAS_WAIT_CYCLES, Outputs, Sequencer, State
 from pll import BehaviouralPll, TuningTable
 
-OUTPUT_PINS = ["bias_en", "bias_fast", "band", "loop_en", "preset", "lock", "lol", "cal_done", "cal_fail", "reg_rdata"]
+OUTPUT_PINS = ["bias_en", "bias_fast", "band", "loop_en", "preset", "lock", "lol", "cal_done", "cal_fail", "div_rst",
+               "reg_rdata"]
 CONTROL, STATUS, BAND, BIAS_WAIT = 0, 1, 2, 3
-RESET_OUTPUTS = Outputs(State.IDLE, False, False, 0, True, False, False, False, False, False)
+RESET_OUTPUTS = Outputs(State.IDLE, False, False, 0, True, False, False, False, False, False, True)
 
 
 def period_fs(fref):
@@ -17,7 +18,11 @@ def period_fs(fref):
 
 
 class Harness:
-    """Reference clock, div4 clock and storage flags around prism_ctrl, with the Python twin alongside."""
+    """Reference clock, div4 clock and storage flags around prism_ctrl, with the Python twin alongside.
+
+    The behavioural divider is prism_lanes' rst pin wired to div_rst: it gives no div4 edge while
+    div_rst is high, and starts counting at the reference edge where div_rst falls.
+    """
 
     def __init__(self, dut, case, fref, table=None):
         self.dut = dut
@@ -83,7 +88,7 @@ class Harness:
         out = Outputs(State(state) if state is not None and state <= State.FAIL else state,
                       bool(values["bias_en"]), bool(values["bias_fast"]), values["band"], bool(values["preset"]),
                       bool(values["loop_en"]), bool(values["lock"]), bool(values["lol"]),
-                      bool(values["cal_done"]), bool(values["cal_fail"]))
+                      bool(values["cal_done"]), bool(values["cal_fail"]), bool(values["div_rst"]))
         return out, values
 
     def start(self):
@@ -150,10 +155,11 @@ class Harness:
         self._twin_updates = []
 
         # DIV4 EDGES AND FALLING EDGE
-        start, advance = self.pll.cycle(out.band, out.loop_en)
+        start, advance = self.pll.cycle(out.band, out.loop_en, out.div_rst)
         half = period // 2
         events = []
-        for offset, level in BehaviouralPll.div4_times(start, advance, period):
+        running = start is not None
+        for offset, level in BehaviouralPll.div4_times(start, advance, period) if running else [(1, 0)]:
             offset = min(max(offset, 1), period - 1)
             if offset == half:
                 offset += 1
@@ -168,10 +174,13 @@ class Harness:
                 await Timer(offset - now, unit="fs")
                 now = offset
             if kind == 0:
-                dut.div4_clk.value = level
-                rises += level
+                if running or level == 0:
+                    dut.div4_clk.value = level
+                    rises += level
             else:
                 await self._fall()
+                # div_rst rises with a reset, and the divider gives no more edges.
+                running = running and not self.in_reset
         self._next_edges = rises
         await Timer(period - now, unit="fs")
 
@@ -208,6 +217,7 @@ class Harness:
             if assert_reset:
                 state = getattr(self.out.state, "name", self.out.state) if self.synced else "left by the last case"
                 dut.rst_n.value = 0
+                dut.div4_clk.value = 0  # div_rst rises with the reset, and the divider holds div4 low
                 self.in_reset = True
                 self.synced = True
                 self.twin.reset()

@@ -53,12 +53,15 @@ class BehaviouralPll:
     The loop is open while loop_en is low: the storage cells hold the preset code and the
     ring runs free at its band. Once closed, model.loop.Loop carries the phase error and the
     code, one reference cycle a call. Output phase is counted in output UI from time zero.
+    The divider counts output UI from the reference edge at which its reset falls, and gives
+    no div4 edge while its reset is high.
     """
 
     def __init__(self, table, period_fs):
         self.table = table
         self.period_fs = int(period_fs)
         self.phase = 0.0
+        self.divider = None  # divider phase in output UI, None while the divider is in reset
         self.loop = None
         self.flags = (False, False, False, False)
 
@@ -79,16 +82,21 @@ class BehaviouralPll:
                               window_ui=WINDOW_UI, lock_code=PRESET_CODE, codes=CODES)
 
     def start_error(self):
-        """Feedback lag at this reference edge, from the free-running divider, wrapped to +-6 UI."""
-        lag = (-self.phase) % DIVIDE
+        """Feedback lag at this reference edge, from the divider's phase, wrapped to +-6 UI."""
+        lag = (-(self.divider or 0.0)) % DIVIDE
         return lag - DIVIDE if lag >= DIVIDE / 2 else lag
 
-    def cycle(self, band, loop_en):
-        """Runs the reference cycle after an edge; returns the output phase advance in UI.
+    def cycle(self, band, loop_en, divider_reset=False):
+        """Runs the reference cycle after an edge, with the divider in reset or running through it.
 
-        flags then hold the comparator decisions and rails of this edge, as the logic samples
-        them at the next edge.
+        Returns (divider phase at the edge, None while in reset; output phase advance), both in
+        output UI. flags then hold the comparator decisions and rails of this edge, as the logic
+        samples them at the next edge.
         """
+        if divider_reset:
+            self.divider = None
+        elif self.divider is None:
+            self.divider = 0.0
         if not loop_en:
             self.loop = None
             self.flags = (False, False, False, False)
@@ -106,8 +114,10 @@ class BehaviouralPll:
             after = loop.advance(drift)
             self.flags = (stup, stdn, loop.top, loop.bottom)
             advance = DIVIDE + before - after
-        start = self.phase
         self.phase += advance
+        start = self.divider
+        if start is not None:
+            self.divider += advance
         return start, advance
 
     @staticmethod

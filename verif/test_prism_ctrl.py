@@ -134,9 +134,21 @@ async def reset_from_every_state(bench):
 
 # CASE 5: THE SEARCH WAITS FOR THE BIAS
 
+def div4_synchronised(bench):
+    """The div4-domain reset synchroniser's output, now."""
+    value = bench.dut.div4_rst_n.value
+    return int(value) if value.is_resolvable else None
+
+
 async def check_bias_wait(bench, wait, label):
-    outs = []
-    first_trial = await bench.run_until(lambda out: (outs.append(out) or out.state == State.SEARCH), 400)
+    outs, synced = [], []
+
+    def searching(out):
+        outs.append(out)
+        synced.append(div4_synchronised(bench))
+        return out.state == State.SEARCH
+
+    first_trial = await bench.run_until(searching, 400)
     if first_trial is None:
         bench.check(f"search starts{label}", False, "no search in 400 cycles")
         return
@@ -150,6 +162,19 @@ async def check_bias_wait(bench, wait, label):
                 outs[-1].band == 32 and outs[-2].bias_fast and not outs[-1].bias_fast and outs[-1].bias_en)
     started = next(i for i, out in enumerate(outs) if out.bias_en)
     bench.check(f"bias_en held from the bias step on{label}", all(out.bias_en for out in outs[started:]))
+
+    # The divider's reset falls with bias_fast, so div4 runs through the first trial's settling cycles.
+    bench.check(f"div_rst high through the bias wait and falling at the first trial{label}",
+                all(out.div_rst for out in before) and not outs[-1].div_rst,
+                f"high in {sum(out.div_rst for out in before)} of {len(before)} cycles before the search")
+    bench.check(f"div4 reset synchroniser held through the bias wait and released in the search's first cycle{label}",
+                all(value == 0 for value in synced[:-1]) and synced[-1] == 1, f"{synced[-3:]} at the last three edges")
+    counting = []
+    await bench.run_until(lambda out: counting.append(out) or len(counting) == seq.TRIAL_CYCLES, seq.TRIAL_CYCLES)
+    bench.check(f"div_rst low while the first trial counts{label}", not any(out.div_rst for out in counting),
+                f"{sum(out.div_rst for out in counting)} cycles high")
+    bench.check(f"the first trial counts div4 edges{label}", bench.twin.last_count is not None and bench.twin.last_count > 0,
+                f"count {bench.twin.last_count}")
 
 
 @case("case 5: the search waits for the bias", 375e6)
