@@ -563,14 +563,22 @@ def subckt_lines(text, name):
     return found
 
 
+LANES = 8
+
+
+def lane_loads():
+    """The 20 fF that the user puts on each lane output, outside the IP, which every bench of the top level adds."""
+    return [f"Clane{lane} lane{lane} 0 {{20f*cscale}}" for lane in range(LANES)]
+
+
 def ports(text, name):
     return [word for word in subckt_lines(text, name)[0].split()[2:] if "=" not in word]
 
 
 def top_lines(netlist_text, drop, expand=("ring",)):
-    """The top level's body as deck lines, with the wrapper subcircuits in expand opened one level, without
-    the instances of the subcircuits in drop, and without the wire loads of nets that nothing else then
-    touches. vss becomes ground."""
+    """The top level's body as deck lines, with the wrapper subcircuits in expand opened one level, the lane
+    loads after the lane buffers, without the instances of the subcircuits in drop, and without the wire loads
+    of nets that nothing else then touches. vss becomes ground."""
     def body(text, name):
         return [line.split("$")[0].split() for line in subckt_lines(text, name)[1:-1]]
 
@@ -584,6 +592,11 @@ def top_lines(netlist_text, drop, expand=("ring",)):
                       for inner in body(netlist_text, words[-1]) if inner and not inner[0].startswith("*")]
         else:
             lines.append(words)
+
+    # lane loads, after the lane buffers
+    lanes = {f"lane{lane}" for lane in range(LANES)}
+    last = max((index for index, words in enumerate(lines) if lanes & set(words[1:])), default=len(lines) - 1)
+    lines[last + 1:last + 1] = [load.split() for load in lane_loads()]
     lines = [["0" if word == "vss" else word for word in words] for words in lines]
     kept = [words for words in lines if not (words[0][0] in "xX" and words[-1].lower() in drop)]
     touched = {net for words in kept if words[0][0] not in "cC" for net in words[1:]}

@@ -303,7 +303,7 @@ def reference_edges(first, fref, cycles):
 
 def loop_netlist(corner, band, code, fref, edges, circuit=None):
     """The closed-loop netlist: the top level of the netlist, or the lines of circuit, with its nets named as the
-    top's ports. Returns (lines, prefix of the top's inner nodes)."""
+    top's ports and the lanes loaded. Returns (lines, prefix of the top's inner nodes)."""
     lines = [blocks.preamble(corner, "* prism-lanes closed loop"),
              "vdd vdd 0 {vdd}", *blocks.driver_supply("vdd_ref"),
              f"vref_source ref_source 0 {reference_source(edges, 1 / fref)}",
@@ -314,7 +314,7 @@ def loop_netlist(corner, band, code, fref, edges, circuit=None):
     lines += [f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(6)]
     if circuit is None:
         nets = ["0" if port == "vss" else port for port in blocks.ports(blocks.TOP.read_text(), "prism_lanes")]
-        lines += [f'.include "{blocks.TOP}"', f"xdut {' '.join(nets)} prism_lanes"]
+        lines += [f'.include "{blocks.TOP}"', f"xdut {' '.join(nets)} prism_lanes", *blocks.lane_loads()]
         lines += [blocks.RING_START.replace("v(p", "v(xdut.p"), *storage_state(code)]
         prefix = "xdut."
     else:
@@ -340,7 +340,7 @@ def loop_output(corner, name, probes, prefix):
     """Commands that write a closed-loop run's waves and end it with the finish marker."""
     code_sum = " + ".join(f"v({prefix}s{cell})" for cell in range(blocks.CODES))
     probes = " ".join(probe.replace("@", prefix) for probe in probes)
-    return [f"let code = ({code_sum}) / {corner.vdd}", f"wrdata {name}.txt v(ref) v({prefix}fb) i(vdd) code {probes}",
+    return [f"let code = ({code_sum}) / {corner.vdd}", f"wrdata {name}.txt v(ref) v(fb) i(vdd) code {probes}",
             "let points = length(time)", "echo POINTS $&points", f"echo {blocks.DONE}"]
 
 
@@ -432,13 +432,13 @@ def flat_top(corner):
     return blocks.top_lines(corner.netlist.read_text(), set()) + [blocks.RING_START, kick.PFD_RESET]
 
 
-def first_edge(corner, fref, path, prefix):
+def first_edge(corner, fref, path):
     """Source time of the first reference edge from a run without reference edges: 0.5 output UI ahead of the
     first divider edge after reset, less the driver delay that the calibration edge shows."""
     fout, half = blocks.DIVIDE * fref, corner.vdd / 2
-    waves = measure.read_wrdata(path, ["v(ref)", f"v({prefix}fb)"])
+    waves = measure.read_wrdata(path, ["v(ref)", "v(fb)"])
     reference = measure.crossings(waves["time"], waves["v(ref)"], half)
-    feedback = measure.crossings(waves["time"], waves[f"v({prefix}fb)"], half)
+    feedback = measure.crossings(waves["time"], waves["v(fb)"], half)
     feedback = feedback[feedback > RELEASE]
     if len(reference) != 1 or not len(feedback):
         raise RuntimeError(f"the open-loop run gave {len(reference)} calibration edges and {len(feedback)} divider edges")
@@ -476,11 +476,11 @@ def aligned_script(corner, fref, cycles, name, step, probes, prefix):
         status = 1
         try:
             spice.command("delete all")
-            spice.command(f"stop when v({prefix}fb) > {half:.6g}")
+            spice.command(f"stop when v(fb) > {half:.6g}")
             spice.command(f"stop when time > {latest:.6g}")
             spice.command("resume")
 
-            spice.command(f"wrdata {name}_align.txt v(ref) v({prefix}fb)")
+            spice.command(f"wrdata {name}_align.txt v(ref) v(fb)")
             status = 0
         finally:
             Path(f"{name}_align.log").write_text("\n".join(spice.lines) + "\n")
@@ -507,7 +507,7 @@ def aligned_script(corner, fref, cycles, name, step, probes, prefix):
         if os.waitstatus_to_exitcode(status) != 0:
             raise RuntimeError("the run ahead to the first divider edge failed")
 
-        first = first_edge(corner, fref, f"{name}_align.txt", prefix)
+        first = first_edge(corner, fref, f"{name}_align.txt")
         edges = reference_edges(first, fref, cycles + 1)
         spice.command("delete all")
         spice.alter("@vref_source[pwl]", pwl_values(reference_source(edges, 1 / fref), corner.vdd).split())
@@ -534,7 +534,7 @@ def run_loop(corner, band, code, fref, cycles, name, step, probes=(), circuit=No
                                                                                             probes, prefix))
     if returncode != 0:
         blocks.check_run(name, output, returncode)
-    first = first_edge(corner, fref, corner.folder / f"{name}_align.txt", prefix)
+    first = first_edge(corner, fref, corner.folder / f"{name}_align.txt")
     stop = first + (cycles + 0.3) / fref
     blocks.check_run(name, output, returncode, needed=stop - 0.1e-9)
     print(f"{name}: {cpu:.1f} s cpu, {wall:.1f} s wall", flush=True)
@@ -544,11 +544,11 @@ def run_loop(corner, band, code, fref, cycles, name, step, probes=(), circuit=No
     deck = loop_deck(corner, band, code, fref, reference_edges(first, fref, cycles + 1), stop, step, name, probes, circuit, start)
     (corner.folder / f"{name}.sp").write_text(deck)
 
-    names = ["v(ref)", f"v({prefix}fb)", "i(vdd)", "code", *(probe.replace("@", prefix) for probe in probes)]
+    names = ["v(ref)", "v(fb)", "i(vdd)", "code", *(probe.replace("@", prefix) for probe in probes)]
     waves = measure.read_wrdata(corner.folder / f"{name}.txt", names)
     if waves["time"][-1] < stop - 0.1e-9:
         raise RuntimeError(f"{name}: the transient stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
-    waves["fb"] = waves.pop(f"v({prefix}fb)")
+    waves["fb"] = waves.pop("v(fb)")
     for probe in probes:
         waves[probe] = waves.pop(probe.replace("@", prefix))
     return waves, first, cpu, deck

@@ -50,7 +50,7 @@ def step(expected):
     return numpy.floor(limit * 1e13) / 1e13
 
 
-PROBES = ["v(lane0)", "v(xdut.clk)", "v(xdut.fb)", "v(xdut.vring)", "v(xdut.iref)"]
+PROBES = ["v(lane0)", "v(xdut.clk)", "v(fb)", "v(xdut.vring)", "v(xdut.iref)"]
 
 
 def deck(corner, expected):
@@ -65,7 +65,7 @@ def deck(corner, expected):
              f"vdd vdd 0 {high}", f"vbias_en bias_en 0 {high}", f"vbias_fast bias_fast 0 {high}",
              "vloop_en loop_en 0 0", "vref ref 0 0", f"vpreset preset 0 {held}", f"vrst rst 0 {held}",
              *[f"vb{bit} b{bit} 0 {{vdd*{(BAND >> bit) & 1}}}" for bit in range(6)],
-             f'.include "{blocks.TOP}"', f"xdut {' '.join(nets)} prism_lanes",
+             f'.include "{blocks.TOP}"', f"xdut {' '.join(nets)} prism_lanes", *blocks.lane_loads(),
              *[f"C{net} {net} 0 {{2f*cscale}}" for net in ("div4", "stup", "stdn", "top", "bottom")],
              ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
              "save v(vdd) " + " ".join(PROBES + cells), f"tran {tstep:.3g} {stop:.6g} 0 {tstep:.3g}",
@@ -111,7 +111,7 @@ def divider_check(waves, vdd, release):
     """(failed, figures) of the divider: clock edges counted between its feedback edges after the release."""
     time = waves["time"]
     clock = measure.crossings(time, waves["v(xdut.clk)"], vdd / 2)
-    feedback = measure.crossings(time, waves["v(xdut.fb)"], vdd / 2)
+    feedback = measure.crossings(time, waves["v(fb)"], vdd / 2)
     clock, feedback = clock[clock > release], feedback[feedback > release]
     counts = [int(numpy.count_nonzero((clock > first) & (clock <= last))) for first, last in zip(feedback[:-1], feedback[1:])]
     figures = {"fb_edges": len(feedback)}

@@ -1,4 +1,4 @@
-.subckt prism_lanes ref bias_en bias_fast loop_en preset rst b0 b1 b2 b3 b4 b5 lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7 div4 stup stdn top bottom vdd vss
+.subckt prism_lanes ref bias_en bias_fast loop_en preset rst b0 b1 b2 b3 b4 b5 lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7 div4 fb stup stdn top bottom vdd vss
 
 * BIAS AND RING
 xbias bias_en bias_fast iref vdd vss bias
@@ -24,14 +24,7 @@ xlane4 p4 lane4 vdd vss phase_buffer
 xlane5 p5 lane5 vdd vss phase_buffer
 xlane6 p6 lane6 vdd vss phase_buffer
 xlane7 p7 lane7 vdd vss phase_buffer
-Clane0 lane0 vss {20f*cscale}
-Clane1 lane1 vss {20f*cscale}
-Clane2 lane2 vss {20f*cscale}
-Clane3 lane3 vss {20f*cscale}
-Clane4 lane4 vss {20f*cscale}
-Clane5 lane5 vss {20f*cscale}
-Clane6 lane6 vss {20f*cscale}
-Clane7 lane7 vss {20f*cscale}
+* The 20 fF lane loads are the user's, so every bench of the top level places them outside the IP.
 
 * Dummy taps on p1..p7 give every phase the load that the divider tap puts on p0. Each
 * dummy output carries 1 fF for the divider's clock input: left bare, the dummies' sub-ps

@@ -29,7 +29,7 @@ def run(frequency=EXPECTED, divide=12, code=16.0, lost_at=None, stop_at=None):
     codes = numpy.full(time.size, code)
     if lost_at is not None:
         codes[time >= lost_at] = code - 1
-    return {"time": time, "v(vdd)": numpy.full(time.size, VDD), "v(lane0)": lane, "v(xdut.clk)": lane, "v(xdut.fb)": feedback,
+    return {"time": time, "v(vdd)": numpy.full(time.size, VDD), "v(lane0)": lane, "v(xdut.clk)": lane, "v(fb)": feedback,
             "v(xdut.vring)": numpy.full(time.size, 0.38), "v(xdut.iref)": numpy.full(time.size, 0.3), "code": codes}
 
 
@@ -62,6 +62,16 @@ def test_deck_has_no_initial_condition_but_the_supply():
     assert "vloop_en loop_en 0 0" in text
 
 
+def test_deck_loads_the_lanes_outside_the_ip_and_reads_fb_at_its_pin():
+    corner = powerup.blocks.Corner("tt", VDD, Path("header.sp"), Path("netlist.sp"), Path("."), None)
+    text = powerup.deck(corner, EXPECTED)
+    lines = text.splitlines()
+    nets = next(line for line in lines if line.startswith("xdut ")).split()[1:-1]
+    assert nets[nets.index("div4") + 1] == "fb"
+    assert [line for line in lines if line.startswith("Clane")] == powerup.blocks.lane_loads()
+    assert "v(fb)" in text and "xdut.fb" not in text
+
+
 # CHECKS
 
 def test_a_clean_start_passes_every_check():
@@ -77,7 +87,7 @@ def test_a_stuck_ring_is_a_failure():
     waves = run()
     waves["v(lane0)"] = numpy.full(waves["time"].size, VDD)
     waves["v(xdut.clk)"] = waves["v(lane0)"]
-    waves["v(xdut.fb)"] = numpy.zeros(waves["time"].size)
+    waves["v(fb)"] = numpy.zeros(waves["time"].size)
     failures, figures = powerup.checks(waves, VDD, EXPECTED, RELEASE)
     assert figures["ring_failures"] == 1 and figures["divider_failures"] == 1
     assert failures == 2 and "f_ghz" not in figures
@@ -104,7 +114,7 @@ def test_a_wrong_divide_count_is_a_failure():
 def test_too_few_feedback_edges_are_a_failure():
     waves = run()
     late = waves["time"] > RELEASE + 20 / EXPECTED
-    waves["v(xdut.fb)"][late] = 0.0
+    waves["v(fb)"][late] = 0.0
     failures, figures = powerup.checks(waves, VDD, EXPECTED, RELEASE)
     assert failures == 1 and figures["fb_edges"] == 2
 

@@ -220,6 +220,36 @@ def test_top_lines_open_the_ring_and_drop_the_blocks(monkeypatch, tmp_path):
                      "Cw_vring vring 0 {0.15f*cscale}"]
 
 
+def test_the_ip_has_an_fb_pin_and_no_lane_load():
+    text = blocks.TOP.read_text()
+    ports = blocks.ports(text, "prism_lanes")
+    assert ports[ports.index("div4") + 1] == "fb"
+    lanes = {f"lane{lane}" for lane in range(blocks.LANES)}
+    assert lanes < set(ports)
+    body = blocks.subckt_lines(text, "prism_lanes")[1:-1]
+    assert not any(line[:1] in "cC" and lanes & set(line.split()[1:3]) for line in body)
+
+
+def test_top_lines_load_the_lanes_after_their_buffers():
+    ring = (ROOT / "circuits" / "ring.sp").read_text()
+    lines = blocks.top_lines(ring, set())
+    last = next(index for index, line in enumerate(lines) if line.startswith("xlane7 "))
+    assert lines[last + 1:last + 1 + blocks.LANES] == blocks.lane_loads()
+    assert blocks.lane_loads()[3] == "Clane3 lane3 0 {20f*cscale}"
+    assert sum(line.startswith("Clane") for line in lines) == blocks.LANES
+    assert not any(line.startswith("Clane") for line in blocks.top_lines(ring, {"phase_buffer"}))
+
+
+def test_loop_netlist_loads_the_lanes_of_the_instance_and_reads_fb_at_its_pin(tmp_path):
+    corner = blocks.Corner("tt", 0.7, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 375e6)
+    lines, prefix = loop.loop_netlist(corner, 30, 14, 375e6, [(loop.CALIBRATE, 1e-9)])
+    nets = next(line for line in lines if line.startswith("xdut ")).split()[1:-1]
+    assert prefix == "xdut." and nets[nets.index("div4") + 1] == "fb"
+    assert [line for line in lines if line.startswith("Clane")] == blocks.lane_loads()
+    output = " ".join(loop.loop_output(corner, "loop", ["v(@clk)"], prefix))
+    assert "v(fb)" in output and "xdut.fb" not in output and "v(xdut.clk)" in output
+
+
 def test_flat_top_keeps_every_block_and_starts_the_detector_in_reset(monkeypatch, tmp_path):
     top = tmp_path / "top.sp"
     top.write_text("\n".join([".subckt prism_lanes ref vdd vss", "xring a vring vdd vss ring", "xpfd ref vring up vdd vss pfd",
@@ -383,7 +413,7 @@ def test_held_source_keeps_the_value_at_time_zero():
     assert loop.held_source("vdd vdd 0 {vdd}") == "vdd vdd 0 {vdd}"
 
 
-def edge_file(path, edges, fb_name="v(xdut.fb)", step=1e-12, stop=3e-9):
+def edge_file(path, edges, step=1e-12, stop=3e-9):
     """A wrdata file whose ref and fb rise through 0.35 V at the given times, in 100 ps pulses with 10 ps ramps."""
     times = numpy.arange(0, stop, step)
 
@@ -394,7 +424,7 @@ def edge_file(path, edges, fb_name="v(xdut.fb)", step=1e-12, stop=3e-9):
                                                     0, 1) * 0.7)
         return value
 
-    rows = [f" time v(ref) {fb_name}"] + [f"{t:.9e} {r:.9e} {f:.9e}" for t, r, f in zip(times, wave(edges["ref"]), wave(edges["fb"]))]
+    rows = [" time v(ref) v(fb)"] + [f"{t:.9e} {r:.9e} {f:.9e}" for t, r, f in zip(times, wave(edges["ref"]), wave(edges["fb"]))]
     path.write_text("\n".join(rows) + "\n")
 
 
@@ -405,22 +435,20 @@ class Corner375:
 def test_first_edge_is_half_a_ui_ahead_less_the_driver(tmp_path):
     # Driver delay 15 ps on the calibration edge, divider edge at 1.7 ns: 0.5 UI at 4.5 GHz is 111.1 ps.
     edge_file(tmp_path / "a.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [1.7e-9]})
-    first = loop.first_edge(Corner375, 375e6, tmp_path / "a.txt", "xdut.")
+    first = loop.first_edge(Corner375, 375e6, tmp_path / "a.txt")
     assert first == pytest.approx(1.7e-9 - 0.5 / 4.5e9 - 15e-12, abs=0.02e-12)
-    edge_file(tmp_path / "b.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [1.7e-9]}, "v(fb)")
-    assert loop.first_edge(Corner375, 375e6, tmp_path / "b.txt", "") == pytest.approx(first, abs=1e-18)
 
 
 def test_first_edge_takes_the_first_divider_edge_after_reset(tmp_path):
     edge_file(tmp_path / "a.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [0.5e-9, 1.6e-9, 2.5e-9]})
-    assert loop.first_edge(Corner375, 375e6, tmp_path / "a.txt", "xdut.") == pytest.approx(1.6e-9 - 0.5 / 4.5e9 - 15e-12,
+    assert loop.first_edge(Corner375, 375e6, tmp_path / "a.txt") == pytest.approx(1.6e-9 - 0.5 / 4.5e9 - 15e-12,
                                                                                           abs=0.02e-12)
 
 
 def test_earliest_divider_edge_after_release_follows_the_calibration_edge(tmp_path):
     # The third clk edge after the release, at 4.5 GHz, and a slow 30 ps driver.
     edge_file(tmp_path / "a.txt", {"ref": [loop.CALIBRATE + 30e-12], "fb": [loop.RELEASE + 2 / 4.5e9]})
-    assert loop.first_edge(Corner375, 375e6, tmp_path / "a.txt", "xdut.") > loop.CALIBRATED
+    assert loop.first_edge(Corner375, 375e6, tmp_path / "a.txt") > loop.CALIBRATED
 
 
 def test_first_edge_fails_on_missing_or_early_edges(tmp_path):
@@ -428,13 +456,13 @@ def test_first_edge_fails_on_missing_or_early_edges(tmp_path):
     edge_file(tmp_path / "two.txt", {"ref": [loop.CALIBRATE + 15e-12, 1.4e-9], "fb": [1.6e-9]})
     edge_file(tmp_path / "early.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [loop.RELEASE + 20e-12]})
     with pytest.raises(RuntimeError, match="0 divider edges"):
-        loop.first_edge(Corner375, 375e6, tmp_path / "none.txt", "xdut.")
+        loop.first_edge(Corner375, 375e6, tmp_path / "none.txt")
     with pytest.raises(RuntimeError, match="2 calibration edges"):
-        loop.first_edge(Corner375, 375e6, tmp_path / "two.txt", "xdut.")
+        loop.first_edge(Corner375, 375e6, tmp_path / "two.txt")
     with pytest.raises(RuntimeError, match="before the calibration edge ends"):
-        loop.first_edge(Corner375, 375e6, tmp_path / "early.txt", "xdut.")
+        loop.first_edge(Corner375, 375e6, tmp_path / "early.txt")
     with pytest.raises(ValueError):
-        loop.first_edge(Corner375, 375e6, tmp_path / "absent.txt", "xdut.")
+        loop.first_edge(Corner375, 375e6, tmp_path / "absent.txt")
 
 
 def test_pwl_values_are_the_source_numbers():
@@ -447,7 +475,7 @@ def test_first_edge_refuses_a_short_low_phase_after_the_calibration_edge(tmp_pat
     runt = loop.CALIBRATED + 7e-12 + 0.5 / 4.5e9 + 15e-12
     edge_file(tmp_path / "a.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [runt, runt + 2.78e-9]}, stop=5e-9)
     with pytest.raises(RuntimeError, match="short low phase"):
-        loop.first_edge(Corner375, 375e6, tmp_path / "a.txt", "xdut.")
+        loop.first_edge(Corner375, 375e6, tmp_path / "a.txt")
     later = loop.CALIBRATED + loop.LOW_PHASE + 1e-12 + 0.5 / 4.5e9 + 15e-12
     edge_file(tmp_path / "b.txt", {"ref": [loop.CALIBRATE + 15e-12], "fb": [later]})
-    assert loop.first_edge(Corner375, 375e6, tmp_path / "b.txt", "xdut.") == pytest.approx(later - 0.5 / 4.5e9 - 15e-12, abs=0.02e-12)
+    assert loop.first_edge(Corner375, 375e6, tmp_path / "b.txt") == pytest.approx(later - 0.5 / 4.5e9 - 15e-12, abs=0.02e-12)
