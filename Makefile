@@ -15,8 +15,9 @@ test: unit
 	@cat signoff/pending
 	signoff run $(CONFIG)
 
+# The whole transistor loop at tt at both references, outside CI (1 to 2 CPU hours in all).
 loop: setup
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) loop --corner tt --at fref=250e6,375e6
 
 # The whole transistor loop at the slow and fast corners, outside CI (about 30 CPU minutes a run).
 # Each run's figures and log are kept in build/loop-corners/.
@@ -60,8 +61,11 @@ powerup: setup
 vring: setup
 	signoff sim $(CONFIG) vring --corner tt,ss,ff
 
+# signoff sim exits 1 while the selftest row is pending, so the rows are judged against signoff/pending.
 logic: setup
-	signoff sim $(CONFIG) logic
+	@mkdir -p build
+	signoff sim $(CONFIG) logic | tee build/logic.log
+	$(PYTHON) benches/verdict.py build/logic.log signoff/pending
 
 plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
