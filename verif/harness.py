@@ -159,7 +159,8 @@ class Harness:
         half = period // 2
         events = []
         running = start is not None
-        for offset, level in BehaviouralPll.div4_times(start, advance, period) if running else [(1, 0)]:
+        div4 = BehaviouralPll.div4_times(start, advance, period) if running else [(1, 0)]  # held low in reset
+        for offset, level in div4:
             offset = min(max(offset, 1), period - 1)
             if offset == half:
                 offset += 1
