@@ -61,11 +61,10 @@ powerup: setup
 vring: setup
 	signoff sim $(CONFIG) vring --corner tt,ss,ff
 
-# signoff sim exits 1 while the selftest row is pending, so the rows are judged against signoff/pending.
+# The logic bench on its own, outside signoff: it exits non-zero on a missed check or an unknown output.
+# `signoff sim $(CONFIG) logic` judges its rows, and exits 1 while the selftest row has no monitor.
 logic: setup
-	@mkdir -p build
-	signoff sim $(CONFIG) logic | tee build/logic.log
-	$(PYTHON) benches/verdict.py build/logic.log signoff/pending
+	$(PYTHON) benches/logic.py --strict
 
 plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt

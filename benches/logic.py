@@ -82,7 +82,12 @@ def summarize(records, names, failed):
     return failures, len(unknown), lines
 
 
-def main():
+def own_verdict(failures, unknowns):
+    """Exit code of a run outside signoff: the bench's own cases decide it."""
+    return int(failures > 0 or unknowns > 0)
+
+
+def main(strict=False):
     from cocotb_tools.runner import get_runner
 
     # The runner hands this path list to the simulator's Python.
@@ -113,8 +118,8 @@ def main():
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
     print(f"cpu_s = {cpu_seconds():.1f}")
-    return 0
+    return own_verdict(failures, unknowns) if strict else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(strict="--strict" in sys.argv[1:]))

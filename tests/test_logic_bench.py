@@ -9,7 +9,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "verif"))
 
 import logic  # noqa: E402
-import verdict  # noqa: E402
 from pll import BehaviouralPll, TuningTable  # noqa: E402
 
 TABLE = ROOT / "tests" / "cases" / "tuning_synthetic.csv"
@@ -162,38 +161,11 @@ def test_synthesis_cells_rejects_garbled_statistics():
         logic.synthesis_cells("=== prism_ctrl ===\n  632 cells\n")
 
 
-# MAKE LOGIC VERDICT
+# OWN VERDICT
 
-PENDING = """prism_lanes:spec:selftest         the self-test monitor is not built yet
-ci_time                           CI took 61 minutes
-"""
-PASSED = """logic tt: failures=0, reset_unknowns=0, cpu_s=3.7
-row selftest, not measured: 1 of 1 runs gave no value: at tt, no line 'selftest_error_counts = number' was printed
-row logic_bench, met: 0 checks (at most 0) at tt
-row logic_reset, met: 0 outputs (at most 0) at tt
-"""
+def test_own_verdict_fails_on_a_missed_check_or_an_unknown():
+    assert logic.own_verdict(0, 0) == 0
+    assert logic.own_verdict(3, 0) == 1
+    assert logic.own_verdict(0, 2) == 1
 
 
-def test_verdict_passes_the_logic_with_its_pending_row():
-    assert verdict.pending_rows(PENDING) == {"selftest"}
-    assert verdict.row_statuses(PASSED) == {"selftest": "not measured", "logic_bench": "met", "logic_reset": "met"}
-    assert verdict.blocking(PASSED, PENDING) == []
-
-
-def test_verdict_blocks_a_missed_or_unmeasured_row():
-    missed = PASSED.replace("logic_bench, met: 0", "logic_bench, missed: 14")
-    assert verdict.blocking(missed, PENDING) == ["logic_bench missed"]
-    broken = PASSED.replace("logic_reset, met: 0 outputs", "logic_reset, not measured: 1 of 1 runs failed")
-    assert verdict.blocking(broken, PENDING) == ["logic_reset not measured"]
-    assert verdict.blocking(PASSED, "ci_time  selftest monitor\n") == ["selftest not measured"]
-
-
-def test_verdict_fails_without_rows(tmp_path):
-    with pytest.raises(ValueError):
-        verdict.blocking("SIGNOFF ERROR: there is no bench logic\n", PENDING)
-    (tmp_path / "pending").write_text(PENDING)
-    (tmp_path / "passed.log").write_text(PASSED)
-    (tmp_path / "missed.log").write_text(PASSED.replace("logic_bench, met", "logic_bench, missed"))
-    assert verdict.main(tmp_path / "passed.log", tmp_path / "pending") == 0
-    assert verdict.main(tmp_path / "missed.log", tmp_path / "pending") == 1
-    assert verdict.main(tmp_path / "absent.log", tmp_path / "pending") == 1
