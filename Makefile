@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/prism_lanes.toml
 
-.PHONY: setup unit test loop loop-corners settle tuning pump headroom bias drift drift-ring powerup vring logic plots clean
+.PHONY: setup unit test loop loop-corners settle tuning lockpoint pump storage vring drift headroom bias drift-ring powerup logic plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -32,10 +32,15 @@ settle: setup
 tuning: setup
 	signoff sim $(CONFIG) tuning --corner tt
 
-pump: setup
-	signoff sim $(CONFIG) pump --corner tt
-	signoff sim $(CONFIG) pump --corner ss
-	signoff sim $(CONFIG) pump --corner ff
+# One band search a corner, then from its picks the pump's Kp and kicks, the storage window and
+# step, vring's stretch and fit, and the drift holds, three runs at a time (about 40 CPU minutes a
+# corner). The corners run one after another.
+lockpoint: setup
+	signoff sim $(CONFIG) lockpoint --corner tt
+	signoff sim $(CONFIG) lockpoint --corner ss
+	signoff sim $(CONFIG) lockpoint --corner ff
+
+pump storage vring drift: lockpoint
 
 # Pump headroom sweep at the top band, slow corner; it sets the pump_headroom row.
 headroom: setup
@@ -44,21 +49,14 @@ headroom: setup
 bias: setup
 	signoff sim $(CONFIG) bias --corner tt
 
-# Lock at each corner's own temperature and supply, then hold band and code at the four ends
-# (about 5 CPU minutes a corner). drift-ring holds iref fixed instead, for the reference's trim.
-drift: setup
-	signoff sim $(CONFIG) drift --corner tt,ss,ff
-
+# The lock-point bench's band search and drift holds alone, with iref held fixed at its value at
+# the corner's own temperature and supply, for the reference's trim (about 10 CPU minutes a corner).
 drift-ring: setup
-	DRIFT_SOURCE=ideal signoff sim $(CONFIG) drift --corner tt,ss,ff
+	for corner in tt ss ff; do DRIFT_SOURCE=ideal signoff sim $(CONFIG) lockpoint --corner $$corner || exit 1; done
 
 # Supply ramp from 0 with the whole top level, then ring, divider and preset checks (4 to 7.5 CPU minutes a corner).
 powerup: setup
 	signoff sim $(CONFIG) powerup --corner tt,ss,ff
-
-# The top level against the ring alone at the 4.5 and 3.0 GHz lock points, band and code held.
-vring: setup
-	signoff sim $(CONFIG) vring --corner tt,ss,ff
 
 logic: setup
 	signoff sim $(CONFIG) logic

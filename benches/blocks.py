@@ -1,12 +1,9 @@
 import ctypes
 import dataclasses
-import fcntl
-import hashlib
 import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 import tempfile
 import time
@@ -52,131 +49,18 @@ DONE = "RUN_COMPLETE"
 
 
 def run_spice(deck, folder, name, needed=None):
-    """Run one deck in batch mode. Returns (output, cpu seconds); raises on any error or an unfinished run.
+    """Run one deck in batch mode in folder. Returns (output, cpu seconds); raises on any error or an unfinished run.
 
     needed: the time that the transient must reach. ngspice can abort on a last step squeezed
     onto tstop; such an abort past `needed` is accepted, and every other abort fails the run.
     """
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
-    store = deck_store(folder)
-    if store is None:
-        return _run_here(path, name, needed)
-
-    # Benches of one sign-off run share a deck that they build alike, such as a band search: the
-    # first to reach it runs it, and the others wait for its outputs.
-    key = deck_key(deck)
-    store.mkdir(exist_ok=True)
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        kept = store / key
-        if (kept / "origin").is_file():
-            output = (kept / "output").read_text()
-            for written in written_files(deck):
-                shutil.copyfile(kept / written, Path(folder) / written)
-            (Path(folder) / f"{name}.log").write_text(output)
-            check_run(name, output, 0, needed)
-            print(f"{name}: 0.0 s cpu, the same deck as {(kept / 'origin').read_text().strip()}", flush=True)
-            return output, 0.0
-        output, cpu = _run_here(path, name, needed)
-        kept.mkdir(exist_ok=True)
-        (kept / "output").write_text(output)
-        for written in written_files(deck):
-            shutil.copyfile(Path(folder) / written, kept / written)
-        (kept / "origin").write_text(f"{path} ({cpu:.1f} s cpu)\n")
-        return output, cpu
-
-
-def _run_here(path, name, needed):
     output, returncode, cpu, wall = _ngspice(path)
     (path.parent / f"{name}.log").write_text(output)
     check_run(name, output, returncode, needed)
     print(f"{name}: {cpu:.1f} s cpu, {wall:.1f} s wall", flush=True)
     return output, cpu
-
-
-# SHARED DECKS
-
-def deck_store(folder):
-    """The folder where the benches of one sign-off run keep their decks' outputs: .decks in the nearest
-    spec folder above, so that a bench's subfolders share too, or None for a folder outside a sign-off run."""
-    for parent in Path(folder).resolve().parents:
-        if parent.name == "spec":
-            return parent / ".decks"
-    return None
-
-
-def written_files(deck):
-    return sorted({match for match in re.findall(r"^\s*wrdata\s+(\S+)", deck, re.M | re.I)})
-
-
-def joined_lines(text):
-    """The lines of a netlist with continuation lines joined."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
-
-
-def subcircuits(text):
-    """Each subcircuit's lines, from its .subckt line to its .ends, by its lower-case name."""
-    found, current = {}, None
-    for line in joined_lines(text):
-        words = line.split()
-        if words[:1] and words[0].lower() == ".subckt":
-            current = words[1].lower()
-            found[current] = []
-        if current is not None:
-            found[current].append(line)
-        if words[:1] and words[0].lower() == ".ends":
-            current = None
-    return found
-
-
-def instantiated(lines):
-    return {[word for word in line.split()[1:] if "=" not in word][-1].lower()
-            for line in lines if line.split()[:1] and line.split()[0][0] in "xX"}
-
-
-def deck_key(deck):
-    """A digest of all that the deck simulates: its own lines, the corner header and every subcircuit it
-    reaches. The header's reference parameter is left out of it where nothing reads fref, since the
-    benches at one corner differ only there."""
-    lines, included = [], []
-    for line in deck.splitlines():
-        match = re.match(r'\s*\.include\s+"([^"]+)"', line, re.I)
-        if match:
-            included.append(Path(match.group(1)).read_text())
-        else:
-            lines.append(line)
-    cells = {}
-    for text in included:
-        cells.update(subcircuits(text))
-    reached, todo = set(), instantiated(lines)
-    while todo:
-        cell = todo.pop()
-        if cell in reached or cell not in cells:
-            continue
-        reached.add(cell)
-        todo |= instantiated(cells[cell])
-    body = lines + [line for cell in sorted(reached) for line in cells[cell]]
-    reads_fref = any(re.search(r"\bfref\b", line, re.I) for line in body)
-    for text in included:
-        inside = False
-        for line in joined_lines(text):
-            words = line.split()
-            if words[:1] and words[0].lower() in (".subckt", ".ends"):
-                inside = words[0].lower() == ".subckt"
-                continue
-            if inside or not words or words[0].startswith("*"):
-                continue
-            if not reads_fref and re.match(r"\s*\.param\s+fref\s*=", line, re.I):
-                continue
-            body.append(line)
-    return hashlib.sha256("\n".join(body).encode()).hexdigest()[:24]
 
 
 def check_run(name, output, returncode, needed=None):
@@ -552,6 +436,32 @@ def choose_band_code(corner, target, coarse_run=None):
 
 
 # TOP LEVEL
+
+def joined_lines(text):
+    """The lines of a netlist with continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def subcircuits(text):
+    """Each subcircuit's lines, from its .subckt line to its .ends, by its lower-case name."""
+    found, current = {}, None
+    for line in joined_lines(text):
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            current = words[1].lower()
+            found[current] = []
+        if current is not None:
+            found[current].append(line)
+        if words[:1] and words[0].lower() == ".ends":
+            current = None
+    return found
+
 
 def subckt_lines(text, name):
     """The lines of a subcircuit, continuation lines joined, from its .subckt line to its .ends."""

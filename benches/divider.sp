@@ -77,5 +77,11 @@ foreach tag 45 30 55
     echo "divider_power = $&divider_power"
   end
 end
+
+* ngspice's own cpu seconds, from the user and system clock ticks of this process (100 a second on Linux)
+let user_ticks = `cut -d' ' -f14 /proc/$$/stat`
+let system_ticks = `cut -d' ' -f15 /proc/$$/stat`
+let cpu_s = (user_ticks + system_ticks) / 100
+echo "cpu_s = $&cpu_s"
 .endc
 .end

@@ -1,20 +1,10 @@
 import dataclasses
-import os
 import re
-import resource
-import sys
-from concurrent.futures import ThreadPoolExecutor
-
-import numpy as np
 
 import blocks
 import measure
 
 ENDS = [(-40, 0.665), (-40, 0.735), (125, 0.665), (125, 0.735)]
-TARGETS = {"3g0": 3.0e9, "4g5": 4.5e9}
-PRESET = 16
-CODE_GRID = [0, 16, 32]
-TOP_REACH = 1.1  # code 32 runs about 6% above the preset code
 
 # Held decks are timed in cycles of the fastest reference. Each starts from its operating point
 # with the bias running, holds the lock point through the lead, then takes code 0 and code 32.
@@ -47,34 +37,6 @@ def header_temp(corner):
     return float(match[1])
 
 
-def enclosing(frequencies, target):
-    """The nearest measured bands below and above target at the preset code."""
-    bands = sorted(frequencies)
-    below = [band for band in bands if frequencies[band] <= target]
-    above = [band for band in bands if frequencies[band] > target]
-    if not below or not above:
-        raise ValueError(f"target {target / 1e9:.3f} GHz is outside bands {bands[0]} to {bands[-1]} at the preset code")
-    return max(below), min(above)
-
-
-def bracket(frequencies, target):
-    """The two neighbouring bands whose frequencies at the preset code enclose target; the search keeps one of them."""
-    low, high = enclosing(frequencies, target)
-    if high != low + 1:
-        raise ValueError(f"bands {low} and {high} enclose the target but are not neighbours")
-    return low, high
-
-
-def lock_code(codes, frequencies, target):
-    """Storage code, interpolated in the measured grid, at which the band reaches target."""
-    codes, frequencies = np.asarray(codes, dtype=float), np.asarray(frequencies, dtype=float)
-    if np.any(np.diff(frequencies) <= 0):
-        raise ValueError("frequency does not rise with the storage code")
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise ValueError(f"target {target / 1e9:.3f} GHz is outside the band's codes")
-    return int(round(float(np.interp(target, frequencies, codes))))
-
-
 def margin_pct(bottom, top, target):
     """Storage reach left past target at one condition: negative when the rails fall short."""
     return min(top / target - 1, 1 - bottom / target) * 100
@@ -87,51 +49,6 @@ def drift_pct(frequency, locked):
 def span_pct(frequencies, locked):
     """The whole spread of the held frequencies, as a share of the locked one."""
     return (max(frequencies) - min(frequencies)) / locked * 100
-
-
-# SEARCH
-
-def coarse_bands(corner):
-    """Frequencies of the coarse bands at the preset code, shared by both targets. Returns (frequencies, cpu)."""
-    found, cpu = stepped(corner, [(band, PRESET) for band in blocks.COARSE_BANDS], "drift_coarse")
-    return {band: held.frequency for band, held in zip(blocks.COARSE_BANDS, found)}, cpu
-
-
-def reaches(corner, label, target, coarse):
-    """(band, code) where the search would lock at the corner's own condition, or None when no band reaches
-    target. Returns (point, cpu seconds)."""
-    cpu = 0.0
-
-    def tune(points, name):
-        nonlocal cpu
-        found, used = stepped(corner, points, f"drift_{label}_{name}")
-        cpu += used
-        return {point: held.frequency for point, held in zip(points, found)}
-
-    known = dict(coarse)
-    top = max(known)
-    if target < min(known.values()):
-        return None, cpu
-    if target >= known[top] * TOP_REACH:
-        return None, cpu
-    if target >= known[top]:
-        # past the top band's preset code, the upper codes of the top band may still reach it
-        grid = tune([(top, code) for code in CODE_GRID], "codes")
-        if grid[top, blocks.CODES] < target:
-            return None, cpu
-        return (top, lock_code(CODE_GRID, [grid[top, code] for code in CODE_GRID], target)), cpu
-    for attempt in range(3):
-        low, high = enclosing(known, target)
-        if high == low + 1:
-            break
-        guess = low + (high - low) * (target - known[low]) / (known[high] - known[low])
-        near = [band for band in range(int(guess) - 1, int(guess) + 3) if low < band < high and band not in known]
-        found = tune([(band, PRESET) for band in near], f"fine{attempt}")
-        known.update({band: frequency for (band, _), frequency in found.items()})
-    low, high = bracket(known, target)
-    band = high if known[high] - target < target - known[low] else low
-    grid = tune([(band, code) for code in CODE_GRID], "codes")
-    return (band, lock_code(CODE_GRID, [grid[band, code] for code in CODE_GRID], target)), cpu
 
 
 # STEPPED DECK
@@ -200,79 +117,51 @@ def hold(corner, band, code, name, iref=None):
     return stepped(corner, [(band, code), (band, 0), (band, blocks.CODES)], name, iref)
 
 
+# LOCK POINTS
+
+def conditions(corner):
+    """The lock condition, the corner's own temperature and supply, and each of ENDS that differs from it,
+    as [((temp, vdd), corner)], the lock condition first."""
+    lock_condition = (header_temp(corner), corner.vdd)
+    return [(lock_condition, corner)] + [((temp, vdd), condition_corner(corner, temp, vdd))
+                                         for temp, vdd in ENDS if (temp, vdd) != lock_condition]
+
+
+def hold_name(label, condition, lock_condition):
+    temp, vdd = condition
+    return f"drift_{label}_lock" if condition == lock_condition else f"drift_{label}_{temp}_{vdd}"
+
+
+def end_rows(held):
+    """((temp, vdd), (lock, code 0, code 32)) at each of ENDS, from the holds by condition."""
+    return [((temp, vdd), held[temp, vdd]) for temp, vdd in ENDS]
+
+
 # REPORT
 
 def report(label, band, code, lock_condition, rows, prefix):
-    """Print one lock point's table; rows are ((temp, vdd), (lock, code 0, code 32)) at the ends."""
+    """One lock point's table lines and figures; rows are ((temp, vdd), (lock, code 0, code 32)) at the ends.
+    Returns (lines, [(name, value)], (drift, span, margin))."""
     (lock_temp, lock_vdd), (locked, bottom, top) = lock_condition
-    print(f"# {label} band {band} code {code}: {locked.frequency / 1e9:.4f} GHz, iref {locked.iref * 1e6:.3f} uA, "
-          f"vring {locked.vring:.4f} V at {lock_temp:g} C, {lock_vdd} V; rails {bottom.frequency / 1e9:.4f} to "
-          f"{top.frequency / 1e9:.4f} GHz")
+    lines = [f"# {label} band {band} code {code}: {locked.frequency / 1e9:.4f} GHz, iref {locked.iref * 1e6:.3f} uA, "
+             f"vring {locked.vring:.4f} V at {lock_temp:g} C, {lock_vdd} V; rails {bottom.frequency / 1e9:.4f} to "
+             f"{top.frequency / 1e9:.4f} GHz"]
     drifts, margins = [], []
     for (temp, vdd), (held, low, high) in rows:
         drifts.append(drift_pct(held.frequency, locked.frequency))
         margins.append(margin_pct(low.frequency, high.frequency, locked.frequency))
-        print(f"#   {temp} C {vdd} V: {held.frequency / 1e9:.4f} GHz, drift {drifts[-1]:+.2f}%, "
-              f"iref {held.iref * 1e6:.3f} uA ({drift_pct(held.iref, locked.iref):+.2f}%), vring {held.vring:.4f} V, "
-              f"margin {margins[-1]:+.2f}%")
+        lines.append(f"#   {temp} C {vdd} V: {held.frequency / 1e9:.4f} GHz, drift {drifts[-1]:+.2f}%, "
+                     f"iref {held.iref * 1e6:.3f} uA ({drift_pct(held.iref, locked.iref):+.2f}%), vring {held.vring:.4f} V, "
+                     f"margin {margins[-1]:+.2f}%")
     spread = span_pct([locked.frequency] + [held.frequency for _, (held, _, _) in rows], locked.frequency)
-    print(f"{prefix}drift_{label}_pct = {max(drifts, key=abs):.3f}")
-    print(f"{prefix}span_{label}_pct = {spread:.3f}")
-    print(f"margin_{label}_pct = {min(margins):.3f}")
-    return max(drifts, key=abs), spread, min(margins)
+    worst = (max(drifts, key=abs), spread, min(margins))
+    found = [(f"{prefix}drift_{label}_pct", f"{worst[0]:.3f}"), (f"{prefix}span_{label}_pct", f"{spread:.3f}"),
+             (f"margin_{label}_pct", f"{worst[2]:.3f}")]
+    return lines, found, worst
 
 
-def run_target(corner, label, target, source, coarse):
-    point, cpu = reaches(corner, label, target, coarse)
-    if point is None:
-        return None, cpu
-    band, code = point
-    lock_condition = (header_temp(corner), corner.vdd)
-    locked, used = hold(corner, band, code, f"drift_{label}_lock")
-    cpu += used
-    rows = []
-    for temp, vdd in ENDS:
-        if (temp, vdd) == lock_condition:
-            rows.append(((temp, vdd), locked))
-            continue
-        condition = condition_corner(corner, temp, vdd)
-        held, used = hold(condition, band, code, f"drift_{label}_{temp}_{vdd}",
-                          locked[0].iref if source == "ideal" else None)
-        cpu += used
-        rows.append(((temp, vdd), held))
-    return (band, code, (lock_condition, locked), rows), cpu
-
-
-def main():
-    corner = blocks.corner_from_environment()
-    source = os.environ.get("DRIFT_SOURCE", "bias")
-    if source not in SOURCES:
-        raise RuntimeError(f"DRIFT_SOURCE is {source!r}, expected one of {', '.join(SOURCES)}")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    coarse, _ = coarse_bands(corner)
-    with ThreadPoolExecutor(len(TARGETS)) as pool:
-        runs = dict(zip(TARGETS, pool.map(lambda label: run_target(corner, label, TARGETS[label], source, coarse),
-                                          TARGETS)))
-
-    # With a fixed iref the figures are the ring's own and carry their own names.
-    prefix = "ring_" if source == "ideal" else ""
-    figures = []
-    for label, (result, _) in runs.items():
-        if result is None:
-            raise RuntimeError(f"{label}: no band reaches {TARGETS[label] / 1e9:.1f} GHz, so its lock point is not held")
-        band, code, lock_condition, rows = result
-        figures.append(report(label, band, code, lock_condition, rows, prefix))
-    print(f"{prefix}drift_pct = {max((drift for drift, _, _ in figures), key=abs):.3f}")
-    print(f"{prefix}span_pct = {max(spread for _, spread, _ in figures):.3f}")
-    print(f"margin_pct = {min(margin for _, _, margin in figures):.3f}")
-    # Per-run figures overlap when the two targets run side by side, so the total is taken here.
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.1f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError) as error:
-        print(f"drift bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+def figures(worsts, prefix):
+    """The figures over the lock points from each report's (drift, span, margin)."""
+    return [(f"{prefix}drift_pct", f"{max((drift for drift, _, _ in worsts), key=abs):.3f}"),
+            (f"{prefix}span_pct", f"{max(spread for _, spread, _ in worsts):.3f}"),
+            ("margin_pct", f"{min(margin for _, _, margin in worsts):.3f}")]

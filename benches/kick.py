@@ -297,68 +297,53 @@ def measure_kp(corner, band, code, frequency, kicks=KICKS_UI, name=None):
     return result.kp, result.gains
 
 
-# BENCH
+# LOCK POINTS
 
-def lock_points(corner):
-    """blocks.choose_band_code for each target from one coarse run; the fine runs go to folders
-    of their own, since their decks have fixed names."""
-    coarse = blocks.coarse_tuning(corner)
+def lock_run(name, point=None):
+    """(segments, frequency, name) of one run for run_kicks: kick_3g0 and kick_4g5 at their lock point's
+    (band, code), the 4.5 GHz one also at both code ends of its band, and kick_top at the top band."""
+    if name == "kick_top":
+        return [Segment(TOP_BAND, blocks.CODES, KICKS_UI)], TARGETS[1], name
+    band, code = point
+    if name == "kick_3g0":
+        return [Segment(band, code, KICKS_UI)], TARGETS[0], name
+    if name == "kick_4g5":
+        return [Segment(band, code, KICKS_UI), Segment(band, 0, SWING_KICKS_UI),
+                Segment(band, blocks.CODES, SWING_KICKS_UI)], TARGETS[1], name
+    raise ValueError(f"no kick run {name}")
 
-    def pick(target):
-        folder = corner.folder / f"lock_{target / 1e9:g}ghz"
-        folder.mkdir(exist_ok=True)
-        return blocks.choose_band_code(dataclasses.replace(corner, folder=folder), target, coarse)
 
-    with ThreadPoolExecutor(JOBS) as pool:
-        picks = list(pool.map(pick, TARGETS))
-    return [(band, code) for band, code, _ in picks]
-
-
-def main():
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    corner = blocks.corner_from_environment()
-    points = lock_points(corner)
-    for label, (band, code) in zip(("3g0", "4g5"), points):
-        print(f"band_{label} = {band}", flush=True)
-        print(f"code_{label} = {code}", flush=True)
-
-    sweep_band = points[-1][0]
-    runs = [([Segment(*points[1], KICKS_UI), Segment(sweep_band, 0, SWING_KICKS_UI),
-              Segment(sweep_band, blocks.CODES, SWING_KICKS_UI)], TARGETS[1], "kick_4g5"),
-            ([Segment(*points[0], KICKS_UI)], TARGETS[0], "kick_3g0"),
-            ([Segment(TOP_BAND, blocks.CODES, KICKS_UI)], TARGETS[1], "kick_top")]
-    with ThreadPoolExecutor(JOBS) as pool:
-        done = list(pool.map(lambda run: run_kicks(corner, *run), runs))
-    (lock_4g5, *codes), currents = done[0]
-    (lock_3g0,), _ = done[1]
-    (top,), _ = done[2]
-
+def figures(corner, done):
+    """(name, value) of every pump figure from what run_kicks returned for kick_4g5, kick_3g0 and kick_top."""
+    (lock_4g5, *codes), currents = done["kick_4g5"]
+    (lock_3g0,), _ = done["kick_3g0"]
+    (top,), _ = done["kick_top"]
+    found = []
     for label, result in (("3g0", lock_3g0), ("4g5", lock_4g5)):
-        print(f"kp_{label} = {result.kp:.4f}")
+        found.append((f"kp_{label}", f"{result.kp:.4f}"))
         for kick, gain in zip(result.kicks, result.gains):
-            print(f"kp_{label}_{'lead' if kick > 0 else 'lag'}_{round(abs(kick) * 10):02d} = {gain:.4f}")
-        print(f"tau_{label}_ns = {result.tau * 1e9:.3f}")
-        print(f"vcp_{label}_v = {result.vcp_rest:.4f}")
-    for result in codes:
-        print(f"kp_b{result.band}_c{result.code} = {result.kp:.4f}")
+            found.append((f"kp_{label}_{'lead' if kick > 0 else 'lag'}_{round(abs(kick) * 10):02d}", f"{gain:.4f}"))
+        found.append((f"tau_{label}_ns", f"{result.tau * 1e9:.3f}"))
+        found.append((f"vcp_{label}_v", f"{result.vcp_rest:.4f}"))
+    found += [(f"kp_b{result.band}_c{result.code}", f"{result.kp:.4f}") for result in codes]
     swept = [result.kp for result in codes] + [lock_4g5.kp]
     every = [lock_3g0.kp, lock_4g5.kp] + [result.kp for result in codes]
-    print(f"kp_min = {min(every):.4f}")
-    print(f"kp_max = {max(every):.4f}")
-    print(f"kp_code_spread_pct = {spread_pct(swept):.3f}")
     worst = max(mismatch_pct(result.kicks, result.gains) for result in (lock_3g0, lock_4g5, top))
-    print(f"kick_mismatch_pct = {worst:.3f}")
-    print(f"kp_top = {top.kp:.4f}")
-    print(f"top_kick_ratio = {top.gains[top.kicks.index(0.5)] / top.gains[top.kicks.index(-0.5)]:.4f}")
-    print(f"top_kick_mismatch_pct = {mismatch_pct(top.kicks, top.gains):.3f}")
-    print(f"top_vcp_rest_v = {top.vcp_rest:.4f}")
-    print(f"kick_excursion_v = {top.vcp_peak - top.vcp_rest:.4f}")
-    print(f"headroom_v = {corner.vdd - top.vcp_peak:.4f}")
     unit = currents["unit"] * multiplier(corner.netlist, "ring_unit", "Nsrc")
     icp = currents["source"] * multiplier(corner.netlist, "chargepump", "Nsrc")
-    print(f"iunit_icp_pct = {unit / icp * 100:.3f}")
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime:.1f}")
+    return found + [
+        ("kp_min", f"{min(every):.4f}"),
+        ("kp_max", f"{max(every):.4f}"),
+        ("kp_code_spread_pct", f"{spread_pct(swept):.3f}"),
+        ("kick_mismatch_pct", f"{worst:.3f}"),
+        ("kp_top", f"{top.kp:.4f}"),
+        ("top_kick_ratio", f"{top.gains[top.kicks.index(0.5)] / top.gains[top.kicks.index(-0.5)]:.4f}"),
+        ("top_kick_mismatch_pct", f"{mismatch_pct(top.kicks, top.gains):.3f}"),
+        ("top_vcp_rest_v", f"{top.vcp_rest:.4f}"),
+        ("kick_excursion_v", f"{top.vcp_peak - top.vcp_rest:.4f}"),
+        ("headroom_v", f"{corner.vdd - top.vcp_peak:.4f}"),
+        ("iunit_icp_pct", f"{unit / icp * 100:.3f}"),
+    ]
 
 
 # HEADROOM SWEEP
@@ -407,8 +392,12 @@ def headroom():
 
 
 if __name__ == "__main__":
+    # The pump's figures at the lock points come from benches/lockpoint.py.
+    if sys.argv[1:] != ["headroom"]:
+        print("usage: kick.py headroom", file=sys.stderr)
+        sys.exit(2)
     try:
-        headroom() if sys.argv[1:] == ["headroom"] else main()
+        headroom()
     except (RuntimeError, ValueError) as error:
-        print(f"kick bench failed: {error}", file=sys.stderr)
+        print(f"headroom bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -192,4 +192,16 @@ Cw_dnw_b dnw_b 0 {0.15f*cscale}
 .meas tran swing_min param='min(min(swing_up,swing_dn),min(swing_upb,swing_dnb))'
 .meas tran rise_max_ps param='1e12*max(rise_up,rise_dn)'
 
+.control
+run
+
+* ngspice's own cpu seconds, from the user and system clock ticks of this process (100 a second on Linux)
+let user_ticks = `cut -d' ' -f14 /proc/$$/stat`
+let system_ticks = `cut -d' ' -f15 /proc/$$/stat`
+let cpu_s = (user_ticks + system_ticks) / 100
+echo "cpu_s = $&cpu_s"
+
+* With .meas lines, batch mode runs the analysis again after the control section unless it quits here.
+quit
+.endc
 .end

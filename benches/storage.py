@@ -1,8 +1,5 @@
 import dataclasses
 import re
-import resource
-import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -14,7 +11,6 @@ LOCK_REFERENCES = {"4g5": 375e6, "3g0": 250e6}
 TOP_POINT = "4g5"  # its runs take the top rail, preset and the up edge in a slot; the other's the bottom rail
 KP_TARGET = 0.25
 DRIVER = "INVx4_ASAP7_75t_L"
-JOBS = 2  # independent decks side by side, so that the bench takes less than the sum of its decks
 
 # Every run clocks the bank at a 1.6 ns reference, faster than the 375 MHz limit, so each half
 # cycle is shorter than in use. The window does not depend on the reference period.
@@ -506,26 +502,21 @@ def tie_estimates(cycles, results):
             results[dn].window_dn + (results[dn].lead - cycles[dn].lead))
 
 
-def in_folder(corner, name):
-    folder = corner.folder / name
-    folder.mkdir(exist_ok=True)
-    return dataclasses.replace(corner, folder=folder)
-
-
-def lock_point(corner, key, fref, coarse):
-    """Lock band and code, the first code's step, and the estimate run from the rail."""
-    fout = blocks.DIVIDE * fref
-    direction = 1 if key == TOP_POINT else -1
-    corner = in_folder(corner, key)
-    band, code, _ = blocks.choose_band_code(corner, fout, coarse)
+def unit_step_at(corner, band):
+    """The first storage code's frequency step at the band, from a tuning deck of its own."""
     tuning, _ = blocks.measure_tuning(corner, unit_step_points(band), "unit_step")
+    return unit_step(tuning, band)
 
+
+def lock_point(corner, key, band, code):
+    """The estimate run from the rail at a lock point's band, with the window edges that it estimates."""
+    fout = blocks.DIVIDE * LOCK_REFERENCES[key]
+    direction = 1 if key == TOP_POINT else -1
     cycles = estimate_cycles(direction, 1 / fout / 8)
     waves = run_storage(corner, band, blocks.CODES if direction > 0 else 0, cycles, "estimate")
     initial, results = read_cycles(waves, corner.vdd, len(cycles))
     return dict(key=key, corner=corner, direction=direction, band=band, code=code, fout=fout,
-                step=unit_step(tuning, band), estimate=(cycles, initial, results),
-                estimates=tie_estimates(cycles, results))
+                estimate=(cycles, initial, results), estimates=tie_estimates(cycles, results))
 
 
 def lock_run(point):
@@ -546,15 +537,10 @@ def lock_run(point):
     return dict(point, windows=windows, failures=failures, vwin=vwin)
 
 
-def main():
-    corner = blocks.corner_from_environment()
-    coarse = blocks.coarse_tuning(corner)
-    with ThreadPoolExecutor(JOBS) as pool:
-        points = list(pool.map(lambda item: lock_point(corner, *item, coarse), LOCK_REFERENCES.items()))
-        points = list(pool.map(lock_run, points))
-
+def figures(points):
+    """(name, value) of every storage figure from lock_run's results, each with its unit step under "step"."""
     failures = dict.fromkeys(FAILURES, 0)
-    windows_ui, margins = [], []
+    windows_ui, margins, found = [], [], []
     for point in points:
         for kind, count in point["failures"].items():
             failures[kind] += count
@@ -563,27 +549,17 @@ def main():
         limit = min(up, dn) * KP_TARGET / 6
         margins.append((limit / point["step"], limit))
         key = point["key"]
-        print(f"band_{key} = {point['band']}")
-        print(f"code_{key} = {point['code']}")
-        print(f"vwin_{key} = {point['vwin']:.4f}")
-        print(f"window_up_{key}_ui = {up:.4f}")
-        print(f"window_dn_{key}_ui = {dn:.4f}")
-        print(f"unit_step_{key}_pct = {point['step'] * 100:.4f}")
-    print(f"window_min_ui = {min(windows_ui):.4f}")
-    print(f"window_max_ui = {max(windows_ui):.4f}")
-    print(f"unit_step_pct = {max(point['step'] for point in points) * 100:.4f}")
-    print(f"unit_step_limit_pct = {min(limit for _, limit in margins) * 100:.4f}")
-    print(f"unit_step_margin = {min(margin for margin, _ in margins):.3f}")
-    print(f"edge_failures = {failures['edge']}")
-    print(f"slot_violations = {failures['slot']}")
-    print(f"preset_failures = {failures['preset']}")
-    print(f"rail_failures = {failures['rail']}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError) as error:
-        print(f"storage bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        found += [(f"band_{key}", f"{point['band']}"), (f"code_{key}", f"{point['code']}"), (f"vwin_{key}", f"{point['vwin']:.4f}"),
+                  (f"window_up_{key}_ui", f"{up:.4f}"), (f"window_dn_{key}_ui", f"{dn:.4f}"),
+                  (f"unit_step_{key}_pct", f"{point['step'] * 100:.4f}")]
+    return found + [
+        ("window_min_ui", f"{min(windows_ui):.4f}"),
+        ("window_max_ui", f"{max(windows_ui):.4f}"),
+        ("unit_step_pct", f"{max(point['step'] for point in points) * 100:.4f}"),
+        ("unit_step_limit_pct", f"{min(limit for _, limit in margins) * 100:.4f}"),
+        ("unit_step_margin", f"{min(margin for margin, _ in margins):.3f}"),
+        ("edge_failures", f"{failures['edge']}"),
+        ("slot_violations", f"{failures['slot']}"),
+        ("preset_failures", f"{failures['preset']}"),
+        ("rail_failures", f"{failures['rail']}"),
+    ]

@@ -1,6 +1,4 @@
-import dataclasses
 import math
-import sys
 
 import numpy
 
@@ -8,7 +6,6 @@ import blocks
 import loop
 import measure
 
-LOCK_POINTS = ((4.5e9, "4g5"), (3.0e9, "3g0"))
 CYCLES = 2  # the first is the cycle that the fit reads
 
 
@@ -76,20 +73,22 @@ def mean_between(waves, name, start, stop):
 
 # LOCK POINTS
 
-def lock_point(corner, target, label, coarse):
-    """The top level at the lock point's band and code with the detector pulsing as in lock, the same
-    without the storage bank (the deck that the settling and loop benches fit), and the ring alone
-    without the bank and the detector, all three with the fit deck's timing."""
-    fref = target / blocks.DIVIDE
-    folder = corner.folder / label
-    folder.mkdir(exist_ok=True)
-    corner = dataclasses.replace(corner, folder=folder, fref=fref)
-    band, code, cpu = blocks.choose_band_code(corner, target, coarse)
-    cpu += loop.run_fit(corner, band, [code], "top", CYCLES)
-    cpu += loop.run_fit(corner, band, [code], "fit", CYCLES, bank=False)
-    cpu += loop.run_fit(corner, band, [code], "alone", CYCLES, bank=False, detector=False)
+# The top level at the lock point's band and code with the detector pulsing as in lock, the same
+# without the storage bank (the deck that the settling and loop benches fit), and the ring alone
+# without the bank and the detector, all three with the fit deck's timing.
+RUNS = {"top": dict(bank=True, detector=True), "fit": dict(bank=False, detector=True),
+        "alone": dict(bank=False, detector=False)}
 
-    windows = cycle_windows(fref)
+
+def run(corner, band, code, name):
+    """One of RUNS at the lock point; returns cpu seconds."""
+    return loop.run_fit(corner, band, [code], name, CYCLES, **RUNS[name])
+
+
+def lock_point(corner, band, code):
+    """The figures of one lock point from its three runs in corner.folder, with fref its target's reference."""
+    folder = corner.folder
+    windows = cycle_windows(corner.fref)
     top, top_waves = read_edges(folder / "top.txt", corner.vdd, windows[-1][1])
     fit, _ = read_edges(folder / "fit.txt", corner.vdd, windows[-1][1])
     alone, alone_waves = read_edges(folder / "alone.txt", corner.vdd, windows[-1][1])
@@ -114,42 +113,31 @@ def lock_point(corner, target, label, coarse):
         "held_period_ps": held * 1e12,
         "phase_step_ui": max(step / length for _, length, step in changes),
         "vring_difference_mv": (mean_between(alone_waves, "v(vring)", *whole) - mean_between(top_waves, "v(vring)", *whole)) * 1e3,
-    }, cpu
+    }
 
 
-def main():
-    corner = blocks.corner_from_environment()
-    coarse = blocks.coarse_tuning(corner)
-    cpu = coarse[1]
-    points = {}
-    for target, label in LOCK_POINTS:
-        points[label], more = lock_point(corner, target, label, coarse)
-        cpu += more
-
-    for label, figures in points.items():
-        for name, value in figures.items():
-            print(f"{name}_{label} = {value if isinstance(value, int) else f'{value:.5g}'}")
-    stretch_ui = max(abs(figures["stretch_ui"]) for figures in points.values())
-    print(f"stretch_ps = {max(abs(figures['stretch_ps']) for figures in points.values()):.4f}")
-    print(f"stretch_ui = {stretch_ui:.5f}")
-    print(f"stretch_spur_dbc = {20 * math.log10(max(stretch_ui, 1e-9)):.2f}")
-    phase_step = max(figures["phase_step_ui"] for figures in points.values())
-    print(f"phase_step_spur_dbc = {20 * math.log10(max(phase_step, 1e-9)):.2f}")
-    print(f"fit_pct = {worst_signed([figures['fit_pct'] for figures in points.values()]):.5f}")
-    print(f"ring_alone_pct = {worst_signed([figures['ring_alone_pct'] for figures in points.values()]):.5f}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"note: every figure is read over {CYCLES} reference cycles of the held code, the first of them the cycle that the fit reads")
-    print("note: stretch is the largest change of one output period against the held period, in either direction; "
-          "stretch_spur_dbc = 20 log10(stretch_ui) is the reference spur of a phase sawtooth with that step, "
-          "and phase_step_spur_dbc the same for the summed changes of the cycle")
-    print("note: fit_pct is (f without the storage bank / f top level - 1) and ring_alone_pct the same without the bank "
-          "and the detector, each in the reference cycle where they differ most")
-    print("note: stretch is taken against the ring alone, and bank_stretch against the run without the storage bank")
+def figures(points):
+    """(name, value) of every vring figure from lock_point's results by label."""
+    found = [(f"{name}_{label}", f"{value}" if isinstance(value, int) else f"{value:.5g}")
+             for label, point in points.items() for name, value in point.items()]
+    stretch_ui = max(abs(point["stretch_ui"]) for point in points.values())
+    phase_step = max(point["phase_step_ui"] for point in points.values())
+    return found + [
+        ("stretch_ps", f"{max(abs(point['stretch_ps']) for point in points.values()):.4f}"),
+        ("stretch_ui", f"{stretch_ui:.5f}"),
+        ("stretch_spur_dbc", f"{20 * math.log10(max(stretch_ui, 1e-9)):.2f}"),
+        ("phase_step_spur_dbc", f"{20 * math.log10(max(phase_step, 1e-9)):.2f}"),
+        ("fit_pct", f"{worst_signed([point['fit_pct'] for point in points.values()]):.5f}"),
+        ("ring_alone_pct", f"{worst_signed([point['ring_alone_pct'] for point in points.values()]):.5f}"),
+    ]
 
 
-if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError) as error:
-        print(f"vring bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+NOTES = [
+    f"every vring figure is read over {CYCLES} reference cycles of the held code, the first of them the cycle that the fit reads",
+    "stretch is the largest change of one output period against the held period, in either direction; "
+    "stretch_spur_dbc = 20 log10(stretch_ui) is the reference spur of a phase sawtooth with that step, "
+    "and phase_step_spur_dbc the same for the summed changes of the cycle",
+    "fit_pct is (f without the storage bank / f top level - 1) and ring_alone_pct the same without the bank "
+    "and the detector, each in the reference cycle where they differ most",
+    "stretch is taken against the ring alone, and bank_stretch against the run without the storage bank",
+]

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -57,79 +58,38 @@ def test_run_spice_fails_on_an_error_line(tmp_path):
 
 
 
-# SHARED DECKS
+# RUN FOLDERS
 
-def shared_deck(folder, cells_comment="* cells"):
-    """An rc deck that includes a header and a cell file of its own folder, as a bench's decks do."""
-    (folder / "header.spice").write_text("* tt fref=375000000.0\n.temp 25\n.param vdd=0.7\n.param fref=375000000.0\n")
-    (folder / "cells.spice").write_text(f"{cells_comment}\n.subckt rc a b\nr1 a b 1k\nc1 b 0 20f\n.ends rc\n"
-                                        ".subckt unused a\nr9 a 0 1\n.ends unused\n")
-    return "\n".join(["* rc", f'.include "{folder / "header.spice"}"', f'.include "{folder / "cells.spice"}"',
-                       "v1 a 0 pulse(0 0.7 0 10p 10p 100p 200p)", "x1 a b rc", ".control", "tran 1p 1n",
-                       "wrdata rc.txt v(b)", f"echo {blocks.DONE}", ".endc", ".end", ""])
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
-def bench_folders(tmp_path, *names):
-    folders = [tmp_path / "spec" / name / "tt" for name in names]
-    for folder in folders:
-        folder.mkdir(parents=True)
-    return folders
+def bench_sources():
+    return {path.name: path.read_text() for path in sorted(BENCHES.iterdir()) if path.suffix in (".py", ".sp")}
 
 
-def test_benches_of_one_run_share_a_deck(tmp_path, capsys):
-    first, second = bench_folders(tmp_path, "pump", "storage")
-    _, cpu_first = blocks.run_spice(shared_deck(first), first, "rc")
-    _, cpu_second = blocks.run_spice(shared_deck(second, "* the cells of another bench"), second, "rc")
-    assert cpu_second == 0.0
-    assert (second / "rc.txt").read_text() == (first / "rc.txt").read_text()
-    assert "the same deck as" in capsys.readouterr().out
+def test_no_bench_keeps_or_reads_a_store_of_decks():
+    for name, text in bench_sources().items():
+        assert not re.search(r"\.decks\b|['\"]decks['\"]|deck_store|deck_key|written_files|flock", text), name
 
 
-def test_a_deck_reading_another_header_or_cell_runs_again(tmp_path):
-    first, second, third = bench_folders(tmp_path, "pump", "storage", "model")
-    deck = shared_deck(first)
-    blocks.run_spice(deck, first, "rc")
-    other = shared_deck(second).replace("r1 a b 1k", "r1 a b 2k")
-    (second / "cells.spice").write_text((second / "cells.spice").read_text().replace("r1 a b 1k", "r1 a b 2k"))
-    assert blocks.deck_key(other) != blocks.deck_key(deck)
-    hot = shared_deck(third)
-    (third / "header.spice").write_text((third / "header.spice").read_text().replace(".temp 25", ".temp 125"))
-    assert blocks.deck_key(hot) != blocks.deck_key(deck)
+def test_benches_build_no_path_above_or_beside_their_run_folder():
+    # The project's sources are found from the bench's own file, a deck's log beside the deck; every other
+    # file of a run lies in corner.folder ($SIGNOFF_DIR) or in a subfolder made from it.
+    for name, text in bench_sources().items():
+        for line in text.splitlines():
+            if re.search(r"\.parents?\b|\.\.[/\\'\"]|\bspec\b", line) and not line.lstrip().startswith(("#", "*")):
+                assert "Path(__file__)" in line or re.search(r"\bpath\.parent\b", line), (name, line)
+            for built in re.findall(r"\bfolder\s*=\s*([^,)\n]+)", line):
+                assert built.startswith(("corner.folder", "folder")), (name, line)
 
 
-def test_the_reference_parameter_counts_only_where_a_deck_reads_it(tmp_path):
-    first, second = bench_folders(tmp_path, "settle375", "settle250")
-    deck, other = shared_deck(first), shared_deck(second)
-    (second / "header.spice").write_text((second / "header.spice").read_text().replace("375000000.0", "250000000.0"))
-    assert blocks.deck_key(deck) == blocks.deck_key(other)
-    reading = [text.replace("tran 1p 1n", "tran 1p {1/fref}") for text in (deck, other)]
-    assert blocks.deck_key(reading[0]) != blocks.deck_key(reading[1])
-
-
-def test_benches_running_at_once_run_a_shared_deck_once(tmp_path):
-    import multiprocessing
-    folders = bench_folders(tmp_path, "settle375", "settle250", "pump")
-    with multiprocessing.get_context("fork").Pool(3) as pool:
-        results = pool.starmap(blocks.run_spice, [(shared_deck(folder), folder, "rc") for folder in folders])
-    assert sorted(cpu == 0.0 for _, cpu in results) == [False, True, True]
-    assert len({(folder / "rc.txt").read_text() for folder in folders}) == 1
-
-
-def test_a_bench_subfolder_shares_with_another_bench(tmp_path):
-    first, second = bench_folders(tmp_path, "pump", "storage")
-    nested = second / "lock_3ghz"
-    nested.mkdir()
-    blocks.run_spice(shared_deck(first), first, "rc")
-    _, cpu = blocks.run_spice(shared_deck(nested), nested, "rc")
-    assert cpu == 0.0
-    assert blocks.deck_store(nested) == tmp_path / "spec" / ".decks"
-
-
-def test_a_cell_with_other_ports_runs_again(tmp_path):
-    first, second = bench_folders(tmp_path, "pump", "storage")
-    deck, other = shared_deck(first), shared_deck(second)
-    (second / "cells.spice").write_text((second / "cells.spice").read_text().replace(".subckt rc a b", ".subckt rc b a"))
-    assert blocks.deck_key(deck) != blocks.deck_key(other)
+def test_run_spice_keeps_nothing_outside_its_folder(tmp_path):
+    folder = tmp_path / "spec" / "bench" / "tt"
+    folder.mkdir(parents=True)
+    blocks.run_spice(rc_deck(f".control\ntran 1p 1n\nwrdata rc.txt v(b)\necho {blocks.DONE}\n.endc"), folder, "rc")
+    assert sorted(path.name for path in folder.iterdir()) == ["rc.log", "rc.sp", "rc.txt"]
+    assert sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file()) == \
+        ["spec/bench/tt/rc.log", "spec/bench/tt/rc.sp", "spec/bench/tt/rc.txt"]
 
 
 def test_subcircuit_lines_join_continuations_and_end_at_ends():
@@ -139,12 +99,6 @@ def test_subcircuit_lines_join_continuations_and_end_at_ends():
         blocks.subckt_lines(text, "open")
     with pytest.raises(RuntimeError, match="no subcircuit"):
         blocks.subckt_lines(text, "buffer")
-
-
-def test_a_folder_outside_a_run_keeps_no_store(tmp_path):
-    assert blocks.deck_store(tmp_path) is None
-    blocks.run_spice(shared_deck(tmp_path), tmp_path, "rc")
-    assert not (tmp_path.parent / ".decks").exists()
 
 
 # TUNING

@@ -9,42 +9,6 @@ import blocks  # noqa: E402
 import drift  # noqa: E402
 
 
-# BRACKET
-
-def test_bracket_finds_the_neighbouring_bands():
-    frequencies = {band: 3.0e9 * (1 + 0.02 * band) for band in range(10)}
-    assert drift.bracket(frequencies, 3.25e9) == (4, 5)
-
-
-def test_bracket_fails_outside_the_bands():
-    frequencies = {band: 3.0e9 * (1 + 0.02 * band) for band in range(10)}
-    with pytest.raises(ValueError, match="outside"):
-        drift.bracket(frequencies, 2.9e9)
-
-
-def test_bracket_fails_on_a_gap():
-    with pytest.raises(ValueError, match="not neighbours"):
-        drift.bracket({0: 3.0e9, 16: 3.5e9}, 3.2e9)
-
-
-# LOCK CODE
-
-def test_lock_code_interpolates_in_the_grid():
-    codes = [0, 8, 16, 24, 32]
-    frequencies = [3.0e9, 3.04e9, 3.08e9, 3.12e9, 3.16e9]
-    assert drift.lock_code(codes, frequencies, 3.05e9) == 10
-
-
-def test_lock_code_fails_outside_the_band():
-    with pytest.raises(ValueError, match="outside"):
-        drift.lock_code([0, 32], [3.0e9, 3.16e9], 3.2e9)
-
-
-def test_lock_code_fails_on_a_falling_band():
-    with pytest.raises(ValueError, match="does not rise"):
-        drift.lock_code([0, 16, 32], [3.0e9, 2.9e9, 3.1e9], 3.05e9)
-
-
 # MARGIN
 
 def test_margin_is_the_nearer_rail():
