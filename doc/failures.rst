@@ -4386,3 +4386,29 @@ powerup benches 2,289 s.
 
 The model bench ran the kick decks of its two lock points one after the other (about 145 s
 at ff). They are independent decks with names of their own, so they now run side by side.
+
+One lock-point bench, no shared decks
+=====================================
+
+blocks.run_spice kept every deck's outputs in spec/.decks and handed them to any bench that
+built the same deck, which then booked it at 0 s. In CI 51d08b4 33 decks were read that way
+(4,444 CPU s not counted where they were used), and a settling run waited 135 s on another
+bench's lock. The store is gone: run_spice runs each deck in the caller's folder, and no bench
+reads a file outside its own run folder but the project's sources, $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST and signoff's ngspice start-up file.
+
+The pump, storage, vring and drift benches are now one command bench, ``lockpoint``
+(benches/lockpoint.py). It runs the coarse band search once a corner and the fine search for
+3.0 and 4.5 GHz, and measures every one of their figures from those two picks, three ngspice
+runs at a time. Its cpu_s is the children's total from wait4.
+
+The drift holds used a search of their own, at the preset code with their own stepped decks.
+At tt it picked band 8, code 18 and band 35, code 16 (``sim drift --corner tt`` at 51d08b4,
+602.9 CPU s), the same points that blocks.choose_band_code picks, so drift_pct (8.189%) and
+margin_pct (-0.932%) did not move. ss and ff were not run with the change.
+
+``sim lockpoint --corner tt`` at 06cefba gave every figure of the four benches as in CI
+345e2eb: kp_min 0.2397, kp_max 0.2647, kick_mismatch 3.956%, headroom 0.2806 V, window
+0.1204 to 0.1291 UI, unit_step_margin 1.49, no storage failures, stretch 0.00224 UI,
+fit_pct -0.00202%, drift_pct 8.189%, margin_pct -0.932%. It took 2,153.3 CPU s and 15
+minutes 7 s of wall time on a machine shared with other runs.

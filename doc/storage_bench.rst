@@ -1,7 +1,7 @@
 Storage bench
 =============
 
-The storage bench (``benches/storage.py``, bench ``storage``) runs the storage bank with
+The storage measurement (``benches/storage.py``, run by the ``lockpoint`` bench) runs the storage bank with
 the real ring, bias, phase buffers and divider at the corner's lock points for 4.5 GHz
 and 3.0 GHz, as ``blocks.choose_band_code`` picks them. vwin therefore comes from the
 bank's own copy of the ring feed, held at vring, as in the loop. Kit inverters (INVx4) drive ref, up, dn, preset and

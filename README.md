@@ -525,11 +525,9 @@ Every target installs the Python packages first.
 | `make settle` | settling run (behavioural ring stages and divider) and ten transistor cycles at tt |
 | `make loop-corners` | whole transistor loop at ss and ff, both references, outside CI; logs in `build/loop-corners/` |
 | `make tuning`, `make bias`, `make logic` | ring tuning, bias start-up and logic benches |
-| `make pump` | proportional gain and kick balance at tt, ss and ff |
+| `make lockpoint` (also `make pump`, `storage`, `vring`, `drift`) | the lock-point bench at tt, ss and ff: one band search a corner, then from its picks Kp and kick balance, the storage window and unit step, the top level against the fit deck and the ring alone, and the locked ring held over temperature and supply; `make drift-ring` runs the search and the drift holds alone with iref fixed, for the bias trims |
 | `make headroom` | pump headroom sweep at ss, the source of the pump_headroom limit |
-| `make drift` | a locked ring held over temperature and supply at tt, ss and ff; `make drift-ring` holds iref fixed instead, for the bias trims |
 | `make powerup` | the whole top level from a supply ramp at tt, ss and ff: ring, divider and preset checks |
-| `make vring` | the top level against the fit deck and the ring alone at the lock points, with the detector pulsing as in lock |
 | `make plots` | the PNG plots of `doc/`, from `doc/plots.py` |
 
 ## Files
@@ -537,7 +535,7 @@ Every target installs the Python packages first.
 | folder | contents |
 |---|---|
 | `circuits/` | one block a file: pfd, chargepump, storage_bank, ring, divider, bias, phase_buffer; `prism_lanes.sp` wires them and is included by the loop benches |
-| `benches/` | block decks (pfd, divider, phase_buffer), the bench scripts (tuning, pump, storage, bias, model, settle, loop, drift, vring, powerup, logic) and the measurement code |
+| `benches/` | block decks (pfd, divider, phase_buffer), the bench scripts (tuning, lockpoint with the pump, storage, vring and drift measurements, headroom, bias, model, settle, loop, powerup, logic) and the measurement code |
 | `model/` | the sampled loop model, the tuning table, the start-up run and the Python twin of the sequencer |
 | `rtl/` | prism_ctrl in SystemVerilog, one module a file |
 | `verif/` | the cocotb bench of prism_ctrl on Icarus, closed around the loop model |
