@@ -4412,3 +4412,11 @@ margin_pct (-0.932%) did not move. ss and ff were not run with the change.
 0.1204 to 0.1291 UI, unit_step_margin 1.49, no storage failures, stretch 0.00224 UI,
 fit_pct -0.00202%, drift_pct 8.189%, margin_pct -0.932%. It took 2,153.3 CPU s and 15
 minutes 7 s of wall time on a machine shared with other runs.
+
+The plain decks pfd.sp and divider.sp print cpu_s, ngspice's own user and system time from
+/proc/$$/stat, read in the deck's control section after the last analysis. ngspice has no
+vector of its cpu time, and rusage prints only text. A deck with .meas lines and a control
+section has its analysis run a second time by batch mode after the control section, so
+pfd.sp ends its control section with quit. ``sim pfd --corner tt`` at 06cefba gave cpu_s
+70.75 s (70.18 s at 125 C, 0.665 V) with the figures of CI 345e2eb, and ``sim divider
+--corner tt`` gave 25.41 s.
