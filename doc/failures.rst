@@ -672,3 +672,19 @@ minutes 36 s and the faults 11 minutes 14 s, and the benches 22,153 CPU s, 10,59
 the settling benches. In the fault run the model bench at ff started only once ss was done,
 and the model bench ran its two lock points' kick decks one after the other. They now run
 side by side (f5f4a90).
+
+One lock-point bench, no shared decks
+=====================================
+
+blocks.run_spice kept every deck's outputs in spec/.decks and handed them to any bench that
+built the same deck, which booked it at 0 s (33 decks and 4,444 CPU s in CI 51d08b4). The
+store is gone, and the pump, storage, vring and drift benches are one command bench,
+``lockpoint``, which runs the band search once a corner and measures from its two picks. The
+drift holds had a search of their own; at tt it picks the same points (band 8, code 18 and
+band 35, code 16, ``sim drift --corner tt`` at 51d08b4), so drift_pct and margin_pct did not
+move. ``sim lockpoint --corner tt`` at 06cefba printed every figure of the four benches as in
+CI 345e2eb, in 2,153 CPU s.
+
+The plain decks pfd.sp and divider.sp read ngspice's own cpu time from /proc/$$/stat after the
+last analysis, since ngspice has no vector of it. pfd.sp ends its control section with quit,
+because batch mode runs a deck with .meas lines a second time after the control section.

@@ -238,6 +238,15 @@ The project needs, on the machine:
 | `make test` | unit tests, then `signoff run signoff/prism_lanes.toml`, whole, as `.ci/run` does |
 | `make unit` | unit tests |
 | `signoff sim signoff/prism_lanes.toml BENCH --corner C` | one bench at one corner as CI runs it, BENCH a `[[bench]]` of the configuration; add `--at fref=250e6` or `--at fref=375e6` for a bench that needs a reference |
+| `make logic` | the cocotb bench of prism_ctrl on Icarus and its synthesis check; exits non-zero on a missed check or an unknown output |
+| `make loop` | whole transistor loop at tt, 250 and 375 MHz reference, outside CI |
+| `make loop-corners` | whole transistor loop at ss and ff, both references, outside CI; logs in `build/loop-corners/` |
+| `make settle` | settling run (behavioural ring stages and divider) and ten transistor cycles at tt |
+| `make tuning`, `make bias` | ring tuning and bias start-up at tt |
+| `make lockpoint` (also `make pump`, `storage`, `vring`, `drift`) | the lock-point bench at tt, ss and ff: one band search a corner, then from its picks Kp and kick balance, the storage window and unit step, the top level against the fit deck and the ring alone, and the locked ring held over temperature and supply; `make drift-ring` runs the search and the drift holds alone with iref fixed, for the bias trims |
+| `make headroom` | pump headroom sweep at ss, the source of the pump_headroom limit |
+| `make powerup` | the whole top level from a supply ramp at tt, ss and ff: ring, divider and preset checks |
+| `make plots` | the PNG plots of `doc/`, from `doc/plots.py` |
 
 ## Files
 
@@ -245,7 +254,7 @@ The project needs, on the machine:
 |---|---|
 | `circuits/` | one block a file: pfd, chargepump, storage_bank, ring, divider, bias, phase_buffer; `prism_lanes.sp` wires them |
 | `rtl/` | prism_ctrl in SystemVerilog, one module a file |
-| `benches/` | block decks, the bench scripts named in `signoff/prism_lanes.toml` and the measurement code |
+| `benches/` | block decks (pfd, divider, phase_buffer), the bench scripts named in `signoff/prism_lanes.toml` (tuning, lockpoint, headroom, bias, model, settle, loop, powerup, logic) and the measurement code |
 | `model/` | the sampled loop model, the tuning table, the start-up run and the Python twin of the sequencer |
 | `verif/` | the cocotb bench of prism_ctrl on Icarus, closed around the loop model |
 | `signoff/` | the configuration, the locked limits and the pending list |
