@@ -50,14 +50,22 @@ Npdiode pbias pbias vdd vdd pmos_lvt l=80n nfin=16 asej=11664a adej=11664a psej=
 * SOURCE HALF
 Nsrc tail_p pbias vdd vdd pmos_lvt l=80n nfin=16 asej=11664a adej=11664a psej=918n pdej=918n m=31 $ 1.55 times the copy: Icp = 0.39 Iring, k = 2.6 for Kp 0.25 at the measured gamma
 Nup vcp upb tail_p vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=16 $ steers the source into Cp while up is high; 256 fins made 0.1 UI kicks 15% stronger than 0.5 UI kicks
-Nup_dump dump_p up tail_p vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=16 $ dump side, matched to Nup
-Ndump_p dump_p dump_p vss vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8 $ 16 fins hold the dump side near vcp, so the tail moves little when it steers
+Nup_dump dump up tail_p vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=16 $ dump side, matched to Nup
 
 * SINK HALF
-Nsnk tail_n copy vss vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=25 $ 1.56 times the copy, matched to the source half
+Nsnk tail_n copy vss vss nmos_lvt l=80n nfin=3 asej=2187a adej=2187a psej=216n pdej=216n m=17 $ 1.59 times the copy; one fin over the source's ratio evens the charge at zero error
 Ndn vcp dn tail_n vss nmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=16 $ draws the sink from Cp while dn is high
-Ndn_dump dump_n dnb tail_n vss nmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=16 $ dump side, matched to Ndn
-Ndump_n dump_n dump_n vdd vdd pmos_lvt l=80n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=32 $ 256 fins hold the dump side near vcp
+Ndn_dump dump dnb tail_n vss nmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n m=16 $ dump side, matched to Ndn
+
+* DUMP FOLLOWER
+* Both halves dump into one node, held at vcp, so neither tail moves when its switch turns.
+* At rest their currents cancel, and the follower carries only their difference.
+Nfollow_tail follow_tail copy vss vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=25 $ Icp, as Nsnk, so the output swings a whole pump current either way
+Nfollow_in follow_mirror vcp follow_tail vss nmos_lvt l=80n nfin=4 asej=2916a adej=2916a psej=270n pdej=270n m=16 $ long, m=16 for a 4 mV offset
+Nfollow_fb dump dump follow_tail vss nmos_lvt l=80n nfin=4 asej=2916a adej=2916a psej=270n pdej=270n m=16 $ unity feedback, matched to Nfollow_in
+Nfollow_diode follow_mirror follow_mirror vdd vdd pmos_lvt l=80n nfin=4 asej=2916a adej=2916a psej=270n pdej=270n m=16 $ sits near vcp, so the mirror adds little offset
+Nfollow_load dump follow_mirror vdd vdd pmos_lvt l=80n nfin=4 asej=2916a adej=2916a psej=270n pdej=270n m=16 $ matched to Nfollow_diode
+Cdump dump vss {0.5p*cscale} $ holds dump through a kick, while the follower catches up
 
 * PROPORTIONAL NETWORK
 Cp vcp vss {1.5p*cscale} $ a 0.5 UI kick at the top band lifts vcp by 25 mV; with Rh spreads the kick over 1.6 ns
@@ -65,8 +73,9 @@ Rh vcp vring {1.07k*rscale} $ relaxes the kick into the ring supply, Rh Cp = 1.6
 Cw_copy copy vss {0.15f*cscale}
 Cw_pbias pbias vss {0.15f*cscale}
 Cw_tail_p tail_p vss {0.15f*cscale}
-Cw_dump_p dump_p vss {0.15f*cscale}
+Cw_dump dump vss {0.15f*cscale}
+Cw_follow_tail follow_tail vss {0.15f*cscale}
+Cw_follow_mirror follow_mirror vss {0.15f*cscale}
 Cw_tail_n tail_n vss {0.15f*cscale}
-Cw_dump_n dump_n vss {0.15f*cscale}
 Cw_vcp vcp vss {0.15f*cscale}
 .ends chargepump

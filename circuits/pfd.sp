@@ -19,8 +19,8 @@ Nset_keep_p setb set vdd vdd pmos_lvt l=60n nfin=1 asej=729a adej=729a psej=108n
 
 * complementary outputs
 * The pass gate stands in for the inversion on the other side, so q and qb cross together.
-Nset_inv_n set setb vss vss nmos_lvt l=20n nfin=3 asej=2187a adej=2187a psej=216n pdej=216n $ falls with the pass gate, aligns the qb rise to the q fall
-Nset_inv_p set setb vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ rises with the pass gate, aligns the qb fall to the q rise
+Nset_inv_n set setb vss vss nmos_lvt l=20n nfin=5 asej=3645a adej=3645a psej=324n pdej=324n $ five fins, so qb rises as q falls at the buffered outputs
+Nset_inv_p set setb vdd vdd pmos_lvt l=20n nfin=4 asej=2916a adej=2916a psej=270n pdej=270n $ four fins, so upb and dnb fall with up and dn and not after them
 Npass_n set_pass vdd setb vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ always on, one inverter delay
 Npass_p set_pass vss setb vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ always on, one inverter delay
 Nq_n q set_pass vss vss nmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ x1, drives the output buffer
@@ -44,16 +44,18 @@ xdn fb rst dnsetb dn_flop dnb_flop vdd vss pfd_flop
 
 * OUTPUT BUFFERS
 * Each output sees a 128-fin pump switch (up and upb p-type, dn and dnb n-type), and up
-* and dn also a storage latch. up and upb are trimmed by a fin or two, so up and dn rise
-* together and the pump's source and sink conduct for the same span at zero error.
+* and dn also a storage latch. upb is trimmed so that the pump's source and sink deliver
+* equal charge at zero error (benches/charge.py). The n-type switch has less overdrive and
+* leaves its current earlier in the edge, so upb stays low about a picosecond less than dn
+* stays high.
 Nup_mid_n up_mid up_flop vss vss nmos_lvt l=20n nfin=7 asej=5103a adej=5103a psej=432n pdej=432n $ one fin moved to the pull-down, for the p-switch's heavier load on the rise
 Nup_mid_p up_mid up_flop vdd vdd pmos_lvt l=20n nfin=7 asej=5103a adej=5103a psej=432n pdej=432n $ one fin moved to the pull-down, for the p-switch's heavier load on the rise
 Nup_n up up_mid vss vss nmos_lvt l=20n nfin=16 asej=11664a adej=11664a psej=918n pdej=918n $ 40 fins into 128 switch fins and a latch input, fanout 3.3
 Nup_p up up_mid vdd vdd pmos_lvt l=20n nfin=24 asej=17496a adej=17496a psej=1350n pdej=1350n $ 40 fins into 128 switch fins and a latch input, fanout 3.3
-Nupb_mid_n upb_mid upb_flop vss vss nmos_lvt l=20n nfin=6 asej=4374a adej=4374a psej=378n pdej=378n $ as dn
-Nupb_mid_p upb_mid upb_flop vdd vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n $ as dn
-Nupb_n upb upb_mid vss vss nmos_lvt l=20n nfin=18 asej=13122a adej=13122a psej=1026n pdej=1026n $ two fins moved to the pull-down, so the source conducts as long as the sink
-Nupb_p upb upb_mid vdd vdd pmos_lvt l=20n nfin=22 asej=16038a adej=16038a psej=1242n pdej=1242n $ two fins moved to the pull-down, so the source conducts as long as the sink
+Nupb_mid_n upb_mid upb_flop vss vss nmos_lvt l=20n nfin=7 asej=5103a adej=5103a psej=432n pdej=432n $ one fin moved to the pull-down, for an early upb rise
+Nupb_mid_p upb_mid upb_flop vdd vdd pmos_lvt l=20n nfin=7 asej=5103a adej=5103a psej=432n pdej=432n $ one fin moved to the pull-down, for an early upb rise
+Nupb_n upb upb_mid vss vss nmos_lvt l=20n nfin=14 asej=10206a adej=10206a psej=810n pdej=810n $ fins moved to the pull-up, so the source stops with the sink
+Nupb_p upb upb_mid vdd vdd pmos_lvt l=20n nfin=26 asej=18954a adej=18954a psej=1458n pdej=1458n $ fins moved to the pull-up, so the source stops with the sink
 Ndn_mid_n dn_mid dn_flop vss vss nmos_lvt l=20n nfin=6 asej=4374a adej=4374a psej=378n pdej=378n $ fanout 3.5 from the flip-flop's x1 output
 Ndn_mid_p dn_mid dn_flop vdd vdd pmos_lvt l=20n nfin=8 asej=5832a adej=5832a psej=486n pdej=486n $ fanout 3.5 from the flip-flop's x1 output
 Ndn_n dn dn_mid vss vss nmos_lvt l=20n nfin=16 asej=11664a adej=11664a psej=918n pdej=918n $ 40 fins into 128 switch fins and a latch input, fanout 3.3
