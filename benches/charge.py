@@ -108,6 +108,8 @@ def zero_error_charge(errors, charges, measured, slope):
     errors, charges = numpy.asarray(errors, dtype=float), numpy.asarray(charges, dtype=float)
     if errors.shape != charges.shape or not numpy.all(numpy.isfinite(errors)) or not numpy.all(numpy.isfinite(charges)):
         raise ValueError("one finite error and charge for each cycle")
+    if max(*measured, *slope) >= errors.size:
+        raise ValueError(f"{errors.size} cycles, too few for the cycles named")
     high, low = slope
     if errors[high] == errors[low]:
         raise ValueError("the slope cycles have equal errors")
