@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/prism_lanes.toml
 
-.PHONY: setup unit test loop loop-corners settle tuning pump headroom bias drift drift-ring powerup vring logic plots clean
+.PHONY: setup unit test loop loop-corners settle tuning pump charge headroom bias drift drift-ring powerup vring logic plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -36,6 +36,10 @@ pump: setup
 	signoff sim $(CONFIG) pump --corner tt
 	signoff sim $(CONFIG) pump --corner ss
 	signoff sim $(CONFIG) pump --corner ff
+
+# Net pump charge per reference cycle at zero error (about 25 CPU s a case)
+charge: setup
+	signoff sim $(CONFIG) charge --corner tt,ss,ff
 
 # Pump headroom sweep at the top band, slow corner; it sets the pump_headroom row.
 headroom: setup

@@ -4386,3 +4386,19 @@ powerup benches 2,289 s.
 
 The model bench ran the kick decks of its two lock points one after the other (about 145 s
 at ff). They are independent decks with names of their own, so they now run side by side.
+
+Net pump charge at zero error
+=============================
+
+The pump delivered 5.24 fC up in every reference cycle at zero error at tt, and 5.93 fC at
+125 C and 0.665 V (``sim charge --corner tt`` at 61aefd3), against at most 0.5 fC. The
+source's dump node sat on its diode 0.12 V over vcp, so its tail moved at each steering
+edge and shared its charge into Cp. Both dump switches now share one node that a follower
+holds at vcp. That left 0.71 to 1.64 fC over the five cases of the rows (tt 0.87, ss 1.64,
+ff 0.71, tt and ff at 125 C 1.43 and 1.08, working tree ahead of 33c8e14). The source's dump
+switch turns off early in the rise of up, and upb and dnb left the flip-flop 2 to 4 ps after
+up and dn, so the source steered into Cp 3.5 ps (tt) to 7.9 ps (ss) longer than the sink, and
+its current was 1.4 to 3.3% higher. A stronger set inverter in the flip-flop, an earlier upb
+rise and one fin more on the sink (51 for 50) bring it to -0.31 to 0.22 fC (33c8e14). The
+charge nulls with upb low about 2 ps shorter than dn high, so pfd_pump_offset now reads 2.23,
+2.63 and 2.19 ps at tt, ss and ff, against at most 3 (``sim pfd`` at 33c8e14).

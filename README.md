@@ -193,6 +193,17 @@ meets pump_headroom at every corner (doc/failures.rst, "Ring too slow with junct
 geometry"). The model rows below are from bare devices, when the model's Kp ran from 0.211
 to 0.291.
 
+Both dump switches steer into one node that a follower holds at vcp (a pair of m=16 with a
+mirror load, biased at Icp from the copy, and 0.5 pF on the node to carry it through a
+kick), so neither tail moves when its switch turns. The follower's response from vcp to
+the dump node has no peaking at any corner. The charge bench (`sim charge`) runs the
+detector on the pump and the storage bank's inputs, with fb from the divider and ref from a
+kit driver, and integrates the current into Cp and vring over whole reference cycles at
+zero error. It reads -0.240, 0.011 and -0.307 fC at tt, ss and ff and 0.225 fC at ff, 125 C
+and 0.665 V (pump_charge and pump_charge_hot, at most 0.5 fC, `sim charge` at 33c8e14), where
+the diode-held dump nodes gave 5.24 fC at tt (doc/failures.rst, "Net pump charge at zero
+error"). It takes about 25 CPU s a case.
+
 The model bench measures only what the model reads: code 16 of four seed bands, then, in
 rounds, code 16 of every band that a search of the two lock sweeps reads and codes 0 and 32
 of the bands where the searches settle, and Kp from one 0.5 UI lead kick against a quiet
@@ -526,6 +537,7 @@ Every target installs the Python packages first.
 | `make loop-corners` | whole transistor loop at ss and ff, both references, outside CI; logs in `build/loop-corners/` |
 | `make tuning`, `make bias`, `make logic` | ring tuning, bias start-up and logic benches |
 | `make pump` | proportional gain and kick balance at tt, ss and ff |
+| `make charge` | net pump charge per reference cycle at zero error at tt, ss and ff |
 | `make headroom` | pump headroom sweep at ss, the source of the pump_headroom limit |
 | `make drift` | a locked ring held over temperature and supply at tt, ss and ff; `make drift-ring` holds iref fixed instead, for the bias trims |
 | `make powerup` | the whole top level from a supply ramp at tt, ss and ff: ring, divider and preset checks |
