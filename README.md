@@ -203,6 +203,17 @@ zero error. It reads -0.240, 0.011 and -0.307 fC at tt, ss and ff and 0.225 fC a
 and 0.665 V (pump_charge and pump_charge_hot, at most 0.5 fC, `sim charge` at 33c8e14), where
 the diode-held dump nodes gave 5.24 fC at tt (doc/failures.rst, "Net pump charge at zero
 error"). It takes about 25 CPU s a case.
+With the charge nulled, the pump's equal pulses in lock run the ring 0.019% faster than the
+ring alone at tt, against 0.12 to 0.28% before, and a period changes by at most 0.00043 UI
+after a reference edge (ring_alone_pct and vring_stretch, `sim vring --corner tt` on the
+circuits of 33c8e14).
+On the same circuits the pump bench gives the following (`sim pump`).
+
+| row | tt | ss | ff |
+|---|---|---|---|
+| kp_low, kp_high: Kp | 0.2341 to 0.261 | 0.2058 to 0.2439 | 0.2574 to 0.2739 |
+| kick_balance | 3.908% | 4.264% | 3.251% |
+| pump_headroom | 0.2853 V | 0.2681 V | 0.3041 V |
 
 The model bench measures only what the model reads: code 16 of four seed bands, then, in
 rounds, code 16 of every band that a search of the two lock sweeps reads and codes 0 and 32
