@@ -19,8 +19,9 @@ BEFORE = 0.5e-9  # each cycle's window opens this far ahead of its fb edge, afte
 MASTER = 286e-6
 VRING = 0.39
 
-# The ring is replaced by its master diode with the band DAC current of the 4.5 GHz lock point
-# (band 38 at tt), and by a source that holds vring at its value there. Cells 0 to 15 are on.
+# The ring is replaced by its master diode with the band DAC current near the 4.5 GHz lock
+# point (band 38 at tt, as benches/pfd.sp), and by a source that holds vring at its value in
+# lock (vcp rests at 0.393 V there in the pump bench at tt). Cells 0 to 15 are on.
 PUMP = ["xpump up upb dn dnb vicp vring " + " ".join(["vdd"] * 16 + ["0"] * 16) + " vdd 0 chargepump",
         "Nmaster vicp vicp vdd vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=400",
         f"imaster vicp 0 {MASTER:g}", f"vring vring 0 {VRING:g}", "Cw_vicp vicp 0 {0.15f*cscale}"]
@@ -67,8 +68,8 @@ def deck(corner, name, reference, loaded, stop, clear=None):
 
 def run(corner, name, reference, loaded, stop, clear=None):
     text, waves = deck(corner, name, reference, loaded, stop, clear)
-    text, cpu = blocks.warm_seeded(text, corner, name)
-    _, more = blocks.run_spice(text, corner.folder, name, needed=stop - 0.1e-9)
+    text, _ = blocks.warm_seeded(text, corner, name)
+    blocks.run_spice(text, corner.folder, name, needed=stop - 0.1e-9)
     found = measure.read_wrdata(corner.folder / f"{name}.txt", waves)
     if found["time"][-1] < stop * 0.999:
         raise RuntimeError(f"{name}: the transient stopped at {found['time'][-1]:.4g} s")
