@@ -195,8 +195,10 @@ to 0.291.
 
 Both dump switches steer into one node that a follower holds at vcp (a pair of m=16 with a
 mirror load, biased at Icp from the copy, and 0.5 pF on the node to carry it through a
-kick), so neither tail moves when its switch turns. The follower's response from vcp to
-the dump node has no peaking at any corner. The charge bench (`sim charge`) runs the
+kick), so neither tail moves when its switch turns. In an ac run of the pump with its
+switches parked, the follower's gain from vcp to the dump node is -0.54 to -1.55 dB at dc,
+falls off from 165 MHz (ss) to 570 MHz (ff) with no peaking, and the node rests 1.95 mV under
+to 0.58 mV over vcp (tt, ss, ff and ff at 125 C and 0.665 V, on the circuits of 33c8e14). The charge bench (`sim charge`) runs the
 detector on the pump and the storage bank's inputs, with fb from the divider and ref from a
 kit driver, and integrates the current into Cp and vring over whole reference cycles at
 zero error. It reads -0.240, 0.011 and -0.307 fC at tt, ss and ff and 0.225 fC at ff, 125 C
