@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/prism_lanes.toml
 
-.PHONY: setup unit test loop loop-corners settle tuning lockpoint pump storage vring drift headroom bias drift-ring powerup logic plots clean
+.PHONY: setup unit test loop loop-corners settle tuning lockpoint pump storage vring drift charge headroom bias drift-ring powerup logic plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -42,6 +42,10 @@ lockpoint: setup
 	signoff sim $(CONFIG) lockpoint --corner ff
 
 pump storage vring drift: lockpoint
+
+# Net pump charge per reference cycle at zero error (about 25 CPU s a case)
+charge: setup
+	signoff sim $(CONFIG) charge --corner tt,ss,ff
 
 # Pump headroom sweep at the top band, slow corner; it sets the pump_headroom row.
 headroom: setup

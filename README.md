@@ -213,6 +213,30 @@ every block on transistors. The whole loop runs outside CI (`loop` bench) and ha
 on the present circuits. The model takes its tuning table, Kp and Rh Cp from block benches of
 the same CI run at the same corner.
 
+**Charge pump.** Both dump switches steer into one node that a follower holds at vcp (a pair of m=16 with a
+mirror load, biased at Icp from the copy, and 0.5 pF on the node to carry it through a
+kick), so neither tail moves when its switch turns. In an ac run of the pump with its
+switches parked, the follower's gain from vcp to the dump node is -0.54 to -1.55 dB at dc,
+falls off from 165 MHz (ss) to 570 MHz (ff) with no peaking, and the node rests 1.95 mV under
+to 0.58 mV over vcp (tt, ss, ff and ff at 125 C and 0.665 V, on the circuits of 33c8e14). The charge bench (`sim charge`) runs the
+detector on the pump and the storage bank's inputs, with fb from the divider and ref from a
+kit driver, and integrates the current into Cp and vring over whole reference cycles at
+zero error. It reads -0.240, 0.011 and -0.307 fC at tt, ss and ff and 0.225 fC at ff, 125 C
+and 0.665 V (pump_charge and pump_charge_hot, at most 0.5 fC, `sim charge` at 33c8e14), where
+the diode-held dump nodes gave 5.24 fC at tt (doc/failures.rst, "Net pump charge at zero
+error"). It takes about 25 CPU s a case.
+With the charge nulled, the pump's equal pulses in lock run the ring 0.019% faster than the
+ring alone at tt, against 0.12 to 0.28% before, and a period changes by at most 0.00043 UI
+after a reference edge (ring_alone_pct and vring_stretch, `sim vring --corner tt` on the
+circuits of 33c8e14).
+On the same circuits the pump bench gives the following (`sim pump`).
+
+| row | tt | ss | ff |
+|---|---|---|---|
+| kp_low, kp_high: Kp | 0.2341 to 0.261 | 0.2058 to 0.2439 | 0.2574 to 0.2739 |
+| kick_balance | 3.908% | 4.264% | 3.251% |
+| pump_headroom | 0.2853 V | 0.2681 V | 0.3041 V |
+
 **Start-up.** The power-up bench ramps the supply of the whole top level from 0 with no
 initial condition, and the ring, the divider and the storage preset start at every corner
 (startup_failures). At ff and -40 C the loop decks start from a solve at 27 C
@@ -244,6 +268,7 @@ The project needs, on the machine:
 | `make settle` | settling run (behavioural ring stages and divider) and ten transistor cycles at tt |
 | `make tuning`, `make bias` | ring tuning and bias start-up at tt |
 | `make lockpoint` (also `make pump`, `storage`, `vring`, `drift`) | the lock-point bench at tt, ss and ff: one band search a corner, then from its picks Kp and kick balance, the storage window and unit step, the top level against the fit deck and the ring alone, and the locked ring held over temperature and supply; `make drift-ring` runs the search and the drift holds alone with iref fixed, for the bias trims |
+| `make charge` | net pump charge per reference cycle at zero error at tt, ss and ff |
 | `make headroom` | pump headroom sweep at ss, the source of the pump_headroom limit |
 | `make powerup` | the whole top level from a supply ramp at tt, ss and ff: ring, divider and preset checks |
 | `make plots` | the PNG plots of `doc/`, from `doc/plots.py` |
