@@ -12,6 +12,8 @@ import tempfile
 import time
 from pathlib import Path
 
+import numpy
+
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -408,18 +410,53 @@ SLOT = 2.5e-9
 SETTLE = 0.8e-9
 
 # The tuning deck's own timing. The first point is held through LEAD while the phase buffers'
-# self-bias settles, which moves the ring's load. A point that jumps by more than one band or
-# one code from the one before gets warm-up slots, because the dac gate line recovers from a
-# large switching glitch in about a nanosecond. The 1.23 ns window after settling holds at
-# least two whole periods of the slowest band (about 2.1 GHz at ss) for the frequency reading.
+# self-bias settles, which moves the ring's load. A point that jumps by more than one band from
+# the one before gets a warm-up slot: the dac gate line and vring recover from the jump with a
+# time constant of about 0.8 ns, and after one slot the reading is within 0.02% of the settled
+# one (choose_coarse at tt, band jumps of 16), under the 0.03% to which a slot's window reads.
+# A jump of the code alone needs none: the unit sources feed vring directly, and the code 32
+# point right after code 0 read within 0.03% at once (choose_fine at tt). The 1.23 ns window
+# after settling holds at least two whole periods of the slowest band (about 2.1 GHz at ss).
 TUNING_LEAD = 4.0e-9
 TUNING_SLOT = 1.75e-9
 TUNING_SETTLE = 0.5e-9
-TUNING_WARM_UP = 2
+TUNING_WARM_UP = 1
 
-# Steps of at most a fiftieth of the fastest cycle: the top band reaches 6.2 GHz at tt and
+# THE STEP RULE
+# A deck steps at a fiftieth of the fastest output cycle that it runs, floored to 10 fs. Where
+# that cycle is known only from a run made before the deck, the prediction carries a margin and
+# the deck checks its own fastest reading afterwards (measure_tuning_ruled).
+STEPS_PER_CYCLE = 50
+PREDICTION_MARGIN = 1.01  # over a frequency read at a neighbouring point, or interpolated between measured ones
+CODE_RISE = 1.08  # f(band, 32) over f(band, 16), at most: the fine range is 12.6 to 13.7% at tt (f(32) / f(16) <= 1.066)
+
+# The step of a deck that runs the top band before anything has measured it (the coarse band
+# search, the model bench's seed bands): a fiftieth of band 63 at code 32, 6.2 GHz at tt and
 # 7.5 GHz at ff. At ff and -40 C, 4 ps stalled every deck and 3 ps one chunk in three.
 TUNING_STEP = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
+
+# The largest step of any deck with the ring's phase buffers and the divider, whatever its
+# fastest cycle: at ff and -40 C they stall at 3 ps and above (the tuning deck at 4 and 3 ps,
+# the ten transistor cycles moved by 0.008 UI from 2.5 to 4 ps).
+RING_MAX_STEP = {"ff": 2.5e-12}
+
+
+def cycle_step(fastest, limit=None):
+    """A fiftieth of the cycle at the fastest frequency, at most limit, floored to 10 fs.
+
+    Flooring keeps a step that divides a reference half period exactly off the grid: a sum of
+    steps then lands just short of an edge, and ngspice took a step of about 1e-17 s there.
+    """
+    if not fastest > 0:
+        raise ValueError(f"no step for a fastest frequency of {fastest}")
+    step = 1 / (STEPS_PER_CYCLE * fastest)
+    if limit is not None:
+        step = min(step, limit)
+    return math.floor(step * 1e14 + 1e-6) / 1e14
+
+
+def steps_per_cycle(fastest, step):
+    return 1 / (fastest * step)
 
 
 @dataclasses.dataclass
@@ -453,13 +490,11 @@ def stepped_sources(points, slot=SLOT, lead=0.0):
 
 
 def tuning_schedule(points):
-    """The slots of a tuning deck: (point, measured) pairs with a warm-up before every jump."""
+    """The slots of a tuning deck: (point, measured) pairs with a warm-up before every jump of the band."""
     slots = []
     for index, (band, code) in enumerate(points):
-        if index:
-            last_band, last_code = points[index - 1]
-            if abs(band - last_band) > 1 or abs(code - last_code) > 1:
-                slots += [((band, code), False)] * TUNING_WARM_UP
+        if index and abs(band - points[index - 1][0]) > 1:
+            slots += [((band, code), False)] * TUNING_WARM_UP
         slots.append(((band, code), True))
     return slots
 
@@ -516,6 +551,22 @@ def measure_tuning(corner, points, name="tuning", step=None):
     return parse_tuning(corner.folder, name, points, corner.vdd), cpu
 
 
+def measure_tuning_ruled(corner, points, name, fastest, limit=None):
+    """measure_tuning at the step of a predicted fastest frequency. A deck whose own fastest reading
+    then has fewer than STEPS_PER_CYCLE steps a cycle runs again at the step of that reading.
+    Returns (found, cpu seconds, step)."""
+    step = cycle_step(fastest, limit)
+    found, cpu = measure_tuning(corner, points, name, step)
+    read = max(figure.frequency for figure in found.values())
+    if steps_per_cycle(read, step) < STEPS_PER_CYCLE:
+        print(f"{name}: {read / 1e9:.4f} GHz read at {step * 1e12:.3g} ps, over the {fastest / 1e9:.4f} GHz predicted, "
+              "so the deck runs again at its step", flush=True)
+        step = cycle_step(read * PREDICTION_MARGIN, limit)
+        found, more = measure_tuning(corner, points, name, step)
+        cpu += more
+    return found, cpu, step
+
+
 def band_table(tuning, bands=range(BANDS)):
     """[(f at code 0, f at code 32)] for each band, as measure.band_overlap_pct takes it."""
     return [(tuning[band, 0].frequency, tuning[band, CODES].frequency) for band in bands]
@@ -533,10 +584,32 @@ def band_code_path(bands):
     return [(band, 0) for band in bands] + [(band, CODES) for band in reversed(bands)]
 
 
-def choose_band_code(corner, target, coarse_run=None):
+def coarse_frequency(found, band):
+    """The frequency at code 16 of any band, linear between the coarse run's bands. The ring's
+    frequency is concave in the band, so this reads up to about 0.3% low between them."""
+    return float(numpy.interp(band, COARSE_BANDS, [found[coarse, 16].frequency for coarse in COARSE_BANDS]))
+
+
+@dataclasses.dataclass
+class Pick:
+    """A band search's pick, and the band's frequencies at both code ends in its fine run."""
+    band: int
+    code: int
+    cpu: float
+    low: float  # f(band, 0)
+    high: float  # f(band, 32)
+
+    def frequency_at(self, code):
+        """Linear between the code ends, which reads the ring a little low between them."""
+        return self.low + (self.high - self.low) * code / CODES
+
+
+def band_search(corner, target, coarse_run=None):
     """Measure a few bands, then the bracketing ones at both code ends, and pick the nearest code.
 
-    coarse_run: what coarse_tuning returned, so that several targets share one coarse run.
+    coarse_run: what coarse_tuning returned, so that several targets share one coarse run. The
+    fine run steps at a fiftieth of its fastest point, the top band at code 32, as the coarse run
+    predicts it.
     """
     coarse = COARSE_BANDS
     found, cpu = coarse_run if coarse_run is not None else coarse_tuning(corner)
@@ -546,9 +619,17 @@ def choose_band_code(corner, target, coarse_run=None):
     if high != low:
         guess += (high - low) * (target - found[low, 16].frequency) / (found[high, 16].frequency - found[low, 16].frequency)
     near = sorted({min(63, max(0, round(guess) + step)) for step in (-2, -1, 0, 1, 2)})
-    fine, more = measure_tuning(corner, band_code_path(near), "choose_fine")
+    fastest = coarse_frequency(found, near[-1]) * CODE_RISE * PREDICTION_MARGIN
+    fine, more, _ = measure_tuning_ruled(corner, band_code_path(near), "choose_fine", fastest)
     index, code = measure.pick_band_code(band_table(fine, near), None, target)
-    return near[index], code, cpu + more
+    band = near[index]
+    return Pick(band, code, cpu + more, fine[band, 0].frequency, fine[band, CODES].frequency)
+
+
+def choose_band_code(corner, target, coarse_run=None):
+    """band_search as (band, code, cpu seconds)."""
+    pick = band_search(corner, target, coarse_run)
+    return pick.band, pick.code, pick.cpu
 
 
 # TOP LEVEL

@@ -24,6 +24,9 @@ SPACING = 4e-9
 SETTLED = 0.5e-9
 GAP = 0.6e-9
 TAUS = numpy.geomspace(0.4e-9, 8e-9, 48)
+# The ring's fastest cycle during a kick over its frequency at rest: a 0.5 UI kick advances the
+# ring by Kp times 0.5 UI over about 2 ns, which is 1.4% at 4.5 GHz and Kp 0.25.
+KICK_RISE = 1.02
 
 
 @dataclasses.dataclass
@@ -106,9 +109,21 @@ WAVES = " ".join(["v(p0)", "v(p4)", "v(xpump.vcp)", "v(vring)", *CURRENT_PROBES.
 PFD_RESET = ".ic v(xpfd.upsetb)={vdd} v(xpfd.dnsetb)={vdd}"
 
 
-def step(corner):
-    """The tuning deck's step at this corner, which the ring needs at ff; 4 ps elsewhere."""
-    return blocks.TUNING_STEP.get(corner.name, 4e-12)
+def step(corner, fastest=None, events=()):
+    """A fiftieth of the deck's fastest cycle, fastest (Hz), at most the ring's cap at this corner, and nudged
+    down by 10 fs until every event time sits off the step grid. Without fastest, as for the top band,
+    which nothing has measured before its kicks, the tuning deck's step for the top band."""
+    if fastest is None:
+        return blocks.TUNING_STEP.get(corner.name, 4e-12)
+    chosen = blocks.cycle_step(fastest, blocks.RING_MAX_STEP.get(corner.name))
+    while not off_grid(events, chosen):
+        chosen = round(chosen - 1e-14, 16)
+    return chosen
+
+
+def off_grid(times, grid, clearance=0.02):
+    """True when no time lies within clearance of a grid step of a whole number of grid steps from 0."""
+    return all(abs(at / grid - round(at / grid)) > clearance for at in times)
 
 
 def ring_loads():
@@ -122,9 +137,11 @@ def ring_loads():
     return lines
 
 
-def kick_deck(corner, segments, frequency, name, load=0.0):
+def kick_deck(corner, segments, frequency, name, load=0.0, fastest=None):
+    """fastest: the ring's fastest frequency over the segments, which sets the step; without it, the top band's step."""
     events, spans, stop = schedule(segments, frequency)
     reference, feedback = kick_times([event for times in events for event in times])
+    tstep = step(corner, fastest, [at for times in (reference, feedback) for at in times])
     lines = [blocks.preamble(corner, "* prism-lanes proportional kick"),
              "vdd vdd 0 {vdd}", *blocks.driver_supply("vdd_drive"), "ven en 0 {vdd}", *bit_sources(segments, spans),
              f"vref_source ref_source 0 {edge_pwl(reference)}", f"vfb_source fb_source 0 {edge_pwl(feedback)}",
@@ -137,7 +154,7 @@ def kick_deck(corner, segments, frequency, name, load=0.0):
              *([f"iload vdd vring {load:.4g}"] if load else []),
              blocks.RING_START, PFD_RESET, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=9", f"save {WAVES}",
-             f"tran {step(corner):.3g} {stop:.7g} 0 {step(corner):.3g}",
+             f"tran {tstep:.6g} {stop:.7g} 0 {tstep:.6g}",
              f"wrdata {name}.txt {WAVES}",
              f"echo {blocks.DONE}", ".endc", ".end", ""]
     return "\n".join(lines), events, spans, stop
@@ -230,13 +247,14 @@ def spread_pct(values):
 
 # RUNS
 
-def run_kicks(corner, segments, frequency, name, load=0.0):
+def run_kicks(corner, segments, frequency, name, load=0.0, fastest=None):
     """A kicked and a quiet transient through the segments; returns a Kicks for each segment, and the
-    source currents before the first kick."""
+    source currents before the first kick. fastest: the ring's fastest frequency over the segments,
+    which sets the decks' step (kick_deck)."""
     quiet_segments = [Segment(segment.band, segment.code, tuple(0.0 for _ in segment.kicks)) for segment in segments]
     edges, waves = {}, None
     for label, runs in (("kicked", segments), ("quiet", quiet_segments)):
-        deck, events, spans, stop = kick_deck(corner, runs, frequency, f"{name}_{label}", load)
+        deck, events, spans, stop = kick_deck(corner, runs, frequency, f"{name}_{label}", load, fastest)
         deck, _ = blocks.warm_seeded(deck, corner, f"{name}_{label}")
         blocks.run_spice(deck, corner.folder, f"{name}_{label}", needed=stop - 0.1e-9)
         found = measure.read_wrdata(corner.folder / f"{name}_{label}.txt", WAVES.split())
@@ -289,11 +307,12 @@ def multiplier(netlist, subckt, device):
 def measure_kp(corner, band, code, frequency, kicks=KICKS_UI, name=None):
     """Kp at one (band, code): returns (mean Kp, [Kp of each kick]).
 
-    frequency sets the edge offsets; each Kp is the ring's settled edge advance over the edge
-    offset, so it needs no exact frequency.
+    frequency sets the edge offsets and, as the ring's frequency at the point, the step; each Kp is
+    the ring's settled edge advance over the edge offset, so it needs no exact frequency.
     """
     name = name or f"kick_b{band}_c{code}"
-    (result,), _ = run_kicks(corner, [Segment(band, code, tuple(kicks))], frequency, name)
+    (result,), _ = run_kicks(corner, [Segment(band, code, tuple(kicks))], frequency, name,
+                             fastest=frequency * KICK_RISE * blocks.PREDICTION_MARGIN)
     return result.kp, result.gains
 
 

@@ -20,9 +20,11 @@ LAST = 16
 START_ERROR_UI = 0.5
 START_OFFSET = 2
 DRIVER = "INVx4_ASAP7_75t_L"
-# The transistor ring slows as the step grows, against a fit made at the tuning step. At 6.66 ps
-# the ten cycles at tt ended 0.04 UI off, and at ff 4 ps moved their end by 0.008 UI from 2.5 ps.
-MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2.5e-12}
+# The fit and the transistor cycles that it stands in for step alike, at a fiftieth of the fit's
+# fastest cycle, its highest code (fit_step): the transistor ring slows as the step grows, and
+# a fit made at 3 ps left the ten cycles at 6.66 ps 0.04 UI off at tt. MAX_STEP caps both where
+# the phase buffers and the divider stall (ff).
+MAX_STEP = blocks.RING_MAX_STEP
 SLOT_PROBE = "v(@xstore.slot_b)"
 WINDOW_UI = 0.125
 FIT_OFFSETS = (-12, -6, 0, 6, 12)  # wide enough for a lock code some codes off the tuning guess
@@ -55,6 +57,7 @@ class Oscillator:
     frequency: numpy.ndarray
     current: numpy.ndarray
     codes: numpy.ndarray
+    step: float | None = None  # the fit's time step, which the transistor cycles take too
 
     def frequency_at(self, code):
         return float(numpy.polyval(numpy.polyfit(self.codes, self.frequency, 2), code))
@@ -119,21 +122,30 @@ def fit_netlist(corner, band, codes, bank=True, detector=True, cycles=FIT_CYCLES
     return lines, stop
 
 
-def fit_control(corner, stop, name, probes, uic=False):
-    step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
+def default_step(corner):
+    return blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
+
+
+def fit_step(corner, pick, codes):
+    """A fiftieth of the fit's fastest cycle, at its highest code, from the band search's code ends (blocks.Pick)."""
+    return blocks.cycle_step(pick.frequency_at(max(codes)) * blocks.PREDICTION_MARGIN, MAX_STEP.get(corner.name))
+
+
+def fit_control(corner, stop, name, probes, uic=False, step=None):
+    step = step or default_step(corner)
     return [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
             f"tran {step:.3g} {stop:.6g} 0 {step:.3g}{' uic' if uic else ''}", f"wrdata {name}.txt {probes}",
             f"echo {blocks.DONE}", ".endc", ".end", ""]
 
 
-def fit_bias_deck(corner, band, codes, name, cycles=FIT_CYCLES):
+def fit_bias_deck(corner, band, codes, name, cycles=FIT_CYCLES, step=None):
     """The fit deck's operating point without the storage bank, every node written."""
     lines, _ = fit_netlist(corner, band, codes, bank=False, cycles=cycles)
-    step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
-    return "\n".join(lines + [blocks.RING_START] + fit_control(corner, step, name, "all"))
+    step = step or default_step(corner)
+    return "\n".join(lines + [blocks.RING_START] + fit_control(corner, step, name, "all", step=step))
 
 
-def fit_bank_deck(corner, band, codes, name, bias, cycles=FIT_CYCLES):
+def fit_bank_deck(corner, band, codes, name, bias, cycles=FIT_CYCLES, step=None):
     """The storage bank settled from rest in the solved top level, every node written at the end.
 
     Every node of the bias run starts at its value by uic and the bank's nodes start at 0, then
@@ -142,7 +154,7 @@ def fit_bank_deck(corner, band, codes, name, bias, cycles=FIT_CYCLES):
     """
     lines, _ = fit_netlist(corner, band, codes, cycles=cycles)
     lines += blocks.pinned_nodes(bias) + [line.replace("v(s", "v(held") for line in storage_state(codes[0], "")]
-    return "\n".join(lines + fit_control(corner, BANK_SETTLE, name, "all", uic=True))
+    return "\n".join(lines + fit_control(corner, BANK_SETTLE, name, "all", uic=True, step=step))
 
 
 def ring_nodes(lines):
@@ -157,7 +169,7 @@ def ring_nodes(lines):
     return nets, tuple(prefixes)
 
 
-def fit_deck(corner, band, codes, name, start=None, cycles=FIT_CYCLES):
+def fit_deck(corner, band, codes, name, start=None, cycles=FIT_CYCLES, step=None):
     """The fit run, from its own operating point, or with every node but the ring's stages and phase
     buffers held at a settled start.
 
@@ -171,10 +183,10 @@ def fit_deck(corner, band, codes, name, start=None, cycles=FIT_CYCLES):
         nets, prefixes = ring_nodes(lines)
         lines += blocks.pinned_nodes({node: value for node, value in start.items() if node not in nets and not node.startswith(prefixes)})
     lines.append(blocks.RING_START)
-    return "\n".join(lines + fit_control(corner, stop, name, FIT_PROBES))
+    return "\n".join(lines + fit_control(corner, stop, name, FIT_PROBES, step=step))
 
 
-def ring_fit_deck(corner, band, codes, name, cycles=FIT_CYCLES, detector=True, start=None):
+def ring_fit_deck(corner, band, codes, name, cycles=FIT_CYCLES, detector=True, start=None, step=None):
     """The fit run without the storage bank, and without the detector too where detector is False, from
     its own operating point or held at the top level's settled start as fit_deck is.
 
@@ -188,7 +200,7 @@ def ring_fit_deck(corner, band, codes, name, cycles=FIT_CYCLES, detector=True, s
         inner = tuple(line.split()[0].lower() + "." for line in lines if line[:1] in ("x", "X"))
         lines += blocks.pinned_nodes({node: value for node, value in start.items()
                                if (node in own or node.startswith(inner)) and node not in nets and not node.startswith(prefixes)})
-    return "\n".join(lines + [blocks.RING_START] + fit_control(corner, stop, name, FIT_PROBES))
+    return "\n".join(lines + [blocks.RING_START] + fit_control(corner, stop, name, FIT_PROBES, step=step))
 
 
 def parse_fit(path, codes, vdd, slot=blocks.SLOT):
@@ -212,52 +224,59 @@ def fit_codes(lock):
     return sorted({min(blocks.CODES, max(0, lock + offset)) for offset in FIT_OFFSETS})
 
 
-def run_fit(corner, band, codes, name, cycles=FIT_CYCLES, bank=True, detector=True):
+def run_fit(corner, band, codes, name, cycles=FIT_CYCLES, bank=True, detector=True, step=None):
     """One fit run, of the whole top level or without the storage bank (and the detector), written to
     name.txt. Returns cpu seconds."""
     needed = len(codes) * fit_slot(corner.fref, cycles)
+    step = step or default_step(corner)
     cpu, start = 0.0, None
     if corner.name in SETTLED_START:
         # The bank's nodes are solved by a short run from rest, then held with the rest for the fit's own op.
         # The runs without the bank are held at the same start.
-        step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
-        deck, cpu = blocks.warm_seeded(fit_bias_deck(corner, band, codes, f"{name}_bias", cycles), corner, f"{name}_bias")
+        deck, cpu = blocks.warm_seeded(fit_bias_deck(corner, band, codes, f"{name}_bias", cycles, step), corner, f"{name}_bias")
         _, more = blocks.run_spice(deck, corner.folder, f"{name}_bias")
         cpu += more
         at, bias = blocks.read_state(corner.folder / f"{name}_bias.txt", 0)
-        _, more = blocks.run_spice(fit_bank_deck(corner, band, codes, f"{name}_bank", bias, cycles), corner.folder, f"{name}_bank",
-                                   needed=BANK_SETTLE - step)
+        _, more = blocks.run_spice(fit_bank_deck(corner, band, codes, f"{name}_bank", bias, cycles, step), corner.folder,
+                                   f"{name}_bank", needed=BANK_SETTLE - step)
         cpu += more
         at, start = blocks.read_state(corner.folder / f"{name}_bank.txt", -1)
         if at < BANK_SETTLE - step:
             raise RuntimeError(f"{name}_bank: the settling run stopped at {at:.4g} s")
 
     if bank:
-        deck = fit_deck(corner, band, codes, name, start, cycles)
+        deck = fit_deck(corner, band, codes, name, start, cycles, step)
     else:
-        deck = ring_fit_deck(corner, band, codes, name, cycles, detector, start)
+        deck = ring_fit_deck(corner, band, codes, name, cycles, detector, start, step)
     _, more = blocks.run_spice(deck, corner.folder, name, needed=needed)
     return cpu + more
 
 
-def measure_oscillator(corner, band, lock, name="fit", bank=FIT_BANK):
+def measure_oscillator(corner, band, lock, name="fit", bank=FIT_BANK, pick=None):
+    """The fit around a code. With the band search's pick, the fit steps at a fiftieth of its own fastest
+    cycle (fit_step), else at the tuning step."""
     codes = fit_codes(lock)
-    cpu = run_fit(corner, band, codes, name, bank=bank)
+    step = fit_step(corner, pick, codes) if pick is not None else default_step(corner)
+    cpu = run_fit(corner, band, codes, name, bank=bank, step=step)
     oscillator = parse_fit(corner.folder / f"{name}.txt", codes, corner.vdd, fit_slot(corner.fref))
+    oscillator.step = step
     if numpy.any(numpy.diff(oscillator.volts) <= 0) or numpy.any(numpy.diff(oscillator.frequency) <= 0):
         raise RuntimeError("vring and the frequency must both rise with the storage code")
+    fewest = blocks.steps_per_cycle(float(oscillator.frequency.max()), step)
+    if fewest < blocks.STEPS_PER_CYCLE:
+        raise RuntimeError(f"{name}: {step * 1e12:.3g} ps steps leave {fewest:.2f} steps in its fastest cycle")
     return oscillator, cpu
 
 
-def lock_oscillator(corner, band, guess, target, bank=FIT_BANK):
+def lock_oscillator(corner, band, guess, target, bank=FIT_BANK, pick=None):
     """The fitted oscillator and its lock code. The fit is run again around the lock code when that
-    falls outside the fitted codes."""
-    oscillator, cpu = measure_oscillator(corner, band, guess, bank=bank)
+    falls outside the fitted codes. pick: the band search's blocks.Pick, which sets the fit's step."""
+    oscillator, cpu = measure_oscillator(corner, band, guess, bank=bank, pick=pick)
     lock = oscillator.lock_code(target)
     if not oscillator.codes.min() + 1 <= lock <= oscillator.codes.max() - 1:
         print(f"fit: lock code {lock} lies outside codes {oscillator.codes.min():g} to {oscillator.codes.max():g}, fitting again around it",
               flush=True)
-        oscillator, more = measure_oscillator(corner, band, lock, "fit_again", bank)
+        oscillator, more = measure_oscillator(corner, band, lock, "fit_again", bank, pick)
         cpu += more
         lock = oscillator.lock_code(target)
         if not oscillator.codes.min() <= lock <= oscillator.codes.max():
@@ -423,8 +442,11 @@ def rule_step(fref, limit):
     return math.floor(step * 1e14 + 1e-6) / 1e14
 
 
-def transistor_step(corner, fref):
-    return rule_step(fref, MAX_STEP[corner.name])
+def transistor_step(corner, oscillator):
+    """The transistor cycles' step: the fit's, which a fiftieth of the fit's fastest cycle sets."""
+    if oscillator.step is None:
+        raise RuntimeError("the fit gave no step for the transistor cycles")
+    return oscillator.step
 
 
 def flat_top(corner):
@@ -618,14 +640,15 @@ def main():
         raise RuntimeError("SIGNOFF_FREF is unset: the loop bench runs at a row's reference frequency")
     fref, half = corner.fref, corner.vdd / 2
     fout = blocks.DIVIDE * fref
-    band, guess, cpu_tuning = blocks.choose_band_code(corner, fout)
-    oscillator, lock, cpu_fit = lock_oscillator(corner, band, guess, fout)
+    pick = blocks.band_search(corner, fout)
+    band, guess, cpu_tuning = pick.band, pick.code, pick.cpu
+    oscillator, lock, cpu_fit = lock_oscillator(corner, band, guess, fout, pick=pick)
     code = start_code(lock)
     parameters, cpu_kick = model_parameters(corner, band, lock, oscillator.frequency_at(lock), oscillator.step_hz(lock))
     # As one instance the top level finds no operating point at ff; opened, its bank is settled first.
     opened = flat_top(corner) if corner.name in SETTLED_START else None
     waves, reference, errors, codes, cpu_loop, deck = closed_loop(corner, band, code, fref, CYCLES, "loop",
-                                                                  transistor_step(corner, fref), probes=[SLOT_PROBE],
+                                                                  transistor_step(corner, oscillator), probes=[SLOT_PROBE],
                                                                   circuit=opened)
     window = (reference[-LAST] - 0.5 / fref, reference[-1] + 0.5 / fref)
     transistors = blocks.transistor_count(corner.netlist.read_text() + "\n" + blocks.TOP.read_text(), deck)

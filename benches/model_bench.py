@@ -107,12 +107,31 @@ def corner_scale(name):
 
 # BLOCK MEASUREMENTS
 
-def measure_points(corner, points, name):
+def measure_points(corner, points, name, estimates=None):
+    """The points' frequencies from tuning decks. estimates: table_points of the points measured so far,
+    from which each deck's fastest point and so its step are predicted; without them the deck takes the
+    top band's step."""
     chunks = [chunk for chunk in (points[index::JOBS] for index in range(JOBS)) if chunk]
+
+    def run(item):
+        index, chunk = item
+        if estimates is None:
+            return blocks.measure_tuning(corner, chunk, f"{name}{index}")[0]
+        return blocks.measure_tuning_ruled(corner, chunk, f"{name}{index}", fastest_estimate(chunk, estimates))[0]
+
     with ThreadPoolExecutor(JOBS) as pool:
-        parts = list(pool.map(lambda item: blocks.measure_tuning(corner, item[1], f"{name}{item[0]}")[0],
-                              enumerate(chunks)))
+        parts = list(pool.map(run, enumerate(chunks)))
     return {point: figure.frequency for part in parts for point, figure in part.items()}
+
+
+def fastest_estimate(points, estimates):
+    """The highest frequency of the points, from table_points' estimates: a band's preset code, or else its
+    highest known point, with the code's rise above the preset code."""
+    def base(band):
+        known = [value for (at, _), value in estimates.items() if at == band]
+        return estimates.get((band, PRESET), max(known))
+
+    return max(base(band) * (blocks.CODE_RISE if code > PRESET else 1.0) for band, code in points) * blocks.PREDICTION_MARGIN
 
 
 class AskedTable(TuningTable):
@@ -158,15 +177,15 @@ def wanted(table):
 
 
 def deck_path(points):
-    """The points as one tuning path, each code in turn up the bands as the tuning bench steps them. A gap
-    of one band inside a code is measured too, since that slot is cheaper than a warm-up."""
+    """The points as one tuning path up the bands, each band's codes in turn, so that only a gap of more
+    than one band needs a warm-up (blocks.tuning_schedule); a jump of the code needs none. A gap of one
+    band is measured too, at the first code of the band after it, since that slot is cheaper than a warm-up."""
     path = []
-    for code in sorted({code for _, code in points}):
-        bands = sorted(band for band, at in points if at == code)
-        for band in bands:
-            if path and path[-1] == (band - 2, code):
-                path.append((band - 1, code))
-            path.append((band, code))
+    for band in sorted({band for band, _ in points}):
+        codes = sorted(code for at, code in points if at == band)
+        if path and path[-1][0] == band - 2:
+            path.append((band - 1, codes[0]))
+        path += [(band, code) for code in codes]
     return path
 
 
@@ -175,11 +194,12 @@ def measure_table(corner):
     searches of the lock sweeps read on the table so far, until they read no estimate."""
     found = measure_points(corner, [(band, PRESET) for band in SEED_BANDS], "model_seed")
     for round_number in range(ROUNDS):
-        table = AskedTable(table_points(found))
+        points = table_points(found)
+        table = AskedTable(points)
         missing = wanted(table) - set(found)
         if not missing:
             return table, set(found)
-        found.update(measure_points(corner, deck_path(missing), f"model_round{round_number}_"))
+        found.update(measure_points(corner, deck_path(missing), f"model_round{round_number}_", points))
     raise RuntimeError(f"the searches still read estimated bands after {ROUNDS} rounds of tuning decks")
 
 

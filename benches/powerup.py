@@ -149,9 +149,10 @@ def main():
     if corner.name not in BIAS_CYCLES:
         raise RuntimeError(f"no bias wait for corner {corner.name}")
 
-    # band 0 at the preset code in the tuning deck, from the band search that the other benches share
-    coarse, _ = blocks.coarse_tuning(corner)
-    expected = coarse[BAND, PRESET_CODE].frequency
+    # Band 0 at the preset code in a tuning deck of that point alone: the first slot of the band
+    # search's coarse deck, at its step, without the four bands after it that no check reads.
+    found, _ = blocks.measure_tuning(corner, [(BAND, PRESET_CODE)], "expected")
+    expected = found[BAND, PRESET_CODE].frequency
     stop = stop_time(corner.name, expected)
     text = deck(corner, expected)
     output, _ = blocks.run_spice(text, corner.folder, "powerup", needed=stop)

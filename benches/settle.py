@@ -129,7 +129,7 @@ def transistor_cycles(corner, band, lock, oscillator):
     opened = loop.flat_top(corner) if corner.name in loop.SETTLED_START else None
     # The closed run goes first: where its deck fails, the kick is not run.
     waves, reference, errors, codes, _, _ = loop.closed_loop(corner, band, lock, fref, TRANSISTOR_CYCLES, "cycles",
-                                                             loop.transistor_step(corner, fref),
+                                                             loop.transistor_step(corner, oscillator),
                                                              probes=["v(@clk)", loop.SLOT_PROBE], circuit=opened)
     parameters, _ = loop.model_parameters(corner, band, lock, oscillator.frequency_at(lock), oscillator.step_hz(lock))
     feedback = measure.crossings(waves["time"], waves["fb"], half)
@@ -146,8 +146,9 @@ def main():
     corner = blocks.corner_from_environment()
     if corner.fref is None:
         raise RuntimeError("SIGNOFF_FREF is unset: the settling bench runs at a row's reference frequency")
-    band, guess, _ = blocks.choose_band_code(corner, blocks.DIVIDE * corner.fref)
-    oscillator, lock, _ = loop.lock_oscillator(corner, band, guess, blocks.DIVIDE * corner.fref)
+    pick = blocks.band_search(corner, blocks.DIVIDE * corner.fref)
+    band = pick.band
+    oscillator, lock, _ = loop.lock_oscillator(corner, band, pick.code, blocks.DIVIDE * corner.fref, pick=pick)
 
     # The 48-cycle run goes to a process of its own beside the transistor cycles, so that the
     # bench takes the longer of the two: the settling runs are the longest of the sign-off and

@@ -1,18 +1,17 @@
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import blocks
 import measure
 
 CHUNKS = 3
-JOBS = 1  # one chunk at a time: the tuning bench starts with the machine full
 GAMMA_BANDS = (0, 32, 63)
 LOCK_POINTS = ((3.0e9, "3g0"), (4.5e9, "4g5"))
 STEPS_PER_CYCLE = 50
 
-# Steps at the rule's limit for each corner's fastest point, band 63 at code 32. A round 4 ps
+# The step of the chunk that runs the top band, band 63 at code 32, at the rule's limit for each
+# corner's top band; the other chunks step at their own fastest point (chunk_fastest). A round 4 ps
 # put a slot edge of every chunk on the step grid and stopped at 32 ns ("timestep too small").
 STEP = {"tt": 3.1e-12, "ss": 3.6e-12, "ff": 2.6e-12}
 
@@ -33,6 +32,32 @@ def split(points, parts):
         start = stop
     pieces.append(points[start:])
     return pieces
+
+
+def run_order(chunks):
+    """The chunk with the top point (band 63, code 32) first, then the others along the path."""
+    top = (blocks.BANDS - 1, blocks.CODES)
+    return sorted(range(len(chunks)), key=lambda index: (top not in chunks[index], index))
+
+
+def chunk_fastest(points, measured):
+    """An upper estimate of the fastest point of a chunk from the chunks measured before it, or None.
+
+    The ring is faster at a higher band and at a higher code, so a point measured at or above both
+    bounds it. A code 0 point with none above it takes the code 32 reading of its band times the
+    largest code 0 to code 32 ratio measured so far, which grows slowly with the band.
+    """
+    ratios = [measured[band, 0] / measured[band, blocks.CODES] for band, code in measured
+              if code == 0 and (band, blocks.CODES) in measured]
+    estimates = []
+    for band, code in points:
+        found = [frequency for (at, level), frequency in measured.items() if at >= band and level >= code]
+        if code == 0 and ratios and (band, blocks.CODES) in measured:
+            found.append(measured[band, blocks.CODES] * max(ratios))
+        if not found:
+            return None
+        estimates.append(min(found))
+    return max(estimates) * blocks.PREDICTION_MARGIN
 
 
 def deck_step(deck):
@@ -56,8 +81,17 @@ def check_steps(fewest, step):
 def main():
     corner = blocks.corner_from_environment()
     chunks = split(sweep(), CHUNKS)
-    with ThreadPoolExecutor(JOBS) as pool:
-        parts = list(pool.map(lambda item: blocks.measure_tuning(corner, item[1], f"tuning{item[0]}", STEP[corner.name]), enumerate(chunks)))
+    # One chunk at a time, the top first, so that each later chunk steps at its own fastest point.
+    parts, measured, steps = [None] * len(chunks), {}, [None] * len(chunks)
+    for index in run_order(chunks):
+        fastest = chunk_fastest(chunks[index], measured)
+        if fastest is None:
+            steps[index] = STEP[corner.name]
+            found, cpu = blocks.measure_tuning(corner, chunks[index], f"tuning{index}", steps[index])
+        else:
+            found, cpu, steps[index] = blocks.measure_tuning_ruled(corner, chunks[index], f"tuning{index}", fastest)
+        parts[index] = (found, cpu)
+        measured.update({point: figure.frequency for point, figure in found.items()})
     tuning = {point: figure for found, _ in parts for point, figure in found.items()}
     table = blocks.band_table(tuning)
     fmin, fmax = measure.tuning_range(table)
@@ -116,9 +150,11 @@ def main():
     print(f"step_cost_us = {cpu / steps_run / transistors * 1e6:.3f}")
     print(f"cpu_s = {cpu:.1f}")
 
-    # STEP RULE
-    step = max(deck_step((corner.folder / f"tuning{index}.sp").read_text()) for index in range(CHUNKS))
-    fewest = steps_per_cycle_min([figure.frequency for figure in tuning.values()], step)
+    # STEP RULE, chunk by chunk
+    fewest, step = min((steps_per_cycle_min([figure.frequency for figure in parts[index][0].values()],
+                                            deck_step((corner.folder / f"tuning{index}.sp").read_text())),
+                        deck_step((corner.folder / f"tuning{index}.sp").read_text())) for index in range(CHUNKS))
+    print("steps_ps = " + " ".join(f"{value * 1e12:.3g}" for value in steps))
     print(f"steps_per_cycle_min = {fewest:.2f}")
 
     with open(corner.folder / "tuning.csv", "w") as table_file:

@@ -167,14 +167,14 @@ def square_rows(frequencies, vdd=0.7, step=0.5e-12):
 
 
 def test_parse_tuning_reads_each_slot(tmp_path):
-    # The jump to code 32 takes a warm-up slot, here at a wrong frequency that must not be read.
-    points = [(0, 0), (0, 32)]
+    # The jump of 20 bands takes a warm-up slot, here at a wrong frequency that must not be read.
+    points = [(0, 0), (20, 32)]
     slots = blocks.tuning_schedule(points)
     assert [measured for _, measured in slots] == [True] + [False] * blocks.TUNING_WARM_UP + [True]
     tuning_file(tmp_path / "t.txt", square_rows([3.0e9] + [5.0e9] * blocks.TUNING_WARM_UP + [3.3e9]))
     found = blocks.parse_tuning(tmp_path, "t", points, 0.7)
     assert found[0, 0].frequency == pytest.approx(3.0e9, rel=2e-3)
-    assert found[0, 32].frequency == pytest.approx(3.3e9, rel=2e-3)
+    assert found[20, 32].frequency == pytest.approx(3.3e9, rel=2e-3)
     assert found[0, 0].power == pytest.approx(0.7e-3, rel=1e-6)
     assert found[0, 0].vring == pytest.approx(0.4)
     assert found[0, 0].feed_fin_current == pytest.approx(0.3e-6)
@@ -197,12 +197,39 @@ def test_tuning_schedule_steps_without_warm_up():
     assert blocks.tuning_schedule(points) == [(point, True) for point in points]
 
 
-def test_band_code_path_takes_one_jump():
+def test_tuning_schedule_warms_up_before_a_band_jump_only():
+    points = [(0, 16), (16, 16), (16, 0), (16, 32), (17, 0)]
+    slots = blocks.tuning_schedule(points)
+    assert [point for point, measured in slots if not measured] == [(16, 16)] * blocks.TUNING_WARM_UP
+    assert [point for point, measured in slots if measured] == points
+
+
+def test_band_code_path_takes_one_jump_of_the_code_alone():
     path = blocks.band_code_path([3, 4, 5, 6, 7])
     assert path == [(3, 0), (4, 0), (5, 0), (6, 0), (7, 0), (7, 32), (6, 32), (5, 32), (4, 32), (3, 32)]
-    slots = blocks.tuning_schedule(path)
-    assert len(slots) == 10 + blocks.TUNING_WARM_UP
-    assert [point for point, measured in slots if not measured] == [(7, 32)] * blocks.TUNING_WARM_UP
+    assert blocks.tuning_schedule(path) == [(point, True) for point in path]
+
+
+def test_cycle_step_is_a_fiftieth_floored_to_10_fs():
+    assert blocks.cycle_step(4.5e9) == pytest.approx(4.44e-12, abs=1e-18)
+    assert blocks.cycle_step(3.0e9) == pytest.approx(6.66e-12, abs=1e-18)
+    assert blocks.cycle_step(3.0e9, 2.5e-12) == pytest.approx(2.5e-12, abs=1e-18)
+    assert blocks.steps_per_cycle(4.5e9, blocks.cycle_step(4.5e9)) >= blocks.STEPS_PER_CYCLE
+    with pytest.raises(ValueError):
+        blocks.cycle_step(0.0)
+
+
+def test_coarse_frequency_is_linear_between_coarse_bands():
+    found = {(band, 16): blocks.Tuning(2e9 + band * 5e7, 0.4, 1e-3) for band in blocks.COARSE_BANDS}
+    assert blocks.coarse_frequency(found, 24) == pytest.approx(2e9 + 24 * 5e7)
+    assert blocks.coarse_frequency(found, 63) == pytest.approx(2e9 + 63 * 5e7)
+
+
+def test_pick_reads_the_code_linearly_between_its_ends():
+    pick = blocks.Pick(38, 15, 0.0, 4.0e9, 4.5e9)
+    assert pick.frequency_at(0) == pytest.approx(4.0e9)
+    assert pick.frequency_at(16) == pytest.approx(4.25e9)
+    assert pick.frequency_at(32) == pytest.approx(4.5e9)
 
 
 def test_tuning_sweep_measures_both_code_ends_once():
@@ -215,7 +242,7 @@ def test_parse_tuning_fails_on_a_short_run(tmp_path):
     rows = square_rows([3.0e9] + [3.3e9] * (blocks.TUNING_WARM_UP + 1))
     tuning_file(tmp_path / "t.txt", rows[: len(rows) // 2])
     with pytest.raises(RuntimeError, match="stopped"):
-        blocks.parse_tuning(tmp_path, "t", [(0, 0), (0, 32)], 0.7)
+        blocks.parse_tuning(tmp_path, "t", [(0, 0), (20, 32)], 0.7)
 
 
 def test_parse_tuning_fails_on_a_missing_file(tmp_path):

@@ -178,3 +178,17 @@ def test_smallest_drop_is_the_last_point_when_all_agree():
 def test_smallest_drop_fails_when_nothing_agrees():
     with pytest.raises(ValueError):
         kick.smallest_drop([(0.2, 9.0), (0.1, 12.0)])
+
+
+def test_step_is_a_fiftieth_of_the_fastest_cycle_off_the_event_grid():
+    corner = blocks.Corner("tt", 0.7, Path("h"), Path("n"), Path("."), None)
+    assert kick.step(corner) == blocks.TUNING_STEP["tt"]
+    assert kick.step(corner, 3.0e9) == pytest.approx(6.66e-12, abs=1e-18)
+    on_grid = [1000 * 6.66e-12]
+    nudged = kick.step(corner, 3.0e9, on_grid)
+    assert nudged < 6.66e-12 and kick.off_grid(on_grid, nudged)
+
+
+def test_step_keeps_the_ring_cap_at_ff():
+    corner = blocks.Corner("ff", 0.735, Path("h"), Path("n"), Path("."), None)
+    assert kick.step(corner, 3.0e9) == pytest.approx(2.5e-12, abs=1e-18)

@@ -314,7 +314,7 @@ def curved_ring(band, code):
 def test_bench_table_measures_what_the_searches_read(monkeypatch):
     asked, names = [], []
 
-    def measure(corner, points, name):
+    def measure(corner, points, name, estimates=None):
         asked.extend(points)
         names.append(name)
         return {point: curved_ring(*point) for point in points}
@@ -339,7 +339,7 @@ def test_bench_table_measures_what_the_searches_read(monkeypatch):
 def test_bench_table_gives_up_after_its_rounds(monkeypatch):
     rounds = []
 
-    def measure(corner, points, name):
+    def measure(corner, points, name, estimates=None):
         rounds.append(name)
         return {point: curved_ring(*point) for point in points if name == "model_seed"}
 
@@ -385,8 +385,17 @@ def test_estimate_needs_every_seed_band():
         bench.table_points(found)
 
 
-def test_deck_path_fills_single_gaps():
+def test_deck_path_goes_up_the_bands_and_fills_single_gaps():
     path = bench.deck_path({(6, 0), (7, 0), (4, 16), (6, 16), (9, 16), (6, 32), (7, 32)})
-    assert path == [(6, 0), (7, 0), (4, 16), (5, 16), (6, 16), (9, 16), (6, 32), (7, 32)]
-    assert len(blocks.tuning_schedule(path)) == len(path) + 3 * blocks.TUNING_WARM_UP
+    assert path == [(4, 16), (5, 0), (6, 0), (6, 16), (6, 32), (7, 0), (7, 32), (8, 16), (9, 16)]
+    assert len(blocks.tuning_schedule(path)) == len(path)
     assert bench.deck_path({(3, 16), (9, 16)}) == [(3, 16), (9, 16)]
+    assert len(blocks.tuning_schedule(bench.deck_path({(3, 16), (9, 16)}))) == 2 + blocks.TUNING_WARM_UP
+
+
+def test_fastest_estimate_adds_the_code_rise_above_the_preset():
+    estimates = {(10, 16): 3.0e9, (12, 16): 3.2e9, (20, 0): 3.5e9, (20, 32): 4.0e9}
+    margin = blocks.PREDICTION_MARGIN
+    assert bench.fastest_estimate([(10, 0), (12, 16)], estimates) == pytest.approx(3.2e9 * margin)
+    assert bench.fastest_estimate([(12, 32)], estimates) == pytest.approx(3.2e9 * blocks.CODE_RISE * margin)
+    assert bench.fastest_estimate([(20, 16)], estimates) == pytest.approx(4.0e9 * margin)

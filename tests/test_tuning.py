@@ -55,3 +55,28 @@ def test_check_steps_fails_under_the_rule():
     fewest = tuning.steps_per_cycle_min([5.7504e9], 4e-12)
     with pytest.raises(RuntimeError, match="under the 50"):
         tuning.check_steps(fewest, 4e-12)
+
+
+# STEPS BY CHUNK
+
+def test_top_chunk_runs_first():
+    chunks = tuning.split(tuning.sweep(), tuning.CHUNKS)
+    order = tuning.run_order(chunks)
+    assert (blocks.BANDS - 1, blocks.CODES) in chunks[order[0]]
+    assert order[1:] == sorted(order[1:])
+
+
+def test_chunk_fastest_needs_a_measurement_above_or_beside():
+    assert tuning.chunk_fastest([(10, 0)], {}) is None
+    assert tuning.chunk_fastest([(10, 32)], {(9, 32): 4e9}) is None
+
+
+def test_chunk_fastest_takes_the_lowest_bound_above():
+    measured = {(40, 32): 5.0e9, (50, 32): 5.5e9}
+    assert tuning.chunk_fastest([(30, 0), (40, 0)], measured) == pytest.approx(5.0e9 * blocks.PREDICTION_MARGIN)
+
+
+def test_chunk_fastest_scales_code_zero_by_the_largest_measured_ratio():
+    measured = {(10, 0): 3.0e9, (10, 32): 3.4e9, (20, 0): 3.6e9, (20, 32): 4.0e9, (63, 32): 6.0e9}
+    expected = 6.0e9 * 0.9 * blocks.PREDICTION_MARGIN
+    assert tuning.chunk_fastest([(63, 0)], measured) == pytest.approx(expected)
