@@ -323,6 +323,21 @@ def driver_supply(net):
             f"C{net}_decap {net} 0 {DRIVER_DECAP:g}"]
 
 
+# The kit's INVx4 is extracted from a layout whose devices carry no junction geometry, and its
+# drains reach the output through 0.03 Ohm and a few aF. On a light load its output fell 0.5 V
+# within one 6.5 ps step at the middle of its input ramp, and from there ngspice found no
+# solution at any smaller step ("timestep too small" at the driver's drain). Each drain gets
+# the junction capacitance that our geometry gives a 3-fin drain, 0.1 fF (0.133 against 0.034
+# fF bare at 0.35 V and 1 GHz), so that the edge spreads over several steps.
+DRIVER_DRAINS = 8
+DRAIN_JUNCTION = 0.1e-15
+
+
+def driver_drains(instance):
+    """Capacitors on the drain nodes of a kit INVx4 instance at the deck's top level."""
+    return [f"C{instance}_d{index} {instance}.n_m{index}_d 0 {DRAIN_JUNCTION:g}" for index in range(DRIVER_DRAINS)]
+
+
 # WARM START
 # At ff and -40 C the top level's operating point is not found from the all-zero guess: gmin and
 # source stepping both fail in about half of the loop decks, whichever band and code they hold.

@@ -147,6 +147,7 @@ def kick_deck(corner, segments, frequency, name, load=0.0, fastest=None):
              f"vref_source ref_source 0 {edge_pwl(reference)}", f"vfb_source fb_source 0 {edge_pwl(feedback)}",
              "xref_driver 0 vdd_drive ref_source ref INVx4_ASAP7_75t_L",
              "xfb_driver 0 vdd_drive fb_source fb INVx4_ASAP7_75t_L",
+             *blocks.driver_drains("xref_driver"), *blocks.driver_drains("xfb_driver"),
              "xbias en 0 iref vdd 0 bias", f"xring {blocks.RING_PORTS} ring",
              "xpfd ref fb en up upb dn dnb vdd 0 pfd",
              f"xpump up upb dn dnb vicp vring {CODE_PORTS} vdd 0 chargepump",

@@ -108,7 +108,7 @@ def fit_netlist(corner, band, codes, bank=True, detector=True, cycles=FIT_CYCLES
     edges = [(FIT_FIRST_EDGE + cycle / corner.fref, 0.5 / corner.fref) for cycle in range(int(stop * corner.fref) + 1)]
     if detector:
         reference = [*blocks.driver_supply("vdd_ref"), f"vref_source ref_source 0 {reference_source(edges, 1 / corner.fref)}",
-                     f"xdriver 0 vdd_ref ref_source ref {DRIVER}"]
+                     f"xdriver 0 vdd_ref ref_source ref {DRIVER}", *blocks.driver_drains("xdriver")]
         enable = [f"vloop_en loop_en 0 pwl(0 0 {ENABLE:.6g} 0 {ENABLE + 20e-12:.6g} {{vdd}})", "vpreset preset 0 0"]
     else:
         reference = []
@@ -326,7 +326,7 @@ def loop_netlist(corner, band, code, fref, edges, circuit=None):
     lines = [blocks.preamble(corner, "* prism-lanes closed loop"),
              "vdd vdd 0 {vdd}", *blocks.driver_supply("vdd_ref"),
              f"vref_source ref_source 0 {reference_source(edges, 1 / fref)}",
-             f"xdriver 0 vdd_ref ref_source ref {DRIVER}",
+             f"xdriver 0 vdd_ref ref_source ref {DRIVER}", *blocks.driver_drains("xdriver"),
              "vbias_en bias_en 0 {vdd}", "vbias_fast bias_fast 0 0",
              f"vloop_en loop_en 0 pwl(0 0 {ENABLE:.6g} 0 {ENABLE + 20e-12:.6g} {{vdd}})",
              "vpreset preset 0 0", f"vrst rst 0 pwl(0 {{vdd}} {RELEASE:.6g} {{vdd}} {RELEASE + 20e-12:.6g} 0)"]

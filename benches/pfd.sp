@@ -25,6 +25,24 @@ vfbin fbin 0 pwl(0 {vdd}
 + )
 xrefdrv 0 vdd refin ref INVx4_ASAP7_75t_L
 xfbdrv 0 vdd fbin fb INVx4_ASAP7_75t_L
+* The kit cell has no junction capacitance on its drains, and without it the driver's edge
+* stalls ngspice at steps over 5 ps. Each drain gets that of a 3-fin drain in our geometry.
+Cxrefdrv_d0 xrefdrv.n_m0_d 0 0.1f
+Cxrefdrv_d1 xrefdrv.n_m1_d 0 0.1f
+Cxrefdrv_d2 xrefdrv.n_m2_d 0 0.1f
+Cxrefdrv_d3 xrefdrv.n_m3_d 0 0.1f
+Cxrefdrv_d4 xrefdrv.n_m4_d 0 0.1f
+Cxrefdrv_d5 xrefdrv.n_m5_d 0 0.1f
+Cxrefdrv_d6 xrefdrv.n_m6_d 0 0.1f
+Cxrefdrv_d7 xrefdrv.n_m7_d 0 0.1f
+Cxfbdrv_d0 xfbdrv.n_m0_d 0 0.1f
+Cxfbdrv_d1 xfbdrv.n_m1_d 0 0.1f
+Cxfbdrv_d2 xfbdrv.n_m2_d 0 0.1f
+Cxfbdrv_d3 xfbdrv.n_m3_d 0 0.1f
+Cxfbdrv_d4 xfbdrv.n_m4_d 0 0.1f
+Cxfbdrv_d5 xfbdrv.n_m5_d 0 0.1f
+Cxfbdrv_d6 xfbdrv.n_m6_d 0 0.1f
+Cxfbdrv_d7 xfbdrv.n_m7_d 0 0.1f
 
 * en is low through cycle 0, so both outputs must stay low there
 ven en 0 pwl(0 0 2500p 0 2520p {vdd})

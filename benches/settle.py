@@ -13,9 +13,10 @@ CYCLES = 48
 LAST = 16
 TRANSISTOR_CYCLES = 10
 EDGE = 30e-12  # behavioural divider edge, sharpened by the kit inverter
-# The 48-cycle run has no transistor ring, so it may step past loop.MAX_STEP. At 6.66 ps one of
-# the storage bank's decisions stalled it at tt.
-SETTLE_STEP = {"tt": 5e-12, "ss": 4e-12, "ff": 5e-12}
+# The 48-cycle run steps at Tout/50. With the kit drivers' drain capacitance (blocks.driver_drains)
+# that holds at tt. Before it, 6.66 ps stalled at tt and ff and 5 ps at ss at 250 MHz, and those
+# corners keep their caps until a run shows otherwise.
+SETTLE_STEP = {"ss": 4e-12, "ff": 5e-12}
 
 
 # BEHAVIOURAL RING STAGES AND DIVIDER
@@ -54,6 +55,7 @@ def behavioural_lines(oscillator, fref, first, vdd):
         "xoscillator vring phase 0 oscillator",
         "xdivider_model phase fbb div4 0 divider_model",
         f"xfb_driver 0 vdd fbb fb {loop.DRIVER}",
+        *blocks.driver_drains("xfb_driver"),
         ".ic v(phase)=0",
     ]
 
@@ -115,7 +117,7 @@ def settling_run(corner, band, lock, oscillator):
     """The 48 behavioural cycles from the start code: (errors, codes, step-slot phase)."""
     fref, half = corner.fref, corner.vdd / 2
     circuit = settling_circuit(corner, oscillator, fref)
-    step = loop.rule_step(fref, SETTLE_STEP[corner.name])
+    step = loop.rule_step(fref, SETTLE_STEP.get(corner.name, 1.0))
     waves, reference, errors, codes, _, _ = loop.closed_loop(corner, band, loop.start_code(lock), fref, CYCLES, "settle",
                                                              step,
                                                              probes=[loop.SLOT_PROBE], circuit=circuit)

@@ -177,6 +177,7 @@ def storage_netlist(corner, band, cycles, ring=None):
              f"xdn_driver 0 vdd_drive dn_source dn {DRIVER}",
              f"xpreset_driver 0 vdd_drive preset_source preset {DRIVER}",
              f"xen_driver 0 vdd_drive en_source loop_en {DRIVER}",
+             *[line for driver in ("xref", "xup", "xdn", "xpreset", "xen") for line in blocks.driver_drains(f"{driver}_driver")],
              f"xbank up dn ref loop_en preset vicp vring b0 b1 b2 b3 b4 b5 {cells} stup stdn top bottom vdd 0 storage_bank"]
 
     # top-level loads: wire on every cell output, the logic's inputs on the flags
