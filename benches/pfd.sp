@@ -94,7 +94,8 @@ Cw_upw_b upw_b 0 {0.15f*cscale}
 Cw_dnw dnw 0 {0.15f*cscale}
 Cw_dnw_b dnw_b 0 {0.15f*cscale}
 
-.tran 1p 27.2n
+* No ring here, so the steps are free up to 2 ps. The edges' crossings still need them that short.
+.tran 1p 27.2n 0 2p
 
 * DISABLED
 .meas tran en_up_max max v(up) from=400p to=2400p
