@@ -82,14 +82,14 @@ def main():
     corner = blocks.corner_from_environment()
     chunks = split(sweep(), CHUNKS)
     # One chunk at a time, the top first, so that each later chunk steps at its own fastest point.
-    parts, measured, steps = [None] * len(chunks), {}, [None] * len(chunks)
+    parts, measured, chunk_steps = [None] * len(chunks), {}, [None] * len(chunks)
     for index in run_order(chunks):
         fastest = chunk_fastest(chunks[index], measured)
         if fastest is None:
-            steps[index] = STEP[corner.name]
-            found, cpu = blocks.measure_tuning(corner, chunks[index], f"tuning{index}", steps[index])
+            chunk_steps[index] = STEP[corner.name]
+            found, cpu = blocks.measure_tuning(corner, chunks[index], f"tuning{index}", chunk_steps[index])
         else:
-            found, cpu, steps[index] = blocks.measure_tuning_ruled(corner, chunks[index], f"tuning{index}", fastest)
+            found, cpu, chunk_steps[index] = blocks.measure_tuning_ruled(corner, chunks[index], f"tuning{index}", fastest)
         parts[index] = (found, cpu)
         measured.update({point: figure.frequency for point, figure in found.items()})
     tuning = {point: figure for found, _ in parts for point, figure in found.items()}
@@ -154,7 +154,7 @@ def main():
     fewest, step = min((steps_per_cycle_min([figure.frequency for figure in parts[index][0].values()],
                                             deck_step((corner.folder / f"tuning{index}.sp").read_text())),
                         deck_step((corner.folder / f"tuning{index}.sp").read_text())) for index in range(CHUNKS))
-    print("steps_ps = " + " ".join(f"{value * 1e12:.3g}" for value in steps))
+    print("chunk_steps_ps = " + " ".join(f"{value * 1e12:.3g}" for value in chunk_steps))
     print(f"steps_per_cycle_min = {fewest:.2f}")
 
     with open(corner.folder / "tuning.csv", "w") as table_file:
