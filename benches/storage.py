@@ -25,7 +25,9 @@ PFD_DELAY = 50e-12  # earlier pulse edge after the reference edge
 RESET_DELAY = 80e-12  # both pulses fall this long after the later edge
 PRESET_DELAY = 150e-12  # preset moves after the reference edge, as a register output would
 EDGE = 20e-12
-MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 4e-12}  # at ff, 5 ps stalled the kit drivers of up and dn
+# A run steps at a fiftieth of its ring's cycle at the run's code (deck_step). Before the kit drivers'
+# drain capacitance, 5 ps stalled their up and dn edges at ff, and ss and ff keep that cap untried.
+MAX_STEP = {"ss": 4e-12, "ff": 4e-12}
 SLOT_COUNTER = 5  # counter at the start, so that cycles 2 and 10 are step slots
 ESTIMATE_LEAD = 1.25  # times Tout/8: past the window's upper limit, so the estimate run decides
 BRACKET = 1e-12  # sweep offset on each side of the estimated window edge
@@ -197,8 +199,15 @@ def start_deck(corner, band, code, cycles, name):
     return "\n".join(lines + start_control(corner, name))
 
 
+def deck_step(corner, fastest=None):
+    """A fiftieth of the ring's cycle at fastest (Hz), under the corner's cap; 4 ps without it."""
+    if fastest is None:
+        return MAX_STEP.get(corner.name, 4e-12)
+    return blocks.cycle_step(fastest, MAX_STEP.get(corner.name))
+
+
 def start_control(corner, name):
-    step = MAX_STEP.get(corner.name, MAX_STEP["tt"])
+    step = deck_step(corner)
     return [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
             f"tran {step:.6g} {step:.6g} 0 {step:.6g}", f"wrdata {name}.txt all", f"echo {blocks.DONE}",
             ".endc", ".end", ""]
@@ -225,10 +234,10 @@ def read_start(path):
     return state
 
 
-def storage_deck(corner, band, code, cycles, name, start):
+def storage_deck(corner, band, code, cycles, name, start, fastest=None):
     """The storage run from a solved start: every node held at it by .ic, the flip-flops at the counter state."""
     stop = START + len(cycles) * PERIOD
-    step = MAX_STEP.get(corner.name, MAX_STEP["tt"])
+    step = deck_step(corner, fastest)
     flops = flop_state(SLOT_COUNTER)
     exclude = {node.lower() for line in flops for node in re.findall(r"v\(([^)]+)\)", line)}
     lines = storage_netlist(corner, band, cycles) + blocks.pinned_nodes(start, exclude) + flops
@@ -293,7 +302,7 @@ def settled_bank(deck, corner, name):
 
     circuit = [line for line in lines[:control] if not line.startswith(".ic")]
     fixed = blocks.source_nodes(circuit)
-    step = MAX_STEP.get(corner.name, MAX_STEP["tt"])
+    step = deck_step(corner)
     held = blocks.pinned_nodes(state, fixed)
     settle = circuit + held + [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                                f"tran {step:.6g} {BANK_SETTLE:.6g} 0 {step:.6g} uic", f"wrdata {name}.txt all",
@@ -303,13 +312,13 @@ def settled_bank(deck, corner, name):
     return settled
 
 
-def run_storage(corner, band, code, cycles, name):
+def run_storage(corner, band, code, cycles, name, fastest=None):
     # OPERATING POINT
     # The flip-flop states go on only once every other node is solved, so that op has nothing left to find.
     start = solve_start(corner, band, code, cycles, name)
 
     # RUN
-    deck, stop = storage_deck(corner, band, code, cycles, name, start)
+    deck, stop = storage_deck(corner, band, code, cycles, name, start, fastest)
     blocks.run_spice(deck, corner.folder, name, needed=stop - PERIOD / 4)
     waves = measure.read_wrdata(corner.folder / f"{name}.txt", PROBES)
     if waves["time"][-1] < stop - PERIOD / 4:
@@ -518,13 +527,16 @@ def lock_point(corner, key, fref, coarse):
     fout = blocks.DIVIDE * fref
     direction = 1 if key == TOP_POINT else -1
     corner = in_folder(corner, key)
-    band, code, _ = blocks.choose_band_code(corner, fout, coarse)
-    tuning, _ = blocks.measure_tuning(corner, unit_step_points(band), "unit_step")
+    pick = blocks.band_search(corner, fout, coarse)
+    band, code = pick.band, pick.code
+    tuning, _, _ = blocks.measure_tuning_ruled(corner, unit_step_points(band), "unit_step",
+                                               pick.frequency_at(1) * blocks.PREDICTION_MARGIN, MAX_STEP.get(corner.name))
 
     cycles = estimate_cycles(direction, 1 / fout / 8)
-    waves = run_storage(corner, band, blocks.CODES if direction > 0 else 0, cycles, "estimate")
+    rail = blocks.CODES if direction > 0 else 0
+    waves = run_storage(corner, band, rail, cycles, "estimate", pick.frequency_at(rail) * blocks.PREDICTION_MARGIN)
     initial, results = read_cycles(waves, corner.vdd, len(cycles))
-    return dict(key=key, corner=corner, direction=direction, band=band, code=code, fout=fout,
+    return dict(key=key, corner=corner, direction=direction, band=band, code=code, fout=fout, pick=pick,
                 step=unit_step(tuning, band), estimate=(cycles, initial, results),
                 estimates=tie_estimates(cycles, results))
 
@@ -533,7 +545,8 @@ def lock_run(point):
     """Edge, bracket and slot run at the lock code; every run of the point is judged with its windows."""
     burst = BURST_UI / point["fout"]
     cycles = lock_cycles(point["direction"], point["estimates"], burst)
-    waves = run_storage(point["corner"], point["band"], point["code"], cycles, "lock")
+    waves = run_storage(point["corner"], point["band"], point["code"], cycles, "lock",
+                        point["pick"].frequency_at(point["code"]) * blocks.PREDICTION_MARGIN)
     initial, results = read_cycles(waves, point["corner"].vdd, len(cycles))
     windows = (tie_window(results, 1), tie_window(results, -1))
     misses = {"estimate": [], "lock": []}

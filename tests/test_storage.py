@@ -285,3 +285,12 @@ def test_check_cycles_lists_each_miss_with_its_cycle():
     failures = storage.check_cycles(cycles, 16, results, (25e-12, 25e-12), misses)
     assert sum(failures.values()) == len(misses) >= 2
     assert misses[0][:2] == (0, "edge") and "27.00 ps" in misses[0][2]
+
+
+def test_deck_step_follows_the_ring_under_the_corner_cap():
+    tt = blocks.Corner("tt", 0.7, Path("h"), Path("n"), Path("."), None)
+    ss = blocks.Corner("ss", 0.665, Path("h"), Path("n"), Path("."), None)
+    assert storage.deck_step(tt, 3.0e9) == pytest.approx(6.66e-12, abs=1e-18)
+    assert storage.deck_step(tt, 4.5e9) == pytest.approx(4.44e-12, abs=1e-18)
+    assert storage.deck_step(ss, 3.0e9) == pytest.approx(4e-12, abs=1e-18)
+    assert storage.deck_step(tt) == pytest.approx(4e-12)
