@@ -599,12 +599,6 @@ def band_code_path(bands):
     return [(band, 0) for band in bands] + [(band, CODES) for band in reversed(bands)]
 
 
-def coarse_frequency(found, band):
-    """The frequency at code 16 of any band, linear between the coarse run's bands. The ring's
-    frequency is concave in the band, so this reads up to about 0.3% low between them."""
-    return float(numpy.interp(band, COARSE_BANDS, [found[coarse, 16].frequency for coarse in COARSE_BANDS]))
-
-
 @dataclasses.dataclass
 class Pick:
     """A band search's pick, and the band's frequencies at both code ends in its fine run."""
@@ -622,9 +616,11 @@ class Pick:
 def band_search(corner, target, coarse_run=None):
     """Measure a few bands, then the bracketing ones at both code ends, and pick the nearest code.
 
-    coarse_run: what coarse_tuning returned, so that several targets share one coarse run. The
-    fine run steps at a fiftieth of its fastest point, the top band at code 32, as the coarse run
-    predicts it.
+    coarse_run: what coarse_tuning returned, so that several targets share one coarse run.
+
+    The fine run keeps the tuning bench's step. At a fiftieth of its own fastest point (5.82 ps at
+    3.0 GHz, tt) it read the ring 0.1% slower, and the pick at 3.0 GHz went from band 8 to band 9,
+    whose targets sat 0.0715 and 0.086 of their spans from the middle.
     """
     coarse = COARSE_BANDS
     found, cpu = coarse_run if coarse_run is not None else coarse_tuning(corner)
@@ -634,8 +630,7 @@ def band_search(corner, target, coarse_run=None):
     if high != low:
         guess += (high - low) * (target - found[low, 16].frequency) / (found[high, 16].frequency - found[low, 16].frequency)
     near = sorted({min(63, max(0, round(guess) + step)) for step in (-2, -1, 0, 1, 2)})
-    fastest = coarse_frequency(found, near[-1]) * CODE_RISE * PREDICTION_MARGIN
-    fine, more, _ = measure_tuning_ruled(corner, band_code_path(near), "choose_fine", fastest)
+    fine, more = measure_tuning(corner, band_code_path(near), "choose_fine")
     index, code = measure.pick_band_code(band_table(fine, near), None, target)
     band = near[index]
     return Pick(band, code, cpu + more, fine[band, 0].frequency, fine[band, CODES].frequency)

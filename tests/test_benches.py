@@ -219,12 +219,6 @@ def test_cycle_step_is_a_fiftieth_floored_to_10_fs():
         blocks.cycle_step(0.0)
 
 
-def test_coarse_frequency_is_linear_between_coarse_bands():
-    found = {(band, 16): blocks.Tuning(2e9 + band * 5e7, 0.4, 1e-3) for band in blocks.COARSE_BANDS}
-    assert blocks.coarse_frequency(found, 24) == pytest.approx(2e9 + 24 * 5e7)
-    assert blocks.coarse_frequency(found, 63) == pytest.approx(2e9 + 63 * 5e7)
-
-
 def test_pick_reads_the_code_linearly_between_its_ends():
     pick = blocks.Pick(38, 15, 0.0, 4.0e9, 4.5e9)
     assert pick.frequency_at(0) == pytest.approx(4.0e9)
