@@ -33,7 +33,6 @@ def bias_deck(corner, name):
              f"ven_source en_source 0 pwl(0 0 1n 0 1.02n {{vdd}} {START:.6g} {{vdd}} {START + 20e-12:.6g} 0)",
              f"vfast_source fast_source 0 pwl(0 0 {release:.6g} 0 {release + 20e-12:.6g} {{vdd}})",
              f"xen_driver 0 vdd_drive en_source en {DRIVER}", f"xfast_driver 0 vdd_drive fast_source fast {DRIVER}",
-             *blocks.driver_drains("xen_driver"), *blocks.driver_drains("xfast_driver"),
              "xbias en fast bias_out vdd 0 bias", "vsense bias_out iref 0",
 
              # the ring's own feed at the first search trial, its supply node held where the stages keep it
