@@ -323,12 +323,9 @@ def driver_supply(net):
             f"C{net}_decap {net} 0 {DRIVER_DECAP:g}"]
 
 
-# The kit's INVx4 is extracted from a layout whose devices carry no junction geometry, and its
-# drains reach the output through 0.03 Ohm and a few aF. On a light load its output fell 0.5 V
-# within one 6.5 ps step at the middle of its input ramp, and from there ngspice found no
-# solution at any smaller step ("timestep too small" at the driver's drain). Each drain gets
-# the junction capacitance that our geometry gives a 3-fin drain, 0.1 fF (0.133 against 0.034
-# fF bare at 0.35 V and 1 GHz), so that the edge spreads over several steps.
+# The kit's INVx4 is extracted without junction geometry, so on a light load its output fell
+# 0.5 V within one 6.5 ps step and ngspice then found no solution at any smaller step. Each
+# drain gets the junction capacitance of a 3-fin drain in our geometry.
 DRIVER_DRAINS = 8
 DRAIN_JUNCTION = 0.1e-15
 
@@ -425,25 +422,19 @@ SLOT = 2.5e-9
 SETTLE = 0.8e-9
 
 # The tuning deck's own timing. The first point is held through LEAD while the phase buffers'
-# self-bias settles, which moves the ring's load. A point that jumps by more than one band from
-# the one before gets a warm-up slot: the dac gate line and vring recover from the jump with a
-# time constant of about 0.8 ns, and after one slot the reading is within 0.02% of the settled
-# one (choose_coarse at tt, band jumps of 16), under the 0.03% to which a slot's window reads.
-# A jump of the code alone needs none: the unit sources feed vring directly, and the code 32
-# point right after code 0 read within 0.03% at once (choose_fine at tt). The 1.23 ns window
-# after settling holds at least two whole periods of the slowest band (about 2.1 GHz at ss).
+# self-bias settles, which moves the ring's load. A jump of more than one band gets a warm-up
+# slot, after which the dac gate line and vring read within 0.02% of settled. A jump of the
+# code alone needs none. The 1.23 ns window after settling holds at least two whole periods
+# of the slowest band (about 2.1 GHz at ss).
 TUNING_LEAD = 4.0e-9
 TUNING_SLOT = 1.75e-9
 TUNING_SETTLE = 0.5e-9
 TUNING_WARM_UP = 1
 
-# THE STEP RULE
-# A deck steps at a fiftieth of the fastest output cycle that it runs, floored to 10 fs. Where
-# that cycle is known only from a run made before the deck, the prediction carries a margin and
-# the deck checks its own fastest reading afterwards (measure_tuning_ruled).
+# STEP RULE
 STEPS_PER_CYCLE = 50
-PREDICTION_MARGIN = 1.01  # over a frequency read at a neighbouring point, or interpolated between measured ones
-CODE_RISE = 1.08  # f(band, 32) over f(band, 16), at most: the fine range is 12.6 to 13.7% at tt (f(32) / f(16) <= 1.066)
+PREDICTION_MARGIN = 1.01  # over a frequency read at a neighbouring point or interpolated
+CODE_RISE = 1.08  # f(band, 32) over f(band, 16), 1.066 at most at tt
 
 # The step of a deck that runs the top band before anything has measured it (the coarse band
 # search, the model bench's seed bands): a fiftieth of band 63 at code 32, 6.2 GHz at tt and

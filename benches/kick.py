@@ -24,9 +24,7 @@ SPACING = 4e-9
 SETTLED = 0.5e-9
 GAP = 0.6e-9
 TAUS = numpy.geomspace(0.4e-9, 8e-9, 48)
-# The ring's fastest cycle during a kick over its frequency at rest: a 0.5 UI kick advances the
-# ring by Kp times 0.5 UI over about 2 ns, which is 1.4% at 4.5 GHz and Kp 0.25.
-KICK_RISE = 1.02
+KICK_RISE = 1.02  # a 0.5 UI kick speeds the ring by about 1.4% at its peak
 
 
 @dataclasses.dataclass

@@ -20,10 +20,8 @@ LAST = 16
 START_ERROR_UI = 0.5
 START_OFFSET = 2
 DRIVER = "INVx4_ASAP7_75t_L"
-# The fit and the transistor cycles that it stands in for step alike, at a fiftieth of the fit's
-# fastest cycle, its highest code (fit_step): the transistor ring slows as the step grows, and
-# a fit made at 3 ps left the ten cycles at 6.66 ps 0.04 UI off at tt. MAX_STEP caps both where
-# the phase buffers and the divider stall (ff).
+# The fit and the transistor cycles share one step (fit_step), because the transistor ring
+# slows as the step grows. MAX_STEP caps both where the phase buffers and the divider stall.
 MAX_STEP = blocks.RING_MAX_STEP
 SLOT_PROBE = "v(@xstore.slot_b)"
 WINDOW_UI = 0.125

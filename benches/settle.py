@@ -13,9 +13,8 @@ CYCLES = 48
 LAST = 16
 TRANSISTOR_CYCLES = 10
 EDGE = 30e-12  # behavioural divider edge, sharpened by the kit inverter
-# The 48-cycle run steps at Tout/50. With the kit drivers' drain capacitance (blocks.driver_drains)
-# that holds at tt. Before it, 6.66 ps stalled at tt and ff and 5 ps at ss at 250 MHz, and those
-# corners keep their caps until a run shows otherwise.
+# The 48-cycle run steps at Tout/50, which ran at tt once the kit drivers had their drain
+# capacitance. ss and ff keep their caps, untried at larger steps.
 SETTLE_STEP = {"ss": 4e-12, "ff": 5e-12}
 
 

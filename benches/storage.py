@@ -25,8 +25,7 @@ PFD_DELAY = 50e-12  # earlier pulse edge after the reference edge
 RESET_DELAY = 80e-12  # both pulses fall this long after the later edge
 PRESET_DELAY = 150e-12  # preset moves after the reference edge, as a register output would
 EDGE = 20e-12
-# A run steps at a fiftieth of its ring's cycle at the run's code (deck_step). Before the kit drivers'
-# drain capacitance, 5 ps stalled their up and dn edges at ff, and ss and ff keep that cap untried.
+# Caps under the rule's step, untried at larger steps since the drivers' drain capacitance
 MAX_STEP = {"ss": 4e-12, "ff": 4e-12}
 SLOT_COUNTER = 5  # counter at the start, so that cycles 2 and 10 are step slots
 ESTIMATE_LEAD = 1.25  # times Tout/8: past the window's upper limit, so the estimate run decides
