@@ -71,13 +71,17 @@ def part_corner(corner, name, **changes):
     return dataclasses.replace(corner, folder=folder, **changes)
 
 
+def point(pick):
+    return pick.band, pick.code
+
+
 def search_tasks(corner):
     """One coarse run, then the fine runs of both targets."""
     tasks = {"coarse": Task((), lambda _: blocks.coarse_tuning(corner))}
     for label, target in TARGETS.items():
         fine = part_corner(corner, f"search_{label}")
         tasks[f"search_{label}"] = Task(("coarse",), lambda done, fine=fine, target=target:
-                                        blocks.choose_band_code(fine, target, done["coarse"])[:2])
+                                        blocks.band_search(fine, target, done["coarse"]))
     return tasks
 
 
@@ -90,21 +94,21 @@ def measure_tasks(corner, conditions, source):
     for label in TARGETS:
         place = part_corner(corner, f"storage_{label}")
         tasks[f"storage_estimate_{label}"] = Task((f"search_{label}",), lambda done, place=place, label=label:
-                                                  storage.lock_point(place, label, *done[f"search_{label}"]))
+                                                  storage.lock_point(place, label, done[f"search_{label}"]))
     pump = part_corner(corner, "pump")
     for label in ("4g5", "3g0"):
         tasks[f"kick_{label}"] = Task((f"search_{label}",), lambda done, label=label, pump=pump:
-                                      kick.run_kicks(pump, *kick.lock_run(f"kick_{label}", done[f"search_{label}"])))
+                                      kick.run_kicks(pump, *kick.lock_run(f"kick_{label}", point(done[f"search_{label}"]))))
     tasks["kick_top"] = Task((), lambda _, pump=pump: kick.run_kicks(pump, *kick.lock_run("kick_top")))
     for label, target in TARGETS.items():
         place = part_corner(corner, f"vring_{label}", fref=target / blocks.DIVIDE)
         for run in vring.RUNS:
             tasks[f"vring_{run}_{label}"] = Task((f"search_{label}",), lambda done, place=place, label=label, run=run:
-                                                 vring.run(place, *done[f"search_{label}"], run))
+                                                 vring.run(place, *point(done[f"search_{label}"]), run))
     for label in TARGETS:
         place = part_corner(corner, f"storage_{label}")
         tasks[f"storage_step_{label}"] = Task((f"search_{label}",), lambda done, place=place, label=label:
-                                              storage.unit_step_at(place, done[f"search_{label}"][0]))
+                                              storage.unit_step_at(place, done[f"search_{label}"]))
     tasks.update(drift_tasks(conditions, source))
     return tasks
 
@@ -119,7 +123,7 @@ def drift_tasks(conditions, source):
             name = drift.hold_name(label, condition, lock_condition)
             needs = (f"search_{label}",) + ((locked,) if source == "ideal" and name != locked else ())
             tasks[name] = Task(needs, lambda done, place=place, label=label, name=name, locked=locked:
-                               drift.hold(place, *done[f"search_{label}"], name,
+                               drift.hold(place, *point(done[f"search_{label}"]), name,
                                           done[locked][0][0].iref if locked in done else None))
     return tasks
 
@@ -129,7 +133,7 @@ def drift_part(done, conditions, prefix):
     lines, found, worsts = [], [], []
     for label in TARGETS:
         held = {condition: done[drift.hold_name(label, condition, lock_condition)][0] for condition, _ in conditions}
-        table, figures, worst = drift.report(label, *done[f"search_{label}"], (lock_condition, held[lock_condition]),
+        table, figures, worst = drift.report(label, *point(done[f"search_{label}"]), (lock_condition, held[lock_condition]),
                                              drift.end_rows(held), prefix)
         lines += table
         found += figures
@@ -151,14 +155,14 @@ def main():
     done = run_tasks(tasks)
 
     picks = [(f"{quantity}_{label}", f"{value}") for label in TARGETS
-             for quantity, value in zip(("band", "code"), done[f"search_{label}"])]
+             for quantity, value in zip(("band", "code"), point(done[f"search_{label}"]))]
     parts = [("search", picks)]
     if source == "bias":
         parts.append(("pump", kick.figures(corner, {name: done[name] for name in ("kick_4g5", "kick_3g0", "kick_top")})))
         points = [dict(done[f"storage_lock_{label}"], step=done[f"storage_step_{label}"]) for label in ("4g5", "3g0")]
         parts.append(("storage", storage.figures(points)))
         parts.append(("vring", vring.figures({label: vring.lock_point(part_corner(corner, f"vring_{label}", fref=TARGETS[label] / blocks.DIVIDE),
-                                                                      *done[f"search_{label}"])
+                                                                      *point(done[f"search_{label}"]))
                                               for label in ("4g5", "3g0")})))
     lines, figures = drift_part(done, conditions, "ring_" if source == "ideal" else "")
     parts.append(("drift", figures))

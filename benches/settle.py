@@ -13,9 +13,9 @@ CYCLES = 48
 LAST = 16
 TRANSISTOR_CYCLES = 10
 EDGE = 30e-12  # behavioural divider edge, sharpened by the kit inverter
-# The 48-cycle run has no transistor ring, so it may step past loop.MAX_STEP. At 6.66 ps one of
-# the storage bank's decisions stalled it at tt.
-SETTLE_STEP = {"tt": 5e-12, "ss": 4e-12, "ff": 5e-12}
+# The 48-cycle run steps at Tout/50, which ran at tt once the kit drivers had their drain
+# capacitance. ss and ff keep their caps, untried at larger steps.
+SETTLE_STEP = {"ss": 4e-12, "ff": 5e-12}
 
 
 # BEHAVIOURAL RING STAGES AND DIVIDER
@@ -54,6 +54,7 @@ def behavioural_lines(oscillator, fref, first, vdd):
         "xoscillator vring phase 0 oscillator",
         "xdivider_model phase fbb div4 0 divider_model",
         f"xfb_driver 0 vdd fbb fb {loop.DRIVER}",
+        *blocks.driver_drains("xfb_driver"),
         ".ic v(phase)=0",
     ]
 
@@ -115,7 +116,7 @@ def settling_run(corner, band, lock, oscillator):
     """The 48 behavioural cycles from the start code: (errors, codes, step-slot phase)."""
     fref, half = corner.fref, corner.vdd / 2
     circuit = settling_circuit(corner, oscillator, fref)
-    step = loop.rule_step(fref, SETTLE_STEP[corner.name])
+    step = loop.rule_step(fref, SETTLE_STEP.get(corner.name, 1.0))
     waves, reference, errors, codes, _, _ = loop.closed_loop(corner, band, loop.start_code(lock), fref, CYCLES, "settle",
                                                              step,
                                                              probes=[loop.SLOT_PROBE], circuit=circuit)
@@ -129,7 +130,7 @@ def transistor_cycles(corner, band, lock, oscillator):
     opened = loop.flat_top(corner) if corner.name in loop.SETTLED_START else None
     # The closed run goes first: where its deck fails, the kick is not run.
     waves, reference, errors, codes, _, _ = loop.closed_loop(corner, band, lock, fref, TRANSISTOR_CYCLES, "cycles",
-                                                             loop.transistor_step(corner, fref),
+                                                             loop.transistor_step(corner, oscillator),
                                                              probes=["v(@clk)", loop.SLOT_PROBE], circuit=opened)
     parameters, _ = loop.model_parameters(corner, band, lock, oscillator.frequency_at(lock), oscillator.step_hz(lock))
     feedback = measure.crossings(waves["time"], waves["fb"], half)
@@ -146,8 +147,9 @@ def main():
     corner = blocks.corner_from_environment()
     if corner.fref is None:
         raise RuntimeError("SIGNOFF_FREF is unset: the settling bench runs at a row's reference frequency")
-    band, guess, _ = blocks.choose_band_code(corner, blocks.DIVIDE * corner.fref)
-    oscillator, lock, _ = loop.lock_oscillator(corner, band, guess, blocks.DIVIDE * corner.fref)
+    pick = blocks.band_search(corner, blocks.DIVIDE * corner.fref)
+    band = pick.band
+    oscillator, lock, _ = loop.lock_oscillator(corner, band, pick.code, blocks.DIVIDE * corner.fref, pick=pick)
 
     # The 48-cycle run goes to a process of its own beside the transistor cycles, so that the
     # bench takes the longer of the two: the settling runs are the longest of the sign-off and

@@ -102,8 +102,8 @@ def fake_runs(monkeypatch, tmp_path, calls):
     corner.header.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
     monkeypatch.setattr(blocks, "corner_from_environment", lambda: corner)
     monkeypatch.setattr(blocks, "coarse_tuning", lambda corner: calls.append(("coarse", corner.folder)) or ({}, 1.0))
-    monkeypatch.setattr(blocks, "choose_band_code", lambda corner, target, coarse: calls.append(("fine", corner.folder)) or
-                        ((12, 17, 2.0) if target == 3.0e9 else (38, 15, 2.0)))
+    monkeypatch.setattr(blocks, "band_search", lambda corner, target, coarse: calls.append(("fine", corner.folder)) or
+                        (blocks.Pick(12, 17, 2.0, 2.9e9, 3.1e9) if target == 3.0e9 else blocks.Pick(38, 15, 2.0, 4.4e9, 4.7e9)))
 
     def run_kicks(corner, segments, frequency, name, load=0.0):
         calls.append((name, corner.folder, tuple((segment.band, segment.code) for segment in segments)))
@@ -112,9 +112,9 @@ def fake_runs(monkeypatch, tmp_path, calls):
 
     monkeypatch.setattr(kick, "run_kicks", run_kicks)
     monkeypatch.setattr(kick, "multiplier", lambda netlist, subckt, device: 1)
-    monkeypatch.setattr(storage, "unit_step_at", lambda corner, band: calls.append(("step", band)) or 0.004)
-    monkeypatch.setattr(storage, "lock_point", lambda corner, key, band, code: calls.append(("estimate", key, band, code)) or
-                        dict(key=key, band=band, code=code, fout=blocks.DIVIDE * storage.LOCK_REFERENCES[key]))
+    monkeypatch.setattr(storage, "unit_step_at", lambda corner, pick: calls.append(("step", pick.band)) or 0.004)
+    monkeypatch.setattr(storage, "lock_point", lambda corner, key, pick: calls.append(("estimate", key, pick.band, pick.code)) or
+                        dict(key=key, band=pick.band, code=pick.code, fout=blocks.DIVIDE * storage.LOCK_REFERENCES[key]))
     monkeypatch.setattr(storage, "lock_run", lambda point: dict(point, windows=(28e-12, 27e-12), vwin=0.41,
                                                                 failures=dict.fromkeys(storage.FAILURES, 0)))
     monkeypatch.setattr(vring, "run", lambda corner, band, code, name: calls.append(("vring", name, corner.fref, band, code)) or 1.0)
