@@ -41,8 +41,8 @@ DFFS = {"xaup": ("win_up", "win_up_b"), "xadn": ("win_dn", "win_dn_b"), "xcmu": 
         "xcmd": ("cmd_dn", "cmd_dn_b"), "xc0": ("count0", "count0_b"), "xc1": ("count1", "count1_b"),
         "xc2": ("count2", "count2_b")}
 REQUESTS = ["v(xbank.req_u1)", "v(xbank.req_u2)", "v(xbank.req_d1)", "v(xbank.req_d2)"]
-PROBES = ["v(ref)", "v(up)", "v(dn)", "v(stup)", "v(stdn)", "v(top)", "v(bottom)", "v(xbank.vwin)", "code", "bubbles",
-          "undecided", *REQUESTS]
+PROBES = ["v(ref)", "v(up)", "v(dn)", "v(stup)", "v(stdn)", "v(top)", "v(bottom)", "v(xbank.vwin)", "v(vicp)", "v(vring)",
+          "code", "bubbles", "undecided", *REQUESTS]
 
 
 @dataclasses.dataclass
@@ -227,21 +227,23 @@ def read_start(path):
 def storage_deck(corner, band, code, cycles, name, start):
     """The storage run from a solved start: every node held at it by .ic, the flip-flops at the counter state."""
     stop = START + len(cycles) * PERIOD
-    step = MAX_STEP.get(corner.name, MAX_STEP["tt"])
     flops = flop_state(SLOT_COUNTER)
     exclude = {node.lower() for line in flops for node in re.findall(r"v\(([^)]+)\)", line)}
     lines = storage_netlist(corner, band, cycles) + blocks.pinned_nodes(start, exclude) + flops
+    return "\n".join(lines + run_control(corner, stop, name)), stop
 
+
+def run_control(corner, stop, name):
+    step = MAX_STEP.get(corner.name, MAX_STEP["tt"])
     high = [f"(v(s{cell}) gt {corner.vdd * CLEAN[1]:.4f})" for cell in range(blocks.CODES)]
     low = [f"(v(s{cell}) lt {corner.vdd * CLEAN[0]:.4f})" for cell in range(blocks.CODES)]
-    lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-              f"let code = {' + '.join(high)}",
-              "let bubbles = " + " + ".join(f"{high[cell + 1]}*{low[cell]}" for cell in range(blocks.CODES - 1)),
-              f"let undecided = {blocks.CODES} - {' - '.join(high)} - {' - '.join(low)}",
-              f"wrdata {name}.txt {' '.join(PROBES)}",
-              "let points = length(time)", "echo POINTS $&points", f"echo {blocks.DONE}", ".endc", ".end", ""]
-    return "\n".join(lines), stop
+    return [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+            f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+            f"let code = {' + '.join(high)}",
+            "let bubbles = " + " + ".join(f"{high[cell + 1]}*{low[cell]}" for cell in range(blocks.CODES - 1)),
+            f"let undecided = {blocks.CODES} - {' - '.join(high)} - {' - '.join(low)}",
+            f"wrdata {name}.txt {' '.join(PROBES)}",
+            "let points = length(time)", "echo POINTS $&points", f"echo {blocks.DONE}", ".endc", ".end", ""]
 
 
 def solve_start(corner, band, code, cycles, name):
@@ -269,10 +271,15 @@ def split_start(corner, band, code, cycles, name):
     blocks.run_spice(ring_start_deck(corner, band, code, f"{name}_ring"), corner.folder, f"{name}_ring")
     ring = read_start(corner.folder / f"{name}_ring.txt")
     deck = bank_start_deck(corner, band, code, cycles, f"{name}_bank", ring)
+    return ring | solved_bank(deck, corner, f"{name}_bank")
+
+
+def solved_bank(deck, corner, name):
+    """The bank's start from its start deck, settled from blocks.WARM_TEMP at the corners in blocks.WARM_START."""
     if corner.name in blocks.WARM_START:
-        return ring | settled_bank(deck, corner, f"{name}_bank")
-    blocks.run_spice(deck, corner.folder, f"{name}_bank")
-    return ring | read_start(corner.folder / f"{name}_bank.txt")
+        return settled_bank(deck, corner, name)
+    blocks.run_spice(deck, corner.folder, name)
+    return read_start(corner.folder / f"{name}.txt")
 
 
 def settled_bank(deck, corner, name):
@@ -542,8 +549,194 @@ def lock_run(point):
     for run, found in misses.items():
         for index, kind, what in found:
             print(f"note: {point['key']} {run} run, cycle {index}: {kind} failure, {what}", flush=True)
-    vwin = float(numpy.mean(waves["v(xbank.vwin)"][waves["time"] > START]))
-    return dict(point, windows=windows, failures=failures, vwin=vwin)
+    settled = waves["time"] > START
+    vwin = float(numpy.mean(waves["v(xbank.vwin)"][settled]))
+    feed = {net: float(numpy.mean(waves[f"v({net})"][settled])) for net in ("vicp", "vring")}
+    return dict(point, windows=windows, failures=failures, vwin=vwin, feed=feed)
+
+
+# WINDOW SEEDS
+# The feed's amplifier holds vwin at vring, so its offset moves every replica's supply. Each
+# seed draws a threshold offset for every transistor of the feed and its unit sources, and the
+# window is measured on the bank with vicp and vring at the lock run's mean levels. The bank
+# there has no storage cells, whose outputs are sources at the code, nor the logic that is then
+# left driving nothing. Its windows are read against the same deck without offsets.
+
+SEEDS = tuple(range(1, 9))
+VT_SIGMA = 15e-3  # one device; an instance of m devices takes VT_SIGMA / sqrt(m)
+FEED = "storage_feed"
+FEED_UNIT = "storage_feed_unit"
+CELLS = ("storage_cell_set", "storage_cell_clear")
+OUTPUTS = ("y", "q", "qb")
+
+
+def multiplier(words):
+    return next((int(float(word[2:])) for word in words if word.lower().startswith("m=")), 1)
+
+
+def feed_offsets(netlist_text, seed):
+    """{(instance, device): delvtrand in volts} for every transistor of the feed and of each of its unit
+    sources, drawn from numpy's generator at seed. The instance is "" for the feed's own devices."""
+    feed = blocks.subckt_lines(netlist_text, FEED)
+    unit = blocks.subckt_lines(netlist_text, FEED_UNIT)
+    devices = [("", words) for words in map(str.split, feed[1:-1]) if words and words[0][0] in "nN"]
+    for words in map(str.split, feed[1:-1]):
+        if words and words[0][0] in "xX" and words[-1].lower() == FEED_UNIT:
+            devices += [(words[0], inner) for inner in map(str.split, unit[1:-1]) if inner and inner[0][0] in "nN"]
+    if not devices:
+        raise RuntimeError(f"{FEED} has no transistor to draw an offset for")
+    generator = numpy.random.default_rng(seed)
+    return {(instance, words[0]): float(generator.standard_normal()) * VT_SIGMA / multiplier(words) ** 0.5
+            for instance, words in devices}
+
+
+def with_offsets(lines, offsets, instance):
+    result = []
+    for line in lines:
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "nN":
+            line = f"{' '.join(words)} delvtrand={offsets[instance, words[0]]:.6e}"
+        result.append(line)
+    return result
+
+
+def seeded_feed(netlist_text, offsets):
+    """The feed with each device's offset, and a copy of the unit source for each unit instance."""
+    feed = blocks.subckt_lines(netlist_text, FEED)
+    unit = blocks.subckt_lines(netlist_text, FEED_UNIT)
+    lines, copies = [], []
+    for line in with_offsets(feed, offsets, ""):
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1].lower() == FEED_UNIT:
+            name = f"{FEED_UNIT}_{words[0].lower()}"
+            copies += [f".subckt {name} {' '.join(unit[0].split()[2:])}", *with_offsets(unit[1:-1], offsets, words[0]),
+                       f".ends {name}"]
+            line = " ".join(words[:-1] + [name])
+        lines.append(line)
+    return copies + lines
+
+
+def pruned_bank(lines, netlist_text):
+    """The bank without its storage cells, and without every gate whose outputs (y, q, qb) are then left
+    on nets that nothing else touches; a wire load on a net left bare goes too."""
+    ports = set(lines[0].split()[2:])
+    body = [line.split("$")[0].split() for line in lines[1:-1]]
+    body = [words for words in body if words and not words[0].startswith("*")]
+    body = [words for words in body if not (words[0][0] in "xX" and words[-1].lower() in CELLS)]
+
+    def nets(words):
+        if words[0][0] in "xX":
+            return [word for word in words[1:-1] if "=" not in word]
+        return words[1:5] if words[0][0] in "nN" else words[1:3]
+
+    def outputs(words):
+        if words[0][0] not in "xX":
+            return []
+        names = blocks.ports(netlist_text, words[-1])
+        return [net for name, net in zip(names, nets(words)) if name.lower() in OUTPUTS]
+
+    while True:
+        uses = {}
+        for words in body:
+            if words[0][0] not in "cC":
+                for net in set(nets(words)):
+                    uses[net] = uses.get(net, 0) + 1
+        bare = [index for index, words in enumerate(body) if outputs(words)
+                and all(uses[net] == 1 and net not in ports for net in outputs(words))]
+        if not bare:
+            break
+        body = [words for index, words in enumerate(body) if index not in bare]
+    body = [words for words in body if words[0][0] not in "cC" or set(nets(words)) <= set(uses) | ports]
+    return [lines[0], *(" ".join(words) for words in body), lines[-1]]
+
+
+def replaced(netlist_text, name, lines):
+    """The netlist with one subcircuit's definition, continuation lines and all, in place of lines."""
+    kept, inside, done = [], False, False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside, done = True, True
+            kept += lines
+        elif inside and words[:1] and words[0].lower() == ".ends":
+            inside = False
+        elif not inside:
+            kept.append(line)
+    if not done:
+        raise RuntimeError(f"no subcircuit {name}")
+    return "\n".join(kept) + "\n"
+
+
+def window_netlist(netlist_text, seed=None):
+    """The netlist with the pruned bank, and with the feed's offsets drawn at seed (none without a seed)."""
+    text = replaced(netlist_text, "storage_bank", pruned_bank(blocks.subckt_lines(netlist_text, "storage_bank"), netlist_text))
+    if seed is None:
+        return text
+    return replaced(text, FEED, seeded_feed(netlist_text, feed_offsets(netlist_text, seed)))
+
+
+def window_lines(corner, band, code, cycles, feed):
+    lines = storage_netlist(corner, band, cycles, feed)
+    return lines + [f"vs{cell} s{cell} 0 {{vdd*{int(cell < code)}}}" for cell in range(blocks.CODES)]
+
+
+def window_run(corner, band, code, leads, feed, start, seed, name):
+    """The cycles' results from the window deck held at start, with the feed's offsets at seed (none for None)."""
+    netlist = corner.folder / f"{name}.spice"
+    netlist.write_text(window_netlist(Path(corner.netlist).read_text(), seed))
+    seeded = dataclasses.replace(corner, netlist=netlist)
+    cycles = window_cycles(leads)
+    stop = START + (len(cycles) - 1) * PERIOD + 0.6 * PERIOD  # past the last reference fall
+    lines = window_lines(seeded, band, code, cycles, feed)
+    lines += blocks.pinned_nodes(start, blocks.source_nodes(lines))  # an .ic on a source node aborted the transient ("out of memory")
+    blocks.run_spice("\n".join(lines + run_control(seeded, stop, name)), corner.folder, name, needed=stop - PERIOD / 20)
+    waves = measure.read_wrdata(corner.folder / f"{name}.txt", PROBES)
+    return read_cycles(waves, corner.vdd, len(cycles))[1]
+
+
+def window_cycles(leads):
+    """A pulse pair, so that each window cycle follows a firing as in lock, then up and dn leading near their edges."""
+    return [PRIME, Cycle(leads[0]), Cycle(-leads[1])]
+
+
+def window_seeds(corner, band, code, seeds, leads, feed):
+    """Windows at a lock point over seeds: ((up, dn) without offsets, {seed: (up, dn)}).
+
+    leads: (up, dn) leads at the source near the window edges, as the lock run measured them.
+    feed: {"vicp": volts, "vring": volts}, the ring's mean levels at the point. A seed whose
+    window lies more than TIE_SPAN from the lead runs again with its leads at that window.
+    """
+    corner = in_folder(corner, "seeds")
+    netlist = corner.folder / "pruned.spice"
+    netlist.write_text(window_netlist(Path(corner.netlist).read_text()))
+    pruned = dataclasses.replace(corner, netlist=netlist)
+    deck = window_lines(pruned, band, code, window_cycles(leads), feed) + latch_state() + start_control(corner, "start")
+    start = solved_bank("\n".join(deck), pruned, "start")
+
+    def measured(seed):
+        name = "nominal" if seed is None else f"seed{seed}"
+        results = window_run(corner, band, code, leads, feed, start, seed, name)
+        readings = (results[1].window_up, results[2].window_dn)
+        if None in readings:
+            raise RuntimeError(f"{name}: a replica request is missing")
+        if all(abs(abs(result.lead) - reading) < TIE_SPAN for result, reading in zip(results[1:], readings)):
+            return readings
+        results = window_run(corner, band, code, readings, feed, start, seed, f"{name}_again")
+        return tie_window(results, 1), tie_window(results, -1)
+
+    return measured(None), {seed: measured(seed) for seed in seeds}
+
+
+def seed_figures(nominal, seeded, windows):
+    """Each seed's windows on the lock run's, as (up, dn) pairs, and the largest sigma of either over the seeds
+    in percent of its nominal. nominal and windows are (up, dn) without offsets in the window deck and in the
+    lock run; seeded is {seed: (up, dn)}."""
+    if len(seeded) < 2:
+        raise ValueError("a sigma needs two seeds or more")
+    shifted = [tuple(window + value - base for window, value, base in zip(windows, pair, nominal))
+               for pair in seeded.values()]
+    sigma = max(float(numpy.std([pair[side] for pair in seeded.values()], ddof=1)) / nominal[side] for side in (0, 1))
+    return shifted, sigma * 100
 
 
 def main():
@@ -552,10 +745,15 @@ def main():
     with ThreadPoolExecutor(JOBS) as pool:
         points = list(pool.map(lambda item: lock_point(corner, *item, coarse), LOCK_REFERENCES.items()))
         points = list(pool.map(lock_run, points))
+        seeds = list(pool.map(lambda point: window_seeds(point["corner"], point["band"], point["code"], SEEDS,
+                                                         point["windows"], point["feed"]), points))
 
     failures = dict.fromkeys(FAILURES, 0)
-    windows_ui, margins = [], []
-    for point in points:
+    windows_ui, margins, seeds_ui, sigmas = [], [], [], []
+    for point, (nominal, seeded) in zip(points, seeds):
+        shifted, sigma = seed_figures(nominal, seeded, point["windows"])
+        seeds_ui += [window * point["fout"] for pair in shifted for window in pair]
+        sigmas.append(sigma)
         for kind, count in point["failures"].items():
             failures[kind] += count
         up, dn = (window * point["fout"] for window in point["windows"])
@@ -569,8 +767,13 @@ def main():
         print(f"window_up_{key}_ui = {up:.4f}")
         print(f"window_dn_{key}_ui = {dn:.4f}")
         print(f"unit_step_{key}_pct = {point['step'] * 100:.4f}")
-    print(f"window_min_ui = {min(windows_ui):.4f}")
-    print(f"window_max_ui = {max(windows_ui):.4f}")
+    print(f"window_nominal_min_ui = {min(windows_ui):.4f}")
+    print(f"window_nominal_max_ui = {max(windows_ui):.4f}")
+    print(f"window_seed_min_ui = {min(seeds_ui):.4f}")
+    print(f"window_seed_max_ui = {max(seeds_ui):.4f}")
+    print(f"window_sigma_pct = {max(sigmas):.3f}")
+    print(f"window_min_ui = {min(windows_ui + seeds_ui):.4f}")
+    print(f"window_max_ui = {max(windows_ui + seeds_ui):.4f}")
     print(f"unit_step_pct = {max(point['step'] for point in points) * 100:.4f}")
     print(f"unit_step_limit_pct = {min(limit for _, limit in margins) * 100:.4f}")
     print(f"unit_step_margin = {min(margin for margin, _ in margins):.3f}")

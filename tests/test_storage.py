@@ -285,3 +285,96 @@ def test_check_cycles_lists_each_miss_with_its_cycle():
     failures = storage.check_cycles(cycles, 16, results, (25e-12, 25e-12), misses)
     assert sum(failures.values()) == len(misses) >= 2
     assert misses[0][:2] == (0, "edge") and "27.00 ps" in misses[0][2]
+
+
+# WINDOW SEEDS
+
+FEED_NETLIST = """\
+.subckt storage_feed_unit on vm copy vdd vss
+Ncopy copy gate vdd vdd pmos_lvt l=160n nfin=1
+Npass gate on vm vss nmos_lvt l=20n nfin=1
+Cw_gate gate vss {0.15f*cscale}
+.ends storage_feed_unit
+.subckt storage_feed vicp vring vwin s0 s1
++ vdd vss
+Ncopy vwin vicp vdd vdd pmos_lvt l=160n nfin=1 m=176 $ feed copy
+xunit0 s0 vicp vwin vdd vss storage_feed_unit
+xunit1 s1 vicp vwin vdd vss storage_feed_unit
+Nsense amp vring tail vss nmos_lvt l=80n nfin=2 m=64
+Nfollow amp vwin tail vss nmos_lvt l=80n nfin=2 m=1
+.ends storage_feed
+.subckt storage_inv a y vdd vss
+Np y a vdd vdd pmos_lvt l=20n nfin=2
+Nn y a vss vss nmos_lvt l=20n nfin=2
+.ends storage_inv
+.subckt storage_cell_set below above s vdd vss
+Nso s below vss vss nmos_lvt l=20n nfin=2
+.ends storage_cell_set
+.subckt storage_bank up s0 s1 stup vicp vring vdd vss
+xfeed vicp vring vwin s0 s1 vdd vss storage_feed
+x0 vdd s1 s0 vdd vss storage_cell_set
+xa up a vdd vss storage_inv
+xb a stup vdd vss storage_inv
+xc s0 c vdd vss storage_inv
+xd c d vdd vss storage_inv
+Cw_c c vss {0.15f*cscale}
+Cw_d d vss {0.15f*cscale}
+Cw_a a vss {0.15f*cscale}
+.ends storage_bank
+"""
+
+
+def test_feed_offsets_are_fixed_by_the_seed():
+    first, again, other = (storage.feed_offsets(FEED_NETLIST, seed) for seed in (3, 3, 4))
+    assert first == again and first != other
+    assert set(first) == {("", "Ncopy"), ("", "Nsense"), ("", "Nfollow"), ("xunit0", "Ncopy"), ("xunit0", "Npass"),
+                          ("xunit1", "Ncopy"), ("xunit1", "Npass")}
+    assert first[("xunit0", "Ncopy")] != first[("xunit1", "Ncopy")]
+
+
+def test_feed_offsets_scale_as_one_over_the_root_of_m():
+    draws = [storage.feed_offsets(FEED_NETLIST, seed) for seed in range(1, 2001)]
+    single = numpy.std([draw[("", "Nfollow")] for draw in draws])
+    wide = numpy.std([draw[("", "Nsense")] for draw in draws])
+    copy = numpy.std([draw[("", "Ncopy")] for draw in draws])
+    assert single == pytest.approx(15e-3, rel=0.06)
+    assert wide == pytest.approx(15e-3 / 8, rel=0.06)
+    assert copy == pytest.approx(15e-3 / 176 ** 0.5, rel=0.06)
+
+
+def test_feed_offsets_fail_without_a_feed_transistor():
+    bare = FEED_NETLIST.replace("Ncopy vwin", "Rcopy vwin").replace("Nsense", "Rsense").replace("Nfollow", "Rfollow")
+    bare = bare.replace("xunit0", "* xunit0").replace("xunit1", "* xunit1")
+    with pytest.raises(RuntimeError, match="no transistor"):
+        storage.feed_offsets(bare, 1)
+    with pytest.raises(RuntimeError, match="storage_feed"):
+        storage.feed_offsets(FEED_NETLIST.replace("storage_feed ", "other_feed "), 1)
+
+
+def test_window_netlist_sets_each_offset_once_and_prunes_the_cells():
+    text = storage.window_netlist(FEED_NETLIST, 5)
+    offsets = storage.feed_offsets(FEED_NETLIST, 5)
+    assert text.count("delvtrand=") == len(offsets) == 7
+    assert f"delvtrand={offsets[('xunit1', 'Ncopy')]:.6e}" in text
+    assert "xunit1 s1 vicp vwin vdd vss storage_feed_unit_xunit1" in text
+    assert ".subckt storage_feed_unit_xunit1 on vm copy vdd vss" in text
+    bank = blocks.subckt_lines(text, "storage_bank")
+    names = [line.split()[0] for line in bank[1:-1]]
+    assert names == ["xfeed", "xa", "xb", "Cw_a"]  # the cell, then the chain it left driving nothing
+    assert "delvtrand" not in storage.window_netlist(FEED_NETLIST)
+
+
+def test_seed_figures_shift_the_lock_windows_and_take_the_worst():
+    nominal, windows = (30e-12, 28e-12), (31e-12, 27e-12)
+    seeded = {1: (30.3e-12, 27.6e-12), 2: (29.4e-12, 28.2e-12)}
+    shifted, sigma = storage.seed_figures(nominal, seeded, windows)
+    assert shifted == [pytest.approx((31.3e-12, 26.6e-12)), pytest.approx((30.4e-12, 27.2e-12))]
+    assert sigma == pytest.approx(numpy.std([30.3, 29.4], ddof=1) / 30 * 100)
+    swapped, again = storage.seed_figures(nominal[::-1], {seed: pair[::-1] for seed, pair in seeded.items()}, windows[::-1])
+    assert again == pytest.approx(sigma)
+    assert [pair[::-1] for pair in swapped] == shifted
+
+
+def test_seed_figures_need_two_seeds():
+    with pytest.raises(ValueError):
+        storage.seed_figures((30e-12, 28e-12), {1: (30e-12, 28e-12)}, (30e-12, 28e-12))
