@@ -295,14 +295,14 @@ xunit31 s31 vicp vwin vdd vss storage_feed_unit
 * SHUNT AMPLIFIER
 Nbias tbias vicp vdd vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=16 $ tail follows the band, so the loop's poles move together
 Ntdiode tbias tbias vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
-Ntail tail tbias vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=8
+Ntail tail tbias vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=24 $ six times the diode, so the amplifier slews through Cc as fast as vwin recovers from a firing
 Nsense amp vring tail vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=128 $ gate only on vring; m=128 for a 1.3 mV offset, which vwin follows at 0.4% of window a mV
 Nfollow mirror vwin tail vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=128 $ m=128 for offset, as Nsense
 Nmirror mirror mirror vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=128 $ m=128 for offset; in weak inversion, as the pair, so its offset reaches the input at 0.9
 Nload amp mirror vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=128 $ m=128 for offset, as Nmirror
 Nshunt vwin amp vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=16 $ takes the copy less the replicas' mean draw
-Cc amp comp {0.3p*cscale} $ Miller cap across the shunt, sized for the wide pair's gm, which weak inversion nearly doubles
-Rz comp vwin {6k*rscale} $ puts the Miller zero in the left half plane; near 1/gm of the pair, since above the zero the loop gain flattens at about gm Rz
+Cc amp comp {0.15p*cscale} $ Miller cap across the shunt, so the amplifier's output is the dominant pole and the shunt with Cdec the second
+Rz comp vwin {5k*rscale} $ puts the Miller zero in the left half plane; near 1/gm of the pair, since above the zero the loop gain flattens at about gm Rz
 Rlift vdd vwin {10k*rscale} $ gives vwin a firm dc path, without which the bank found no operating point
 Cw_tbias tbias vss {0.15f*cscale}
 Cw_tail tail vss {0.15f*cscale}
