@@ -4386,3 +4386,23 @@ powerup benches 2,289 s.
 
 The model bench ran the kick decks of its two lock points one after the other (about 145 s
 at ff). They are independent decks with names of their own, so they now run side by side.
+
+Window feed amplifier: offset, then slow recovery
+=================================================
+
+The sense pair and mirror that hold vwin at vring were m=2 devices. At 15 mV a device
+over sqrt(m), their offset gave vwin a sigma of 18.8 mV, and the window moves 0.4% a
+millivolt, so about 7.5% of window (``sim feedloop --corner tt`` at 9fe5a09, dc
+sensitivities). Fix: pair and mirror at m=128, which gives 2.5 mV.
+
+The wide pair runs in weak inversion and nearly doubles gm, so the loop lost its margin
+(35 degrees at band 63, tt). A 0.3 pF Miller cap with 6k restored 70 degrees, but then the
+amplifier slewed so slowly that vwin was still low at the next firing, and the ss window
+at 3.0 GHz rose from 0.1314 to 0.1376 UI in the window deck without offsets. With the seeds
+on top, storage_window_high missed at ss (0.1383 UI, ``sim storage --corner ss`` at 20b028b).
+Fix: the tail at six times its diode and Cc at 0.15 pF with 5k, which gives the window of
+the m=2 amplifier back (0.1315 UI) at a margin of 48 degrees at tt.
+
+An ``.ic`` on the node of a voltage source (vicp and vring, set by sources in the window
+deck) aborted the transient at once with "doAnalyses: out of memory". The window deck
+now leaves source nodes out of its ``.ic`` lines, as the bank's settling run already did.

@@ -40,6 +40,64 @@ We run four transient decks a corner, one at a time, each after its start deck:
 A short tuning run at each lock band holds code 0 for two slots and code 1 for three,
 and gives the first code's frequency step.
 
+Window seeds
+------------
+
+The feed's amplifier holds vwin at vring, and every replica runs from vwin, so the
+amplifier's offset moves the window by about 0.4% a millivolt. After the lock runs, each
+lock point's window is measured again over eight fixed seeds (1 to 8) with a threshold
+offset on every transistor of ``storage_feed`` and of each of its 32 unit sources: the sense
+pair, the mirror, the tail, the bias, the shunt and the feed copies. An instance of m devices
+takes a normal offset of 15 mV/sqrt(m), drawn by numpy's default generator at the seed in
+the order of the netlist. The offset is the OSDI instance parameter ``delvtrand``, written on
+the N line of a seeded copy of the netlist in the point's ``seeds`` folder. A unit source is
+instantiated 32 times, so the copy holds one subcircuit for each unit. In a one-device deck,
+``delvtrand=15m`` gives exactly the current of a gate driven 15 mV higher, for nmos and
+pmos alike, so a positive offset lowers the threshold.
+
+The seeds run a smaller deck than the lock run. vicp and vring are sources at the lock run's
+mean levels, the storage cells give way to sources at the lock code, and every gate left
+driving only nets that nothing else touches is pruned (the step control, the slot counter
+and the rail logic). The replicas, their loads, the sense amplifiers, the hold latches and
+the arbiters with their capture delays stay, 499 transistors against 1,095 in the bank.
+Each run holds the deck's start, solved once without offsets, by ``.ic`` (source nodes left
+out) and clocks three cycles: an equal pair,
+then up leading at the lock run's up window and dn leading at its dn window. The deck
+without offsets is run too, and each seed's windows are its change from that run added to
+the lock run's windows. A seed whose window lands more than 3 ps from its lead runs again
+at the window it read. A run takes about 11 CPU s at tt, so the seeds add about a third to
+the bench.
+
+The seeds' worst window is folded into window_min_ui and window_max_ui, because the rows
+ask for the window of the corner, and an amplifier offset is part of every real bank.
+
+Feed loop
+---------
+
+The feed loop bench (``benches/feed_loop.py``, bench ``feedloop``, no row) checks the
+amplifier alone: ``storage_feed`` with Cdec, vicp and vring at the ring's start levels at
+bands 0 and 63, code 16, idle and with a third of the feed's current drawn from vwin as the
+replicas' largest mean draw. vwin is the amplifier's own inverting input, so the loop gain
+is T = H/(1 - H) with H the ac response of vwin to vring, which gives the phase margin. A
+2 mV step on vring gives the overshoot and the time to settle within 5%. The offset sigma
+comes from each feed device's dc sensitivity at 15 mV/sqrt(m).
+
+==========================  ==========  ==========  ==========  =================
+figure (worst of the four)  tt          ss          ff          tt, m=2 amplifier
+==========================  ==========  ==========  ==========  =================
+phase margin, degrees       48.3        60.1        35.9        68.3
+overshoot, %                20.8        9.7         33.9        0.4
+settling, ns                2.41        2.68        1.97        2.32
+vwin offset sigma, mV       2.50        2.47        2.51        19.0
+==========================  ==========  ==========  ==========  =================
+
+The columns are ``sim feedloop`` at fd85737 and, for the m=2 amplifier, at 9fe5a09 on the
+circuit of 51d08b4. The smallest margin is at band 63, idle, and the longest settling at
+band 0 with the draw, which only the 3.0 GHz lock points use, at a 4 ns reference period.
+Every case settles within the 2.67 ns of a 375 MHz reference cycle except ss at band 0
+(1.005 periods). At ss and band 0 vwin sits 7.5 to 11.9 mV under vring at dc, where the
+tail is smallest.
+
 Figures
 -------
 
@@ -47,8 +105,14 @@ Figures
 figure                    meaning
 ========================  ====================================================================
 window_min_ui, _max_ui    the lead at which the arbiter's requests tie, over Tout = 1/(12 fref),
-                          from the lock run's cycles within 3 ps of the edge; worst of up, dn
-                          and both lock points
+                          from the lock run's cycles within 3 ps of the edge; worst of up, dn,
+                          both lock points and the eight seeds
+window_nominal_min_ui,    the same without the seeds
+_max_ui
+window_seed_min_ui,       worst over the seeds alone
+_max_ui
+window_sigma_pct          the seeds' standard deviation of a window in percent of the window
+                          without offsets, largest of up, dn and both lock points
 edge_failures             in the edge and bracket cycles: a stup or stdn output between 25
                           and 75% of vdd when ref falls, a decision against its lead more
                           than 0.3 ps from the edge, or a register that steps in the decision
