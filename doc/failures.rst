@@ -4406,3 +4406,23 @@ the m=2 amplifier back (0.1315 UI) at a margin of 48 degrees at tt.
 An ``.ic`` on the node of a voltage source (vicp and vring, set by sources in the window
 deck) aborted the transient at once with "doAnalyses: out of memory". The window deck
 now leaves source nodes out of its ``.ic`` lines, as the bank's settling run already did.
+
+Storage window at ff over the feed seeds
+========================================
+
+With the seeds folded into the window rows, both miss at ff, and tt and ss hold.
+
+- ``sim storage --corner ff`` at fd85737: window 0.1117 to 0.1390 UI over the seeds
+  (0.1138 to 0.1352 without offsets), sigma 2.4%. The worst seeds are 5 (narrow) and
+  6 and 8 (wide), at the 3.0 GHz point, band 4.
+- Window deck at ff, band 4, code 17, seeds 5, 6 and 8, with Cc at 0.2 pF: 0.1118 to
+  0.1195 UI, against 0.1118 to 0.1194 at 0.15 pF.
+- The same with the tail's bias, diode and tail at four times m and l (same currents, half
+  the tail offsets): 0.1118 to 0.1194 UI.
+
+At band 4 and ff, vwin rings after a firing and is still 9 mV over vring when the next
+pulses arrive, 1.6 ns later, so the window depends on the loop's large-signal recovery and
+moves with seeds whose dc offset is small. Neither the Miller cap nor the tail's matching
+moves it. The window without offsets also sits within 1.2% of both limits at ff, so any
+spread near 1% breaks one row. What is left: damp the recovery at low bands at ff (the
+feed loop's margin is 49 to 52 degrees at band 0, ff), and centre the ff window.

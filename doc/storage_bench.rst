@@ -65,8 +65,8 @@ out) and clocks three cycles: an equal pair,
 then up leading at the lock run's up window and dn leading at its dn window. The deck
 without offsets is run too, and each seed's windows are its change from that run added to
 the lock run's windows. A seed whose window lands more than 3 ps from its lead runs again
-at the window it read. A run takes about 11 CPU s at tt, so the seeds add about a third to
-the bench.
+at the window it read. A run takes 10 to 16 CPU s, and the seeds of both points took
+217 CPU s of the bench's 1,017 at tt (``sim storage --corner tt`` at fd85737).
 
 The seeds' worst window is folded into window_min_ui and window_max_ui, because the rows
 ask for the window of the corner, and an amplifier offset is part of every real bank.
@@ -136,23 +136,33 @@ expected step is missing.
 Results
 -------
 
-=================  ===============  ===============  ===============
-figure             tt               ss               ff
-=================  ===============  ===============  ===============
-lock points        band 35 / 9,     band 47 / 14,    band 22 / 2,
-                   code 17 / 14     code 17 / 14     code 16 / 16
-window_min_ui      0.1276           0.1307           0.1160
-window_max_ui      0.1322           0.1341           0.1352
-unit_step_pct      0.3612           0.5731           0.4361
-unit_step_margin   1.48             0.971 (miss)     1.108 (miss)
-failures           0                0                0
-cpu_s              562              531              995
-=================  ===============  ===============  ===============
+=====================  ===============  ===============  ===============
+figure                 tt               ss               ff
+=====================  ===============  ===============  ===============
+lock points            band 35 / 8,     band 45 / 12,    band 25 / 4,
+                       code 16 / 18     code 16 / 16     code 18 / 17
+window_nominal_min_ui  0.1211           0.1275           0.1138
+window_nominal_max_ui  0.1311           0.1296           0.1352
+window_seed_min_ui     0.1201           0.1269           0.1117
+window_seed_max_ui     0.1343           0.1328           0.1390
+window_sigma_pct       1.164            0.954            2.401
+window_min_ui          0.1201           0.1269           0.1117 (miss)
+window_max_ui          0.1343           0.1328           0.1390 (miss)
+unit_step_pct          0.3598           0.2388           0.4768
+unit_step_margin       1.50             2.224            1.084 (miss)
+failures               0                0                0
+cpu_s                  1,017            879              1,195
+=====================  ===============  ===============  ===============
 
 Each column is one ``signoff sim signoff/prism_lanes.toml storage --corner C`` at commit
-edc91a8, on the revised ring with junction geometry. The four failure counts (edge, slot,
-preset, rail) are all zero. The unit step misses at ss and ff at the 3.0 GHz lock point,
-where a low band leaves the unit a large share of the feed.
+fd85737. The four failure counts (edge, slot, preset, rail) are all zero. The seeds move a
+window by about 1% (sigma), against 7.5% with the m=2 amplifier, and their worst lies
+within 2.5% of the window without offsets at tt and ss. At ff the window without offsets
+already lies within 1.2% of both limits, and the seeds spread it by 2.4% (sigma), so both
+window rows miss there. At the 3.0 GHz point at ff (band 4), vwin still rings 1.6 ns after a
+firing (9 mV over vring when the next pulses arrive, against 6.5 mV under it at the start),
+so the window follows the amplifier's tail current as much as its offset. One seed with
+-19 mV on the tail's diode (m=4) widens the window by 5%.
 
 The start decks set both hold latches cleared, as preset leaves them, because with up, dn
 and clear low each latch holds either state. At ff the whole start deck still has no
@@ -163,8 +173,8 @@ start solved.
 Cost
 ----
 
-The bench takes 9 to 17 CPU minutes a corner (562 s at tt, 995 s at ff, edc91a8), against
-the 3 budgeted for it. A time point of ring and bank costs about 0.1 s at the 4 ps step that the
-ring needs (2.5 ps at ff), and the bank must be clocked through 22 reference cycles.
-About a third goes to the tuning runs that pick the lock bands, and each start deck takes
+The bench takes 15 to 20 CPU minutes a corner (1,017 s at tt, 879 s at ss and 1,195 s at ff,
+fd85737), of which the seeds take 172 to 249 s. A time point of ring and bank costs about
+0.04 s at the 4 ps step that the ring needs, and the bank must be clocked through 22
+reference cycles. About a third goes to the tuning runs that pick the lock bands, and each start deck takes
 20 to 100 s.
