@@ -75,6 +75,11 @@ def point(pick):
     return pick.band, pick.code
 
 
+def seeds(point):
+    """The window over the feed's offset seeds, at the lock run's windows and feed levels."""
+    return storage.window_seeds(point["corner"], point["band"], point["code"], storage.SEEDS, point["windows"], point["feed"])
+
+
 def search_tasks(corner):
     """One coarse run, then the fine runs of both targets."""
     tasks = {"coarse": Task((), lambda _: blocks.coarse_tuning(corner))}
@@ -88,6 +93,9 @@ def search_tasks(corner):
 def measure_tasks(corner, conditions, source):
     """Every run that measures from the picks, the longest chains first; the kick run at the top band needs no pick."""
     tasks = {}
+    for label in TARGETS:
+        tasks[f"storage_seeds_{label}"] = Task((f"storage_lock_{label}",), lambda done, label=label:
+                                               seeds(done[f"storage_lock_{label}"]))
     for label in TARGETS:
         tasks[f"storage_lock_{label}"] = Task((f"storage_estimate_{label}",), lambda done, label=label:
                                               storage.lock_run(done[f"storage_estimate_{label}"]))
@@ -159,7 +167,8 @@ def main():
     parts = [("search", picks)]
     if source == "bias":
         parts.append(("pump", kick.figures(corner, {name: done[name] for name in ("kick_4g5", "kick_3g0", "kick_top")})))
-        points = [dict(done[f"storage_lock_{label}"], step=done[f"storage_step_{label}"]) for label in ("4g5", "3g0")]
+        points = [dict(done[f"storage_lock_{label}"], step=done[f"storage_step_{label}"], seeds=done[f"storage_seeds_{label}"])
+                  for label in ("4g5", "3g0")]
         parts.append(("storage", storage.figures(points)))
         parts.append(("vring", vring.figures({label: vring.lock_point(part_corner(corner, f"vring_{label}", fref=TARGETS[label] / blocks.DIVIDE),
                                                                       *point(done[f"search_{label}"]))

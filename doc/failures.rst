@@ -981,3 +981,43 @@ of its points and whose fine run 14%. The PFD bench at four corners falls from a
 140 s. That is about 22,300 s (6.2 hours), so the rows are still about 3% over 6 CPU hours
 until the band searches run once a corner. The pump-ratio fault now reruns the model bench at
 tt alone (198 s at tt), where it ran it at all three corners (1,180 s).
+
+Window feed amplifier: offset, then slow recovery
+=================================================
+
+The sense pair and mirror that hold vwin at vring were m=2 devices. At 15 mV a device
+over sqrt(m), their offset gave vwin a sigma of 18.8 mV, and the window moves 0.4% a
+millivolt, so about 7.5% of window (``sim feedloop --corner tt`` at 9fe5a09, dc
+sensitivities). Fix: pair and mirror at m=128, which gives 2.5 mV.
+
+The wide pair runs in weak inversion and nearly doubles gm, so the loop lost its margin
+(35 degrees at band 63, tt). A 0.3 pF Miller cap with 6k restored 70 degrees, but then the
+amplifier slewed so slowly that vwin was still low at the next firing, and the ss window
+at 3.0 GHz rose from 0.1314 to 0.1376 UI in the window deck without offsets. With the seeds
+on top, storage_window_high missed at ss (0.1383 UI, ``sim storage --corner ss`` at 20b028b).
+Fix: the tail at six times its diode and Cc at 0.15 pF with 5k, which gives the window of
+the m=2 amplifier back (0.1315 UI) at a margin of 48 degrees at tt.
+
+An ``.ic`` on the node of a voltage source (vicp and vring, set by sources in the window
+deck) aborted the transient at once with "doAnalyses: out of memory". The window deck
+now leaves source nodes out of its ``.ic`` lines, as the bank's settling run already did.
+
+Storage window at ff over the feed seeds
+========================================
+
+With the seeds folded into the window rows, both miss at ff, and tt and ss hold.
+
+- ``sim storage --corner ff`` at fd85737: window 0.1117 to 0.1390 UI over the seeds
+  (0.1138 to 0.1352 without offsets), sigma 2.4%. The worst seeds are 5 (narrow) and
+  6 and 8 (wide), at the 3.0 GHz point, band 4.
+- Window deck at ff, band 4, code 17, seeds 5, 6 and 8, with Cc at 0.2 pF: 0.1118 to
+  0.1195 UI, against 0.1118 to 0.1194 at 0.15 pF.
+- The same with the tail's bias, diode and tail at four times m and l (same currents, half
+  the tail offsets): 0.1118 to 0.1194 UI.
+
+At band 4 and ff, vwin rings after a firing and is still 9 mV over vring when the next
+pulses arrive, 1.6 ns later, so the window depends on the loop's large-signal recovery and
+moves with seeds whose dc offset is small. Neither the Miller cap nor the tail's matching
+moves it. The window without offsets also sits within 1.2% of both limits at ff, so any
+spread near 1% breaks one row. What is left: damp the recovery at low bands at ff (the
+feed loop's margin is 49 to 52 degrees at band 0, ff), and centre the ff window.

@@ -115,7 +115,9 @@ def fake_runs(monkeypatch, tmp_path, calls):
     monkeypatch.setattr(storage, "unit_step_at", lambda corner, pick: calls.append(("step", pick.band)) or 0.004)
     monkeypatch.setattr(storage, "lock_point", lambda corner, key, pick: calls.append(("estimate", key, pick.band, pick.code)) or
                         dict(key=key, band=pick.band, code=pick.code, fout=blocks.DIVIDE * storage.LOCK_REFERENCES[key]))
-    monkeypatch.setattr(storage, "lock_run", lambda point: dict(point, windows=(28e-12, 27e-12), vwin=0.41,
+    monkeypatch.setattr(storage, "window_seeds", lambda corner, band, code, seeds, windows, feed: calls.append(("seeds", band)) or
+                        (windows, {seed: windows for seed in seeds}))
+    monkeypatch.setattr(storage, "lock_run", lambda point: dict(point, windows=(28e-12, 27e-12), vwin=0.41, corner=None, feed={"vicp": 0.3, "vring": 0.4},
                                                                 failures=dict.fromkeys(storage.FAILURES, 0)))
     monkeypatch.setattr(vring, "run", lambda corner, band, code, name: calls.append(("vring", name, corner.fref, band, code)) or 1.0)
     monkeypatch.setattr(vring, "lock_point", lambda corner, band, code: {"band": band, "code": code, "stretch_ps": 0.5,
@@ -174,9 +176,10 @@ def test_a_fixed_iref_holds_the_ends_at_the_locked_current_alone(monkeypatch, tm
 
 # PART FIGURES
 
-def storage_point(key, windows, step, failures=None):
+def storage_point(key, windows, step, failures=None, seeded=None):
     return dict(key=key, band=12, code=17, fout=blocks.DIVIDE * storage.LOCK_REFERENCES[key], windows=windows,
-                vwin=0.41, step=step, failures=failures or dict.fromkeys(storage.FAILURES, 0))
+                vwin=0.41, step=step, failures=failures or dict.fromkeys(storage.FAILURES, 0),
+                seeds=(windows, seeded or {1: windows, 2: windows}))
 
 
 def test_storage_takes_the_worst_window_and_margin_in_either_order():
@@ -188,6 +191,16 @@ def test_storage_takes_the_worst_window_and_margin_in_either_order():
         assert found["unit_step_pct"] == "0.6000"
         assert found["unit_step_margin"] == f"{40e-12 * 3.0e9 * storage.KP_TARGET / 6 / 0.006:.3f}"
         assert found["edge_failures"] == "1" and found["rail_failures"] == "2"
+
+
+def test_storage_window_rows_take_a_seed_past_the_lock_run_in_either_order():
+    wide = storage_point("4g5", (30e-12, 29e-12), 0.004, seeded={1: (30e-12, 29e-12), 2: (31e-12, 28e-12)})
+    narrow = storage_point("3g0", (40e-12, 41e-12), 0.006, seeded={1: (40e-12, 41e-12), 2: (40e-12, 42e-12)})
+    for points in ([wide, narrow], [narrow, wide]):
+        found = dict(storage.figures(points))
+        assert found["window_nominal_min_ui"] == "0.1200" and found["window_min_ui"] == "0.1200"
+        assert found["window_nominal_max_ui"] == "0.1350" and found["window_max_ui"] == "0.1395"
+        assert found["window_seed_max_ui"] == found["window_max_ui"]
 
 
 def test_vring_takes_the_largest_stretch_and_the_worst_signed_fit_in_either_order():
