@@ -240,7 +240,7 @@ def storage_deck(corner, band, code, cycles, name, start, fastest=None):
 
 
 def run_control(corner, stop, name, step=None):
-    step = step or MAX_STEP.get(corner.name, MAX_STEP["tt"])
+    step = step or deck_step(corner)
     high = [f"(v(s{cell}) gt {corner.vdd * CLEAN[1]:.4f})" for cell in range(blocks.CODES)]
     low = [f"(v(s{cell}) lt {corner.vdd * CLEAN[0]:.4f})" for cell in range(blocks.CODES)]
     return [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",

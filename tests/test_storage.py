@@ -387,3 +387,10 @@ def test_seed_figures_shift_the_lock_windows_and_take_the_worst():
 def test_seed_figures_need_two_seeds():
     with pytest.raises(ValueError):
         storage.seed_figures((30e-12, 28e-12), {1: (30e-12, 28e-12)}, (30e-12, 28e-12))
+
+
+def test_run_control_takes_the_deck_step_at_every_corner():
+    for name in ("tt", "ss", "ff"):
+        corner = blocks.Corner(name, 0.7, Path("h"), Path("n"), Path("."), None)
+        control = storage.run_control(corner, 10e-9, "window")
+        assert f"tran {storage.deck_step(corner):.6g} 1e-08 0 {storage.deck_step(corner):.6g}" in control
