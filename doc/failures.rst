@@ -1021,3 +1021,12 @@ moves with seeds whose dc offset is small. Neither the Miller cap nor the tail's
 moves it. The window without offsets also sits within 1.2% of both limits at ff, so any
 spread near 1% breaks one row. What is left: damp the recovery at low bands at ff (the
 feed loop's margin is 49 to 52 degrees at band 0, ff), and centre the ff window.
+
+Lock-point bench stopped at the window seeds
+============================================
+
+In CI 094db6b the lock-point bench stopped at every corner with a KeyError once its lock
+runs were done, so none of its rows had a figure. The window seed runs took their step from
+a cap table of the storage bench that lost its tt entry when each storage run came to step at
+its own ring's cycle. Fix: the seed runs step at the storage deck's own step (4 ps, as in the
+runs that set their figures), and a unit test builds their control lines at every corner.
