@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work from the requirements and the plan alone, a second
-review read the revised plan, and later reviews read the loop, its model and its logic as
+The architecture was reviewed before design work from the requirements and the architecture
+alone, a second review read the revised architecture, and later reviews read the loop, its model and its logic as
 built, the sign-off's cost and the documents. Each finding is kept below with its
 failing case, its severity, the fix, the test or run that covers it and its status. A key such
 as ``drift_reach`` is an entry of ``signoff/pending``, where the part stays listed until it is
@@ -188,7 +188,7 @@ The second review read the revised plan before the first loop.
 Review of the second revision
 -----------------------------
 
-This review read the plan as revised from the first loop at tt.
+This review read the architecture as revised from the first loop at tt.
 
 .. list-table::
    :header-rows: 1
