@@ -410,7 +410,9 @@ ps, a lane rise of 45 ps at ss, and 2.27 mW at tt.
        and the model and settling benches measure what they read themselves.
      - No bench reads a file outside its own run folder, and every bench prints its own CPU
        seconds, all of them counted.
-     - Being built.
+     - Done in CI 9a047af: the store is gone, the lock-point bench runs the band search once a
+       corner, and every bench and the pfd and divider decks print their own CPU seconds. The spur
+       deck joins it when built.
    * - U2
      - The storage window follows the offset of a 4-fin amplifier. +15 mV on its sense device
        moves the up window from 32.52 to 30.53 ps (-6.1%) at tt, band 35, and the pair and
@@ -418,7 +420,9 @@ ps, a lane rise of 45 ps at ss, and 2.27 mW at tt.
      - serious
      - Pair and mirror of m=64 or more (about 1.2% of window), with the compensation rechecked.
      - The storage bench's window rows over fixed seeds with delvtrand on the feed.
-     - Being built.
+     - Built: pair and mirror at m=128 (2.5 mV sigma of vwin). Over eight seeds the window rows
+       hold at tt and ss and miss at ff (0.1118 and 0.1390 UI, CI 9a047af), where vwin still
+       rings from the previous firing; three attempts recorded, rows pending.
    * - U3
      - The pump delivers net up charge at zero phase error, because the source side's dump node
        idles at 0.513 V against vcp at 0.390 V: 4.6 fC a cycle at tt and ff hot, +0.26% of
@@ -426,7 +430,9 @@ ps, a lane rise of 45 ps at ss, and 2.27 mW at tt.
      - serious
      - Both dump nodes driven by a unity-gain follower of vcp.
      - A pump row on the net charge per cycle at zero error, and the spur bench.
-     - Being built.
+     - Done: pump_charge -0.24, 0.01 and -0.31 fC and pump_charge_hot 0.22 fC against 0.5 fC (CI
+       9a047af). kick_balance missed at tt after the merge (5.086%), pending. The spur bench
+       is not built.
    * - U4
      - CI overruns its limit on a shared machine: 130 minutes at 51d08b4 with about 2.7 other
        processes beside it, and the faults ran last for 26 minutes, the pump-ratio fault
@@ -437,7 +443,9 @@ ps, a lane rise of 45 ps at ss, and 2.27 mW at tt.
        cut.
      - CI under 60 minutes on 8 cores from its own figures, with every bench of the
        specification.
-     - Being built.
+     - Partly: CI 9a047af took 56 minutes 10 s (under 60) and 6.51 CPU hours (over 6), with the
+       pump-ratio fault on bandwidth_375_typical at tt alone (232 s for all three faults).
+       ci_time stays pending.
    * - U5
      - The README hid the verdict and misled an integrator: later sections contradicted its
        table, two make targets failed, there was no pin table or start-up sequence, prism_ctrl
@@ -448,7 +456,9 @@ ps, a lane rise of 45 ps at ss, and 2.27 mW at tt.
        datasheet gives the pins, the sequence and who drives each, and the lane loads move to
        the benches.
      - The make targets that the README lists run, and the lane loads are in the benches only.
-     - Being built.
+     - Done: README verdict and binding rows, doc/datasheet.rst, div_rst and the fb pin, lane
+       loads in the benches, make loop and make logic run (make logic exits 0 on the passing
+       logic).
    * - U6
      - T5, T6, T7, T10 and T12 were open and missing from this table. A reference stopped for
        10 us after lock leaves lock high, and feedback held at a rail starts 11 searches with
