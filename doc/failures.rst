@@ -1030,3 +1030,20 @@ runs were done, so none of its rows had a figure. The window seed runs took thei
 a cap table of the storage bench that lost its tt entry when each storage run came to step at
 its own ring's cycle. Fix: the seed runs step at the storage deck's own step (4 ps, as in the
 runs that set their figures), and a unit test builds their control lines at every corner.
+
+Rows lost in the merge of this revision
+=======================================
+
+CI 9a047af, the first run with the dump follower, the m=128 window feed, the steps at each
+deck's own cycle and the lock-point bench together, missed three rows that CI 345e2eb met,
+each of which had been met when its change was run alone:
+
+- kick_balance at tt, 5.086% against at most 5% (3.908% in ``sim pump --corner tt`` at
+  33c8e14). The lead kicks beat the lag kicks at every point since the follower went in.
+- storage_edge at ff, one decision at a lead of -37.84 ps against a window of 38.14 ps in the
+  3.0 GHz lock run, inside the 1 ps band. The wider feed amplifier recovers more slowly at low
+  bands at ff.
+- fit_agreement at ff, -0.236% against at most 0.1% (0.068% in CI 345e2eb): the top level runs
+  0.21 to 0.24% faster than the deck without the storage bank and the ring alone.
+
+The causes are not traced yet, and the rows stay in signoff/pending until they are.
