@@ -10,7 +10,7 @@ import measure
 FREF = 375e6
 PERIOD = 1 / FREF
 CLOCK = PERIOD / blocks.DIVIDE
-STEP = 4e-12  # 50 steps of the divider's 4.5 GHz clock; the kit drivers stall above 5 ps
+STEP = 4e-12  # under a fiftieth of the divider's 4.5 GHz clock
 RELEASE = 0.3e-9
 OFFSETS = (0.0, 0.0, 0.0, 5e-12, -5e-12)  # ref lead over fb in each cycle; the first cycle settles the pump
 MEASURED = (1, 2)
