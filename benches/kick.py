@@ -135,17 +135,33 @@ def ring_loads():
     return lines
 
 
-def kick_deck(corner, segments, frequency, name, load=0.0, fastest=None):
-    """fastest: the ring's fastest frequency over the segments, which sets the step; without it, the top band's step."""
+def edge_times(segments, frequency):
+    """Every time at which the reference or the feedback source starts an edge."""
+    events, _, _ = schedule(segments, frequency)
+    reference, feedback = kick_times([event for times in events for event in times])
+    return sorted(set(reference) | set(feedback))
+
+
+def kick_deck(corner, segments, frequency, name, load=0.0, fastest=None, twin=()):
+    """fastest: the ring's fastest frequency over the segments, which sets the step; without it, the top band's step.
+
+    twin: the edge times of the other run of a kicked and quiet pair. A source on a node of its own
+    repeats those that this run lacks, so that both runs cut their steps at the same breakpoints.
+    Without it the kicked run alone cut its steps at the later edge of each kick, and that moved its
+    ring by about 0.1 ps a kick, which read as lead gains 3 to 5% over lag gains at 0.1 UI.
+    """
     events, spans, stop = schedule(segments, frequency)
     reference, feedback = kick_times([event for times in events for event in times])
     tstep = step(corner, fastest, [at for times in (reference, feedback) for at in times])
+    own = set(reference) | set(feedback)
+    others = sorted(at for at in set(twin) if min(abs(at - mine) for mine in own) > 1e-15)
     lines = [blocks.preamble(corner, "* prism-lanes proportional kick"),
              "vdd vdd 0 {vdd}", *blocks.driver_supply("vdd_drive"), "ven en 0 {vdd}", *bit_sources(segments, spans),
              f"vref_source ref_source 0 {edge_pwl(reference)}", f"vfb_source fb_source 0 {edge_pwl(feedback)}",
              "xref_driver 0 vdd_drive ref_source ref INVx4_ASAP7_75t_L",
              "xfb_driver 0 vdd_drive fb_source fb INVx4_ASAP7_75t_L",
              *blocks.driver_drains("xref_driver"), *blocks.driver_drains("xfb_driver"),
+             *([f"vtwin twin 0 {edge_pwl(others)}", "rtwin twin 0 1k"] if others else []),
              "xbias en 0 iref vdd 0 bias", f"xring {blocks.RING_PORTS} ring",
              "xpfd ref fb en up upb dn dnb vdd 0 pfd",
              f"xpump up upb dn dnb vicp vring {CODE_PORTS} vdd 0 chargepump",
@@ -252,8 +268,9 @@ def run_kicks(corner, segments, frequency, name, load=0.0, fastest=None):
     which sets the decks' step (kick_deck)."""
     quiet_segments = [Segment(segment.band, segment.code, tuple(0.0 for _ in segment.kicks)) for segment in segments]
     edges, waves = {}, None
-    for label, runs in (("kicked", segments), ("quiet", quiet_segments)):
-        deck, events, spans, stop = kick_deck(corner, runs, frequency, f"{name}_{label}", load, fastest)
+    times = {"kicked": edge_times(segments, frequency), "quiet": edge_times(quiet_segments, frequency)}
+    for label, runs, other in (("kicked", segments, "quiet"), ("quiet", quiet_segments, "kicked")):
+        deck, events, spans, stop = kick_deck(corner, runs, frequency, f"{name}_{label}", load, fastest, times[other])
         deck, _ = blocks.warm_seeded(deck, corner, f"{name}_{label}")
         blocks.run_spice(deck, corner.folder, f"{name}_{label}", needed=stop - 0.1e-9)
         found = measure.read_wrdata(corner.folder / f"{name}_{label}.txt", WAVES.split())

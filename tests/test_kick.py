@@ -163,6 +163,22 @@ def test_deck_starts_the_detector_reset_without_a_free_operating_point(tmp_path)
     assert all(probe in deck for probe in kick.CURRENT_PROBES.values())
 
 
+def test_quiet_twin_breaks_its_steps_at_the_kicked_edges(tmp_path):
+    corner = blocks.Corner("tt", 0.7, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, None)
+    kicked = [kick.Segment(7, 15, (0.1, -0.5))]
+    quiet = [kick.Segment(7, 15, (0.0, 0.0))]
+    kicked_times, quiet_times = kick.edge_times(kicked, 3e9), kick.edge_times(quiet, 3e9)
+    assert len(kicked_times) == 4 and len(quiet_times) == 2
+    quiet_deck, *_ = kick.kick_deck(corner, quiet, 3e9, "quiet", twin=kicked_times)
+    twin = [line for line in quiet_deck.splitlines() if line.startswith("vtwin ")]
+    assert len(twin) == 1
+    repeated = [at for at in kicked_times if at not in quiet_times]
+    assert all(f"{at:.7g} {{vdd}}" in twin[0] for at in repeated)
+    assert all(f"{at:.7g} {{vdd}}" not in twin[0] for at in quiet_times)
+    kicked_deck, *_ = kick.kick_deck(corner, kicked, 3e9, "kicked", twin=quiet_times)
+    assert "vtwin" not in kicked_deck
+
+
 # HEADROOM
 
 def test_smallest_drop_stops_at_the_first_disagreement():
