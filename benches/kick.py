@@ -152,9 +152,10 @@ def kick_deck(corner, segments, frequency, name, load=0.0, fastest=None, twin=()
     """
     events, spans, stop = schedule(segments, frequency)
     reference, feedback = kick_times([event for times in events for event in times])
-    tstep = step(corner, fastest, [at for times in (reference, feedback) for at in times])
     own = set(reference) | set(feedback)
     others = sorted(at for at in set(twin) if min(abs(at - mine) for mine in own) > 1e-15)
+    # Both runs of a pair take their step off the grid of every edge of the pair, so they share it.
+    tstep = step(corner, fastest, sorted(own | set(others)))
     lines = [blocks.preamble(corner, "* prism-lanes proportional kick"),
              "vdd vdd 0 {vdd}", *blocks.driver_supply("vdd_drive"), "ven en 0 {vdd}", *bit_sources(segments, spans),
              f"vref_source ref_source 0 {edge_pwl(reference)}", f"vfb_source fb_source 0 {edge_pwl(feedback)}",

@@ -104,6 +104,8 @@ def measure_tasks(corner, conditions, source):
         tasks[f"storage_estimate_{label}"] = Task((f"search_{label}",), lambda done, place=place, label=label:
                                                   storage.lock_point(place, label, done[f"search_{label}"]))
     pump = part_corner(corner, "pump")
+    # The kicks keep the tuning step: at the rule's 4.0 and 6.5 ps the 0.1 UI lead and lag gains
+    # came out 5.6 and 6.5% apart at tt, against 1.3% at 3 ps.
     for label in ("4g5", "3g0"):
         tasks[f"kick_{label}"] = Task((f"search_{label}",), lambda done, label=label, pump=pump:
                                       kick.run_kicks(pump, *kick.lock_run(f"kick_{label}", point(done[f"search_{label}"]))))
@@ -112,7 +114,7 @@ def measure_tasks(corner, conditions, source):
         place = part_corner(corner, f"vring_{label}", fref=target / blocks.DIVIDE)
         for run in vring.RUNS:
             tasks[f"vring_{run}_{label}"] = Task((f"search_{label}",), lambda done, place=place, label=label, run=run:
-                                                 vring.run(place, *point(done[f"search_{label}"]), run))
+                                                 vring.run(place, done[f"search_{label}"], run))
     for label in TARGETS:
         place = part_corner(corner, f"storage_{label}")
         tasks[f"storage_step_{label}"] = Task((f"search_{label}",), lambda done, place=place, label=label:
@@ -132,7 +134,8 @@ def drift_tasks(conditions, source):
             needs = (f"search_{label}",) + ((locked,) if source == "ideal" and name != locked else ())
             tasks[name] = Task(needs, lambda done, place=place, label=label, name=name, locked=locked:
                                drift.hold(place, *point(done[f"search_{label}"]), name,
-                                          done[locked][0][0].iref if locked in done else None))
+                                          done[locked][0][0].iref if locked in done else None,
+                                          drift.hold_step(place, done[f"search_{label}"])))
     return tasks
 
 

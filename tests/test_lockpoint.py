@@ -105,8 +105,9 @@ def fake_runs(monkeypatch, tmp_path, calls):
     monkeypatch.setattr(blocks, "band_search", lambda corner, target, coarse: calls.append(("fine", corner.folder)) or
                         (blocks.Pick(12, 17, 2.0, 2.9e9, 3.1e9) if target == 3.0e9 else blocks.Pick(38, 15, 2.0, 4.4e9, 4.7e9)))
 
-    def run_kicks(corner, segments, frequency, name, load=0.0):
+    def run_kicks(corner, segments, frequency, name, load=0.0, fastest=None):
         calls.append((name, corner.folder, tuple((segment.band, segment.code) for segment in segments)))
+        calls.append(("fastest", name, fastest))
         return [kicks(segment.band, segment.code, segment.kicks, 0.24 + 0.001 * segment.code) for segment in segments], \
             {"unit": 1e-6, "source": 2e-6}
 
@@ -119,12 +120,12 @@ def fake_runs(monkeypatch, tmp_path, calls):
                         (windows, {seed: windows for seed in seeds}))
     monkeypatch.setattr(storage, "lock_run", lambda point: dict(point, windows=(28e-12, 27e-12), vwin=0.41, corner=None, feed={"vicp": 0.3, "vring": 0.4},
                                                                 failures=dict.fromkeys(storage.FAILURES, 0)))
-    monkeypatch.setattr(vring, "run", lambda corner, band, code, name: calls.append(("vring", name, corner.fref, band, code)) or 1.0)
+    monkeypatch.setattr(vring, "run", lambda corner, pick, name: calls.append(("vring", name, corner.fref, pick.band, pick.code)) or 1.0)
     monkeypatch.setattr(vring, "lock_point", lambda corner, band, code: {"band": band, "code": code, "stretch_ps": 0.5,
                                                                          "stretch_ui": 0.002, "phase_step_ui": 0.003,
                                                                          "fit_pct": -0.002, "ring_alone_pct": 0.2})
 
-    def hold(corner, band, code, name, iref=None):
+    def hold(corner, band, code, name, iref=None, step=None):
         calls.append(("hold", name, band, code, iref))
         frequency = (3.0e9 if band == 12 else 4.5e9) * (1.05 if "125" in name else 1.0)
         return [drift.Held(frequency, 10e-6, 0.4), drift.Held(frequency * 0.9, 10e-6, 0.4),
@@ -147,6 +148,7 @@ def test_every_part_measures_from_the_one_search(monkeypatch, tmp_path, capsys):
     assert [call[0] for call in calls].count("coarse") == 1 and [call[0] for call in calls].count("fine") == 2
     assert ("kick_4g5", tmp_path / "pump", ((38, 15), (38, 0), (38, 32))) in calls
     assert ("kick_3g0", tmp_path / "pump", ((12, 17),)) in calls
+    assert all(("fastest", name, None) in calls for name in ("kick_3g0", "kick_4g5", "kick_top"))
     assert ("estimate", "3g0", 12, 17) in calls and ("estimate", "4g5", 38, 15) in calls
     assert ("vring", "alone", 3.0e9 / 12, 12, 17) in calls
     holds = [call for call in calls if call[0] == "hold"]
