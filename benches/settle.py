@@ -13,9 +13,6 @@ CYCLES = 48
 LAST = 16
 TRANSISTOR_CYCLES = 10
 EDGE = 30e-12  # behavioural divider edge, sharpened by the kit inverter
-# The 48-cycle run steps at Tout/50, which ran at tt once the kit drivers had their drain
-# capacitance. ss and ff keep their caps, untried at larger steps.
-SETTLE_STEP = {"ss": 4e-12, "ff": 5e-12}
 
 
 # BEHAVIOURAL RING STAGES AND DIVIDER
@@ -116,7 +113,7 @@ def settling_run(corner, band, lock, oscillator):
     """The 48 behavioural cycles from the start code: (errors, codes, step-slot phase)."""
     fref, half = corner.fref, corner.vdd / 2
     circuit = settling_circuit(corner, oscillator, fref)
-    step = loop.rule_step(fref, SETTLE_STEP.get(corner.name, 1.0))
+    step = loop.rule_step(fref, 1.0)  # Tout/50 at every corner
     waves, reference, errors, codes, _, _ = loop.closed_loop(corner, band, loop.start_code(lock), fref, CYCLES, "settle",
                                                              step,
                                                              probes=[loop.SLOT_PROBE], circuit=circuit)
