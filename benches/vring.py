@@ -80,9 +80,10 @@ RUNS = {"top": dict(bank=True, detector=True), "fit": dict(bank=False, detector=
         "alone": dict(bank=False, detector=False)}
 
 
-def run(corner, band, code, name):
-    """One of RUNS at the lock point; returns cpu seconds."""
-    return loop.run_fit(corner, band, [code], name, CYCLES, **RUNS[name])
+def run(corner, pick, name):
+    """One of RUNS at a band search's pick (blocks.Pick), stepped at a fiftieth of its cycle; returns cpu seconds."""
+    step = blocks.cycle_step(pick.frequency_at(pick.code) * blocks.PREDICTION_MARGIN, loop.MAX_STEP.get(corner.name))
+    return loop.run_fit(corner, pick.band, [pick.code], name, CYCLES, step=step, **RUNS[name])
 
 
 def lock_point(corner, band, code):

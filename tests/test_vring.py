@@ -142,3 +142,15 @@ def test_ring_fit_deck_holds_only_its_own_free_nodes_at_the_start(monkeypatch, t
                      if line.startswith(".ic") and "v(p0)={0*vdd}" not in line)
     assert "v(vicp)=" in alone and "v(xpump.vcp)=" in alone
     assert not any(f"v({node})=" in alone for node in ("up", "xpfd.arm"))
+
+
+def test_runs_step_at_a_fiftieth_of_the_picked_cycle_with_the_ff_cap(monkeypatch, tmp_path):
+    steps = []
+    monkeypatch.setattr(loop, "run_fit", lambda corner, band, codes, name, cycles, step, **kinds: steps.append((band, codes, step, kinds)) or 1.0)
+    pick = blocks.Pick(8, 16, 0.0, 2.8e9, 3.2e9)
+    for name in ("tt", "ff"):
+        corner = blocks.Corner(name, 0.7, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 250e6)
+        vring.run(corner, pick, "top")
+    assert steps[0][:2] == (8, [16]) and steps[0][3] == vring.RUNS["top"]
+    assert steps[0][2] == pytest.approx(1 / (50 * 3.0e9 * blocks.PREDICTION_MARGIN), abs=1e-14)
+    assert steps[1][2] == loop.MAX_STEP["ff"]
