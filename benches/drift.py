@@ -12,6 +12,7 @@ REFERENCE = 375e6
 LEAD_CYCLES = 1.5
 SLOT_CYCLES = 1.0
 SETTLE_CYCLES = 0.4
+END_RISE = 1.2  # the ring at a held band and code runs up to 8.2% faster at 125 C than at its lock condition (tt)
 
 # DRIFT_SOURCE=ideal holds iref at the value that the bias gives at the lock condition, so the
 # ends show the ring's own drift, against which the reference's trim is set.
@@ -60,7 +61,7 @@ class Held:
     vring: float
 
 
-def stepped_deck(corner, points, name, iref=None):
+def stepped_deck(corner, points, name, iref=None, step=None):
     """Bias (or a fixed iref), ring, phase buffers and divider, one reference cycle at each (band, code)."""
     cycle = 1 / REFERENCE
     lead, slot = LEAD_CYCLES * cycle, SLOT_CYCLES * cycle
@@ -86,7 +87,7 @@ def stepped_deck(corner, points, name, iref=None):
         lines += [f"xlane{phase} p{phase} lane{phase} vdd 0 phase_buffer", f"Clane{phase} lane{phase} 0 {{20f*cscale}}"]
     for phase in range(1, 8):
         lines += [f"xdummy{phase} p{phase} dummy{phase} vdd 0 phase_buffer", f"Cdummy{phase} dummy{phase} 0 {{1f*cscale}}"]
-    step = blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
+    step = step or blocks.TUNING_STEP.get(corner.name, blocks.TUNING_STEP["tt"])
     lines += [blocks.RING_START, ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=9", "save v(lane0) v(vring) i(vsense)", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
               f"wrdata {name}.txt v(lane0) v(vring) i(vsense)", f"echo {blocks.DONE}", ".endc", ".end", ""]
@@ -106,15 +107,26 @@ def parse_stepped(folder, name, count, vdd):
     return found
 
 
-def stepped(corner, points, name, iref=None):
-    deck, stop = stepped_deck(corner, points, name, iref)
+def stepped(corner, points, name, iref=None, step=None):
+    deck, stop = stepped_deck(corner, points, name, iref, step)
     _, cpu = blocks.run_spice(deck, corner.folder, name, needed=stop * 0.999)
-    return parse_stepped(corner.folder, name, len(points), corner.vdd), cpu
+    found = parse_stepped(corner.folder, name, len(points), corner.vdd)
+    if step is not None:
+        fastest = max(held.frequency for held in found)
+        if blocks.steps_per_cycle(fastest, step) < blocks.STEPS_PER_CYCLE:
+            raise RuntimeError(f"{name}: {fastest / 1e9:.4f} GHz read at {step * 1e12:.3g} ps, under "
+                               f"{blocks.STEPS_PER_CYCLE} steps a cycle")
+    return found, cpu
 
 
-def hold(corner, band, code, name, iref=None):
+def hold_step(corner, pick):
+    """A fiftieth of the fastest cycle that a hold at a band search's pick can reach at the ends, under the ring's cap."""
+    return blocks.cycle_step(pick.high * END_RISE * blocks.PREDICTION_MARGIN, blocks.RING_MAX_STEP.get(corner.name))
+
+
+def hold(corner, band, code, name, iref=None, step=None):
     """The lock point and both code rails: (lock, code 0, code 32), cpu seconds."""
-    return stepped(corner, [(band, code), (band, 0), (band, blocks.CODES)], name, iref)
+    return stepped(corner, [(band, code), (band, 0), (band, blocks.CODES)], name, iref, step)
 
 
 # LOCK POINTS
