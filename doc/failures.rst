@@ -1047,3 +1047,37 @@ each of which had been met when its change was run alone:
   0.21 to 0.24% faster than the deck without the storage bank and the ring alone.
 
 The causes are not traced yet, and the rows stay in signoff/pending until they are.
+
+Kick gains read a lead over lag from the step grid
+==================================================
+
+kick_balance missed at tt in CI 9a047af (5.086%, top band, 0.1 UI kicks), and the same deck
+gave 4.876% at 2.9 ps, 1.254% at 2.8 ps and 2.518% without the drivers' drain capacitance
+(hand runs of kick_top at 5a7f410's parent). The lead gain beat the lag gain at almost every
+point. The kicked run alone broke its steps at the later edge of each kick, and each of those
+breakpoints restarted its steps and moved its ring by about 0.1 ps against the quiet twin,
+the same way for a lead and for a lag. Fix: the quiet twin carries the kicked run's edge times
+on a source of its own, so both runs break their steps at the same times, and a pair takes
+one step off the grid of both. kick_top at tt then gave 1.280% at 3 ps and 1.398% at 2.8 ps,
+with Kp 0.2265 and 0.2279 against 0.2269 and 0.2280 before.
+
+Kick decks at the rule's step
+=============================
+
+With the twin, the lock-point kicks were stepped at a fiftieth of their fastest cycle, 6.47 ps
+at 3.0 GHz and 4.04 ps at 4.5 GHz (sim lockpoint --corner tt on 8662cdf's parent). The 0.1 UI
+lead and lag gains came out 6.5% and 5.6% apart (0.2683 against 0.2513 at 3.0 GHz), so
+kick_balance read 6.546%. A 0.1 UI kick moves the ring by about 5 ps, and the ring's phase
+error from one step grid to the other is a few percent of that at 6 ps. The kicks keep the
+tuning step (3 ps, 2.5 ps at ff). The same run put the vring runs at the rule (6.6 and 4.4 ps):
+fit_pct 0.0063% against -0.0052%, stretch 0.00115 UI against 0.00093 UI, vring CPU 260 s
+against 478 s.
+
+Settling run at the rule's step at ss and ff
+============================================
+
+The 48-cycle run at 250 MHz was stepped at Tout/50 (6.66 ps) in place of its 4 ps cap at ss
+and 5 ps cap at ff, from CI 9a047af's fits (hand runs of settle.settling_run). Every cycle
+kept its code. The errors moved by at most 0.0020 UI at ss and 0.0115 UI at ff (last error
+-0.0956 against -0.0967 UI at ss, -0.0180 against -0.0236 UI at ff), and the runs took 811 s
+and 816 s against 1,369 s and 1,093 s. The caps are gone.
