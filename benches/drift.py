@@ -12,7 +12,7 @@ REFERENCE = 375e6
 LEAD_CYCLES = 1.5
 SLOT_CYCLES = 1.0
 SETTLE_CYCLES = 0.4
-END_RISE = 1.2  # the ring at a held band and code runs up to 8.2% faster at 125 C than at its lock condition (tt)
+END_RISE = 1.25  # a held band and code ran up to 18.6% faster at 125 C than at its lock condition (ff)
 
 # DRIFT_SOURCE=ideal holds iref at the value that the bias gives at the lock condition, so the
 # ends show the ring's own drift, against which the reference's trim is set.
