@@ -326,9 +326,9 @@ CODE_RISE = 1.08  # f(band, 32) over f(band, 16), 1.066 at most at tt
 TUNING_STEP = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
 
 # The largest step of any deck with the ring's phase buffers and the divider, whatever its
-# fastest cycle: at ff and -40 C they stall at 3 ps and above (the tuning deck at 4 and 3 ps,
-# the ten transistor cycles moved by 0.008 UI from 2.5 to 4 ps).
-RING_MAX_STEP = {"ff": 2.5e-12}
+# fastest cycle. At ff and -40 C the ten transistor cycles stalled at the reference driver at
+# 6.28 ps and ran at 4 ps at both references.
+RING_MAX_STEP = {"ff": 4e-12}
 
 
 def cycle_step(fastest, limit=None):

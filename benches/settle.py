@@ -13,6 +13,9 @@ CYCLES = 48
 LAST = 16
 TRANSISTOR_CYCLES = 10
 EDGE = 30e-12  # behavioural divider edge, sharpened by the kit inverter
+# The 48-cycle run steps at Tout/50, but at most 5 ps at ff: at 6.66 ps and 250 MHz it stalled
+# at the reference driver at ff in one run of two.
+SETTLE_STEP = {"ff": 5e-12}
 
 
 # BEHAVIOURAL RING STAGES AND DIVIDER
@@ -113,7 +116,7 @@ def settling_run(corner, band, lock, oscillator):
     """The 48 behavioural cycles from the start code: (errors, codes, step-slot phase)."""
     fref, half = corner.fref, corner.vdd / 2
     circuit = settling_circuit(corner, oscillator, fref)
-    step = loop.rule_step(fref, 1.0)  # Tout/50 at every corner
+    step = loop.rule_step(fref, SETTLE_STEP.get(corner.name, 1.0))
     waves, reference, errors, codes, _, _ = loop.closed_loop(corner, band, loop.start_code(lock), fref, CYCLES, "settle",
                                                              step,
                                                              probes=[loop.SLOT_PROBE], circuit=circuit)

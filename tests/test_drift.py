@@ -47,7 +47,7 @@ def test_hold_step_covers_the_hot_end_under_the_ring_cap(tmp_path):
     tt = blocks.Corner("tt", 0.7, tmp_path / "h", tmp_path / "n", tmp_path, None)
     ff = blocks.Corner("ff", 0.735, tmp_path / "h", tmp_path / "n", tmp_path, None)
     assert drift.hold_step(tt, pick) == pytest.approx(1 / (50 * 4.77e9 * drift.END_RISE * blocks.PREDICTION_MARGIN), abs=1e-14)
-    assert drift.hold_step(ff, pick) == blocks.RING_MAX_STEP["ff"]
+    assert drift.hold_step(ff, blocks.Pick(4, 16, 0.0, 2.8e9, 3.0e9)) == blocks.RING_MAX_STEP["ff"]
 
 
 def test_a_hold_faster_than_its_step_allows_fails(monkeypatch, tmp_path):

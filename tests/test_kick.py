@@ -207,4 +207,4 @@ def test_step_is_a_fiftieth_of_the_fastest_cycle_off_the_event_grid():
 
 def test_step_keeps_the_ring_cap_at_ff():
     corner = blocks.Corner("ff", 0.735, Path("h"), Path("n"), Path("."), None)
-    assert kick.step(corner, 3.0e9) == pytest.approx(2.5e-12, abs=1e-18)
+    assert kick.step(corner, 3.0e9) == pytest.approx(blocks.RING_MAX_STEP["ff"], abs=1e-18)
