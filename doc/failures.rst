@@ -1080,4 +1080,18 @@ The 48-cycle run at 250 MHz was stepped at Tout/50 (6.66 ps) in place of its 4 p
 and 5 ps cap at ff, from CI 9a047af's fits (hand runs of settle.settling_run). Every cycle
 kept its code. The errors moved by at most 0.0020 UI at ss and 0.0115 UI at ff (last error
 -0.0956 against -0.0967 UI at ss, -0.0180 against -0.0236 UI at ff), and the runs took 811 s
-and 816 s against 1,369 s and 1,093 s. The caps are gone.
+and 816 s against 1,369 s and 1,093 s. In a second run at ff, from a fit at 4 ps, the 48-cycle
+run stalled at 71.2 ns ("timestep too small", vdd_ref), so ff keeps its 5 ps cap and ss steps
+at Tout/50.
+
+Ring decks at ff at 2.5 ps
+==========================
+
+Every deck with the ring's phase buffers stepped at most 2.5 ps at ff, from stalls of the
+tuning deck at 3 and 4 ps before the devices had junction geometry and the kit drivers their
+drain capacitance. The vring top and alone runs now ran at 6.6 and 4.39 ps at ff (hand runs
+at 8662cdf), and sim settle --corner ff with the cap at 4 ps ran the ten transistor cycles in
+567 s and 410 s against 780 s and 605 s. At 375 MHz the band and lock code held (25, 20) and
+lock_error_ui went from 0.0660 to 0.0439 UI, correction_share from 1.2174 to 1.1755 and
+model_error_pct from 14.557 to 14.365%. At the rule's 6.28 ps the ten transistor cycles at
+250 MHz stalled at the reference driver at 18.3 ns. The cap at ff is now 4 ps.
