@@ -143,15 +143,51 @@ def fit_bias_deck(corner, band, codes, name, cycles=FIT_CYCLES, step=None):
     return "\n".join(lines + [blocks.RING_START] + fit_control(corner, step, name, "all", step=step))
 
 
-def fit_bank_deck(corner, band, codes, name, bias, cycles=FIT_CYCLES, step=None):
-    """The storage bank settled from rest in the solved top level, every node written at the end.
+def feed_deck(corner, code, bias, name, step):
+    """The bank's window feed alone, with vicp and vring at the solved top level's and the cells at a code,
+    at its operating point with every node written."""
+    text = corner.netlist.read_text()
+    feed = next((line.split("$")[0].split() for line in blocks.subckt_lines(text, "storage_bank")
+                 if line.split("$")[0].split()[-1:] == ["storage_feed"]), None)
+    if feed is None:
+        raise RuntimeError("the storage bank has no storage_feed instance")
+    nets = dict(zip(blocks.ports(text, "storage_feed"), feed[1:-1]))
+    lines = [blocks.preamble(corner, "* prism-lanes window feed"), "vdd vdd 0 {vdd}",
+             *(f"v{net} {nets[net]} 0 {bias[net]:.7g}" for net in ("vicp", "vring")),
+             *(f"vs{cell} {nets[f's{cell}']} 0 {{vdd*{int(cell < code)}}}" for cell in range(blocks.CODES)),
+             " ".join("0" if word == "vss" else word for word in feed)]
+    return "\n".join(lines + fit_control(corner, step, name, "all", step=step))
 
-    Every node of the bias run starts at its value by uic and the bank's nodes start at 0, then
-    run until just before the enable. The fit deck's own operating point failed at ff and -40 C
-    with the bank's nodes free, even without a .ic line on them.
+
+def feed_start(corner, code, bias, name, step):
+    """The window feed's nodes at its own operating point, named as in the top level, and cpu seconds.
+
+    The whole bank has no operating point at ff and -40 C, and from rest its 2 pF decoupling
+    on vwin took some 6 ns to charge through the feed, which then pulled on vring and vicp
+    through the gates of the feed's amplifier and copy all through the fit's cycles. The feed
+    alone solves at once.
+    """
+    deck = feed_deck(corner, code, bias, name, step)
+    _, cpu = blocks.run_spice(deck, corner.folder, name)
+    _, state = blocks.read_state(corner.folder / f"{name}.txt", 0)
+    bank = next((line.split()[0].lower() for line in blocks.top_lines(corner.netlist.read_text(), set())
+                 if line.split()[-1:] == ["storage_bank"]), None)
+    if bank is None:
+        raise RuntimeError("the top level has no storage_bank instance")
+    fixed = blocks.source_nodes(deck.split("\n"))
+    return {f"{bank}.{node}": value for node, value in state.items() if node not in fixed}, cpu
+
+
+def fit_bank_deck(corner, band, codes, name, bias, feed, cycles=FIT_CYCLES, step=None):
+    """The storage bank settled in the solved top level, every node written at the end.
+
+    Every node of the bias run starts at its value by uic, the window feed's at its own operating
+    point (feed) and the rest of the bank's at 0, then run until just before the enable. The fit
+    deck's own operating point failed at ff and -40 C with the bank's nodes free, even without a
+    .ic line on them.
     """
     lines, _ = fit_netlist(corner, band, codes, cycles=cycles)
-    lines += blocks.pinned_nodes(bias) + [line.replace("v(s", "v(held") for line in storage_state(codes[0], "")]
+    lines += blocks.pinned_nodes(bias) + blocks.pinned_nodes(feed) + [line.replace("v(s", "v(held") for line in storage_state(codes[0], "")]
     return "\n".join(lines + fit_control(corner, BANK_SETTLE, name, "all", uic=True, step=step))
 
 
@@ -230,17 +266,24 @@ def run_fit(corner, band, codes, name, cycles=FIT_CYCLES, bank=True, detector=Tr
     cpu, start = 0.0, None
     if corner.name in SETTLED_START:
         # The bank's nodes are solved by a short run from rest, then held with the rest for the fit's own op.
-        # The runs without the bank are held at the same start.
+        # The runs without the bank are held at the same start. The window feed starts that run at its own
+        # op and is solved again at its end, because the run's uic start throws vring and vicp, which the
+        # feed's amplifier then trails.
         deck, cpu = blocks.warm_seeded(fit_bias_deck(corner, band, codes, f"{name}_bias", cycles, step), corner, f"{name}_bias")
         _, more = blocks.run_spice(deck, corner.folder, f"{name}_bias")
         cpu += more
         at, bias = blocks.read_state(corner.folder / f"{name}_bias.txt", 0)
-        _, more = blocks.run_spice(fit_bank_deck(corner, band, codes, f"{name}_bank", bias, cycles, step), corner.folder,
+        feed, more = feed_start(corner, codes[0], bias, f"{name}_feed", step)
+        cpu += more
+        _, more = blocks.run_spice(fit_bank_deck(corner, band, codes, f"{name}_bank", bias, feed, cycles, step), corner.folder,
                                    f"{name}_bank", needed=BANK_SETTLE - step)
         cpu += more
         at, start = blocks.read_state(corner.folder / f"{name}_bank.txt", -1)
         if at < BANK_SETTLE - step:
             raise RuntimeError(f"{name}_bank: the settling run stopped at {at:.4g} s")
+        feed, more = feed_start(corner, codes[0], start, f"{name}_feed_settled", step)
+        cpu += more
+        start |= feed
 
     if bank:
         deck = fit_deck(corner, band, codes, name, start, cycles, step)
@@ -402,11 +445,12 @@ def held_source(line):
 def loop_start(corner, band, code, fref, step, name, circuit):
     """The operating point of a closed-loop deck, as the node voltages to hold there.
 
-    The storage bank has no operating point of its own at ff and -40 C, so it is settled from
-    rest as in the fit deck: the top level is solved without it, then every node starts there
-    by uic with the bank at rest and its cells at the code, and runs until just before the
-    enable with the reference held. The ring's stages and phase buffers are left to solve
-    their own operating point in the run.
+    The storage bank has no operating point of its own at ff and -40 C, so it is settled as in
+    the fit deck: the top level is solved without it, then every node starts there by uic, the
+    window feed at its own operating point and the rest of the bank at rest with its cells at
+    the code, and runs until just before the enable with the reference held. The feed is then
+    solved again at the settled vicp and vring. The ring's stages and phase buffers are left
+    to solve their own operating point in the run.
     """
     lines = without_bank(loop_netlist(corner, band, code, fref, [], circuit)[0], code)
     control = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
@@ -416,21 +460,27 @@ def loop_start(corner, band, code, fref, step, name, circuit):
     _, more = blocks.run_spice(deck, corner.folder, f"{name}_bias")
     cpu += more
     _, bias = blocks.read_state(corner.folder / f"{name}_bias.txt", 0)
+    feed, more = feed_start(corner, code, bias, f"{name}_feed", step)
+    cpu += more
 
     lines, _ = loop_netlist(corner, band, code, fref, [], circuit)
     own = fixed_nodes(lines)
-    lines = [held_source(line) for line in lines] + blocks.pinned_nodes({node: value for node, value in bias.items() if node not in own})
+    lines = [held_source(line) for line in lines] + blocks.pinned_nodes({node: value for node, value in (bias | feed).items()
+                                                                         if node not in own})
     deck = lines + control + [f"tran {step:.6g} {LOOP_SETTLE:.6g} 0 {step:.6g} uic", f"wrdata {name}_bank.txt all",
                               f"echo {blocks.DONE}", ".endc", ".end", ""]
     _, more = blocks.run_spice("\n".join(deck), corner.folder, f"{name}_bank", needed=LOOP_SETTLE - step)
+    cpu += more
     at, settled = blocks.read_state(corner.folder / f"{name}_bank.txt", -1)
     if at < LOOP_SETTLE - step:
         raise RuntimeError(f"{name}_bank: the settling run stopped at {at:.4g} s")
+    feed, more = feed_start(corner, code, settled, f"{name}_feed_settled", step)
+    cpu += more
 
     nets, prefixes = ring_nodes(circuit)
-    start = {node: value for node, value in settled.items()
+    start = {node: value for node, value in (settled | feed).items()
              if node not in own and node not in nets and not node.startswith(prefixes)}
-    return start, cpu + more
+    return start, cpu
 
 
 def rule_step(fref, limit):

@@ -413,6 +413,55 @@ def test_held_source_keeps_the_value_at_time_zero():
     assert loop.held_source("vdd vdd 0 {vdd}") == "vdd vdd 0 {vdd}"
 
 
+def feed_corner(monkeypatch, tmp_path, feed=True):
+    cells = " ".join(f"s{cell}" for cell in range(blocks.CODES))
+    top = tmp_path / "top.sp"
+    top.write_text("\n".join([f".subckt prism_lanes vicp vring {cells} vdd vss",
+                              f"xstore vicp vring {cells} vdd vss storage_bank", ".ends prism_lanes"]))
+    monkeypatch.setattr(blocks, "TOP", top)
+    instance = f"xfeed vicp vring vwin {cells} vdd vss storage_feed $ the feed" if feed else "Cdec vwin vss 2p"
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("\n".join([f".subckt storage_bank vicp vring {cells} vdd vss", instance, ".ends storage_bank",
+                                   f".subckt storage_feed vicp vring vwin {cells} vdd vss", "Rlift vdd vwin 10k",
+                                   ".ends storage_feed"]))
+    return blocks.Corner("ff", 0.7, tmp_path / "header.spice", netlist, tmp_path, 250e6)
+
+
+def test_feed_deck_holds_vicp_vring_and_the_cells_at_the_code(monkeypatch, tmp_path):
+    corner = feed_corner(monkeypatch, tmp_path)
+    lines = loop.feed_deck(corner, 3, {"vicp": 0.41, "vring": 0.39, "vwin": 0.2}, "fit_feed", 2.5e-12).split("\n")
+    assert "vvicp vicp 0 0.41" in lines and "vvring vring 0 0.39" in lines
+    assert "vs2 s2 0 {vdd*1}" in lines and "vs3 s3 0 {vdd*0}" in lines
+    assert len([line for line in lines if line.startswith("vs")]) == blocks.CODES
+    assert lines[lines.index(".control") - 1].split()[-3:] == ["vdd", "0", "storage_feed"]
+    assert "wrdata fit_feed.txt all" in lines and not any("uic" in line or "vwin 0" in line for line in lines)
+
+
+def test_feed_start_names_the_feed_nodes_in_the_top_level(monkeypatch, tmp_path):
+    corner = feed_corner(monkeypatch, tmp_path)
+
+    def solved(deck, folder, name, needed=None):
+        names = ["time", "vdd", "vicp", "vring", "s0", "vwin", "xfeed.amp", "vvicp#branch"]
+        (folder / f"{name}.txt").write_text(" ".join(names) + "\n" + "0 0.7 0.41 0.39 0.7 0.388 0.34 1e-6\n")
+        return "", 0.25
+
+    monkeypatch.setattr(blocks, "run_spice", solved)
+    feed, cpu = loop.feed_start(corner, 3, {"vicp": 0.41, "vring": 0.39}, "fit_feed", 2.5e-12)
+    assert feed == {"xstore.vwin": pytest.approx(0.388), "xstore.xfeed.amp": pytest.approx(0.34)} and cpu == 0.25
+
+
+def test_feed_start_fails_without_a_feed_or_a_solved_run(monkeypatch, tmp_path):
+    corner = feed_corner(monkeypatch, tmp_path, feed=False)
+    with pytest.raises(RuntimeError, match="storage_feed"):
+        loop.feed_deck(corner, 3, {"vicp": 0.41, "vring": 0.39}, "fit_feed", 2.5e-12)
+    corner = feed_corner(monkeypatch, tmp_path)
+    monkeypatch.setattr(blocks, "run_spice", lambda deck, folder, name, needed=None: ("", 0.0))
+    with pytest.raises(RuntimeError, match="cannot read"):
+        loop.feed_start(corner, 3, {"vicp": 0.41, "vring": 0.39}, "fit_feed", 2.5e-12)
+    with pytest.raises(KeyError):
+        loop.feed_deck(corner, 3, {"vicp": 0.41}, "fit_feed", 2.5e-12)
+
+
 def edge_file(path, edges, step=1e-12, stop=3e-9):
     """A wrdata file whose ref and fb rise through 0.35 V at the given times, in 100 ps pulses with 10 ps ramps."""
     times = numpy.arange(0, stop, step)
