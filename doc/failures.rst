@@ -1047,3 +1047,34 @@ each of which had been met when its change was run alone:
   0.21 to 0.24% faster than the deck without the storage bank and the ring alone.
 
 The causes are not traced yet, and the rows stay in signoff/pending until they are.
+
+Fit agreement at ff: the window feed started from rest
+======================================================
+
+At ff the bank has no operating point at -40 C, so the fit runs and the closed-loop runs
+start from a short run of the top level with the bank at rest. The bank's 2 pF on vwin then
+charged from 0 through the feed copy. vwin stood at 0.04 V when the fit began and reached
+vring (0.39 V) only some 6 ns later, while the amplifier's tail and output swung by 0.2 to
+0.3 V. Through the sense pair's gates on vring and the feed's gates on vicp this made the top
+level's periods up to 1.4 ps shorter than the fit deck's over the first 16 periods, and
+fit_pct came out at -0.236% (CI 9a047af). The settling bench's runs at ff started the same
+way, with vwin at 0.18 V after their 2 ns settling run (CI 9a047af).
+
+Fix: the feed alone, with vicp and vring on sources, solves at once at ff. Its operating point
+starts the settling run, and it is solved again at the end at the settled vicp and vring,
+because the run's uic start throws both and the amplifier trails them. Each solve costs 0.1
+to 0.3 CPU s, and the top level and the fit still share one start. Changes to the circuit
+(the sense gate buffered or behind 20 or 100 kOhm, vicp buffered, the old m=2 amplifier)
+only moved the start transient, to between -0.33% and +0.27%.
+
+==========================  ==========  ================  ===========
+fit_pct at ff               CI 9a047af  first solve only  both solves
+==========================  ==========  ================  ===========
+3.0 GHz, band 4, code 17    -0.236%     -0.027%           -0.0038%
+4.5 GHz, band 25, code 18   -0.207%                       -0.0028%
+==========================  ==========  ================  ===========
+
+The last two columns are runs of the three vring decks on the CI 9a047af netlist, and
+``sim lockpoint --corner ff`` at fa6dcd5 gives the same figures (stretch_ui 0.00129, was
+0.00489). Both reference cycles now show the same period pattern from the replicas' firing.
+At tt the decks are unchanged (-0.0048% at the 3.0 GHz point, as in CI).
