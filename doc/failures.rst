@@ -1077,4 +1077,7 @@ fit_pct at ff               CI 9a047af  first solve only  both solves
 The last two columns are runs of the three vring decks on the CI 9a047af netlist, and
 ``sim lockpoint --corner ff`` at fa6dcd5 gives the same figures (stretch_ui 0.00129, was
 0.00489). Both reference cycles now show the same period pattern from the replicas' firing.
-At tt the decks are unchanged (-0.0048% at the 3.0 GHz point, as in CI).
+At tt the decks are unchanged (-0.0048% at the 3.0 GHz point, as in CI). The settling bench's
+transistor cycles at ff now start with vwin at 0.39 V, and ``sim settle --corner ff --at
+fref=250e6`` at 9f1afc4 follows the model more closely in cycles 2 to 5, with every row as
+in CI 9a047af (model_error_pct 17.37%, was 17.14%, from the last cycles).
