@@ -34,7 +34,19 @@ def feed_lines(corner, vicp, vring, draw):
             f"vvicp vicp 0 {vicp:.7g}", f"vvring vring 0 dc {vring:.7g} ac 1 {step}",
             *[f"vs{cell} s{cell} 0 {{vdd*{int(cell < CODE)}}}" for cell in range(blocks.CODES)],
             f"xfeed vicp vring vwin {cells} vdd_feed 0 storage_feed",
-            "Cdec vwin 0 {2p*cscale}", "Cw_vwin vwin 0 {0.15f*cscale}", f"idraw vwin 0 dc {draw:.6g}"]
+            *bank_load(corner.netlist.read_text()), f"idraw vwin 0 dc {draw:.6g}"]
+
+
+def bank_load(text):
+    """The bank's capacitors from vwin to vss, as lines to ground, so that the loop carries the bank's own decoupling."""
+    lines = []
+    for line in blocks.subckt_lines(text, "storage_bank")[1:-1]:
+        words = line.split("$")[0].split()
+        if len(words) >= 4 and words[0][0] in "cC" and {word.lower() for word in words[1:3]} == {"vwin", "vss"}:
+            lines.append(f"{words[0]} vwin 0 {' '.join(words[3:])}")
+    if not lines:
+        raise RuntimeError("storage_bank has no capacitor from vwin to vss")
+    return lines
 
 
 def feed_current(corner, vicp, vring, name):

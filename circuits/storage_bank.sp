@@ -295,15 +295,16 @@ xunit31 s31 vicp vwin vdd vss storage_feed_unit
 * SHUNT AMPLIFIER
 Nbias tbias vicp vdd vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=16 $ tail follows the band, so the loop's poles move together
 Ntdiode tbias tbias vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
+Rfloor vdd tbias {25k*rscale} $ floor under the tail at low bands, where vicp alone leaves the loop too slow to settle within a reference cycle
 Ntail tail tbias vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=24 $ six times the diode, so the amplifier slews through Cc as fast as vwin recovers from a firing
 Nsense amp vring tail vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=128 $ gate only on vring; m=128 for a 1.3 mV offset, which vwin follows at 0.4% of window a mV
 Nfollow mirror vwin tail vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=128 $ m=128 for offset, as Nsense
 Nmirror mirror mirror vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=128 $ m=128 for offset; in weak inversion, as the pair, so its offset reaches the input at 0.9
 Nload amp mirror vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=128 $ m=128 for offset, as Nmirror
 Nshunt vwin amp vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=16 $ takes the copy less the replicas' mean draw
-Cc amp comp {0.15p*cscale} $ Miller cap across the shunt, so the amplifier's output is the dominant pole and the shunt with Cdec the second
-Rz comp vwin {5k*rscale} $ puts the Miller zero in the left half plane; near 1/gm of the pair, since above the zero the loop gain flattens at about gm Rz
-Rlift vdd vwin {10k*rscale} $ gives vwin a firm dc path, without which the bank found no operating point
+Cc amp comp {0.25p*cscale} $ Miller cap across the shunt, so the amplifier's output is the dominant pole and the shunt with Cdec the second
+Rz comp vwin {4k*rscale} $ puts the Miller zero in the left half plane; near 1/gm of the pair, since above the zero the loop gain flattens at about gm Rz
+Rlift vdd vwin {4k*rscale} $ gives vwin a firm dc path, without which the bank found no operating point, and the shunt a floor of current at low bands
 Cw_tbias tbias vss {0.15f*cscale}
 Cw_tail tail vss {0.15f*cscale}
 Cw_amp amp vss {0.15f*cscale}
@@ -344,7 +345,7 @@ xd1 dnw dnw_b d1p d1n vwin b2 b3 b4 b5 bb2 bb3 bb4 bb5 vdd vss storage_stage
 xd2 d1p d1n d2p d2n vwin b2 b3 b4 b5 bb2 bb3 bb4 bb5 vdd vss storage_stage
 
 xfeed vicp vring vwin s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 vdd vss storage_feed
-Cdec vwin vss {2p*cscale} $ holds the dip as the replicas fire to about half of that on 1 pF
+Cdec vwin vss {3p*cscale} $ keeps the leading path's dip small, so that the lagging path's delay, and so the window, moves little with the lead
 Cw_vwin vwin vss {0.15f*cscale}
 
 * BAND BITS
