@@ -355,14 +355,14 @@ xbb4 b4 bb4 vdd vss storage_inv
 xbb5 b5 bb5 vdd vss storage_inv
 
 * The last stages see a gate-only copy of a replica stage's input.
-Nlu2p_n vss u2p vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
-Nlu2p_p vwin u2p vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
-Nlu2n_n vss u2n vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
-Nlu2n_p vwin u2n vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
-Nld2p_n vss d2p vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
-Nld2p_p vwin d2p vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
-Nld2n_n vss d2n vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
-Nld2n_p vwin d2n vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nlu2p_n vss u2p vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=105 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nlu2p_p vwin u2p vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=105 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nlu2n_n vss u2n vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=105 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nlu2n_p vwin u2n vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=105 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nld2p_n vss d2p vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=105 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nld2p_p vwin d2p vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=105 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nld2n_n vss d2n vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=105 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nld2n_p vwin d2n vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=105 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
 
 xsu1 u1p u1n req_u1 vwin vdd vss storage_sense
 xsu2 u2p u2n req_u2 vwin vdd vss storage_sense
