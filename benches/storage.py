@@ -49,9 +49,9 @@ class Cycle:
     preset: bool = False
 
 
-# Every run opens with an equal pulse pair, judged as any other cycle. The feed's amplifier
-# brings vwin back over about 1 ns after the replicas fire, so a cycle that follows a firing
-# finds vwin about 7 mV over a first cycle's, and its window about 1 ps narrower (ff, 4.5 GHz).
+# Every run opens with an equal pulse pair, judged as any other cycle. Before the first firing
+# vwin sits 3 to 5 mV under its level at the firings that follow, which moves that cycle's
+# window by about 0.1 ps (ff, 4.5 GHz).
 PRIME = Cycle(0.0)
 
 

@@ -295,7 +295,6 @@ xunit31 s31 vicp vwin vdd vss storage_feed_unit
 * SHUNT AMPLIFIER
 Nbias tbias vicp vdd vdd pmos_lvt l=160n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=16 $ tail follows the band, so the loop's poles move together
 Ntdiode tbias tbias vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4
-Rfloor vdd tbias {25k*rscale} $ floor under the tail at low bands, where vicp alone leaves the loop too slow to settle within a reference cycle
 Ntail tail tbias vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=24 $ six times the diode, so the amplifier slews through Cc as fast as vwin recovers from a firing
 Nsense amp vring tail vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=128 $ gate only on vring; m=128 for a 1.3 mV offset, which vwin follows at 0.4% of window a mV
 Nfollow mirror vwin tail vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=128 $ m=128 for offset, as Nsense
@@ -310,6 +309,7 @@ Cw_tail tail vss {0.15f*cscale}
 Cw_amp amp vss {0.15f*cscale}
 Cw_mirror mirror vss {0.15f*cscale}
 Cw_comp comp vss {0.15f*cscale}
+Rfloor vdd tbias {25k*rscale} $ floor under the tail at low bands, where vicp alone leaves the loop too slow to settle within a reference cycle
 .ends storage_feed
 
 * STORAGE BANK
@@ -355,14 +355,14 @@ xbb4 b4 bb4 vdd vss storage_inv
 xbb5 b5 bb5 vdd vss storage_inv
 
 * The last stages see a gate-only copy of a replica stage's input.
-Nlu2p_n vss u2p vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=105 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
-Nlu2p_p vwin u2p vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=105 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
-Nlu2n_n vss u2n vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=105 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
-Nlu2n_p vwin u2n vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=105 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
-Nld2p_n vss d2p vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=105 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
-Nld2p_p vwin d2p vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=105 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
-Nld2n_n vss d2n vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=105 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
-Nld2n_p vwin d2n vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=105 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nlu2p_n vss u2p vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nlu2p_p vwin u2p vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nlu2n_n vss u2n vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nlu2n_p vwin u2n vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nld2p_n vss d2p vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nld2p_p vwin d2p vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nld2n_n vss d2n vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
+Nld2n_p vwin d2n vwin vdd pmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=108 $ next-stage input and lane load at 1/8, long for area; sets the window at 1/8 UI
 
 xsu1 u1p u1n req_u1 vwin vdd vss storage_sense
 xsu2 u2p u2n req_u2 vwin vdd vss storage_sense

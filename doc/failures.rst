@@ -1047,3 +1047,86 @@ each of which had been met when its change was run alone:
   0.21 to 0.24% faster than the deck without the storage bank and the ring alone.
 
 The causes are not traced yet, and the rows stay in signoff/pending until they are.
+
+Storage edge at ff with the window feed's recovery
+==================================================
+
+In CI 9a047af the 3.0 GHz lock run at ff decided at a lead of -37.84 ps against a window of
+38.14 ps, inside the deadband. We reproduced it by hand on the same netlist (the lock point's
+estimate and lock runs, band 4, code 17: windows 37.98 and 38.14 ps, one edge failure) and
+then ran the window deck over a pattern of leads (equal pulses, leads near the edge, 100 ps
+bursts and 52 ps leads) at the lock run's vicp and vring. Two effects add up:
+
+- The tie of a cycle falls 0.14 ps for each ps of lead between 38 and 52 ps. The leading
+  path's replicas fire first and dip vwin under the lagging path, so the estimate run, which
+  leads by 52 ps, places the edge 1.6 ps low. Both bracket cycles then land inside the
+  window, and the window taken from their mean is a few tenths of a ps off the edge.
+- vwin still rings from the previous firing (6.4 to 8.2 mV over vring at each firing, and
+  -4.3 mV at the first), so at a fixed lead of 38 ps the tie moves by up to 0.39 ps from
+  cycle to cycle. The feed loop at ff, band 0, had 48.7 degrees and 0.41 GHz loaded and
+  settled in 1.97 ns (``sim feedloop --corner ff`` at 5a7f410).
+
+The attempts, each on the window deck at ff, band 4:
+
+1. Cdec at 1 pF: vwin settles by the next firing (cycle-to-cycle spread 0.06 to 0.10 ps),
+   but the tie falls 0.21 ps a ps of lead. Taken back.
+2. Cdec at 4 pF: 0.05 ps a ps of lead, but the loop slows to 0.34 GHz and 45 degrees at band
+   0 and the spread grows to 0.72 ps. Taken back.
+3. Cdec at 3 pF with floors under the amplifier's currents: Rfloor (25k from vdd into the
+   tail's diode), Rlift at 3k, Cc 0.25 pF and Rz 4k. 0.07 ps a ps of lead and a spread of
+   0.06 to 0.09 ps, with vwin within 1.2 mV of vring at every firing. The lock runs had no
+   edge failure at ff, but the window seeds' deck found no operating point at ff (warm start,
+   source stepping failed), which it finds with Rlift at 4k or at 10k. Kept with Rlift at 4k
+   (db59a03).
+
+With the floors the feed loop has at least 46 degrees at every corner and band, against
+35.9 before (``sim feedloop`` at db59a03):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, band
+     - margin, idle / loaded
+     - unity gain, GHz
+     - overshoot
+     - settling, ns
+   * - ff, 0
+     - 54.8 / 57.4
+     - 0.92 / 0.55
+     - 15 / 17%
+     - 0.77 / 1.56
+   * - ff, 63
+     - 46.1 / 52.8
+     - 1.40 / 1.05
+     - 22 / 17%
+     - 0.50 / 0.69
+   * - tt, 0
+     - 63.9 / 60.3
+     - 0.42 / 0.26
+     - 8 / 7%
+     - 1.66 / 2.35
+   * - tt, 63
+     - 59.3 / 62.7
+     - 0.69 / 0.50
+     - 10 / 9%
+     - 0.90 / 1.44
+   * - ss, 0
+     - 67.4 / 64.4
+     - 0.19 / 0.11
+     - 0 / 1%
+     - 1.90 / 2.61
+   * - ss, 63
+     - 69.0 / 67.8
+     - 0.31 / 0.23
+     - 3 / 1%
+     - 1.05 / 1.54
+
+The feed draws about 0.2 mA more at ff. At tt and ss the loop at low bands still takes longer
+than the 1.6 ns reference of the storage decks to settle a small step, but it is damped
+there, and its lock bands (8 and 12) are faster than band 0.
+
+With vwin settled at each firing, the windows rose at every point, most at ff and 3.0 GHz
+(0.1139 to 0.1196 UI), and the seeds' sigma fell from 2.5 to 1.3% at ff. The 4.5 GHz window
+at ff rose to 0.1364 UI and to 0.1404 over the seeds. The last stages' load, which sets the
+window, went from m=108 to m=105 (1b2c813), which lowered the window deck's windows by 3.0
+to 4.0% at the six lock points.
