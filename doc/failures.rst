@@ -1066,18 +1066,19 @@ bursts and 52 ps leads) at the lock run's vicp and vring. Two effects add up:
   cycle to cycle. The feed loop at ff, band 0, had 48.7 degrees and 0.41 GHz loaded and
   settled in 1.97 ns (``sim feedloop --corner ff`` at 5a7f410).
 
-The attempts, each on the window deck at ff, band 4:
+The attempts, on the window deck at ff, band 4, unless named:
 
 1. Cdec at 1 pF: vwin settles by the next firing (cycle-to-cycle spread 0.06 to 0.10 ps),
    but the tie falls 0.21 ps a ps of lead. Taken back.
 2. Cdec at 4 pF: 0.05 ps a ps of lead, but the loop slows to 0.34 GHz and 45 degrees at band
    0 and the spread grows to 0.72 ps. Taken back.
-3. Cdec at 3 pF with floors under the amplifier's currents: Rfloor (25k from vdd into the
-   tail's diode), Rlift at 3k, Cc 0.25 pF and Rz 4k. 0.07 ps a ps of lead and a spread of
-   0.06 to 0.09 ps, with vwin within 1.2 mV of vring at every firing. The lock runs had no
-   edge failure at ff, but the window seeds' deck found no operating point at ff (warm start,
-   source stepping failed), which it finds with Rlift at 4k or at 10k. Kept with Rlift at 4k
-   (db59a03).
+3. Cdec at 3 pF with floors under the amplifier's currents (Rfloor from vdd into the tail's
+   diode, and Rlift lowered), Cc 0.25 pF and Rz 4k. With Rfloor at 50k and Rlift at 4k the
+   tie fell 0.07 ps a ps of lead, the spread was 0.06 to 0.09 ps, and vwin sat within 1.2 mV
+   of vring at every firing but the first. With Rfloor at 25k and Rlift at 3k the lock runs
+   at ff had no edge failure, but the window seeds' deck found no operating point at ff (warm
+   start, source stepping failed), which it finds with Rlift at 4k or at 10k. Kept with
+   Rfloor at 25k and Rlift at 4k (db59a03).
 
 With the floors the feed loop has at least 46 degrees at every corner and band, against
 35.9 before (``sim feedloop`` at db59a03):
@@ -1121,12 +1122,60 @@ With the floors the feed loop has at least 46 degrees at every corner and band, 
      - 3 / 1%
      - 1.05 / 1.54
 
-The feed draws about 0.2 mA more at ff. At tt and ss the loop at low bands still takes longer
+The floors raise the feed's current at ff from 0.15 to 0.32 mA at band 0 and from 0.39 to
+0.53 mA at band 63, and the loop's gain holds vwin closer to vring (-1.4 against -2.3 mV at
+ff, -4.1 against -7.5 mV at ss, band 0). At tt and ss the loop at low bands still takes longer
 than the 1.6 ns reference of the storage decks to settle a small step, but it is damped
 there, and its lock bands (8 and 12) are faster than band 0.
 
-With vwin settled at each firing, the windows rose at every point, most at ff and 3.0 GHz
-(0.1139 to 0.1196 UI), and the seeds' sigma fell from 2.5 to 1.3% at ff. The 4.5 GHz window
-at ff rose to 0.1364 UI and to 0.1404 over the seeds. The last stages' load, which sets the
-window, went from m=108 to m=105 (1b2c813), which lowered the window deck's windows by 3.0
-to 4.0% at the six lock points.
+With vwin settled at each firing, the windows rose at every point, most at ff and 3.0 GHz,
+and the seeds' sigma at ff fell from 2.5 to 1.3%. Hand runs of each lock point's estimate,
+lock and seed runs at db8f366's circuits, with the lock points of CI 9a047af, found no edge,
+slot, preset or rail failure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, lock point
+     - window, lock run (UI)
+     - over the seeds (UI)
+     - seeds' sigma
+   * - ff, 3.0 GHz (band 4)
+     - 0.1196 / 0.1197
+     - 0.1183 to 0.1237
+     - 1.28%
+   * - ff, 4.5 GHz (band 25)
+     - 0.1364 / 0.1364
+     - 0.1353 to 0.1404
+     - 1.13%
+   * - tt, 3.0 GHz (band 8)
+     - 0.1251 / 0.1251
+     - 0.1240 to 0.1286
+     - 1.10%
+   * - tt, 4.5 GHz (band 35)
+     - 0.1319 / 0.1318
+     - 0.1309 to 0.1349
+     - 0.88%
+   * - ss, 3.0 GHz (band 12)
+     - 0.1278 / 0.1291
+     - 0.1272 to 0.1321
+     - 0.90%
+   * - ss, 4.5 GHz (band 45)
+     - 0.1301 / 0.1297
+     - 0.1290 to 0.1328
+     - 0.76%
+
+``sim lockpoint --corner ff`` at db8f366 gives the same ff figures (0.1183 to 0.1404 UI, no
+edge failure), so storage_window_low is met at ff and storage_window_high misses there by
+more than before (0.1404 UI against 0.1390 in CI 9a047af). storage_unit_step at ff rose from
+1.090 to 1.144 with the wider window. In the same run the top level at 3.0 GHz ran 0.299%
+faster than the fit deck (fit_agreement, 0.236% in CI 9a047af), and kp_high at ff rose from
+0.2782 to 0.2800.
+
+The window follows the last stages' load almost in proportion, so we tried it at m=105 in
+place of m=108 (1b2c813). The window deck fell by 3.0 to 4.0% at the six lock points, and ``sim lockpoint --corner ff`` at 1b2c813 met
+both window rows (0.1147 to 0.1359 UI) with no edge failure, as did the 4.5 GHz points at tt
+(0.1265 to 0.1307) and ss (0.1241 to 0.1277) by hand. The tt 3.0 GHz lock run then found no
+operating point, neither for the whole deck nor for the split start, where m=108 solves the
+whole deck at once. Taken back (db8f366). The bank's operating point is a near thing at every
+corner, and a fallback start that does not rest on it is what the re-centring waits for.
