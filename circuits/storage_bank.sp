@@ -301,14 +301,15 @@ Nfollow mirror vwin tail vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=16
 Nmirror mirror mirror vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=128 $ m=128 for offset; in weak inversion, as the pair, so its offset reaches the input at 0.9
 Nload amp mirror vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=128 $ m=128 for offset, as Nmirror
 Nshunt vwin amp vss vss nmos_lvt l=40n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=16 $ takes the copy less the replicas' mean draw
-Cc amp comp {0.15p*cscale} $ Miller cap across the shunt, so the amplifier's output is the dominant pole and the shunt with Cdec the second
-Rz comp vwin {5k*rscale} $ puts the Miller zero in the left half plane; near 1/gm of the pair, since above the zero the loop gain flattens at about gm Rz
-Rlift vdd vwin {10k*rscale} $ gives vwin a firm dc path, without which the bank found no operating point
+Cc amp comp {0.25p*cscale} $ Miller cap across the shunt, so the amplifier's output is the dominant pole and the shunt with Cdec the second
+Rz comp vwin {4k*rscale} $ puts the Miller zero in the left half plane; near 1/gm of the pair, since above the zero the loop gain flattens at about gm Rz
+Rlift vdd vwin {4k*rscale} $ gives vwin a firm dc path, without which the bank found no operating point, and the shunt a floor of current at low bands
 Cw_tbias tbias vss {0.15f*cscale}
 Cw_tail tail vss {0.15f*cscale}
 Cw_amp amp vss {0.15f*cscale}
 Cw_mirror mirror vss {0.15f*cscale}
 Cw_comp comp vss {0.15f*cscale}
+Rfloor vdd tbias {25k*rscale} $ floor under the tail at low bands, where vicp alone leaves the loop too slow to settle within a reference cycle
 .ends storage_feed
 
 * STORAGE BANK
@@ -344,7 +345,7 @@ xd1 dnw dnw_b d1p d1n vwin b2 b3 b4 b5 bb2 bb3 bb4 bb5 vdd vss storage_stage
 xd2 d1p d1n d2p d2n vwin b2 b3 b4 b5 bb2 bb3 bb4 bb5 vdd vss storage_stage
 
 xfeed vicp vring vwin s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 vdd vss storage_feed
-Cdec vwin vss {2p*cscale} $ holds the dip as the replicas fire to about half of that on 1 pF
+Cdec vwin vss {3p*cscale} $ keeps the leading path's dip small, so that the lagging path's delay, and so the window, moves little with the lead
 Cw_vwin vwin vss {0.15f*cscale}
 
 * BAND BITS

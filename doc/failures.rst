@@ -1129,3 +1129,135 @@ At tt the decks are unchanged (-0.0048% at the 3.0 GHz point, as in CI). The set
 transistor cycles at ff now start with vwin at 0.39 V, and ``sim settle --corner ff --at
 fref=250e6`` at 9f1afc4 follows the model more closely in cycles 2 to 5, with every row as
 in CI 9a047af (model_error_pct 17.37%, was 17.14%, from the last cycles).
+
+Storage edge at ff with the window feed's recovery
+==================================================
+
+In CI 9a047af the 3.0 GHz lock run at ff decided at a lead of -37.84 ps against a window of
+38.14 ps, inside the deadband. We reproduced it by hand on the same netlist (the lock point's
+estimate and lock runs, band 4, code 17: windows 37.98 and 38.14 ps, one edge failure) and
+then ran the window deck over a pattern of leads (equal pulses, leads near the edge, 100 ps
+bursts and 52 ps leads) at the lock run's vicp and vring. Two effects add up:
+
+- The tie of a cycle falls 0.14 ps for each ps of lead between 38 and 52 ps. The leading
+  path's replicas fire first and dip vwin under the lagging path, so the estimate run, which
+  leads by 52 ps, places the edge 1.6 ps low. Both bracket cycles then land inside the
+  window, and the window taken from their mean is a few tenths of a ps off the edge.
+- vwin still rings from the previous firing (6.4 to 8.2 mV over vring at each firing, and
+  -4.3 mV at the first), so at a fixed lead of 38 ps the tie moves by up to 0.39 ps from
+  cycle to cycle. The feed loop at ff, band 0, had 48.7 degrees and 0.41 GHz loaded and
+  settled in 1.97 ns (``sim feedloop --corner ff`` at 5a7f410).
+
+The attempts, on the window deck at ff, band 4, unless named:
+
+1. Cdec at 1 pF: vwin settles by the next firing (cycle-to-cycle spread 0.06 to 0.10 ps),
+   but the tie falls 0.21 ps a ps of lead. Taken back.
+2. Cdec at 4 pF: 0.05 ps a ps of lead, but the loop slows to 0.34 GHz and 45 degrees at band
+   0 and the spread grows to 0.72 ps. Taken back.
+3. Cdec at 3 pF with floors under the amplifier's currents (Rfloor from vdd into the tail's
+   diode, and Rlift lowered), Cc 0.25 pF and Rz 4k. With Rfloor at 50k and Rlift at 4k the
+   tie fell 0.07 ps a ps of lead, the spread was 0.06 to 0.09 ps, and vwin sat within 1.2 mV
+   of vring at every firing but the first. With Rfloor at 25k and Rlift at 3k the lock runs
+   at ff had no edge failure, but the window seeds' deck found no operating point at ff (warm
+   start, source stepping failed), which it finds with Rlift at 4k or at 10k. Kept with
+   Rfloor at 25k and Rlift at 4k (db59a03).
+
+With the floors the feed loop has at least 46 degrees at every corner and band, against
+35.9 before (``sim feedloop`` at db59a03):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, band
+     - margin, idle / loaded
+     - unity gain, GHz
+     - overshoot
+     - settling, ns
+   * - ff, 0
+     - 54.8 / 57.4
+     - 0.92 / 0.55
+     - 15 / 17%
+     - 0.77 / 1.56
+   * - ff, 63
+     - 46.1 / 52.8
+     - 1.40 / 1.05
+     - 22 / 17%
+     - 0.50 / 0.69
+   * - tt, 0
+     - 63.9 / 60.3
+     - 0.42 / 0.26
+     - 8 / 7%
+     - 1.66 / 2.35
+   * - tt, 63
+     - 59.3 / 62.7
+     - 0.69 / 0.50
+     - 10 / 9%
+     - 0.90 / 1.44
+   * - ss, 0
+     - 67.4 / 64.4
+     - 0.19 / 0.11
+     - 0 / 1%
+     - 1.90 / 2.61
+   * - ss, 63
+     - 69.0 / 67.8
+     - 0.31 / 0.23
+     - 3 / 1%
+     - 1.05 / 1.54
+
+The floors raise the feed's current at ff from 0.15 to 0.32 mA at band 0 and from 0.39 to
+0.53 mA at band 63, and the loop's gain holds vwin closer to vring (-1.4 against -2.3 mV at
+ff, -4.1 against -7.5 mV at ss, band 0). At tt and ss the loop at low bands still takes longer
+than the 1.6 ns reference of the storage decks to settle a small step, but it is damped
+there, and its lock bands (8 and 12) are faster than band 0.
+
+With vwin settled at each firing, the windows rose at every point, most at ff and 3.0 GHz,
+and the seeds' sigma at ff fell from 2.5 to 1.3%. Hand runs of each lock point's estimate,
+lock and seed runs at db8f366's circuits, with the lock points of CI 9a047af, found no edge,
+slot, preset or rail failure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, lock point
+     - window, lock run (UI)
+     - over the seeds (UI)
+     - seeds' sigma
+   * - ff, 3.0 GHz (band 4)
+     - 0.1196 / 0.1197
+     - 0.1183 to 0.1237
+     - 1.28%
+   * - ff, 4.5 GHz (band 25)
+     - 0.1364 / 0.1364
+     - 0.1353 to 0.1404
+     - 1.13%
+   * - tt, 3.0 GHz (band 8)
+     - 0.1251 / 0.1251
+     - 0.1240 to 0.1286
+     - 1.10%
+   * - tt, 4.5 GHz (band 35)
+     - 0.1319 / 0.1318
+     - 0.1309 to 0.1349
+     - 0.88%
+   * - ss, 3.0 GHz (band 12)
+     - 0.1278 / 0.1291
+     - 0.1272 to 0.1321
+     - 0.90%
+   * - ss, 4.5 GHz (band 45)
+     - 0.1301 / 0.1297
+     - 0.1290 to 0.1328
+     - 0.76%
+
+``sim lockpoint --corner ff`` at db8f366 gives the same ff figures (0.1183 to 0.1404 UI, no
+edge failure), so storage_window_low is met at ff and storage_window_high misses there by
+more than before (0.1404 UI against 0.1390 in CI 9a047af). storage_unit_step at ff rose from
+1.090 to 1.144 with the wider window. In the same run the top level at 3.0 GHz ran 0.299%
+faster than the fit deck (fit_agreement, 0.236% in CI 9a047af), and kp_high at ff rose from
+0.2782 to 0.2800.
+
+The window follows the last stages' load almost in proportion, so we tried it at m=105 in
+place of m=108 (1b2c813). The window deck fell by 3.0 to 4.0% at the six lock points, and ``sim lockpoint --corner ff`` at 1b2c813 met
+both window rows (0.1147 to 0.1359 UI) with no edge failure, as did the 4.5 GHz points at tt
+(0.1265 to 0.1307) and ss (0.1241 to 0.1277) by hand. The tt 3.0 GHz lock run then found no
+operating point, neither for the whole deck nor for the split start, where m=108 solves the
+whole deck at once. Taken back (db8f366). The bank's operating point is a near thing at every
+corner, and a fallback start that does not rest on it is what the re-centring waits for.
