@@ -31,14 +31,11 @@ ref -+->[ PFD ]--up,dn--+->[ charge pump ]--Rh--+--> vring (ring supply) <-- mai
 
 ## Verdict of the last CI run
 
-The last CI run is `CI 9a047af`, the CI run on a clean clone of commit 9a047af (`bash .ci/run`
+The last CI run is `CI 8e7f4ae`, the CI run on a clean clone of commit 8e7f4ae (`bash .ci/run`
 with CI=true, an empty HOME and a read-only copy of shared/ beside it). It ended
-**SIGNOFF FAIL** (exit 1): 41 of the 60 spec items met and the faults 3 of 3 caught, and three
-rows that CI 345e2eb met were missed without an entry in `signoff/pending` (kick_balance at tt,
-storage_edge and fit_agreement at ff, after the pump, window feed and bench changes of this
-revision were merged). Those three rows are now listed in `signoff/pending` with their figures,
-so the same figures give **SIGNOFF OPEN**. That was not run again: the commit after 9a047af
-changes only `signoff/pending` and the documents.
+**SIGNOFF OPEN** (exit 0): 45 of the 60 spec items met, every item that missed listed in
+`signoff/pending`, and the faults 3 of 3 caught. It took 46 minutes 2 s on 8 cores and 5.34 CPU
+hours of bench time.
 
 SIGNOFF OPEN means that every row that failed or is not built is listed in `signoff/pending`
 with its reason. It is not a sign-off. Only a last line of `SIGNOFF PASS` from `signoff run`
@@ -49,7 +46,7 @@ signs the IP off. `signoff` is a tool that the project needs on the machine (see
 These are the specification's rows. A schematic figure comes from ngspice on the kit's
 BSIM-CMG models with junction geometry on every device and 0.15 fF of wire on every net, and no
 layout. The settling run has the ring's stages and the divider behavioural, fitted at its
-corner, and every other block on transistors. Status is from CI 9a047af, whose figures are in
+corner, and every other block on transistors. Status is from CI 8e7f4ae, whose figures are in
 the next table.
 
 | row | limit | source | status |
@@ -83,7 +80,7 @@ The stretch row jitter_stretch (4 ps rms, model estimate) gates nothing and is n
 
 ## Every row
 
-The figures are from `CI 9a047af`, all schematic (the lock rows from the settling run and the
+The figures are from `CI 8e7f4ae`, all schematic (the lock rows from the settling run and the
 ten transistor cycles). Where two references apply, the figure for each is given, in MHz. The
 rows not met or not built are listed in `signoff/pending` with their reason, and CI prints that
 list.
@@ -93,45 +90,45 @@ list.
 | range_low | at most 3 GHz | 2.299 | 2.176 | 2.494 | met |
 | range_high | at least 4.5 GHz | 6.181 | 5.447 | 7.173 | met |
 | band_overlap | at least 5 % | 10.57 | 9.326 | 11.49 | met |
-| bandwidth_250 | 10 to 15 MHz | 12.55 | 11.95 | 13.1 | met |
-| bandwidth_375 | 15 to 22.5 MHz | 17.97 | 16.61 | 18.68 | met |
+| bandwidth_250 | 10 to 15 MHz | 12.55 | 12.01 | 13.13 | met |
+| bandwidth_375 | 15 to 22.5 MHz | 17.95 | 16.7 | 18.59 | met |
 | peaking_250 | at most 2 dB | 0 | 0 | 0 | met |
 | peaking_375 | at most 2 dB | 0 | 0 | 0 | met |
 | lock_time | at most 2 us | 1.651 | 1.647 | 1.643 | met |
 | jitter | at most 5 ps |  |  |  | not built |
 | ref_spur | at most -30 dBc |  |  |  | not built |
 | phase_spacing | at most 4 ps |  |  |  | not built |
-| power | at most 12 mW | 2.299 (375) |  |  | met |
+| power | at most 12 mW | 2.373 (375) |  |  | met |
 | lock_typical | at most 0.2 UI | 0.0467 (250), 0.0235 (375) |  |  | met |
-| lock_corners | at most 0.2 UI | 0.0467 (250), 0.0235 (375) | 0.0971 (250), 0.0162 (375) | 0.0235 (250), 0.066 (375) | met |
+| lock_corners | at most 0.2 UI | 0.0467 (250), 0.0235 (375) | 0.0959 (250), 0.0165 (375) | 0.0156 (250), 0.0416 (375) | met |
 | lock_count | at most 0 cycles | 0 (250), 0 (375) | 0 (250), 0 (375) | 0 (250), 0 (375) | met |
-| lock_correction | at least 0.5 share | 1.183 (250), 1.258 (375) | 1.413 (250), 1.176 (375) | 1.093 (250), 1.217 (375) | met |
-| model_agreement | at most 20 % | 32.04 (250), 23.3 (375) | 33.52 (250), 16.36 (375) | 17.14 (250), 14.56 (375) | missed |
-| model_agreement_typical | at most 20 % | 32.8 (250), 22.28 (375) |  |  | missed |
+| lock_correction | at least 0.5 share | 1.183 (250), 1.258 (375) | 1.413 (250), 1.175 (375) | 1.085 (250), 1.177 (375) | met |
+| model_agreement | at most 20 % | 32.08 (250), 23.3 (375) | 33.44 (250), 16.31 (375) | 17.36 (250), 14.54 (375) | missed |
+| model_agreement_typical | at most 20 % | 32.87 (250), 22.24 (375) |  |  | missed |
 | selftest | at most 1 counts |  |  |  | not built |
 | logic_bench | at most 0 checks | 0 |  |  | met |
 | logic_reset | at most 0 outputs | 0 |  |  | met |
 | flow_setup_slack | at least 0 ns |  |  |  | not built |
 | flow_hold_slack | at least 0 ns |  |  |  | not built |
 | flow_violations | at most 0 violations |  |  |  | not built |
-| bandwidth_375_typical | 15 to 22.5 MHz | 17.97 |  |  | met |
-| kp_low | at least 0.23 UI/UI | 0.2337 | 0.2058 | 0.2573 | missed |
-| kp_high | at most 0.27 UI/UI | 0.2604 | 0.2438 | 0.2782 | missed |
-| kick_balance | at most 5 % | 5.086 | 4.061 | 3.94 | missed |
+| bandwidth_375_typical | 15 to 22.5 MHz | 17.95 |  |  | met |
+| kp_low | at least 0.23 UI/UI | 0.2337 | 0.2059 | 0.2572 | missed |
+| kp_high | at most 0.27 UI/UI | 0.2601 | 0.2436 | 0.28 | missed |
+| kick_balance | at most 5 % | 2.321 | 4.081 | 3.815 | met |
 | pump_headroom | at least 0.245 V | 0.2854 | 0.2681 | 0.3043 | met |
 | pump_charge | -0.5 to 0.5 fC | -0.2395 | 0.0109 | -0.3066 | met |
 | pump_charge_hot | -0.5 to 0.5 fC |  |  | 0.2247 | met |
-| storage_window_low | at least 0.1125 UI | 0.1214 | 0.1269 | 0.1118 | missed |
-| storage_window_high | at most 0.1375 UI | 0.1338 | 0.1328 | 0.139 | missed |
-| storage_edge | at most 0 failures | 0 | 0 | 1 | missed |
+| storage_window_low | at least 0.1125 UI | 0.124 | 0.1272 | 0.1183 | met |
+| storage_window_high | at most 0.1375 UI | 0.1349 | 0.1328 | 0.1404 | missed |
+| storage_edge | at most 0 failures | 0 | 0 | 0 | met |
 | storage_slot | at most 0 violations | 0 | 0 | 0 | met |
 | storage_preset | at most 0 failures | 0 | 0 | 0 | met |
 | storage_rails | at most 0 failures | 0 | 0 | 0 | met |
-| storage_unit_step | at least 1.31 | 1.51 | 2.217 | 1.09 | missed |
-| vring_stretch | at most 0.01 UI | 0.00093 | 0.00036 | 0.00489 | met |
-| fit_agreement | -0.1 to 0.1 % | -0.00518 | 0.03167 | -0.236 | missed |
+| storage_unit_step | at least 1.31 | 1.53 | 2.224 | 1.144 | missed |
+| vring_stretch | at most 0.01 UI | 0.00101 | 0.0012 | 0.00139 | met |
+| fit_agreement | -0.1 to 0.1 % | 0.00521 | 0.02398 | -0.01495 | met |
 | settle_step_free | at most 0 steps | 0 (250), 0 (375) | 0 (250), 0 (375) | 0 (250), 0 (375) | met |
-| settle_start_error | 0.48 to 0.52 UI | 0.4978 (250), 0.4988 (375) | 0.4989 (250), 0.4991 (375) | 0.4959 (250), 0.4969 (375) | met |
+| settle_start_error | 0.48 to 0.52 UI | 0.4978 (250), 0.4988 (375) | 0.4994 (250), 0.499 (375) | 0.4968 (250), 0.4972 (375) | met |
 | divider_ratio | 12 to 12 output cycles | 12 | 12 | 12 | met |
 | divider_ratio_low | 12 to 12 output cycles | 12 | 12 | 12 | met |
 | bias_settle | at most 75 cycles | 17 | 30 | 9 | met |
@@ -140,15 +137,15 @@ list.
 | range_high_margin | at least 4.75 GHz | 6.181 | 5.447 | 7.173 | met |
 | overlap_margin | at least 6 % | 10.57 | 9.326 | 11.49 | met |
 | band_step | at most 3.5 % | 2.822 | 2.975 | 2.852 | met |
-| lock_window | at most 0.125 UI | 0.0467 (250), 0.0235 (375) | 0.0971 (250), 0.0162 (375) | 0.0235 (250), 0.066 (375) | met |
+| lock_window | at most 0.125 UI | 0.0467 (250), 0.0235 (375) | 0.0959 (250), 0.0165 (375) | 0.0156 (250), 0.0416 (375) | met |
 | pfd_offset | at most 3 ps | 1.082 | 1.44 | 0.7254 | met |
 | pfd_offset_hot | at most 3 ps |  |  | 0.6823 | met |
 | pfd_pump_offset | at most 3 ps | 2.202 | 2.649 | 2.227 | met |
 | pfd_swing | at least 0.95 VDD | 1.017 | 1.012 | 1.015 | met |
 | pfd_swing_hot | at least 0.95 VDD |  |  | 1.013 | met |
 | pfd_rise | at most 20 ps | 7.509 | 10.74 | 5.67 | met |
-| drift_hold | -2 to 2 % | 8.189 | -10.77 | 18.58 | missed |
-| drift_reach | at least 0 % | -0.932 | -5.05 | -11.14 | missed |
+| drift_hold | -2 to 2 % | 8.189 | -10.76 | 18.53 | missed |
+| drift_reach | at least 0 % | -0.904 | -5.166 | -11.1 | missed |
 | startup_failures | at most 0 failures | 0 | 0 | 0 | met |
 
 ## Open items
@@ -165,40 +162,42 @@ Each has its entry in `signoff/pending`, and each finding is in doc/design_revie
   the lock code is read 0.3% low (finding U10).
 - Kp spreads over the corners wider than the 0.23 to 0.27 window (kp_low, kp_high, findings T11
   and U8), and the first storage code steps the ring too far at ff (storage_unit_step).
-- Three rows that CI 345e2eb met missed in CI 9a047af, after this revision's pump, window feed
-  and bench changes were merged: kick_balance at tt (5.086% against 5%), storage_edge at ff (one
-  decision inside the 1 ps band at the 3.0 GHz point) and fit_agreement at ff (-0.236% against
-  0.1%). They are listed with their figures and are the first to be mended.
-- The storage window over eight seeds of the feed amplifier's offsets misses at ff
-  (storage_window_low 0.1118, storage_window_high 0.1390 UI), where vwin still rings from the
-  previous firing at low bands. Three attempts are recorded (doc/failures.rst, "Storage window at
-  ff over the feed seeds").
-- The held ring drifts by up to 18.58% over temperature and supply (drift_hold, drift_reach).
-  The trim that meets drift_reach moves the ff lock point to a band where the storage window
-  misses (doc/failures.rst, "Bias trim of least worst case not adopted", finding U7).
-- CI takes 56 minutes 10 s and 6.51 CPU hours, over the 6 CPU hours set for now and the 30
-  minutes aimed at (`ci_time`, below).
+- The storage window over eight seeds of the feed amplifier's offsets is too wide at the 4.5 GHz
+  point at ff (storage_window_high 0.1404 UI against 0.1375). The window feed now settles
+  before each firing, which met storage_edge and storage_window_low at ff and raised every
+  window. A lighter last-stage load centres every corner, but then the tt 3.0 GHz lock run
+  finds no operating point (doc/failures.rst, "Storage edge at ff with the window feed's
+  recovery").
+- The held ring drifts by up to 18.53% over temperature and supply (drift_hold, drift_reach).
+  The trim that meets drift_reach moved the ff lock point to a band where the storage window
+  missed before the feed's revision (doc/failures.rst, "Bias trim of least worst case not
+  adopted", finding U7).
+- CI takes 46 minutes 2 s and 5.34 CPU hours, under the 60 minutes and 6 CPU hours set for now
+  and over the 30 minutes that the specification aims at (`ci_time`, below).
 
 ## CI time
 
-`CI 9a047af` took 56 minutes 10 s on 8 cores: 52 minutes for the rows and 3 minutes 52 s for
-the three faults. Its benches used 23,423 CPU s (6.51 hours). The machine's load stood at 13 to 16
-through the rows. No bench shares a deck or a result with another, so every deck is counted
+`CI 8e7f4ae` took 46 minutes 2 s on 8 cores: 42 minutes 41 s for the rows and 3 minutes 10 s for
+the three faults. Its benches used 19,235 CPU s (5.34 hours), against 23,423 s in CI 9a047af.
+The settling run steps at Tout/50 at ss and keeps a 5 ps cap at ff, every ring deck steps at
+most 4 ps at ff in place of 2.5 ps, and the lock-point bench's vring runs and drift holds step
+at the rule's limit. The kick decks keep 3 ps (2.5 ps at ff), which their 0.1 UI kicks need
+(doc/failures.rst). No bench shares a deck or a result with another, so every deck is counted
 where it runs. The benches' own CPU figures:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| tuning | 594 s | 496 s | 718 s |
-| model | 187 s | 197 s | 251 s |
-| lockpoint | 2,851 s | 2,655 s | 3,271 s |
-| settle, 250 MHz | 1,300 s | 1,886 s | 2,271 s |
-| settle, 375 MHz | 1,399 s | 1,527 s | 1,960 s |
-| powerup | 433 s | 544 s | 359 s |
-| charge | 36 s | 38 s | 46 s (47 s at 125 C, 0.665 V) |
-| pfd | 49 s | 52 s | 58 s (50 s at 125 C, 0.665 V) |
-| divider | 40 s | 38 s | 35 s |
-| bias | 11 s | 9 s | 13 s |
-| logic | 5 s | | |
+| tuning | 629 s | 530 s | 749 s |
+| model | 188 s | 205 s | 226 s |
+| lockpoint | 2,243 s | 2,011 s | 2,210 s |
+| settle, 250 MHz | 1,356 s | 1,363 s | 1,811 s |
+| settle, 375 MHz | 1,466 s | 1,414 s | 1,452 s |
+| powerup | 319 s | 404 s | 262 s |
+| charge | 30 s | 32 s | 33 s (30 s at 125 C, 0.665 V) |
+| pfd | 38 s | 39 s | 40 s (37 s at 125 C, 0.665 V) |
+| divider | 29 s | 27 s | 28 s |
+| bias | 9 s | 7 s | 11 s |
+| logic | 5 s |  |  |
 
 ## Datasheet
 
@@ -231,7 +230,9 @@ pair of detector pulses and decides whether the error lies outside 1/8 UI. The b
 most once in eight reference cycles, and its code moves in the cycle after the decision. The
 replica runs from its own quarter copy of the ring's feed, held at vring by a shunt amplifier,
 so vring carries only the ring and the pump (doc/failures.rst, "Window replica on its own
-feed"). preset sets code 16.
+feed"). The amplifier's pair and mirror are m=128 for a 2.4 mV offset sigma, and floors under
+its tail and shunt currents let vwin settle before the next firing at every band (doc/failures.rst,
+"Storage edge at ff with the window feed's recovery"). preset sets code 16.
 
 **Bias.** The reference holds the gate-source voltage of one nmos across a resistor, with a
 start-up leg and a supply trim (doc/bias.rst). The mirror gate is filtered at 0.8 MHz, and
