@@ -83,7 +83,8 @@ The first review read the requirements and the first plan.
        UI step.
      - Every bench prints ``cpu_s``. The settling bench stands in for the whole loop at every
        corner, and the whole loop is the ``loop`` bench outside CI.
-     - Met as a method. CI time is open (T8, U4).
+     - Met as a method. CI time is met for now (46 minutes, 5.34 CPU hours in CI 8e7f4ae), and
+       the 30-minute aim is open (T8, U4).
    * - R8
      - cal_fail judged from open-loop counts fires where a higher code would lock, and a
        reference below the range searches forever.
@@ -257,7 +258,8 @@ This review read the architecture as revised from the first loop at tt.
      - moderate
      - The settle and loop benches measure only what their comparison needs.
      - Every bench prints ``cpu_s``, and ``ci_time`` holds CI's time.
-     - Open (T8, U4).
+     - Done in CI 8e7f4ae: each bench measures only what its rows read, and every bench's CPU
+       is counted where it runs (T8, U4).
 
 Review of the third revision
 ----------------------------
@@ -342,7 +344,8 @@ This review read the loop, its model and its logic as built at every corner.
      - The whole loop is outside CI, closed-loop runs simulate their start once, the band
        searches lost their warm-ups, and no bench has a wall-clock limit.
      - Every bench prints ``cpu_s``, and ``ci_time`` holds CI under 60 minutes on 8 cores.
-     - Open, 61 minutes 2 s (U4).
+     - Done for the limits set now: CI 8e7f4ae took 46 minutes 2 s on 8 cores and 5.34 CPU
+       hours. ``ci_time`` stays pending against the 30-minute aim.
    * - T9
      - The detector drove 128-fin pump switches from 2-fin outputs, and its bench loaded it
        with 2 fF.
@@ -410,7 +413,7 @@ ps, a lane rise of 45 ps at ss, and 2.27 mW at tt.
        and the model and settling benches measure what they read themselves.
      - No bench reads a file outside its own run folder, and every bench prints its own CPU
        seconds, all of them counted.
-     - Done in CI 9a047af: the store is gone, the lock-point bench runs the band search once a
+     - Done in CI 8e7f4ae: the store is gone, the lock-point bench runs the band search once a
        corner, and every bench and the pfd and divider decks print their own CPU seconds. The spur
        deck joins it when built.
    * - U2
@@ -420,9 +423,10 @@ ps, a lane rise of 45 ps at ss, and 2.27 mW at tt.
      - serious
      - Pair and mirror of m=64 or more (about 1.2% of window), with the compensation rechecked.
      - The storage bench's window rows over fixed seeds with delvtrand on the feed.
-     - Built: pair and mirror at m=128 (2.5 mV sigma of vwin). Over eight seeds the window rows
-       hold at tt and ss and miss at ff (0.1118 and 0.1390 UI, CI 9a047af), where vwin still
-       rings from the previous firing; three attempts recorded, rows pending.
+     - Built: pair and mirror at m=128 (2.4 mV sigma of vwin), with floors under the tail and
+       shunt currents so that vwin settles before each firing. Over eight seeds
+       storage_window_low holds at every corner and storage_window_high at tt and ss. It misses
+       at ff (0.1404 UI, CI 8e7f4ae), with its attempts recorded, and stays pending.
    * - U3
      - The pump delivers net up charge at zero phase error, because the source side's dump node
        idles at 0.513 V against vcp at 0.390 V: 4.6 fC a cycle at tt and ff hot, +0.26% of
@@ -430,9 +434,8 @@ ps, a lane rise of 45 ps at ss, and 2.27 mW at tt.
      - serious
      - Both dump nodes driven by a unity-gain follower of vcp.
      - A pump row on the net charge per cycle at zero error, and the spur bench.
-     - Done: pump_charge -0.24, 0.01 and -0.31 fC and pump_charge_hot 0.22 fC against 0.5 fC (CI
-       9a047af). kick_balance missed at tt after the merge (5.086%), pending. The spur bench
-       is not built.
+     - Done: pump_charge -0.24, 0.01 and -0.31 fC and pump_charge_hot 0.22 fC against 0.5 fC, and
+       kick_balance 2.321, 4.081 and 3.815% (CI 8e7f4ae). The spur bench is not built.
    * - U4
      - CI overruns its limit on a shared machine: 130 minutes at 51d08b4 with about 2.7 other
        processes beside it, and the faults ran last for 26 minutes, the pump-ratio fault
@@ -443,9 +446,9 @@ ps, a lane rise of 45 ps at ss, and 2.27 mW at tt.
        cut.
      - CI under 60 minutes on 8 cores from its own figures, with every bench of the
        specification.
-     - Partly: CI 9a047af took 56 minutes 10 s (under 60) and 6.51 CPU hours (over 6), with the
-       pump-ratio fault on bandwidth_375_typical at tt alone (232 s for all three faults).
-       ci_time stays pending.
+     - Done: CI 8e7f4ae took 46 minutes 2 s and 5.34 CPU hours, with the pump-ratio fault on
+       bandwidth_375_typical at tt alone (190 s for all three faults). The kick decks keep
+       3 ps, which their 0.1 UI kicks need. ci_time stays pending against the 30-minute aim.
    * - U5
      - The README hid the verdict and misled an integrator: later sections contradicted its
        table, two make targets failed, there was no pin table or start-up sequence, prism_ctrl
@@ -490,7 +493,8 @@ ps, a lane rise of 45 ps at ss, and 2.27 mW at tt.
      - moderate
      - Each note a few lines.
      - doc/failures.rst.
-     - Done, 60 notes in 674 lines, with the attempts that pending rows rely on numbered.
+     - Done, 76 notes in 914 lines, with the attempts that pending rows rely on numbered and
+       the comparison runs of the step changes in a few lines each.
    * - U10
      - The model's lock-code frequency is 0.3% low, which is the whole 250 MHz disagreement:
        each fit code is read for one reference cycle 0.8 ns after a six-code step, while vring
