@@ -82,21 +82,18 @@ is T = H/(1 - H) with H the ac response of vwin to vring, which gives the phase 
 2 mV step on vring gives the overshoot and the time to settle within 5%. The offset sigma
 comes from each feed device's dc sensitivity at 15 mV/sqrt(m).
 
-==========================  ==========  ==========  ==========  =================
-figure (worst of the four)  tt          ss          ff          tt, m=2 amplifier
-==========================  ==========  ==========  ==========  =================
-phase margin, degrees       48.3        60.1        35.9        68.3
-overshoot, %                20.8        9.7         33.9        0.4
-settling, ns                2.41        2.68        1.97        2.32
-vwin offset sigma, mV       2.50        2.47        2.51        19.0
-==========================  ==========  ==========  ==========  =================
+==========================  ==========  ==========  ==========
+figure (worst of the four)  tt          ss          ff
+==========================  ==========  ==========  ==========
+phase margin, degrees       59.3        64.4        46.1
+settling, ns                2.35        2.61        1.56
+vwin offset sigma, mV       2.4         2.4         2.4
+==========================  ==========  ==========  ==========
 
-The columns are ``sim feedloop`` at fd85737 and, for the m=2 amplifier, at 9fe5a09 on the
-circuit of 51d08b4. The smallest margin is at band 63, idle, and the longest settling at
-band 0 with the draw, which only the 3.0 GHz lock points use, at a 4 ns reference period.
-Every case settles within the 2.67 ns of a 375 MHz reference cycle except ss at band 0
-(1.005 periods). At ss and band 0 vwin sits 7.5 to 11.9 mV under vring at dc, where the
-tail is smallest.
+The columns are ``sim feedloop`` at db59a03, with floors under the amplifier's tail and shunt
+currents, Cc 0.25 pF with 4k and 3 pF on vwin. The smallest margin is at band 63, idle, and the
+longest settling at band 0 with the draw, which only the 3.0 GHz lock points use, at a 4 ns
+reference period. With the m=2 amplifier of 51d08b4 the offset sigma was 19.0 mV.
 
 Figures
 -------
@@ -141,28 +138,23 @@ figure                 tt               ss               ff
 =====================  ===============  ===============  ===============
 lock points            band 35 / 8,     band 45 / 12,    band 25 / 4,
                        code 16 / 18     code 16 / 16     code 18 / 17
-window_nominal_min_ui  0.1211           0.1275           0.1138
-window_nominal_max_ui  0.1311           0.1296           0.1352
-window_seed_min_ui     0.1201           0.1269           0.1117
-window_seed_max_ui     0.1343           0.1328           0.1390
-window_sigma_pct       1.164            0.954            2.401
-window_min_ui          0.1201           0.1269           0.1117 (miss)
-window_max_ui          0.1343           0.1328           0.1390 (miss)
-unit_step_pct          0.3598           0.2388           0.4768
-unit_step_margin       1.50             2.224            1.084 (miss)
+window_nominal_min_ui  0.1251           0.1278           0.1196
+window_nominal_max_ui  0.1319           0.1301           0.1364
+window_seed_min_ui     0.1240           0.1272           0.1183
+window_seed_max_ui     0.1349           0.1328           0.1404
+window_sigma_pct       1.097            0.897            1.283
+window_min_ui          0.1240           0.1272           0.1183
+window_max_ui          0.1349           0.1328           0.1404 (miss)
+unit_step_pct          0.3590           0.2394           0.4817
+unit_step_margin       1.530            2.224            1.144 (miss)
 failures               0                0                0
-cpu_s                  1,017            879              1,195
 =====================  ===============  ===============  ===============
 
-Each column is one ``signoff sim signoff/prism_lanes.toml storage --corner C`` at commit
-fd85737. The four failure counts (edge, slot, preset, rail) are all zero. The seeds move a
-window by about 1% (sigma), against 7.5% with the m=2 amplifier, and their worst lies
-within 2.5% of the window without offsets at tt and ss. At ff the window without offsets
-already lies within 1.2% of both limits, and the seeds spread it by 2.4% (sigma), so both
-window rows miss there. At the 3.0 GHz point at ff (band 4), vwin still rings 1.6 ns after a
-firing (9 mV over vring when the next pulses arrive, against 6.5 mV under it at the start),
-so the window follows the amplifier's tail current as much as its offset. One seed with
--19 mV on the tail's diode (m=4) widens the window by 5%.
+Each column is the lock-point bench in CI 8e7f4ae. The four failure counts (edge, slot,
+preset, rail) are all zero. The seeds move a window by about 1% (sigma), against 7.5% with the
+m=2 amplifier. vwin now settles within about 1.5 mV of vring before each firing at every lock
+point, so the window no longer depends on the previous cycle. At the 4.5 GHz point at ff the
+window without offsets lies 0.8% under storage_window_high's limit and the seeds take it over.
 
 The start decks set both hold latches cleared, as preset leaves them, because with up, dn
 and clear low each latch holds either state. At ff the whole start deck still has no
