@@ -54,13 +54,13 @@ Operating conditions
      - ASAP7 low-threshold FinFET, schematic with junction geometry and 0.15 fF on every
        net, no layout
 
-The figures that the sign-off judges, with their status, are in the README (CI 345e2eb). The
-ones an integrator plans with: the range reaches 2.177 to 2.494 GHz at the bottom and 5.447 to
-7.173 GHz at the top over the corners (schematic), the loop bandwidth is 12.36 to 13.44 MHz at
-250 MHz and 17.04 to 19.15 MHz at 375 MHz (model), lock from reset takes at most 1.668 us
-(model, band search included), and prism_lanes draws 2.292 mW at tt, locked at 4.5 GHz
-(schematic, ten transistor cycles of the settling run, with the lane loads then inside the
-block).
+The figures that the sign-off judges, with their status, are in the README (CI 8e7f4ae). The
+ones an integrator plans with: the range reaches 2.176 to 2.494 GHz at the bottom and 5.447 to
+7.173 GHz at the top over the corners (schematic), the loop bandwidth is 12.01 to 13.13 MHz at
+250 MHz and 16.70 to 18.59 MHz at 375 MHz (model), lock from reset takes at most 1.651 us
+(model, band search included), and prism_lanes draws 2.373 mW at tt, locked at 4.5 GHz
+(schematic, ten transistor cycles of the settling run, lane loads in the bench), all from CI
+8e7f4ae.
 
 Pins of prism_lanes
 ===================

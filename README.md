@@ -35,7 +35,9 @@ The last CI run is `CI 8e7f4ae`, the CI run on a clean clone of commit 8e7f4ae (
 with CI=true, an empty HOME and a read-only copy of shared/ beside it). It ended
 **SIGNOFF OPEN** (exit 0): 45 of the 60 spec items met, every item that missed listed in
 `signoff/pending`, and the faults 3 of 3 caught. It took 46 minutes 2 s on 8 cores and 5.34 CPU
-hours of bench time.
+hours of bench time. `CI 6377ed7`, the same run on commit 6377ed7 (documents and pending
+reasons changed since), gave every figure and status the same, in 41 minutes 22 s and 4.75
+CPU hours on an otherwise idle machine.
 
 SIGNOFF OPEN means that every row that failed or is not built is listed in `signoff/pending`
 with its reason. It is not a sign-off. Only a last line of `SIGNOFF PASS` from `signoff run`
