@@ -833,7 +833,7 @@ Kick decks at the rule's step
 =============================
 
 With the twin, the lock-point kicks were stepped at a fiftieth of their fastest cycle, 6.47 ps
-at 3.0 GHz and 4.04 ps at 4.5 GHz (sim lockpoint --corner tt on 8662cdf's parent). The 0.1 UI
+at 3.0 GHz and 4.04 ps at 4.5 GHz (sim lockpoint --corner tt on 5a7f410 with that change uncommitted, schematic). The 0.1 UI
 lead and lag gains came out 6.5% and 5.6% apart (0.2683 against 0.2513 at 3.0 GHz), so
 kick_balance read 6.546%. A 0.1 UI kick moves the ring by about 5 ps, and the ring's phase
 error from one step grid to the other is a few percent of that at 6 ps. The kicks keep the
@@ -858,7 +858,7 @@ Ring decks at ff at 2.5 ps
 Every deck with the ring's phase buffers stepped at most 2.5 ps at ff, from stalls of the
 tuning deck at 3 and 4 ps before the devices had junction geometry and the kit drivers their
 drain capacitance. The vring top and alone runs now ran at 6.6 and 4.39 ps at ff (hand runs
-at 8662cdf), and sim settle --corner ff with the cap at 4 ps ran the ten transistor cycles in
+at 8662cdf), and sim settle --corner ff on c381c18 with the cap at 4 ps, as f377e78 set it, ran the ten transistor cycles in
 567 s and 410 s against 780 s and 605 s. At 375 MHz the band and lock code held (25, 20) and
 lock_error_ui went from 0.0660 to 0.0439 UI, correction_share from 1.2174 to 1.1755 and
 model_error_pct from 14.557 to 14.365%. At the rule's 6.28 ps the ten transistor cycles at
