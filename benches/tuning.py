@@ -78,6 +78,24 @@ def check_steps(fewest, step):
                            f"under the {STEPS_PER_CYCLE} the step rule asks for")
 
 
+def lock_point_lines(tuning, table, fins):
+    """Band, code, vring and gamma at each lock point. A target outside every band is named and left
+    out, since range_low, range_high or band_overlap then reports the gap."""
+    lines = []
+    for target, label in LOCK_POINTS:
+        try:
+            band, code = measure.pick_band_code(table, None, target)
+        except ValueError:
+            print(f"no band reaches the {target / 1e9:.1f} GHz lock point", file=sys.stderr)
+            continue
+        low, high = tuning[band, 0], tuning[band, blocks.CODES]
+        current = blocks.ring_current(high, blocks.CODES, fins) / blocks.ring_current(low, 0, fins)
+        lines += [f"lock_band_{label} = {band}", f"lock_code_{label} = {code}",
+                  f"vring_{label} = {low.vring + (high.vring - low.vring) * code / blocks.CODES:.4f}",
+                  f"gamma_{label} = {math.log(high.frequency / low.frequency) / math.log(current):.4f}"]
+    return lines
+
+
 def main():
     corner = blocks.corner_from_environment()
     chunks = split(sweep(), CHUNKS)
@@ -129,14 +147,8 @@ def main():
     print(f"unit_share_pct = {fins[1] / (fins[0] + 16 * fins[1]) * 100:.4f}")
 
     # LOCK POINTS
-    for target, label in LOCK_POINTS:
-        band, code = measure.pick_band_code(table, None, target)
-        low, high = tuning[band, 0], tuning[band, blocks.CODES]
-        current = blocks.ring_current(high, blocks.CODES, fins) / blocks.ring_current(low, 0, fins)
-        print(f"lock_band_{label} = {band}")
-        print(f"lock_code_{label} = {code}")
-        print(f"vring_{label} = {low.vring + (high.vring - low.vring) * code / blocks.CODES:.4f}")
-        print(f"gamma_{label} = {math.log(high.frequency / low.frequency) / math.log(current):.4f}")
+    for line in lock_point_lines(tuning, table, fins):
+        print(line)
 
     # COST
     deck = blocks.tuning_deck(corner, chunks[0], STEP[corner.name])

@@ -80,3 +80,45 @@ def test_chunk_fastest_scales_code_zero_by_the_largest_measured_ratio():
     measured = {(10, 0): 3.0e9, (10, 32): 3.4e9, (20, 0): 3.6e9, (20, 32): 4.0e9, (63, 32): 6.0e9}
     expected = 6.0e9 * 0.9 * blocks.PREDICTION_MARGIN
     assert tuning.chunk_fastest([(63, 0)], measured) == pytest.approx(expected)
+
+
+# LOCK POINTS
+
+def band_tuning(bottom, step, fine):
+    """Every band at codes 0 and 32, each band's code 0 a factor step above the last and code 32 a factor fine above it."""
+    points = {}
+    for band in range(blocks.BANDS):
+        low = bottom * step ** band
+        points[band, 0] = blocks.Tuning(low, 0.38, 1e-3, 0.5e-6)
+        points[band, blocks.CODES] = blocks.Tuning(low * fine, 0.40, 1e-3, 0.5e-6)
+    return points
+
+
+FINS = (704, 4)
+
+
+def test_lock_points_name_band_and_code_inside_the_range():
+    lines = tuning_lines(band_tuning(2.3e9, 1.028, 1.10))
+    assert [line.split(" = ")[0] for line in lines] == [
+        "lock_band_3g0", "lock_code_3g0", "vring_3g0", "gamma_3g0", "lock_band_4g5", "lock_code_4g5", "vring_4g5", "gamma_4g5"]
+    bands = {line.split(" = ")[0]: int(line.split(" = ")[1]) for line in lines if line.startswith("lock_band")}
+    assert 2.3e9 * 1.028 ** bands["lock_band_3g0"] <= 3.0e9 <= 2.3e9 * 1.028 ** bands["lock_band_3g0"] * 1.10
+    assert 2.3e9 * 1.028 ** bands["lock_band_4g5"] <= 4.5e9 <= 2.3e9 * 1.028 ** bands["lock_band_4g5"] * 1.10
+
+
+def tuning_lines(points):
+    return tuning.lock_point_lines(points, blocks.band_table(points), FINS)
+
+
+def test_lock_point_below_band_zero_is_named_and_left_out(capsys):
+    lines = tuning_lines(band_tuning(3.24e9, 1.028, 1.10))
+    assert not any(line.endswith("_3g0") or "_3g0 " in line for line in lines)
+    assert "lock_band_4g5" in lines[0]
+    assert "no band reaches the 3.0 GHz lock point" in capsys.readouterr().err
+
+
+def test_lock_point_above_the_top_band_is_named_and_left_out(capsys):
+    lines = tuning_lines(band_tuning(2.0e9, 1.01, 1.10))
+    assert [line.split(" = ")[0] for line in lines][:1] == ["lock_band_3g0"]
+    assert not any("4g5" in line for line in lines)
+    assert "no band reaches the 4.5 GHz lock point" in capsys.readouterr().err
