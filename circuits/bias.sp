@@ -2,17 +2,20 @@
 
 * REFERENCE
 * The loop holds the gate-source voltage of Nvt across Rvt, so iref follows vgs(Nvt) and not
-* the supply. Two trims set it against the ring's own drift at a fixed current. The leg count
-* of Npy sets the current density in Nvt and with it the temperature coefficient, and Rsup
-* feeds the supply into ra, so that iref falls with the supply while the ring rises with it.
-* Rvt then sets iref at tt. doc/bias.rst gives the procedure.
+* the supply. Two trims set it against the ring's own drift at a fixed current. Npy's legs
+* over Nvt's fins set the current density in Nvt, and with it the temperature coefficient, and
+* Rsup feeds the supply into ra, so that iref falls with the supply while the ring rises with
+* it. Rvt then sets iref at tt. doc/bias.rst gives the procedure.
+* Keep the density low. vgs(Nvt) rises with the current, so iref follows the resistors by more
+* than 1/R, and at one fin iref went from 7.9 uA at ss to 14.3 uA with R 20% low, where band 0
+* of the ring no longer reached down to 3.0 GHz.
 Npd pref pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8 $ diode, long l for flicker; same unit as Nout so iref copies it 1:1
 Npr ra pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4 $ half the diode current into ra
-Rvt ra vss {78k*rscale} $ 9.1 uA of iref at tt, 7.9 uA at ss and 10.8 uA at ff
+Rvt ra vss {59.5k*rscale} $ 9.05 uA of iref at tt, 7.05 uA at ss and 11.5 uA at ff
 Nsup vsup enb vdd vdd pmos_lvt l=20n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=2 $ opens Rsup when disabled; 4 fins keep its drop to a few millivolts
-Rsup vsup ra {470k*rscale} $ TRIM: supply coefficient, iref -4.7% from 0.665 to 0.735 V at tt; 400k gives about -5.8%
-Nvt y ra vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=1 $ one leg, so Npy alone sets its current density
-Npy y pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4 $ TRIM: half the diode current into Nvt; one leg more (an eighth) makes iref fall about 4% less from -40 to 125 C
+Rsup vsup ra {470k*rscale} $ TRIM: supply coefficient, iref -3.4% from 0.665 to 0.735 V at tt; 400k gives about -4.3%
+Nvt y ra vss vss nmos_lvt l=80n nfin=1 asej=729a adej=729a psej=108n pdej=108n m=4 $ TRIM: four fins for a low current density, so vgs rises little with the current; iref falls about 18% from -40 to 125 C
+Npy y pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=5 $ TRIM: five eighths of the diode current into Nvt; one leg more makes iref fall about 3% less from -40 to 125 C
 Cy y vss {100f*cscale} $ dominant pole of the loop, on its high-impedance node
 Nfb pref y vss vss nmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n $ closes the loop on the diode; two fins only, so that at y = vdd it cannot outrun Nvt and hold the loop railed
 Noff pref en vdd vdd pmos_lvt l=20n nfin=1 asej=729a adej=729a psej=108n pdej=108n $ parks the diode and, through Rfilt, the mirror gate at vdd when disabled
