@@ -435,10 +435,10 @@ def parse_tuning(folder, name, points, vdd):
 
 
 def measure_tuning(corner, points, name="tuning", step=None):
-    deck = tuning_deck(corner, points, step).replace("tuning.txt", f"{name}.txt")
+    deck, warm = warm_seeded(tuning_deck(corner, points, step).replace("tuning.txt", f"{name}.txt"), corner, name)
     needed = TUNING_LEAD + len(tuning_schedule(points)) * TUNING_SLOT
     output, cpu = run_spice(deck, corner.folder, name, needed=needed)
-    return parse_tuning(corner.folder, name, points, corner.vdd), cpu
+    return parse_tuning(corner.folder, name, points, corner.vdd), cpu + warm
 
 
 def measure_tuning_ruled(corner, points, name, fastest, limit=None):
