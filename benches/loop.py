@@ -165,10 +165,12 @@ def feed_start(corner, code, bias, name, step):
     The whole bank has no operating point at ff and -40 C, and from rest its 2 pF decoupling
     on vwin took some 6 ns to charge through the feed, which then pulled on vring and vicp
     through the gates of the feed's amplifier and copy all through the fit's cycles. The feed
-    alone solves at once.
+    alone solves, at ff from its own solution at 27 C: from the all-zero guess it failed at
+    some vicp (0.4059 V, but not 0.40 or 0.41 V) with the 3.0 GHz lock point's vring.
     """
-    deck = feed_deck(corner, code, bias, name, step)
+    deck, warm = blocks.warm_seeded(feed_deck(corner, code, bias, name, step), corner, name)
     _, cpu = blocks.run_spice(deck, corner.folder, name)
+    cpu += warm
     _, state = blocks.read_state(corner.folder / f"{name}.txt", 0)
     bank = next((line.split()[0].lower() for line in blocks.top_lines(corner.netlist.read_text(), set())
                  if line.split()[-1:] == ["storage_bank"]), None)

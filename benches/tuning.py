@@ -13,7 +13,13 @@ STEPS_PER_CYCLE = 50
 # The step of the chunk that runs the top band, band 63 at code 32, at the rule's limit for each
 # corner's top band; the other chunks step at their own fastest point (chunk_fastest). A round 4 ps
 # put a slot edge of every chunk on the step grid and stopped at 32 ns ("timestep too small").
+# With R and C 20% low the slow corner's top band runs at 6.66 GHz, not 5.4 GHz.
 STEP = {"tt": 3.1e-12, "ss": 3.6e-12, "ff": 2.6e-12}
+PASSIVES_STEP = {("ss", 0.8): 2.9e-12}
+
+
+def top_step(name, rscale):
+    return PASSIVES_STEP.get((name, rscale), STEP[name])
 
 
 def sweep():
@@ -101,13 +107,11 @@ def main():
     chunks = split(sweep(), CHUNKS)
     # One chunk at a time, the top first, so that each later chunk steps at its own fastest point.
     parts, measured, chunk_steps = [None] * len(chunks), {}, [None] * len(chunks)
+    first = top_step(corner.name, blocks.corner_scales()[0])
     for index in run_order(chunks):
-        fastest = chunk_fastest(chunks[index], measured)
-        if fastest is None:
-            chunk_steps[index] = STEP[corner.name]
-            found, cpu = blocks.measure_tuning(corner, chunks[index], f"tuning{index}", chunk_steps[index])
-        else:
-            found, cpu, chunk_steps[index] = blocks.measure_tuning_ruled(corner, chunks[index], f"tuning{index}", fastest)
+        # A crossing whose top band runs faster than its corner's takes its first chunk again at the rule
+        fastest = chunk_fastest(chunks[index], measured) or 1 / (STEPS_PER_CYCLE * first)
+        found, cpu, chunk_steps[index] = blocks.measure_tuning_ruled(corner, chunks[index], f"tuning{index}", fastest)
         parts[index] = (found, cpu)
         measured.update({point: figure.frequency for point, figure in found.items()})
     tuning = {point: figure for found, _ in parts for point, figure in found.items()}
@@ -151,7 +155,7 @@ def main():
         print(line)
 
     # COST
-    deck = blocks.tuning_deck(corner, chunks[0], STEP[corner.name])
+    deck = blocks.tuning_deck(corner, chunks[0], first)
     netlist = corner.netlist.read_text()
     transistors = blocks.transistor_count(netlist, deck)
     outputs = [(corner.folder / f"tuning{index}.log").read_text() for index in range(CHUNKS)]

@@ -440,14 +440,22 @@ def test_feed_deck_holds_vicp_vring_and_the_cells_at_the_code(monkeypatch, tmp_p
 def test_feed_start_names_the_feed_nodes_in_the_top_level(monkeypatch, tmp_path):
     corner = feed_corner(monkeypatch, tmp_path)
 
+    decks = {}
+
     def solved(deck, folder, name, needed=None):
+        decks[name] = deck
         names = ["time", "vdd", "vicp", "vring", "s0", "vwin", "xfeed.amp", "vvicp#branch"]
         (folder / f"{name}.txt").write_text(" ".join(names) + "\n" + "0 0.7 0.41 0.39 0.7 0.388 0.34 1e-6\n")
         return "", 0.25
 
     monkeypatch.setattr(blocks, "run_spice", solved)
     feed, cpu = loop.feed_start(corner, 3, {"vicp": 0.41, "vring": 0.39}, "fit_feed", 2.5e-12)
-    assert feed == {"xstore.vwin": pytest.approx(0.388), "xstore.xfeed.amp": pytest.approx(0.34)} and cpu == 0.25
+    assert feed == {"xstore.vwin": pytest.approx(0.388), "xstore.xfeed.amp": pytest.approx(0.34)}
+
+    # at ff the feed solves from its own solution at 27 C, and both runs count
+    assert sorted(decks) == ["fit_feed", "fit_feed_warm"] and cpu == 0.5
+    assert ".temp 27" in decks["fit_feed_warm"]
+    assert ".nodeset v(vwin)=0.388 v(xfeed.amp)=0.34" in decks["fit_feed"]
 
 
 def test_feed_start_fails_without_a_feed_or_a_solved_run(monkeypatch, tmp_path):

@@ -41,6 +41,24 @@ def test_bench_step_keeps_the_rule_at_the_top_band(name):
     tuning.check_steps(tuning.steps_per_cycle_min([TOP_FREQUENCY[name]], step), step)
 
 
+def test_top_step_is_the_corner_step_with_its_own_passives():
+    assert tuning.top_step("ss", 1.2) == tuning.STEP["ss"]
+    assert tuning.top_step("ff", 1.2) == tuning.STEP["ff"]
+
+
+def test_top_step_at_small_passives_keeps_the_rule_at_their_top_band():
+    step = tuning.top_step("ss", 0.8)
+    assert step < tuning.STEP["ss"]
+    tuning.check_steps(tuning.steps_per_cycle_min([6.6593e9], step), step)
+    with pytest.raises(RuntimeError, match="under the 50"):
+        tuning.check_steps(tuning.steps_per_cycle_min([6.6593e9], tuning.STEP["ss"]), tuning.STEP["ss"])
+
+
+def test_top_step_fails_for_an_unknown_corner():
+    with pytest.raises(KeyError):
+        tuning.top_step("sf", 1.0)
+
+
 def test_deck_takes_a_given_step():
     corner = blocks.Corner("ss", 0.665, Path("header.spice"), Path("cells.spice"), Path("."), None)
     deck = blocks.tuning_deck(corner, [(0, 0), (1, 0)], tuning.STEP["ss"])
