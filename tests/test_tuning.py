@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import blocks  # noqa: E402
 import tuning  # noqa: E402
 
-TOP_FREQUENCY = {"tt": 6.1718e9, "ss": 5.3390e9, "ff": 7.5418e9}  # band 63, code 32, tuning bench with junction geometry
+TOP_FREQUENCY = {"tt": 6.181e9, "ss": 5.1256e9, "ff": 7.4998e9}  # band 63, code 32, sim tuning at 46d22ee (tt in CI 8e7f4ae)
 
 
 # STEP RULE
