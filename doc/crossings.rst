@@ -1,5 +1,5 @@
-Crossings and drift
-===================
+Crossings
+=========
 
 The three sign-off corners move process, supply, temperature and passives together. The
 specification's ranges also allow them apart, so we ran each block's shortest bench once,
@@ -31,18 +31,28 @@ Each ``--at`` takes one name. A comma makes a sweep of that name, so
 The plain decks (pfd, divider, buffer) do not name ``rscale`` or ``cscale`` themselves,
 only through the cells they include, and ``signoff sim`` refuses to set either on them.
 For the two passive crossings we took the deck that ``signoff sim`` wrote at ss or ff,
-changed the two ``.param`` lines of its header, and ran it with ngspice and the start-up
-file of the same run. Those figures are marked "by hand" below.
+changed both of its ``.param rscale`` and ``.param cscale`` lines (the deck sets them in its
+header and again at its end, and ngspice takes the last), and ran it with ngspice and the
+start-up file of the same run. Those figures are marked "by hand". With the header's lines
+alone changed, the phase buffer's deck gave the ss figures to every printed digit.
 
-All figures are from the schematic, taken on main at commit e07f453 unless a section says
-otherwise.
+All figures are from the schematic, on the circuits of commit 0c06586. The pfd, divider and
+buffer decks ran at 0c06586, and each section below names its own runs.
 
 Phase detector
 --------------
 
-The reset pulse must stay above the 70 ps that removes the dead zone. The skew is the
-worst of the four output edges between a signal and its complement, and the net width is
-UP minus DN for a 2 ps lead.
+The reset pulse must stay above the 70 ps that removes the dead zone. The columns are these:
+
+- The reset pulse is rst_pulse, the mean of the up and dn pulses at zero error.
+- The worst skew is the largest of the four skews between an output and its complement. In
+  every case it was up falling against upb rising.
+- The net width is net_lead2 and net_lag2, UP minus DN for a 2 ps lead and a 2 ps lag.
+- The offset is offset_worst_ps, the largest difference between the net width and the lead
+  at the pins over all seven errors.
+- The pump offset is pump_offset_worst_ps, the same for upb low against dn high.
+- The swing is swing_min, the smallest swing of the four outputs over VDD.
+- The rise is rise_max_ps, the slower 10 to 90% rise of up and dn.
 
 .. list-table::
    :header-rows: 1
@@ -51,99 +61,154 @@ UP minus DN for a 2 ps lead.
      - reset pulse (ps)
      - worst skew (ps)
      - net width, +2 / -2 ps lead (ps)
+     - offset (ps)
+     - pump offset (ps)
+     - swing (VDD)
+     - rise (ps)
      - result
    * - tt
-     - 94.8
-     - 1.57
-     - 1.91 / -2.23
+     - 95.2
+     - -1.76
+     - 2.95 / -1.04
+     - 1.08
+     - 2.20
+     - 1.017
+     - 7.51
      - pass
    * - ss
-     - 102.5
-     - 2.60
-     - 1.85 / -2.27
+     - 109.9
+     - -2.33
+     - 3.30 / -0.75
+     - 1.44
+     - 2.65
+     - 1.012
+     - 10.74
      - pass
    * - ff
-     - 84.2
-     - 1.41
-     - 1.93 / -2.25
+     - 82.5
+     - -1.32
+     - 2.69 / -1.46
+     - 0.73
+     - 2.23
+     - 1.015
+     - 5.67
      - pass
    * - slow and cold
-     - 143.5
-     - 1.63
-     - 1.92 / -2.18
+     - 137.7
+     - -2.45
+     - 3.50 / -0.47
+     - 1.68
+     - 2.32
+     - 1.019
+     - 8.11
      - pass
    * - fast and hot, low supply
-     - 72.7
-     - 1.45
-     - 1.88 / -2.29
-     - pass, 2.7 ps above the floor
+     - 77.7
+     - -1.57
+     - 2.48 / -1.54
+     - 0.68
+     - 2.31
+     - 1.013
+     - 7.84
+     - pass, 7.7 ps above the floor
    * - slow, small passives (by hand)
-     - 79.9
-     - 2.84
-     - 1.89 / -2.28
+     - 93.2
+     - -2.18
+     - 3.20 / -0.81
+     - 1.35
+     - 2.71
+     - 1.012
+     - 10.62
      - pass
    * - fast, large passives (by hand)
-     - 113.3
-     - 1.60
-     - 1.91 / -2.24
+     - 104.9
+     - -1.56
+     - 2.61 / -1.45
+     - 0.85
+     - 2.11
+     - 1.015
+     - 5.67
      - pass
 
-The reset delay runs from a resistor-set current, so the pulse follows rscale as much as
-the process. Fast and hot at low supply is the case nearest the floor.
+Every case also meets the detector's rows of the specification (offset and pump offset at most
+3 ps, swing at least 0.95 VDD, rise at most 20 ps). The net widths are no longer close to +2 and
+-2 ps, because they carry the detector's own offset of 0.49 to 1.55 ps, which shifts both the
+same way.
+
+The reset delay runs from a resistor-set current, so the pulse follows rscale as much as the
+process. Fast and hot at low supply is still the case nearest the floor. The largest pump
+offset, 2.71 ps, is at slow, small passives.
 
 Divider
 -------
 
 At every case the divider gave a feedback period of exactly 12 clock periods at all three
 test clocks (ratio_fb_30, ratio_fb_45, ratio_fb_55), div4 of 4 clock periods, and the first
-feedback edge 3 clock periods after reset. Every crossing passes.
+feedback edge 3 clock periods after reset. The clock to feedback delay (tclk_fb) ranges from
+13.9 ps at ff to 27.2 ps at ss. Every crossing passes.
 
 Phase buffer
 ------------
+
+The duty at 4.5 and 3.0 GHz is taken with 0.45 V and 0.38 V of ring swing, and the duty at
+4.5 GHz with 0.60 V of ring swing is in its own column. The delay is the mean of the rising
+and falling delays at 4.5 GHz, and the swing is the output's peak to peak at 4.5 GHz.
 
 .. list-table::
    :header-rows: 1
 
    * - case
      - duty, 4.5 / 3.0 GHz
+     - duty, 4.5 GHz at 0.60 V
      - delay (ps)
      - swing (V)
    * - tt
-     - 0.503 / 0.502
-     - 19.8
-     - 0.710
+     - 0.503 / 0.503
+     - 0.503
+     - 24.0
+     - 0.709
    * - ss
-     - 0.495 / 0.497
-     - 25.2
-     - 0.672
+     - 0.496 / 0.498
+     - 0.497
+     - 30.7
+     - 0.671
    * - ff
      - 0.507 / 0.507
-     - 15.9
-     - 0.745
+     - 0.508
+     - 19.0
+     - 0.744
    * - slow and cold
-     - 0.502 / 0.503
-     - 23.5
-     - 0.678
+     - 0.504 / 0.504
+     - 0.504
+     - 29.0
+     - 0.676
    * - fast and hot, low supply
      - 0.500 / 0.504
-     - 18.9
-     - 0.670
+     - 0.500
+     - 22.6
+     - 0.669
    * - slow, small passives (by hand)
      - 0.494 / 0.496
-     - 25.2
-     - 0.671
+     - 0.495
+     - 30.9
+     - 0.670
    * - fast, large passives (by hand)
-     - 0.508 / 0.507
-     - 15.9
-     - 0.747
+     - 0.509 / 0.508
+     - 0.509
+     - 18.9
+     - 0.745
 
-Every crossing stays inside the spread of the three corners.
+Slow and cold stays inside the spread of the three corners. The other crossings reach slightly
+past it. Fast and hot at low supply gives the smallest swing (0.669 V against 0.671 V at ss).
+Slow, small passives gives the lowest duty and the longest delay, and fast, large passives the
+highest duty, the shortest delay and the largest swing. The specification has no row on these
+figures.
 
 Bias
 ----
 
 The rows are bias_settle (settling in 375 MHz cycles, at most the sequencer's 75) and
-bias_release (at most 0.5%).
+bias_release (at most 0.5%). The figures are from ``sim bias`` at 0c06586 at each case.
 
 .. list-table::
    :header-rows: 1
@@ -155,58 +220,58 @@ bias_release (at most 0.5%).
      - release step (%)
      - result
    * - tt
-     - 9.19
-     - 76.2
-     - 29
-     - 0.012
+     - 9.047
+     - 39.1
+     - 15
+     - 0.019
      - pass
    * - ss
-     - 7.83
-     - 121.6
-     - 46
-     - 0.023
-     - pass
-   * - ff
-     - 11.72
-     - 43.0
-     - 17
-     - 0.014
-     - pass
-   * - slow and cold
-     - 6.51
-     - 122.4
-     - 46
-     - 0.026
-     - pass
-   * - fast and hot, low supply
-     - 11.81
-     - 50.7
-     - 19
-     - 0.018
-     - pass
-   * - slow, small passives
-     - 10.62
-     - 68.6
+     - 7.054
+     - 68.4
      - 26
      - 0.025
      - pass
-   * - fast, large passives
-     - 8.27
-     - 80.7
-     - 31
+   * - ff
+     - 11.472
+     - 20.8
+     - 8
      - 0.013
      - pass
+   * - slow and cold
+     - 8.435
+     - 65.0
+     - 25
+     - 0.026
+     - pass
+   * - fast and hot, low supply
+     - 9.678
+     - 27.8
+     - 11
+     - 0.018
+     - pass
+   * - slow, small passives
+     - 11.750
+     - 43.0
+     - 17
+     - 0.027
+     - pass
+   * - fast, large passives
+     - 7.033
+     - 35.0
+     - 14
+     - 0.014
+     - pass
 
-The slowest case is ss, with or without the cold, at 46 cycles, so the 75-cycle wait has a
-margin of 1.6.
+The slowest case is ss at 26 cycles, so the 75-cycle wait has a margin of 2.9. iref spreads
+from 7.03 to 11.75 uA over the cases, 1.67 times, and the two passive crossings set both ends.
 
 Ring tuning
 -----------
 
-The tuning bench ran on this branch merged with the ring work at commit bf53aa0 (the
-width-switched ring, before it reached main), because main's tuning deck of the time
-stalled at ff and -40 C. Its ring, bias, divider and phase buffer are those of main at
-commit 1840559, whose tuning deck steps 2.5 ps at ff against the 3 ps of these runs.
+The tuning bench ran at each crossing on the circuits of 0c06586 (``sim tuning`` at
+0c06586 for the two transistor crossings, at 69f8e96 for fast, large passives and at
+46d22ee for slow, small passives, whose benches take a warm start at ff and the first
+chunk's step at small passives).
 
 .. list-table::
    :header-rows: 1
@@ -217,134 +282,33 @@ commit 1840559, whose tuning deck steps 2.5 ps at ff against the 3 ps of these r
      - result
    * - slow and cold
      - none: the operating point of the first chunk does not converge ("trouble with node
-       xbias.pref"). With the bias replaced by an ideal 6.5 uA source in a copy of the deck
-       it still fails, then at iref, and the bias bench converges at this crossing with the
-       ring's feed as its load, so the cause lies in the ring's deck rather than the bias
+       xbias.pref"). A hand deck of the ring, phase buffers and divider with iref from a
+       current source in place of the bias finds none either (trouble at iref), so the cause
+       lies in the ring's deck rather than the bias
      - fails to run, open as ``crossing_tuning_cold``
    * - fast and hot, low supply
-     - lowest frequency 3.0158 GHz (band 0, code 0), highest 6.3223 GHz, overlap 7.73%,
-       largest band step 2.40%, unit step 0.278 to 0.323%; the bench then stops because
-       no band reaches its 3.0 GHz lock point
-     - range_low missed by 0.5%, open as ``crossing_range_low``
+     - lowest frequency 2.8104 GHz (band 0, code 0), highest 7.0496 GHz, overlap 9.51%,
+       largest band step 2.87%, lock points band 0 code 17 (3.0 GHz) and band 22 code 16
+       (4.5 GHz)
+     - pass
    * - slow, small passives
-     - lowest 2.6874 GHz, highest 5.5941 GHz, overlap 7.16%, largest band step 2.65%,
-       lock points band 3 code 17 (3.0 GHz) and band 36 code 14 (4.5 GHz)
-     - pass, with the margin rows too
+     - lowest 2.8799 GHz, highest 6.6655 GHz, overlap 7.99%, largest band step 3.17%, lock
+       points band 0 code 11 and band 23 code 15
+     - pass, held in CI by the row ``range_low_small_passives``
    * - fast, large passives
-     - lowest 2.0908 GHz, highest 5.4608 GHz, overlap 10.49%, largest band step 2.63%
-     - pass, with the margin rows too
+     - lowest 1.7236 GHz, highest 5.1743 GHz, overlap 11.75%, largest band step 3.08%, lock
+       points band 22 code 15 and band 55 code 15
+     - pass
 
-The fast and hot case misses for the same reason as the drift below. The bias current and
-with it the ring's frequency rise with temperature, and at 125 C the low supply does not
-take back enough of it, so band 0 at code 0 no longer reaches down to 3.0 GHz.
+Band 0 reaches down to 3.0 GHz with 4.0% to spare at slow, small passives and 6.7% at fast
+and hot, low supply, where the bias and the ring's own rise when hot both push it up. The
+top band keeps 15% over 4.5 GHz at fast, large passives. Both 3.0 GHz lock points at the hot
+crossings sit in band 0, so a search there ends at the bottom band with 11 and 17 codes of
+storage below the lock code.
 
 Not run
 -------
 
-The pump bench (kick decks at three bands, four ngspice runs at once) and the storage
-bench did not run at the crossings. The four tuning runs took the time that was left, and
-the storage bench was not on main when the crossings started.
-
-Drift after lock
-----------------
-
-The storage cells must hold lock while the die warms and the supply moves, with band and
-code left where the search put them. We locked at the ff process (R and C -20%) at -40 C
-and 0.7 V, then held band and code and measured the ring at the other ends of temperature
-and supply (``make drift``, which runs ``signoff sim signoff/prism_lanes.toml drift
---corner ff``). The band is the one that the search keeps: of the two bands whose
-frequencies at the preset code 16 enclose the target, the nearer. The lock code is
-interpolated from codes 0, 16 and 32 of that band. At each condition the bench measures
-the band at code 0, the lock code and code 32, so the reach left is read directly as the
-frequencies of the two rails.
-
-The margin is the distance from the target to the nearer rail, and it is negative when the
-target lies outside the rails, that is when the loop runs out of storage and loses lock.
-The run took 1,543 s of CPU, on the same merge with the ring work at commit bf53aa0 as the
-tuning crossings above.
-
-.. list-table::
-   :header-rows: 1
-
-   * - condition
-     - 3.0 GHz, band 4, code 15: drift
-     - margin
-     - 4.5 GHz, band 29, code 15: drift
-     - margin
-   * - -40 C, 0.665 V
-     - -7.68%
-     - -1.72%
-     - -7.27%
-     - -1.64%
-   * - -40 C, 0.735 V
-     - +7.28%
-     - -1.16%
-     - +6.85%
-     - -1.15%
-   * - 125 C, 0.665 V
-     - +14.25%
-     - -8.95%
-     - +5.59%
-     - -1.03%
-   * - 125 C, 0.7 V
-     - +20.71%
-     - -15.19%
-     - +11.36%
-     - -6.58%
-   * - 125 C, 0.735 V
-     - +27.07%
-     - -21.26%
-     - +16.94%
-     - -11.95%
-
-At lock the cells left 15 codes down and 17 up, which is -5.9% and +6.2% at 3.0 GHz and
--5.6% and +5.8% at 4.5 GHz. The drift exceeds that reach at every condition. Warming from
--40 to 125 C at a fixed supply alone moves the ring by +21% at 3.0 GHz, and a 5% supply
-step moves it by about 7.5%. The reach falls short by 21.3% of the output frequency in the
-worst case (3.0 GHz, 125 C, 0.735 V), so the loop would lose lock and search again.
-
-The cause is the reference current. The bias sets iref from the supply less one pmos
-drop across a resistor, so it follows both. The bias bench at the same conditions (main at
-commit 1840559) gives:
-
-.. list-table::
-   :header-rows: 1
-
-   * - condition (ff)
-     - iref (uA)
-     - ring feed current at band 32 (uA)
-   * - -40 C, 0.7 V (lock)
-     - 10.61
-     - 591
-   * - -40 C, 0.665 V
-     - 9.67
-     - 533
-   * - -40 C, 0.735 V
-     - 11.57
-     - 651
-   * - 125 C, 0.665 V
-     - 11.50
-     - 640
-   * - 125 C, 0.7 V
-     - 12.45
-     - 700
-   * - 125 C, 0.735 V
-     - 13.40
-     - 761
-
-The feed current moves by -9.8% to +28.7%, which is most of the drift. At 125 C and
-0.665 V the frequency moves 6% more than the current, which is the ring's own share when
-hot. Two remedies are open:
-
-- more storage reach: at the present step of about 0.38% a code, covering -7.7% to
-  +27.1% plus the search residual of 2.8% each way takes about 110 codes rather than 32,
-  which belongs to the storage bank and the ring's unit sources;
-- a reference current with a small supply and temperature coefficient, which belongs to
-  the bias and changes every tuning figure, so it has to be made together with the ring's
-  range.
-
-Neither is built. The result stands in ``signoff/pending`` as ``drift_reach``.
-
-The bias has since been replaced by a supply-independent reference, and the drift bench now
-locks each corner at its own temperature and supply; doc/bias.rst has both and the new
-figures. The table above is the earlier bias on the earlier bench.
+The lock-point bench (pump, storage window and drift holds) did not run at the crossings. The
+drift after lock is held at every corner by the rows drift_hold and drift_reach, whose
+figures doc/bias.rst gives.

@@ -912,3 +912,59 @@ Fix: attempt 3 (db59a03). The feed loop has at least 46 degrees at every corner 
 seeds' sigma at ff fell from 2.5 to 1.3%. With vwin settled the windows rose everywhere, so
 storage_window_high misses at ff by more (0.1404 UI against 0.1390), and the re-centring of
 attempt 4 waits for a bank start that does not rest on the bank's own operating point.
+
+Range at the slow corner with small passives
+============================================
+
+At ss, 0.665 V and 125 C with every R and C of the IP at 0.8, band 0 at code 0 ran at 3.2402
+GHz against at most 3.0, so no band reached the 3.0 GHz lock point (sim tuning --corner ss
+--at rscale=0.8 --at cscale=0.8 on 4b1412d, which then stopped at that lock point). The
+sign-off corners move R and C with the process, and the crossing had last run with the
+supply-referenced bias. The bias holds vgs(Nvt) across Rvt, and Nvt, one fin under four of
+Npy's legs, ran dense enough that vgs rose 70 mV with the current. iref went from 7.88 uA
+with R at 1.2 to 14.29 uA at 0.8, 1.81 times for resistors 1.5 times apart, and the loop's dc
+gain fell from 25 to 3.4 dB with ra at 0.48 V (hand DC runs of the bias on the dac diode). A
+hand deck of the ring with iref from a current source read band 0 there at 3.237, 2.922 and
+2.604 GHz at 14.29, 12 and 10 uA, so 3.0 GHz needs iref under about 12.5 uA.
+
+Fix: Nvt of four fins under five legs of Npy, a quarter of the density, and Rvt at 59.5 kOhm
+for 9.05 uA at tt (0c06586). It is attempt 2 of "Bias trim against the l=20n ring", set aside
+then for the storage window at band 2 at ff ("Bias trim of least worst case not adopted").
+iref goes from 7.05 to 11.75 uA over the same resistors, with 21.6 dB of loop gain, and falls
+18% from -40 to 125 C in place of 4.4%. Band 0 runs at 2.8799 GHz at the crossing (sim tuning
+at 46d22ee), and fast and hot at low supply, recorded at 3.0158 GHz with the supply-referenced
+bias, at 2.8104 GHz (sim tuning at 0c06586). Band 63 at ff with R and C at 1.2, 4.742 GHz
+before, runs at 5.1743 GHz (sim tuning at 69f8e96). With the window feed settled since
+db59a03, the ff 3.0 GHz lock point now at band 2 keeps storage_window_low at 0.1145 UI, and
+drift_reach is met at every corner (sim lockpoint at 46d22ee: 3.01, 0.914 and 1.891%).
+
+Found on the way, and mended in the benches:
+
+- The tuning deck's first chunk found no operating point at ff with R and C at 1.2 (trouble
+  at xbias.pref), and solved with one Npy leg more or less. The tuning decks now take the warm
+  start at ff, as the loop decks do (69f8e96).
+- At the crossing the slow corner's top band runs at 6.66 GHz, 41.7 steps a cycle at the ss
+  step of 3.6 ps, so the bench failed its own step rule. Its first chunk steps 2.9 ps there,
+  and a crossing faster than its corner takes the first chunk again at the rule (46d22ee).
+- The lock-point bench at ff stopped in the window feed's operating point (top_feed, vicp at
+  0.4059 V), which solved at 0.40 and 0.41 V. The feed's start takes the warm start at ff
+  (46d22ee).
+
+Model agreement at ss after the bias trim
+=========================================
+
+With Nvt at four fins ("Range at the slow corner with small passives") iref at ss fell from
+7.88 to 7.05 uA, and the 4.5 GHz lock point of the settling bench moved to band 53, code 17.
+There model_agreement went from 16.31% (CI 8e7f4ae) to 20.313% against at most 20 (sim settle
+--corner ss --at fref=375e6 at 46d22ee). The transistors remove the step faster than the model
+and run on past zero to -0.071 UI by the tenth cycle, where the model is at +0.031 UI, as a
+lock-code frequency that the fit reads low would show (finding U10). Every lock row holds. The attempts, each on the same bench:
+
+1. Npy 5 legs, Nvt 4 fins, Rvt 59.5 kOhm (ss iref 7.05 uA, band 53, code 17): 20.313%.
+2. Npy 6 legs, Rvt 61.7 kOhm (7.16 uA, band 52, code 17): 20.091%.
+3. Npy 4 legs, Rvt 57.0 kOhm (6.93 uA, band 54, code 18): 19.796%, but its steeper
+   temperature coefficient takes drift_reach at ss to -0.498% and drift_hold to 7.562% (sim
+   lockpoint --corner ss on that trim), where attempt 1 meets drift_reach at 0.914%.
+
+Attempt 1 stays. Over the trims the figure moves by half a point, so it is the model's fit
+and not the bias, and the row waits for the model's repair (U10).
