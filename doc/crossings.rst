@@ -300,11 +300,14 @@ chunk's step at small passives).
        points band 22 code 15 and band 55 code 15
      - pass
 
-Band 0 reaches down to 3.0 GHz with 4.0% to spare at slow, small passives and 6.7% at fast
-and hot, low supply, where the bias and the ring's own rise when hot both push it up. The
-top band keeps 15% over 4.5 GHz at fast, large passives. Both 3.0 GHz lock points at the hot
-crossings sit in band 0, so a search there ends at the bottom band with 11 and 17 codes of
-storage below the lock code.
+Band 0 stays under 3.0 GHz by 4.0% at slow, small passives and by 6.3% at fast and hot, low
+supply, and the top band keeps 15% over 4.5 GHz at fast, large passives. iref falls when hot,
+so the top is lower at 125 C. A hand deck of the ring, phase buffers and divider with iref
+from a current source at the bias's own value put band 63, code 32 at 4.83 GHz at ff,
+0.735 V, 125 C with R and C 20% high (5.22 uA) and at 5.06 GHz at tt, 0.735 V, 125 C with R
+and C 20% high (5.95 uA), cases outside the four crossings (hand runs at 0c06586). Both
+3.0 GHz lock points at the hot crossings sit in band 0, so a search there ends at the bottom
+band with 11 and 17 codes of storage below the lock code.
 
 Not run
 -------

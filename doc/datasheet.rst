@@ -54,13 +54,16 @@ Operating conditions
      - ASAP7 low-threshold FinFET, schematic with junction geometry and 0.15 fF on every
        net, no layout
 
-The figures that the sign-off judges, with their status, are in the README (CI 8e7f4ae). The
-ones an integrator plans with: the range reaches 2.176 to 2.494 GHz at the bottom and 5.447 to
-7.173 GHz at the top over the corners (schematic), the loop bandwidth is 12.01 to 13.13 MHz at
-250 MHz and 16.70 to 18.59 MHz at 375 MHz (model), lock from reset takes at most 1.651 us
-(model, band search included), and prism_lanes draws 2.373 mW at tt, locked at 4.5 GHz
+The figures that the sign-off judges, with their status, are in the README (CI 99d987e). The
+ones an integrator plans with: the range reaches 2.016 to 2.621 GHz at the bottom and 5.126 to
+7.500 GHz at the top over the corners (schematic), the loop bandwidth is 12.17 to 13.13 MHz at
+250 MHz and 16.94 to 18.79 MHz at 375 MHz (model), lock from reset takes at most 1.671 us
+(model, band search included), and prism_lanes draws 2.374 mW at tt, locked at 4.5 GHz
 (schematic, ten transistor cycles of the settling run, lane loads in the bench), all from CI
-8e7f4ae.
+99d987e. Away from the corners the bottom of the range is highest with the passives 20% low, at
+2.880 GHz at ss, 0.665 V, 125 C (CI 99d987e) and 2.810 GHz at ff, 0.665 V, 125 C (sim tuning at
+0c06586), and the top reaches 5.174 GHz at ff, 0.735 V, -40 C with the passives 20% high (sim
+tuning at 69f8e96). doc/crossings.rst has these cases.
 
 Pins of prism_lanes
 ===================
@@ -286,10 +289,10 @@ below are counted from the release of rst_n, with the reset value of BIAS_WAIT (
      - lock rises at the 32nd reference edge in a row with neither stup nor stdn.
 
 With another BIAS_WAIT the loop is released at reference edge BIAS_WAIT + 255. The bias wait
-must cover the bias's settling, which took 17, 30 and 9 reference cycles at 375 MHz at tt, ss
-and ff (bias_settle, schematic, CI 345e2eb). The model's worst lock time from reset, band
-search and acquisition included, is 1.668, 1.662 and 1.637 us at tt, ss and ff (lock_time,
-model, CI 345e2eb), against 2 us. The count of one trial reaches the reference domain two
+must cover the bias's settling, which took 15, 26 and 8 reference cycles at 375 MHz at tt, ss
+and ff (bias_settle, schematic, CI 99d987e). The model's worst lock time from reset, band
+search and acquisition included, is 1.671, 1.665 and 1.649 us at tt, ss and ff (lock_time,
+model, CI 99d987e), against 2 us. The count of one trial reaches the reference domain two
 cycles late, so the ring has two cycles after a band change before its edges are counted.
 
 Lock and loss of lock

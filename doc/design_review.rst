@@ -478,8 +478,8 @@ ps, a lane rise of 45 ps at ss, and 2.27 mW at tt.
      - Adopt that trim and make the replica follow b1 with a scaled slice, then a band-coded
        temperature term in iref (hand estimate +-1.5%).
      - Rows drift_hold and drift_reach at every corner.
-     - Trim adopted for U11. drift_reach met at every corner, drift_hold open (sim lockpoint at
-       46d22ee). The replica's b1 slice and the band-coded term are not built.
+     - Trim adopted for U11. drift_reach met at every corner, drift_hold open (CI 99d987e). The
+       replica's b1 slice and the band-coded term are not built.
    * - U8
      - The pump copies the main feed at 7/32 but the units at 1/4, so Icp/Iring rises 2.2% over
        the codes, and ss alone spans 0.209 to 0.249, wider than the window.
@@ -507,9 +507,8 @@ ps, a lane rise of 45 ps at ss, and 2.27 mW at tt.
        corner, and the peaking rows stay pending until met.
      - Open (model_agreement, model_agreement_typical, ``peaking_integral_path``).
    * - U11
-     - At ss, 0.665 V, 125 C with R and C at 0.8, iref reached 14.29 uA and band 0 3.24 GHz,
-       so no band reached 3.0 GHz.
+     - At ss, 0.665 V, 125 C with R and C at 0.8, iref reached 14.29 uA and band 0 3.24 GHz.
      - serious
      - Nvt at four fins under five Npy legs.
      - Row range_low_small_passives.
-     - Met, 2.8799 GHz (sim tuning at 46d22ee).
+     - Met, 2.8799 GHz (CI 99d987e).

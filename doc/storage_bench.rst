@@ -136,25 +136,26 @@ Results
 =====================  ===============  ===============  ===============
 figure                 tt               ss               ff
 =====================  ===============  ===============  ===============
-lock points            band 35 / 8,     band 45 / 12,    band 25 / 4,
-                       code 16 / 18     code 16 / 16     code 18 / 17
-window_nominal_min_ui  0.1251           0.1278           0.1196
-window_nominal_max_ui  0.1319           0.1301           0.1364
-window_seed_min_ui     0.1240           0.1272           0.1183
-window_seed_max_ui     0.1349           0.1328           0.1404
-window_sigma_pct       1.097            0.897            1.283
-window_min_ui          0.1240           0.1272           0.1183
-window_max_ui          0.1349           0.1328           0.1404 (miss)
-unit_step_pct          0.3590           0.2394           0.4817
-unit_step_margin       1.530            2.224            1.144 (miss)
+lock points            band 35 / 8,     band 53 / 16,    band 22 / 2,
+                       code 16 / 18     code 15 / 18     code 17 / 18
+window_nominal_min_ui  0.1251           0.1222           0.1154
+window_nominal_max_ui  0.1319           0.1267           0.1391
+window_seed_min_ui     0.1240           0.1215           0.1145
+window_seed_max_ui     0.1349           0.1298           0.1431
+window_sigma_pct       1.098            0.967            1.121
+window_min_ui          0.1240           0.1215           0.1145
+window_max_ui          0.1349           0.1298           0.1431 (miss)
+unit_step_pct          0.3627           0.2476           0.4703
+unit_step_margin       1.515            2.101            1.086 (miss)
 failures               0                0                0
 =====================  ===============  ===============  ===============
 
-Each column is the lock-point bench in CI 8e7f4ae. The four failure counts (edge, slot,
+Each column is the lock-point bench in CI 99d987e. The four failure counts (edge, slot,
 preset, rail) are all zero. The seeds move a window by about 1% (sigma), against 7.5% with the
 m=2 amplifier. vwin now settles within about 1.5 mV of vring before each firing at every lock
-point, so the window no longer depends on the previous cycle. At the 4.5 GHz point at ff the
-window without offsets lies 0.8% under storage_window_high's limit and the seeds take it over.
+point, so the window no longer depends on the previous cycle. At the 4.5 GHz point at ff
+(band 22) the window without offsets is already 1.2% over storage_window_high's limit, and the
+seeds add 2.9%.
 
 The start decks set both hold latches cleared, as preset leaves them, because with up, dn
 and clear low each latch holds either state. At ff the whole start deck still has no

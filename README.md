@@ -31,13 +31,11 @@ ref -+->[ PFD ]--up,dn--+->[ charge pump ]--Rh--+--> vring (ring supply) <-- mai
 
 ## Verdict of the last CI run
 
-The last CI run is `CI 8e7f4ae`, the CI run on a clean clone of commit 8e7f4ae (`bash .ci/run`
+The last CI run is `CI 99d987e`, the CI run on a clean clone of commit 99d987e (`bash .ci/run`
 with CI=true, an empty HOME and a read-only copy of shared/ beside it). It ended
-**SIGNOFF OPEN** (exit 0): 45 of the 60 spec items met, every item that missed listed in
-`signoff/pending`, and the faults 3 of 3 caught. It took 46 minutes 2 s on 8 cores and 5.34 CPU
-hours of bench time. `CI 6377ed7`, the same run on commit 6377ed7 (documents and pending
-reasons changed since), gave every figure and status the same, in 41 minutes 22 s and 4.75
-CPU hours on an otherwise idle machine.
+**SIGNOFF OPEN** (exit 0): 47 of the 61 spec items met, every item that missed listed in
+`signoff/pending`, and the faults 3 of 3 caught. It took 43 minutes 8 s on 8 cores and 4.88 CPU
+hours of bench time.
 
 SIGNOFF OPEN means that every row that failed or is not built is listed in `signoff/pending`
 with its reason. It is not a sign-off. Only a last line of `SIGNOFF PASS` from `signoff run`
@@ -48,7 +46,7 @@ signs the IP off. `signoff` is a tool that the project needs on the machine (see
 These are the specification's rows. A schematic figure comes from ngspice on the kit's
 BSIM-CMG models with junction geometry on every device and 0.15 fF of wire on every net, and no
 layout. The settling run has the ring's stages and the divider behavioural, fitted at its
-corner, and every other block on transistors. Status is from CI 8e7f4ae, whose figures are in
+corner, and every other block on transistors. Status is from CI 99d987e, whose figures are in
 the next table.
 
 | row | limit | source | status |
@@ -69,7 +67,7 @@ the next table.
 | lock_corners | at most 0.2 UI | settling run | met |
 | lock_count | 0 cycles | schematic, ten transistor cycles | met |
 | lock_correction | at least 0.5 of the step | schematic, ten transistor cycles | met |
-| model_agreement | at most 20 % | ten transistor cycles against the model | missed at 250 MHz at tt and ss, and at 375 MHz at tt |
+| model_agreement | at most 20 % | ten transistor cycles against the model | missed at 250 MHz at tt and ss, and at 375 MHz at tt and ss |
 | model_agreement_typical | at most 20 % | settling run against the model, tt | missed at both references |
 | selftest | at most 1 count | logic bench against the model | not built |
 | logic_bench | 0 failed checks | RTL in Icarus, closed around the model | met |
@@ -82,72 +80,73 @@ The stretch row jitter_stretch (4 ps rms, model estimate) gates nothing and is n
 
 ## Every row
 
-The figures are from `CI 8e7f4ae`, all schematic (the lock rows from the settling run and the
+The figures are from `CI 99d987e`, all schematic (the lock rows from the settling run and the
 ten transistor cycles). Where two references apply, the figure for each is given, in MHz. The
 rows not met or not built are listed in `signoff/pending` with their reason, and CI prints that
 list.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| range_low | at most 3 GHz | 2.299 | 2.176 | 2.494 | met |
-| range_high | at least 4.5 GHz | 6.181 | 5.447 | 7.173 | met |
-| band_overlap | at least 5 % | 10.57 | 9.326 | 11.49 | met |
-| bandwidth_250 | 10 to 15 MHz | 12.55 | 12.01 | 13.13 | met |
-| bandwidth_375 | 15 to 22.5 MHz | 17.95 | 16.7 | 18.59 | met |
+| range_low | at most 3 GHz | 2.299 | 2.016 | 2.621 | met |
+| range_high | at least 4.5 GHz | 6.18 | 5.126 | 7.5 | met |
+| band_overlap | at least 5 % | 10.57 | 9.438 | 11.4 | met |
+| bandwidth_250 | 10 to 15 MHz | 12.58 | 12.17 | 13.13 | met |
+| bandwidth_375 | 15 to 22.5 MHz | 17.96 | 16.94 | 18.79 | met |
 | peaking_250 | at most 2 dB | 0 | 0 | 0 | met |
 | peaking_375 | at most 2 dB | 0 | 0 | 0 | met |
-| lock_time | at most 2 us | 1.651 | 1.647 | 1.643 | met |
+| lock_time | at most 2 us | 1.671 | 1.665 | 1.649 | met |
 | jitter | at most 5 ps |  |  |  | not built |
 | ref_spur | at most -30 dBc |  |  |  | not built |
 | phase_spacing | at most 4 ps |  |  |  | not built |
 | power | at most 12 mW | 2.373 (375) |  |  | met |
-| lock_typical | at most 0.2 UI | 0.0467 (250), 0.0235 (375) |  |  | met |
-| lock_corners | at most 0.2 UI | 0.0467 (250), 0.0235 (375) | 0.0959 (250), 0.0165 (375) | 0.0156 (250), 0.0416 (375) | met |
+| lock_typical | at most 0.2 UI | 0.0484 (250), 0.0277 (375) |  |  | met |
+| lock_corners | at most 0.2 UI | 0.0484 (250), 0.0277 (375) | 0.0297 (250), 0.0558 (375) | 0.0509 (250), 0.062 (375) | met |
 | lock_count | at most 0 cycles | 0 (250), 0 (375) | 0 (250), 0 (375) | 0 (250), 0 (375) | met |
-| lock_correction | at least 0.5 share | 1.183 (250), 1.258 (375) | 1.413 (250), 1.175 (375) | 1.085 (250), 1.177 (375) | met |
-| model_agreement | at most 20 % | 32.08 (250), 23.3 (375) | 33.44 (250), 16.31 (375) | 17.36 (250), 14.54 (375) | missed |
-| model_agreement_typical | at most 20 % | 32.87 (250), 22.24 (375) |  |  | missed |
+| lock_correction | at least 0.5 share | 1.172 (250), 1.25 (375) | 1.33 (250), 1.142 (375) | 1.127 (250), 1.025 (375) | met |
+| model_agreement | at most 20 % | 32.05 (250), 23.59 (375) | 34.13 (250), 20.31 (375) | 13.71 (250), 15.4 (375) | missed |
+| model_agreement_typical | at most 20 % | 33.45 (250), 21.64 (375) |  |  | missed |
 | selftest | at most 1 counts |  |  |  | not built |
 | logic_bench | at most 0 checks | 0 |  |  | met |
 | logic_reset | at most 0 outputs | 0 |  |  | met |
 | flow_setup_slack | at least 0 ns |  |  |  | not built |
 | flow_hold_slack | at least 0 ns |  |  |  | not built |
 | flow_violations | at most 0 violations |  |  |  | not built |
-| bandwidth_375_typical | 15 to 22.5 MHz | 17.95 |  |  | met |
-| kp_low | at least 0.23 UI/UI | 0.2337 | 0.2059 | 0.2572 | missed |
-| kp_high | at most 0.27 UI/UI | 0.2601 | 0.2436 | 0.28 | missed |
-| kick_balance | at most 5 % | 2.321 | 4.081 | 3.815 | met |
-| pump_headroom | at least 0.245 V | 0.2854 | 0.2681 | 0.3043 | met |
+| bandwidth_375_typical | 15 to 22.5 MHz | 17.96 |  |  | met |
+| range_low_small_passives | at most 3 GHz |  | 2.88 (R and C 0.8) |  | met |
+| kp_low | at least 0.23 UI/UI | 0.2338 | 0.2058 | 0.2568 | missed |
+| kp_high | at most 0.27 UI/UI | 0.2603 | 0.2444 | 0.2777 | missed |
+| kick_balance | at most 5 % | 2.413 | 4.565 | 4.547 | met |
+| pump_headroom | at least 0.245 V | 0.2854 | 0.2801 | 0.2971 | met |
 | pump_charge | -0.5 to 0.5 fC | -0.2395 | 0.0109 | -0.3066 | met |
 | pump_charge_hot | -0.5 to 0.5 fC |  |  | 0.2247 | met |
-| storage_window_low | at least 0.1125 UI | 0.124 | 0.1272 | 0.1183 | met |
-| storage_window_high | at most 0.1375 UI | 0.1349 | 0.1328 | 0.1404 | missed |
+| storage_window_low | at least 0.1125 UI | 0.124 | 0.1215 | 0.1145 | met |
+| storage_window_high | at most 0.1375 UI | 0.1349 | 0.1298 | 0.1431 | missed |
 | storage_edge | at most 0 failures | 0 | 0 | 0 | met |
 | storage_slot | at most 0 violations | 0 | 0 | 0 | met |
 | storage_preset | at most 0 failures | 0 | 0 | 0 | met |
 | storage_rails | at most 0 failures | 0 | 0 | 0 | met |
-| storage_unit_step | at least 1.31 | 1.53 | 2.224 | 1.144 | missed |
-| vring_stretch | at most 0.01 UI | 0.00101 | 0.0012 | 0.00139 | met |
-| fit_agreement | -0.1 to 0.1 % | 0.00521 | 0.02398 | -0.01495 | met |
+| storage_unit_step | at least 1.31 | 1.515 | 2.101 | 1.086 | missed |
+| vring_stretch | at most 0.01 UI | 0.0011 | 0.00135 | 0.00161 | met |
+| fit_agreement | -0.1 to 0.1 % | 0.00497 | 0.02742 | -0.00751 | met |
 | settle_step_free | at most 0 steps | 0 (250), 0 (375) | 0 (250), 0 (375) | 0 (250), 0 (375) | met |
-| settle_start_error | 0.48 to 0.52 UI | 0.4978 (250), 0.4988 (375) | 0.4994 (250), 0.499 (375) | 0.4968 (250), 0.4972 (375) | met |
+| settle_start_error | 0.48 to 0.52 UI | 0.4979 (250), 0.4981 (375) | 0.4987 (250), 0.5 (375) | 0.4972 (250), 0.4973 (375) | met |
 | divider_ratio | 12 to 12 output cycles | 12 | 12 | 12 | met |
 | divider_ratio_low | 12 to 12 output cycles | 12 | 12 | 12 | met |
-| bias_settle | at most 75 cycles | 17 | 30 | 9 | met |
-| bias_release | at most 0.5 % | 0.0193 | 0.0235 | 0.0144 | met |
-| range_low_margin | at most 2.85 GHz | 2.299 | 2.176 | 2.494 | met |
-| range_high_margin | at least 4.75 GHz | 6.181 | 5.447 | 7.173 | met |
-| overlap_margin | at least 6 % | 10.57 | 9.326 | 11.49 | met |
-| band_step | at most 3.5 % | 2.822 | 2.975 | 2.852 | met |
-| lock_window | at most 0.125 UI | 0.0467 (250), 0.0235 (375) | 0.0959 (250), 0.0165 (375) | 0.0156 (250), 0.0416 (375) | met |
+| bias_settle | at most 75 cycles | 15 | 26 | 8 | met |
+| bias_release | at most 0.5 % | 0.0193 | 0.025 | 0.0134 | met |
+| range_low_margin | at most 2.85 GHz | 2.299 | 2.016 | 2.621 | met |
+| range_high_margin | at least 4.75 GHz | 6.18 | 5.126 | 7.5 | met |
+| overlap_margin | at least 6 % | 10.57 | 9.438 | 11.4 | met |
+| band_step | at most 3.5 % | 2.826 | 3.046 | 3.005 | met |
+| lock_window | at most 0.125 UI | 0.0484 (250), 0.0277 (375) | 0.0297 (250), 0.0558 (375) | 0.0509 (250), 0.062 (375) | met |
 | pfd_offset | at most 3 ps | 1.082 | 1.44 | 0.7254 | met |
 | pfd_offset_hot | at most 3 ps |  |  | 0.6823 | met |
 | pfd_pump_offset | at most 3 ps | 2.202 | 2.649 | 2.227 | met |
 | pfd_swing | at least 0.95 VDD | 1.017 | 1.012 | 1.015 | met |
 | pfd_swing_hot | at least 0.95 VDD |  |  | 1.013 | met |
 | pfd_rise | at most 20 ps | 7.509 | 10.74 | 5.67 | met |
-| drift_hold | -2 to 2 % | 8.189 | -10.76 | 18.53 | missed |
-| drift_reach | at least 0 % | -0.904 | -5.166 | -11.1 | missed |
+| drift_hold | -2 to 2 % | -2.39 | 5.32 | 5.087 | missed |
+| drift_reach | at least 0 % | 3.01 | 0.914 | 1.891 | met |
 | startup_failures | at most 0 failures | 0 | 0 | 0 | met |
 
 ## Open items
@@ -159,28 +158,31 @@ Each has its entry in `signoff/pending`, and each finding is in doc/design_revie
 - The peaking rows read the H(z) peak alone. With the bang-bang integral path the
   jitter-transfer gain is +3.0 dB at 250 MHz and +3.8 dB at 375 MHz at tt (design review,
   finding U10), against 2 dB, so they stay open (`peaking_integral_path`, finding T5).
-- The model misses the transistors at 250 MHz, and at 375 MHz at tt since the fit and the ten
-  transistor cycles share one step (model_agreement, model_agreement_typical). Its frequency at
-  the lock code is read 0.3% low (finding U10).
+- The model misses the transistors at 250 MHz at tt and ss, at 375 MHz at tt since the fit and
+  the ten transistor cycles share one step, and at 375 MHz at ss (20.31%) since the bias trim
+  moved the ss lock point (model_agreement, model_agreement_typical). Its frequency at the lock
+  code is read 0.3% low (finding U10, doc/failures.rst, "Model agreement at ss after the bias
+  trim").
 - Kp spreads over the corners wider than the 0.23 to 0.27 window (kp_low, kp_high, findings T11
   and U8), and the first storage code steps the ring too far at ff (storage_unit_step).
 - The storage window over eight seeds of the feed amplifier's offsets is too wide at the 4.5 GHz
-  point at ff (storage_window_high 0.1404 UI against 0.1375). The window feed now settles
+  point at ff (storage_window_high 0.1431 UI against 0.1375). The window feed now settles
   before each firing, which met storage_edge and storage_window_low at ff and raised every
   window. A lighter last-stage load centres every corner, but then the tt 3.0 GHz lock run
   finds no operating point (doc/failures.rst, "Storage edge at ff with the window feed's
   recovery").
-- The held ring drifts by up to 18.53% over temperature and supply (drift_hold, drift_reach).
-  The trim that meets drift_reach moved the ff lock point to a band where the storage window
-  missed before the feed's revision (doc/failures.rst, "Bias trim of least worst case not
-  adopted", finding U7).
-- CI takes 46 minutes 2 s and 5.34 CPU hours, under the 60 minutes and 6 CPU hours set for now
+- The held ring moves by up to 5.32% over temperature and supply (drift_hold), though the
+  storage codes left after the search still reach past it at every corner (drift_reach). The
+  ring's own rise with temperature differs by band and corner, and one coefficient of iref
+  holds three of the six lock points within 2% (doc/bias.rst, finding U7).
+- CI takes 43 minutes 8 s and 4.88 CPU hours, under the 60 minutes and 6 CPU hours set for now
   and over the 30 minutes that the specification aims at (`ci_time`, below).
 
 ## CI time
 
-`CI 8e7f4ae` took 46 minutes 2 s on 8 cores: 42 minutes 41 s for the rows and 3 minutes 10 s for
-the three faults. Its benches used 19,235 CPU s (5.34 hours), against 23,423 s in CI 9a047af.
+`CI 99d987e` took 43 minutes 8 s on 8 cores: 39 minutes 35 s for the rows and 3 minutes 22 s for
+the three faults. Its benches used 17,568 CPU s (4.88 hours), against 19,235 s in CI 8e7f4ae,
+with the tuning bench's run at ss with R and C 20% low (543 s) added.
 The settling run steps at Tout/50 at ss and keeps a 5 ps cap at ff, every ring deck steps at
 most 4 ps at ff in place of 2.5 ps, and the lock-point bench's vring runs and drift holds step
 at the rule's limit. The kick decks keep 3 ps (2.5 ps at ff), which their 0.1 UI kicks need
@@ -189,17 +191,17 @@ where it runs. The benches' own CPU figures:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| tuning | 629 s | 530 s | 749 s |
-| model | 188 s | 205 s | 226 s |
-| lockpoint | 2,243 s | 2,011 s | 2,210 s |
-| settle, 250 MHz | 1,356 s | 1,363 s | 1,811 s |
-| settle, 375 MHz | 1,466 s | 1,414 s | 1,452 s |
-| powerup | 319 s | 404 s | 262 s |
-| charge | 30 s | 32 s | 33 s (30 s at 125 C, 0.665 V) |
-| pfd | 38 s | 39 s | 40 s (37 s at 125 C, 0.665 V) |
-| divider | 29 s | 27 s | 28 s |
-| bias | 9 s | 7 s | 11 s |
-| logic | 5 s |  |  |
+| tuning | 576 s | 483 s (543 s with R and C 20% low) | 679 s |
+| model | 202 s | 202 s | 214 s |
+| lockpoint | 1,854 s | 1,747 s | 2,102 s |
+| settle, 250 MHz | 1,212 s | 1,123 s | 1,497 s |
+| settle, 375 MHz | 1,291 s | 1,197 s | 1,247 s |
+| powerup | 352 s | 416 s | 284 s |
+| charge | 25 s | 24 s | 25 s (23 s at 125 C, 0.665 V) |
+| pfd | 39 s | 40 s | 46 s (37 s at 125 C, 0.665 V) |
+| divider | 24 s | 24 s | 22 s |
+| bias | 7 s | 6 s | 4 s |
+| logic | 4 s |  |  |
 
 ## Datasheet
 
@@ -237,8 +239,11 @@ its tail and shunt currents let vwin settle before the next firing at every band
 "Storage edge at ff with the window feed's recovery"). preset sets code 16.
 
 **Bias.** The reference holds the gate-source voltage of one nmos across a resistor, with a
-start-up leg and a supply trim (doc/bias.rst). The mirror gate is filtered at 0.8 MHz, and
-bias_fast bypasses the filter during the bias wait.
+start-up leg and a supply trim (doc/bias.rst). That nmos runs at a low current density, so iref
+follows the resistors as R to a power of -1.17 to -1.41 and band 0 still reaches 3.0 GHz with R
+and C 20% low (range_low_small_passives), and iref falls 12 to 26% from -40 to 125 C against the
+ring's own rise when hot. The mirror gate is filtered at 0.8 MHz, and bias_fast bypasses the
+filter during the bias wait.
 
 **Divider.** A TSPC divide-by-12 on a tap buffer of p0, with a div4 output. Seven dummy taps give
 p1 to p7 the tap's load.
