@@ -7,8 +7,8 @@
 * Rsup feeds the supply into ra, so that iref falls with the supply while the ring rises with
 * it. Rvt then sets iref at tt. doc/bias.rst gives the procedure.
 * Keep the density low. vgs(Nvt) rises with the current, so iref follows the resistors by more
-* than 1/R, and at one fin iref went from 7.9 uA at ss to 14.3 uA with R 20% low, where band 0
-* of the ring no longer reached down to 3.0 GHz.
+* than 1/R, and at four times this density band 0 of the ring stays above 3.0 GHz at ss with R
+* and C 20% low.
 Npd pref pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=8 $ diode, long l for flicker; same unit as Nout so iref copies it 1:1
 Npr ra pref vdd vdd pmos_lvt l=80n nfin=2 asej=1458a adej=1458a psej=162n pdej=162n m=4 $ half the diode current into ra
 Rvt ra vss {59.5k*rscale} $ 9.05 uA of iref at tt, 7.05 uA at ss and 11.5 uA at ff
