@@ -3,7 +3,8 @@ Bias reference
 
 The bias block (``circuits/bias.sp``) gives the ring's band DAC its reference current iref.
 It holds the gate-source voltage of one nmos across a resistor, behind a gate filter with a
-fast-start bypass, and draws only leakage when disabled.
+fast-start bypass, and draws only leakage when disabled. Every figure below is from the
+schematic, and each names its run.
 
 Reference
 ---------

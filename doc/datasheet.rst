@@ -63,7 +63,7 @@ ones an integrator plans with: the range reaches 2.016 to 2.621 GHz at the botto
 99d987e. Away from the corners the bottom of the range is highest with the passives 20% low, at
 2.880 GHz at ss, 0.665 V, 125 C (CI 99d987e) and 2.810 GHz at ff, 0.665 V, 125 C (sim tuning at
 0c06586), and the top reaches 5.174 GHz at ff, 0.735 V, -40 C with the passives 20% high (sim
-tuning at 69f8e96). doc/crossings.rst has these cases.
+tuning at 69f8e96), all schematic. doc/crossings.rst has these cases.
 
 Pins of prism_lanes
 ===================

@@ -511,4 +511,4 @@ ps, a lane rise of 45 ps at ss, and 2.27 mW at tt.
      - serious
      - Nvt at four fins under five Npy legs.
      - Row range_low_small_passives.
-     - Met, 2.8799 GHz (CI 99d987e).
+     - Met, 2.8799 GHz (schematic, CI 99d987e).

@@ -171,8 +171,9 @@ Each has its entry in `signoff/pending`, and each finding is in doc/design_revie
   window. A lighter last-stage load centres every corner, but then the tt 3.0 GHz lock run
   finds no operating point (doc/failures.rst, "Storage edge at ff with the window feed's
   recovery").
-- The held ring moves by up to 5.32% over temperature and supply (drift_hold), though the
-  storage codes left after the search still reach past it at every corner (drift_reach). The
+- The held ring moves by up to 5.32% over temperature and supply (drift_hold, schematic, CI
+  99d987e), though the storage codes left after the search still reach past it at every corner
+  (drift_reach). The
   ring's own rise with temperature differs by band and corner, and one coefficient of iref
   holds three of the six lock points within 2% (doc/bias.rst, finding U7).
 - CI takes 43 minutes 8 s and 4.88 CPU hours, under the 60 minutes and 6 CPU hours set for now
@@ -240,9 +241,10 @@ its tail and shunt currents let vwin settle before the next firing at every band
 
 **Bias.** The reference holds the gate-source voltage of one nmos across a resistor, with a
 start-up leg and a supply trim (doc/bias.rst). That nmos runs at a low current density, so iref
-follows the resistors as R to a power of -1.17 to -1.41 and band 0 still reaches 3.0 GHz with R
-and C 20% low (range_low_small_passives), and iref falls 12 to 26% from -40 to 125 C against the
-ring's own rise when hot. The mirror gate is filtered at 0.8 MHz, and bias_fast bypasses the
+follows the resistors as R to a power of -1.17 to -1.41 and falls 12 to 26% from -40 to 125 C,
+against the ring's own rise when hot (schematic, hand DC runs at 0c06586), and band 0 still
+reaches 3.0 GHz with R and C 20% low (range_low_small_passives, 2.8799 GHz, schematic, CI
+99d987e). The mirror gate is filtered at 0.8 MHz, and bias_fast bypasses the
 filter during the bias wait.
 
 **Divider.** A TSPC divide-by-12 on a tap buffer of p0, with a div4 output. Seven dummy taps give
